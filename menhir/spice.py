@@ -1,0 +1,96 @@
+import os
+import resource
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "menhir.limits.toml"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    return {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def header(corner=None):
+    """Models, temperature and corner parameters, from signoff when it runs the bench."""
+    if "SIGNOFF_HEADER" in os.environ and corner is None:
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    entry = corners()[corner or corner_name()]
+    lines = [f".include {os.environ['PDK_ROOT']}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
+             f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in entry["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def netlist(cells):
+    """The leaf cells' subcircuits: signoff's copy when it runs the bench, else the project's files."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells)
+
+
+def parents(*names):
+    return "\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in names)
+
+
+def corner_values(corner=None):
+    """vdd, temp and the corner parameters as numbers."""
+    if "SIGNOFF_CORNER" in os.environ and corner is None:
+        values = {"vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
+        for name in ("res_scale", "cap_scale", "wire_scale"):
+            values[name] = float(os.environ[f"SIGNOFF_{name.upper()}"])
+        return values
+    entry = corners()[corner or corner_name()]
+    return {"vdd": entry["vdd"], "temp": entry["temp"], **entry["params"]}
+
+
+def _init_folder(folder):
+    """A start-up file that loads the kit's compiled models, for runs outside signoff."""
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return {}
+    init = folder / ".spiceinit"
+    osdi = [f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi"]
+    osdi += [f"osdi {path}" for path in sorted((ROOT / "build" / "model").glob("*.osdi"))]
+    init.write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", *osdi]) + "\n")
+    return {"SPICE_USERINIT_DIR": str(folder)}
+
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file", re.M)
+
+
+def run(deck, folder, name, minutes=30):
+    """Run one batch deck in its own folder. Returns the log, and the CPU seconds and time points it took.
+
+    ngspice can end an analysis early with exit code 0, so the log must show the transient's end."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path, log = folder / f"{name}.sp", folder / f"{name}.log"
+    path.write_text(deck)
+    environment = os.environ | _init_folder(folder) | {"OMP_NUM_THREADS": "1"}
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        done = subprocess.run(["ngspice", "-b", "-o", log.name, path.name], cwd=folder, env=environment,
+                              capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path}: over {minutes} minutes") from None
+    text = log.read_text(errors="replace") if log.exists() else ""
+    text += done.stdout + done.stderr
+    if done.returncode != 0 or (found := ERROR.search(text)):
+        line = found.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
+        raise SimulationError(f"{log}: {line}")
+    if re.search(r"(?im)^\s*\.?tran\b", deck) and "No. of Data Rows" not in text:
+        raise SimulationError(f"{log}: the transient did not reach its end")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    rows = [int(count) for count in re.findall(r"No. of Data Rows : (\d+)", text)]
+    return {"log": text, "cpu_s": after.ru_utime - before.ru_utime, "points": sum(rows)}
