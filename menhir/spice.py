@@ -94,3 +94,23 @@ def run(deck, folder, name, minutes=30):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     rows = [int(count) for count in re.findall(r"No. of Data Rows : (\d+)", text)]
     return {"log": text, "cpu_s": after.ru_utime - before.ru_utime, "points": sum(rows)}
+
+
+def read_raw(path):
+    """Vectors of a real binary rawfile written by ngspice's write command, by lower-case name."""
+    data = Path(path).read_bytes()
+    mark = data.find(b"Binary:\n")
+    if mark < 0:
+        raise SimulationError(f"{path}: not a binary rawfile")
+    text = data[:mark].decode(errors="replace")
+    count = int(re.search(r"No. Variables:\s*(\d+)", text).group(1))
+    points = int(re.search(r"No. Points:\s*(\d+)", text).group(1))
+    if "complex" in re.search(r"Flags:\s*(.*)", text).group(1):
+        raise SimulationError(f"{path}: complex data")
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", text.split("\nVariables:")[1], re.M)[:count]
+    import numpy
+    values = numpy.frombuffer(data, dtype="<f8", count=count * points, offset=mark + 8)
+    if values.size != count * points:
+        raise SimulationError(f"{path}: cut short")
+    values = values.reshape(points, count)
+    return {name.lower(): values[:, index] for index, name in enumerate(names)}
