@@ -1,0 +1,160 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+def _waveform(time, voltage):
+    if time is None or voltage is None:
+        raise ValueError("waveform missing")
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.ndim != 1 or voltage.shape != time.shape:
+        raise ValueError(f"time {time.shape} and voltage {voltage.shape} must be equal 1-D arrays")
+    if time.size < 2:
+        raise ValueError("waveform has fewer than two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise ValueError("waveform carries NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    return time, voltage
+
+
+def _level(threshold, voltage):
+    if threshold is None or not math.isfinite(threshold):
+        raise ValueError(f"threshold {threshold} is not a number")
+    if not voltage.min() < threshold < voltage.max():
+        raise ValueError(f"threshold {threshold} outside the swing {voltage.min()} to {voltage.max()}")
+    return float(threshold)
+
+
+def _crossings(time, voltage, threshold, rising):
+    time, voltage = _waveform(time, voltage)
+    threshold = _level(threshold, voltage)
+    below = voltage < threshold
+    index = np.flatnonzero(below[:-1] & ~below[1:]) if rising else np.flatnonzero(~below[:-1] & below[1:])
+    fraction = (threshold - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def rising_edges(time, voltage, threshold):
+    """Times at which the waveform rises through the threshold, interpolated linearly between samples."""
+    return _crossings(time, voltage, threshold, rising=True)
+
+
+def falling_edges(time, voltage, threshold):
+    return _crossings(time, voltage, threshold, rising=False)
+
+
+def _window(edges, start, stop):
+    start = -math.inf if start is None else start
+    stop = math.inf if stop is None else stop
+    if not start < stop:
+        raise ValueError(f"window {start} to {stop} is empty")
+    return edges[(edges >= start) & (edges <= stop)]
+
+
+def _enough(edges, count, what):
+    if edges.size < count + 1:
+        raise ValueError(f"{edges.size} {what} edges in the window, {count + 1} needed")
+    return edges
+
+
+def periods(time, voltage, threshold, start=None, stop=None, minimum=1):
+    """Rising-edge to rising-edge periods within the window."""
+    edges = _enough(_window(rising_edges(time, voltage, threshold), start, stop), minimum, "rising")
+    return np.diff(edges)
+
+
+def mean_period(time, voltage, threshold, start=None, stop=None, minimum=8):
+    """Mean period as the least-squares slope of edge time against edge count.
+
+    The fit weighs every edge, so edge noise moves it less than the span of the window over its count would."""
+    return _slope(_enough(_window(rising_edges(time, voltage, threshold), start, stop), minimum, "rising"))
+
+
+def _slope(edges):
+    count = np.arange(edges.size) - (edges.size - 1) / 2
+    return float(np.dot(count, edges - edges.mean()) / np.dot(count, count))
+
+
+def frequency(time, voltage, threshold, start=None, stop=None, minimum=8):
+    return 1 / mean_period(time, voltage, threshold, start, stop, minimum)
+
+
+def staircase_frequencies(time, voltage, threshold, windows, minimum=8):
+    """Frequency in each (start, stop) window of a staircase, from one pass over the edges."""
+    if not windows:
+        raise ValueError("no windows")
+    edges = rising_edges(time, voltage, threshold)
+    result = []
+    for start, stop in windows:
+        inside = _enough(_window(edges, start, stop), minimum, f"rising (window {start} to {stop})")
+        result.append(1 / _slope(inside))
+    return np.array(result)
+
+
+def duty_cycle(time, voltage, threshold, start=None, stop=None, minimum=1):
+    """High time over period, summed over the whole cycles in the window."""
+    rises = _enough(_window(rising_edges(time, voltage, threshold), start, stop), minimum, "rising")
+    falls = falling_edges(time, voltage, threshold)
+    high = falls[np.searchsorted(falls, rises[:-1])] - rises[:-1]
+    return float(high.sum() / (rises[-1] - rises[0]))
+
+
+def period_deviation_pp(time, voltage, threshold, start=None, stop=None, minimum=2):
+    """Largest minus smallest period within the window."""
+    values = periods(time, voltage, threshold, start, stop, minimum)
+    return float(values.max() - values.min())
+
+
+def fine_steps(frequencies, rising=True):
+    """Frequency steps between consecutive codes, which must all be non-zero and of one sign."""
+    if frequencies is None:
+        raise ValueError("frequencies missing")
+    values = np.asarray(frequencies, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError(f"{values.size} frequencies, at least two needed")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("frequencies must be finite and positive")
+    steps = np.diff(values)
+    sign = 1 if rising else -1
+    wrong = np.flatnonzero(sign * steps <= 0)
+    if wrong.size:
+        raise ValueError(f"frequency not {'rising' if rising else 'falling'} strictly at step {wrong[0]}"
+                         f" ({values[wrong[0]]} to {values[wrong[0] + 1]})")
+    return steps
+
+
+def fine_ratio(frequencies, rising=True):
+    """Largest over smallest fine step."""
+    steps = np.abs(fine_steps(frequencies, rising))
+    if steps.size < 2:
+        raise ValueError("a ratio needs at least two steps")
+    return float(steps.max() / steps.min())
+
+
+def read_wrdata(path):
+    """Time and one voltage from an ngspice wrdata file written with wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            if number == 1 and rows == []:
+                continue
+            raise ValueError(f"{path}:{number}: not a row of numbers") from None
+        if len(values) != 2:
+            raise ValueError(f"{path}:{number}: {len(values)} columns, two expected")
+        rows.append(values)
+    if not rows:
+        raise ValueError(f"{path}: no data")
+    data = np.array(rows)
+    time, voltage = _waveform(data[:, 0], data[:, 1])
+    return time, voltage

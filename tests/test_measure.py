@@ -1,0 +1,256 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from menhir import measure
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 0.7
+HALF = VDD / 2
+
+
+def clock(rises, falls, step=2e-12, ramp=20e-12):
+    """A sampled clock whose ramps cross half supply exactly at the given edges."""
+    corners = []
+    for rise, fall in zip(rises, falls):
+        corners += [(rise - ramp / 2, 0), (rise + ramp / 2, VDD), (fall - ramp / 2, VDD), (fall + ramp / 2, 0)]
+    corner_time, corner_voltage = np.array(corners).T
+    time = np.arange(corner_time[0], corner_time[-1], step)
+    return time, np.interp(time, corner_time, corner_voltage)
+
+
+def steady(period, count, duty=0.5, start=100e-12, **options):
+    rises = start + period * np.arange(count)
+    return clock(rises, rises + duty * period, **options)
+
+
+def staircase(frequencies, settle, measured, noise=0.0, seed=1):
+    """Rising edges of a clock that dwells settle + measured + 1 periods on each frequency."""
+    generator = np.random.default_rng(seed)
+    edges, windows = [200e-12], []
+    for value in frequencies:
+        first = edges[-1]
+        for _ in range(settle + measured + 1):
+            edges.append(edges[-1] + 1 / value)
+        windows.append((first + (settle - 0.5) / value, edges[-1] - 0.5 / value))
+    edges = np.array(edges) + generator.normal(0, noise, len(edges))
+    periods = np.diff(edges)
+    return clock(edges[:-1], edges[:-1] + periods / 2, step=5e-12), windows
+
+
+# edges
+
+def test_interpolation_between_two_samples():
+    time, voltage = [0, 1e-9], [0, VDD]
+    assert measure.rising_edges(time, voltage, HALF) == pytest.approx([0.5e-9], abs=1e-18)
+    assert measure.rising_edges(time, voltage, VDD / 4) == pytest.approx([0.25e-9], abs=1e-18)
+    assert measure.falling_edges(time, voltage, HALF).size == 0
+    assert measure.falling_edges(time, voltage[::-1], VDD / 4) == pytest.approx([0.75e-9], abs=1e-18)
+
+
+def test_rising_and_falling_edges_of_a_clock():
+    time, voltage = steady(250e-12, 10, duty=0.3)
+    rises = measure.rising_edges(time, voltage, HALF)
+    falls = measure.falling_edges(time, voltage, HALF)
+    assert rises == pytest.approx(100e-12 + 250e-12 * np.arange(10), abs=1e-16)
+    assert falls == pytest.approx(175e-12 + 250e-12 * np.arange(10), abs=1e-16)
+
+
+def test_edges_of_a_sine_sampled_coarsely():
+    time = np.linspace(0, 4e-9, 801)
+    voltage = HALF + HALF * np.sin(2 * math.pi * 1e9 * time - 0.3)
+    expected = (0.3 / (2 * math.pi) + np.arange(4)) * 1e-9
+    assert measure.rising_edges(time, voltage, HALF) == pytest.approx(expected, abs=1e-15)
+
+
+# periods and frequency
+
+def test_frequency_of_a_steady_clock():
+    time, voltage = steady(250e-12, 20)
+    assert measure.frequency(time, voltage, HALF) == pytest.approx(4e9, rel=1e-9)
+    assert measure.mean_period(time, voltage, HALF) == pytest.approx(250e-12, rel=1e-9)
+    assert measure.periods(time, voltage, HALF) == pytest.approx(np.full(19, 250e-12), rel=1e-9)
+
+
+def test_frequency_within_a_window():
+    slow = 100e-12 + 300e-12 * np.arange(12)
+    fast = slow[-1] + 300e-12 + 200e-12 * np.arange(12)
+    rises = np.concatenate([slow, fast])
+    time, voltage = clock(rises, rises + 100e-12)
+    assert measure.frequency(time, voltage, HALF, stop=slow[-1]) == pytest.approx(1 / 300e-12, rel=1e-9)
+    assert measure.frequency(time, voltage, HALF, start=fast[0]) == pytest.approx(1 / 200e-12, rel=1e-9)
+
+
+def test_staircase_frequencies_read_each_step():
+    values = 4e9 + 10e6 * np.arange(5)
+    (time, voltage), windows = staircase(values, 4, 16)
+    found = measure.staircase_frequencies(time, voltage, HALF, windows)
+    assert found == pytest.approx(values, rel=1e-6)
+
+
+@pytest.mark.parametrize("start, step", [(4.0e9, 4e6), (3.0e9, 1.6e6)])
+def test_edge_noise_on_equal_fine_steps_reads_at_most_1_05(start, step):
+    values = start + step * np.arange(64)
+    (time, voltage), windows = staircase(values, 4, 16, noise=20e-15)
+    found = measure.staircase_frequencies(time, voltage, HALF, windows)
+    assert found == pytest.approx(values, rel=5e-5)
+    assert measure.fine_ratio(found) <= 1.05
+
+
+def test_closed_form_ratio_of_equal_capacitance_steps():
+    base, unit, constant = 1.0, 0.108 / 63, 4.0e9
+    code = np.arange(64)
+    falling = constant / (base + code * unit)
+    expected = (base + 62 * unit) * (base + 63 * unit) / (base * (base + unit))
+    assert expected == pytest.approx(1.108 ** 2, rel=0.01)
+    assert measure.fine_ratio(falling, rising=False) == pytest.approx(expected, rel=1e-9)
+    assert measure.fine_ratio(falling[::-1]) == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(ValueError):
+        measure.fine_ratio(falling)
+
+    (time, voltage), windows = staircase(falling[::-1], 4, 16)
+    found = measure.staircase_frequencies(time, voltage, HALF, windows)
+    assert measure.fine_ratio(found) == pytest.approx(expected, rel=1e-3)
+
+
+# duty and period deviation
+
+@pytest.mark.parametrize("duty", [0.3, 0.5, 0.62])
+def test_duty_cycle(duty):
+    time, voltage = steady(250e-12, 12, duty=duty)
+    assert measure.duty_cycle(time, voltage, HALF) == pytest.approx(duty, abs=1e-9)
+    assert measure.duty_cycle(time, VDD - voltage, HALF) == pytest.approx(1 - duty, abs=1e-9)
+
+
+def test_duty_cycle_at_another_threshold():
+    time, voltage = steady(250e-12, 12, duty=0.5, ramp=40e-12)
+    assert measure.duty_cycle(time, voltage, VDD / 4) == pytest.approx((125 + 20) / 250, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_period_deviation_in_both_orders(order):
+    periods = np.array([250, 250, 262, 250, 245, 250]) * 1e-12
+    rises = 100e-12 + np.concatenate([[0], np.cumsum(periods[::order])])
+    time, voltage = clock(rises, rises + 100e-12)
+    assert measure.period_deviation_pp(time, voltage, HALF) == pytest.approx(17e-12, abs=1e-16)
+
+
+# fine steps
+
+@pytest.mark.parametrize("steps, ratio", [
+    ([4, 5, 6, 8], 2.0),
+    ([8, 6, 5, 4], 2.0),
+    ([5, 8, 4, 6], 2.0),
+    ([6, 4, 5, 5.5], 1.5),
+])
+def test_fine_ratio_picks_largest_and_smallest(steps, ratio):
+    frequencies = 3e9 + 1e6 * np.concatenate([[0], np.cumsum(steps)])
+    assert measure.fine_steps(frequencies) == pytest.approx(np.array(steps) * 1e6, rel=1e-9)
+    assert measure.fine_ratio(frequencies) == pytest.approx(ratio, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequencies", [
+    [3.000e9, 3.004e9, 3.004e9, 3.012e9],
+    [3.000e9, 3.004e9, 3.002e9, 3.012e9],
+    [3.012e9, 3.008e9, 3.004e9, 3.000e9],
+    [3.000e9, 3.004e9],
+    [3.000e9],
+    [],
+    None,
+    [3.000e9, math.nan, 3.012e9],
+    [3.000e9, math.inf, 3.012e9],
+    [-3.000e9, -2.996e9, -2.990e9],
+])
+def test_fine_ratio_refuses_bad_sweeps(frequencies):
+    with pytest.raises(ValueError):
+        measure.fine_ratio(frequencies)
+
+
+# garbled waveforms
+
+GOOD = steady(250e-12, 12)
+
+
+@pytest.mark.parametrize("time, voltage", [
+    (None, GOOD[1]),
+    (GOOD[0], None),
+    ([], []),
+    ([1e-12], [0.1]),
+    (GOOD[0], GOOD[1][:-1]),
+    (GOOD[0][::-1], GOOD[1]),
+    (np.where(np.arange(GOOD[0].size) == 40, GOOD[0][39], GOOD[0]), GOOD[1]),
+    (GOOD[0], np.where(np.arange(GOOD[1].size) == 40, math.nan, GOOD[1])),
+    (np.vstack([GOOD[0], GOOD[0]]), np.vstack([GOOD[1], GOOD[1]])),
+])
+@pytest.mark.parametrize("function", [
+    measure.rising_edges, measure.falling_edges, measure.periods, measure.mean_period, measure.frequency,
+    measure.duty_cycle, measure.period_deviation_pp,
+])
+def test_garbled_waveform_fails(function, time, voltage):
+    with pytest.raises(ValueError):
+        function(time, voltage, HALF)
+
+
+@pytest.mark.parametrize("threshold", [math.nan, None, -0.1, 0.9])
+def test_threshold_outside_the_swing_fails(threshold):
+    with pytest.raises(ValueError):
+        measure.rising_edges(*GOOD, threshold)
+
+
+def test_too_few_edges_fail():
+    time, voltage = steady(250e-12, 5)
+    with pytest.raises(ValueError):
+        measure.frequency(time, voltage, HALF)
+    with pytest.raises(ValueError):
+        measure.frequency(*GOOD, HALF, start=1e-9, stop=1.5e-9)
+    with pytest.raises(ValueError):
+        measure.frequency(*GOOD, HALF, start=2e-9, stop=1e-9)
+    with pytest.raises(ValueError):
+        measure.period_deviation_pp(*steady(250e-12, 2), HALF)
+    with pytest.raises(ValueError):
+        measure.duty_cycle(*steady(250e-12, 1), HALF)
+    with pytest.raises(ValueError):
+        measure.staircase_frequencies(*GOOD, HALF, [])
+
+
+def test_clock_stuck_high_fails_duty():
+    time, voltage = steady(250e-12, 1, duty=0.5)
+    with pytest.raises(ValueError):
+        measure.duty_cycle(time, np.where(time > 150e-12, VDD, voltage), HALF)
+
+
+# wrdata files
+
+@pytest.fixture
+def case_file(request):
+    path = CASES / f"{request.node.name.replace('[', '_').rstrip(']')}.dat"
+    yield path
+    path.unlink(missing_ok=True)
+
+
+def test_wrdata_round_trip(case_file):
+    time, voltage = steady(250e-12, 12)
+    case_file.write_text("time v(out)\n" + "".join(f" {t:.9e}  {v:.9e}\n" for t, v in zip(time, voltage)))
+    found_time, found_voltage = measure.read_wrdata(case_file)
+    assert measure.frequency(found_time, found_voltage, HALF, minimum=10) == pytest.approx(4e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time v(out)\n",
+    " 0.0 0.0\n 1e-12 0.1\n 2e-12 oops\n",
+    " 0.0 0.0\n 1e-12 0.1 0.2\n",
+    " 0.0 0.0\n 1e-12 nan\n",
+    " 0.0 0.0\n 0.0 0.1\n",
+])
+def test_garbled_wrdata_fails(case_file, text):
+    case_file.write_text(text)
+    with pytest.raises(ValueError):
+        measure.read_wrdata(case_file)
+
+
+def test_missing_wrdata_fails():
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "absent.dat")
