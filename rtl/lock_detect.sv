@@ -1,0 +1,82 @@
+module lock_detect #(
+  parameter int WINDOW = 32,
+  parameter int BALANCE = WINDOW / 4,
+  parameter int WINDOWS = 2,
+  parameter int RAIL_CYCLES = 8,
+  parameter int CODE_BITS = 6,
+  parameter int COUNT_BITS = 6
+) (
+  input  logic                  clk,
+  input  logic                  rst_n,
+  input  logic                  enable,
+  input  logic                  early,
+  input  logic [CODE_BITS-1:0]  fine,
+  input  logic [COUNT_BITS-1:0] fb_count,
+  output logic                  locked
+);
+
+  localparam int POSITION_BITS = $clog2(WINDOW);
+  localparam int TALLY_BITS = $clog2(WINDOW + 1);
+  localparam int RAIL_BITS = $clog2(RAIL_CYCLES + 1);
+  localparam int GOOD_BITS = $clog2(WINDOWS + 1);
+  localparam logic [COUNT_BITS-1:0] ADVANCE = COUNT_BITS'(WINDOW);
+
+  logic [POSITION_BITS-1:0] position;
+  logic [TALLY_BITS-1:0] early_count, early_total;
+  logic [COUNT_BITS-1:0] window_start;
+  logic [RAIL_BITS-1:0] rail_count;
+  logic [GOOD_BITS-1:0] good_windows;
+  logic window_end, balanced, slip, railed;
+  int imbalance;
+
+  assign window_end = position == POSITION_BITS'(WINDOW - 1);
+  assign early_total = early_count + TALLY_BITS'(early);
+  assign imbalance = 2 * int'(early_total) - WINDOW;
+  assign balanced = imbalance <= BALANCE && imbalance >= -BALANCE;
+  assign slip = window_end && fb_count - window_start != ADVANCE;
+  assign railed = rail_count == RAIL_BITS'(RAIL_CYCLES);
+
+  // window tally
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      position <= '0;
+      early_count <= '0;
+      window_start <= '0;
+    end else if (!enable || window_end) begin
+      position <= '0;
+      early_count <= '0;
+      window_start <= fb_count;
+    end else begin
+      position <= position + 1'b1;
+      early_count <= early_total;
+    end
+  end
+
+  // rail watch
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      rail_count <= '0;
+    else if (!enable || (fine != '0 && fine != '1))
+      rail_count <= '0;
+    else if (!railed)
+      rail_count <= rail_count + 1'b1;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      good_windows <= '0;
+      locked <= 1'b0;
+    end else if (!enable || slip || railed) begin
+      good_windows <= '0;
+      locked <= 1'b0;
+    end else if (window_end) begin
+      if (!balanced)
+        good_windows <= '0;
+      else if (good_windows != GOOD_BITS'(WINDOWS))
+        good_windows <= good_windows + 1'b1;
+      if (balanced && good_windows == GOOD_BITS'(WINDOWS - 1))
+        locked <= 1'b1;
+    end
+  end
+
+endmodule

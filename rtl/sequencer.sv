@@ -1,0 +1,54 @@
+module sequencer #(
+  parameter int SETTLE_CYCLES = 8,
+  parameter int ALIGN_CYCLES = 2,
+  parameter int BAND_BITS = 5
+) (
+  input  logic                 clk,
+  input  logic                 rst_n,
+  input  logic [BAND_BITS-1:0] preset_band,
+  input  logic                 locked,
+  output logic [BAND_BITS-1:0] band,
+  output logic                 mmd_rst,
+  output logic                 loop_closed,
+  output logic                 tracking
+);
+
+  typedef enum logic [1:0] {SETTLE, ALIGN, ACQUIRE, TRACK} state_t;
+
+  localparam int WAIT_BITS = $clog2((SETTLE_CYCLES > ALIGN_CYCLES ? SETTLE_CYCLES : ALIGN_CYCLES) + 1);
+
+  state_t state, state_next;
+  logic [WAIT_BITS-1:0] wait_count;
+
+  always_comb begin
+    state_next = state;
+    case (state)
+      SETTLE:  if (wait_count == WAIT_BITS'(SETTLE_CYCLES - 1)) state_next = ALIGN;
+      ALIGN:   if (wait_count == WAIT_BITS'(ALIGN_CYCLES - 1)) state_next = ACQUIRE;
+      ACQUIRE: if (locked) state_next = TRACK;
+      TRACK:   if (!locked) state_next = ACQUIRE;
+      default: state_next = SETTLE;
+    endcase
+  end
+
+  // outputs are registered so the divider reset and code lines never glitch
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= SETTLE;
+      wait_count <= '0;
+      band <= '0;
+      mmd_rst <= 1'b1;
+      loop_closed <= 1'b0;
+      tracking <= 1'b0;
+    end else begin
+      state <= state_next;
+      wait_count <= state_next != state || state_next == ACQUIRE || state_next == TRACK ? '0 : wait_count + 1'b1;
+      if (state == SETTLE)
+        band <= preset_band;
+      mmd_rst <= state_next == SETTLE;
+      loop_closed <= state_next == ACQUIRE || state_next == TRACK;
+      tracking <= state_next == TRACK;
+    end
+  end
+
+endmodule
