@@ -18,9 +18,9 @@ $(COSIM)/menhir_cosim.so: $(RTL)
 
 rtl-test: $(RTL) $(RTL_TESTS)
 	mkdir -p $(LOGIC)
-	iverilog -g2012 -Wall -o $(LOGIC)/rtl_test.vvp -s rtl_test $(RTL_TESTS) $(RTL)
+	iverilog -g2012 -Wall -Wno-timescale -Wno-sensitivity-entire-vector -o $(LOGIC)/rtl_test.vvp -s rtl_test $(RTL_TESTS) $(RTL)
 	vvp -N $(LOGIC)/rtl_test.vvp
 
 rtl-synth: $(RTL)
 	mkdir -p $(LOGIC)
-	yosys -q -l $(LOGIC)/synth.log -p "read_slang --top menhir_logic $(RTL); synth -top menhir_logic; stat"
+	yosys -q -l $(LOGIC)/synth.log -p "read_slang --top menhir_logic $(RTL); synth -top menhir_logic; check -assert; stat"

@@ -38,11 +38,8 @@ module feedback_count #(
       synchronized <= sampled;
   end
 
-  // gray to binary
-  always_comb begin
-    count[BITS-1] = synchronized[BITS-1];
-    for (int i = BITS - 2; i >= 0; i--)
-      count[i] = count[i+1] ^ synchronized[i];
+  for (genvar i = 0; i < BITS; i++) begin : gray_to_binary
+    assign count[i] = ^(synchronized >> i);
   end
 
 endmodule

@@ -23,7 +23,7 @@ module loop_filter #(
 
   logic [WIDTH-1:0] integral, integral_next;
   logic [GAIN_BITS-1:0] proportional_gain, integral_gain;
-  logic signed [SUM_BITS-1:0] integral_sum, code_sum;
+  logic signed [SUM_BITS-1:0] integral_step, proportional_step, integral_sum, code_sum;
 
   function automatic logic [WIDTH-1:0] clamp(input logic signed [SUM_BITS-1:0] value);
     if (value < 0)
@@ -38,17 +38,11 @@ module loop_filter #(
   assign integral_gain = tracking ? integral_track : integral_acquire;
 
   // early means the dco is fast, so both paths step down
-  always_comb begin
-    if (early) begin
-      integral_sum = $signed({2'b00, integral}) - $signed({{(SUM_BITS-GAIN_BITS){1'b0}}, integral_gain});
-      integral_next = clamp(integral_sum);
-      code_sum = $signed({2'b00, integral_next}) - $signed({{(SUM_BITS-GAIN_BITS){1'b0}}, proportional_gain});
-    end else begin
-      integral_sum = $signed({2'b00, integral}) + $signed({{(SUM_BITS-GAIN_BITS){1'b0}}, integral_gain});
-      integral_next = clamp(integral_sum);
-      code_sum = $signed({2'b00, integral_next}) + $signed({{(SUM_BITS-GAIN_BITS){1'b0}}, proportional_gain});
-    end
-  end
+  assign integral_step = early ? -$signed(SUM_BITS'(integral_gain)) : $signed(SUM_BITS'(integral_gain));
+  assign proportional_step = early ? -$signed(SUM_BITS'(proportional_gain)) : $signed(SUM_BITS'(proportional_gain));
+  assign integral_sum = $signed(SUM_BITS'(integral)) + integral_step;
+  assign integral_next = clamp(integral_sum);
+  assign code_sum = $signed(SUM_BITS'(integral_next)) + proportional_step;
 
   assign code = enable ? clamp(code_sum) : integral;
 
