@@ -18,7 +18,7 @@ $(COSIM)/menhir_cosim.so: $(RTL)
 
 rtl-test: $(RTL) $(RTL_TESTS)
 	mkdir -p $(LOGIC)
-	iverilog -g2012 -Wall -Wno-timescale -Wno-sensitivity-entire-vector -o $(LOGIC)/rtl_test.vvp -s rtl_test $(RTL_TESTS) $(RTL)
+	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC)/rtl_test.vvp -s rtl_test $(RTL_TESTS) $(RTL)
 	vvp -N $(LOGIC)/rtl_test.vvp
 
 rtl-synth: $(RTL)

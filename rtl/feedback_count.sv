@@ -22,8 +22,8 @@ module feedback_count #(
     end
   end
 
-  // In lock the feedback edge sits on the rising reference edge, so the
-  // first stage samples on the falling edge to read a settled count.
+  // in lock the feedback edge sits on the rising reference edge, so the
+  // first stage samples on the falling edge to read a settled count
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n)
       sampled <= '0;

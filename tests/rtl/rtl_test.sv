@@ -171,7 +171,7 @@ module rtl_test;
       @(negedge ref_clk);
       total += dsm_fine;
     end
-    // saturation at 63 keeps the top fraction
+    // the fraction above code 63 is lost to saturation
     error = total * 256 - longint'(cycles) * (code > (63 << 8) ? 63 << 8 : code);
     check(error <= 256 && error >= -256, $sformatf("dsm mean for code %0d off by %0d/256", code, error));
   endtask
