@@ -7,9 +7,9 @@ module oscillator(d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r
   electrical phase;
 
   // frequency against code
-  parameter real f0 = 2.0e9 from (0:inf);
-  parameter real band_step = 0.042 from (-1:inf);
-  parameter real fine_lsb = 1.3e6;
+  parameter real f0 = 1.78e9 from (0:inf);
+  parameter real band_step = 0.0232;
+  parameter real fine_lsb = 1.17e6;
   parameter real curvature = 0.0;
 
   // divider, retime and reference
@@ -22,7 +22,7 @@ module oscillator(d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r
   parameter real settle = 50e-12 from (0:inf);
   parameter real vhigh = 0.7 from (0:inf);
 
-  real band, fine, divide, f_band, lsb, f_dco, rate, reset, target, edge_phase, cycle;
+  real band, fine, divide, f_dco, rate, reset, target, edge_phase, cycle;
 
   analog begin
     band = min(max(V(d0) / vhigh, 0), 1) + 2 * min(max(V(d1) / vhigh, 0), 1)
@@ -38,10 +38,8 @@ module oscillator(d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r
              + 4 * min(max(V(r2) / vhigh, 0), 1) + 8 * min(max(V(r3) / vhigh, 0), 1)
              + 16 * min(max(V(r4) / vhigh, 0), 1), 1);
 
-    // equal capacitance steps give a fine step that grows as f squared
-    f_band = f0 * pow(1 + band_step, band);
-    lsb = fine_lsb * pow(f_band / f0, 2);
-    f_dco = f_band + lsb * fine * (1 + curvature * fine / 126);
+    // period falls linearly with the switched capacitance, so steps in Hz grow as f squared
+    f_dco = f0 / (1 - band_step * band - fine_lsb / f0 * fine * (1 + curvature * fine / 126));
     rate = f_dco / divide;
 
     // The divided phase relaxes to an integer plus hold while the divider is
