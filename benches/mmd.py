@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from menhir import measure, spice  # noqa: E402
+
+CELLS = ["spine_segment", "tspc23", "mmd", "fb_retime"]
+RATIOS = range(12, 19)
+COUNT_HZ = 5.0e9
+REALIGN_HZ = 4.0e9
+REALIGN_RATIO = 16
+PERIODS = 8
+EDGE = 20e-12
+STEP = 1e-12
+START_CYCLES = 4
+RELEASE_DELAY = 50e-12
+DRIVER_DELAY = 20e-12
+
+
+def deck(corner, values, ratio, clock_hz, release, stop, name):
+    """Divider at one ratio, clocked through two spine segments and loaded by the feedback retime flop."""
+    vdd = values["vdd"]
+    period = 1 / clock_hz
+    ties = "\n".join(f"rr{bit} r{bit} {'vdd' if (ratio >> bit) & 1 else 'vss'} {{10k*res_scale}}" for bit in range(5))
+    return f"""* divider at ratio {ratio}, {clock_hz / 1e9:g} GHz
+{spice.header(corner)}
+{spice.netlist(CELLS)}
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* clock through a real driver
+vclock source vss pulse(0 {vdd} {period / 2:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})
+rclock source drive {{100*res_scale}}
+xdrive1 drive middle vdd vss spine_segment
+xdrive2 middle clk vdd vss spine_segment
+
+* ratio through resistors, reset through a bridge with real edges
+{ties}
+vreset bridge vss pwl(0 {vdd} {release:.6e} {vdd} {release + EDGE:.6e} 0)
+rreset bridge rst {{1k*res_scale}}
+
+xmmd clk r0 r1 r2 r3 r4 rst out vdd vss mmd
+xretime out clk q vdd vss fb_retime
+
+.options method=trap
+.tran {STEP:.3e} {stop:.6e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}_clk.txt v(clk)
+wrdata {name}_out.txt v(out)
+wrdata {name}_q.txt v(q)
+wrdata {name}_rst.txt v(rst)
+.endc
+.end
+"""
+
+
+def simulate(corner, values, folder, name, ratio, clock_hz, periods):
+    period = 1 / clock_hz
+    release = (START_CYCLES + 0.5) * period + RELEASE_DELAY + DRIVER_DELAY
+    stop = release + (ratio * (periods + 1) + 1) * period
+    result = spice.run(deck(corner, values, ratio, clock_hz, release, stop, name), folder, name, minutes=20)
+    waves = {signal: measure.read_wrdata(folder / f"{name}_{signal}.txt") for signal in ("clk", "out", "q", "rst")}
+    return result, waves
+
+
+def counts(waves, threshold):
+    """Input rising edges in each output period, and the output duty of each period, from the first output rise."""
+    clock = measure.rising_edges(*waves["clk"], threshold)
+    rises = measure.rising_edges(*waves["out"], threshold)
+    falls = measure.falling_edges(*waves["out"], threshold)
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} output rising edges")
+    edges = numpy.diff(numpy.searchsorted(clock, rises))
+    duty = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} output falling edges in the period from {start:.4e} s")
+        duty.append((inside[0] - start) / (stop - start))
+    return edges, numpy.array(duty)
+
+
+def realign(values, waves, threshold, ratio, clock_hz):
+    """First retimed rising edge after release, against the clock edge before release plus one reference period."""
+    release = measure.falling_edges(*waves["rst"], threshold)
+    if release.size != 1:
+        raise ValueError(f"{release.size} reset releases")
+    clock = measure.rising_edges(*waves["clk"], threshold)
+    reference = clock[clock < release[0]][-1]
+    retimed = measure.rising_edges(*waves["q"], threshold)
+    retimed = retimed[retimed > release[0]]
+    if retimed.size == 0:
+        raise ValueError("no retimed rising edge after release")
+    return retimed[0] - (reference + ratio / clock_hz), release[0] - reference
+
+
+def main():
+    parser = argparse.ArgumentParser(description="divider counts, duty and realignment")
+    parser.add_argument("--corner", default=None)
+    arguments = parser.parse_args()
+    corner = None if "SIGNOFF_CORNER" in os.environ else arguments.corner or "tt"
+    folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "mmd" / (corner or spice.corner_name())))
+    folder.mkdir(parents=True, exist_ok=True)
+    values = spice.corner_values(corner)
+    threshold = values["vdd"] / 2
+    log = open(folder / "mmd.log", "w")
+
+    jobs = [(f"ratio{ratio}", ratio, COUNT_HZ, PERIODS) for ratio in RATIOS]
+    jobs.append(("realign", REALIGN_RATIO, REALIGN_HZ, 2))
+    runs = [(job, simulate(corner, values, folder, *job)) for job in jobs]
+
+    miscounts, duties, cpu, points = 0, [], 0.0, 0
+    for (name, ratio, clock_hz, periods), (result, waves) in runs:
+        cpu += result["cpu_s"]
+        points += result["points"]
+        if name == "realign":
+            error, offset = realign(values, waves, threshold, ratio, clock_hz)
+            print(f"{name}: ratio {ratio} at {clock_hz / 1e9:g} GHz, release {offset * 1e12:.1f} ps after the clock edge,"
+                  f" retimed edge {error * 1e12:+.1f} ps from one reference period later,"
+                  f" {result['cpu_s']:.1f} CPU s, {result['points']} points", file=log)
+            continue
+        edges, duty = counts(waves, threshold)
+        if edges.size < PERIODS:
+            raise ValueError(f"{name}: {edges.size} output periods, {PERIODS} needed")
+        miscounts += int(numpy.count_nonzero(edges != ratio))
+        duties += list(duty)
+        print(f"{name}: counts {' '.join(str(count) for count in edges)}, duty {100 * duty.min():.1f} to"
+              f" {100 * duty.max():.1f}%, {result['cpu_s']:.1f} CPU s, {result['points']} points", file=log)
+    print(f"total: {cpu:.1f} CPU s, {points} points", file=log)
+    log.close()
+
+    print(f"miscounts = {miscounts}")
+    print(f"duty_min_pct = {100 * min(duties):.2f}")
+    print(f"duty_max_pct = {100 * max(duties):.2f}")
+    print(f"realign_error_ps = {error * 1e12:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as failure:
+        print(failure, file=sys.stderr)
+        sys.exit(1)

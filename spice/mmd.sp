@@ -1,0 +1,81 @@
+.subckt mmd clk r0 r1 r2 r3 r4 rst out vdd vss
+* release latch
+* en can only rise while clk is low, so the gated clock below never starts with a runt pulse
+Nlr sl rst vdd vdd pmos_lvt l=20n nfin=1 $ small, en has a whole low phase to rise
+Nlc en clk sl vdd pmos_lvt l=20n nfin=1 $ small, en has a whole low phase to rise
+Nln en rst vss vss nmos_lvt l=20n nfin=1 $ reset needs no speed
+
+* gated clock
+Ngp1 gclkb clk vdd vdd pmos_lvt l=20n nfin=2 $ the only load on clk inside the divider
+Ngp2 gclkb en vdd vdd pmos_lvt l=20n nfin=1 $ holds gclkb high in reset only
+Ngn1 gclkb clk sg vss nmos_lvt l=20n nfin=2 $ two-high stack
+Ngn2 sg en vss vss nmos_lvt l=20n nfin=2 $ two-high stack
+Ngp3 gclk gclkb vdd vdd pmos_lvt l=20n nfin=4 $ drives the first cell's clocked devices, about 16 fins
+Ngn3 gclk gclkb vss vss nmos_lvt l=20n nfin=3 $ a fin fewer than the pmos to centre the threshold
+
+* cell reset
+Nrp rstc en vdd vdd pmos_lvt l=20n nfin=1 $ reset needs no speed
+Nrn rstc en vss vss nmos_lvt l=20n nfin=1 $ reset needs no speed
+
+* range extension, ratios below 16 leave the last cell out of the loop
+Nxp r4b r4 vdd vdd pmos_lvt l=20n nfin=1 $ static control
+Nxn r4b r4 vss vss nmos_lvt l=20n nfin=1 $ static control
+Nop1 so m3 vdd vdd pmos_lvt l=20n nfin=2 $ two-high stack
+Nop2 m2inb r4b so vdd pmos_lvt l=20n nfin=2 $ two-high stack
+Non1 m2inb m3 vss vss nmos_lvt l=20n nfin=1 $ single device pulls down
+Non2 m2inb r4b vss vss nmos_lvt l=20n nfin=1 $ single device pulls down
+Nip m2in m2inb vdd vdd pmos_lvt l=20n nfin=1 $ loads only the third cell's modulus flop
+Nin m2in m2inb vss vss nmos_lvt l=20n nfin=1 $ loads only the third cell's modulus flop
+
+* divide-by-2/3 chain
+x0 gclk m1 r0 rstc m0 q0 vdd vss tspc23
+x1 q0 m2 r1 rstc m1 q1 vdd vss tspc23
+x2 q1 m2in r2 rstc m2 q2 vdd vss tspc23
+x3 q2 vdd r3 rstc m3 q3 vdd vss tspc23
+
+* output set
+* m1 rises one input period before m0 with the same count, and the feedback retime flop adds one period back
+* arm stays low from reset until m1 first falls, so the reset state of m1 does not set the output
+Nap arm m1 vdd vdd pmos_lvt l=20n nfin=1 $ has until the next rise of m1 to charge arm
+Nan arm rstc vss vss nmos_lvt l=20n nfin=1 $ reset needs no speed
+Nsp set m1 vdd vdd pmos_lvt l=20n nfin=1 $ has until the next rise of m1 to precharge set
+Nse set en vdd vdd pmos_lvt l=20n nfin=1 $ holds set high in reset, when m1 is high
+Nsa set arm ss vss nmos_lvt l=20n nfin=2 $ two-high stack
+Nsm ss m1 vss vss nmos_lvt l=20n nfin=2 $ two-high stack
+
+* output reset
+* near half the ratio: the third cell's rise below 16, the second cell's fall while the last cell is high from 16
+Nfp sf q1 vdd vdd pmos_lvt l=20n nfin=1 $ slow edges are fine, the reset lands mid-cycle
+Nfq half q2 sf vdd pmos_lvt l=20n nfin=1 $ slow edges are fine, the reset lands mid-cycle
+Nfn1 half q1 vss vss nmos_lvt l=20n nfin=1 $ slow edges are fine, the reset lands mid-cycle
+Nfn2 half q2 vss vss nmos_lvt l=20n nfin=1 $ slow edges are fine, the reset lands mid-cycle
+
+* output stage
+Nop out set vdd vdd pmos_lvt l=20n nfin=2 $ drives the retime flop input and the reset stack, the timing edge
+Nor out rstc vss vss nmos_lvt l=20n nfin=1 $ reset needs no speed
+Nlo1 out q2 sl1 vss nmos_lvt l=20n nfin=1 $ resets out below ratio 16
+Nlo2 sl1 r4b vss vss nmos_lvt l=20n nfin=1 $ resets out below ratio 16
+Nhi1 out half sh1 vss nmos_lvt l=20n nfin=1 $ resets out from ratio 16
+Nhi2 sh1 q3 sh2 vss nmos_lvt l=20n nfin=1 $ resets out from ratio 16
+Nhi3 sh2 r4 vss vss nmos_lvt l=20n nfin=1 $ resets out from ratio 16
+
+csl sl vss {0.15f*cap_scale*wire_scale}
+cen en vss {0.15f*cap_scale*wire_scale}
+cgclkb gclkb vss {0.15f*cap_scale*wire_scale}
+csg sg vss {0.15f*cap_scale*wire_scale}
+cgclk gclk vss {0.15f*cap_scale*wire_scale}
+crstc rstc vss {0.15f*cap_scale*wire_scale}
+cr4b r4b vss {0.15f*cap_scale*wire_scale}
+cso so vss {0.15f*cap_scale*wire_scale}
+cm2inb m2inb vss {0.15f*cap_scale*wire_scale}
+cm2in m2in vss {0.15f*cap_scale*wire_scale}
+carm arm vss {0.15f*cap_scale*wire_scale}
+cset set vss {0.15f*cap_scale*wire_scale}
+css ss vss {0.15f*cap_scale*wire_scale}
+csf sf vss {0.15f*cap_scale*wire_scale}
+chalf half vss {0.15f*cap_scale*wire_scale}
+cout out vss {0.15f*cap_scale*wire_scale}
+csl1 sl1 vss {0.15f*cap_scale*wire_scale}
+csh1 sh1 vss {0.15f*cap_scale*wire_scale}
+csh2 sh2 vss {0.15f*cap_scale*wire_scale}
+.ends
