@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import copy
 import subprocess
 import sys
 from pathlib import Path
@@ -20,7 +21,9 @@ SAMPLE_DELAY_S = 10e-12
 LOGIC_DELAY_S = 10e-12
 LOCK_CYCLES = 64
 LINE_OHMS = 1e3
-SWAP_CELLS = ["ring", "bias", "coarse_bank", "varactor_pair", "fine_bank", "bank_driver", "d2s", "spine_segment"]
+SWAPS = ["dco", "mmd", "detector"]
+SWAP_CELLS = [["ring", "bias", "coarse_bank", "varactor_pair", "fine_bank", "bank_driver", "d2s", "spine_segment"],
+              ["tspc23", "mmd"], ["fb_retime", "ref_retime", "bbpd"]]
 
 
 def stale(target, source):
@@ -121,24 +124,24 @@ afeedback [fb] [fb_d] level_sampler
 """
 
 
-def transistor_dco(vdd):
-    """The dco on transistors with its spine segment load. The divider is clocked from the segment's output."""
+def transistor_dco():
+    """The dco on transistors, loaded by a spine segment. The divider and retime flop are clocked by its output."""
     ports = " ".join(f"d{index}" for index in range(11))
     return f"""
 Xdco {ports} out vdd vss dco
 Xload out spine vdd vss spine_segment
-aspine [spine] [spine_d] level_sampler
+aclock [out] [out_d] level_sampler
 """
 
 
-def behavioural_divider(clock):
+def behavioural_divider():
     """Divide by 16, the logic's ratio, as four toggle flops. The reset stops the output high, so the first
     rising edge after release comes one divided period later.
 
     A second Verilator library in the same run crashes ngspice, so the divider is built of XSPICE flops."""
     lines = ["ahigh high pullup", ".model pullup d_pullup load=1f"]
     for stage in range(4):
-        source = clock if stage == 0 else f"count{stage - 1}b"
+        source = "out_d" if stage == 0 else f"count{stage - 1}b"
         lines.append(f"acount{stage} high {source} NULL mmd_rst_d count{stage} count{stage}b counter_flop")
     lines += [".model counter_flop d_tff clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p",
               "abuffer count3b fb_d feedback_buffer",
@@ -147,23 +150,66 @@ def behavioural_divider(clock):
     return "\n" + "\n".join(lines) + "\n"
 
 
+def transistor_divider():
+    return """
+Xmmd out r0 r1 r2 r3 r4 mmd_rst div vdd vss mmd
+"""
+
+
+def behavioural_retime():
+    """The feedback retime flop as an XSPICE flop on the dco clock, its input load kept."""
+    return """
+cretime_input div vss {0.2f*cap_scale}
+adivided [div] [div_d] level_sampler
+aretime div_d out_d NULL NULL fb_d NULL retime_flop
+.model retime_flop d_dff clk_delay=10p set_delay=10p reset_delay=10p ic=0 rise_delay=1p fall_delay=1p
+afeedback [fb_d] [fb] line_driver
+"""
+
+
+def transistor_detector():
+    """Retime flops and detector on transistors. The reference reaches its replica flop through a source resistance."""
+    return """
+rreference ref ref_pin {50*res_scale}
+Xfbretime div out fb vdd vss fb_retime
+Xrefretime ref_pin refq vdd vss ref_retime
+Xbbpd refq fb early vdd vss bbpd
+clogic_input early vss {0.5f*cap_scale}
+adetector [fb early] [fb_d early_d] level_sampler
+"""
+
+
 def deck(corner, options, step_ps):
     vdd = spice.corner_values(corner)["vdd"]
+    level = SWAPS.index(options.swap) if options.swap else -1
     saved = ["ref", "fb", "mmd_rst", "locked", "tracking", "loop_closed"] + [f"d{index}" for index in range(11)]
-    text = f"menhir loop model, {options.swap or 'behavioural'}\n" + spice.header(corner)
-    if options.swap:
-        text += spice.netlist(SWAP_CELLS) + spice.parents("dco")
+    text = f"menhir loop model, {options.swap or 'behavioural'} swap\n" + spice.header(corner)
+    if level >= 0:
+        text += spice.netlist(sum(SWAP_CELLS[:level + 1], [])) + spice.parents("dco")
     text += reference(vdd, reference_shift(options))
+
     # The model's code lines switch in 1 fs, because trap integrates the oscillator phase exactly only
     # while the rate is constant between time points, and a ramp corner between points moves the phase
     # by a step-dependent fraction of a picosecond.
-    edge_s = EDGE_S if options.swap else 1e-15
-    text += controls(vdd, options.band, options.fine) + logic(vdd, edge_s) + detector()
-    if options.swap is None:
+    edge_s = EDGE_S if level >= 0 else 1e-15
+    text += controls(vdd, options.band, options.fine) + logic(vdd, edge_s)
+
+    if level < 0:
         text += oscillator(vdd, options)
         saved.append("error")
     else:
-        text += transistor_dco(vdd) + behavioural_divider("spine_d")
+        text += transistor_dco()
+    if level == 0:
+        text += behavioural_divider()
+    elif level >= 1:
+        text += transistor_divider()
+    if level == 1:
+        text += behavioural_retime()
+    if level <= 1:
+        text += detector()
+    else:
+        text += transistor_detector()
+
     text += f"""
 .control
 option method=trap
@@ -261,7 +307,7 @@ def summarize(vectors, vdd, shift, step_cycle=None):
 def simulate(corner, options, step_ps, name):
     """One run of the loop model. Returns its figures, CPU seconds and time points."""
     build_model()
-    folder = BUILD / corner / (options.swap or "behavioural") / name
+    folder = BUILD / corner / (options.swap or "behavioural") / f"{name}_phase_{options.phase_ps:g}ps"
     result = spice.run(deck(corner, options, step_ps), folder, "loop", options.minutes)
     figures = summarize(spice.read_raw(folder / "loop.raw"), spice.corner_values(corner)["vdd"], reference_shift(options),
                         options.step_cycle if options.ref_step_ps else None)
@@ -287,8 +333,10 @@ def arguments():
     parser.add_argument("--stop-us", type=float, default=2.0)
     parser.add_argument("--step-ps", type=float, nargs="+", default=[10.0],
                         help="largest time step; two values run twice and compare the runs")
+    parser.add_argument("--phases", type=int, default=1,
+                        help="start phases spread over one period from --phase-ps, the worst lock time printed")
     parser.add_argument("--minutes", type=float, default=20)
-    parser.add_argument("--swap", choices=["dco"], default=None,
+    parser.add_argument("--swap", choices=SWAPS, default=None,
                         help="blocks on transistors, each swap keeping the ones before it")
     return parser.parse_args()
 
@@ -296,8 +344,22 @@ def arguments():
 def main():
     options = arguments()
     corner = options.corner or spice.corner_name()
-    runs = [simulate(corner, options, step, f"step_{step:g}ps") for step in options.step_ps]
     prefix = f"{options.swap}_swap" if options.swap else "model"
+    if options.phases > 1:
+        period_ps = 1e12 / REFERENCE_HZ
+        lock_us, locked = [], []
+        for index in range(options.phases):
+            phase = copy.copy(options)
+            offset = options.phase_ps + index * period_ps / options.phases
+            phase.phase_ps = (offset + period_ps / 2) % period_ps - period_ps / 2
+            figures = simulate(corner, phase, options.step_ps[0], f"step_{options.step_ps[0]:g}ps")
+            print(f"{prefix}_lock_us_at_{phase.phase_ps:g}ps = {figures['lock_us']:.6g}")
+            lock_us.append(figures["lock_us"])
+            locked.append(figures["locked"])
+        print(f"{prefix}_locked = {min(locked)}")
+        print(f"{prefix}_lock_us = {max(lock_us):.6g}")
+        return
+    runs = [simulate(corner, options, step, f"step_{step:g}ps") for step in options.step_ps]
     for name, value in runs[0].items():
         print(f"{prefix}_{name} = {value:.6g}")
     if len(runs) == 2:

@@ -18,7 +18,7 @@ module oscillator(d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r
   parameter real tref = 0.0;
   parameter real delay = 0.0;
   parameter real duty = 0.5 from (0:1);
-  parameter real hold = 1e-6 from (-0.5:0.5);
+  parameter real hold = 1e-6 from [-0.5:0.5];
   parameter real settle = 50e-12 from (0:inf);
   parameter real vhigh = 0.7 from (0:inf);
 
