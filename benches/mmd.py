@@ -47,8 +47,9 @@ rreset bridge rst {{1k*res_scale}}
 xmmd clk r0 r1 r2 r3 r4 rst out vdd vss mmd
 xretime out clk q vdd vss fb_retime
 
+* start from zero with the divider in reset, because the operating point fails to converge at ff_cold
 .options method=trap
-.tran {STEP:.3e} {stop:.6e}
+.tran {STEP:.3e} {stop:.6e} uic
 .control
 set wr_singlescale
 set wr_vecnames
