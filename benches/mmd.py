@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from menhir import measure, spice  # noqa: E402
 
 CELLS = ["spine_segment", "tspc23", "mmd", "fb_retime"]
+
 RATIOS = range(12, 19)
 COUNT_HZ = 5.0e9
 REALIGN_HZ = 4.0e9
@@ -22,6 +23,14 @@ RELEASE_DELAY = 50e-12
 DRIVER_DELAY = 20e-12
 
 
+def cells():
+    """The leaf cells, with the divider added when the netlist treats it as a parent of its cells."""
+    text = spice.netlist(CELLS)
+    if ".subckt mmd " not in text.lower():
+        text += "\n" + spice.parents("mmd")
+    return text
+
+
 def deck(corner, values, ratio, clock_hz, release, stop, name):
     """Divider at one ratio, clocked through two spine segments and loaded by the feedback retime flop."""
     vdd = values["vdd"]
@@ -29,7 +38,7 @@ def deck(corner, values, ratio, clock_hz, release, stop, name):
     ties = "\n".join(f"rr{bit} r{bit} {'vdd' if (ratio >> bit) & 1 else 'vss'} {{10k*res_scale}}" for bit in range(5))
     return f"""* divider at ratio {ratio}, {clock_hz / 1e9:g} GHz
 {spice.header(corner)}
-{spice.netlist(CELLS)}
+{cells()}
 vsupply vdd 0 {vdd}
 vground vss 0 0
 

@@ -10,7 +10,7 @@ Nnm sc modout vss vss nmos_lvt l=20n nfin=2 $ two-high stack, twice the single d
 
 Npb b clk vdd vdd pmos_lvt l=20n nfin=2 $ precharges b in half a 5 GHz cycle
 Nna b a sd vss nmos_lvt l=20n nfin=3 $ wide stack so b falls well before the output stage turns over
-Nnc sd clk vss vss nmos_lvt l=20n nfin=3 $ same width as its partner in the stack
+Nnc sd clk vss vss nmos_lvt l=20n nfin=4 $ foot shared with the modulus flop's precharged stage, wide for both currents
 
 Npo out b vdd vdd pmos_lvt l=20n nfin=3 $ drives the next cell's clock and this cell's logic
 Nno out clk se vss nmos_lvt l=20n nfin=3 $ clock on top, so se is already low when b rises
@@ -25,8 +25,7 @@ Nns c modin sg vss nmos_lvt l=20n nfin=2 $ two-high stack
 Nnt sg out vss vss nmos_lvt l=20n nfin=2 $ two-high stack
 
 Npd d clk vdd vdd pmos_lvt l=20n nfin=2 $ precharges d in half a 5 GHz cycle
-Nne d c sh vss nmos_lvt l=20n nfin=2 $ drives only the small output stage below
-Nnk sh clk vss vss nmos_lvt l=20n nfin=2 $ same width as its partner in the stack
+Nne d c sd vss nmos_lvt l=20n nfin=2 $ drives only the small output stage below
 
 Npe mb d vdd vdd pmos_lvt l=20n nfin=2 $ loads only the output inverter
 Nnf mb clk si vss nmos_lvt l=20n nfin=2 $ clock on top, as in the toggle flop
@@ -48,7 +47,6 @@ csf sf vss {0.15f*cap_scale*wire_scale}
 csg sg vss {0.15f*cap_scale*wire_scale}
 cc c vss {0.15f*cap_scale*wire_scale}
 cd d vss {0.15f*cap_scale*wire_scale}
-csh sh vss {0.15f*cap_scale*wire_scale}
 csi si vss {0.15f*cap_scale*wire_scale}
 cmb mb vss {0.15f*cap_scale*wire_scale}
 cmodout modout vss {0.15f*cap_scale*wire_scale}
