@@ -1,0 +1,181 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from menhir import spice
+
+CELLS = ("fb_retime", "ref_retime", "bbpd")
+DRIVER = "spine_segment"
+SIGMA_V = 0.010
+REFERENCE_PERIOD = 4e-9
+DCO_PERIOD = 250e-12
+BURST = 4
+FIRST_EDGE = 1.5e-9
+SAMPLE_AFTER = 3.5e-9
+SPAN_PS = 51.2
+POINTS = 7
+ROUNDS = 3
+STEP = 1e-12
+
+
+class OffsetError(RuntimeError):
+    pass
+
+
+def with_mismatch(text, seed, sigma=SIGMA_V):
+    """Adds a threshold offset to every device of the detector cells, drawn from the seed in file order."""
+    generator = np.random.default_rng(seed)
+    lines, cell = [], None
+    for line in text.splitlines():
+        head = line.split()
+        if head and head[0].lower() == ".subckt":
+            cell = head[1] if head[1] in CELLS else None
+        elif head and head[0].lower() == ".ends":
+            cell = None
+        elif cell and head and head[0][0] in "Nn" and "delvtrand" not in line:
+            device, _, comment = line.partition(" $ ")
+            line = f"{device} delvtrand={generator.normal(0.0, sigma):.6f}" + (f" $ {comment}" if comment else "")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def _pwl(edges, vdd, level=1.0, rise=15e-12):
+    """A source from (time, level) edges of finite slope."""
+    points = [f"0 {level * vdd:.6g}"]
+    for time, target in edges:
+        points.append(f"{time:.6e} {level * vdd:.6g}")
+        points.append(f"{time + rise:.6e} {target * vdd:.6g}")
+        level = target
+    return " ".join(points)
+
+
+def deck(header, netlist, skews_ps, vdd, step=STEP):
+    """One transient with a reference cycle per skew. A positive skew puts the feedback clock edge late.
+
+    Every source has a series resistor, because a current step in an ideal source's branch at a breakpoint can
+    end the transient with a step of 1e-24 s. The drivers are spine segments, which invert, so every source is written inverted. The supply ramps up from
+    zero because the operating point of the latches does not converge."""
+    dco, data, reference, samples = [], [], [], []
+    for cycle, skew in enumerate(skews_ps):
+        edge = FIRST_EDGE + cycle * REFERENCE_PERIOD
+        for index in range(-BURST, BURST):
+            dco += [(edge + index * DCO_PERIOD, 0.0), (edge + (index + 0.5) * DCO_PERIOD, 1.0)]
+        data += [(edge - DCO_PERIOD / 2, 0.0), (edge + (BURST - 1.5) * DCO_PERIOD, 1.0)]
+        reference += [(edge - skew * 1e-12, 0.0), (edge - skew * 1e-12 + REFERENCE_PERIOD / 2, 1.0)]
+        samples.append(edge + SAMPLE_AFTER)
+    stop = samples[-1] + 10e-12
+    threshold = vdd / 2
+    measures = []
+    for cycle, sample in enumerate(samples):
+        start = FIRST_EDGE + cycle * REFERENCE_PERIOD - 2 * DCO_PERIOD / 3
+        measures += [f"meas tran early{cycle} find v(early) at={sample:.6e}",
+                     f"meas tran fbclk{cycle} when v(fbclk)={threshold} rise=1 td={start:.6e}",
+                     f"meas tran refclk{cycle} when v(refclk)={threshold} rise=1 td={start:.6e}",
+                     f"meas tran fbq{cycle} when v(fbq)={threshold} rise=1 td={start:.6e}",
+                     f"meas tran refq{cycle} when v(refq)={threshold} rise=1 td={start:.6e}"]
+    return "\n".join([
+        "* detector offset",
+        header, netlist,
+        "Vdd vdd 0 PWL(0 0 100p {vdd})",
+        "Vss vss 0 0",
+        f"Vdco dcosrc 0 PWL({_pwl(dco, vdd)})",
+        f"Vdata datasrc 0 PWL({_pwl(data, vdd)})",
+        f"Vref refsrc 0 PWL({_pwl(reference, vdd)})",
+        "Rdco dcosrc dcoin {200*res_scale}",
+        "Rdata datasrc datain {200*res_scale}",
+        "Rref refsrc refin {200*res_scale}",
+        "Xdco dcoin fbclk vdd vss spine_segment",
+        "Xdata datain fbd vdd vss spine_segment",
+        "Xref refin refclk vdd vss spine_segment",
+        "Xfb fbd fbclk fbq vdd vss fb_retime",
+        "Xrr refclk refq vdd vss ref_retime",
+        "Xpd refq fbq early vdd vss bbpd",
+        "Nlp logic early vdd vdd pmos_lvt l=20n nfin=1",
+        "Nln logic early vss vss nmos_lvt l=20n nfin=1",
+        ".control",
+        "option method=trap",
+        f"tran {step:.3e} {stop:.6e} 0 {step:.3e} uic",
+        *measures,
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def _measure(log, name):
+    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not found:
+        raise OffsetError(f"measurement {name} missing")
+    return float(found[-1])
+
+
+def cycles(header, netlist, skews_ps, vdd, folder, name, step=STEP):
+    """Runs one transient after a cycle that settles the power-up state. Returns for each cycle early, the clock
+    skew at the flops and both clock-to-q delays.
+
+    ngspice can stop one ulp short of a source breakpoint and end on a step that is too small. The run is then
+    repeated with a slightly shorter maximum step, which moves the time points off the breakpoint."""
+    for attempt in range(3):
+        try:
+            result = spice.run(deck(header, netlist, [0.0, *skews_ps], vdd, step * 0.97 ** attempt), folder, name,
+                               minutes=20)
+            break
+        except spice.SimulationError:
+            log = Path(folder) / f"{name}.log"
+            if attempt == 2 or not log.exists() or "Timestep too small" not in log.read_text(errors="replace"):
+                raise
+    rows = []
+    for cycle in range(1, len(skews_ps) + 1):
+        value = {key: _measure(result["log"], f"{key}{cycle}") for key in ("early", "fbclk", "refclk", "fbq", "refq")}
+        rows.append({"early": value["early"] > vdd / 2,
+                     "skew_ps": (value["fbclk"] - value["refclk"]) * 1e12,
+                     "fb_clk_q_ps": (value["fbq"] - value["fbclk"]) * 1e12,
+                     "ref_clk_q_ps": (value["refq"] - value["refclk"]) * 1e12})
+    return rows, result["cpu_s"]
+
+
+def offset(seed, corner=None, folder="build/detector/offset", step=STEP, header=None, netlist=None):
+    """Timing offset in ps at which early flips, positive when the loop settles with fb late, and the CPU seconds.
+
+    seed None leaves the devices without mismatch. Each round tests POINTS skews in one transient."""
+    header = header if header is not None else spice.header(corner)
+    netlist = netlist if netlist is not None else spice.netlist([*CELLS, DRIVER])
+    if seed is not None:
+        netlist = with_mismatch(netlist, seed)
+    vdd = spice.corner_values(corner)["vdd"]
+    low, high, cpu, shift = -SPAN_PS / 2, SPAN_PS / 2, 0.0, []
+    for round_index in range(ROUNDS):
+        skews = [low + (high - low) * (index + 1) / (POINTS + 1) for index in range(POINTS)]
+        rows, seconds = cycles(header, netlist, skews, vdd, folder, f"seed{seed}_round{round_index}", step)
+        cpu += seconds
+        shift += [row["skew_ps"] - skew for row, skew in zip(rows, skews)]
+        decisions = [row["early"] for row in rows]
+        bounds = [low, *skews, high]
+        flip = next((index for index, early in enumerate(decisions) if not early), POINTS)
+        if round_index == 0 and len(set(decisions)) == 1:
+            raise OffsetError(f"seed {seed}: early is {int(decisions[0])} over the whole span")
+        low, high = bounds[flip], bounds[flip + 1]
+    return (low + high) / 2 + float(np.mean(shift)), cpu
+
+
+def offsets(seeds=range(1, 9), corner=None, folder="build/detector/offset", step=STEP):
+    """Worst and rms offset over the seeds, the offset without mismatch, and the CPU seconds."""
+    header, netlist = spice.header(corner), spice.netlist([*CELLS, DRIVER])
+    systematic, cpu = offset(None, corner, folder, step, header, netlist)
+    values = []
+    for seed in seeds:
+        value, seconds = offset(seed, corner, folder, step, header, netlist)
+        values.append(value)
+        cpu += seconds
+    values = np.array(values)
+    return {"offset_systematic_ps": systematic, "offset_worst_ps": float(values[np.argmax(np.abs(values))]),
+            "offset_rms_ps": float(np.sqrt(np.mean(values ** 2))), "offsets_ps": values.tolist(), "cpu_s": cpu}
+
+
+def sign_check(corner=None, folder="build/detector/sign", skew_ps=10.0):
+    """Cycles with fb early by skew_ps, then late by skew_ps. Returns the wrong decisions and the cycle rows."""
+    header, netlist = spice.header(corner), spice.netlist([*CELLS, DRIVER])
+    vdd = spice.corner_values(corner)["vdd"]
+    rows, _ = cycles(header, netlist, [-skew_ps, skew_ps, -skew_ps, skew_ps], vdd, folder, "sign")
+    errors = sum(row["early"] != (skew < 0) for row, skew in zip(rows, [-skew_ps, skew_ps] * 2))
+    return errors, rows
