@@ -1,6 +1,6 @@
 module menhir_logic #(
   parameter int FRACTION = 8,
-  parameter int PROPORTIONAL_ACQUIRE = 256,
+  parameter int PROPORTIONAL_ACQUIRE = 768,
   parameter int INTEGRAL_ACQUIRE = 16,
   parameter int PROPORTIONAL_TRACK = 26,
   parameter int INTEGRAL_TRACK = 1,
