@@ -24,19 +24,28 @@ class OffsetError(RuntimeError):
 
 
 def with_mismatch(text, seed, sigma=SIGMA_V):
-    """Adds a threshold offset to every device of the detector cells, drawn from the seed in file order."""
-    generator = np.random.default_rng(seed)
-    lines, cell = [], None
-    for line in text.splitlines():
+    """The netlist with a threshold offset on every device of the detector cells.
+
+    The draws go cell by cell in CELLS order and then in file order, so a seed gives the same offsets whatever
+    order the cells have in the netlist."""
+    lines = text.splitlines()
+    devices = {cell: [] for cell in CELLS}
+    cell = None
+    for number, line in enumerate(lines):
         head = line.split()
         if head and head[0].lower() == ".subckt":
             cell = head[1] if head[1] in CELLS else None
         elif head and head[0].lower() == ".ends":
             cell = None
-        elif cell and head and head[0][0] in "Nn" and "delvtrand" not in line:
-            device, _, comment = line.partition(" $ ")
-            line = f"{device} delvtrand={generator.normal(0.0, sigma):.6f}" + (f" $ {comment}" if comment else "")
-        lines.append(line)
+        elif cell and head and head[0][0] in "Nn":
+            devices[cell].append(number)
+    generator = np.random.default_rng(seed)
+    for cell in CELLS:
+        for number, value in zip(devices[cell], generator.normal(0.0, sigma, len(devices[cell]))):
+            device, _, comment = lines[number].partition(" $ ")
+            if "delvtrand" in device:
+                raise OffsetError(f"{cell} already carries a threshold offset")
+            lines[number] = f"{device} delvtrand={value:.6f}" + (f" $ {comment}" if comment else "")
     return "\n".join(lines) + "\n"
 
 
@@ -53,9 +62,8 @@ def _pwl(edges, vdd, level=1.0, rise=15e-12):
 def deck(header, netlist, skews_ps, vdd, step=STEP):
     """One transient with a reference cycle per skew. A positive skew puts the feedback clock edge late.
 
-    Every source has a series resistor, because a current step in an ideal source's branch at a breakpoint can
-    end the transient with a step of 1e-24 s. The drivers are spine segments, which invert, so every source is written inverted. The supply ramps up from
-    zero because the operating point of the latches does not converge."""
+    The drivers are spine segments, which invert, so every source is written inverted. The supply ramps up from
+    zero and the run skips the operating point, which does not converge with the latches in it."""
     dco, data, reference, samples = [], [], [], []
     for cycle, skew in enumerate(skews_ps):
         edge = FIRST_EDGE + cycle * REFERENCE_PERIOD
@@ -82,12 +90,9 @@ def deck(header, netlist, skews_ps, vdd, step=STEP):
         f"Vdco dcosrc 0 PWL({_pwl(dco, vdd)})",
         f"Vdata datasrc 0 PWL({_pwl(data, vdd)})",
         f"Vref refsrc 0 PWL({_pwl(reference, vdd)})",
-        "Rdco dcosrc dcoin {200*res_scale}",
-        "Rdata datasrc datain {200*res_scale}",
-        "Rref refsrc refin {200*res_scale}",
-        "Xdco dcoin fbclk vdd vss spine_segment",
-        "Xdata datain fbd vdd vss spine_segment",
-        "Xref refin refclk vdd vss spine_segment",
+        "Xdco dcosrc fbclk vdd vss spine_segment",
+        "Xdata datasrc fbd vdd vss spine_segment",
+        "Xref refsrc refclk vdd vss spine_segment",
         "Xfb fbd fbclk fbq vdd vss fb_retime",
         "Xrr refclk refq vdd vss ref_retime",
         "Xpd refq fbq early vdd vss bbpd",
@@ -134,15 +139,13 @@ def cycles(header, netlist, skews_ps, vdd, folder, name, step=STEP):
     return rows, result["cpu_s"]
 
 
-def offset(seed, corner=None, folder="build/detector/offset", step=STEP, header=None, netlist=None):
+def offset(header, netlist, vdd, folder, seed=None, step=STEP):
     """Timing offset in ps at which early flips, positive when the loop settles with fb late, and the CPU seconds.
 
-    seed None leaves the devices without mismatch. Each round tests POINTS skews in one transient."""
-    header = header if header is not None else spice.header(corner)
-    netlist = netlist if netlist is not None else spice.netlist([*CELLS, DRIVER])
+    seed None leaves the devices without mismatch. Each round tests POINTS skews in one transient and keeps the
+    interval between the last early decision and the first late one."""
     if seed is not None:
         netlist = with_mismatch(netlist, seed)
-    vdd = spice.corner_values(corner)["vdd"]
     low, high, cpu, shift = -SPAN_PS / 2, SPAN_PS / 2, 0.0, []
     for round_index in range(ROUNDS):
         skews = [low + (high - low) * (index + 1) / (POINTS + 1) for index in range(POINTS)]
@@ -150,32 +153,29 @@ def offset(seed, corner=None, folder="build/detector/offset", step=STEP, header=
         cpu += seconds
         shift += [row["skew_ps"] - skew for row, skew in zip(rows, skews)]
         decisions = [row["early"] for row in rows]
-        bounds = [low, *skews, high]
-        flip = next((index for index, early in enumerate(decisions) if not early), POINTS)
         if round_index == 0 and len(set(decisions)) == 1:
             raise OffsetError(f"seed {seed}: early is {int(decisions[0])} over the whole span")
+        bounds = [low, *skews, high]
+        flip = next((index for index, early in enumerate(decisions) if not early), POINTS)
         low, high = bounds[flip], bounds[flip + 1]
     return (low + high) / 2 + float(np.mean(shift)), cpu
 
 
-def offsets(seeds=range(1, 9), corner=None, folder="build/detector/offset", step=STEP):
-    """Worst and rms offset over the seeds, the offset without mismatch, and the CPU seconds."""
-    header, netlist = spice.header(corner), spice.netlist([*CELLS, DRIVER])
-    systematic, cpu = offset(None, corner, folder, step, header, netlist)
+def over_seeds(header, netlist, vdd, folder, seeds=range(1, 9), step=STEP):
+    """Offset without mismatch (systematic), and the worst and rms offset over the seeds, all in ps."""
+    systematic, cpu = offset(header, netlist, vdd, folder, None, step)
     values = []
     for seed in seeds:
-        value, seconds = offset(seed, corner, folder, step, header, netlist)
+        value, seconds = offset(header, netlist, vdd, folder, seed, step)
         values.append(value)
         cpu += seconds
     values = np.array(values)
-    return {"offset_systematic_ps": systematic, "offset_worst_ps": float(values[np.argmax(np.abs(values))]),
-            "offset_rms_ps": float(np.sqrt(np.mean(values ** 2))), "offsets_ps": values.tolist(), "cpu_s": cpu}
+    return {"systematic_ps": systematic, "worst_ps": float(values[np.argmax(np.abs(values))]),
+            "rms_ps": float(np.sqrt(np.mean(values ** 2))), "offsets_ps": values.tolist(), "cpu_s": cpu}
 
 
-def sign_check(corner=None, folder="build/detector/sign", skew_ps=10.0):
-    """Cycles with fb early by skew_ps, then late by skew_ps. Returns the wrong decisions and the cycle rows."""
-    header, netlist = spice.header(corner), spice.netlist([*CELLS, DRIVER])
-    vdd = spice.corner_values(corner)["vdd"]
-    rows, _ = cycles(header, netlist, [-skew_ps, skew_ps, -skew_ps, skew_ps], vdd, folder, "sign")
-    errors = sum(row["early"] != (skew < 0) for row, skew in zip(rows, [-skew_ps, skew_ps] * 2))
-    return errors, rows
+def sign_check(header, netlist, vdd, folder, skew_ps=10.0):
+    """Cycles with fb early by skew_ps, then late by skew_ps, twice. Returns the wrong decisions and the rows."""
+    skews = [-skew_ps, skew_ps] * 2
+    rows, _ = cycles(header, netlist, skews, vdd, folder, "sign")
+    return sum(row["early"] != (skew < 0) for row, skew in zip(rows, skews)), rows
