@@ -40,6 +40,7 @@ def deck(corner, values, ratio, clock_hz, release, stop, name):
 {spice.header(corner)}
 {cells()}
 vsupply vdd 0 {vdd}
+vdivider vddmmd 0 {vdd}
 vground vss 0 0
 
 * clock through a real driver
@@ -53,7 +54,7 @@ xdrive2 middle clk vdd vss spine_segment
 vreset bridge vss pwl(0 {vdd} {release:.6e} {vdd} {release + EDGE:.6e} 0)
 rreset bridge rst {{1k*res_scale}}
 
-xmmd clk r0 r1 r2 r3 r4 rst out vdd vss mmd
+xmmd clk r0 r1 r2 r3 r4 rst out vddmmd vss mmd
 xretime out clk q vdd vss fb_retime
 
 * start from zero with the divider in reset, because the operating point fails to converge at ff_cold
@@ -67,6 +68,7 @@ wrdata {name}_clk.txt v(clk)
 wrdata {name}_out.txt v(out)
 wrdata {name}_q.txt v(q)
 wrdata {name}_rst.txt v(rst)
+wrdata {name}_supply.txt i(vdivider)
 .endc
 .end
 """
@@ -77,7 +79,7 @@ def simulate(corner, values, folder, name, ratio, clock_hz, periods):
     release = (START_CYCLES + 0.5) * period + RELEASE_DELAY + DRIVER_DELAY
     stop = release + (ratio * (periods + 1) + 1) * period
     result = spice.run(deck(corner, values, ratio, clock_hz, release, stop, name), folder, name, minutes=20)
-    waves = {signal: measure.read_wrdata(folder / f"{name}_{signal}.txt") for signal in ("clk", "out", "q", "rst")}
+    waves = {signal: measure.read_wrdata(folder / f"{name}_{signal}.txt") for signal in ("clk", "out", "q", "rst", "supply")}
     return result, waves
 
 
@@ -96,6 +98,15 @@ def counts(waves, threshold):
             raise ValueError(f"{inside.size} output falling edges in the period from {start:.4e} s")
         duty.append((inside[0] - start) / (stop - start))
     return edges, numpy.array(duty)
+
+
+def power(values, waves, threshold):
+    """Divider supply power averaged over the whole output periods after the first output rise."""
+    rises = measure.rising_edges(*waves["out"], threshold)
+    time, current = waves["supply"]
+    inside = (time >= rises[0]) & (time <= rises[-1])
+    charge = numpy.trapezoid(current[inside], time[inside])
+    return -values["vdd"] * charge / (rises[-1] - rises[0])
 
 
 def realign(values, waves, threshold, ratio, clock_hz):
@@ -135,6 +146,7 @@ def main():
             error, offset = realign(values, waves, threshold, ratio, clock_hz)
             print(f"{name}: ratio {ratio} at {clock_hz / 1e9:g} GHz, release {offset * 1e12:.1f} ps after the clock edge,"
                   f" retimed edge {error * 1e12:+.1f} ps from one reference period later,"
+                  f" divider power {power(values, waves, threshold) * 1e3:.3f} mW,"
                   f" {result['cpu_s']:.1f} CPU s, {result['points']} points", file=log)
             continue
         edges, duty = counts(waves, threshold)
@@ -143,7 +155,7 @@ def main():
         miscounts += int(numpy.count_nonzero(edges != ratio))
         duties += list(duty)
         print(f"{name}: counts {' '.join(str(count) for count in edges)}, duty {100 * duty.min():.1f} to"
-              f" {100 * duty.max():.1f}%, {result['cpu_s']:.1f} CPU s, {result['points']} points", file=log)
+              f" {100 * duty.max():.1f}%, divider power {power(values, waves, threshold) * 1e3:.3f} mW, {result['cpu_s']:.1f} CPU s, {result['points']} points", file=log)
     print(f"total: {cpu:.1f} CPU s, {points} points", file=log)
     log.close()
 

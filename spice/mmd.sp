@@ -53,11 +53,11 @@ Nfn2 half q2 vss vss nmos_lvt l=20n nfin=1 $ slow edges are fine, the reset land
 * output stage
 Nop out set vdd vdd pmos_lvt l=20n nfin=2 $ drives the retime flop input and the reset stack, the timing edge
 Nor out rstc vss vss nmos_lvt l=20n nfin=1 $ reset needs no speed
-Nlo1 out q2 sl1 vss nmos_lvt l=20n nfin=1 $ resets out below ratio 16
-Nlo2 sl1 r4b vss vss nmos_lvt l=20n nfin=1 $ resets out below ratio 16
-Nhi1 out half sh1 vss nmos_lvt l=20n nfin=1 $ resets out from ratio 16
-Nhi2 sh1 q3 sh2 vss nmos_lvt l=20n nfin=1 $ resets out from ratio 16
-Nhi3 sh2 r4 vss vss nmos_lvt l=20n nfin=1 $ resets out from ratio 16
+Nlo1 out r4b sl1 vss nmos_lvt l=20n nfin=1 $ static control next to out, so the idle path shares no charge with it
+Nlo2 sl1 q2 vss vss nmos_lvt l=20n nfin=1 $ resets out below ratio 16
+Nhi1 out r4 sh1 vss nmos_lvt l=20n nfin=1 $ static control next to out, so the idle path shares no charge with it
+Nhi2 sh1 half sh2 vss nmos_lvt l=20n nfin=1 $ half also rises at the set, while the set device still drives out
+Nhi3 sh2 q3 vss vss nmos_lvt l=20n nfin=1 $ resets out from ratio 16
 
 csl sl vss {0.15f*cap_scale*wire_scale}
 cen en vss {0.15f*cap_scale*wire_scale}
