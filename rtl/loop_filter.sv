@@ -18,10 +18,13 @@ module loop_filter #(
 );
 
   localparam int WIDTH = CODE_BITS + FRACTION;
+  localparam int AVERAGE_SHIFT = 4;
   localparam int SUM_BITS = WIDTH + 2;
   localparam logic signed [SUM_BITS-1:0] TOP = (1 <<< WIDTH) - 1;
 
   logic [WIDTH-1:0] integral, integral_next;
+  logic [WIDTH+AVERAGE_SHIFT-1:0] average;
+  logic tracking_before, shift;
   logic [GAIN_BITS-1:0] proportional_gain, integral_gain;
   logic signed [SUM_BITS-1:0] integral_step, proportional_step, integral_sum, code_sum;
 
@@ -46,13 +49,25 @@ module loop_filter #(
 
   assign code = enable ? clamp(code_sum) : integral;
 
+  // the tracking gear starts from the averaged integral, because the acquisition limit cycle leaves the
+  // integral itself up to a few tenths of an LSB off, which the slow tracking integral takes long to remove
+  assign shift = tracking && !tracking_before;
+
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
       integral <= '0;
-    else if (load)
-      integral <= {preset, {FRACTION{1'b0}}};
-    else if (enable)
-      integral <= integral_next;
+      average <= '0;
+      tracking_before <= 1'b0;
+    end else begin
+      tracking_before <= tracking;
+      if (load) begin
+        integral <= {preset, {FRACTION{1'b0}}};
+        average <= {preset, {FRACTION + AVERAGE_SHIFT{1'b0}}};
+      end else if (enable) begin
+        integral <= shift ? average[WIDTH+AVERAGE_SHIFT-1:AVERAGE_SHIFT] : integral_next;
+        average <= average + (WIDTH + AVERAGE_SHIFT)'(integral) - (average >> AVERAGE_SHIFT);
+      end
+    end
   end
 
 endmodule
