@@ -84,20 +84,15 @@ def simulate(corner, values, folder, name, ratio, clock_hz, periods):
 
 
 def counts(waves, threshold):
-    """Input rising edges in each output period, and the output duty of each period, from the first output rise."""
+    """Input rising edges and output falling edges in each output period, from the first output rise."""
     clock = measure.rising_edges(*waves["clk"], threshold)
     rises = measure.rising_edges(*waves["out"], threshold)
     falls = measure.falling_edges(*waves["out"], threshold)
     if rises.size < 2:
         raise ValueError(f"{rises.size} output rising edges")
     edges = numpy.diff(numpy.searchsorted(clock, rises))
-    duty = []
-    for start, stop in zip(rises[:-1], rises[1:]):
-        inside = falls[(falls > start) & (falls < stop)]
-        if inside.size != 1:
-            raise ValueError(f"{inside.size} output falling edges in the period from {start:.4e} s")
-        duty.append((inside[0] - start) / (stop - start))
-    return edges, numpy.array(duty)
+    inside = numpy.diff(numpy.searchsorted(falls, rises))
+    return edges, inside
 
 
 def power(values, waves, threshold):
@@ -142,20 +137,21 @@ def main():
     for (name, ratio, clock_hz, periods), (result, waves) in runs:
         cpu += result["cpu_s"]
         points += result["points"]
+        edges, falls = counts(waves, threshold)
+        line = f"{name}: ratio {ratio} at {clock_hz / 1e9:g} GHz, counts {' '.join(str(count) for count in edges)}"
         if name == "realign":
             error, offset = realign(values, waves, threshold, ratio, clock_hz)
-            print(f"{name}: ratio {ratio} at {clock_hz / 1e9:g} GHz, release {offset * 1e12:.1f} ps after the clock edge,"
-                  f" retimed edge {error * 1e12:+.1f} ps from one reference period later,"
-                  f" divider power {power(values, waves, threshold) * 1e3:.3f} mW,"
-                  f" {result['cpu_s']:.1f} CPU s, {result['points']} points", file=log)
-            continue
-        edges, duty = counts(waves, threshold)
-        if edges.size < PERIODS:
-            raise ValueError(f"{name}: {edges.size} output periods, {PERIODS} needed")
-        miscounts += int(numpy.count_nonzero(edges != ratio))
-        duties += list(duty)
-        print(f"{name}: counts {' '.join(str(count) for count in edges)}, duty {100 * duty.min():.1f} to"
-              f" {100 * duty.max():.1f}%, divider power {power(values, waves, threshold) * 1e3:.3f} mW, {result['cpu_s']:.1f} CPU s, {result['points']} points", file=log)
+            line += (f", release {offset * 1e12:.1f} ps after the clock edge,"
+                     f" retimed edge {error * 1e12:+.1f} ps from one reference period later")
+        else:
+            # a period with a stray output edge counts as missed, and so does a period that never came
+            miscounts += int(numpy.count_nonzero((edges != ratio) | (falls != 1))) + max(0, periods - edges.size)
+            duty = measure.duty_cycle(*waves["out"], threshold, minimum=periods)
+            duties.append(duty)
+            line += f", duty {100 * duty:.2f}%"
+        line += (f", divider power {power(values, waves, threshold) * 1e3:.3f} mW,"
+                 f" {result['cpu_s']:.1f} CPU s, {result['points']} points")
+        print(line, file=log)
     print(f"total: {cpu:.1f} CPU s, {points} points", file=log)
     log.close()
 
