@@ -28,6 +28,7 @@ Nip m2in m2inb vdd vdd pmos_lvt l=20n nfin=1 $ loads only the third cell's modul
 Nin m2in m2inb vss vss nmos_lvt l=20n nfin=1 $ loads only the third cell's modulus flop
 
 * divide-by-2/3 chain
+* reset holds every out low and every modout high, the state just after m0 rises, so m0 first rises on the ratio-th clock edge after release
 x0 gclk m1 r0 rstc m0 q0 vdd vss tspc23
 x1 q0 m2 r1 rstc m1 q1 vdd vss tspc23
 x2 q1 m2in r2 rstc m2 q2 vdd vss tspc23
@@ -44,20 +45,21 @@ Nsa set arm ss vss nmos_lvt l=20n nfin=2 $ two-high stack
 Nsm ss m1 vss vss nmos_lvt l=20n nfin=2 $ two-high stack
 
 * output reset
-* near half the ratio: the third cell's rise below 16, the second cell's fall while the last cell is high from 16
+* out falls near half the ratio, on the rise of q2 below 16 and on the fall of q1 while q3 is high from 16
 Nfp sf q1 vdd vdd pmos_lvt l=20n nfin=1 $ slow edges are fine, the reset lands mid-cycle
 Nfq half q2 sf vdd pmos_lvt l=20n nfin=1 $ slow edges are fine, the reset lands mid-cycle
 Nfn1 half q1 vss vss nmos_lvt l=20n nfin=1 $ slow edges are fine, the reset lands mid-cycle
 Nfn2 half q2 vss vss nmos_lvt l=20n nfin=1 $ slow edges are fine, the reset lands mid-cycle
 
 * output stage
+* out is held only by its own capacitance between set and reset, so each reset stack has its static control next to out
 Nop out set vdd vdd pmos_lvt l=20n nfin=2 $ drives the retime flop input and the reset stack, the timing edge
 Nor out rstc vss vss nmos_lvt l=20n nfin=1 $ reset needs no speed
-Nlo1 out r4b sl1 vss nmos_lvt l=20n nfin=1 $ static control next to out, so the idle path shares no charge with it
-Nlo2 sl1 q2 vss vss nmos_lvt l=20n nfin=1 $ resets out below ratio 16
-Nhi1 out r4 sh1 vss nmos_lvt l=20n nfin=1 $ static control next to out, so the idle path shares no charge with it
-Nhi2 sh1 half sh2 vss nmos_lvt l=20n nfin=1 $ half also rises at the set, while the set device still drives out
-Nhi3 sh2 q3 vss vss nmos_lvt l=20n nfin=1 $ resets out from ratio 16
+Nlo1 out r4b sl1 vss nmos_lvt l=20n nfin=1 $ single fin, the reset lands mid-cycle
+Nlo2 sl1 q2 vss vss nmos_lvt l=20n nfin=1 $ single fin, the reset lands mid-cycle
+Nhi1 out r4 sh1 vss nmos_lvt l=20n nfin=1 $ single fin, the reset lands mid-cycle
+Nhi2 sh1 half sh2 vss nmos_lvt l=20n nfin=1 $ single fin, half also rises at the set while the set device still drives out
+Nhi3 sh2 q3 vss vss nmos_lvt l=20n nfin=1 $ single fin, the reset lands mid-cycle
 
 csl sl vss {0.15f*cap_scale*wire_scale}
 cen en vss {0.15f*cap_scale*wire_scale}

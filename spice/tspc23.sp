@@ -1,11 +1,11 @@
 .subckt tspc23 clk modin p rst modout out vdd vss
 * toggle flop, next out = not (out or (modout and p))
 Npq sa out vdd vdd pmos_lvt l=20n nfin=2 $ top of a three-high stack that must charge a within half a 5 GHz cycle
-Npm sb modout sa vdd pmos_lvt l=20n nfin=1 $ one fin keeps the charge that sb couples into a small
-Npp sb p sa vdd pmos_lvt l=20n nfin=1 $ one fin keeps the charge that sb couples into a small
-Npc a clk sb vdd pmos_lvt l=20n nfin=2 $ clock next to a, so the stack above is charged when clk falls
+Npm sb modout sa vdd pmos_lvt l=20n nfin=1 $ one fin, so little charge couples from sb into a when out falls
+Npp sb p sa vdd pmos_lvt l=20n nfin=1 $ one fin, so little charge couples from sb into a when out falls
+Npc a clk sb vdd pmos_lvt l=20n nfin=2 $ two fins like the top device, clock next to a
 Nnq a out vss vss nmos_lvt l=20n nfin=1 $ a single device is fast enough to pull a low
-Nnp a p sc vss nmos_lvt l=20n nfin=2 $ static p next to a, so the rise of modout does not couple into a
+Nnp a p sc vss nmos_lvt l=20n nfin=2 $ two-high stack with the static p next to a, so the rise of modout does not couple into a
 Nnm sc modout vss vss nmos_lvt l=20n nfin=2 $ two-high stack, twice the single device
 
 Npb b clk vdd vdd pmos_lvt l=20n nfin=2 $ precharges b in half a 5 GHz cycle
