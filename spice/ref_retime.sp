@@ -30,7 +30,7 @@ Npv v u vdd vdd pmos_lvt l=20n nfin=1 $ squares the slow ramp
 Nnv v u vss vss nmos_lvt l=20n nfin=1 $ squares the slow ramp
 Npr rst v vdd vdd pmos_lvt l=20n nfin=1 $ drives the reset gate
 Nnr2 rst v vss vss nmos_lvt l=20n nfin=1 $ drives the reset gate
-cw u vss {12f*cap_scale} $ sets the pulse to about 300 ps at tt
+cw u vss {18f*cap_scale} $ sets the pulse to about 400 ps at tt
 
 cx x vss {0.15f*cap_scale*wire_scale}
 ca a vss {0.15f*cap_scale*wire_scale}
