@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import subprocess
+import sys
+import time
+import traceback
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from menhir import dcosweep, measure, spice  # noqa: E402
+
+TARGETS = (3.0e9, 4.0e9, 4.5e9)
+REACH = (3.0e9, 4.5e9)
+BANDS, FINES = 32, 64
+CHECK_CODE = (16, 32)
+LOW_CODE, HIGH_CODE = (0, 0), (BANDS - 1, FINES - 1)
+FIGURES = ("f_low_ghz", "f_high_ghz", "overlap_pct", "fine_ratio", "startup_low", "startup_high")
+
+# the fine range spans about 1.4 coarse steps, used only to place the first dwell estimates
+FINE_SPAN = 1.4
+
+# a fifth of the smallest fine step expected at any corner
+AGREEMENT = 2e-4
+
+
+class Log:
+    def __init__(self, path):
+        self.file = path.open("w")
+
+    def __call__(self, text=""):
+        self.file.write(text + "\n")
+        self.file.flush()
+        print(text, file=sys.stderr, flush=True)
+
+
+def version():
+    try:
+        commit = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h", "--", "spice"],
+                                capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--", "spice"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (no git)"
+    return commit + (" with uncommitted changes" if changed else "")
+
+
+def between(low, high, positions):
+    """Frequencies at fractional positions between two measured ones, linear in period."""
+    return [1 / (1 / low + (1 / high - 1 / low) * position) for position in positions]
+
+
+def oscillation(outcome, vdd, settle=3e-9):
+    """Frequency after power-up, or None when the out node does not swing rail to rail at least 8 times."""
+    time, voltage = outcome["time"], outcome["voltage"]
+    late = time >= settle
+    if voltage[late].min() > 0.1 * vdd or voltage[late].max() < 0.9 * vdd:
+        return None
+    edges = measure.rising_edges(time[late], voltage[late], vdd / 2)
+    if edges.size < 9:
+        return None
+    return measure.frequency(time, voltage, vdd / 2, start=settle)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="dco frequency against band and fine code")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--parallel", type=int, default=2)
+    arguments = parser.parse_args()
+    if "SIGNOFF_DIR" in os.environ:
+        folder, corner = Path(os.environ["SIGNOFF_DIR"]), None
+    else:
+        folder, corner = ROOT / "build" / "ring" / arguments.corner, arguments.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    log = Log(folder / "ring.log")
+    try:
+        figures = measure_ring(folder, corner, arguments.corner, arguments.parallel, log)
+    except Exception:
+        log(traceback.format_exc())
+        log("ring bench failed")
+        return 1
+    for name in FIGURES:
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
+def measure_ring(folder, corner, name, parallel, log):
+    started = time.time()
+    values = spice.corner_values(corner)
+    vdd = values["vdd"]
+    log(f"corner {name}: " + ", ".join(f"{key} {value}" for key, value in values.items()))
+    log(f"oscillator version {version()}")
+
+    # time step
+    check = dcosweep.converge(CHECK_CODE, folder / "check", corner, parallel=parallel)
+    log(f"time step {check['step'] * 1e12:g} ps at code {CHECK_CODE}: {check['f_step'] / 1e9:.6f} GHz against"
+        f" {check['f_half'] / 1e9:.6f} GHz at half the step ({check['error']:.4%})")
+    for failure in check["failures"]:
+        log(f"  rejected: {failure}")
+    runs = list(check["runs"])
+
+    # power-up at the code ends
+    outcomes = dcosweep.power_up([LOW_CODE, HIGH_CODE], folder / "power_up", corner, check, parallel=parallel)
+    runs += outcomes
+    starts = [oscillation(outcome, vdd) for outcome in outcomes]
+    figures = {}
+    for label, code, found in zip(("low", "high"), (LOW_CODE, HIGH_CODE), starts):
+        figures[f"startup_{label}"] = int(found is not None)
+        log(f"power-up at {code}: " + (f"oscillates at {found / 1e9:.4f} GHz" if found else "no oscillation"))
+    low_guess = starts[0] or check["f_step"] / 2.5
+    high_guess = starts[1] or check["f_step"] * 1.5
+
+    # band ends
+    codes = [(band, fine) for band in range(BANDS) for fine in (0, FINES - 1)]
+    positions = [(band + FINE_SPAN * fine / (FINES - 1)) / (BANDS - 1 + FINE_SPAN) for band, fine in codes]
+    ends = dcosweep.sweep(codes, folder / "bands", corner, periods=8, settle=4, margin=0.7, check=check,
+                          estimates=between(low_guess, high_guess, positions), parallel=parallel)
+    runs += ends["runs"]
+    table = dict(zip(codes, ends["frequencies"]))
+    log()
+    log("band  fine 0 GHz  fine 63 GHz  fine range %")
+    ranges = {}
+    for band in range(BANDS):
+        bottom, top = table[(band, 0)], table[(band, FINES - 1)]
+        ranges[band] = (min(bottom, top), max(bottom, top))
+        log(f"{band:4d}  {bottom / 1e9:10.4f}  {top / 1e9:11.4f}  {(top / bottom - 1) * 100:12.2f}")
+
+    # bands for the targets
+    chosen = {}
+    for target in TARGETS:
+        holders = [band for band, (low, high) in ranges.items() if low <= target <= high]
+        if holders:
+            band = min(holders, key=lambda band: abs(target - sum(ranges[band]) / 2))
+            log(f"{target / 1e9:.1f} GHz is held by bands {holders}, band {band} is nearest to mid-range")
+        else:
+            band = min(ranges, key=lambda band: max(ranges[band][0] - target, target - ranges[band][1]))
+            log(f"{target / 1e9:.1f} GHz is held by no band, band {band} is nearest and stands in for it")
+        chosen[target] = band
+
+    # fine staircases
+    bands = sorted(set(chosen.values()))
+    codes = [(band, fine) for band in bands for fine in range(FINES)]
+    estimates = []
+    for band in bands:
+        estimates += between(table[(band, 0)], table[(band, FINES - 1)], np.arange(FINES) / (FINES - 1))
+    fine = dcosweep.sweep(codes, folder / "fine", corner, periods=16, settle=4, margin=0.9, check=check,
+                          estimates=estimates, parallel=parallel)
+    runs += fine["runs"]
+    ratios = {}
+    for index, band in enumerate(bands):
+        values = fine["frequencies"][index * FINES:(index + 1) * FINES]
+        log()
+        log(f"band {band}")
+        log("fine  GHz        step MHz")
+        for code, value in enumerate(values):
+            step = f"{(value - values[code - 1]) / 1e6:9.3f}" if code else ""
+            log(f"{code:4d}  {value / 1e9:.6f}  {step}")
+        for code in (0, FINES - 1):
+            error = values[code] / table[(band, code)] - 1
+            log(f"fine {code} against the band ends: {error:+.4%}")
+            if abs(error) > AGREEMENT:
+                raise ValueError(f"band {band} fine {code} differs by {error:+.4%} between the two staircases,"
+                                 " so the code has not settled")
+        ratios[band] = measure.fine_ratio(values)
+        steps = measure.fine_steps(values)
+        log(f"fine steps {steps.min() / 1e6:.3f} to {steps.max() / 1e6:.3f} MHz, ratio {ratios[band]:.4f}")
+        table.update(zip([(band, code) for code in range(FINES)], values))
+
+    # figures
+    low_band = [value for (band, _), value in table.items() if band == 0]
+    high_band = [value for (band, _), value in table.items() if band == BANDS - 1]
+    figures["f_low_ghz"] = min(low_band) / 1e9
+    figures["f_high_ghz"] = max(high_band) / 1e9
+    overlaps = []
+    for band in range(BANDS - 1):
+        pair = [ranges[band], ranges[band + 1]]
+        if all(high >= REACH[0] and low <= REACH[1] for low, high in pair):
+            shared = min(high for _, high in pair) - max(low for low, _ in pair)
+            wider = max(high - low for low, high in pair)
+            overlaps.append((shared / wider * 100, band))
+    if not overlaps:
+        raise ValueError("no two adjacent bands reach into 3.0 to 4.5 GHz")
+    figures["overlap_pct"], band = min(overlaps)
+    log()
+    log(f"smallest overlap between bands {band} and {band + 1}")
+    figures["fine_ratio"] = max(ratios.values())
+
+    # cost
+    log()
+    log("run                          codes  CPU s  time points  device-steps")
+    for run in runs:
+        log(f"{run['name']:28s} {run['codes']:5d} {run['cpu_s']:6.0f} {run['points']:12d} {run['device_steps']:13.3g}")
+    log(f"{ends['devices']} BSIM-CMG devices, {sum(run['cpu_s'] for run in runs) / 60:.1f} CPU minutes,"
+        f" {(time.time() - started) / 60:.1f} minutes of wall time")
+    for key in FIGURES:
+        log(f"{key} = {figures[key]:.6g}")
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,222 @@
+import math
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from menhir import measure, spice
+
+CELLS = ["ring", "bias", "coarse_bank", "varactor_pair", "fine_bank", "bank_driver", "d2s", "spine_segment"]
+BAND_BITS, FINE_BITS = 5, 6
+RAMP = 100e-12
+EDGE = 20e-12
+
+# the ring supply takes about 15 ns after power-up to settle within 0.01%, so a run holds its first code this long
+LEAD = 20e-9
+SOURCE_OHMS = 1e3
+
+
+def bits(band, fine):
+    if not (0 <= band < 2 ** BAND_BITS and 0 <= fine < 2 ** FINE_BITS):
+        raise ValueError(f"code ({band}, {fine}) out of range")
+    return [band >> index & 1 for index in range(BAND_BITS)] + [fine >> index & 1 for index in range(FINE_BITS)]
+
+
+def count_devices(text):
+    """BSIM-CMG instances under the deck's top level, through every subcircuit level."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split(" $ ")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    bodies, top, current = {}, [], None
+    for line in lines:
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            current = line.split()[1].lower()
+            bodies[current] = []
+        elif word == ".ends":
+            current = None
+        else:
+            (top if current is None else bodies[current]).append(line)
+
+    def devices(body, depth):
+        if depth > 20:
+            raise ValueError("subcircuits nest deeper than 20 levels")
+        total = 0
+        for line in body:
+            kind = line[0].lower()
+            if kind == "n":
+                total += 1
+            elif kind == "x":
+                name = [field for field in line.split()[1:] if "=" not in field][-1].lower()
+                if name not in bodies:
+                    raise ValueError(f"subcircuit {name} not in the deck")
+                total += devices(bodies[name], depth + 1)
+        return total
+
+    return devices(top, 0)
+
+
+def _pwl(points):
+    return "PWL(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
+
+
+def deck(codes, switches, stop, step, corner=None, title="dco staircase"):
+    """One transient of the dco and its spine_segment load, the code changed at each switch time."""
+    vdd = spice.corner_values(corner)["vdd"]
+    lines = [f"* {title}", spice.header(corner), spice.netlist(CELLS), spice.parents("dco"),
+             ".options method=trap",
+             f"Vsupply vdd 0 PWL(0 0 {RAMP:g} {{vdd}})",
+             "Vground vss 0 0"]
+
+    levels = [bits(*code) for code in codes]
+    for line in range(BAND_BITS + FINE_BITS):
+        points = [(0, 0), (RAMP, levels[0][line] * vdd)]
+        for time, before, after in zip(switches, levels, levels[1:]):
+            if before[line] != after[line]:
+                points += [(time, before[line] * vdd), (time + EDGE, after[line] * vdd)]
+        lines += [f"Vcode{line} code{line} 0 {_pwl(points)}",
+                  f"Rcode{line} code{line} d{line} {{{SOURCE_OHMS:g}*res_scale}}"]
+
+    ports = " ".join(f"d{line}" for line in range(BAND_BITS + FINE_BITS))
+    lines += [f"Xdco {ports} out vdd vss dco", "Xload out spine vdd vss spine_segment",
+              ".save v(out)",
+              ".control", "set wr_singlescale", "set numdgt=12",
+              f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+              "wrdata out.txt v(out)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _simulate(job):
+    folder = Path(job["folder"])
+    result = spice.run(job["deck"], folder, "staircase", job["minutes"])
+    time, voltage = measure.read_wrdata(folder / "out.txt")
+    return {"cpu_s": result["cpu_s"], "points": result["points"], "time": time, "voltage": voltage}
+
+
+def _attempt(job):
+    try:
+        return _simulate(job)
+    except spice.SimulationError as error:
+        return {"error": str(error)}
+
+
+def _run_all(jobs, parallel, simulate=_simulate):
+    if parallel <= 1 or len(jobs) == 1:
+        return [simulate(job) for job in jobs]
+    with ProcessPoolExecutor(max_workers=parallel) as pool:
+        return list(pool.map(simulate, jobs))
+
+
+def converge(code, folder, corner=None, step=5e-12, duration=LEAD + 6e-9, settle=LEAD, tries=4, parallel=2,
+             minutes=15):
+    """Halve the step from the given one until a run at the step and one at half of it agree within 0.1%.
+
+    A run that aborts counts as not converged, because the kit's models can stall at a coarse step."""
+    folder = Path(folder)
+    threshold = spice.corner_values(corner)["vdd"] / 2
+    known, failures = {}, []
+    devices = count_devices(deck([code], [], duration, step, corner))
+    for attempt in range(tries):
+        wanted = [value for value in (step, step / 2) if value not in known]
+        jobs = [{"folder": str(folder / f"check_{value * 1e15:.0f}fs"), "minutes": minutes,
+                 "deck": deck([code], [], duration, value, corner, f"dco step check at {value * 1e12:g} ps")}
+                for value in wanted]
+        for value, outcome in zip(wanted, _run_all(jobs, parallel, _attempt)):
+            if "error" not in outcome:
+                outcome["frequency"] = measure.frequency(outcome["time"], outcome["voltage"], threshold,
+                                                         start=settle)
+            known[value] = outcome
+        coarse, fine = known[step], known[step / 2]
+        if "error" in coarse or "error" in fine:
+            failures.append(coarse.get("error") or fine.get("error"))
+        elif abs(coarse["frequency"] / fine["frequency"] - 1) < 1e-3:
+            return {"step": step, "f_step": coarse["frequency"], "f_half": fine["frequency"],
+                    "error": abs(coarse["frequency"] / fine["frequency"] - 1), "failures": failures,
+                    "points_per_step": coarse["points"] / (duration / step), "code": code,
+                    "runs": [{"name": f"check at {value * 1e12:g} ps", "codes": 1, "cpu_s": known[value]["cpu_s"],
+                              "points": known[value]["points"], "device_steps": devices * known[value]["points"]}
+                             for value in sorted(known, reverse=True) if "error" not in known[value]]}
+        else:
+            failures.append(f"{step * 1e12:g} ps reads {coarse['frequency'] / fine['frequency'] - 1:+.3%}"
+                            f" against {step * 0.5e12:g} ps")
+        step /= 2
+    raise spice.SimulationError(f"no step converged after {tries} halvings: " + "; ".join(failures))
+
+
+def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, margin=0.75, check=None,
+          parallel=2, limit=1e8, lead=LEAD, minutes=15):
+    """Frequency at each (band, fine) code from staircase transients of the dco.
+
+    Each code dwells long enough for settle + periods periods at margin times its estimated frequency,
+    and the staircase is split into runs of at most limit device-steps. A jump of more than one band
+    also waits the lead, because the ring supply then settles as slowly as after power-up."""
+    if not codes:
+        raise ValueError("no codes")
+    if periods < 8:
+        raise ValueError("at least 8 periods must be measured at each code")
+    folder = Path(folder)
+    threshold = spice.corner_values(corner)["vdd"] / 2
+
+    if check is None:
+        check = converge(codes[len(codes) // 2], folder, corner, parallel=parallel, minutes=minutes)
+    step = check["step"]
+    if estimates is None:
+        estimates = [check["f_step"]] * len(codes)
+    if len(estimates) != len(codes) or not all(value > 0 for value in estimates):
+        raise ValueError("one positive estimate per code needed")
+    devices = count_devices(deck(codes[:1], [], 1e-9, step, corner))
+
+    gaps = [settle / (margin * value) for value in estimates]
+    for index in range(1, len(codes)):
+        if abs(codes[index][0] - codes[index - 1][0]) > 1:
+            gaps[index] += lead
+    dwells = [gap + (periods + 2) / (margin * value) for gap, value in zip(gaps, estimates)]
+    cost = devices * check["points_per_step"] / step * 1.2
+    if cost * (lead + max(dwells)) > limit:
+        raise ValueError(f"a single code needs over {limit:g} device-steps")
+    first = max(math.ceil(cost * (sum(dwells) + lead) / limit), min(parallel, len(codes)))
+    for count in range(first, len(codes) + 1):
+        edges = np.searchsorted(np.cumsum(dwells), sum(dwells) * np.arange(1, count) / count)
+        groups = [list(group) for group in np.split(np.arange(len(codes)), edges) if len(group)]
+        if all(cost * (lead + sum(dwells[i] for i in group)) <= limit for group in groups):
+            break
+
+    jobs, windows = [], []
+    for number, group in enumerate(groups):
+        starts = lead + np.concatenate([[0], np.cumsum([dwells[i] for i in group])])
+        windows.append([(start + gaps[i] + EDGE, stop)
+                        for i, start, stop in zip(group, starts[:-1], starts[1:])])
+        jobs.append({"folder": str(folder / f"run{number:02d}"), "minutes": minutes,
+                     "deck": deck([codes[i] for i in group], starts[1:-1], starts[-1], step, corner,
+                                  f"dco staircase run {number}")})
+
+    frequencies, runs = [], []
+    for number, (group, window, outcome) in enumerate(zip(groups, windows, _run_all(jobs, parallel))):
+        for index, span in zip(group, window):
+            try:
+                found = measure.staircase_frequencies(outcome["time"], outcome["voltage"], threshold, [span], periods)
+            except ValueError as error:
+                raise ValueError(f"run{number:02d}, code {codes[index]}: {error}") from None
+            frequencies.append(found[0])
+        runs.append({"name": f"run{number:02d}", "first": codes[group[0]], "last": codes[group[-1]],
+                     "codes": len(group), "cpu_s": outcome["cpu_s"], "points": outcome["points"],
+                     "device_steps": devices * outcome["points"]})
+    return {"frequencies": np.array(frequencies), "runs": runs, "step": step, "check": check, "devices": devices}
+
+
+def power_up(codes, folder, corner=None, check=None, duration=8e-9, parallel=2, minutes=15):
+    """The out node after the supply ramps from zero at each code, one run per code."""
+    folder = Path(folder)
+    step = check["step"]
+    jobs = [{"folder": str(folder / f"band{band:02d}_fine{fine:02d}"), "minutes": minutes,
+             "deck": deck([(band, fine)], [], duration, step, corner, f"dco power-up at ({band}, {fine})")}
+            for band, fine in codes]
+    devices = count_devices(jobs[0]["deck"])
+    outcomes = _run_all(jobs, parallel)
+    for (band, fine), outcome in zip(codes, outcomes):
+        outcome.update(name=f"power-up ({band}, {fine})", codes=1, device_steps=devices * outcome["points"])
+    return outcomes
