@@ -14,6 +14,8 @@ Nnr b vss vss vss nmos_lvt l=20n nfin=1 $ held off, keeps the load of the reset 
 Npo qb b vdd vdd pmos_lvt l=20n nfin=2 $ raises qb when b falls
 Nno qb clk z vss nmos_lvt l=20n nfin=3 $ clock on top, so z is already low and the rising q path is one node
 Nnb z b vss vss nmos_lvt l=20n nfin=3 $ same width as the clocked device above
+Npk qb q k vdd pmos_rvt l=20n nfin=1 $ holds qb at the supply while clk is low, so every edge starts from the same level
+Npj k q vdd vdd pmos_rvt l=20n nfin=1 $ stacked to halve the keeper, which the output stage must overcome
 
 * output buffer
 Npq q qb vdd vdd pmos_lvt l=20n nfin=4 $ drives the detector input and the tap in about 6 ps
@@ -27,6 +29,7 @@ cb b vss {0.15f*cap_scale*wire_scale}
 cy y vss {0.15f*cap_scale*wire_scale}
 cqb qb vss {0.15f*cap_scale*wire_scale}
 cz z vss {0.15f*cap_scale*wire_scale}
+ck k vss {0.15f*cap_scale*wire_scale}
 cq q vss {0.15f*cap_scale*wire_scale}
 ct t vss {0.15f*cap_scale*wire_scale}
 .ends

@@ -14,6 +14,8 @@ Nnr b rst vss vss nmos_lvt l=20n nfin=1 $ pulls b low to end the pulse, b then s
 Npo qb b vdd vdd pmos_lvt l=20n nfin=2 $ as in fb_retime
 Nno qb clk z vss nmos_lvt l=20n nfin=3 $ as in fb_retime
 Nnb z b vss vss nmos_lvt l=20n nfin=3 $ as in fb_retime
+Npk qb q k vdd pmos_rvt l=20n nfin=1 $ as in fb_retime
+Npj k q vdd vdd pmos_rvt l=20n nfin=1 $ as in fb_retime
 
 * output buffer
 Npq q qb vdd vdd pmos_lvt l=20n nfin=4 $ as in fb_retime
@@ -38,6 +40,7 @@ cb b vss {0.15f*cap_scale*wire_scale}
 cy y vss {0.15f*cap_scale*wire_scale}
 cqb qb vss {0.15f*cap_scale*wire_scale}
 cz z vss {0.15f*cap_scale*wire_scale}
+ck k vss {0.15f*cap_scale*wire_scale}
 cq q vss {0.15f*cap_scale*wire_scale}
 ct t vss {0.15f*cap_scale*wire_scale}
 cu u vss {0.15f*cap_scale*wire_scale}
