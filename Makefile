@@ -3,7 +3,47 @@ RTL_TESTS := $(wildcard tests/rtl/*.sv)
 COSIM := build/cosim
 LOGIC := build/logic
 
-.PHONY: cosim rtl-test rtl-synth
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+RESULTS := build/results
+
+.PHONY: all build cosim ring loop mmd detector model results unit-test rtl-test rtl-synth test corners plots
+
+all: results
+
+build: cosim
+
+ring:
+	mkdir -p $(RESULTS)
+	python3 benches/ring.py --corner $(CORNER) | tee $(RESULTS)/ring.$(CORNER).txt
+
+loop: cosim
+	mkdir -p $(RESULTS)
+	python3 benches/loop.py --corner $(CORNER) | tee $(RESULTS)/loop.$(CORNER).txt
+
+mmd:
+	mkdir -p $(RESULTS)
+	python3 benches/mmd.py --corner $(CORNER) | tee $(RESULTS)/mmd.$(CORNER).txt
+
+detector:
+	mkdir -p $(RESULTS)
+	python3 benches/bbpd.py --corner $(CORNER) | tee $(RESULTS)/bbpd.$(CORNER).txt
+
+model: cosim
+	python3 benches/model_loop.py --corner $(CORNER)
+
+results: ring loop
+	python3 benches/results.py $(RESULTS)
+
+# every bench at every corner, outside CI
+corners:
+	for corner in tt ss_hot ff_cold; do $(MAKE) ring mmd detector CORNER=$$corner || exit 1; done
+
+unit-test:
+	python3 -m pytest -q tests
+
+test: build unit-test rtl-test
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 cosim: $(COSIM)/menhir_cosim.so
 

@@ -18,7 +18,7 @@ module loop_filter #(
 );
 
   localparam int WIDTH = CODE_BITS + FRACTION;
-  localparam int AVERAGE_SHIFT = 4;
+  localparam int AVERAGE_SHIFT = 5;
   localparam int SUM_BITS = WIDTH + 2;
   localparam logic signed [SUM_BITS-1:0] TOP = (1 <<< WIDTH) - 1;
 
@@ -49,8 +49,9 @@ module loop_filter #(
 
   assign code = enable ? clamp(code_sum) : integral;
 
-  // the tracking gear starts from the averaged integral, because the acquisition limit cycle leaves the
-  // integral itself up to a few tenths of an LSB off, which the slow tracking integral takes long to remove
+  // the tracking gear starts its integral from the averaged code. In the acquisition limit cycle the
+  // proportional steps are unevenly split between early and late, so the integral alone can sit an LSB
+  // away from the code that matches the reference, which the slow tracking integral takes long to remove
   assign shift = tracking && !tracking_before;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -65,7 +66,7 @@ module loop_filter #(
         average <= {preset, {FRACTION + AVERAGE_SHIFT{1'b0}}};
       end else if (enable) begin
         integral <= shift ? average[WIDTH+AVERAGE_SHIFT-1:AVERAGE_SHIFT] : integral_next;
-        average <= average + (WIDTH + AVERAGE_SHIFT)'(integral) - (average >> AVERAGE_SHIFT);
+        average <= average + (WIDTH + AVERAGE_SHIFT)'(code) - (average >> AVERAGE_SHIFT);
       end
     end
   end

@@ -1,0 +1,263 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from menhir import dcosweep, measure, offset, spice  # noqa: E402
+
+LEAVES = ["ring", "bias", "coarse_bank", "varactor_pair", "fine_bank", "bank_driver", "d2s", "spine_segment",
+          "tspc23", "fb_retime", "ref_retime", "bbpd"]
+COSIM = ROOT / "build" / "cosim" / "menhir_cosim.so"
+REFERENCE_HZ = 250e6
+RATIO = 16
+TARGET_HZ = REFERENCE_HZ * RATIO
+RAMP = 100e-12
+EDGE = 20e-12
+LOGIC_OHMS = 2e3
+
+# sequencer timing in reference cycles, from the logic's defaults
+RELEASE_CYCLE = 10
+LOCK_WINDOWS = 2 * 32
+
+# the run ends this many cycles after the logic asserts lock at the earliest
+CYCLES = 140
+HOLD_CYCLES = 16
+STEP = 2e-12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(folder, text):
+    with open(folder / "loop.log", "a") as stream:
+        stream.write(text + "\n")
+    print(text, file=sys.stderr, flush=True)
+
+
+def find_preset(folder, corner):
+    """Band and fine code nearest the target: both band ends, then the bands near the target, then a fine staircase."""
+    check = dcosweep.converge((16, 32), folder / "preset_step", corner)
+    ends = dcosweep.sweep([(0, 32), (31, 32)], folder / "preset_ends", corner, periods=8, settle=2,
+                          estimates=[check["f_step"] / 4] * 2, check=check)
+    low, high = ends["frequencies"]
+
+    # equal capacitance steps make the period linear in the band code
+    guess = [1 / (1 / low + (1 / high - 1 / low) * band / 31) for band in range(32)]
+    near = [band for band in range(32) if abs(guess[band] / TARGET_HZ - 1) < 0.12] or \
+        [int(numpy.argmin(numpy.abs(numpy.array(guess) - TARGET_HZ)))]
+    bands = dcosweep.sweep([(band, 32) for band in near], folder / "preset_bands", corner, periods=8, settle=2,
+                           estimates=[guess[band] for band in near], check=check)
+    band = near[int(numpy.argmin(numpy.abs(bands["frequencies"] - TARGET_HZ)))]
+
+    codes = list(range(0, 64, 9))
+    fine = dcosweep.sweep([(band, code) for code in codes], folder / "preset_fine", corner, periods=8, settle=2,
+                          estimates=[TARGET_HZ] * len(codes), check=check)
+    tuning = fine["frequencies"]
+    if not tuning.min() <= TARGET_HZ <= tuning.max():
+        raise BenchError(f"band {band} spans {tuning.min() / 1e9:.4f} to {tuning.max() / 1e9:.4f} GHz, "
+                         f"not {TARGET_HZ / 1e9:g} GHz")
+    runs = ends["runs"] + bands["runs"] + fine["runs"]
+    return {"band": band, "fine": int(round(numpy.interp(TARGET_HZ, tuning, codes))),
+            "lsb_hz": (tuning[-1] - tuning[0]) / 63, "cpu_s": sum(run["cpu_s"] for run in runs) + sum(run["cpu_s"] for run in check["runs"]),
+            "near": {band: round(value / 1e9, 4) for band, value in zip(near, bands["frequencies"])},
+            "fine_ghz": [round(value / 1e9, 4) for value in tuning]}
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def reference_edges(step_s):
+    """Rising edges of the reference pin, moved by step_s from the first edge after the divider's release."""
+    period = 1 / REFERENCE_HZ
+    return [(cycle + 0.25) * period + (step_s if cycle > RELEASE_CYCLE else 0.0) for cycle in range(CYCLES + 1)]
+
+
+def deck(preset, edges, vdd, step, stop):
+    """The whole loop: every analog block as transistors and the logic through d_cosim."""
+    period = 1 / REFERENCE_HZ
+
+    # reference source, inverted by its driver
+    points = [(0.0, vdd)]
+    for edge in edges:
+        points += [(edge - EDGE / 2, vdd), (edge + EDGE / 2, 0.0), (edge + period / 2 - EDGE / 2, 0.0),
+                   (edge + period / 2 + EDGE / 2, vdd)]
+    reference = " ".join(f"{when:.6e} {level:g}" for when, level in points)
+
+    band, fine = bits(preset["band"], 5), bits(preset["fine"], 6)
+    codes = " ".join(f"d{index}" for index in range(11))
+    ratio = " ".join(f"r{index}" for index in range(5))
+    lines = ["* menhir loop on transistors", spice.header(), spice.netlist(LEAVES), spice.parents("mmd", "dco", "pll"),
+             ".options method=trap",
+             f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
+             f"vbench vbench 0 pwl(0 0 {RAMP:g} {{vdd}})",
+             "",
+             "* reference pin through a real driver",
+             f"vrefsource refsource 0 pwl({reference})",
+             "rrefsource refsource refdrive {100*res_scale}",
+             "xrefdrive refdrive ref vbench 0 spine_segment",
+             "",
+             f"xpll ref early {codes} {ratio} mmd_rst fb out vdd 0 pll",
+             "",
+             "* presets and reset",
+             *[f"vpb{index} pb{index} 0 {vdd * bit:g}" for index, bit in enumerate(band)],
+             *[f"vpf{index} pf{index} 0 {vdd * bit:g}" for index, bit in enumerate(fine)],
+             f"vrstn rstn 0 pwl(0 0 {2e-9:g} 0 {2.02e-9:g} {vdd:g})",
+             "",
+             "* logic",
+             "abridge [ref fb rstn early pb4 pb3 pb2 pb1 pb0 pf5 pf4 pf3 pf2 pf1 pf0] "
+             "[dref dfb drstn dearly dpb4 dpb3 dpb2 dpb1 dpb0 dpf5 dpf4 dpf3 dpf2 dpf1 dpf0] adc_in",
+             f".model adc_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p",
+             "alogic [dpf5 dpf4 dpf3 dpf2 dpf1 dpf0 dpb4 dpb3 dpb2 dpb1 dpb0 dearly drstn dfb dref] "
+             "[dclosed dtrack dlocked dmmd dr4 dr3 dr2 dr1 dr0 df5 df4 df3 df2 df1 df0 db4 db3 db2 db1 db0] logic",
+             f'.model logic d_cosim simulation="{COSIM}" delay=10p',
+             "aout [dclosed dtrack dlocked dmmd dr4 dr3 dr2 dr1 dr0 df5 df4 df3 df2 df1 df0 db4 db3 db2 db1 db0] "
+             "[closed track locked lmmd lr4 lr3 lr2 lr1 lr0 lf5 lf4 lf3 lf2 lf1 lf0 lb4 lb3 lb2 lb1 lb0] dac_out",
+             f".model dac_out dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1f t_rise=20p t_fall=20p",
+             "",
+             "* logic outputs through a cell's drive resistance",
+             *[f"rb{index} lb{index} d{index} {{{LOGIC_OHMS:g}*res_scale}}" for index in range(5)],
+             *[f"rf{index} lf{index} d{index + 5} {{{LOGIC_OHMS:g}*res_scale}}" for index in range(6)],
+             *[f"rr{index} lr{index} r{index} {{{LOGIC_OHMS:g}*res_scale}}" for index in range(5)],
+             f"rmmd lmmd mmd_rst {{{LOGIC_OHMS:g}*res_scale}}",
+             *[f"cw{name} {name} 0 {{0.15f*cap_scale*wire_scale}}" for name in
+               [f"d{index}" for index in range(11)] + [f"r{index}" for index in range(5)] + ["mmd_rst"]],
+             "",
+             ".control",
+             f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+             "write loop.raw v(out) v(ref) v(fb) v(early) v(locked) v(track) v(closed) v(mmd_rst) "
+             + " ".join(f"v(lf{index})" for index in range(6)) + " i(vdd)",
+             "rusage everything",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fine_codes(waves, vdd):
+    return sum((waves[f"v(lf{index})"] > vdd / 2).astype(int) << index for index in range(6))
+
+
+def level_at(waves, name, times, vdd):
+    return numpy.interp(times, waves["time"], waves[name]) > vdd / 2
+
+
+def analyse(waves, edges, vdd):
+    """Lock, period deviation, settled phase and power from the lock run."""
+    time_axis, threshold = waves["time"], vdd / 2
+    sample = numpy.array(edges) + 0.5 / REFERENCE_HZ
+    locked = level_at(waves, "v(locked)", sample, vdd)
+    tracking = level_at(waves, "v(track)", sample, vdd)
+    first = int(numpy.argmax(locked)) if locked.any() else None
+    # the gear shifts on the cycle after lock
+    result = {"lock_cycle": first,
+              "held": bool(first is not None and locked[first:].all() and tracking[first + 2:].all())}
+    if first is None or len(locked) - first < HOLD_CYCLES:
+        raise BenchError("the logic never asserted lock with enough cycles left to hold it" if first is None else
+                         f"lock came at cycle {first}, too late to hold it for {HOLD_CYCLES} cycles")
+
+    start, stop = edges[first], edges[-1]
+    result["period_pp_ps"] = measure.period_deviation_pp(time_axis, waves["v(out)"], threshold, start, stop) * 1e12
+
+    # spine end: the out edge that clocked the retimed feedback edge, against the reference pin
+    out_edges = measure.rising_edges(time_axis, waves["v(out)"], threshold)
+    feedback_edges = measure.rising_edges(time_axis, waves["v(fb)"], threshold)
+    reference_pin = measure.rising_edges(time_axis, waves["v(ref)"], threshold)
+    errors = []
+    for edge in feedback_edges[(feedback_edges > start) & (feedback_edges < stop)]:
+        clocking = out_edges[out_edges < edge]
+        pin = reference_pin[numpy.argmin(numpy.abs(reference_pin - edge))]
+        errors.append(clocking[-1] - pin)
+    if len(errors) < HOLD_CYCLES:
+        raise BenchError(f"only {len(errors)} feedback edges in lock")
+    result["phase_mean_ps"] = float(numpy.mean(errors)) * 1e12
+    result["phase_pp_ps"] = float(numpy.ptp(errors)) * 1e12
+
+    window = (time_axis >= start) & (time_axis <= stop)
+    current = -numpy.trapezoid(waves["i(vdd)"][window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
+    result["power_mw"] = current * vdd * 1e3
+    codes = fine_codes(waves, vdd)
+    settled = codes[window]
+    result["fine_span"] = (int(settled.min()), int(settled.max()))
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description="closed loop on transistors")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--step-ps", type=float, default=None, help="reference phase step at loop closure")
+    parser.add_argument("--seeds", type=int, default=8)
+    options = parser.parse_args()
+    corner = None if "SIGNOFF_CORNER" in os.environ else options.corner
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop" / options.corner))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "loop.log").write_text("")
+    header = spice.header(corner)
+    if options.corner != "tt":
+        log(folder, f"the whole transistor run is held at tt; at {options.corner} the two-run form is not built, "
+                    "so this corner gives no figure")
+        return 3
+    if not COSIM.exists():
+        raise BenchError(f"{COSIM.relative_to(ROOT)} is missing: run make cosim")
+    vdd = spice.corner_values(corner)["vdd"]
+    began = time.time()
+
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        mismatch = pool.submit(offset.over_seeds, header, spice.netlist(offset.CELLS + (offset.DRIVER,)),
+                               vdd, folder / "offset", seeds=range(1, options.seeds + 1))
+        preset = find_preset(folder, corner)
+        log(folder, f"preset band {preset['band']} fine {preset['fine']}, fine LSB {preset['lsb_hz'] / 1e6:.2f} MHz, "
+                    f"{preset['cpu_s']:.0f} CPU s")
+        log(folder, f"bands near the target at fine 32 (GHz): {preset['near']}")
+        log(folder, f"fine frequencies in band {preset['band']} (GHz): {preset['fine_ghz']}")
+
+        dco_period = 1 / TARGET_HZ
+        step_s = dco_period if options.step_ps is None else options.step_ps * 1e-12
+        edges = reference_edges(step_s)
+        stop = edges[-1] + 0.5 / REFERENCE_HZ
+        text = deck(preset, edges, vdd, STEP, stop)
+        devices = dcosweep.count_devices(text)
+        log(folder, f"lock run: {devices} BSIM-CMG devices, reference step {step_s * 1e12:.0f} ps after the divider's "
+                    f"release, {stop * 1e9:.0f} ns at {STEP * 1e12:g} ps maximum step")
+        run = spice.run(text, folder / "lock", "lock", minutes=28)
+        log(folder, f"lock run: {run['cpu_s']:.0f} CPU s, {run['points']} time points, "
+                    f"{run['points'] * devices:.3g} device-steps")
+        waves = spice.read_raw(folder / "lock" / "loop.raw")
+        result = analyse(waves, edges, vdd)
+        log(folder, f"lock at cycle {result['lock_cycle']}, held {result['held']}, fine code in lock "
+                    f"{result['fine_span'][0]} to {result['fine_span'][1]}")
+        log(folder, f"spine end against the reference pin in lock: mean {result['phase_mean_ps']:.2f} ps, "
+                    f"peak to peak {result['phase_pp_ps']:.2f} ps")
+        detector = mismatch.result()
+
+    spread = max(abs(value - detector["systematic_ps"]) for value in detector["offsets_ps"])
+    log(folder, f"detector offset at 10 mV sigma: systematic {detector['systematic_ps']:.2f} ps, seeds 1 to "
+                f"{options.seeds}: {', '.join(f'{value:.2f}' for value in detector['offsets_ps'])} ps, "
+                f"{detector['cpu_s']:.0f} CPU s")
+
+    # the lock run holds the systematic offset already, so the seeds add their worst departure from it
+    static = result["phase_mean_ps"] + numpy.copysign(spread, result["phase_mean_ps"])
+    log(folder, f"static phase error {static:.2f} ps: lock-run mean {result['phase_mean_ps']:.2f} ps and the worst "
+                f"mismatch departure {spread:.2f} ps on its side")
+    log(folder, "power: every analog block of the loop with one spine segment as the d2s load; the spine itself is not built, so it is not in the figure")
+    log(folder, f"wall time {time.time() - began:.0f} s")
+    print(f"locked = {int(result['held'])}")
+    print(f"period_pp_ps = {result['period_pp_ps']:.3f}")
+    print(f"static_phase_ps = {static:.3f}")
+    print(f"power_mw = {result['power_mw']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, spice.SimulationError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
