@@ -62,8 +62,9 @@ def _pwl(edges, vdd, level=1.0, rise=15e-12):
 def deck(header, netlist, skews_ps, vdd, step=STEP):
     """One transient with a reference cycle per skew. A positive skew puts the feedback clock edge late.
 
-    The drivers are spine segments, which invert, so every source is written inverted. The supply ramps up from
-    zero and the run skips the operating point, which does not converge with the latches in it."""
+    The DCO clock runs only for BURST periods either side of the tested edge, to save time steps. The drivers are
+    spine segments, which invert, so every source is written inverted. The supply ramps up from zero and the run
+    skips the operating point, which does not converge with the latches in it."""
     dco, data, reference, samples = [], [], [], []
     for cycle, skew in enumerate(skews_ps):
         edge = FIRST_EDGE + cycle * REFERENCE_PERIOD

@@ -1,5 +1,5 @@
 .subckt bbpd ref fb early vdd vss
-* input buffers, equal on both inputs
+* input buffers
 Npr1 refb ref vdd vdd pmos_lvt l=20n nfin=2 $ same gate load as the fb buffer
 Nnr1 refb ref vss vss nmos_lvt l=20n nfin=2 $ same gate load as the fb buffer
 Npr2 clk refb vdd vdd pmos_lvt l=20n nfin=6 $ drives the sampler tail and its four precharge gates

@@ -1,5 +1,5 @@
 .subckt ref_retime clk q vdd vss
-* the data input is tied high and the flop clears itself through b, so q is a pulse that starts with fb_retime's clock-to-q
+* data tied high, and the flop clears itself through b, so q is a pulse that rises with fb_retime's clock-to-q
 Nps x vdd vdd vdd pmos_lvt l=20n nfin=2 $ as in fb_retime
 Npc a clk x vdd pmos_lvt l=20n nfin=2 $ as in fb_retime
 Nnd a vdd vss vss nmos_lvt l=20n nfin=1 $ as in fb_retime, holds a low
@@ -24,14 +24,14 @@ Nnq q qb vss vss nmos_lvt l=20n nfin=3 $ as in fb_retime
 * pulse width delay
 Npt t q vdd vdd pmos_lvt l=20n nfin=1 $ as in fb_retime
 Nnt t q vss vss nmos_lvt l=20n nfin=1 $ as in fb_retime
-Npw1 u t w1 vdd pmos_lvt l=20n nfin=1 $ slow stack charging cu
-Npw2 w1 t vdd vdd pmos_lvt l=20n nfin=1 $ slow stack charging cu
-Nnw1 u t w2 vss nmos_lvt l=20n nfin=1 $ slow stack discharging cu
-Nnw2 w2 t vss vss nmos_lvt l=20n nfin=1 $ slow stack discharging cu
+Npw1 u t w1 vdd pmos_lvt l=20n nfin=1 $ slow stack charging cw
+Npw2 w1 t vdd vdd pmos_lvt l=20n nfin=1 $ slow stack charging cw
+Nnw1 u t w2 vss nmos_lvt l=20n nfin=1 $ slow stack discharging cw
+Nnw2 w2 t vss vss nmos_lvt l=20n nfin=1 $ slow stack discharging cw
 Npv v u vdd vdd pmos_lvt l=20n nfin=1 $ squares the slow ramp
 Nnv v u vss vss nmos_lvt l=20n nfin=1 $ squares the slow ramp
 Npr rst v vdd vdd pmos_lvt l=20n nfin=1 $ drives the reset gate
-Nnr2 rst v vss vss nmos_lvt l=20n nfin=1 $ drives the reset gate
+Nnrs rst v vss vss nmos_lvt l=20n nfin=1 $ drives the reset gate
 cw u vss {18f*cap_scale} $ sets the pulse to about 400 ps at tt
 
 cx x vss {0.15f*cap_scale*wire_scale}
