@@ -183,7 +183,8 @@ def deck(corner, options, step_ps):
     vdd = spice.corner_values(corner)["vdd"]
     level = SWAPS.index(options.swap) if options.swap else -1
     saved = ["ref", "fb", "mmd_rst", "locked", "tracking", "loop_closed"] + [f"d{index}" for index in range(11)]
-    text = f"menhir loop model, {options.swap or 'behavioural'} swap\n" + spice.header(corner)
+    title = f"{options.swap} on transistors" if options.swap else "behavioural"
+    text = f"menhir loop model, {title}\n" + spice.header(corner)
     if level >= 0:
         text += spice.netlist(sum(SWAP_CELLS[:level + 1], [])) + spice.parents("dco")
     text += reference(vdd, reference_shift(options))
@@ -210,9 +211,11 @@ def deck(corner, options, step_ps):
     else:
         text += transistor_detector()
 
+    # the oscillator is loaded here too, because a signoff run brings its own start-up file
+    preload = f"pre_osdi {(BUILD / 'oscillator.osdi').resolve()}\n" if level < 0 else ""
     text += f"""
 .control
-option method=trap
+{preload}option method=trap
 save {" ".join(saved)}
 tran {step_ps}p {options.stop_us}u 0 {step_ps}p
 write loop.raw
@@ -264,7 +267,7 @@ def crossings(time, value, level):
 
 
 def correction_slope(error_ps, start):
-    """Phase correction in ps per reference cycle from loop closure to the first change of sign."""
+    """Phase correction in ps per reference cycle from the start cycle to the first change of sign."""
     sign = numpy.sign(error_ps[start])
     crossed = numpy.nonzero(numpy.sign(error_ps[start:]) != sign)[0]
     if sign == 0 or crossed.size == 0 or crossed[0] < 2:
@@ -300,14 +303,15 @@ def summarize(vectors, vdd, shift, step_cycle=None):
     tail = slice(max(start, len(fine) - LOCK_CYCLES), None)
     figures["fine_end_mean"] = float(fine[tail].mean())
     figures["fine_end_span"] = int(fine[tail].max() - fine[tail].min())
-    figures["end_phase_rms_ps"] = float(numpy.sqrt(numpy.mean(error[tail] ** 2)))
+    figures["end_phase_mean_ps"] = float(error[tail].mean())
+    figures["end_phase_span_ps"] = float(error[tail].max() - error[tail].min())
     return figures
 
 
 def simulate(corner, options, step_ps, name):
     """One run of the loop model. Returns its figures, CPU seconds and time points."""
     build_model()
-    folder = BUILD / corner / (options.swap or "behavioural") / f"{name}_phase_{options.phase_ps:g}ps"
+    folder = BUILD / (corner or spice.corner_name()) / (options.swap or "behavioural") / f"{name}_phase_{options.phase_ps:g}ps"
     result = spice.run(deck(corner, options, step_ps), folder, "loop", options.minutes)
     figures = summarize(spice.read_raw(folder / "loop.raw"), spice.corner_values(corner)["vdd"], reference_shift(options),
                         options.step_cycle if options.ref_step_ps else None)
@@ -319,14 +323,14 @@ def simulate(corner, options, step_ps, name):
 def arguments():
     parser = argparse.ArgumentParser(description="behavioural loop in ngspice with the loop logic through d_cosim")
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--f0", type=float, default=1.78e9, help="Hz at band 0, fine 0")
-    parser.add_argument("--band-step", type=float, default=0.0232, help="relative period step a band at band 0")
-    parser.add_argument("--fine-lsb", type=float, default=1.17e6, help="Hz a fine code at band 0")
+    parser.add_argument("--f0", type=float, default=2.496e9, help="Hz at band 0, fine 0")
+    parser.add_argument("--band-step", type=float, default=0.0204, help="relative period step a band at band 0")
+    parser.add_argument("--fine-lsb", type=float, default=1.455e6, help="Hz a fine code at band 0")
     parser.add_argument("--curvature", type=float, default=0.0,
                         help="last fine period step over the first, less one, beyond the law of equal capacitance steps")
     parser.add_argument("--delay", type=float, default=0.0, help="divider and retime delay in ps")
-    parser.add_argument("--band", type=int, default=23)
-    parser.add_argument("--fine", type=int, default=32)
+    parser.add_argument("--band", type=int, default=18)
+    parser.add_argument("--fine", type=int, default=15)
     parser.add_argument("--phase-ps", type=float, default=0.0, help="divided phase lead held through the divider reset")
     parser.add_argument("--ref-step-ps", type=float, default=0.0, help="reference phase step, a delay of its edges")
     parser.add_argument("--step-cycle", type=int, default=40, help="first reference cycle of the phase step")
@@ -343,7 +347,7 @@ def arguments():
 
 def main():
     options = arguments()
-    corner = options.corner or spice.corner_name()
+    corner = options.corner
     prefix = f"{options.swap}_swap" if options.swap else "model"
     if options.phases > 1:
         period_ps = 1e12 / REFERENCE_HZ
