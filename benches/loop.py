@@ -27,8 +27,8 @@ RELEASE_CYCLE = 10
 LOCK_WINDOWS = 2 * 32
 
 # the run ends this many cycles after the logic asserts lock at the earliest
-CYCLES = 140
-HOLD_CYCLES = 16
+CYCLES = 156
+HOLD_CYCLES = 32
 STEP = 2e-12
 
 
@@ -156,12 +156,13 @@ def analyse(waves, edges, vdd):
     locked = level_at(waves, "v(locked)", sample, vdd)
     tracking = level_at(waves, "v(track)", sample, vdd)
     first = int(numpy.argmax(locked)) if locked.any() else None
-    # the gear shifts on the cycle after lock
-    result = {"lock_cycle": first,
-              "held": bool(first is not None and locked[first:].all() and tracking[first + 2:].all())}
-    if first is None or len(locked) - first < HOLD_CYCLES:
-        raise BenchError("the logic never asserted lock with enough cycles left to hold it" if first is None else
-                         f"lock came at cycle {first}, too late to hold it for {HOLD_CYCLES} cycles")
+    if first is None:
+        raise BenchError("the logic never asserted lock")
+    settled = first + int(numpy.argmax(tracking[first:])) if tracking[first:].any() else None
+    if settled is None or len(tracking) - settled < HOLD_CYCLES:
+        raise BenchError(f"lock came at cycle {first}, too late to hold it for {HOLD_CYCLES} cycles in the tracking gear")
+    result = {"lock_cycle": first, "tracking_cycle": settled,
+              "held": bool(locked[first:].all() and tracking[settled:].all())}
 
     start, stop = edges[first], edges[-1]
     result["period_pp_ps"] = measure.period_deviation_pp(time_axis, waves["v(out)"], threshold, start, stop) * 1e12
@@ -171,7 +172,7 @@ def analyse(waves, edges, vdd):
     feedback_edges = measure.rising_edges(time_axis, waves["v(fb)"], threshold)
     reference_pin = measure.rising_edges(time_axis, waves["v(ref)"], threshold)
     errors = []
-    for edge in feedback_edges[(feedback_edges > start) & (feedback_edges < stop)]:
+    for edge in feedback_edges[(feedback_edges > edges[settled]) & (feedback_edges < stop)]:
         clocking = out_edges[out_edges < edge]
         pin = reference_pin[numpy.argmin(numpy.abs(reference_pin - edge))]
         errors.append(clocking[-1] - pin)
@@ -231,9 +232,10 @@ def main():
                     f"{run['points'] * devices:.3g} device-steps")
         waves = spice.read_raw(folder / "lock" / "loop.raw")
         result = analyse(waves, edges, vdd)
-        log(folder, f"lock at cycle {result['lock_cycle']}, held {result['held']}, fine code in lock "
+        log(folder, f"lock at cycle {result['lock_cycle']}, tracking gear from cycle {result['tracking_cycle']}, "
+                    f"held {result['held']}, fine code in lock "
                     f"{result['fine_span'][0]} to {result['fine_span'][1]}")
-        log(folder, f"spine end against the reference pin in lock: mean {result['phase_mean_ps']:.2f} ps, "
+        log(folder, f"spine end against the reference pin in the tracking gear: mean {result['phase_mean_ps']:.2f} ps, "
                     f"peak to peak {result['phase_pp_ps']:.2f} ps")
         detector = mismatch.result()
 

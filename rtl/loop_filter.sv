@@ -7,11 +7,13 @@ module loop_filter #(
   input  logic                          rst_n,
   input  logic                          load,
   input  logic                          enable,
-  input  logic                          tracking,
+  input  logic [1:0]                    gear,
   input  logic                          early,
   input  logic [CODE_BITS-1:0]          preset,
   input  logic [GAIN_BITS-1:0]          proportional_acquire,
   input  logic [GAIN_BITS-1:0]          integral_acquire,
+  input  logic [GAIN_BITS-1:0]          proportional_narrow,
+  input  logic [GAIN_BITS-1:0]          integral_narrow,
   input  logic [GAIN_BITS-1:0]          proportional_track,
   input  logic [GAIN_BITS-1:0]          integral_track,
   output logic [CODE_BITS+FRACTION-1:0] code
@@ -24,7 +26,8 @@ module loop_filter #(
 
   logic [WIDTH-1:0] integral, integral_next;
   logic [WIDTH+AVERAGE_SHIFT-1:0] average;
-  logic tracking_before, shift;
+  logic [1:0] gear_before;
+  logic shift;
   logic [GAIN_BITS-1:0] proportional_gain, integral_gain;
   logic signed [SUM_BITS-1:0] integral_step, proportional_step, integral_sum, code_sum;
 
@@ -37,8 +40,22 @@ module loop_filter #(
       return value[WIDTH-1:0];
   endfunction
 
-  assign proportional_gain = tracking ? proportional_track : proportional_acquire;
-  assign integral_gain = tracking ? integral_track : integral_acquire;
+  always_comb begin
+    case (gear)
+      2'd0: begin
+        proportional_gain = proportional_acquire;
+        integral_gain = integral_acquire;
+      end
+      2'd1: begin
+        proportional_gain = proportional_narrow;
+        integral_gain = integral_narrow;
+      end
+      default: begin
+        proportional_gain = proportional_track;
+        integral_gain = integral_track;
+      end
+    endcase
+  end
 
   // early means the dco is fast, so both paths step down
   assign integral_step = early ? -$signed(SUM_BITS'(integral_gain)) : $signed(SUM_BITS'(integral_gain));
@@ -49,18 +66,18 @@ module loop_filter #(
 
   assign code = enable ? clamp(code_sum) : integral;
 
-  // the tracking gear starts its integral from the averaged code. In the acquisition limit cycle the
+  // each narrower gear starts its integral from the averaged code. In a wide gear's limit cycle the
   // proportional steps are unevenly split between early and late, so the integral alone can sit an LSB
-  // away from the code that matches the reference, which the slow tracking integral takes long to remove
-  assign shift = tracking && !tracking_before;
+  // away from the code that matches the reference, which a narrow integral takes long to remove
+  assign shift = gear > gear_before;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       integral <= '0;
       average <= '0;
-      tracking_before <= 1'b0;
+      gear_before <= 2'd0;
     end else begin
-      tracking_before <= tracking;
+      gear_before <= gear;
       if (load) begin
         integral <= {preset, {FRACTION{1'b0}}};
         average <= {preset, {FRACTION + AVERAGE_SHIFT{1'b0}}};

@@ -2,11 +2,14 @@ module menhir_logic #(
   parameter int FRACTION = 8,
   parameter int PROPORTIONAL_ACQUIRE = 768,
   parameter int INTEGRAL_ACQUIRE = 16,
+  parameter int PROPORTIONAL_NARROW = 128,
+  parameter int INTEGRAL_NARROW = 4,
   parameter int PROPORTIONAL_TRACK = 26,
   parameter int INTEGRAL_TRACK = 1,
   parameter int RATIO = 16,
   parameter int SETTLE_CYCLES = 8,
   parameter int ALIGN_CYCLES = 2,
+  parameter int NARROW_CYCLES = 16,
   parameter int LOCK_WINDOW = 32,
   parameter int LOCK_WINDOWS = 2,
   parameter int RAIL_CYCLES = 8,
@@ -32,6 +35,7 @@ module menhir_logic #(
   logic [1:0] reset_sync;
   logic ref_rst_n;
   logic [6+FRACTION-1:0] code;
+  logic [1:0] gear;
   logic [COUNT_BITS-1:0] fb_count;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -46,7 +50,8 @@ module menhir_logic #(
 
   sequencer #(
     .SETTLE_CYCLES(SETTLE_CYCLES),
-    .ALIGN_CYCLES(ALIGN_CYCLES)
+    .ALIGN_CYCLES(ALIGN_CYCLES),
+    .NARROW_CYCLES(NARROW_CYCLES)
   ) sequencer (
     .clk(ref_clk),
     .rst_n(ref_rst_n),
@@ -55,6 +60,7 @@ module menhir_logic #(
     .band(band),
     .mmd_rst(mmd_rst),
     .loop_closed(loop_closed),
+    .gear(gear),
     .tracking(tracking)
   );
 
@@ -65,11 +71,13 @@ module menhir_logic #(
     .rst_n(ref_rst_n),
     .load(mmd_rst),
     .enable(loop_closed),
-    .tracking(tracking),
+    .gear(gear),
     .early(early),
     .preset(preset_fine),
     .proportional_acquire(GAIN_BITS'(PROPORTIONAL_ACQUIRE)),
     .integral_acquire(GAIN_BITS'(INTEGRAL_ACQUIRE)),
+    .proportional_narrow(GAIN_BITS'(PROPORTIONAL_NARROW)),
+    .integral_narrow(GAIN_BITS'(INTEGRAL_NARROW)),
     .proportional_track(GAIN_BITS'(PROPORTIONAL_TRACK)),
     .integral_track(GAIN_BITS'(INTEGRAL_TRACK)),
     .code(code)

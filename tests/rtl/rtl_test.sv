@@ -127,7 +127,8 @@ module rtl_test;
 
   // filter and dsm units
   logic unit_rst_n;
-  logic filter_load = 1'b0, filter_enable = 1'b0, filter_tracking = 1'b0, filter_early = 1'b0;
+  logic filter_load = 1'b0, filter_enable = 1'b0, filter_early = 1'b0;
+  logic [1:0] filter_gear = 2'd0;
   logic [5:0] filter_preset = '0;
   logic [13:0] filter_code, dsm_code = '0;
   logic [5:0] dsm_fine;
@@ -137,11 +138,13 @@ module rtl_test;
     .rst_n(unit_rst_n),
     .load(filter_load),
     .enable(filter_enable),
-    .tracking(filter_tracking),
+    .gear(filter_gear),
     .early(filter_early),
     .preset(filter_preset),
     .proportional_acquire(10'd256),
     .integral_acquire(10'd16),
+    .proportional_narrow(10'd128),
+    .integral_narrow(10'd4),
     .proportional_track(10'd26),
     .integral_track(10'd1),
     .code(filter_code)
@@ -176,10 +179,10 @@ module rtl_test;
     check(error <= 256 && error >= -256, $sformatf("dsm mean for code %0d off by %0d/256", code, error));
   endtask
 
-  task automatic test_filter_step(input bit gear, input int proportional, input int integral);
+  task automatic test_filter_step(input logic [1:0] gear, input int proportional, input int integral);
     int start = 32 << FRACTION;
     @(negedge ref_clk);
-    filter_tracking = gear;
+    filter_gear = gear;
     filter_enable = 1'b0;
     filter_load = 1'b1;
     filter_preset = 6'd32;
@@ -200,7 +203,7 @@ module rtl_test;
 
   task automatic test_filter_rails();
     @(negedge ref_clk);
-    filter_tracking = 1'b0;
+    filter_gear = 2'd0;
     filter_enable = 1'b0;
     filter_load = 1'b1;
     filter_preset = 6'd0;
@@ -268,8 +271,9 @@ module rtl_test;
     test_dsm(20 << 8, 256);
 
     // filter steps and rails
-    test_filter_step(1'b0, 256, 16);
-    test_filter_step(1'b1, 26, 1);
+    test_filter_step(2'd0, 256, 16);
+    test_filter_step(2'd1, 128, 4);
+    test_filter_step(2'd2, 26, 1);
     test_filter_rails();
 
     // start-up sequence
@@ -292,7 +296,8 @@ module rtl_test;
     // balanced signs lock after two windows
     wait_lock("balanced", 200, taken);
     $display("balanced pattern locked %0d cycles after closure", taken);
-    check(taken >= 63 && taken <= 66, "lock time for two windows");
+    // two windows, then 16 cycles in the narrowing gear
+    check(taken >= 79 && taken <= 82, "lock time for two windows and the narrowing gear");
     repeat (200) @(posedge ref_clk);
     check(locked && tracking, "balanced pattern lost lock");
 
