@@ -24,10 +24,9 @@ LOGIC_OHMS = 2e3
 
 # sequencer timing in reference cycles, from the logic's defaults
 RELEASE_CYCLE = 10
-LOCK_WINDOWS = 2 * 32
 
-# the run ends this many cycles after the logic asserts lock at the earliest
-CYCLES = 156
+# reference cycles of the lock run, and of the tracking gear that must follow lock within it
+CYCLES = 164
 HOLD_CYCLES = 32
 STEP = 2e-12
 

@@ -1,0 +1,102 @@
+Design failures
+===============
+
+Each failure met while the blocks were designed and the loop was closed, with its cause and fix.
+
+Loop
+----
+
+Acquisition too slow for one DCO period
+   The first transistor lock run, with the feedback 340 ps early at closure, slewed at about 4 ps a
+   reference cycle with a 1 LSB proportional step and overshot to 93 ps late, so no lock came within the run.
+   Cause: the proportional step of 1 LSB moves the phase 3.9 ps a cycle at tt. Fix: a 3 LSB proportional
+   step in the acquisition gear, which slews the same error in about 30 cycles.
+
+Phase drift after the gear shift
+   After lock the spine end drifted late by 1.2 ps a cycle in the tracking gear. Cause: the tracking gear
+   started from the integral, but in the acquisition limit cycle the 3 LSB proportional steps are split
+   unevenly between early and late, so the code that matches the reference lay about an LSB away from the
+   integral. Averaging the integral alone did not help. Fix: the loop filter keeps a running average of its
+   output code (32-cycle time constant) and loads it into the integral at the gear shift.
+
+Logic
+-----
+
+vlnggen library name
+   vlnggen names its library after a .v source, so .sv sources gave a library named .so. Fix: the build
+   runs in its own folder and renames the result.
+
+One lock window read beats as lock
+   A single 32-cycle balance window read a free-running ±90 MHz beat as lock for 576 to 608 of 3000 cycles.
+   Fix: lock needs two consecutive balanced windows as well as no slip.
+
+Slip check on the rising edge
+   In lock the feedback edge sits on the rising reference edge, so sampling the Gray count there read ±1
+   and looked like slips. Fix: the first synchroniser stage samples on the falling edge.
+
+Yosys top module
+   read_slang picked the wrapper as the only top and flattened into it. Fix: read_slang --top menhir_logic.
+
+Reset at time zero in the test
+   rst_n started at 0 with no falling edge, so the asynchronous resets never fired, and an unknown count
+   let the slip check pass silently. Fix: the testbench starts rst_n unknown and then drives it low.
+
+Icarus and unknown concatenations
+   Icarus returns 1 for $isunknown of a concatenation, and warns on constant selects in always_comb. Fix:
+   an xor reduction, and assigns with a named generate loop.
+
+Divider
+-------
+
+Realignment from the first cell's mod-out
+   No reset state puts the first cell's mod-out on the right edge for every ratio, because the states before
+   that edge depend on the p bits. Fix: the output is set by the second cell's mod-out, one input period
+   earlier with the same count, behind an arming node that keeps the reset state from setting it at release.
+
+Ratio 16 counted 17 at tt
+   In the toggle flop the floating-low first-stage node was coupled up to 0.29 V by the mod-out rise and by
+   charge from the PMOS stack, so the output rose again. Fix: the static p device next to that node and
+   one-fin logic PMOS, which leave peaks of 31 mV or less at every corner.
+
+Operating point at ff_cold
+   The divider bench stopped at the operating point with a time step too small. Fix: the bench starts from
+   zero with the divider held in reset.
+
+Dynamic output level at ss_hot
+   At ratios 18 and 31, 4 GHz and ss_hot, the output's high level fell to 0.42 V and its low rose to 0.18 V by
+   charge sharing with the idle reset stacks. Fix: the static control device sits next to the output in each
+   stack, giving at least 0.59 V high and at most 14 mV low.
+
+Range extension by reset
+   Holding the last cell in reset below ratio 16 would fight its running clock (found on paper). Fix: an OR
+   gate on the third cell's modin.
+
+Detector and retiming
+---------------------
+
+Reference pulse too short
+   The replica's self-clearing pulse lasted 130 ps with a 4 fF delay capacitor. Fix: 18 fF, which also gives
+   the logic hold margin at ff_cold.
+
+Operating point with latches
+   gmin and source stepping failed with the latches in the deck. Fix: the detector benches ramp the supply
+   from zero and skip the operating point.
+
+Transient ends at a breakpoint
+   ngspice sometimes stops one rounding step short of a source breakpoint and ends with a time step too small.
+   Series source resistors and moved edges did not help. Fix: the offset measurement repeats such a run with a
+   maximum step 0.97 times shorter.
+
+Systematic offset of 18.5 ps
+   The StrongARM aperture of about 8 ps came on top of a clock buffer longer than the feedback buffer. Fix:
+   two clock stages against four sized feedback stages, which centre the aperture on the reference edge.
+
+Decision memory
+   The NAND SR latch loaded the two sampler outputs differently with its state (0.5 ps), and the decision flop
+   loaded the sampler's clock buffer with its state (0.2 ps). Fix: inverters between the sampler and a NOR
+   latch, and a decision flop clocked through its own inverter.
+
+Clock-to-q mismatch at ss_hot
+   In the feedback retime flop the floating qb node was pushed 35 mV above the supply on every DCO cycle,
+   which the replica never sees, so the two clock-to-q delays differed by 0.4 ps. Fix: a stacked keeper on qb
+   in both flops, which match within 0.01 ps and also cut the output glitch from 0.18 V to 0.06 V.
