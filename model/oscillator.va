@@ -43,9 +43,9 @@ module oscillator(d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r
     rate = f_dco / divide;
 
     // The divided phase relaxes to an integer plus hold while the divider is
-    // in reset, so the first edge after release comes one period later. The
-    // relaxation must stay slower than half the largest time step, because
-    // trap rings on a stiff decay and a ringing phase would clock false edges.
+    // in reset, so the first edge after release comes one period later. Keep
+    // settle above half the largest time step, because trap rings on a faster
+    // decay and a ringing phase would clock false edges.
     reset = min(max(V(mmd_rst) / vhigh, 0), 1);
     target = floor(V(phase) + 0.5) + hold;
     V(phase) <+ idt((1 - reset) * rate - reset * (V(phase) - target) / settle, 0);
