@@ -101,7 +101,10 @@ def _attempt(job):
     try:
         return _simulate(job)
     except spice.SimulationError as error:
-        return {"error": str(error)}
+        log = Path(job["folder"]) / "staircase.log"
+        text = log.read_text(errors="replace") if log.exists() else ""
+        reason = next((line.strip() for line in text.splitlines() if "too small" in line), "")
+        return {"error": f"{error} {reason}".strip()}
 
 
 def _run_all(jobs, parallel, simulate=_simulate):
@@ -148,7 +151,7 @@ def converge(code, folder, corner=None, step=5e-12, duration=LEAD + 6e-9, settle
 
 
 def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, margin=0.75, check=None,
-          parallel=2, limit=1e8, lead=LEAD, minutes=15):
+          parallel=2, limit=1e8, lead=LEAD, minutes=30):
     """Frequency at each (band, fine) code from staircase transients of the dco.
 
     Each code dwells long enough for settle + periods periods at margin times its estimated frequency,
