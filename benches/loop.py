@@ -66,8 +66,8 @@ def find_preset(folder, corner):
     runs = ends["runs"] + bands["runs"] + fine["runs"]
     return {"band": band, "fine": int(round(numpy.interp(TARGET_HZ, tuning, codes))),
             "lsb_hz": (tuning[-1] - tuning[0]) / 63, "cpu_s": sum(run["cpu_s"] for run in runs) + sum(run["cpu_s"] for run in check["runs"]),
-            "near": {band: round(value / 1e9, 4) for band, value in zip(near, bands["frequencies"])},
-            "fine_ghz": [round(value / 1e9, 4) for value in tuning]}
+            "near": {band: round(float(value) / 1e9, 4) for band, value in zip(near, bands["frequencies"])},
+            "fine_ghz": [round(float(value) / 1e9, 4) for value in tuning]}
 
 
 def bits(value, width):
