@@ -1,7 +1,7 @@
 import os
-import resource
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -78,22 +78,30 @@ def run(deck, folder, name, minutes=30):
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
     environment = os.environ | _init_folder(folder) | {"OMP_NUM_THREADS": "1"}
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run(["ngspice", "-b", "-o", log.name, path.name], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path}: over {minutes} minutes") from None
+    # wait4 gives this run's own CPU time, even while other runs go on in threads
+    expired = threading.Event()
+    with open(folder / f"{name}.out", "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", "-o", log.name, path.name], cwd=folder, env=environment,
+                                   stdout=stream, stderr=subprocess.STDOUT)
+        timer = threading.Timer(minutes * 60, lambda: (expired.set(), process.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise SimulationError(f"{path}: over {minutes} minutes")
+    output = (folder / f"{name}.out").read_text(errors="replace")
     text = log.read_text(errors="replace") if log.exists() else ""
-    text += done.stdout + done.stderr
-    if done.returncode != 0 or (found := ERROR.search(text)):
-        line = found.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
+    text += output
+    if process.returncode != 0 or (found := ERROR.search(text)):
+        line = found.group(0) if process.returncode == 0 else f"exit code {process.returncode}"
         raise SimulationError(f"{log}: {line}")
     if re.search(r"(?im)^\s*\.?tran\b", deck) and "No. of Data Rows" not in text:
         raise SimulationError(f"{log}: the transient did not reach its end")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     rows = [int(count) for count in re.findall(r"No. of Data Rows : (\d+)", text)]
-    return {"log": text, "cpu_s": after.ru_utime - before.ru_utime, "points": sum(rows)}
+    return {"log": text, "cpu_s": usage.ru_utime + usage.ru_stime, "points": sum(rows)}
 
 
 def read_raw(path):
