@@ -127,8 +127,8 @@ def deck(preset, edges, vdd, step, stop):
              *[f"rf{index} lf{index} d{index + 5} {{{LOGIC_OHMS:g}*res_scale}}" for index in range(6)],
              *[f"rr{index} lr{index} r{index} {{{LOGIC_OHMS:g}*res_scale}}" for index in range(5)],
              f"rmmd lmmd mmd_rst {{{LOGIC_OHMS:g}*res_scale}}",
-             *[f"cw{name} {name} 0 {{0.15f*cap_scale*wire_scale}}" for name in
-               [f"d{index}" for index in range(11)] + [f"r{index}" for index in range(5)] + ["mmd_rst"]],
+             "* the bank driver holds the code lines' wire load, and the divider none for its controls",
+             *[f"cw{name} {name} 0 {{0.15f*cap_scale*wire_scale}}" for name in [f"r{index}" for index in range(5)] + ["mmd_rst"]],
              "",
              ".control",
              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
