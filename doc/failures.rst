@@ -19,6 +19,43 @@ Phase drift after the gear shift
    integral. Averaging the integral alone did not help. Fix: the loop filter keeps a running average of its
    output code (32-cycle time constant) and loads it into the integral at the gear shift.
 
+Oscillator
+----------
+
+Fine range too large
+   On the first ring the fine range was 2.3 times too large, and even a one-fin varactor unit was too big
+   against the node capacitance. Fix: the ring and banks were scaled up about eightfold, with a unit pair of
+   4 NMOS and 6 PMOS fins.
+
+Long coarse capacitors stall the simulator
+   A coarse bank at l=200n stopped the transient with a time step too small 0.4 ns after start-up. Fix: l=100n
+   with more fins.
+
+Header in triode
+   The first header had 0.1 V across it, giving 1.5% per 10 mV, and its reference current followed the supply
+   through drain-induced barrier lowering on a 40 nm device. Fix: a 200 nm NMOS reference at a 16:1 ratio, a
+   matched PMOS mirror, and a ring sized so that vring sits near 0.45 V with about 0.25 V across the header.
+   Making the mirror pair unequal in length made the current follow the supply two to three times more, so
+   the pair is kept identical.
+
+Bias settling
+   An 8 ns run measured the frequency before the bias had settled. At ss_hot it is still one LSB low at 12 ns
+   and within 2e-4 only after about 16 ns. Fix: longer leads before the first measured code.
+
+d2s duty at ff_cold
+   A plain inverter's threshold does not follow vring, so the first d2s drifted to 46% duty at ff_cold. Fix:
+   ac-coupled inverters, each biased at its own trip point through a feedback resistor.
+
+Band switching transient
+   With equal driver inverters a band change dipped the frequency by 10% for 1.5 ns, because the heavy band
+   lines switched slowly. With per-bit sizing it overshot by 15%, because a bank capacitor turns off near
+   0.2 V but on only near 0 V. Fix: band-line NMOS twice the PMOS, and fine lines binary-weighted.
+
+Varactor ratio study
+   nfin=0 crashes ngspice, so a pure NMOS or PMOS varactor could not be compared directly. The ratios 4:6, 5:5
+   and 6:4 were compared instead, and 2:3 NMOS to PMOS fins gave a step flat within 0.3% over bands 4, 18 and
+   28, against 5% for the others.
+
 Logic
 -----
 
