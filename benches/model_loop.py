@@ -323,14 +323,14 @@ def simulate(corner, options, step_ps, name):
 def arguments():
     parser = argparse.ArgumentParser(description="behavioural loop in ngspice with the loop logic through d_cosim")
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--f0", type=float, default=2.496e9, help="Hz at band 0, fine 0")
-    parser.add_argument("--band-step", type=float, default=0.0204, help="relative period step a band at band 0")
-    parser.add_argument("--fine-lsb", type=float, default=1.455e6, help="Hz a fine code at band 0")
+    parser.add_argument("--f0", type=float, default=2.574e9, help="Hz at band 0, fine 0")
+    parser.add_argument("--band-step", type=float, default=0.01944, help="relative period step a band at band 0")
+    parser.add_argument("--fine-lsb", type=float, default=1.552e6, help="Hz a fine code at band 0")
     parser.add_argument("--curvature", type=float, default=0.0,
                         help="last fine period step over the first, less one, beyond the law of equal capacitance steps")
     parser.add_argument("--delay", type=float, default=0.0, help="divider and retime delay in ps")
     parser.add_argument("--band", type=int, default=18)
-    parser.add_argument("--fine", type=int, default=15)
+    parser.add_argument("--fine", type=int, default=11)
     parser.add_argument("--phase-ps", type=float, default=0.0, help="divided phase lead held through the divider reset")
     parser.add_argument("--ref-step-ps", type=float, default=0.0, help="reference phase step, a delay of its edges")
     parser.add_argument("--step-cycle", type=int, default=40, help="first reference cycle of the phase step")

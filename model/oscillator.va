@@ -7,9 +7,9 @@ module oscillator(d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r
   electrical phase;
 
   // frequency against code
-  parameter real f0 = 2.496e9 from (0:inf);
-  parameter real band_step = 0.0204;
-  parameter real fine_lsb = 1.455e6;
+  parameter real f0 = 2.574e9 from (0:inf);
+  parameter real band_step = 0.01944;
+  parameter real fine_lsb = 1.552e6;
   parameter real curvature = 0.0;
 
   // divider, retime and reference
