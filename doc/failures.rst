@@ -137,3 +137,29 @@ Clock-to-q mismatch at ss_hot
    In the feedback retime flop the floating qb node was pushed 35 mV above the supply on every DCO cycle,
    which the replica never sees, so the two clock-to-q delays differed by 0.4 ps. Fix: a stacked keeper on qb
    in both flops, which match within 0.01 ps and also cut the output glitch from 0.18 V to 0.06 V.
+
+Behavioural loop and block swaps
+--------------------------------
+
+Two Verilator libraries in one run
+   The first behavioural divider was a second Verilator library, and ngspice crashed at start with two of
+   them loaded. Fix: the behavioural divider is built from XSPICE d_tff flops.
+
+Model detector followed the time step
+   Model runs at 10 and 20 ps maximum steps differed by 8.5% on the correction slope. Trap integration of the
+   phase erred where a 20 ps code-line ramp corner fell between time points, which left a 0.3 ps offset and
+   flipped one decision near zero. Fix: 1 fs code-line edges in the behavioural deck, after which the two steps
+   agree within 0.04%.
+
+Start-phase sweep at half a period
+   The model's phase hold parameter excluded -0.5, so a start at half a period aborted. Fix: a closed range.
+
+DCO swap did not lock
+   With the transistor DCO in the behavioural loop, band 23 did not lock, because its preset came from the
+   first DCO cut and the wider ring had moved band 23 to 4.75 GHz, beyond the fine range. Fix: the preset is
+   probed again on the DCO in use. The loop bench now finds its preset in the same run.
+
+Presets read from short probes
+   Probes of 8 ns read the DCO 2.3% low because the ring supply's decoupling settles over about 30 ns, and at
+   band 18, fine 39 the swapped loop slipped cycles for its whole 0.9 us. Fix: 50 ns probes measured over their
+   last 8 ns, and a 20 ns lead before the first code of every staircase.
