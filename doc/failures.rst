@@ -163,3 +163,29 @@ Presets read from short probes
    Probes of 8 ns read the DCO 2.3% low because the ring supply's decoupling settles over about 30 ns, and at
    band 18, fine 39 the swapped loop slipped cycles for its whole 0.9 us. Fix: 50 ns probes measured over their
    last 8 ns, and a 20 ns lead before the first code of every staircase.
+
+Ring bench and measurements
+---------------------------
+
+Step check aborted at coarse steps
+   At 5 ps the transient aborted with a time step too small at all three corners, and at 2.5 ps at ff_cold.
+   Fix: an aborted run counts as not converged and the step is halved, within a fixed count of tries.
+
+CPU time of parallel runs
+   The run helper counted the CPU time of every child process, so two runs in flight mixed their figures. Fix:
+   each run reports its own CPU time, taken when it is reaped.
+
+Slow first code
+   The first code of each run read 0.12 to 0.15% low, and a jump of 11 bands inside a staircase read 0.15% low
+   at the new band's first code, while the ring supply's decoupling settled. Fix: a 20 ns lead before the first
+   code and after any jump of more than one band, and a check that a staircase's fine 0 and 63 agree with the
+   band-end sweep within 0.02%.
+
+Eight periods a code
+   On equal steps with 20 fs of edge noise, 8 measured periods read a fine-step ratio of 1.07 to 1.09. Fix: the
+   frequency is the least-squares slope of edge times, and fine staircases measure 16 periods, which read 1.02
+   to 1.04 at 4 MHz a code and at most 1.044 at 1.6 MHz a code.
+
+Duty test that could not fail
+   A glitch test of the duty measurement could not fail, because threshold crossings always alternate. Fix: a
+   clock stuck high.
