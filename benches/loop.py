@@ -10,7 +10,7 @@ import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from menhir import dcosweep, measure, offset, spice  # noqa: E402
+from menhir import dcosweep, loopmeasure, measure, offset, spice  # noqa: E402
 
 LEAVES = ["ring", "bias", "coarse_bank", "varactor_pair", "fine_bank", "bank_driver", "d2s", "spine_segment",
           "tspc23", "fb_retime", "ref_retime", "bbpd"]
@@ -141,11 +141,11 @@ def deck(preset, edges, vdd, step, stop):
 
 
 def fine_codes(waves, vdd):
-    return sum((waves[f"v(lf{index})"] > vdd / 2).astype(int) << index for index in range(6))
+    return loopmeasure.code(waves["time"], [waves[f"v(lf{index})"] for index in range(6)], vdd / 2)
 
 
 def level_at(waves, name, times, vdd):
-    return numpy.interp(times, waves["time"], waves[name]) > vdd / 2
+    return loopmeasure.levels_at(waves["time"], waves[name], times, vdd / 2)
 
 
 def analyse(waves, edges, vdd):
@@ -167,22 +167,16 @@ def analyse(waves, edges, vdd):
     result["period_pp_ps"] = measure.period_deviation_pp(time_axis, waves["v(out)"], threshold, start, stop) * 1e12
 
     # spine end: the out edge that clocked the retimed feedback edge, against the reference pin
-    out_edges = measure.rising_edges(time_axis, waves["v(out)"], threshold)
-    feedback_edges = measure.rising_edges(time_axis, waves["v(fb)"], threshold)
-    reference_pin = measure.rising_edges(time_axis, waves["v(ref)"], threshold)
-    errors = []
-    for edge in feedback_edges[(feedback_edges > edges[settled]) & (feedback_edges < stop)]:
-        clocking = out_edges[out_edges < edge]
-        pin = reference_pin[numpy.argmin(numpy.abs(reference_pin - edge))]
-        errors.append(clocking[-1] - pin)
+    errors = loopmeasure.spine_phase_errors((time_axis, waves["v(out)"]), (time_axis, waves["v(fb)"]),
+                                            (time_axis, waves["v(ref)"]), threshold, edges[settled], stop)
     if len(errors) < HOLD_CYCLES:
         raise BenchError(f"only {len(errors)} feedback edges in lock")
-    result["phase_mean_ps"] = float(numpy.mean(errors)) * 1e12
-    result["phase_pp_ps"] = float(numpy.ptp(errors)) * 1e12
+    mean, spread = loopmeasure.mean_and_peak_to_peak(errors)
+    result["phase_mean_ps"] = mean * 1e12
+    result["phase_pp_ps"] = spread * 1e12
+    result["power_mw"] = loopmeasure.average_power(time_axis, waves["i(vdd)"], vdd, start, stop) * 1e3
 
     window = (time_axis >= start) & (time_axis <= stop)
-    current = -numpy.trapezoid(waves["i(vdd)"][window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
-    result["power_mw"] = current * vdd * 1e3
     codes = fine_codes(waves, vdd)
     settled = codes[window]
     result["fine_span"] = (int(settled.min()), int(settled.max()))

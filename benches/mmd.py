@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from menhir import measure, spice  # noqa: E402
+from menhir import loopmeasure, measure, spice  # noqa: E402
 
 CELLS = ["spine_segment", "tspc23", "mmd", "fb_retime"]
 
@@ -85,37 +85,20 @@ def simulate(corner, values, folder, name, ratio, clock_hz, periods):
 
 def counts(waves, threshold):
     """Input rising edges and output falling edges in each output period, from the first output rise."""
-    clock = measure.rising_edges(*waves["clk"], threshold)
-    rises = measure.rising_edges(*waves["out"], threshold)
-    falls = measure.falling_edges(*waves["out"], threshold)
-    if rises.size < 2:
-        raise ValueError(f"{rises.size} output rising edges")
-    edges = numpy.diff(numpy.searchsorted(clock, rises))
-    inside = numpy.diff(numpy.searchsorted(falls, rises))
-    return edges, inside
+    return loopmeasure.division_counts(waves["clk"], waves["out"], threshold)
 
 
 def power(values, waves, threshold):
     """Divider supply power averaged over the whole output periods after the first output rise."""
     rises = measure.rising_edges(*waves["out"], threshold)
-    time, current = waves["supply"]
-    inside = (time >= rises[0]) & (time <= rises[-1])
-    charge = numpy.trapezoid(current[inside], time[inside])
-    return -values["vdd"] * charge / (rises[-1] - rises[0])
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} output rising edges")
+    return loopmeasure.average_power(*waves["supply"], values["vdd"], rises[0], rises[-1])
 
 
 def realign(values, waves, threshold, ratio, clock_hz):
     """First retimed rising edge after release, against the clock edge before release plus one reference period."""
-    release = measure.falling_edges(*waves["rst"], threshold)
-    if release.size != 1:
-        raise ValueError(f"{release.size} reset releases")
-    clock = measure.rising_edges(*waves["clk"], threshold)
-    reference = clock[clock < release[0]][-1]
-    retimed = measure.rising_edges(*waves["q"], threshold)
-    retimed = retimed[retimed > release[0]]
-    if retimed.size == 0:
-        raise ValueError("no retimed rising edge after release")
-    return retimed[0] - (reference + ratio / clock_hz), release[0] - reference
+    return loopmeasure.realign(waves["clk"], waves["rst"], waves["q"], threshold, ratio, clock_hz)
 
 
 def main():

@@ -9,7 +9,7 @@ import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from menhir import spice  # noqa: E402
+from menhir import loopmeasure, spice  # noqa: E402
 
 BUILD = ROOT / "build" / "model"
 COSIM = ROOT / "build" / "cosim" / "menhir_cosim.so"
@@ -232,48 +232,13 @@ def edge_times(stop_s, shift):
     return FIRST_EDGE_S + EDGE_S + period * numpy.arange(count) + shift[:count]
 
 
-def code_at(vectors, names, times, vdd):
-    time = vectors["time"]
-    return sum((numpy.interp(times, time, vectors[f"v({name})"]) > vdd / 2).astype(int) << index
-               for index, name in enumerate(names))
-
-
-def rising(vectors, name, level):
-    """Time of the first rise of a digital line through level, or None."""
-    value = vectors[f"v({name})"]
-    above = numpy.nonzero(value > level)[0]
-    return None if above.size == 0 else float(vectors["time"][above[0]])
-
-
 def phase_error_ps(vectors, times, shift, vdd):
     """Feedback against the reference at each decision, within one period, positive when the feedback is early.
 
     The model's continuous phase is used where the run has it, else the nearest feedback rising edge."""
     if "v(error)" in vectors:
-        cycles = numpy.interp(times, vectors["time"], vectors["v(error)"]) + shift[:times.size] * REFERENCE_HZ
-        return (cycles - numpy.round(cycles)) * 1e12 / REFERENCE_HZ
-    edges = crossings(vectors["time"], vectors["v(fb)"], vdd / 2)
-    if edges.size == 0:
-        return numpy.full(times.shape, numpy.nan)
-    nearest = numpy.clip(numpy.searchsorted(edges, times), 1, edges.size - 1)
-    nearest -= (times - edges[nearest - 1]) < (edges[nearest] - times)
-    return (times - edges[nearest]) * 1e12
-
-
-def crossings(time, value, level):
-    """Interpolated times of the rising crossings of level."""
-    index = numpy.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
-    return time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
-
-
-def correction_slope(error_ps, start):
-    """Phase correction in ps per reference cycle from the start cycle to the first change of sign."""
-    sign = numpy.sign(error_ps[start])
-    crossed = numpy.nonzero(numpy.sign(error_ps[start:]) != sign)[0]
-    if sign == 0 or crossed.size == 0 or crossed[0] < 2:
-        return float("nan")
-    cycles = numpy.arange(crossed[0] + 1)
-    return abs(float(numpy.polyfit(cycles, error_ps[start:start + crossed[0] + 1], 1)[0]))
+        return loopmeasure.model_phase_error_ps(vectors["time"], vectors["v(error)"], times, shift, REFERENCE_HZ)
+    return loopmeasure.nearest_edge_error_ps(vectors["time"], vectors["v(fb)"], times, vdd / 2)
 
 
 def summarize(vectors, vdd, shift, step_cycle=None):
@@ -284,27 +249,26 @@ def summarize(vectors, vdd, shift, step_cycle=None):
     period = 1 / REFERENCE_HZ
     decisions = edge_times(time[-1] - period, shift)
     settled = decisions + period / 2
-    fine = code_at(vectors, [f"d{index}" for index in range(5, 11)], settled, vdd)
-    closed = numpy.interp(settled, time, vectors["v(loop_closed)"]) > vdd / 2
-    tracking = numpy.interp(settled, time, vectors["v(tracking)"]) > vdd / 2
+    fine = loopmeasure.code_at(time, [vectors[f"v(d{index})"] for index in range(5, 11)], settled, vdd / 2)
+    closed = loopmeasure.levels_at(time, vectors["v(loop_closed)"], settled, vdd / 2)
     error = phase_error_ps(vectors, decisions, shift, vdd)
-    lock = rising(vectors, "tracking", vdd / 2)
-    held = lock is not None and bool(tracking[numpy.searchsorted(settled, lock):].all())
+    lock = loopmeasure.first_high(time, vectors["v(tracking)"], vdd / 2)
+    held = lock is not None and loopmeasure.held_after(
+        settled, loopmeasure.levels_at(time, vectors["v(tracking)"], settled, vdd / 2), lock)
     held = held and time[-1] - lock >= LOCK_CYCLES * period
     figures = {"locked": int(held), "lock_us": (lock - RELEASE_S) * 1e6 if lock is not None else float("nan")}
     if not closed.any():
         return figures
     start = int(numpy.argmax(closed))
     figures["start_phase_ps"] = float(error[start])
-    figures["slope_ps_per_cycle"] = correction_slope(error, start if step_cycle is None else step_cycle)
+    figures["slope_ps_per_cycle"] = loopmeasure.correction_slope(error, start if step_cycle is None else step_cycle)
     figures["fine_start"] = int(fine[start])
     figures["fine_min"] = int(fine[start:].min())
     figures["fine_max"] = int(fine[start:].max())
     tail = slice(max(start, len(fine) - LOCK_CYCLES), None)
-    figures["fine_end_mean"] = float(fine[tail].mean())
-    figures["fine_end_span"] = int(fine[tail].max() - fine[tail].min())
-    figures["end_phase_mean_ps"] = float(error[tail].mean())
-    figures["end_phase_span_ps"] = float(error[tail].max() - error[tail].min())
+    figures["fine_end_mean"], span = loopmeasure.mean_and_peak_to_peak(fine[tail])
+    figures["fine_end_span"] = int(span)
+    figures["end_phase_mean_ps"], figures["end_phase_span_ps"] = loopmeasure.mean_and_peak_to_peak(error[tail])
     return figures
 
 

@@ -1,0 +1,215 @@
+import math
+
+import numpy as np
+
+from menhir.measure import _waveform, falling_edges, rising_edges
+
+# sample times are sums of edge times, so they may pass the end of a run by a rounding error
+SPAN_TOLERANCE = 1e-9
+
+
+def _number(value, what):
+    if value is None or isinstance(value, bool):
+        raise ValueError(f"{what} missing")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} {value!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{what} {value} is not finite")
+    return value
+
+
+def _values(values, what, minimum=1):
+    if values is None:
+        raise ValueError(f"{what} missing")
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} are not numbers") from None
+    if values.ndim != 1:
+        raise ValueError(f"{what} must be a 1-D array, not {values.shape}")
+    if values.size < minimum:
+        raise ValueError(f"{values.size} {what}, at least {minimum} needed")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{what} carry NaN or infinity")
+    return values
+
+
+def _signal(signal, what):
+    if signal is None or len(signal) != 2:
+        raise ValueError(f"{what} must be a (time, voltage) pair")
+    return _waveform(*signal)
+
+
+def _window(start, stop):
+    start, stop = _number(start, "window start"), _number(stop, "window stop")
+    if not start < stop:
+        raise ValueError(f"window {start} to {stop} is empty")
+    return start, stop
+
+
+def _sample_times(time, times):
+    times = _values(times, "sample times")
+    allowance = SPAN_TOLERANCE * (time[-1] - time[0])
+    if times.min() < time[0] - allowance or times.max() > time[-1] + allowance:
+        raise ValueError(f"sample times {times.min()} to {times.max()} outside the run {time[0]} to {time[-1]}")
+    return times
+
+
+def levels_at(time, voltage, times, threshold):
+    """Logic level of a line at each sample time, high above the threshold."""
+    time, voltage = _waveform(time, voltage)
+    return np.interp(_sample_times(time, times), time, voltage) > _number(threshold, "threshold")
+
+
+def code(time, lines, threshold):
+    """Binary value of a bus at every time point, lines LSB first."""
+    if lines is None or len(lines) == 0:
+        raise ValueError("no lines")
+    threshold = _number(threshold, "threshold")
+    levels = [_waveform(time, line)[1] > threshold for line in lines]
+    return sum(level.astype(int) << index for index, level in enumerate(levels))
+
+
+def code_at(time, lines, times, threshold):
+    """Binary value of a bus at each sample time, lines LSB first."""
+    if lines is None or len(lines) == 0:
+        raise ValueError("no lines")
+    return sum(levels_at(time, line, times, threshold).astype(int) << index for index, line in enumerate(lines))
+
+
+def first_high(time, voltage, threshold):
+    """Time of the first sample above the threshold, or None where the line never goes high."""
+    time, voltage = _waveform(time, voltage)
+    above = np.flatnonzero(voltage > _number(threshold, "threshold"))
+    return None if above.size == 0 else float(time[above[0]])
+
+
+def held_after(times, levels, since):
+    """Whether every level sampled at or after since is high."""
+    times = _values(times, "sample times")
+    if levels is None or np.shape(levels) != times.shape:
+        raise ValueError("levels must match the sample times")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("sample times do not increase")
+    return bool(np.asarray(levels, dtype=bool)[np.searchsorted(times, _number(since, "since")):].all())
+
+
+def mean_and_peak_to_peak(values):
+    values = _values(values, "values")
+    return float(np.mean(values)), float(np.ptp(values))
+
+
+def spine_phase_errors(out, feedback, reference, threshold, start, stop):
+    """For each feedback rising edge inside the window, the last out rising edge before it less the nearest
+    reference rising edge. Each signal is a (time, voltage) pair."""
+    start, stop = _window(start, stop)
+    out_edges = rising_edges(*_signal(out, "out"), threshold)
+    feedback_edges = rising_edges(*_signal(feedback, "feedback"), threshold)
+    reference_edges = rising_edges(*_signal(reference, "reference"), threshold)
+    if reference_edges.size == 0:
+        raise ValueError("no reference rising edge")
+    errors = []
+    for edge in feedback_edges[(feedback_edges > start) & (feedback_edges < stop)]:
+        clocking = out_edges[out_edges < edge]
+        if clocking.size == 0:
+            raise ValueError(f"no out rising edge before the feedback edge at {edge}")
+        pin = reference_edges[np.argmin(np.abs(reference_edges - edge))]
+        errors.append(clocking[-1] - pin)
+    if not errors:
+        raise ValueError(f"no feedback rising edge between {start} and {stop}")
+    return np.array(errors)
+
+
+def average_power(time, current, supply, start, stop):
+    """Power delivered by a supply source over the samples within the window.
+
+    The source current is negative while the source delivers power, as ngspice reports it."""
+    time, current = _waveform(time, current)
+    supply = _number(supply, "supply")
+    start, stop = _window(start, stop)
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"fewer than two samples between {start} and {stop}")
+    inside = time[window]
+    return -np.trapezoid(current[window], inside) / (inside[-1] - inside[0]) * supply
+
+
+def model_phase_error_ps(time, error, times, shift, reference_hz):
+    """Feedback phase lead on the reference at each decision from the model's continuous phase in cycles,
+    wrapped into one period and corrected for the reference's own shift."""
+    time, error = _waveform(time, error)
+    times = _sample_times(time, times)
+    shift = _values(shift, "reference shifts")
+    if shift.size < times.size:
+        raise ValueError(f"{shift.size} reference shifts for {times.size} decisions")
+    reference_hz = _number(reference_hz, "reference frequency")
+    if reference_hz <= 0:
+        raise ValueError(f"reference frequency {reference_hz} is not positive")
+    cycles = np.interp(times, time, error) + shift[:times.size] * reference_hz
+    return (cycles - np.round(cycles)) * 1e12 / reference_hz
+
+
+def nearest_edge_error_ps(time, voltage, times, threshold):
+    """Each decision time less the nearest rising edge of the line, positive when the edge comes first."""
+    time, voltage = _waveform(time, voltage)
+    times = _sample_times(time, times)
+    edges = rising_edges(time, voltage, threshold)
+    if edges.size == 0:
+        raise ValueError("no rising edge")
+    nearest = np.clip(np.searchsorted(edges, times), 1, edges.size - 1)
+    nearest -= (times - edges[nearest - 1]) < (edges[nearest] - times)
+    return (times - edges[nearest]) * 1e12
+
+
+def correction_slope(error_ps, start):
+    """Phase correction in ps per reference cycle from the start cycle to the first change of sign.
+
+    NaN where the error starts at zero, never changes sign, or changes it within two cycles."""
+    error_ps = _values(error_ps, "phase errors")
+    if start is None or isinstance(start, bool) or int(start) != start or not 0 <= start < error_ps.size:
+        raise ValueError(f"start cycle {start} outside the {error_ps.size} cycles")
+    start = int(start)
+    sign = np.sign(error_ps[start])
+    crossed = np.flatnonzero(np.sign(error_ps[start:]) != sign)
+    if sign == 0 or crossed.size == 0 or crossed[0] < 2:
+        return float("nan")
+    cycles = np.arange(crossed[0] + 1)
+    return abs(float(np.polyfit(cycles, error_ps[start:start + crossed[0] + 1], 1)[0]))
+
+
+def division_counts(clock, out, threshold):
+    """Input rising edges and output falling edges in each output period, from the first output rise.
+    Each signal is a (time, voltage) pair."""
+    clock_edges = rising_edges(*_signal(clock, "clock"), threshold)
+    out = _signal(out, "out")
+    rises = rising_edges(*out, threshold)
+    falls = falling_edges(*out, threshold)
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} output rising edges")
+    edges = np.diff(np.searchsorted(clock_edges, rises))
+    inside = np.diff(np.searchsorted(falls, rises))
+    return edges, inside
+
+
+def realign(clock, reset, retimed, threshold, ratio, clock_hz):
+    """First retimed rising edge after the reset's release, against the last clock rising edge before the
+    release plus ratio clock periods. Returns that error and the release's delay on the clock edge.
+    Each signal is a (time, voltage) pair."""
+    ratio, clock_hz = _number(ratio, "ratio"), _number(clock_hz, "clock frequency")
+    if ratio <= 0 or clock_hz <= 0:
+        raise ValueError(f"ratio {ratio} and clock frequency {clock_hz} must be positive")
+    release = falling_edges(*_signal(reset, "reset"), threshold)
+    if release.size != 1:
+        raise ValueError(f"{release.size} reset releases")
+    clock_edges = rising_edges(*_signal(clock, "clock"), threshold)
+    before = clock_edges[clock_edges < release[0]]
+    if before.size == 0:
+        raise ValueError("no clock rising edge before release")
+    reference = before[-1]
+    retimed_edges = rising_edges(*_signal(retimed, "retimed"), threshold)
+    retimed_edges = retimed_edges[retimed_edges > release[0]]
+    if retimed_edges.size == 0:
+        raise ValueError("no retimed rising edge after release")
+    return retimed_edges[0] - (reference + ratio / clock_hz), release[0] - reference
