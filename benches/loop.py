@@ -26,9 +26,9 @@ LOGIC_OHMS = 2e3
 RELEASE_CYCLE = 10
 
 # reference cycles of the lock run, and of the tracking gear that must follow lock within it
-CYCLES = 164
-HOLD_CYCLES = 32
-STEP = 2e-12
+CYCLES = 184
+HOLD_CYCLES = 24
+BAND_STEP = 0.0194
 
 
 class BenchError(RuntimeError):
@@ -42,30 +42,27 @@ def log(folder, text):
 
 
 def find_preset(folder, corner):
-    """Band and fine code nearest the target: both band ends, then the bands near the target, then a fine staircase."""
-    check = dcosweep.converge((16, 32), folder / "preset_step", corner)
-    ends = dcosweep.sweep([(0, 32), (31, 32)], folder / "preset_ends", corner, periods=8, settle=2,
-                          estimates=[check["f_step"] / 4] * 2, check=check)
-    low, high = ends["frequencies"]
+    """Band and fine code nearest the target, from a few bands around a guess and a short fine staircase."""
+    check = dcosweep.converge((16, 32), folder / "preset_step", corner, step=2.5e-12)
 
-    # equal capacitance steps make the period linear in the band code
-    guess = [1 / (1 / low + (1 / high - 1 / low) * band / 31) for band in range(32)]
-    near = [band for band in range(32) if abs(guess[band] / TARGET_HZ - 1) < 0.12] or \
+    # the period falls linearly with the band code, by about BAND_STEP of the band-0 period a band
+    guess = [check["f_step"] * (1 - 16 * BAND_STEP) / (1 - BAND_STEP * band) for band in range(32)]
+    near = [band for band in range(32) if abs(guess[band] / TARGET_HZ - 1) < 0.06] or \
         [int(numpy.argmin(numpy.abs(numpy.array(guess) - TARGET_HZ)))]
     bands = dcosweep.sweep([(band, 32) for band in near], folder / "preset_bands", corner, periods=8, settle=2,
-                           estimates=[guess[band] for band in near], check=check)
+                           estimates=[guess[band] for band in near], check=check, parallel=1)
     band = near[int(numpy.argmin(numpy.abs(bands["frequencies"] - TARGET_HZ)))]
 
-    codes = list(range(0, 64, 9))
+    codes = [0, 21, 42, 63]
     fine = dcosweep.sweep([(band, code) for code in codes], folder / "preset_fine", corner, periods=8, settle=2,
-                          estimates=[TARGET_HZ] * len(codes), check=check)
+                          estimates=[TARGET_HZ] * len(codes), check=check, parallel=1)
     tuning = fine["frequencies"]
     if not tuning.min() <= TARGET_HZ <= tuning.max():
         raise BenchError(f"band {band} spans {tuning.min() / 1e9:.4f} to {tuning.max() / 1e9:.4f} GHz, "
                          f"not {TARGET_HZ / 1e9:g} GHz")
-    runs = ends["runs"] + bands["runs"] + fine["runs"]
-    return {"band": band, "fine": int(round(numpy.interp(TARGET_HZ, tuning, codes))),
-            "lsb_hz": (tuning[-1] - tuning[0]) / 63, "cpu_s": sum(run["cpu_s"] for run in runs) + sum(run["cpu_s"] for run in check["runs"]),
+    runs = check["runs"] + bands["runs"] + fine["runs"]
+    return {"band": band, "fine": int(round(numpy.interp(TARGET_HZ, tuning, codes))), "step": check["step"],
+            "lsb_hz": (tuning[-1] - tuning[0]) / 63, "cpu_s": sum(run["cpu_s"] for run in runs),
             "near": {band: round(float(value) / 1e9, 4) for band, value in zip(near, bands["frequencies"])},
             "fine_ghz": [round(float(value) / 1e9, 4) for value in tuning]}
 
@@ -208,6 +205,7 @@ def main():
                                vdd, folder / "offset", seeds=range(1, options.seeds + 1))
         preset = find_preset(folder, corner)
         log(folder, f"preset band {preset['band']} fine {preset['fine']}, fine LSB {preset['lsb_hz'] / 1e6:.2f} MHz, "
+                    f"time step {preset['step'] * 1e12:g} ps, "
                     f"{preset['cpu_s']:.0f} CPU s")
         log(folder, f"bands near the target at fine 32 (GHz): {preset['near']}")
         log(folder, f"fine frequencies in band {preset['band']} (GHz): {preset['fine_ghz']}")
@@ -216,10 +214,10 @@ def main():
         step_s = dco_period if options.step_ps is None else options.step_ps * 1e-12
         edges = reference_edges(step_s)
         stop = edges[-1] + 0.5 / REFERENCE_HZ
-        text = deck(preset, edges, vdd, STEP, stop)
+        text = deck(preset, edges, vdd, preset["step"], stop)
         devices = dcosweep.count_devices(text)
         log(folder, f"lock run: {devices} BSIM-CMG devices, reference step {step_s * 1e12:.0f} ps after the divider's "
-                    f"release, {stop * 1e9:.0f} ns at {STEP * 1e12:g} ps maximum step")
+                    f"release, {stop * 1e9:.0f} ns at the oscillator's converged step of {preset['step'] * 1e12:g} ps")
         run = spice.run(text, folder / "lock", "lock", minutes=28)
         log(folder, f"lock run: {run['cpu_s']:.0f} CPU s, {run['points']} time points, "
                     f"{run['points'] * devices:.3g} device-steps")

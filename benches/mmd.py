@@ -129,7 +129,8 @@ def main():
         else:
             # a period with a stray output edge counts as missed, and so does a period that never came
             miscounts += int(numpy.count_nonzero((edges != ratio) | (falls != 1))) + max(0, periods - edges.size)
-            duty = measure.duty_cycle(*waves["out"], threshold, minimum=periods)
+            # a miscounting divider gives fewer whole periods in the window, which must still read as miscounts
+            duty = measure.duty_cycle(*waves["out"], threshold, minimum=periods // 2)
             duties.append(duty)
             line += f", duty {100 * duty:.2f}%"
         line += (f", divider power {power(values, waves, threshold) * 1e3:.3f} mW,"

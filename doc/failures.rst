@@ -19,6 +19,13 @@ Phase drift after the gear shift
    integral. Averaging the integral alone did not help. Fix: the loop filter keeps a running average of its
    output code (32-cycle time constant) and loads it into the integral at the gear shift.
 
+Integral wound up by the closing slew
+   With the loop bench's time step raised from 2 to 2.5 ps to fit its 30 minutes under CI load, lock came a
+   window later (cycle 140 against 108), too late for the run. Slewing out the 340 ps at closure had wound the
+   acquisition integral 1.7 LSB down, so the limit cycle that followed split 2 early to 5 late decisions and
+   failed the balance test until the integral recovered. Fix: the integral joins at the first sign change after
+   closure, or 32 cycles after it, so the slew is taken by the proportional path alone.
+
 Oscillator
 ----------
 

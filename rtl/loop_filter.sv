@@ -1,7 +1,8 @@
 module loop_filter #(
   parameter int CODE_BITS = 6,
   parameter int FRACTION = 8,
-  parameter int GAIN_BITS = FRACTION + 2
+  parameter int GAIN_BITS = FRACTION + 2,
+  parameter int SLEW_CYCLES = 32
 ) (
   input  logic                          clk,
   input  logic                          rst_n,
@@ -28,6 +29,8 @@ module loop_filter #(
   logic [WIDTH+AVERAGE_SHIFT-1:0] average;
   logic [1:0] gear_before;
   logic shift;
+  logic started, early_before, integrating, integrate;
+  logic [$clog2(SLEW_CYCLES+1)-1:0] slew_count;
   logic [GAIN_BITS-1:0] proportional_gain, integral_gain;
   logic signed [SUM_BITS-1:0] integral_step, proportional_step, integral_sum, code_sum;
 
@@ -57,8 +60,13 @@ module loop_filter #(
     endcase
   end
 
+  // the integral waits for the first sign change after closure, or SLEW_CYCLES, so that slewing out the
+  // phase error left by realignment does not wind it up into a frequency error
+  assign integrate = integrating || started && early != early_before || slew_count == ($bits(slew_count))'(SLEW_CYCLES);
+
   // early means the dco is fast, so both paths step down
-  assign integral_step = early ? -$signed(SUM_BITS'(integral_gain)) : $signed(SUM_BITS'(integral_gain));
+  assign integral_step = !integrate ? '0 :
+                         early ? -$signed(SUM_BITS'(integral_gain)) : $signed(SUM_BITS'(integral_gain));
   assign proportional_step = early ? -$signed(SUM_BITS'(proportional_gain)) : $signed(SUM_BITS'(proportional_gain));
   assign integral_sum = $signed(SUM_BITS'(integral)) + integral_step;
   assign integral_next = clamp(integral_sum);
@@ -76,12 +84,24 @@ module loop_filter #(
       integral <= '0;
       average <= '0;
       gear_before <= 2'd0;
+      started <= 1'b0;
+      early_before <= 1'b0;
+      integrating <= 1'b0;
+      slew_count <= '0;
     end else begin
       gear_before <= gear;
       if (load) begin
         integral <= {preset, {FRACTION{1'b0}}};
         average <= {preset, {FRACTION + AVERAGE_SHIFT{1'b0}}};
+        started <= 1'b0;
+        integrating <= 1'b0;
+        slew_count <= '0;
       end else if (enable) begin
+        started <= 1'b1;
+        early_before <= early;
+        integrating <= integrate;
+        if (!integrate)
+          slew_count <= slew_count + 1'b1;
         integral <= shift ? average[WIDTH+AVERAGE_SHIFT-1:AVERAGE_SHIFT] : integral_next;
         average <= average + (WIDTH + AVERAGE_SHIFT)'(code) - (average >> AVERAGE_SHIFT);
       end

@@ -191,14 +191,15 @@ module rtl_test;
     filter_enable = 1'b1;
     filter_early = 1'b1;
     #0.1;
-    check(filter_code == start - integral - proportional, $sformatf("early step in gear %0d gives %0d", gear, filter_code));
+    // the integral holds until the first sign change after closure
+    check(filter_code == start - proportional, $sformatf("early step in gear %0d gives %0d", gear, filter_code));
     @(negedge ref_clk);
     filter_early = 1'b0;
     #0.1;
-    check(filter_code == start + proportional, $sformatf("late step in gear %0d gives %0d", gear, filter_code));
+    check(filter_code == start + integral + proportional, $sformatf("late step in gear %0d gives %0d", gear, filter_code));
     @(negedge ref_clk);
     #0.1;
-    check(filter_code == start + integral + proportional, $sformatf("integral in gear %0d gives %0d", gear, filter_code));
+    check(filter_code == start + 2 * integral + proportional, $sformatf("integral in gear %0d gives %0d", gear, filter_code));
   endtask
 
   task automatic test_filter_rails();

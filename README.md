@@ -50,7 +50,7 @@ A band or fine bit at 1 switches its capacitance off, so both codes raise the fr
 
 ## Logic
 
-The logic in `rtl/` runs on the reference clock. After reset it holds the divider in reset while the preset band and fine codes settle for 8 cycles, releases the divider right after a reference edge, and closes the loop 2 cycles later in the acquisition gear. Lock needs two consecutive 32-cycle windows in which early and late decisions differ by at most 8 and the divider's own count shows no slip. The loop then spends 16 cycles in a narrowing gear and goes on in the tracking gear. At each shift to a narrower gear the integral is loaded with the filter's averaged output code. A slip or a code held at a rail drops lock and returns the loop to the acquisition gear. A first-order ΔΣ turns the filter's 8 fractional bits into the 6-bit fine code.
+The logic in `rtl/` runs on the reference clock. After reset it holds the divider in reset while the preset band and fine codes settle for 8 cycles, releases the divider right after a reference edge, and closes the loop 2 cycles later in the acquisition gear. Lock needs two consecutive 32-cycle windows in which early and late decisions differ by at most 8 and the divider's own count shows no slip. The loop then spends 16 cycles in a narrowing gear and goes on in the tracking gear. The integral joins only at the first sign change after closure, or 32 cycles after it, so that slewing out the phase error left by the realignment does not wind it up. At each shift to a narrower gear the integral is loaded with the filter's averaged output code. A slip or a code held at a rail drops lock and returns the loop to the acquisition gear. A first-order ΔΣ turns the filter's 8 fractional bits into the 6-bit fine code.
 
 | gear | proportional step | integral step per cycle |
 |---|---|---|
