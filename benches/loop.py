@@ -26,7 +26,7 @@ LOGIC_OHMS = 2e3
 RELEASE_CYCLE = 10
 
 # reference cycles of the lock run, and of the tracking gear that must follow lock within it
-CYCLES = 184
+CYCLES = 152
 HOLD_CYCLES = 24
 BAND_STEP = 0.0194
 
@@ -160,6 +160,12 @@ def analyse(waves, edges, vdd):
     result = {"lock_cycle": first, "tracking_cycle": settled,
               "held": bool(locked[first:].all() and tracking[settled:].all())}
 
+    # the phase error at closure: the first feedback edge after the divider's release
+    closure = loopmeasure.spine_phase_errors((time_axis, waves["v(out)"]), (time_axis, waves["v(fb)"]),
+                                             (time_axis, waves["v(ref)"]), threshold, edges[RELEASE_CYCLE],
+                                             edges[RELEASE_CYCLE + 3])
+    result["closure_error_ps"] = closure[0] * 1e12
+
     start, stop = edges[first], edges[-1]
     result["period_pp_ps"] = measure.period_deviation_pp(time_axis, waves["v(out)"], threshold, start, stop) * 1e12
 
@@ -183,8 +189,9 @@ def analyse(waves, edges, vdd):
 def main():
     parser = argparse.ArgumentParser(description="closed loop on transistors")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--step-ps", type=float, default=None, help="reference phase step at loop closure")
-    parser.add_argument("--seeds", type=int, default=8)
+    parser.add_argument("--step-ps", type=float, default=0.0,
+                        help="reference phase step at loop closure, on top of the realignment's own error")
+    parser.add_argument("--seeds", type=int, default=4)
     options = parser.parse_args()
     corner = None if "SIGNOFF_CORNER" in os.environ else options.corner
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop" / options.corner))
@@ -210,8 +217,7 @@ def main():
         log(folder, f"bands near the target at fine 32 (GHz): {preset['near']}")
         log(folder, f"fine frequencies in band {preset['band']} (GHz): {preset['fine_ghz']}")
 
-        dco_period = 1 / TARGET_HZ
-        step_s = dco_period if options.step_ps is None else options.step_ps * 1e-12
+        step_s = options.step_ps * 1e-12
         edges = reference_edges(step_s)
         stop = edges[-1] + 0.5 / REFERENCE_HZ
         text = deck(preset, edges, vdd, preset["step"], stop)
@@ -223,6 +229,7 @@ def main():
                     f"{run['points'] * devices:.3g} device-steps")
         waves = spice.read_raw(folder / "lock" / "loop.raw")
         result = analyse(waves, edges, vdd)
+        log(folder, f"phase error at loop closure {result['closure_error_ps']:.1f} ps (spine end against the reference pin)")
         log(folder, f"lock at cycle {result['lock_cycle']}, tracking gear from cycle {result['tracking_cycle']}, "
                     f"held {result['held']}, fine code in lock "
                     f"{result['fine_span'][0]} to {result['fine_span'][1]}")

@@ -102,6 +102,8 @@ def realign(values, waves, threshold, ratio, clock_hz):
 
 
 def main():
+    # yields to the closed-loop bench, whose single transient is the longest run in a sign-off
+    os.nice(10)
     parser = argparse.ArgumentParser(description="divider counts, duty and realignment")
     parser.add_argument("--corner", default=None)
     arguments = parser.parse_args()

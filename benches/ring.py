@@ -67,6 +67,8 @@ def oscillation(outcome, vdd, settle=3e-9):
 
 
 def main():
+    # the ring bench yields to the closed-loop bench, whose single transient is the longest run in a sign-off
+    os.nice(10)
     parser = argparse.ArgumentParser(description="dco frequency against band and fine code")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--parallel", type=int, default=2)

@@ -104,8 +104,9 @@ plan is kept here with its fix and the run that shows it.
      - serious
      - The divider output is stretched to about half its own period (50 to 61% over ratios 12 to 18), with its
        rising edge still timed by the count. The model's detector samples the same window.
-     - The transistor lock run at tt closes the loop with the feedback about 340 ps early (1.4 DCO periods),
-       and the detector reads early until the error is removed. The divider bench prints the output duty.
+     - The lock bench with a reference step of one DCO period at closure (``benches/loop.py --step-ps 250``,
+       run at tt outside CI) closed the loop with the feedback 344 ps early (1.4 DCO periods), the detector read
+       early for the 34 cycles of the slew, and lock came at cycle 108. The divider bench prints the output duty.
    * - S2
      - The divider had no input for the realignment, and a temporary ratio change cannot replace it because the
        one-bit detector does not count missing periods. The loop could close up to eight DCO periods out.
