@@ -196,3 +196,15 @@ Eight periods a code
 Duty test that could not fail
    A glitch test of the duty measurement could not fail, because threshold crossings always alternate. Fix: a
    clock stuck high.
+
+Sign-off time
+-------------
+
+Loop bench over 30 minutes in a whole sign-off
+   Alone at tt the lock transient takes 364 CPU seconds at a 2.5 ps step. Inside a whole sign-off, with the ring
+   benches of three corners and the divider benches on the same 8 cores, the same transient ran about four
+   times slower and the loop bench exceeded signoff's 30 minutes, at commits 7c5f048 and 5b632ee. The ring
+   bench at ff_cold, which converges only at 1.25 ps, reached the limit too. Cause: the benches' combined CPU
+   demand is several times the 300 CPU minutes of the plan's budget once every ngspice run slows under the
+   shared load. A cheaper preset search, a shorter lock run and a lower priority for the ring and divider
+   benches were not enough. Not yet fixed, so the rows stay pending.

@@ -23,7 +23,37 @@ The divider and its retime flop are clocked by the returned clock, and the refer
 
 Figures from the schematic, without layout. Each names the run that made it.
 
-RESULTS_TABLE
+Ring, divider and detector figures come from each bench run alone at its corner (`make ring CORNER=...` and the like) on the circuits as committed here; the ring runs were made on oscillator commit b5de9c5, whose circuit is unchanged since. The lock figures come from the loop bench run alone at tt (`python3 benches/loop.py --corner tt --step-ps 250`, commit 7c5f048, whose circuits and logic are unchanged since), with the reference stepped one DCO period late at loop closure. Inside a whole sign-off run on 8 cores the same bench exceeded signoff's 30-minute limit, so the loop rows are on the pending list with that reason.
+
+| row | limit | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|
+| f_low_ghz | at most 3.0 GHz | 2.573 | 2.487 | 2.446 | ring bench alone |
+| f_high_ghz | at least 4.5 GHz | 7.148 | 6.636 | 7.257 | ring bench alone |
+| overlap_pct | at least 20% | 47.2 | 41.5 | 53.2 | ring bench alone |
+| fine_ratio | at most 1.5 (stretch 1.25) | 1.154 | 1.150 | 1.178 | ring bench alone |
+| divider miscounts, ratios 12 to 18 at 5 GHz | 0 | 0 | 0 | 0 | divider bench alone |
+| locked | 1 | 1 (lock at cycle 108) | pending | pending | lock run alone |
+| period_pp_ps | at most 15 ps | 1.22 | pending | pending | lock run alone |
+| static_phase_ps | within 25 ps | 4.64 | pending | pending | lock run alone |
+| power_mw | at most 14 mW | 4.04 | | | lock run alone, without the spine |
+
+The power figure holds every analog block of the loop with one spine segment as the d2s load. The spine is not built, so its power is not in the figure. The static phase error is the mean spine-end error in the tracking gear plus the detector's worst departure from its systematic offset over the mismatch seeds at 10 mV sigma (eight in that run, four by default now). No random jitter figure is given yet: the budget from `.noise` and simulated sensitivities is not built, and a noiseless transient has no random jitter.
+
+Other measured figures, from the same runs:
+
+| figure | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| fine LSB near 4.0 GHz | 3.66 MHz | 3.70 MHz | 4.54 MHz | preset search of the loop bench (tt), DCO design runs (ss_hot, ff_cold) |
+| divider output duty, ratios 12 to 18 | 50.4 to 60.7% | 50.6 to 60.9% | 50.3 to 60.5% | divider bench alone |
+| divider realignment error at ratio 16, 4 GHz | +7.9 ps | +13.0 ps | +7.1 ps | divider bench alone |
+| detector offset, systematic and worst of 8 seeds | 0.25, 1.15 ps | 0.55, 1.75 ps | 0.35, 1.05 ps | detector bench alone |
+| retime and replica clock-to-q | 9.91, 9.91 ps | 13.57, 13.57 ps | 7.67, 7.67 ps | detector design runs |
+
+In that lock run the loop closed with the feedback 344 ps early, slewed it out in 34 cycles on the proportional path, and locked at cycle 108. The lock transient took 364 CPU seconds for 253,000 time points (1.2e8 device-steps, 466 devices at a 2.5 ps maximum step). In CI the loop bench starts from the realignment's own phase error (about 90 ps early) to save time. The plots below come from that run and from the ring bench alone at tt, drawn by `doc/plots.py`.
+
+![DCO tuning at tt](doc/tuning_tt.png)
+
+![Lock transient at tt](doc/lock_tt.png)
 
 ## Blocks
 
@@ -96,4 +126,4 @@ The tools are those of the machine image: ngspice 45 with OpenVAF and XSPICE `d_
 
 CI (`.ci/run`) installs what it uses, builds the logic from source, and runs `make test`.
 
-CI_TIME
+A whole CI run on 8 cores took 2293 s (38 minutes) at commit 7c5f048, where the loop bench and the ff_cold ring bench reached signoff's 30-minute limit. Every bench shares the 8 cores in a sign-off, and ngspice then runs two to four times slower per time point than alone.
