@@ -3,7 +3,6 @@ import argparse
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -24,10 +23,16 @@ LOGIC_OHMS = 2e3
 
 # sequencer timing in reference cycles, from the logic's defaults
 RELEASE_CYCLE = 10
+CLOSE_CYCLES = 2
+LOCK_WINDOWS = 2 * 32
+NARROW_CYCLES = 16
+
+# the closing slew of the realignment's own error, at most a DCO period at about 11 ps a cycle, and a margin
+SLEW_CYCLES = 28
 
 # reference cycles of the lock run, and of the tracking gear that must follow lock within it
-CYCLES = 152
 HOLD_CYCLES = 24
+CYCLES = RELEASE_CYCLE + CLOSE_CYCLES + SLEW_CYCLES + LOCK_WINDOWS + NARROW_CYCLES + HOLD_CYCLES
 BAND_STEP = 0.0194
 
 
@@ -43,19 +48,19 @@ def log(folder, text):
 
 def find_preset(folder, corner):
     """Band and fine code nearest the target, from a few bands around a guess and a short fine staircase."""
-    check = dcosweep.converge((16, 32), folder / "preset_step", corner, step=2.5e-12)
+    check = dcosweep.converge(16, folder / "preset_step", corner)
 
     # the period falls linearly with the band code, by about BAND_STEP of the band-0 period a band
     guess = [check["f_step"] * (1 - 16 * BAND_STEP) / (1 - BAND_STEP * band) for band in range(32)]
     near = [band for band in range(32) if abs(guess[band] / TARGET_HZ - 1) < 0.06] or \
         [int(numpy.argmin(numpy.abs(numpy.array(guess) - TARGET_HZ)))]
     bands = dcosweep.sweep([(band, 32) for band in near], folder / "preset_bands", corner, periods=8, settle=2,
-                           estimates=[guess[band] for band in near], check=check, parallel=1)
+                           estimates=[guess[band] for band in near], check=check)
     band = near[int(numpy.argmin(numpy.abs(bands["frequencies"] - TARGET_HZ)))]
 
     codes = [0, 21, 42, 63]
     fine = dcosweep.sweep([(band, code) for code in codes], folder / "preset_fine", corner, periods=8, settle=2,
-                          estimates=[TARGET_HZ] * len(codes), check=check, parallel=1)
+                          estimates=[TARGET_HZ] * len(codes), check=check)
     tuning = fine["frequencies"]
     if not tuning.min() <= TARGET_HZ <= tuning.max():
         raise BenchError(f"band {band} spans {tuning.min() / 1e9:.4f} to {tuning.max() / 1e9:.4f} GHz, "
@@ -207,35 +212,36 @@ def main():
     vdd = spice.corner_values(corner)["vdd"]
     began = time.time()
 
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        mismatch = pool.submit(offset.over_seeds, header, spice.netlist(offset.CELLS + (offset.DRIVER,)),
-                               vdd, folder / "offset", seeds=range(1, options.seeds + 1))
-        preset = find_preset(folder, corner)
-        log(folder, f"preset band {preset['band']} fine {preset['fine']}, fine LSB {preset['lsb_hz'] / 1e6:.2f} MHz, "
-                    f"time step {preset['step'] * 1e12:g} ps, "
-                    f"{preset['cpu_s']:.0f} CPU s")
-        log(folder, f"bands near the target at fine 32 (GHz): {preset['near']}")
-        log(folder, f"fine frequencies in band {preset['band']} (GHz): {preset['fine_ghz']}")
+    preset = find_preset(folder, corner)
+    log(folder, f"preset band {preset['band']} fine {preset['fine']}, fine LSB {preset['lsb_hz'] / 1e6:.2f} MHz, "
+                f"time step {preset['step'] * 1e12:g} ps, "
+                f"{preset['cpu_s']:.0f} CPU s")
+    log(folder, f"bands near the target at fine 32 (GHz): {preset['near']}")
+    log(folder, f"fine frequencies in band {preset['band']} (GHz): {preset['fine_ghz']}")
 
-        step_s = options.step_ps * 1e-12
-        edges = reference_edges(step_s)
-        stop = edges[-1] + 0.5 / REFERENCE_HZ
-        text = deck(preset, edges, vdd, preset["step"], stop)
-        devices = dcosweep.count_devices(text)
-        log(folder, f"lock run: {devices} BSIM-CMG devices, reference step {step_s * 1e12:.0f} ps after the divider's "
-                    f"release, {stop * 1e9:.0f} ns at the oscillator's converged step of {preset['step'] * 1e12:g} ps")
-        run = spice.run(text, folder / "lock", "lock", minutes=28)
-        log(folder, f"lock run: {run['cpu_s']:.0f} CPU s, {run['points']} time points, "
-                    f"{run['points'] * devices:.3g} device-steps")
-        waves = spice.read_raw(folder / "lock" / "loop.raw")
-        result = analyse(waves, edges, vdd)
-        log(folder, f"phase error at loop closure {result['closure_error_ps']:.1f} ps (spine end against the reference pin)")
-        log(folder, f"lock at cycle {result['lock_cycle']}, tracking gear from cycle {result['tracking_cycle']}, "
-                    f"held {result['held']}, fine code in lock "
-                    f"{result['fine_span'][0]} to {result['fine_span'][1]}")
-        log(folder, f"spine end against the reference pin in the tracking gear: mean {result['phase_mean_ps']:.2f} ps, "
-                    f"peak to peak {result['phase_pp_ps']:.2f} ps")
-        detector = mismatch.result()
+    step_s = options.step_ps * 1e-12
+    edges = reference_edges(step_s)
+    stop = edges[-1] + 0.5 / REFERENCE_HZ
+    text = deck(preset, edges, vdd, preset["step"], stop)
+    devices = dcosweep.count_devices(text)
+    log(folder, f"lock run: {devices} BSIM-CMG devices, reference step {step_s * 1e12:.0f} ps after the divider's "
+                f"release, {CYCLES} reference cycles ({stop * 1e9:.0f} ns) at the oscillator's converged step of "
+                f"{preset['step'] * 1e12:g} ps")
+    run = spice.run(text, folder / "lock", "lock", minutes=20)
+    log(folder, f"lock run: {run['cpu_s']:.0f} CPU s, {run['points']} time points, "
+                f"{run['points'] * devices:.3g} device-steps")
+    waves = spice.read_raw(folder / "lock" / "loop.raw")
+    result = analyse(waves, edges, vdd)
+    log(folder, f"phase error at loop closure {result['closure_error_ps']:.1f} ps (spine end against the reference pin)")
+    log(folder, f"lock at cycle {result['lock_cycle']}, tracking gear from cycle {result['tracking_cycle']}, "
+                f"held {result['held']}, fine code in lock "
+                f"{result['fine_span'][0]} to {result['fine_span'][1]}")
+    log(folder, f"spine end against the reference pin in the tracking gear: mean {result['phase_mean_ps']:.2f} ps, "
+                f"peak to peak {result['phase_pp_ps']:.2f} ps")
+
+    # after the lock run, so that the bench runs one ngspice at a time
+    detector = offset.over_seeds(header, spice.netlist(offset.CELLS + (offset.DRIVER,)), vdd, folder / "offset",
+                                 seeds=range(1, options.seeds + 1))
 
     spread = max(abs(value - detector["systematic_ps"]) for value in detector["offsets_ps"])
     log(folder, f"detector offset at 10 mV sigma: systematic {detector['systematic_ps']:.2f} ps, seeds 1 to "

@@ -17,7 +17,7 @@ from menhir import dcosweep, measure, spice  # noqa: E402
 TARGETS = (3.0e9, 4.0e9, 4.5e9)
 REACH = (3.0e9, 4.5e9)
 BANDS, FINES = 32, 64
-CHECK_CODE = (16, 32)
+CHECK_BAND = 16
 LOW_CODE, HIGH_CODE = (0, 0), (BANDS - 1, FINES - 1)
 FIGURES = ("f_low_ghz", "f_high_ghz", "overlap_pct", "fine_ratio", "startup_low", "startup_high")
 
@@ -67,11 +67,8 @@ def oscillation(outcome, vdd, settle=3e-9):
 
 
 def main():
-    # the ring bench yields to the closed-loop bench, whose single transient is the longest run in a sign-off
-    os.nice(10)
     parser = argparse.ArgumentParser(description="dco frequency against band and fine code")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--parallel", type=int, default=2)
     arguments = parser.parse_args()
     if "SIGNOFF_DIR" in os.environ:
         folder, corner = Path(os.environ["SIGNOFF_DIR"]), None
@@ -80,7 +77,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     log = Log(folder / "ring.log")
     try:
-        figures = measure_ring(folder, corner, arguments.corner, arguments.parallel, log)
+        figures = measure_ring(folder, corner, arguments.corner, log)
     except Exception:
         log(traceback.format_exc())
         log("ring bench failed")
@@ -90,7 +87,7 @@ def main():
     return 0
 
 
-def measure_ring(folder, corner, name, parallel, log):
+def measure_ring(folder, corner, name, log):
     started = time.time()
     values = spice.corner_values(corner)
     vdd = values["vdd"]
@@ -98,15 +95,17 @@ def measure_ring(folder, corner, name, parallel, log):
     log(f"oscillator version {version()}")
 
     # time step
-    check = dcosweep.converge(CHECK_CODE, folder / "check", corner, parallel=parallel)
-    log(f"time step {check['step'] * 1e12:g} ps at code {CHECK_CODE}: {check['f_step'] / 1e9:.6f} GHz against"
-        f" {check['f_half'] / 1e9:.6f} GHz at half the step ({check['error']:.4%})")
+    check = dcosweep.converge(CHECK_BAND, folder / "check", corner)
+    log(f"time step {check['step'] * 1e12:g} ps, from fine codes {dcosweep.CHECK_FINES} in band {CHECK_BAND}"
+        f" ({', '.join(f'{value / 1e9:.4f}' for value in check['frequencies'])} GHz) against half the step:"
+        + ", ".join(f" {name} {value:.3%} (within {dcosweep.TOLERANCE[name]:.0%})"
+                    for name, value in check["agreement"].items()))
     for failure in check["failures"]:
         log(f"  rejected: {failure}")
     runs = list(check["runs"])
 
     # power-up at the code ends
-    outcomes = dcosweep.power_up([LOW_CODE, HIGH_CODE], folder / "power_up", corner, check, parallel=parallel)
+    outcomes = dcosweep.power_up([LOW_CODE, HIGH_CODE], folder / "power_up", corner, check)
     runs += outcomes
     starts = [oscillation(outcome, vdd) for outcome in outcomes]
     figures = {}
@@ -120,7 +119,7 @@ def measure_ring(folder, corner, name, parallel, log):
     codes = [(band, fine) for band in range(BANDS) for fine in (0, FINES - 1)]
     positions = [(band + FINE_SPAN * fine / (FINES - 1)) / (BANDS - 1 + FINE_SPAN) for band, fine in codes]
     ends = dcosweep.sweep(codes, folder / "bands", corner, periods=8, settle=4, margin=0.7, check=check,
-                          estimates=between(low_guess, high_guess, positions), parallel=parallel)
+                          estimates=between(low_guess, high_guess, positions))
     runs += ends["runs"]
     table = dict(zip(codes, ends["frequencies"]))
     log()
@@ -150,7 +149,7 @@ def measure_ring(folder, corner, name, parallel, log):
     for band in bands:
         estimates += between(table[(band, 0)], table[(band, FINES - 1)], np.arange(FINES) / (FINES - 1))
     fine = dcosweep.sweep(codes, folder / "fine", corner, periods=16, settle=4, margin=0.9, check=check,
-                          estimates=estimates, parallel=parallel)
+                          estimates=estimates)
     runs += fine["runs"]
     ratios = {}
     for index, band in enumerate(bands):

@@ -1,5 +1,4 @@
 import math
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -100,7 +99,7 @@ def _simulate(job):
 def _attempt(job):
     try:
         return _simulate(job)
-    except spice.SimulationError as error:
+    except spice.SimulationError:
         log = Path(job["folder"]) / "staircase.log"
         text = log.read_text(errors="replace") if log.exists() else ""
         # signoff reads ngspice's own abort message in a bench's output as a failed bench, so it is paraphrased
@@ -108,51 +107,84 @@ def _attempt(job):
         return {"error": f"{Path(job['folder']).name} aborted ({reason})"}
 
 
-def _run_all(jobs, parallel, simulate=_simulate):
-    if parallel <= 1 or len(jobs) == 1:
-        return [simulate(job) for job in jobs]
-    with ProcessPoolExecutor(max_workers=parallel) as pool:
-        return list(pool.map(simulate, jobs))
+def step_agreement(coarse, fine):
+    """Relative differences, coarse step against fine step, of the figures that the ring rows use.
+
+    Each argument holds the frequencies at fine codes 0, 32 and 63 of one band. The band-end rows use the
+    absolute frequency, the loop gain uses the fine range, and the fine-step ratio uses the shape of the
+    tuning curve, taken as the upper half of the range over the lower half."""
+    coarse, fine = np.asarray(coarse, dtype=float), np.asarray(fine, dtype=float)
+    if coarse.shape != (3,) or fine.shape != (3,):
+        raise ValueError("three frequencies per step needed, at fine codes 0, 32 and 63")
+    if not (np.all(coarse > 0) and np.all(fine > 0)):
+        raise ValueError("frequencies must be positive")
+
+    def shape(values):
+        lower, upper = values[1] - values[0], values[2] - values[1]
+        if lower <= 0 or upper <= 0:
+            raise ValueError("frequency does not rise with the fine code")
+        return upper / lower
+
+    return {"frequency": float(np.max(np.abs(coarse / fine - 1))),
+            "fine_range": abs((coarse[2] - coarse[0]) / (fine[2] - fine[0]) - 1),
+            "shape": abs(shape(coarse) / shape(fine) - 1)}
 
 
-def converge(code, folder, corner=None, step=5e-12, duration=LEAD + 6e-9, settle=LEAD, tries=4, parallel=2,
-             minutes=15):
-    """Halve the step from the given one until a run at the step and one at half of it agree within 0.1%.
+# a tenth of the smallest margin of the ring rows: 14% for the band ends, 23% for the fine-step ratio
+TOLERANCE = {"frequency": 0.01, "fine_range": 0.01, "shape": 0.02}
+CHECK_FINES = (0, 32, 63)
+
+
+def converge(band, folder, corner=None, step=5e-12, tries=3, periods=16, settle=4, minutes=15):
+    """Halve the step from the given one until a staircase of fine codes 0, 32 and 63 in the band agrees with
+    the same staircase at half the step on every figure of step_agreement.
 
     A run that aborts counts as not converged, because the kit's models can stall at a coarse step."""
     folder = Path(folder)
     threshold = spice.corner_values(corner)["vdd"] / 2
+    codes = [(band, fine) for fine in CHECK_FINES]
     known, failures = {}, []
-    devices = count_devices(deck([code], [], duration, step, corner))
     for attempt in range(tries):
-        wanted = [value for value in (step, step / 2) if value not in known]
-        jobs = [{"folder": str(folder / f"check_{value * 1e15:.0f}fs"), "minutes": minutes,
-                 "deck": deck([code], [], duration, value, corner, f"dco step check at {value * 1e12:g} ps")}
-                for value in wanted]
-        for value, outcome in zip(wanted, _run_all(jobs, parallel, _attempt)):
+        for value in (step, step / 2):
+            if value in known:
+                continue
+            period = 1 / 3e9
+            dwell = (settle + periods + 2) * period
+            switches = [LEAD + index * dwell for index in range(1, len(codes))]
+            stop = LEAD + len(codes) * dwell
+            job = {"folder": str(folder / f"check_{value * 1e15:.0f}fs"), "minutes": minutes,
+                   "deck": deck(codes, switches, stop, value, corner, f"dco step check at {value * 1e12:g} ps")}
+            outcome = _attempt(job)
             if "error" not in outcome:
-                outcome["frequency"] = measure.frequency(outcome["time"], outcome["voltage"], threshold,
-                                                         start=settle)
+                windows = [(start + settle * period + EDGE, start + dwell)
+                           for start in [LEAD] + switches]
+                outcome["frequencies"] = measure.staircase_frequencies(outcome["time"], outcome["voltage"],
+                                                                       threshold, windows, periods)
+                outcome["device_steps"] = count_devices(job["deck"]) * outcome["points"]
+                outcome["duration"] = stop
             known[value] = outcome
         coarse, fine = known[step], known[step / 2]
         if "error" in coarse or "error" in fine:
             failures.append(coarse.get("error") or fine.get("error"))
-        elif abs(coarse["frequency"] / fine["frequency"] - 1) < 1e-3:
-            return {"step": step, "f_step": coarse["frequency"], "f_half": fine["frequency"],
-                    "error": abs(coarse["frequency"] / fine["frequency"] - 1), "failures": failures,
-                    "points_per_step": coarse["points"] / (duration / step), "code": code,
-                    "runs": [{"name": f"check at {value * 1e12:g} ps", "codes": 1, "cpu_s": known[value]["cpu_s"],
-                              "points": known[value]["points"], "device_steps": devices * known[value]["points"]}
-                             for value in sorted(known, reverse=True) if "error" not in known[value]]}
         else:
-            failures.append(f"{step * 1e12:g} ps reads {coarse['frequency'] / fine['frequency'] - 1:+.3%}"
-                            f" against {step * 0.5e12:g} ps")
+            agreement = step_agreement(coarse["frequencies"], fine["frequencies"])
+            missed = [name for name, value in agreement.items() if value > TOLERANCE[name]]
+            if not missed:
+                return {"step": step, "f_step": coarse["frequencies"][1], "f_half": fine["frequencies"][1],
+                        "frequencies": coarse["frequencies"], "agreement": agreement, "failures": failures,
+                        "points_per_step": coarse["points"] / (coarse["duration"] / step), "code": codes[1],
+                        "runs": [{"name": f"check at {value * 1e12:g} ps", "codes": len(codes),
+                                  "cpu_s": known[value]["cpu_s"], "points": known[value]["points"],
+                                  "device_steps": known[value]["device_steps"]}
+                                 for value in sorted(known, reverse=True) if "error" not in known[value]]}
+            failures.append(f"{step * 1e12:g} ps against {step * 0.5e12:g} ps: "
+                            + ", ".join(f"{name} {agreement[name]:.3%}" for name in missed))
         step /= 2
     raise spice.SimulationError(f"no step converged after {tries} halvings: " + "; ".join(failures))
 
 
 def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, margin=0.75, check=None,
-          parallel=2, limit=1e8, lead=LEAD, minutes=30):
+          limit=1e8, lead=LEAD, minutes=30):
     """Frequency at each (band, fine) code from staircase transients of the dco.
 
     Each code dwells long enough for settle + periods periods at margin times its estimated frequency,
@@ -166,7 +198,7 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
     threshold = spice.corner_values(corner)["vdd"] / 2
 
     if check is None:
-        check = converge(codes[len(codes) // 2], folder, corner, parallel=parallel, minutes=minutes)
+        check = converge(codes[len(codes) // 2][0], folder, corner, minutes=minutes)
     step = check["step"]
     if estimates is None:
         estimates = [check["f_step"]] * len(codes)
@@ -182,7 +214,7 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
     cost = devices * check["points_per_step"] / step * 1.2
     if cost * (lead + max(dwells)) > limit:
         raise ValueError(f"a single code needs over {limit:g} device-steps")
-    first = max(math.ceil(cost * (sum(dwells) + lead) / limit), min(parallel, len(codes)))
+    first = math.ceil(cost * (sum(dwells) + lead) / limit)
     for count in range(first, len(codes) + 1):
         edges = np.searchsorted(np.cumsum(dwells), sum(dwells) * np.arange(1, count) / count)
         groups = [list(group) for group in np.split(np.arange(len(codes)), edges) if len(group)]
@@ -199,7 +231,7 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
                                   f"dco staircase run {number}")})
 
     frequencies, runs = [], []
-    for number, (group, window, outcome) in enumerate(zip(groups, windows, _run_all(jobs, parallel))):
+    for number, (group, window, outcome) in enumerate(zip(groups, windows, map(_simulate, jobs))):
         for index, span in zip(group, window):
             try:
                 found = measure.staircase_frequencies(outcome["time"], outcome["voltage"], threshold, [span], periods)
@@ -212,7 +244,7 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
     return {"frequencies": np.array(frequencies), "runs": runs, "step": step, "check": check, "devices": devices}
 
 
-def power_up(codes, folder, corner=None, check=None, duration=8e-9, parallel=2, minutes=15):
+def power_up(codes, folder, corner=None, check=None, duration=8e-9, minutes=15):
     """The out node after the supply ramps from zero at each code, one run per code."""
     folder = Path(folder)
     step = check["step"]
@@ -220,7 +252,7 @@ def power_up(codes, folder, corner=None, check=None, duration=8e-9, parallel=2, 
              "deck": deck([(band, fine)], [], duration, step, corner, f"dco power-up at ({band}, {fine})")}
             for band, fine in codes]
     devices = count_devices(jobs[0]["deck"])
-    outcomes = _run_all(jobs, parallel)
+    outcomes = [_simulate(job) for job in jobs]
     for (band, fine), outcome in zip(codes, outcomes):
         outcome.update(name=f"power-up ({band}, {fine})", codes=1, device_steps=devices * outcome["points"])
     return outcomes

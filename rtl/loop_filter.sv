@@ -17,7 +17,8 @@ module loop_filter #(
   input  logic [GAIN_BITS-1:0]          integral_narrow,
   input  logic [GAIN_BITS-1:0]          proportional_track,
   input  logic [GAIN_BITS-1:0]          integral_track,
-  output logic [CODE_BITS+FRACTION-1:0] code
+  output logic [CODE_BITS+FRACTION-1:0] code,
+  output logic                          slewed
 );
 
   localparam int WIDTH = CODE_BITS + FRACTION;
@@ -73,6 +74,7 @@ module loop_filter #(
   assign code_sum = $signed(SUM_BITS'(integral_next)) + proportional_step;
 
   assign code = enable ? clamp(code_sum) : integral;
+  assign slewed = integrating;
 
   // each narrower gear starts its integral from the averaged code. In a wide gear's limit cycle the
   // proportional steps are unevenly split between early and late, so the integral alone can sit an LSB

@@ -37,6 +37,7 @@ module menhir_logic #(
   logic [6+FRACTION-1:0] code;
   logic [1:0] gear;
   logic [COUNT_BITS-1:0] fb_count;
+  logic slewed;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n)
@@ -80,7 +81,8 @@ module menhir_logic #(
     .integral_narrow(GAIN_BITS'(INTEGRAL_NARROW)),
     .proportional_track(GAIN_BITS'(PROPORTIONAL_TRACK)),
     .integral_track(GAIN_BITS'(INTEGRAL_TRACK)),
-    .code(code)
+    .code(code),
+    .slewed(slewed)
   );
 
   dsm #(
@@ -104,6 +106,7 @@ module menhir_logic #(
     .count(fb_count)
   );
 
+  // lock windows start once the closing slew is over, so that its run of one sign cannot spoil the first window
   lock_detect #(
     .WINDOW(LOCK_WINDOW),
     .WINDOWS(LOCK_WINDOWS),
@@ -112,7 +115,7 @@ module menhir_logic #(
   ) lock_detect (
     .clk(ref_clk),
     .rst_n(ref_rst_n),
-    .enable(loop_closed),
+    .enable(loop_closed && slewed),
     .early(early),
     .fine(fine),
     .fb_count(fb_count),

@@ -21,6 +21,9 @@ Npo out a vdd vdd pmos_lvt l=20n nfin=8 $ drives the divider, retime flop and sp
 Nno out a vss vss nmos_lvt l=20n nfin=8 $ as the pmos
 Npd spare b vdd vdd pmos_lvt l=20n nfin=8 $ loads b like a so both halves switch alike
 Nnd spare b vss vss nmos_lvt l=20n nfin=8 $ as Nno
+Npl load spare vdd vdd pmos_lvt l=20n nfin=6 $ copy of the spine's first repeater, so spare swings like out
+Nnl load spare vss vss nmos_lvt l=20n nfin=5 $ as Npl
+cseg load vss {1.5f*cap_scale*wire_scale} $ the repeater's segment
 
 cga ga vss {0.15f*cap_scale*wire_scale}
 cgb gb vss {0.15f*cap_scale*wire_scale}

@@ -297,8 +297,8 @@ module rtl_test;
     // balanced signs lock after two windows
     wait_lock("balanced", 200, taken);
     $display("balanced pattern locked %0d cycles after closure", taken);
-    // two windows, then 16 cycles in the narrowing gear
-    check(taken >= 79 && taken <= 82, "lock time for two windows and the narrowing gear");
+    // the first sign change, two windows, then 16 cycles in the narrowing gear
+    check(taken >= 81 && taken <= 84, "lock time for the first sign change, two windows and the narrowing gear");
     repeat (200) @(posedge ref_clk);
     check(locked && tracking, "balanced pattern lost lock");
 
