@@ -16,7 +16,7 @@ def test_shape_doubles_when_the_upper_half_doubles():
     found = step_agreement([1.00e9, 1.01e9, 1.03e9], [1.00e9, 1.01e9, 1.02e9])
     assert found["shape"] == pytest.approx(1.0)
     assert found["fine_range"] == pytest.approx(0.5)
-    assert found["frequency"] == pytest.approx(0.03 / 1.02)
+    assert found["frequency"] == pytest.approx(0.01 / 1.02)
 
 
 def test_either_order_reports_the_worst_code():
