@@ -30,6 +30,9 @@ NARROW_CYCLES = 16
 # the closing slew of the realignment's own error, at most a DCO period at about 11 ps a cycle, and a margin
 SLEW_CYCLES = 28
 
+# The whole loop aborts at 5 ps, on the detector's clock buffer edge during power-up, so its step is capped
+LOOP_STEP = 2.5e-12
+
 # reference cycles of the lock run, and of the tracking gear that must follow lock within it
 HOLD_CYCLES = 24
 CYCLES = RELEASE_CYCLE + CLOSE_CYCLES + SLEW_CYCLES + LOCK_WINDOWS + NARROW_CYCLES + HOLD_CYCLES
@@ -106,7 +109,7 @@ def deck(preset, edges, vdd, step, stop):
              "rrefsource refsource refdrive {100*res_scale}",
              "xrefdrive refdrive ref vbench 0 spine_segment",
              "",
-             f"xpll ref early {codes} {ratio} mmd_rst fb out vdd 0 pll",
+             f"xpll ref early {codes} {ratio} mmd_rst fb count out vdd 0 pll",
              "",
              "* presets and reset",
              *[f"vpb{index} pb{index} 0 {vdd * bit:g}" for index, bit in enumerate(band)],
@@ -222,12 +225,13 @@ def main():
     step_s = options.step_ps * 1e-12
     edges = reference_edges(step_s)
     stop = edges[-1] + 0.5 / REFERENCE_HZ
-    text = deck(preset, edges, vdd, preset["step"], stop)
+    step = min(preset["step"], LOOP_STEP)
+    text = deck(preset, edges, vdd, step, stop)
     devices = dcosweep.count_devices(text)
     log(folder, f"lock run: {devices} BSIM-CMG devices, reference step {step_s * 1e12:.0f} ps after the divider's "
-                f"release, {CYCLES} reference cycles ({stop * 1e9:.0f} ns) at the oscillator's converged step of "
-                f"{preset['step'] * 1e12:g} ps")
-    run = spice.run(text, folder / "lock", "lock", minutes=20)
+                f"release, {CYCLES} reference cycles ({stop * 1e9:.0f} ns) at a {step * 1e12:g} ps step (the oscillator "
+                f"alone converged at {preset['step'] * 1e12:g} ps)")
+    run = spice.run(text, folder / "lock", "lock", minutes=26)
     log(folder, f"lock run: {run['cpu_s']:.0f} CPU s, {run['points']} time points, "
                 f"{run['points'] * devices:.3g} device-steps")
     waves = spice.read_raw(folder / "lock" / "loop.raw")

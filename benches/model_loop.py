@@ -152,7 +152,7 @@ def behavioural_divider():
 
 def transistor_divider():
     return """
-Xmmd out r0 r1 r2 r3 r4 mmd_rst div vdd vss mmd
+Xmmd out r0 r1 r2 r3 r4 mmd_rst div quarter vdd vss mmd
 """
 
 

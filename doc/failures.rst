@@ -176,7 +176,21 @@ Ring bench and measurements
 
 Step check aborted at coarse steps
    At 5 ps the transient aborted with a time step too small at all three corners, and at 2.5 ps at ff_cold.
-   Fix: an aborted run counts as not converged and the step is halved, within a fixed count of tries.
+   At first an aborted run counted as not converged and the step was halved, which doubled the ring bench at
+   ff_cold. The abort came at the same time in the run whatever the solver options (trtol, xmu, gear, itl4,
+   gmin, rshunt, reltol, abstol, the sparse solver), always on an output edge of the d2s. Cause: the dummy
+   output stage of the d2s drove nothing but its own 0.15 fF, so it switched in about 2 ps and the solver
+   failed to converge on that edge at a coarse step. With 2 fF on that node the 2.5 ps run at ff_cold went
+   through. Fix: the dummy drives a copy of the spine's first repeater and its segment, as the real output
+   does, which also gives both halves of the d2s the same Miller load. The step check then passes at 5 ps at
+   every corner.
+
+Step check on absolute frequency
+   The step check asked the absolute frequency at a step and at half of it to agree within 0.1%, which no row
+   needs, and picked a step twice as fine as the rows required. Fix: the check runs fine codes 0, 32 and 63
+   of band 16 at both steps and holds each figure that a row uses to a tenth of that row's smallest margin:
+   the frequency within 1%, the fine range within 1% and the tuning curve's shape (upper half of the range
+   over the lower half) within 2%.
 
 CPU time of parallel runs
    The run helper counted the CPU time of every child process, so two runs in flight mixed their figures. Fix:

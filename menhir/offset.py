@@ -16,7 +16,11 @@ SAMPLE_AFTER = 3.5e-9
 SPAN_PS = 51.2
 POINTS = 7
 ROUNDS = 3
-STEP = 1e-12
+STEP = 2e-12
+
+# a seed's offset lies within a few ps of the systematic one, so its search starts from a narrow span
+SEED_SPAN_PS = 12.8
+SEED_ROUNDS = 2
 
 
 class OffsetError(RuntimeError):
@@ -140,22 +144,22 @@ def cycles(header, netlist, skews_ps, vdd, folder, name, step=STEP):
     return rows, result["cpu_s"]
 
 
-def offset(header, netlist, vdd, folder, seed=None, step=STEP):
+def offset(header, netlist, vdd, folder, seed=None, step=STEP, center=0.0, span=SPAN_PS, rounds=ROUNDS):
     """Timing offset in ps at which early flips, positive when the loop settles with fb late, and the CPU seconds.
 
     seed None leaves the devices without mismatch. Each round tests POINTS skews in one transient and keeps the
     interval between the last early decision and the first late one."""
     if seed is not None:
         netlist = with_mismatch(netlist, seed)
-    low, high, cpu, shift = -SPAN_PS / 2, SPAN_PS / 2, 0.0, []
-    for round_index in range(ROUNDS):
+    low, high, cpu, shift = center - span / 2, center + span / 2, 0.0, []
+    for round_index in range(rounds):
         skews = [low + (high - low) * (index + 1) / (POINTS + 1) for index in range(POINTS)]
-        rows, seconds = cycles(header, netlist, skews, vdd, folder, f"seed{seed}_round{round_index}", step)
+        rows, seconds = cycles(header, netlist, skews, vdd, folder, f"seed{seed}_span{span:g}_round{round_index}", step)
         cpu += seconds
         shift += [row["skew_ps"] - skew for row, skew in zip(rows, skews)]
         decisions = [row["early"] for row in rows]
         if round_index == 0 and len(set(decisions)) == 1:
-            raise OffsetError(f"seed {seed}: early is {int(decisions[0])} over the whole span")
+            raise OffsetError(f"seed {seed}: early is {int(decisions[0])} over the whole span of {span:g} ps")
         bounds = [low, *skews, high]
         flip = next((index for index, early in enumerate(decisions) if not early), POINTS)
         low, high = bounds[flip], bounds[flip + 1]
@@ -167,7 +171,10 @@ def over_seeds(header, netlist, vdd, folder, seeds=range(1, 9), step=STEP):
     systematic, cpu = offset(header, netlist, vdd, folder, None, step)
     values = []
     for seed in seeds:
-        value, seconds = offset(header, netlist, vdd, folder, seed, step)
+        try:
+            value, seconds = offset(header, netlist, vdd, folder, seed, step, systematic, SEED_SPAN_PS, SEED_ROUNDS)
+        except OffsetError:
+            value, seconds = offset(header, netlist, vdd, folder, seed, step)
         values.append(value)
         cpu += seconds
     values = np.array(values)

@@ -1,4 +1,4 @@
-.subckt mmd clk r0 r1 r2 r3 r4 rst out vdd vss
+.subckt mmd clk r0 r1 r2 r3 r4 rst out quarter vdd vss
 * release latch
 * en can only rise while clk is low, so the gated clock below never starts with a runt pulse
 Nlr sl rst vdd vdd pmos_lvt l=20n nfin=1 $ small, en has a whole low phase to rise
@@ -61,6 +61,11 @@ Nhi1 out r4 sh1 vss nmos_lvt l=20n nfin=1 $ single fin, the reset lands mid-cycl
 Nhi2 sh1 half sh2 vss nmos_lvt l=20n nfin=1 $ single fin, half also rises at the set while the set device still drives out
 Nhi3 sh2 q3 vss vss nmos_lvt l=20n nfin=1 $ single fin, the reset lands mid-cycle
 
+* counting tap
+* the second cell's output rises exactly floor(ratio/4) times a divided period, near a quarter of the clock
+Nqp quarter q1 vdd vdd pmos_lvt l=20n nfin=1 $ small, so q1 keeps the third cell's clock edge
+Nqn quarter q1 vss vss nmos_lvt l=20n nfin=1 $ as the pmos
+
 csl sl vss {0.15f*cap_scale*wire_scale}
 cen en vss {0.15f*cap_scale*wire_scale}
 cgclkb gclkb vss {0.15f*cap_scale*wire_scale}
@@ -80,4 +85,5 @@ cout out vss {0.15f*cap_scale*wire_scale}
 csl1 sl1 vss {0.15f*cap_scale*wire_scale}
 csh1 sh1 vss {0.15f*cap_scale*wire_scale}
 csh2 sh2 vss {0.15f*cap_scale*wire_scale}
+cquarter quarter vss {0.15f*cap_scale*wire_scale}
 .ends
