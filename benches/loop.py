@@ -28,12 +28,15 @@ LOCK_WINDOWS = 2 * 32
 NARROW_CYCLES = 16
 
 # the closing slew of the realignment's own error, at most a DCO period at about 11 ps a cycle, and a margin
+# of one lock window
 SLEW_CYCLES = 28
 
 # The whole loop aborts at 5 ps, on the detector's clock buffer edge during power-up, so its step is capped
 LOOP_STEP = 2.5e-12
 
-# reference cycles of the lock run, and of the tracking gear that must follow lock within it
+RUN_END = "lock run ended at"
+
+# reference cycles of the lock run at most, and of the tracking gear that must follow lock within it
 HOLD_CYCLES = 24
 CYCLES = RELEASE_CYCLE + CLOSE_CYCLES + SLEW_CYCLES + LOCK_WINDOWS + NARROW_CYCLES + HOLD_CYCLES
 BAND_STEP = 0.0194
@@ -50,26 +53,31 @@ def log(folder, text):
 
 
 def find_preset(folder, corner):
-    """Band and fine code nearest the target, from a few bands around a guess and a short fine staircase."""
-    check = dcosweep.converge(16, folder / "preset_step", corner)
+    """Band and fine code nearest the target, from a few bands around a guess and a short fine staircase.
+
+    The probes run at the lock run's own step, so their frequencies are those that the lock run will see."""
+    timing = {"step": LOOP_STEP, "points_per_step": 1.1}
+    middle = dcosweep.sweep([(16, 32)], folder / "preset_middle", corner, periods=8, settle=2,
+                            estimates=[2.5e9], check=timing)
 
     # the period falls linearly with the band code, by about BAND_STEP of the band-0 period a band
-    guess = [check["f_step"] * (1 - 16 * BAND_STEP) / (1 - BAND_STEP * band) for band in range(32)]
+    reference = middle["frequencies"][0]
+    guess = [reference * (1 - 16 * BAND_STEP) / (1 - BAND_STEP * band) for band in range(32)]
     near = [band for band in range(32) if abs(guess[band] / TARGET_HZ - 1) < 0.06] or \
         [int(numpy.argmin(numpy.abs(numpy.array(guess) - TARGET_HZ)))]
     bands = dcosweep.sweep([(band, 32) for band in near], folder / "preset_bands", corner, periods=8, settle=2,
-                           estimates=[guess[band] for band in near], check=check)
+                           estimates=[guess[band] for band in near], check=timing)
     band = near[int(numpy.argmin(numpy.abs(bands["frequencies"] - TARGET_HZ)))]
 
     codes = [0, 21, 42, 63]
     fine = dcosweep.sweep([(band, code) for code in codes], folder / "preset_fine", corner, periods=8, settle=2,
-                          estimates=[TARGET_HZ] * len(codes), check=check)
+                          estimates=[TARGET_HZ] * len(codes), check=timing)
     tuning = fine["frequencies"]
     if not tuning.min() <= TARGET_HZ <= tuning.max():
         raise BenchError(f"band {band} spans {tuning.min() / 1e9:.4f} to {tuning.max() / 1e9:.4f} GHz, "
                          f"not {TARGET_HZ / 1e9:g} GHz")
-    runs = check["runs"] + bands["runs"] + fine["runs"]
-    return {"band": band, "fine": int(round(numpy.interp(TARGET_HZ, tuning, codes))), "step": check["step"],
+    runs = middle["runs"] + bands["runs"] + fine["runs"]
+    return {"band": band, "fine": int(round(numpy.interp(TARGET_HZ, tuning, codes))), "step": LOOP_STEP,
             "lsb_hz": (tuning[-1] - tuning[0]) / 63, "cpu_s": sum(run["cpu_s"] for run in runs),
             "near": {band: round(float(value) / 1e9, 4) for band, value in zip(near, bands["frequencies"])},
             "fine_ghz": [round(float(value) / 1e9, 4) for value in tuning]}
@@ -136,10 +144,21 @@ def deck(preset, edges, vdd, step, stop):
              *[f"cw{name} {name} 0 {{0.15f*cap_scale*wire_scale}}" for name in [f"r{index}" for index in range(5)] + ["mmd_rst"]],
              "",
              ".control",
+             "* the run pauses when the tracking gear starts, then goes on for the hold alone",
+             f"stop when v(track) > {vdd / 2:g}",
              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+             "let paused = time[length(time) - 1]",
+             f"if paused < {stop - step:.6g}",
+             "  delete all",
+             f"  let hold = paused + {(HOLD_CYCLES + 1) / REFERENCE_HZ:.6g}",
+             "  stop when time > $&hold",
+             "  resume",
+             "end",
+             "let ended = time[length(time) - 1]",
              "write loop.raw v(out) v(ref) v(fb) v(early) v(locked) v(track) v(closed) v(mmd_rst) "
              + " ".join(f"v(lf{index})" for index in range(6)) + " i(vdd)",
              "rusage everything",
+             f"echo {RUN_END} $&ended",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
@@ -156,6 +175,9 @@ def level_at(waves, name, times, vdd):
 def analyse(waves, edges, vdd):
     """Lock, period deviation, settled phase and power from the lock run."""
     time_axis, threshold = waves["time"], vdd / 2
+
+    # the run ends once the hold in the tracking gear is over, so later edges are dropped
+    edges = [edge for edge in edges if edge + 0.5 / REFERENCE_HZ <= time_axis[-1]]
     sample = numpy.array(edges) + 0.5 / REFERENCE_HZ
     locked = level_at(waves, "v(locked)", sample, vdd)
     tracking = level_at(waves, "v(track)", sample, vdd)
@@ -231,7 +253,7 @@ def main():
     log(folder, f"lock run: {devices} BSIM-CMG devices, reference step {step_s * 1e12:.0f} ps after the divider's "
                 f"release, {CYCLES} reference cycles ({stop * 1e9:.0f} ns) at a {step * 1e12:g} ps step (the oscillator "
                 f"alone converged at {preset['step'] * 1e12:g} ps)")
-    run = spice.run(text, folder / "lock", "lock", minutes=26)
+    run = spice.run(text, folder / "lock", "lock", minutes=26, finished=RUN_END)
     log(folder, f"lock run: {run['cpu_s']:.0f} CPU s, {run['points']} time points, "
                 f"{run['points'] * devices:.3g} device-steps")
     waves = spice.read_raw(folder / "lock" / "loop.raw")

@@ -118,7 +118,7 @@ def measure_ring(folder, corner, name, log):
     # band ends
     codes = [(band, fine) for band in range(BANDS) for fine in (0, FINES - 1)]
     positions = [(band + FINE_SPAN * fine / (FINES - 1)) / (BANDS - 1 + FINE_SPAN) for band, fine in codes]
-    ends = dcosweep.sweep(codes, folder / "bands", corner, periods=8, settle=4, margin=0.7, check=check,
+    ends = dcosweep.sweep(codes, folder / "bands", corner, periods=8, settle=2, margin=0.7, check=check,
                           estimates=between(low_guess, high_guess, positions))
     runs += ends["runs"]
     table = dict(zip(codes, ends["frequencies"]))
@@ -148,8 +148,9 @@ def measure_ring(folder, corner, name, log):
     estimates = []
     for band in bands:
         estimates += between(table[(band, 0)], table[(band, FINES - 1)], np.arange(FINES) / (FINES - 1))
-    fine = dcosweep.sweep(codes, folder / "fine", corner, periods=16, settle=4, margin=0.9, check=check,
-                          estimates=estimates)
+    # both edges of 13 periods hold the edge-noise bar of 16 rising edges, at four fifths of the time
+    fine = dcosweep.sweep(codes, folder / "fine", corner, periods=13, settle=2, margin=0.95, check=check,
+                          estimates=estimates, both=True)
     runs += fine["runs"]
     ratios = {}
     for index, band in enumerate(bands):

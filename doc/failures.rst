@@ -185,6 +185,15 @@ Step check aborted at coarse steps
    does, which also gives both halves of the d2s the same Miller load. The step check then passes at 5 ps at
    every corner.
 
+Whole loop aborts at 5 ps
+   With the oscillator converged at 5 ps, the whole loop deck still aborted with a time step too small at
+   1.03 ns, on the first edge of the detector's clock buffer, and a detector deck at 5 ps aborted on its first
+   feedback clock edge. Tighter truncation control (trtol, xmu) only moved the abort later, and reltol=1e-4 ran
+   through at a cost above that of a 2.5 ps step. Cause: after a failed Newton iteration ngspice cuts the step
+   and retries from the failed iterate, and the kit's compiled BSIM-CMG has neither voltage limiting nor a
+   predictor in ngspice's OSDI load, so one diverged iterate on a fast edge is never recovered. Fix: the loop
+   deck runs at 2.5 ps, and the detector offset at 2 ps.
+
 Step check on absolute frequency
    The step check asked the absolute frequency at a step and at half of it to agree within 0.1%, which no row
    needs, and picked a step twice as fine as the rows required. Fix: the check runs fine codes 0, 32 and 63

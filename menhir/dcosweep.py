@@ -184,7 +184,7 @@ def converge(band, folder, corner=None, step=5e-12, tries=3, periods=16, settle=
 
 
 def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, margin=0.75, check=None,
-          limit=1e8, lead=LEAD, minutes=30):
+          limit=1e8, lead=LEAD, minutes=30, both=False):
     """Frequency at each (band, fine) code from staircase transients of the dco.
 
     Each code dwells long enough for settle + periods periods at margin times its estimated frequency,
@@ -234,7 +234,8 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
     for number, (group, window, outcome) in enumerate(zip(groups, windows, map(_simulate, jobs))):
         for index, span in zip(group, window):
             try:
-                found = measure.staircase_frequencies(outcome["time"], outcome["voltage"], threshold, [span], periods)
+                found = measure.staircase_frequencies(outcome["time"], outcome["voltage"], threshold, [span], periods,
+                                                      both)
             except ValueError as error:
                 raise ValueError(f"run{number:02d}, code {codes[index]}: {error}") from None
             frequencies.append(found[0])

@@ -82,15 +82,21 @@ def frequency(time, voltage, threshold, start=None, stop=None, minimum=8):
     return 1 / mean_period(time, voltage, threshold, start, stop, minimum)
 
 
-def staircase_frequencies(time, voltage, threshold, windows, minimum=8):
-    """Frequency in each (start, stop) window of a staircase, from one pass over the edges."""
+def staircase_frequencies(time, voltage, threshold, windows, minimum=8, both=False):
+    """Frequency in each (start, stop) window of a staircase, from one pass over the edges.
+
+    With both, the rising and the falling edges are fitted apart and their periods averaged, which halves the
+    variance that edge noise leaves for the same number of periods."""
     if not windows:
         raise ValueError("no windows")
-    edges = rising_edges(time, voltage, threshold)
+    sets = [("rising", rising_edges(time, voltage, threshold))]
+    if both:
+        sets.append(("falling", falling_edges(time, voltage, threshold)))
     result = []
     for start, stop in windows:
-        inside = _enough(_window(edges, start, stop), minimum, f"rising (window {start} to {stop})")
-        result.append(1 / _slope(inside))
+        slopes = [_slope(_enough(_window(edges, start, stop), minimum, f"{name} (window {start} to {stop})"))
+                  for name, edges in sets]
+        result.append(1 / np.mean(slopes))
     return np.array(result)
 
 

@@ -18,7 +18,8 @@ POINTS = 7
 ROUNDS = 3
 STEP = 2e-12
 
-# a seed's offset lies within a few ps of the systematic one, so its search starts from a narrow span
+# offsets lie within a few ps of zero and a seed's within a few ps of the systematic one, so each search
+# starts from a narrow span, and from the whole one where no flip lies within it
 SEED_SPAN_PS = 12.8
 SEED_ROUNDS = 2
 
@@ -168,7 +169,10 @@ def offset(header, netlist, vdd, folder, seed=None, step=STEP, center=0.0, span=
 
 def over_seeds(header, netlist, vdd, folder, seeds=range(1, 9), step=STEP):
     """Offset without mismatch (systematic), and the worst and rms offset over the seeds, all in ps."""
-    systematic, cpu = offset(header, netlist, vdd, folder, None, step)
+    try:
+        systematic, cpu = offset(header, netlist, vdd, folder, None, step, 0.0, SEED_SPAN_PS, SEED_ROUNDS)
+    except OffsetError:
+        systematic, cpu = offset(header, netlist, vdd, folder, None, step)
     values = []
     for seed in seeds:
         try:

@@ -69,10 +69,11 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) ab
                    r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file", re.M)
 
 
-def run(deck, folder, name, minutes=30):
+def run(deck, folder, name, minutes=30, finished="No. of Data Rows"):
     """Run one batch deck in its own folder. Returns the log, and the CPU seconds and time points it took.
 
-    ngspice can end an analysis early with exit code 0, so the log must show the transient's end."""
+    ngspice can end an analysis early with exit code 0, so the log must show the transient's end, which a deck
+    that pauses its transient marks itself with the finished text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
@@ -98,10 +99,11 @@ def run(deck, folder, name, minutes=30):
     if process.returncode != 0 or (found := ERROR.search(text)):
         line = found.group(0) if process.returncode == 0 else f"exit code {process.returncode}"
         raise SimulationError(f"{log}: {line}")
-    if re.search(r"(?im)^\s*\.?tran\b", deck) and "No. of Data Rows" not in text:
+    if re.search(r"(?im)^\s*\.?tran\b", deck) and finished not in text:
         raise SimulationError(f"{log}: the transient did not reach its end")
     rows = [int(count) for count in re.findall(r"No. of Data Rows : (\d+)", text)]
-    return {"log": text, "cpu_s": usage.ru_utime + usage.ru_stime, "points": sum(rows)}
+    points = re.findall(r"^Transient timepoints\s*=\s*(\d+)", text, re.M)
+    return {"log": text, "cpu_s": usage.ru_utime + usage.ru_stime, "points": sum(rows) or sum(map(int, points))}
 
 
 def read_raw(path):

@@ -26,18 +26,20 @@ def steady(period, count, duty=0.5, start=100e-12, **options):
     return clock(rises, rises + duty * period, **options)
 
 
-def staircase(frequencies, settle, measured, noise=0.0, seed=1):
-    """Rising edges of a clock that dwells settle + measured + 1 periods on each frequency."""
+def staircase(frequencies, settle, measured, noise=0.0, seed=1, duty=0.5):
+    """A clock that dwells settle + measured + 1 periods on each frequency, with independent noise on every edge."""
     generator = np.random.default_rng(seed)
     edges, windows = [200e-12], []
     for value in frequencies:
         first = edges[-1]
         for _ in range(settle + measured + 1):
             edges.append(edges[-1] + 1 / value)
-        windows.append((first + (settle - 0.5) / value, edges[-1] - 0.5 / value))
-    edges = np.array(edges) + generator.normal(0, noise, len(edges))
+        windows.append((first + (settle - 0.75) / value, edges[-1] - 0.25 / value))
+    edges = np.array(edges)
     periods = np.diff(edges)
-    return clock(edges[:-1], edges[:-1] + periods / 2, step=5e-12), windows
+    rises = edges[:-1] + generator.normal(0, noise, len(periods))
+    falls = edges[:-1] + duty * periods + generator.normal(0, noise, len(periods))
+    return clock(rises, falls, step=5e-12), windows
 
 
 # edges
@@ -97,6 +99,30 @@ def test_edge_noise_on_equal_fine_steps_reads_at_most_1_05(start, step):
     found = measure.staircase_frequencies(time, voltage, HALF, windows)
     assert found == pytest.approx(values, rel=5e-5)
     assert measure.fine_ratio(found) <= 1.05
+
+
+@pytest.mark.parametrize("start, step", [(4.0e9, 4e6), (3.0e9, 1.6e6)])
+def test_edge_noise_on_both_edges_of_13_periods_reads_at_most_1_05(start, step):
+    values = start + step * np.arange(64)
+    (time, voltage), windows = staircase(values, 2, 13, noise=20e-15)
+    found = measure.staircase_frequencies(time, voltage, HALF, windows, 13, both=True)
+    assert found == pytest.approx(values, rel=5e-5)
+    assert measure.fine_ratio(found) <= 1.05
+
+
+@pytest.mark.parametrize("duty", [0.3, 0.7])
+def test_both_edges_read_the_period_whatever_the_duty(duty):
+    values = 4e9 + 10e6 * np.arange(3)
+    (time, voltage), windows = staircase(values, 2, 13, duty=duty)
+    found = measure.staircase_frequencies(time, voltage, HALF, windows, 13, both=True)
+    assert found == pytest.approx(values, rel=1e-6)
+
+
+def test_both_edges_need_enough_edges_of_each_kind():
+    values = [4e9, 4.01e9]
+    (time, voltage), windows = staircase(values, 2, 13)
+    with pytest.raises(ValueError, match="edges in the window"):
+        measure.staircase_frequencies(time, voltage, HALF, [(windows[0][0], windows[0][0] + 3e-9)], 13, both=True)
 
 
 def test_closed_form_ratio_of_equal_capacitance_steps():
