@@ -39,7 +39,7 @@ results: ring loop
 corners:
 	for corner in tt ss_hot ff_cold; do $(MAKE) ring mmd detector CORNER=$$corner || exit 1; done
 
-unit-test:
+unit-test: cosim
 	python3 -m pytest -q tests
 
 test: build unit-test rtl-test
@@ -52,14 +52,17 @@ cosim: $(COSIM)/menhir_cosim.so
 $(COSIM)/menhir_cosim.so: $(RTL)
 	rm -rf $(COSIM)/work
 	mkdir -p $(COSIM)/work
-	cd $(COSIM)/work && ngspice vlnggen -- --top-module menhir_cosim $(addprefix ../../../,$(RTL)) > vlnggen.log 2>&1
+	cd $(COSIM)/work && ngspice vlnggen -- --top-module menhir_cosim $(abspath $(RTL)) > vlnggen.log 2>&1
 	test -f $(COSIM)/work/.so || { cat $(COSIM)/work/vlnggen.log; false; }
 	mv $(COSIM)/work/.so $@
 
+# module checks first, then the whole logic around the behavioural dco
 rtl-test: $(RTL) $(RTL_TESTS)
 	mkdir -p $(LOGIC)
-	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC)/rtl_test.vvp -s rtl_test $(RTL_TESTS) $(RTL)
-	vvp -N $(LOGIC)/rtl_test.vvp
+	for top in unit_test rtl_test; do \
+		iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC)/$$top.vvp -s $$top $(RTL_TESTS) $(RTL) || exit 1; \
+		vvp -N $(LOGIC)/$$top.vvp || exit 1; \
+	done
 
 rtl-synth: $(RTL)
 	mkdir -p $(LOGIC)

@@ -12,7 +12,8 @@ module lock_detect #(
   input  logic                  early,
   input  logic [CODE_BITS-1:0]  fine,
   input  logic [COUNT_BITS-1:0] fb_count,
-  output logic                  locked
+  output logic                  locked,
+  output logic                  slipped
 );
 
   localparam int POSITION_BITS = $clog2(WINDOW);
@@ -35,6 +36,7 @@ module lock_detect #(
   assign balanced = imbalance <= BALANCE && imbalance >= -BALANCE;
   assign slip = window_end && fb_count - window_start != ADVANCE;
   assign railed = rail_count == RAIL_BITS'(RAIL_CYCLES);
+  assign slipped = enable && slip;
 
   // window tally
   always_ff @(posedge clk or negedge rst_n) begin

@@ -1,8 +1,10 @@
 module loop_filter #(
   parameter int CODE_BITS = 6,
-  parameter int FRACTION = 8,
-  parameter int GAIN_BITS = FRACTION + 2,
-  parameter int SLEW_CYCLES = 32
+  parameter int FRACTION = 10,
+  parameter int GAIN_BITS = FRACTION + 3,
+  parameter int SLEW_CYCLES = 32,
+  parameter int HOP_SLEW_CYCLES = 64,
+  parameter int QUIET_CYCLES = 8
 ) (
   input  logic                          clk,
   input  logic                          rst_n,
@@ -17,23 +19,30 @@ module loop_filter #(
   input  logic [GAIN_BITS-1:0]          integral_narrow,
   input  logic [GAIN_BITS-1:0]          proportional_track,
   input  logic [GAIN_BITS-1:0]          integral_track,
+  input  logic                          hop,
+  input  logic [CODE_BITS+FRACTION:0]   hop_shift,
   output logic [CODE_BITS+FRACTION-1:0] code,
-  output logic                          slewed
+  output logic [CODE_BITS+FRACTION-1:0] average_code,
+  output logic                          slewed,
+  output logic                          holding
 );
 
   localparam int WIDTH = CODE_BITS + FRACTION;
   localparam int AVERAGE_SHIFT = 5;
   localparam int SUM_BITS = WIDTH + 2;
+  localparam int SLEW_BITS = $clog2(SLEW_CYCLES + HOP_SLEW_CYCLES + 1);
   localparam logic signed [SUM_BITS-1:0] TOP = (1 <<< WIDTH) - 1;
+  localparam logic signed [SUM_BITS+AVERAGE_SHIFT-1:0] AVERAGE_TOP = (1 <<< (WIDTH + AVERAGE_SHIFT)) - 1;
 
   logic [WIDTH-1:0] integral, integral_next;
   logic [WIDTH+AVERAGE_SHIFT-1:0] average;
   logic [1:0] gear_before;
   logic shift;
-  logic started, early_before, integrating, integrate;
-  logic [$clog2(SLEW_CYCLES+1)-1:0] slew_count;
+  logic started, early_before, integrating, integrate, quiet;
+  logic [SLEW_BITS-1:0] slew_count, slew_limit;
   logic [GAIN_BITS-1:0] proportional_gain, integral_gain;
-  logic signed [SUM_BITS-1:0] integral_step, proportional_step, integral_sum, code_sum;
+  logic signed [SUM_BITS-1:0] integral_step, proportional_step, integral_sum, code_sum, hopped;
+  logic signed [SUM_BITS+AVERAGE_SHIFT-1:0] average_sum;
 
   function automatic logic [WIDTH-1:0] clamp(input logic signed [SUM_BITS-1:0] value);
     if (value < 0)
@@ -62,8 +71,12 @@ module loop_filter #(
   end
 
   // the integral waits for the first sign change after closure, or SLEW_CYCLES, so that slewing out the
-  // phase error left by realignment does not wind it up into a frequency error
-  assign integrate = integrating || started && early != early_before || slew_count == ($bits(slew_count))'(SLEW_CYCLES);
+  // phase error left by realignment does not wind it up into a frequency error. A hop drags the phase
+  // while the ring supply settles, so there the integral waits for the first sign change once the
+  // drag has set in, after QUIET_CYCLES, or for HOP_SLEW_CYCLES
+  assign quiet = holding && slew_count < SLEW_BITS'(QUIET_CYCLES);
+  assign slew_limit = holding ? SLEW_BITS'(HOP_SLEW_CYCLES) : SLEW_BITS'(SLEW_CYCLES);
+  assign integrate = integrating || started && early != early_before && !quiet || slew_count == slew_limit;
 
   // early means the dco is fast, so both paths step down
   assign integral_step = !integrate ? '0 :
@@ -74,7 +87,17 @@ module loop_filter #(
   assign code_sum = $signed(SUM_BITS'(integral_next)) + proportional_step;
 
   assign code = enable ? clamp(code_sum) : integral;
-  assign slewed = integrating;
+  assign average_code = average[WIDTH+AVERAGE_SHIFT-1:AVERAGE_SHIFT];
+
+  // a band hop moves the integral and the average together, so the hop's own step never reaches
+  // the average that the next gear shift loads
+  always_comb begin
+    hopped = $signed(SUM_BITS'(integral_next)) + $signed(hop_shift);
+    average_sum = $signed((SUM_BITS + AVERAGE_SHIFT)'(average)) + $signed((SUM_BITS + AVERAGE_SHIFT)'(code))
+                  - $signed((SUM_BITS + AVERAGE_SHIFT)'(average >> AVERAGE_SHIFT));
+    if (hop)
+      average_sum = average_sum + ((SUM_BITS + AVERAGE_SHIFT)'($signed(hop_shift)) <<< AVERAGE_SHIFT);
+  end
 
   // each narrower gear starts its integral from the averaged code. In a wide gear's limit cycle the
   // proportional steps are unevenly split between early and late, so the integral alone can sit an LSB
@@ -90,6 +113,8 @@ module loop_filter #(
       early_before <= 1'b0;
       integrating <= 1'b0;
       slew_count <= '0;
+      slewed <= 1'b0;
+      holding <= 1'b0;
     end else begin
       gear_before <= gear;
       if (load) begin
@@ -98,14 +123,39 @@ module loop_filter #(
         started <= 1'b0;
         integrating <= 1'b0;
         slew_count <= '0;
+        slewed <= 1'b0;
+        holding <= 1'b0;
       end else if (enable) begin
-        started <= 1'b1;
         early_before <= early;
-        integrating <= integrate;
-        if (!integrate)
-          slew_count <= slew_count + 1'b1;
-        integral <= shift ? average[WIDTH+AVERAGE_SHIFT-1:AVERAGE_SHIFT] : integral_next;
-        average <= average + (WIDTH + AVERAGE_SHIFT)'(code) - (average >> AVERAGE_SHIFT);
+        slewed <= slewed || integrate;
+        if (hop) begin
+          started <= 1'b0;
+          integrating <= 1'b0;
+          holding <= 1'b1;
+          slew_count <= '0;
+        end else begin
+          started <= 1'b1;
+          integrating <= integrate;
+          if (integrate)
+            holding <= 1'b0;
+          else
+            slew_count <= slew_count + 1'b1;
+        end
+
+        if (hop)
+          integral <= clamp(hopped);
+        else
+          integral <= shift ? average_code : integral_next;
+
+        // the average leaves out the slews, whose runs of one sign say nothing of the frequency
+        if (!integrate && !hop)
+          average <= average;
+        else if (average_sum < 0)
+          average <= '0;
+        else if (average_sum > AVERAGE_TOP)
+          average <= AVERAGE_TOP[WIDTH+AVERAGE_SHIFT-1:0];
+        else
+          average <= average_sum[WIDTH+AVERAGE_SHIFT-1:0];
       end
     end
   end

@@ -1,43 +1,65 @@
 module menhir_logic #(
-  parameter int FRACTION = 8,
-  parameter int PROPORTIONAL_ACQUIRE = 768,
-  parameter int INTEGRAL_ACQUIRE = 16,
-  parameter int PROPORTIONAL_NARROW = 128,
-  parameter int INTEGRAL_NARROW = 4,
-  parameter int PROPORTIONAL_TRACK = 26,
-  parameter int INTEGRAL_TRACK = 1,
-  parameter int RATIO = 16,
+  parameter int FRACTION = 10,
   parameter int SETTLE_CYCLES = 8,
+  parameter int BAND_SETTLE_CYCLES = 20,
+  parameter int SEARCH_CYCLES = 256,
+  parameter int COUNT_CYCLES = 1024,
+  parameter int LOW_CODE = 16,
+  parameter int HIGH_CODE = 48,
   parameter int ALIGN_CYCLES = 2,
-  parameter int NARROW_CYCLES = 16,
+  parameter int NARROW_CYCLES = 64,
+  parameter int HOP_CYCLES = 64,
   parameter int LOCK_WINDOW = 32,
   parameter int LOCK_WINDOWS = 2,
   parameter int RAIL_CYCLES = 8,
-  parameter int COUNT_BITS = 6
+  parameter int FEEDBACK_BITS = 6,
+  parameter int COUNT_BITS = 13
 ) (
   input  logic       ref_clk,
-  input  logic       fb_clk,
   input  logic       rst_n,
+  input  logic       fb_clk,
+  input  logic       count_clk,
   input  logic       early,
-  input  logic [4:0] preset_band,
-  input  logic [5:0] preset_fine,
+  input  logic       reg_write,
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
   output logic [4:0] band,
   output logic [5:0] fine,
   output logic [4:0] ratio,
   output logic       mmd_rst,
   output logic       locked,
   output logic       tracking,
-  output logic       loop_closed
+  output logic       loop_closed,
+  output logic       cal_fail,
+  output logic [7:0] reg_rdata
 );
 
-  localparam int GAIN_BITS = FRACTION + 2;
+  localparam int GAIN_BITS = FRACTION + 3;
+  localparam int WIDTH = 6 + FRACTION;
+  localparam int STEP_BITS = 14;
+  localparam int NUMERATOR_BITS = 22;
+  localparam int GAIN_STEPS = 14;
 
   logic [1:0] reset_sync;
   logic ref_rst_n;
-  logic [6+FRACTION-1:0] code;
+
+  logic restart, hop_enable, skip_search, skip_span, skip_preset;
+  logic [4:0] ratio_setting, stored_band;
+  logic [5:0] stored_fine, fine_code, proportional;
+  logic [7:0] stored_span, gain_target, span_value;
+  logic [STEP_BITS-1:0] step_up, step_down, up_value, down_value, learned_step;
+  logic store_gain, store_band, store_fine, store_span, store_up, store_down;
+  logic calibrated, hop_start, hopped, learn;
+
   logic [1:0] gear;
-  logic [COUNT_BITS-1:0] fb_count;
-  logic slewed;
+  logic [WIDTH-1:0] code, average_code;
+  logic [WIDTH:0] hop_shift;
+  logic slewed, holding, slipped, hop, hop_up;
+  logic [FEEDBACK_BITS-1:0] fb_count;
+  logic [COUNT_BITS-1:0] clock_count;
+  logic [NUMERATOR_BITS-1:0] gain_numerator, quotient;
+  logic [GAIN_BITS-1:0] proportional_acquire, integral_acquire, proportional_narrow, integral_narrow,
+                        proportional_track, integral_track;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n)
@@ -47,42 +69,150 @@ module menhir_logic #(
   end
 
   assign ref_rst_n = reset_sync[1];
-  assign ratio = 5'(RATIO);
+
+  regs #(
+    .STEP_BITS(STEP_BITS)
+  ) regs (
+    .clk(ref_clk),
+    .rst_n(ref_rst_n),
+    .write(reg_write),
+    .address(reg_addr),
+    .data(reg_wdata),
+    .read_data(reg_rdata),
+    .store_band(store_band),
+    .band_value(band),
+    .store_fine(store_fine),
+    .fine_value(fine_code),
+    .store_span(store_span),
+    .span_value(span_value),
+    .store_up(store_up),
+    .up_value(up_value),
+    .store_down(store_down),
+    .down_value(down_value),
+    .hopped(hopped),
+    .locked(locked),
+    .tracking(tracking),
+    .calibrated(calibrated),
+    .failed(cal_fail),
+    .proportional(proportional),
+    .restart(restart),
+    .hop_enable(hop_enable),
+    .skip_search(skip_search),
+    .skip_span(skip_span),
+    .skip_preset(skip_preset),
+    .ratio(ratio_setting),
+    .band(stored_band),
+    .fine(stored_fine),
+    .span(stored_span),
+    .gain(gain_target),
+    .step_up(step_up),
+    .step_down(step_down)
+  );
 
   sequencer #(
+    .COUNT_BITS(COUNT_BITS),
+    .STEP_BITS(STEP_BITS),
+    .NUMERATOR_BITS(NUMERATOR_BITS),
     .SETTLE_CYCLES(SETTLE_CYCLES),
+    .BAND_SETTLE_CYCLES(BAND_SETTLE_CYCLES),
+    .SEARCH_CYCLES(SEARCH_CYCLES),
+    .COUNT_CYCLES(COUNT_CYCLES),
+    .LOW_CODE(LOW_CODE),
+    .HIGH_CODE(HIGH_CODE),
     .ALIGN_CYCLES(ALIGN_CYCLES),
-    .NARROW_CYCLES(NARROW_CYCLES)
+    .NARROW_CYCLES(NARROW_CYCLES),
+    .HOP_CYCLES(HOP_CYCLES),
+    .GAIN_STEPS(GAIN_STEPS)
   ) sequencer (
     .clk(ref_clk),
     .rst_n(ref_rst_n),
-    .preset_band(preset_band),
+    .restart(restart),
+    .skip_search(skip_search),
+    .skip_span(skip_span),
+    .skip_preset(skip_preset),
+    .ratio_setting(ratio_setting),
+    .stored_band(stored_band),
+    .stored_fine(stored_fine),
+    .stored_span(stored_span),
+    .count(clock_count),
     .locked(locked),
+    .slipped(slipped),
+    .hop(hop),
+    .hop_up(hop_up),
+    .holding(holding),
+    .learned_step(learned_step),
+    .gain_numerator(gain_numerator),
     .band(band),
+    .fine_code(fine_code),
+    .ratio(ratio),
     .mmd_rst(mmd_rst),
     .loop_closed(loop_closed),
     .gear(gear),
-    .tracking(tracking)
+    .tracking(tracking),
+    .calibrated(calibrated),
+    .failed(cal_fail),
+    .quotient(quotient),
+    .store_gain(store_gain),
+    .store_band(store_band),
+    .store_fine(store_fine),
+    .store_span(store_span),
+    .span_value(span_value),
+    .store_up(store_up),
+    .up_value(up_value),
+    .store_down(store_down),
+    .down_value(down_value),
+    .hop_start(hop_start),
+    .hopped(hopped),
+    .learn(learn)
+  );
+
+  gain_trim #(
+    .FRACTION(FRACTION),
+    .NUMERATOR_BITS(NUMERATOR_BITS),
+    .WINDOW_CYCLES(COUNT_CYCLES),
+    .SPAN_CODES(HIGH_CODE - LOW_CODE),
+    .STEPS(GAIN_STEPS)
+  ) gain_trim (
+    .clk(ref_clk),
+    .rst_n(ref_rst_n),
+    .target(gain_target),
+    .ratio(ratio),
+    .span(stored_span),
+    .store(store_gain),
+    .quotient(quotient),
+    .numerator(gain_numerator),
+    .proportional(proportional),
+    .proportional_acquire(proportional_acquire),
+    .integral_acquire(integral_acquire),
+    .proportional_narrow(proportional_narrow),
+    .integral_narrow(integral_narrow),
+    .proportional_track(proportional_track),
+    .integral_track(integral_track)
   );
 
   loop_filter #(
-    .FRACTION(FRACTION)
+    .FRACTION(FRACTION),
+    .GAIN_BITS(GAIN_BITS)
   ) loop_filter (
     .clk(ref_clk),
     .rst_n(ref_rst_n),
-    .load(mmd_rst),
+    .load(!loop_closed),
     .enable(loop_closed),
     .gear(gear),
     .early(early),
-    .preset(preset_fine),
-    .proportional_acquire(GAIN_BITS'(PROPORTIONAL_ACQUIRE)),
-    .integral_acquire(GAIN_BITS'(INTEGRAL_ACQUIRE)),
-    .proportional_narrow(GAIN_BITS'(PROPORTIONAL_NARROW)),
-    .integral_narrow(GAIN_BITS'(INTEGRAL_NARROW)),
-    .proportional_track(GAIN_BITS'(PROPORTIONAL_TRACK)),
-    .integral_track(GAIN_BITS'(INTEGRAL_TRACK)),
+    .preset(fine_code),
+    .proportional_acquire(proportional_acquire),
+    .integral_acquire(integral_acquire),
+    .proportional_narrow(proportional_narrow),
+    .integral_narrow(integral_narrow),
+    .proportional_track(proportional_track),
+    .integral_track(integral_track),
+    .hop(hop_start),
+    .hop_shift(hop_shift),
     .code(code),
-    .slewed(slewed)
+    .average_code(average_code),
+    .slewed(slewed),
+    .holding(holding)
   );
 
   dsm #(
@@ -94,16 +224,44 @@ module menhir_logic #(
     .fine(fine)
   );
 
-  // fb_clk is stopped while mmd_rst is high, so the raw reset is released
-  // safely in its domain
-  feedback_count #(
-    .BITS(COUNT_BITS)
+  band_hop #(
+    .FRACTION(FRACTION),
+    .STEP_BITS(STEP_BITS),
+    .WATCH_CYCLES(RAIL_CYCLES)
+  ) band_hop (
+    .clk(ref_clk),
+    .rst_n(ref_rst_n),
+    .watch(tracking && hop_enable),
+    .average_code(average_code),
+    .band(band),
+    .step_up(step_up),
+    .step_down(step_down),
+    .hop(hop),
+    .up(hop_up),
+    .hop_shift(hop_shift),
+    .learned_step(learned_step)
+  );
+
+  // both divided clocks are stopped while mmd_rst is high, so the raw reset is released safely in
+  // their domains
+  clock_count #(
+    .BITS(FEEDBACK_BITS)
   ) feedback_count (
-    .fb_clk(fb_clk),
-    .fb_rst_n(rst_n),
+    .clock(fb_clk),
+    .clock_rst_n(rst_n),
     .ref_clk(ref_clk),
     .rst_n(ref_rst_n),
     .count(fb_count)
+  );
+
+  clock_count #(
+    .BITS(COUNT_BITS)
+  ) count_clock (
+    .clock(count_clk),
+    .clock_rst_n(rst_n),
+    .ref_clk(ref_clk),
+    .rst_n(ref_rst_n),
+    .count(clock_count)
   );
 
   // lock windows start once the closing slew is over, so that its run of one sign cannot spoil the first window
@@ -111,7 +269,7 @@ module menhir_logic #(
     .WINDOW(LOCK_WINDOW),
     .WINDOWS(LOCK_WINDOWS),
     .RAIL_CYCLES(RAIL_CYCLES),
-    .COUNT_BITS(COUNT_BITS)
+    .COUNT_BITS(FEEDBACK_BITS)
   ) lock_detect (
     .clk(ref_clk),
     .rst_n(ref_rst_n),
@@ -119,7 +277,8 @@ module menhir_logic #(
     .early(early),
     .fine(fine),
     .fb_count(fb_count),
-    .locked(locked)
+    .locked(locked),
+    .slipped(slipped)
   );
 
 endmodule

@@ -1,61 +1,510 @@
 module sequencer #(
+  parameter int BAND_BITS = 5,
+  parameter int COUNT_BITS = 13,
+  parameter int STEP_BITS = 14,
+  parameter int NUMERATOR_BITS = 22,
   parameter int SETTLE_CYCLES = 8,
+  parameter int BAND_SETTLE_CYCLES = 20,
+  parameter int SEARCH_CYCLES = 256,
+  parameter int COUNT_CYCLES = 1024,
   parameter int ALIGN_CYCLES = 2,
-  parameter int NARROW_CYCLES = 16,
-  parameter int BAND_BITS = 5
+  parameter int NARROW_CYCLES = 64,
+  parameter int HOP_CYCLES = 64,
+  parameter int LOW_CODE = 16,
+  parameter int HIGH_CODE = 48,
+  parameter int MIDDLE_CODE = 32,
+  parameter int SMALLEST_SPAN = 12,
+  parameter int GAIN_STEPS = 14,
+  parameter int INITIAL_BAND = 16,
+  parameter int INITIAL_RATIO = 16
 ) (
-  input  logic                 clk,
-  input  logic                 rst_n,
-  input  logic [BAND_BITS-1:0] preset_band,
-  input  logic                 locked,
-  output logic [BAND_BITS-1:0] band,
-  output logic                 mmd_rst,
-  output logic                 loop_closed,
-  output logic [1:0]           gear,
-  output logic                 tracking
+  input  logic                      clk,
+  input  logic                      rst_n,
+
+  input  logic                      restart,
+  input  logic                      skip_search,
+  input  logic                      skip_span,
+  input  logic                      skip_preset,
+  input  logic [4:0]                ratio_setting,
+  input  logic [BAND_BITS-1:0]      stored_band,
+  input  logic [5:0]                stored_fine,
+  input  logic [7:0]                stored_span,
+
+  input  logic [COUNT_BITS-1:0]     count,
+  input  logic                      locked,
+  input  logic                      slipped,
+  input  logic                      hop,
+  input  logic                      hop_up,
+  input  logic                      holding,
+  input  logic [STEP_BITS-1:0]      learned_step,
+  input  logic [NUMERATOR_BITS-1:0] gain_numerator,
+
+  output logic [BAND_BITS-1:0]      band,
+  output logic [5:0]                fine_code,
+  output logic [4:0]                ratio,
+  output logic                      mmd_rst,
+  output logic                      loop_closed,
+  output logic [1:0]                gear,
+  output logic                      tracking,
+  output logic                      calibrated,
+  output logic                      failed,
+
+  output logic [NUMERATOR_BITS-1:0] quotient,
+  output logic                      store_gain,
+  output logic                      store_band,
+  output logic                      store_fine,
+  output logic                      store_span,
+  output logic [7:0]                span_value,
+  output logic                      store_up,
+  output logic [STEP_BITS-1:0]      up_value,
+  output logic                      store_down,
+  output logic [STEP_BITS-1:0]      down_value,
+  output logic                      hop_start,
+  output logic                      hopped,
+  output logic                      learn
 );
 
-  typedef enum logic [2:0] {SETTLE, ALIGN, ACQUIRE, NARROW, TRACK} state_t;
+  typedef enum logic [3:0] {
+    SETTLE, SEARCH, FINE_LOW, FINE_HIGH, STEP_UP, STEP_DOWN, MIDDLE, COMPUTE,
+    ALIGN, ACQUIRE, NARROW, TRACK, HOP, FAIL
+  } state_t;
 
-  localparam int LONGEST = SETTLE_CYCLES > ALIGN_CYCLES ? (SETTLE_CYCLES > NARROW_CYCLES ? SETTLE_CYCLES : NARROW_CYCLES)
-                          : (ALIGN_CYCLES > NARROW_CYCLES ? ALIGN_CYCLES : NARROW_CYCLES);
-  localparam int WAIT_BITS = $clog2(LONGEST + 1);
+  typedef enum logic [1:0] {GAIN, UP, DOWN, PRESET} job_t;
+
+  localparam logic [BAND_BITS-1:0] TOP = '1;
+  localparam logic [BAND_BITS-1:0] FIRST_TRIAL = BAND_BITS'(1) << (BAND_BITS - 1);
+  localparam int WAIT_BITS = $clog2(HOP_CYCLES + NARROW_CYCLES + SETTLE_CYCLES + ALIGN_CYCLES + 1);
+  localparam int STEP_STEPS = NUMERATOR_BITS;
+  localparam int PRESET_STEPS = COUNT_BITS + $clog2(HIGH_CODE - LOW_CODE) + 1;
 
   state_t state, state_next;
+  job_t job;
   logic [WAIT_BITS-1:0] wait_count;
+  logic [BAND_BITS-1:0] home;
+  logic [COUNT_BITS-1:0] low_count, up_count, down_count, middle_count, short_target, long_target;
+  logic up_counted, down_counted, middle_counted, gain_ready, searched, hop_pending, hop_direction, learning;
+
+  logic window_start, window_long, window_done;
+  logic [COUNT_BITS-1:0] window_result;
+  logic [COUNT_BITS:0] span_difference;
+
+  logic search_start, search_counting, search_done, search_failed, search_too_slow;
+  logic [BAND_BITS-1:0] search_trial, search_chosen;
+
+  logic divide_start, divide_busy, divide_done;
+  logic [NUMERATOR_BITS-1:0] numerator, step_numerator_value, preset_numerator;
+  logic [$clog2(NUMERATOR_BITS+1)-1:0] divide_steps;
+  logic [5:0] preset_fine;
+  logic [STEP_BITS-1:0] step_result;
+  logic lost, more, span_short;
+  logic [BAND_BITS-1:0] next_home;
+  state_t first_step;
+  job_t job_after;
+
+  assign short_target = COUNT_BITS'(SEARCH_CYCLES) * COUNT_BITS'(ratio[4:2]);
+  assign long_target = COUNT_BITS'(COUNT_CYCLES) * COUNT_BITS'(ratio[4:2]);
+
+  count_window #(
+    .COUNT_BITS(COUNT_BITS),
+    .SETTLE_CYCLES(BAND_SETTLE_CYCLES),
+    .SHORT_CYCLES(SEARCH_CYCLES),
+    .LONG_CYCLES(COUNT_CYCLES)
+  ) count_window (
+    .clk(clk),
+    .rst_n(rst_n),
+    .start(window_start),
+    .long(window_long),
+    .count(count),
+    .done(window_done),
+    .result(window_result)
+  );
+
+  band_search #(
+    .COUNT_BITS(COUNT_BITS),
+    .BAND_BITS(BAND_BITS)
+  ) band_search (
+    .clk(clk),
+    .rst_n(rst_n),
+    .start(search_start),
+    .step(window_done && state == SEARCH),
+    .count(window_result),
+    .target(short_target),
+    .trial(search_trial),
+    .counting(search_counting),
+    .done(search_done),
+    .failed(search_failed),
+    .too_slow(search_too_slow),
+    .chosen(search_chosen)
+  );
+
+  freq_preset #(
+    .COUNT_BITS(COUNT_BITS),
+    .NUMERATOR_BITS(NUMERATOR_BITS),
+    .SPAN_CODES(HIGH_CODE - LOW_CODE),
+    .MIDDLE(MIDDLE_CODE),
+    .STEPS(PRESET_STEPS)
+  ) freq_preset (
+    .target(long_target),
+    .count(middle_count),
+    .span(stored_span),
+    .quotient(quotient),
+    .numerator(preset_numerator),
+    .fine(preset_fine)
+  );
+
+  // band steps in 1/256 LSB: the count difference to a neighbour over the counted span, rounded
+  function automatic logic [NUMERATOR_BITS-1:0] step_numerator(input logic [COUNT_BITS-1:0] neighbour,
+                                                               input logic [COUNT_BITS-1:0] middle,
+                                                               input logic [7:0] span);
+    logic signed [COUNT_BITS:0] difference;
+    logic [7:0] size;
+    difference = $signed({1'b0, neighbour}) - $signed({1'b0, middle});
+    size = difference < 0 ? 8'd0 : difference > 255 ? 8'd255 : difference[7:0];
+    return NUMERATOR_BITS'(size) * NUMERATOR_BITS'((HIGH_CODE - LOW_CODE) * 256) + NUMERATOR_BITS'(span >> 1);
+  endfunction
+
+  assign step_numerator_value = job == UP ? step_numerator(up_count, middle_count, stored_span)
+                                          : step_numerator(middle_count, down_count, stored_span);
+  assign step_result = quotient >= NUMERATOR_BITS'(1 << STEP_BITS) ? '1 : quotient[STEP_BITS-1:0];
+
+  always_comb begin
+    case (job)
+      GAIN: begin
+        numerator = gain_numerator;
+        divide_steps = ($bits(divide_steps))'(GAIN_STEPS);
+      end
+      UP, DOWN: begin
+        numerator = step_numerator_value;
+        divide_steps = ($bits(divide_steps))'(STEP_STEPS);
+      end
+      default: begin
+        numerator = preset_numerator;
+        divide_steps = ($bits(divide_steps))'(PRESET_STEPS);
+      end
+    endcase
+  end
+
+  divider #(
+    .NUMERATOR_BITS(NUMERATOR_BITS)
+  ) divider (
+    .clk(clk),
+    .rst_n(rst_n),
+    .start(divide_start),
+    .numerator(numerator),
+    .steps(divide_steps),
+    .denominator(stored_span),
+    .busy(divide_busy),
+    .done(divide_done),
+    .quotient(quotient)
+  );
+
+  // divisions after the counts: the gain always, then each band step counted, then the preset
+  always_comb begin
+    more = 1'b1;
+    if (job == GAIN && up_counted)
+      job_after = UP;
+    else if ((job == GAIN || job == UP) && down_counted)
+      job_after = DOWN;
+    else if (job != PRESET && middle_counted)
+      job_after = PRESET;
+    else begin
+      job_after = job;
+      more = 1'b0;
+    end
+  end
+
+  // next state
+  assign lost = (state == NARROW || state == TRACK || state == HOP) && (slipped || !locked);
+  assign span_difference = {1'b0, window_result} - {1'b0, low_count};
+  assign span_value = span_difference > 255 ? 8'd255 : span_difference[7:0];
+
+  // first count at the chosen band once the fine step is known: its neighbours, or none at all
+  always_comb begin
+    if (skip_preset)
+      first_step = COMPUTE;
+    else if (next_home != TOP)
+      first_step = STEP_UP;
+    else
+      first_step = STEP_DOWN;
+  end
+
+  assign next_home = state == SEARCH ? search_chosen : state == SETTLE ? stored_band : home;
+  assign span_short = span_difference[COUNT_BITS] || span_difference < (COUNT_BITS + 1)'(SMALLEST_SPAN);
 
   always_comb begin
     state_next = state;
     case (state)
-      SETTLE:  if (wait_count == WAIT_BITS'(SETTLE_CYCLES - 1)) state_next = ALIGN;
-      ALIGN:   if (wait_count == WAIT_BITS'(ALIGN_CYCLES - 1)) state_next = ACQUIRE;
-      ACQUIRE: if (locked) state_next = NARROW;
-      NARROW:  if (!locked) state_next = ACQUIRE;
-               else if (wait_count == WAIT_BITS'(NARROW_CYCLES - 1)) state_next = TRACK;
-      TRACK:   if (!locked) state_next = ACQUIRE;
-      default: state_next = SETTLE;
+      SETTLE:
+        if (wait_count >= WAIT_BITS'(SETTLE_CYCLES - 1) && gain_ready) begin
+          if (!skip_search)
+            state_next = SEARCH;
+          else if (!skip_span)
+            state_next = FINE_LOW;
+          else if (!skip_preset)
+            state_next = first_step;
+          else
+            state_next = ALIGN;
+        end
+      SEARCH:
+        if (search_done) begin
+          if (search_failed)
+            state_next = FAIL;
+          else if (!skip_span)
+            state_next = FINE_LOW;
+          else
+            state_next = first_step;
+        end
+      FINE_LOW:
+        if (window_done)
+          state_next = FINE_HIGH;
+      FINE_HIGH:
+        if (window_done) begin
+          if (span_short)
+            state_next = FAIL;
+          else
+            state_next = first_step;
+        end
+      STEP_UP:
+        if (window_done) begin
+          if (home != '0)
+            state_next = STEP_DOWN;
+          else
+            state_next = MIDDLE;
+        end
+      STEP_DOWN:
+        if (window_done)
+          state_next = MIDDLE;
+      MIDDLE:
+        if (window_done)
+          state_next = COMPUTE;
+      COMPUTE:
+        if (divide_done && !more)
+          state_next = ALIGN;
+      ALIGN:
+        if (wait_count == WAIT_BITS'(ALIGN_CYCLES - 1))
+          state_next = ACQUIRE;
+      ACQUIRE:
+        if (slipped)
+          state_next = MIDDLE;
+        else if (locked)
+          state_next = NARROW;
+      NARROW, TRACK, HOP:
+        if (lost) begin
+          if (slipped)
+            state_next = MIDDLE;
+          else
+            state_next = ACQUIRE;
+        end else if (state == NARROW && wait_count == WAIT_BITS'(NARROW_CYCLES - 1)) begin
+          state_next = TRACK;
+        end else if (state == TRACK && hop) begin
+          state_next = HOP;
+        end else if (state == HOP && wait_count == WAIT_BITS'(HOP_CYCLES - 1)) begin
+          state_next = NARROW;
+        end
+      default: ;
     endcase
+    if (restart)
+      state_next = SETTLE;
   end
 
-  // outputs are registered so the divider reset and code lines never glitch
+  assign hop_start = state == TRACK && state_next == HOP;
+
+  // band search
+  assign search_start = state != SEARCH && state_next == SEARCH;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      searched <= 1'b0;
+    else
+      searched <= state == SEARCH && window_done;
+  end
+
+  // counts and divisions
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      job <= GAIN;
+      gain_ready <= 1'b0;
+      low_count <= '0;
+      up_count <= '0;
+      down_count <= '0;
+      middle_count <= '0;
+      up_counted <= 1'b0;
+      down_counted <= 1'b0;
+      middle_counted <= 1'b0;
+      divide_start <= 1'b1;
+    end else begin
+      divide_start <= 1'b0;
+      if (restart || state_next == COMPUTE && state != COMPUTE) begin
+        job <= GAIN;
+        gain_ready <= 1'b0;
+        divide_start <= 1'b1;
+      end else if (divide_done) begin
+        gain_ready <= gain_ready || job == GAIN;
+        if (state == COMPUTE && more) begin
+          job <= job_after;
+          divide_start <= 1'b1;
+        end
+      end
+
+      if (restart || state_next == ALIGN && state == COMPUTE) begin
+        up_counted <= 1'b0;
+        down_counted <= 1'b0;
+        middle_counted <= 1'b0;
+      end else if (window_done) begin
+        case (state)
+          FINE_LOW: low_count <= window_result;
+          STEP_UP: begin
+            up_count <= window_result;
+            up_counted <= 1'b1;
+          end
+          STEP_DOWN: begin
+            down_count <= window_result;
+            down_counted <= 1'b1;
+          end
+          MIDDLE: begin
+            middle_count <= window_result;
+            middle_counted <= 1'b1;
+          end
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // register block updates
+  always_comb begin
+    store_gain = divide_done && job == GAIN;
+    store_up = state == COMPUTE && divide_done && (job == UP || job == DOWN && !up_counted) || learn;
+    store_down = state == COMPUTE && divide_done && (job == DOWN || job == UP && !down_counted) || learn;
+    up_value = learn ? learned_step : step_result;
+    down_value = learn ? learned_step : step_result;
+    store_span = state == FINE_HIGH && window_done && state_next != FAIL && state_next != SETTLE;
+  end
+
+  // outputs and codes, registered so that no code line or divider reset glitches
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= SETTLE;
       wait_count <= '0;
-      band <= '0;
+      band <= BAND_BITS'(INITIAL_BAND);
+      fine_code <= 6'(MIDDLE_CODE);
+      home <= BAND_BITS'(INITIAL_BAND);
+      ratio <= 5'(INITIAL_RATIO);
       mmd_rst <= 1'b1;
       loop_closed <= 1'b0;
       gear <= 2'd0;
       tracking <= 1'b0;
+      calibrated <= 1'b0;
+      failed <= 1'b0;
+      window_start <= 1'b0;
+      window_long <= 1'b0;
+      store_band <= 1'b0;
+      store_fine <= 1'b0;
+      hop_pending <= 1'b0;
+      hop_direction <= 1'b0;
+      learning <= 1'b0;
+      hopped <= 1'b0;
+      learn <= 1'b0;
     end else begin
       state <= state_next;
-      wait_count <= state_next != state || state_next == ACQUIRE || state_next == TRACK ? '0 : wait_count + 1'b1;
-      if (state == SETTLE)
-        band <= preset_band;
-      mmd_rst <= state_next == SETTLE;
-      loop_closed <= state_next == ACQUIRE || state_next == NARROW || state_next == TRACK;
+      wait_count <= state_next != state || restart || state == HOP && holding ? '0 : wait_count + 1'b1;
+      mmd_rst <= state_next == SETTLE || state_next == COMPUTE;
+      loop_closed <= state_next == ACQUIRE || state_next == NARROW || state_next == TRACK || state_next == HOP;
       gear <= state_next == TRACK ? 2'd2 : state_next == NARROW ? 2'd1 : 2'd0;
       tracking <= state_next == TRACK;
+      window_start <= 1'b0;
+      store_band <= 1'b0;
+      store_fine <= state == COMPUTE && state_next == ALIGN;
+      hopped <= 1'b0;
+      learn <= learning && state == NARROW && state_next == TRACK;
+
+      if (state_next == SETTLE) begin
+        ratio <= ratio_setting;
+        band <= stored_band;
+        home <= stored_band;
+        fine_code <= stored_fine;
+        calibrated <= 1'b0;
+        failed <= 1'b0;
+      end
+
+      // each count starts on the edge that sets its codes
+      if (state_next != state && (state_next == SEARCH || state_next == FINE_LOW || state_next == FINE_HIGH
+                                  || state_next == STEP_UP || state_next == STEP_DOWN || state_next == MIDDLE)) begin
+        window_start <= 1'b1;
+        window_long <= state_next != SEARCH;
+      end
+
+      if (state == SEARCH && state_next != SEARCH && state_next != SETTLE) begin
+        home <= search_chosen;
+        store_band <= 1'b1;
+      end
+
+      case (state_next)
+        SEARCH:
+          if (state != SEARCH) begin
+            band <= FIRST_TRIAL;
+            fine_code <= 6'(MIDDLE_CODE);
+          end else if (searched && search_counting) begin
+            band <= search_trial;
+            window_start <= 1'b1;
+          end
+        FINE_LOW: begin
+          band <= next_home;
+          fine_code <= 6'(LOW_CODE);
+        end
+        FINE_HIGH:
+          fine_code <= 6'(HIGH_CODE);
+        STEP_UP: begin
+          band <= next_home + 1'b1;
+          fine_code <= 6'(MIDDLE_CODE);
+        end
+        STEP_DOWN: begin
+          band <= next_home - 1'b1;
+          fine_code <= 6'(MIDDLE_CODE);
+        end
+        MIDDLE: begin
+          band <= home;
+          fine_code <= 6'(MIDDLE_CODE);
+        end
+        COMPUTE:
+          band <= next_home;
+        ALIGN:
+          if (state == COMPUTE || state == SETTLE) begin
+            calibrated <= 1'b1;
+            if (middle_counted)
+              fine_code <= preset_fine;
+          end
+        FAIL:
+          if (state != FAIL) begin
+            failed <= 1'b1;
+            band <= next_home;
+            if (state != SEARCH)
+              fine_code <= 6'(MIDDLE_CODE);
+            else if (search_too_slow)
+              fine_code <= 6'd63;
+            else
+              fine_code <= 6'd0;
+          end
+        default: ;
+      endcase
+
+      // the step of a hop is learned once the loop is back in the tracking gear
+      if (hop_start)
+        learning <= 1'b1;
+      else if (state_next != NARROW && state_next != HOP)
+        learning <= 1'b0;
+
+      // a hop moves the integral on one edge and the band on the next, which is the edge on which the
+      // shifted code leaves the modulator
+      hop_pending <= hop_start;
+      if (hop_start)
+        hop_direction <= hop_up;
+      if (hop_pending && state_next != SETTLE) begin
+        band <= hop_direction ? band + 1'b1 : band - 1'b1;
+        home <= hop_direction ? home + 1'b1 : home - 1'b1;
+        store_band <= 1'b1;
+        hopped <= 1'b1;
+      end
     end
   end
 

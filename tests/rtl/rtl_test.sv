@@ -1,32 +1,55 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 
 module rtl_test;
 
   localparam real REF_PERIOD = 4.0;
-  localparam int FRACTION = 8;
-  localparam int TOP_CODE = (64 << FRACTION) - 1;
+  localparam real FIRST_EDGE = REF_PERIOD / 2;
+  localparam int TOP_BAND = 31;
+  localparam int LOW_CODE = 16;
+  localparam int HIGH_CODE = 48;
+  localparam int SPAN_CODES = HIGH_CODE - LOW_CODE;
+  localparam int COUNT_CYCLES = 1024;
 
-  typedef enum {BALANCED, ALWAYS_EARLY, ALWAYS_LATE, PHASE} pattern_t;
+  // register map
+  localparam logic [3:0] CONTROL = 4'd0, RATIO = 4'd1, BAND = 4'd2, FINE = 4'd3, SPAN = 4'd4, GAIN = 4'd5,
+                         STEP_UP = 4'd6, STEP_DOWN = 4'd7, STATUS = 4'd8, PROPORTIONAL = 4'd9;
+  localparam logic [7:0] RESTART = 8'h01, HOP_ENABLE = 8'h02, SKIP_SEARCH = 8'h04, SKIP_SPAN = 8'h08,
+                         SKIP_PRESET = 8'h10;
+  localparam logic [7:0] LOCKED = 8'h01, TRACKING = 8'h02, CALIBRATED = 8'h04, FAILED = 8'h08;
+
+  typedef enum {DETECTOR, ALWAYS_EARLY, ALWAYS_LATE} pattern_t;
 
   int errors = 0;
+  string only = "";
 
   logic ref_clk = 1'b0;
-  logic fb_clk = 1'b0;
   logic rst_n;
   logic early = 1'b0;
-  logic [4:0] preset_band = 5'd22;
-  logic [5:0] preset_fine = 6'd37;
+  logic reg_write = 1'b0;
+  logic [3:0] reg_addr = '0;
+  logic [7:0] reg_wdata = '0;
+  logic fb_clk, count_clk;
+  logic [20:0] dout;
+
+  // outputs through the wrapper's documented bit map
   logic [4:0] band, ratio;
   logic [5:0] fine;
-  logic mmd_rst, locked, tracking, loop_closed;
-  logic [19:0] dout;
+  logic mmd_rst, locked, tracking, loop_closed, cal_fail;
+  logic [7:0] reg_rdata;
 
-  pattern_t pattern = BALANCED;
-  real fb_period = REF_PERIOD;
-  real last_fb_rise = 0.0;
-  bit closed_loop = 1'b0;
-  real dco_offset = 0.0;
+  assign band = dout[4:0];
+  assign fine = dout[10:5];
+  assign ratio = dout[15:11];
+  assign mmd_rst = dout[16];
+  assign locked = dout[17];
+  assign tracking = dout[18];
+  assign loop_closed = dout[19];
+  assign cal_fail = dout[20];
+  assign reg_rdata = wrapper.menhir_logic.reg_rdata;
+
+  pattern_t pattern = DETECTOR;
   int ref_cycles = 0;
+  real last_ref_rise = 0.0;
 
   task automatic check(input bit condition, input string message);
     if (!condition) begin
@@ -37,206 +60,165 @@ module rtl_test;
 
   // Icarus reads $isunknown of a concatenation as 1
   function automatic bit known();
-    return (^{band, fine, ratio, mmd_rst, locked, tracking, loop_closed, dout}) !== 1'bx;
+    return (^{dout, reg_rdata}) !== 1'bx;
   endfunction
 
-  // clocks and stimulus
   always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
 
-  always @(posedge ref_clk) ref_cycles++;
-
-  // the divider restarts on the first reference edge after mmd_rst falls
-  real fb_offset = 0.1;
-  real fb_jitter = 0.0;
-  real next_rise;
-  int seed = 11;
-
-  always begin
-    fb_clk = 1'b0;
-    wait (mmd_rst === 1'b0);
-    next_rise = $realtime + REF_PERIOD + fb_offset;
-    while (mmd_rst === 1'b0) begin
-      #(next_rise + fb_jitter * ($random(seed) % 1001) / 1000.0 - $realtime);
-      fb_clk = 1'b1;
-      last_fb_rise = $realtime;
-      #(fb_period / 2);
-      fb_clk = 1'b0;
-      next_rise += fb_period;
-    end
+  always @(posedge ref_clk) begin
+    ref_cycles++;
+    last_ref_rise = $realtime;
   end
 
-  // dco model: 4.0 GHz at fine code 32, 5 MHz a code, ratio 16
-  always @(fine or dco_offset or closed_loop)
-    if (closed_loop)
-      fb_period = 16.0 / (4.0 + 0.005 * (int'(fine) - 32) + dco_offset);
-
-  // detector decision, retimed for half a cycle
-  logic phase_early;
-
-  always @(posedge ref_clk)
-    phase_early = $realtime - last_fb_rise < REF_PERIOD / 2;
-
-  always @(negedge ref_clk)
-    case (pattern)
-      BALANCED:     early = ~early;
-      ALWAYS_EARLY: early = 1'b1;
-      ALWAYS_LATE:  early = 1'b0;
-      PHASE:        early = phase_early;
-    endcase
-
-  menhir_logic dut (
-    .ref_clk(ref_clk),
-    .fb_clk(fb_clk),
-    .rst_n(rst_n),
-    .early(early),
-    .preset_band(preset_band),
-    .preset_fine(preset_fine),
+  dco_model dco (
     .band(band),
     .fine(fine),
     .ratio(ratio),
     .mmd_rst(mmd_rst),
-    .locked(locked),
-    .tracking(tracking),
-    .loop_closed(loop_closed)
+    .fb_clk(fb_clk),
+    .count_clk(count_clk)
   );
 
   menhir_cosim wrapper (
-    .din({preset_fine, preset_band, early, rst_n, fb_clk, ref_clk}),
+    .din({reg_wdata, reg_addr, reg_write, count_clk, early, rst_n, fb_clk, ref_clk}),
     .dout(dout)
   );
 
-  // wrapper port map and unknown outputs
+  // detector: the feedback edge against the reference edge, retimed for half a cycle
+  logic phase_early = 1'b0;
+
+  always @(posedge ref_clk)
+    phase_early = $realtime - dco.last_fb_rise < REF_PERIOD / 2;
+
+  always @(negedge ref_clk)
+    case (pattern)
+      DETECTOR:     early = phase_early;
+      ALWAYS_EARLY: early = 1'b1;
+      ALWAYS_LATE:  early = 1'b0;
+    endcase
+
+  // wrapper bit map, both ways, and unknown outputs
   always @(posedge ref_clk) begin
     #0.5;
-    if (rst_n) begin
+    if (rst_n === 1'b1) begin
       check(known(), "unknown output");
-      check(dout === {loop_closed, tracking, locked, mmd_rst, ratio, fine, band}, "wrapper port map");
+      check(dout === {wrapper.menhir_logic.cal_fail, wrapper.menhir_logic.loop_closed, wrapper.menhir_logic.tracking,
+                      wrapper.menhir_logic.locked, wrapper.menhir_logic.mmd_rst, wrapper.menhir_logic.ratio,
+                      wrapper.menhir_logic.fine, wrapper.menhir_logic.band}, "wrapper output map");
+      check({wrapper.menhir_logic.reg_wdata, wrapper.menhir_logic.reg_addr, wrapper.menhir_logic.reg_write,
+             wrapper.menhir_logic.early, wrapper.menhir_logic.rst_n, wrapper.menhir_logic.ref_clk}
+            === {reg_wdata, reg_addr, reg_write, early, rst_n, ref_clk}, "wrapper input map");
     end
   end
 
-  // divider release timing
-  real last_ref_rise = 0.0;
+  // the divided clocks are compared just after their own edges
+  always @(fb_clk) #0.001 check(wrapper.menhir_logic.fb_clk === fb_clk, "wrapper input map of fb_clk");
+  always @(count_clk) #0.001 check(wrapper.menhir_logic.count_clk === count_clk, "wrapper input map of count_clk");
+
+  // divider release right after a reference edge
   int releases = 0;
 
-  always @(posedge ref_clk) last_ref_rise = $realtime;
+  always @(negedge mmd_rst)
+    if (rst_n === 1'b1) begin
+      releases++;
+      check($realtime == last_ref_rise, "mmd_rst released away from a reference edge");
+    end
 
-  always @(negedge mmd_rst) begin
-    releases++;
-    check($realtime == last_ref_rise, "mmd_rst released away from a reference edge");
+  // every count window opens at least 16 reference cycles after the last band or fine change. The count
+  // it reads was sampled a cycle and a half before the edge that opens the window
+  real last_band_change = 0.0, last_fine_change = 0.0;
+  int windows = 0;
+  logic counted_before = 1'b0;
+
+  always @(band) last_band_change = $realtime;
+  always @(fine) last_fine_change = $realtime;
+
+  always @(posedge ref_clk) begin
+    #0.001;
+    if (rst_n === 1'b1 && wrapper.menhir_logic.sequencer.count_window.counting && !counted_before) begin
+      windows++;
+      check($realtime - 1.5 * REF_PERIOD - last_band_change >= 16 * REF_PERIOD - 0.01,
+            $sformatf("count window opened %0.1f cycles after a band change",
+                      ($realtime - 1.5 * REF_PERIOD - last_band_change) / REF_PERIOD));
+      check($realtime - 1.5 * REF_PERIOD - last_fine_change >= 16 * REF_PERIOD - 0.01,
+            $sformatf("count window opened %0.1f cycles after a fine change",
+                      ($realtime - 1.5 * REF_PERIOD - last_fine_change) / REF_PERIOD));
+    end
+    counted_before = wrapper.menhir_logic.sequencer.count_window.counting;
   end
 
-  // filter and dsm units
-  logic unit_rst_n;
-  logic filter_load = 1'b0, filter_enable = 1'b0, filter_early = 1'b0;
-  logic [1:0] filter_gear = 2'd0;
-  logic [5:0] filter_preset = '0;
-  logic [13:0] filter_code, dsm_code = '0;
-  logic [5:0] dsm_fine;
+  // a band change with the loop closed is a hop, and its fine code moves the other way on the same edge
+  logic [4:0] band_before = '0;
+  logic [5:0] fine_before = '0;
+  logic closed_before = 1'b0;
+  int hops_seen = 0;
 
-  loop_filter filter (
-    .clk(ref_clk),
-    .rst_n(unit_rst_n),
-    .load(filter_load),
-    .enable(filter_enable),
-    .gear(filter_gear),
-    .early(filter_early),
-    .preset(filter_preset),
-    .proportional_acquire(10'd256),
-    .integral_acquire(10'd16),
-    .proportional_narrow(10'd128),
-    .integral_narrow(10'd4),
-    .proportional_track(10'd26),
-    .integral_track(10'd1),
-    .code(filter_code)
-  );
+  always @(posedge ref_clk) begin
+    #0.5;
+    if (rst_n === 1'b1 && closed_before && loop_closed && band !== band_before) begin
+      hops_seen++;
+      check(band > band_before ? int'(fine) <= int'(fine_before) - 8 : int'(fine) >= int'(fine_before) + 8,
+            $sformatf("hop from band %0d to %0d moved fine from %0d to %0d", band_before, band, fine_before, fine));
+    end
+    band_before = band;
+    fine_before = fine;
+    closed_before = loop_closed;
+  end
 
-  dsm modulator (
-    .clk(ref_clk),
-    .rst_n(unit_rst_n),
-    .code(dsm_code),
-    .fine(dsm_fine)
-  );
+  // phase of each feedback edge against the nearest reference edge
+  real worst_phase = 0.0;
 
-  task automatic reset_loop();
-    closed_loop = 1'b0;
-    fb_period = REF_PERIOD;
+  always @(posedge fb_clk) begin : phase_watch
+    real error;
+    error = $realtime - (FIRST_EDGE + REF_PERIOD * $floor(($realtime - FIRST_EDGE) / REF_PERIOD + 0.5));
+    if (error < 0)
+      error = -error;
+    if (error > worst_phase)
+      worst_phase = error;
+  end
+
+  task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+    @(negedge ref_clk);
+    reg_write = 1'b1;
+    reg_addr = address;
+    reg_wdata = data;
+    @(negedge ref_clk);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [3:0] address, output logic [7:0] data);
+    @(negedge ref_clk);
+    reg_addr = address;
+    #0.1;
+    data = reg_rdata;
+  endtask
+
+  task automatic reset_logic();
+    pattern = DETECTOR;
     rst_n = 1'b0;
     repeat (3) @(negedge ref_clk);
     rst_n = 1'b1;
+
+    // writes land once the reset synchroniser has let go
+    repeat (2) @(negedge ref_clk);
   endtask
 
-  task automatic test_dsm(input int code, input int cycles);
-    longint total = 0;
-    longint error;
-    @(negedge ref_clk) dsm_code = 14'(code);
-    @(negedge ref_clk);
-    repeat (cycles) begin
-      @(negedge ref_clk);
-      total += dsm_fine;
-    end
-    // the fraction above code 63 is lost to saturation
-    error = total * 256 - longint'(cycles) * (code > (63 << 8) ? 63 << 8 : code);
-    check(error <= 256 && error >= -256, $sformatf("dsm mean for code %0d off by %0d/256", code, error));
+  // a point of the dco law and the fine code and frequency that the loop should settle at
+  task automatic dco_typical();
+    dco.configure(17, 46, 4000.0, 3.65, 0.02);
+    dco.tau_ns = 10.0;
   endtask
 
-  task automatic test_filter_step(input logic [1:0] gear, input int proportional, input int integral);
-    int start = 32 << FRACTION;
-    @(negedge ref_clk);
-    filter_gear = gear;
-    filter_enable = 1'b0;
-    filter_load = 1'b1;
-    filter_preset = 6'd32;
-    @(negedge ref_clk);
-    filter_load = 1'b0;
-    filter_enable = 1'b1;
-    filter_early = 1'b1;
-    #0.1;
-    // the integral holds until the first sign change after closure
-    check(filter_code == start - proportional, $sformatf("early step in gear %0d gives %0d", gear, filter_code));
-    @(negedge ref_clk);
-    filter_early = 1'b0;
-    #0.1;
-    check(filter_code == start + integral + proportional, $sformatf("late step in gear %0d gives %0d", gear, filter_code));
-    @(negedge ref_clk);
-    #0.1;
-    check(filter_code == start + 2 * integral + proportional, $sformatf("integral in gear %0d gives %0d", gear, filter_code));
-  endtask
-
-  task automatic test_filter_rails();
-    @(negedge ref_clk);
-    filter_gear = 2'd0;
-    filter_enable = 1'b0;
-    filter_load = 1'b1;
-    filter_preset = 6'd0;
-    @(negedge ref_clk);
-    filter_load = 1'b0;
-    filter_enable = 1'b1;
-    filter_early = 1'b1;
-    repeat (100) begin
-      @(negedge ref_clk);
-      check(filter_code == 0, "filter below the bottom rail");
-    end
-    filter_early = 1'b0;
-    #0.1;
-    check(filter_code == 16 + 256, "integral wound up at the bottom rail");
-    @(negedge ref_clk);
-    filter_load = 1'b1;
-    filter_preset = 6'd63;
-    @(negedge ref_clk);
-    filter_load = 1'b0;
-    repeat (100) begin
-      @(negedge ref_clk);
-      check(filter_code == TOP_CODE, "filter off the top rail");
-    end
-  endtask
-
-  task automatic expect_no_lock(input string name, input int cycles);
-    int lock_cycles = 0;
-    repeat (cycles) begin
+  task automatic wait_closed(input string name, input int cycles, output int taken);
+    taken = -1;
+    for (int cycle = 0; cycle < cycles; cycle++) begin
       @(posedge ref_clk);
-      if (locked) lock_cycles++;
+      if (loop_closed) begin
+        taken = cycle;
+        break;
+      end
     end
-    check(lock_cycles == 0, $sformatf("%s: locked for %0d cycles", name, lock_cycles));
+    check(taken >= 0, $sformatf("%s: loop not closed in %0d cycles", name, cycles));
   endtask
 
   task automatic wait_lock(input string name, input int cycles, output int taken);
@@ -251,117 +233,397 @@ module rtl_test;
     check(taken >= 0, $sformatf("%s: no lock in %0d cycles", name, cycles));
   endtask
 
-  int taken, start_cycle, release_cycle, close_cycle;
+  task automatic expect_no_lock(input string name, input int cycles);
+    int lock_cycles = 0;
+    repeat (cycles) begin
+      @(posedge ref_clk);
+      if (locked)
+        lock_cycles++;
+    end
+    check(lock_cycles == 0, $sformatf("%s: locked for %0d cycles", name, lock_cycles));
+  endtask
+
+  task automatic hold_lock(input string name, input int cycles, input real phase_limit);
+    int lost = 0;
+    worst_phase = 0.0;
+    repeat (cycles) begin
+      @(posedge ref_clk);
+      if (!locked || !tracking)
+        lost++;
+    end
+    check(lost == 0, $sformatf("%s: out of lock for %0d of %0d cycles", name, lost, cycles));
+    check(worst_phase < phase_limit, $sformatf("%s: feedback %0.1f ps from the reference", name, worst_phase * 1e3));
+  endtask
+
+  // counts over a long window, as the logic makes them
+  function automatic real counts(input real mhz, input int divide);
+    return mhz * 1.0e-3 * (divide / 4) / divide * COUNT_CYCLES * REF_PERIOD;
+  endfunction
+
+  // calibration results against the dco law
+  task automatic check_calibration(input string name, input int divide);
+    logic [7:0] value;
+    int chosen, lower, preset, span, step_up, proportional;
+    real target, below, above, resolution, ideal, true_span, true_step, lsb, expected, smallest, largest;
+    read_register(STATUS, value);
+    check((value & (CALIBRATED | FAILED)) == CALIBRATED, $sformatf("%s: status %02h after calibration", name, value));
+    read_register(BAND, value);
+    chosen = value;
+    read_register(FINE, value);
+    preset = value;
+    read_register(SPAN, value);
+    span = value;
+    read_register(STEP_UP, value);
+    step_up = value;
+    read_register(PROPORTIONAL, value);
+    proportional = value;
+    check(band == chosen, $sformatf("%s: band %0d against stored %0d", name, band, chosen));
+
+    // nearer of the two bracketing bands, unless they are within two search counts of each other
+    target = 250.0 * divide;
+    lower = -1;
+    for (int code = 0; code <= TOP_BAND; code++)
+      if (dco.settled_mhz(code, 32) <= target)
+        lower = code;
+    below = target - dco.settled_mhz(lower, 32);
+    above = dco.settled_mhz(lower + 1, 32) - target;
+    resolution = 2 * 1.0e3 * divide / (divide / 4) / (256 * REF_PERIOD);
+    if (above - below > resolution)
+      check(chosen == lower, $sformatf("%s: band %0d chosen, %0d is nearer", name, chosen, lower));
+    else if (below - above > resolution)
+      check(chosen == lower + 1, $sformatf("%s: band %0d chosen, %0d is nearer", name, chosen, lower + 1));
+    else
+      check(chosen == lower || chosen == lower + 1, $sformatf("%s: band %0d brackets nothing", name, chosen));
+
+    // preset within 4 codes of the code that gives the target
+    ideal = dco.ideal_fine(chosen, target);
+    $display("%s: band %0d, preset fine %0d against %0.2f", name, chosen, preset, ideal);
+    check(preset >= ideal - 4.0 && preset <= ideal + 4.0, $sformatf("%s: preset %0d, %0.2f wanted", name, preset, ideal));
+
+    // span, band step and gain within the counting error
+    true_span = counts(dco.settled_mhz(chosen, HIGH_CODE) - dco.settled_mhz(chosen, LOW_CODE), divide);
+    check(span >= true_span - 2.5 && span <= true_span + 2.5, $sformatf("%s: span %0d counts, %0.2f true", name, span, true_span));
+    lsb = (dco.settled_mhz(chosen, HIGH_CODE) - dco.settled_mhz(chosen, LOW_CODE)) / SPAN_CODES;
+    if (chosen < TOP_BAND) begin
+      true_step = counts(dco.settled_mhz(chosen + 1, 32) - dco.settled_mhz(chosen, 32), divide);
+      smallest = (true_step - 2) * SPAN_CODES / (true_span + 2) - 0.25;
+      largest = (true_step + 2) * SPAN_CODES / (true_span - 2) + 0.25;
+      check(step_up / 4.0 >= smallest && step_up / 4.0 <= largest,
+            $sformatf("%s: band step %0.2f LSB, %0.2f to %0.2f from the counts", name, step_up / 4.0, smallest, largest));
+    end
+    expected = 96.0 / 1048576.0 * target / lsb * 256;
+    expected = expected < 8 ? 8 : expected > 51 ? 51 : expected;
+    check(proportional >= expected * 0.9 - 0.5 && proportional <= expected * 1.1 + 0.5,
+          $sformatf("%s: proportional step %0d/256 LSB, %0.1f expected", name, proportional, expected));
+  endtask
+
+  task automatic cold_start(input int divide);
+    string name;
+    int taken, closure;
+    name = $sformatf("cold start at ratio %0d", divide);
+    dco_typical();
+    reset_logic();
+    if (divide != 16) begin
+      write_register(RATIO, 8'(divide));
+      write_register(CONTROL, HOP_ENABLE | RESTART);
+    end
+    wait_closed(name, 8000, closure);
+    check(ratio == divide, $sformatf("%s: ratio output %0d", name, ratio));
+    check_calibration(name, divide);
+    wait_lock(name, 1000, taken);
+    $display("%s: loop closed %0d cycles after reset, tracking %0d cycles later", name, closure, taken);
+    repeat (200) @(posedge ref_clk);
+    hold_lock(name, 2000, 0.05);
+  endtask
+
+  task automatic preset_error(input int divide, input real lsb, input real step, input real position);
+    string name;
+    int closure;
+    name = $sformatf("preset at ratio %0d, %0.2f MHz LSB, target %0.2f band steps up", divide, lsb, position);
+    dco.configure(12, 32, 250.0 * divide / (1.0 + position * step), lsb, step);
+    reset_logic();
+    if (divide != 16) begin
+      write_register(RATIO, 8'(divide));
+      write_register(CONTROL, HOP_ENABLE | RESTART);
+    end
+    wait_closed(name, 8000, closure);
+    check_calibration(name, divide);
+  endtask
+
+  task automatic unreachable(input real mhz, input int end_band, input int end_fine);
+    string name;
+    int closed = 0;
+    name = $sformatf("target out of range, band %0d at %0.0f MHz", end_band, mhz);
+    dco_typical();
+    dco.configure(end_band, 32, mhz, 3.65, 0.02);
+    reset_logic();
+    for (int cycle = 0; cycle < 6000 && !cal_fail; cycle++)
+      @(posedge ref_clk);
+    check(cal_fail, $sformatf("%s: no cal_fail", name));
+    repeat (2000) begin
+      @(posedge ref_clk);
+      if (loop_closed || locked || !cal_fail)
+        closed++;
+    end
+    check(closed == 0, $sformatf("%s: loop closed or lock for %0d cycles", name, closed));
+    check(band == end_band && fine == end_fine, $sformatf("%s: left at band %0d fine %0d", name, band, fine));
+  endtask
+
+  // a dco that the fine code does not move fails at the fine-step count
+  task automatic no_fine_step();
+    string name = "fine code without effect";
+    dco_typical();
+    dco.fine_cap = 0.0;
+    reset_logic();
+    for (int cycle = 0; cycle < 6000 && !cal_fail; cycle++)
+      @(posedge ref_clk);
+    check(cal_fail, $sformatf("%s: no cal_fail", name));
+    expect_no_lock(name, 1000);
+    check(!loop_closed, $sformatf("%s: loop closed", name));
+  endtask
+
+  task automatic locked_typical(input string name);
+    int closure, taken;
+    dco_typical();
+    reset_logic();
+    wait_closed(name, 8000, closure);
+    wait_lock(name, 1000, taken);
+    repeat (200) @(posedge ref_clk);
+  endtask
+
+  // a dco stuck 90 MHz away beats against the reference, and must never read as lock
+  task automatic offset_90(input real mhz);
+    string name;
+    int cycle;
+    name = $sformatf("dco stuck at %0.0f MHz", mhz);
+    locked_typical(name);
+    dco.frozen_mhz = mhz;
+    dco.frozen = 1'b1;
+    for (cycle = 0; cycle < 1000 && locked; cycle++)
+      @(posedge ref_clk);
+    check(!locked, $sformatf("%s: lock kept", name));
+    expect_no_lock(name, 20000);
+  endtask
+
+  // a 40 MHz step slips, the preset runs again at the same band, and the loop locks again
+  task automatic slip_relock();
+    string name = "slip and relock";
+    int cycle, taken, released;
+    logic [4:0] held_band;
+    locked_typical(name);
+    held_band = band;
+    released = releases;
+    dco.offset_mhz = 40.0;
+    for (cycle = 0; cycle < 1000 && locked; cycle++)
+      @(posedge ref_clk);
+    check(!locked, $sformatf("%s: lock kept after the step", name));
+    wait_lock(name, 4000, taken);
+    check(releases == released + 1, $sformatf("%s: %0d divider releases", name, releases - released));
+    check(band == held_band, $sformatf("%s: band moved from %0d to %0d", name, held_band, band));
+    repeat (200) @(posedge ref_clk);
+    hold_lock(name, 2000, 0.05);
+  endtask
+
+  // the ring drifts 0.09% per degree over 165 degrees, with the band step misjudged by the worst counting
+  // error in the direction that adds to the drag of the ring supply's settling, and the band hops keep lock
+  // with no new band search
+  task automatic drift(input int divide, input real lsb_mhz, input real step, input real from, input real to,
+                       input real ramp_us, input real tau);
+    string name;
+    int closure, taken, lost, released, hops, first_band;
+    logic [7:0] value;
+    real lsb, true_step, step_counts, span_counts, written, allowed;
+    name = $sformatf("drift %0.0f to %0.0f C at ratio %0d, tau %0.0f ns", from, to, divide, tau);
+    dco.configure(12, 32, 250.0 * divide, lsb_mhz, step);
+    dco.tau_ns = tau;
+    dco.temperature_start = from;
+    dco.temperature_end = to;
+    dco.ramp_start_ns = 1.0e12;
+    dco.ramp_end_ns = 2.0e12;
+    reset_logic();
+    if (divide != 16) begin
+      write_register(RATIO, 8'(divide));
+      write_register(CONTROL, HOP_ENABLE | RESTART);
+    end
+    wait_closed(name, 8000, closure);
+    wait_lock(name, 1000, taken);
+    repeat (200) @(posedge ref_clk);
+
+    // the largest step that the counts can give
+    first_band = band;
+    span_counts = counts(dco.settled_mhz(first_band, HIGH_CODE) - dco.settled_mhz(first_band, LOW_CODE), divide);
+    step_counts = counts(dco.settled_mhz(first_band + 1, 32) - dco.settled_mhz(first_band, 32), divide);
+    true_step = step_counts * SPAN_CODES / span_counts;
+    written = (step_counts + 2) * SPAN_CODES / (span_counts - 2);
+    write_register(STEP_UP, 8'($rtoi(written * 4 + 0.5)));
+    write_register(STEP_DOWN, 8'($rtoi(written * 4 + 0.5)));
+    $display("%s: band %0d, band step %0.2f LSB written as %0.2f", name, first_band, true_step, written);
+
+    released = releases;
+    hops_seen = 0;
+    dco.ramp_start_ns = $realtime;
+    dco.ramp_end_ns = $realtime + ramp_us * 1.0e3;
+    lost = 0;
+    while ($realtime < dco.ramp_end_ns + 2000.0) begin
+      @(posedge ref_clk);
+      if (!locked)
+        lost++;
+    end
+    read_register(STATUS, value);
+    hops = value >> 4;
+    $display("%s: %0d hops to band %0d over %0.0f us, lock lost for %0d cycles", name, hops_seen, band, ramp_us, lost);
+    check(lost == 0, $sformatf("%s: lock lost for %0d cycles", name, lost));
+    check(releases == released, $sformatf("%s: divider released %0d times, so the preset ran again", name, releases - released));
+    check(hops_seen >= 5 && hops == hops_seen % 16, $sformatf("%s: %0d hops, %0d in the status", name, hops_seen, hops));
+    check(to > from ? band > first_band : band < first_band, $sformatf("%s: band %0d from %0d", name, band, first_band));
+
+    // the learned step is within an LSB or 5% of the dco's. The ramp, a thousand times faster than any
+    // real one, moves the code by a fraction of an LSB while a hop is learned
+    read_register(to > from ? STEP_DOWN : STEP_UP, value);
+    lsb = (dco.settled_mhz(band, HIGH_CODE) - dco.settled_mhz(band, LOW_CODE)) / SPAN_CODES;
+    true_step = to > from ? (dco.settled_mhz(band, 32) - dco.settled_mhz(band - 1, 32)) / lsb
+                          : (dco.settled_mhz(band + 1, 32) - dco.settled_mhz(band, 32)) / lsb;
+    allowed = true_step * 0.05 > 1.0 ? true_step * 0.05 : 1.0;
+    $display("%s: learned band step %0.2f LSB, %0.2f true", name, value / 4.0, true_step);
+    check(value / 4.0 >= true_step - allowed && value / 4.0 <= true_step + allowed,
+          $sformatf("%s: learned band step %0.2f LSB, %0.2f true", name, value / 4.0, true_step));
+    hold_lock(name, 1000, 0.05);
+    dco.ramp_start_ns = 0.0;
+    dco.ramp_end_ns = 1.0;
+    dco.temperature_start = 25.0;
+    dco.temperature_end = 25.0;
+  endtask
+
+  // rst_n in the middle of tracking resets every output at once, and a cold start follows
+  task automatic reset_in_tracking();
+    string name = "reset in tracking";
+    int closure, taken;
+    logic [7:0] value;
+    locked_typical(name);
+    write_register(RATIO, 8'd18);
+    #1.3;
+    rst_n = 1'b0;
+    #0.01;
+    check(mmd_rst === 1'b1 && loop_closed === 1'b0 && locked === 1'b0 && tracking === 1'b0 && cal_fail === 1'b0,
+          $sformatf("%s: outputs not reset at once", name));
+    check(known(), $sformatf("%s: unknown output in reset", name));
+    repeat (4) @(negedge ref_clk);
+    rst_n = 1'b1;
+    read_register(RATIO, value);
+    check(value == 8'd16 && ratio == 5'd16, $sformatf("%s: ratio %0d after reset", name, value));
+    read_register(CONTROL, value);
+    check(value == HOP_ENABLE, $sformatf("%s: control %02h after reset", name, value));
+    wait_closed(name, 8000, closure);
+    wait_lock(name, 1000, taken);
+    repeat (200) @(posedge ref_clk);
+    hold_lock(name, 1000, 0.05);
+  endtask
+
+  // stored codes skip every count, which is how a short transistor run starts
+  task automatic stored_codes();
+    string name = "start from stored codes";
+    int start, release_cycle, close_cycle, taken, counted;
+    dco_typical();
+    reset_logic();
+    repeat (4) @(negedge ref_clk);
+    write_register(BAND, 8'd17);
+    write_register(FINE, 8'd44);
+    write_register(SPAN, 8'd120);
+    counted = windows;
+    write_register(CONTROL, HOP_ENABLE | SKIP_SEARCH | SKIP_SPAN | SKIP_PRESET | RESTART);
+    start = ref_cycles;
+    for (int cycle = 0; cycle < 100 && mmd_rst; cycle++)
+      @(negedge ref_clk);
+    release_cycle = ref_cycles;
+    check(band == 5'd17 && fine == 6'd44, $sformatf("%s: band %0d fine %0d at release", name, band, fine));
+    for (int cycle = 0; cycle < 100 && !loop_closed; cycle++)
+      @(negedge ref_clk);
+    close_cycle = ref_cycles;
+    $display("%s: release %0d and closure %0d cycles after the restart write", name, release_cycle - start, close_cycle - start);
+    check(release_cycle - start <= 20, $sformatf("%s: release %0d cycles after restart", name, release_cycle - start));
+    check(close_cycle - release_cycle == 2, $sformatf("%s: closure %0d cycles after release", name, close_cycle - release_cycle));
+    check(windows == counted, $sformatf("%s: %0d count windows", name, windows - counted));
+    wait_lock(name, 1000, taken);
+    $display("%s: tracking %0d cycles after closure", name, taken);
+    repeat (200) @(posedge ref_clk);
+    hold_lock(name, 1000, 0.05);
+  endtask
+
+  // one-sided signs run the code to a rail and never lock. The dco is held on the reference so that
+  // no slip restarts the preset
+  task automatic one_sided(input pattern_t signs, input int rail);
+    string name;
+    int taken;
+    name = signs == ALWAYS_EARLY ? "always early" : "always late";
+    dco_typical();
+    reset_logic();
+    wait_closed(name, 8000, taken);
+    dco.frozen_mhz = 4000.0;
+    dco.frozen = 1'b1;
+    pattern = signs;
+    expect_no_lock(name, 2000);
+    check(fine == rail && loop_closed, $sformatf("%s: fine %0d, off the rail", name, fine));
+    pattern = DETECTOR;
+  endtask
+
+  // no case may run away
+  initial begin
+    #5.0e6;
+    $fatal(1, "rtl_test: FAILED, still running at 5 ms");
+  end
+
+  function automatic bit selected(input string name);
+    return only == "" || only == name;
+  endfunction
 
   initial begin
+    void'($value$plusargs("case=%s", only));
+
     // reset values before any clock
+    rst_n = 1'bx;
     #0.1;
     rst_n = 1'b0;
-    unit_rst_n = 1'b0;
     #1;
     check(known(), "unknown output in reset");
-    check(mmd_rst === 1'b1 && loop_closed === 1'b0, "divider not held in reset");
+    check(mmd_rst === 1'b1 && loop_closed === 1'b0 && cal_fail === 1'b0, "divider not held in reset");
 
-    // dsm mean
-    unit_rst_n = 1'b1;
-    test_dsm(37 << 8 | 77, 2560);
-    test_dsm(1, 2560);
-    test_dsm(128, 2560);
-    test_dsm(62 << 8 | 255, 2560);
-    test_dsm(63 << 8 | 200, 2560);
-    test_dsm(20 << 8, 256);
+    if (selected("cold")) begin
+      cold_start(16);
+      cold_start(12);
+      cold_start(18);
+    end
+    if (selected("preset")) begin
+      for (int position = 0; position < 4; position++)
+        preset_error(12, 1.6, 0.023, position * 0.25);
+      for (int position = 0; position < 4; position++)
+        preset_error(16, 3.65, 0.02, position * 0.25);
+    end
+    if (selected("unreachable")) begin
+      unreachable(3800.0, 31, 63);
+      unreachable(4200.0, 0, 0);
+      no_fine_step();
+    end
+    if (selected("offset")) begin
+      offset_90(4090.0);
+      offset_90(3910.0);
+    end
+    if (selected("slip"))
+      slip_relock();
+    if (selected("drift")) begin
+      drift(16, 3.65, 0.02, -40.0, 125.0, 400.0, 30.0);
+      drift(12, 1.6, 0.023, 125.0, -40.0, 400.0, 10.0);
+    end
+    if (selected("reset"))
+      reset_in_tracking();
+    if (selected("stored"))
+      stored_codes();
+    if (selected("signs")) begin
+      one_sided(ALWAYS_EARLY, 0);
+      one_sided(ALWAYS_LATE, 63);
+    end
 
-    // filter steps and rails
-    test_filter_step(2'd0, 256, 16);
-    test_filter_step(2'd1, 128, 4);
-    test_filter_step(2'd2, 26, 1);
-    test_filter_rails();
-
-    // start-up sequence
-    pattern = BALANCED;
-    rst_n = 1'b0;
-    repeat (3) @(negedge ref_clk);
-    rst_n = 1'b1;
-    start_cycle = ref_cycles;
-    @(negedge mmd_rst);
-    release_cycle = ref_cycles;
-    check(band == preset_band && fine == preset_fine, "presets not applied before release");
-    check(ratio == 5'd16, "default ratio");
-    @(posedge loop_closed);
-    close_cycle = ref_cycles;
-    $display("release %0d and closure %0d reference cycles after reset", release_cycle - start_cycle, close_cycle - start_cycle);
-    check(release_cycle - start_cycle == 10, "settle time");
-    check(close_cycle - release_cycle == 2, "align time");
-    check(!tracking, "closure not in the acquisition gear");
-
-    // balanced signs lock after two windows
-    wait_lock("balanced", 200, taken);
-    $display("balanced pattern locked %0d cycles after closure", taken);
-    // the first sign change, two windows, then 16 cycles in the narrowing gear
-    check(taken >= 81 && taken <= 84, "lock time for the first sign change, two windows and the narrowing gear");
-    repeat (200) @(posedge ref_clk);
-    check(locked && tracking, "balanced pattern lost lock");
-
-    // a slip drops lock and returns to acquisition
-    fb_period = REF_PERIOD / 1.0225;
-    repeat (80) @(posedge ref_clk);
-    check(!locked && !tracking && loop_closed, "slip kept lock");
-    expect_no_lock("balanced with 90 MHz offset", 2000);
-
-    // feedback edges on both sides of the reference edge
-    reset_loop();
-    fb_offset = 0.0;
-    fb_jitter = 0.02;
-    wait_lock("jittered feedback", 200, taken);
-    repeat (1000) @(posedge ref_clk);
-    check(locked && tracking, "jittered feedback lost lock");
-    fb_offset = 0.1;
-    fb_jitter = 0.0;
-
-    // one-sided signs
-    reset_loop();
-    pattern = ALWAYS_EARLY;
-    expect_no_lock("always early", 2000);
-    check(fine == 0, "always early leaves the code off the rail");
-    reset_loop();
-    pattern = ALWAYS_LATE;
-    expect_no_lock("always late", 2000);
-    check(fine == 63, "always late leaves the code off the rail");
-
-    // signs of a free 90 MHz beat
-    reset_loop();
-    fb_period = REF_PERIOD / 1.0225;
-    pattern = PHASE;
-    expect_no_lock("beat at +90 MHz", 3000);
-    reset_loop();
-    fb_period = REF_PERIOD / 0.9775;
-    pattern = PHASE;
-    expect_no_lock("beat at -90 MHz", 3000);
-
-    // a railed code drops lock
-    reset_loop();
-    preset_fine = 6'd1;
-    pattern = BALANCED;
-    wait_lock("near the rail", 200, taken);
-    pattern = ALWAYS_EARLY;
-    repeat (600) @(posedge ref_clk);
-    check(!locked && !tracking, "railed code kept lock");
-
-    // closed loop from 4 codes off
-    preset_fine = 6'd32;
-    reset_loop();
-    pattern = PHASE;
-    dco_offset = 0.020;
-    closed_loop = 1'b1;
-    wait_lock("closed loop 20 MHz off", 2000, taken);
-    $display("closed loop locked %0d cycles after closure at fine %0d", taken, fine);
-    repeat (2000) @(posedge ref_clk);
-    check(locked && tracking, "closed loop lost lock");
-    check(fine >= 26 && fine <= 30, $sformatf("closed loop settled at fine %0d", fine));
-
-    check(releases == 8, $sformatf("%0d divider releases", releases));
     if (errors != 0)
-      $fatal(1, "rtl_test: %0d checks failed", errors);
+      $fatal(1, "rtl_test: %0d checks FAILED", errors);
     $display("rtl_test: all checks passed");
     $finish;
   end

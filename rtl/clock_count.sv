@@ -1,8 +1,8 @@
-module feedback_count #(
+module clock_count #(
   parameter int BITS = 6
 ) (
-  input  logic            fb_clk,
-  input  logic            fb_rst_n,
+  input  logic            clock,
+  input  logic            clock_rst_n,
   input  logic            ref_clk,
   input  logic            rst_n,
   output logic [BITS-1:0] count
@@ -12,8 +12,8 @@ module feedback_count #(
 
   assign binary_next = binary + 1'b1;
 
-  always_ff @(posedge fb_clk or negedge fb_rst_n) begin
-    if (!fb_rst_n) begin
+  always_ff @(posedge clock or negedge clock_rst_n) begin
+    if (!clock_rst_n) begin
       binary <= '0;
       gray <= '0;
     end else begin

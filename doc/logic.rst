@@ -1,0 +1,466 @@
+Loop logic
+==========
+
+The loop logic in ``rtl/`` calibrates the DCO from reset, closes the bang-bang loop and keeps it locked while
+the ring drifts. Every register runs on the 250 MHz reference clock except two Gray counters, one on the
+retimed divider output and one on the divider's second-cell output. After reset the logic finds the band by
+counting, measures the fine step and the steps to both neighbouring bands, presets the fine code, realigns the
+divider to a reference edge and closes the loop in three gears. In tracking, a fine code that stays near a rail
+moves the DCO one band, and the loop keeps lock through the hop.
+
+The top module is ``menhir_logic``. For ``d_cosim`` it is wrapped by ``menhir_cosim``, which has one input and
+one output vector.
+
+Modules
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - module
+     - function
+   * - ``sequencer``
+     - start-up and loop states, the order of the counts and divisions, band and fine code during calibration
+   * - ``count_window``
+     - settling wait and count window on the synchronised count of ``count_clk``
+   * - ``band_search``
+     - successive approximation over 32 bands, and the choice of the nearer bracketing band
+   * - ``freq_preset``
+     - fine code from the count error at mid-range fine and the counted fine step
+   * - ``divider``
+     - sequential divider, one quotient bit a cycle, shared by the preset, the band steps and the gain trim
+   * - ``gain_trim``
+     - tracking proportional step from the counted fine step, and the gains of all three gears
+   * - ``loop_filter``
+     - proportional and integral paths on the detector sign, averaged code, integral hold after closure and hops
+   * - ``dsm``
+     - first-order ΔΣ from the filter's 10 fractional bits to the 6-bit fine code
+   * - ``lock_detect``
+     - lock from balanced sign windows with no slip, loss of lock from a slip or a railed code
+   * - ``band_hop``
+     - rail watch in tracking, the band step to apply, and the step learned from the last hop
+   * - ``clock_count``
+     - Gray counter in a divided clock's own domain and its two-flop synchroniser
+   * - ``regs``
+     - register block
+
+Start-up sequence
+-----------------
+
+``rst_n`` is asynchronous and active low. It is synchronised into the reference domain over two cycles, and
+register writes are ignored until then. Writing the restart bit sends the sequencer back to ``SETTLE`` with the
+register settings of that moment, so a testbench can release ``rst_n``, write registers, and restart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - state
+     - mmd_rst
+     - action
+   * - ``SETTLE``
+     - 1
+     - Stored band and fine code on the lines while the ring supply settles, at least 8 cycles, and until the
+       gain trim has been divided from the stored span. The ratio output takes the ratio register here.
+   * - ``SEARCH``
+     - 0
+     - Band search at fine code 32 (skipped by ``skip search``).
+   * - ``FINE_LOW``, ``FINE_HIGH``
+     - 0
+     - Counts at fine codes 16 and 48 in the chosen band (skipped by ``skip span``).
+   * - ``STEP_UP``, ``STEP_DOWN``
+     - 0
+     - Counts of the two neighbouring bands at fine code 32 (skipped by ``skip preset``).
+   * - ``MIDDLE``
+     - 0
+     - Count of the chosen band at fine code 32, which gives both band steps and the preset.
+   * - ``COMPUTE``
+     - 1
+     - Divisions for the gain trim, each band step counted and the preset. The divider is held in reset.
+   * - ``ALIGN``
+     - 0
+     - The divider is released right after a reference edge, and the loop closes 2 cycles later.
+   * - ``ACQUIRE``
+     - 0
+     - Acquisition gear until lock. A slip goes to ``MIDDLE``.
+   * - ``NARROW``
+     - 0
+     - Narrowing gear for 64 cycles, then ``TRACK``.
+   * - ``TRACK``
+     - 0
+     - Tracking gear. A hop request goes to ``HOP``.
+   * - ``HOP``
+     - 0
+     - Acquisition gear while the phase drag of the hop is slewed out, then 64 cycles more, then ``NARROW``.
+   * - ``FAIL``
+     - 0
+     - Calibration could not succeed. The loop stays open and ``cal_fail`` is asserted.
+
+In ``NARROW``, ``TRACK`` and ``HOP`` a loss of lock returns to ``ACQUIRE``, or to ``MIDDLE`` when it came from a
+slip, so that a slip runs the frequency preset again at the band in use. Every code and control output is
+registered, so none of them glitches.
+
+With all three skip bits set the sequencer goes from ``SETTLE`` straight to ``ALIGN`` with the stored band and
+fine code and makes no count. The divider is then released 18 cycles after the restart write, which is how a
+short transistor run starts.
+
+Counting
+--------
+
+``count_clk`` is the divider's second-cell output. It gives exactly floor(N/4) rising edges in each divider
+output period at ratio N (3 for N = 12 to 15, 4 for N = 16 to 18), so at the target frequency a window of W
+reference cycles holds W·floor(N/4) counts. It is counted by a 13-bit Gray counter in its own domain and brought
+into the reference domain through a flop on the falling reference edge and one on the rising edge. Both divided
+clocks stop while ``mmd_rst`` is high, which is also the case while ``rst_n`` is low, so the raw ``rst_n``
+resets their counters safely.
+
+Every count window opens on the 21st edge after the edge that set its codes. The count that it starts from was
+sampled a cycle and a half before, so 19.5 cycles (78 ns) pass after a band change before counting starts,
+against the 30 ns that the ring supply takes to settle. A count during the settling would read between two
+bands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - window
+     - cycles
+     - one count at ratio 16
+   * - band search
+     - 256
+     - 3.9 MHz of DCO frequency
+   * - fine step, band steps, preset
+     - 1024
+     - 0.98 MHz of DCO frequency, about a quarter of the 3.65 MHz LSB at 4.0 GHz
+
+Band search
+-----------
+
+The search is a successive approximation over the 5 band bits at fine code 32. A trial band is kept when its
+count is at or below the target count. The highest kept band and the band above it bracket the target, and both
+were counted during the search, except band 0, which no trial visits and which gets a count of its own. The band
+whose count lies nearer the target is chosen. A search takes 5 or 6 windows.
+
+Fine step and band steps
+------------------------
+
+The span S is the count at fine code 48 less the count at fine code 16, so S/32 is the fine LSB in counts. The
+codes sit inside the fine range so that S stays below 256 up to the 8 MHz LSB of the slow corner at 4.5 GHz
+(233 counts), and it is stored in one register. A span under 12 counts fails the calibration.
+
+Each band step is the count difference between a neighbouring band and the chosen band at fine code 32, over
+S/32, kept in 1/256 LSB. With one count of error in each window the step is off by at most (64 + 2·step)/S LSB,
+about 1 LSB at ratio 16 and tt (step 22 LSB, S 120) and 3 LSB at ratio 12 with the 1.6 MHz LSB of the fast cold
+corner (step 44 LSB, S 52). A band at either end of the range copies the step of its only neighbour.
+
+Frequency preset
+----------------
+
+The fine code is 32 + round((W·floor(N/4) − C)·32/S), limited to 0 to 63, where C is the count at fine code 32
+in the chosen band and W is 1024. It runs at every calibration and again after every slip.
+
+Gears and gain trim
+-------------------
+
+The loop filter works in 1/1024 LSB. The tracking proportional step P, in 1/256 LSB, is trimmed for a constant
+step as a share of the output frequency:
+
+   P = round(8 · K · floor(N/4) / S), limited to 8 to 51 (0.03 to 0.2 LSB)
+
+where K is the gain register in units of 2⁻²⁰ of the output frequency. Its reset value of 96 gives P = 26
+(0.1 LSB, 92 ppm of the output frequency) at ratio 16 with S = 120, which is the 3.65 MHz LSB at 4.0 GHz. The
+other gears follow P:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - gear
+     - proportional step
+     - integral step per cycle
+     - at P = 26
+   * - acquisition
+     - 30·P
+     - 16·I
+     - 3.05 LSB, 1/16 LSB
+   * - narrowing
+     - 5·P
+     - 4·I
+     - 0.51 LSB, 1/64 LSB
+   * - tracking
+     - P
+     - I = floor(20·P/128)/1024 LSB
+     - 0.10 LSB, 1/256 LSB
+
+The acquisition step is 30 times the tracking step at every trim, which leaves a wide margin for the
+specification's bandwidth ratio of at least 2; the model bench measures that ratio. After loop closure the integral waits for the first sign change, or 32 cycles,
+so that slewing out the realignment's phase error does not wind it up. Each shift to a narrower gear loads the
+integral with the filter's averaged code (32-cycle time constant), which leaves out the cycles in which the
+integral waits. The narrowing gear lasts 64 cycles, two time constants of the average, so that the tracking gear
+starts from an average that has forgotten the acquisition limit cycle.
+
+Lock and loss of lock
+---------------------
+
+Lock needs two consecutive 32-cycle windows in which early and late decisions differ by at most 8 and the
+feedback counter advances by exactly 32. The windows start once the closing slew is over. Lock is lost on a
+slip (a window whose feedback count does not advance by 32) or on a fine code held at 0 or 63 for 8 cycles. A
+run of unbalanced windows alone does not drop lock.
+
+Band hop
+--------
+
+In tracking, with hops enabled, an averaged code below 6 or above 57 for 8 cycles moves the DCO one band down or
+up, except at band 0 and band 31. The integral and the averaged code move by the stored band step (down after a
+hop up) on one edge, and the band changes on the next edge, which is the edge on which the shifted code leaves the
+ΔΣ, so band and fine code change on the same reference edge. ``locked`` stays asserted and ``tracking`` falls for
+the hop.
+
+The ring supply settles over tens of ns after a band change, which drags the phase by about the band step times
+that time (some 200 ps for a 2% step). The hop therefore runs in the acquisition gear with the integral and the
+average held until the first sign change after 8 cycles, or for at most 64 cycles, then for 64 cycles with the
+integral free, then 64 cycles in the narrowing gear. On the return to tracking the step that the DCO really made
+is the change of the averaged code across the hop, and it replaces both stored band steps. The hop count in the
+status register counts hops modulo 16.
+
+Calibration failure
+-------------------
+
+When no band brackets the target at fine code 32 (the target lies above band 31 or below band 0), the DCO is
+left at band 31 with fine code 63, or at band 0 with fine code 0, which is the nearest frequency it can make. A
+span under 12 counts leaves the chosen band at fine code 32. In both cases ``cal_fail`` and the status bit are
+asserted, the loop stays open, lock is never asserted, and the divider keeps running. A restart or a reset
+clears the failure.
+
+Registers
+---------
+
+Writes land on the rising reference edge while ``reg_write`` is high. ``reg_rdata`` shows the register at
+``reg_addr`` combinationally. A write and an update by the logic on the same edge leave the written value. The
+reset values give a full self-calibrating start-up at ratio 16 with no write.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 10 68
+
+   * - address
+     - register
+     - reset
+     - bits
+   * - 0
+     - control
+     - 0x02
+     - bit 0 restart (reads 0), bit 1 hop enable, bit 2 skip band search and use the stored band, bit 3 skip
+       the fine-step count and use the stored span, bit 4 skip the band-step counts and the preset and use the
+       stored band steps and fine code
+   * - 1
+     - ratio
+     - 16
+     - divider ratio, 5 bits, taken at the next restart
+   * - 2
+     - band
+     - 16
+     - stored band, written by the band search and by each hop
+   * - 3
+     - fine
+     - 32
+     - stored fine code, written by the preset
+   * - 4
+     - span
+     - 120
+     - count difference between fine codes 48 and 16 over 1024 cycles, written by the fine-step count
+   * - 5
+     - gain
+     - 96
+     - tracking proportional step in units of 2⁻²⁰ of the output frequency
+   * - 6
+     - step up
+     - 88
+     - band step to the band above, in 1/4 LSB (kept in 1/256 LSB), written by calibration and each hop
+   * - 7
+     - step down
+     - 88
+     - band step to the band below, in 1/4 LSB, as above
+   * - 8
+     - status
+     - read only
+     - bit 0 locked, bit 1 tracking, bit 2 calibration done, bit 3 calibration failed, bits 7:4 hop count
+   * - 9
+     - proportional
+     - read only
+     - trimmed tracking proportional step in 1/256 LSB (reset 26)
+
+Addresses 10 to 15 read 0.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - port
+     - dir
+     - function
+   * - ``ref_clk``
+     - in
+     - 250 MHz reference, retimed by the replica flop
+   * - ``rst_n``
+     - in
+     - asynchronous reset, active low
+   * - ``fb_clk``
+     - in
+     - retimed divider output
+   * - ``count_clk``
+     - in
+     - divider's second-cell output, floor(N/4) rising edges a divider period
+   * - ``early``
+     - in
+     - detector decision, 1 when the feedback edge comes before the reference edge
+   * - ``reg_write``, ``reg_addr[3:0]``, ``reg_wdata[7:0]``
+     - in
+     - register write port
+   * - ``band[4:0]``, ``fine[5:0]``
+     - out
+     - DCO codes (a bit at 1 switches its capacitance off)
+   * - ``ratio[4:0]``
+     - out
+     - divider ratio
+   * - ``mmd_rst``
+     - out
+     - divider reset, high in reset, while the ring settles and while the divisions run
+   * - ``locked``, ``tracking``, ``loop_closed``, ``cal_fail``
+     - out
+     - status
+   * - ``reg_rdata[7:0]``
+     - out
+     - register read port
+
+Co-simulation wrapper
+---------------------
+
+``menhir_cosim`` has an 18-bit input vector ``din`` and a 21-bit output vector ``dout``. ``reg_rdata`` is not
+brought out. In a ``d_cosim`` bracket the first node is the vector's most significant bit. ``menhir/logicport.py``
+writes the bridges, the ``d_cosim`` line and the register write sources from this map, so no bench spells it
+out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 35 15 35
+
+   * - din
+     - signal
+     - dout
+     - signal
+   * - 0
+     - ref_clk
+     - 4:0
+     - band
+   * - 1
+     - fb_clk
+     - 10:5
+     - fine
+   * - 2
+     - rst_n
+     - 15:11
+     - ratio
+   * - 3
+     - early
+     - 16
+     - mmd_rst
+   * - 4
+     - count_clk
+     - 17
+     - locked
+   * - 5
+     - reg_write
+     - 18
+     - tracking
+   * - 9:6
+     - reg_addr
+     - 19
+     - loop_closed
+   * - 17:10
+     - reg_wdata
+     - 20
+     - cal_fail
+
+``make cosim`` builds the wrapper with ``ngspice vlnggen`` into ``build/cosim/menhir_cosim.so``.
+
+Verification
+------------
+
+``make rtl-test`` runs two self-checking Icarus testbenches and stops on the first that fails. Each prints a
+final line, ``all checks passed`` or a count of failed checks.
+
+``tests/rtl/unit_test.sv`` checks each module alone: the ΔΣ mean, the filter steps, rails and hop hold, exact
+quotients and cycle counts of the divider, the settling wait and length of both count windows, band search over
+a table of counts (nearer band in both directions, band 0, band 31, both failures), preset codes and limits,
+gain trims and their limits, hop requests and learned steps, register reset values, write priority and the hop
+count, the Gray counter on a clock unrelated to the reference, and a slip.
+
+``tests/rtl/rtl_test.sv`` closes the loop around a behavioural DCO (``tests/rtl/dco_model.sv``). Its frequency is
+S/(C0 + (31 − band)·Cb + (63 − fine)·Cf), scaled by 1 − 0.09% per °C above 25 °C, so the fine step grows as f²
+and a band step is nearly the same number of fine steps in every band. Its band term settles to a new band with
+a first-order time constant of 10 ns (30 ns in one drift case). The divider restarts on release, ``count_clk``
+gives floor(N/4) rising edges per divider period, four DCO cycles apart, and the detector takes the sign of the
+feedback edge against the reference edge and presents it half a cycle later. The typical law puts 4.0 GHz at
+band 17, fine code 46, with a 3.65 MHz LSB and a 2% band step. Throughout every case the testbench checks that no
+output is unknown, that the wrapper's bit map matches the ports, that ``mmd_rst`` falls on a reference edge,
+that every count window opens at least 16 cycles after the last band or fine change, and that every band change
+with the loop closed moves the fine code at least 8 codes the other way on the same edge.
+
+Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 34 CPU seconds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - case
+     - result
+   * - cold start, ratios 16, 12, 18
+     - nearer band chosen, preset within 0.7 codes, loop closed 6,730 to 7,010 cycles after reset, tracking
+       130 to 161 cycles later, feedback within 50 ps of the reference over 2,000 cycles
+   * - preset at ratio 12, 1.6 MHz LSB, and ratio 16, 3.65 MHz LSB, each with the target 0, 1/4, 1/2 and 3/4 of
+       a band step above a band
+     - worst preset error 0.66 codes (limit 4), span within 2.5 counts, band steps within the counting error,
+       gain trim within 10% of K·f/LSB
+   * - target above band 31, below band 0, and a DCO that the fine code does not move
+     - ``cal_fail`` within 6,000 cycles, loop open and no lock for 2,000 cycles, band 31 fine 63, band 0 fine 0
+   * - DCO stuck at 4.09 and 3.91 GHz after lock
+     - lock lost, then no lock in 20,000 cycles
+   * - 40 MHz step in lock
+     - lock lost, preset run again at the same band with one divider release, lock again
+   * - −40 to 125 °C in 400 µs at ratio 16, band step written 1.0 LSB high, 30 ns settling
+     - 7 hops, lock never lost, no preset or band search, learned step 21.50 LSB against 21.45
+   * - 125 to −40 °C in 400 µs at ratio 12, 1.6 MHz LSB, band step written 2.7 LSB high, 10 ns settling
+     - 6 hops, lock never lost, no preset or band search, learned step 42.25 LSB against 44.09
+   * - reset in tracking
+     - every output reset at once, registers back to reset values, full calibration and lock again
+   * - start from stored codes
+     - no count, divider released 18 cycles after the restart write, loop closed 2 cycles later, lock
+   * - detector always early, always late
+     - fine code at the rail, no lock
+
+The band step written in the drift cases is the largest that the counts can give (one count high on the
+neighbour, one count low on the span), which adds to the phase drag of the band settling. The ramps run about a
+thousand times faster than any real one, so the learned step also carries the code's drift during the 200 or so
+cycles of a hop, and it is checked to 1 LSB or 5%.
+
+``tests/rtl/reset_test.sv`` is the Icarus reset test that the logic bench runs. It reports no unknown output
+bit over 105 samples from the first edge in reset.
+
+``tests/faults/count_window_no_settle.patch`` is a planted bug: the band search's short windows skip the settling
+wait. Applied to a copy of the project, it makes ``make rtl-test`` fail in the unit test (the window opens on the
+edge after its start) and in the loop test (windows open 1.5 cycles after a band change).
+
+``make rtl-synth`` reads the RTL with ``read_slang --top menhir_logic`` and synthesises it with Yosys into 4,027
+generic cells, which pass ``check -assert``.
+
+Not covered
+-----------
+
+The testbench DCO is a behavioural law with an ideal detector and no jitter. Lock time, bandwidth and jitter
+are rows of the model bench, which runs the same logic through ``d_cosim``. The hop is tested at ratio 16 and at
+ratio 12 with the fast cold corner's LSB, not with the fitted model at every corner.

@@ -1,0 +1,683 @@
+`timescale 1ns / 1ps
+
+module unit_test;
+
+  localparam real REF_PERIOD = 4.0;
+  localparam int FRACTION = 10;
+  localparam int WIDTH = 6 + FRACTION;
+  localparam int TOP_CODE = (64 << FRACTION) - 1;
+
+  int errors = 0;
+  logic clk = 1'b0;
+  logic rst_n;
+
+  always #(REF_PERIOD / 2) clk = ~clk;
+
+  task automatic check(input bit condition, input string message);
+    if (!condition) begin
+      errors++;
+      $display("FAIL %0t: %s", $time, message);
+    end
+  endtask
+
+  // dsm
+  logic [WIDTH-1:0] dsm_code = '0;
+  logic [5:0] dsm_fine;
+
+  dsm #(.FRACTION(FRACTION)) modulator (.clk(clk), .rst_n(rst_n), .code(dsm_code), .fine(dsm_fine));
+
+  task automatic test_dsm(input int code, input int cycles);
+    longint total = 0;
+    longint error;
+    @(negedge clk) dsm_code = WIDTH'(code);
+    @(negedge clk);
+    repeat (cycles) begin
+      @(negedge clk);
+      total += dsm_fine;
+    end
+    // the fraction above code 63 is lost to saturation
+    error = total * 1024 - longint'(cycles) * (code > (63 << FRACTION) ? 63 << FRACTION : code);
+    check(error <= 1024 && error >= -1024, $sformatf("dsm mean for code %0d off by %0d/1024", code, error));
+  endtask
+
+  // loop filter
+  logic filter_load = 1'b0, filter_enable = 1'b0, filter_early = 1'b0, filter_hop = 1'b0;
+  logic [1:0] filter_gear = 2'd0;
+  logic [5:0] filter_preset = '0;
+  logic [WIDTH:0] filter_shift = '0;
+  logic [WIDTH-1:0] filter_code, filter_average;
+  logic filter_slewed, filter_holding;
+
+  loop_filter #(.FRACTION(FRACTION)) filter (
+    .clk(clk),
+    .rst_n(rst_n),
+    .load(filter_load),
+    .enable(filter_enable),
+    .gear(filter_gear),
+    .early(filter_early),
+    .preset(filter_preset),
+    .proportional_acquire(13'd3072),
+    .integral_acquire(13'd64),
+    .proportional_narrow(13'd512),
+    .integral_narrow(13'd16),
+    .proportional_track(13'd104),
+    .integral_track(13'd4),
+    .hop(filter_hop),
+    .hop_shift(filter_shift),
+    .code(filter_code),
+    .average_code(filter_average),
+    .slewed(filter_slewed),
+    .holding(filter_holding)
+  );
+
+  task automatic filter_start(input logic [1:0] gear, input logic [5:0] preset);
+    @(negedge clk);
+    filter_gear = gear;
+    filter_enable = 1'b0;
+    filter_load = 1'b1;
+    filter_preset = preset;
+    @(negedge clk);
+    filter_load = 1'b0;
+    filter_enable = 1'b1;
+  endtask
+
+  task automatic test_filter_step(input logic [1:0] gear, input int proportional, input int integral);
+    int start = 32 << FRACTION;
+    filter_start(gear, 6'd32);
+    filter_early = 1'b1;
+    #0.1;
+    // the integral holds until the first sign change after closure
+    check(filter_code == start - proportional, $sformatf("early step in gear %0d gives %0d", gear, filter_code));
+    @(negedge clk);
+    filter_early = 1'b0;
+    #0.1;
+    check(filter_code == start + integral + proportional, $sformatf("late step in gear %0d gives %0d", gear, filter_code));
+    @(negedge clk);
+    #0.1;
+    check(filter_code == start + 2 * integral + proportional, $sformatf("integral in gear %0d gives %0d", gear, filter_code));
+  endtask
+
+  task automatic test_filter_rails();
+    filter_start(2'd0, 6'd0);
+    filter_early = 1'b1;
+    repeat (100) begin
+      @(negedge clk);
+      check(filter_code == 0, "filter below the bottom rail");
+    end
+    filter_early = 1'b0;
+    #0.1;
+    check(filter_code == 64 + 3072, "integral wound up at the bottom rail");
+    filter_start(2'd0, 6'd63);
+    repeat (100) begin
+      @(negedge clk);
+      check(filter_code == TOP_CODE, "filter off the top rail");
+    end
+  endtask
+
+  // a hop moves the integral and the average by the shift, and the integral then waits out the drag
+  task automatic test_filter_hop();
+    int integral_before, average_before;
+    filter_start(2'd2, 6'd40);
+    repeat (40) begin
+      @(negedge clk);
+      filter_early = ~filter_early;
+    end
+    check(!filter_holding, "filter holding before the hop");
+    integral_before = filter.integral;
+    average_before = filter_average;
+    filter_hop = 1'b1;
+    filter_shift = -(WIDTH + 1)'(22 << FRACTION);
+    filter_early = 1'b1;
+    @(negedge clk);
+    filter_gear = 2'd0;
+    filter_hop = 1'b0;
+    filter_shift = '0;
+    check(int'(filter.integral) - integral_before + (22 << FRACTION) <= 4 && int'(filter.integral) - integral_before + (22 << FRACTION) >= -4,
+          $sformatf("hop moved the integral by %0d", int'(filter.integral) - integral_before));
+    check(int'(filter_average) - average_before + (22 << FRACTION) <= 64 && int'(filter_average) - average_before + (22 << FRACTION) >= -64,
+          $sformatf("hop moved the average by %0d", int'(filter_average) - average_before));
+    check(filter_holding && filter_slewed, "no hold after the hop, or the closing slew forgotten");
+
+    // a run of one sign, then a sign change: the integral and average stay put for the whole run
+    integral_before = filter.integral;
+    average_before = filter_average;
+    repeat (20) @(negedge clk);
+    check(filter.integral == integral_before && filter_average == average_before, "integral or average moved in the drag");
+    filter_early = 1'b0;
+    @(negedge clk);
+    @(negedge clk);
+    check(!filter_holding && filter.integral != integral_before, "integral still held after the sign change");
+
+    // a sign change inside the quiet cycles does not end the hold, and the hold ends at 64 cycles
+    filter_hop = 1'b1;
+    @(negedge clk);
+    filter_hop = 1'b0;
+    filter_early = 1'b1;
+    @(negedge clk);
+    filter_early = 1'b0;
+    repeat (3) @(negedge clk);
+    check(filter_holding, "hold ended inside the quiet cycles");
+    repeat (70) @(negedge clk);
+    check(!filter_holding, "hold longer than 64 cycles");
+    filter_enable = 1'b0;
+  endtask
+
+  // divider
+  logic divide_start = 1'b0, divide_busy, divide_done;
+  logic [21:0] divide_numerator = '0, divide_quotient;
+  logic [4:0] divide_steps = 5'd22;
+  logic [7:0] divide_denominator = '0;
+
+  divider division (
+    .clk(clk),
+    .rst_n(rst_n),
+    .start(divide_start),
+    .numerator(divide_numerator),
+    .steps(divide_steps),
+    .denominator(divide_denominator),
+    .busy(divide_busy),
+    .done(divide_done),
+    .quotient(divide_quotient)
+  );
+
+  task automatic test_divide(input int numerator, input int denominator, input int steps);
+    int cycles = 0;
+    int expected;
+    @(negedge clk);
+    divide_numerator = 22'(numerator << (22 - steps));
+    divide_denominator = 8'(denominator);
+    divide_steps = 5'(steps);
+    divide_start = 1'b1;
+    @(negedge clk);
+    divide_start = 1'b0;
+    while (!divide_done && cycles < 40) begin
+      @(negedge clk);
+      cycles++;
+    end
+    expected = denominator == 0 ? (1 << steps) - 1 : numerator / denominator;
+    check(divide_done && cycles == steps, $sformatf("division of %0d took %0d cycles", numerator, cycles + 1));
+    check(divide_quotient == 22'(expected), $sformatf("%0d / %0d gives %0d, not %0d", numerator, denominator, divide_quotient, expected));
+  endtask
+
+  // count window
+  logic window_start = 1'b0, window_long = 1'b0, window_done;
+  logic [12:0] window_count = '0, window_result;
+  int window_rate = 3;
+
+  count_window window (
+    .clk(clk),
+    .rst_n(rst_n),
+    .start(window_start),
+    .long(window_long),
+    .count(window_count),
+    .done(window_done),
+    .result(window_result)
+  );
+
+  always @(posedge clk) window_count <= window_count + 13'(window_rate);
+
+  task automatic test_window(input bit long, input int rate);
+    int cycles = 0;
+    int expected;
+    @(negedge clk);
+    window_rate = rate;
+    window_long = long;
+    window_start = 1'b1;
+    @(negedge clk);
+    window_start = 1'b0;
+    while (!window.counting && cycles < 100) begin
+      @(negedge clk);
+      cycles++;
+    end
+    check(cycles == 20, $sformatf("window opened %0d cycles after its start", cycles));
+    while (!window_done && cycles < 2000) begin
+      @(negedge clk);
+      cycles++;
+    end
+    expected = rate * (long ? 1024 : 256);
+    check(window_result == 13'(expected), $sformatf("window counted %0d, not %0d", window_result, expected));
+  endtask
+
+  // band search over a table of counts, which rises by 20 a band from 100 at band 0
+  logic search_start = 1'b0, search_step = 1'b0, search_counting, search_done, search_failed, search_slow;
+  logic [12:0] search_count = '0, search_target = '0;
+  logic [4:0] search_trial, search_chosen;
+  int search_table[32];
+
+  band_search search (
+    .clk(clk),
+    .rst_n(rst_n),
+    .start(search_start),
+    .step(search_step),
+    .count(search_count),
+    .target(search_target),
+    .trial(search_trial),
+    .counting(search_counting),
+    .done(search_done),
+    .failed(search_failed),
+    .too_slow(search_slow),
+    .chosen(search_chosen)
+  );
+
+  task automatic test_search(input int target, input int chosen, input bit failed, input bit slow, input int trials);
+    int counted = 0;
+    @(negedge clk);
+    search_target = 13'(target);
+    search_start = 1'b1;
+    @(negedge clk);
+    search_start = 1'b0;
+    while (!search_done && counted < 10) begin
+      check(search_counting, "search neither counting nor done");
+      search_count = 13'(search_table[search_trial]);
+      search_step = 1'b1;
+      @(negedge clk);
+      search_step = 1'b0;
+      counted++;
+      @(negedge clk);
+      @(negedge clk);
+    end
+    check(search_done && search_chosen == chosen && search_failed == failed && search_slow == slow && counted == trials,
+          $sformatf("target %0d: band %0d, failed %0d, slow %0d after %0d counts", target, search_chosen, search_failed, search_slow, counted));
+  endtask
+
+  // frequency preset on the divider's quotient
+  logic [12:0] preset_target = '0, preset_count = '0;
+  logic [7:0] preset_span = '0;
+  logic [21:0] preset_numerator;
+  logic [5:0] preset_fine;
+  int preset_quotient;
+
+  freq_preset preset (
+    .target(preset_target),
+    .count(preset_count),
+    .span(preset_span),
+    .quotient(22'(preset_quotient)),
+    .numerator(preset_numerator),
+    .fine(preset_fine)
+  );
+
+  // span 120 counts over 32 codes, so 3.75 counts a code
+  task automatic test_preset(input int target, input int count, input int fine);
+    preset_target = 13'(target);
+    preset_count = 13'(count);
+    preset_span = 8'd120;
+    #0.1;
+    preset_quotient = (preset_numerator >> 3) / 120;
+    #0.1;
+    check(preset_fine == 6'(fine), $sformatf("preset for %0d counts against %0d gives fine %0d, not %0d", count, target, preset_fine, fine));
+  endtask
+
+  // gain trim
+  logic [7:0] trim_target = 8'd96, trim_span = 8'd120;
+  logic [4:0] trim_ratio = 5'd16;
+  logic trim_store = 1'b0;
+  logic [21:0] trim_numerator;
+  logic [5:0] trim_step;
+  logic [12:0] gains[6];
+  int trim_quotient;
+
+  gain_trim trim (
+    .clk(clk),
+    .rst_n(rst_n),
+    .target(trim_target),
+    .ratio(trim_ratio),
+    .span(trim_span),
+    .store(trim_store),
+    .quotient(22'(trim_quotient)),
+    .numerator(trim_numerator),
+    .proportional(trim_step),
+    .proportional_acquire(gains[0]),
+    .integral_acquire(gains[1]),
+    .proportional_narrow(gains[2]),
+    .integral_narrow(gains[3]),
+    .proportional_track(gains[4]),
+    .integral_track(gains[5])
+  );
+
+  task automatic test_trim(input int target, input int ratio, input int span, input int step);
+    @(negedge clk);
+    trim_target = 8'(target);
+    trim_ratio = 5'(ratio);
+    trim_span = 8'(span);
+    #0.1;
+    trim_quotient = (trim_numerator >> 8) / span;
+    trim_store = 1'b1;
+    @(negedge clk);
+    trim_store = 1'b0;
+    check(trim_step == 6'(step), $sformatf("gain %0d at ratio %0d and span %0d gives %0d/256 LSB, not %0d", target, ratio, span, trim_step, step));
+    check(gains[4] == 13'(4 * step) && gains[2] == 13'(20 * step) && gains[0] == 13'(120 * step)
+          && gains[5] == 13'((20 * step) >> 7) && gains[3] == 13'(4 * ((20 * step) >> 7)) && gains[1] == 13'(16 * ((20 * step) >> 7)),
+          $sformatf("gears for a step of %0d/256 LSB", step));
+  endtask
+
+  // band hop
+  logic hop_watch = 1'b0, hop_request, hop_up;
+  logic [WIDTH-1:0] hop_average = WIDTH'(32 << FRACTION);
+  logic [4:0] hop_band = 5'd10;
+  logic [13:0] hop_step_up = 14'(22 << 8), hop_step_down = 14'(21 << 8), hop_learned;
+  logic [WIDTH:0] hop_shift;
+
+  band_hop hop (
+    .clk(clk),
+    .rst_n(rst_n),
+    .watch(hop_watch),
+    .average_code(hop_average),
+    .band(hop_band),
+    .step_up(hop_step_up),
+    .step_down(hop_step_down),
+    .hop(hop_request),
+    .up(hop_up),
+    .hop_shift(hop_shift),
+    .learned_step(hop_learned)
+  );
+
+  task automatic test_hop(input int code, input int band, input bit expected, input bit up, input int shift);
+    int cycles = 0;
+    @(negedge clk);
+    hop_average = WIDTH'(code << FRACTION);
+    hop_band = 5'(band);
+    hop_watch = 1'b1;
+    while (!hop_request && cycles < 20) begin
+      @(negedge clk);
+      cycles++;
+    end
+    if (expected)
+      check(hop_request && cycles == 7 && hop_up == up && $signed(hop_shift) == shift,
+            $sformatf("code %0d in band %0d: hop after %0d cycles, up %0d, shift %0d", code, band, cycles + 1, hop_up, $signed(hop_shift)));
+    else
+      check(!hop_request, $sformatf("code %0d in band %0d hops", code, band));
+    @(negedge clk);
+    hop_watch = 1'b0;
+  endtask
+
+  task automatic test_learn();
+    // a hop up from code 58 with the code settling at 37.5 learns a step of 20.5 LSB
+    test_hop(58, 10, 1'b1, 1'b1, -(22 << FRACTION));
+    hop_average = WIDTH'(75 << (FRACTION - 1));
+    #0.1;
+    check(hop_learned == 14'(41 << 7), $sformatf("learned %0d/256 LSB after a hop up", hop_learned));
+    test_hop(5, 10, 1'b1, 1'b0, 21 << FRACTION);
+    hop_average = WIDTH'(26 << FRACTION);
+    #0.1;
+    check(hop_learned == 14'(21 << 8), $sformatf("learned %0d/256 LSB after a hop down", hop_learned));
+    hop_average = WIDTH'(4 << FRACTION);
+    #0.1;
+    check(hop_learned == '0, "negative learned step");
+  endtask
+
+  // register block
+  logic reg_write = 1'b0;
+  logic [3:0] reg_address = '0;
+  logic [7:0] reg_data = '0, reg_read;
+  logic store_band = 1'b0, store_fine = 1'b0, store_span = 1'b0, store_up = 1'b0, store_down = 1'b0, hopped = 1'b0;
+  logic reg_restart, reg_hop_enable, reg_skip_search, reg_skip_span, reg_skip_preset;
+  logic [4:0] reg_ratio, reg_band;
+  logic [5:0] reg_fine;
+  logic [7:0] reg_span, reg_gain;
+  logic [13:0] reg_step_up, reg_step_down;
+
+  regs registers (
+    .clk(clk),
+    .rst_n(rst_n),
+    .write(reg_write),
+    .address(reg_address),
+    .data(reg_data),
+    .read_data(reg_read),
+    .store_band(store_band),
+    .band_value(5'd9),
+    .store_fine(store_fine),
+    .fine_value(6'd41),
+    .store_span(store_span),
+    .span_value(8'd77),
+    .store_up(store_up),
+    .up_value(14'h1234),
+    .store_down(store_down),
+    .down_value(14'h0567),
+    .hopped(hopped),
+    .locked(1'b1),
+    .tracking(1'b0),
+    .calibrated(1'b1),
+    .failed(1'b0),
+    .proportional(6'd26),
+    .restart(reg_restart),
+    .hop_enable(reg_hop_enable),
+    .skip_search(reg_skip_search),
+    .skip_span(reg_skip_span),
+    .skip_preset(reg_skip_preset),
+    .ratio(reg_ratio),
+    .band(reg_band),
+    .fine(reg_fine),
+    .span(reg_span),
+    .gain(reg_gain),
+    .step_up(reg_step_up),
+    .step_down(reg_step_down)
+  );
+
+  task automatic read_now(input logic [3:0] address, output logic [7:0] data);
+    reg_address = address;
+    #0.1;
+    data = reg_read;
+  endtask
+
+  task automatic write_now(input logic [3:0] address, input logic [7:0] data);
+    @(negedge clk);
+    reg_write = 1'b1;
+    reg_address = address;
+    reg_data = data;
+    @(negedge clk);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic test_registers();
+    logic [7:0] value;
+    logic [7:0] expected[16] = '{8'h02, 8'd16, 8'd16, 8'd32, 8'd120, 8'd96, 8'd88, 8'd88, 8'h05, 8'd26,
+                                 8'd0, 8'd0, 8'd0, 8'd0, 8'd0, 8'd0};
+    for (int address = 0; address < 16; address++) begin
+      read_now(4'(address), value);
+      check(value == expected[address], $sformatf("register %0d reads %02h after reset", address, value));
+    end
+
+    // control bits, and a restart pulse one cycle long that reads back as 0
+    @(negedge clk);
+    reg_write = 1'b1;
+    reg_address = 4'd0;
+    reg_data = 8'h1d;
+    @(negedge clk);
+    reg_write = 1'b0;
+    check(reg_restart && reg_skip_search && reg_skip_span && reg_skip_preset && !reg_hop_enable, "control write");
+    @(negedge clk);
+    read_now(4'd0, value);
+    check(!reg_restart && value == 8'h1c, "restart longer than a cycle or read back");
+
+    // host writes win over stores on the same edge
+    @(negedge clk);
+    reg_write = 1'b1;
+    reg_address = 4'd2;
+    reg_data = 8'd30;
+    store_band = 1'b1;
+    store_fine = 1'b1;
+    store_span = 1'b1;
+    store_up = 1'b1;
+    store_down = 1'b1;
+    @(negedge clk);
+    reg_write = 1'b0;
+    store_band = 1'b0;
+    store_fine = 1'b0;
+    store_span = 1'b0;
+    store_up = 1'b0;
+    store_down = 1'b0;
+    check(reg_band == 5'd30 && reg_fine == 6'd41 && reg_span == 8'd77 && reg_step_up == 14'h1234 && reg_step_down == 14'h0567,
+          "stores against a host write");
+    read_now(4'd6, value);
+    check(value == 8'h48, "band step up in quarter LSB");
+    read_now(4'd7, value);
+    check(value == 8'h15, "band step down in quarter LSB");
+    write_now(4'd7, 8'd90);
+    check(reg_step_down == 14'(90 << 6), "band step write");
+    write_now(4'd1, 8'd12);
+    check(reg_ratio == 5'd12, "ratio write");
+    write_now(4'd8, 8'hff);
+    read_now(4'd8, value);
+    check(value == 8'h05, "status written");
+
+    // hops counted modulo 16 and cleared by a restart
+    repeat (17) begin
+      @(negedge clk);
+      hopped = 1'b1;
+      @(negedge clk);
+      hopped = 1'b0;
+    end
+    read_now(4'd8, value);
+    check(value >> 4 == 1, $sformatf("%0d hops read after 17", value >> 4));
+    write_now(4'd0, 8'h03);
+    @(negedge clk);
+    read_now(4'd8, value);
+    check(value >> 4 == 0, "hop count kept through a restart");
+  endtask
+
+  // gray counter on a fast clock unrelated to the reference
+  logic fast_clk = 1'b0, fast_run = 1'b0;
+  logic [12:0] fast_count;
+  int fast_edges = 0;
+
+  always #0.53 if (fast_run) fast_clk = ~fast_clk;
+  always @(posedge fast_clk) fast_edges++;
+
+  clock_count #(.BITS(13)) gray (.clock(fast_clk), .clock_rst_n(rst_n), .ref_clk(clk), .rst_n(rst_n), .count(fast_count));
+
+  task automatic test_gray();
+    int first_count, first_edges, previous;
+    @(posedge clk);
+    fast_run = 1'b1;
+    repeat (10) @(posedge clk);
+    #0.01;
+    first_count = fast_count;
+    first_edges = fast_edges;
+    previous = fast_count;
+    repeat (2000) begin
+      @(posedge clk);
+      #0.01;
+      check(13'(fast_count - 13'(previous)) <= 13'd5, $sformatf("gray count stepped from %0d to %0d", previous, fast_count));
+      previous = fast_count;
+    end
+    check(13'(fast_count - 13'(first_count)) - 13'(fast_edges - first_edges) + 13'd2 <= 13'd4,
+          $sformatf("gray count moved %0d for %0d edges", 13'(fast_count - 13'(first_count)), fast_edges - first_edges));
+    fast_run = 1'b0;
+  endtask
+
+  // lock detector: a window with one feedback edge too many is a slip
+  logic lock_enable = 1'b0, lock_early = 1'b0, lock_locked, lock_slipped;
+  logic [5:0] lock_count = '0;
+  int lock_extra = 0;
+
+  lock_detect detector (
+    .clk(clk),
+    .rst_n(rst_n),
+    .enable(lock_enable),
+    .early(lock_early),
+    .fine(6'd30),
+    .fb_count(lock_count),
+    .locked(lock_locked),
+    .slipped(lock_slipped)
+  );
+
+  always @(posedge clk) begin
+    lock_count <= lock_count + 6'(1 + lock_extra);
+    lock_early <= ~lock_early;
+  end
+
+  task automatic test_lock();
+    int slips = 0;
+    @(negedge clk);
+    lock_enable = 1'b1;
+    repeat (70) begin
+      @(negedge clk);
+      slips += lock_slipped;
+    end
+    check(lock_locked && slips == 0, "balanced signs without a slip did not lock");
+    @(negedge clk);
+    lock_extra = 1;
+    @(negedge clk);
+    lock_extra = 0;
+    repeat (40) begin
+      @(negedge clk);
+      slips += lock_slipped;
+    end
+    check(!lock_locked && slips == 1, $sformatf("an extra feedback edge gave %0d slips", slips));
+    lock_enable = 1'b0;
+  endtask
+
+  initial begin
+    #1;
+    rst_n = 1'b0;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+
+    test_dsm(37 << FRACTION | 307, 10240);
+    test_dsm(1, 10240);
+    test_dsm(512, 10240);
+    test_dsm(62 << FRACTION | 1023, 10240);
+    test_dsm(63 << FRACTION | 800, 10240);
+    test_dsm(20 << FRACTION, 1024);
+
+    test_filter_step(2'd0, 3072, 64);
+    test_filter_step(2'd1, 512, 16);
+    test_filter_step(2'd2, 104, 4);
+    test_filter_rails();
+    test_filter_hop();
+
+    test_divide(1000, 7, 22);
+    test_divide(3133567, 119, 22);
+    test_divide(12345, 255, 14);
+    test_divide(96 * 4 * 8 + 60, 120, 14);
+    test_divide(5, 9, 19);
+    test_divide(77, 0, 14);
+
+    test_window(1'b0, 3);
+    test_window(1'b1, 4);
+    test_window(1'b1, 1);
+
+    for (int band = 0; band < 32; band++)
+      search_table[band] = 100 + 20 * band;
+    test_search(100 + 20 * 17 + 9, 17, 1'b0, 1'b0, 5);
+    test_search(100 + 20 * 17 + 11, 18, 1'b0, 1'b0, 5);
+    test_search(100 + 20 * 16, 16, 1'b0, 1'b0, 5);
+    test_search(100 + 20 * 31, 31, 1'b0, 1'b0, 5);
+    test_search(100 + 20 * 31 + 1, 31, 1'b1, 1'b1, 5);
+    test_search(100 + 6, 0, 1'b0, 1'b0, 6);
+    test_search(100 + 14, 1, 1'b0, 1'b0, 6);
+    test_search(99, 0, 1'b1, 1'b0, 6);
+
+    test_preset(4096, 4096, 32);
+    test_preset(4096, 4096 - 30, 40);
+    test_preset(4096, 4096 + 30, 24);
+    test_preset(4096, 4096 - 32, 41);
+    test_preset(4096, 4096 - 500, 63);
+    test_preset(4096, 4096 + 500, 0);
+    test_preset(3072, 3072 + 119, 0);
+
+    test_trim(96, 16, 120, 26);
+    test_trim(96, 12, 52, 44);
+    test_trim(96, 18, 233, 13);
+    test_trim(96, 16, 250, 12);
+    test_trim(96, 16, 20, 51);
+    test_trim(20, 16, 200, 8);
+
+    test_hop(30, 10, 1'b0, 1'b0, 0);
+    test_hop(5, 0, 1'b0, 1'b0, 0);
+    test_hop(58, 31, 1'b0, 1'b0, 0);
+    test_hop(57, 10, 1'b0, 1'b0, 0);
+    test_hop(6, 10, 1'b0, 1'b0, 0);
+    test_learn();
+
+    test_registers();
+    test_gray();
+    test_lock();
+
+    if (errors != 0)
+      $fatal(1, "unit_test: %0d checks FAILED", errors);
+    $display("unit_test: all checks passed");
+    $finish;
+  end
+
+endmodule
