@@ -17,6 +17,7 @@ SPAN_PS = 51.2
 POINTS = 7
 ROUNDS = 3
 STEP = 2e-12
+RETRY_SCALES = (1.0, 0.97, 0.75, 0.5)
 
 # offsets lie within a few ps of zero and a seed's within a few ps of the systematic one, so each search
 # starts from a narrow span, and from the whole one where no flip lies within it
@@ -124,16 +125,17 @@ def cycles(header, netlist, skews_ps, vdd, folder, name, step=STEP):
     """Runs one transient after a cycle that settles the power-up state. Returns for each cycle early, the clock
     skew at the flops and both clock-to-q delays.
 
-    ngspice can stop one ulp short of a source breakpoint and end on a step that is too small. The run is then
-    repeated with a slightly shorter maximum step, which moves the time points off the breakpoint."""
-    for attempt in range(3):
+    ngspice can stop one ulp short of a source breakpoint and end on a step that is too small, which a slightly
+    shorter maximum step cures, and at ff_cold a fast clock edge can stall the solver at 2 ps, which a step of
+    half the size cures. A run that stops with a time step too small is repeated at each shorter step in turn."""
+    for attempt, scale in enumerate(RETRY_SCALES):
         try:
-            result = spice.run(deck(header, netlist, [0.0, *skews_ps], vdd, step * 0.97 ** attempt), folder, name,
-                               minutes=20)
+            result = spice.run(deck(header, netlist, [0.0, *skews_ps], vdd, step * scale), folder, name, minutes=20)
             break
         except spice.SimulationError:
             log = Path(folder) / f"{name}.log"
-            if attempt == 2 or not log.exists() or "Timestep too small" not in log.read_text(errors="replace"):
+            last = attempt == len(RETRY_SCALES) - 1
+            if last or not log.exists() or "Timestep too small" not in log.read_text(errors="replace"):
                 raise
     rows = []
     for cycle in range(1, len(skews_ps) + 1):

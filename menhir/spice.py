@@ -60,7 +60,6 @@ def _init_folder(folder):
         return {}
     init = folder / ".spiceinit"
     osdi = [f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi"]
-    osdi += [f"osdi {path}" for path in sorted((ROOT / "build" / "model").glob("*.osdi"))]
     init.write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", *osdi]) + "\n")
     return {"SPICE_USERINIT_DIR": str(folder)}
 

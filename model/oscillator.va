@@ -1,28 +1,32 @@
 `include "disciplines.vams"
 
-module oscillator(d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r4, mmd_rst, fb, error);
+module oscillator(d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r4, mmd_rst, fb, quarter, error);
   input d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r4, mmd_rst;
-  output fb, error;
-  electrical d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r4, mmd_rst, fb, error;
-  electrical phase;
+  output fb, quarter, error;
+  electrical d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r4, mmd_rst, fb, quarter, error;
+  electrical phase, band_state, since;
 
-  // frequency against code
-  parameter real f0 = 2.574e9 from (0:inf);
-  parameter real band_step = 0.01944;
-  parameter real fine_lsb = 1.552e6;
-  parameter real curvature = 0.0;
+  // period against code, in seconds
+  parameter real period_base = 3.89e-10 from (0:inf);
+  parameter real period_band = -7.557e-12;
+  parameter real period_band2 = 0.0;
+  parameter real period_fine = -2.333e-13;
+  parameter real period_fine_band = 0.0;
+  parameter real period_fine2 = 0.0;
+  parameter real band_tau = 0.3e-9 from (0:inf);
 
-  // divider, retime and reference
+  // divider, retime and detector
   parameter integer ratio = 0 from [0:31];
+  parameter integer cycles = 0 from [0:4];
+  parameter real detector_offset = 0.0;
   parameter real fref = 250e6 from (0:inf);
   parameter real tref = 0.0;
-  parameter real delay = 0.0;
+  parameter real lead = 0.0 from [-2e-9:2e-9];
   parameter real duty = 0.5 from (0:1);
-  parameter real hold = 1e-6 from [-0.5:0.5];
   parameter real settle = 50e-12 from (0:inf);
   parameter real vhigh = 0.7 from (0:inf);
 
-  real band, fine, divide, f_dco, rate, reset, target, edge_phase, cycle;
+  real band, fine, divide, period, rate, reset, reference, retime, target, seen, cycle, count, quarters;
 
   analog begin
     band = min(max(V(d0) / vhigh, 0), 1) + 2 * min(max(V(d1) / vhigh, 0), 1)
@@ -38,23 +42,42 @@ module oscillator(d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r
              + 4 * min(max(V(r2) / vhigh, 0), 1) + 8 * min(max(V(r3) / vhigh, 0), 1)
              + 16 * min(max(V(r4) / vhigh, 0), 1), 1);
 
-    // period falls linearly with the switched capacitance, so steps in Hz grow as f squared
-    f_dco = f0 / (1 - band_step * band - fine_lsb / f0 * fine * (1 + curvature * fine / 126));
-    rate = f_dco / divide;
+    // band term lags the code by the ring supply's settling
+    V(band_state) <+ idt((band - V(band_state)) / band_tau, 0);
 
-    // The divided phase relaxes to an integer plus hold while the divider is
-    // in reset, so the first edge after release comes one period later. Keep
-    // settle above half the largest time step, because trap rings on a faster
-    // decay and a ringing phase would clock false edges.
+    period = period_base + period_band * V(band_state) + period_band2 * V(band_state) * V(band_state)
+           + (period_fine + period_fine_band * V(band_state)) * fine + period_fine2 * fine * fine;
+    rate = 1 / (period * divide);
+
+    // The divided phase is an integer at the dco edge that ends a count, and
+    // the retiming edge follows cycles dco periods later. While the divider
+    // is in reset the retiming edge is held at lead ahead of the reference,
+    // so the error at release is set by the deck and not by the release time.
+    // Keep settle above half the largest time step, because trap rings on a
+    // faster decay.
     reset = min(max(V(mmd_rst) / vhigh, 0), 1);
-    target = floor(V(phase) + 0.5) + hold;
-    V(phase) <+ idt((1 - reset) * rate - reset * (V(phase) - target) / settle, 0);
+    reference = ($abstime - tref) * fref;
+    retime = V(phase) - cycles / divide;
+    target = reference + lead * fref;
+    target = target + floor(retime - target + 0.5);
+    V(phase) <+ idt((1 - reset) * rate + reset * (fref - (retime - target) / settle), 0);
 
-    // retimed divider output, high for duty of a period after each edge
-    edge_phase = V(phase) - delay * rate;
-    cycle = edge_phase - floor(edge_phase);
-    V(fb) <+ (cycle < duty) ? vhigh : 0;
+    // divided phase since the release, relaxed to zero in reset
+    V(since) <+ idt((1 - reset) * rate - reset * V(since) / settle, 0);
 
-    V(error) <+ V(phase) - ($abstime - tref) * fref;
+    // The detector flips at detector_offset, so the feedback seen by the
+    // behavioural detector leads the retiming edge by that much. Its output
+    // is stopped high in reset and for half a period after, so the first
+    // rising edge comes one period after the release.
+    seen = retime + detector_offset * rate;
+    cycle = seen - floor(seen);
+    V(fb) <+ (reset > 0.5 || V(since) < 0.5 || cycle < duty) ? vhigh : 0;
+
+    // counting tap, floor(divide / 4) rising edges a divided period
+    count = floor((V(phase) - floor(V(phase))) * divide);
+    quarters = floor(divide / 4);
+    V(quarter) <+ (reset < 0.5 && count < 4 * quarters && count - 4 * floor(count / 4) < 2) ? vhigh : 0;
+
+    V(error) <+ retime - reference;
   end
 endmodule
