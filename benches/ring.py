@@ -24,8 +24,8 @@ FIGURES = ("f_low_ghz", "f_high_ghz", "overlap_pct", "fine_ratio", "startup_low"
 # the fine range spans about 1.4 coarse steps, used only to place the first dwell estimates
 FINE_SPAN = 1.4
 
-# a fifth of the smallest fine step expected at any corner
-AGREEMENT = 2e-4
+# a fifth of the smallest fine step expected at any corner (1.6 MHz at 3.0 GHz)
+AGREEMENT = 1e-4
 
 
 class Log:
@@ -96,10 +96,12 @@ def measure_ring(folder, corner, name, log):
 
     # time step
     check = dcosweep.converge(CHECK_BAND, folder / "check", corner)
-    log(f"time step {check['step'] * 1e12:g} ps, from fine codes {dcosweep.CHECK_FINES} in band {CHECK_BAND}"
-        f" ({', '.join(f'{value / 1e9:.4f}' for value in check['frequencies'])} GHz) against half the step:"
-        + ", ".join(f" {name} {value:.3%} (within {dcosweep.TOLERANCE[name]:.0%})"
-                    for name, value in check["agreement"].items()))
+    log(f"time step {check['step'] * 1e12:g} ps (trap) for the band ends and {check['fine_step'] * 1e12:g} ps "
+        f"({check['fine_method']}) for the fine staircases, from fine codes {dcosweep.CHECK_FINES} in band {CHECK_BAND}"
+        f" ({', '.join(f'{value / 1e9:.4f}' for value in check['frequencies'])} GHz): agreement"
+        + ",".join(f" {name} {value:.3%} (within {dcosweep.TOLERANCE[name]:.0%})"
+                   for name, value in check["agreement"].items())
+        + f", edge noise {check['noise'] * 1e15:.1f} fs (within {dcosweep.NOISE_LIMIT * 1e15:.0f} fs)")
     for failure in check["failures"]:
         log(f"  rejected: {failure}")
     runs = list(check["runs"])
@@ -118,7 +120,7 @@ def measure_ring(folder, corner, name, log):
     # band ends
     codes = [(band, fine) for band in range(BANDS) for fine in (0, FINES - 1)]
     positions = [(band + FINE_SPAN * fine / (FINES - 1)) / (BANDS - 1 + FINE_SPAN) for band, fine in codes]
-    ends = dcosweep.sweep(codes, folder / "bands", corner, periods=8, settle=2, margin=0.7, check=check,
+    ends = dcosweep.sweep(codes, folder / "bands", corner, periods=6, settle=2, margin=0.8, check=check, pooled=True,
                           estimates=between(low_guess, high_guess, positions))
     runs += ends["runs"]
     table = dict(zip(codes, ends["frequencies"]))
@@ -143,34 +145,37 @@ def measure_ring(folder, corner, name, log):
         chosen[target] = band
 
     # fine staircases
+    # each band's staircase ends on its first code again, which must read the same if the first had settled
     bands = sorted(set(chosen.values()))
-    codes = [(band, fine) for band in bands for fine in range(FINES)]
+    codes = [(band, fine) for band in bands for fine in [*range(FINES), 0]]
     estimates = []
     for band in bands:
         estimates += between(table[(band, 0)], table[(band, FINES - 1)], np.arange(FINES) / (FINES - 1))
-    # both edges of 13 periods hold the edge-noise bar of 16 rising edges, at four fifths of the time
-    fine = dcosweep.sweep(codes, folder / "fine", corner, periods=13, settle=2, margin=0.95, check=check,
-                          estimates=estimates, both=True)
+        estimates.append(table[(band, 0)])
+    # sixteen edge sets of the ring nodes over 7 periods hold the edge-noise bar of 16 rising output edges
+    fine = dcosweep.sweep(codes, folder / "fine", corner, periods=7, settle=2, margin=0.95, check=check,
+                          estimates=estimates, pooled=True, fine=True)
     runs += fine["runs"]
     ratios = {}
     for index, band in enumerate(bands):
-        values = fine["frequencies"][index * FINES:(index + 1) * FINES]
+        measured = fine["frequencies"][index * (FINES + 1):(index + 1) * (FINES + 1)]
+        values, repeat = measured[:FINES], measured[FINES]
         log()
         log(f"band {band}")
         log("fine  GHz        step MHz")
         for code, value in enumerate(values):
             step = f"{(value - values[code - 1]) / 1e6:9.3f}" if code else ""
             log(f"{code:4d}  {value / 1e9:.6f}  {step}")
+        error = repeat / values[0] - 1
+        log(f"fine 0 measured again after fine 63: {error:+.4%}")
+        if abs(error) > AGREEMENT:
+            raise ValueError(f"band {band} fine 0 reads {error:+.4%} apart at the start and the end of its staircase,"
+                             " so the first code had not settled")
         for code in (0, FINES - 1):
-            error = values[code] / table[(band, code)] - 1
-            log(f"fine {code} against the band ends: {error:+.4%}")
-            if abs(error) > AGREEMENT:
-                raise ValueError(f"band {band} fine {code} differs by {error:+.4%} between the two staircases,"
-                                 " so the code has not settled")
+            log(f"fine {code} against the band ends: {values[code] / table[(band, code)] - 1:+.4%}")
         ratios[band] = measure.fine_ratio(values)
         steps = measure.fine_steps(values)
         log(f"fine steps {steps.min() / 1e6:.3f} to {steps.max() / 1e6:.3f} MHz, ratio {ratios[band]:.4f}")
-        table.update(zip([(band, code) for code in range(FINES)], values))
 
     # figures
     low_band = [value for (band, _), value in table.items() if band == 0]

@@ -12,6 +12,7 @@ EDGE = 20e-12
 
 # the ring supply takes about 15 ns after power-up to settle within 0.01%, so a run holds its first code this long
 LEAD = 20e-9
+RING_NODES = ("p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4")
 SOURCE_OHMS = 1e3
 
 
@@ -63,11 +64,13 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
-def deck(codes, switches, stop, step, corner=None, title="dco staircase"):
+def deck(codes, switches, stop, step, corner=None, title="dco staircase", method="trap"):
     """One transient of the dco and its spine_segment load, the code changed at each switch time."""
+    if method not in ("trap", "gear"):
+        raise ValueError(f"integration method {method!r}")
     vdd = spice.corner_values(corner)["vdd"]
     lines = [f"* {title}", spice.header(corner), spice.netlist(CELLS), spice.parents("dco"),
-             ".options method=trap",
+             f".options method={method}",
              f"Vsupply vdd 0 PWL(0 0 {RAMP:g} {{vdd}})",
              "Vground vss 0 0"]
 
@@ -81,19 +84,30 @@ def deck(codes, switches, stop, step, corner=None, title="dco staircase"):
                   f"Rcode{line} code{line} d{line} {{{SOURCE_OHMS:g}*res_scale}}"]
 
     ports = " ".join(f"d{line}" for line in range(BAND_BITS + FINE_BITS))
+    probes = " ".join(["v(out)"] + [f"v(xdco.{node})" for node in RING_NODES])
     lines += [f"Xdco {ports} out vdd vss dco", "Xload out spine vdd vss spine_segment",
-              ".save v(out)",
-              ".control", "set wr_singlescale", "set numdgt=12",
+              f".save {probes}",
+              ".control",
               f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-              "wrdata out.txt v(out)", ".endc", ".end"]
+              f"write out.raw {probes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def _simulate(job):
     folder = Path(job["folder"])
     result = spice.run(job["deck"], folder, "staircase", job["minutes"])
-    time, voltage = measure.read_wrdata(folder / "out.txt")
-    return {"cpu_s": result["cpu_s"], "points": result["points"], "time": time, "voltage": voltage}
+    waves = spice.read_raw(folder / "out.raw")
+    missing = [node for node in ["out"] + [f"xdco.{name}" for name in RING_NODES] if f"v({node})" not in waves]
+    if missing:
+        raise spice.SimulationError(f"{folder / 'out.raw'}: no {', '.join(missing)}")
+    return {"cpu_s": result["cpu_s"], "points": result["points"], "time": waves["time"], "voltage": waves["v(out)"],
+            "ring": [waves[f"v(xdco.{node})"] for node in RING_NODES]}
+
+
+def ring_thresholds(outcome, after=LEAD):
+    """Middle of each ring node's swing after the lead, where every node crosses with its steepest slope."""
+    late = outcome["time"] >= after
+    return [float((wave[late].max() + wave[late].min()) / 2) for wave in outcome["ring"]]
 
 
 def _attempt(job):
@@ -134,62 +148,69 @@ def step_agreement(coarse, fine):
 TOLERANCE = {"frequency": 0.01, "fine_range": 0.01, "shape": 0.02}
 CHECK_FINES = (0, 32, 63)
 
+# edge noise that the fine-step estimator is built to bear (finding R5 of the plan's review)
+NOISE_LIMIT = 20e-15
 
-def converge(band, folder, corner=None, step=5e-12, tries=3, periods=16, settle=4, minutes=15):
-    """Halve the step from the given one until a staircase of fine codes 0, 32 and 63 in the band agrees with
-    the same staircase at half the step on every figure of step_agreement.
 
-    A run that aborts counts as not converged, because the kit's models can stall at a coarse step."""
+def converge(band, folder, corner=None, step=5e-12, tries=3, periods=6, settle=2, minutes=15):
+    """Steps for the band ends and for the fine staircases, from fine codes 0, 32 and 63 of one band.
+
+    The band ends run trap at the step, the fine staircases gear at half of it. The two runs must agree on every
+    figure of step_agreement, and the gear run's edge noise must stay within NOISE_LIMIT, because trap leaves
+    edge noise of 100 to 200 fs at 5 ps and 30 fs at 2.5 ps, and gear 5 to 25 fs at 2.5 ps. Failing either, both
+    steps are halved. A run that aborts counts as not converged, because the kit's models can stall at a coarse
+    step."""
     folder = Path(folder)
-    threshold = spice.corner_values(corner)["vdd"] / 2
     codes = [(band, fine) for fine in CHECK_FINES]
-    known, failures = {}, []
+    period = 1 / 3e9
+    dwell = (settle + periods + 2) * period
+    switches = [LEAD + index * dwell for index in range(1, len(codes))]
+    stop = LEAD + len(codes) * dwell
+    windows = [(start + settle * period + EDGE, start + dwell) for start in [LEAD] + switches]
+    failures, runs = [], []
     for attempt in range(tries):
-        for value in (step, step / 2):
-            if value in known:
-                continue
-            period = 1 / 3e9
-            dwell = (settle + periods + 2) * period
-            switches = [LEAD + index * dwell for index in range(1, len(codes))]
-            stop = LEAD + len(codes) * dwell
-            job = {"folder": str(folder / f"check_{value * 1e15:.0f}fs"), "minutes": minutes,
-                   "deck": deck(codes, switches, stop, value, corner, f"dco step check at {value * 1e12:g} ps")}
+        outcomes = {}
+        for method, value in (("trap", step), ("gear", step / 2)):
+            job = {"folder": str(folder / f"check_{method}_{value * 1e15:.0f}fs"), "minutes": minutes,
+                   "deck": deck(codes, switches, stop, value, corner, f"dco step check, {method} at {value * 1e12:g} ps",
+                                method)}
             outcome = _attempt(job)
             if "error" not in outcome:
-                windows = [(start + settle * period + EDGE, start + dwell)
-                           for start in [LEAD] + switches]
-                outcome["frequencies"] = measure.staircase_frequencies(outcome["time"], outcome["voltage"],
-                                                                       threshold, windows, periods)
-                outcome["device_steps"] = count_devices(job["deck"]) * outcome["points"]
-                outcome["duration"] = stop
-            known[value] = outcome
-        coarse, fine = known[step], known[step / 2]
+                thresholds = ring_thresholds(outcome)
+                outcome["frequencies"] = measure.pooled_frequencies(outcome["time"], outcome["ring"], thresholds,
+                                                                    windows, periods)
+                outcome["noise"] = measure.edge_noise(outcome["time"], outcome["ring"], thresholds, *windows[0],
+                                                      periods)
+                runs.append({"name": f"check, {method} at {value * 1e12:g} ps", "codes": len(codes),
+                             "cpu_s": outcome["cpu_s"], "points": outcome["points"],
+                             "device_steps": count_devices(job["deck"]) * outcome["points"]})
+            outcomes[method] = outcome
+        coarse, fine = outcomes["trap"], outcomes["gear"]
         if "error" in coarse or "error" in fine:
             failures.append(coarse.get("error") or fine.get("error"))
         else:
             agreement = step_agreement(coarse["frequencies"], fine["frequencies"])
-            missed = [name for name, value in agreement.items() if value > TOLERANCE[name]]
+            missed = [f"{name} {agreement[name]:.3%}" for name, value in agreement.items() if value > TOLERANCE[name]]
+            if fine["noise"] > NOISE_LIMIT:
+                missed.append(f"edge noise {fine['noise'] * 1e15:.0f} fs")
             if not missed:
-                return {"step": step, "f_step": coarse["frequencies"][1], "f_half": fine["frequencies"][1],
-                        "frequencies": coarse["frequencies"], "agreement": agreement, "failures": failures,
-                        "points_per_step": coarse["points"] / (coarse["duration"] / step), "code": codes[1],
-                        "runs": [{"name": f"check at {value * 1e12:g} ps", "codes": len(codes),
-                                  "cpu_s": known[value]["cpu_s"], "points": known[value]["points"],
-                                  "device_steps": known[value]["device_steps"]}
-                                 for value in sorted(known, reverse=True) if "error" not in known[value]]}
-            failures.append(f"{step * 1e12:g} ps against {step * 0.5e12:g} ps: "
-                            + ", ".join(f"{name} {agreement[name]:.3%}" for name in missed))
+                return {"step": step, "fine_step": step / 2, "fine_method": "gear", "noise": fine["noise"],
+                        "f_step": coarse["frequencies"][1], "frequencies": coarse["frequencies"],
+                        "agreement": agreement, "failures": failures, "code": codes[1],
+                        "points_per_step": coarse["points"] / (stop / step), "runs": runs}
+            failures.append(f"trap at {step * 1e12:g} ps against gear at {step * 0.5e12:g} ps: " + ", ".join(missed))
         step /= 2
     raise spice.SimulationError(f"no step converged after {tries} halvings: " + "; ".join(failures))
 
 
 def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, margin=0.75, check=None,
-          limit=1e8, lead=LEAD, minutes=30, both=False):
+          limit=1e8, lead=LEAD, minutes=30, both=False, pooled=False, fine=False):
     """Frequency at each (band, fine) code from staircase transients of the dco.
 
     Each code dwells long enough for settle + periods periods at margin times its estimated frequency,
     and the staircase is split into runs of at most limit device-steps. A jump of more than one band
-    also waits the lead, because the ring supply then settles as slowly as after power-up."""
+    also waits the lead, because the ring supply then settles as slowly as after power-up. pooled measures the
+    edges of the eight ring nodes in place of the output's, and fine runs at the check's fine step and method."""
     if not codes:
         raise ValueError("no codes")
     if periods < 8:
@@ -199,7 +220,8 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
 
     if check is None:
         check = converge(codes[len(codes) // 2][0], folder, corner, minutes=minutes)
-    step = check["step"]
+    step = check["fine_step"] if fine else check["step"]
+    method = check.get("fine_method", "trap") if fine else "trap"
     if estimates is None:
         estimates = [check["f_step"]] * len(codes)
     if len(estimates) != len(codes) or not all(value > 0 for value in estimates):
@@ -212,6 +234,8 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
             gaps[index] += lead
     dwells = [gap + (periods + 2) / (margin * value) for gap, value in zip(gaps, estimates)]
     cost = devices * check["points_per_step"] / step * 1.2
+    if fine:
+        cost *= 1.2
     if cost * (lead + max(dwells)) > limit:
         raise ValueError(f"a single code needs over {limit:g} device-steps")
     first = math.ceil(cost * (sum(dwells) + lead) / limit)
@@ -228,14 +252,18 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
                         for i, start, stop in zip(group, starts[:-1], starts[1:])])
         jobs.append({"folder": str(folder / f"run{number:02d}"), "minutes": minutes,
                      "deck": deck([codes[i] for i in group], starts[1:-1], starts[-1], step, corner,
-                                  f"dco staircase run {number}")})
+                                  f"dco staircase run {number}", method)})
 
     frequencies, runs = [], []
     for number, (group, window, outcome) in enumerate(zip(groups, windows, map(_simulate, jobs))):
+        thresholds = ring_thresholds(outcome) if pooled else None
         for index, span in zip(group, window):
             try:
-                found = measure.staircase_frequencies(outcome["time"], outcome["voltage"], threshold, [span], periods,
-                                                      both)
+                if pooled:
+                    found = measure.pooled_frequencies(outcome["time"], outcome["ring"], thresholds, [span], periods)
+                else:
+                    found = measure.staircase_frequencies(outcome["time"], outcome["voltage"], threshold, [span],
+                                                          periods, both)
             except ValueError as error:
                 raise ValueError(f"run{number:02d}, code {codes[index]}: {error}") from None
             frequencies.append(found[0])

@@ -100,6 +100,52 @@ def staircase_frequencies(time, voltage, threshold, windows, minimum=8, both=Fal
     return np.array(result)
 
 
+def _edge_sets(time, waves, thresholds):
+    """Rising and falling edges of every waveform, as separate sets."""
+    if not waves:
+        raise ValueError("no waveforms")
+    if len(thresholds) != len(waves):
+        raise ValueError(f"{len(thresholds)} thresholds for {len(waves)} waveforms")
+    sets = []
+    for index, (voltage, threshold) in enumerate(zip(waves, thresholds)):
+        sets.append((f"rising of waveform {index}", rising_edges(time, voltage, threshold)))
+        sets.append((f"falling of waveform {index}", falling_edges(time, voltage, threshold)))
+    return sets
+
+
+def pooled_frequencies(time, waves, thresholds, windows, minimum=6):
+    """Frequency in each (start, stop) window from every edge of several waveforms of one oscillator.
+
+    Each edge set (rising or falling, of each waveform) keeps its own time origin and all share one period,
+    the least-squares slope pooled over the sets. Eight ring nodes give sixteen sets, so edge noise leaves
+    the period about as much as two sets of three times as many periods would."""
+    if not windows:
+        raise ValueError("no windows")
+    sets = _edge_sets(time, waves, thresholds)
+    result = []
+    for start, stop in windows:
+        numerator = denominator = 0.0
+        for name, edges in sets:
+            inside = _enough(_window(edges, start, stop), minimum, f"{name} (window {start} to {stop})")
+            count = np.arange(inside.size) - (inside.size - 1) / 2
+            numerator += float(np.dot(count, inside - inside.mean()))
+            denominator += float(np.dot(count, count))
+        result.append(denominator / numerator)
+    return np.array(result)
+
+
+def edge_noise(time, waves, thresholds, start, stop, minimum=6):
+    """Rms edge-time noise within a window of constant frequency, from the second differences of every edge set,
+    which cancel the period and a steady drift of it. White edge noise sigma gives second differences of
+    variance 6 sigma squared."""
+    differences = []
+    for name, edges in _edge_sets(time, waves, thresholds):
+        inside = _enough(_window(edges, start, stop), minimum, f"{name} (window {start} to {stop})")
+        differences.append(np.diff(inside, 2))
+    values = np.concatenate(differences)
+    return float(np.sqrt(np.mean(values ** 2) / 6))
+
+
 def duty_cycle(time, voltage, threshold, start=None, stop=None, minimum=1):
     """High time over period, summed over the whole cycles in the window."""
     rises = _enough(_window(rising_edges(time, voltage, threshold), start, stop), minimum, "rising")

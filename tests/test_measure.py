@@ -280,3 +280,75 @@ def test_garbled_wrdata_fails(case_file, text):
 def test_missing_wrdata_fails():
     with pytest.raises(ValueError):
         measure.read_wrdata(CASES / "absent.dat")
+
+
+# pooled ring-node edges
+
+def ring_staircase(frequencies, settle, measured, noise=0.0, seed=3, nodes=8):
+    """Eight nodes of one oscillator, evenly spread in phase, dwelling settle + measured + 1 periods on each
+    frequency, with independent noise on every edge of every node."""
+    generator = np.random.default_rng(seed)
+    edges, windows = [200e-12], []
+    for value in frequencies:
+        first = edges[-1]
+        for _ in range(settle + measured + 1):
+            edges.append(edges[-1] + 1 / value)
+        windows.append((first + (settle - 0.75) / value, edges[-1] - 0.25 / value))
+    edges = np.array(edges)
+    periods = np.diff(edges)
+    waves, time = [], None
+    for node in range(nodes):
+        shift = node / nodes * periods
+        rises = edges[:-1] + shift + generator.normal(0, noise, len(periods))
+        falls = edges[:-1] + shift + periods / 2 + generator.normal(0, noise, len(periods))
+        node_time, voltage = clock(rises, falls, step=5e-12)
+        if time is None:
+            time = node_time
+        waves.append(np.interp(time, node_time, voltage, left=0.0, right=0.0))
+    return time, waves, windows
+
+
+def test_pooled_frequencies_read_each_step():
+    values = 4e9 + 10e6 * np.arange(4)
+    time, waves, windows = ring_staircase(values, 2, 7)
+    found = measure.pooled_frequencies(time, waves, [HALF] * 8, windows, 7)
+    assert found == pytest.approx(values, rel=1e-6)
+
+
+@pytest.mark.parametrize("start, step", [(4.0e9, 4e6), (3.0e9, 1.6e6)])
+def test_edge_noise_on_sixteen_sets_of_7_periods_reads_at_most_1_05(start, step):
+    values = start + step * np.arange(64)
+    time, waves, windows = ring_staircase(values, 2, 7, noise=20e-15)
+    found = measure.pooled_frequencies(time, waves, [HALF] * 8, windows, 7)
+    assert found == pytest.approx(values, rel=5e-5)
+    assert measure.fine_ratio(found) <= 1.05
+
+
+def test_pooled_frequencies_need_enough_edges_in_every_set():
+    time, waves, windows = ring_staircase([4e9, 4.01e9], 2, 7)
+    with pytest.raises(ValueError, match="edges in the window"):
+        measure.pooled_frequencies(time, waves, [HALF] * 8, [(windows[0][0], windows[0][0] + 1.2e-9)], 7)
+
+
+@pytest.mark.parametrize("thresholds", [[HALF] * 7, [HALF] * 9])
+def test_pooled_frequencies_need_one_threshold_a_waveform(thresholds):
+    time, waves, windows = ring_staircase([4e9], 2, 7)
+    with pytest.raises(ValueError, match="thresholds"):
+        measure.pooled_frequencies(time, waves, thresholds, windows, 7)
+
+
+def test_pooled_frequencies_without_waveforms_fail():
+    with pytest.raises(ValueError, match="no waveforms"):
+        measure.pooled_frequencies(np.arange(10.0), [], [], [(0.0, 1.0)])
+
+
+@pytest.mark.parametrize("noise", [10e-15, 40e-15])
+def test_edge_noise_reads_its_sigma(noise):
+    time, waves, windows = ring_staircase([4e9], 0, 60, noise=noise)
+    found = measure.edge_noise(time, waves, [HALF] * 8, *windows[0], 7)
+    assert found == pytest.approx(noise, rel=0.1)
+
+
+def test_edge_noise_of_a_clean_oscillator_is_near_zero():
+    time, waves, windows = ring_staircase([4e9], 0, 20)
+    assert measure.edge_noise(time, waves, [HALF] * 8, *windows[0], 7) < 1e-16
