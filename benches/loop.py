@@ -9,7 +9,7 @@ import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from menhir import dcosweep, loopmeasure, measure, offset, spice  # noqa: E402
+from menhir import dcosweep, logicport, loopmeasure, measure, offset, spice  # noqa: E402
 
 LEAVES = ["ring", "bias", "coarse_bank", "varactor_pair", "fine_bank", "bank_driver", "d2s", "spine_segment",
           "tspc23", "fb_retime", "ref_retime", "bbpd"]
@@ -21,11 +21,14 @@ RAMP = 100e-12
 EDGE = 20e-12
 LOGIC_OHMS = 2e3
 
-# sequencer timing in reference cycles, from the logic's defaults
-RELEASE_CYCLE = 10
+# sequencer timing in reference cycles: register writes from the first edge after the reset's synchroniser,
+# then the divider's release after the restart write, on the stored-code path
+RESET_RELEASE = 2e-9
+FIRST_WRITE_CYCLE = 3
+RESTART_TO_RELEASE = 18
 CLOSE_CYCLES = 2
 LOCK_WINDOWS = 2 * 32
-NARROW_CYCLES = 16
+NARROW_CYCLES = 64
 
 # the closing slew of the realignment's own error, at most a DCO period at about 11 ps a cycle, and a margin
 # of one lock window
@@ -38,8 +41,20 @@ RUN_END = "lock run ended at"
 
 # reference cycles of the lock run at most, and of the tracking gear that must follow lock within it
 HOLD_CYCLES = 24
+
+
+def start_writes(preset):
+    """Register writes that restart the logic from the preset band and fine code with the counted span."""
+    period = 1 / REFERENCE_HZ
+    span = round(preset["lsb_hz"] * 32 * (RATIO // 4) / RATIO * 1024 * period)
+    return logicport.stored_start((FIRST_WRITE_CYCLE + 0.25) * period, period, preset["band"], preset["fine"],
+                                  span=span)
+
+
+WRITES = 4
+RELEASE_CYCLE = FIRST_WRITE_CYCLE + WRITES - 1 + RESTART_TO_RELEASE
 CYCLES = RELEASE_CYCLE + CLOSE_CYCLES + SLEW_CYCLES + LOCK_WINDOWS + NARROW_CYCLES + HOLD_CYCLES
-BAND_STEP = 0.0194
+PRESET_BANDS = tuple(range(14, 23))
 
 
 class BenchError(RuntimeError):
@@ -53,38 +68,28 @@ def log(folder, text):
 
 
 def find_preset(folder, corner):
-    """Band and fine code nearest the target, from a few bands around a guess and a short fine staircase.
+    """Band and fine code nearest the target, from one staircase over the band ends around the target.
 
-    The probes run at the lock run's own step, so their frequencies are those that the lock run will see."""
+    The probes run at the lock run's own step, so their frequencies are those that the lock run will see. The
+    bands that hold 4.0 GHz lie between PRESET_BANDS at every corner, and the fine code is read from the band's
+    two ends on the law of equal capacitance steps, whose period falls linearly with the code."""
     timing = {"step": LOOP_STEP, "points_per_step": 1.1}
-    middle = dcosweep.sweep([(16, 32)], folder / "preset_middle", corner, periods=8, settle=2,
-                            estimates=[2.5e9], check=timing)
-
-    # the period falls linearly with the band code, by about BAND_STEP of the band-0 period a band
-    reference = middle["frequencies"][0]
-    guess = [reference * (1 - 16 * BAND_STEP) / (1 - BAND_STEP * band) for band in range(32)]
-    near = [band for band in range(32) if abs(guess[band] / TARGET_HZ - 1) < 0.06] or \
-        [int(numpy.argmin(numpy.abs(numpy.array(guess) - TARGET_HZ)))]
-    bands = dcosweep.sweep([(band, 32) for band in near], folder / "preset_bands", corner, periods=8, settle=2,
-                           estimates=[guess[band] for band in near], check=timing)
-    band = near[int(numpy.argmin(numpy.abs(bands["frequencies"] - TARGET_HZ)))]
-
-    codes = [0, 21, 42, 63]
-    fine = dcosweep.sweep([(band, code) for code in codes], folder / "preset_fine", corner, periods=8, settle=2,
-                          estimates=[TARGET_HZ] * len(codes), check=timing)
-    tuning = fine["frequencies"]
-    if not tuning.min() <= TARGET_HZ <= tuning.max():
-        raise BenchError(f"band {band} spans {tuning.min() / 1e9:.4f} to {tuning.max() / 1e9:.4f} GHz, "
-                         f"not {TARGET_HZ / 1e9:g} GHz")
-    runs = middle["runs"] + bands["runs"] + fine["runs"]
-    return {"band": band, "fine": int(round(numpy.interp(TARGET_HZ, tuning, codes))), "step": LOOP_STEP,
-            "lsb_hz": (tuning[-1] - tuning[0]) / 63, "cpu_s": sum(run["cpu_s"] for run in runs),
-            "near": {band: round(float(value) / 1e9, 4) for band, value in zip(near, bands["frequencies"])},
-            "fine_ghz": [round(float(value) / 1e9, 4) for value in tuning]}
-
-
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
+    codes = [(band, fine) for band in PRESET_BANDS for fine in (0, 63)]
+    ends = dcosweep.sweep(codes, folder / "preset", corner, periods=6, settle=2, estimates=[TARGET_HZ] * len(codes),
+                          margin=0.8, check=timing, pooled=True)
+    table = dict(zip(codes, ends["frequencies"]))
+    holders = [band for band in PRESET_BANDS if table[(band, 0)] <= TARGET_HZ <= table[(band, 63)]]
+    if not holders:
+        raise BenchError(f"no band of {PRESET_BANDS[0]} to {PRESET_BANDS[-1]} holds {TARGET_HZ / 1e9:g} GHz: "
+                         + ", ".join(f"{band}: {table[(band, 0)] / 1e9:.4f} to {table[(band, 63)] / 1e9:.4f}"
+                                     for band in PRESET_BANDS))
+    band = min(holders, key=lambda band: abs(0.5 - measure.code_fraction(table[(band, 0)], table[(band, 63)],
+                                                                         TARGET_HZ)))
+    fine = int(round(63 * measure.code_fraction(table[(band, 0)], table[(band, 63)], TARGET_HZ)))
+    return {"band": band, "fine": fine, "step": LOOP_STEP,
+            "lsb_hz": (table[(band, 63)] - table[(band, 0)]) / 63, "cpu_s": sum(run["cpu_s"] for run in ends["runs"]),
+            "ends": {band: (round(float(table[(band, 0)]) / 1e9, 4), round(float(table[(band, 63)]) / 1e9, 4))
+                     for band in PRESET_BANDS}}
 
 
 def reference_edges(step_s):
@@ -104,9 +109,18 @@ def deck(preset, edges, vdd, step, stop):
                    (edge + period / 2 + EDGE / 2, vdd)]
     reference = " ".join(f"{when:.6e} {level:g}" for when, level in points)
 
-    band, fine = bits(preset["band"], 5), bits(preset["fine"], 6)
+    writes = start_writes(preset)
+    if len(writes) != WRITES:
+        raise BenchError(f"{len(writes)} register writes, the run's timing assumes {WRITES}")
+    port = {name: name for name in logicport.WRITE_PORT}
     codes = " ".join(f"d{index}" for index in range(11))
     ratio = " ".join(f"r{index}" for index in range(5))
+    outputs = {**{f"band{index}": f"lb{index}" for index in range(5)},
+               **{f"fine{index}": f"lf{index}" for index in range(6)},
+               **{f"ratio{index}": f"lr{index}" for index in range(5)},
+               "mmd_rst": "lmmd", "locked": "locked", "tracking": "track", "loop_closed": "closed",
+               "cal_fail": "failed"}
+    inputs = {"ref_clk": "ref", "fb_clk": "fb", "rst_n": "rstn", "early": "early", "count_clk": "count", **port}
     lines = ["* menhir loop on transistors", spice.header(), spice.netlist(LEAVES), spice.parents("mmd", "dco", "pll"),
              ".options method=trap",
              f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
@@ -119,21 +133,12 @@ def deck(preset, edges, vdd, step, stop):
              "",
              f"xpll ref early {codes} {ratio} mmd_rst fb count out vdd 0 pll",
              "",
-             "* presets and reset",
-             *[f"vpb{index} pb{index} 0 {vdd * bit:g}" for index, bit in enumerate(band)],
-             *[f"vpf{index} pf{index} 0 {vdd * bit:g}" for index, bit in enumerate(fine)],
-             f"vrstn rstn 0 pwl(0 0 {2e-9:g} 0 {2.02e-9:g} {vdd:g})",
+             "* reset and register writes",
+             f"vrstn rstn 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + EDGE:g} {vdd:g})",
+             *logicport.write_sources(writes, port, vdd, period, EDGE),
              "",
              "* logic",
-             "abridge [ref fb rstn early pb4 pb3 pb2 pb1 pb0 pf5 pf4 pf3 pf2 pf1 pf0] "
-             "[dref dfb drstn dearly dpb4 dpb3 dpb2 dpb1 dpb0 dpf5 dpf4 dpf3 dpf2 dpf1 dpf0] adc_in",
-             f".model adc_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p",
-             "alogic [dpf5 dpf4 dpf3 dpf2 dpf1 dpf0 dpb4 dpb3 dpb2 dpb1 dpb0 dearly drstn dfb dref] "
-             "[dclosed dtrack dlocked dmmd dr4 dr3 dr2 dr1 dr0 df5 df4 df3 df2 df1 df0 db4 db3 db2 db1 db0] logic",
-             f'.model logic d_cosim simulation="{COSIM}" delay=10p',
-             "aout [dclosed dtrack dlocked dmmd dr4 dr3 dr2 dr1 dr0 df5 df4 df3 df2 df1 df0 db4 db3 db2 db1 db0] "
-             "[closed track locked lmmd lr4 lr3 lr2 lr1 lr0 lf5 lf4 lf3 lf2 lf1 lf0 lb4 lb3 lb2 lb1 lb0] dac_out",
-             f".model dac_out dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1f t_rise=20p t_fall=20p",
+             *logicport.deck_lines(inputs, outputs, vdd, 1e-12, 10e-12, 20e-12, library=COSIM),
              "",
              "* logic outputs through a cell's drive resistance",
              *[f"rb{index} lb{index} d{index} {{{LOGIC_OHMS:g}*res_scale}}" for index in range(5)],
@@ -191,9 +196,13 @@ def analyse(waves, edges, vdd):
               "held": bool(locked[first:].all() and tracking[settled:].all())}
 
     # the phase error at closure: the first feedback edge after the divider's release
+    release = measure.falling_edges(time_axis, waves["v(mmd_rst)"], threshold)
+    if release.size != 1:
+        raise BenchError(f"the divider was released {release.size} times")
+    after = int(numpy.searchsorted(edges, release[0]))
+    result["release_cycle"] = after
     closure = loopmeasure.spine_phase_errors((time_axis, waves["v(out)"]), (time_axis, waves["v(fb)"]),
-                                             (time_axis, waves["v(ref)"]), threshold, edges[RELEASE_CYCLE],
-                                             edges[RELEASE_CYCLE + 3])
+                                             (time_axis, waves["v(ref)"]), threshold, edges[after], edges[after + 3])
     result["closure_error_ps"] = closure[0] * 1e12
 
     start, stop = edges[first], edges[-1]
@@ -241,8 +250,8 @@ def main():
     log(folder, f"preset band {preset['band']} fine {preset['fine']}, fine LSB {preset['lsb_hz'] / 1e6:.2f} MHz, "
                 f"time step {preset['step'] * 1e12:g} ps, "
                 f"{preset['cpu_s']:.0f} CPU s")
-    log(folder, f"bands near the target at fine 32 (GHz): {preset['near']}")
-    log(folder, f"fine frequencies in band {preset['band']} (GHz): {preset['fine_ghz']}")
+    log(folder, "band ends at fine 0 and 63 (GHz): " + ", ".join(f"{band}: {low} to {high}"
+                                                                 for band, (low, high) in preset["ends"].items()))
 
     step_s = options.step_ps * 1e-12
     edges = reference_edges(step_s)
@@ -258,7 +267,8 @@ def main():
                 f"{run['points'] * devices:.3g} device-steps")
     waves = spice.read_raw(folder / "lock" / "loop.raw")
     result = analyse(waves, edges, vdd)
-    log(folder, f"phase error at loop closure {result['closure_error_ps']:.1f} ps (spine end against the reference pin)")
+    log(folder, f"divider released before cycle {result['release_cycle']}, phase error at loop closure "
+                f"{result['closure_error_ps']:.1f} ps (spine end against the reference pin)")
     log(folder, f"lock at cycle {result['lock_cycle']}, tracking gear from cycle {result['tracking_cycle']}, "
                 f"held {result['held']}, fine code in lock "
                 f"{result['fine_span'][0]} to {result['fine_span'][1]}")

@@ -213,8 +213,8 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
     edges of the eight ring nodes in place of the output's, and fine runs at the check's fine step and method."""
     if not codes:
         raise ValueError("no codes")
-    if periods < 8:
-        raise ValueError("at least 8 periods must be measured at each code")
+    if periods < (6 if pooled else 8):
+        raise ValueError(f"at least {6 if pooled else 8} periods must be measured at each code")
     folder = Path(folder)
     threshold = spice.corner_values(corner)["vdd"] / 2
 

@@ -160,6 +160,18 @@ def period_deviation_pp(time, voltage, threshold, start=None, stop=None, minimum
     return float(values.max() - values.min())
 
 
+def code_fraction(low, high, target):
+    """Where target lies between the frequencies of the two ends of a fine range, as a fraction of the range,
+    with the period falling linearly over the range as equal capacitance steps give it."""
+    values = [low, high, target]
+    if not all(isinstance(value, (int, float, np.floating)) and math.isfinite(value) and value > 0
+               for value in values):
+        raise ValueError(f"frequencies {values} must be finite and positive")
+    if not low < high:
+        raise ValueError(f"range {low} to {high} does not rise")
+    return float((1 / low - 1 / target) / (1 / low - 1 / high))
+
+
 def fine_steps(frequencies, rising=True):
     """Frequency steps between consecutive codes, which must all be non-zero and of one sign."""
     if frequencies is None:

@@ -352,3 +352,26 @@ def test_edge_noise_reads_its_sigma(noise):
 def test_edge_noise_of_a_clean_oscillator_is_near_zero():
     time, waves, windows = ring_staircase([4e9], 0, 20)
     assert measure.edge_noise(time, waves, [HALF] * 8, *windows[0], 7) < 1e-16
+
+
+# fine code of a target frequency
+
+def test_code_fraction_on_equal_capacitance_steps():
+    constant, base, unit = 4.0e9, 1.0, 0.1 / 63
+    frequency = [constant / (base + code * unit) for code in range(64)]
+    low, high = frequency[63], frequency[0]
+    assert measure.code_fraction(low, high, frequency[63 - 20]) * 63 == pytest.approx(20, abs=1e-9)
+    assert measure.code_fraction(low, high, low) == pytest.approx(0.0)
+    assert measure.code_fraction(low, high, high) == pytest.approx(1.0)
+
+
+def test_code_fraction_outside_the_range_reads_outside_zero_to_one():
+    assert measure.code_fraction(3.9e9, 4.1e9, 4.2e9) > 1
+    assert measure.code_fraction(3.9e9, 4.1e9, 3.8e9) < 0
+
+
+@pytest.mark.parametrize("low, high, target", [(4.1e9, 3.9e9, 4e9), (0.0, 4e9, 4e9), (3.9e9, float("nan"), 4e9),
+                                               (3.9e9, 4.1e9, None)])
+def test_code_fraction_refuses_garbled_input(low, high, target):
+    with pytest.raises(ValueError):
+        measure.code_fraction(low, high, target)
