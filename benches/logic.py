@@ -1,32 +1,41 @@
 #!/usr/bin/env python3
 import os
-import re
-import subprocess
+import resource
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from menhir import logicbench  # noqa: E402
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "reset"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
     folder.mkdir(parents=True, exist_ok=True)
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(folder / "reset.vvp"),
-                            "-s", "reset_test", str(ROOT / "tests" / "rtl" / "reset_test.sv"), *sources],
-                           capture_output=True, text=True)
-    (folder / "iverilog.log").write_text(build.stdout + build.stderr)
-    if build.returncode:
-        print(f"iverilog failed, see {folder / 'iverilog.log'}", file=sys.stderr)
+    try:
+        unknown = logicbench.reset_test(folder / "reset")
+        print(f"unknown_outputs = {unknown}", flush=True)
+
+        # the behavioural loop at each corner's fit
+        rows = logicbench.read_fit(logicbench.TABLE)
+        program = logicbench.compile_bench(folder)
+        failures = 0
+        for corner, cases in logicbench.CASES.items():
+            result = logicbench.run_corner(folder, program, rows[corner], cases)
+            failures += result["failures"]
+            print(f"{corner}: {len(result['done'])} cases, {result['checks']} checks, {result['failures']} failed, "
+                  f"{cpu_seconds():.0f} CPU s so far", file=sys.stderr, flush=True)
+            for line in result["failed"]:
+                print(f"  {line}", file=sys.stderr)
+    except logicbench.BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
         return 1
-    run = subprocess.run(["vvp", "-N", str(folder / "reset.vvp")], capture_output=True, text=True, timeout=300)
-    (folder / "vvp.log").write_text(run.stdout + run.stderr)
-    unknown = re.search(r"^unknown_outputs = (\d+)$", run.stdout, re.M)
-    samples = re.search(r"^samples = (\d+)$", run.stdout, re.M)
-    if run.returncode or not unknown or not samples or int(samples.group(1)) < 100:
-        print(f"the reset test did not finish, see {folder / 'vvp.log'}", file=sys.stderr)
-        return 1
-    print(f"unknown_outputs = {unknown.group(1)}")
+    print(f"failures = {failures}")
     return 0
 
 

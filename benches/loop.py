@@ -9,7 +9,7 @@ import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from menhir import dcosweep, logicport, loopmeasure, measure, offset, spice  # noqa: E402
+from menhir import dcosweep, logicport, loopmeasure, measure, modeldeck, modelfit, offset, spice  # noqa: E402
 
 LEAVES = ["ring", "bias", "coarse_bank", "varactor_pair", "fine_bank", "bank_driver", "d2s", "spine_segment",
           "tspc23", "fb_retime", "ref_retime", "bbpd"]
@@ -22,13 +22,15 @@ EDGE = 20e-12
 LOGIC_OHMS = 2e3
 
 # sequencer timing in reference cycles: register writes from the first edge after the reset's synchroniser,
-# then the divider's release after the restart write, on the stored-code path
+# then the divider's release after the restart write, on the stored-code path. The run sets the lock window to
+# 16 cycles (timing register), half its default, so that lock, the narrowing gear and the hold fit its time.
 RESET_RELEASE = 2e-9
 FIRST_WRITE_CYCLE = 3
-RESTART_TO_RELEASE = 18
-CLOSE_CYCLES = 2
-LOCK_WINDOWS = 2 * 32
-NARROW_CYCLES = 64
+RESTART_TO_RELEASE = logicport.RELEASE_CYCLES
+CLOSE_CYCLES = logicport.CLOSE_CYCLES
+LOCK_WINDOW = 16
+LOCK_WINDOWS = 2 * LOCK_WINDOW
+NARROW_CYCLES = logicport.NARROWING
 
 # the closing slew of the realignment's own error, at most a DCO period at about 11 ps a cycle, and a margin
 # of one lock window
@@ -48,12 +50,20 @@ def start_writes(preset):
     period = 1 / REFERENCE_HZ
     span = round(preset["lsb_hz"] * 32 * (RATIO // 4) / RATIO * 1024 * period)
     return logicport.stored_start((FIRST_WRITE_CYCLE + 0.25) * period, period, preset["band"], preset["fine"],
-                                  span=span)
+                                  span=span, lock_window=LOCK_WINDOW, narrowing=NARROW_CYCLES)
 
 
-WRITES = 4
+WRITES = 5
 RELEASE_CYCLE = FIRST_WRITE_CYCLE + WRITES - 1 + RESTART_TO_RELEASE
-CYCLES = RELEASE_CYCLE + CLOSE_CYCLES + SLEW_CYCLES + LOCK_WINDOWS + NARROW_CYCLES + HOLD_CYCLES
+CLOSURE_CYCLE = RELEASE_CYCLE + CLOSE_CYCLES
+CYCLES = CLOSURE_CYCLE + SLEW_CYCLES + LOCK_WINDOWS + NARROW_CYCLES + HOLD_CYCLES
+
+# the reference phase step of the model comparison, in the acquisition gear once the closing slew is over, and
+# the cycles that the short run at the slow and fast corners goes on after it
+STEP_PS = 20.0
+STEP_AFTER_CLOSURE = 12
+AFTER_STEP = 12
+SHORT_CYCLES = CLOSURE_CYCLE + STEP_AFTER_CLOSURE + AFTER_STEP
 PRESET_BANDS = tuple(range(14, 23))
 
 
@@ -86,16 +96,17 @@ def find_preset(folder, corner):
     band = min(holders, key=lambda band: abs(0.5 - measure.code_fraction(table[(band, 0)], table[(band, 63)],
                                                                          TARGET_HZ)))
     fine = int(round(63 * measure.code_fraction(table[(band, 0)], table[(band, 63)], TARGET_HZ)))
-    return {"band": band, "fine": fine, "step": LOOP_STEP,
+    return {"band": band, "fine": fine, "step": LOOP_STEP, "table": table,
             "lsb_hz": (table[(band, 63)] - table[(band, 0)]) / 63, "cpu_s": sum(run["cpu_s"] for run in ends["runs"]),
             "ends": {band: (round(float(table[(band, 0)]) / 1e9, 4), round(float(table[(band, 63)]) / 1e9, 4))
                      for band in PRESET_BANDS}}
 
 
-def reference_edges(step_s):
-    """Rising edges of the reference pin, moved by step_s from the first edge after the divider's release."""
+def reference_edges(cycles, step_s=0.0, step_cycle=None):
+    """Rising edges of the reference pin, moved by step_s from step_cycle on."""
     period = 1 / REFERENCE_HZ
-    return [(cycle + 0.25) * period + (step_s if cycle > RELEASE_CYCLE else 0.0) for cycle in range(CYCLES + 1)]
+    return [(cycle + 0.25) * period + (step_s if step_cycle is not None and cycle >= step_cycle else 0.0)
+            for cycle in range(cycles + 1)]
 
 
 def deck(preset, edges, vdd, step, stop):
@@ -225,11 +236,105 @@ def analyse(waves, edges, vdd):
     return result
 
 
+def phase_by_cycle(waves, edges, vdd, first, last):
+    """Spine end against the reference pin at each reference cycle from first to last, from the feedback edge
+    that falls in each cycle (positive when the spine end is late)."""
+    time_axis, threshold = waves["time"], vdd / 2
+    period = 1 / REFERENCE_HZ
+    errors = loopmeasure.spine_phase_errors((time_axis, waves["v(out)"]), (time_axis, waves["v(fb)"]),
+                                            (time_axis, waves["v(ref)"]), threshold, edges[first] - period / 2,
+                                            edges[last] + period / 2)
+    if errors.size != last - first + 1:
+        raise BenchError(f"{errors.size} feedback edges in reference cycles {first} to {last}, one a cycle expected")
+    return errors * 1e12
+
+
+def step_slope(errors_ps, step_index):
+    """Correction slope after the reference step, in ps a reference cycle, from the cycle the step shows in."""
+    slope = loopmeasure.correction_slope(errors_ps, step_index)
+    if not numpy.isfinite(slope):
+        raise BenchError(f"no correction of constant sign after the step: {numpy.round(errors_ps[step_index:], 1)}")
+    return slope
+
+
+def local_fit(preset, values, divider, offset_ps):
+    """The model's parameters from this bench's own block runs: the period law from the preset's band ends, the
+    divider and retime delay, and the detector's systematic offset. The band never changes in the comparison,
+    so the band settling is set to 1 ps."""
+    codes = list(preset["table"])
+    law = modelfit.fit_law(codes, [preset["table"][code] for code in codes], modelfit.LOCAL_TERMS)
+    error_hz, error_lsb = modelfit.fit_errors(law, codes, [preset["table"][code] for code in codes])
+    row = {"corner": values.get("corner", spice.corner_name()), **{name: values[name] for name in
+           ("vdd", "temp", "res_scale", "cap_scale", "wire_scale")}, "step_s": LOOP_STEP, **law,
+           "band_tau_s": 1e-12, "band_delay_s": 1e-12, "divider_delay_s": divider["delay_s"],
+           "retime_cycles": divider["cycles"], "clock_to_q_s": divider["clock_to_q_s"],
+           "detector_offset_s": offset_ps * 1e-12, "fit_error_lsb": float(numpy.max(numpy.abs(error_lsb))),
+           "codes": len(codes), "cpu_s": 0.0}
+    for ratio in modelfit.RATIOS:
+        band, fine, _ = modelfit.hold(law, ratio * REFERENCE_HZ)
+        row.update({f"band_{ratio}": band, f"fine_{ratio}": fine,
+                    f"lsb_hz_{ratio}": float(modelfit.fine_step(law, band, fine))})
+    return row
+
+
+def model_comparison(fit, preset, closure_phase_ps, transistor_slope, folder):
+    """The model started as the transistors were, with the same reference step after its own closure. Returns the
+    model's slope, its error against the transistors', and the slope from the difference of two model runs."""
+    start = {"ratio": RATIO, "band": preset["band"], "fine": preset["fine"], "phase_ps": -closure_phase_ps,
+             "cycles": 120, "max_step_s": 10e-12}
+    plain = modeldeck.run(fit, folder / "model_plain", **start)
+    step_cycle = plain["closure_cycle"] + STEP_AFTER_CLOSURE
+    stepped = modeldeck.run(fit, folder / "model_step", step=(step_cycle, STEP_PS), **start)
+    difference = modeldeck.step_response(stepped["error_ps"], plain["error_ps"], step_cycle)
+    slope = stepped["slope_ps_per_cycle"]
+    return {"slope": slope, "error_pct": abs(slope - transistor_slope) / transistor_slope * 100,
+            "difference": difference, "cpu_s": plain["cpu_s"] + stepped["cpu_s"]}
+
+
+def settle_on_model(fit, preset, folder):
+    """The settling run on the model fitted at this corner: from the preset codes with a quarter-period phase
+    error, to lock in the tracking gear, held for the run's last cycles."""
+    found = modeldeck.run(fit, folder / "model_settle", ratio=RATIO, band=preset["band"], fine=preset["fine"],
+                          phase_ps=0.25e12 / TARGET_HZ, cycles=260, max_step_s=10e-12)
+    return found
+
+
+def short_run(preset, vdd, folder):
+    """Ten-odd reference cycles on transistors after closure, with the reference step after the closing slew."""
+    step_cycle = CLOSURE_CYCLE + STEP_AFTER_CLOSURE
+    edges = reference_edges(SHORT_CYCLES, STEP_PS * 1e-12, step_cycle)
+    stop = edges[-1] + 0.5 / REFERENCE_HZ
+    text = deck(preset, edges, vdd, LOOP_STEP, stop)
+    run = spice.run(text, folder / "short", "lock", minutes=20, finished=RUN_END)
+    waves = spice.read_raw(folder / "short" / "loop.raw")
+    return waves, edges, step_cycle, run, dcosweep.count_devices(text)
+
+
+def closed_cycles(waves, edges, vdd):
+    """The first reference cycle after the divider's release, and the cycle in which the loop closed."""
+    time_axis, threshold = waves["time"], vdd / 2
+    release = measure.falling_edges(time_axis, waves["v(mmd_rst)"], threshold)
+    if release.size != 1:
+        raise BenchError(f"the divider was released {release.size} times")
+    closed = measure.rising_edges(time_axis, waves["v(closed)"], threshold)
+    if closed.size != 1:
+        raise BenchError(f"the loop closed {closed.size} times")
+    return int(numpy.searchsorted(edges, release[0])), int(numpy.searchsorted(edges, closed[0]))
+
+
+def detector_offsets(header, vdd, folder, seeds):
+    detector = offset.over_seeds(header, spice.netlist(offset.CELLS + (offset.DRIVER,)), vdd, folder / "offset",
+                                 seeds=range(1, seeds + 1))
+    spread = max(abs(value - detector["systematic_ps"]) for value in detector["offsets_ps"])
+    log(folder, f"detector offset at 10 mV sigma: systematic {detector['systematic_ps']:.2f} ps, seeds 1 to "
+                f"{seeds}: {', '.join(f'{value:.2f}' for value in detector['offsets_ps'])} ps, "
+                f"{detector['cpu_s']:.0f} CPU s")
+    return detector, spread
+
+
 def main():
     parser = argparse.ArgumentParser(description="closed loop on transistors")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--step-ps", type=float, default=0.0,
-                        help="reference phase step at loop closure, on top of the realignment's own error")
     parser.add_argument("--seeds", type=int, default=4)
     options = parser.parse_args()
     corner = None if "SIGNOFF_CORNER" in os.environ else options.corner
@@ -237,69 +342,114 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "loop.log").write_text("")
     header = spice.header(corner)
-    if options.corner != "tt":
-        log(folder, f"the whole transistor run is held at tt; at {options.corner} the two-run form is not built, "
-                    "so this corner gives no figure")
-        return 3
     if not COSIM.exists():
         raise BenchError(f"{COSIM.relative_to(ROOT)} is missing: run make cosim")
-    vdd = spice.corner_values(corner)["vdd"]
+    values = {**spice.corner_values(corner), "corner": options.corner}
+    vdd = values["vdd"]
     began = time.time()
+    whole = options.corner == "tt"
 
     preset = find_preset(folder, corner)
     log(folder, f"preset band {preset['band']} fine {preset['fine']}, fine LSB {preset['lsb_hz'] / 1e6:.2f} MHz, "
-                f"time step {preset['step'] * 1e12:g} ps, "
-                f"{preset['cpu_s']:.0f} CPU s")
+                f"from band ends at a {LOOP_STEP * 1e12:g} ps step, {preset['cpu_s']:.0f} CPU s")
     log(folder, "band ends at fine 0 and 63 (GHz): " + ", ".join(f"{band}: {low} to {high}"
                                                                  for band, (low, high) in preset["ends"].items()))
 
-    step_s = options.step_ps * 1e-12
-    edges = reference_edges(step_s)
-    stop = edges[-1] + 0.5 / REFERENCE_HZ
-    step = min(preset["step"], LOOP_STEP)
-    text = deck(preset, edges, vdd, step, stop)
-    devices = dcosweep.count_devices(text)
-    log(folder, f"lock run: {devices} BSIM-CMG devices, reference step {step_s * 1e12:.0f} ps after the divider's "
-                f"release, {CYCLES} reference cycles ({stop * 1e9:.0f} ns) at a {step * 1e12:g} ps step (the oscillator "
-                f"alone converged at {preset['step'] * 1e12:g} ps)")
-    run = spice.run(text, folder / "lock", "lock", minutes=26, finished=RUN_END)
-    log(folder, f"lock run: {run['cpu_s']:.0f} CPU s, {run['points']} time points, "
+    # transistors: the whole lock run at tt, ten-odd cycles after closure elsewhere
+    step_cycle = CLOSURE_CYCLE + STEP_AFTER_CLOSURE
+    if whole:
+        edges = reference_edges(CYCLES, STEP_PS * 1e-12, step_cycle)
+        stop = edges[-1] + 0.5 / REFERENCE_HZ
+        text = deck(preset, edges, vdd, LOOP_STEP, stop)
+        devices = dcosweep.count_devices(text)
+        log(folder, f"lock run: {devices} BSIM-CMG devices, a {STEP_PS:g} ps reference step at cycle {step_cycle}, "
+                    f"at most {CYCLES} reference cycles ({stop * 1e9:.0f} ns) at a {LOOP_STEP * 1e12:g} ps step, "
+                    f"ending {HOLD_CYCLES} cycles after the tracking gear starts")
+        run = spice.run(text, folder / "lock", "lock", minutes=24, finished=RUN_END)
+        waves = spice.read_raw(folder / "lock" / "loop.raw")
+    else:
+        waves, edges, step_cycle, run, devices = short_run(preset, vdd, folder)
+        log(folder, f"short run: {devices} BSIM-CMG devices, a {STEP_PS:g} ps reference step at cycle {step_cycle}, "
+                    f"{SHORT_CYCLES} reference cycles at a {LOOP_STEP * 1e12:g} ps step")
+    log(folder, f"transistor run: {run['cpu_s']:.0f} CPU s, {run['points']} time points, "
                 f"{run['points'] * devices:.3g} device-steps")
-    waves = spice.read_raw(folder / "lock" / "loop.raw")
-    result = analyse(waves, edges, vdd)
-    log(folder, f"divider released before cycle {result['release_cycle']}, phase error at loop closure "
-                f"{result['closure_error_ps']:.1f} ps (spine end against the reference pin)")
-    log(folder, f"lock at cycle {result['lock_cycle']}, tracking gear from cycle {result['tracking_cycle']}, "
-                f"held {result['held']}, fine code in lock "
-                f"{result['fine_span'][0]} to {result['fine_span'][1]}")
-    log(folder, f"spine end against the reference pin in the tracking gear: mean {result['phase_mean_ps']:.2f} ps, "
-                f"peak to peak {result['phase_pp_ps']:.2f} ps")
 
-    # after the lock run, so that the bench runs one ngspice at a time
-    detector = offset.over_seeds(header, spice.netlist(offset.CELLS + (offset.DRIVER,)), vdd, folder / "offset",
-                                 seeds=range(1, options.seeds + 1))
+    release, closure = closed_cycles(waves, edges, vdd)
+    if closure + STEP_AFTER_CLOSURE != step_cycle:
+        raise BenchError(f"the loop closed in cycle {closure}, not {CLOSURE_CYCLE}, so the step missed its place")
+    last = min(len(edges) - 1, int(numpy.searchsorted(edges, waves["time"][-1])) - 2)
+    errors = phase_by_cycle(waves, edges, vdd, closure, last)
+    slope = step_slope(errors, STEP_AFTER_CLOSURE)
+    log(folder, f"divider released before cycle {release}, loop closed in cycle {closure}, spine end against the "
+                f"reference pin from closure (ps): {', '.join(f'{value:.1f}' for value in errors[:STEP_AFTER_CLOSURE + 6])}")
+    log(folder, f"correction after the {STEP_PS:g} ps step: {slope:.2f} ps a cycle (transistors)")
 
-    spread = max(abs(value - detector["systematic_ps"]) for value in detector["offsets_ps"])
-    log(folder, f"detector offset at 10 mV sigma: systematic {detector['systematic_ps']:.2f} ps, seeds 1 to "
-                f"{options.seeds}: {', '.join(f'{value:.2f}' for value in detector['offsets_ps'])} ps, "
-                f"{detector['cpu_s']:.0f} CPU s")
+    # the right count and sign: one feedback edge a cycle, and the fine code lower after the late reference step
+    codes = fine_codes(waves, vdd)
+    centre = numpy.array(edges) + 0.5 / REFERENCE_HZ
+    code_at = codes[numpy.searchsorted(waves["time"], centre[centre < waves["time"][-1]])]
+    before = float(numpy.mean(code_at[step_cycle - 8:step_cycle]))
+    after = float(numpy.mean(code_at[step_cycle + 1:step_cycle + 5]))
+    right_sign = after < before
+    log(folder, f"fine code {before:.2f} on average over the 8 cycles before the step and {after:.2f} over the 4 "
+                f"after it: {'the right' if right_sign else 'the wrong'} sign; {errors.size} feedback edges in "
+                f"{errors.size} cycles from closure")
 
-    # the lock run holds the systematic offset already, so the seeds add their worst departure from it
-    static = result["phase_mean_ps"] + numpy.copysign(spread, result["phase_mean_ps"])
-    log(folder, f"static phase error {static:.2f} ps: lock-run mean {result['phase_mean_ps']:.2f} ps and the worst "
-                f"mismatch departure {spread:.2f} ps on its side")
-    log(folder, "power: every analog block of the loop with one spine segment as the d2s load; the spine itself is not built, so it is not in the figure")
+    # blocks for the model, then the model runs
+    divider, divider_run = modelfit.measure_divider(folder / "divider", corner)
+    detector, spread = detector_offsets(header, vdd, folder, options.seeds)
+    fit = local_fit(preset, values, divider, detector["systematic_ps"])
+    log(folder, f"model from this bench's runs: period law {', '.join(f'{name} {fit[name]:.5g}' for name in modelfit.LOCAL_TERMS)}"
+                f" (largest error {fit['fit_error_lsb']:.3f} LSB over {fit['codes']} codes), divider and retime "
+                f"{fit['divider_delay_s'] * 1e12:.2f} ps ({divider_run['cpu_s']:.0f} CPU s)")
+    comparison = model_comparison(fit, preset, errors[0], slope, folder)
+    log(folder, f"correction after the step: {comparison['slope']:.2f} ps a cycle on the model started as the "
+                f"transistors were, {comparison['error_pct']:.1f}% from the transistors; the difference of two model "
+                f"runs with and without the step gives {comparison['difference']:.2f} ps a cycle")
+
+    if whole:
+        result = analyse(waves, edges, vdd)
+        log(folder, f"lock at cycle {result['lock_cycle']}, tracking gear from cycle {result['tracking_cycle']}, "
+                    f"held {result['held']}, fine code in lock {result['fine_span'][0]} to {result['fine_span'][1]}")
+        log(folder, f"spine end against the reference pin in the tracking gear: mean {result['phase_mean_ps']:.2f} ps,"
+                    f" peak to peak {result['phase_pp_ps']:.2f} ps")
+        locked = int(result["held"])
+        period_pp = result["period_pp_ps"]
+
+        # the lock run holds the systematic offset already, so the seeds add their worst departure from it
+        static = result["phase_mean_ps"] + numpy.copysign(spread, result["phase_mean_ps"])
+        log(folder, f"static phase error {static:.2f} ps: lock-run mean {result['phase_mean_ps']:.2f} ps and the "
+                    f"worst mismatch departure {spread:.2f} ps on its side")
+        log(folder, "power: every analog block of the loop with one spine segment as the d2s load; the spine "
+                    "itself is not built, so it is not in the figure")
+    else:
+        settling = settle_on_model(fit, preset, folder)
+        log(folder, f"settling run on the model fitted here: locked {settling['locked']}, tracking gear from cycle "
+                    f"{settling['lock_cycle']}, {settling['cpu_s']:.0f} CPU s")
+        locked = int(settling["locked"] and right_sign and errors.size == last - closure + 1)
+        start = edges[closure + 8]
+        period_pp = measure.period_deviation_pp(waves["time"], waves["v(out)"], vdd / 2, start, edges[last]) * 1e12
+        log(folder, f"locked from two runs: the model's settling run and the transistors' count and sign; period "
+                    f"deviation over the transistor cycles from 8 after closure")
+
+        # the decision flips where the spine end and the reference meet through the transistor path
+        static = detector["systematic_ps"] + numpy.copysign(spread, detector["systematic_ps"])
+        log(folder, f"static phase error {static:.2f} ps: the systematic flip of the retime flops and detector "
+                    f"{detector['systematic_ps']:.2f} ps and the worst mismatch departure {spread:.2f} ps on its side")
+
     log(folder, f"wall time {time.time() - began:.0f} s")
-    print(f"locked = {int(result['held'])}")
-    print(f"period_pp_ps = {result['period_pp_ps']:.3f}")
+    print(f"locked = {locked}")
+    print(f"period_pp_ps = {period_pp:.3f}")
     print(f"static_phase_ps = {static:.3f}")
-    print(f"power_mw = {result['power_mw']:.3f}")
+    print(f"model_error_pct = {comparison['error_pct']:.3f}")
+    if whole:
+        print(f"power_mw = {result['power_mw']:.3f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, spice.SimulationError, ValueError) as error:
+    except (BenchError, spice.SimulationError, ValueError, modelfit.FitError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

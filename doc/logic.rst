@@ -37,7 +37,7 @@ Modules
    * - ``dsm``
      - first-order ΔΣ from the filter's 10 fractional bits to the 6-bit fine code
    * - ``lock_detect``
-     - lock from balanced sign windows with no slip, loss of lock from a slip or a railed code
+     - lock from balanced sign windows of a set length with no slip, loss of lock from a slip or a railed code
    * - ``band_hop``
      - rail watch in tracking, the band step to apply, and the step learned from the last hop
    * - ``clock_count``
@@ -50,7 +50,8 @@ Start-up sequence
 
 ``rst_n`` is asynchronous and active low. It is synchronised into the reference domain over two cycles, and
 register writes are ignored until then. Writing the restart bit sends the sequencer back to ``SETTLE`` with the
-register settings of that moment, so a testbench can release ``rst_n``, write registers, and restart.
+register settings of that moment, so a testbench can release ``rst_n``, write registers, and restart. A restart
+also drops a count window in progress.
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +63,8 @@ register settings of that moment, so a testbench can release ``rst_n``, write re
    * - ``SETTLE``
      - 1
      - Stored band and fine code on the lines while the ring supply settles, at least 8 cycles, and until the
-       gain trim has been divided from the stored span. The ratio output takes the ratio register here.
+       gain trim has been divided from the stored span. The ratio output and the lock window and narrowing
+       lengths take their registers here.
    * - ``SEARCH``
      - 0
      - Band search at fine code 32 (skipped by ``skip search``).
@@ -86,7 +88,7 @@ register settings of that moment, so a testbench can release ``rst_n``, write re
      - Acquisition gear until lock. A slip goes to ``MIDDLE``.
    * - ``NARROW``
      - 0
-     - Narrowing gear for 64 cycles, then ``TRACK``.
+     - Narrowing gear for 16 cycles (16 to 128 from the timing register), then ``TRACK``.
    * - ``TRACK``
      - 0
      - Tracking gear. A hop request goes to ``HOP``.
@@ -102,8 +104,11 @@ slip, so that a slip runs the frequency preset again at the band in use. Every c
 registered, so none of them glitches.
 
 With all three skip bits set the sequencer goes from ``SETTLE`` straight to ``ALIGN`` with the stored band and
-fine code and makes no count. The divider is then released 18 cycles after the restart write, which is how a
-short transistor run starts.
+fine code and makes no count, which is how a short transistor run starts. The stored band reaches the lines on the
+first edge after the edge that takes the restart write, and the divider is released on the 10th edge, so 36 ns
+pass between the band change and the release against the 30 ns that the ring supply takes to settle. The loop
+closes 2 cycles after the release. The gain division sets this time, because ``SETTLE`` waits for it, and it
+takes 6 quotient steps (see the gain trim below).
 
 Counting
 --------
@@ -169,8 +174,9 @@ step as a share of the output frequency:
    P = round(8 · K · floor(N/4) / S), limited to 8 to 51 (0.03 to 0.2 LSB)
 
 where K is the gain register in units of 2⁻²⁰ of the output frequency. Its reset value of 96 gives P = 26
-(0.1 LSB, 92 ppm of the output frequency) at ratio 16 with S = 120, which is the 3.65 MHz LSB at 4.0 GHz. The
-other gears follow P:
+(0.1 LSB, 92 ppm of the output frequency) at ratio 16 with S = 120, which is the 3.65 MHz LSB at 4.0 GHz. Only the
+six quotient bits below 64 are divided. The product's bits above those six start the divider's remainder, and a
+product of at least 64·S gives the top value at once. The other gears follow P:
 
 .. list-table::
    :header-rows: 1
@@ -194,19 +200,21 @@ other gears follow P:
      - 0.10 LSB, 1/256 LSB
 
 The acquisition step is 30 times the tracking step at every trim, which leaves a wide margin for the
-specification's bandwidth ratio of at least 2; the model bench measures that ratio. After loop closure the integral waits for the first sign change, or 32 cycles,
-so that slewing out the realignment's phase error does not wind it up. Each shift to a narrower gear loads the
-integral with the filter's averaged code (32-cycle time constant), which leaves out the cycles in which the
-integral waits. The narrowing gear lasts 64 cycles, two time constants of the average, so that the tracking gear
-starts from an average that has forgotten the acquisition limit cycle.
+specification's bandwidth ratio of at least 2; the model bench measures that ratio. After loop closure the integral
+waits for the first sign change, or 32 cycles, so that slewing out the realignment's phase error does not wind it
+up. Each shift to a narrower gear loads the integral with the filter's averaged code (32-cycle time constant),
+which leaves out the cycles in which the integral waits. The narrowing gear lasts 16 cycles by default and 16, 32,
+64 or 128 cycles as the timing register sets it. In the loop test a 16-cycle narrowing gear enters tracking as
+close to the reference as a 64-cycle one (see the results below).
 
 Lock and loss of lock
 ---------------------
 
-Lock needs two consecutive 32-cycle windows in which early and late decisions differ by at most 8 and the
-feedback counter advances by exactly 32. The windows start once the closing slew is over. Lock is lost on a
-slip (a window whose feedback count does not advance by 32) or on a fine code held at 0 or 63 for 8 cycles. A
-run of unbalanced windows alone does not drop lock.
+Lock needs two consecutive windows of W cycles in which early and late decisions differ by at most W/4 and the
+8-bit feedback counter advances by exactly W. W is 32 by default and 16, 32, 64 or 128 as the timing register
+sets it. The windows start once the closing slew is over. Lock is lost on a slip (a window whose feedback count
+does not advance by W) or on a fine code held at 0 or 63 for 8 cycles. A run of unbalanced windows alone does not
+drop lock.
 
 Band hop
 --------
@@ -220,9 +228,9 @@ the hop.
 The ring supply settles over tens of ns after a band change, which drags the phase by about the band step times
 that time (some 200 ps for a 2% step). The hop therefore runs in the acquisition gear with the integral and the
 average held until the first sign change after 8 cycles, or for at most 64 cycles, then for 64 cycles with the
-integral free, then 64 cycles in the narrowing gear. On the return to tracking the step that the DCO really made
-is the change of the averaged code across the hop, and it replaces both stored band steps. The hop count in the
-status register counts hops modulo 16.
+integral free, then in the narrowing gear for its set length. On the return to tracking the step that the DCO
+really made is the change of the averaged code across the hop, and it replaces both stored band steps. The hop
+count in the status register counts hops modulo 16.
 
 Calibration failure
 -------------------
@@ -290,8 +298,13 @@ reset values give a full self-calibrating start-up at ratio 16 with no write.
      - proportional
      - read only
      - trimmed tracking proportional step in 1/256 LSB (reset 26)
+   * - 10
+     - timing
+     - 0x01
+     - bits 1:0 lock window and bits 3:2 narrowing gear, each 16 << code cycles (16, 32, 64 or 128), taken at
+       the next restart
 
-Addresses 10 to 15 read 0.
+Addresses 11 to 15 read 0.
 
 Ports
 -----
@@ -343,7 +356,9 @@ Co-simulation wrapper
 ``menhir_cosim`` has an 18-bit input vector ``din`` and a 21-bit output vector ``dout``. ``reg_rdata`` is not
 brought out. In a ``d_cosim`` bracket the first node is the vector's most significant bit. ``menhir/logicport.py``
 writes the bridges, the ``d_cosim`` line and the register write sources from this map, so no bench spells it
-out.
+out. Its ``stored_start`` gives the writes of a start from stored codes, with the timing register written only
+where a length differs from its reset value, and ``RELEASE_CYCLES`` and ``CLOSE_CYCLES`` give the edges from the
+restart write to the divider's release and from the release to loop closure.
 
 .. list-table::
    :header-rows: 1
@@ -395,23 +410,30 @@ Verification
 final line, ``all checks passed`` or a count of failed checks.
 
 ``tests/rtl/unit_test.sv`` checks each module alone: the ΔΣ mean, the filter steps, rails and hop hold, exact
-quotients and cycle counts of the divider, the settling wait and length of both count windows, band search over
-a table of counts (nearer band in both directions, band 0, band 31, both failures), preset codes and limits,
-gain trims and their limits, hop requests and learned steps, register reset values, write priority and the hop
-count, the Gray counter on a clock unrelated to the reference, and a slip.
+quotients and cycle counts of the divider with and without a head, the settling wait and length of both count
+windows and their cancel, band search over a table of counts (nearer band in both directions, band 0, band 31,
+both failures), preset codes and limits, gain trims with the head and low bits that they divide and their limits,
+hop requests and learned steps, register reset values, write priority, the timing register and the hop count,
+the Gray counter on a clock unrelated to the reference, and the lock detector at every window length with the
+early count at the balance limit and one past it on either side, and a slip of one feedback edge.
 
 ``tests/rtl/rtl_test.sv`` closes the loop around a behavioural DCO (``tests/rtl/dco_model.sv``). Its frequency is
 S/(C0 + (31 − band)·Cb + (63 − fine)·Cf), scaled by 1 − 0.09% per °C above 25 °C, so the fine step grows as f²
 and a band step is nearly the same number of fine steps in every band. Its band term settles to a new band with
-a first-order time constant of 10 ns (30 ns in one drift case). The divider restarts on release, ``count_clk``
-gives floor(N/4) rising edges per divider period, four DCO cycles apart, and the detector takes the sign of the
-feedback edge against the reference edge and presents it half a cycle later. The typical law puts 4.0 GHz at
-band 17, fine code 46, with a 3.65 MHz LSB and a 2% band step. Throughout every case the testbench checks that no
-output is unknown, that the wrapper's bit map matches the ports, that ``mmd_rst`` falls on a reference edge,
-that every count window opens at least 16 cycles after the last band or fine change, and that every band change
-with the loop closed moves the fine code at least 8 codes the other way on the same edge.
+a first-order time constant of 10 ns (30 ns in one drift case), also while the divider is held in reset. The DCO
+phase is integrated in cycles, and a code acts 1 ps after the reference edge that sets it, also in the middle of
+a divider period. A model that fixes each divider period from the code at its start delays a code change by a
+whole period whenever the feedback edge leads, which biases the acquisition gear's averaged code by about
+0.6 LSB and moves the feedback up to 183 ps away from the reference after a 16-cycle narrowing gear. The divider
+restarts on release, ``count_clk`` gives floor(N/4) rising edges per divider period, four DCO cycles apart, and
+the detector takes the sign of the feedback edge against the reference edge and presents it half a cycle later.
+The typical law puts 4.0 GHz at band 17, fine code 46, with a 3.65 MHz LSB and a 2% band step. Throughout every
+case the testbench checks that no output is unknown, that the wrapper's bit map matches the ports, that
+``mmd_rst`` falls on a reference edge, that every count window opens at least 16 cycles after the last band or
+fine change, and that every band change with the loop closed moves the fine code at least 8 codes the other way
+on the same edge.
 
-Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 34 CPU seconds:
+Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 45 CPU seconds:
 
 .. list-table::
    :header-rows: 1
@@ -420,26 +442,33 @@ Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 34 CPU sec
    * - case
      - result
    * - cold start, ratios 16, 12, 18
-     - nearer band chosen, preset within 0.7 codes, loop closed 6,730 to 7,010 cycles after reset, tracking
-       130 to 161 cycles later, feedback within 50 ps of the reference over 2,000 cycles
+     - nearer band chosen, preset within 0.7 codes, loop closed 6,714 to 6,715 cycles after reset, tracking
+       78 to 86 cycles later, feedback within 50 ps of the reference over 2,000 cycles
    * - preset at ratio 12, 1.6 MHz LSB, and ratio 16, 3.65 MHz LSB, each with the target 0, 1/4, 1/2 and 3/4 of
        a band step above a band
-     - worst preset error 0.66 codes (limit 4), span within 2.5 counts, band steps within the counting error,
+     - worst preset error 0.93 codes (limit 4), span within 2.5 counts, band steps within the counting error,
        gain trim within 10% of K·f/LSB
    * - target above band 31, below band 0, and a DCO that the fine code does not move
      - ``cal_fail`` within 6,000 cycles, loop open and no lock for 2,000 cycles, band 31 fine 63, band 0 fine 0
-   * - DCO stuck at 4.09 and 3.91 GHz after lock
+   * - DCO stuck at 4.09 and 3.91 GHz after lock, with 32-cycle and with 16-cycle lock windows
      - lock lost, then no lock in 20,000 cycles
    * - 40 MHz step in lock
      - lock lost, preset run again at the same band with one divider release, lock again
    * - −40 to 125 °C in 400 µs at ratio 16, band step written 1.0 LSB high, 30 ns settling
      - 7 hops, lock never lost, no preset or band search, learned step 21.50 LSB against 21.45
    * - 125 to −40 °C in 400 µs at ratio 12, 1.6 MHz LSB, band step written 2.7 LSB high, 10 ns settling
-     - 6 hops, lock never lost, no preset or band search, learned step 42.25 LSB against 44.09
+     - 6 hops, lock never lost, no preset or band search, learned step 42.75 LSB against 44.09
    * - reset in tracking
      - every output reset at once, registers back to reset values, full calibration and lock again
-   * - start from stored codes
-     - no count, divider released 18 cycles after the restart write, loop closed 2 cycles later, lock
+   * - start from stored codes (fine code 2 below the lock code) with lock windows and narrowing gears of 32 and
+       16, 16 and 16, 64 and 64, 128 and 128 cycles
+     - no count, divider released 10 cycles after the restart write and 36 ns after the band change, loop closed
+       2 cycles later, lock windows of the set length, tracking 149, 117, 293 and 421 cycles after the restart
+       write
+   * - wander after the shift to tracking, 16-cycle (default) and 64-cycle narrowing gear, cold start and start
+       from stored codes
+     - feedback within 2.1 and 3.6 ps of the reference over the first 1,000 tracking cycles with 16 cycles, 2.3
+       and 2.7 ps with 64 cycles (limit 20 ps)
    * - detector always early, always late
      - fine code at the rail, no lock
 
@@ -451,16 +480,134 @@ cycles of a hop, and it is checked to 1 LSB or 5%.
 ``tests/rtl/reset_test.sv`` is the Icarus reset test that the logic bench runs. It reports no unknown output
 bit over 105 samples from the first edge in reset.
 
-``tests/faults/count_window_no_settle.patch`` is a planted bug: the band search's short windows skip the settling
-wait. Applied to a copy of the project, it makes ``make rtl-test`` fail in the unit test (the window opens on the
-edge after its start) and in the loop test (windows open 1.5 cycles after a band change).
+Logic bench
+-----------
 
-``make rtl-synth`` reads the RTL with ``read_slang --top menhir_logic`` and synthesises it with Yosys into 4,027
+``benches/logic.py`` is the sign-off's ``logic`` bench. It runs the reset test and prints ``unknown_outputs``,
+then closes the loop around the same behavioural DCO at the fitted law of each corner's row of
+``model/fitted.csv`` and prints ``failures``, the number of failed checks over all three corners. The cases are
+in ``tests/logic/logic_bench.sv``, and ``menhir/logicbench.py`` reads the table, passes each corner's fit to
+Icarus as plusargs and reads the results back. The bench exits non-zero when the table is missing or garbled, a
+source does not compile, or a case does not finish.
+
+In this model the DCO period is the fitted polynomial in band and fine code, and the band term follows a band
+change after the fitted delay with the fitted first-order time constant (46 ps at tt, 152 ps at ss_hot and 5 ps at
+ff_cold). The retimed feedback edge comes the fitted number of DCO periods after the count ends, plus the retime
+flop's clock-to-q. The detector samples the feedback level where the reference edge leaves its replica flop,
+moved by the fitted offset. Temperature scales the frequency by 0.09% per °C from the corner's own temperature.
+The checks of the loop test run throughout, and each case adds its own:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - case
+     - corners
+     - checks
+   * - cold start at ratios 16, 12, 18
+     - all three
+     - loop closed within 8,000 cycles, the chosen band's fine range holds the target and the band is the nearer
+       of the two that bracket it, preset within 4 codes, span, band step and gain trim within the counting
+       error, lock in the tracking gear within 1,000 cycles, then 2,000 cycles in lock with the feedback within
+       50 ps and the fine code off both rails
+   * - preset error
+     - ratio 12 at ff_cold, ratio 16 at tt
+     - calibration as above with the target placed 0, 1/4, 1/2 and 3/4 of a band step above a band
+   * - target above every band, below every band
+     - tt
+     - law scaled so that no band reaches 4.0 GHz, ``cal_fail`` and the status bit within 6,000 cycles, loop open
+       and no lock for 2,000 cycles, DCO left at the code nearest the target over all 2,048 codes
+   * - DCO stuck at 4.09 and 3.91 GHz
+     - tt
+     - lock lost after lock, then no lock for 20,000 cycles
+   * - slip and relock
+     - tt, ss_hot
+     - a 40 MHz step in lock drops lock, the preset runs again at the same band with one divider release, lock
+       within 4,000 cycles and held as above
+   * - drift
+     - all three
+     - 0.09% per °C over 165 °C (−40 to 125 °C, or 125 to −40 °C at ss_hot) in 400 µs, at least 5 hops, lock
+       never lost, no divider release and no count window, learned step within 1 LSB or 5%
+   * - hop at the worst band step
+     - all three
+     - both band steps written at the largest error that the counts can give, then 70 °C away from the corner's
+       temperature in 170 µs, at least 2 hops, checked as the drift
+   * - reset in tracking
+     - tt
+     - every output reset at once, registers back to reset values, full calibration and lock again
+
+Results of ``python3 benches/logic.py`` (Icarus 13, behavioural DCO at the fitted law of ``model/fitted.csv``),
+which took 56 CPU seconds on one core. ``unknown_outputs`` and ``failures`` are both 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - case
+     - tt
+     - ss_hot
+     - ff_cold
+   * - checks
+     - 409
+     - 161
+     - 222
+   * - cold start, cycles from closure to tracking at ratios 16, 12, 18
+     - 86, 85, 80
+     - 78, 80, 89
+     - 85, 80, 82
+   * - worst preset error
+     - 0.13 codes (ratio 16)
+     -
+     - 0.78 codes (ratio 12)
+   * - target out of range
+     - band 31 fine 63, band 0 fine 0
+     -
+     -
+   * - DCO stuck, cycles to lock lost, cycles locked after
+     - 39, 0 (both)
+     -
+     -
+   * - slip, cycles from the step to lock lost and on to tracking
+     - 71, 1,161
+     - 71, 1,167
+     -
+   * - drift, hops and learned step against the law
+     - 5, 32.00 against 31.21 LSB
+     - 5, 35.50 against 36.80 LSB
+     - 5, 28.00 against 27.02 LSB
+   * - worst band step written against the law, hops
+     - 34.35 against 33.24 LSB, 2
+     - 38.25 against 36.99 LSB, 2
+     - 29.94 against 29.10 LSB, 2
+
+Planted bugs
+------------
+
+Each patch in ``tests/faults/`` begins by saying that it is a deliberate test bug and is applied to a copy of the
+project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - patch
+     - result on a copy
+   * - ``count_window_no_settle.patch``
+     - the band search's short windows skip the settling wait, so ``make rtl-test`` fails in the unit test (the
+       window opens on the edge after its start) and the loop test sees windows open a cycle after a band change
+   * - ``filter_proportional_sign.patch``
+     - the proportional path steps the wrong way, so ``make rtl-test`` fails in the unit test
+   * - ``hop_without_integral_shift.patch``
+     - a hop leaves the integral unshifted, so ``benches/logic.py`` prints ``failures = 43`` (hops without the
+       opposite fine step, lock lost and the preset run again in the drift and hop cases at every corner)
+
+``make rtl-synth`` reads the RTL with ``read_slang --top menhir_logic`` and synthesises it with Yosys into 4,190
 generic cells, which pass ``check -assert``.
 
 Not covered
 -----------
 
 The testbench DCO is a behavioural law with an ideal detector and no jitter. Lock time, bandwidth and jitter
-are rows of the model bench, which runs the same logic through ``d_cosim``. The hop is tested at ratio 16 and at
-ratio 12 with the fast cold corner's LSB, not with the fitted model at every corner.
+are rows of the model bench, which runs the same logic through ``d_cosim``. The logic bench takes the fitted law
+outside the codes that it was fitted on (all 32 bands), and its band settling is the fitted one, far shorter than
+the 30 ns of the loop test's first drift case.

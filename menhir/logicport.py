@@ -23,6 +23,7 @@ STEP_UP = 6
 STEP_DOWN = 7
 STATUS = 8
 PROPORTIONAL = 9
+TIMING = 10
 
 # control bits
 RESTART = 0x01
@@ -30,6 +31,16 @@ HOP_ENABLE = 0x02
 SKIP_SEARCH = 0x04
 SKIP_SPAN = 0x08
 SKIP_PRESET = 0x10
+
+# timing register: lock window length in bits 1:0 and narrowing gear length in bits 3:2, each 16 << code cycles
+LENGTHS = (16, 32, 64, 128)
+LOCK_WINDOW = 32
+NARROWING = 16
+
+# reference edges from the one that takes the restart write to the one that releases the divider, on the
+# stored-code path, and from the release to loop closure
+RELEASE_CYCLES = 10
+CLOSE_CYCLES = 2
 
 # status bits, with the hop count modulo 16 above them
 LOCKED = 0x01
@@ -124,9 +135,22 @@ def _integer(value, what, smallest, largest):
     return value
 
 
-def stored_start(first_edge, period, band, fine, span=None, ratio=None, hop_enable=True):
+def timing(lock_window=LOCK_WINDOW, narrowing=NARROWING):
+    """Timing register value for a lock window and a narrowing gear, each 16, 32, 64 or 128 cycles."""
+    codes = []
+    for value, what in ((lock_window, "lock window"), (narrowing, "narrowing gear")):
+        if isinstance(value, bool) or not isinstance(value, int) or value not in LENGTHS:
+            raise ValueError(f"{what} {value!r} is not one of {', '.join(map(str, LENGTHS))} cycles")
+        codes.append(LENGTHS.index(value))
+    return codes[1] << 2 | codes[0]
+
+
+def stored_start(first_edge, period, band, fine, span=None, ratio=None, hop_enable=True, lock_window=LOCK_WINDOW,
+                 narrowing=NARROWING):
     """Writes on consecutive reference edges from first_edge that restart the logic from stored codes,
-    with no count at all: band and fine code, optionally the counted span and the ratio, then the restart."""
+    with no count at all: band and fine code, optionally the counted span and the ratio, the timing register
+    where it differs from its reset value, then the restart. The divider is released RELEASE_CYCLES edges after
+    the last write."""
     first_edge = _positive(first_edge, "first edge")
     period = _positive(period, "period")
     values = [(BAND, _integer(band, "band", 0, 31)), (FINE, _integer(fine, "fine code", 0, 63))]
@@ -134,6 +158,9 @@ def stored_start(first_edge, period, band, fine, span=None, ratio=None, hop_enab
         values.append((SPAN, _integer(span, "span", 1, 255)))
     if ratio is not None:
         values.append((RATIO, _integer(ratio, "ratio", 8, 31)))
+    setting = timing(lock_window, narrowing)
+    if setting != timing():
+        values.append((TIMING, setting))
     control = SKIP_SEARCH | SKIP_SPAN | SKIP_PRESET | RESTART | (HOP_ENABLE if hop_enable else 0)
     values.append((CONTROL, control))
     return [(first_edge + index * period, address, data) for index, (address, data) in enumerate(values)]

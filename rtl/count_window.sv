@@ -7,6 +7,7 @@ module count_window #(
   input  logic                  clk,
   input  logic                  rst_n,
   input  logic                  start,
+  input  logic                  cancel,
   input  logic                  long,
   input  logic [COUNT_BITS-1:0] count,
   output logic                  done,
@@ -38,7 +39,9 @@ module count_window #(
       result <= '0;
     end else begin
       done <= 1'b0;
-      if (start) begin
+      if (cancel) begin
+        phase <= IDLE;
+      end else if (start) begin
         phase <= SETTLE;
         timer <= '0;
         length <= long ? TIMER_BITS'(LONG_CYCLES) : TIMER_BITS'(SHORT_CYCLES);

@@ -8,6 +8,7 @@ module divider #(
   input  logic [NUMERATOR_BITS-1:0]           numerator,
   input  logic [$clog2(NUMERATOR_BITS+1)-1:0] steps,
   input  logic [DENOMINATOR_BITS-1:0]         denominator,
+  input  logic [DENOMINATOR_BITS-1:0]         head,
   output logic                                busy,
   output logic                                done,
   output logic [NUMERATOR_BITS-1:0]           quotient
@@ -24,7 +25,8 @@ module divider #(
   assign difference = {1'b0, shifted} - {2'b0, denominator};
 
   // restoring division, one quotient bit a cycle. The numerator comes left-aligned in steps bits, so
-  // a short division ends early; a zero denominator gives all ones
+  // a short division ends early; a zero denominator gives all ones. head starts the remainder, which
+  // skips the leading quotient bits when the caller knows them to be 0 (head below the denominator)
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       dividend <= '0;
@@ -37,7 +39,7 @@ module divider #(
       done <= 1'b0;
       if (start) begin
         dividend <= numerator;
-        remainder <= '0;
+        remainder <= {1'b0, head};
         left <= steps;
         busy <= 1'b1;
         quotient <= '0;

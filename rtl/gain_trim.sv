@@ -7,7 +7,7 @@ module gain_trim #(
   parameter int SMALLEST = 8,
   parameter int LARGEST = 51,
   parameter int INITIAL = 26,
-  parameter int STEPS = 14
+  parameter int STEPS = 6
 ) (
   input  logic                      clk,
   input  logic                      rst_n,
@@ -17,6 +17,7 @@ module gain_trim #(
   input  logic                      store,
   input  logic [NUMERATOR_BITS-1:0] quotient,
   output logic [NUMERATOR_BITS-1:0] numerator,
+  output logic [7:0]                head,
   output logic [5:0]                proportional,
   output logic [GAIN_BITS-1:0]      proportional_acquire,
   output logic [GAIN_BITS-1:0]      integral_acquire,
@@ -30,18 +31,25 @@ module gain_trim #(
   // over SPAN_CODES fine codes in a WINDOW_CYCLES window, so the step in 1/256 LSB is
   // target * 2^-20 * WINDOW_CYCLES * floor(ratio / 4) * SPAN_CODES * 256 / span
   localparam int SCALE = WINDOW_CYCLES * SPAN_CODES / 4096;
+  localparam int PRODUCT_BITS = STEPS + 8;
 
-  logic [STEPS-1:0] product;
+  logic [PRODUCT_BITS-1:0] product;
   logic [GAIN_BITS-1:0] track;
+  logic saturated;
 
-  assign product = STEPS'(target) * STEPS'(ratio >> 2) * STEPS'(SCALE) + STEPS'(span >> 1);
-  assign numerator = NUMERATOR_BITS'(product) << (NUMERATOR_BITS - STEPS);
+  // Only the low STEPS quotient bits are divided. The product's top bits start the remainder, and a
+  // quotient that would not fit takes the top step at once, which keeps the division short enough for a
+  // start from stored codes.
+  assign product = PRODUCT_BITS'(target) * PRODUCT_BITS'(ratio >> 2) * PRODUCT_BITS'(SCALE) + PRODUCT_BITS'(span >> 1);
+  assign head = product[PRODUCT_BITS-1:STEPS];
+  assign saturated = head >= span;
+  assign numerator = NUMERATOR_BITS'(product[STEPS-1:0]) << (NUMERATOR_BITS - STEPS);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       proportional <= 6'(INITIAL);
     else if (store)
-      proportional <= quotient < NUMERATOR_BITS'(SMALLEST) ? 6'(SMALLEST)
+      proportional <= saturated ? 6'(LARGEST) : quotient < NUMERATOR_BITS'(SMALLEST) ? 6'(SMALLEST)
                       : quotient > NUMERATOR_BITS'(LARGEST) ? 6'(LARGEST) : quotient[5:0];
   end
 

@@ -1,14 +1,14 @@
 module lock_detect #(
-  parameter int WINDOW = 32,
-  parameter int BALANCE = WINDOW / 4,
+  parameter int SHORTEST = 16,
   parameter int WINDOWS = 2,
   parameter int RAIL_CYCLES = 8,
   parameter int CODE_BITS = 6,
-  parameter int COUNT_BITS = 6
+  parameter int COUNT_BITS = 8
 ) (
   input  logic                  clk,
   input  logic                  rst_n,
   input  logic                  enable,
+  input  logic [1:0]            length,
   input  logic                  early,
   input  logic [CODE_BITS-1:0]  fine,
   input  logic [COUNT_BITS-1:0] fb_count,
@@ -16,25 +16,28 @@ module lock_detect #(
   output logic                  slipped
 );
 
-  localparam int POSITION_BITS = $clog2(WINDOW);
-  localparam int TALLY_BITS = $clog2(WINDOW + 1);
+  localparam int LONGEST = SHORTEST << 3;
+  localparam int POSITION_BITS = $clog2(LONGEST);
+  localparam int TALLY_BITS = $clog2(LONGEST + 1);
   localparam int RAIL_BITS = $clog2(RAIL_CYCLES + 1);
   localparam int GOOD_BITS = $clog2(WINDOWS + 1);
-  localparam logic [COUNT_BITS-1:0] ADVANCE = COUNT_BITS'(WINDOW);
 
+  logic [TALLY_BITS-1:0] window, early_count, early_total;
   logic [POSITION_BITS-1:0] position;
-  logic [TALLY_BITS-1:0] early_count, early_total;
   logic [COUNT_BITS-1:0] window_start;
   logic [RAIL_BITS-1:0] rail_count;
   logic [GOOD_BITS-1:0] good_windows;
   logic window_end, balanced, slip, railed;
-  int imbalance;
+  logic signed [TALLY_BITS+1:0] imbalance, balance;
 
-  assign window_end = position == POSITION_BITS'(WINDOW - 1);
+  // a window of 16, 32, 64 or 128 cycles, balanced when early and late decisions differ by at most a quarter of it
+  assign window = TALLY_BITS'(SHORTEST) << length;
+  assign balance = $signed({2'b0, window >> 2});
+  assign window_end = position == POSITION_BITS'(window - 1'b1);
   assign early_total = early_count + TALLY_BITS'(early);
-  assign imbalance = 2 * int'(early_total) - WINDOW;
-  assign balanced = imbalance <= BALANCE && imbalance >= -BALANCE;
-  assign slip = window_end && fb_count - window_start != ADVANCE;
+  assign imbalance = $signed({1'b0, early_total, 1'b0}) - $signed({2'b0, window});
+  assign balanced = imbalance <= balance && imbalance >= -balance;
+  assign slip = window_end && fb_count - window_start != COUNT_BITS'(window);
   assign railed = rail_count == RAIL_BITS'(RAIL_CYCLES);
   assign slipped = enable && slip;
 

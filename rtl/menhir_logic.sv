@@ -7,12 +7,14 @@ module menhir_logic #(
   parameter int LOW_CODE = 16,
   parameter int HIGH_CODE = 48,
   parameter int ALIGN_CYCLES = 2,
-  parameter int NARROW_CYCLES = 64,
+  parameter int SHORTEST_NARROW = 16,
+  parameter int NARROW_CODE = 0,
   parameter int HOP_CYCLES = 64,
-  parameter int LOCK_WINDOW = 32,
+  parameter int SHORTEST_WINDOW = 16,
+  parameter int WINDOW_CODE = 1,
   parameter int LOCK_WINDOWS = 2,
   parameter int RAIL_CYCLES = 8,
-  parameter int FEEDBACK_BITS = 6,
+  parameter int FEEDBACK_BITS = 8,
   parameter int COUNT_BITS = 13
 ) (
   input  logic       ref_clk,
@@ -38,7 +40,7 @@ module menhir_logic #(
   localparam int WIDTH = 6 + FRACTION;
   localparam int STEP_BITS = 14;
   localparam int NUMERATOR_BITS = 22;
-  localparam int GAIN_STEPS = 14;
+  localparam int GAIN_STEPS = 6;
 
   logic [1:0] reset_sync;
   logic ref_rst_n;
@@ -47,6 +49,7 @@ module menhir_logic #(
   logic [4:0] ratio_setting, stored_band;
   logic [5:0] stored_fine, fine_code, proportional;
   logic [7:0] stored_span, gain_target, span_value;
+  logic [1:0] window_setting, narrow_setting, lock_window;
   logic [STEP_BITS-1:0] step_up, step_down, up_value, down_value, learned_step;
   logic store_gain, store_band, store_fine, store_span, store_up, store_down;
   logic calibrated, hop_start, hopped, learn;
@@ -58,6 +61,7 @@ module menhir_logic #(
   logic [FEEDBACK_BITS-1:0] fb_count;
   logic [COUNT_BITS-1:0] clock_count;
   logic [NUMERATOR_BITS-1:0] gain_numerator, quotient;
+  logic [7:0] gain_head;
   logic [GAIN_BITS-1:0] proportional_acquire, integral_acquire, proportional_narrow, integral_narrow,
                         proportional_track, integral_track;
 
@@ -71,7 +75,9 @@ module menhir_logic #(
   assign ref_rst_n = reset_sync[1];
 
   regs #(
-    .STEP_BITS(STEP_BITS)
+    .STEP_BITS(STEP_BITS),
+    .WINDOW(WINDOW_CODE),
+    .NARROW(NARROW_CODE)
   ) regs (
     .clk(ref_clk),
     .rst_n(ref_rst_n),
@@ -106,7 +112,9 @@ module menhir_logic #(
     .span(stored_span),
     .gain(gain_target),
     .step_up(step_up),
-    .step_down(step_down)
+    .step_down(step_down),
+    .lock_window(window_setting),
+    .narrow_length(narrow_setting)
   );
 
   sequencer #(
@@ -120,9 +128,11 @@ module menhir_logic #(
     .LOW_CODE(LOW_CODE),
     .HIGH_CODE(HIGH_CODE),
     .ALIGN_CYCLES(ALIGN_CYCLES),
-    .NARROW_CYCLES(NARROW_CYCLES),
+    .SHORTEST_NARROW(SHORTEST_NARROW),
     .HOP_CYCLES(HOP_CYCLES),
-    .GAIN_STEPS(GAIN_STEPS)
+    .GAIN_STEPS(GAIN_STEPS),
+    .INITIAL_WINDOW(WINDOW_CODE),
+    .INITIAL_NARROW(NARROW_CODE)
   ) sequencer (
     .clk(ref_clk),
     .rst_n(ref_rst_n),
@@ -134,6 +144,8 @@ module menhir_logic #(
     .stored_band(stored_band),
     .stored_fine(stored_fine),
     .stored_span(stored_span),
+    .window_setting(window_setting),
+    .narrow_setting(narrow_setting),
     .count(clock_count),
     .locked(locked),
     .slipped(slipped),
@@ -142,9 +154,11 @@ module menhir_logic #(
     .holding(holding),
     .learned_step(learned_step),
     .gain_numerator(gain_numerator),
+    .gain_head(gain_head),
     .band(band),
     .fine_code(fine_code),
     .ratio(ratio),
+    .lock_window(lock_window),
     .mmd_rst(mmd_rst),
     .loop_closed(loop_closed),
     .gear(gear),
@@ -181,6 +195,7 @@ module menhir_logic #(
     .store(store_gain),
     .quotient(quotient),
     .numerator(gain_numerator),
+    .head(gain_head),
     .proportional(proportional),
     .proportional_acquire(proportional_acquire),
     .integral_acquire(integral_acquire),
@@ -266,7 +281,7 @@ module menhir_logic #(
 
   // lock windows start once the closing slew is over, so that its run of one sign cannot spoil the first window
   lock_detect #(
-    .WINDOW(LOCK_WINDOW),
+    .SHORTEST(SHORTEST_WINDOW),
     .WINDOWS(LOCK_WINDOWS),
     .RAIL_CYCLES(RAIL_CYCLES),
     .COUNT_BITS(FEEDBACK_BITS)
@@ -274,6 +289,7 @@ module menhir_logic #(
     .clk(ref_clk),
     .rst_n(ref_rst_n),
     .enable(loop_closed && slewed),
+    .length(lock_window),
     .early(early),
     .fine(fine),
     .fb_count(fb_count),

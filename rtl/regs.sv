@@ -5,7 +5,9 @@ module regs #(
   parameter int FINE = 32,
   parameter int SPAN = 120,
   parameter int GAIN = 96,
-  parameter int STEP = 88
+  parameter int STEP = 88,
+  parameter int WINDOW = 1,
+  parameter int NARROW = 0
 ) (
   input  logic                 clk,
   input  logic                 rst_n,
@@ -42,12 +44,14 @@ module regs #(
   output logic [7:0]           span,
   output logic [7:0]           gain,
   output logic [STEP_BITS-1:0] step_up,
-  output logic [STEP_BITS-1:0] step_down
+  output logic [STEP_BITS-1:0] step_down,
+  output logic [1:0]           lock_window,
+  output logic [1:0]           narrow_length
 );
 
   localparam logic [3:0] CONTROL = 4'd0, RATIO_ADDRESS = 4'd1, BAND_ADDRESS = 4'd2, FINE_ADDRESS = 4'd3,
                          SPAN_ADDRESS = 4'd4, GAIN_ADDRESS = 4'd5, UP_ADDRESS = 4'd6, DOWN_ADDRESS = 4'd7,
-                         STATUS = 4'd8, PROPORTIONAL_ADDRESS = 4'd9;
+                         STATUS = 4'd8, PROPORTIONAL_ADDRESS = 4'd9, TIMING_ADDRESS = 4'd10;
   localparam int STEP_SHIFT = STEP_BITS - 8;
 
   logic [3:0] hops;
@@ -71,6 +75,8 @@ module regs #(
       gain <= 8'(GAIN);
       step_up <= STEP_BITS'(STEP) << STEP_SHIFT;
       step_down <= STEP_BITS'(STEP) << STEP_SHIFT;
+      lock_window <= 2'(WINDOW);
+      narrow_length <= 2'(NARROW);
       hops <= '0;
     end else begin
       restart <= write && address == CONTROL && data[0];
@@ -81,6 +87,8 @@ module regs #(
         ratio <= data[4:0];
       if (write && address == GAIN_ADDRESS)
         gain <= data;
+      if (write && address == TIMING_ADDRESS)
+        {narrow_length, lock_window} <= data[3:0];
 
       if (write && address == BAND_ADDRESS)
         band <= data[4:0];
@@ -126,6 +134,7 @@ module regs #(
       DOWN_ADDRESS:         read_data = down_quarters;
       STATUS:               read_data = {hops, failed, calibrated, tracking, locked};
       PROPORTIONAL_ADDRESS: read_data = {2'b0, proportional};
+      TIMING_ADDRESS:       read_data = {4'b0, narrow_length, lock_window};
       default:              read_data = '0;
     endcase
   end

@@ -8,15 +8,17 @@ module sequencer #(
   parameter int SEARCH_CYCLES = 256,
   parameter int COUNT_CYCLES = 1024,
   parameter int ALIGN_CYCLES = 2,
-  parameter int NARROW_CYCLES = 64,
+  parameter int SHORTEST_NARROW = 16,
   parameter int HOP_CYCLES = 64,
   parameter int LOW_CODE = 16,
   parameter int HIGH_CODE = 48,
   parameter int MIDDLE_CODE = 32,
   parameter int SMALLEST_SPAN = 12,
-  parameter int GAIN_STEPS = 14,
+  parameter int GAIN_STEPS = 6,
   parameter int INITIAL_BAND = 16,
-  parameter int INITIAL_RATIO = 16
+  parameter int INITIAL_RATIO = 16,
+  parameter int INITIAL_WINDOW = 1,
+  parameter int INITIAL_NARROW = 0
 ) (
   input  logic                      clk,
   input  logic                      rst_n,
@@ -29,6 +31,8 @@ module sequencer #(
   input  logic [BAND_BITS-1:0]      stored_band,
   input  logic [5:0]                stored_fine,
   input  logic [7:0]                stored_span,
+  input  logic [1:0]                window_setting,
+  input  logic [1:0]                narrow_setting,
 
   input  logic [COUNT_BITS-1:0]     count,
   input  logic                      locked,
@@ -38,10 +42,12 @@ module sequencer #(
   input  logic                      holding,
   input  logic [STEP_BITS-1:0]      learned_step,
   input  logic [NUMERATOR_BITS-1:0] gain_numerator,
+  input  logic [7:0]                gain_head,
 
   output logic [BAND_BITS-1:0]      band,
   output logic [5:0]                fine_code,
   output logic [4:0]                ratio,
+  output logic [1:0]                lock_window,
   output logic                      mmd_rst,
   output logic                      loop_closed,
   output logic [1:0]                gear,
@@ -73,13 +79,14 @@ module sequencer #(
 
   localparam logic [BAND_BITS-1:0] TOP = '1;
   localparam logic [BAND_BITS-1:0] FIRST_TRIAL = BAND_BITS'(1) << (BAND_BITS - 1);
-  localparam int WAIT_BITS = $clog2(HOP_CYCLES + NARROW_CYCLES + SETTLE_CYCLES + ALIGN_CYCLES + 1);
+  localparam int WAIT_BITS = $clog2(HOP_CYCLES + (SHORTEST_NARROW << 3) + SETTLE_CYCLES + ALIGN_CYCLES + 1);
   localparam int STEP_STEPS = NUMERATOR_BITS;
   localparam int PRESET_STEPS = COUNT_BITS + $clog2(HIGH_CODE - LOW_CODE) + 1;
 
   state_t state, state_next;
   job_t job;
-  logic [WAIT_BITS-1:0] wait_count;
+  logic [WAIT_BITS-1:0] wait_count, narrow_cycles;
+  logic [1:0] narrow_length;
   logic [BAND_BITS-1:0] home;
   logic [COUNT_BITS-1:0] low_count, up_count, down_count, middle_count, short_target, long_target;
   logic up_counted, down_counted, middle_counted, gain_ready, searched, hop_pending, hop_direction, learning;
@@ -103,6 +110,7 @@ module sequencer #(
 
   assign short_target = COUNT_BITS'(SEARCH_CYCLES) * COUNT_BITS'(ratio[4:2]);
   assign long_target = COUNT_BITS'(COUNT_CYCLES) * COUNT_BITS'(ratio[4:2]);
+  assign narrow_cycles = WAIT_BITS'(SHORTEST_NARROW) << narrow_length;
 
   count_window #(
     .COUNT_BITS(COUNT_BITS),
@@ -113,6 +121,7 @@ module sequencer #(
     .clk(clk),
     .rst_n(rst_n),
     .start(window_start),
+    .cancel(restart),
     .long(window_long),
     .count(count),
     .done(window_done),
@@ -193,6 +202,7 @@ module sequencer #(
     .numerator(numerator),
     .steps(divide_steps),
     .denominator(stored_span),
+    .head(job == GAIN ? gain_head : 8'd0),
     .busy(divide_busy),
     .done(divide_done),
     .quotient(quotient)
@@ -294,7 +304,7 @@ module sequencer #(
             state_next = MIDDLE;
           else
             state_next = ACQUIRE;
-        end else if (state == NARROW && wait_count == WAIT_BITS'(NARROW_CYCLES - 1)) begin
+        end else if (state == NARROW && wait_count == narrow_cycles - 1'b1) begin
           state_next = TRACK;
         end else if (state == TRACK && hop) begin
           state_next = HOP;
@@ -390,6 +400,8 @@ module sequencer #(
       fine_code <= 6'(MIDDLE_CODE);
       home <= BAND_BITS'(INITIAL_BAND);
       ratio <= 5'(INITIAL_RATIO);
+      lock_window <= 2'(INITIAL_WINDOW);
+      narrow_length <= 2'(INITIAL_NARROW);
       mmd_rst <= 1'b1;
       loop_closed <= 1'b0;
       gear <= 2'd0;
@@ -420,6 +432,8 @@ module sequencer #(
 
       if (state_next == SETTLE) begin
         ratio <= ratio_setting;
+        lock_window <= window_setting;
+        narrow_length <= narrow_setting;
         band <= stored_band;
         home <= stored_band;
         fine_code <= stored_fine;

@@ -226,6 +226,31 @@ def test_stored_start_writes_codes_then_restarts():
     assert len(logicport.write_sources(writes, port_nodes(), VDD, PERIOD, EDGE)) == len(logicport.WRITE_PORT)
 
 
+def test_timing_register_packs_both_lengths():
+    assert logicport.timing() == 0x01
+    assert logicport.timing(16, 16) == 0x00
+    assert logicport.timing(64, 16) == 0x02 and logicport.timing(16, 64) == 0x08
+    assert logicport.timing(128, 32) == 0x07 and logicport.timing(32, 128) == 0x0d
+
+
+def test_stored_start_writes_timing_only_away_from_reset():
+    short = logicport.stored_start(10e-9, PERIOD, 17, 44, span=120, lock_window=16, narrowing=16)
+    assert [write[1:] for write in short] == [(logicport.BAND, 17), (logicport.FINE, 44), (logicport.SPAN, 120),
+                                              (logicport.TIMING, 0x00), (logicport.CONTROL, 0x1f)]
+    long = logicport.stored_start(10e-9, PERIOD, 17, 44, lock_window=128)
+    assert [write[1:] for write in long][-2:] == [(logicport.TIMING, 0x03), (logicport.CONTROL, 0x1f)]
+    reset = logicport.stored_start(10e-9, PERIOD, 17, 44, lock_window=32, narrowing=16)
+    assert logicport.TIMING not in [write[1] for write in reset]
+
+
+@pytest.mark.parametrize("lengths", [(24, 16), (16, 256), (0, 16), (True, 16), (16, 16.0), ("32", 16), (None, 16)])
+def test_garbled_timing_fails(lengths):
+    with pytest.raises(ValueError):
+        logicport.timing(*lengths)
+    with pytest.raises(ValueError):
+        logicport.stored_start(10e-9, PERIOD, 17, 44, lock_window=lengths[0], narrowing=lengths[1])
+
+
 @pytest.mark.parametrize("arguments", [
     (10e-9, PERIOD, 32, 44),
     (10e-9, PERIOD, -1, 44),
@@ -288,6 +313,7 @@ def test_wrapper_in_ngspice(tmp_path):
     released = next(cycle for cycle in range(restarted, len(states)) if not states[cycle]["mmd_rst"])
     assert restarted == 30 + len(writes)
     assert states[restarted]["band"] == 17 and states[restarted]["ratio"] == 18 and states[restarted + 2]["fine"] == 44
-    assert released - restarted <= 20
-    assert not states[released + 1]["loop_closed"] and states[released + 2]["loop_closed"]
-    assert states[released + 2]["band"] == 17 and states[released + 2]["fine"] == 44
+    assert released - restarted == logicport.RELEASE_CYCLES - 1
+    closed = released + logicport.CLOSE_CYCLES
+    assert not states[closed - 1]["loop_closed"] and states[closed]["loop_closed"]
+    assert states[closed]["band"] == 17 and states[closed]["fine"] == 44

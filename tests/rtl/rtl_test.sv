@@ -12,7 +12,8 @@ module rtl_test;
 
   // register map
   localparam logic [3:0] CONTROL = 4'd0, RATIO = 4'd1, BAND = 4'd2, FINE = 4'd3, SPAN = 4'd4, GAIN = 4'd5,
-                         STEP_UP = 4'd6, STEP_DOWN = 4'd7, STATUS = 4'd8, PROPORTIONAL = 4'd9;
+                         STEP_UP = 4'd6, STEP_DOWN = 4'd7, STATUS = 4'd8, PROPORTIONAL = 4'd9,
+                         TIMING = 4'd10;
   localparam logic [7:0] RESTART = 8'h01, HOP_ENABLE = 8'h02, SKIP_SEARCH = 8'h04, SKIP_SPAN = 8'h08,
                          SKIP_PRESET = 8'h10;
   localparam logic [7:0] LOCKED = 8'h01, TRACKING = 8'h02, CALIBRATED = 8'h04, FAILED = 8'h08;
@@ -71,6 +72,7 @@ module rtl_test;
   end
 
   dco_model dco (
+    .ref_clk(ref_clk),
     .band(band),
     .fine(fine),
     .ratio(ratio),
@@ -382,21 +384,25 @@ module rtl_test;
     check(!loop_closed, $sformatf("%s: loop closed", name));
   endtask
 
-  task automatic locked_typical(input string name);
+  task automatic locked_typical(input string name, input int window_code = 1);
     int closure, taken;
     dco_typical();
     reset_logic();
+    if (window_code != 1) begin
+      write_register(TIMING, 8'(window_code));
+      write_register(CONTROL, HOP_ENABLE | RESTART);
+    end
     wait_closed(name, 8000, closure);
     wait_lock(name, 1000, taken);
     repeat (200) @(posedge ref_clk);
   endtask
 
   // a dco stuck 90 MHz away beats against the reference, and must never read as lock
-  task automatic offset_90(input real mhz);
+  task automatic offset_90(input real mhz, input int window_code);
     string name;
     int cycle;
-    name = $sformatf("dco stuck at %0.0f MHz", mhz);
-    locked_typical(name);
+    name = $sformatf("dco stuck at %0.0f MHz, %0d-cycle lock windows", mhz, 16 << window_code);
+    locked_typical(name, window_code);
     dco.frozen_mhz = mhz;
     dco.frozen = 1'b1;
     for (cycle = 0; cycle < 1000 && locked; cycle++)
@@ -520,33 +526,78 @@ module rtl_test;
   endtask
 
   // stored codes skip every count, which is how a short transistor run starts
-  task automatic stored_codes();
-    string name = "start from stored codes";
-    int start, release_cycle, close_cycle, taken, counted;
+  task automatic stored_codes(input int window_code, input int narrow_code);
+    string name;
+    int start, release_cycle, close_cycle, lock_cycle, track_cycle, counted, window, narrow;
+    real release_time;
+    window = 16 << window_code;
+    narrow = 16 << narrow_code;
+    name = $sformatf("start from stored codes, %0d-cycle lock windows, %0d-cycle narrowing gear", window, narrow);
     dco_typical();
     reset_logic();
     repeat (4) @(negedge ref_clk);
     write_register(BAND, 8'd17);
     write_register(FINE, 8'd44);
     write_register(SPAN, 8'd120);
+    if (window_code != 1 || narrow_code != 0)
+      write_register(TIMING, 8'(narrow_code << 2 | window_code));
     counted = windows;
     write_register(CONTROL, HOP_ENABLE | SKIP_SEARCH | SKIP_SPAN | SKIP_PRESET | RESTART);
     start = ref_cycles;
+    for (int cycle = 0; cycle < 100 && !mmd_rst; cycle++)
+      @(negedge ref_clk);
     for (int cycle = 0; cycle < 100 && mmd_rst; cycle++)
       @(negedge ref_clk);
     release_cycle = ref_cycles;
+    release_time = last_ref_rise;
     check(band == 5'd17 && fine == 6'd44, $sformatf("%s: band %0d fine %0d at release", name, band, fine));
+    check(release_time - last_band_change >= 30.0, $sformatf("%s: release %0.1f ns after the band change", name,
+                                                              release_time - last_band_change));
     for (int cycle = 0; cycle < 100 && !loop_closed; cycle++)
       @(negedge ref_clk);
     close_cycle = ref_cycles;
-    $display("%s: release %0d and closure %0d cycles after the restart write", name, release_cycle - start, close_cycle - start);
-    check(release_cycle - start <= 20, $sformatf("%s: release %0d cycles after restart", name, release_cycle - start));
+    for (int cycle = 0; cycle < 1000 && !locked; cycle++)
+      @(negedge ref_clk);
+    lock_cycle = ref_cycles;
+    for (int cycle = 0; cycle < 1000 && !tracking; cycle++)
+      @(negedge ref_clk);
+    track_cycle = ref_cycles;
+    $display("%s: release %0d, closure %0d, lock %0d and tracking %0d cycles after the restart write", name,
+             release_cycle - start, close_cycle - start, lock_cycle - start, track_cycle - start);
+    check(release_cycle - start == 10, $sformatf("%s: release %0d cycles after restart", name, release_cycle - start));
     check(close_cycle - release_cycle == 2, $sformatf("%s: closure %0d cycles after release", name, close_cycle - release_cycle));
+    check(wrapper.menhir_logic.lock_detect.window == window && lock_cycle - close_cycle >= 2 * window,
+          $sformatf("%s: lock %0d cycles after closure", name, lock_cycle - close_cycle));
+    check(track_cycle - lock_cycle == narrow + 1, $sformatf("%s: tracking %0d cycles after lock", name, track_cycle - lock_cycle));
     check(windows == counted, $sformatf("%s: %0d count windows", name, windows - counted));
-    wait_lock(name, 1000, taken);
-    $display("%s: tracking %0d cycles after closure", name, taken);
     repeat (200) @(posedge ref_clk);
     hold_lock(name, 1000, 0.05);
+  endtask
+
+  // the feedback's largest distance from the reference over the cycles after the shift to tracking
+  task automatic narrowing_wander(input int narrow_code, input bit stored);
+    string name;
+    int closure, taken;
+    name = $sformatf("wander after a %0d-cycle narrowing gear, %s", 16 << narrow_code,
+                     stored ? "start from stored codes" : "cold start");
+    dco_typical();
+    reset_logic();
+    repeat (4) @(negedge ref_clk);
+    if (narrow_code != 0)
+      write_register(TIMING, 8'(narrow_code << 2 | 1));
+    if (stored) begin
+      write_register(BAND, 8'd17);
+      write_register(FINE, 8'd44);
+      write_register(CONTROL, HOP_ENABLE | SKIP_SEARCH | SKIP_SPAN | SKIP_PRESET | RESTART);
+    end else
+      write_register(CONTROL, HOP_ENABLE | RESTART);
+    wait_closed(name, 8000, closure);
+    for (taken = 0; taken < 2000 && !tracking; taken++)
+      @(posedge ref_clk);
+    worst_phase = 0.0;
+    repeat (1000) @(posedge ref_clk);
+    $display("%s: feedback within %0.1f ps of the reference over 1000 cycles from the shift", name, worst_phase * 1e3);
+    check(worst_phase < 0.02, $sformatf("%s: feedback %0.1f ps from the reference", name, worst_phase * 1e3));
   endtask
 
   // one-sided signs run the code to a rail and never lock. The dco is held on the reference so that
@@ -604,8 +655,10 @@ module rtl_test;
       no_fine_step();
     end
     if (selected("offset")) begin
-      offset_90(4090.0);
-      offset_90(3910.0);
+      offset_90(4090.0, 1);
+      offset_90(3910.0, 1);
+      offset_90(4090.0, 0);
+      offset_90(3910.0, 0);
     end
     if (selected("slip"))
       slip_relock();
@@ -615,8 +668,18 @@ module rtl_test;
     end
     if (selected("reset"))
       reset_in_tracking();
-    if (selected("stored"))
-      stored_codes();
+    if (selected("stored")) begin
+      stored_codes(1, 0);
+      stored_codes(0, 0);
+      stored_codes(2, 2);
+      stored_codes(3, 3);
+    end
+    if (selected("narrowing")) begin
+      narrowing_wander(0, 1'b0);
+      narrowing_wander(0, 1'b1);
+      narrowing_wander(2, 1'b0);
+      narrowing_wander(2, 1'b1);
+    end
     if (selected("signs")) begin
       one_sided(ALWAYS_EARLY, 0);
       one_sided(ALWAYS_LATE, 63);

@@ -166,7 +166,7 @@ module unit_test;
   logic divide_start = 1'b0, divide_busy, divide_done;
   logic [21:0] divide_numerator = '0, divide_quotient;
   logic [4:0] divide_steps = 5'd22;
-  logic [7:0] divide_denominator = '0;
+  logic [7:0] divide_denominator = '0, divide_head = '0;
 
   divider division (
     .clk(clk),
@@ -175,17 +175,19 @@ module unit_test;
     .numerator(divide_numerator),
     .steps(divide_steps),
     .denominator(divide_denominator),
+    .head(divide_head),
     .busy(divide_busy),
     .done(divide_done),
     .quotient(divide_quotient)
   );
 
-  task automatic test_divide(input int numerator, input int denominator, input int steps);
+  task automatic test_divide(input int numerator, input int denominator, input int steps, input int head = 0);
     int cycles = 0;
-    int expected;
+    longint expected;
     @(negedge clk);
     divide_numerator = 22'(numerator << (22 - steps));
     divide_denominator = 8'(denominator);
+    divide_head = 8'(head);
     divide_steps = 5'(steps);
     divide_start = 1'b1;
     @(negedge clk);
@@ -194,13 +196,14 @@ module unit_test;
       @(negedge clk);
       cycles++;
     end
-    expected = denominator == 0 ? (1 << steps) - 1 : numerator / denominator;
+    expected = denominator == 0 ? (1 << steps) - 1 : ((longint'(head) << steps) + numerator) / denominator;
     check(divide_done && cycles == steps, $sformatf("division of %0d took %0d cycles", numerator, cycles + 1));
-    check(divide_quotient == 22'(expected), $sformatf("%0d / %0d gives %0d, not %0d", numerator, denominator, divide_quotient, expected));
+    check(divide_quotient == 22'(expected), $sformatf("(%0d << %0d) + %0d over %0d gives %0d, not %0d", head, steps,
+                                                      numerator, denominator, divide_quotient, expected));
   endtask
 
   // count window
-  logic window_start = 1'b0, window_long = 1'b0, window_done;
+  logic window_start = 1'b0, window_cancel = 1'b0, window_long = 1'b0, window_done;
   logic [12:0] window_count = '0, window_result;
   int window_rate = 3;
 
@@ -208,6 +211,7 @@ module unit_test;
     .clk(clk),
     .rst_n(rst_n),
     .start(window_start),
+    .cancel(window_cancel),
     .long(window_long),
     .count(window_count),
     .done(window_done),
@@ -236,6 +240,25 @@ module unit_test;
     end
     expected = rate * (long ? 1024 : 256);
     check(window_result == 13'(expected), $sformatf("window counted %0d, not %0d", window_result, expected));
+  endtask
+
+  // a cancel in the settling wait or in the count ends the window with no result
+  task automatic test_window_cancel(input int wait_cycles);
+    int dones = 0;
+    @(negedge clk);
+    window_long = 1'b0;
+    window_start = 1'b1;
+    @(negedge clk);
+    window_start = 1'b0;
+    repeat (wait_cycles) @(negedge clk);
+    window_cancel = 1'b1;
+    @(negedge clk);
+    window_cancel = 1'b0;
+    repeat (300) begin
+      @(negedge clk);
+      dones += window_done;
+    end
+    check(dones == 0 && !window.counting, $sformatf("window cancelled after %0d cycles still counts", wait_cycles));
   endtask
 
   // band search over a table of counts, which rises by 20 a band from 100 at band 0
@@ -312,6 +335,7 @@ module unit_test;
   logic [4:0] trim_ratio = 5'd16;
   logic trim_store = 1'b0;
   logic [21:0] trim_numerator;
+  logic [7:0] trim_head;
   logic [5:0] trim_step;
   logic [12:0] gains[6];
   int trim_quotient;
@@ -325,6 +349,7 @@ module unit_test;
     .store(trim_store),
     .quotient(22'(trim_quotient)),
     .numerator(trim_numerator),
+    .head(trim_head),
     .proportional(trim_step),
     .proportional_acquire(gains[0]),
     .integral_acquire(gains[1]),
@@ -335,12 +360,19 @@ module unit_test;
   );
 
   task automatic test_trim(input int target, input int ratio, input int span, input int step);
+    int product;
     @(negedge clk);
     trim_target = 8'(target);
     trim_ratio = 5'(ratio);
     trim_span = 8'(span);
     #0.1;
-    trim_quotient = (trim_numerator >> 8) / span;
+    product = target * (ratio / 4) * 8 + span / 2;
+    check(trim_head == 8'(product >> 6) && trim_numerator == 22'((product & 63) << 16),
+          $sformatf("gain %0d at ratio %0d and span %0d divides head %0d and %0d", target, ratio, span, trim_head,
+                    trim_numerator >> 16));
+
+    // the divider's quotient means nothing when the head is not below the span
+    trim_quotient = trim_head >= span ? 0 : ((trim_head << 6) + (trim_numerator >> 16)) / span;
     trim_store = 1'b1;
     @(negedge clk);
     trim_store = 1'b0;
@@ -415,6 +447,7 @@ module unit_test;
   logic [5:0] reg_fine;
   logic [7:0] reg_span, reg_gain;
   logic [13:0] reg_step_up, reg_step_down;
+  logic [1:0] reg_lock_window, reg_narrow;
 
   regs registers (
     .clk(clk),
@@ -450,7 +483,9 @@ module unit_test;
     .span(reg_span),
     .gain(reg_gain),
     .step_up(reg_step_up),
-    .step_down(reg_step_down)
+    .step_down(reg_step_down),
+    .lock_window(reg_lock_window),
+    .narrow_length(reg_narrow)
   );
 
   task automatic read_now(input logic [3:0] address, output logic [7:0] data);
@@ -471,7 +506,7 @@ module unit_test;
   task automatic test_registers();
     logic [7:0] value;
     logic [7:0] expected[16] = '{8'h02, 8'd16, 8'd16, 8'd32, 8'd120, 8'd96, 8'd88, 8'd88, 8'h05, 8'd26,
-                                 8'd0, 8'd0, 8'd0, 8'd0, 8'd0, 8'd0};
+                                 8'h01, 8'd0, 8'd0, 8'd0, 8'd0, 8'd0};
     for (int address = 0; address < 16; address++) begin
       read_now(4'(address), value);
       check(value == expected[address], $sformatf("register %0d reads %02h after reset", address, value));
@@ -516,6 +551,13 @@ module unit_test;
     check(reg_step_down == 14'(90 << 6), "band step write");
     write_now(4'd1, 8'd12);
     check(reg_ratio == 5'd12, "ratio write");
+    check(reg_lock_window == 2'd1 && reg_narrow == 2'd0, "timing reset values");
+    write_now(4'd10, 8'hf6);
+    read_now(4'd10, value);
+    check(reg_lock_window == 2'd2 && reg_narrow == 2'd1 && value == 8'h06, $sformatf("timing write reads %02h", value));
+    write_now(4'd10, 8'h09);
+    read_now(4'd10, value);
+    check(reg_lock_window == 2'd1 && reg_narrow == 2'd2 && value == 8'h09, $sformatf("timing write reads %02h", value));
     write_now(4'd8, 8'hff);
     read_now(4'd8, value);
     check(value == 8'h05, "status written");
@@ -565,15 +607,18 @@ module unit_test;
     fast_run = 1'b0;
   endtask
 
-  // lock detector: a window with one feedback edge too many is a slip
-  logic lock_enable = 1'b0, lock_early = 1'b0, lock_locked, lock_slipped;
-  logic [5:0] lock_count = '0;
+  // lock detector: windows of each length, balance limits of a quarter window, and a slip of one feedback edge
+  logic lock_enable = 1'b0, lock_early, lock_locked, lock_slipped;
+  logic [1:0] lock_length = 2'd1;
+  logic [7:0] lock_count = '0;
   int lock_extra = 0;
+  int lock_earlies = 0;
 
   lock_detect detector (
     .clk(clk),
     .rst_n(rst_n),
     .enable(lock_enable),
+    .length(lock_length),
     .early(lock_early),
     .fine(6'd30),
     .fb_count(lock_count),
@@ -581,29 +626,41 @@ module unit_test;
     .slipped(lock_slipped)
   );
 
-  always @(posedge clk) begin
-    lock_count <= lock_count + 6'(1 + lock_extra);
-    lock_early <= ~lock_early;
-  end
+  assign lock_early = int'(detector.position) < lock_earlies;
 
-  task automatic test_lock();
-    int slips = 0;
+  always @(posedge clk)
+    lock_count <= lock_count + 8'(1 + lock_extra);
+
+  task automatic test_lock(input int length, input int earlies, input bit balanced);
+    int window, cycles, slips;
+    window = 16 << length;
     @(negedge clk);
+    lock_length = 2'(length);
+    lock_earlies = earlies;
     lock_enable = 1'b1;
-    repeat (70) begin
+    cycles = 0;
+    slips = 0;
+    while (!lock_locked && cycles < 5 * window) begin
       @(negedge clk);
+      cycles++;
       slips += lock_slipped;
     end
-    check(lock_locked && slips == 0, "balanced signs without a slip did not lock");
-    @(negedge clk);
-    lock_extra = 1;
-    @(negedge clk);
-    lock_extra = 0;
-    repeat (40) begin
+    if (balanced)
+      check(lock_locked && cycles == 2 * window && slips == 0,
+            $sformatf("%0d early of %0d: lock after %0d cycles, %0d slips", earlies, window, cycles, slips));
+    else
+      check(!lock_locked && slips == 0, $sformatf("%0d early of %0d: lock after %0d cycles", earlies, window, cycles));
+    if (balanced) begin
+      repeat (window / 2) @(negedge clk);
+      lock_extra = 1;
       @(negedge clk);
-      slips += lock_slipped;
+      lock_extra = 0;
+      repeat (window) begin
+        @(negedge clk);
+        slips += lock_slipped;
+      end
+      check(!lock_locked && slips == 1, $sformatf("an extra feedback edge in a window of %0d gave %0d slips", window, slips));
     end
-    check(!lock_locked && slips == 1, $sformatf("an extra feedback edge gave %0d slips", slips));
     lock_enable = 1'b0;
   endtask
 
@@ -632,10 +689,15 @@ module unit_test;
     test_divide(96 * 4 * 8 + 60, 120, 14);
     test_divide(5, 9, 19);
     test_divide(77, 0, 14);
+    test_divide(63, 120, 6, 119);
+    test_divide(0, 120, 6, 48);
+    test_divide(17, 7, 6, 3);
 
     test_window(1'b0, 3);
     test_window(1'b1, 4);
     test_window(1'b1, 1);
+    test_window_cancel(5);
+    test_window_cancel(40);
 
     for (int band = 0; band < 32; band++)
       search_table[band] = 100 + 20 * band;
@@ -672,7 +734,12 @@ module unit_test;
 
     test_registers();
     test_gray();
-    test_lock();
+    for (int length = 0; length < 4; length++) begin
+      test_lock(length, (8 << length) + (2 << length), 1'b1);
+      test_lock(length, (8 << length) - (2 << length), 1'b1);
+      test_lock(length, (8 << length) + (2 << length) + 1, 1'b0);
+      test_lock(length, (8 << length) - (2 << length) - 1, 1'b0);
+    end
 
     if (errors != 0)
       $fatal(1, "unit_test: %0d checks FAILED", errors);

@@ -1,0 +1,665 @@
+`timescale 1ns / 1fs
+
+module logic_bench;
+
+  localparam real REF_PERIOD = 4.0;
+  localparam int TOP_BAND = 31;
+  localparam int LOW_CODE = 16;
+  localparam int HIGH_CODE = 48;
+  localparam int SPAN_CODES = HIGH_CODE - LOW_CODE;
+  localparam int COUNT_CYCLES = 1024;
+  localparam real DRIFT_PER_DEGREE = -0.0009;
+
+  // register map
+  localparam logic [3:0] CONTROL = 4'd0, RATIO = 4'd1, BAND = 4'd2, FINE = 4'd3, SPAN = 4'd4, GAIN = 4'd5,
+                         STEP_UP = 4'd6, STEP_DOWN = 4'd7, STATUS = 4'd8, PROPORTIONAL = 4'd9, TIMING = 4'd10;
+  localparam logic [7:0] RESTART = 8'h01, HOP_ENABLE = 8'h02;
+  localparam logic [7:0] CALIBRATED = 8'h04, FAILED = 8'h08;
+
+  string corner = "";
+  string cases = "";
+  string current = "";
+  int checks = 0;
+  int failures = 0;
+
+  logic ref_clk = 1'b0;
+  logic rst_n;
+  logic early = 1'b0;
+  logic reg_write = 1'b0;
+  logic [3:0] reg_addr = '0;
+  logic [7:0] reg_wdata = '0;
+  logic fb_clk, count_clk;
+  logic [20:0] dout;
+
+  logic [4:0] band, ratio;
+  logic [5:0] fine;
+  logic mmd_rst, locked, tracking, loop_closed, cal_fail;
+  logic [7:0] reg_rdata;
+
+  assign band = dout[4:0];
+  assign fine = dout[10:5];
+  assign ratio = dout[15:11];
+  assign mmd_rst = dout[16];
+  assign locked = dout[17];
+  assign tracking = dout[18];
+  assign loop_closed = dout[19];
+  assign cal_fail = dout[20];
+  assign reg_rdata = wrapper.menhir_logic.reg_rdata;
+
+  int ref_cycles = 0;
+  real last_ref_rise = 0.0;
+  real clock_to_q = 0.0;
+  real detector_offset = 0.0;
+  real temperature = 25.0;
+
+  task automatic check(input bit condition, input string message);
+    checks++;
+    if (!condition) begin
+      failures++;
+      $display("FAIL %s at %s, %0.0f ns: %s", current, corner, $realtime, message);
+    end
+  endtask
+
+  function automatic bit known();
+    return (^{dout, reg_rdata}) !== 1'bx;
+  endfunction
+
+  always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
+
+  always @(posedge ref_clk) begin
+    ref_cycles++;
+    last_ref_rise = $realtime;
+  end
+
+  dco_model dco (
+    .ref_clk(ref_clk),
+    .band(band),
+    .fine(fine),
+    .ratio(ratio),
+    .mmd_rst(mmd_rst),
+    .fb_clk(fb_clk),
+    .count_clk(count_clk)
+  );
+
+  menhir_cosim wrapper (
+    .din({reg_wdata, reg_addr, reg_write, count_clk, early, rst_n, fb_clk, ref_clk}),
+    .dout(dout)
+  );
+
+  // The detector samples the feedback level where the reference edge leaves its replica flop, moved by the
+  // fitted offset, and its decision flop presents the sign half a cycle later.
+  logic sampled = 1'b0;
+
+  always @(posedge ref_clk) begin
+    #(clock_to_q + detector_offset);
+    sampled = $realtime - dco.last_fb_rise < REF_PERIOD / 2;
+  end
+
+  always @(negedge ref_clk)
+    early = sampled;
+
+  // feedback phase against the reference as the detector sees it, worst over a stretch
+  real worst_phase = 0.0;
+
+  always @(posedge fb_clk) begin : phase_watch
+    real error;
+    error = $realtime - detector_offset - clock_to_q - REF_PERIOD / 2;
+    error = error - REF_PERIOD * $floor(error / REF_PERIOD + 0.5);
+    if (error < 0)
+      error = -error;
+    if (error > worst_phase)
+      worst_phase = error;
+  end
+
+  // no unknown output once out of reset
+  int unknown_cycles = 0;
+
+  always @(posedge ref_clk) begin
+    #0.5;
+    if (rst_n === 1'b1 && !known())
+      unknown_cycles++;
+  end
+
+  // divider releases, count windows, and the settling wait ahead of every count window
+  int releases = 0;
+  int windows = 0;
+  real last_band_change = 0.0, last_fine_change = 0.0;
+  logic counted_before = 1'b0;
+
+  always @(negedge mmd_rst)
+    if (rst_n === 1'b1) begin
+      releases++;
+      check($realtime == last_ref_rise, "mmd_rst released away from a reference edge");
+    end
+
+  always @(band) last_band_change = $realtime;
+  always @(fine) last_fine_change = $realtime;
+
+  always @(posedge ref_clk) begin
+    #0.001;
+    if (rst_n === 1'b1 && wrapper.menhir_logic.sequencer.count_window.counting && !counted_before) begin
+      windows++;
+      check($realtime - 1.5 * REF_PERIOD - last_band_change >= 16 * REF_PERIOD - 0.01,
+            $sformatf("count window opened %0.1f cycles after a band change",
+                      ($realtime - 1.5 * REF_PERIOD - last_band_change) / REF_PERIOD));
+    end
+    counted_before = wrapper.menhir_logic.sequencer.count_window.counting;
+  end
+
+  // a band change with the loop closed is a hop, and its fine code moves the other way on the same edge
+  logic [4:0] band_before = '0;
+  logic [5:0] fine_before = '0;
+  logic closed_before = 1'b0;
+  int hops_seen = 0;
+
+  always @(posedge ref_clk) begin
+    #0.5;
+    if (rst_n === 1'b1 && closed_before && loop_closed && band !== band_before) begin
+      hops_seen++;
+      check(band > band_before ? int'(fine) <= int'(fine_before) - 8 : int'(fine) >= int'(fine_before) + 8,
+            $sformatf("hop from band %0d to %0d moved fine from %0d to %0d", band_before, band, fine_before, fine));
+    end
+    band_before = band;
+    fine_before = fine;
+    closed_before = loop_closed;
+  end
+
+  task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+    @(negedge ref_clk);
+    reg_write = 1'b1;
+    reg_addr = address;
+    reg_wdata = data;
+    @(negedge ref_clk);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [3:0] address, output logic [7:0] data);
+    @(negedge ref_clk);
+    reg_addr = address;
+    #0.1;
+    data = reg_rdata;
+  endtask
+
+  // the corner's fitted dco at temperature degrees, with its frequency scaled
+  task automatic dco_fitted(input real degrees, input real scale);
+    dco.fitted = 1'b1;
+    dco.frequency_scale = scale;
+    dco.offset_mhz = 0.0;
+    dco.frozen = 1'b0;
+    dco.drift_per_degree = DRIFT_PER_DEGREE;
+    dco.temperature_reference = temperature;
+    dco.temperature_start = degrees;
+    dco.temperature_end = degrees;
+    dco.ramp_start_ns = 1.0e15;
+    dco.ramp_end_ns = 2.0e15;
+  endtask
+
+  // reset, then the ratio and a restart where it is not the reset value
+  task automatic start(input int divide);
+    rst_n = 1'b0;
+    repeat (3) @(negedge ref_clk);
+    rst_n = 1'b1;
+    repeat (2) @(negedge ref_clk);
+    if (divide != 16) begin
+      write_register(RATIO, 8'(divide));
+      write_register(CONTROL, HOP_ENABLE | RESTART);
+    end
+  endtask
+
+  task automatic wait_closed(input int cycles, output int taken);
+    taken = -1;
+    for (int cycle = 0; cycle < cycles; cycle++) begin
+      @(posedge ref_clk);
+      if (loop_closed) begin
+        taken = cycle;
+        break;
+      end
+    end
+    check(taken >= 0, $sformatf("loop not closed in %0d cycles", cycles));
+  endtask
+
+  task automatic wait_lock(input int cycles, output int taken);
+    taken = -1;
+    for (int cycle = 0; cycle < cycles; cycle++) begin
+      @(posedge ref_clk);
+      if (locked && tracking) begin
+        taken = cycle;
+        break;
+      end
+    end
+    check(taken >= 0, $sformatf("no lock in the tracking gear in %0d cycles", cycles));
+  endtask
+
+  // lock held in the tracking gear with the feedback near the reference and the fine code off its rails
+  task automatic hold_lock(input int cycles, input real phase_limit);
+    int lost = 0, railed = 0;
+    worst_phase = 0.0;
+    repeat (cycles) begin
+      @(posedge ref_clk);
+      if (!locked || !tracking)
+        lost++;
+      if (fine == 6'd0 || fine == 6'd63)
+        railed++;
+    end
+    check(lost == 0, $sformatf("out of lock for %0d of %0d cycles", lost, cycles));
+    check(railed == 0, $sformatf("fine code at a rail for %0d of %0d cycles", railed, cycles));
+    check(worst_phase < phase_limit, $sformatf("feedback %0.1f ps from the reference", worst_phase * 1e3));
+  endtask
+
+  task automatic expect_no_lock(input int cycles);
+    int bad = 0;
+    repeat (cycles) begin
+      @(posedge ref_clk);
+      if (locked || loop_closed || !cal_fail)
+        bad++;
+    end
+    check(bad == 0, $sformatf("loop closed, lock or no cal_fail for %0d of %0d cycles", bad, cycles));
+  endtask
+
+  function automatic real counts(input real mhz, input int divide);
+    return mhz * 1.0e-3 * (divide / 4) / divide * COUNT_CYCLES * REF_PERIOD;
+  endfunction
+
+  // continuous band at which the fine code 32 gives mhz, by bisection on the law
+  function automatic real band_of(input real mhz);
+    real low, high, middle;
+    low = -1.0;
+    high = 32.0;
+    repeat (50) begin
+      middle = (low + high) / 2;
+      if (dco.frequency_scale * dco.law_mhz(middle, 32.0) < mhz)
+        low = middle;
+      else
+        high = middle;
+    end
+    return (low + high) / 2;
+  endfunction
+
+  // calibration results against the law, and the preset error in codes
+  task automatic check_calibration(input int divide, output real preset_error);
+    logic [7:0] value;
+    int chosen, lower, preset, span, step_up, proportional;
+    real target, below, above, resolution, ideal, true_span, true_step, lsb, expected, smallest, largest;
+    read_register(STATUS, value);
+    check((value & (CALIBRATED | FAILED)) == CALIBRATED, $sformatf("status %02h after calibration", value));
+    read_register(BAND, value);
+    chosen = value;
+    read_register(FINE, value);
+    preset = value;
+    read_register(SPAN, value);
+    span = value;
+    read_register(STEP_UP, value);
+    step_up = value;
+    read_register(PROPORTIONAL, value);
+    proportional = value;
+    check(band == chosen, $sformatf("band %0d against stored %0d", band, chosen));
+
+    // the band brackets the target, and is the nearer of the two bracketing bands at fine code 32
+    target = 250.0 * divide;
+    check(dco.settled_mhz(chosen, 0) <= target && dco.settled_mhz(chosen, 63) >= target,
+          $sformatf("band %0d spans %0.1f to %0.1f MHz, not %0.1f", chosen, dco.settled_mhz(chosen, 0),
+                    dco.settled_mhz(chosen, 63), target));
+    lower = -1;
+    for (int code = 0; code <= TOP_BAND; code++)
+      if (dco.settled_mhz(code, 32) <= target)
+        lower = code;
+    if (lower >= 0 && lower < TOP_BAND) begin
+      below = target - dco.settled_mhz(lower, 32);
+      above = dco.settled_mhz(lower + 1, 32) - target;
+      resolution = 2 * 1.0e3 * divide / (divide / 4) / (256 * REF_PERIOD);
+      if (above - below > resolution)
+        check(chosen == lower, $sformatf("band %0d chosen, %0d is nearer", chosen, lower));
+      else if (below - above > resolution)
+        check(chosen == lower + 1, $sformatf("band %0d chosen, %0d is nearer", chosen, lower + 1));
+      else
+        check(chosen == lower || chosen == lower + 1, $sformatf("band %0d brackets nothing", chosen));
+    end
+
+    ideal = dco.ideal_fine(chosen, target);
+    preset_error = preset - ideal;
+    check(preset_error >= -4.0 && preset_error <= 4.0, $sformatf("preset %0d, %0.2f wanted", preset, ideal));
+
+    true_span = counts(dco.settled_mhz(chosen, HIGH_CODE) - dco.settled_mhz(chosen, LOW_CODE), divide);
+    check(span >= true_span - 2.5 && span <= true_span + 2.5, $sformatf("span %0d counts, %0.2f true", span, true_span));
+    lsb = (dco.settled_mhz(chosen, HIGH_CODE) - dco.settled_mhz(chosen, LOW_CODE)) / SPAN_CODES;
+    if (chosen < TOP_BAND) begin
+      true_step = counts(dco.settled_mhz(chosen + 1, 32) - dco.settled_mhz(chosen, 32), divide);
+      smallest = (true_step - 2) * SPAN_CODES / (true_span + 2) - 0.25;
+      largest = (true_step + 2) * SPAN_CODES / (true_span - 2) + 0.25;
+      check(step_up / 4.0 >= smallest && step_up / 4.0 <= largest,
+            $sformatf("band step %0.2f LSB, %0.2f to %0.2f from the counts", step_up / 4.0, smallest, largest));
+    end
+    expected = 96.0 / 1048576.0 * target / lsb * 256;
+    expected = expected < 8 ? 8 : expected > 51 ? 51 : expected;
+    check(proportional >= expected * 0.9 - 0.5 && proportional <= expected * 1.1 + 0.5,
+          $sformatf("proportional step %0d/256 LSB, %0.1f expected", proportional, expected));
+    $display("%s at %s: band %0d, preset fine %0d against %0.2f, span %0d, band step %0.2f LSB, proportional %0d/256 LSB",
+             current, corner, chosen, preset, ideal, span, step_up / 4.0, proportional);
+  endtask
+
+  task automatic begin_case(input string name);
+    current = name;
+    unknown_cycles = 0;
+  endtask
+
+  task automatic end_case();
+    check(unknown_cycles == 0, $sformatf("unknown outputs in %0d cycles", unknown_cycles));
+    $display("case %s at %s done", current, corner);
+  endtask
+
+  // cold start from reset: calibration, lock in the tracking gear, and a hold
+  task automatic cold_start(input int divide);
+    int closure, taken;
+    real error;
+    begin_case($sformatf("cold start at ratio %0d", divide));
+    dco_fitted(temperature, 1.0);
+    start(divide);
+    wait_closed(8000, closure);
+    check(ratio == divide, $sformatf("ratio output %0d", ratio));
+    check_calibration(divide, error);
+    wait_lock(1000, taken);
+    $display("%s at %s: loop closed %0d cycles after reset, tracking %0d cycles later", current, corner, closure, taken);
+    repeat (200) @(posedge ref_clk);
+    hold_lock(2000, 0.05);
+    end_case();
+  endtask
+
+  // the target at four places between two bands, and the largest preset error
+  task automatic preset_error(input int divide);
+    int closure;
+    real base, error, worst;
+    begin_case($sformatf("preset error at ratio %0d", divide));
+    dco_fitted(temperature, 1.0);
+    base = $floor(band_of(250.0 * divide));
+    worst = 0.0;
+    for (int position = 0; position < 4; position++) begin
+      dco_fitted(temperature, 250.0 * divide / dco.law_mhz(base + position * 0.25, 32.0));
+      start(divide);
+      wait_closed(8000, closure);
+      check_calibration(divide, error);
+      if (error < 0)
+        error = -error;
+      if (error > worst)
+        worst = error;
+    end
+    $display("%s at %s: worst preset error %0.2f codes", current, corner, worst);
+    end_case();
+  endtask
+
+  // no band reaches the target, so calibration fails at the nearest code and the loop stays open
+  task automatic unreachable(input bit above);
+    int best_band, best_fine;
+    real target, distance, best;
+    logic [7:0] value;
+    if (above)
+      begin_case("target above every band");
+    else
+      begin_case("target below every band");
+    dco_fitted(temperature, 1.0);
+    target = 4000.0;
+    dco_fitted(temperature, above ? 0.9 * target / dco.law_mhz(31.0, 63.0) : 1.1 * target / dco.law_mhz(0.0, 0.0));
+    best = 1.0e9;
+    for (int code = 0; code <= TOP_BAND; code++)
+      for (int level = 0; level < 64; level++) begin
+        distance = dco.settled_mhz(code, level) - target;
+        if (distance < 0)
+          distance = -distance;
+        if (distance < best) begin
+          best = distance;
+          best_band = code;
+          best_fine = level;
+        end
+      end
+    start(16);
+    for (int cycle = 0; cycle < 6000 && !cal_fail; cycle++)
+      @(posedge ref_clk);
+    check(cal_fail, "no cal_fail");
+    expect_no_lock(2000);
+    read_register(STATUS, value);
+    check((value & (CALIBRATED | FAILED)) == FAILED, $sformatf("status %02h", value));
+    check(band == best_band && fine == best_fine,
+          $sformatf("left at band %0d fine %0d, the nearest code is band %0d fine %0d", band, fine, best_band, best_fine));
+    $display("%s at %s: left at band %0d fine %0d, %0.0f MHz from the target", current, corner, band, fine, best);
+    end_case();
+  endtask
+
+  // a dco stuck 90 MHz away beats against the reference with runs of both signs, which must never read as lock
+  task automatic stuck(input real mhz);
+    int closure, taken, cycle, lock_cycles;
+    begin_case($sformatf("dco stuck at %0.0f MHz", mhz));
+    dco_fitted(temperature, 1.0);
+    start(16);
+    wait_closed(8000, closure);
+    wait_lock(1000, taken);
+    repeat (200) @(posedge ref_clk);
+    dco.frozen_mhz = mhz;
+    dco.frozen = 1'b1;
+    for (cycle = 0; cycle < 1000 && locked; cycle++)
+      @(posedge ref_clk);
+    check(!locked, "lock kept");
+    lock_cycles = 0;
+    repeat (20000) begin
+      @(posedge ref_clk);
+      if (locked)
+        lock_cycles++;
+    end
+    check(lock_cycles == 0, $sformatf("locked for %0d of 20000 cycles", lock_cycles));
+    $display("%s at %s: lock lost %0d cycles after the dco stuck, then locked for %0d of 20000 cycles", current,
+             corner, cycle, lock_cycles);
+    dco.frozen = 1'b0;
+    end_case();
+  endtask
+
+  // a frequency step of 1% slips, the preset runs again at the same band, and the loop locks again
+  task automatic slip_relock();
+    int closure, taken, released, cycle;
+    logic [4:0] held_band;
+    begin_case("slip and relock");
+    dco_fitted(temperature, 1.0);
+    start(16);
+    wait_closed(8000, closure);
+    wait_lock(1000, taken);
+    repeat (200) @(posedge ref_clk);
+    held_band = band;
+    released = releases;
+    dco.offset_mhz = 40.0;
+    for (cycle = 0; cycle < 1000 && locked; cycle++)
+      @(posedge ref_clk);
+    check(!locked, "lock kept after the step");
+    wait_lock(4000, taken);
+    check(releases == released + 1, $sformatf("%0d divider releases", releases - released));
+    check(band == held_band, $sformatf("band moved from %0d to %0d", held_band, band));
+    $display("%s at %s: lock lost %0d cycles after the step, tracking again %0d cycles later", current, corner, cycle, taken);
+    repeat (200) @(posedge ref_clk);
+    hold_lock(2000, 0.05);
+    end_case();
+  endtask
+
+  // The ring drifts 0.09% per degree through a ramp, and band hops keep lock with no count and no divider release.
+  // With worst set, both band steps are first written at the largest error that the counts can give, in the
+  // direction that adds to the phase drag of the band settling.
+  task automatic drift(input real from, input real to, input real ramp_us, input bit worst, input int least_hops);
+    int closure, taken, lost, released, counted, hops, first_band;
+    logic [7:0] value;
+    real lsb, true_step, step_counts, span_counts, written, allowed;
+    if (worst)
+      begin_case($sformatf("hop at the worst band step, %0.0f to %0.0f C", from, to));
+    else
+      begin_case($sformatf("drift %0.0f to %0.0f C", from, to));
+    dco_fitted(from, 1.0);
+    start(16);
+    wait_closed(8000, closure);
+    wait_lock(1000, taken);
+    repeat (200) @(posedge ref_clk);
+
+    first_band = band;
+    if (worst) begin
+      span_counts = counts(dco.settled_mhz(first_band, HIGH_CODE) - dco.settled_mhz(first_band, LOW_CODE), 16);
+      step_counts = counts(dco.settled_mhz(first_band + 1, 32) - dco.settled_mhz(first_band, 32), 16);
+      true_step = step_counts * SPAN_CODES / span_counts;
+      written = (step_counts + 2) * SPAN_CODES / (span_counts - 2);
+      write_register(STEP_UP, 8'($rtoi(written * 4 + 0.5)));
+      write_register(STEP_DOWN, 8'($rtoi(written * 4 + 0.5)));
+      $display("%s at %s: band %0d, band step %0.2f LSB written as %0.2f", current, corner, first_band, true_step, written);
+    end
+
+    released = releases;
+    counted = windows;
+    hops_seen = 0;
+    dco.ramp_start_ns = $realtime;
+    dco.ramp_end_ns = $realtime + ramp_us * 1.0e3;
+    dco.temperature_end = to;
+    lost = 0;
+    while ($realtime < dco.ramp_end_ns + 2000.0) begin
+      @(posedge ref_clk);
+      if (!locked)
+        lost++;
+    end
+    read_register(STATUS, value);
+    hops = value >> 4;
+    $display("%s at %s: %0d hops from band %0d to %0d over %0.0f us, lock lost for %0d cycles", current, corner,
+             hops_seen, first_band, band, ramp_us, lost);
+    check(lost == 0, $sformatf("lock lost for %0d cycles", lost));
+    check(releases == released, $sformatf("divider released %0d times, so the preset ran again", releases - released));
+    check(windows == counted, $sformatf("%0d count windows, so a band search or preset ran", windows - counted));
+    check(hops_seen >= least_hops && hops == hops_seen % 16, $sformatf("%0d hops, %0d in the status", hops_seen, hops));
+    check(to > from ? band > first_band : band < first_band, $sformatf("band %0d from %0d", band, first_band));
+
+    // the learned step is within an LSB or 5% of the dco's; the ramp moves the code while a hop is learned
+    read_register(to > from ? STEP_DOWN : STEP_UP, value);
+    lsb = (dco.settled_mhz(band, HIGH_CODE) - dco.settled_mhz(band, LOW_CODE)) / SPAN_CODES;
+    true_step = to > from ? (dco.settled_mhz(band, 32) - dco.settled_mhz(band - 1, 32)) / lsb
+                          : (dco.settled_mhz(band + 1, 32) - dco.settled_mhz(band, 32)) / lsb;
+    allowed = true_step * 0.05 > 1.0 ? true_step * 0.05 : 1.0;
+    $display("%s at %s: learned band step %0.2f LSB, %0.2f true", current, corner, value / 4.0, true_step);
+    check(value / 4.0 >= true_step - allowed && value / 4.0 <= true_step + allowed,
+          $sformatf("learned band step %0.2f LSB, %0.2f true", value / 4.0, true_step));
+    hold_lock(1000, 0.05);
+    end_case();
+  endtask
+
+  // rst_n in the middle of tracking resets every output at once, and a cold start follows
+  task automatic reset_in_tracking();
+    int closure, taken;
+    logic [7:0] value;
+    begin_case("reset in tracking");
+    dco_fitted(temperature, 1.0);
+    start(16);
+    wait_closed(8000, closure);
+    wait_lock(1000, taken);
+    repeat (200) @(posedge ref_clk);
+    write_register(RATIO, 8'd18);
+    write_register(TIMING, 8'h00);
+    #1.3;
+    rst_n = 1'b0;
+    #0.01;
+    check(mmd_rst === 1'b1 && loop_closed === 1'b0 && locked === 1'b0 && tracking === 1'b0 && cal_fail === 1'b0,
+          "outputs not reset at once");
+    check(known(), "unknown output in reset");
+    repeat (4) @(negedge ref_clk);
+    rst_n = 1'b1;
+    read_register(RATIO, value);
+    check(value == 8'd16 && ratio == 5'd16, $sformatf("ratio %0d after reset", value));
+    read_register(TIMING, value);
+    check(value == 8'h01, $sformatf("timing %02h after reset", value));
+    wait_closed(8000, closure);
+    wait_lock(1000, taken);
+    repeat (200) @(posedge ref_clk);
+    hold_lock(1000, 0.05);
+    end_case();
+  endtask
+
+  function automatic real real_argument(input string name);
+    real value;
+    if (!$value$plusargs({name, "=%f"}, value))
+      $fatal(1, "logic_bench: +%s missing", name);
+    return value;
+  endfunction
+
+  function automatic bit selected(input string name);
+    string wanted;
+    wanted = {",", name, ","};
+    for (int index = 0; index + wanted.len() <= cases.len(); index++)
+      if (cases.substr(index, index + wanted.len() - 1) == wanted)
+        return 1'b1;
+    return 1'b0;
+  endfunction
+
+  // no case may run away
+  initial begin
+    #10.0e6;
+    $fatal(1, "logic_bench: still running at 10 ms");
+  end
+
+  initial begin
+    int divide;
+    if (!$value$plusargs("corner=%s", corner))
+      $fatal(1, "logic_bench: +corner missing");
+    if (!$value$plusargs("cases=%s", cases))
+      $fatal(1, "logic_bench: +cases missing");
+    cases = {",", cases, ","};
+    dco.period_base = real_argument("period_base");
+    dco.period_band = real_argument("period_band");
+    dco.period_band2 = real_argument("period_band2");
+    dco.period_fine = real_argument("period_fine");
+    dco.period_fine_band = real_argument("period_fine_band");
+    dco.period_fine2 = real_argument("period_fine2");
+    dco.tau_ns = real_argument("band_tau_s") * 1.0e9;
+    dco.band_delay_ns = real_argument("band_delay_s") * 1.0e9;
+    dco.retime_cycles = $rtoi(real_argument("retime_cycles"));
+    clock_to_q = real_argument("clock_to_q_s") * 1.0e9;
+    dco.clock_to_q_ns = clock_to_q;
+    detector_offset = real_argument("detector_offset_s") * 1.0e9;
+    temperature = real_argument("temp");
+    if (clock_to_q + detector_offset <= 0.0 || clock_to_q + detector_offset >= REF_PERIOD / 2)
+      $fatal(1, "logic_bench: detector sampling at %0.3f ns after the reference edge", clock_to_q + detector_offset);
+    dco_fitted(temperature, 1.0);
+
+    rst_n = 1'bx;
+    #0.1;
+    rst_n = 1'b0;
+    #1;
+    current = "reset";
+    check(known(), "unknown output in reset");
+
+    if (selected("cold"))
+      for (int index = 0; index < 3; index++) begin
+        divide = index == 0 ? 16 : index == 1 ? 12 : 18;
+        cold_start(divide);
+      end
+    if (selected("preset12"))
+      preset_error(12);
+    if (selected("preset16"))
+      preset_error(16);
+    if (selected("unreachable")) begin
+      unreachable(1'b1);
+      unreachable(1'b0);
+    end
+    if (selected("stuck")) begin
+      stuck(4090.0);
+      stuck(3910.0);
+    end
+    if (selected("slip"))
+      slip_relock();
+    // the ramps run across the whole range, away from the corner's own end of it
+    if (selected("drift")) begin
+      if (temperature > 25.0)
+        drift(125.0, -40.0, 400.0, 1'b0, 5);
+      else
+        drift(-40.0, 125.0, 400.0, 1'b0, 5);
+    end
+    if (selected("hop")) begin
+      if (temperature > 25.0)
+        drift(temperature, temperature - 70.0, 170.0, 1'b1, 2);
+      else
+        drift(temperature, temperature + 70.0, 170.0, 1'b1, 2);
+    end
+    if (selected("reset"))
+      reset_in_tracking();
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
