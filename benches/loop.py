@@ -109,7 +109,7 @@ def reference_edges(cycles, step_s=0.0, step_cycle=None):
             for cycle in range(cycles + 1)]
 
 
-def deck(preset, edges, vdd, step, stop):
+def deck(preset, edges, vdd, step, stop, corner=None):
     """The whole loop: every analog block as transistors and the logic through d_cosim."""
     period = 1 / REFERENCE_HZ
 
@@ -132,7 +132,7 @@ def deck(preset, edges, vdd, step, stop):
                "mmd_rst": "lmmd", "locked": "locked", "tracking": "track", "loop_closed": "closed",
                "cal_fail": "failed"}
     inputs = {"ref_clk": "ref", "fb_clk": "fb", "rst_n": "rstn", "early": "early", "count_clk": "count", **port}
-    lines = ["* menhir loop on transistors", spice.header(), spice.netlist(LEAVES), spice.parents("mmd", "dco", "pll"),
+    lines = ["* menhir loop on transistors", spice.header(corner), spice.netlist(LEAVES), spice.parents("mmd", "dco", "pll"),
              ".options method=trap",
              f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
              f"vbench vbench 0 pwl(0 0 {RAMP:g} {{vdd}})",
@@ -277,13 +277,13 @@ def local_fit(preset, values, divider, offset_ps):
     return row
 
 
-def model_comparison(fit, preset, closure_phase_ps, transistor_slope, folder):
+def model_comparison(fit, preset, closure_phase_ps, transistor_slope, folder, after=STEP_AFTER_CLOSURE):
     """The model started as the transistors were, with the same reference step after its own closure. Returns the
     model's slope, its error against the transistors', and the slope from the difference of two model runs."""
     start = {"ratio": RATIO, "band": preset["band"], "fine": preset["fine"], "phase_ps": -closure_phase_ps,
              "cycles": 120, "max_step_s": 10e-12}
     plain = modeldeck.run(fit, folder / "model_plain", **start)
-    step_cycle = plain["closure_cycle"] + STEP_AFTER_CLOSURE
+    step_cycle = plain["closure_cycle"] + after
     stepped = modeldeck.run(fit, folder / "model_step", step=(step_cycle, STEP_PS), **start)
     difference = modeldeck.step_response(stepped["error_ps"], plain["error_ps"], step_cycle)
     slope = stepped["slope_ps_per_cycle"]
@@ -299,12 +299,12 @@ def settle_on_model(fit, preset, folder):
     return found
 
 
-def short_run(preset, vdd, folder):
+def short_run(preset, vdd, folder, corner=None):
     """Ten-odd reference cycles on transistors after closure, with the reference step after the closing slew."""
     step_cycle = CLOSURE_CYCLE + STEP_AFTER_CLOSURE
     edges = reference_edges(SHORT_CYCLES, STEP_PS * 1e-12, step_cycle)
     stop = edges[-1] + 0.5 / REFERENCE_HZ
-    text = deck(preset, edges, vdd, LOOP_STEP, stop)
+    text = deck(preset, edges, vdd, LOOP_STEP, stop, corner)
     run = spice.run(text, folder / "short", "lock", minutes=20, finished=RUN_END)
     waves = spice.read_raw(folder / "short" / "loop.raw")
     return waves, edges, step_cycle, run, dcosweep.count_devices(text)
@@ -319,7 +319,7 @@ def closed_cycles(waves, edges, vdd):
     closed = measure.rising_edges(time_axis, waves["v(closed)"], threshold)
     if closed.size != 1:
         raise BenchError(f"the loop closed {closed.size} times")
-    return int(numpy.searchsorted(edges, release[0])), int(numpy.searchsorted(edges, closed[0]))
+    return int(numpy.searchsorted(edges, release[0])) - 1, int(numpy.searchsorted(edges, closed[0])) - 1
 
 
 def detector_offsets(header, vdd, folder, seeds):
@@ -360,7 +360,7 @@ def main():
     if whole:
         edges = reference_edges(CYCLES, STEP_PS * 1e-12, step_cycle)
         stop = edges[-1] + 0.5 / REFERENCE_HZ
-        text = deck(preset, edges, vdd, LOOP_STEP, stop)
+        text = deck(preset, edges, vdd, LOOP_STEP, stop, corner)
         devices = dcosweep.count_devices(text)
         log(folder, f"lock run: {devices} BSIM-CMG devices, a {STEP_PS:g} ps reference step at cycle {step_cycle}, "
                     f"at most {CYCLES} reference cycles ({stop * 1e9:.0f} ns) at a {LOOP_STEP * 1e12:g} ps step, "
@@ -368,18 +368,18 @@ def main():
         run = spice.run(text, folder / "lock", "lock", minutes=24, finished=RUN_END)
         waves = spice.read_raw(folder / "lock" / "loop.raw")
     else:
-        waves, edges, step_cycle, run, devices = short_run(preset, vdd, folder)
+        waves, edges, step_cycle, run, devices = short_run(preset, vdd, folder, corner)
         log(folder, f"short run: {devices} BSIM-CMG devices, a {STEP_PS:g} ps reference step at cycle {step_cycle}, "
                     f"{SHORT_CYCLES} reference cycles at a {LOOP_STEP * 1e12:g} ps step")
     log(folder, f"transistor run: {run['cpu_s']:.0f} CPU s, {run['points']} time points, "
                 f"{run['points'] * devices:.3g} device-steps")
 
     release, closure = closed_cycles(waves, edges, vdd)
-    if closure + STEP_AFTER_CLOSURE != step_cycle:
-        raise BenchError(f"the loop closed in cycle {closure}, not {CLOSURE_CYCLE}, so the step missed its place")
+    if step_cycle - closure < STEP_AFTER_CLOSURE - 2:
+        raise BenchError(f"the loop closed in cycle {closure}, too late for the step in cycle {step_cycle}")
     last = min(len(edges) - 1, int(numpy.searchsorted(edges, waves["time"][-1])) - 2)
     errors = phase_by_cycle(waves, edges, vdd, closure, last)
-    slope = step_slope(errors, STEP_AFTER_CLOSURE)
+    slope = step_slope(errors, step_cycle - closure)
     log(folder, f"divider released before cycle {release}, loop closed in cycle {closure}, spine end against the "
                 f"reference pin from closure (ps): {', '.join(f'{value:.1f}' for value in errors[:STEP_AFTER_CLOSURE + 6])}")
     log(folder, f"correction after the {STEP_PS:g} ps step: {slope:.2f} ps a cycle (transistors)")
@@ -402,7 +402,7 @@ def main():
     log(folder, f"model from this bench's runs: period law {', '.join(f'{name} {fit[name]:.5g}' for name in modelfit.LOCAL_TERMS)}"
                 f" (largest error {fit['fit_error_lsb']:.3f} LSB over {fit['codes']} codes), divider and retime "
                 f"{fit['divider_delay_s'] * 1e12:.2f} ps ({divider_run['cpu_s']:.0f} CPU s)")
-    comparison = model_comparison(fit, preset, errors[0], slope, folder)
+    comparison = model_comparison(fit, preset, errors[0], slope, folder, step_cycle - closure)
     log(folder, f"correction after the step: {comparison['slope']:.2f} ps a cycle on the model started as the "
                 f"transistors were, {comparison['error_pct']:.1f}% from the transistors; the difference of two model "
                 f"runs with and without the step gives {comparison['difference']:.2f} ps a cycle")

@@ -89,6 +89,22 @@ Icarus and unknown concatenations
    Icarus returns 1 for $isunknown of a concatenation, and warns on constant selects in always_comb. Fix:
    an xor reduction, and assigns with a named generate loop.
 
+Wander after a short narrowing gear
+   With a 16-cycle narrowing gear the spine end wandered 87 ps (cold start) and 183 ps (stored start) after the
+   shift to tracking in the logic's Icarus loop, and a 64-cycle gear was chosen at first. Cause: the testbench
+   DCO fixed each divider period from the code at the start of that period, so a code change waited a whole
+   period and the averaged code read about 0.6 LSB low. The loop filter was not at fault. Fix: the testbench DCO
+   integrates its phase, after which 16 cycles enter tracking within 2.1 to 3.6 ps, and 16 is the default.
+
+Count window after a restart
+   A restart written during band search left its count window running, and the window opened 15.5 cycles after
+   the next band change, inside the ring supply's settling. Fix: a restart drops any window in progress.
+
+Band steps counted too briefly
+   With 512-cycle band-step windows at ratio 12 and a 1.6 MHz LSB, the worst counting error of a band step
+   (8.5 MHz) exceeded the acquisition step (8.2 MHz), and a hop slipped. Fix: 1024-cycle windows at fine codes
+   16 and 48.
+
 Divider
 -------
 
@@ -194,6 +210,14 @@ Whole loop aborts at 5 ps
    predictor in ngspice's OSDI load, so one diverged iterate on a fast edge is never recovered. Fix: the loop
    deck runs at 2.5 ps, and the detector offset at 2 ps.
 
+Fine steps read through numerical noise
+   The first ring bench at a 5 ps step read a fine-step ratio of 1.41 at tt, against 1.15 before, with steps
+   scattered by about 7% from code to code. Cause: trap at 5 ps leaves 180 fs of period-to-period noise on the
+   ring's edges, and 42 fs at 2.5 ps, against the 20 fs that the fine-step estimator is built to bear, and the
+   step check compared only smooth figures, on which that noise cancels. Fix: the fine staircases run gear at
+   2.5 ps (5 to 23 fs over the corners), the step check also measures the edge noise and holds it within 20 fs,
+   and the frequency of each code is read from all sixteen edge sets of the eight ring nodes over 7 periods.
+
 Step check on absolute frequency
    The step check asked the absolute frequency at a step and at half of it to agree within 0.1%, which no row
    needs, and picked a step twice as fine as the rows required. Fix: the check runs fine codes 0, 32 and 63
@@ -219,6 +243,10 @@ Eight periods a code
 Duty test that could not fail
    A glitch test of the duty measurement could not fail, because threshold crossings always alternate. Fix: a
    clock stuck high.
+
+Loop deck on the typical models
+   A short transistor run at ss_hot ran its DCO 5% fast. Cause: the loop deck took the default header, which is
+   the typical corner's whenever the bench runs outside signoff. Fix: the deck takes the corner's header.
 
 Sign-off time
 -------------
