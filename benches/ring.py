@@ -120,7 +120,8 @@ def measure_ring(folder, corner, name, log):
     # band ends
     codes = [(band, fine) for band in range(BANDS) for fine in (0, FINES - 1)]
     positions = [(band + FINE_SPAN * fine / (FINES - 1)) / (BANDS - 1 + FINE_SPAN) for band, fine in codes]
-    ends = dcosweep.sweep(codes, folder / "bands", corner, periods=6, settle=2, margin=0.8, check=check, pooled=True,
+    ends = dcosweep.sweep(codes, folder / "bands", corner, periods=6, settle=1.5, margin=0.85, check=check,
+                          pooled=True, spare=1,
                           estimates=between(low_guess, high_guess, positions))
     runs += ends["runs"]
     table = dict(zip(codes, ends["frequencies"]))
@@ -152,9 +153,9 @@ def measure_ring(folder, corner, name, log):
     for band in bands:
         estimates += between(table[(band, 0)], table[(band, FINES - 1)], np.arange(FINES) / (FINES - 1))
         estimates.append(table[(band, 0)])
-    # sixteen edge sets of the ring nodes over 7 periods hold the edge-noise bar of 16 rising output edges
-    fine = dcosweep.sweep(codes, folder / "fine", corner, periods=7, settle=2, margin=0.95, check=check,
-                          estimates=estimates, pooled=True, fine=True)
+    # sixteen edge sets of the ring nodes over 6 periods hold the edge-noise bar of 16 rising output edges
+    fine = dcosweep.sweep(codes, folder / "fine", corner, periods=6, settle=1.5, margin=0.97, check=check,
+                          estimates=estimates, pooled=True, fine=True, spare=1)
     runs += fine["runs"]
     ratios = {}
     for index, band in enumerate(bands):

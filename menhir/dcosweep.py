@@ -204,7 +204,7 @@ def converge(band, folder, corner=None, step=5e-12, tries=3, periods=6, settle=2
 
 
 def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, margin=0.75, check=None,
-          limit=1e8, lead=LEAD, minutes=30, both=False, pooled=False, fine=False):
+          limit=1e8, lead=LEAD, minutes=30, both=False, pooled=False, fine=False, spare=2):
     """Frequency at each (band, fine) code from staircase transients of the dco.
 
     Each code dwells long enough for settle + periods periods at margin times its estimated frequency,
@@ -232,7 +232,7 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
     for index in range(1, len(codes)):
         if abs(codes[index][0] - codes[index - 1][0]) > 1:
             gaps[index] += lead
-    dwells = [gap + (periods + 2) / (margin * value) for gap, value in zip(gaps, estimates)]
+    dwells = [gap + (periods + spare) / (margin * value) for gap, value in zip(gaps, estimates)]
     cost = devices * check["points_per_step"] / step * 1.2
     if fine:
         cost *= 1.2

@@ -316,10 +316,10 @@ def test_pooled_frequencies_read_each_step():
 
 
 @pytest.mark.parametrize("start, step", [(4.0e9, 4e6), (3.0e9, 1.6e6)])
-def test_edge_noise_on_sixteen_sets_of_7_periods_reads_at_most_1_05(start, step):
+def test_edge_noise_on_sixteen_sets_of_6_periods_reads_at_most_1_05(start, step):
     values = start + step * np.arange(64)
-    time, waves, windows = ring_staircase(values, 2, 7, noise=20e-15)
-    found = measure.pooled_frequencies(time, waves, [HALF] * 8, windows, 7)
+    time, waves, windows = ring_staircase(values, 2, 6, noise=20e-15)
+    found = measure.pooled_frequencies(time, waves, [HALF] * 8, windows, 6)
     assert found == pytest.approx(values, rel=5e-5)
     assert measure.fine_ratio(found) <= 1.05
 
