@@ -24,8 +24,8 @@ LOGIC_OHMS = 2e3
 # sequencer timing in reference cycles: register writes from the first edge after the reset's synchroniser,
 # then the divider's release after the restart write, on the stored-code path. The run sets the lock window to
 # 16 cycles (timing register), half its default, so that lock, the narrowing gear and the hold fit its time.
-RESET_RELEASE = 2e-9
-FIRST_WRITE_CYCLE = 3
+RESET_RELEASE = 0.5e-9
+FIRST_WRITE_CYCLE = 2
 RESTART_TO_RELEASE = logicport.RELEASE_CYCLES
 CLOSE_CYCLES = logicport.CLOSE_CYCLES
 LOCK_WINDOW = 16
@@ -42,7 +42,7 @@ LOOP_STEP = 2.5e-12
 RUN_END = "lock run ended at"
 
 # reference cycles of the lock run at most, and of the tracking gear that must follow lock within it
-HOLD_CYCLES = 24
+HOLD_CYCLES = 16
 
 
 def start_writes(preset):
@@ -58,10 +58,11 @@ RELEASE_CYCLE = FIRST_WRITE_CYCLE + WRITES - 1 + RESTART_TO_RELEASE
 CLOSURE_CYCLE = RELEASE_CYCLE + CLOSE_CYCLES
 CYCLES = CLOSURE_CYCLE + SLEW_CYCLES + LOCK_WINDOWS + NARROW_CYCLES + HOLD_CYCLES
 
-# the reference phase step of the model comparison, in the acquisition gear once the closing slew is over, and
-# the cycles that the short run at the slow and fast corners goes on after it
+# the reference phase step of the model comparison, in the acquisition gear once the closing slew of up to a
+# DCO period at about 10 ps a cycle is over, and the cycles that the short run at the slow and fast corners goes
+# on after it
 STEP_PS = 20.0
-STEP_AFTER_CLOSURE = 12
+STEP_AFTER_CLOSURE = 28
 AFTER_STEP = 12
 SHORT_CYCLES = CLOSURE_CYCLE + STEP_AFTER_CLOSURE + AFTER_STEP
 PRESET_BANDS = tuple(range(14, 23))
@@ -205,16 +206,6 @@ def analyse(waves, edges, vdd):
         raise BenchError(f"lock came at cycle {first}, too late to hold it for {HOLD_CYCLES} cycles in the tracking gear")
     result = {"lock_cycle": first, "tracking_cycle": settled,
               "held": bool(locked[first:].all() and tracking[settled:].all())}
-
-    # the phase error at closure: the first feedback edge after the divider's release
-    release = measure.falling_edges(time_axis, waves["v(mmd_rst)"], threshold)
-    if release.size != 1:
-        raise BenchError(f"the divider was released {release.size} times")
-    after = int(numpy.searchsorted(edges, release[0]))
-    result["release_cycle"] = after
-    closure = loopmeasure.spine_phase_errors((time_axis, waves["v(out)"]), (time_axis, waves["v(fb)"]),
-                                             (time_axis, waves["v(ref)"]), threshold, edges[after], edges[after + 3])
-    result["closure_error_ps"] = closure[0] * 1e12
 
     start, stop = edges[first], edges[-1]
     result["period_pp_ps"] = measure.period_deviation_pp(time_axis, waves["v(out)"], threshold, start, stop) * 1e12
@@ -379,9 +370,12 @@ def main():
         raise BenchError(f"the loop closed in cycle {closure}, too late for the step in cycle {step_cycle}")
     last = min(len(edges) - 1, int(numpy.searchsorted(edges, waves["time"][-1])) - 2)
     errors = phase_by_cycle(waves, edges, vdd, closure, last)
+    turned = numpy.flatnonzero(numpy.sign(errors) != numpy.sign(errors[0]))
+    if turned.size == 0 or turned[0] >= step_cycle - closure:
+        raise BenchError(f"the closing slew from {errors[0]:.1f} ps had not ended by the step in cycle {step_cycle}")
     slope = step_slope(errors, step_cycle - closure)
     log(folder, f"divider released before cycle {release}, loop closed in cycle {closure}, spine end against the "
-                f"reference pin from closure (ps): {', '.join(f'{value:.1f}' for value in errors[:STEP_AFTER_CLOSURE + 6])}")
+                f"reference pin from closure (ps): {', '.join(f'{value:.1f}' for value in errors[:step_cycle - closure + 6])}")
     log(folder, f"correction after the {STEP_PS:g} ps step: {slope:.2f} ps a cycle (transistors)")
 
     # the right count and sign: one feedback edge a cycle, and the fine code lower after the late reference step

@@ -8,11 +8,12 @@ from menhir import spice
 CELLS = ("fb_retime", "ref_retime", "bbpd")
 DRIVER = "spine_segment"
 SIGMA_V = 0.010
-REFERENCE_PERIOD = 4e-9
+# cycles half as long as the loop's read the same flip within 0.1 ps at tt, at half the cost
+REFERENCE_PERIOD = 2e-9
 DCO_PERIOD = 250e-12
 BURST = 4
 FIRST_EDGE = 1.5e-9
-SAMPLE_AFTER = 3.5e-9
+SAMPLE_AFTER = 1.6e-9
 SPAN_PS = 51.2
 POINTS = 7
 ROUNDS = 3
