@@ -253,7 +253,7 @@ def local_fit(preset, values, divider, offset_ps):
     divider and retime delay, and the detector's systematic offset. The band never changes in the comparison,
     so the band settling is set to 1 ps."""
     codes = list(preset["table"])
-    law = modelfit.fit_law(codes, [preset["table"][code] for code in codes], modelfit.LOCAL_TERMS)
+    law = modelfit.fit_law(codes, [preset["table"][code] for code in codes])
     error_hz, error_lsb = modelfit.fit_errors(law, codes, [preset["table"][code] for code in codes])
     row = {"corner": values.get("corner", spice.corner_name()), **{name: values[name] for name in
            ("vdd", "temp", "res_scale", "cap_scale", "wire_scale")}, "step_s": LOOP_STEP, **law,
@@ -393,7 +393,7 @@ def main():
     divider, divider_run = modelfit.measure_divider(folder / "divider", corner)
     detector, spread = detector_offsets(header, vdd, folder, options.seeds)
     fit = local_fit(preset, values, divider, detector["systematic_ps"])
-    log(folder, f"model from this bench's runs: period law {', '.join(f'{name} {fit[name]:.5g}' for name in modelfit.LOCAL_TERMS)}"
+    log(folder, f"model from this bench's runs: period law {', '.join(f'{name} {fit[name]:.5g}' for name in modelfit.TERMS)}"
                 f" (largest error {fit['fit_error_lsb']:.3f} LSB over {fit['codes']} codes), divider and retime "
                 f"{fit['divider_delay_s'] * 1e12:.2f} ps ({divider_run['cpu_s']:.0f} CPU s)")
     comparison = model_comparison(fit, preset, errors[0], slope, folder, step_cycle - closure)
