@@ -290,15 +290,32 @@ def settle_on_model(fit, preset, folder):
     return found
 
 
+def transistor_run(make_deck, folder, minutes):
+    """One transistor run of the loop, repeated at a shorter step where ngspice stops with a time step too small.
+
+    A run can stop one rounding step short of a source breakpoint, which a slightly shorter step cures, or stall
+    on a fast edge at ff_cold, which a step a fifth shorter cures. Returns the run, its deck and the step."""
+    for scale in (1.0, 0.97, 0.8):
+        step = LOOP_STEP * scale
+        text = make_deck(step)
+        try:
+            return spice.run(text, folder, "lock", minutes=minutes, finished=RUN_END), text, step
+        except spice.SimulationError:
+            log_path = Path(folder) / "lock.log"
+            if scale == 0.8 or not log_path.exists() or "Timestep too small" not in log_path.read_text(errors="replace"):
+                raise
+            log(Path(folder).parent, f"the transistor run at {step * 1e12:g} ps stopped with a time step too small, "
+                                     "so it is run again at a shorter step")
+
+
 def short_run(preset, vdd, folder, corner=None):
     """Ten-odd reference cycles on transistors after closure, with the reference step after the closing slew."""
     step_cycle = CLOSURE_CYCLE + STEP_AFTER_CLOSURE
     edges = reference_edges(SHORT_CYCLES, STEP_PS * 1e-12, step_cycle)
     stop = edges[-1] + 0.5 / REFERENCE_HZ
-    text = deck(preset, edges, vdd, LOOP_STEP, stop, corner)
-    run = spice.run(text, folder / "short", "lock", minutes=20, finished=RUN_END)
+    run, text, step = transistor_run(lambda step: deck(preset, edges, vdd, step, stop, corner), folder / "short", 20)
     waves = spice.read_raw(folder / "short" / "loop.raw")
-    return waves, edges, step_cycle, run, dcosweep.count_devices(text)
+    return waves, edges, step_cycle, run, dcosweep.count_devices(text), step
 
 
 def closed_cycles(waves, edges, vdd):
@@ -351,17 +368,16 @@ def main():
     if whole:
         edges = reference_edges(CYCLES, STEP_PS * 1e-12, step_cycle)
         stop = edges[-1] + 0.5 / REFERENCE_HZ
-        text = deck(preset, edges, vdd, LOOP_STEP, stop, corner)
+        run, text, step = transistor_run(lambda step: deck(preset, edges, vdd, step, stop, corner), folder / "lock", 24)
         devices = dcosweep.count_devices(text)
         log(folder, f"lock run: {devices} BSIM-CMG devices, a {STEP_PS:g} ps reference step at cycle {step_cycle}, "
-                    f"at most {CYCLES} reference cycles ({stop * 1e9:.0f} ns) at a {LOOP_STEP * 1e12:g} ps step, "
+                    f"at most {CYCLES} reference cycles ({stop * 1e9:.0f} ns) at a {step * 1e12:g} ps step, "
                     f"ending {HOLD_CYCLES} cycles after the tracking gear starts")
-        run = spice.run(text, folder / "lock", "lock", minutes=24, finished=RUN_END)
         waves = spice.read_raw(folder / "lock" / "loop.raw")
     else:
-        waves, edges, step_cycle, run, devices = short_run(preset, vdd, folder, corner)
+        waves, edges, step_cycle, run, devices, step = short_run(preset, vdd, folder, corner)
         log(folder, f"short run: {devices} BSIM-CMG devices, a {STEP_PS:g} ps reference step at cycle {step_cycle}, "
-                    f"{SHORT_CYCLES} reference cycles at a {LOOP_STEP * 1e12:g} ps step")
+                    f"{SHORT_CYCLES} reference cycles at a {step * 1e12:g} ps step")
     log(folder, f"transistor run: {run['cpu_s']:.0f} CPU s, {run['points']} time points, "
                 f"{run['points'] * devices:.3g} device-steps")
 
