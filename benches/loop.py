@@ -240,20 +240,15 @@ def phase_by_cycle(waves, edges, vdd, first, last):
     return errors * 1e12
 
 
-def step_slope(errors_ps, step_index):
-    """Correction slope after the reference step, in ps a reference cycle, from the cycle the step shows in."""
-    slope = loopmeasure.correction_slope(errors_ps, step_index)
-    if not numpy.isfinite(slope):
-        raise BenchError(f"no correction of constant sign after the step: {numpy.round(errors_ps[step_index:], 1)}")
-    return slope
-
-
 def local_fit(preset, values, divider, offset_ps):
     """The model's parameters from this bench's own block runs: the period law from the preset's band ends, the
     divider and retime delay, and the detector's systematic offset. The band never changes in the comparison,
     so the band settling is set to 1 ps."""
-    codes = list(preset["table"])
-    law = modelfit.fit_law(codes, [preset["table"][code] for code in codes])
+    # the lock band and its neighbours, whose ends hold fine codes 0 and 63 alone and so leave the fine code's
+    # square undetermined
+    codes = [code for code in preset["table"] if abs(code[0] - preset["band"]) <= 1]
+    terms = [term for term in modelfit.TERMS if term != "period_fine2"]
+    law = modelfit.fit_law(codes, [preset["table"][code] for code in codes], terms)
     error_hz, error_lsb = modelfit.fit_errors(law, codes, [preset["table"][code] for code in codes])
     row = {"corner": values.get("corner", spice.corner_name()), **{name: values[name] for name in
            ("vdd", "temp", "res_scale", "cap_scale", "wire_scale")}, "step_s": LOOP_STEP, **law,
@@ -268,18 +263,21 @@ def local_fit(preset, values, divider, offset_ps):
     return row
 
 
-def model_comparison(fit, preset, closure_phase_ps, transistor_slope, folder, after=STEP_AFTER_CLOSURE):
-    """The model started as the transistors were, with the same reference step after its own closure. Returns the
-    model's slope, its error against the transistors', and the slope from the difference of two model runs."""
-    start = {"ratio": RATIO, "band": preset["band"], "fine": preset["fine"], "phase_ps": -closure_phase_ps,
+def model_comparison(fit, preset, errors_ps, step_index, transistor_slope, folder):
+    """The model started as the transistors were, with the reference step placed where its limit cycle stands
+    as the transistors' did before their step. Returns the model's slope, its error against the transistors',
+    and the slope from the difference of two model runs with and without the step."""
+    start = {"ratio": RATIO, "band": preset["band"], "fine": preset["fine"], "phase_ps": -float(errors_ps[0]),
              "cycles": 120, "max_step_s": 10e-12}
     plain = modeldeck.run(fit, folder / "model_plain", **start)
-    step_cycle = plain["closure_cycle"] + after
+    near = plain["closure_cycle"] + step_index
+    step_cycle, residue = loopmeasure.matched_cycle(plain["error_ps"], errors_ps[step_index - 4:step_index], near)
     stepped = modeldeck.run(fit, folder / "model_step", step=(step_cycle, STEP_PS), **start)
     difference = modeldeck.step_response(stepped["error_ps"], plain["error_ps"], step_cycle)
-    slope = stepped["slope_ps_per_cycle"]
+    slope = loopmeasure.step_slope(stepped["error_ps"], step_cycle)
     return {"slope": slope, "error_pct": abs(slope - transistor_slope) / transistor_slope * 100,
-            "difference": difference, "cpu_s": plain["cpu_s"] + stepped["cpu_s"]}
+            "difference": difference, "step_cycle": step_cycle - plain["closure_cycle"], "residue": residue,
+            "cpu_s": plain["cpu_s"] + stepped["cpu_s"]}
 
 
 def settle_on_model(fit, preset, folder):
@@ -389,7 +387,7 @@ def main():
     turned = numpy.flatnonzero(numpy.sign(errors) != numpy.sign(errors[0]))
     if turned.size == 0 or turned[0] >= step_cycle - closure:
         raise BenchError(f"the closing slew from {errors[0]:.1f} ps had not ended by the step in cycle {step_cycle}")
-    slope = step_slope(errors, step_cycle - closure)
+    slope = loopmeasure.step_slope(errors, step_cycle - closure)
     log(folder, f"divider released before cycle {release}, loop closed in cycle {closure}, spine end against the "
                 f"reference pin from closure (ps): {', '.join(f'{value:.1f}' for value in errors[:step_cycle - closure + 6])}")
     log(folder, f"correction after the {STEP_PS:g} ps step: {slope:.2f} ps a cycle (transistors)")
@@ -412,10 +410,12 @@ def main():
     log(folder, f"model from this bench's runs: period law {', '.join(f'{name} {fit[name]:.5g}' for name in modelfit.TERMS)}"
                 f" (largest error {fit['fit_error_lsb']:.3f} LSB over {fit['codes']} codes), divider and retime "
                 f"{fit['divider_delay_s'] * 1e12:.2f} ps ({divider_run['cpu_s']:.0f} CPU s)")
-    comparison = model_comparison(fit, preset, errors[0], slope, folder, step_cycle - closure)
+    comparison = model_comparison(fit, preset, errors, step_cycle - closure, slope, folder)
     log(folder, f"correction after the step: {comparison['slope']:.2f} ps a cycle on the model started as the "
-                f"transistors were, {comparison['error_pct']:.1f}% from the transistors; the difference of two model "
-                f"runs with and without the step gives {comparison['difference']:.2f} ps a cycle")
+                f"transistors were, with its step {comparison['step_cycle']} cycles after its closure, where its limit "
+                f"cycle matched the transistors' within {comparison['residue']:.1f} ps rms; "
+                f"{comparison['error_pct']:.1f}% from the transistors. The difference of two model runs with and "
+                f"without the step gives {comparison['difference']:.2f} ps a cycle")
 
     if whole:
         result = analyse(waves, edges, vdd)

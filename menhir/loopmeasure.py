@@ -213,3 +213,42 @@ def realign(clock, reset, retimed, threshold, ratio, clock_hz):
     if retimed_edges.size == 0:
         raise ValueError("no retimed rising edge after release")
     return retimed_edges[0] - (reference + ratio / clock_hz), release[0] - reference
+
+
+def step_slope(error_ps, step_index):
+    """Correction slope after a reference step, in ps a reference cycle, over the cycles of constant sign.
+
+    The loop answers two cycles late, so the fit starts where the error is largest within three cycles of the
+    step and runs to its first change of sign."""
+    error_ps = _values(error_ps, "phase errors", 4)
+    if step_index is None or isinstance(step_index, bool) or int(step_index) != step_index \
+            or not 0 <= step_index < error_ps.size - 3:
+        raise ValueError(f"step in cycle {step_index} leaves too few of the {error_ps.size} cycles after it")
+    step_index = int(step_index)
+    start = step_index + int(np.argmax(np.abs(error_ps[step_index:step_index + 3])))
+    slope = correction_slope(error_ps, start)
+    if not np.isfinite(slope):
+        raise ValueError(f"no correction of constant sign after the step: {np.round(error_ps[step_index:], 1)}")
+    return slope
+
+
+def matched_cycle(model_ps, transistor_ps, near, span=8):
+    """The model's cycle whose preceding cycles best match the transistors' last cycles before their step, and
+    the rms residue of that match.
+
+    The model's error is positive when the feedback is early and the transistors' when the spine end is late,
+    so one is matched against the other's negative, with a free constant between them."""
+    model_ps = _values(model_ps, "model phase errors", 5)
+    transistor_ps = _values(transistor_ps, "transistor phase errors", 2)
+    window = transistor_ps.size
+    if near is None or isinstance(near, bool) or int(near) != near:
+        raise ValueError(f"cycle {near} is not a whole number")
+    best, cost = None, np.inf
+    for cycle in range(max(window, int(near) - span), min(model_ps.size - 3, int(near) + span + 1)):
+        difference = -model_ps[cycle - window:cycle] - transistor_ps
+        value = float(np.sum((difference - difference.mean()) ** 2))
+        if value < cost:
+            best, cost = cycle, value
+    if best is None:
+        raise ValueError(f"no model cycle within {span} of {near}")
+    return best, float(np.sqrt(cost / window))

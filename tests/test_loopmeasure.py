@@ -469,3 +469,66 @@ REALIGN = realigned(1.13e-9, 5.14e-9)
 def test_garbled_realign_fails(input_clock, reset, retimed, ratio, clock_hz):
     with pytest.raises(ValueError):
         loopmeasure.realign(input_clock, reset, retimed, HALF, ratio, clock_hz)
+
+
+# step response
+
+def step_series(slope, sign=1.0):
+    """A limit cycle of plus and minus 5 ps, a step that shows at cycle 6, two cycles of latency, then a
+    correction of the given slope up to the far side of zero."""
+    before = [5.0, -5.0, 5.0, -5.0, 5.0, -5.0]
+    after = [-20.0, -25.0] + [-25.0 + slope * cycle for cycle in range(1, int(40 / slope) + 2)]
+    return sign * np.array(before + after)
+
+
+@pytest.mark.parametrize("slope", [10.0, 20.0])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_step_slope_reads_the_correction_after_the_latency(slope, sign):
+    assert loopmeasure.step_slope(step_series(slope, sign), 6) == pytest.approx(slope)
+
+
+@pytest.mark.parametrize("series, index", [
+    (None, 6),
+    ([1.0, 2.0, float("nan"), 4.0, 5.0, 6.0], 1),
+    ([1.0, 2.0, 3.0], 0),
+    (step_series(10.0), 30),
+    (step_series(10.0), -1),
+    (step_series(10.0), 2.5),
+    ([-20.0, -25.0, -30.0, -35.0, -40.0, -45.0], 0),
+])
+def test_step_slope_refuses_garbled_input(series, index):
+    with pytest.raises(ValueError):
+        loopmeasure.step_slope(series, index)
+
+
+def test_matched_cycle_finds_the_mirrored_limit_cycle():
+    model = np.array([10.0 * np.sin(0.8 * cycle) for cycle in range(60)])
+    transistor = -model[30:34] + 3.0
+    cycle, residue = loopmeasure.matched_cycle(model, transistor, 32)
+    assert cycle == 34
+    assert residue == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_matched_cycle_picks_the_closer_of_two_candidates(order):
+    model = np.zeros(40)
+    pattern = np.array([4.0, -4.0, 6.0, -6.0])
+    near_copy = -pattern + np.array([0.0, 0.0, 0.0, 0.5])
+    first, second = (10, 24) if order == 1 else (24, 10)
+    model[first - 4:first] = -pattern
+    model[second - 4:second] = near_copy
+    cycle, residue = loopmeasure.matched_cycle(model, pattern, 17, span=10)
+    assert cycle == first
+    assert residue == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("model, transistor, near", [
+    (None, [1.0, 2.0], 10),
+    (np.zeros(40), [1.0], 10),
+    (np.zeros(40), [1.0, float("inf")], 10),
+    (np.zeros(40), [1.0, 2.0], 200),
+    (np.zeros(40), [1.0, 2.0], 10.5),
+])
+def test_matched_cycle_refuses_garbled_input(model, transistor, near):
+    with pytest.raises(ValueError):
+        loopmeasure.matched_cycle(model, transistor, near)
