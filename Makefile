@@ -30,7 +30,8 @@ detector:
 	python3 benches/bbpd.py --corner $(CORNER) | tee $(RESULTS)/bbpd.$(CORNER).txt
 
 model: cosim
-	python3 benches/model_loop.py --corner $(CORNER)
+	mkdir -p $(RESULTS)
+	python3 benches/model.py --corner $(CORNER) | tee $(RESULTS)/model.$(CORNER).txt
 
 results: ring loop
 	python3 benches/results.py $(RESULTS)

@@ -1,4 +1,5 @@
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,6 +18,8 @@ SAMPLE_DELAY_S = 10e-12
 LOGIC_DELAY_S = 10e-12
 LINE_OHMS = 1e3
 MAX_STEP_S = 10e-12
+LARGEST_STEP_S = 200e-12
+SETTLE_S = 50e-12
 CYCLES = 240
 LOCK_CYCLES = 32
 COUNT_WINDOW = 1024
@@ -26,6 +29,11 @@ SAVED = ["ref", "fb", "quarter", "error", "mmd_rst", "locked", "tracking", "loop
 # register writes start once the reset is synchronised, and a stored start makes no count
 WRITE_CYCLE = 6
 STORED = logicport.SKIP_SEARCH | logicport.SKIP_SPAN | logicport.SKIP_PRESET | logicport.HOP_ENABLE
+
+# the restart is the seventh write of the start
+RESTART_CYCLE = WRITE_CYCLE + 6
+
+RUN_END = "model run ended at"
 
 
 def compile_model(folder):
@@ -113,10 +121,11 @@ def logic(vdd, library, band, fine, ratio, values, control=STORED):
                "cal_fail": "cal_fail"}
     lines = [f"vrst rst_n 0 pwl(0 0 {RELEASE_S:g} 0 {RELEASE_S + EDGE_S:g} {vdd})"]
     lines += logicport.write_sources(start_writes(band, fine, ratio, values, control), port, vdd, period, EDGE_S)
-    # the lines switch in 1 fs, because trap integrates the phase exactly only while the rate is constant
-    # between time points, and a ramp between points moves the phase by a step-dependent fraction of a ps
+    # the lines switch in 1 ps, the shortest edge that dac_bridge takes, because trap integrates the phase
+    # exactly only while the rate is constant between time points, and a ramp between points moves the phase by a
+    # step-dependent fraction of a ps
     lines += logicport.deck_lines({"rst_n": "rst_n", "count_clk": "quarter", **port}, outputs, vdd, SAMPLE_DELAY_S,
-                                  LOGIC_DELAY_S, 1e-15, {"ref_clk": "ref_d", "fb_clk": "fb_d", "early": "early_d"},
+                                  LOGIC_DELAY_S, 1e-12, {"ref_clk": "ref_d", "fb_clk": "fb_d", "early": "early_d"},
                                   library=Path(library).resolve())
     lines += [f"rline_{name} drive_{name} {name} {{{LINE_OHMS:g}*res_scale}}"
               for name in ["mmd_rst"] + [f"r{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(11)]]
@@ -125,11 +134,12 @@ def logic(vdd, library, band, fine, ratio, values, control=STORED):
 
 def oscillator(fit, vdd, ratio, lead_s, max_step_s):
     """The oscillator instance and its feedback sampler. Ratio 0 divides by the logic's ratio lines."""
-    # trap rings on a decay faster than half its step, so the band lag is held at one step at least
+    # trap rings on a decay faster than half its step, so the band lag and the phase hold in reset are held at
+    # one step at least
     parameters = {name: fit[name] for name in modelfit.TERMS}
     parameters.update(band_tau=max(fit["band_tau_s"], max_step_s), ratio=ratio, cycles=fit["retime_cycles"],
                       detector_offset=fit["detector_offset_s"], fref=REFERENCE_HZ, tref=FIRST_EDGE_S + EDGE_S,
-                      lead=lead_s, vhigh=vdd)
+                      lead=lead_s, settle=max(SETTLE_S, max_step_s), vhigh=vdd)
     ports = " ".join([f"d{index}" for index in range(11)] + [f"r{index}" for index in range(5)])
     return f"""Noscillator {ports} mmd_rst fb quarter error oscillator_model
 .model oscillator_model oscillator {" ".join(f"{name}={value:.12g}" for name, value in parameters.items())}
@@ -149,15 +159,37 @@ adetector fb_d ref_d NULL NULL early_d NULL detector_flop
 """
 
 
+def analysis(vdd, max_step_s, stop, hold_cycles=None):
+    """The transient, run to its end, or paused when the tracking gear starts and then run for hold_cycles more."""
+    tran = f"tran {max_step_s:.4g} {stop:.9g} 0 {max_step_s:.4g}"
+    if hold_cycles is None:
+        return [tran, "write model.raw"]
+    if int(hold_cycles) != hold_cycles or hold_cycles < 1:
+        raise ValueError(f"hold of {hold_cycles} cycles is not a positive whole number")
+    return [f"stop when v(tracking) > {vdd / 2:g}", tran,
+            "let paused = time[length(time) - 1]",
+            f"if paused < {stop - max_step_s:.9g}",
+            "  delete all",
+            f"  let hold = paused + {(int(hold_cycles) + 0.5) / REFERENCE_HZ:.9g}",
+            "  stop when time > $&hold",
+            "  resume",
+            "end",
+            "let ended = time[length(time) - 1]",
+            "let points = length(time)",
+            "write model.raw",
+            f"echo {RUN_END} $&ended s after $&points time points"]
+
+
 def deck(fit, ratio=16, band=None, fine=None, phase_ps=0.0, step=None, cycles=CYCLES, max_step_s=MAX_STEP_S,
-         osdi=None, library=LIBRARY, control=STORED):
+         osdi=None, library=LIBRARY, control=STORED, hold_cycles=None):
     """The behavioural loop at a fitted corner, started from (band, fine) with the retiming edge phase_ps ahead of
     the reference at the divider's release, and the reference delayed by step = (cycle, ps) from that cycle on.
 
     band and fine default to the fitted lock code of the ratio. The start writes the codes, the ratio, and the
     span and band steps that the fitted law gives, then restarts the logic with the control bits, which by
     default skip every count, so the divider is released 18 cycles after the restart and the loop closes in
-    the acquisition gear 2 cycles later."""
+    the acquisition gear 2 cycles later. With hold_cycles the run ends that many cycles after the tracking gear
+    starts."""
     missing = [name for name in modelfit.COLUMNS if name not in fit]
     if missing:
         raise ValueError(f"fit lacks {', '.join(missing)}")
@@ -173,8 +205,8 @@ def deck(fit, ratio=16, band=None, fine=None, phase_ps=0.0, step=None, cycles=CY
         raise ValueError(f"control {control} is not a register value")
     if not np.isfinite(phase_ps) or abs(phase_ps) > 1e12 / (2 * REFERENCE_HZ):
         raise ValueError(f"start phase {phase_ps} ps outside half a reference period")
-    if not 0 < max_step_s <= 50e-12:
-        raise ValueError(f"largest time step {max_step_s} s outside (0, 50 ps]")
+    if not 0 < max_step_s <= LARGEST_STEP_S:
+        raise ValueError(f"largest time step {max_step_s} s outside (0, {LARGEST_STEP_S * 1e12:g} ps]")
     vdd = fit["vdd"]
     shift = shifts(cycles, step)
     stop = FIRST_EDGE_S + (cycles + 0.5) / REFERENCE_HZ + (shift[-1] if step else 0.0)
@@ -191,8 +223,7 @@ def deck(fit, ratio=16, band=None, fine=None, phase_ps=0.0, step=None, cycles=CY
 .control
 {preload}option method=trap
 save {" ".join(SAVED)}
-tran {max_step_s:.4g} {stop:.9g} 0 {max_step_s:.4g}
-write model.raw
+""" + "\n".join(analysis(vdd, max_step_s, stop, hold_cycles)) + """
 .endc
 .end
 """)
@@ -224,7 +255,8 @@ def figures(vectors, vdd, shift, step_cycle=None):
     if not closed.any():
         raise ValueError("the loop never closed")
     closure = int(np.argmax(closed))
-    result = {"closure_cycle": closure, "start_phase_ps": float(error[closure]), "error_ps": error, "fine": fine}
+    result = {"closure_cycle": closure, "start_phase_ps": float(error[closure]), "error_ps": error, "fine": fine,
+              "tracking": tracking}
     lock = int(np.argmax(tracking)) if tracking.any() else None
     result["lock_cycle"] = lock
     result["locked"] = int(lock is not None and tracking[lock:].all() and len(tracking) - lock >= LOCK_CYCLES)
@@ -253,9 +285,13 @@ def step_response(stepped_ps, unstepped_ps, step_cycle):
 def run(fit, folder, minutes=20, **options):
     """One model run. Returns the figures with the run's CPU seconds and time points."""
     folder = Path(folder)
-    options.setdefault("osdi", compile_model(folder))
+    if options.get("osdi") is None:
+        options["osdi"] = compile_model(folder)
     text = deck(fit, **options)
-    result = spice.run(text, folder, "model", minutes)
+    finished = RUN_END if options.get("hold_cycles") is not None else "No. of Data Rows"
+    result = spice.run(text, folder, "model", minutes, finished)
+    if not result["points"] and (ended := re.search(rf"{RUN_END} \S+ s after (\d+) time points", result["log"])):
+        result["points"] = int(ended.group(1))
     shift = shifts(options.get("cycles", CYCLES), options.get("step"))
     step = options.get("step")
     found = figures(spice.read_raw(folder / "model.raw"), fit["vdd"], shift, step[0] if step else None)

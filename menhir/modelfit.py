@@ -46,6 +46,11 @@ class FitError(RuntimeError):
     pass
 
 
+class TuningError(ValueError):
+    """The law holds no lock code for a target, because it does not rise with the fine code or no band reaches
+    the target. The circuit is at fault, not the fit."""
+
+
 def check_codes(codes):
     if codes is None or len(codes) == 0:
         raise ValueError("no codes")
@@ -136,13 +141,13 @@ def hold(law, target_hz):
     for band in range(BANDS):
         tuning = frequency(law, band, fines)
         if np.any(np.diff(tuning) <= 0):
-            raise ValueError(f"the law does not rise with the fine code in band {band}")
+            raise TuningError(f"the law does not rise with the fine code in band {band}")
         if tuning[0] <= target_hz <= tuning[-1]:
             position = float(np.interp(1 / target_hz, 1 / tuning[::-1], fines[::-1]))
             if best is None or abs(position - (FINES - 1) / 2) < abs(best[1] - (FINES - 1) / 2):
                 best = (band, position)
     if best is None:
-        raise ValueError(f"no band holds {target_hz / 1e9:g} GHz")
+        raise TuningError(f"no band holds {target_hz / 1e9:g} GHz")
     return best[0], int(round(best[1])), best[1]
 
 
@@ -335,7 +340,19 @@ def measure_divider(folder, corner=None, ratio=16):
     return found, {"name": f"divider at ratio {ratio}", "cpu_s": result["cpu_s"], "points": result["points"]}
 
 
-def measure_offset(folder, corner=None):
+def _search(header, netlist, vdd, folder, step, narrow):
+    """The offset from the seed span around zero in its fewer rounds where narrow and a flip lies within it, else
+    from the whole span."""
+    if narrow:
+        try:
+            return offset.offset(header, netlist, vdd, folder, None, step, 0.0, offset.SEED_SPAN_PS,
+                                 offset.SEED_ROUNDS)[0]
+        except offset.OffsetError:
+            pass
+    return offset.offset(header, netlist, vdd, folder, None, step)[0]
+
+
+def measure_offset(folder, corner=None, narrow=False):
     """The detector's systematic offset in ps, the step that gave it, and the CPU seconds of every try."""
     header, netlist = spice.header(corner), spice.netlist(offset.CELLS + (offset.DRIVER,))
     vdd = spice.corner_values(corner)["vdd"]
@@ -343,7 +360,7 @@ def measure_offset(folder, corner=None):
     failures = []
     for step in OFFSET_STEPS:
         try:
-            value, _ = offset.offset(header, netlist, vdd, Path(folder) / f"step_{step * 1e15:.0f}fs", None, step)
+            value = _search(header, netlist, vdd, Path(folder) / f"step_{step * 1e15:.0f}fs", step, narrow)
         except spice.SimulationError as error:
             failures.append(f"{step * 1e12:g} ps: {Path(str(error).split(':')[0]).name} aborted")
             continue
@@ -352,11 +369,12 @@ def measure_offset(folder, corner=None):
     raise FitError("the detector offset aborted at every step: " + "; ".join(failures))
 
 
-def fit(folder, corner=None, step=STEP, log=print, detector_offset_ps=None):
+def fit(folder, corner=None, step=STEP, log=print, detector_offset_ps=None, narrow_offset=False):
     """Every parameter of the loop model at one corner, measured afresh, with the runs that made them.
 
     corner None takes the models and circuits from signoff when it runs the bench. A bench that measures the
-    detector's systematic offset itself at the same corner can pass it, and its run is then left out here."""
+    detector's systematic offset itself at the same corner can pass it, and its run is then left out here.
+    narrow_offset searches the offset within a few ps of zero first, to a 0.2 ps interval."""
     folder = Path(folder)
     values = spice.corner_values(corner)
     runs = []
@@ -377,7 +395,8 @@ def fit(folder, corner=None, step=STEP, log=print, detector_offset_ps=None):
 
     # settling of the band change, from the same transient
     switch = dcosweep.LEAD + _dwell(ANCHOR_HZ, ANCHOR_MARGIN)
-    time, voltage = measure.read_wrdata(folder / "anchor" / "run00" / "out.txt")
+    waves = spice.read_raw(folder / "anchor" / "run00" / "out.raw")
+    time, voltage = waves["time"], waves["v(out)"]
     edges = measure.rising_edges(time, voltage, values["vdd"] / 2)
     start = dcosweep.LEAD + SETTLE / (ANCHOR_MARGIN * ANCHOR_HZ) + dcosweep.EDGE
     edges = edges[(edges > start) & (edges < switch + _dwell(ANCHOR_HZ, ANCHOR_MARGIN))]
@@ -419,8 +438,9 @@ def fit(folder, corner=None, step=STEP, log=print, detector_offset_ps=None):
     log(f"divider and retime delay at ratio 16, 4 GHz: {divider['delay_s'] * 1e12:.2f} ps "
         f"({divider['cycles']} dco periods and {divider['clock_to_q_s'] * 1e12:.2f} ps clock-to-q)")
     if detector_offset_ps is None:
-        offset_ps, offset_step, offset_cpu = measure_offset(folder / "offset", corner)
-        note({"name": f"detector offset, three rounds at {offset_step * 1e12:g} ps, aborted tries included",
+        offset_ps, offset_step, offset_cpu = measure_offset(folder / "offset", corner, narrow_offset)
+        rounds = "narrow search" if narrow_offset else "three rounds"
+        note({"name": f"detector offset, {rounds} at {offset_step * 1e12:g} ps, aborted tries included",
               "cpu_s": offset_cpu, "points": 0})
         log(f"detector systematic offset {offset_ps:.2f} ps")
     else:

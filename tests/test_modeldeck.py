@@ -156,6 +156,50 @@ def test_deck_line_order():
     assert float(tran[2]) == pytest.approx(modeldeck.FIRST_EDGE_S + 100.5 * PERIOD + 20e-12)
 
 
+def test_deck_pauses_at_the_tracking_gear_for_a_hold():
+    lines = deck_lines(cycles=100, hold_cycles=40, max_step_s=100e-12)
+    control = lines[lines.index(".control"):]
+    assert control.index("stop when v(tracking) > 0.35") < next(index for index, line in enumerate(control)
+                                                               if line.startswith("tran"))
+    hold = next(line for line in control if line.strip().startswith("let hold"))
+    assert float(hold.split("+")[1]) == pytest.approx(40.5 * PERIOD)
+    assert control.index("  resume") < control.index("write model.raw") < control.index(".endc")
+    assert any(line.startswith(f"echo {modeldeck.RUN_END} ") for line in control)
+
+
+def test_deck_without_a_hold_runs_to_its_end():
+    lines = deck_lines(cycles=100)
+    assert not any(line.startswith("stop when") for line in lines)
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran"))
+    assert lines[tran + 1] == "write model.raw"
+
+
+@pytest.mark.parametrize("hold", [0, 2.5, -4])
+def test_garbled_hold_fails(hold):
+    with pytest.raises(ValueError):
+        modeldeck.deck(row(), hold_cycles=hold)
+
+
+@pytest.mark.parametrize("step, settle", [(10e-12, 50e-12), (50e-12, 50e-12), (200e-12, 200e-12)])
+def test_phase_hold_in_reset_is_kept_at_one_step_at_least(step, settle):
+    found = parameters(deck_lines(max_step_s=step))
+    assert found["settle"] == pytest.approx(settle)
+    assert found["band_tau"] == pytest.approx(max(52e-12, step))
+
+
+def test_steps_above_200_ps_fail():
+    assert "tran 2e-10 " in modeldeck.deck(row(), max_step_s=200e-12)
+    with pytest.raises(ValueError):
+        modeldeck.deck(row(), max_step_s=201e-12)
+
+
+def test_restart_cycle_is_the_edge_of_the_last_write():
+    writes = modeldeck.start_writes(17, 32, 16, modeldeck.registers(row(), 16, 17))
+    time, address, data = writes[-1]
+    assert address == logicport.CONTROL and data & logicport.RESTART
+    assert time == pytest.approx(modeldeck.decision_times(1e-6, np.zeros(300))[modeldeck.RESTART_CYCLE], abs=1e-15)
+
+
 def test_deck_divides_by_the_logic_ratio_lines():
     assert parameters(deck_lines(ratio=12))["ratio"] == 0
 
@@ -235,6 +279,7 @@ def test_figures_of_a_known_run(slope):
     assert found["slope_ps_per_cycle"] == pytest.approx(slope, rel=1e-3)
     assert found["error_ps"][24] == pytest.approx(20.0, abs=1e-3)
     assert found["quarter_counts"] == (4, 4)
+    assert found["tracking"].tolist() == [cycle >= 100 for cycle in range(len(found["tracking"]))]
 
 
 def test_figures_take_the_slope_from_closure_without_a_step():

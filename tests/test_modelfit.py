@@ -87,10 +87,19 @@ def test_hold_prefers_the_band_nearer_mid_range_in_either_order():
 
 def test_hold_fails_outside_every_band():
     law = modelfit.fit_law(CODES, measured())
-    with pytest.raises(ValueError):
+    with pytest.raises(modelfit.TuningError):
         modelfit.hold(law, 20e9)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError) as failure:
         modelfit.hold(law, float("nan"))
+    assert not isinstance(failure.value, modelfit.TuningError)
+
+
+def test_law_that_falls_with_the_fine_code_holds_no_lock_code():
+    codes = np.array(CODES)
+    law = modelfit.fit_law(CODES, 1 / (BASE + BAND * codes[:, 0] - FINE * codes[:, 1]))
+    assert law["period_fine"] == pytest.approx(-FINE, rel=1e-9)
+    with pytest.raises(modelfit.TuningError):
+        modelfit.hold(law, 4.0e9)
 
 
 @pytest.mark.parametrize("codes, frequencies", [
@@ -270,6 +279,42 @@ def test_offset_falls_back_to_a_finer_step(monkeypatch, tmp_path):
     value, step, _ = modelfit.measure_offset(tmp_path, "ff_cold")
     assert (value, step) == (0.45, 1.5e-12)
     assert tried == [2e-12, 1.5e-12]
+
+
+def searches(monkeypatch, narrow_flips):
+    """Spans and rounds of each offset search, where a narrow search finds a flip only if narrow_flips."""
+    tried = []
+
+    def offset(header, netlist, vdd, folder, seed, step, center=0.0, span=modelfit.offset.SPAN_PS,
+               rounds=modelfit.offset.ROUNDS):
+        tried.append((center, span, rounds))
+        if span < modelfit.offset.SPAN_PS and not narrow_flips:
+            raise modelfit.offset.OffsetError("early is 1 over the whole span")
+        return span / 100, 1.0
+
+    monkeypatch.setattr(modelfit.offset, "offset", offset)
+    return tried
+
+
+def test_narrow_offset_searches_near_zero_first(monkeypatch, tmp_path):
+    tried = searches(monkeypatch, True)
+    value, step, _ = modelfit.measure_offset(tmp_path, "tt", narrow=True)
+    assert tried == [(0.0, modelfit.offset.SEED_SPAN_PS, modelfit.offset.SEED_ROUNDS)]
+    assert (value, step) == (modelfit.offset.SEED_SPAN_PS / 100, 2e-12)
+
+
+def test_narrow_offset_without_a_flip_searches_the_whole_span(monkeypatch, tmp_path):
+    tried = searches(monkeypatch, False)
+    value, _, _ = modelfit.measure_offset(tmp_path, "tt", narrow=True)
+    assert tried == [(0.0, modelfit.offset.SEED_SPAN_PS, modelfit.offset.SEED_ROUNDS),
+                     (0.0, modelfit.offset.SPAN_PS, modelfit.offset.ROUNDS)]
+    assert value == modelfit.offset.SPAN_PS / 100
+
+
+def test_offset_searches_the_whole_span_by_default(monkeypatch, tmp_path):
+    tried = searches(monkeypatch, True)
+    modelfit.measure_offset(tmp_path, "tt")
+    assert tried == [(0.0, modelfit.offset.SPAN_PS, modelfit.offset.ROUNDS)]
 
 
 def test_offset_that_aborts_at_every_step_fails(monkeypatch, tmp_path):

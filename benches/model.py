@@ -1,0 +1,282 @@
+#!/usr/bin/env python3
+import argparse
+import hashlib
+import math
+import os
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from menhir import jitter, logicport, modelbench, modeldeck, modelfit, offset, ringnoise, spice  # noqa: E402
+
+RATIOS = (12, 16, 18)
+PHASES = 8
+START_FINE = 32
+NOISE_RATIO = 16
+NOISE_HZ = 4.0e9
+
+# a start from the stored band that skips the fine-step count and runs the frequency preset
+CONTROL = logicport.SKIP_SEARCH | logicport.SKIP_SPAN | logicport.HOP_ENABLE
+
+# the detector samples the continuous phase on source breakpoints, so the largest step is set by the counting
+# tap, whose shortest level lasts two dco periods (444 ps at 4.5 GHz) and must hold a time point
+LOCK_STEP = 200e-12
+CHECK_STEP = 50e-12
+AGREEMENT_PCT = 2.0
+
+# the preset's three 1024-cycle counts end near cycle 3,240, and a run that has not locked by the last cycle
+# gives no lock time
+CYCLES = 4800
+HOLD_CYCLES = 40
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Log:
+    def __init__(self, folder):
+        self.path = folder / "model.log"
+        self.path.write_text("")
+        self.runs = []
+
+    def __call__(self, text):
+        with open(self.path, "a") as stream:
+            stream.write(text + "\n")
+        print(text, file=sys.stderr, flush=True)
+
+    def run(self, name, cpu_s, points=None):
+        self.runs.append((name, cpu_s))
+        self(f"  {name}: {cpu_s:.1f} CPU s" + (f", {points} time points" if points else ""))
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def own_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def logic_library(folder, log):
+    """The logic wrapper for d_cosim, copied into the run folder where the shared build is newer than every
+    RTL source, else built there from a copy of the sources, so that a rebuild during the run cannot reach it."""
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise BenchError("no RTL sources in rtl/")
+    digest = hashlib.sha256(b"".join(path.read_bytes() for path in sources)).hexdigest()[:12]
+    library = folder / "menhir_cosim.so"
+    shared = modeldeck.LIBRARY
+    if shared.exists() and shared.stat().st_mtime > max(path.stat().st_mtime for path in sources):
+        shutil.copy2(shared, library)
+        log(f"logic: copy of {os.path.relpath(shared, ROOT)}, built after the last change to rtl/ (sources {digest})")
+        return library
+
+    work = folder / "work"
+    shutil.rmtree(work, ignore_errors=True)
+    copies = work / "rtl"
+    copies.mkdir(parents=True)
+    for path in sources:
+        shutil.copy2(path, copies / path.name)
+    began = children_cpu()
+    # vlnggen names its library after a .v source and finds none, so it writes .so, which is renamed
+    done = subprocess.run(["ngspice", "vlnggen", "--", "--top-module", "menhir_cosim", "-j", "1",
+                           *[str(copies / path.name) for path in sources]],
+                          cwd=work, capture_output=True, text=True)
+    (work / "vlnggen.log").write_text(done.stdout + done.stderr)
+    if not (work / ".so").exists():
+        raise BenchError(f"the logic wrapper did not build, see {work / 'vlnggen.log'}")
+    (work / ".so").rename(library)
+    log(f"logic: built here from rtl/ (sources {digest}), because {os.path.relpath(shared, ROOT)} is missing or older")
+    log.run("logic build with vlnggen", children_cpu() - began)
+    return library
+
+
+def budget(fit, sources, log):
+    """Tracking and acquisition bandwidth, sigma and jitter at each ratio, with the gains that the trim sets."""
+    log(f"jitter budget, {jitter.ESTIMATE}: ring, bias and edge noise at the {NOISE_HZ / 1e9:g} GHz code "
+        f"(band {fit[f'band_{NOISE_RATIO}']} fine {fit[f'fine_{NOISE_RATIO}']}); at ratios 12 and 18 the ring's "
+        "timing density is reused unchanged, which holds its jitter per unit time, as for a ring tuned by its "
+        "load at a fixed current")
+    began = own_cpu()
+    found = {}
+    for ratio in RATIOS:
+        band = fit[f"band_{ratio}"]
+        span = modeldeck.registers(fit, ratio, band)["span"]
+        step = modelbench.trimmed_step(ratio, span)
+        gears = modelbench.gear_steps(step)
+        case = {**sources, "ratio": ratio, "lsb_hz": fit[f"lsb_hz_{ratio}"], "fraction_bits": modelbench.FRACTION_BITS,
+                **gears["tracking"]}
+        tracking = jitter.solve(case)
+        acquisition = jitter.acquisition_bandwidth(case, **gears["acquisition"])
+        found[ratio] = {"tracking": tracking, "acquisition": acquisition, "step": step, "span": span}
+        log(f"ratio {ratio}: band {band}, fine LSB at the lock code {fit[f'lsb_hz_{ratio}'] / 1e6:.3f} MHz, counted "
+            f"span {span}, trimmed step {step}/256 LSB (gain register {modelbench.GAIN})")
+        log(f"  tracking gear: bandwidth {tracking['bandwidth_mhz']:.3f} MHz, sigma {tracking['sigma_ps']:.3f} ps, "
+            f"jitter {tracking['rj_ps']:.3f} ps rms")
+        log("  by source (ps rms): " + ", ".join(f"{name} {value:.3f}" for name, value in tracking["by_source"].items()))
+        log(f"  acquisition gear: bandwidth {acquisition['bandwidth_mhz']:.3f} MHz, sigma {acquisition['sigma_ps']:.3f} "
+            f"ps, {acquisition['bandwidth_mhz'] / tracking['bandwidth_mhz']:.2f} times the tracking gear")
+    log(f"  budget solves: {own_cpu() - began:.1f} CPU s of this process")
+    return found
+
+
+def lock_run(fit, folder, ratio, phase_ps, max_step, osdi, library):
+    found = modeldeck.run(fit, folder, ratio=ratio, band=fit[f"band_{ratio}"], fine=START_FINE, phase_ps=phase_ps,
+                          cycles=CYCLES, max_step_s=max_step, osdi=osdi, library=library, control=CONTROL,
+                          hold_cycles=HOLD_CYCLES)
+    if found["quarter_counts"] != (ratio // 4, ratio // 4):
+        raise BenchError(f"{folder.name}: the counting tap gave {found['quarter_counts']} edges a divided period, not "
+                         f"{ratio // 4}, so the time step is too coarse for it")
+    found["lock_cycle"] = modelbench.lock_cycle(found["tracking"], HOLD_CYCLES)
+    found["lock_us"] = modelbench.lock_time_us(found["tracking"], modeldeck.RESTART_CYCLE, HOLD_CYCLES)
+
+    # the waveforms of 25 runs would take most of a gigabyte, and every figure has been read from them
+    (folder / "model.raw").unlink()
+    return found
+
+
+def lock_runs(fit, folder, osdi, library, log):
+    log(f"lock runs: each starts from the stored band of its ratio with fine code {START_FINE}, the span written "
+        "from the fit and the gain register at reset, and restarts the logic with band search and the fine-step "
+        "count skipped, so the frequency preset (its band-step and middle counts) and the divider's realignment "
+        "are part of the time")
+    log(f"  the time runs from the reference edge that takes the restart write (cycle {modeldeck.RESTART_CYCLE}) to "
+        f"the edge on which the tracking gear starts and then holds to the end of the run ({HOLD_CYCLES} cycles); "
+        f"{PHASES} retiming phases at the release spread over one dco period, a quarter period among them; "
+        f"largest time step {LOCK_STEP * 1e12:g} ps, at most {CYCLES} cycles")
+    results = {}
+    for ratio in RATIOS:
+        for index, phase in enumerate(modelbench.start_phases_ps(ratio, PHASES)):
+            name = f"ratio{ratio}_phase{index}"
+            found = lock_run(fit, folder / name, ratio, phase, LOCK_STEP, osdi, library)
+            results[(ratio, index)] = found | {"phase_ps": phase, "name": name}
+            closure = found["closure_cycle"]
+            if found["lock_us"] is None:
+                text = f"no lock held within {len(found['tracking'])} cycles"
+            else:
+                text = f"tracking gear from cycle {found['lock_cycle']}, lock time {found['lock_us']:.3f} us"
+            log(f"  {name} ({phase:+.1f} ps at release): preset fine code {found['fine'][closure]}, loop closed at "
+                f"cycle {closure} with {found['start_phase_ps']:+.1f} ps, {text}")
+            log.run(f"model run {name}", found["cpu_s"], found["points"])
+    return results
+
+
+def step_check(fit, folder, runs, osdi, library, log):
+    """The ratio 16 run with the largest closing error again at a quarter of the step, compared on the lock
+    time and the closing slope."""
+    chosen = max((key for key in runs if key[0] == NOISE_RATIO), key=lambda key: abs(runs[key]["start_phase_ps"]))
+    coarse = runs[chosen]
+    fine = lock_run(fit, folder / f"{coarse['name']}_check", chosen[0], coarse["phase_ps"], CHECK_STEP, osdi, library)
+    log.run(f"model run {coarse['name']} at {CHECK_STEP * 1e12:g} ps", fine["cpu_s"], fine["points"])
+    figures = {}
+    for run in (coarse, fine):
+        if run["lock_us"] is None:
+            return None
+        if not math.isfinite(run["slope_ps_per_cycle"]):
+            raise BenchError(f"{coarse['name']}: the closing error changes sign within two cycles, so it gives no slope")
+        figures[len(figures)] = {"lock_us": run["lock_us"], "slope_ps_per_cycle": run["slope_ps_per_cycle"]}
+    name, percent = modelbench.agreement_pct(figures[0], figures[1])
+    log(f"step check on {coarse['name']}: at {LOCK_STEP * 1e12:g} and {CHECK_STEP * 1e12:g} ps lock times "
+        f"{figures[0]['lock_us']:.4f} and {figures[1]['lock_us']:.4f} us, closing slopes "
+        f"{figures[0]['slope_ps_per_cycle']:.4f} and {figures[1]['slope_ps_per_cycle']:.4f} ps a cycle; largest "
+        f"difference {percent:.3f}% on {name} (limit {AGREEMENT_PCT:g}%)")
+    return percent
+
+
+def main():
+    parser = argparse.ArgumentParser(description="loop model at one corner: block fit, lock runs and jitter budget")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    options = parser.parse_args()
+    corner = None if "SIGNOFF_CORNER" in os.environ else options.corner
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model-bench" / options.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    log = Log(folder)
+    began = time.time()
+    log(f"model bench at {options.corner}, in {folder}")
+
+    library = logic_library(folder / "cosim", log)
+    compiled = children_cpu()
+    osdi = modeldeck.compile_model(folder / "oscillator")
+    log.run("oscillator compiled with openvaf", children_cpu() - compiled)
+
+    log("block fit (schematic):")
+    fitting = children_cpu()
+    try:
+        fit = modelfit.fit(folder / "fit", corner, log=log, narrow_offset=True)
+    except modelfit.TuningError as error:
+        # the circuit failed what was measured, so the rows fail on their missing figures and the bench itself
+        # has not failed
+        log.run("fit runs up to the fault", children_cpu() - fitting)
+        log(f"the dco holds no lock code: {error}. No lock run, bandwidth or jitter budget can be made, so "
+            "lock_us, track_bw_mhz, gear_ratio, rj_ps and r10_pct are not printed, and their rows fail")
+        log(f"in all {sum(cpu for _, cpu in log.runs):.1f} CPU s of runs, {time.time() - began:.0f} s of wall time")
+        return 0
+    log.runs += [(f"fit {run['name']}", run["cpu_s"]) for run in fit["runs"]]
+
+    log(f"noise runs at band {fit[f'band_{NOISE_RATIO}']} fine {fit[f'fine_{NOISE_RATIO}']} (schematic):")
+    noise = ringnoise.noise_sources(fit[f"band_{NOISE_RATIO}"], fit[f"fine_{NOISE_RATIO}"], folder / "noise", corner,
+                                    NOISE_HZ)
+    for run in noise["runs"]:
+        log.run(f"noise {run['name']}", run["cpu_s"])
+    gears = budget(fit, noise["sources"], log)
+
+    runs = lock_runs(fit, folder / "lock", osdi, library, log)
+    agreement = step_check(fit, folder / "lock", runs, osdi, library, log)
+
+    figures = {}
+    locked = {key: run["lock_us"] for key, run in runs.items()}
+    unlocked = [runs[key]["name"] for key, value in locked.items() if value is None]
+    if unlocked:
+        log(f"lock_us not printed: no lock held in {', '.join(unlocked)}, so the worst lock time is not known")
+    else:
+        key = modelbench.worst(locked)
+        figures["lock_us"] = locked[key]
+        log(f"lock_us (model): worst of {len(locked)} lock runs, {runs[key]['name']} "
+            f"({runs[key]['phase_ps']:+.1f} ps at release)")
+
+    tracking = {ratio: gears[ratio]["tracking"]["bandwidth_mhz"] for ratio in RATIOS}
+    acquisition = {ratio: gears[ratio]["acquisition"]["bandwidth_mhz"] for ratio in RATIOS}
+    far = modelbench.farthest(tracking)
+    figures["track_bw_mhz"] = tracking[far]
+    log(f"track_bw_mhz (model estimate): ratio {far}, the farthest from {modelbench.TARGET_MHZ:g} MHz of "
+        + ", ".join(f"{tracking[ratio]:.3f}" for ratio in RATIOS) + " MHz at ratios 12, 16 and 18")
+    ratio, figures["gear_ratio"] = modelbench.smallest_ratio(acquisition, tracking)
+    log(f"gear_ratio (model estimate): smallest at ratio {ratio}")
+    rj = gears[NOISE_RATIO]["tracking"]["rj_ps"]
+    if options.corner == "tt":
+        figures["rj_ps"] = rj
+        log(f"rj_ps (model estimate, {jitter.ESTIMATE}): ratio {NOISE_RATIO}, 10 kHz to 100 MHz")
+    else:
+        log(f"random jitter at ratio {NOISE_RATIO} {rj:.3f} ps rms ({jitter.ESTIMATE}), printed at tt only")
+    if agreement is None:
+        log("r10_pct not printed: the checked run holds no lock at one of its steps")
+    else:
+        figures["r10_pct"] = agreement
+        log(f"r10_pct (model): the step check above, {'within' if agreement <= AGREEMENT_PCT else 'outside'} "
+            f"{AGREEMENT_PCT:g}%")
+
+    total = sum(cpu for _, cpu in log.runs)
+    log(f"in all {total:.1f} CPU s of runs over {len(log.runs)} runs, {own_cpu():.1f} CPU s of this process, "
+        f"{time.time() - began:.0f} s of wall time")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, modelfit.FitError, offset.OffsetError, ringnoise.NoiseError, spice.SimulationError, ValueError,
+            OSError, subprocess.SubprocessError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,142 @@
+import math
+
+import numpy as np
+
+REFERENCE_HZ = 250e6
+TARGET_MHZ = 5.0
+
+# gain register at reset and the trim's limits in 1/256 LSB, as in the logic
+GAIN = 96
+SMALLEST_STEP = 8
+LARGEST_STEP = 51
+FRACTION_BITS = 10
+ACQUISITION_FACTOR = 30
+NARROWING_FACTOR = 5
+
+
+def _whole(value, what, smallest, largest):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not smallest <= value <= largest:
+        raise ValueError(f"{what} {value!r} is not a whole number from {smallest} to {largest}")
+    return int(value)
+
+
+def _positive(value, what):
+    if value is None or isinstance(value, bool):
+        raise ValueError(f"{what} missing")
+    if isinstance(value, (str, bytes)):
+        raise ValueError(f"{what} {value!r} is text, not a number")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} {value!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{what} {value} must be finite and positive")
+    return value
+
+
+def trimmed_step(ratio, span, gain=GAIN):
+    """Tracking proportional step in 1/256 LSB as the gain trim sets it from the counted span:
+    round(8 gain floor(ratio / 4) / span), limited to 8 to 51."""
+    ratio = _whole(ratio, "ratio", 8, 31)
+    span = _whole(span, "span", 1, 255)
+    gain = _whole(gain, "gain", 0, 255)
+    quotient = (8 * gain * (ratio >> 2) + (span >> 1)) // span
+    return min(max(quotient, SMALLEST_STEP), LARGEST_STEP)
+
+
+def gear_steps(proportional):
+    """Proportional and integral steps in LSB of each gear for a tracking step in 1/256 LSB."""
+    proportional = _whole(proportional, "tracking step", 1, 63)
+    track = proportional << (FRACTION_BITS - 8)
+    integral = (5 * track) >> 7
+    scale = 2.0 ** -FRACTION_BITS
+    return {"tracking": {"proportional_lsb": track * scale, "integral_lsb": integral * scale},
+            "narrowing": {"proportional_lsb": NARROWING_FACTOR * track * scale, "integral_lsb": 4 * integral * scale},
+            "acquisition": {"proportional_lsb": ACQUISITION_FACTOR * track * scale,
+                            "integral_lsb": 16 * integral * scale}}
+
+
+def start_phases_ps(ratio, count=8, reference_hz=REFERENCE_HZ):
+    """Retiming edge ahead of the reference at the divider's release, count phases spread evenly over one dco
+    period and wrapped into half a period either way, from 0 up."""
+    ratio = _positive(ratio, "ratio")
+    count = _whole(count, "count of phases", 1, 1000)
+    period_ps = 1e12 / (ratio * _positive(reference_hz, "reference frequency"))
+    return [((index / count + 0.5) % 1.0 - 0.5) * period_ps for index in range(count)]
+
+
+def lock_cycle(tracking, hold):
+    """First cycle of the tracking gear that lasts, unbroken, to the end of the run and for at least hold
+    cycles, or None."""
+    if tracking is None:
+        raise ValueError("tracking levels missing")
+    levels = np.asarray(tracking)
+    if levels.ndim != 1 or levels.size == 0 or levels.dtype.kind not in "biu":
+        raise ValueError("tracking levels must be a 1-D array of logic levels")
+    if np.any((levels != 0) & (levels != 1)):
+        raise ValueError("tracking levels must be 0 or 1")
+    hold = _whole(hold, "hold", 1, 10 ** 6)
+    levels = levels.astype(bool)
+    if not levels[-1]:
+        return None
+    low = np.flatnonzero(~levels)
+    first = int(low[-1]) + 1 if low.size else 0
+    return first if levels.size - first >= hold else None
+
+
+def lock_time_us(tracking, start_cycle, hold, reference_hz=REFERENCE_HZ):
+    """Time from the reference edge start_cycle to the edge on which the lasting tracking gear starts, or None
+    where the run holds no such lock."""
+    start_cycle = _whole(start_cycle, "start cycle", 0, 10 ** 7)
+    cycle = lock_cycle(tracking, hold)
+    if cycle is None:
+        return None
+    if cycle <= start_cycle:
+        raise ValueError(f"tracking from cycle {cycle}, not after the start at cycle {start_cycle}")
+    return (cycle - start_cycle) / _positive(reference_hz, "reference frequency") * 1e6
+
+
+def farthest(values, center=TARGET_MHZ):
+    """Key of the value farthest from center by ratio, so that half and twice center lie equally far."""
+    center = _positive(center, "center")
+    if not isinstance(values, dict) or not values:
+        raise ValueError("no values")
+    checked = {key: _positive(value, f"value at {key}") for key, value in values.items()}
+    return max(checked, key=lambda key: abs(math.log(checked[key] / center)))
+
+
+def worst(values):
+    """Key of the largest value."""
+    if not isinstance(values, dict) or not values:
+        raise ValueError("no values")
+    checked = {key: _positive(value, f"value at {key}") for key, value in values.items()}
+    return max(checked, key=checked.get)
+
+
+def smallest_ratio(numerators, denominators):
+    """Key and value of the smallest numerator over denominator, over keys that both hold."""
+    if not isinstance(numerators, dict) or not isinstance(denominators, dict) or not numerators:
+        raise ValueError("no values")
+    if set(numerators) != set(denominators):
+        raise ValueError(f"keys {sorted(numerators)} and {sorted(denominators)} differ")
+    ratios = {key: _positive(numerators[key], f"numerator at {key}") / _positive(denominators[key],
+                                                                                 f"denominator at {key}")
+              for key in numerators}
+    key = min(ratios, key=ratios.get)
+    return key, ratios[key]
+
+
+def agreement_pct(coarse, fine):
+    """Largest difference of the coarse-step run's figures from the fine-step run's, in percent of the latter.
+    Each run is a dict of figures by name, both with the same names."""
+    if not isinstance(coarse, dict) or not isinstance(fine, dict) or not fine:
+        raise ValueError("no figures")
+    if set(coarse) != set(fine):
+        raise ValueError(f"figures {sorted(coarse)} and {sorted(fine)} differ")
+    differences = {}
+    for name in fine:
+        reference = _positive(fine[name], f"{name} of the fine-step run")
+        value = _positive(coarse[name], f"{name} of the coarse-step run")
+        differences[name] = abs(value - reference) / reference * 100
+    name = max(differences, key=differences.get)
+    return name, differences[name]

@@ -1,0 +1,179 @@
+import math
+
+import numpy as np
+import pytest
+
+from menhir import modelbench
+
+
+# gain trim
+
+@pytest.mark.parametrize("ratio, span, step", [(16, 120, 26), (16, 60, 51), (12, 68, 34), (18, 137, 22), (16, 240, 13)])
+def test_trimmed_step_follows_the_counted_span(ratio, span, step):
+    assert modelbench.trimmed_step(ratio, span) == step
+
+
+def test_trimmed_step_is_held_within_its_limits():
+    assert modelbench.trimmed_step(16, 20) == 51
+    assert modelbench.trimmed_step(16, 255, gain=20) == 8
+    assert modelbench.trimmed_step(16, 1) == 51
+
+
+def test_trimmed_step_rounds_to_nearest():
+    # 8 * 96 * 4 / 118 = 26.03 and 8 * 96 * 4 / 116 = 26.48, 8 * 96 * 4 / 115 = 26.71
+    assert modelbench.trimmed_step(16, 118) == 26
+    assert modelbench.trimmed_step(16, 116) == 26
+    assert modelbench.trimmed_step(16, 115) == 27
+
+
+@pytest.mark.parametrize("ratio, span, gain", [(16, 0, 96), (16, 256, 96), (7, 120, 96), (32, 120, 96), (16.0, 120, 96),
+                                               (16, None, 96), (16, 120, 256), (True, 120, 96)])
+def test_garbled_trim_inputs_fail(ratio, span, gain):
+    with pytest.raises(ValueError):
+        modelbench.trimmed_step(ratio, span, gain)
+
+
+def test_gear_steps_at_the_reset_trim():
+    gears = modelbench.gear_steps(26)
+    assert gears["tracking"]["proportional_lsb"] == pytest.approx(26 / 256)
+    assert gears["tracking"]["integral_lsb"] == pytest.approx(1 / 256)
+    assert gears["narrowing"]["proportional_lsb"] == pytest.approx(5 * 26 / 256)
+    assert gears["narrowing"]["integral_lsb"] == pytest.approx(1 / 64)
+    assert gears["acquisition"]["proportional_lsb"] == pytest.approx(30 * 26 / 256)
+    assert gears["acquisition"]["integral_lsb"] == pytest.approx(1 / 16)
+
+
+def test_gear_steps_round_the_integral_down():
+    # 20 * 13 / 128 = 2.03 and 20 * 51 / 128 = 7.97
+    assert modelbench.gear_steps(13)["tracking"]["integral_lsb"] == pytest.approx(2 / 1024)
+    assert modelbench.gear_steps(51)["tracking"]["integral_lsb"] == pytest.approx(7 / 1024)
+
+
+@pytest.mark.parametrize("step", [0, 64, 2.5, None])
+def test_garbled_gear_step_fails(step):
+    with pytest.raises(ValueError):
+        modelbench.gear_steps(step)
+
+
+# start phases
+
+def test_start_phases_spread_over_one_period():
+    phases = modelbench.start_phases_ps(16)
+    assert phases == pytest.approx([0.0, 31.25, 62.5, 93.75, -125.0, -93.75, -62.5, -31.25])
+    assert 62.5 in phases
+
+
+def test_start_phases_follow_the_ratio():
+    phases = modelbench.start_phases_ps(12, 4)
+    assert phases == pytest.approx([0.0, 1e12 / 3e9 / 4, -1e12 / 3e9 / 2, -1e12 / 3e9 / 4])
+
+
+@pytest.mark.parametrize("ratio, count", [(0, 8), (-16, 8), (float("nan"), 8), (16, 0), (16, 2.5)])
+def test_garbled_start_phases_fail(ratio, count):
+    with pytest.raises(ValueError):
+        modelbench.start_phases_ps(ratio, count)
+
+
+# lock time
+
+def levels(*runs):
+    return np.concatenate([np.full(length, level, dtype=bool) for level, length in runs])
+
+
+def test_lock_time_counts_from_the_start_edge():
+    tracking = levels((0, 100), (1, 40))
+    assert modelbench.lock_cycle(tracking, 40) == 100
+    assert modelbench.lock_time_us(tracking, 12, 40) == pytest.approx(88 * 4e-3)
+
+
+def test_lock_time_takes_the_tracking_that_lasts():
+    tracking = levels((0, 100), (1, 20), (0, 30), (1, 50))
+    assert modelbench.lock_cycle(tracking, 40) == 150
+    assert modelbench.lock_time_us(tracking, 0, 40) == pytest.approx(150 * 4e-3)
+
+
+def test_lock_too_short_or_lost_is_none():
+    assert modelbench.lock_time_us(levels((0, 100), (1, 39)), 12, 40) is None
+    assert modelbench.lock_time_us(levels((0, 100), (1, 50), (0, 1)), 12, 40) is None
+    assert modelbench.lock_time_us(levels((0, 200)), 12, 40) is None
+
+
+def test_lock_before_the_start_fails():
+    with pytest.raises(ValueError):
+        modelbench.lock_time_us(levels((0, 10), (1, 50)), 12, 40)
+
+
+@pytest.mark.parametrize("tracking", [None, [], np.zeros((4, 4), dtype=bool), np.array([0.0, 0.5, 1.0]),
+                                      np.array([0, 2, 1]), "1111"])
+def test_garbled_tracking_fails(tracking):
+    with pytest.raises(ValueError):
+        modelbench.lock_cycle(tracking, 4)
+
+
+# picking the worst
+
+def test_farthest_is_judged_by_ratio_in_both_orders():
+    assert modelbench.farthest({12: 2.4, 18: 9.5}) == 12
+    assert modelbench.farthest({12: 9.5, 18: 2.4}) == 18
+    assert modelbench.farthest({12: 4.0, 16: 5.0, 18: 26.0}) == 18
+    assert modelbench.farthest({12: 26.0, 16: 5.0, 18: 4.0}) == 12
+
+
+def test_farthest_finds_a_low_value_beside_a_near_one():
+    assert modelbench.farthest({12: 2.58, 16: 2.69, 18: 2.41}) == 18
+    assert modelbench.farthest({12: 2.41, 16: 2.69, 18: 2.58}) == 12
+
+
+@pytest.mark.parametrize("values", [{}, None, {12: 0.0}, {12: -3.0}, {12: float("nan")}, {12: "5"}, [5.0]])
+def test_garbled_bandwidths_fail(values):
+    with pytest.raises(ValueError):
+        modelbench.farthest(values)
+
+
+def test_worst_is_the_largest_in_both_orders():
+    assert modelbench.worst({"a": 13.3, "b": 13.5, "c": 13.2}) == "b"
+    assert modelbench.worst({"a": 13.5, "b": 13.3, "c": 13.2}) == "a"
+
+
+@pytest.mark.parametrize("values", [{}, {"a": None}, {"a": float("inf")}, {"a": 0.0}])
+def test_garbled_lock_times_fail(values):
+    with pytest.raises(ValueError):
+        modelbench.worst(values)
+
+
+def test_smallest_ratio_in_both_orders():
+    assert modelbench.smallest_ratio({12: 60.0, 18: 60.0}, {12: 2.0, 18: 3.0}) == (18, pytest.approx(20.0))
+    assert modelbench.smallest_ratio({12: 60.0, 18: 60.0}, {12: 3.0, 18: 2.0}) == (12, pytest.approx(20.0))
+    assert modelbench.smallest_ratio({16: 1.5}, {16: 1.0})[1] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("numerators, denominators", [({}, {}), ({12: 60.0}, {18: 3.0}), ({12: 60.0}, {12: 0.0}),
+                                                      ({12: float("nan")}, {12: 3.0}), (None, {12: 3.0})])
+def test_garbled_gear_ratio_inputs_fail(numerators, denominators):
+    with pytest.raises(ValueError):
+        modelbench.smallest_ratio(numerators, denominators)
+
+
+# step agreement
+
+def test_agreement_is_a_share_of_the_fine_step_run():
+    coarse = {"lock_us": 13.276, "slope_ps_per_cycle": 11.0}
+    fine = {"lock_us": 13.276, "slope_ps_per_cycle": 10.0}
+    assert modelbench.agreement_pct(coarse, fine) == ("slope_ps_per_cycle", pytest.approx(10.0))
+    assert modelbench.agreement_pct(fine, coarse)[1] == pytest.approx(100 / 11)
+
+
+def test_agreement_picks_the_larger_difference_in_both_orders():
+    first = {"lock_us": 10.0, "slope_ps_per_cycle": 10.0}
+    assert modelbench.agreement_pct({"lock_us": 10.3, "slope_ps_per_cycle": 10.1}, first) == ("lock_us", pytest.approx(3.0))
+    assert modelbench.agreement_pct({"lock_us": 10.1, "slope_ps_per_cycle": 10.3}, first) == (
+        "slope_ps_per_cycle", pytest.approx(3.0))
+    assert modelbench.agreement_pct(first, dict(first)) == ("lock_us", 0.0)
+
+
+@pytest.mark.parametrize("coarse, fine", [({"lock_us": 1.0}, {"lock_us": 1.0, "slope_ps_per_cycle": 2.0}),
+                                          ({"lock_us": math.nan}, {"lock_us": 1.0}), ({"lock_us": 1.0}, {"lock_us": 0.0}),
+                                          ({}, {}), ({"lock_us": None}, {"lock_us": 1.0})])
+def test_garbled_agreement_inputs_fail(coarse, fine):
+    with pytest.raises(ValueError):
+        modelbench.agreement_pct(coarse, fine)
