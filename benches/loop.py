@@ -38,6 +38,8 @@ SLEW_CYCLES = 28
 
 # The whole loop aborts at 5 ps, on the detector's clock buffer edge during power-up, so its step is capped
 LOOP_STEP = 2.5e-12
+GUARD_STEP = 2e-12
+GUARD_POINTS = 40
 
 RUN_END = "lock run ended at"
 
@@ -114,11 +116,14 @@ def deck(preset, edges, vdd, step, stop, corner=None):
     """The whole loop: every analog block as transistors and the logic through d_cosim."""
     period = 1 / REFERENCE_HZ
 
-    # reference source, inverted by its driver
+    # reference source, inverted by its driver. The detector's clock buffer switches in a few ps some 20 ps after
+    # each edge, and one diverged Newton iterate there stops the run, so flat breakpoints every 2 ps hold the
+    # solver's step short over that window.
     points = [(0.0, vdd)]
     for edge in edges:
-        points += [(edge - EDGE / 2, vdd), (edge + EDGE / 2, 0.0), (edge + period / 2 - EDGE / 2, 0.0),
-                   (edge + period / 2 + EDGE / 2, vdd)]
+        points += [(edge - EDGE / 2, vdd), (edge + EDGE / 2, 0.0)]
+        points += [(edge + EDGE / 2 + GUARD_STEP * index, 0.0) for index in range(1, GUARD_POINTS + 1)]
+        points += [(edge + period / 2 - EDGE / 2, 0.0), (edge + period / 2 + EDGE / 2, vdd)]
     reference = " ".join(f"{when:.6e} {level:g}" for when, level in points)
 
     writes = start_writes(preset)
