@@ -39,7 +39,7 @@ SLEW_CYCLES = 28
 # The whole loop aborts at 5 ps, on the detector's clock buffer edge during power-up, so its step is capped
 LOOP_STEP = 2.5e-12
 GUARD_STEP = 2e-12
-GUARD_POINTS = 40
+GUARD_POINTS = 24
 
 RUN_END = "lock run ended at"
 
