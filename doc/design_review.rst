@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work against the specification, by readings that each hunted one kind of
-failure and worked concrete cases by hand. The findings and their fixes are kept below with the test or run that
-covers each. A finding whose part is not built yet names the part that will carry it, and is not yet covered.
+failure and worked concrete cases by hand. The first closed loop was reviewed again once it had landed. The
+findings and their fixes are kept below with the test or run that covers each. A finding whose part is not built
+yet names the part that will carry it, and is not yet covered.
 
 Findings of the plan review
 ---------------------------
@@ -21,43 +22,46 @@ Findings of the plan review
      - The detector gain was taken at 1.5 ps of timing error, while the jitter budget leaves about 3.2 ps at the
        detector, so the tracking bandwidth fell below 2.5 MHz and a trim fixed in Hz spread it from 2 to 14 MHz.
      - serious
-     - The jitter budget solves the timing error and the bandwidth together per corner, band and gear. The
-       tracking step is about 0.1 LSB (26/256 in the loop filter) and the trim aims at a constant loop gain.
-     - Not yet covered. The model bench will print the solved error and bandwidth at ratios 12, 16 and 18.
+     - The jitter budget solves the timing error and the bandwidth together per corner and ratio. The tracking
+       step is about 0.1 LSB and the gain trim holds the step in Hz over the output frequency constant.
+     - The model bench logs the solved timing error and bandwidth at ratios 12, 16 and 18 at every corner
+       (``menhir/jitter.py``). The jitter-transfer run with seeded phase noise and a sinusoidal reference
+       modulation is not built.
    * - R2
      - A nearest-band choice leaves up to 22 fine codes of error, beyond what acquisition pulls in, and the
        cycle-slipping loop gives alternating sign runs that a short balance window reads as lock.
      - serious
      - Band search ends on the nearer of the two bracketing bands, a frequency preset sets the fine code from
-       one count, and lock also needs no cycle slip over the window.
-     - Partly. The lock detector's no-slip condition is tested in the logic tests. Band search, preset and the
-       90 MHz logic-bench case come with the next logic work.
+       one count of the divider's counting tap, and lock also needs no cycle slip over the window.
+     - ``make rtl-test`` checks band search, the preset to within 4 codes and a DCO stuck at 4.09 and 3.91 GHz
+       that never reads as lock. The logic bench repeats the cold starts at ratios 12, 16 and 18 and the preset
+       error at each corner's fitted law.
    * - R3
      - The divider phase is arbitrary when the loop closes, so the loop hunts for about 7 us at 1 ps a cycle.
      - serious
      - The sequencer realigns the divider to a retimed reference edge, so at most one DCO period remains.
-     - The divider bench prints the realignment error, and the transistor lock run closes the loop through it.
-       The lock_time row over eight start phases comes with the model bench.
+     - The divider bench prints the realignment error, the transistor runs close the loop through it, and the
+       model bench's lock time covers eight start phases over one DCO period at ratios 12, 16 and 18.
    * - R4
      - The transistor lock run was under-budgeted: about 470 devices at 1 ps cost 9.4 ms a step, so a full
        settling run took 80 to 95 minutes a corner.
      - serious
-     - The whole transistor run at tt starts from preset codes with a small phase error and ends within
-       30 minutes, with the bank drivers shared by the eight ring nodes and 480 devices at most. The slow and
-       fast corners use the two-run form.
-     - The loop bench logs its device count, CPU time and time points. The two-run form comes with the model.
+     - The whole transistor run at tt starts from preset codes with the realignment's own phase error and ends
+       16 cycles into the tracking gear. The slow and fast corners use the two-run form.
+     - The loop bench logs its device count, CPU time and time points at every corner.
    * - R5
      - 256 separate operating points took about 85 CPU minutes a corner, and 3% rms error on each fine step
        makes a perfect bank read 1.16.
      - serious
-     - Staircase transients step the fine code every 8 or more periods, runs are split below 10^8
-       device-steps, and the time step is chosen by a convergence check.
-     - The ring bench, and the measurement test on equal steps with 20 fs of edge noise (at most 1.05).
+     - Staircase transients step the fine code every few periods, runs are split below 10^8 device-steps, and
+       the time step is chosen by a check that includes the edge noise.
+     - The ring bench, and the measurement tests on equal steps with 20 fs of edge noise (at most 1.05), for
+       both the output's edges and the sixteen edge sets of the ring nodes.
    * - R6
      - CI as planned needed about 585 CPU minutes.
      - serious
-     - A budget of 300 CPU minutes, with the model and loop benches fitting only what they need.
-     - The wall time of a whole sign-off run on 8 cores, recorded in the README.
+     - A budget of 200 CPU minutes in all, with the model and loop benches fitting only what they need.
+     - The README's table of CPU minutes per bench, corner and fault, from one whole sign-off run.
    * - R7
      - Equal capacitance steps give frequency steps that grow as f squared, so pooling bands reads 2.25.
      - moderate
@@ -74,19 +78,19 @@ Findings of the plan review
      - The fine range could not hold lock over temperature and supply drift.
      - serious
      - In tracking, a code near a rail hops one band, and the ring header is held in saturation.
-     - Not yet covered. Band hop and the temperature-ramp model run come with the next logic and model work.
+     - The logic bench ramps each corner's fitted DCO by 0.09% per degree over 165 degrees with the corner's
+       band settling, and the loop hops bands with lock never lost and no new band search. The 35 mV supply
+       step is not covered.
    * - R10
      - The model detector resolved phase only to its time step.
      - serious
      - The oscillator integrates the divided phase, and the detector samples at reference edges, which are
        source breakpoints.
-     - The behavioural loop bench run at two maximum time steps.
+     - The model bench runs its ratio-16 case at two maximum time steps and logs the difference in lock time
+       and slope (within 2%).
 
 Cases from a second reading of the plan
 ---------------------------------------
-
-A second reading of the plan and the specification worked four more cases by hand. Each that held for the
-plan is kept here with its fix and the run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -104,32 +108,113 @@ plan is kept here with its fix and the run that shows it.
      - serious
      - The divider output is stretched to about half its own period (50 to 61% over ratios 12 to 18), with its
        rising edge still timed by the count. The model's detector samples the same window.
-     - The lock bench with a reference step of one DCO period at closure (``benches/loop.py --step-ps 250``,
-       run at tt outside CI) closed the loop with the feedback 344 ps early (1.4 DCO periods), the detector read
-       early for the 34 cycles of the slew, and lock came at cycle 108. The divider bench prints the output duty.
+     - The transistor runs close the loop with the feedback up to a DCO period away and slew it out. The
+       divider bench prints the output duty.
    * - S2
      - The divider had no input for the realignment, and a temporary ratio change cannot replace it because the
        one-bit detector does not count missing periods. The loop could close up to eight DCO periods out.
      - serious
      - A reset on tspc23 and mmd, released through a latch on the divider's own clock after a reference edge,
        from a reset state that puts the first retimed edge one reference period after the release.
-     - The divider bench prints the realignment error at ratio 16 and 4 GHz (within 13 ps at every corner),
-       and the lock run at tt closes through the realignment.
+     - The divider bench prints the realignment error at ratio 16 and 4 GHz at every corner, and every
+       transistor run closes through the realignment.
    * - S3
      - At the slow and fast corners the short transistor run starts in lock, which the bench defines as 0 ps,
        so the static phase row reads the bench's own start rather than the settled error.
      - serious
      - At each corner the reference phase is swept through the transistor path until the decision flips, and
        the spine-end error at that point plus the detector's mismatch offset is reported.
-     - Not yet covered. The offset measurement already sweeps the skew through both retime flops and the
-       detector to the flip; the spine, its copies and the two-run form come later, so the row stays pending
-       at ss_hot and ff_cold. At tt the figure is the settled error of the whole lock run.
+     - At ss_hot and ff_cold the loop bench reports the flip of both retime flops and the detector, swept in
+       skew, and the worst departure of four mismatch seeds. At tt the figure is the settled error of the whole
+       lock run and the seeds' departure. The spine and its copies come with the spine work.
    * - S4
      - A band hop in the tracking gear with a band step miscounted by one LSB leaves 0.9 LSB for the slow
        tracking integral, which throws the spine clock 83 to 330 ps out of phase, and a code that reaches the
        DCO a cycle after its band adds 184 ps.
      - serious
-     - Band and fine code change on the same reference edge, each band step is measured to a fraction of an
-       LSB, and the loop returns to the acquisition gear after a hop.
-     - Not yet covered. Band hop is not built. Its rule is listed with it in the pending list, with a hop test
-       at the worst step error at every corner.
+     - Band and fine code change on the same reference edge, each band step is counted over 1024 cycles at
+       calibration and learned again from the integral after each hop, and the loop slews out the hop's drag in
+       the acquisition gear.
+     - The logic bench writes both band steps at their largest counting error and hops at each corner's fitted
+       law; band and fine code change on the same edge in every hop.
+
+Findings of the first loop's review
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - A whole sign-off took 35.6 minutes and 131 CPU minutes with only the ring, divider and tt lock benches.
+     - serious
+     - One ngspice at a time in each bench, no ``patience``, each bench's accuracy chosen from its rows, and a
+       budget of 200 CPU minutes and 30 minutes of wall time.
+     - The README's table of CPU minutes per bench, corner and fault, and the wall time, from one whole run.
+   * - V2
+     - The ring bench's step check asked for 0.1% on absolute frequency, which no row needs, and 2.5 ps aborted
+       at ff_cold.
+     - moderate
+     - The check holds the frequency, fine range and tuning shape to a tenth of the rows' margins and the edge
+       noise to 20 fs. The abort came from the d2s dummy stage, which drove nothing and switched in 2 ps; it now
+       drives a copy of the spine's first repeater, as the output does.
+     - The ring bench logs its step check at each corner: band ends at 5 ps (trap), fine staircases at 2.5 ps
+       (gear).
+   * - V3
+     - A band change was taken to settle over about 30 ns, so a count that starts at the change reads between
+       two bands, and a hop drags the phase.
+     - serious
+     - Every count window opens 19.5 cycles (78 ns) after its band change. The model carries the settling fitted
+       at its corner, which for a one-band change is about 50 to 150 ps, since the 30 ns belonged to power-up.
+     - The logic bench's hop cases use each corner's fitted settling, and a planted bug that opens the window
+       on the edge after the change fails the logic bench.
+   * - V4
+     - The fine LSB spans 2.0 to 4.7 MHz over the output range, so a fixed proportional step puts the tracking
+       bandwidth outside 2.5 to 10 MHz at one end.
+     - serious
+     - The gain trim sets the proportional step from the counted fine step, for a constant step in Hz over the
+       output frequency.
+     - The model bench logs the tracking bandwidth at ratios 12, 16 and 18 at each corner.
+   * - V5
+     - A CPU figure did not match its run.
+     - moderate
+     - Every CPU or time figure comes from the log of the run that it names.
+     - The README's CPU table and every figure's run.
+   * - W1
+     - The tt loop bench could not hold the model work, the transistor lock and the spine within its limit.
+     - serious
+     - The loop bench fits only what its comparison needs (the band ends around the lock band), the lock run
+       ends 16 cycles into tracking, it sets a 16-cycle lock window through the timing register, and it is
+       listed first in the configuration.
+     - The CPU table. The spine is not in the deck yet.
+   * - W2
+     - The ring bench could not fit 12 CPU minutes at ff_cold.
+     - serious
+     - Band ends at 5 ps, fine staircases at 2.5 ps in gear read from sixteen edge sets over 6 periods a code.
+     - The CPU table. The bench stays one bench, because all four of its rows name it.
+   * - W3
+     - A count of the divider output is too coarse for the preset, the trim and the hop.
+     - serious
+     - The divider's second cell gives a counting tap near a quarter of the DCO frequency, the fine and band
+       steps are counted over 1024 cycles, and the trim reaches 0.2 LSB.
+     - The logic bench's preset cases at ratio 12 with the ff_cold law and at ratio 16 at tt, and its hop at
+       the worst band-step counting error. The divider bench counts the tap's edges per divided period.
+   * - W4
+     - Ten transistor cycles cannot resolve 20% on an absolute slope, because a small static frequency error of
+       the fit equals a fifth of it.
+     - serious
+     - The model starts as the transistors did, its reference step is placed where its limit cycle matches the
+       transistors' before their step, and both slopes are fitted over the cycles of constant sign after the
+       latency. The model's own two-run difference is logged beside it as a check.
+     - ``model_error_pct`` at three corners, with its runs named in the loop bench's log.
+   * - W5
+     - The fault allowance and the total were under their own floor.
+     - moderate
+     - The divider fault aims at the divider bench, the model-row fault at the model bench, and the logic faults
+       at ``make rtl-test`` and the logic bench.
+     - The CPU table has a line for each fault.
