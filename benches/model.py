@@ -20,8 +20,9 @@ START_FINE = 32
 NOISE_RATIO = 16
 NOISE_HZ = 4.0e9
 
-# a start from the stored band that skips the fine-step count and runs the frequency preset
-CONTROL = logicport.SKIP_SEARCH | logicport.SKIP_SPAN | logicport.HOP_ENABLE
+# a start from the stored band, span and band steps that counts the frequency preset over its short window
+CONTROL = (logicport.SKIP_SEARCH | logicport.SKIP_SPAN | logicport.SKIP_STEPS | logicport.COUNT_PRESET
+           | logicport.HOP_ENABLE)
 
 # the detector samples the continuous phase on source breakpoints, so the largest step is set by the counting
 # tap, whose shortest level lasts two dco periods (444 ps at 4.5 GHz) and must hold a time point
@@ -29,9 +30,9 @@ LOCK_STEP = 200e-12
 CHECK_STEP = 50e-12
 AGREEMENT_PCT = 2.0
 
-# the preset's three 1024-cycle counts end near cycle 3,240, and a run that has not locked by the last cycle
-# gives no lock time
-CYCLES = 4800
+# the preset's count ends near cycle 300 and the loop closes near cycle 330, and a run that has not locked by the
+# last cycle gives no lock time
+CYCLES = 1600
 HOLD_CYCLES = 40
 
 
@@ -146,10 +147,10 @@ def lock_run(fit, folder, ratio, phase_ps, max_step, osdi, library):
 
 
 def lock_runs(fit, folder, osdi, library, log):
-    log(f"lock runs: each starts from the stored band of its ratio with fine code {START_FINE}, the span written "
-        "from the fit and the gain register at reset, and restarts the logic with band search and the fine-step "
-        "count skipped, so the frequency preset (its band-step and middle counts) and the divider's realignment "
-        "are part of the time")
+    log(f"lock runs: each starts from the stored band of its ratio with fine code {START_FINE}, the span and band "
+        "steps written from the fit and the gain register at reset, and restarts the logic with band search, the "
+        "fine-step count and the band-step counts skipped, so the frequency preset (its settling wait, short count "
+        "and division), the divider's realignment and the three gears are part of the time")
     log(f"  the time runs from the reference edge that takes the restart write (cycle {modeldeck.RESTART_CYCLE}) to "
         f"the edge on which the tracking gear starts and then holds to the end of the run ({HOLD_CYCLES} cycles); "
         f"{PHASES} retiming phases at the release spread over one dco period, a quarter period among them; "

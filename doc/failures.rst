@@ -26,6 +26,19 @@ Integral wound up by the closing slew
    failed the balance test until the integral recovered. Fix: the integral joins at the first sign change after
    closure, or 32 cycles after it, so the slew is taken by the proportional path alone.
 
+Lock time held by the band-step counts
+   The model bench gave a lock time of 13.3 us against 3 (model, tt). Its lock runs start from the stored band,
+   but the control bit that skipped the preset also skipped the band-step counts, so every start counted both
+   neighbouring bands and the middle band over 1024 cycles each (3,227 cycles) before the loop closed, and the
+   loop then locked in 0.34 to 0.43 us. Fix: one bit skips the band-step counts alone, and another counts the
+   preset by itself over 256 cycles, as the re-run after a slip now does. The same bench then gave 1.716 us.
+
+Preset two edges late at the release
+   The preset reached the fine lines two reference edges after the divider's release, one edge through the
+   filter's integral and one through the modulator, so the DCO ran two cycles at fine code 32 and the loop closed
+   101 ps early at ratio 16 (model, tt). Fix: a 3-cycle LOAD state holds the divider in reset until the lines
+   carry the preset. The closing error then follows the start phase to within 7.4 ps (model, tt).
+
 Oscillator
 ----------
 

@@ -5,8 +5,9 @@ The loop logic in ``rtl/`` calibrates the DCO from reset, closes the bang-bang l
 the ring drifts. Every register runs on the 250 MHz reference clock except two Gray counters, one on the
 retimed divider output and one on the divider's second-cell output. After reset the logic finds the band by
 counting, measures the fine step and the steps to both neighbouring bands, presets the fine code, realigns the
-divider to a reference edge and closes the loop in three gears. In tracking, a fine code that stays near a rail
-moves the DCO one band, and the loop keeps lock through the hop.
+divider to a reference edge and closes the loop in three gears. A start from a stored band and stored steps counts
+only for the preset. In tracking, a fine code that stays near a rail moves the DCO one band, and the loop keeps
+lock through the hop.
 
 The top module is ``menhir_logic``. For ``d_cosim`` it is wrapped by ``menhir_cosim``, which has one input and
 one output vector.
@@ -73,13 +74,19 @@ also drops a count window in progress.
      - Counts at fine codes 16 and 48 in the chosen band (skipped by ``skip span``).
    * - ``STEP_UP``, ``STEP_DOWN``
      - 0
-     - Counts of the two neighbouring bands at fine code 32 (skipped by ``skip preset``).
+     - Counts of the two neighbouring bands at fine code 32 (skipped by ``skip steps``).
    * - ``MIDDLE``
      - 0
-     - Count of the chosen band at fine code 32, which gives both band steps and the preset.
+     - Count of the chosen band at fine code 32. After the band-step counts it lasts 1024 cycles and gives both
+       band steps and the preset. Otherwise (``skip steps`` with ``count preset``, or after a slip) it lasts 256
+       cycles and gives the preset alone.
    * - ``COMPUTE``
      - 1
      - Divisions for the gain trim, each band step counted and the preset. The divider is held in reset.
+   * - ``LOAD``
+     - 1
+     - The preset, or the stored fine code where no preset was counted, passes through the loop filter and the
+       ΔΣ to the fine lines, 3 cycles.
    * - ``ALIGN``
      - 0
      - The divider is released right after a reference edge, and the loop closes 2 cycles later.
@@ -103,12 +110,50 @@ In ``NARROW``, ``TRACK`` and ``HOP`` a loss of lock returns to ``ACQUIRE``, or t
 slip, so that a slip runs the frequency preset again at the band in use. Every code and control output is
 registered, so none of them glitches.
 
-With all three skip bits set the sequencer goes from ``SETTLE`` straight to ``ALIGN`` with the stored band and
-fine code and makes no count, which is how a short transistor run starts. The stored band reaches the lines on the
-first edge after the edge that takes the restart write, and the divider is released on the 10th edge, so 36 ns
-pass between the band change and the release against the 30 ns that the ring supply takes to settle. The loop
-closes 2 cycles after the release. The gain division sets this time, because ``SETTLE`` waits for it, and it
-takes 6 quotient steps (see the gain trim below).
+With the search, span and band-step skip bits set and ``count preset`` clear, the sequencer goes from ``SETTLE``
+straight to ``ALIGN`` with the stored band and fine code and makes no count, which is how a short transistor run
+starts. The stored band reaches the lines on the first edge after the edge that takes the restart write, and the
+divider is released on the 10th edge, so 36 ns pass between the band change and the release against the 30 ns
+that the ring supply takes to settle. The loop closes 2 cycles after the release. The gain division sets this
+time, because ``SETTLE`` waits for it, and it takes 6 quotient steps (see the gain trim below).
+
+With ``count preset`` also set, ``SETTLE`` goes to a 256-cycle ``MIDDLE`` count instead, which is how the model
+bench's lock runs start. Edges are counted from the one that takes the restart write.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - step
+     - edges
+     - note
+   * - ``SETTLE``
+     - 0 to 10
+     - stored band and fine code on the lines from edges 1 and 3, gain division
+   * - settling wait
+     - 10 to 31
+     - fine code 32 on the lines from edge 12
+   * - preset count
+     - 31 to 288
+     - 256 cycles, result on edge 287
+   * - ``COMPUTE``
+     - 288 to 317
+     - gain division (6 steps), preset division (19 steps)
+   * - ``LOAD``
+     - 317 to 320
+     - preset on the fine lines from edge 319
+   * - ``ALIGN``
+     - 320 to 322
+     - divider released on edge 320, loop closed on edge 322 (1.29 µs)
+
+After closure the acquisition gear slews out the realignment's error, then two 32-cycle lock windows and the
+16-cycle narrowing gear follow with the default timing register. The loop test enters the tracking gear 409 to
+412 edges after the restart write (behavioural DCO). In ``python3 benches/model.py --corner tt`` it does so 406
+to 429 edges after it over the 24 lock runs, which gives ``lock_us`` = 1.716 (model).
+
+The preset code reaches the fine lines two edges after the sequencer sets it, one edge through the filter's
+integral and one through the ΔΣ. ``LOAD`` holds the divider in reset over that delay, so the divider starts with
+the DCO already at the preset frequency and the closing phase error does not grow by the drift from fine code 32.
 
 Counting
 --------
@@ -135,7 +180,10 @@ bands.
    * - band search
      - 256
      - 3.9 MHz of DCO frequency
-   * - fine step, band steps, preset
+   * - preset alone (``count preset``, and after a slip)
+     - 256
+     - 3.9 MHz of DCO frequency, about one LSB at 4.0 GHz
+   * - fine step, band steps, and the preset beside them
      - 1024
      - 0.98 MHz of DCO frequency, about a quarter of the 3.65 MHz LSB at 4.0 GHz
 
@@ -162,8 +210,15 @@ corner (step 44 LSB, S 52). A band at either end of the range copies the step of
 Frequency preset
 ----------------
 
-The fine code is 32 + round((W·floor(N/4) − C)·32/S), limited to 0 to 63, where C is the count at fine code 32
-in the chosen band and W is 1024. It runs at every calibration and again after every slip.
+The fine code is 32 + round((W·floor(N/4) − C)·(1024/W)·32/S), limited to 0 to 63, where C is the count at fine
+code 32 in the chosen band over W cycles. W is 1024 where the band steps are counted in the same pass and 256
+otherwise. The span comes from a 1024-cycle window, so a short count error is scaled by 4 before the division.
+The preset runs at every calibration and again after every slip.
+
+With one count of error a 256-cycle window moves the code by 128/S, which is 1.1 codes at ratio 16 and tt
+(S = 119) and 1.9 codes at ratio 12 (S = 68), and rounding adds half a code. The logic bench finds at most
+1.6 codes of error over ratios 12 to 18 at the three fitted laws, within the ±4 codes that the acquisition gear
+pulls in. The band steps are still counted over 1024 cycles, because a hop needs them to a fraction of an LSB.
 
 Gears and gain trim
 -------------------
@@ -260,8 +315,9 @@ reset values give a full self-calibrating start-up at ratio 16 with no write.
      - control
      - 0x02
      - bit 0 restart (reads 0), bit 1 hop enable, bit 2 skip band search and use the stored band, bit 3 skip
-       the fine-step count and use the stored span, bit 4 skip the band-step counts and the preset and use the
-       stored band steps and fine code
+       the fine-step count and use the stored span, bit 4 skip the band-step counts and use the stored band
+       steps, bit 5 count the preset over 256 cycles where bit 4 is set (with bit 4 alone the preset is skipped
+       and the stored fine code is used)
    * - 1
      - ratio
      - 16
@@ -356,9 +412,11 @@ Co-simulation wrapper
 ``menhir_cosim`` has an 18-bit input vector ``din`` and a 21-bit output vector ``dout``. ``reg_rdata`` is not
 brought out. In a ``d_cosim`` bracket the first node is the vector's most significant bit. ``menhir/logicport.py``
 writes the bridges, the ``d_cosim`` line and the register write sources from this map, so no bench spells it
-out. Its ``stored_start`` gives the writes of a start from stored codes, with the timing register written only
-where a length differs from its reset value, and ``RELEASE_CYCLES`` and ``CLOSE_CYCLES`` give the edges from the
-restart write to the divider's release and from the release to loop closure.
+out. ``SKIP_STEPS`` and ``COUNT_PRESET`` name control bits 4 and 5, and ``SKIP_PRESET`` is bit 4 under the name
+of what it skips without bit 5. ``stored_start`` gives the writes of a start from stored codes with no count
+(bits 2 to 4), with the timing register written only where a length differs from its reset value, and
+``RELEASE_CYCLES`` and ``CLOSE_CYCLES`` give the edges from the restart write to the divider's release and from
+the release to loop closure.
 
 .. list-table::
    :header-rows: 1
@@ -412,8 +470,9 @@ final line, ``all checks passed`` or a count of failed checks.
 ``tests/rtl/unit_test.sv`` checks each module alone: the ΔΣ mean, the filter steps, rails and hop hold, exact
 quotients and cycle counts of the divider with and without a head, the settling wait and length of both count
 windows and their cancel, band search over a table of counts (nearer band in both directions, band 0, band 31,
-both failures), preset codes and limits, gain trims with the head and low bits that they divide and their limits,
-hop requests and learned steps, register reset values, write priority, the timing register and the hop count,
+both failures), preset codes and limits from long and short windows, gain trims with the head and low bits that
+they divide and their limits, hop requests and learned steps, register reset values, the control bits, write
+priority, the timing register and the hop count,
 the Gray counter on a clock unrelated to the reference, and the lock detector at every window length with the
 early count at the balance limit and one past it on either side, and a slip of one feedback edge.
 
@@ -429,11 +488,12 @@ restarts on release, ``count_clk`` gives floor(N/4) rising edges per divider per
 the detector takes the sign of the feedback edge against the reference edge and presents it half a cycle later.
 The typical law puts 4.0 GHz at band 17, fine code 46, with a 3.65 MHz LSB and a 2% band step. Throughout every
 case the testbench checks that no output is unknown, that the wrapper's bit map matches the ports, that
-``mmd_rst`` falls on a reference edge, that every count window opens at least 16 cycles after the last band or
+``mmd_rst`` falls on a reference edge, that the loop closes on the fine code that the lines carried for at least
+a cycle before the divider's release, that every count window opens at least 16 cycles after the last band or
 fine change, and that every band change with the loop closed moves the fine code at least 8 codes the other way
 on the same edge.
 
-Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 45 CPU seconds:
+Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 48 CPU seconds:
 
 .. list-table::
    :header-rows: 1
@@ -442,8 +502,8 @@ Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 45 CPU sec
    * - case
      - result
    * - cold start, ratios 16, 12, 18
-     - nearer band chosen, preset within 0.7 codes, loop closed 6,714 to 6,715 cycles after reset, tracking
-       78 to 86 cycles later, feedback within 50 ps of the reference over 2,000 cycles
+     - nearer band chosen, preset within 0.7 codes, loop closed 6,717 to 6,718 cycles after reset, tracking
+       81 to 83 cycles later, feedback within 50 ps of the reference over 2,000 cycles
    * - preset at ratio 12, 1.6 MHz LSB, and ratio 16, 3.65 MHz LSB, each with the target 0, 1/4, 1/2 and 3/4 of
        a band step above a band
      - worst preset error 0.93 codes (limit 4), span within 2.5 counts, band steps within the counting error,
@@ -453,9 +513,10 @@ Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 45 CPU sec
    * - DCO stuck at 4.09 and 3.91 GHz after lock, with 32-cycle and with 16-cycle lock windows
      - lock lost, then no lock in 20,000 cycles
    * - 40 MHz step in lock
-     - lock lost, preset run again at the same band with one divider release, lock again
+     - lock lost, preset run again at the same band from one 256-cycle count with one divider release, lock
+       again
    * - −40 to 125 °C in 400 µs at ratio 16, band step written 1.0 LSB high, 30 ns settling
-     - 7 hops, lock never lost, no preset or band search, learned step 21.50 LSB against 21.45
+     - 7 hops, lock never lost, no preset or band search, learned step 21.75 LSB against 21.45
    * - 125 to −40 °C in 400 µs at ratio 12, 1.6 MHz LSB, band step written 2.7 LSB high, 10 ns settling
      - 6 hops, lock never lost, no preset or band search, learned step 42.75 LSB against 44.09
    * - reset in tracking
@@ -465,6 +526,12 @@ Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 45 CPU sec
      - no count, divider released 10 cycles after the restart write and 36 ns after the band change, loop closed
        2 cycles later, lock windows of the set length, tracking 149, 117, 293 and 421 cycles after the restart
        write
+   * - start from the stored band and span with the band-step counts skipped and the preset counted, at ratio 16
+       (3.65 MHz LSB) and ratio 12 (1.6 MHz LSB) with the target at fine codes 7.6, 31.5 and 55.4, and at ratio
+       18 (4.7 MHz LSB) at 44.3
+     - one 256-cycle count, band steps left at their stored values, worst preset error 0.7 codes (limit 4),
+       divider released 320 cycles after the restart write, loop closed 2 cycles later, tracking 409 to 412
+       cycles after the restart write (limit 750)
    * - wander after the shift to tracking, 16-cycle (default) and 64-cycle narrowing gear, cold start and start
        from stored codes
      - feedback within 2.1 and 3.6 ps of the reference over the first 1,000 tracking cycles with 16 cycles, 2.3
@@ -513,6 +580,12 @@ The checks of the loop test run throughout, and each case adds its own:
    * - preset error
      - ratio 12 at ff_cold, ratio 16 at tt
      - calibration as above with the target placed 0, 1/4, 1/2 and 3/4 of a band step above a band
+   * - preset from a stored band
+     - all three
+     - at each ratio from 12 to 18, a start from the band whose fine code 7.6, 19.55, 31.5, 43.45 or 55.4 gives
+       the target (law scaled to put it there), the span from the law, fine code 32, and the band-step counts
+       skipped: one 256-cycle count, preset within 4 codes, band steps left at their stored values, tracking
+       within 750 cycles (3 µs) of the restart write, then 500 cycles in lock as above
    * - target above every band, below every band
      - tt
      - law scaled so that no band reaches 4.0 GHz, ``cal_fail`` and the status bit within 6,000 cycles, loop open
@@ -522,8 +595,8 @@ The checks of the loop test run throughout, and each case adds its own:
      - lock lost after lock, then no lock for 20,000 cycles
    * - slip and relock
      - tt, ss_hot
-     - a 40 MHz step in lock drops lock, the preset runs again at the same band with one divider release, lock
-       within 4,000 cycles and held as above
+     - a 40 MHz step in lock drops lock, the preset runs again at the same band from one 256-cycle count with one
+       divider release, lock within 4,000 cycles and held as above
    * - drift
      - all three
      - 0.09% per °C over 165 °C (−40 to 125 °C, or 125 to −40 °C at ss_hot) in 400 µs, at least 5 hops, lock
@@ -537,7 +610,7 @@ The checks of the loop test run throughout, and each case adds its own:
      - every output reset at once, registers back to reset values, full calibration and lock again
 
 Results of ``python3 benches/logic.py`` (Icarus 13, behavioural DCO at the fitted law of ``model/fitted.csv``),
-which took 56 CPU seconds on one core. ``unknown_outputs`` and ``failures`` are both 0.
+which took 82 CPU seconds on one core. ``unknown_outputs`` and ``failures`` are both 0.
 
 .. list-table::
    :header-rows: 1
@@ -548,17 +621,21 @@ which took 56 CPU seconds on one core. ``unknown_outputs`` and ``failures`` are 
      - ss_hot
      - ff_cold
    * - checks
-     - 409
-     - 161
-     - 222
+     - 1,119
+     - 631
+     - 693
    * - cold start, cycles from closure to tracking at ratios 16, 12, 18
-     - 86, 85, 80
-     - 78, 80, 89
-     - 85, 80, 82
+     - 78, 78, 78
+     - 78, 78, 78
+     - 78, 78, 78
    * - worst preset error
      - 0.13 codes (ratio 16)
      -
      - 0.78 codes (ratio 12)
+   * - preset from a stored band, worst preset error, latest tracking after the restart write
+     - 1.60 codes (ratio 18), 474 cycles
+     - 1.55 codes (ratio 12), 441 cycles
+     - 1.60 codes (ratio 14), 475 cycles
    * - target out of range
      - band 31 fine 63, band 0 fine 0
      -
@@ -568,13 +645,13 @@ which took 56 CPU seconds on one core. ``unknown_outputs`` and ``failures`` are 
      -
      -
    * - slip, cycles from the step to lock lost and on to tracking
-     - 71, 1,161
-     - 71, 1,167
+     - 71, 395
+     - 71, 396
      -
    * - drift, hops and learned step against the law
      - 5, 32.00 against 31.21 LSB
      - 5, 35.50 against 36.80 LSB
-     - 5, 28.00 against 27.02 LSB
+     - 5, 27.75 against 27.02 LSB
    * - worst band step written against the law, hops
      - 34.35 against 33.24 LSB, 2
      - 38.25 against 36.99 LSB, 2
@@ -593,15 +670,16 @@ project.
    * - patch
      - result on a copy
    * - ``count_window_no_settle.patch``
-     - the band search's short windows skip the settling wait, so ``make rtl-test`` fails in the unit test (the
-       window opens on the edge after its start) and the loop test sees windows open a cycle after a band change
+     - the short windows (band search, and the preset counted alone) skip the settling wait, so ``make rtl-test``
+       fails in the unit test (the window opens on the edge after its start) and ``benches/logic.py`` prints
+       ``failures = 558`` (windows that open less than 16 cycles after a band change, in every case that counts)
    * - ``filter_proportional_sign.patch``
      - the proportional path steps the wrong way, so ``make rtl-test`` fails in the unit test
    * - ``hop_without_integral_shift.patch``
-     - a hop leaves the integral unshifted, so ``benches/logic.py`` prints ``failures = 43`` (hops without the
+     - a hop leaves the integral unshifted, so ``benches/logic.py`` prints ``failures = 41`` (hops without the
        opposite fine step, lock lost and the preset run again in the drift and hop cases at every corner)
 
-``make rtl-synth`` reads the RTL with ``read_slang --top menhir_logic`` and synthesises it with Yosys into 4,190
+``make rtl-synth`` reads the RTL with ``read_slang --top menhir_logic`` and synthesises it with Yosys into 4,261
 generic cells, which pass ``check -assert``.
 
 Not covered

@@ -19,11 +19,11 @@ PARAMETERS = (*modelfit.TERMS, "band_tau_s", "band_delay_s", "retime_cycles", "c
               "temp")
 
 # cases of each corner, and the cases that each selection runs
-CASES = {"tt": ("cold", "preset16", "unreachable", "stuck", "slip", "drift", "hop", "reset"),
-         "ss_hot": ("cold", "slip", "drift", "hop"),
-         "ff_cold": ("cold", "preset12", "drift", "hop")}
-RUNS = {"cold": 3, "preset12": 1, "preset16": 1, "unreachable": 2, "stuck": 2, "slip": 1, "drift": 1, "hop": 1,
-        "reset": 1}
+CASES = {"tt": ("cold", "preset16", "stored", "unreachable", "stuck", "slip", "drift", "hop", "reset"),
+         "ss_hot": ("cold", "stored", "slip", "drift", "hop"),
+         "ff_cold": ("cold", "preset12", "stored", "drift", "hop")}
+RUNS = {"cold": 3, "preset12": 1, "preset16": 1, "stored": 7, "unreachable": 2, "stuck": 2, "slip": 1, "drift": 1,
+        "hop": 1, "reset": 1}
 
 
 class BenchError(RuntimeError):

@@ -30,7 +30,11 @@ RESTART = 0x01
 HOP_ENABLE = 0x02
 SKIP_SEARCH = 0x04
 SKIP_SPAN = 0x08
-SKIP_PRESET = 0x10
+SKIP_STEPS = 0x10
+COUNT_PRESET = 0x20
+
+# without COUNT_PRESET the band-step bit skips the preset too and keeps the stored fine code
+SKIP_PRESET = SKIP_STEPS
 
 # timing register: lock window length in bits 1:0 and narrowing gear length in bits 3:2, each 16 << code cycles
 LENGTHS = (16, 32, 64, 128)
@@ -161,7 +165,7 @@ def stored_start(first_edge, period, band, fine, span=None, ratio=None, hop_enab
     setting = timing(lock_window, narrowing)
     if setting != timing():
         values.append((TIMING, setting))
-    control = SKIP_SEARCH | SKIP_SPAN | SKIP_PRESET | RESTART | (HOP_ENABLE if hop_enable else 0)
+    control = SKIP_SEARCH | SKIP_SPAN | SKIP_STEPS | RESTART | (HOP_ENABLE if hop_enable else 0)
     values.append((CONTROL, control))
     return [(first_edge + index * period, address, data) for index, (address, data) in enumerate(values)]
 

@@ -45,7 +45,7 @@ module menhir_logic #(
   logic [1:0] reset_sync;
   logic ref_rst_n;
 
-  logic restart, hop_enable, skip_search, skip_span, skip_preset;
+  logic restart, hop_enable, skip_search, skip_span, skip_steps, count_preset;
   logic [4:0] ratio_setting, stored_band;
   logic [5:0] stored_fine, fine_code, proportional;
   logic [7:0] stored_span, gain_target, span_value;
@@ -105,7 +105,8 @@ module menhir_logic #(
     .hop_enable(hop_enable),
     .skip_search(skip_search),
     .skip_span(skip_span),
-    .skip_preset(skip_preset),
+    .skip_steps(skip_steps),
+    .count_preset(count_preset),
     .ratio(ratio_setting),
     .band(stored_band),
     .fine(stored_fine),
@@ -139,7 +140,8 @@ module menhir_logic #(
     .restart(restart),
     .skip_search(skip_search),
     .skip_span(skip_span),
-    .skip_preset(skip_preset),
+    .skip_steps(skip_steps),
+    .count_preset(count_preset),
     .ratio_setting(ratio_setting),
     .stored_band(stored_band),
     .stored_fine(stored_fine),

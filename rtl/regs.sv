@@ -37,7 +37,8 @@ module regs #(
   output logic                 hop_enable,
   output logic                 skip_search,
   output logic                 skip_span,
-  output logic                 skip_preset,
+  output logic                 skip_steps,
+  output logic                 count_preset,
   output logic [4:0]           ratio,
   output logic [4:0]           band,
   output logic [5:0]           fine,
@@ -67,7 +68,8 @@ module regs #(
       hop_enable <= 1'b1;
       skip_search <= 1'b0;
       skip_span <= 1'b0;
-      skip_preset <= 1'b0;
+      skip_steps <= 1'b0;
+      count_preset <= 1'b0;
       ratio <= 5'(RATIO);
       band <= 5'(BAND);
       fine <= 6'(FINE);
@@ -82,7 +84,7 @@ module regs #(
       restart <= write && address == CONTROL && data[0];
 
       if (write && address == CONTROL)
-        {skip_preset, skip_span, skip_search, hop_enable} <= data[4:1];
+        {count_preset, skip_steps, skip_span, skip_search, hop_enable} <= data[5:1];
       if (write && address == RATIO_ADDRESS)
         ratio <= data[4:0];
       if (write && address == GAIN_ADDRESS)
@@ -124,7 +126,7 @@ module regs #(
 
   always_comb begin
     case (address)
-      CONTROL:              read_data = {3'b0, skip_preset, skip_span, skip_search, hop_enable, 1'b0};
+      CONTROL:              read_data = {2'b0, count_preset, skip_steps, skip_span, skip_search, hop_enable, 1'b0};
       RATIO_ADDRESS:        read_data = {3'b0, ratio};
       BAND_ADDRESS:         read_data = {3'b0, band};
       FINE_ADDRESS:         read_data = {2'b0, fine};

@@ -7,6 +7,7 @@ module sequencer #(
   parameter int BAND_SETTLE_CYCLES = 20,
   parameter int SEARCH_CYCLES = 256,
   parameter int COUNT_CYCLES = 1024,
+  parameter int LOAD_CYCLES = 3,
   parameter int ALIGN_CYCLES = 2,
   parameter int SHORTEST_NARROW = 16,
   parameter int HOP_CYCLES = 64,
@@ -26,7 +27,8 @@ module sequencer #(
   input  logic                      restart,
   input  logic                      skip_search,
   input  logic                      skip_span,
-  input  logic                      skip_preset,
+  input  logic                      skip_steps,
+  input  logic                      count_preset,
   input  logic [4:0]                ratio_setting,
   input  logic [BAND_BITS-1:0]      stored_band,
   input  logic [5:0]                stored_fine,
@@ -72,7 +74,7 @@ module sequencer #(
 
   typedef enum logic [3:0] {
     SETTLE, SEARCH, FINE_LOW, FINE_HIGH, STEP_UP, STEP_DOWN, MIDDLE, COMPUTE,
-    ALIGN, ACQUIRE, NARROW, TRACK, HOP, FAIL
+    LOAD, ALIGN, ACQUIRE, NARROW, TRACK, HOP, FAIL
   } state_t;
 
   typedef enum logic [1:0] {GAIN, UP, DOWN, PRESET} job_t;
@@ -89,7 +91,8 @@ module sequencer #(
   logic [1:0] narrow_length;
   logic [BAND_BITS-1:0] home;
   logic [COUNT_BITS-1:0] low_count, up_count, down_count, middle_count, short_target, long_target;
-  logic up_counted, down_counted, middle_counted, gain_ready, searched, hop_pending, hop_direction, learning;
+  logic up_counted, down_counted, middle_counted, middle_alone, middle_short, gain_ready, searched;
+  logic hop_pending, hop_direction, learning;
 
   logic window_start, window_long, window_done;
   logic [COUNT_BITS-1:0] window_result;
@@ -151,10 +154,12 @@ module sequencer #(
     .NUMERATOR_BITS(NUMERATOR_BITS),
     .SPAN_CODES(HIGH_CODE - LOW_CODE),
     .MIDDLE(MIDDLE_CODE),
+    .SHORT_SHIFT($clog2(COUNT_CYCLES / SEARCH_CYCLES)),
     .STEPS(PRESET_STEPS)
   ) freq_preset (
-    .target(long_target),
+    .target(middle_short ? short_target : long_target),
     .count(middle_count),
+    .short(middle_short),
     .span(stored_span),
     .quotient(quotient),
     .numerator(preset_numerator),
@@ -228,9 +233,11 @@ module sequencer #(
   assign span_difference = {1'b0, window_result} - {1'b0, low_count};
   assign span_value = span_difference > 255 ? 8'd255 : span_difference[7:0];
 
-  // first count at the chosen band once the fine step is known: its neighbours, or none at all
+  // first count at the chosen band once the fine step is known: its neighbours, the preset alone, or none
   always_comb begin
-    if (skip_preset)
+    if (skip_steps && count_preset)
+      first_step = MIDDLE;
+    else if (skip_steps)
       first_step = COMPUTE;
     else if (next_home != TOP)
       first_step = STEP_UP;
@@ -241,6 +248,9 @@ module sequencer #(
   assign next_home = state == SEARCH ? search_chosen : state == SETTLE ? stored_band : home;
   assign span_short = span_difference[COUNT_BITS] || span_difference < (COUNT_BITS + 1)'(SMALLEST_SPAN);
 
+  // the band steps are differences against the middle count, so it takes their long window only beside them
+  assign middle_alone = state != STEP_UP && state != STEP_DOWN;
+
   always_comb begin
     state_next = state;
     case (state)
@@ -250,7 +260,7 @@ module sequencer #(
             state_next = SEARCH;
           else if (!skip_span)
             state_next = FINE_LOW;
-          else if (!skip_preset)
+          else if (!skip_steps || count_preset)
             state_next = first_step;
           else
             state_next = ALIGN;
@@ -289,6 +299,11 @@ module sequencer #(
           state_next = COMPUTE;
       COMPUTE:
         if (divide_done && !more)
+          state_next = LOAD;
+      // the preset takes two edges through the filter and the modulator, so the divider stays in reset until
+      // the fine lines carry it
+      LOAD:
+        if (wait_count == WAIT_BITS'(LOAD_CYCLES - 1))
           state_next = ALIGN;
       ALIGN:
         if (wait_count == WAIT_BITS'(ALIGN_CYCLES - 1))
@@ -356,7 +371,7 @@ module sequencer #(
         end
       end
 
-      if (restart || state_next == ALIGN && state == COMPUTE) begin
+      if (restart || state_next == LOAD && state == COMPUTE) begin
         up_counted <= 1'b0;
         down_counted <= 1'b0;
         middle_counted <= 1'b0;
@@ -410,6 +425,7 @@ module sequencer #(
       failed <= 1'b0;
       window_start <= 1'b0;
       window_long <= 1'b0;
+      middle_short <= 1'b0;
       store_band <= 1'b0;
       store_fine <= 1'b0;
       hop_pending <= 1'b0;
@@ -420,13 +436,13 @@ module sequencer #(
     end else begin
       state <= state_next;
       wait_count <= state_next != state || restart || state == HOP && holding ? '0 : wait_count + 1'b1;
-      mmd_rst <= state_next == SETTLE || state_next == COMPUTE;
+      mmd_rst <= state_next == SETTLE || state_next == COMPUTE || state_next == LOAD;
       loop_closed <= state_next == ACQUIRE || state_next == NARROW || state_next == TRACK || state_next == HOP;
       gear <= state_next == TRACK ? 2'd2 : state_next == NARROW ? 2'd1 : 2'd0;
       tracking <= state_next == TRACK;
       window_start <= 1'b0;
       store_band <= 1'b0;
-      store_fine <= state == COMPUTE && state_next == ALIGN;
+      store_fine <= state == COMPUTE && state_next == LOAD && middle_counted;
       hopped <= 1'b0;
       learn <= learning && state == NARROW && state_next == TRACK;
 
@@ -445,8 +461,10 @@ module sequencer #(
       if (state_next != state && (state_next == SEARCH || state_next == FINE_LOW || state_next == FINE_HIGH
                                   || state_next == STEP_UP || state_next == STEP_DOWN || state_next == MIDDLE)) begin
         window_start <= 1'b1;
-        window_long <= state_next != SEARCH;
+        window_long <= state_next != SEARCH && !(state_next == MIDDLE && middle_alone);
       end
+      if (state_next == MIDDLE && state != MIDDLE)
+        middle_short <= middle_alone;
 
       if (state == SEARCH && state_next != SEARCH && state_next != SETTLE) begin
         home <= search_chosen;
@@ -482,12 +500,12 @@ module sequencer #(
         end
         COMPUTE:
           band <= next_home;
+        LOAD:
+          if (state == COMPUTE)
+            fine_code <= middle_counted ? preset_fine : stored_fine;
         ALIGN:
-          if (state == COMPUTE || state == SETTLE) begin
+          if (state == LOAD || state == SETTLE)
             calibrated <= 1'b1;
-            if (middle_counted)
-              fine_code <= preset_fine;
-          end
         FAIL:
           if (state != FAIL) begin
             failed <= 1'b1;

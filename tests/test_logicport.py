@@ -132,6 +132,21 @@ def test_garbled_settings_fail(changes):
         lines_for(**changes)
 
 
+# control bits against the register block's write of the control register
+
+def test_control_bits_match_the_register_block():
+    text = (logicport.ROOT / "rtl" / "regs.sv").read_text()
+    found = re.search(r"\{([\w, ]+)\} <= data\[(\d+):1\];", text)
+    assert found, "no control write in regs.sv"
+    names = [name.strip() for name in found.group(1).split(",")]
+    assert len(names) == int(found.group(2))
+    bits = {name: 1 << (len(names) - index) for index, name in enumerate(names)}
+    assert bits == {"count_preset": logicport.COUNT_PRESET, "skip_steps": logicport.SKIP_STEPS,
+                    "skip_span": logicport.SKIP_SPAN, "skip_search": logicport.SKIP_SEARCH,
+                    "hop_enable": logicport.HOP_ENABLE}
+    assert logicport.RESTART == 0x01 and logicport.SKIP_PRESET == logicport.SKIP_STEPS
+
+
 # register writes
 
 def port_nodes():

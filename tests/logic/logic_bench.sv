@@ -13,7 +13,8 @@ module logic_bench;
   // register map
   localparam logic [3:0] CONTROL = 4'd0, RATIO = 4'd1, BAND = 4'd2, FINE = 4'd3, SPAN = 4'd4, GAIN = 4'd5,
                          STEP_UP = 4'd6, STEP_DOWN = 4'd7, STATUS = 4'd8, PROPORTIONAL = 4'd9, TIMING = 4'd10;
-  localparam logic [7:0] RESTART = 8'h01, HOP_ENABLE = 8'h02;
+  localparam logic [7:0] RESTART = 8'h01, HOP_ENABLE = 8'h02, SKIP_SEARCH = 8'h04, SKIP_SPAN = 8'h08,
+                         SKIP_STEPS = 8'h10, COUNT_PRESET = 8'h20;
   localparam logic [7:0] CALIBRATED = 8'h04, FAILED = 8'h08;
 
   string corner = "";
@@ -120,20 +121,34 @@ module logic_bench;
       unknown_cycles++;
   end
 
-  // divider releases, count windows, and the settling wait ahead of every count window
+  // divider releases and the fine lines that they start from, count windows and their lengths, and the settling
+  // wait ahead of every count window
   int releases = 0;
-  int windows = 0;
-  real last_band_change = 0.0, last_fine_change = 0.0;
+  int windows = 0, window_cycles = 0, last_window = 0;
+  real last_band_change = 0.0, last_fine_change = 0.0, fine_held = 0.0;
+  logic [5:0] fine_at_release = '0;
   logic counted_before = 1'b0;
+
+  always @(band) last_band_change = $realtime;
+  always @(fine) last_fine_change = $realtime;
 
   always @(negedge mmd_rst)
     if (rst_n === 1'b1) begin
       releases++;
       check($realtime == last_ref_rise, "mmd_rst released away from a reference edge");
+      #0.001;
+      fine_at_release = fine;
+      fine_held = $realtime - last_fine_change;
     end
 
-  always @(band) last_band_change = $realtime;
-  always @(fine) last_fine_change = $realtime;
+  // the loop closes on the code that the lines carried for a cycle before the release
+  always @(posedge loop_closed) begin
+    #0.001;
+    if (rst_n === 1'b1)
+      check(fine_at_release == wrapper.menhir_logic.sequencer.fine_code && fine_held >= REF_PERIOD,
+            $sformatf("fine lines at %0d for %0.1f ns at the release, loop closed on %0d", fine_at_release, fine_held,
+                      wrapper.menhir_logic.sequencer.fine_code));
+  end
 
   always @(posedge ref_clk) begin
     #0.001;
@@ -142,6 +157,12 @@ module logic_bench;
       check($realtime - 1.5 * REF_PERIOD - last_band_change >= 16 * REF_PERIOD - 0.01,
             $sformatf("count window opened %0.1f cycles after a band change",
                       ($realtime - 1.5 * REF_PERIOD - last_band_change) / REF_PERIOD));
+    end
+    if (wrapper.menhir_logic.sequencer.count_window.counting)
+      window_cycles++;
+    else if (counted_before) begin
+      last_window = window_cycles;
+      window_cycles = 0;
     end
     counted_before = wrapper.menhir_logic.sequencer.count_window.counting;
   end
@@ -386,6 +407,68 @@ module logic_bench;
     end_case();
   endtask
 
+  // Starts from a stored band and span with the band-step counts skipped and the preset counted over a short
+  // window, as the model bench's lock runs start, with the target at five places across the band's fine range.
+  // Lock in the tracking gear must come within 750 cycles (3 us) of the restart write.
+  task automatic stored_preset(input int divide);
+    int taken, track_cycle, counted, stored, span, worst_cycles;
+    logic [7:0] value, up, down;
+    real target, position, ideal, error, worst, nearest, distance;
+    begin_case($sformatf("preset from a stored band at ratio %0d", divide));
+    target = 250.0 * divide;
+    worst = 0.0;
+    worst_cycles = 0;
+    for (int index = 0; index < 5; index++) begin
+      position = 7.6 + 11.95 * index;
+      dco_fitted(temperature, 1.0);
+      stored = 0;
+      nearest = 1.0e9;
+      for (int code = 0; code <= TOP_BAND; code++) begin
+        distance = dco.law_mhz(code, position) - target;
+        distance = distance < 0 ? -distance : distance;
+        if (distance < nearest) begin
+          nearest = distance;
+          stored = code;
+        end
+      end
+      dco_fitted(temperature, target / dco.law_mhz(stored, position));
+      span = $rtoi(counts(dco.settled_mhz(stored, HIGH_CODE) - dco.settled_mhz(stored, LOW_CODE), divide) + 0.5);
+
+      start(16);
+      write_register(BAND, 8'(stored));
+      write_register(FINE, 8'd32);
+      write_register(SPAN, 8'(span));
+      write_register(RATIO, 8'(divide));
+      counted = windows;
+      write_register(CONTROL, HOP_ENABLE | SKIP_SEARCH | SKIP_SPAN | SKIP_STEPS | COUNT_PRESET | RESTART);
+      track_cycle = ref_cycles;
+      wait_lock(2000, taken);
+      track_cycle = ref_cycles - track_cycle;
+
+      read_register(FINE, value);
+      ideal = dco.ideal_fine(stored, target);
+      error = value - ideal;
+      check(error >= -4.0 && error <= 4.0, $sformatf("band %0d: preset %0d, %0.2f wanted", stored, value, ideal));
+      check(windows == counted + 1 && last_window == 256,
+            $sformatf("band %0d: %0d count windows, the last of %0d cycles", stored, windows - counted, last_window));
+      check(track_cycle <= 750, $sformatf("band %0d: tracking %0d cycles after the restart write", stored, track_cycle));
+      read_register(STEP_UP, up);
+      read_register(STEP_DOWN, down);
+      check(band == stored && up == 8'd88 && down == 8'd88,
+            $sformatf("band %0d from %0d, band steps %0d and %0d", band, stored, up, down));
+      $display("%s at %s: band %0d, target at fine %0.2f, preset %0d, tracking %0d cycles after the restart write",
+               current, corner, stored, ideal, value, track_cycle);
+      error = error < 0 ? -error : error;
+      worst = error > worst ? error : worst;
+      worst_cycles = track_cycle > worst_cycles ? track_cycle : worst_cycles;
+      repeat (100) @(posedge ref_clk);
+      hold_lock(500, 0.05);
+    end
+    $display("%s at %s: worst preset error %0.2f codes, latest tracking %0d cycles after the restart write", current,
+             corner, worst, worst_cycles);
+    end_case();
+  endtask
+
   // no band reaches the target, so calibration fails at the nearest code and the loop stays open
   task automatic unreachable(input bit above);
     int best_band, best_fine;
@@ -452,7 +535,7 @@ module logic_bench;
 
   // a frequency step of 1% slips, the preset runs again at the same band, and the loop locks again
   task automatic slip_relock();
-    int closure, taken, released, cycle;
+    int closure, taken, released, counted, cycle;
     logic [4:0] held_band;
     begin_case("slip and relock");
     dco_fitted(temperature, 1.0);
@@ -466,8 +549,11 @@ module logic_bench;
     for (cycle = 0; cycle < 1000 && locked; cycle++)
       @(posedge ref_clk);
     check(!locked, "lock kept after the step");
+    counted = windows;
     wait_lock(4000, taken);
     check(releases == released + 1, $sformatf("%0d divider releases", releases - released));
+    check(windows == counted + 1 && last_window == 256,
+          $sformatf("%0d count windows, the last of %0d cycles", windows - counted, last_window));
     check(band == held_band, $sformatf("band moved from %0d to %0d", held_band, band));
     $display("%s at %s: lock lost %0d cycles after the step, tracking again %0d cycles later", current, corner, cycle, taken);
     repeat (200) @(posedge ref_clk);
@@ -631,6 +717,9 @@ module logic_bench;
       preset_error(12);
     if (selected("preset16"))
       preset_error(16);
+    if (selected("stored"))
+      for (divide = 12; divide <= 18; divide++)
+        stored_preset(divide);
     if (selected("unreachable")) begin
       unreachable(1'b1);
       unreachable(1'b0);

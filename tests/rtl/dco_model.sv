@@ -56,7 +56,7 @@ module dco_model (
   real period_ns = 4.0;
 
   // a point (band, fine) at mhz, with its fine LSB and a band step as a share of the frequency
-  task automatic configure(input int band_point, input int fine_point, input real mhz, input real lsb_mhz,
+  task automatic configure(input int band_point, input real fine_point, input real mhz, input real lsb_mhz,
                            input real step);
     real total;
     total = 1000.0;

@@ -15,7 +15,7 @@ module rtl_test;
                          STEP_UP = 4'd6, STEP_DOWN = 4'd7, STATUS = 4'd8, PROPORTIONAL = 4'd9,
                          TIMING = 4'd10;
   localparam logic [7:0] RESTART = 8'h01, HOP_ENABLE = 8'h02, SKIP_SEARCH = 8'h04, SKIP_SPAN = 8'h08,
-                         SKIP_PRESET = 8'h10;
+                         SKIP_STEPS = 8'h10, COUNT_PRESET = 8'h20;
   localparam logic [7:0] LOCKED = 8'h01, TRACKING = 8'h02, CALIBRATED = 8'h04, FAILED = 8'h08;
 
   typedef enum {DETECTOR, ALWAYS_EARLY, ALWAYS_LATE} pattern_t;
@@ -117,23 +117,38 @@ module rtl_test;
   always @(fb_clk) #0.001 check(wrapper.menhir_logic.fb_clk === fb_clk, "wrapper input map of fb_clk");
   always @(count_clk) #0.001 check(wrapper.menhir_logic.count_clk === count_clk, "wrapper input map of count_clk");
 
-  // divider release right after a reference edge
+  real last_band_change = 0.0, last_fine_change = 0.0;
+
+  always @(band) last_band_change = $realtime;
+  always @(fine) last_fine_change = $realtime;
+
+  // divider release right after a reference edge, and the fine lines that it starts from
   int releases = 0;
+  logic [5:0] fine_at_release = '0;
+  real fine_held = 0.0;
 
   always @(negedge mmd_rst)
     if (rst_n === 1'b1) begin
       releases++;
       check($realtime == last_ref_rise, "mmd_rst released away from a reference edge");
+      #0.001;
+      fine_at_release = fine;
+      fine_held = $realtime - last_fine_change;
     end
+
+  // the loop closes on the code that the lines carried for a cycle before the release
+  always @(posedge loop_closed) begin
+    #0.001;
+    if (rst_n === 1'b1)
+      check(fine_at_release == wrapper.menhir_logic.sequencer.fine_code && fine_held >= REF_PERIOD,
+            $sformatf("fine lines at %0d for %0.1f ns at the release, loop closed on %0d", fine_at_release, fine_held,
+                      wrapper.menhir_logic.sequencer.fine_code));
+  end
 
   // every count window opens at least 16 reference cycles after the last band or fine change. The count
   // it reads was sampled a cycle and a half before the edge that opens the window
-  real last_band_change = 0.0, last_fine_change = 0.0;
-  int windows = 0;
+  int windows = 0, window_cycles = 0, last_window = 0;
   logic counted_before = 1'b0;
-
-  always @(band) last_band_change = $realtime;
-  always @(fine) last_fine_change = $realtime;
 
   always @(posedge ref_clk) begin
     #0.001;
@@ -145,6 +160,12 @@ module rtl_test;
       check($realtime - 1.5 * REF_PERIOD - last_fine_change >= 16 * REF_PERIOD - 0.01,
             $sformatf("count window opened %0.1f cycles after a fine change",
                       ($realtime - 1.5 * REF_PERIOD - last_fine_change) / REF_PERIOD));
+    end
+    if (wrapper.menhir_logic.sequencer.count_window.counting)
+      window_cycles++;
+    else if (counted_before) begin
+      last_window = window_cycles;
+      window_cycles = 0;
     end
     counted_before = wrapper.menhir_logic.sequencer.count_window.counting;
   end
@@ -414,7 +435,7 @@ module rtl_test;
   // a 40 MHz step slips, the preset runs again at the same band, and the loop locks again
   task automatic slip_relock();
     string name = "slip and relock";
-    int cycle, taken, released;
+    int cycle, taken, released, counted;
     logic [4:0] held_band;
     locked_typical(name);
     held_band = band;
@@ -423,8 +444,11 @@ module rtl_test;
     for (cycle = 0; cycle < 1000 && locked; cycle++)
       @(posedge ref_clk);
     check(!locked, $sformatf("%s: lock kept after the step", name));
+    counted = windows;
     wait_lock(name, 4000, taken);
     check(releases == released + 1, $sformatf("%s: %0d divider releases", name, releases - released));
+    check(windows == counted + 1 && last_window == 256,
+          $sformatf("%s: %0d count windows, the last of %0d cycles", name, windows - counted, last_window));
     check(band == held_band, $sformatf("%s: band moved from %0d to %0d", name, held_band, band));
     repeat (200) @(posedge ref_clk);
     hold_lock(name, 2000, 0.05);
@@ -542,7 +566,7 @@ module rtl_test;
     if (window_code != 1 || narrow_code != 0)
       write_register(TIMING, 8'(narrow_code << 2 | window_code));
     counted = windows;
-    write_register(CONTROL, HOP_ENABLE | SKIP_SEARCH | SKIP_SPAN | SKIP_PRESET | RESTART);
+    write_register(CONTROL, HOP_ENABLE | SKIP_SEARCH | SKIP_SPAN | SKIP_STEPS | RESTART);
     start = ref_cycles;
     for (int cycle = 0; cycle < 100 && !mmd_rst; cycle++)
       @(negedge ref_clk);
@@ -574,6 +598,64 @@ module rtl_test;
     hold_lock(name, 1000, 0.05);
   endtask
 
+  // The stored band and span with the band-step counts skipped and the preset counted over a short window, which is
+  // how the model bench's lock runs start. The target sits at fine code position of band 17.
+  task automatic stored_preset(input int divide, input real lsb, input real step, input real position);
+    string name;
+    int start, release_cycle, close_cycle, track_cycle, counted, span;
+    logic [7:0] value, up, down;
+    real target, ideal;
+    name = $sformatf("preset from the stored band at ratio %0d, %0.2f MHz LSB, target at fine %0.1f", divide, lsb,
+                     position);
+    target = 250.0 * divide;
+    dco.configure(17, position, target, lsb, step);
+    dco.tau_ns = 10.0;
+    reset_logic();
+    repeat (4) @(negedge ref_clk);
+    span = $rtoi(counts(dco.settled_mhz(17, HIGH_CODE) - dco.settled_mhz(17, LOW_CODE), divide) + 0.5);
+    write_register(BAND, 8'd17);
+    write_register(FINE, 8'd32);
+    write_register(SPAN, 8'(span));
+    write_register(RATIO, 8'(divide));
+    counted = windows;
+    write_register(CONTROL, HOP_ENABLE | SKIP_SEARCH | SKIP_SPAN | SKIP_STEPS | COUNT_PRESET | RESTART);
+    start = ref_cycles;
+    for (int cycle = 0; cycle < 1000 && !mmd_rst; cycle++)
+      @(negedge ref_clk);
+    for (int cycle = 0; cycle < 1000 && mmd_rst; cycle++)
+      @(negedge ref_clk);
+    for (int cycle = 0; cycle < 1000 && !mmd_rst; cycle++)
+      @(negedge ref_clk);
+    for (int cycle = 0; cycle < 1000 && mmd_rst; cycle++)
+      @(negedge ref_clk);
+    release_cycle = ref_cycles;
+    for (int cycle = 0; cycle < 100 && !loop_closed; cycle++)
+      @(negedge ref_clk);
+    close_cycle = ref_cycles;
+    for (int cycle = 0; cycle < 2000 && !tracking; cycle++)
+      @(negedge ref_clk);
+    track_cycle = ref_cycles;
+
+    read_register(FINE, value);
+    ideal = dco.ideal_fine(17, target);
+    $display("%s: preset fine %0d against %0.2f, release %0d, closure %0d and tracking %0d cycles after the restart write",
+             name, value, ideal, release_cycle - start, close_cycle - start, track_cycle - start);
+    check(value >= ideal - 4.0 && value <= ideal + 4.0, $sformatf("%s: preset %0d, %0.2f wanted", name, value, ideal));
+    check(windows == counted + 1 && last_window == 256,
+          $sformatf("%s: %0d count windows, the last of %0d cycles", name, windows - counted, last_window));
+    check(release_cycle - start == 320 && close_cycle - release_cycle == 2,
+          $sformatf("%s: release %0d and closure %0d cycles after the restart", name, release_cycle - start,
+                    close_cycle - start));
+    check(tracking && track_cycle - start <= 750, $sformatf("%s: tracking %0d cycles after the restart", name,
+                                                            track_cycle - start));
+    read_register(STEP_UP, up);
+    read_register(STEP_DOWN, down);
+    check(band == 5'd17 && up == 8'd88 && down == 8'd88, $sformatf("%s: band %0d, band steps %0d and %0d", name, band,
+                                                                    up, down));
+    repeat (200) @(posedge ref_clk);
+    hold_lock(name, 1000, 0.05);
+  endtask
+
   // the feedback's largest distance from the reference over the cycles after the shift to tracking
   task automatic narrowing_wander(input int narrow_code, input bit stored);
     string name;
@@ -588,7 +670,7 @@ module rtl_test;
     if (stored) begin
       write_register(BAND, 8'd17);
       write_register(FINE, 8'd44);
-      write_register(CONTROL, HOP_ENABLE | SKIP_SEARCH | SKIP_SPAN | SKIP_PRESET | RESTART);
+      write_register(CONTROL, HOP_ENABLE | SKIP_SEARCH | SKIP_SPAN | SKIP_STEPS | RESTART);
     end else
       write_register(CONTROL, HOP_ENABLE | RESTART);
     wait_closed(name, 8000, closure);
@@ -673,6 +755,13 @@ module rtl_test;
       stored_codes(0, 0);
       stored_codes(2, 2);
       stored_codes(3, 3);
+    end
+    if (selected("short")) begin
+      for (int index = 0; index < 3; index++)
+        stored_preset(16, 3.65, 0.02, 7.6 + 23.9 * index);
+      for (int index = 0; index < 3; index++)
+        stored_preset(12, 1.6, 0.023, 7.6 + 23.9 * index);
+      stored_preset(18, 4.7, 0.02, 44.3);
     end
     if (selected("narrowing")) begin
       narrowing_wander(0, 1'b0);

@@ -305,6 +305,7 @@ module unit_test;
 
   // frequency preset on the divider's quotient
   logic [12:0] preset_target = '0, preset_count = '0;
+  logic preset_short = 1'b0;
   logic [7:0] preset_span = '0;
   logic [21:0] preset_numerator;
   logic [5:0] preset_fine;
@@ -313,21 +314,24 @@ module unit_test;
   freq_preset preset (
     .target(preset_target),
     .count(preset_count),
+    .short(preset_short),
     .span(preset_span),
     .quotient(22'(preset_quotient)),
     .numerator(preset_numerator),
     .fine(preset_fine)
   );
 
-  // span 120 counts over 32 codes, so 3.75 counts a code
-  task automatic test_preset(input int target, input int count, input int fine);
+  // span 120 counts over 32 codes in a long window, so 3.75 counts a code there and 0.9375 in a short one
+  task automatic test_preset(input int target, input int count, input int fine, input bit short = 1'b0);
     preset_target = 13'(target);
     preset_count = 13'(count);
+    preset_short = short;
     preset_span = 8'd120;
     #0.1;
     preset_quotient = (preset_numerator >> 3) / 120;
     #0.1;
-    check(preset_fine == 6'(fine), $sformatf("preset for %0d counts against %0d gives fine %0d, not %0d", count, target, preset_fine, fine));
+    check(preset_fine == 6'(fine), $sformatf("%s preset for %0d counts against %0d gives fine %0d, not %0d",
+                                             short ? "short" : "long", count, target, preset_fine, fine));
   endtask
 
   // gain trim
@@ -442,7 +446,7 @@ module unit_test;
   logic [3:0] reg_address = '0;
   logic [7:0] reg_data = '0, reg_read;
   logic store_band = 1'b0, store_fine = 1'b0, store_span = 1'b0, store_up = 1'b0, store_down = 1'b0, hopped = 1'b0;
-  logic reg_restart, reg_hop_enable, reg_skip_search, reg_skip_span, reg_skip_preset;
+  logic reg_restart, reg_hop_enable, reg_skip_search, reg_skip_span, reg_skip_steps, reg_count_preset;
   logic [4:0] reg_ratio, reg_band;
   logic [5:0] reg_fine;
   logic [7:0] reg_span, reg_gain;
@@ -476,7 +480,8 @@ module unit_test;
     .hop_enable(reg_hop_enable),
     .skip_search(reg_skip_search),
     .skip_span(reg_skip_span),
-    .skip_preset(reg_skip_preset),
+    .skip_steps(reg_skip_steps),
+    .count_preset(reg_count_preset),
     .ratio(reg_ratio),
     .band(reg_band),
     .fine(reg_fine),
@@ -519,10 +524,15 @@ module unit_test;
     reg_data = 8'h1d;
     @(negedge clk);
     reg_write = 1'b0;
-    check(reg_restart && reg_skip_search && reg_skip_span && reg_skip_preset && !reg_hop_enable, "control write");
+    check(reg_restart && reg_skip_search && reg_skip_span && reg_skip_steps && !reg_count_preset && !reg_hop_enable,
+          "control write");
     @(negedge clk);
     read_now(4'd0, value);
     check(!reg_restart && value == 8'h1c, "restart longer than a cycle or read back");
+    write_now(4'd0, 8'hea);
+    read_now(4'd0, value);
+    check(reg_count_preset && !reg_skip_steps && reg_skip_span && !reg_skip_search && reg_hop_enable && value == 8'h2a,
+          $sformatf("preset count bit reads %02h", value));
 
     // host writes win over stores on the same edge
     @(negedge clk);
@@ -717,6 +727,17 @@ module unit_test;
     test_preset(4096, 4096 - 500, 63);
     test_preset(4096, 4096 + 500, 0);
     test_preset(3072, 3072 + 119, 0);
+    test_preset(1024, 1024, 32, 1'b1);
+    test_preset(1024, 1024 - 8, 41, 1'b1);
+    test_preset(1024, 1024 + 8, 23, 1'b1);
+    test_preset(1024, 1024 - 7, 39, 1'b1);
+    test_preset(1024, 1024 + 7, 25, 1'b1);
+    test_preset(768, 768 - 1, 33, 1'b1);
+    test_preset(1024, 1024 - 30, 63, 1'b1);
+    test_preset(1024, 1024 + 29, 1, 1'b1);
+    test_preset(1024, 0, 63, 1'b1);
+    test_preset(4095, 0, 63, 1'b1);
+    test_preset(100, 4000, 0, 1'b1);
 
     test_trim(96, 16, 120, 26);
     test_trim(96, 12, 52, 44);
