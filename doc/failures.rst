@@ -62,6 +62,50 @@ Bias settling
    An 8 ns run measured the frequency before the bias had settled. At ss_hot it is still one LSB low at 12 ns
    and within 2e-4 only after about 16 ns. Fix: longer leads before the first measured code.
 
+Bias noise in the ring current
+   The first jitter budget read 9.2 ps at tt (11.0 ps at ff_cold), 9.0 ps of it from the bias: the
+   constant-gm reference's own noise reached the ring current through the 125:1 header mirror (estimate from
+   .noise and simulated sensitivities). Fix: an 800 kOhm and 16 pF filter (12 kHz) between the reference and
+   the header's gate, which brings the bias share to 0.15 to 0.46 ps over the corners.
+
+Filter against gate leakage
+   A filter of about 1 pF with a switch across its resistor would drift about 2.7e-3 in 180 ns, because the
+   5000-fin header leaked 3.8 nA from its gate at tt (estimate from the measured leakage and gate sensitivity).
+   Fix: a 40 nm sram-threshold header of 7000 fins, which leaks 1.2 nA at tt and 3.7 nA at ss_hot, on 16 pF.
+
+Filter start from the reference alone
+   Through a bypass switch alone, the output diode (about 0.7 mS) charged 16 pF with a 20 ns time constant.
+   Fix: for about 12 ns after power-up a 45 times copy of the output branch drives the gate as a diode, timed
+   by a power-on RC and two inverters, which lands the gate within 0.3 mV of the reference.
+
+Start clamp released in the wrong order
+   Cutting the clamp's current on the edge that opened its diode disturbed the mirror node first and raised the
+   gate 1.6 mV at ss_hot, and a switch driven by the slowly falling timer node leaked 0.6 mV into the gate
+   within 10 ns. Fix: the diode opens on the timer's edge and the current is cut about 1 ns later, through an
+   NMOS switch driven fully to ground by two inverters.
+
+Clamp copied the wrong branch
+   The first clamp copied the reference's NMOS diode, whose drain does not follow the supply as the header's
+   diode does, so the landed supply sensitivity was 0.67% per 10 mV at ss_hot. Fix: a separate output branch
+   that the clamp copies exactly, with a dummy device matching the clamp's switch.
+
+Supply sensitivity at ss_hot
+   The header has only 0.14 V across it at ss_hot, and deeper weak inversion alone gave 0.46 to 0.54% per
+   10 mV. Fix: a replica of the header held at vring's voltage feeds the reference's degeneration node, so the
+   reference current falls as the header's drain voltage rises, which gives 0.26% per 10 mV from separate
+   power-ups. Within about a microsecond of a supply step only the header's own output resistance acts, and
+   the step reads 0.52% per 10 mV at ss_hot. Not yet fixed.
+
+Start-up device at ff_cold
+   With the reference at 12 uA, the regular-threshold start-up device's 0.3 uA gave 0.37% per 10 mV at
+   ff_cold. Fix: an sram-threshold start-up device, 0.09 uA.
+
+Start clamp under mismatch
+   With 10 mV of threshold mismatch on the bias devices, two seeds at tt left the header's gate 7.7 and
+   10.2 mV off the reference after the start, which the filter removes over about 13 us, so the frequency
+   drifted 9.3e-4 and 2.7e-4 from 20 to 210 ns against the 2e-4 that a staircase bears. Every bench runs the
+   bias without mismatch. Not yet fixed.
+
 d2s duty at ff_cold
    A plain inverter's threshold does not follow vring, so the first d2s drifted to 46% duty at ff_cold. Fix:
    ac-coupled inverters, each biased at its own trip point through a feedback resistor.

@@ -10,7 +10,7 @@ BAND_BITS, FINE_BITS = 5, 6
 RAMP = 100e-12
 EDGE = 20e-12
 
-# the ring supply takes about 15 ns after power-up to settle within 0.01%, so a run holds its first code this long
+# the bias holds its fast start for up to 16 ns after power-up (ss_hot), so a run holds its first code this long
 LEAD = 20e-9
 RING_NODES = ("p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4")
 SOURCE_OHMS = 1e3

@@ -1,21 +1,73 @@
 .subckt bias vring vdd vss
 
 * constant-gm reference
-Npm mirror gate vdd vdd pmos_lvt l=80n nfin=40 $ matches Npg, a mismatched pair makes the current follow vdd
-Npg gate gate vdd vdd pmos_lvt l=80n nfin=40 $ diode of the header mirror, same length as the header
-Nnm mirror mirror vss vss nmos_lvt l=200n nfin=80 $ long channel keeps drain-induced shift out of the reference
-Nng gate mirror degen vss nmos_lvt l=200n nfin=1280 $ 16 times Nnm, a wide gm ratio dilutes the shift of its moving drain
-rdegen degen vss {2.2k*res_scale} $ sets about 5.7 mA in the ring and a vring near 0.45 V at tt
+Npm mirror pref vdd vdd pmos_lvt l=80n nfin=40 $ matches Npg, so both branches carry the same current
+Npg pref pref vdd vdd pmos_lvt l=80n nfin=40 $ diode of the reference mirror
+Nnm mirror mirror vss vss nmos_lvt l=200n nfin=26 $ long channel keeps drain-induced shift out of the reference
+Nng pref mirror degen vss nmos_lvt l=200n nfin=416 $ 16 times Nnm sets the gm ratio
+rdegen degen vss {2.05k*res_scale} $ about 12 uA in each branch and 5.6 mA in the header at tt
+Npst mirror vring vdd vdd pmos_sram l=40n nfin=1 $ weak start-up, the sram threshold keeps its supply-dependent current out of the reference at ff_cold
 
-* ring header
-* the reference loop settles slowly, so at ss_hot the ring is within 2e-4 of its final frequency only
-* about 16 ns after the supply ramp, and a bench must hold its first code at least that long
-Nph vring gate vdd vdd pmos_lvt l=80n nfin=5000 $ 125 times Npg at low current density, saturated with about 0.25 V across it at tt
-Npst mirror vring vdd vdd pmos_rvt l=40n nfin=1 $ weak start-up, off once vring is within a threshold of vdd
+* output branch
+Nout drain mirror vss vss nmos_lvt l=80n nfin=30 $ about 32 uA into the output diode at tt
+Ndummy ref vdd drain vss nmos_lvt l=20n nfin=16 $ 1/45 of Nsinkon, so Nout and Nsink sit at the same drain voltage
+Npo ref ref vdd vdd pmos_sram l=40n nfin=37 $ output diode, 1/190 of the header
+
+* supply compensation
+* The replica runs at the header's drain voltage and its current is fed into degen. As the supply rises,
+* the header's drain-source voltage grows, the replica takes more current and the reference current falls,
+* which cancels most of the header's own rise at ss_hot, where it has only 0.14 V across it. The correction
+* reaches the header through the filter, so for about a microsecond after a supply step only the header's
+* own output resistance acts.
+Nrep copy ref vdd vdd pmos_sram l=40n nfin=44 $ 1.2 times Npo, about three times the current of each reference branch
+Ncas degen shift copy vdd pmos_slvt l=20n nfin=20 $ its source-gate voltage equals the gate-source voltage of Nsf, which holds copy within 5 mV of vring
+Nsf vdd vring shift vss nmos_lvt l=20n nfin=4 $ follows vring one threshold down to bias Ncas
+rshift shift vss {100k*res_scale} $ about 2 uA through Nsf
+
+* filter
+* The header gate leaks about 1 nA at tt and 4 nA at ss_hot, which sets cfilter: the gate must drift
+* less than 2e-4 of frequency over a 200 ns bench.
+rfilter ref gate {800k*res_scale} $ 12 kHz corner with cfilter, far below the loop bandwidth
+cfilter gate vdd {16p*cap_scale} $ to vdd so the header's gate-source voltage holds through supply steps
+
+* header
+Nph vring gate vdd vdd pmos_sram l=40n nfin=7000 $ deep weak inversion for headroom at ss_hot, short sram gate for low leakage
 cdecap vring vss {2p*cap_scale} $ holds vring through each ring transition
 
+* fast start
+* Until start falls, a 45 times copy of the output branch drives the gate as a diode, so the filter
+* starts at the reference voltage. The diode is opened first and its current is cut about a nanosecond
+* later, because the cut disturbs the mirror node.
+Nclamp helper gate vdd vdd pmos_sram l=40n nfin=1665 $ 45 times Npo
+Nclose helper start gate vss nmos_lvt l=20n nfin=512 $ wide, so the gate follows the clamp within the start pulse
+Nsinkon helper late sinkd vss nmos_lvt l=20n nfin=720 $ 45 times Ndummy
+Nsink sinkd mirror vss vss nmos_lvt l=80n nfin=1350 $ 45 times Nout, 1.4 mA at tt slews the gate from vdd in 4 ns
+rdelay start late {20k*res_scale} $ with cdelay and the Nsinkon gate, about 1 ns behind start
+cdelay late vss {10f*cap_scale} $ sets the delay with rdelay
+
+* power-on timer
+* The timer needs a supply ramp much faster than its 16 ns time constant, as in every bench. After a
+* slower ramp the gate is left to the filter, whose time constant is 13 us.
+ctimer vdd ramp {100f*cap_scale} $ pulls ramp up with the supply
+rtimer ramp vss {160k*res_scale} $ start falls about 12 ns after the supply ramp at tt, 15 ns at ss_hot and 9 ns at ff_cold
+Ntimerp startb ramp vdd vdd pmos_lvt l=20n nfin=2 $ trips near mid-supply
+Ntimern startb ramp vss vss nmos_lvt l=20n nfin=2 $ trips near mid-supply
+Nstartp start startb vdd vdd pmos_lvt l=20n nfin=8 $ sharp edge into Nclose and rdelay
+Nstartn start startb vss vss nmos_lvt l=20n nfin=4 $ sharp edge into Nclose and rdelay
+
 cvring vring vss {0.15f*cap_scale*wire_scale}
-cgate gate vss {0.15f*cap_scale*wire_scale}
+cpref pref vss {0.15f*cap_scale*wire_scale}
 cmirror mirror vss {0.15f*cap_scale*wire_scale}
 cdegen degen vss {0.15f*cap_scale*wire_scale}
+cdrain drain vss {0.15f*cap_scale*wire_scale}
+cref ref vss {0.15f*cap_scale*wire_scale}
+ccopy copy vss {0.15f*cap_scale*wire_scale}
+cshift shift vss {0.15f*cap_scale*wire_scale}
+cgate gate vss {0.15f*cap_scale*wire_scale}
+chelper helper vss {0.15f*cap_scale*wire_scale}
+csinkd sinkd vss {0.15f*cap_scale*wire_scale}
+clate late vss {0.15f*cap_scale*wire_scale}
+cramp ramp vss {0.15f*cap_scale*wire_scale}
+cstartb startb vss {0.15f*cap_scale*wire_scale}
+cstart start vss {0.15f*cap_scale*wire_scale}
 .ends
