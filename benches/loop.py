@@ -112,17 +112,18 @@ def reference_edges(cycles, step_s=0.0, step_cycle=None):
             for cycle in range(cycles + 1)]
 
 
-def deck(preset, edges, vdd, step, stop, corner=None):
+def deck(preset, edges, vdd, step, stop, corner=None, guard=False):
     """The whole loop: every analog block as transistors and the logic through d_cosim."""
     period = 1 / REFERENCE_HZ
 
     # reference source, inverted by its driver. The detector's clock buffer switches in a few ps some 20 ps after
-    # each edge, and one diverged Newton iterate there stops the run, so flat breakpoints every 2 ps hold the
-    # solver's step short over that window.
+    # each edge, and one diverged Newton iterate there stops the run, so a guarded deck holds the solver's step
+    # short over that window with flat breakpoints every 2 ps.
     points = [(0.0, vdd)]
     for edge in edges:
         points += [(edge - EDGE / 2, vdd), (edge + EDGE / 2, 0.0)]
-        points += [(edge + EDGE / 2 + GUARD_STEP * index, 0.0) for index in range(1, GUARD_POINTS + 1)]
+        if guard:
+            points += [(edge + EDGE / 2 + GUARD_STEP * index, 0.0) for index in range(1, GUARD_POINTS + 1)]
         points += [(edge + period / 2 - EDGE / 2, 0.0), (edge + period / 2 + EDGE / 2, vdd)]
     reference = " ".join(f"{when:.6e} {level:g}" for when, level in points)
 
@@ -294,21 +295,19 @@ def settle_on_model(fit, preset, folder):
 
 
 def transistor_run(make_deck, folder, minutes):
-    """One transistor run of the loop, repeated at a shorter step where ngspice stops with a time step too small.
-
-    A run can stop one rounding step short of a source breakpoint, which a slightly shorter step cures, or stall
-    on a fast edge at ff_cold, which a step a fifth shorter cures. Returns the run, its deck and the step."""
-    for scale in (1.0, 0.97, 0.8):
+    """One transistor run of the loop, repeated where ngspice stops with a time step too small: first with the
+    detector's clock edge guarded, then at a step a fifth shorter. Returns the run, its deck and the step."""
+    for scale, guard in ((1.0, False), (1.0, True), (0.8, True)):
         step = LOOP_STEP * scale
-        text = make_deck(step)
+        text = make_deck(step, guard)
         try:
             return spice.run(text, folder, "lock", minutes=minutes, finished=RUN_END), text, step
         except spice.SimulationError:
             log_path = Path(folder) / "lock.log"
             if scale == 0.8 or not log_path.exists() or "Timestep too small" not in log_path.read_text(errors="replace"):
                 raise
-            log(Path(folder).parent, f"the transistor run at {step * 1e12:g} ps stopped with a time step too small, "
-                                     "so it is run again at a shorter step")
+            log(Path(folder).parent, f"the transistor run at {step * 1e12:g} ps{' with its guard' if guard else ''} "
+                                     "stopped with a time step too small, so it is run again")
 
 
 def short_run(preset, vdd, folder, corner=None):
@@ -316,7 +315,8 @@ def short_run(preset, vdd, folder, corner=None):
     step_cycle = CLOSURE_CYCLE + STEP_AFTER_CLOSURE
     edges = reference_edges(SHORT_CYCLES, STEP_PS * 1e-12, step_cycle)
     stop = edges[-1] + 0.5 / REFERENCE_HZ
-    run, text, step = transistor_run(lambda step: deck(preset, edges, vdd, step, stop, corner), folder / "short", 20)
+    run, text, step = transistor_run(lambda step, guard: deck(preset, edges, vdd, step, stop, corner, guard),
+                                     folder / "short", 20)
     waves = spice.read_raw(folder / "short" / "loop.raw")
     return waves, edges, step_cycle, run, dcosweep.count_devices(text), step
 
@@ -371,7 +371,8 @@ def main():
     if whole:
         edges = reference_edges(CYCLES, STEP_PS * 1e-12, step_cycle)
         stop = edges[-1] + 0.5 / REFERENCE_HZ
-        run, text, step = transistor_run(lambda step: deck(preset, edges, vdd, step, stop, corner), folder / "lock", 24)
+        run, text, step = transistor_run(lambda step, guard: deck(preset, edges, vdd, step, stop, corner, guard),
+                                         folder / "lock", 24)
         devices = dcosweep.count_devices(text)
         log(folder, f"lock run: {devices} BSIM-CMG devices, a {STEP_PS:g} ps reference step at cycle {step_cycle}, "
                     f"at most {CYCLES} reference cycles ({stop * 1e9:.0f} ns) at a {step * 1e12:g} ps step, "
