@@ -3,7 +3,8 @@ import re
 import sys
 from pathlib import Path
 
-SOURCE = {"ring": "schematic, ring bench", "loop": "schematic, lock run", "mmd": "schematic, divider bench",
+SOURCE = {"ring": "schematic, ring bench", "loop": "schematic, lock run; model for the comparison",
+          "mmd": "schematic, divider bench", "model": "model, fitted to schematic blocks",
           "bbpd": "schematic, detector bench"}
 
 
