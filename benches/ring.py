@@ -146,31 +146,41 @@ def measure_ring(folder, corner, name, log):
         chosen[target] = band
 
     # fine staircases
-    # each band's staircase ends on its first code again, which must read the same if the first had settled
+    # Each band's staircase reads its first code again halfway and at its end. The bias's filter relaxes over
+    # microseconds after power-up, which drifts the staircase slowly and evenly, so the two repeats give the
+    # drift, which is taken out of every code, and the first reading must lie on that line if it had settled.
     bands = sorted(set(chosen.values()))
-    codes = [(band, fine) for band in bands for fine in [*range(FINES), 0]]
+    order = [*range(FINES // 2), 0, *range(FINES // 2, FINES), 0]
+    codes = [(band, fine) for band in bands for fine in order]
     estimates = []
     for band in bands:
-        estimates += between(table[(band, 0)], table[(band, FINES - 1)], np.arange(FINES) / (FINES - 1))
-        estimates.append(table[(band, 0)])
+        curve = between(table[(band, 0)], table[(band, FINES - 1)], np.arange(FINES) / (FINES - 1))
+        estimates += [curve[fine] for fine in order]
     # sixteen edge sets of the ring nodes over 6 periods hold the edge-noise bar of 16 rising output edges
     fine = dcosweep.sweep(codes, folder / "fine", corner, periods=6, settle=1.5, margin=0.97, check=check,
                           estimates=estimates, pooled=True, fine=True, spare=1)
     runs += fine["runs"]
     ratios = {}
     for index, band in enumerate(bands):
-        measured = fine["frequencies"][index * (FINES + 1):(index + 1) * (FINES + 1)]
-        values, repeat = measured[:FINES], measured[FINES]
+        span = slice(index * len(order), (index + 1) * len(order))
+        measured, times = fine["frequencies"][span], fine["times"][span]
+        if len({run for run, _ in times}) != 1:
+            raise ValueError(f"band {band}'s staircase was split between runs, so its drift cannot be read")
+        times = np.array([when for _, when in times])
+        repeats = [0, FINES // 2, len(order) - 1]
+        slope, departure = measure.linear_drift(times[repeats], measured[repeats])
+        kept = [position for position in range(len(order)) if position not in repeats[1:]]
+        values = measured[kept] - slope * (times[kept] - times[0])
         log()
         log(f"band {band}")
         log("fine  GHz        step MHz")
         for code, value in enumerate(values):
             step = f"{(value - values[code - 1]) / 1e6:9.3f}" if code else ""
             log(f"{code:4d}  {value / 1e9:.6f}  {step}")
-        error = repeat / values[0] - 1
-        log(f"fine 0 measured again after fine 63: {error:+.4%}")
-        if abs(error) > AGREEMENT:
-            raise ValueError(f"band {band} fine 0 reads {error:+.4%} apart at the start and the end of its staircase,"
+        log(f"fine 0 read again halfway and at the end: drift {slope / measured[0] * 1e-9 * 1e6:+.3f} ppm a ns, taken"
+            f" out of every code; the first reading departs {departure:+.4%} from that line")
+        if abs(departure) > AGREEMENT:
+            raise ValueError(f"band {band} fine 0 departs {departure:+.4%} from the drift line of its repeats,"
                              " so the first code had not settled")
         for code in (0, FINES - 1):
             log(f"fine {code} against the band ends: {values[code] / table[(band, code)] - 1:+.4%}")

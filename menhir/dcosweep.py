@@ -254,7 +254,7 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
                      "deck": deck([codes[i] for i in group], starts[1:-1], starts[-1], step, corner,
                                   f"dco staircase run {number}", method)})
 
-    frequencies, runs = [], []
+    frequencies, times, runs = [], [], []
     for number, (group, window, outcome) in enumerate(zip(groups, windows, map(_simulate, jobs))):
         thresholds = ring_thresholds(outcome) if pooled else None
         for index, span in zip(group, window):
@@ -267,10 +267,12 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
             except ValueError as error:
                 raise ValueError(f"run{number:02d}, code {codes[index]}: {error}") from None
             frequencies.append(found[0])
+            times.append((number, (span[0] + span[1]) / 2))
         runs.append({"name": f"run{number:02d}", "first": codes[group[0]], "last": codes[group[-1]],
                      "codes": len(group), "cpu_s": outcome["cpu_s"], "points": outcome["points"],
                      "device_steps": devices * outcome["points"]})
-    return {"frequencies": np.array(frequencies), "runs": runs, "step": step, "check": check, "devices": devices}
+    return {"frequencies": np.array(frequencies), "times": times, "runs": runs, "step": step, "check": check,
+            "devices": devices}
 
 
 def power_up(codes, folder, corner=None, check=None, duration=8e-9, minutes=15):

@@ -172,6 +172,25 @@ def code_fraction(low, high, target):
     return float((1 / low - 1 / target) / (1 / low - 1 / high))
 
 
+def linear_drift(times, frequencies):
+    """Slope in Hz a second of a code measured three times, from its second and third readings, and the first
+    reading's departure from that line as a share of its frequency.
+
+    A bias that still relaxes drifts the whole staircase slowly and evenly, while a code read before its supply
+    settled departs from the line at its first reading."""
+    times = np.asarray(times, dtype=float) if times is not None else None
+    frequencies = np.asarray(frequencies, dtype=float) if frequencies is not None else None
+    if times is None or frequencies is None or times.shape != (3,) or frequencies.shape != (3,):
+        raise ValueError("three times and three frequencies of one code needed")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(frequencies)) and np.all(frequencies > 0)):
+        raise ValueError("times and frequencies must be finite, frequencies positive")
+    if not times[0] < times[1] < times[2]:
+        raise ValueError(f"readings at {times} are not in time order")
+    slope = (frequencies[2] - frequencies[1]) / (times[2] - times[1])
+    expected = frequencies[1] - slope * (times[1] - times[0])
+    return float(slope), float(frequencies[0] / expected - 1)
+
+
 def fine_steps(frequencies, rising=True):
     """Frequency steps between consecutive codes, which must all be non-zero and of one sign."""
     if frequencies is None:

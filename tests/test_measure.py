@@ -375,3 +375,29 @@ def test_code_fraction_outside_the_range_reads_outside_zero_to_one():
 def test_code_fraction_refuses_garbled_input(low, high, target):
     with pytest.raises(ValueError):
         measure.code_fraction(low, high, target)
+
+
+# slow drift across a staircase
+
+def test_linear_drift_reads_slope_and_a_settled_first_code():
+    slope, departure = measure.linear_drift([0.0, 100e-9, 200e-9], [3.0e9, 3.0e9 - 150.0, 3.0e9 - 300.0])
+    assert slope == pytest.approx(-1.5e9, rel=1e-9)
+    assert departure == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("shift", [-300.0, 300.0])
+def test_linear_drift_sees_a_first_code_off_the_line_with_its_sign(shift):
+    _, departure = measure.linear_drift([0.0, 100e-9, 200e-9], [3.0e9 + shift, 3.0e9, 3.0e9])
+    assert departure == pytest.approx(shift / 3.0e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("times, frequencies", [
+    ([0.0, 1.0], [1e9, 1e9]),
+    ([0.0, 2.0, 1.0], [1e9, 1e9, 1e9]),
+    ([0.0, 1.0, 2.0], [1e9, 0.0, 1e9]),
+    ([0.0, 1.0, float("nan")], [1e9, 1e9, 1e9]),
+    (None, [1e9, 1e9, 1e9]),
+])
+def test_linear_drift_refuses_garbled_input(times, frequencies):
+    with pytest.raises(ValueError):
+        measure.linear_drift(times, frequencies)
