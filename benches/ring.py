@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from menhir import dcosweep, measure, spice  # noqa: E402
 
 TARGETS = (3.0e9, 4.0e9, 4.5e9)
+FINE_PERIODS = 6
 REACH = (3.0e9, 4.5e9)
 BANDS, FINES = 32, 64
 CHECK_BAND = 16
@@ -101,7 +102,7 @@ def measure_ring(folder, corner, name, log):
         f" ({', '.join(f'{value / 1e9:.4f}' for value in check['frequencies'])} GHz): agreement"
         + ",".join(f" {name} {value:.3%} (within {dcosweep.TOLERANCE[name]:.0%})"
                    for name, value in check["agreement"].items())
-        + f", edge noise {check['noise'] * 1e15:.1f} fs (within {dcosweep.NOISE_LIMIT * 1e15:.0f} fs)")
+        + f", edge noise {check['noise'] * 1e15:.1f} fs (within {dcosweep.NOISE_CEILING * 1e15:.0f} fs)")
     for failure in check["failures"]:
         log(f"  rejected: {failure}")
     runs = list(check["runs"])
@@ -156,8 +157,11 @@ def measure_ring(folder, corner, name, log):
     for band in bands:
         curve = between(table[(band, 0)], table[(band, FINES - 1)], np.arange(FINES) / (FINES - 1))
         estimates += [curve[fine] for fine in order]
-    # sixteen edge sets of the ring nodes over 6 periods hold the edge-noise bar of 16 rising output edges
-    fine = dcosweep.sweep(codes, folder / "fine", corner, periods=6, settle=1.5, margin=0.97, check=check,
+    # sixteen edge sets of the ring nodes over 6 periods hold the edge-noise bar of 16 rising output edges at
+    # 20 fs, and more periods make up for more noise
+    periods = measure.periods_for_noise(check["noise"], FINE_PERIODS, dcosweep.NOISE_LIMIT)
+    log(f"fine staircases: {periods} periods a code for {check['noise'] * 1e15:.1f} fs of edge noise")
+    fine = dcosweep.sweep(codes, folder / "fine", corner, periods=periods, settle=1.5, margin=0.97, check=check,
                           estimates=estimates, pooled=True, fine=True, spare=1)
     runs += fine["runs"]
     ratios = {}

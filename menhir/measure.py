@@ -134,6 +134,17 @@ def pooled_frequencies(time, waves, thresholds, windows, minimum=6):
     return np.array(result)
 
 
+def periods_for_noise(noise, base_periods=6, base_noise=20e-15):
+    """Periods a code that give edge noise the weight that base_periods give base_noise. A least-squares
+    period over n periods carries noise falling as n to the power 1.5, so the count grows as the noise to the
+    power 2/3."""
+    if noise is None or not math.isfinite(noise) or noise < 0:
+        raise ValueError(f"edge noise {noise} is not a finite non-negative time")
+    if base_periods < 1 or not base_noise > 0:
+        raise ValueError("base periods and base noise must be positive")
+    return max(base_periods, math.ceil(base_periods * (noise / base_noise) ** (2 / 3) - 1e-9))
+
+
 def edge_noise(time, waves, thresholds, start, stop, minimum=6):
     """Rms edge-time noise within a window of constant frequency, from the second differences of every edge set,
     which cancel the period and a steady drift of it. White edge noise sigma gives second differences of

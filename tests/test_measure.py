@@ -315,11 +315,13 @@ def test_pooled_frequencies_read_each_step():
     assert found == pytest.approx(values, rel=1e-6)
 
 
+@pytest.mark.parametrize("noise", [20e-15, 30e-15, 40e-15])
 @pytest.mark.parametrize("start, step", [(4.0e9, 4e6), (3.0e9, 1.6e6)])
-def test_edge_noise_on_sixteen_sets_of_6_periods_reads_at_most_1_05(start, step):
+def test_edge_noise_on_sixteen_sets_reads_at_most_1_05(start, step, noise):
+    periods = measure.periods_for_noise(noise)
     values = start + step * np.arange(64)
-    time, waves, windows = ring_staircase(values, 2, 6, noise=20e-15)
-    found = measure.pooled_frequencies(time, waves, [HALF] * 8, windows, 6)
+    time, waves, windows = ring_staircase(values, 2, periods, noise=noise)
+    found = measure.pooled_frequencies(time, waves, [HALF] * 8, windows, periods)
     assert found == pytest.approx(values, rel=5e-5)
     assert measure.fine_ratio(found) <= 1.05
 
@@ -401,3 +403,15 @@ def test_linear_drift_sees_a_first_code_off_the_line_with_its_sign(shift):
 def test_linear_drift_refuses_garbled_input(times, frequencies):
     with pytest.raises(ValueError):
         measure.linear_drift(times, frequencies)
+
+
+@pytest.mark.parametrize("noise, periods", [(0.0, 6), (10e-15, 6), (20e-15, 6), (30e-15, 8), (40e-15, 10),
+                                            (160e-15, 24)])
+def test_periods_for_noise(noise, periods):
+    assert measure.periods_for_noise(noise) == periods
+
+
+@pytest.mark.parametrize("noise", [None, -1e-15, float("nan"), float("inf")])
+def test_periods_for_noise_refuses_garbled_noise(noise):
+    with pytest.raises(ValueError):
+        measure.periods_for_noise(noise)
