@@ -113,20 +113,24 @@ def budget(fit, sources, log):
     for ratio in RATIOS:
         band = fit[f"band_{ratio}"]
         span = modeldeck.registers(fit, ratio, band)["span"]
-        step = modelbench.trimmed_step(ratio, span)
-        gears = modelbench.gear_steps(step)
+        steps = modelbench.trimmed_steps(ratio, span)
+        gears = modelbench.gear_steps(steps["unit"], steps["tracking"])
         case = {**sources, "ratio": ratio, "lsb_hz": fit[f"lsb_hz_{ratio}"], "fraction_bits": modelbench.FRACTION_BITS,
                 **gears["tracking"]}
         tracking = jitter.solve(case)
         acquisition = jitter.acquisition_bandwidth(case, **gears["acquisition"])
-        found[ratio] = {"tracking": tracking, "acquisition": acquisition, "step": step, "span": span}
+        found[ratio] = {"tracking": tracking, "acquisition": acquisition, "steps": steps, "span": span}
         log(f"ratio {ratio}: band {band}, fine LSB at the lock code {fit[f'lsb_hz_{ratio}'] / 1e6:.3f} MHz, counted "
-            f"span {span}, trimmed step {step}/256 LSB (gain register {modelbench.GAIN})")
-        log(f"  tracking gear: bandwidth {tracking['bandwidth_mhz']:.3f} MHz, sigma {tracking['sigma_ps']:.3f} ps, "
+            f"span {span}, unit step {steps['unit']}/256 LSB (gain register {modelbench.GAIN}), tracking step "
+            f"{steps['tracking']}/256 LSB (tracking gain register {modelbench.TRACK_GAIN})")
+        log(f"  tracking gear ({gears['tracking']['proportional_lsb']:.4f} and {gears['tracking']['integral_lsb']:.5f} "
+            f"LSB): bandwidth {tracking['bandwidth_mhz']:.3f} MHz, sigma {tracking['sigma_ps']:.3f} ps, "
             f"jitter {tracking['rj_ps']:.3f} ps rms")
         log("  by source (ps rms): " + ", ".join(f"{name} {value:.3f}" for name, value in tracking["by_source"].items()))
-        log(f"  acquisition gear: bandwidth {acquisition['bandwidth_mhz']:.3f} MHz, sigma {acquisition['sigma_ps']:.3f} "
-            f"ps, {acquisition['bandwidth_mhz'] / tracking['bandwidth_mhz']:.2f} times the tracking gear")
+        log(f"  acquisition gear ({gears['acquisition']['proportional_lsb']:.4f} and "
+            f"{gears['acquisition']['integral_lsb']:.5f} LSB): bandwidth {acquisition['bandwidth_mhz']:.3f} MHz, "
+            f"sigma {acquisition['sigma_ps']:.3f} ps, {acquisition['bandwidth_mhz'] / tracking['bandwidth_mhz']:.2f} "
+            "times the tracking gear")
     log(f"  budget solves: {own_cpu() - began:.1f} CPU s of this process")
     return found
 

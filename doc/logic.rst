@@ -32,7 +32,7 @@ Modules
    * - ``divider``
      - sequential divider, one quotient bit a cycle, shared by the preset, the band steps and the gain trim
    * - ``gain_trim``
-     - tracking proportional step from the counted fine step, and the gains of all three gears
+     - unit step from the counted fine step, the tracking step scaled from it, and the gains of all three gears
    * - ``loop_filter``
      - proportional and integral paths on the detector sign, averaged code, integral hold after closure and hops
    * - ``dsm``
@@ -115,7 +115,8 @@ straight to ``ALIGN`` with the stored band and fine code and makes no count, whi
 starts. The stored band reaches the lines on the first edge after the edge that takes the restart write, and the
 divider is released on the 10th edge, so 36 ns pass between the band change and the release against the 30 ns
 that the ring supply takes to settle. The loop closes 2 cycles after the release. The gain division sets this
-time, because ``SETTLE`` waits for it, and it takes 6 quotient steps (see the gain trim below).
+time, because ``SETTLE`` waits for it, and it takes 6 quotient steps (see the gain trim below). The tracking step
+is scaled on the edge that stores the quotient, so it adds no cycle.
 
 With ``count preset`` also set, ``SETTLE`` goes to a 256-cycle ``MIDDLE`` count instead, which is how the model
 bench's lock runs start. Edges are counted from the one that takes the restart write.
@@ -149,7 +150,7 @@ bench's lock runs start. Edges are counted from the one that takes the restart w
 After closure the acquisition gear slews out the realignment's error, then two 32-cycle lock windows and the
 16-cycle narrowing gear follow with the default timing register. The loop test enters the tracking gear 409 to
 412 edges after the restart write (behavioural DCO). In ``python3 benches/model.py --corner tt`` it does so 406
-to 429 edges after it over the 24 lock runs, which gives ``lock_us`` = 1.716 (model).
+to 421 edges after it over the 24 lock runs, which gives ``lock_us`` = 1.684 (model).
 
 The preset code reaches the fine lines two edges after the sequencer sets it, one edge through the filter's
 integral and one through the ΔΣ. ``LOAD`` holds the divider in reset over that delay, so the divider starts with
@@ -223,39 +224,81 @@ pulls in. The band steps are still counted over 1024 cycles, because a hop needs
 Gears and gain trim
 -------------------
 
-The loop filter works in 1/1024 LSB. The tracking proportional step P, in 1/256 LSB, is trimmed for a constant
-step as a share of the output frequency:
+The loop filter works in 1/1024 LSB. The gain trim divides a unit step U, in 1/256 LSB, for a constant step as a
+share of the output frequency:
 
-   P = round(8 · K · floor(N/4) / S), limited to 8 to 51 (0.03 to 0.2 LSB)
+   U = round(8 · K · floor(N/4) / S), limited to 8 to 51
 
-where K is the gain register in units of 2⁻²⁰ of the output frequency. Its reset value of 96 gives P = 26
+where K is the gain register in units of 2⁻²⁰ of the output frequency. Its reset value of 96 gives U = 26
 (0.1 LSB, 92 ppm of the output frequency) at ratio 16 with S = 120, which is the 3.65 MHz LSB at 4.0 GHz. Only the
 six quotient bits below 64 are divided. The product's bits above those six start the divider's remainder, and a
-product of at least 64·S gives the top value at once. The other gears follow P:
+product of at least 64·S gives the top value at once.
+
+The tracking step P, in 1/256 LSB, is the unit step scaled by the tracking gain register G, in 1/64 of the unit
+step:
+
+   P = round(U · G / 64), limited to 8 to 51 (0.03 to 0.2 LSB)
+
+Both are stored on the same edge, and a write of G takes effect at the next division, which is the next restart or
+calibration. G = 64 gives P = U. The acquisition and narrowing gears follow U, and the tracking gear follows P:
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 18 18 36 28
 
    * - gear
      - proportional step
      - integral step per cycle
-     - at P = 26
+     - at U = 26 and P = 12
    * - acquisition
-     - 30·P
-     - 16·I
+     - 30·U
+     - 16·floor(20·U/128)/1024 LSB
      - 3.05 LSB, 1/16 LSB
    * - narrowing
-     - 5·P
-     - 4·I
+     - 5·U
+     - 4·floor(20·U/128)/1024 LSB
      - 0.51 LSB, 1/64 LSB
    * - tracking
      - P
-     - I = floor(20·P/128)/1024 LSB
-     - 0.10 LSB, 1/256 LSB
+     - round(20·P/128)/1024 LSB
+     - 0.047 LSB, 1/512 LSB
 
-The acquisition step is 30 times the tracking step at every trim, which leaves a wide margin for the
-specification's bandwidth ratio of at least 2; the model bench measures that ratio. After loop closure the integral
+The tracking integral is rounded to nearest, because rounded down it would be 1/1024 LSB for every P up to 12,
+well under the 5/128 of P that the other gears keep. A temperature ramp needs an integral step of at least its
+frequency slope per reference cycle. The drift cases of the logic bench move 4.0 GHz by 0.09% per °C over 165 °C
+in 400 µs, which is 5.9 kHz a cycle, and 1/1024 LSB is 4.5 kHz at the 4.63 MHz LSB of the ff_cold fit.
+
+The reset value of G is 29, the smallest that gives P = 10 at ratio 16 at ff_cold (U = 21) and so an integral
+of 2/1024 LSB there. A smaller G brings the tracking bandwidth at ratio 16 and tt nearer 5 MHz, but P falls to 8
+or 9 at ratio 16 at ff_cold with an integral of 1/1024 LSB, and the drift and worst band step cases of the logic
+bench then lose lock at that corner (``failures = 7`` with G = 24). The bandwidths that G = 29 gives come from
+``python3 benches/model.py --corner C``, each with the fit that the bench makes at its corner, and are estimates
+from ``.noise`` and simulated sensitivities:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - corner
+     - ratio 12
+     - ratio 16
+     - ratio 18
+   * - tt
+     - S = 68, U = 34, P = 15, 6.76 MHz
+     - S = 120, U = 26, P = 12, 6.37 MHz
+     - S = 138, U = 22, P = 10, 5.78 MHz
+   * - ss_hot
+     - S = 58, U = 40, P = 18, 8.72 MHz
+     - S = 102, U = 30, P = 14, 7.26 MHz
+     - S = 116, U = 26, P = 12, 6.64 MHz
+   * - ff_cold
+     - S = 84, U = 27, P = 12, 5.16 MHz
+     - S = 148, U = 21, P = 10, 5.39 MHz
+     - S = 173, U = 18, P = 8, 3.46 MHz
+
+The same runs give ``gear_ratio`` = 9.16, 7.10 and 11.45 and ``lock_us`` = 1.684, 1.788 and 1.848 (model) at tt,
+ss_hot and ff_cold, and ``rj_ps`` = 1.276 at tt (model estimate). The acquisition and narrowing gears do not depend
+on G, so the closing slew and the lock time are those of the unit step. After loop closure the integral
 waits for the first sign change, or 32 cycles, so that slewing out the realignment's phase error does not wind it
 up. Each shift to a narrower gear loads the integral with the filter's averaged code (32-cycle time constant),
 which leaves out the cycles in which the integral waits. The narrowing gear lasts 16 cycles by default and 16, 32,
@@ -337,7 +380,7 @@ reset values give a full self-calibrating start-up at ratio 16 with no write.
    * - 5
      - gain
      - 96
-     - tracking proportional step in units of 2⁻²⁰ of the output frequency
+     - unit step in units of 2⁻²⁰ of the output frequency, taken at the next division
    * - 6
      - step up
      - 88
@@ -353,14 +396,22 @@ reset values give a full self-calibrating start-up at ratio 16 with no write.
    * - 9
      - proportional
      - read only
-     - trimmed tracking proportional step in 1/256 LSB (reset 26)
+     - tracking step in 1/256 LSB (reset 12)
    * - 10
      - timing
      - 0x01
      - bits 1:0 lock window and bits 3:2 narrowing gear, each 16 << code cycles (16, 32, 64 or 128), taken at
        the next restart
+   * - 11
+     - tracking gain
+     - 29
+     - tracking step in 1/64 of the unit step, taken at the next division
+   * - 12
+     - unit step
+     - read only
+     - unit step in 1/256 LSB (reset 26)
 
-Addresses 11 to 15 read 0.
+Addresses 13 to 15 read 0.
 
 Ports
 -----
@@ -416,7 +467,8 @@ out. ``SKIP_STEPS`` and ``COUNT_PRESET`` name control bits 4 and 5, and ``SKIP_P
 of what it skips without bit 5. ``stored_start`` gives the writes of a start from stored codes with no count
 (bits 2 to 4), with the timing register written only where a length differs from its reset value, and
 ``RELEASE_CYCLES`` and ``CLOSE_CYCLES`` give the edges from the restart write to the divider's release and from
-the release to loop closure.
+the release to loop closure. ``TRACK_GAIN_RESET`` is the tracking gain at reset, which the model bench's budget
+takes for its tracking gear, and a test checks it against the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -471,10 +523,11 @@ final line, ``all checks passed`` or a count of failed checks.
 quotients and cycle counts of the divider with and without a head, the settling wait and length of both count
 windows and their cancel, band search over a table of counts (nearer band in both directions, band 0, band 31,
 both failures), preset codes and limits from long and short windows, gain trims with the head and low bits that
-they divide and their limits, hop requests and learned steps, register reset values, the control bits, write
-priority, the timing register and the hop count,
-the Gray counter on a clock unrelated to the reference, and the lock detector at every window length with the
-early count at the balance limit and one past it on either side, and a slip of one feedback edge.
+they divide and their limits, the tracking step at tracking gains from 0 to 200 with its rounding, limits and
+integral and its wait for the next division, hop requests and learned steps, register reset values, the control
+bits, write priority, the timing register, the tracking gain and the hop count, the Gray counter on a clock
+unrelated to the reference, and the lock detector at every window length with the early count at the balance
+limit and one past it on either side, and a slip of one feedback edge.
 
 ``tests/rtl/rtl_test.sv`` closes the loop around a behavioural DCO (``tests/rtl/dco_model.sv``). Its frequency is
 S/(C0 + (31 − band)·Cb + (63 − fine)·Cf), scaled by 1 − 0.09% per °C above 25 °C, so the fine step grows as f²
@@ -493,7 +546,7 @@ a cycle before the divider's release, that every count window opens at least 16 
 fine change, and that every band change with the loop closed moves the fine code at least 8 codes the other way
 on the same edge.
 
-Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 48 CPU seconds:
+Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 46 CPU seconds:
 
 .. list-table::
    :header-rows: 1
@@ -501,13 +554,13 @@ Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 48 CPU sec
 
    * - case
      - result
-   * - cold start, ratios 16, 12, 18
-     - nearer band chosen, preset within 0.7 codes, loop closed 6,717 to 6,718 cycles after reset, tracking
-       81 to 83 cycles later, feedback within 50 ps of the reference over 2,000 cycles
+   * - cold start, ratios 16, 12, 18, and ratio 16 with the tracking gain written to 64
+     - nearer band chosen, preset within 0.7 codes, loop closed 6,717 cycles after reset, tracking 79 to 81
+       cycles later, feedback within 50 ps of the reference over 2,000 cycles
    * - preset at ratio 12, 1.6 MHz LSB, and ratio 16, 3.65 MHz LSB, each with the target 0, 1/4, 1/2 and 3/4 of
        a band step above a band
      - worst preset error 0.93 codes (limit 4), span within 2.5 counts, band steps within the counting error,
-       gain trim within 10% of K·f/LSB
+       unit step within 10% of K·f/LSB, tracking step exactly round(U·G/64) within its limits
    * - target above band 31, below band 0, and a DCO that the fine code does not move
      - ``cal_fail`` within 6,000 cycles, loop open and no lock for 2,000 cycles, band 31 fine 63, band 0 fine 0
    * - DCO stuck at 4.09 and 3.91 GHz after lock, with 32-cycle and with 16-cycle lock windows
@@ -516,11 +569,12 @@ Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 48 CPU sec
      - lock lost, preset run again at the same band from one 256-cycle count with one divider release, lock
        again
    * - −40 to 125 °C in 400 µs at ratio 16, band step written 1.0 LSB high, 30 ns settling
-     - 7 hops, lock never lost, no preset or band search, learned step 21.75 LSB against 21.45
+     - 7 hops, lock never lost, no preset or band search, learned step 21.50 LSB against 21.45
    * - 125 to −40 °C in 400 µs at ratio 12, 1.6 MHz LSB, band step written 2.7 LSB high, 10 ns settling
      - 6 hops, lock never lost, no preset or band search, learned step 42.75 LSB against 44.09
-   * - reset in tracking
-     - every output reset at once, registers back to reset values, full calibration and lock again
+   * - reset in tracking, after the tracking gain was written to 64
+     - tracking step unchanged by the write, every output reset at once, registers back to reset values, full
+       calibration and lock again
    * - start from stored codes (fine code 2 below the lock code) with lock windows and narrowing gears of 32 and
        16, 16 and 16, 64 and 64, 128 and 128 cycles
      - no count, divider released 10 cycles after the restart write and 36 ns after the band change, loop closed
@@ -534,8 +588,8 @@ Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 48 CPU sec
        cycles after the restart write (limit 750)
    * - wander after the shift to tracking, 16-cycle (default) and 64-cycle narrowing gear, cold start and start
        from stored codes
-     - feedback within 2.1 and 3.6 ps of the reference over the first 1,000 tracking cycles with 16 cycles, 2.3
-       and 2.7 ps with 64 cycles (limit 20 ps)
+     - feedback within 2.2 and 3.6 ps of the reference over the first 1,000 tracking cycles with 16 cycles, 2.3
+       and 2.4 ps with 64 cycles (limit 20 ps)
    * - detector always early, always late
      - fine code at the rail, no lock
 
@@ -574,9 +628,9 @@ The checks of the loop test run throughout, and each case adds its own:
    * - cold start at ratios 16, 12, 18
      - all three
      - loop closed within 8,000 cycles, the chosen band's fine range holds the target and the band is the nearer
-       of the two that bracket it, preset within 4 codes, span, band step and gain trim within the counting
-       error, lock in the tracking gear within 1,000 cycles, then 2,000 cycles in lock with the feedback within
-       50 ps and the fine code off both rails
+       of the two that bracket it, preset within 4 codes, span, band step and unit step within the counting
+       error, tracking step exactly round(U·G/64) within its limits, lock in the tracking gear within 1,000
+       cycles, then 2,000 cycles in lock with the feedback within 50 ps and the fine code off both rails
    * - preset error
      - ratio 12 at ff_cold, ratio 16 at tt
      - calibration as above with the target placed 0, 1/4, 1/2 and 3/4 of a band step above a band
@@ -610,7 +664,7 @@ The checks of the loop test run throughout, and each case adds its own:
      - every output reset at once, registers back to reset values, full calibration and lock again
 
 Results of ``python3 benches/logic.py`` (Icarus 13, behavioural DCO at the fitted law of ``model/fitted.csv``),
-which took 82 CPU seconds on one core. ``unknown_outputs`` and ``failures`` are both 0.
+which took 77 CPU seconds on one core. ``unknown_outputs`` and ``failures`` are both 0.
 
 .. list-table::
    :header-rows: 1
@@ -621,13 +675,13 @@ which took 82 CPU seconds on one core. ``unknown_outputs`` and ``failures`` are 
      - ss_hot
      - ff_cold
    * - checks
-     - 1,119
-     - 631
-     - 693
+     - 1,126
+     - 634
+     - 700
    * - cold start, cycles from closure to tracking at ratios 16, 12, 18
-     - 78, 78, 78
-     - 78, 78, 78
-     - 78, 78, 78
+     - 76, 76, 76
+     - 76, 76, 76
+     - 76, 76, 76
    * - worst preset error
      - 0.13 codes (ratio 16)
      -
@@ -672,14 +726,14 @@ project.
    * - ``count_window_no_settle.patch``
      - the short windows (band search, and the preset counted alone) skip the settling wait, so ``make rtl-test``
        fails in the unit test (the window opens on the edge after its start) and ``benches/logic.py`` prints
-       ``failures = 558`` (windows that open less than 16 cycles after a band change, in every case that counts)
+       ``failures = 572`` (windows that open less than 16 cycles after a band change, in every case that counts)
    * - ``filter_proportional_sign.patch``
      - the proportional path steps the wrong way, so ``make rtl-test`` fails in the unit test
    * - ``hop_without_integral_shift.patch``
      - a hop leaves the integral unshifted, so ``benches/logic.py`` prints ``failures = 41`` (hops without the
        opposite fine step, lock lost and the preset run again in the drift and hop cases at every corner)
 
-``make rtl-synth`` reads the RTL with ``read_slang --top menhir_logic`` and synthesises it with Yosys into 4,261
+``make rtl-synth`` reads the RTL with ``read_slang --top menhir_logic`` and synthesises it with Yosys into 4,616
 generic cells, which pass ``check -assert``.
 
 Not covered

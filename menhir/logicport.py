@@ -24,6 +24,11 @@ STEP_DOWN = 7
 STATUS = 8
 PROPORTIONAL = 9
 TIMING = 10
+TRACK_GAIN = 11
+UNIT_STEP = 12
+
+# tracking gain at reset, in 1/64 of the unit step
+TRACK_GAIN_RESET = 29
 
 # control bits
 RESTART = 0x01

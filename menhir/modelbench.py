@@ -2,11 +2,15 @@ import math
 
 import numpy as np
 
+from menhir import logicport
+
 REFERENCE_HZ = 250e6
 TARGET_MHZ = 5.0
 
-# gain register at reset and the trim's limits in 1/256 LSB, as in the logic
+# gain registers at reset and the trim's limits in 1/256 LSB, as in the logic
 GAIN = 96
+TRACK_GAIN = logicport.TRACK_GAIN_RESET
+TRACK_UNIT = 64
 SMALLEST_STEP = 8
 LARGEST_STEP = 51
 FRACTION_BITS = 10
@@ -34,25 +38,33 @@ def _positive(value, what):
     return value
 
 
-def trimmed_step(ratio, span, gain=GAIN):
-    """Tracking proportional step in 1/256 LSB as the gain trim sets it from the counted span:
-    round(8 gain floor(ratio / 4) / span), limited to 8 to 51."""
+def _limited(step):
+    return min(max(step, SMALLEST_STEP), LARGEST_STEP)
+
+
+def trimmed_steps(ratio, span, gain=GAIN, track_gain=TRACK_GAIN):
+    """Unit and tracking proportional steps in 1/256 LSB as the gain trim sets them from the counted span.
+    The unit step is round(8 gain floor(ratio / 4) / span) and the tracking step round(unit track_gain / 64),
+    each limited to 8 to 51."""
     ratio = _whole(ratio, "ratio", 8, 31)
     span = _whole(span, "span", 1, 255)
     gain = _whole(gain, "gain", 0, 255)
-    quotient = (8 * gain * (ratio >> 2) + (span >> 1)) // span
-    return min(max(quotient, SMALLEST_STEP), LARGEST_STEP)
+    track_gain = _whole(track_gain, "tracking gain", 0, 255)
+    unit = _limited((8 * gain * (ratio >> 2) + (span >> 1)) // span)
+    return {"unit": unit, "tracking": _limited((unit * track_gain + TRACK_UNIT // 2) // TRACK_UNIT)}
 
 
-def gear_steps(proportional):
-    """Proportional and integral steps in LSB of each gear for a tracking step in 1/256 LSB."""
-    proportional = _whole(proportional, "tracking step", 1, 63)
-    track = proportional << (FRACTION_BITS - 8)
-    integral = (5 * track) >> 7
+def gear_steps(unit, tracking):
+    """Proportional and integral steps in LSB of each gear for the unit and tracking steps in 1/256 LSB.
+    Acquisition and narrowing follow the unit step with the integral rounded down, and the tracking integral
+    is rounded to the nearest 1/1024 LSB."""
+    unit = _whole(unit, "unit step", 1, 63) << (FRACTION_BITS - 8)
+    tracking = _whole(tracking, "tracking step", 1, 63) << (FRACTION_BITS - 8)
+    integral = (5 * unit) >> 7
     scale = 2.0 ** -FRACTION_BITS
-    return {"tracking": {"proportional_lsb": track * scale, "integral_lsb": integral * scale},
-            "narrowing": {"proportional_lsb": NARROWING_FACTOR * track * scale, "integral_lsb": 4 * integral * scale},
-            "acquisition": {"proportional_lsb": ACQUISITION_FACTOR * track * scale,
+    return {"tracking": {"proportional_lsb": tracking * scale, "integral_lsb": ((5 * tracking + 64) >> 7) * scale},
+            "narrowing": {"proportional_lsb": NARROWING_FACTOR * unit * scale, "integral_lsb": 4 * integral * scale},
+            "acquisition": {"proportional_lsb": ACQUISITION_FACTOR * unit * scale,
                             "integral_lsb": 16 * integral * scale}}
 
 

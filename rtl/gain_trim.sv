@@ -7,17 +7,20 @@ module gain_trim #(
   parameter int SMALLEST = 8,
   parameter int LARGEST = 51,
   parameter int INITIAL = 26,
+  parameter int TRACK_GAIN = 29,
   parameter int STEPS = 6
 ) (
   input  logic                      clk,
   input  logic                      rst_n,
   input  logic [7:0]                target,
+  input  logic [7:0]                track_gain,
   input  logic [4:0]                ratio,
   input  logic [7:0]                span,
   input  logic                      store,
   input  logic [NUMERATOR_BITS-1:0] quotient,
   output logic [NUMERATOR_BITS-1:0] numerator,
   output logic [7:0]                head,
+  output logic [5:0]                unit,
   output logic [5:0]                proportional,
   output logic [GAIN_BITS-1:0]      proportional_acquire,
   output logic [GAIN_BITS-1:0]      integral_acquire,
@@ -27,14 +30,29 @@ module gain_trim #(
   output logic [GAIN_BITS-1:0]      integral_track
 );
 
-  // target is the tracking step in units of 2^-20 of the output frequency, and span the count difference
-  // over SPAN_CODES fine codes in a WINDOW_CYCLES window, so the step in 1/256 LSB is
+  // target is the unit step in units of 2^-20 of the output frequency, and span the count difference
+  // over SPAN_CODES fine codes in a WINDOW_CYCLES window, so the unit step in 1/256 LSB is
   // target * 2^-20 * WINDOW_CYCLES * floor(ratio / 4) * SPAN_CODES * 256 / span
   localparam int SCALE = WINDOW_CYCLES * SPAN_CODES / 4096;
   localparam int PRODUCT_BITS = STEPS + 8;
 
+  function automatic logic [5:0] limit(input int value);
+    return value < SMALLEST ? 6'(SMALLEST) : value > LARGEST ? 6'(LARGEST) : 6'(value);
+  endfunction
+
+  // the tracking step in 1/256 LSB, the unit step scaled by track_gain / 64 and rounded
+  function automatic logic [5:0] scaled(input logic [5:0] step, input logic [7:0] gain);
+    return limit((int'(step) * int'(gain) + 32) >>> 6);
+  endfunction
+
+  // integral step in 1/1024 LSB, 5/128 of the proportional step
+  function automatic logic [GAIN_BITS-1:0] integral(input logic [5:0] step, input bit nearest);
+    return GAIN_BITS'((20 * int'(step) + (nearest ? 64 : 0)) >> 7);
+  endfunction
+
   logic [PRODUCT_BITS-1:0] product;
-  logic [GAIN_BITS-1:0] track;
+  logic [5:0] unit_next;
+  logic [GAIN_BITS-1:0] unit_gain, unit_integral;
   logic saturated;
 
   // Only the low STEPS quotient bits are divided. The product's top bits start the remainder, and a
@@ -44,23 +62,29 @@ module gain_trim #(
   assign head = product[PRODUCT_BITS-1:STEPS];
   assign saturated = head >= span;
   assign numerator = NUMERATOR_BITS'(product[STEPS-1:0]) << (NUMERATOR_BITS - STEPS);
+  assign unit_next = saturated || quotient > NUMERATOR_BITS'(LARGEST) ? 6'(LARGEST) : limit(int'(quotient[5:0]));
 
+  // the tracking step is scaled on the edge that stores the quotient, so the division keeps its length
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      proportional <= 6'(INITIAL);
-    else if (store)
-      proportional <= saturated ? 6'(LARGEST) : quotient < NUMERATOR_BITS'(SMALLEST) ? 6'(SMALLEST)
-                      : quotient > NUMERATOR_BITS'(LARGEST) ? 6'(LARGEST) : quotient[5:0];
+    if (!rst_n) begin
+      unit <= 6'(INITIAL);
+      proportional <= scaled(6'(INITIAL), 8'(TRACK_GAIN));
+    end else if (store) begin
+      unit <= unit_next;
+      proportional <= scaled(unit_next, track_gain);
+    end
   end
 
-  // the other gears keep their ratios to the tracking gear, about 30 times in acquisition and 5 in narrowing,
-  // and each integral stays near 1/26 of its proportional step
-  assign track = GAIN_BITS'(proportional) << (FRACTION - 8);
-  assign proportional_track = track;
-  assign integral_track = GAIN_BITS'((5 * int'(track)) >> 7);
-  assign proportional_narrow = GAIN_BITS'(5 * int'(track));
-  assign integral_narrow = integral_track << 2;
-  assign proportional_acquire = GAIN_BITS'(30 * int'(track));
-  assign integral_acquire = integral_track << 4;
+  // acquisition and narrowing keep 30 and 5 times the unit step, and each integral stays near 1/26 of its
+  // proportional step. The tracking integral is rounded to nearest, because rounded down it falls to
+  // 1/1024 LSB for every tracking step up to 12/256 LSB, too slow for a fast temperature ramp
+  assign unit_gain = GAIN_BITS'(unit) << (FRACTION - 8);
+  assign unit_integral = integral(unit, 1'b0);
+  assign proportional_acquire = GAIN_BITS'(30 * int'(unit_gain));
+  assign integral_acquire = unit_integral << 4;
+  assign proportional_narrow = GAIN_BITS'(5 * int'(unit_gain));
+  assign integral_narrow = unit_integral << 2;
+  assign proportional_track = GAIN_BITS'(proportional) << (FRACTION - 8);
+  assign integral_track = integral(proportional, 1'b1);
 
 endmodule

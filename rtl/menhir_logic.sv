@@ -15,7 +15,8 @@ module menhir_logic #(
   parameter int LOCK_WINDOWS = 2,
   parameter int RAIL_CYCLES = 8,
   parameter int FEEDBACK_BITS = 8,
-  parameter int COUNT_BITS = 13
+  parameter int COUNT_BITS = 13,
+  parameter int TRACK_GAIN = 29
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -47,8 +48,8 @@ module menhir_logic #(
 
   logic restart, hop_enable, skip_search, skip_span, skip_steps, count_preset;
   logic [4:0] ratio_setting, stored_band;
-  logic [5:0] stored_fine, fine_code, proportional;
-  logic [7:0] stored_span, gain_target, span_value;
+  logic [5:0] stored_fine, fine_code, unit_step, proportional;
+  logic [7:0] stored_span, gain_target, track_gain, span_value;
   logic [1:0] window_setting, narrow_setting, lock_window;
   logic [STEP_BITS-1:0] step_up, step_down, up_value, down_value, learned_step;
   logic store_gain, store_band, store_fine, store_span, store_up, store_down;
@@ -76,6 +77,7 @@ module menhir_logic #(
 
   regs #(
     .STEP_BITS(STEP_BITS),
+    .TRACK_GAIN(TRACK_GAIN),
     .WINDOW(WINDOW_CODE),
     .NARROW(NARROW_CODE)
   ) regs (
@@ -100,6 +102,7 @@ module menhir_logic #(
     .tracking(tracking),
     .calibrated(calibrated),
     .failed(cal_fail),
+    .unit(unit_step),
     .proportional(proportional),
     .restart(restart),
     .hop_enable(hop_enable),
@@ -112,6 +115,7 @@ module menhir_logic #(
     .fine(stored_fine),
     .span(stored_span),
     .gain(gain_target),
+    .track_gain(track_gain),
     .step_up(step_up),
     .step_down(step_down),
     .lock_window(window_setting),
@@ -187,17 +191,20 @@ module menhir_logic #(
     .NUMERATOR_BITS(NUMERATOR_BITS),
     .WINDOW_CYCLES(COUNT_CYCLES),
     .SPAN_CODES(HIGH_CODE - LOW_CODE),
+    .TRACK_GAIN(TRACK_GAIN),
     .STEPS(GAIN_STEPS)
   ) gain_trim (
     .clk(ref_clk),
     .rst_n(ref_rst_n),
     .target(gain_target),
+    .track_gain(track_gain),
     .ratio(ratio),
     .span(stored_span),
     .store(store_gain),
     .quotient(quotient),
     .numerator(gain_numerator),
     .head(gain_head),
+    .unit(unit_step),
     .proportional(proportional),
     .proportional_acquire(proportional_acquire),
     .integral_acquire(integral_acquire),

@@ -5,6 +5,7 @@ module regs #(
   parameter int FINE = 32,
   parameter int SPAN = 120,
   parameter int GAIN = 96,
+  parameter int TRACK_GAIN = 29,
   parameter int STEP = 88,
   parameter int WINDOW = 1,
   parameter int NARROW = 0
@@ -31,6 +32,7 @@ module regs #(
   input  logic                 tracking,
   input  logic                 calibrated,
   input  logic                 failed,
+  input  logic [5:0]           unit,
   input  logic [5:0]           proportional,
 
   output logic                 restart,
@@ -44,6 +46,7 @@ module regs #(
   output logic [5:0]           fine,
   output logic [7:0]           span,
   output logic [7:0]           gain,
+  output logic [7:0]           track_gain,
   output logic [STEP_BITS-1:0] step_up,
   output logic [STEP_BITS-1:0] step_down,
   output logic [1:0]           lock_window,
@@ -52,7 +55,8 @@ module regs #(
 
   localparam logic [3:0] CONTROL = 4'd0, RATIO_ADDRESS = 4'd1, BAND_ADDRESS = 4'd2, FINE_ADDRESS = 4'd3,
                          SPAN_ADDRESS = 4'd4, GAIN_ADDRESS = 4'd5, UP_ADDRESS = 4'd6, DOWN_ADDRESS = 4'd7,
-                         STATUS = 4'd8, PROPORTIONAL_ADDRESS = 4'd9, TIMING_ADDRESS = 4'd10;
+                         STATUS = 4'd8, PROPORTIONAL_ADDRESS = 4'd9, TIMING_ADDRESS = 4'd10,
+                         TRACK_ADDRESS = 4'd11, UNIT_ADDRESS = 4'd12;
   localparam int STEP_SHIFT = STEP_BITS - 8;
 
   logic [3:0] hops;
@@ -75,6 +79,7 @@ module regs #(
       fine <= 6'(FINE);
       span <= 8'(SPAN);
       gain <= 8'(GAIN);
+      track_gain <= 8'(TRACK_GAIN);
       step_up <= STEP_BITS'(STEP) << STEP_SHIFT;
       step_down <= STEP_BITS'(STEP) << STEP_SHIFT;
       lock_window <= 2'(WINDOW);
@@ -89,6 +94,8 @@ module regs #(
         ratio <= data[4:0];
       if (write && address == GAIN_ADDRESS)
         gain <= data;
+      if (write && address == TRACK_ADDRESS)
+        track_gain <= data;
       if (write && address == TIMING_ADDRESS)
         {narrow_length, lock_window} <= data[3:0];
 
@@ -137,6 +144,8 @@ module regs #(
       STATUS:               read_data = {hops, failed, calibrated, tracking, locked};
       PROPORTIONAL_ADDRESS: read_data = {2'b0, proportional};
       TIMING_ADDRESS:       read_data = {4'b0, narrow_length, lock_window};
+      TRACK_ADDRESS:        read_data = track_gain;
+      UNIT_ADDRESS:         read_data = {2'b0, unit};
       default:              read_data = '0;
     endcase
   end

@@ -147,6 +147,27 @@ def test_control_bits_match_the_register_block():
     assert logicport.RESTART == 0x01 and logicport.SKIP_PRESET == logicport.SKIP_STEPS
 
 
+# register map and the tracking gain's reset value against the logic
+
+def test_register_addresses_match_the_register_block():
+    text = (logicport.ROOT / "rtl" / "regs.sv").read_text()
+    found = {name: int(value) for name, value in re.findall(r"(\w+) = 4'd(\d+)", text)}
+    assert found == {"CONTROL": logicport.CONTROL, "RATIO_ADDRESS": logicport.RATIO, "BAND_ADDRESS": logicport.BAND,
+                     "FINE_ADDRESS": logicport.FINE, "SPAN_ADDRESS": logicport.SPAN, "GAIN_ADDRESS": logicport.GAIN,
+                     "UP_ADDRESS": logicport.STEP_UP, "DOWN_ADDRESS": logicport.STEP_DOWN, "STATUS": logicport.STATUS,
+                     "PROPORTIONAL_ADDRESS": logicport.PROPORTIONAL, "TIMING_ADDRESS": logicport.TIMING,
+                     "TRACK_ADDRESS": logicport.TRACK_GAIN, "UNIT_ADDRESS": logicport.UNIT_STEP}
+    assert (logicport.TRACK_GAIN, logicport.UNIT_STEP) == (11, 12)
+
+
+@pytest.mark.parametrize("name", ["menhir_logic.sv", "regs.sv", "gain_trim.sv"])
+def test_tracking_gain_reset_matches_the_logic(name):
+    text = (logicport.ROOT / "rtl" / name).read_text()
+    values = re.findall(r"parameter int TRACK_GAIN = (\d+)", text)
+    assert values == [str(logicport.TRACK_GAIN_RESET)]
+    assert 0 < logicport.TRACK_GAIN_RESET < 64
+
+
 # register writes
 
 def port_nodes():

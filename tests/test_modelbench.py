@@ -3,38 +3,53 @@ import math
 import numpy as np
 import pytest
 
-from menhir import modelbench
+from menhir import logicport, modelbench
 
 
 # gain trim
 
-@pytest.mark.parametrize("ratio, span, step", [(16, 120, 26), (16, 60, 51), (12, 68, 34), (18, 137, 22), (16, 240, 13)])
-def test_trimmed_step_follows_the_counted_span(ratio, span, step):
-    assert modelbench.trimmed_step(ratio, span) == step
+@pytest.mark.parametrize("ratio, span, unit", [(16, 120, 26), (16, 60, 51), (12, 68, 34), (18, 137, 22), (16, 240, 13)])
+def test_unit_step_follows_the_counted_span(ratio, span, unit):
+    assert modelbench.trimmed_steps(ratio, span, track_gain=64) == {"unit": unit, "tracking": unit}
 
 
-def test_trimmed_step_is_held_within_its_limits():
-    assert modelbench.trimmed_step(16, 20) == 51
-    assert modelbench.trimmed_step(16, 255, gain=20) == 8
-    assert modelbench.trimmed_step(16, 1) == 51
+@pytest.mark.parametrize("ratio, span, track_gain, unit, tracking", [
+    (16, 120, 24, 26, 10), (16, 120, 23, 26, 9), (16, 120, 27, 26, 11), (16, 120, 96, 26, 39), (12, 52, 24, 44, 17),
+    (18, 233, 24, 13, 8), (16, 20, 24, 51, 19), (16, 120, 200, 26, 51), (16, 120, 0, 26, 8), (12, 68, 32, 34, 17)])
+def test_tracking_step_scales_the_unit_step(ratio, span, track_gain, unit, tracking):
+    # 26 * 24 / 64 = 9.75, 26 * 23 / 64 = 9.34, 26 * 27 / 64 = 10.97 and 44 * 24 / 64 = 16.5, rounded half up
+    assert modelbench.trimmed_steps(ratio, span, track_gain=track_gain) == {"unit": unit, "tracking": tracking}
 
 
-def test_trimmed_step_rounds_to_nearest():
+def test_steps_are_held_within_their_limits():
+    assert modelbench.trimmed_steps(16, 20)["unit"] == 51
+    assert modelbench.trimmed_steps(16, 255, gain=20) == {"unit": 8, "tracking": 8}
+    assert modelbench.trimmed_steps(16, 1)["unit"] == 51
+
+
+def test_unit_step_rounds_to_nearest():
     # 8 * 96 * 4 / 118 = 26.03 and 8 * 96 * 4 / 116 = 26.48, 8 * 96 * 4 / 115 = 26.71
-    assert modelbench.trimmed_step(16, 118) == 26
-    assert modelbench.trimmed_step(16, 116) == 26
-    assert modelbench.trimmed_step(16, 115) == 27
+    assert modelbench.trimmed_steps(16, 118)["unit"] == 26
+    assert modelbench.trimmed_steps(16, 116)["unit"] == 26
+    assert modelbench.trimmed_steps(16, 115)["unit"] == 27
 
 
-@pytest.mark.parametrize("ratio, span, gain", [(16, 0, 96), (16, 256, 96), (7, 120, 96), (32, 120, 96), (16.0, 120, 96),
-                                               (16, None, 96), (16, 120, 256), (True, 120, 96)])
-def test_garbled_trim_inputs_fail(ratio, span, gain):
+def test_reset_gains_match_the_logic():
+    assert modelbench.GAIN == 96 and modelbench.TRACK_GAIN == logicport.TRACK_GAIN_RESET
+    assert modelbench.trimmed_steps(16, 120) == {"unit": 26, "tracking": (26 * logicport.TRACK_GAIN_RESET + 32) // 64}
+
+
+@pytest.mark.parametrize("ratio, span, gain, track_gain", [
+    (16, 0, 96, 24), (16, 256, 96, 24), (7, 120, 96, 24), (32, 120, 96, 24), (16.0, 120, 96, 24), (16, None, 96, 24),
+    (16, 120, 256, 24), (True, 120, 96, 24), (16, 120, 96, 256), (16, 120, 96, -1), (16, 120, 96, 24.0),
+    (16, 120, 96, "24")])
+def test_garbled_trim_inputs_fail(ratio, span, gain, track_gain):
     with pytest.raises(ValueError):
-        modelbench.trimmed_step(ratio, span, gain)
+        modelbench.trimmed_steps(ratio, span, gain, track_gain)
 
 
-def test_gear_steps_at_the_reset_trim():
-    gears = modelbench.gear_steps(26)
+def test_gear_steps_at_the_old_reset_trim():
+    gears = modelbench.gear_steps(26, 26)
     assert gears["tracking"]["proportional_lsb"] == pytest.approx(26 / 256)
     assert gears["tracking"]["integral_lsb"] == pytest.approx(1 / 256)
     assert gears["narrowing"]["proportional_lsb"] == pytest.approx(5 * 26 / 256)
@@ -43,16 +58,33 @@ def test_gear_steps_at_the_reset_trim():
     assert gears["acquisition"]["integral_lsb"] == pytest.approx(1 / 16)
 
 
-def test_gear_steps_round_the_integral_down():
-    # 20 * 13 / 128 = 2.03 and 20 * 51 / 128 = 7.97
-    assert modelbench.gear_steps(13)["tracking"]["integral_lsb"] == pytest.approx(2 / 1024)
-    assert modelbench.gear_steps(51)["tracking"]["integral_lsb"] == pytest.approx(7 / 1024)
+def test_tracking_gear_alone_follows_the_tracking_step():
+    gears = modelbench.gear_steps(26, 10)
+    assert gears["tracking"]["proportional_lsb"] == pytest.approx(10 / 256)
+    assert gears["tracking"]["integral_lsb"] == pytest.approx(2 / 1024)
+    assert gears["narrowing"]["proportional_lsb"] == pytest.approx(5 * 26 / 256)
+    assert gears["acquisition"]["proportional_lsb"] == pytest.approx(30 * 26 / 256)
+    assert gears["acquisition"]["integral_lsb"] == pytest.approx(1 / 16)
+    swapped = modelbench.gear_steps(10, 26)
+    assert swapped["tracking"]["proportional_lsb"] == pytest.approx(26 / 256)
+    assert swapped["acquisition"]["proportional_lsb"] == pytest.approx(30 * 10 / 256)
+    assert swapped["acquisition"]["integral_lsb"] == pytest.approx(16 / 1024)
 
 
-@pytest.mark.parametrize("step", [0, 64, 2.5, None])
-def test_garbled_gear_step_fails(step):
+def test_gear_integrals_round_down_and_the_tracking_integral_to_nearest():
+    # 20 * 13 / 128 = 2.03, 20 * 51 / 128 = 7.97, 20 * 10 / 128 = 1.56 and 20 * 9 / 128 = 1.41
+    assert modelbench.gear_steps(13, 13)["tracking"]["integral_lsb"] == pytest.approx(2 / 1024)
+    assert modelbench.gear_steps(51, 51)["tracking"]["integral_lsb"] == pytest.approx(8 / 1024)
+    assert modelbench.gear_steps(51, 51)["narrowing"]["integral_lsb"] == pytest.approx(4 * 7 / 1024)
+    assert modelbench.gear_steps(10, 10)["acquisition"]["integral_lsb"] == pytest.approx(16 / 1024)
+    assert modelbench.gear_steps(26, 9)["tracking"]["integral_lsb"] == pytest.approx(1 / 1024)
+
+
+@pytest.mark.parametrize("unit, tracking", [(0, 10), (64, 10), (2.5, 10), (None, 10), (26, 0), (26, 64), (26, None),
+                                            (26, True)])
+def test_garbled_gear_step_fails(unit, tracking):
     with pytest.raises(ValueError):
-        modelbench.gear_steps(step)
+        modelbench.gear_steps(unit, tracking)
 
 
 # start phases

@@ -12,7 +12,8 @@ module logic_bench;
 
   // register map
   localparam logic [3:0] CONTROL = 4'd0, RATIO = 4'd1, BAND = 4'd2, FINE = 4'd3, SPAN = 4'd4, GAIN = 4'd5,
-                         STEP_UP = 4'd6, STEP_DOWN = 4'd7, STATUS = 4'd8, PROPORTIONAL = 4'd9, TIMING = 4'd10;
+                         STEP_UP = 4'd6, STEP_DOWN = 4'd7, STATUS = 4'd8, PROPORTIONAL = 4'd9, TIMING = 4'd10,
+                         TRACK_GAIN = 4'd11, UNIT = 4'd12;
   localparam logic [7:0] RESTART = 8'h01, HOP_ENABLE = 8'h02, SKIP_SEARCH = 8'h04, SKIP_SPAN = 8'h08,
                          SKIP_STEPS = 8'h10, COUNT_PRESET = 8'h20;
   localparam logic [7:0] CALIBRATED = 8'h04, FAILED = 8'h08;
@@ -299,7 +300,7 @@ module logic_bench;
   // calibration results against the law, and the preset error in codes
   task automatic check_calibration(input int divide, output real preset_error);
     logic [7:0] value;
-    int chosen, lower, preset, span, step_up, proportional;
+    int chosen, lower, preset, span, step_up, unit, gain, proportional, scaled;
     real target, below, above, resolution, ideal, true_span, true_step, lsb, expected, smallest, largest;
     read_register(STATUS, value);
     check((value & (CALIBRATED | FAILED)) == CALIBRATED, $sformatf("status %02h after calibration", value));
@@ -311,6 +312,10 @@ module logic_bench;
     span = value;
     read_register(STEP_UP, value);
     step_up = value;
+    read_register(UNIT, value);
+    unit = value;
+    read_register(TRACK_GAIN, value);
+    gain = value;
     read_register(PROPORTIONAL, value);
     proportional = value;
     check(band == chosen, $sformatf("band %0d against stored %0d", band, chosen));
@@ -352,10 +357,15 @@ module logic_bench;
     end
     expected = 96.0 / 1048576.0 * target / lsb * 256;
     expected = expected < 8 ? 8 : expected > 51 ? 51 : expected;
-    check(proportional >= expected * 0.9 - 0.5 && proportional <= expected * 1.1 + 0.5,
-          $sformatf("proportional step %0d/256 LSB, %0.1f expected", proportional, expected));
-    $display("%s at %s: band %0d, preset fine %0d against %0.2f, span %0d, band step %0.2f LSB, proportional %0d/256 LSB",
-             current, corner, chosen, preset, ideal, span, step_up / 4.0, proportional);
+    check(unit >= expected * 0.9 - 0.5 && unit <= expected * 1.1 + 0.5,
+          $sformatf("unit step %0d/256 LSB, %0.1f expected", unit, expected));
+    scaled = (unit * gain + 32) / 64;
+    scaled = scaled < 8 ? 8 : scaled > 51 ? 51 : scaled;
+    check(proportional == scaled,
+          $sformatf("tracking step %0d/256 LSB from a unit step of %0d and a tracking gain of %0d", proportional,
+                    unit, gain));
+    $display("%s at %s: band %0d, preset fine %0d against %0.2f, span %0d, band step %0.2f LSB, unit step %0d/256 LSB, tracking step %0d/256 LSB",
+             current, corner, chosen, preset, ideal, span, step_up / 4.0, unit, proportional);
   endtask
 
   task automatic begin_case(input string name);

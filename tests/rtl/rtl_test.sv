@@ -13,10 +13,11 @@ module rtl_test;
   // register map
   localparam logic [3:0] CONTROL = 4'd0, RATIO = 4'd1, BAND = 4'd2, FINE = 4'd3, SPAN = 4'd4, GAIN = 4'd5,
                          STEP_UP = 4'd6, STEP_DOWN = 4'd7, STATUS = 4'd8, PROPORTIONAL = 4'd9,
-                         TIMING = 4'd10;
+                         TIMING = 4'd10, TRACK_GAIN = 4'd11, UNIT = 4'd12;
   localparam logic [7:0] RESTART = 8'h01, HOP_ENABLE = 8'h02, SKIP_SEARCH = 8'h04, SKIP_SPAN = 8'h08,
                          SKIP_STEPS = 8'h10, COUNT_PRESET = 8'h20;
   localparam logic [7:0] LOCKED = 8'h01, TRACKING = 8'h02, CALIBRATED = 8'h04, FAILED = 8'h08;
+  localparam logic [7:0] TRACK_GAIN_RESET = 8'd29;
 
   typedef enum {DETECTOR, ALWAYS_EARLY, ALWAYS_LATE} pattern_t;
 
@@ -286,7 +287,7 @@ module rtl_test;
   // calibration results against the dco law
   task automatic check_calibration(input string name, input int divide);
     logic [7:0] value;
-    int chosen, lower, preset, span, step_up, proportional;
+    int chosen, lower, preset, span, step_up, unit, gain, proportional, scaled;
     real target, below, above, resolution, ideal, true_span, true_step, lsb, expected, smallest, largest;
     read_register(STATUS, value);
     check((value & (CALIBRATED | FAILED)) == CALIBRATED, $sformatf("%s: status %02h after calibration", name, value));
@@ -298,6 +299,10 @@ module rtl_test;
     span = value;
     read_register(STEP_UP, value);
     step_up = value;
+    read_register(UNIT, value);
+    unit = value;
+    read_register(TRACK_GAIN, value);
+    gain = value;
     read_register(PROPORTIONAL, value);
     proportional = value;
     check(band == chosen, $sformatf("%s: band %0d against stored %0d", name, band, chosen));
@@ -323,7 +328,7 @@ module rtl_test;
     $display("%s: band %0d, preset fine %0d against %0.2f", name, chosen, preset, ideal);
     check(preset >= ideal - 4.0 && preset <= ideal + 4.0, $sformatf("%s: preset %0d, %0.2f wanted", name, preset, ideal));
 
-    // span, band step and gain within the counting error
+    // span, band step and unit step within the counting error, and the tracking step scaled from the unit step
     true_span = counts(dco.settled_mhz(chosen, HIGH_CODE) - dco.settled_mhz(chosen, LOW_CODE), divide);
     check(span >= true_span - 2.5 && span <= true_span + 2.5, $sformatf("%s: span %0d counts, %0.2f true", name, span, true_span));
     lsb = (dco.settled_mhz(chosen, HIGH_CODE) - dco.settled_mhz(chosen, LOW_CODE)) / SPAN_CODES;
@@ -336,18 +341,26 @@ module rtl_test;
     end
     expected = 96.0 / 1048576.0 * target / lsb * 256;
     expected = expected < 8 ? 8 : expected > 51 ? 51 : expected;
-    check(proportional >= expected * 0.9 - 0.5 && proportional <= expected * 1.1 + 0.5,
-          $sformatf("%s: proportional step %0d/256 LSB, %0.1f expected", name, proportional, expected));
+    check(unit >= expected * 0.9 - 0.5 && unit <= expected * 1.1 + 0.5,
+          $sformatf("%s: unit step %0d/256 LSB, %0.1f expected", name, unit, expected));
+    scaled = (unit * gain + 32) / 64;
+    scaled = scaled < 8 ? 8 : scaled > 51 ? 51 : scaled;
+    check(proportional == scaled,
+          $sformatf("%s: tracking step %0d/256 LSB from a unit step of %0d and a tracking gain of %0d", name,
+                    proportional, unit, gain));
   endtask
 
-  task automatic cold_start(input int divide);
+  task automatic cold_start(input int divide, input int track_gain = TRACK_GAIN_RESET);
     string name;
     int taken, closure;
     name = $sformatf("cold start at ratio %0d", divide);
+    if (track_gain != TRACK_GAIN_RESET)
+      name = $sformatf("%s, tracking gain %0d", name, track_gain);
     dco_typical();
     reset_logic();
-    if (divide != 16) begin
+    if (divide != 16 || track_gain != TRACK_GAIN_RESET) begin
       write_register(RATIO, 8'(divide));
+      write_register(TRACK_GAIN, 8'(track_gain));
       write_register(CONTROL, HOP_ENABLE | RESTART);
     end
     wait_closed(name, 8000, closure);
@@ -528,9 +541,14 @@ module rtl_test;
   task automatic reset_in_tracking();
     string name = "reset in tracking";
     int closure, taken;
-    logic [7:0] value;
+    logic [7:0] value, previous;
     locked_typical(name);
+    read_register(PROPORTIONAL, previous);
     write_register(RATIO, 8'd18);
+    write_register(TRACK_GAIN, 8'd64);
+    read_register(PROPORTIONAL, value);
+    check(value == previous, $sformatf("%s: tracking step %0d after the tracking gain was written, %0d before it",
+                                       name, value, previous));
     #1.3;
     rst_n = 1'b0;
     #0.01;
@@ -543,6 +561,8 @@ module rtl_test;
     check(value == 8'd16 && ratio == 5'd16, $sformatf("%s: ratio %0d after reset", name, value));
     read_register(CONTROL, value);
     check(value == HOP_ENABLE, $sformatf("%s: control %02h after reset", name, value));
+    read_register(TRACK_GAIN, value);
+    check(value == TRACK_GAIN_RESET, $sformatf("%s: tracking gain %0d after reset", name, value));
     wait_closed(name, 8000, closure);
     wait_lock(name, 1000, taken);
     repeat (200) @(posedge ref_clk);
@@ -724,6 +744,7 @@ module rtl_test;
       cold_start(16);
       cold_start(12);
       cold_start(18);
+      cold_start(16, 64);
     end
     if (selected("preset")) begin
       for (int position = 0; position < 4; position++)

@@ -335,12 +335,12 @@ module unit_test;
   endtask
 
   // gain trim
-  logic [7:0] trim_target = 8'd96, trim_span = 8'd120;
+  logic [7:0] trim_target = 8'd96, trim_gain = 8'd64, trim_span = 8'd120;
   logic [4:0] trim_ratio = 5'd16;
   logic trim_store = 1'b0;
   logic [21:0] trim_numerator;
   logic [7:0] trim_head;
-  logic [5:0] trim_step;
+  logic [5:0] trim_unit, trim_step;
   logic [12:0] gains[6];
   int trim_quotient;
 
@@ -348,12 +348,14 @@ module unit_test;
     .clk(clk),
     .rst_n(rst_n),
     .target(trim_target),
+    .track_gain(trim_gain),
     .ratio(trim_ratio),
     .span(trim_span),
     .store(trim_store),
     .quotient(22'(trim_quotient)),
     .numerator(trim_numerator),
     .head(trim_head),
+    .unit(trim_unit),
     .proportional(trim_step),
     .proportional_acquire(gains[0]),
     .integral_acquire(gains[1]),
@@ -363,27 +365,44 @@ module unit_test;
     .integral_track(gains[5])
   );
 
-  task automatic test_trim(input int target, input int ratio, input int span, input int step);
+  task automatic check_gears(input int unit, input int step, input int integral, input string name);
+    check(gains[0] == 13'(120 * unit) && gains[2] == 13'(20 * unit) && gains[1] == 13'(16 * ((20 * unit) >> 7))
+          && gains[3] == 13'(4 * ((20 * unit) >> 7)),
+          $sformatf("%s: acquisition %0d and %0d, narrowing %0d and %0d for a unit step of %0d/256 LSB", name,
+                    gains[0], gains[1], gains[2], gains[3], unit));
+    check(gains[4] == 13'(4 * step) && gains[5] == 13'(integral),
+          $sformatf("%s: tracking %0d and %0d/1024 LSB, not %0d and %0d", name, gains[4], gains[5], 4 * step,
+                    integral));
+  endtask
+
+  task automatic test_trim(input int target, input int gain, input int ratio, input int span, input int unit,
+                           input int step, input int integral);
     int product;
+    string name;
+    name = $sformatf("gain %0d and tracking gain %0d at ratio %0d and span %0d", target, gain, ratio, span);
     @(negedge clk);
     trim_target = 8'(target);
+    trim_gain = 8'(gain);
     trim_ratio = 5'(ratio);
     trim_span = 8'(span);
     #0.1;
     product = target * (ratio / 4) * 8 + span / 2;
     check(trim_head == 8'(product >> 6) && trim_numerator == 22'((product & 63) << 16),
-          $sformatf("gain %0d at ratio %0d and span %0d divides head %0d and %0d", target, ratio, span, trim_head,
-                    trim_numerator >> 16));
+          $sformatf("%s divides head %0d and %0d", name, trim_head, trim_numerator >> 16));
 
     // the divider's quotient means nothing when the head is not below the span
     trim_quotient = trim_head >= span ? 0 : ((trim_head << 6) + (trim_numerator >> 16)) / span;
     trim_store = 1'b1;
     @(negedge clk);
     trim_store = 1'b0;
-    check(trim_step == 6'(step), $sformatf("gain %0d at ratio %0d and span %0d gives %0d/256 LSB, not %0d", target, ratio, span, trim_step, step));
-    check(gains[4] == 13'(4 * step) && gains[2] == 13'(20 * step) && gains[0] == 13'(120 * step)
-          && gains[5] == 13'((20 * step) >> 7) && gains[3] == 13'(4 * ((20 * step) >> 7)) && gains[1] == 13'(16 * ((20 * step) >> 7)),
-          $sformatf("gears for a step of %0d/256 LSB", step));
+    check(trim_unit == 6'(unit) && trim_step == 6'(step),
+          $sformatf("%s gives %0d and %0d/256 LSB, not %0d and %0d", name, trim_unit, trim_step, unit, step));
+    check_gears(unit, step, integral, name);
+
+    // a new tracking gain waits for the next division
+    trim_gain = 8'(gain ^ 8'h40);
+    @(negedge clk);
+    check(trim_step == 6'(step), $sformatf("%s: tracking step follows the register without a division", name));
   endtask
 
   // band hop
@@ -449,7 +468,7 @@ module unit_test;
   logic reg_restart, reg_hop_enable, reg_skip_search, reg_skip_span, reg_skip_steps, reg_count_preset;
   logic [4:0] reg_ratio, reg_band;
   logic [5:0] reg_fine;
-  logic [7:0] reg_span, reg_gain;
+  logic [7:0] reg_span, reg_gain, reg_track_gain;
   logic [13:0] reg_step_up, reg_step_down;
   logic [1:0] reg_lock_window, reg_narrow;
 
@@ -475,7 +494,8 @@ module unit_test;
     .tracking(1'b0),
     .calibrated(1'b1),
     .failed(1'b0),
-    .proportional(6'd26),
+    .unit(6'd26),
+    .proportional(6'd10),
     .restart(reg_restart),
     .hop_enable(reg_hop_enable),
     .skip_search(reg_skip_search),
@@ -487,6 +507,7 @@ module unit_test;
     .fine(reg_fine),
     .span(reg_span),
     .gain(reg_gain),
+    .track_gain(reg_track_gain),
     .step_up(reg_step_up),
     .step_down(reg_step_down),
     .lock_window(reg_lock_window),
@@ -510,8 +531,8 @@ module unit_test;
 
   task automatic test_registers();
     logic [7:0] value;
-    logic [7:0] expected[16] = '{8'h02, 8'd16, 8'd16, 8'd32, 8'd120, 8'd96, 8'd88, 8'd88, 8'h05, 8'd26,
-                                 8'h01, 8'd0, 8'd0, 8'd0, 8'd0, 8'd0};
+    logic [7:0] expected[16] = '{8'h02, 8'd16, 8'd16, 8'd32, 8'd120, 8'd96, 8'd88, 8'd88, 8'h05, 8'd10,
+                                 8'h01, 8'd29, 8'd26, 8'd0, 8'd0, 8'd0};
     for (int address = 0; address < 16; address++) begin
       read_now(4'(address), value);
       check(value == expected[address], $sformatf("register %0d reads %02h after reset", address, value));
@@ -571,6 +592,15 @@ module unit_test;
     write_now(4'd8, 8'hff);
     read_now(4'd8, value);
     check(value == 8'h05, "status written");
+    write_now(4'd11, 8'd200);
+    read_now(4'd11, value);
+    check(reg_track_gain == 8'd200 && reg_gain == 8'd96 && value == 8'd200, $sformatf("tracking gain write reads %0d", value));
+    write_now(4'd12, 8'd40);
+    read_now(4'd12, value);
+    check(value == 8'd26, "unit step written");
+    write_now(4'd9, 8'd40);
+    read_now(4'd9, value);
+    check(value == 8'd10, "tracking step written");
 
     // hops counted modulo 16 and cleared by a restart
     repeat (17) begin
@@ -739,12 +769,20 @@ module unit_test;
     test_preset(4095, 0, 63, 1'b1);
     test_preset(100, 4000, 0, 1'b1);
 
-    test_trim(96, 16, 120, 26);
-    test_trim(96, 12, 52, 44);
-    test_trim(96, 18, 233, 13);
-    test_trim(96, 16, 250, 12);
-    test_trim(96, 16, 20, 51);
-    test_trim(20, 16, 200, 8);
+    check(trim_unit == 6'd26 && trim_step == 6'd12, $sformatf("trim reset to %0d and %0d/256 LSB", trim_unit, trim_step));
+    check_gears(26, 12, 2, "trim at reset");
+    test_trim(96, 64, 16, 120, 26, 26, 4);
+    test_trim(96, 24, 16, 120, 26, 10, 2);
+    test_trim(96, 23, 16, 120, 26, 9, 1);
+    test_trim(96, 27, 16, 120, 26, 11, 2);
+    test_trim(96, 96, 16, 120, 26, 39, 6);
+    test_trim(96, 24, 12, 52, 44, 17, 3);
+    test_trim(96, 24, 18, 233, 13, 8, 1);
+    test_trim(96, 24, 16, 250, 12, 8, 1);
+    test_trim(96, 24, 16, 20, 51, 19, 3);
+    test_trim(96, 200, 16, 120, 26, 51, 8);
+    test_trim(96, 0, 16, 120, 26, 8, 1);
+    test_trim(20, 64, 16, 200, 8, 8, 1);
 
     test_hop(30, 10, 1'b0, 1'b0, 0);
     test_hop(5, 0, 1'b0, 1'b0, 0);
