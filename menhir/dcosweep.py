@@ -158,8 +158,9 @@ def converge(band, folder, corner=None, step=5e-12, tries=3, periods=6, settle=2
     """Steps for the band ends and for the fine staircases, from fine codes 0, 32 and 63 of one band.
 
     The band ends run trap at the step, the fine staircases gear at half of it. The two runs must agree on every
-    figure of step_agreement, and the gear run's edge noise must stay within NOISE_CEILING, because trap leaves
-    edge noise of 100 to 200 fs at 5 ps and 30 fs at 2.5 ps, and gear 4 to 30 fs at 2.5 ps. Failing either, both
+    figure of step_agreement, and the gear run's edge noise must stay within NOISE_CEILING. Read by straight lines
+    between samples, the edges carried 30 fs of noise at gear 2.5 ps and 50 fs at trap 5 ps (ff_cold); read by
+    cubics through four samples (measure.smooth_crossings), 5 fs and 25 fs. Failing either, both
     steps are halved. Noise above NOISE_LIMIT is made up by more periods a code (measure.periods_for_noise). A run that aborts counts as not converged, because the kit's models can stall at a coarse
     step."""
     folder = Path(folder)

@@ -37,6 +37,43 @@ def _crossings(time, voltage, threshold, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def smooth_crossings(time, voltage, threshold, rising=True):
+    """Times at which a smooth waveform crosses the threshold, each from the cubic through the two samples that
+    bracket it and one more on either side, solved by bisection between the bracketing pair. A straight line
+    through sparse samples misreads an edge's curved flank by tens of fs as the sampling phase moves, which
+    reads as edge noise; the cubic takes that out. A crossing next to the first or last sample is linear."""
+    time, voltage = _waveform(time, voltage)
+    threshold = _level(threshold, voltage)
+    below = voltage < threshold
+    index = np.flatnonzero(below[:-1] & ~below[1:]) if rising else np.flatnonzero(~below[:-1] & below[1:])
+    fraction = (threshold - voltage[index]) / (voltage[index + 1] - voltage[index])
+    inner = (index >= 1) & (index + 2 < time.size)
+    i = index[inner]
+    width = time[i + 1] - time[i]
+    nodes = [(time[i - 1] - time[i]) / width, np.zeros(i.size), np.ones(i.size), (time[i + 2] - time[i]) / width]
+    values = [voltage[i + offset] - threshold for offset in (-1, 0, 1, 2)]
+
+    def cubic(x):
+        total = np.zeros(i.size)
+        for j in range(4):
+            term = values[j].copy()
+            for m in range(4):
+                if m != j:
+                    term *= (x - nodes[m]) / (nodes[j] - nodes[m])
+            total += term
+        return total
+
+    low, high = np.zeros(i.size), np.ones(i.size)
+    start = values[1] < 0
+    for _ in range(40):
+        middle = (low + high) / 2
+        same = (cubic(middle) < 0) == start
+        low, high = np.where(same, middle, low), np.where(same, high, middle)
+    fraction = fraction.copy()
+    fraction[inner] = (low + high) / 2
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def rising_edges(time, voltage, threshold):
     """Times at which the waveform rises through the threshold, interpolated linearly between samples."""
     return _crossings(time, voltage, threshold, rising=True)
@@ -101,15 +138,16 @@ def staircase_frequencies(time, voltage, threshold, windows, minimum=8, both=Fal
 
 
 def _edge_sets(time, waves, thresholds):
-    """Rising and falling edges of every waveform, as separate sets."""
+    """Rising and falling edges of every waveform, as separate sets, each edge from the cubic through four
+    samples (smooth_crossings), because these sets measure the smooth nodes of a ring."""
     if not waves:
         raise ValueError("no waveforms")
     if len(thresholds) != len(waves):
         raise ValueError(f"{len(thresholds)} thresholds for {len(waves)} waveforms")
     sets = []
     for index, (voltage, threshold) in enumerate(zip(waves, thresholds)):
-        sets.append((f"rising of waveform {index}", rising_edges(time, voltage, threshold)))
-        sets.append((f"falling of waveform {index}", falling_edges(time, voltage, threshold)))
+        sets.append((f"rising of waveform {index}", smooth_crossings(time, voltage, threshold, rising=True)))
+        sets.append((f"falling of waveform {index}", smooth_crossings(time, voltage, threshold, rising=False)))
     return sets
 
 

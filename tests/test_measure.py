@@ -286,7 +286,8 @@ def test_missing_wrdata_fails():
 
 def ring_staircase(frequencies, settle, measured, noise=0.0, seed=3, nodes=8):
     """Eight nodes of one oscillator, evenly spread in phase, dwelling settle + measured + 1 periods on each
-    frequency, with independent noise on every edge of every node."""
+    frequency, with independent noise on every edge of every node. Every node is sampled on one 5 ps grid
+    straight from its ramps, so the samples around each crossing lie on the ramp's line."""
     generator = np.random.default_rng(seed)
     edges, windows = [200e-12], []
     for value in frequencies:
@@ -301,11 +302,89 @@ def ring_staircase(frequencies, settle, measured, noise=0.0, seed=3, nodes=8):
         shift = node / nodes * periods
         rises = edges[:-1] + shift + generator.normal(0, noise, len(periods))
         falls = edges[:-1] + shift + periods / 2 + generator.normal(0, noise, len(periods))
-        node_time, voltage = clock(rises, falls, step=5e-12)
+        ramp = 20e-12
+        corners = []
+        for rise, fall in zip(rises, falls):
+            corners += [(rise - ramp / 2, 0), (rise + ramp / 2, VDD), (fall - ramp / 2, VDD), (fall + ramp / 2, 0)]
+        corner_time, corner_voltage = np.array(corners).T
+        if time is None:
+            time = np.arange(edges[0] - 50e-12, edges[-1] + periods[-1], 5e-12)
+        waves.append(np.interp(time, corner_time, corner_voltage, left=0.0, right=0.0))
+    return time, waves, windows
+
+
+def logistic_clock(rises, falls, step, offset=0.0, width=5e-12):
+    """A clock whose edges are logistic steps of the given width, crossing half supply exactly at each edge, as a
+    ring node's smooth flanks do, sampled every step from offset."""
+    times = np.concatenate([rises, falls])
+    signs = np.concatenate([np.ones(len(rises)), -np.ones(len(falls))])
+    order = np.argsort(times)
+    times, signs = times[order], signs[order]
+    time = np.arange(times[0] - 100e-12 + offset, times[-1] + 100e-12, step)
+    after = np.searchsorted(times, time)
+    level = np.concatenate([[0.0], np.cumsum(signs)])
+    voltage = np.zeros_like(time)
+    # the edges more than three away leave less than 1e-10 of a step at this width and spacing
+    for shift in range(-3, 3):
+        edge = np.clip(after + shift, 0, times.size - 1)
+        inside = (after + shift >= 0) & (after + shift < times.size)
+        voltage += np.where(inside, signs[edge] / (1 + np.exp(-(time - times[edge]) / width)), 0.0)
+    voltage += level[np.clip(after - 3, 0, times.size)] * (after - 3 >= 0)
+    return time, VDD * voltage
+
+
+# at 2.5 ps, the staircases' step, eight samples span a flank; at 5 ps four do, and the cubic errs by some fs
+@pytest.mark.parametrize("step, within", [(2.5e-12, 0.5e-15), (5e-12, 15e-15)])
+def test_smooth_crossings_find_logistic_edges(step, within):
+    rises = 100e-12 + 250e-12 * np.arange(40) + np.random.default_rng(5).uniform(0, step, 40)
+    falls = rises + 125e-12
+    time, voltage = logistic_clock(rises, falls, step)
+    assert measure.smooth_crossings(time, voltage, HALF, rising=True) == pytest.approx(rises, abs=within)
+    assert measure.smooth_crossings(time, voltage, HALF, rising=False) == pytest.approx(falls, abs=within)
+
+
+def test_smooth_crossings_of_a_line_are_the_line():
+    time, voltage = steady(250e-12, 10, step=5e-12)
+    assert measure.smooth_crossings(time, voltage, HALF) == pytest.approx(measure.rising_edges(time, voltage, HALF),
+                                                                         abs=1e-18)
+
+
+def test_smooth_crossings_keep_edges_at_the_ends():
+    rises, falls = np.array([100e-12, 350e-12]), np.array([225e-12, 475e-12])
+    time, voltage = logistic_clock(rises, falls, 5e-12)
+    time, voltage = time[time > 98e-12], voltage[time > 98e-12]
+    found = measure.smooth_crossings(time, voltage, HALF)
+    assert found.size == 2 and abs(found[1] - rises[1]) < 0.5e-15 and abs(found[0] - rises[0]) < 1e-12
+
+
+@pytest.mark.parametrize("broken", ["nan", "short", "threshold"])
+def test_smooth_crossings_refuse_garbled_input(broken):
+    time, voltage = logistic_clock(np.array([100e-12]), np.array([225e-12]), 5e-12)
+    threshold = HALF
+    if broken == "nan":
+        voltage[5] = np.nan
+    elif broken == "short":
+        time = time[:-1]
+    else:
+        threshold = 2 * VDD
+    with pytest.raises(ValueError):
+        measure.smooth_crossings(time, voltage, threshold)
+
+
+def test_pooled_edge_noise_of_smooth_nodes_is_small():
+    """Eight smooth nodes sampled at 2.5 ps read well under the 20 fs that six periods a code are sized for."""
+    period = 250e-12
+    rises = 100e-12 + period * np.arange(12)
+    waves, time = [], None
+    for node in range(8):
+        shift = node / 8 * period
+        node_time, voltage = logistic_clock(rises + shift, rises + shift + period / 2, 2.5e-12, offset=-shift)
         if time is None:
             time = node_time
-        waves.append(np.interp(time, node_time, voltage, left=0.0, right=0.0))
-    return time, waves, windows
+        waves.append(np.interp(time, node_time, voltage))
+    window = (rises[1] + period, rises[-1] - period)
+    assert measure.edge_noise(time, waves, [HALF] * 8, *window, 6) < 1e-15
+    assert measure.pooled_frequencies(time, waves, [HALF] * 8, [window], 6)[0] == pytest.approx(1 / period, rel=1e-7)
 
 
 def test_pooled_frequencies_read_each_step():
