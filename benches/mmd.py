@@ -15,11 +15,18 @@ RATIOS = range(12, 19)
 COUNT_HZ = 5.0e9
 REALIGN_HZ = 4.0e9
 REALIGN_RATIO = 16
-PERIODS = 5
+# three whole output periods at each ratio show a miscount, since a wrong ratio miscounts every period, and
+# a 2 ps step holds ten points on each 20 ps clock edge, which the counts and the retimed edge need. At ff_cold
+# the kit's models stall some runs at 2 ps with a time step too small, and such a run goes again at 1 ps, as do
+# the runs after it.
+PERIODS = 3
 EDGE = 20e-12
-STEP = 1e-12
+STEP = 2e-12
+FALLBACK_STEP = 1e-12
 START_CYCLES = 4
 RELEASE_DELAY = 50e-12
+# the supplies ramp up before the first clock edge, because a step from zero stalls the solver at ff_cold
+RAMP = 100e-12
 DRIVER_DELAY = 20e-12
 
 
@@ -31,7 +38,7 @@ def cells():
     return text
 
 
-def deck(corner, values, ratio, clock_hz, release, stop, name):
+def deck(corner, values, ratio, clock_hz, release, stop, name, step=STEP):
     """Divider at one ratio, clocked through two spine segments and loaded by the feedback retime flop."""
     vdd = values["vdd"]
     period = 1 / clock_hz
@@ -39,13 +46,14 @@ def deck(corner, values, ratio, clock_hz, release, stop, name):
     return f"""* divider at ratio {ratio}, {clock_hz / 1e9:g} GHz
 {spice.header(corner)}
 {cells()}
-vsupply vdd 0 {vdd}
-vdivider vddmmd 0 {vdd}
+vsupply vdd 0 pwl(0 0 {RAMP:.3e} {vdd})
+vdivider vddmmd 0 pwl(0 0 {RAMP:.3e} {vdd})
 vground vss 0 0
 
 * clock through a real driver
 vclock source vss pulse(0 {vdd} {period / 2:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})
 rclock source drive {{100*res_scale}}
+cwdrive drive vss {{0.15f*cap_scale*wire_scale}}
 xdrive1 drive middle vdd vss spine_segment
 xdrive2 middle clk vdd vss spine_segment
 
@@ -61,9 +69,10 @@ xretime out clk q vdd vss fb_retime
 nlogicp counted quarter vdd vdd pmos_lvt l=20n nfin=1
 nlogicn counted quarter vss vss nmos_lvt l=20n nfin=1
 
-* start from zero with the divider in reset, because the operating point fails to converge at ff_cold
+* start from zero with the divider in reset and the supplies ramping, because the operating point fails to
+* converge at ff_cold
 .options method=trap
-.tran {STEP:.3e} {stop:.6e} uic
+.tran {step:.3e} {stop:.6e} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -79,11 +88,20 @@ wrdata {name}_supply.txt i(vdivider)
 """
 
 
-def simulate(corner, values, folder, name, ratio, clock_hz, periods):
+def simulate(corner, values, folder, name, ratio, clock_hz, periods, step=STEP):
     period = 1 / clock_hz
     release = (START_CYCLES + 0.5) * period + RELEASE_DELAY + DRIVER_DELAY
     stop = release + (ratio * (periods + 1) + 1) * period
-    result = spice.run(deck(corner, values, ratio, clock_hz, release, stop, name), folder, name, minutes=20)
+    try:
+        result = spice.run(deck(corner, values, ratio, clock_hz, release, stop, name, step), folder, name, minutes=20)
+        result["step"] = step
+    except spice.SimulationError:
+        log_path = folder / f"{name}.log"
+        if step == FALLBACK_STEP or not log_path.exists() or "Timestep too small" not in log_path.read_text(errors="replace"):
+            raise
+        result = spice.run(deck(corner, values, ratio, clock_hz, release, stop, name, FALLBACK_STEP), folder, name,
+                           minutes=20)
+        result["step"] = FALLBACK_STEP
     waves = {signal: measure.read_wrdata(folder / f"{name}_{signal}.txt") for signal in ("clk", "out", "q", "quarter", "rst", "supply")}
     return result, waves
 
@@ -116,10 +134,16 @@ def main():
     values = spice.corner_values(corner)
     threshold = values["vdd"] / 2
     log = open(folder / "mmd.log", "w")
+    print(f"{PERIODS} output periods at each ratio, a {STEP * 1e12:g} ps step (trap), or {FALLBACK_STEP * 1e12:g} ps "
+          "where that stops with a time step too small", file=log)
 
     jobs = [(f"ratio{ratio}", ratio, COUNT_HZ, PERIODS) for ratio in RATIOS]
     jobs.append(("realign", REALIGN_RATIO, REALIGN_HZ, 2))
-    runs = [(job, simulate(corner, values, folder, *job)) for job in jobs]
+    runs, step = [], STEP
+    for job in jobs:
+        result, waves = simulate(corner, values, folder, *job, step=step)
+        step = result["step"]
+        runs.append((job, (result, waves)))
 
     miscounts, quarter_miscounts, duties, cpu, points = 0, 0, [], 0.0, 0
     for (name, ratio, clock_hz, periods), (result, waves) in runs:
@@ -142,7 +166,7 @@ def main():
             duties.append(duty)
             line += f", duty {100 * duty:.2f}%"
         line += (f", divider power {power(values, waves, threshold) * 1e3:.3f} mW,"
-                 f" {result['cpu_s']:.1f} CPU s, {result['points']} points")
+                 f" {result['step'] * 1e12:g} ps step, {result['cpu_s']:.1f} CPU s, {result['points']} points")
         print(line, file=log)
     print(f"total: {cpu:.1f} CPU s, {points} points", file=log)
     log.close()
