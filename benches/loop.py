@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -36,8 +37,14 @@ NARROW_CYCLES = logicport.NARROWING
 # of one lock window
 SLEW_CYCLES = 28
 
-# The whole loop aborts at 5 ps, on the detector's clock buffer edge during power-up, so its step is capped
-LOOP_STEP = 2.5e-12
+# The whole loop aborts at 5 ps, on the detector's clock buffer edge during power-up, even with that edge
+# guarded, so its step is capped at 4 ps, with the guard. With trtol kept at 7 the run takes its 4 ps steps,
+# and the band ends around 4.0 GHz read within 0.1% of a 2.5 ps run (runs of 2026-12-22 at tt), which the
+# preset, made at the same step, follows.
+LOOP_STEP = 4e-12
+# At ff_cold the short run stopped with a time step too small at 4 and at 3.2 ps, guarded from the start, some
+# minutes into each run (runs of 2026-12-22), and runs through at 2.5 ps with the guard, so it starts there.
+CORNER_STEPS = {"ff_cold": 2.5e-12}
 GUARD_STEP = 2e-12
 GUARD_POINTS = 24
 
@@ -66,8 +73,12 @@ CYCLES = CLOSURE_CYCLE + SLEW_CYCLES + LOCK_WINDOWS + NARROW_CYCLES + HOLD_CYCLE
 STEP_PS = 20.0
 STEP_AFTER_CLOSURE = 28
 AFTER_STEP = 12
-SHORT_CYCLES = CLOSURE_CYCLE + STEP_AFTER_CLOSURE + AFTER_STEP
-PRESET_BANDS = tuple(range(14, 23))
+# the short run at ss_hot and ff_cold places its step sooner: there the realignment's own error slewed out
+# within 5 cycles of closure (runs of 2026-12-22), and the bench stops if a slew has not ended by the step
+SHORT_STEP_AFTER_CLOSURE = 16
+SHORT_CYCLES = CLOSURE_CYCLE + SHORT_STEP_AFTER_CLOSURE + AFTER_STEP
+# the bands that hold 4.0 GHz are 17 and 18 at the three corners, and the model's law needs each neighbour
+PRESET_BANDS = tuple(range(15, 21))
 
 
 class BenchError(RuntimeError):
@@ -80,13 +91,13 @@ def log(folder, text):
     print(text, file=sys.stderr, flush=True)
 
 
-def find_preset(folder, corner):
+def find_preset(folder, corner, step):
     """Band and fine code nearest the target, from one staircase over the band ends around the target.
 
     The probes run at the lock run's own step, so their frequencies are those that the lock run will see. The
     bands that hold 4.0 GHz lie between PRESET_BANDS at every corner, and the fine code is read from the band's
     two ends on the law of equal capacitance steps, whose period falls linearly with the code."""
-    timing = {"step": LOOP_STEP, "points_per_step": 1.1}
+    timing = {"step": step, "points_per_step": 1.1}
     codes = [(band, fine) for band in PRESET_BANDS for fine in (0, 63)]
     ends = dcosweep.sweep(codes, folder / "preset", corner, periods=6, settle=2, estimates=[TARGET_HZ] * len(codes),
                           margin=0.8, check=timing, pooled=True)
@@ -99,7 +110,7 @@ def find_preset(folder, corner):
     band = min(holders, key=lambda band: abs(0.5 - measure.code_fraction(table[(band, 0)], table[(band, 63)],
                                                                          TARGET_HZ)))
     fine = int(round(63 * measure.code_fraction(table[(band, 0)], table[(band, 63)], TARGET_HZ)))
-    return {"band": band, "fine": fine, "step": LOOP_STEP, "table": table,
+    return {"band": band, "fine": fine, "step": step, "table": table,
             "lsb_hz": (table[(band, 63)] - table[(band, 0)]) / 63, "cpu_s": sum(run["cpu_s"] for run in ends["runs"]),
             "ends": {band: (round(float(table[(band, 0)]) / 1e9, 4), round(float(table[(band, 63)]) / 1e9, 4))
                      for band in PRESET_BANDS}}
@@ -118,8 +129,11 @@ def deck(preset, edges, vdd, step, stop, corner=None, guard=False):
 
     # reference source, inverted by its driver. The detector's clock buffer switches in a few ps some 20 ps after
     # each edge, and one diverged Newton iterate there stops the run, so a guarded deck holds the solver's step
-    # short over that window with flat breakpoints every 2 ps.
+    # short over that window with flat breakpoints every 2 ps. At ff_cold a 3.2 ps run also stopped during
+    # power-up, before the first edge, so the guard holds the step as short from the start to that edge.
     points = [(0.0, vdd)]
+    if guard:
+        points += [(GUARD_STEP * index, vdd) for index in range(1, int((edges[0] - EDGE / 2) / GUARD_STEP))]
     for edge in edges:
         points += [(edge - EDGE / 2, vdd), (edge + EDGE / 2, 0.0)]
         if guard:
@@ -167,6 +181,9 @@ def deck(preset, edges, vdd, step, stop, corner=None, guard=False):
              *[f"cw{name} {name} 0 {{0.15f*cap_scale*wire_scale}}" for name in [f"r{index}" for index in range(5)] + ["mmd_rst"]],
              "",
              ".control",
+             "* XSPICE lowers trtol to 1 for the whole circuit once an A device is in it, which cuts the analog",
+             "* steps without need, since each of the logic's events is a breakpoint of its own: keep the default 7",
+             "set xtrtol=7",
              "* the run pauses when the tracking gear starts, then goes on for the hold alone",
              f"stop when v(track) > {vdd / 2:g}",
              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
@@ -257,7 +274,7 @@ def local_fit(preset, values, divider, offset_ps):
     law = modelfit.fit_law(codes, [preset["table"][code] for code in codes], terms)
     error_hz, error_lsb = modelfit.fit_errors(law, codes, [preset["table"][code] for code in codes])
     row = {"corner": values.get("corner", spice.corner_name()), **{name: values[name] for name in
-           ("vdd", "temp", "res_scale", "cap_scale", "wire_scale")}, "step_s": LOOP_STEP, **law,
+           ("vdd", "temp", "res_scale", "cap_scale", "wire_scale")}, "step_s": preset["step"], **law,
            "band_tau_s": 1e-12, "band_delay_s": 1e-12, "divider_delay_s": divider["delay_s"],
            "retime_cycles": divider["cycles"], "clock_to_q_s": divider["clock_to_q_s"],
            "detector_offset_s": offset_ps * 1e-12, "fit_error_lsb": float(numpy.max(numpy.abs(error_lsb))),
@@ -280,8 +297,8 @@ def model_comparison(fit, preset, errors_ps, step_index, transistor_slope, folde
     step_cycle, residue = loopmeasure.matched_cycle(plain["error_ps"], errors_ps[step_index - 4:step_index], near)
     stepped = modeldeck.run(fit, folder / "model_step", step=(step_cycle, STEP_PS), **start)
     difference = modeldeck.step_response(stepped["error_ps"], plain["error_ps"], step_cycle)
-    slope = loopmeasure.step_slope(stepped["error_ps"], step_cycle)
-    return {"slope": slope, "error_pct": abs(slope - transistor_slope) / transistor_slope * 100,
+    slope, runs = loopmeasure.mean_step_slope(stepped["error_ps"], step_cycle, AFTER_STEP)
+    return {"slope": slope, "runs": runs, "error_pct": abs(slope - transistor_slope) / transistor_slope * 100,
             "difference": difference, "step_cycle": step_cycle - plain["closure_cycle"], "residue": residue,
             "cpu_s": plain["cpu_s"] + stepped["cpu_s"]}
 
@@ -294,17 +311,17 @@ def settle_on_model(fit, preset, folder):
     return found
 
 
-def transistor_run(make_deck, folder, minutes):
-    """One transistor run of the loop, repeated where ngspice stops with a time step too small: first with the
-    detector's clock edge guarded, then at a step a fifth shorter. Returns the run, its deck and the step."""
-    for scale, guard in ((1.0, False), (1.0, True), (0.8, True)):
-        step = LOOP_STEP * scale
+def transistor_run(make_deck, folder, minutes, base_step):
+    """One transistor run of the loop with the detector's clock edge guarded, repeated at 0.8 and then 0.625 of
+    the corner's step where ngspice stops with a time step too small. Returns the run, its deck and the step."""
+    for scale, guard in ((1.0, True), (0.8, True), (0.625, True)):
+        step = base_step * scale
         text = make_deck(step, guard)
         try:
             return spice.run(text, folder, "lock", minutes=minutes, finished=RUN_END), text, step
         except spice.SimulationError:
             log_path = Path(folder) / "lock.log"
-            if scale == 0.8 or not log_path.exists() or "Timestep too small" not in log_path.read_text(errors="replace"):
+            if scale == 0.625 or not log_path.exists() or "Timestep too small" not in log_path.read_text(errors="replace"):
                 raise
             log(Path(folder).parent, f"the transistor run at {step * 1e12:g} ps{' with its guard' if guard else ''} "
                                      "stopped with a time step too small, so it is run again")
@@ -312,11 +329,11 @@ def transistor_run(make_deck, folder, minutes):
 
 def short_run(preset, vdd, folder, corner=None):
     """Ten-odd reference cycles on transistors after closure, with the reference step after the closing slew."""
-    step_cycle = CLOSURE_CYCLE + STEP_AFTER_CLOSURE
+    step_cycle = CLOSURE_CYCLE + SHORT_STEP_AFTER_CLOSURE
     edges = reference_edges(SHORT_CYCLES, STEP_PS * 1e-12, step_cycle)
     stop = edges[-1] + 0.5 / REFERENCE_HZ
     run, text, step = transistor_run(lambda step, guard: deck(preset, edges, vdd, step, stop, corner, guard),
-                                     folder / "short", 20)
+                                     folder / "short", 20, preset["step"])
     waves = spice.read_raw(folder / "short" / "loop.raw")
     return waves, edges, step_cycle, run, dcosweep.count_devices(text), step
 
@@ -360,19 +377,20 @@ def main():
     began = time.time()
     whole = options.corner == "tt"
 
-    preset = find_preset(folder, corner)
+    preset = find_preset(folder, corner, CORNER_STEPS.get(options.corner, LOOP_STEP))
     log(folder, f"preset band {preset['band']} fine {preset['fine']}, fine LSB {preset['lsb_hz'] / 1e6:.2f} MHz, "
-                f"from band ends at a {LOOP_STEP * 1e12:g} ps step, {preset['cpu_s']:.0f} CPU s")
+                f"from band ends at a {preset['step'] * 1e12:g} ps step, {preset['cpu_s']:.0f} CPU s")
     log(folder, "band ends at fine 0 and 63 (GHz): " + ", ".join(f"{band}: {low} to {high}"
                                                                  for band, (low, high) in preset["ends"].items()))
 
     # transistors: the whole lock run at tt, ten-odd cycles after closure elsewhere
-    step_cycle = CLOSURE_CYCLE + STEP_AFTER_CLOSURE
+    after_closure = STEP_AFTER_CLOSURE if whole else SHORT_STEP_AFTER_CLOSURE
+    step_cycle = CLOSURE_CYCLE + after_closure
     if whole:
         edges = reference_edges(CYCLES, STEP_PS * 1e-12, step_cycle)
         stop = edges[-1] + 0.5 / REFERENCE_HZ
         run, text, step = transistor_run(lambda step, guard: deck(preset, edges, vdd, step, stop, corner, guard),
-                                         folder / "lock", 24)
+                                         folder / "lock", 24, preset["step"])
         devices = dcosweep.count_devices(text)
         log(folder, f"lock run: {devices} BSIM-CMG devices, a {STEP_PS:g} ps reference step at cycle {step_cycle}, "
                     f"at most {CYCLES} reference cycles ({stop * 1e9:.0f} ns) at a {step * 1e12:g} ps step, "
@@ -386,28 +404,32 @@ def main():
                 f"{run['points'] * devices:.3g} device-steps")
 
     release, closure = closed_cycles(waves, edges, vdd)
-    if step_cycle - closure < STEP_AFTER_CLOSURE - 2:
+    if step_cycle - closure < after_closure - 2:
         raise BenchError(f"the loop closed in cycle {closure}, too late for the step in cycle {step_cycle}")
     last = min(len(edges) - 1, int(numpy.searchsorted(edges, waves["time"][-1])) - 2)
     errors = phase_by_cycle(waves, edges, vdd, closure, last)
     turned = numpy.flatnonzero(numpy.sign(errors) != numpy.sign(errors[0]))
     if turned.size == 0 or turned[0] >= step_cycle - closure:
         raise BenchError(f"the closing slew from {errors[0]:.1f} ps had not ended by the step in cycle {step_cycle}")
-    slope = loopmeasure.step_slope(errors, step_cycle - closure)
+    slope, runs = loopmeasure.mean_step_slope(errors, step_cycle - closure, AFTER_STEP)
     log(folder, f"divider released before cycle {release}, loop closed in cycle {closure}, spine end against the "
                 f"reference pin from closure (ps): {', '.join(f'{value:.1f}' for value in errors[:step_cycle - closure + 6])}")
-    log(folder, f"correction after the {STEP_PS:g} ps step: {slope:.2f} ps a cycle (transistors)")
+    log(folder, f"correction after the {STEP_PS:g} ps step: {slope:.2f} ps a cycle (transistors), the mean over {runs} "
+                f"runs of constant sign within {AFTER_STEP} cycles of the step")
 
-    # the right count and sign: one feedback edge a cycle, and the fine code lower after the late reference step
+    # the right count and sign: one feedback edge a cycle, and a fine code that rises in the cycle after a late
+    # spine end and falls after an early one, over every cycle from the end of the closing slew, the step's
+    # included. The step is as large as the limit cycle, so a few cycles' average code around it reads the
+    # limit cycle's phase and not the sign.
     codes = fine_codes(waves, vdd)
     centre = numpy.array(edges) + 0.5 / REFERENCE_HZ
     code_at = codes[numpy.searchsorted(waves["time"], centre[centre < waves["time"][-1]])]
-    before = float(numpy.mean(code_at[step_cycle - 8:step_cycle]))
-    after = float(numpy.mean(code_at[step_cycle + 1:step_cycle + 5]))
-    right_sign = after < before
-    log(folder, f"fine code {before:.2f} on average over the 8 cycles before the step and {after:.2f} over the 4 "
-                f"after it: {'the right' if right_sign else 'the wrong'} sign; {errors.size} feedback edges in "
-                f"{errors.size} cycles from closure")
+    first = closure + int(turned[0])
+    response, late, early = loopmeasure.code_response(errors[turned[0]:], code_at[first:closure + errors.size])
+    right_sign = response > 0
+    log(folder, f"fine code in the cycle after a late spine end {response:+.2f} LSB from that after an early one, "
+                f"over {late} late and {early} early cycles from cycle {first}: {'the right' if right_sign else 'the wrong'}"
+                f" sign; {errors.size} feedback edges in {errors.size} cycles from closure")
 
     # blocks for the model, then the model runs
     divider, divider_run = modelfit.measure_divider(folder / "divider", corner)
@@ -417,7 +439,8 @@ def main():
                 f" (largest error {fit['fit_error_lsb']:.3f} LSB over {fit['codes']} codes), divider and retime "
                 f"{fit['divider_delay_s'] * 1e12:.2f} ps ({divider_run['cpu_s']:.0f} CPU s)")
     comparison = model_comparison(fit, preset, errors, step_cycle - closure, slope, folder)
-    log(folder, f"correction after the step: {comparison['slope']:.2f} ps a cycle on the model started as the "
+    log(folder, f"correction after the step: {comparison['slope']:.2f} ps a cycle over {comparison['runs']} runs on the "
+                f"model started as the "
                 f"transistors were, with its step {comparison['step_cycle']} cycles after its closure, where its limit "
                 f"cycle matched the transistors' within {comparison['residue']:.1f} ps rms; "
                 f"{comparison['error_pct']:.1f}% from the transistors. The difference of two model runs with and "
@@ -453,7 +476,9 @@ def main():
         log(folder, f"static phase error {static:.2f} ps: the systematic flip of the retime flops and detector "
                     f"{detector['systematic_ps']:.2f} ps and the worst mismatch departure {spread:.2f} ps on its side")
 
-    log(folder, f"wall time {time.time() - began:.0f} s")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    log(folder, f"wall time {time.time() - began:.0f} s, {sum(u.ru_utime + u.ru_stime for u in usage):.0f} CPU s in all "
+                "(this process and its ngspice runs)")
     print(f"locked = {locked}")
     print(f"period_pp_ps = {period_pp:.3f}")
     print(f"static_phase_ps = {static:.3f}")

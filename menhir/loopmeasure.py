@@ -179,6 +179,24 @@ def correction_slope(error_ps, start):
     return abs(float(np.polyfit(cycles, error_ps[start:start + crossed[0] + 1], 1)[0]))
 
 
+def code_response(error_ps, codes, latency=1, minimum=4):
+    """Mean fine code in the cycles that follow a late spine end less that after an early one, and the counts
+    of each. error_ps[n] and codes[n] belong to one reference cycle n, and the code answers the decision of cycle
+    n in cycle n + latency. A loop of the right sign raises the code after a late spine end, so the difference is
+    positive, about twice the proportional step while the loop limit-cycles."""
+    error_ps = _values(error_ps, "phase errors", latency + 2)
+    codes = _values(codes, "fine codes", latency + 2)
+    if error_ps.size != codes.size:
+        raise ValueError(f"{error_ps.size} phase errors and {codes.size} fine codes, one of each a cycle needed")
+    if isinstance(latency, bool) or int(latency) != latency or latency < 1:
+        raise ValueError(f"latency {latency} is not a whole number of cycles")
+    decided, answered = error_ps[:-latency], codes[latency:]
+    late, early = answered[decided > 0], answered[decided < 0]
+    if late.size < minimum or early.size < minimum:
+        raise ValueError(f"{late.size} late and {early.size} early cycles, at least {minimum} of each needed")
+    return float(late.mean() - early.mean()), late.size, early.size
+
+
 def division_counts(clock, out, threshold):
     """Input rising edges and output falling edges in each output period, from the first output rise.
     Each signal is a (time, voltage) pair."""
@@ -230,6 +248,42 @@ def step_slope(error_ps, step_index):
     if not np.isfinite(slope):
         raise ValueError(f"no correction of constant sign after the step: {np.round(error_ps[step_index:], 1)}")
     return slope
+
+
+def mean_step_slope(error_ps, step_index, cycles):
+    """Correction slope after a reference step, in ps a reference cycle, averaged over every run of constant sign
+    within the given cycles from the step: the step's own run, which starts where the error is largest within
+    three cycles of the step, and each later run that ends with a change of sign, from its largest error. A run
+    of under two cycles from there gives no slope, and the run still going at the window's end is left out.
+
+    The step is about as large as the acquisition gear's limit cycle, so one run's slope carries the limit
+    cycle's phase at the step; the mean over the runs that follow reads the gear's correction rate."""
+    error_ps = _values(error_ps, "phase errors", 4)
+    if step_index is None or isinstance(step_index, bool) or int(step_index) != step_index \
+            or not 0 <= step_index < error_ps.size - 3:
+        raise ValueError(f"step in cycle {step_index} leaves too few of the {error_ps.size} cycles after it")
+    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 4:
+        raise ValueError(f"a window of {cycles} cycles after the step, at least 4 needed")
+    step_index = int(step_index)
+    window = error_ps[:min(error_ps.size, step_index + int(cycles) + 1)]
+    start = step_index + int(np.argmax(np.abs(window[step_index:step_index + 3])))
+    slopes = []
+    while True:
+        changed = np.flatnonzero(np.sign(window[start:]) != np.sign(window[start]))
+        if changed.size == 0:
+            break
+        slope = correction_slope(window, start)
+        if np.isfinite(slope):
+            slopes.append(slope)
+        # the next run corrects from its largest error, after the overshoot that the loop's latency leaves
+        begin = start + int(changed[0])
+        following = np.flatnonzero(np.sign(window[begin:]) != np.sign(window[begin]))
+        if following.size == 0:
+            break
+        start = begin + int(np.argmax(np.abs(window[begin:begin + int(following[0])])))
+    if not slopes:
+        raise ValueError(f"no correction of constant sign after the step: {np.round(window[step_index:], 1)}")
+    return float(np.mean(slopes)), len(slopes)
 
 
 def matched_cycle(model_ps, transistor_ps, near, span=8):

@@ -532,3 +532,112 @@ def test_matched_cycle_picks_the_closer_of_two_candidates(order):
 def test_matched_cycle_refuses_garbled_input(model, transistor, near):
     with pytest.raises(ValueError):
         loopmeasure.matched_cycle(model, transistor, near)
+
+
+# fine code's answer to the detector
+
+
+def limit_cycle(cycles=30, step=3, latency=1, sign=1):
+    """Phase errors of a limit cycle of period six and the codes of a loop that answers each decision after the
+    latency, by the step up after a late spine end (sign 1) or down (sign -1)."""
+    error = 12.0 * np.sin(2 * np.pi * (np.arange(cycles) + 0.5) / 6)
+    codes = np.full(cycles, 36.0)
+    codes[latency:] += sign * step * np.sign(error[:-latency])
+    return error, codes
+
+
+def test_code_response_reads_twice_the_step():
+    error, codes = limit_cycle()
+    difference, late, early = loopmeasure.code_response(error, codes)
+    assert difference == pytest.approx(6.0) and (late, early) == (15, 14)
+
+
+def test_code_response_of_a_wrong_sign_is_negative():
+    error, codes = limit_cycle(sign=-1)
+    assert loopmeasure.code_response(error, codes)[0] == pytest.approx(-6.0)
+
+
+def test_code_response_at_its_latency():
+    error, codes = limit_cycle(latency=2)
+    assert loopmeasure.code_response(error, codes, latency=2)[0] == pytest.approx(6.0)
+    # read one cycle early, the same codes answer the wrong decisions for a third of the cycles
+    assert loopmeasure.code_response(error, codes, latency=1)[0] < 3.0
+
+
+def test_code_response_unequal_counts_in_both_orders():
+    error = np.array([5.0, 5.0, 5.0, -5.0, -5.0, 5.0, -5.0, -5.0, -5.0, -5.0, 5.0])
+    codes = np.array([30.0, 40.0, 40.0, 40.0, 30.0, 30.0, 40.0, 30.0, 30.0, 30.0, 30.0])
+    difference, late, early = loopmeasure.code_response(error, codes)
+    assert (late, early) == (4, 6) and difference == pytest.approx(10.0)
+    difference, late, early = loopmeasure.code_response(-error, 70.0 - codes)
+    assert (late, early) == (6, 4) and difference == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("broken", ["missing", "nan", "lengths", "one_side", "latency"])
+def test_code_response_refuses_garbled_input(broken):
+    error, codes = limit_cycle()
+    latency = 1
+    if broken == "missing":
+        codes = None
+    elif broken == "nan":
+        error[3] = np.nan
+    elif broken == "lengths":
+        codes = codes[:-1]
+    elif broken == "one_side":
+        error = np.abs(error) + 1
+    else:
+        latency = 0
+    with pytest.raises(ValueError):
+        loopmeasure.code_response(error, codes, latency)
+
+
+# correction slope averaged over the runs after a step
+
+
+def runs_after_step(slopes, before=4, run=4):
+    """Errors that sit at +1 ps before a step, then correct through zero at each slope in turn, alternating
+    sign, each run lasting run cycles from its largest error to just past zero, where the next run begins."""
+    error = [1.0] * before
+    sign = -1.0
+    for slope in slopes:
+        top = slope * (run - 1) - slope / 2
+        error += [sign * (top - slope * index) for index in range(run)]
+        sign = -sign
+    return np.array(error)
+
+
+def test_mean_step_slope_averages_every_run():
+    error = runs_after_step([8.0, 12.0, 10.0])
+    slope, runs = loopmeasure.mean_step_slope(error, 4, 20)
+    assert runs == 3 and slope == pytest.approx(10.0, rel=1e-9)
+    # the step's own run alone, as one run's slope would read it
+    assert loopmeasure.step_slope(error, 4) == pytest.approx(8.0, rel=1e-9)
+
+
+def test_mean_step_slope_unequal_runs_in_both_orders():
+    for slopes in ([6.0, 14.0, 4.0], [14.0, 6.0, 4.0]):
+        slope, runs = loopmeasure.mean_step_slope(runs_after_step(slopes), 4, 20)
+        assert runs == 3 and slope == pytest.approx(8.0, rel=1e-9)
+
+
+def test_mean_step_slope_window_ends_the_runs():
+    error = runs_after_step([8.0, 12.0, 10.0, 1.0])
+    assert loopmeasure.mean_step_slope(error, 4, 5) == pytest.approx((8.0, 1))
+    assert loopmeasure.mean_step_slope(error, 4, 12) == pytest.approx((10.0, 3))
+
+
+@pytest.mark.parametrize("broken", ["missing", "nan", "late_step", "short_window", "no_change"])
+def test_mean_step_slope_refuses_garbled_input(broken):
+    error, step, cycles = runs_after_step([8.0, 12.0, 10.0]), 4, 20
+    if broken == "missing":
+        error = None
+    elif broken == "nan":
+        error[6] = np.nan
+    elif broken == "late_step":
+        step = error.size - 2
+    elif broken == "short_window":
+        cycles = 3
+    else:
+        error = np.concatenate([[1.0] * 4, -np.linspace(20, 2, 10)])
+    with pytest.raises(ValueError):
+        loopmeasure.mean_step_slope(error, step, cycles)
