@@ -188,14 +188,18 @@ Findings of the first loop's review
    * - W1
      - The tt loop bench could not hold the model work, the transistor lock and the spine within its limit.
      - serious
-     - The loop bench fits only what its comparison needs (the band ends around the lock band), the lock run
-       ends 16 cycles into tracking, it sets a 16-cycle lock window through the timing register, and it is
-       listed first in the configuration.
+     - The loop bench fits only what its comparison needs (the band ends of 6 bands around the lock band), the
+       lock run ends 16 cycles into tracking, it sets a 16-cycle lock window through the timing register, and
+       it runs at 4 ps with trtol kept at 7, which XSPICE would lower to 1. Signoff starts the benches in the
+       order of the locked rows, whatever the configuration lists first, so the tt loop bench starts when the
+       first divider run ends, which now takes about 2 minutes.
      - The CPU table. The spine is not in the deck yet.
    * - W2
      - The ring bench could not fit 12 CPU minutes at ff_cold.
      - serious
-     - Band ends at 5 ps, fine staircases at 2.5 ps in gear read from sixteen edge sets over 6 periods a code.
+     - Band ends at 5 ps, fine staircases at 2.5 ps in gear read from sixteen edge sets over 6 periods a code,
+       each edge from a cubic through four samples, which reads 1 to 5 fs of edge noise where a straight line
+       read 30 fs.
      - The CPU table. The bench stays one bench, because all four of its rows name it.
    * - W3
      - A count of the divider output is too coarse for the preset, the trim and the hop.
@@ -210,7 +214,9 @@ Findings of the first loop's review
      - serious
      - The model starts as the transistors did, its reference step is placed where its limit cycle matches the
        transistors' before their step, and both slopes are fitted over the cycles of constant sign after the
-       latency. The model's own two-run difference is logged beside it as a check.
+       latency, and each slope is the mean over every run of constant sign within 12 cycles of the step, because
+       the step is as large as the acquisition gear's limit cycle. The model's own two-run difference is logged
+       beside it as a check.
      - ``model_error_pct`` at three corners, with its runs named in the loop bench's log.
    * - W5
      - The fault allowance and the total were under their own floor.

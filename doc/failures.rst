@@ -165,6 +165,13 @@ Band steps counted too briefly
 Divider
 -------
 
+Divider bench stalls at 2 ps at ff_cold
+   At ff_cold every ratio run stopped at 2 ps with a time step too small, reported on the clock driver's input
+   node, and at 1.5 ps the ratio 13 run did; at tt and ss_hot 2 ps runs through. Gear, backward Euler, a lower
+   xmu, a larger gmin, a tighter reltol and KLU each kept the stall at the same or a nearby time, and the last
+   accepted point holds nothing out of range. Cause not found beyond the kit's compiled BSIM-CMG at −40 °C, as
+   in "Whole loop aborts at 5 ps". Fix: a ratio run that stalls goes again at 1 ps, as do the runs after it.
+
 Realignment from the first cell's mod-out
    No reset state puts the first cell's mod-out on the right edge for every ratio, because the states before
    that edge depend on the p bits. Fix: the output is set by the second cell's mod-out, one input period
@@ -308,11 +315,48 @@ Loop deck on the typical models
 Sign-off time
 -------------
 
-Loop bench over 30 minutes in a whole sign-off
-   Alone at tt the lock transient takes 364 CPU seconds at a 2.5 ps step. Inside a whole sign-off, with the ring
-   benches of three corners and the divider benches on the same 8 cores, the same transient ran about four
-   times slower and the loop bench exceeded signoff's 30 minutes, at commits 7c5f048 and 5b632ee. The ring
-   bench at ff_cold, which converges only at 1.25 ps, reached the limit too. Cause: the benches' combined CPU
-   demand is several times the 300 CPU minutes of the plan's budget once every ngspice run slows under the
-   shared load. A cheaper preset search, a shorter lock run and a lower priority for the ring and divider
-   benches were not enough. Not yet fixed, so the rows stay pending.
+Sign-off over 30 minutes
+   A whole ``.ci/run`` took 50 minutes (3,028 s, 1,929 s of them in the specification check) against 30. Causes:
+   the tt loop bench took 1,441 s alone, 1,194 CPU s of it the lock transient (154,000 steps at 2.5 ps), and
+   it could start only once a divider bench had ended, about 7 minutes in, because signoff starts the benches in
+   the order of the locked rows, one core each; each planted fault reruns its row at every corner on 2 of the
+   8 cores, so the divider fault ran its bench in two rounds; and the ring bench measured 8 periods a code
+   for edge noise that was the edge reader's own (next entry). An earlier version of this note put the lock
+   transient at 364 CPU seconds alone and blamed a fourfold slow-down under load; neither held for the
+   committed circuits. Fix: the divider bench counts 3 periods a ratio at a 2 ps step (1 ps where the kit's
+   models stall, "Divider bench stalls at 2 ps at ff_cold"), the loop bench probes 6 bands for its preset, runs
+   at 4 ps with trtol kept at 7 ("XSPICE lowers trtol"), except at ff_cold, where 4 and 3.2 ps stalled some
+   minutes into the short run and it runs at 2.5 ps, and its short runs place the step 16 cycles after closure
+   in place of 28; and the ring bench measures 6 periods a code. The
+   README's CPU table gives the whole run that followed.
+
+Edge noise that was the reader's
+   The step check read 30 fs of edge noise at gear 2.5 ps at every corner, so the fine staircases measured 8
+   periods a code in place of 6. Cause: each edge was read by a straight line between the two samples around the
+   threshold, which misreads a curved flank by tens of fs as the sampling phase moves. Read by a cubic through
+   four samples, the same ff_cold check run gives 5 fs, and the tt check 1 fs (runs of 2026-12-22). Fix: the
+   ring nodes' edge sets are read by ``measure.smooth_crossings``.
+
+XSPICE lowers trtol
+   With the logic's ``d_cosim`` in the deck, ngspice lowers trtol from 7 to 1 for the whole circuit. At a 4 ps
+   cap the first 40 ns of the tt lock run then rejected a fifth of its steps and took 136 CPU s, against 124 at
+   2.5 ps, and a whole run at 3.3 ps took 1,389 CPU s for 110 cycles. Fix: ``set xtrtol=7`` keeps the default;
+   the same 40 ns took 98 CPU s at 4 ps with no step rejected, and the tt lock run 809 CPU s (runs of
+   2026-12-22).
+
+Sign of the correction read from four cycles
+   A tt lock run at 4 ps averaged fine code 36.4 over the 8 cycles before the 20 ps reference step and 37.0 over
+   the 4 after it, which read as a correction of the wrong sign in a loop that locked. Cause: the step is as
+   large as the acquisition gear's limit cycle (about ±20 ps at 3 LSB a cycle), so a few cycles' average reads
+   the limit cycle's phase. Fix: the sign is read over every cycle after the closing slew, as the fine code in
+   the cycle after a late spine end less that after an early one (``loopmeasure.code_response``), +4.3 LSB in
+   that run.
+
+Model agreement read from one run
+   With the step 16 cycles after closure in the short run at ss_hot (4 ps), the transistors corrected the step
+   at 9.97 ps a cycle and the model at 12.14, 21.9% apart against the row's 20%, where the same bench with the
+   step 28 cycles after closure had read 4.6%, and tt runs at other steps read 0.6 to 10%. Cause: the 20 ps step
+   is as large as the acquisition gear's limit cycle, so the slope of the step's own run of constant sign
+   carries the limit cycle's phase at the step, which the model, started alike, matches only within a few ps.
+   Fix: both slopes are the mean over every run of constant sign within 12 cycles of the step, each from its
+   largest error to its change of sign (``loopmeasure.mean_step_slope``).
