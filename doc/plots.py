@@ -75,8 +75,8 @@ def lock_transient(raw, corner, output):
         if tracking.any():
             axis.axvline(time_axis[numpy.argmax(tracking)] * 1e9, color="tab:green", linestyle="--", label="tracking gear")
     bottom.legend(loc="lower right")
-    figure.suptitle(f"Lock from preset codes at {corner}: the realignment's own error at closure, then a 20 ps reference "
-                    "step (schematic, lock run)", fontsize=10)
+    figure.suptitle(f"Lock at {corner} from preset codes: realignment error, then a 20 ps step (schematic)",
+                    fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
 
