@@ -43,7 +43,9 @@ corners:
 unit-test: cosim
 	python3 -m pytest -q tests
 
-test: build unit-test rtl-test
+# the unit tests and the logic tests, each on one core, side by side before the sign-off
+test: build
+	$(MAKE) -j2 unit-test rtl-test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 cosim: $(COSIM)/menhir_cosim.so

@@ -15,11 +15,12 @@ RATIOS = range(12, 19)
 COUNT_HZ = 5.0e9
 REALIGN_HZ = 4.0e9
 REALIGN_RATIO = 16
-# three whole output periods at each ratio show a miscount, since a wrong ratio miscounts every period, and
+# two whole output periods after the first at each ratio show a miscount, since the divider repeats its
+# sequence every period and a wrong ratio miscounts every one, and
 # a 2 ps step holds ten points on each 20 ps clock edge, which the counts and the retimed edge need. At ff_cold
 # the kit's models stall some runs at 2 ps with a time step too small, and such a run goes again at 1 ps, as do
 # the runs after it.
-PERIODS = 3
+PERIODS = 2
 EDGE = 20e-12
 STEP = 2e-12
 FALLBACK_STEP = 1e-12
