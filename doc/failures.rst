@@ -323,12 +323,12 @@ Sign-off over 30 minutes
    8 cores, so the divider fault ran its bench in two rounds; and the ring bench measured 8 periods a code
    for edge noise that was the edge reader's own (next entry). An earlier version of this note put the lock
    transient at 364 CPU seconds alone and blamed a fourfold slow-down under load; neither held for the
-   committed circuits. Fix: the divider bench counts 3 periods a ratio at a 2 ps step (1 ps where the kit's
+   committed circuits. Fix: the divider bench counts 2 periods a ratio at a 2 ps step (1 ps where the kit's
    models stall, "Divider bench stalls at 2 ps at ff_cold"), the loop bench probes 6 bands for its preset, runs
    at 4 ps with trtol kept at 7 ("XSPICE lowers trtol"), except at ff_cold, where 4 and 3.2 ps stalled some
    minutes into the short run and it runs at 2.5 ps, and its short runs place the step 16 cycles after closure
    in place of 28; and the ring bench measures 6 periods a code. The
-   README's CPU table gives the whole run that followed.
+   README's CPU table gives the whole run that followed, 1,677 s on commit 37c1519.
 
 Edge noise that was the reader's
    The step check read 30 fs of edge noise at gear 2.5 ps at every corner, so the fine staircases measured 8

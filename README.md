@@ -2,58 +2,48 @@
 
 menhir-fabric is a bang-bang digital PLL with gear shifting that clocks the network-on-chip fabric of a switch die at 4.0 GHz from a 250 MHz reference. It is designed at transistor level on the ASAP7 predictive FinFET PDK for 0.7 V ±5% and −40 to 125 °C. The loop takes its feedback from the far end of the clock spine that it drives, so the spine end is phase-aligned to the reference pin. Its fine tuning bank is built from complementary varactor pairs, an inversion-mode NMOS varactor beside a PMOS varactor whose C-V slope runs the other way, so that their derivatives cancel over the rail-to-rail ring swing and the swing-averaged step per code stays even across band, corner and supply.
 
-This release is the first closed loop. Every analog block is a first-cut transistor circuit, the logic is co-simulated through `d_cosim` and Verilator, and the loop locks at the typical corner. The clock spine, band search, the per-corner loop model and the jitter budget are not built yet, and the rows that need them are listed as pending.
+The loop calibrates itself from reset: it finds the band by counting a tap of the divider, counts the fine step and the steps to the neighbouring bands, presets the fine code, realigns the divider and closes the loop in three gears, with a proportional gain trimmed from the counted fine step. In tracking it hops bands to follow drift. Every analog block is a transistor circuit, the logic is co-simulated through `d_cosim` and Verilator, and a behavioural loop fitted at each corner carries lock time, bandwidth and jitter. The clock spine, its return line and the logic's layout are not built yet, and the rows that need them are listed as pending.
 
 ## Block diagram
 
 ```
-ref pin ─► ref_retime ─────────────────────────┐ clock
-                                               ▼
-                      fb ──────────────► bbpd (StrongARM, SR latch, decision flop) ──early──► logic
-                       ▲                                                                      │
-                 fb_retime ◄── mmd ÷8..31 ◄── returned clock                       band, fine │
-                                                  ▲                                           ▼
-                                        spine end (d2s output) ◄── d2s ◄── dco: 4-stage ring, 5-bit coarse bank,
-                                                                                 6-bit fine bank, bank driver, bias
+ref pin ─► ref_retime ────────────────────────────┐ clock
+                                                  ▼
+                      fb ─────────────► bbpd (StrongARM, SR latch, decision flop) ──early──► logic ◄──► registers
+                       ▲                                                                     ▲   │
+                 fb_retime ◄── mmd ÷8..31 ── counting tap, floor(N/4) edges a period ────────┘   │ band, fine
+                                  ▲                                                              ▼
+                           returned clock ◄── spine end (d2s output) ◄── d2s ◄── dco: 4-stage ring, 5-bit coarse bank,
+                                                                                  6-bit fine bank, bank driver, bias
 ```
 
-The divider and its retime flop are clocked by the returned clock, and the reference passes through a replica of the retime flop before it clocks the detector, so both paths carry the same clock-to-q delay. Until the spine is built, the d2s output stands for the spine end and is loaded by one spine segment.
+The divider and its retime flop are clocked by the returned clock, and the reference passes through a replica of the retime flop before it clocks the detector, so both paths carry the same clock-to-q delay. The divider's second cell gives the logic a counting clock that rises exactly floor(N/4) times in each divided period at ratio N. Until the spine is built, the d2s output stands for the spine end and is loaded by one spine segment.
 
 ## Results
 
-Figures from the schematic, without layout. Each names the run that made it.
+Every figure below comes from one whole run of `.ci/run` on commit 37c1519 in a fresh clone with an empty HOME on 8 cores, on 2026-12-22 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF OPEN after 1,677 s. That clone lay outside the workspace, so signoff's comparison of the locked files had nothing to compare there and read N/A; CI compares them. "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. The spine is not built yet: the loop's power leaves it out, and the duty rows and the logic's flow rows are pending.
 
-Ring, divider and detector figures come from each bench run alone at its corner (`make ring CORNER=...` and the like) on the circuits as committed here; the ring runs were made on oscillator commit b5de9c5, whose circuit is unchanged since. The lock figures come from the loop bench run alone at tt (`python3 benches/loop.py --corner tt --step-ps 250`, commit 7c5f048, whose circuits and logic are unchanged since), with the reference stepped one DCO period late at loop closure. Inside a whole sign-off run on 8 cores the same bench exceeded signoff's 30-minute limit, so the loop rows are on the pending list with that reason.
-
-| row | limit | tt | ss_hot | ff_cold | run |
+| row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
-| f_low_ghz | at most 3.0 GHz | 2.573 | 2.487 | 2.446 | ring bench alone |
-| f_high_ghz | at least 4.5 GHz | 7.148 | 6.636 | 7.257 | ring bench alone |
-| overlap_pct | at least 20% | 47.2 | 41.5 | 53.2 | ring bench alone |
-| fine_ratio | at most 1.5 (stretch 1.25) | 1.154 | 1.150 | 1.178 | ring bench alone |
-| divider miscounts, ratios 12 to 18 at 5 GHz | 0 | 0 | 0 | 0 | divider bench alone |
-| locked | 1 | 1 (lock at cycle 108) | pending | pending | lock run alone |
-| period_pp_ps | at most 15 ps | 1.22 | pending | pending | lock run alone |
-| static_phase_ps | within 25 ps | 4.64 | pending | pending | lock run alone |
-| power_mw | at most 14 mW | 4.04 | | | lock run alone, without the spine |
+| range_low, lowest frequency (GHz) | at most 3.0 | 2.587 | 2.589 | 2.440 | ring bench, schematic |
+| range_high, highest frequency (GHz) | at least 4.5 | 7.174 | 7.004 | 7.193 | ring bench, schematic |
+| band_overlap (%) | at least 20 | 45.5 | 36.9 | 52.9 | ring bench, schematic |
+| fine_step_ratio | at most 1.5 (stretch 1.25) | 1.137 | 1.114 | 1.174 | ring bench, schematic |
+| divider_ratios, miscounted periods | 0 | 0 | 0 | 0 | divider bench, schematic |
+| lock_time (µs) | at most 3.0 | 1.684 | 1.788 | 1.848 | model bench, model |
+| tracking_bandwidth, farthest from 5 MHz at ratios 12, 16, 18 (MHz) | 2.5 to 10 (at most 25) | 6.76 | 8.72 | 3.46 | model bench, model estimate |
+| gear_ratio | at least 2 | 9.16 | 7.10 | 11.45 | model bench, model estimate |
+| random_jitter, 10 kHz to 100 MHz (ps rms) | at most 5.0 (stretch 3.5) | 1.276 | | | model bench, estimate from `.noise` and simulated sensitivities |
+| lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | loop bench: at tt the whole transistor loop, schematic; at ss_hot and ff_cold the two-run form, the model's settling run and a short transistor run |
+| period_deviation, peak to peak (ps) | at most 15 | 1.71 | 2.18 | 2.11 | loop bench, schematic |
+| static_phase_error (ps) | ±25 | 6.86 | 1.80 | 1.00 | loop bench, schematic, with the detector's offset over four mismatch seeds at 10 mV sigma |
+| power, without the spine (mW) | at most 14 | 4.115 | | | loop bench, schematic |
+| model_agreement (%) | at most 20 | 6.11 | 5.18 | 1.55 | loop bench, model against schematic |
+| duty_low, duty_high (%) | 47 to 53 | pending | | | the spine and its bench are not built |
+| logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | | | logic bench (Icarus, zero delay, every corner's fit) |
+| logic_slack, logic_route | at least 0 ns, 0 | pending | | | the flow script is not built |
 
-The power figure holds every analog block of the loop with one spine segment as the d2s load. The spine is not built, so its power is not in the figure. The static phase error is the mean spine-end error in the tracking gear plus the detector's worst departure from its systematic offset over the mismatch seeds at 10 mV sigma (eight in that run, four by default now). No random jitter figure is given yet: the budget from `.noise` and simulated sensitivities is not built, and a noiseless transient has no random jitter.
-
-Other measured figures, from the same runs:
-
-| figure | tt | ss_hot | ff_cold | run |
-|---|---|---|---|---|
-| fine LSB near 4.0 GHz | 3.66 MHz | 3.70 MHz | 4.54 MHz | preset search of the loop bench (tt), DCO design runs (ss_hot, ff_cold) |
-| divider output duty, ratios 12 to 18 | 50.4 to 60.7% | 50.6 to 60.9% | 50.3 to 60.5% | divider bench alone |
-| divider realignment error at ratio 16, 4 GHz | +7.9 ps | +13.0 ps | +7.1 ps | divider bench alone |
-| detector offset, systematic and worst of 8 seeds | 0.25, 1.15 ps | 0.55, 1.75 ps | 0.35, 1.05 ps | detector bench alone |
-| retime and replica clock-to-q | 9.91, 9.91 ps | 13.57, 13.57 ps | 7.67, 7.67 ps | detector design runs |
-
-In that lock run the loop closed with the feedback 344 ps early, slewed it out in 34 cycles on the proportional path, and locked at cycle 108. The lock transient took 364 CPU seconds for 253,000 time points (1.2e8 device-steps, 466 devices at a 2.5 ps maximum step). In CI the loop bench starts from the realignment's own phase error (about 90 ps early) to save time. The plots below come from that run and from the ring bench alone at tt, drawn by `doc/plots.py`.
-
-![DCO tuning at tt](doc/tuning_tt.png)
-
-![Lock transient at tt](doc/lock_tt.png)
+At tt the loop closed in cycle 18 with the spine end 79 ps early (the realignment's own error), slewed it out at about 11 ps a cycle, took a 20 ps reference step in cycle 46, locked in cycle 59 and entered the tracking gear in cycle 76, holding lock to the end of the run (loop bench log of the same run). `doc/lock_tt.png` shows that lock run and `doc/tuning_tt.png` the tt tuning curves, both from the standalone tt runs of the same circuits on 2026-12-22 (schematic); `doc/phase_noise_tt.png` gives the model's random jitter by source.
 
 ## Blocks
 
@@ -62,43 +52,33 @@ Each block is one SPICE subcircuit in `spice/`. Leaf blocks are listed in `signo
 | block | ports | function |
 |---|---|---|
 | ring | p1..p4 n1..n4 vring vss | four pseudo-differential stages with cross-coupled latches |
-| bias | vring vdd vss | ring header, lightly starving the ring |
+| bias | vring vdd vss | constant-gm reference with supply compensation, 12 kHz filter and power-on fast start, ring header |
 | coarse_bank | node b0..b4 vdd vss | switched MOS capacitors, binary-weighted, one bank per ring node |
 | varactor_pair | node ctl ctlb vdd vss | NMOS and PMOS varactor of opposite C-V slope (parameters nn, np) |
 | fine_bank | node f0..f5 f0b..f5b vdd vss | six binary-weighted varactor pairs on one ring node |
 | bank_driver | d0..d10 q0..q10 qb0..qb10 vdd vss | code line buffers shared by the eight ring nodes |
-| d2s | inp inn out vdd vss | differential to single-ended buffer, duty near 50% |
+| d2s | inp inn out vdd vss | differential to single-ended buffer, duty near 50%, its dummy half loaded like the output |
 | spine_segment | in out vdd vss | one repeater and its 1.5 fF segment |
 | tspc23 | clk modin p rst modout out vdd vss | TSPC divide-by-2/3 cell with reset |
-| mmd | clk r0..r4 rst out vdd vss | four tspc23 cells with range extension (ratio = r4..r0, 8 to 31), stretched output, synchronised reset release |
+| mmd | clk r0..r4 rst out quarter vdd vss | four tspc23 cells with range extension (ratio = r4..r0, 8 to 31), stretched output, synchronised reset release, counting tap |
 | fb_retime | d clk q vdd vss | feedback retime flop, clocked by the returned clock |
 | ref_retime | clk q vdd vss | replica of the retime flop on the reference path |
 | bbpd | ref fb early vdd vss | StrongARM sampler, SR latch and decision flop |
 | dco, pll | | assemblies |
 
-A band or fine bit at 1 switches its capacitance off, so both codes raise the frequency. `early` is 1 when the feedback edge comes before the reference edge.
+A band or fine bit at 1 switches its capacitance off, so both codes raise the frequency. `early` is 1 when the feedback edge comes before the reference edge. The whole loop deck holds 480 BSIM-CMG devices.
 
 ## Logic
 
-The logic in `rtl/` runs on the reference clock. After reset it holds the divider in reset while the preset band and fine codes settle for 8 cycles, releases the divider right after a reference edge, and closes the loop 2 cycles later in the acquisition gear. Lock needs two consecutive 32-cycle windows in which early and late decisions differ by at most 8 and the divider's own count shows no slip. The loop then spends 16 cycles in a narrowing gear and goes on in the tracking gear. The integral joins only at the first sign change after closure, or 32 cycles after it, so that slewing out the phase error left by the realignment does not wind it up. At each shift to a narrower gear the integral is loaded with the filter's averaged output code. A slip or a code held at a rail drops lock and returns the loop to the acquisition gear. A first-order ΔΣ turns the filter's 8 fractional bits into the 6-bit fine code.
+The logic in `rtl/` runs on the reference clock; `doc/logic.rst` gives its states, registers, counting windows, gears and wrapper bit map. From reset it searches the band at fine code 32, counts the fine step and both band steps over 1024-cycle windows, presets the fine code, releases the divider right after a reference edge and closes the loop 2 cycles later. Every count window opens 78 ns after its band change, once the ring supply has settled. A start from a stored band (register bits) counts only the preset, over 256 cycles. Lock needs two consecutive balanced windows (32 cycles by default) with no slip; the loop then spends 16 cycles in a narrowing gear and goes on in the tracking gear. A slip re-runs the preset, a railed code returns to acquisition, and in tracking a code near a rail hops one band with band and fine code changed on the same edge.
 
 | gear | proportional step | integral step per cycle |
 |---|---|---|
-| acquisition | 3 LSB | 1/16 LSB |
-| narrowing | 1/2 LSB | 1/64 LSB |
-| tracking | 26/256 LSB | 1/256 LSB |
+| acquisition | 30·U, 3.05 LSB | 16·floor(20·U/128)/1024 LSB, 1/16 LSB |
+| narrowing | 5·U, 0.51 LSB | 4·floor(20·U/128)/1024 LSB, 1/64 LSB |
+| tracking | P, 0.047 LSB | round(20·P/128)/1024 LSB, 1/512 LSB |
 
-For `d_cosim`, `menhir_cosim` has one input and one output vector, built by `make cosim` with `ngspice vlnggen`.
-
-| din | signal | dout | signal |
-|---|---|---|---|
-| 0 | ref_clk | 4:0 | band |
-| 1 | fb_clk | 10:5 | fine |
-| 2 | rst_n | 15:11 | ratio (16) |
-| 3 | early | 16 | mmd_rst |
-| 8:4 | preset_band | 17 | locked |
-| 14:9 | preset_fine | 18 | tracking |
-| | | 19 | loop_closed |
+U is the unit step and P the tracking step, both in 1/256 LSB; the gain trim sets U from the counted fine step so that each step is a constant share of the output frequency, and P from U and the tracking gain register (`doc/logic.rst`). The figures are at ratio 16 and tt with the registers' reset values, where the model bench at tt counted a span of 120 and trimmed U = 26 and P = 12. For `d_cosim`, `menhir_cosim` has one input and one output vector, built by `make cosim` with `ngspice vlnggen`, and `menhir/logicport.py` turns it and the register writes into deck lines.
 
 ## Verification
 
@@ -106,12 +86,37 @@ Sign-off is the command `signoff`, which this project needs installed and which 
 
 | bench | script | what it measures |
 |---|---|---|
+| loop | `benches/loop.py` | preset codes from the band ends around 4.0 GHz; at tt the whole transistor loop from those codes with the realignment's own phase error until 16 cycles into the tracking gear; at ss_hot and ff_cold the model's settling run and a short transistor run; at every corner a 20 ps reference step in the acquisition gear compared with the model, and the detector offset over four mismatch seeds at 10 mV sigma |
 | ring | `benches/ring.py` | frequency of all 32 bands at both fine ends, and all 64 fine codes in the bands that hold 3.0, 4.0 and 4.5 GHz, as staircase transients, and start-up at the lowest and highest code |
-| mmd | `benches/mmd.py` | ratios 12 to 18 at a 5 GHz input, output duty, and the realignment error |
-| loop | `benches/loop.py` | preset codes found in the same run, then the whole transistor loop at tt from those codes with the reference stepped one DCO period late at loop closure, until lock is held in the tracking gear; detector offset over eight mismatch seeds at 10 mV sigma |
-| logic | `benches/logic.py` | the Icarus reset test of the logic |
+| mmd | `benches/mmd.py` | ratios 12 to 18 at a 5 GHz input, the counting tap's edges per divided period, output duty, and the realignment error |
+| model | `benches/model.py` | block fits at its corner, lock time over eight start phases at ratios 12, 16 and 18, tracking bandwidth and gear ratio from the budget that solves the detector's timing error with the bandwidth, random jitter at tt |
+| logic | `benches/logic.py` | the Icarus reset test, and self-checking cases that close the loop around a behavioural DCO at each corner's fitted law from `model/fitted.csv` |
 
-The period, fine-step and duty measurements in `menhir/measure.py` are product code with their own tests in `tests/`. The logic has a self-checking testbench (`make rtl-test`). Design failures met so far are kept in `doc/failures.rst`, and the findings of the design review with the runs that cover them in `doc/design_review.rst`.
+Each fault is a patch that signoff applies to a copy: the divider's ratio bits swapped (divider bench), the fine bank's control lines swapped (model bench), the loop filter's proportional sign (`make rtl-test`), a count window opened before the band settles and a hop that forgets to shift the integral (logic bench).
+
+The measurements in `menhir/measure.py` and `menhir/loopmeasure.py` are product code with their own tests in `tests/`, as are the model fit, the jitter budget and the logic port. `model/fitted.csv` is generated by `python3 -m menhir.modelfit --table model/fitted.csv` and `doc/phase_noise_tt.csv` by `python3 doc/phase_noise.py --run`. Design failures met so far are kept in `doc/failures.rst`, and the findings of the design reviews with the runs that cover them in `doc/design_review.rst`.
+
+### Sign-off cost
+
+CPU minutes of the whole run named above, each from the log of its bench: the ring and divider benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs. Signoff gives each bench one core and starts them in the order of the locked rows; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
+
+| bench | tt | ss_hot | ff_cold | note |
+|---|---|---|---|---|
+| ring | 17.0 | 17.1 | 18.1 | band ends at 5 ps, fine staircases at 2.5 ps, 6 periods a code |
+| divider (`mmd`) | 1.8 | 1.8 | 3.1 | 2 ps; 1 ps at ff_cold, where 2 ps stalls |
+| model | 5.8 | 5.8 | 6.0 | block fits, noise runs, 25 model lock runs |
+| loop | 18.0 | 9.9 | 14.7 | tt: whole lock run at 4 ps; ss_hot at 4 ps and ff_cold at 2.5 ps: short run and model runs |
+| logic | 1.1 | | | no corners |
+
+| fault | CPU minutes | note |
+|---|---|---|
+| mmd_ratio_bits_swapped | 6.4 | divider bench at three corners (1.7, 1.8, 2.9) |
+| fine_bank_lines_swapped | 2.1 | model bench at three corners, which stops after the fit finds no lock code |
+| count_window_no_settle | 1.1 | logic bench |
+| hop_without_integral_shift | 1.1 | logic bench |
+| filter_proportional_sign | not logged | `make rtl-test`, whose log gives no CPU figure; alone it took 46 s of wall time on one core (2026-12-22) |
+
+The benches and faults above took 130.7 CPU minutes; the build, the unit tests and the logic tests before the sign-off add under 2 minutes. Wall time: 1,677 s for the whole `.ci/run` (27.9 minutes), of which the specification check took 1,227 s and the faults 390 s (signoff's report).
 
 ## Use
 
@@ -119,11 +124,9 @@ The tools are those of the machine image: ngspice 45 with OpenVAF and XSPICE `d_
 
 | command | what it does |
 |---|---|
-| `make` | ring bench and lock run at tt, then the table of their figures |
+| `make` | ring bench and loop bench at tt, then the table of their figures |
 | `make test` | unit tests, logic tests, and `signoff run` on each configuration in `signoff/` |
 | `make ring CORNER=ss_hot` | one bench at one corner (also `mmd`, `detector`, `loop`, `model`) |
 | `make corners` | ring, divider and detector benches at all three corners, outside CI |
 
 CI (`.ci/run`) installs what it uses, builds the logic from source, and runs `make test`.
-
-A whole CI run on 8 cores took 2293 s (38 minutes) at commit 7c5f048, where the loop bench and the ff_cold ring bench reached signoff's 30-minute limit. Every bench shares the 8 cores in a sign-off, and ngspice then runs two to four times slower per time point than alone.
