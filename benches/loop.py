@@ -320,8 +320,7 @@ def transistor_run(make_deck, folder, minutes, base_step):
         try:
             return spice.run(text, folder, "lock", minutes=minutes, finished=RUN_END), text, step
         except spice.SimulationError:
-            log_path = Path(folder) / "lock.log"
-            if scale == 0.625 or not log_path.exists() or "Timestep too small" not in log_path.read_text(errors="replace"):
+            if scale == 0.625 or not spice.stalled(folder, "lock"):
                 raise
             log(Path(folder).parent, f"the transistor run at {step * 1e12:g} ps{' with its guard' if guard else ''} "
                                      "stopped with a time step too small, so it is run again")

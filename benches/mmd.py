@@ -54,6 +54,7 @@ vground vss 0 0
 * clock through a real driver
 vclock source vss pulse(0 {vdd} {period / 2:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})
 rclock source drive {{100*res_scale}}
+* the clock net's wire load, as every net carries once
 cwdrive drive vss {{0.15f*cap_scale*wire_scale}}
 xdrive1 drive middle vdd vss spine_segment
 xdrive2 middle clk vdd vss spine_segment
@@ -97,8 +98,7 @@ def simulate(corner, values, folder, name, ratio, clock_hz, periods, step=STEP):
         result = spice.run(deck(corner, values, ratio, clock_hz, release, stop, name, step), folder, name, minutes=20)
         result["step"] = step
     except spice.SimulationError:
-        log_path = folder / f"{name}.log"
-        if step == FALLBACK_STEP or not log_path.exists() or "Timestep too small" not in log_path.read_text(errors="replace"):
+        if step == FALLBACK_STEP or not spice.stalled(folder, name):
             raise
         result = spice.run(deck(corner, values, ratio, clock_hz, release, stop, name, FALLBACK_STEP), folder, name,
                            minutes=20)

@@ -28,12 +28,19 @@ def _level(threshold, voltage):
     return float(threshold)
 
 
-def _crossings(time, voltage, threshold, rising):
+def _bracket(time, voltage, threshold, rising):
+    """The checked waveform and threshold, the index of the sample before each crossing and the crossing's
+    fraction of the way to the next sample on a straight line."""
     time, voltage = _waveform(time, voltage)
     threshold = _level(threshold, voltage)
     below = voltage < threshold
     index = np.flatnonzero(below[:-1] & ~below[1:]) if rising else np.flatnonzero(~below[:-1] & below[1:])
     fraction = (threshold - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time, voltage, threshold, index, fraction
+
+
+def _crossings(time, voltage, threshold, rising):
+    time, voltage, threshold, index, fraction = _bracket(time, voltage, threshold, rising)
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
@@ -42,11 +49,7 @@ def smooth_crossings(time, voltage, threshold, rising=True):
     bracket it and one more on either side, solved by bisection between the bracketing pair. A straight line
     through sparse samples misreads an edge's curved flank by tens of fs as the sampling phase moves, which
     reads as edge noise; the cubic takes that out. A crossing next to the first or last sample is linear."""
-    time, voltage = _waveform(time, voltage)
-    threshold = _level(threshold, voltage)
-    below = voltage < threshold
-    index = np.flatnonzero(below[:-1] & ~below[1:]) if rising else np.flatnonzero(~below[:-1] & below[1:])
-    fraction = (threshold - voltage[index]) / (voltage[index + 1] - voltage[index])
+    time, voltage, threshold, index, fraction = _bracket(time, voltage, threshold, rising)
     inner = (index >= 1) & (index + 2 < time.size)
     i = index[inner]
     width = time[i + 1] - time[i]
@@ -69,7 +72,6 @@ def smooth_crossings(time, voltage, threshold, rising=True):
         middle = (low + high) / 2
         same = (cubic(middle) < 0) == start
         low, high = np.where(same, middle, low), np.where(same, high, middle)
-    fraction = fraction.copy()
     fraction[inner] = (low + high) / 2
     return time[index] + fraction * (time[index + 1] - time[index])
 

@@ -1,5 +1,4 @@
 import re
-from pathlib import Path
 
 import numpy as np
 
@@ -134,9 +133,7 @@ def cycles(header, netlist, skews_ps, vdd, folder, name, step=STEP):
             result = spice.run(deck(header, netlist, [0.0, *skews_ps], vdd, step * scale), folder, name, minutes=20)
             break
         except spice.SimulationError:
-            log = Path(folder) / f"{name}.log"
-            last = attempt == len(RETRY_SCALES) - 1
-            if last or not log.exists() or "Timestep too small" not in log.read_text(errors="replace"):
+            if attempt == len(RETRY_SCALES) - 1 or not spice.stalled(folder, name):
                 raise
     rows = []
     for cycle in range(1, len(skews_ps) + 1):

@@ -105,6 +105,13 @@ def run(deck, folder, name, minutes=30, finished="No. of Data Rows"):
     return {"log": text, "cpu_s": usage.ru_utime + usage.ru_stime, "points": sum(rows) or sum(map(int, points))}
 
 
+def stalled(folder, name):
+    """True where the run's log shows ngspice's own stop on a time step too small, after which a shorter
+    maximum step may run through; False for any other failure, or no log."""
+    log = Path(folder) / f"{name}.log"
+    return log.exists() and "Timestep too small" in log.read_text(errors="replace")
+
+
 def read_raw(path):
     """Vectors of a real binary rawfile written by ngspice's write command, by lower-case name."""
     data = Path(path).read_bytes()

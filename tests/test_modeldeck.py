@@ -55,7 +55,7 @@ def test_reference_edges_move_by_the_step():
 
 
 def deck_lines(**options):
-    return modeldeck.deck(row(), osdi="/tmp/oscillator.osdi", library="/tmp/menhir_cosim.so", **options).splitlines()
+    return modeldeck.deck(row(), osdi="build/oscillator.osdi", library="build/menhir_cosim.so", **options).splitlines()
 
 
 def parameters(lines):
@@ -205,7 +205,7 @@ def test_deck_divides_by_the_logic_ratio_lines():
 
 
 def test_logic_vectors_follow_the_wrapper_bit_map():
-    text = modeldeck.logic(VDD, "/tmp/menhir_cosim.so", 17, 46, 16, modeldeck.registers(row(), 16, 17))
+    text = modeldeck.logic(VDD, "build/menhir_cosim.so", 17, 46, 16, modeldeck.registers(row(), 16, 17))
     inputs, outputs = re.search(r"alogic \[([^\]]+)\] \[([^\]]+)\] logic_model", text).groups()
     # din[17:0] and dout[20:0], most significant bit first
     assert inputs.split()[-5:] == ["logic_count_clk", "early_d", "logic_rst_n", "fb_d", "ref_d"]
@@ -220,7 +220,9 @@ def test_logic_vectors_follow_the_wrapper_bit_map():
     assert bridged["logic_mmd_rst"] == "drive_mmd_rst"
     analog, digital = re.search(r"alogic_in0 \[([^\]]+)\] \[([^\]]+)\]", text).groups()
     assert dict(zip(analog.split(), digital.split()))["quarter"] == "logic_count_clk"
-    assert 'simulation="/tmp/menhir_cosim.so"' in text
+    # the library is named by its absolute path, so that ngspice finds it from its own run folder
+    library = re.search(r'simulation="([^"]+)"', text).group(1)
+    assert library.startswith("/") and library.endswith("/build/menhir_cosim.so")
 
 
 @pytest.mark.parametrize("options", [
