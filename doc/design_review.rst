@@ -192,14 +192,14 @@ Findings of the first loop's review
        lock run ends 16 cycles into tracking, it sets a 16-cycle lock window through the timing register, and
        it runs at 4 ps with trtol kept at 7, which XSPICE would lower to 1. Signoff starts the benches in the
        order of the locked rows, whatever the configuration lists first, so the tt loop bench starts when the
-       first divider run ends, which now takes about 2 minutes.
+       first divider run ends, which took 1.8 CPU minutes in the whole run of the README's CPU table.
      - The CPU table. The spine is not in the deck yet.
    * - W2
      - The ring bench could not fit 12 CPU minutes at ff_cold.
      - serious
      - Band ends at 5 ps, fine staircases at 2.5 ps in gear read from sixteen edge sets over 6 periods a code,
-       each edge from a cubic through four samples, which reads 1 to 5 fs of edge noise where a straight line
-       read 30 fs.
+       each edge from a cubic through four samples, which read 1 to 5 fs of edge noise where a straight line
+       read 30 fs (ring bench step checks at tt and ff_cold, 2026-12-22).
      - The CPU table. The bench stays one bench, because all four of its rows name it.
    * - W3
      - A count of the divider output is too coarse for the preset, the trim and the hop.

@@ -328,7 +328,7 @@ Sign-off over 30 minutes
    at 4 ps with trtol kept at 7 ("XSPICE lowers trtol"), except at ff_cold, where 4 and 3.2 ps stalled some
    minutes into the short run and it runs at 2.5 ps, and its short runs place the step 16 cycles after closure
    in place of 28; and the ring bench measures 6 periods a code. The
-   README's CPU table gives the whole run that followed, 1,677 s on commit 37c1519.
+   The whole run that followed took 1,677 s on commit 37c1519, and the next, on commit f678e64 with the same figures, 1,869 s, every bench 5 to 20% slower: not yet fixed, the README's CPU table gives that last run.
 
 Edge noise that was the reader's
    The step check read 30 fs of edge noise at gear 2.5 ps at every corner, so the fine staircases measured 8

@@ -21,7 +21,7 @@ The divider and its retime flop are clocked by the returned clock, and the refer
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on commit 37c1519 in a fresh clone with an empty HOME on 8 cores, on 2026-12-22 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF OPEN after 1,677 s. That clone lay outside the workspace, so signoff's comparison of the locked files had nothing to compare there and read N/A; CI compares them. "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. The spine is not built yet: the loop's power leaves it out, and the duty rows and the logic's flow rows are pending.
+Every figure below comes from the last whole run of `.ci/run`, on commit f678e64 in a fresh clone with an empty HOME on 8 cores, on 2026-12-22 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF OPEN after 1,869 s; the run before it, on commit 37c1519 with the same benches before a refactor of their retries, gave the same figures in 1,677 s. That clone lay outside the workspace, so signoff's comparison of the locked files had nothing to compare there and read N/A; CI compares them. "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. The spine is not built yet: the loop's power leaves it out, and the duty rows and the logic's flow rows are pending.
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
@@ -43,7 +43,13 @@ Every figure below comes from one whole run of `.ci/run` on commit 37c1519 in a 
 | logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | | | logic bench (Icarus, zero delay, every corner's fit) |
 | logic_slack, logic_route | at least 0 ns, 0 | pending | | | the flow script is not built |
 
-At tt the loop closed in cycle 18 with the spine end 79 ps early (the realignment's own error), slewed it out at about 11 ps a cycle, took a 20 ps reference step in cycle 46, locked in cycle 59 and entered the tracking gear in cycle 76, holding lock to the end of the run (loop bench log of the same run). `doc/lock_tt.png` shows that lock run and `doc/tuning_tt.png` the tt tuning curves, both from the standalone tt runs of the same circuits on 2026-12-22 (schematic); `doc/phase_noise_tt.png` gives the model's random jitter by source.
+At tt the loop closed in cycle 18 with the spine end 79 ps early (the realignment's own error), slewed it out at about 11 ps a cycle, took a 20 ps reference step in cycle 46, locked in cycle 59 and entered the tracking gear in cycle 76, holding lock to the end of the run (loop bench log of the same run). `doc/lock_tt.png` shows that lock run and `doc/tuning_tt.png` the tt tuning curves, both from the standalone tt runs of the same circuits on 2026-12-22 (schematic); `doc/phase_noise_tt.png` gives the random jitter by source from its own run of `python3 doc/phase_noise.py --run` before the edge reading changed (1.286 ps rms, model estimate from `.noise` and simulated sensitivities; its CSV's header names that run).
+
+![DCO tuning at tt](doc/tuning_tt.png)
+
+![Lock transient at tt](doc/lock_tt.png)
+
+![Phase noise by source at tt](doc/phase_noise_tt.png)
 
 ## Blocks
 
@@ -98,25 +104,25 @@ The measurements in `menhir/measure.py` and `menhir/loopmeasure.py` are product 
 
 ### Sign-off cost
 
-CPU minutes of the whole run named above, each from the log of its bench: the ring and divider benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs. Signoff gives each bench one core and starts them in the order of the locked rows; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
+CPU minutes of the last whole run, named above, each from the log of its bench: the ring and divider benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs. Signoff gives each bench one core and starts them in the order of the locked rows; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
 
 | bench | tt | ss_hot | ff_cold | note |
 |---|---|---|---|---|
-| ring | 17.0 | 17.1 | 18.1 | band ends at 5 ps, fine staircases at 2.5 ps, 6 periods a code |
-| divider (`mmd`) | 1.8 | 1.8 | 3.1 | 2 ps; 1 ps at ff_cold, where 2 ps stalls |
-| model | 5.8 | 5.8 | 6.0 | block fits, noise runs, 25 model lock runs |
-| loop | 18.0 | 9.9 | 14.7 | tt: whole lock run at 4 ps; ss_hot at 4 ps and ff_cold at 2.5 ps: short run and model runs |
-| logic | 1.1 | | | no corners |
+| ring | 18.5 | 18.7 | 19.3 | band ends at 5 ps, fine staircases at 2.5 ps, 6 periods a code |
+| divider (`mmd`) | 1.7 | 1.8 | 2.9 | 2 ps; 1 ps at ff_cold, where 2 ps stalls |
+| model | 5.7 | 5.4 | 6.4 | block fits, noise runs, 25 model lock runs |
+| loop | 19.1 | 11.7 | 16.4 | tt: whole lock run at 4 ps; ss_hot at 4 ps and ff_cold at 2.5 ps: short run and model runs |
+| logic | 1.4 | | | no corners |
 
 | fault | CPU minutes | note |
 |---|---|---|
-| mmd_ratio_bits_swapped | 6.4 | divider bench at three corners (1.7, 1.8, 2.9) |
-| fine_bank_lines_swapped | 2.1 | model bench at three corners, which stops after the fit finds no lock code |
-| count_window_no_settle | 1.1 | logic bench |
-| hop_without_integral_shift | 1.1 | logic bench |
+| mmd_ratio_bits_swapped | 8.1 | divider bench at three corners (1.9, 2.2, 4.0) |
+| fine_bank_lines_swapped | 2.2 | model bench at three corners, which stops after the fit finds no lock code |
+| count_window_no_settle | 1.3 | logic bench |
+| hop_without_integral_shift | 1.2 | logic bench |
 | filter_proportional_sign | not logged | `make rtl-test`, whose log gives no CPU figure; alone it took 46 s of wall time on one core (2026-12-22) |
 
-The benches and faults above took 130.7 CPU minutes; the build, the unit tests and the logic tests before the sign-off add under 2 minutes. Wall time: 1,677 s for the whole `.ci/run` (27.9 minutes), of which the specification check took 1,227 s and the faults 390 s (signoff's report).
+The benches and faults above took 142.0 CPU minutes; the build, the unit tests and the logic tests before the sign-off add under 2 minutes. Wall time: 1,869 s for the whole `.ci/run` (31.2 minutes), of which the specification check took 1,307 s and the faults 500 s (signoff's report). That is over the 30-minute limit: every bench ran 5 to 20% slower than in the run of 37c1519 (1,677 s, spec 1,227 s, faults 390 s, 130.7 CPU minutes), on the same figures, so the margin of that run did not hold. The tt loop bench and the ff_cold ring bench set the specification check, and the divider fault, which runs its three corners one after another on one core, sets the faults.
 
 ## Use
 
