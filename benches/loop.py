@@ -75,7 +75,7 @@ STEP_AFTER_CLOSURE = 28
 AFTER_STEP = 12
 # the short run at ss_hot and ff_cold places its step sooner: there the realignment's own error slewed out
 # within 5 cycles of closure (runs of 2026-12-22), and the bench stops if a slew has not ended by the step
-SHORT_STEP_AFTER_CLOSURE = 16
+SHORT_STEP_AFTER_CLOSURE = 12
 SHORT_CYCLES = CLOSURE_CYCLE + SHORT_STEP_AFTER_CLOSURE + AFTER_STEP
 # the bands that hold 4.0 GHz are 17 and 18 at the three corners, and the model's law needs each neighbour
 PRESET_BANDS = tuple(range(15, 21))

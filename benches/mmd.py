@@ -18,8 +18,8 @@ REALIGN_RATIO = 16
 # two whole output periods after the first at each ratio show a miscount, since the divider repeats its
 # sequence every period and a wrong ratio miscounts every one, and
 # a 2 ps step holds ten points on each 20 ps clock edge, which the counts and the retimed edge need. At ff_cold
-# the kit's models stall some runs at 2 ps with a time step too small, and such a run goes again at 1 ps, as do
-# the runs after it.
+# the kit's models can stall a run on a fast edge with a time step too small; such a run goes again at 1 ps, as
+# do the runs after it, and the log says so.
 PERIODS = 2
 EDGE = 20e-12
 STEP = 2e-12
@@ -67,9 +67,11 @@ rreset bridge rst {{1k*res_scale}}
 xmmd clk r0 r1 r2 r3 r4 rst out quarter vddmmd vss mmd
 xretime out clk q vdd vss fb_retime
 
-* counting tap into a logic input
+* counting tap into a logic input, whose output net carries its wire load as every net does: unloaded, it
+* switched in about 2 ps and stalled every run at 2 ps at ff_cold
 nlogicp counted quarter vdd vdd pmos_lvt l=20n nfin=1
 nlogicn counted quarter vss vss nmos_lvt l=20n nfin=1
+ccounted counted vss {{0.15f*cap_scale*wire_scale}}
 
 * start from zero with the divider in reset and the supplies ramping, because the operating point fails to
 * converge at ff_cold

@@ -88,6 +88,34 @@ def main():
     return 0
 
 
+def staircases(codes, estimates, folder, corner, check, log):
+    """The fine staircases at the check's fine step and method, with the periods a code that its edge noise
+    asks for. Each code's own edge noise is read too; where a trap staircase holds a code above the noise
+    ceiling, the staircases run again at the check's reference step, and the rejected runs stay in the cost."""
+
+    def run(check):
+        periods = measure.periods_for_noise(check["noise"], FINE_PERIODS, dcosweep.NOISE_LIMIT)
+        log(f"fine staircases: {check['fine_method']} at {check['fine_step'] * 1e12:g} ps, {periods} periods a code"
+            f" for {check['noise'] * 1e15:.1f} fs of edge noise")
+        place = folder / f"fine_{check['fine_method']}_{check['fine_step'] * 1e15:.0f}fs"
+        fine = dcosweep.sweep(codes, place, corner, periods=periods, settle=1.5, margin=0.97, check=check,
+                              estimates=estimates, pooled=True, fine=True, spare=1)
+        worst = int(np.argmax(fine["noises"]))
+        log(f"edge noise over the {len(codes)} codes: median {np.median(fine['noises']) * 1e15:.1f} fs, largest"
+            f" {fine['noises'][worst] * 1e15:.1f} fs at {codes[worst]}")
+        return fine, fine["noises"][worst]
+
+    fine, worst = run(check)
+    reference = check["reference"]
+    if check["fine_step"] != reference["fine_step"] and worst > dcosweep.NOISE_CEILING:
+        log(f"  over {dcosweep.NOISE_CEILING * 1e15:.0f} fs, so the staircases run again with {reference['fine_method']}"
+            f" at {reference['fine_step'] * 1e12:g} ps")
+        rejected = [dict(entry, name=f"{entry['name']} (rejected)") for entry in fine["runs"]]
+        fine, _ = run(dict(check, **reference))
+        fine["runs"] = rejected + fine["runs"]
+    return fine
+
+
 def measure_ring(folder, corner, name, log):
     started = time.time()
     values = spice.corner_values(corner)
@@ -102,7 +130,9 @@ def measure_ring(folder, corner, name, log):
         f" ({', '.join(f'{value / 1e9:.4f}' for value in check['frequencies'])} GHz): agreement"
         + ",".join(f" {name} {value:.3%} (within {dcosweep.TOLERANCE[name]:.0%})"
                    for name, value in check["agreement"].items())
-        + f", edge noise {check['noise'] * 1e15:.1f} fs (within {dcosweep.NOISE_CEILING * 1e15:.0f} fs)")
+        + ", edge noise " + ", ".join(f"{name} {value * 1e15:.1f} fs" for name, value in check["noises"].items())
+        + f" (the reference within {dcosweep.NOISE_CEILING * 1e15:.0f} fs, a coarser step for the staircases within"
+        f" {dcosweep.NOISE_LIMIT * 1e15:.0f} fs)")
     for failure in check["failures"]:
         log(f"  rejected: {failure}")
     runs = list(check["runs"])
@@ -159,10 +189,7 @@ def measure_ring(folder, corner, name, log):
         estimates += [curve[fine] for fine in order]
     # sixteen edge sets of the ring nodes over 6 periods hold the edge-noise bar of 16 rising output edges at
     # 20 fs, and more periods make up for more noise
-    periods = measure.periods_for_noise(check["noise"], FINE_PERIODS, dcosweep.NOISE_LIMIT)
-    log(f"fine staircases: {periods} periods a code for {check['noise'] * 1e15:.1f} fs of edge noise")
-    fine = dcosweep.sweep(codes, folder / "fine", corner, periods=periods, settle=1.5, margin=0.97, check=check,
-                          estimates=estimates, pooled=True, fine=True, spare=1)
+    fine = staircases(codes, estimates, folder, corner, check, log)
     runs += fine["runs"]
     ratios = {}
     for index, band in enumerate(bands):

@@ -168,9 +168,14 @@ Divider
 Divider bench stalls at 2 ps at ff_cold
    At ff_cold every ratio run stopped at 2 ps with a time step too small, reported on the clock driver's input
    node, and at 1.5 ps the ratio 13 run did; at tt and ss_hot 2 ps runs through. Gear, backward Euler, a lower
-   xmu, a larger gmin, a tighter reltol and KLU each kept the stall at the same or a nearby time, and the last
-   accepted point holds nothing out of range. Cause not found beyond the kit's compiled BSIM-CMG at −40 °C, as
-   in "Whole loop aborts at 5 ps". Fix: a ratio run that stalls goes again at 1 ps, as do the runs after it.
+   xmu, a larger gmin, a tighter reltol and KLU each kept the stall at the same or a nearby time, and for a while
+   a run that stalled went again at 1 ps. Cause, read from the slopes of every node at the last accepted point
+   of the ratio 12 run: the bench's logic input on the counting tap drove a net with no wire load, which every
+   other net carries, so it switched 0.54 V in one 2 ps step. Fix: that net carries its 0.15 fF, and every run
+   at ff_cold goes through at 2 ps, 121 CPU s against 176 at 1 ps, with the same figures (run of 2026-12-22);
+   the model bench's divider deck got the same load and its clock net's. The retry at 1 ps stays for a stall on
+   another edge, and the log gives each run's step. A wire load on the detector-offset deck's logic input did
+   not help there: that deck then stalled on a reference clock edge instead, so its retries stay.
 
 Realignment from the first cell's mod-out
    No reset state puts the first cell's mod-out on the right edge for every ratio, because the states before
@@ -274,6 +279,15 @@ Whole loop aborts at 5 ps
    predictor in ngspice's OSDI load, so one diverged iterate on a fast edge is never recovered. Fix: the loop
    deck runs at 2.5 ps, and the detector offset at 2 ps.
 
+Loop at coarser steps stops on the divider's first edges
+   With the guards of the reference edges and of power-up, a tt lock run at 5 ps and an ff_cold short run at
+   3.2 ps each stopped with a time step too small about 0.2 to 0.6 ns after the divider's release, on the
+   first edges of the gated clock and of the second divider cell, whose nodes all start from the rails; an
+   ff_cold run at 4 ps stopped at 3.9 ns on an output edge of the d2s. A guard of 2 ps breakpoints over the
+   first 0.8 ns after the release only moved each stop 0.5 ns later, and reltol 2e-3 or vntol 100 uV left 3.7
+   Newton iterations a time point on 40 ns of the tt deck, 92% of its time in the kit's device evaluation (runs
+   of 2026-12-22). Not fixed: the loop stays at 4 ps, and 2.5 ps at ff_cold, as in "Whole loop aborts at 5 ps".
+
 Fine steps read through numerical noise
    The first ring bench at a 5 ps step read a fine-step ratio of 1.41 at tt, against 1.15 before, with steps
    scattered by about 7% from code to code. Cause: trap at 5 ps leaves 180 fs of period-to-period noise on the
@@ -281,6 +295,16 @@ Fine steps read through numerical noise
    step check compared only smooth figures, on which that noise cancels. Fix: the fine staircases run gear at
    2.5 ps (5 to 23 fs over the corners), the step check also measures the edge noise and holds it within 20 fs,
    and the frequency of each code is read from all sixteen edge sets of the eight ring nodes over 7 periods.
+
+Fine staircases at gear 2.5 ps at every corner
+   The fine staircases ran gear at 2.5 ps at every corner, 874 of the 1,110 CPU s of the tt ring bench. Read by
+   cubics through four samples, trap at 5 ps carries 5 to 24 fs of edge noise at tt and under 2 fs at ss_hot,
+   which the six-period estimator bears, but up to 90 fs at ff_cold in bands 6, 17 and 21. Fix: the staircases
+   run trap at the band ends' 5 ps where the check's trap noise is within 20 fs, and gear at 2.5 ps elsewhere;
+   every code's own noise is read, and a trap staircase with a code above 40 fs runs again at gear. At tt band
+   17 read a fine-step ratio of 1.1166 at trap 5 ps against 1.1177 at gear 2.5 ps, and band 21 1.1389 against
+   1.1365, at half the cost. Gear at 3.3 ps carried 23 fs at ff_cold in the check and read band 18's ratio 1.9%
+   high, so ff_cold stays at 2.5 ps (runs of 2026-12-22).
 
 Step check on absolute frequency
    The step check asked the absolute frequency at a step and at half of it to agree within 0.1%, which no row

@@ -154,15 +154,28 @@ NOISE_LIMIT = 20e-15
 NOISE_CEILING = 40e-15
 
 
+def staircase_choice(step, trap_noise):
+    """(method, step) of the fine staircases: trap at the check's step where its edge noise stays within
+    NOISE_LIMIT, else the reference, gear at half the step."""
+    if isinstance(trap_noise, bool) or not isinstance(trap_noise, (int, float)) \
+            or not (math.isfinite(trap_noise) and trap_noise >= 0):
+        raise ValueError(f"trap edge noise {trap_noise!r} is not a finite non-negative time")
+    return ("trap", step) if trap_noise <= NOISE_LIMIT else ("gear", step / 2)
+
+
 def converge(band, folder, corner=None, step=5e-12, tries=3, periods=6, settle=2, minutes=15):
     """Steps for the band ends and for the fine staircases, from fine codes 0, 32 and 63 of one band.
 
-    The band ends run trap at the step, the fine staircases gear at half of it. The two runs must agree on every
-    figure of step_agreement, and the gear run's edge noise must stay within NOISE_CEILING. Read by straight lines
-    between samples, the edges carried 30 fs of noise at gear 2.5 ps and 50 fs at trap 5 ps (ff_cold); read by
-    cubics through four samples (measure.smooth_crossings), 5 fs and 25 fs. Failing either, both
-    steps are halved. Noise above NOISE_LIMIT is made up by more periods a code (measure.periods_for_noise). A run that aborts counts as not converged, because the kit's models can stall at a coarse
-    step."""
+    The band ends run trap at the step; a run of gear at half of it is the reference. The two runs must agree on
+    every figure of step_agreement, and the gear run's edge noise must stay within NOISE_CEILING. Failing either,
+    both steps are halved. A run that aborts counts as not converged, because the kit's models can stall at a
+    coarse step. Each run's edge noise is the largest over its three codes.
+
+    Read by cubics through four samples (measure.smooth_crossings), gear at 2.5 ps carried 1 to 5 fs over the
+    corners, and trap at 5 ps up to 17 fs at tt and 2 fs at ss_hot but up to 90 fs at ff_cold (runs of
+    2026-12-22). So the fine staircases run trap at the step, at half the cost, where its noise stays within
+    NOISE_LIMIT, and the reference elsewhere (staircase_choice). Noise above NOISE_LIMIT is made up by more
+    periods a code (measure.periods_for_noise), and the staircases read the noise at each code again."""
     folder = Path(folder)
     codes = [(band, fine) for fine in CHECK_FINES]
     period = 1 / 3e9
@@ -171,38 +184,49 @@ def converge(band, folder, corner=None, step=5e-12, tries=3, periods=6, settle=2
     stop = LEAD + len(codes) * dwell
     windows = [(start + settle * period + EDGE, start + dwell) for start in [LEAD] + switches]
     failures, runs = [], []
+
+    def check_run(method, value):
+        job = {"folder": str(folder / f"check_{method}_{value * 1e15:.0f}fs"), "minutes": minutes,
+               "deck": deck(codes, switches, stop, value, corner, f"dco step check, {method} at {value * 1e12:g} ps",
+                            method)}
+        outcome = _attempt(job)
+        if "error" not in outcome:
+            thresholds = ring_thresholds(outcome)
+            outcome["frequencies"] = measure.pooled_frequencies(outcome["time"], outcome["ring"], thresholds,
+                                                                windows, periods)
+            outcome["noise"] = max(measure.edge_noise(outcome["time"], outcome["ring"], thresholds, *window, periods)
+                                   for window in windows)
+            runs.append({"name": f"check, {method} at {value * 1e12:g} ps", "codes": len(codes),
+                         "cpu_s": outcome["cpu_s"], "points": outcome["points"],
+                         "device_steps": count_devices(job["deck"]) * outcome["points"]})
+        return outcome
+
+    def missed_by(outcome, reference):
+        agreement = step_agreement(outcome["frequencies"], reference["frequencies"])
+        return agreement, [f"{name} {agreement[name]:.3%}" for name, value in agreement.items()
+                           if value > TOLERANCE[name]]
+
     for attempt in range(tries):
-        outcomes = {}
-        for method, value in (("trap", step), ("gear", step / 2)):
-            job = {"folder": str(folder / f"check_{method}_{value * 1e15:.0f}fs"), "minutes": minutes,
-                   "deck": deck(codes, switches, stop, value, corner, f"dco step check, {method} at {value * 1e12:g} ps",
-                                method)}
-            outcome = _attempt(job)
-            if "error" not in outcome:
-                thresholds = ring_thresholds(outcome)
-                outcome["frequencies"] = measure.pooled_frequencies(outcome["time"], outcome["ring"], thresholds,
-                                                                    windows, periods)
-                outcome["noise"] = measure.edge_noise(outcome["time"], outcome["ring"], thresholds, *windows[0],
-                                                      periods)
-                runs.append({"name": f"check, {method} at {value * 1e12:g} ps", "codes": len(codes),
-                             "cpu_s": outcome["cpu_s"], "points": outcome["points"],
-                             "device_steps": count_devices(job["deck"]) * outcome["points"]})
-            outcomes[method] = outcome
-        coarse, fine = outcomes["trap"], outcomes["gear"]
+        coarse, fine = check_run("trap", step), check_run("gear", step / 2)
         if "error" in coarse or "error" in fine:
             failures.append(coarse.get("error") or fine.get("error"))
-        else:
-            agreement = step_agreement(coarse["frequencies"], fine["frequencies"])
-            missed = [f"{name} {agreement[name]:.3%}" for name, value in agreement.items() if value > TOLERANCE[name]]
-            if fine["noise"] > NOISE_CEILING:
-                missed.append(f"edge noise {fine['noise'] * 1e15:.0f} fs")
-            if not missed:
-                return {"step": step, "fine_step": step / 2, "fine_method": "gear", "noise": fine["noise"],
-                        "f_step": coarse["frequencies"][1], "frequencies": coarse["frequencies"],
-                        "agreement": agreement, "failures": failures, "code": codes[1],
-                        "points_per_step": coarse["points"] / (stop / step), "runs": runs}
+            step /= 2
+            continue
+        agreement, missed = missed_by(coarse, fine)
+        if fine["noise"] > NOISE_CEILING:
+            missed.append(f"edge noise {fine['noise'] * 1e15:.0f} fs")
+        if missed:
             failures.append(f"trap at {step * 1e12:g} ps against gear at {step * 0.5e12:g} ps: " + ", ".join(missed))
-        step /= 2
+            step /= 2
+            continue
+        noises = {f"trap at {step * 1e12:g} ps": coarse["noise"], f"gear at {step * 0.5e12:g} ps": fine["noise"]}
+        method, value = staircase_choice(step, coarse["noise"])
+        reference = {"fine_step": step / 2, "fine_method": "gear", "noise": fine["noise"]}
+        chosen = {"fine_step": value, "fine_method": method, "noise": (coarse if method == "trap" else fine)["noise"]}
+        return {"step": step, **chosen, "reference": reference, "noises": noises,
+                "f_step": coarse["frequencies"][1], "frequencies": coarse["frequencies"],
+                "agreement": agreement, "failures": failures, "code": codes[1],
+                "points_per_step": coarse["points"] / (stop / step), "runs": runs}
     raise spice.SimulationError(f"no step converged after {tries} halvings: " + "; ".join(failures))
 
 
@@ -257,13 +281,14 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
                      "deck": deck([codes[i] for i in group], starts[1:-1], starts[-1], step, corner,
                                   f"dco staircase run {number}", method)})
 
-    frequencies, times, runs = [], [], []
+    frequencies, times, runs, noises = [], [], [], []
     for number, (group, window, outcome) in enumerate(zip(groups, windows, map(_simulate, jobs))):
         thresholds = ring_thresholds(outcome) if pooled else None
         for index, span in zip(group, window):
             try:
                 if pooled:
                     found = measure.pooled_frequencies(outcome["time"], outcome["ring"], thresholds, [span], periods)
+                    noises.append(measure.edge_noise(outcome["time"], outcome["ring"], thresholds, *span, periods))
                 else:
                     found = measure.staircase_frequencies(outcome["time"], outcome["voltage"], threshold, [span],
                                                           periods, both)
@@ -274,8 +299,8 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
         runs.append({"name": f"run{number:02d}", "first": codes[group[0]], "last": codes[group[-1]],
                      "codes": len(group), "cpu_s": outcome["cpu_s"], "points": outcome["points"],
                      "device_steps": devices * outcome["points"]})
-    return {"frequencies": np.array(frequencies), "times": times, "runs": runs, "step": step, "check": check,
-            "devices": devices}
+    return {"frequencies": np.array(frequencies), "times": times, "runs": runs, "step": step, "method": method,
+            "check": check, "devices": devices, "noises": np.array(noises) if pooled else None}
 
 
 def power_up(codes, folder, corner=None, check=None, duration=8e-9, minutes=15):

@@ -290,6 +290,7 @@ def divider_deck(corner, ratio, clock_hz, release, stop):
              f"vclock source vss pulse(0 {vdd} {period / 2:.6e} {DIVIDER_EDGE:.3e} {DIVIDER_EDGE:.3e} "
              f"{period / 2 - DIVIDER_EDGE:.6e} {period:.6e})",
              "rclock source drive {100*res_scale}",
+             "cwdrive drive vss {0.15f*cap_scale*wire_scale}",
              "xdrive1 drive middle vdd vss spine_segment",
              "xdrive2 middle clk vdd vss spine_segment",
              "",
@@ -301,7 +302,8 @@ def divider_deck(corner, ratio, clock_hz, release, stop):
     if "quarter" in ports:
         lines += ["* counting tap into a logic input",
                   "ncountp counted quarter vdd vdd pmos_lvt l=20n nfin=1",
-                  "ncountn counted quarter vss vss nmos_lvt l=20n nfin=1"]
+                  "ncountn counted quarter vss vss nmos_lvt l=20n nfin=1",
+                  "ccounted counted vss {0.15f*cap_scale*wire_scale}"]
     lines += [".control", "set wr_singlescale", f"tran {DIVIDER_STEP:.3e} {stop:.6e} 0 {DIVIDER_STEP:.3e} uic",
               "wrdata clk.txt v(clk)", "wrdata rst.txt v(rst)", "wrdata q.txt v(q)", ".endc", ".end"]
     return "\n".join(lines) + "\n"

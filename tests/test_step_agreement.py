@@ -1,5 +1,6 @@
 import pytest
 
+from menhir import dcosweep
 from menhir.dcosweep import step_agreement
 
 
@@ -36,3 +37,20 @@ def test_either_order_reports_the_worst_code():
 def test_garbled_input_fails(coarse, fine):
     with pytest.raises((ValueError, TypeError)):
         step_agreement(coarse, fine)
+
+
+
+def test_staircases_take_trap_while_its_noise_is_within_the_limit():
+    assert dcosweep.staircase_choice(5e-12, 16.5e-15) == ("trap", 5e-12)
+    assert dcosweep.staircase_choice(5e-12, dcosweep.NOISE_LIMIT) == ("trap", 5e-12)
+
+
+def test_noisy_trap_gives_the_reference_at_half_the_step():
+    assert dcosweep.staircase_choice(5e-12, 25.3e-15) == ("gear", 2.5e-12)
+    assert dcosweep.staircase_choice(4e-12, 90e-15) == ("gear", 2e-12)
+
+
+@pytest.mark.parametrize("noise", [float("nan"), float("inf"), -1e-15, "20e-15", None, True])
+def test_garbled_noise_fails(noise):
+    with pytest.raises(ValueError):
+        dcosweep.staircase_choice(5e-12, noise)
