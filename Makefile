@@ -7,7 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 RESULTS := build/results
 
-.PHONY: all build cosim ring loop mmd detector model results unit-test rtl-test rtl-synth test corners plots
+.PHONY: all build cosim ring loop mmd detector model results unit-test rtl-test rtl-synth test corners plots \
+	wire-study crossings
 
 all: results
 
@@ -39,6 +40,13 @@ results: ring loop
 # every bench at every corner, outside CI
 corners:
 	for corner in tt ss_hot ff_cold; do $(MAKE) ring mmd detector CORNER=$$corner || exit 1; done
+
+# studies outside CI, each writing its table under doc/
+wire-study: cosim
+	python3 benches/study.py wire
+
+crossings: cosim
+	python3 benches/study.py crossings
 
 unit-test: cosim
 	python3 -m pytest -q tests

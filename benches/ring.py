@@ -20,7 +20,11 @@ REACH = (3.0e9, 4.5e9)
 BANDS, FINES = 32, 64
 CHECK_BAND = 16
 LOW_CODE, HIGH_CODE = (0, 0), (BANDS - 1, FINES - 1)
-FIGURES = ("f_low_ghz", "f_high_ghz", "overlap_pct", "fine_ratio", "startup_low", "startup_high")
+FIGURES = ("f_low_ghz", "f_high_ghz", "overlap_pct", "fine_ratio", "startup_low", "startup_high",
+           "lsb_3g_mhz", "lsb_4g_mhz", "lsb_4g5_mhz", "supply_pct_10mv")
+# the fine LSB that sets the loop gain, as the mean fine step of the band chosen for each target
+LSB_FIGURES = {3.0e9: "lsb_3g_mhz", 4.0e9: "lsb_4g_mhz", 4.5e9: "lsb_4g5_mhz"}
+SUPPLY_TARGET = 4.0e9
 
 # the fine range spans about 1.4 coarse steps, used only to place the first dwell estimates
 FINE_SPAN = 1.4
@@ -191,7 +195,7 @@ def measure_ring(folder, corner, name, log):
     # 20 fs, and more periods make up for more noise
     fine = staircases(codes, estimates, folder, corner, check, log)
     runs += fine["runs"]
-    ratios = {}
+    ratios, lsbs = {}, {}
     for index, band in enumerate(bands):
         span = slice(index * len(order), (index + 1) * len(order))
         measured, times = fine["frequencies"][span], fine["times"][span]
@@ -217,7 +221,19 @@ def measure_ring(folder, corner, name, log):
             log(f"fine {code} against the band ends: {values[code] / table[(band, code)] - 1:+.4%}")
         ratios[band] = measure.fine_ratio(values)
         steps = measure.fine_steps(values)
-        log(f"fine steps {steps.min() / 1e6:.3f} to {steps.max() / 1e6:.3f} MHz, ratio {ratios[band]:.4f}")
+        lsbs[band] = float(np.mean(steps))
+        log(f"fine steps {steps.min() / 1e6:.3f} to {steps.max() / 1e6:.3f} MHz, mean {lsbs[band] / 1e6:.3f} MHz,"
+            f" ratio {ratios[band]:.4f}")
+
+    # supply sensitivity at the lock code's band (finding R9 of the plan's review)
+    code = (chosen[SUPPLY_TARGET], FINES // 2)
+    supply = dcosweep.supply_sensitivity(code, folder / "supply", corner, check)
+    runs += supply["runs"]
+    figures["supply_pct_10mv"] = supply["pct_per_10mv"]
+    log()
+    log(f"supply sensitivity at {code}: {supply['frequencies'][0] / 1e9:.5f} GHz at the corner's supply and"
+        f" {supply['frequencies'][1] / 1e9:.5f} GHz 10 mV below it, {supply['pct_per_10mv']:.3f}% per 10 mV"
+        " (two separate power-ups)")
 
     # figures
     low_band = [value for (band, _), value in table.items() if band == 0]
@@ -237,6 +253,8 @@ def measure_ring(folder, corner, name, log):
     log()
     log(f"smallest overlap between bands {band} and {band + 1}")
     figures["fine_ratio"] = max(ratios.values())
+    for target, name in LSB_FIGURES.items():
+        figures[name] = lsbs[chosen[target]] / 1e6
 
     # cost
     log()

@@ -163,8 +163,9 @@ Findings of the first loop's review
      - The check holds the frequency, fine range and tuning shape to a tenth of the rows' margins and the edge
        noise to 20 fs. The abort came from the d2s dummy stage, which drove nothing and switched in 2 ps; it now
        drives a copy of the spine's first repeater, as the output does.
-     - The ring bench logs its step check at each corner: band ends at 5 ps (trap), fine staircases at 2.5 ps
-       (gear).
+     - The ring bench logs its step check at each corner: band ends at 5 ps (trap), fine staircases at 5 ps
+       (trap) where the check's trap edge noise is within 20 fs (tt, ss_hot) and at 2.5 ps (gear) elsewhere
+       (ff_cold), with each code's own edge noise.
    * - V3
      - A band change was taken to settle over about 30 ns, so a count that starts at the change reads between
        two bands, and a hop drags the phase.
@@ -197,10 +198,13 @@ Findings of the first loop's review
    * - W2
      - The ring bench could not fit 12 CPU minutes at ff_cold.
      - serious
-     - Band ends at 5 ps, fine staircases at 2.5 ps in gear read from sixteen edge sets over 6 periods a code,
-       each edge from a cubic through four samples, which read 1 to 5 fs of edge noise where a straight line
-       read 30 fs (ring bench step checks at tt and ff_cold, 2026-12-22).
-     - The CPU table. The bench stays one bench, because all four of its rows name it.
+     - Band ends at 5 ps, fine staircases read from sixteen edge sets over 6 periods a code, each edge from a
+       cubic through four samples, which read 1 to 5 fs of edge noise at gear 2.5 ps where a straight line read
+       30 fs. The staircases run trap at 5 ps, at half the cost, where its edge noise is within 20 fs (tt and
+       ss_hot, 2 to 24 fs over the codes) and gear at 2.5 ps at ff_cold, where trap reached 90 fs (runs of
+       2026-12-22).
+     - The CPU table: about 13 CPU minutes at tt and ss_hot, but about 19 at ff_cold, over the 12 of the plan.
+       The bench stays one bench, because all four of its rows name it.
    * - W3
      - A count of the divider output is too coarse for the preset, the trim and the hop.
      - serious

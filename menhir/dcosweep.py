@@ -64,14 +64,17 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
-def deck(codes, switches, stop, step, corner=None, title="dco staircase", method="trap"):
-    """One transient of the dco and its spine_segment load, the code changed at each switch time."""
+def deck(codes, switches, stop, step, corner=None, title="dco staircase", method="trap", drop=0.0):
+    """One transient of the dco and its spine_segment load, the code changed at each switch time. drop lowers
+    the supply, and the code lines' high level with it, by that many volts below the corner's."""
     if method not in ("trap", "gear"):
         raise ValueError(f"integration method {method!r}")
-    vdd = spice.corner_values(corner)["vdd"]
+    if not (0 <= drop < 0.1):
+        raise ValueError(f"supply drop {drop} V is not from 0 to 0.1 V")
+    vdd = spice.corner_values(corner)["vdd"] - drop
     lines = [f"* {title}", spice.header(corner), spice.netlist(CELLS), spice.parents("dco"),
              f".options method={method}",
-             f"Vsupply vdd 0 PWL(0 0 {RAMP:g} {{vdd}})",
+             f"Vsupply vdd 0 PWL(0 0 {RAMP:g} {{vdd{f'-{drop:g}' if drop else ''}}})",
              "Vground vss 0 0"]
 
     levels = [bits(*code) for code in codes]
@@ -301,6 +304,29 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
                      "device_steps": devices * outcome["points"]})
     return {"frequencies": np.array(frequencies), "times": times, "runs": runs, "step": step, "method": method,
             "check": check, "devices": devices, "noises": np.array(noises) if pooled else None}
+
+
+def supply_sensitivity(code, folder, corner=None, check=None, drop=0.01, periods=16, minutes=15):
+    """Percent of frequency per 10 mV of supply at one code, from two separate power-ups, at the corner's supply
+    and drop below it, each read from the ring nodes' edges over periods after the lead, in which the bias's
+    fast start ends. Both runs share every time point, so the bias's slow relaxation after power-up, under
+    1 ppm a ns, cancels."""
+    folder = Path(folder)
+    step = check["step"]
+    stop = LEAD + (periods + 3) / (0.8 * check["f_step"])
+    found, runs = [], []
+    for lowered in (0.0, drop):
+        job = {"folder": str(folder / f"drop_{lowered * 1e3:g}mV"), "minutes": minutes,
+               "deck": deck([code], [], stop, step, corner, f"dco at {code}, supply {lowered * 1e3:g} mV low",
+                            drop=lowered)}
+        outcome = _simulate(job)
+        thresholds = ring_thresholds(outcome)
+        found.append(measure.pooled_frequencies(outcome["time"], outcome["ring"], thresholds, [(LEAD, stop)],
+                                                periods)[0])
+        runs.append({"name": f"supply {lowered * 1e3:g} mV low", "codes": 1, "cpu_s": outcome["cpu_s"],
+                     "points": outcome["points"], "device_steps": count_devices(job["deck"]) * outcome["points"]})
+    return {"frequencies": found, "pct_per_10mv": measure.supply_sensitivity_pct(found[0], found[1], drop),
+            "runs": runs}
 
 
 def power_up(codes, folder, corner=None, check=None, duration=8e-9, minutes=15):

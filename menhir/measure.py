@@ -174,6 +174,17 @@ def pooled_frequencies(time, waves, thresholds, windows, minimum=6):
     return np.array(result)
 
 
+def supply_sensitivity_pct(nominal_hz, lowered_hz, drop_v, per_v=0.01):
+    """Frequency change per per_v of supply as a percent of the nominal frequency, positive when the frequency
+    falls with the supply: nominal_hz at the nominal supply, lowered_hz at drop_v below it."""
+    for name, value in (("nominal frequency", nominal_hz), ("lowered frequency", lowered_hz), ("drop", drop_v),
+                        ("unit", per_v)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) \
+                or value <= 0:
+            raise ValueError(f"{name} {value!r} is not a finite positive number")
+    return (nominal_hz - lowered_hz) / nominal_hz * 100 * per_v / drop_v
+
+
 def periods_for_noise(noise, base_periods=6, base_noise=20e-15):
     """Periods a code that give edge noise the weight that base_periods give base_noise. A least-squares
     period over n periods carries noise falling as n to the power 1.5, so the count grows as the noise to the

@@ -494,3 +494,27 @@ def test_periods_for_noise(noise, periods):
 def test_periods_for_noise_refuses_garbled_noise(noise):
     with pytest.raises(ValueError):
         measure.periods_for_noise(noise)
+
+
+def test_supply_sensitivity_known_answer():
+    # 4.000 GHz at the nominal supply and 3.990 GHz 10 mV below it: 0.25% per 10 mV
+    assert measure.supply_sensitivity_pct(4.000e9, 3.990e9, 0.010) == pytest.approx(0.25, rel=1e-12)
+
+
+def test_supply_sensitivity_scales_to_10_mv():
+    # the same slope read over 20 mV, and in per-volt units
+    assert measure.supply_sensitivity_pct(4.000e9, 3.980e9, 0.020) == pytest.approx(0.25, rel=1e-12)
+    assert measure.supply_sensitivity_pct(4.000e9, 3.990e9, 0.010, per_v=1.0) == pytest.approx(25.0, rel=1e-12)
+
+
+def test_supply_sensitivity_sign_follows_the_frequency():
+    # swapped runs: a frequency that rises as the supply falls reads negative
+    assert measure.supply_sensitivity_pct(3.990e9, 4.000e9, 0.010) == pytest.approx(-0.250626566, rel=1e-8)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 3.99e9, 0.01), (4e9, -1.0, 0.01), (4e9, 3.99e9, 0.0),
+                                       (4e9, 3.99e9, -0.01), (float("nan"), 3.99e9, 0.01), (4e9, None, 0.01),
+                                       (4e9, "3.99e9", 0.01), (4e9, 3.99e9, 0.01, 0.0)])
+def test_supply_sensitivity_garbled_input_fails(arguments):
+    with pytest.raises(ValueError):
+        measure.supply_sensitivity_pct(*arguments)
