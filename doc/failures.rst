@@ -351,8 +351,14 @@ Sign-off over 30 minutes
    models stall, "Divider bench stalls at 2 ps at ff_cold"), the loop bench probes 6 bands for its preset, runs
    at 4 ps with trtol kept at 7 ("XSPICE lowers trtol"), except at ff_cold, where 4 and 3.2 ps stalled some
    minutes into the short run and it runs at 2.5 ps, and its short runs place the step 16 cycles after closure
-   in place of 28; and the ring bench measures 6 periods a code. The
-   The whole run that followed took 1,677 s on commit 37c1519, and the next, on commit f678e64 with the same figures, 1,869 s, every bench 5 to 20% slower: not yet fixed, the README's CPU table gives that last run.
+   in place of 28; and the ring bench measures 6 periods a code. The whole run that followed took 1,677 s on
+   commit 37c1519, and the next, on commit f678e64 with the same figures, 1,869 s, every bench 5 to 20% slower.
+   Then the divider bench ran at 2 ps at ff_cold too ("Divider bench stalls at 2 ps at ff_cold"), the fine
+   staircases at 5 ps at tt and ss_hot ("Fine staircases at gear 2.5 ps at every corner") and the short runs
+   took their step 12 cycles after closure: the whole run on commit f6f39bc took 1,698 s and 126.4 CPU minutes,
+   the faults 346 s against 500. The ring benches at tt and ss_hot now end by 800 s, but the tt loop bench,
+   which starts at 105 s, and the ff_cold loop bench, which starts at 360 s when the second model bench ends,
+   still set the specification check at 1,294 s, so the margin under 30 minutes is under 2 minutes.
 
 Edge noise that was the reader's
    The step check read 30 fs of edge noise at gear 2.5 ps at every corner, so the fine staircases measured 8

@@ -21,24 +21,24 @@ The divider and its retime flop are clocked by the returned clock, and the refer
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run`, on commit f678e64 in a fresh clone with an empty HOME on 8 cores, on 2026-12-22 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF OPEN after 1,869 s; the run before it, on commit 37c1519 with the same benches before a refactor of their retries, gave the same figures in 1,677 s. That clone lay outside the workspace, so signoff's comparison of the locked files had nothing to compare there and read N/A; CI compares them. "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. The spine is not built yet: the loop's power leaves it out, and the duty rows and the logic's flow rows are pending.
+Every figure below comes from the last whole run of `.ci/run`, on commit f6f39bc in a fresh clone with an empty HOME on 8 cores, on 2026-12-22 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF OPEN after 1,698 s. That clone lay outside the workspace, so signoff's comparison of the locked files had nothing to compare there and read N/A; CI compares them. "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. The spine is not built yet: the loop's power leaves it out, and the duty rows and the logic's flow rows are pending.
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
 | range_low, lowest frequency (GHz) | at most 3.0 | 2.587 | 2.589 | 2.440 | ring bench, schematic |
 | range_high, highest frequency (GHz) | at least 4.5 | 7.174 | 7.004 | 7.193 | ring bench, schematic |
 | band_overlap (%) | at least 20 | 45.5 | 36.9 | 52.9 | ring bench, schematic |
-| fine_step_ratio | at most 1.5 (stretch 1.25) | 1.137 | 1.114 | 1.174 | ring bench, schematic |
+| fine_step_ratio | at most 1.5 (stretch 1.25) | 1.140 | 1.116 | 1.174 | ring bench, schematic |
 | divider_ratios, miscounted periods | 0 | 0 | 0 | 0 | divider bench, schematic |
 | lock_time (µs) | at most 3.0 | 1.684 | 1.788 | 1.848 | model bench, model |
 | tracking_bandwidth, farthest from 5 MHz at ratios 12, 16, 18 (MHz) | 2.5 to 10 (at most 25) | 6.76 | 8.72 | 3.46 | model bench, model estimate |
 | gear_ratio | at least 2 | 9.16 | 7.10 | 11.45 | model bench, model estimate |
 | random_jitter, 10 kHz to 100 MHz (ps rms) | at most 5.0 (stretch 3.5) | 1.276 | | | model bench, estimate from `.noise` and simulated sensitivities |
 | lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | loop bench: at tt the whole transistor loop, schematic; at ss_hot and ff_cold the two-run form, the model's settling run and a short transistor run |
-| period_deviation, peak to peak (ps) | at most 15 | 1.71 | 2.18 | 2.11 | loop bench, schematic |
+| period_deviation, peak to peak (ps) | at most 15 | 1.71 | 2.09 | 2.04 | loop bench, schematic |
 | static_phase_error (ps) | ±25 | 6.86 | 1.80 | 1.00 | loop bench, schematic, with the detector's offset over four mismatch seeds at 10 mV sigma |
 | power, without the spine (mW) | at most 14 | 4.115 | | | loop bench, schematic |
-| model_agreement (%) | at most 20 | 6.11 | 5.18 | 1.55 | loop bench, model against schematic |
+| model_agreement (%) | at most 20 | 6.11 | 0.38 | 0.11 | loop bench, model against schematic |
 | duty_low, duty_high (%) | 47 to 53 | pending | | | the spine and its bench are not built |
 | logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | | | logic bench (Icarus, zero delay, every corner's fit) |
 | logic_slack, logic_route | at least 0 ns, 0 | pending | | | the flow script is not built |
@@ -108,21 +108,21 @@ CPU minutes of the last whole run, named above, each from the log of its bench: 
 
 | bench | tt | ss_hot | ff_cold | note |
 |---|---|---|---|---|
-| ring | 18.5 | 18.7 | 19.3 | band ends at 5 ps, fine staircases at 2.5 ps, 6 periods a code |
-| divider (`mmd`) | 1.7 | 1.8 | 2.9 | 2 ps; 1 ps at ff_cold, where 2 ps stalls |
-| model | 5.7 | 5.4 | 6.4 | block fits, noise runs, 25 model lock runs |
-| loop | 19.1 | 11.7 | 16.4 | tt: whole lock run at 4 ps; ss_hot at 4 ps and ff_cold at 2.5 ps: short run and model runs |
+| ring | 12.5 | 12.4 | 19.1 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold, 6 periods a code |
+| divider (`mmd`) | 1.7 | 1.7 | 1.7 | 2 ps at every corner |
+| model | 6.3 | 6.0 | 6.8 | block fits, noise runs, 25 model lock runs |
+| loop | 19.6 | 10.9 | 15.6 | tt: whole lock run at 4 ps; ss_hot at 4 ps and ff_cold at 2.5 ps: short run of 42 cycles and model runs |
 | logic | 1.4 | | | no corners |
 
 | fault | CPU minutes | note |
 |---|---|---|
-| mmd_ratio_bits_swapped | 8.1 | divider bench at three corners (1.9, 2.2, 4.0) |
+| mmd_ratio_bits_swapped | 5.7 | divider bench at three corners (1.8, 1.9, 2.0) |
 | fine_bank_lines_swapped | 2.2 | model bench at three corners, which stops after the fit finds no lock code |
-| count_window_no_settle | 1.3 | logic bench |
-| hop_without_integral_shift | 1.2 | logic bench |
+| count_window_no_settle | 1.5 | logic bench |
+| hop_without_integral_shift | 1.4 | logic bench |
 | filter_proportional_sign | not logged | `make rtl-test`, whose log gives no CPU figure; alone it took 46 s of wall time on one core (2026-12-22) |
 
-The benches and faults above took 142.0 CPU minutes; the build, the unit tests and the logic tests before the sign-off add under 2 minutes. Wall time: 1,869 s for the whole `.ci/run` (31.2 minutes), of which the specification check took 1,307 s and the faults 500 s (signoff's report). That is over the 30-minute limit: every bench ran 5 to 20% slower than in the run of 37c1519 (1,677 s, spec 1,227 s, faults 390 s, 130.7 CPU minutes), on the same figures, so the margin of that run did not hold. The tt loop bench and the ff_cold ring bench set the specification check, and the divider fault, which runs its three corners one after another on one core, sets the faults.
+The benches and faults above took 126.4 CPU minutes; the build, the unit tests and the logic tests before the sign-off add under 2 minutes. Wall time: 1,698 s for the whole `.ci/run` (28.3 minutes), of which the specification check took 1,294 s and the faults 346 s (signoff's report). The tt loop bench, which starts when the second divider bench ends (105 s), and the ff_cold loop bench, which starts when the second model bench ends (360 s), set the specification check; the divider fault, which runs its three corners one after another on one core, sets the faults. Commit a7b3030 adds to the ring bench two power-ups for the supply sensitivity, about 0.7 CPU minutes a corner, which this run did not hold.
 
 ## Use
 
