@@ -8,6 +8,7 @@
 The tables are generated files: they say so, and name the commit and date of the run that made them. A bench
 run that printed no figure is listed as such and makes the study exit with 1 once its table is written."""
 import argparse
+import concurrent.futures
 import datetime
 import os
 import re
@@ -120,13 +121,20 @@ def wire(cores):
 def crossings(cores):
     rows = {name: row for name, row in study.limits(LIMITS).items() if row["bench"] in CROSSING_BENCHES}
     found, sections, commands = {}, [], []
-    for title, (corner, changes) in CROSSINGS.items():
+
+    # the crossings run side by side, sharing the cores
+    def one(item):
+        title, (corner, changes) = item
         out = Path("build/crossings") / re.sub(r"[^\w]+", "_", title).strip("_")
         verdicts, command = simulate(CROSSING_BENCHES, out, [corner], {name: str(value) for name, value in changes.items()},
-                                     cores)
-        commands.append(command)
-        found |= study.figures(ROOT / out)
-        sections.append((title, corner, changes, verdicts))
+                                     max(1, cores // len(CROSSINGS)))
+        return title, corner, changes, verdicts, command, out
+
+    with concurrent.futures.ThreadPoolExecutor(len(CROSSINGS)) as pool:
+        for title, corner, changes, verdicts, command, out in pool.map(one, CROSSINGS.items()):
+            commands.append(command)
+            found |= study.figures(ROOT / out)
+            sections.append((title, corner, changes, verdicts))
     columns = {title: (lambda where, corner=corner, changes=changes:
                        (corner, tuple(sorted((name, float(value)) for name, value in changes.items())))
                        if where == corner else None)
