@@ -76,7 +76,9 @@ AFTER_STEP = 12
 # the short run at ss_hot and ff_cold places its step sooner: there the realignment's own error slewed out
 # within 5 cycles of closure (runs of 2026-12-22), and the bench stops if a slew has not ended by the step
 SHORT_STEP_AFTER_CLOSURE = 12
-SHORT_CYCLES = CLOSURE_CYCLE + SHORT_STEP_AFTER_CLOSURE + AFTER_STEP
+# a closing slew that outlasts the step moves the step once, to this many cycles after the slew's end, in a
+# second run: a realignment a dco period off (-205 ps at ff_cold with doubled wire loads) slews for 19 cycles
+SLEW_MARGIN = 4
 # the bands that hold 4.0 GHz are 17 and 18 at the three corners, and the model's law needs each neighbour
 PRESET_BANDS = tuple(range(15, 21))
 
@@ -326,15 +328,21 @@ def transistor_run(make_deck, folder, minutes, base_step):
                                      "stopped with a time step too small, so it is run again")
 
 
-def short_run(preset, vdd, folder, corner=None):
+def short_run(preset, vdd, folder, corner=None, after_closure=SHORT_STEP_AFTER_CLOSURE, name="short"):
     """Ten-odd reference cycles on transistors after closure, with the reference step after the closing slew."""
-    step_cycle = CLOSURE_CYCLE + SHORT_STEP_AFTER_CLOSURE
-    edges = reference_edges(SHORT_CYCLES, STEP_PS * 1e-12, step_cycle)
+    step_cycle = CLOSURE_CYCLE + after_closure
+    edges = reference_edges(step_cycle + AFTER_STEP, STEP_PS * 1e-12, step_cycle)
     stop = edges[-1] + 0.5 / REFERENCE_HZ
     run, text, step = transistor_run(lambda step, guard: deck(preset, edges, vdd, step, stop, corner, guard),
-                                     folder / "short", 20, preset["step"])
-    waves = spice.read_raw(folder / "short" / "loop.raw")
+                                     folder / name, 20, preset["step"])
+    waves = spice.read_raw(folder / name / "loop.raw")
     return waves, edges, step_cycle, run, dcosweep.count_devices(text), step
+
+
+def slew_cycles(errors):
+    """Cycles from closure to the first change of sign of the phase error, or None where it never changes."""
+    turned = numpy.flatnonzero(numpy.sign(errors) != numpy.sign(errors[0]))
+    return int(turned[0]) if turned.size else None
 
 
 def closed_cycles(waves, edges, vdd):
@@ -398,7 +406,7 @@ def main():
     else:
         waves, edges, step_cycle, run, devices, step = short_run(preset, vdd, folder, corner)
         log(folder, f"short run: {devices} BSIM-CMG devices, a {STEP_PS:g} ps reference step at cycle {step_cycle}, "
-                    f"{SHORT_CYCLES} reference cycles at a {step * 1e12:g} ps step")
+                    f"{len(edges) - 1} reference cycles at a {step * 1e12:g} ps step")
     log(folder, f"transistor run: {run['cpu_s']:.0f} CPU s, {run['points']} time points, "
                 f"{run['points'] * devices:.3g} device-steps")
 
@@ -407,8 +415,23 @@ def main():
         raise BenchError(f"the loop closed in cycle {closure}, too late for the step in cycle {step_cycle}")
     last = min(len(edges) - 1, int(numpy.searchsorted(edges, waves["time"][-1])) - 2)
     errors = phase_by_cycle(waves, edges, vdd, closure, last)
-    turned = numpy.flatnonzero(numpy.sign(errors) != numpy.sign(errors[0]))
-    if turned.size == 0 or turned[0] >= step_cycle - closure:
+    slew = slew_cycles(errors)
+    if not whole and (slew is None or slew >= step_cycle - closure):
+        # the run before the step is the same in a second run, so its slew ends where this one's did
+        if slew is None:
+            raise BenchError(f"the closing slew from {errors[0]:.1f} ps had not ended by cycle {last}")
+        after_closure = closure - CLOSURE_CYCLE + slew + SLEW_MARGIN
+        log(folder, f"the closing slew from {errors[0]:.1f} ps ended {slew} cycles after closure, after the step,"
+                    f" so a second short run takes the step {after_closure} cycles after closure")
+        cpu = run["cpu_s"]
+        waves, edges, step_cycle, run, devices, step = short_run(preset, vdd, folder, corner, after_closure, "late")
+        run["cpu_s"] += cpu
+        log(folder, f"second short run: {len(edges) - 1} reference cycles, {run['cpu_s'] - cpu:.0f} CPU s")
+        release, closure = closed_cycles(waves, edges, vdd)
+        last = min(len(edges) - 1, int(numpy.searchsorted(edges, waves["time"][-1])) - 2)
+        errors = phase_by_cycle(waves, edges, vdd, closure, last)
+        slew = slew_cycles(errors)
+    if slew is None or slew >= step_cycle - closure:
         raise BenchError(f"the closing slew from {errors[0]:.1f} ps had not ended by the step in cycle {step_cycle}")
     slope, runs = loopmeasure.mean_step_slope(errors, step_cycle - closure, AFTER_STEP)
     log(folder, f"divider released before cycle {release}, loop closed in cycle {closure}, spine end against the "
@@ -423,8 +446,8 @@ def main():
     codes = fine_codes(waves, vdd)
     centre = numpy.array(edges) + 0.5 / REFERENCE_HZ
     code_at = codes[numpy.searchsorted(waves["time"], centre[centre < waves["time"][-1]])]
-    first = closure + int(turned[0])
-    response, late, early = loopmeasure.code_response(errors[turned[0]:], code_at[first:closure + errors.size])
+    first = closure + slew
+    response, late, early = loopmeasure.code_response(errors[slew:], code_at[first:closure + errors.size])
     right_sign = response > 0
     log(folder, f"fine code in the cycle after a late spine end {response:+.2f} LSB from that after an early one, "
                 f"over {late} late and {early} early cycles from cycle {first}: {'the right' if right_sign else 'the wrong'}"

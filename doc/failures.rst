@@ -390,3 +390,26 @@ Model agreement read from one run
    carries the limit cycle's phase at the step, which the model, started alike, matches only within a few ps.
    Fix: both slopes are the mean over every run of constant sign within 12 cycles of the step, each from its
    largest error to its change of sign (``loopmeasure.mean_step_slope``).
+
+Doubled wire loads and crossings
+--------------------------------
+
+Model's counting tap on its feedback edge
+   With every wire load doubled the model bench stopped at all three corners on its own check that the
+   counting tap gives floor(ratio/4) edges a divided period, reading 2 and 4 in turn at ratio 12. Cause: in the
+   behavioural oscillator the tap and the feedback edge both rise at the end of a count where the retime takes
+   no whole dco period, and the solver placed the tap edge up to 90 ps to either side of the feedback edge, so
+   a count taken from the feedback edge moved a tap edge from one period to the next; with single wire loads
+   the same runs happened to keep one side. Fix: ``loopmeasure.tap_counts`` opens each period's window one dco
+   period before the feedback edge, which reads 3 in all 123 periods of that run (2026-12-23).
+
+Realignment a dco period off with doubled wire loads
+   The ff_cold short run with doubled wire loads closed with the spine end 205 ps early, about a dco period
+   less 45 ps, where single loads closed within 6 ps, and its closing slew at about 11 ps a cycle outlasted the
+   step 12 cycles after closure, so the bench stopped. Fix: a slew that outlasts the step moves the step to 4
+   cycles after the slew's end in a second short run, which repeats the first up to the step.
+
+Model bench anchored near 4 GHz
+   At ff transistors with the resistors and capacitors 15% high the model bench stopped on its first
+   staircase, which holds band 17 for dwells sized for anything above 3.6 GHz: band 17 ran below that and gave
+   16 of the 17 edges needed. Not fixed: the crossing is listed in the pending list.

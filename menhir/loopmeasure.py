@@ -211,6 +211,23 @@ def division_counts(clock, out, threshold):
     return edges, inside
 
 
+def tap_counts(tap, out, threshold):
+    """Rising edges of a counting tap in each output period, from the first output rise. Each period's window
+    opens a quarter of the tap's median edge spacing (one dco period for a tap at a quarter of the dco
+    frequency) before its output rise. In the behavioural model both edges mark the end of a count, and the
+    solver places the tap edge up to a time step (90 ps seen) to either side of the output edge, so the window
+    keeps it in the period that it starts; the previous period's last tap edge is at least four dco periods
+    away. Each signal is a (time, voltage) pair."""
+    taps = rising_edges(*_signal(tap, "tap"), threshold)
+    rises = rising_edges(*_signal(out, "out"), threshold)
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} output rising edges")
+    if taps.size < 2:
+        raise ValueError(f"{taps.size} tap rising edges")
+    guard = float(np.median(np.diff(taps))) / 4
+    return np.diff(np.searchsorted(taps, rises - guard))
+
+
 def realign(clock, reset, retimed, threshold, ratio, clock_hz):
     """First retimed rising edge after the reset's release, against the last clock rising edge before the
     release plus ratio clock periods. Returns that error and the release's delay on the clock edge.

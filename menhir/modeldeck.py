@@ -266,8 +266,8 @@ def figures(vectors, vdd, shift, step_cycle=None):
         raise ValueError(f"slope start {start} outside the closed loop's cycles {closure} to {len(error) - 1}")
     result["slope_ps_per_cycle"] = loopmeasure.correction_slope(error, start)
     closed_time = time >= decisions[closure]
-    counts, _ = loopmeasure.division_counts((time[closed_time], vectors["v(quarter)"][closed_time]),
-                                            (time[closed_time], vectors["v(fb)"][closed_time]), vdd / 2)
+    counts = loopmeasure.tap_counts((time[closed_time], vectors["v(quarter)"][closed_time]),
+                                    (time[closed_time], vectors["v(fb)"][closed_time]), vdd / 2)
     result["quarter_counts"] = (int(counts.min()), int(counts.max()))
     return result
 

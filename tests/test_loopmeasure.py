@@ -641,3 +641,48 @@ def test_mean_step_slope_refuses_garbled_input(broken):
         error = np.concatenate([[1.0] * 4, -np.linspace(20, 2, 10)])
     with pytest.raises(ValueError):
         loopmeasure.mean_step_slope(error, step, cycles)
+
+
+# counting tap
+
+def tap_and_out(shift, periods=4, ratio=12, dco=250e-12, jitter=0.0):
+    """A tap rising every 4 dco periods from each count's end, moved by +jitter and -jitter in turn, and an output
+    rising shift after each count's end."""
+    divided = ratio * dco
+    ends = 1e-9 + divided * np.arange(periods + 1)
+    taps = np.concatenate([end + jitter * (-1) ** index + 4 * dco * np.arange(ratio // 4)
+                           for index, end in enumerate(ends)])
+    time = grid(ends[-1] + divided)
+    return (time, clock(time, taps, 2 * dco)), (time, clock(time, ends + shift, divided / 2))
+
+
+@pytest.mark.parametrize("shift", [-3e-12, 0.0, 3e-12, 12.7e-12])
+def test_tap_counts_hold_when_the_tap_edge_sits_on_the_output_edge(shift):
+    tap, out = tap_and_out(shift)
+    assert loopmeasure.tap_counts(tap, out, HALF).tolist() == [3, 3, 3, 3]
+
+
+@pytest.mark.parametrize("jitter", [1e-12, 90e-12, -90e-12])
+def test_tap_counts_hold_when_the_tap_edge_swaps_sides_of_the_output_edge(jitter):
+    # the output-edge count of the divider bench reads 4 and 2 in turn here
+    tap, out = tap_and_out(0.0, jitter=jitter)
+    assert sorted(loopmeasure.division_counts(tap, out, HALF)[0].tolist()) == [2, 2, 4, 4]
+    assert loopmeasure.tap_counts(tap, out, HALF).tolist() == [3, 3, 3, 3]
+
+
+def test_tap_counts_see_a_missing_tap_edge():
+    tap, out = tap_and_out(0.0)
+    time, voltage = tap
+    voltage = voltage.copy()
+    voltage[(time > 1e-9 + 3e-9 + 0.9e-9) & (time < 1e-9 + 3e-9 + 1.6e-9)] = 0.0
+    assert loopmeasure.tap_counts((time, voltage), out, HALF).tolist() == [3, 2, 3, 3]
+
+
+def test_tap_counts_of_garbled_input_fail():
+    tap, out = tap_and_out(0.0)
+    with pytest.raises(ValueError):
+        loopmeasure.tap_counts(tap, (out[0], np.zeros(out[0].size)), HALF)
+    with pytest.raises(ValueError):
+        loopmeasure.tap_counts((tap[0], np.zeros(tap[0].size)), out, HALF)
+    with pytest.raises(ValueError):
+        loopmeasure.tap_counts(None, out, HALF)
