@@ -228,3 +228,66 @@ Findings of the first loop's review
      - The divider fault aims at the divider bench, the model-row fault at the model bench, and the logic faults
        at ``make rtl-test`` and the logic bench.
      - The CPU table has a line for each fault.
+
+Findings of the wire-load study and the crossings
+-------------------------------------------------
+
+These come from the tables of ``make wire-study`` (``doc/wire_study.md``), ``make crossings``
+(``doc/crossings.md``) and ``benches/technique.py`` (``doc/technique.md``), each of which names its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - The highest band reaches 7.0 to 7.19 GHz on the schematic, so 4.5 GHz stays covered only while an
+       extracted ring keeps 0.63 to 0.64 of its schematic speed, about half of the 0.45 to 0.8 expected.
+     - serious
+     - Not made. The layout must keep the ring's own node capacitance within that factor, or the coarse bank
+       must reach higher.
+     - The wire-load table's section on the extracted ring.
+   * - X2
+     - With doubled wire loads the model bench stopped at every corner on its count of the counting tap, whose
+       behavioural edge shares the end of a count with the feedback edge.
+     - moderate
+     - ``loopmeasure.tap_counts`` counts from a window one dco period before each feedback edge.
+     - Its unit tests, and the model bench at tt and ss_hot with doubled wire loads in the wire-load table.
+   * - X3
+     - With doubled wire loads at ff_cold the realignment landed a dco period off (205 ps), and the short run's
+       step came before the end of the slew.
+     - moderate
+     - A slew that outlasts the step moves the step to 4 cycles after the slew in a second short run, which
+       corrected the step with the right sign but overran signoff's 30 minutes for a bench; listed in
+       ``signoff/pending``.
+     - The loop bench's log at ff_cold with doubled wire loads; the wire-load table has no figure there.
+   * - X4
+     - The ring-noise runs of the model bench did not converge at two of their bias points at ff_cold with
+       doubled wire loads and at ss, 0.665 V, -40 C, so the bench gave no figure there.
+     - moderate
+     - Not made; listed in ``signoff/pending``.
+     - The two tables' lists of runs without figures.
+   * - X5
+     - At ff with the resistors and capacitors 15% high the model bench's first staircase, sized for bands above
+       3.6 GHz, found too few edges.
+     - moderate
+     - Not made; listed in ``signoff/pending``.
+     - The crossings table's list of runs without figures.
+   * - X6
+     - At ss, 0.665 V, 125 C with the resistors and capacitors 15% low the tracking bandwidth is 10.22 MHz,
+       over the 10 MHz of ``tracking_bandwidth_near``, and the ring's supply sensitivity 0.83% per 10 mV, over
+       the plan's 0.5%.
+     - serious
+     - Not made; listed in ``signoff/pending`` with both figures.
+     - The crossings table.
+   * - X7
+     - The technique's advantage is over NMOS varactors alone: at the same fine range a bank of PMOS varactors
+       alone is within 0.001 to 0.021 of the pairs' worst fine-step ratio at tt and ss_hot, where NMOS alone
+       is 0.17 to 0.18 worse.
+     - minor
+     - None needed for the rows.
+     - The technique table; its ff_cold run stopped on a band-end stall and has no rows.

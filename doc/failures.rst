@@ -407,9 +407,19 @@ Realignment a dco period off with doubled wire loads
    The ff_cold short run with doubled wire loads closed with the spine end 205 ps early, about a dco period
    less 45 ps, where single loads closed within 6 ps, and its closing slew at about 11 ps a cycle outlasted the
    step 12 cycles after closure, so the bench stopped. Fix: a slew that outlasts the step moves the step to 4
-   cycles after the slew's end in a second short run, which repeats the first up to the step.
+   cycles after the slew's end in a second short run, which repeats the first up to the step. There the slew
+   ended 20 cycles after closure, and the second run took the step in cycle 42 and corrected it at 11.55 ps a
+   cycle with the right sign and 36 feedback edges in 36 cycles, but its two runs (726 and 948 CPU s) with the
+   preset and offset runs overran signoff's 30 minutes for a bench on a loaded machine (2026-12-23), so that
+   point still has no figure and stays in the pending list.
 
 Model bench anchored near 4 GHz
    At ff transistors with the resistors and capacitors 15% high the model bench stopped on its first
    staircase, which holds band 17 for dwells sized for anything above 3.6 GHz: band 17 ran below that and gave
    16 of the 17 edges needed. Not fixed: the crossing is listed in the pending list.
+
+Ring-noise bias points without an operating point
+   At ff_cold with doubled wire loads, and at ss, 0.665 V, -40 C, the model bench's ring-noise deck, which
+   holds the ring at bias points over a cycle for ``.noise``, found no operating point at two of its points
+   ("Transient op failed"), so their noise plots were missing and the bench stopped. Not fixed: both cases are
+   in the pending list, and the two tables list those runs as giving no figure.

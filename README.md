@@ -124,6 +124,18 @@ CPU minutes of the last whole run, named above, each from the log of its bench: 
 
 The benches and faults above took 126.4 CPU minutes; the build, the unit tests and the logic tests before the sign-off add under 2 minutes. Wall time: 1,698 s for the whole `.ci/run` (28.3 minutes), of which the specification check took 1,294 s and the faults 346 s (signoff's report). The tt loop bench, which starts when the second divider bench ends (105 s), and the ff_cold loop bench, which starts when the second model bench ends (360 s), set the specification check; the divider fault, which runs its three corners one after another on one core, sets the faults. Commit a7b3030 adds to the ring bench two power-ups for the supply sensitivity, about 0.7 CPU minutes a corner, which this run did not hold.
 
+## Studies
+
+Three studies run outside CI, each writing a generated table that names the runs behind it.
+
+| command | table | content |
+|---|---|---|
+| `make wire-study` | `doc/wire_study.md` | every bench at `wire_scale` 1 and 2 at the three corners, each row's margin, and the coverage left for an extracted ring |
+| `make crossings` | `doc/crossings.md` | the ring, divider and model benches at ss, 0.665 V, −40 °C; ff, 0.665 V, 125 °C; and the passives at the far end of their spread against each transistor corner |
+| `python3 benches/technique.py` | `doc/technique.md` | the fine-step ratio of the complementary varactor pairs against banks of NMOS or PMOS varactors alone, sized to the same fine range |
+
+Doubling every wire load moves the ring's figures by under 0.2% and its fine LSB by 0.1 to 0.2% (schematic, runs named in the table), because the banks' device capacitance dwarfs 0.15 fF a net. The loop locks at tt and ss_hot. At ff_cold the realignment landed a DCO period off (205 ps), and a second short run that took its step after the longer slew corrected it with the right sign but overran signoff's 30 minutes for a bench, so that point has no figure. The coverage is what a layout can lose: the highest band reaches 7.0 to 7.19 GHz, so 4.5 GHz stays covered only while an extracted ring keeps at least 0.63 to 0.64 of its schematic speed, about half of the 0.45 to 0.8 expected. At the crossings every row held except `tracking_bandwidth_near` at ss, 0.665 V, 125 °C with the resistors and capacitors 15% low, 10.22 MHz against 10, where the ring's supply sensitivity also reached 0.83% per 10 mV against the plan's 0.5% (model estimate and schematic). Against banks of one varactor type with the same fine range, the complementary pairs' worst fine-step ratio is 1.139 against 1.315 for NMOS alone and 1.140 for PMOS alone at tt, and 1.124 against 1.297 and 1.145 at ss_hot (schematic). What the studies could not measure is listed in each table and in `signoff/pending`.
+
 ## Use
 
 The tools are those of the machine image: ngspice 45 with OpenVAF and XSPICE `d_cosim`, Verilator, Icarus Verilog, Yosys with `read_slang`, the ASAP7 PDK under `$PDK_ROOT`, and `signoff`. Python packages are pinned in `requirements.txt`.
@@ -134,5 +146,6 @@ The tools are those of the machine image: ngspice 45 with OpenVAF and XSPICE `d_
 | `make test` | unit tests, logic tests, and `signoff run` on each configuration in `signoff/` |
 | `make ring CORNER=ss_hot` | one bench at one corner (also `mmd`, `detector`, `loop`, `model`) |
 | `make corners` | ring, divider and detector benches at all three corners, outside CI |
+| `make wire-study`, `make crossings` | the studies above, outside CI |
 
 CI (`.ci/run`) installs what it uses, builds the logic from source, and runs `make test`.
