@@ -280,7 +280,7 @@ These come from the tables of ``make wire-study`` (``doc/wire_study.md``), ``mak
    * - X6
      - At ss, 0.665 V, 125 C with the resistors and capacitors 15% low the tracking bandwidth is 10.22 MHz,
        over the 10 MHz of ``tracking_bandwidth_near``, and the ring's supply sensitivity 0.83% per 10 mV, over
-       the plan's 0.5%.
+       the plan's 0.5%, which it also just exceeds at ff, 0.735 V, -40 C with them 15% high (0.51%).
      - serious
      - Not made; listed in ``signoff/pending`` with both figures.
      - The crossings table.

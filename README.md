@@ -134,7 +134,7 @@ Three studies run outside CI, each writing a generated table that names the runs
 | `make crossings` | `doc/crossings.md` | the ring, divider and model benches at ss, 0.665 V, −40 °C; ff, 0.665 V, 125 °C; and the passives at the far end of their spread against each transistor corner |
 | `python3 benches/technique.py` | `doc/technique.md` | the fine-step ratio of the complementary varactor pairs against banks of NMOS or PMOS varactors alone, sized to the same fine range |
 
-Doubling every wire load moves the ring's figures by under 0.2% and its fine LSB by 0.1 to 0.2% (schematic, runs named in the table), because the banks' device capacitance dwarfs 0.15 fF a net. The loop locks at tt and ss_hot. At ff_cold the realignment landed a DCO period off (205 ps), and a second short run that took its step after the longer slew corrected it with the right sign but overran signoff's 30 minutes for a bench, so that point has no figure. The coverage is what a layout can lose: the highest band reaches 7.0 to 7.19 GHz, so 4.5 GHz stays covered only while an extracted ring keeps at least 0.63 to 0.64 of its schematic speed, about half of the 0.45 to 0.8 expected. At the crossings every row held except `tracking_bandwidth_near` at ss, 0.665 V, 125 °C with the resistors and capacitors 15% low, 10.22 MHz against 10, where the ring's supply sensitivity also reached 0.83% per 10 mV against the plan's 0.5% (model estimate and schematic). Against banks of one varactor type with the same fine range, the complementary pairs' worst fine-step ratio is 1.139 against 1.315 for NMOS alone and 1.140 for PMOS alone at tt, and 1.124 against 1.297 and 1.145 at ss_hot (schematic). What the studies could not measure is listed in each table and in `signoff/pending`.
+Doubling every wire load moves the ring's figures by under 0.2% and its fine LSB by 0.1 to 0.2% (schematic, runs named in the table), because the banks' device capacitance dwarfs 0.15 fF a net. The loop locks at tt and ss_hot. At ff_cold the realignment landed a DCO period off (205 ps), and a second short run that took its step after the longer slew corrected it with the right sign but overran signoff's 30 minutes for a bench, so that point has no figure. The coverage is what a layout can lose: the highest band reaches 7.0 to 7.19 GHz, so 4.5 GHz stays covered only while an extracted ring keeps at least 0.63 to 0.64 of its schematic speed, about half of the 0.45 to 0.8 expected. At the crossings every measured row held except `tracking_bandwidth_near` at ss, 0.665 V, 125 °C with the resistors and capacitors 15% low, 10.22 MHz against 10, where the ring's supply sensitivity also reached 0.83% per 10 mV against the plan's 0.5%; it is 0.51% at ff, 0.735 V, −40 °C with them 15% high, and 0.10 to 0.27% at the three corners (model estimate and schematic). The model bench gave no figure at ss, 0.665 V, −40 °C or at ff with the passives 15% high. Against banks of one varactor type with the same fine range, the complementary pairs' worst fine-step ratio is 1.139 against 1.315 for NMOS alone and 1.140 for PMOS alone at tt, and 1.124 against 1.297 and 1.145 at ss_hot (schematic). What the studies could not measure is listed in each table and in `signoff/pending`.
 
 ## Use
 
