@@ -120,6 +120,21 @@ def staircases(codes, estimates, folder, corner, check, log):
     return fine
 
 
+def band_staircase(fine, index, length):
+    """One band's codes from the staircases, its fine 0 read again halfway and at the end: the drift line of
+    those three readings is taken out of every code. Returns the codes' frequencies, the drift in Hz a second,
+    and the first reading's departure from the line."""
+    span = slice(index * length, (index + 1) * length)
+    measured, times = fine["frequencies"][span], fine["times"][span]
+    if len({run for run, _ in times}) != 1:
+        raise ValueError(f"staircase {index} was split between runs, so its drift cannot be read")
+    times = np.array([when for _, when in times])
+    repeats = [0, FINES // 2, length - 1]
+    slope, departure = measure.linear_drift(times[repeats], measured[repeats])
+    kept = [position for position in range(length) if position not in repeats[1:]]
+    return measured[kept] - slope * (times[kept] - times[0]), slope, departure
+
+
 def measure_ring(folder, corner, name, log):
     started = time.time()
     values = spice.corner_values(corner)
@@ -197,22 +212,14 @@ def measure_ring(folder, corner, name, log):
     runs += fine["runs"]
     ratios, lsbs = {}, {}
     for index, band in enumerate(bands):
-        span = slice(index * len(order), (index + 1) * len(order))
-        measured, times = fine["frequencies"][span], fine["times"][span]
-        if len({run for run, _ in times}) != 1:
-            raise ValueError(f"band {band}'s staircase was split between runs, so its drift cannot be read")
-        times = np.array([when for _, when in times])
-        repeats = [0, FINES // 2, len(order) - 1]
-        slope, departure = measure.linear_drift(times[repeats], measured[repeats])
-        kept = [position for position in range(len(order)) if position not in repeats[1:]]
-        values = measured[kept] - slope * (times[kept] - times[0])
+        values, slope, departure = band_staircase(fine, index, len(order))
         log()
         log(f"band {band}")
         log("fine  GHz        step MHz")
         for code, value in enumerate(values):
             step = f"{(value - values[code - 1]) / 1e6:9.3f}" if code else ""
             log(f"{code:4d}  {value / 1e9:.6f}  {step}")
-        log(f"fine 0 read again halfway and at the end: drift {slope / measured[0] * 1e-9 * 1e6:+.3f} ppm a ns, taken"
+        log(f"fine 0 read again halfway and at the end: drift {slope / values[0] * 1e-9 * 1e6:+.3f} ppm a ns, taken"
             f" out of every code; the first reading departs {departure:+.4%} from that line")
         if abs(departure) > AGREEMENT:
             raise ValueError(f"band {band} fine 0 departs {departure:+.4%} from the drift line of its repeats,"

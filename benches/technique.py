@@ -3,13 +3,11 @@ import argparse
 import contextlib
 import datetime
 import math
-import multiprocessing
 import re
 import subprocess
 import sys
 import time
 import traceback
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -246,22 +244,14 @@ def staircases(bands, ends, folder, corner, check, log, runs):
 
     results = {}
     for index, band in enumerate(bands):
-        span = slice(index * len(order), (index + 1) * len(order))
-        measured, times = fine["frequencies"][span], fine["times"][span]
-        if len({run for run, _ in times}) != 1:
-            raise ValueError(f"band {band}'s staircase was split between runs, so its drift cannot be read")
-        times = np.array([when for _, when in times])
-        repeats = [0, FINES // 2, len(order) - 1]
-        slope, departure = measure.linear_drift(times[repeats], measured[repeats])
-        kept = [position for position in range(len(order)) if position not in repeats[1:]]
-        values = measured[kept] - slope * (times[kept] - times[0])
+        values, slope, departure = ring.band_staircase(fine, index, len(order))
         steps = np.diff(values)
         log()
         log(f"band {band}")
         log("fine  GHz        step MHz")
         for code, value in enumerate(values):
             log(f"{code:4d}  {value / 1e9:.6f}  " + (f"{steps[code - 1] / 1e6:9.3f}" if code else ""))
-        log(f"fine 0 read again halfway and at the end: drift {slope / measured[0] * 1e-9 * 1e6:+.3f} ppm a ns;"
+        log(f"fine 0 read again halfway and at the end: drift {slope / values[0] * 1e-9 * 1e6:+.3f} ppm a ns;"
             f" the first reading departs {departure:+.4%} from that line")
         try:
             ratio = measure.fine_ratio(values)
@@ -331,7 +321,7 @@ def measure_corner(corner, banks=tuple(BANK_NAMES)):
     except Exception:
         log(traceback.format_exc())
         log(f"technique run at {corner} failed")
-        return {"corner": corner, "error": traceback.format_exc().strip().splitlines()[-1],
+        return {"corner": corner, "error": traceback.format_exc().strip().splitlines()[-1].replace(f"{ROOT}/", ""),
                 "cpu_s": sum(run["cpu_s"] for run in runs)}
 
 
@@ -359,7 +349,7 @@ def size_bank(name, target, wanted, table, folder, check):
     return name, best, measured, sum(run["cpu_s"] for run in runs)
 
 
-def size(cores):
+def size():
     started = time.time()
     folder = ROOT / "build" / "technique" / SIZING_CORNER / "sizing"
     folder.mkdir(parents=True, exist_ok=True)
@@ -372,12 +362,7 @@ def size(cores):
     band, _ = chosen_band(spans(ends), SIZING_TARGET)
     wanted = fine_range(ends, band)
     log(f"product: band {band} holds {SIZING_TARGET / 1e9:.1f} GHz nearest mid-range, fine range {wanted:.3%}")
-    jobs = [(name, SIZING_TARGET, wanted, table, folder, check) for name in STUDY]
-    if cores > 1:
-        with ProcessPoolExecutor(cores, mp_context=multiprocessing.get_context("fork")) as pool:
-            sized = list(pool.map(size_bank, *zip(*jobs)))
-    else:
-        sized = [size_bank(*job) for job in jobs]
+    sized = [size_bank(name, SIZING_TARGET, wanted, table, folder, check) for name in STUDY]
     spent = sum(run["cpu_s"] for run in runs) + sum(entry[3] for entry in sized)
     for name, unit, measured, _ in sized:
         log(f"{name}: {unit} fins a unit, " + ", ".join(f"{tried} fins {value:.3%}" for tried, value in measured.items()))
@@ -461,29 +446,18 @@ def main():
     parser = argparse.ArgumentParser(description="fine-step ratio of the varactor-pair fine bank against banks of"
                                                  " one varactor type")
     parser.add_argument("--corner", choices=CORNERS, help="one corner; all three by default")
-    parser.add_argument("-j", dest="cores", type=int, default=1, help="corners run side by side, one ngspice each")
     parser.add_argument("--bank", choices=tuple(BANK_NAMES), help="one bank, logged only; no table")
     parser.add_argument("--size", action="store_true",
                         help=f"size the single-type banks at {SIZING_CORNER} and print their units; no table")
     arguments = parser.parse_args()
-    if arguments.cores < 1:
-        parser.error("-j must be at least 1")
     if arguments.size:
-        return size(arguments.cores)
+        return size()
 
     corners = [arguments.corner] if arguments.corner else list(CORNERS)
     if arguments.bank:
         results = [measure_corner(corner, [arguments.bank]) for corner in corners]
         return 1 if any("error" in result for result in results) else 0
-    if arguments.cores > 1 and len(corners) > 1:
-        # the slowest corner starts first
-        ordered = sorted(corners, key=lambda corner: corner != "ff_cold")
-        with ProcessPoolExecutor(min(arguments.cores, len(corners)),
-                                 mp_context=multiprocessing.get_context("fork")) as pool:
-            found = dict(zip(ordered, pool.map(measure_corner, ordered)))
-        results = [found[corner] for corner in corners]
-    else:
-        results = [measure_corner(corner) for corner in corners]
+    results = [measure_corner(corner) for corner in corners]
     write_doc(results)
     print(f"doc/technique.md written from {', '.join(corners)}")
     return 1 if any("error" in result for result in results) else 0

@@ -8,7 +8,7 @@ Each bank is measured the way the ring bench measures its fine staircases. Band 
 
 At tt the staircases ran gear at 2.5 ps and trap at 5 ps.
 At ss_hot the staircases ran trap at 5 ps.
-The run at ff_cold failed (menhir.spice.SimulationError: /work/main/build/technique/ff_cold/pmos/bands_0/run00/staircase.log: exit code 1), so it has no rows.
+The run at ff_cold failed (menhir.spice.SimulationError: build/technique/ff_cold/pmos/bands_0/run00/staircase.log: exit code 1), so it has no rows.
 
 
 ## Results
