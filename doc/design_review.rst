@@ -193,7 +193,7 @@ Findings of the first loop's review
        lock run ends 16 cycles into tracking, it sets a 16-cycle lock window through the timing register, and
        it runs at 4 ps with trtol kept at 7, which XSPICE would lower to 1. Signoff starts the benches in the
        order of the locked rows, whatever the configuration lists first, so the tt loop bench starts when the
-       second divider bench ends, 107 s into the whole run of the README's CPU table.
+       second divider bench ends, 113 s into the whole run of the README's CPU table.
      - The CPU table. The spine is not in the deck yet.
    * - W2
      - The ring bench could not fit 12 CPU minutes at ff_cold.

@@ -359,7 +359,7 @@ Sign-off over 30 minutes
    the faults 346 s against 500. The ring benches at tt and ss_hot now end by 800 s, but the tt loop bench,
    which starts at 105 s, and the ff_cold loop bench, which starts at 360 s when the second model bench ends,
    still set the specification check at 1,294 s, so the margin under 30 minutes is under 2 minutes; the run on
-   commit 54ad1b2, with the ring bench's supply runs added, took 1,728 s.
+   commit 54ad1b2, with the ring bench's supply runs added, took 1,728 s, and on dd636b3 1,592 s.
 
 Edge noise that was the reader's
    The step check read 30 fs of edge noise at gear 2.5 ps at every corner, so the fine staircases measured 8

@@ -21,7 +21,7 @@ The divider and its retime flop are clocked by the returned clock, and the refer
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run`, on commit 54ad1b2 in a fresh clone with an empty HOME on 8 cores, on 2026-12-23 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF OPEN after 1,728 s; the run before it, on commit f6f39bc, gave the same figures in 1,698 s. That clone lay outside the workspace, so signoff's comparison of the locked files had nothing to compare there and read N/A; CI compares them. "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. The spine is not built yet: the loop's power leaves it out, and the duty rows and the logic's flow rows are pending.
+Every figure below comes from the last whole run of `.ci/run`, on commit dd636b3 in a fresh clone with an empty HOME on 8 cores, on 2026-12-23 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF OPEN after 1,592 s; the runs before it, on commits f6f39bc and 54ad1b2, gave the same figures in 1,698 s and 1,728 s. That clone lay outside the workspace, so signoff's comparison of the locked files had nothing to compare there and read N/A; CI compares them. "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. The spine is not built yet: the loop's power leaves it out, and the duty rows and the logic's flow rows are pending.
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
@@ -108,21 +108,21 @@ CPU minutes of the last whole run, named above, each from the log of its bench: 
 
 | bench | tt | ss_hot | ff_cold | note |
 |---|---|---|---|---|
-| ring | 13.3 | 13.3 | 20.5 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold, 6 periods a code; two power-ups for the supply sensitivity |
-| divider (`mmd`) | 1.8 | 1.8 | 1.7 | 2 ps at every corner |
-| model | 5.8 | 5.6 | 6.2 | block fits, noise runs, 25 model lock runs |
-| loop | 20.3 | 10.7 | 16.4 | tt: whole lock run at 4 ps; ss_hot at 4 ps and ff_cold at 2.5 ps: short run of 42 cycles and model runs |
-| logic | 1.3 | | | no corners |
+| ring | 12.7 | 12.6 | 19.2 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold, 6 periods a code; two power-ups for the supply sensitivity |
+| divider (`mmd`) | 1.9 | 1.9 | 1.9 | 2 ps at every corner |
+| model | 6.3 | 6.2 | 6.3 | block fits, noise runs, 25 model lock runs |
+| loop | 17.7 | 10.1 | 13.8 | tt: whole lock run at 4 ps; ss_hot at 4 ps and ff_cold at 2.5 ps: short run of 42 cycles and model runs |
+| logic | 1.1 | | | no corners |
 
 | fault | CPU minutes | note |
 |---|---|---|
-| mmd_ratio_bits_swapped | 5.7 | divider bench at three corners (1.8, 2.2, 1.7) |
-| fine_bank_lines_swapped | 2.6 | model bench at three corners, which stops after the fit finds no lock code |
-| count_window_no_settle | 1.4 | logic bench |
-| hop_without_integral_shift | 1.4 | logic bench |
+| mmd_ratio_bits_swapped | 5.2 | divider bench at three corners (1.8, 1.6, 1.8) |
+| fine_bank_lines_swapped | 2.0 | model bench at three corners, which stops after the fit finds no lock code |
+| count_window_no_settle | 1.2 | logic bench |
+| hop_without_integral_shift | 1.1 | logic bench |
 | filter_proportional_sign | not logged | `make rtl-test`, whose log gives no CPU figure; alone it took 46 s of wall time on one core (2026-12-22) |
 
-The benches and faults above took 129.6 CPU minutes; the build, the unit tests and the logic tests before the sign-off add under 2 minutes. Wall time: 1,728 s for the whole `.ci/run` (28.8 minutes), of which the specification check took 1,325 s and the faults 345 s (signoff's report). The tt loop bench, which starts when the second divider bench ends (107 s), and the ff_cold loop bench, which starts when the second model bench ends (339 s), set the specification check, with the ff_cold ring bench close behind; the divider fault, which runs its three corners one after another on one core, sets the faults.
+The benches and faults above took 121.0 CPU minutes; the build, the unit tests and the logic tests before the sign-off add under 2 minutes. Wall time: 1,592 s for the whole `.ci/run` (26.5 minutes), of which the specification check took 1,221 s and the faults 312 s (signoff's report); the two runs before took 1,698 and 1,728 s. The tt loop bench, which starts when the second divider bench ends (113 s), and the ff_cold loop bench, which starts when the second model bench ends (371 s), set the specification check, with the ff_cold ring bench close behind; the divider fault, which runs its three corners one after another on one core, sets the faults.
 
 ## Studies
 
