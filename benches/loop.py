@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import os
 import resource
 import sys
@@ -10,7 +11,7 @@ import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from menhir import dcosweep, logicport, loopmeasure, measure, modeldeck, modelfit, offset, spice  # noqa: E402
+from menhir import dcosweep, logicport, loopmeasure, measure, modeldeck, modelfit, offset, phasesweep, spice  # noqa: E402
 
 LEAVES = ["ring", "bias", "coarse_bank", "varactor_pair", "fine_bank", "bank_driver", "d2s", "spine_segment",
           "tspc23", "fb_retime", "ref_retime", "bbpd"]
@@ -33,8 +34,8 @@ LOCK_WINDOW = 16
 LOCK_WINDOWS = 2 * LOCK_WINDOW
 NARROW_CYCLES = logicport.NARROWING
 
-# the closing slew of the realignment's own error, at most a DCO period at about 11 ps a cycle, and a margin
-# of one lock window
+# the closing slew of the realignment's own error, at most 0.6 of a dco period at about 11 ps a cycle, and a
+# margin of one lock window
 SLEW_CYCLES = 28
 
 # The whole loop aborts at 5 ps, on the detector's clock buffer edge during power-up, even with that edge
@@ -45,8 +46,11 @@ LOOP_STEP = 4e-12
 # At ff_cold the short run stopped with a time step too small at 4 and at 3.2 ps, guarded from the start, some
 # minutes into each run (runs of 2026-12-22), and runs through at 2.5 ps with the guard, so it starts there.
 CORNER_STEPS = {"ff_cold": 2.5e-12}
+# the guard window covers the detector's clock edge after the reference copy and the replica flop, about 75 ps
+# after the reference edge at ff_cold and 160 ps at ss_hot
 GUARD_STEP = 2e-12
-GUARD_POINTS = 24
+GUARD_START = 40e-12
+GUARD_POINTS = 80
 
 RUN_END = "lock run ended at"
 
@@ -67,18 +71,14 @@ RELEASE_CYCLE = FIRST_WRITE_CYCLE + WRITES - 1 + RESTART_TO_RELEASE
 CLOSURE_CYCLE = RELEASE_CYCLE + CLOSE_CYCLES
 CYCLES = CLOSURE_CYCLE + SLEW_CYCLES + LOCK_WINDOWS + NARROW_CYCLES + HOLD_CYCLES
 
-# the reference phase step of the model comparison, in the acquisition gear once the closing slew of up to a
-# DCO period at about 10 ps a cycle is over, and the cycles that the short run at the slow and fast corners goes
-# on after it
+# the reference phase step of the model comparison, in the acquisition gear once the closing slew is over, and
+# the cycles that the short run at the slow and fast corners goes on after it. The realignment window keeps the
+# closing error within about 0.6 of a dco period (150 ps at 4 GHz), which slews out in 14 cycles at the
+# acquisition gear's 11 ps a cycle, so the step comes 20 cycles after closure and one run serves; the bench
+# stops where a slew has not ended by then.
 STEP_PS = 20.0
-STEP_AFTER_CLOSURE = 28
+STEP_AFTER_CLOSURE = 20
 AFTER_STEP = 12
-# the short run at ss_hot and ff_cold places its step sooner: there the realignment's own error slewed out
-# within 5 cycles of closure (runs of 2026-12-22), and the bench stops if a slew has not ended by the step
-SHORT_STEP_AFTER_CLOSURE = 12
-# a closing slew that outlasts the step moves the step once, to this many cycles after the slew's end, in a
-# second run: a realignment a dco period off (-205 ps at ff_cold with doubled wire loads) slews for 19 cycles
-SLEW_MARGIN = 4
 # the bands that hold 4.0 GHz are 17 and 18 at the three corners, and the model's law needs each neighbour
 PRESET_BANDS = tuple(range(15, 21))
 
@@ -129,17 +129,18 @@ def deck(preset, edges, vdd, step, stop, corner=None, guard=False):
     """The whole loop: every analog block as transistors and the logic through d_cosim."""
     period = 1 / REFERENCE_HZ
 
-    # reference source, inverted by its driver. The detector's clock buffer switches in a few ps some 20 ps after
-    # each edge, and one diverged Newton iterate there stops the run, so a guarded deck holds the solver's step
-    # short over that window with flat breakpoints every 2 ps. At ff_cold a 3.2 ps run also stopped during
-    # power-up, before the first edge, so the guard holds the step as short from the start to that edge.
+    # reference source, inverted by its driver. The detector's clock buffer switches in a few ps once the edge
+    # has passed the reference copy and the replica flop, and one diverged Newton iterate there stops the run, so
+    # a guarded deck holds the solver's step short over that window with flat breakpoints every 2 ps. At ff_cold
+    # a 3.2 ps run also stopped during power-up, before the first edge, so the guard holds the step as short from
+    # the start to that edge.
     points = [(0.0, vdd)]
     if guard:
         points += [(GUARD_STEP * index, vdd) for index in range(1, int((edges[0] - EDGE / 2) / GUARD_STEP))]
     for edge in edges:
         points += [(edge - EDGE / 2, vdd), (edge + EDGE / 2, 0.0)]
         if guard:
-            points += [(edge + EDGE / 2 + GUARD_STEP * index, 0.0) for index in range(1, GUARD_POINTS + 1)]
+            points += [(edge + GUARD_START + GUARD_STEP * index, 0.0) for index in range(GUARD_POINTS)]
         points += [(edge + period / 2 - EDGE / 2, 0.0), (edge + period / 2 + EDGE / 2, vdd)]
     reference = " ".join(f"{when:.6e} {level:g}" for when, level in points)
 
@@ -155,7 +156,8 @@ def deck(preset, edges, vdd, step, stop, corner=None, guard=False):
                "mmd_rst": "lmmd", "locked": "locked", "tracking": "track", "loop_closed": "closed",
                "cal_fail": "failed"}
     inputs = {"ref_clk": "ref", "fb_clk": "fb", "rst_n": "rstn", "early": "early", "count_clk": "count", **port}
-    lines = ["* menhir loop on transistors", spice.header(corner), spice.netlist(LEAVES), spice.parents("mmd", "dco", "pll"),
+    lines = ["* menhir loop on transistors", spice.header(corner), spice.netlist(LEAVES),
+             spice.parents("mmd", "dco", "spine", "reference_path", "pll"),
              ".options method=trap",
              f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
              f"vbench vbench 0 pwl(0 0 {RAMP:g} {{vdd}})",
@@ -324,18 +326,20 @@ def transistor_run(make_deck, folder, minutes, base_step):
         except spice.SimulationError:
             if scale == 0.625 or not spice.stalled(folder, "lock"):
                 raise
+            stalled = Path(folder) / f"lock_{step * 1e15:.0f}fs.log"
+            (Path(folder) / "lock.log").rename(stalled)
             log(Path(folder).parent, f"the transistor run at {step * 1e12:g} ps{' with its guard' if guard else ''} "
-                                     "stopped with a time step too small, so it is run again")
+                                     f"stopped with a time step too small ({stalled.name}), so it is run again")
 
 
-def short_run(preset, vdd, folder, corner=None, after_closure=SHORT_STEP_AFTER_CLOSURE, name="short"):
-    """Ten-odd reference cycles on transistors after closure, with the reference step after the closing slew."""
-    step_cycle = CLOSURE_CYCLE + after_closure
+def short_run(preset, vdd, folder, corner=None):
+    """Reference cycles on transistors after closure, with the reference step after the closing slew."""
+    step_cycle = CLOSURE_CYCLE + STEP_AFTER_CLOSURE
     edges = reference_edges(step_cycle + AFTER_STEP, STEP_PS * 1e-12, step_cycle)
     stop = edges[-1] + 0.5 / REFERENCE_HZ
     run, text, step = transistor_run(lambda step, guard: deck(preset, edges, vdd, step, stop, corner, guard),
-                                     folder / name, 20, preset["step"])
-    waves = spice.read_raw(folder / name / "loop.raw")
+                                     folder / "short", 20, preset["step"])
+    waves = spice.read_raw(folder / "short" / "loop.raw")
     return waves, edges, step_cycle, run, dcosweep.count_devices(text), step
 
 
@@ -357,14 +361,17 @@ def closed_cycles(waves, edges, vdd):
     return int(numpy.searchsorted(edges, release[0])) - 1, int(numpy.searchsorted(edges, closed[0])) - 1
 
 
-def detector_offsets(header, vdd, folder, seeds):
-    detector = offset.over_seeds(header, spice.netlist(offset.CELLS + (offset.DRIVER,)), vdd, folder / "offset",
-                                 seeds=range(1, seeds + 1))
-    spread = max(abs(value - detector["systematic_ps"]) for value in detector["offsets_ps"])
-    log(folder, f"detector offset at 10 mV sigma: systematic {detector['systematic_ps']:.2f} ps, seeds 1 to "
-                f"{seeds}: {', '.join(f'{value:.2f}' for value in detector['offsets_ps'])} ps, "
-                f"{detector['cpu_s']:.0f} CPU s")
-    return detector, spread
+def static_sweep(header, vdd, folder, seeds):
+    """The spine end against the reference pin where the detector's decision flips, through the transistor
+    path, without mismatch and over the seeds."""
+    found = phasesweep.sweep(header, phasesweep.cells(), vdd, folder / "sweep", seeds=range(1, seeds + 1))
+    delays = found["delays"]
+    log(folder, f"phase sweep through the spine, the return line, the reference copy, both retime flops and the "
+                f"detector: source to spine end {delays['spine'] * 1e12:.1f} ps, to the returned clock "
+                f"{delays['returned'] * 1e12:.1f} ps; flip without mismatch {found['systematic_ps']:.2f} ps, seeds 1 "
+                f"to {seeds} at 10 mV sigma, drawn per instance path: "
+                f"{', '.join(f'{value:.2f}' for value in found['seeds_ps'])} ps; {found['cpu_s']:.0f} CPU s")
+    return found
 
 
 def main():
@@ -390,9 +397,14 @@ def main():
     log(folder, "band ends at fine 0 and 63 (GHz): " + ", ".join(f"{band}: {low} to {high}"
                                                                  for band, (low, high) in preset["ends"].items()))
 
-    # transistors: the whole lock run at tt, ten-odd cycles after closure elsewhere
-    after_closure = STEP_AFTER_CLOSURE if whole else SHORT_STEP_AFTER_CLOSURE
-    step_cycle = CLOSURE_CYCLE + after_closure
+    # the phase sweep runs beside the whole lock run at tt, so that two ngspice run at once there, and after the
+    # short run elsewhere, one at a time
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    if whole:
+        sweeping = pool.submit(static_sweep, header, vdd, folder, options.seeds)
+
+    # transistors: the whole lock run at tt, the short run elsewhere
+    step_cycle = CLOSURE_CYCLE + STEP_AFTER_CLOSURE
     if whole:
         edges = reference_edges(CYCLES, STEP_PS * 1e-12, step_cycle)
         stop = edges[-1] + 0.5 / REFERENCE_HZ
@@ -411,26 +423,11 @@ def main():
                 f"{run['points'] * devices:.3g} device-steps")
 
     release, closure = closed_cycles(waves, edges, vdd)
-    if step_cycle - closure < after_closure - 2:
+    if step_cycle - closure < STEP_AFTER_CLOSURE - 2:
         raise BenchError(f"the loop closed in cycle {closure}, too late for the step in cycle {step_cycle}")
     last = min(len(edges) - 1, int(numpy.searchsorted(edges, waves["time"][-1])) - 2)
     errors = phase_by_cycle(waves, edges, vdd, closure, last)
     slew = slew_cycles(errors)
-    if not whole and (slew is None or slew >= step_cycle - closure):
-        # the run before the step is the same in a second run, so its slew ends where this one's did
-        if slew is None:
-            raise BenchError(f"the closing slew from {errors[0]:.1f} ps had not ended by cycle {last}")
-        after_closure = closure - CLOSURE_CYCLE + slew + SLEW_MARGIN
-        log(folder, f"the closing slew from {errors[0]:.1f} ps ended {slew} cycles after closure, after the step,"
-                    f" so a second short run takes the step {after_closure} cycles after closure")
-        cpu = run["cpu_s"]
-        waves, edges, step_cycle, run, devices, step = short_run(preset, vdd, folder, corner, after_closure, "late")
-        run["cpu_s"] += cpu
-        log(folder, f"second short run: {len(edges) - 1} reference cycles, {run['cpu_s'] - cpu:.0f} CPU s")
-        release, closure = closed_cycles(waves, edges, vdd)
-        last = min(len(edges) - 1, int(numpy.searchsorted(edges, waves["time"][-1])) - 2)
-        errors = phase_by_cycle(waves, edges, vdd, closure, last)
-        slew = slew_cycles(errors)
     if slew is None or slew >= step_cycle - closure:
         raise BenchError(f"the closing slew from {errors[0]:.1f} ps had not ended by the step in cycle {step_cycle}")
     slope, runs = loopmeasure.mean_step_slope(errors, step_cycle - closure, AFTER_STEP)
@@ -453,10 +450,11 @@ def main():
                 f"over {late} late and {early} early cycles from cycle {first}: {'the right' if right_sign else 'the wrong'}"
                 f" sign; {errors.size} feedback edges in {errors.size} cycles from closure")
 
-    # blocks for the model, then the model runs
+    # blocks for the model, then the model runs; the model's detector flips where the transistor path does
+    sweep = sweeping.result() if whole else static_sweep(header, vdd, folder, options.seeds)
+    pool.shutdown()
     divider, divider_run = modelfit.measure_divider(folder / "divider", corner)
-    detector, spread = detector_offsets(header, vdd, folder, options.seeds)
-    fit = local_fit(preset, values, divider, detector["systematic_ps"])
+    fit = local_fit(preset, values, divider, sweep["systematic_ps"])
     log(folder, f"model from this bench's runs: period law {', '.join(f'{name} {fit[name]:.5g}' for name in modelfit.TERMS)}"
                 f" (largest error {fit['fit_error_lsb']:.3f} LSB over {fit['codes']} codes), divider and retime "
                 f"{fit['divider_delay_s'] * 1e12:.2f} ps ({divider_run['cpu_s']:.0f} CPU s)")
@@ -476,13 +474,10 @@ def main():
                     f" peak to peak {result['phase_pp_ps']:.2f} ps")
         locked = int(result["held"])
         period_pp = result["period_pp_ps"]
-
-        # the lock run holds the systematic offset already, so the seeds add their worst departure from it
-        static = result["phase_mean_ps"] + numpy.copysign(spread, result["phase_mean_ps"])
-        log(folder, f"static phase error {static:.2f} ps: lock-run mean {result['phase_mean_ps']:.2f} ps and the "
-                    f"worst mismatch departure {spread:.2f} ps on its side")
-        log(folder, "power: every analog block of the loop with one spine segment as the d2s load; the spine "
-                    "itself is not built, so it is not in the figure")
+        log(folder, f"the tracking-gear mean {result['phase_mean_ps']:.2f} ps is not the static phase error: the run "
+                    f"ends {HOLD_CYCLES} cycles into the tracking gear, before its integral has settled")
+        log(folder, "power: every block of the loop on its supply, the spine, its return line and the reference "
+                    "copy included, over the run from lock to its end")
     else:
         settling = settle_on_model(fit, preset, folder)
         log(folder, f"settling run on the model fitted here: locked {settling['locked']}, tracking gear from cycle "
@@ -493,11 +488,12 @@ def main():
         log(folder, f"locked from two runs: the model's settling run and the transistors' count and sign; period "
                     f"deviation over the transistor cycles from 8 after closure")
 
-        # the decision flips where the spine end and the reference meet through the transistor path
-        static = detector["systematic_ps"] + numpy.copysign(spread, detector["systematic_ps"])
-        log(folder, f"static phase error {static:.2f} ps: the systematic flip of the retime flops and detector "
-                    f"{detector['systematic_ps']:.2f} ps and the worst mismatch departure {spread:.2f} ps on its side")
 
+    # a bang-bang loop settles where its decisions balance, which is the flip of the transistor path
+    static = sweep["static_ps"]
+    log(folder, f"static phase error {static:.2f} ps (schematic, phase sweep): the flip without mismatch "
+                f"{sweep['systematic_ps']:.2f} ps and the worst departure of a seed {sweep['spread_ps']:.2f} ps on "
+                "its side")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     log(folder, f"wall time {time.time() - began:.0f} s, {sum(u.ru_utime + u.ru_stime for u in usage):.0f} CPU s in all "
                 "(this process and its ngspice runs)")
@@ -513,6 +509,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, spice.SimulationError, ValueError, modelfit.FitError) as error:
+    except (BenchError, spice.SimulationError, ValueError, modelfit.FitError, offset.OffsetError,
+            phasesweep.SweepError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

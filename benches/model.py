@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from menhir import jitter, logicport, modelbench, modeldeck, modelfit, offset, ringnoise, spice  # noqa: E402
+from menhir import jitter, logicport, modelbench, modeldeck, modelfit, offset, ringnoise, spice, window  # noqa: E402
 
 RATIOS = (12, 16, 18)
 PHASES = 8
@@ -150,18 +150,45 @@ def lock_run(fit, folder, ratio, phase_ps, max_step, osdi, library):
     return found
 
 
-def lock_runs(fit, folder, osdi, library, log):
+def realignment(corner, vdd, folder, log):
+    """The divider's closing error window at each ratio in the loop's frame, on transistors."""
+    log("realignment window (schematic): the release from a reference pin edge through the logic's output path, "
+        "the divider and its retime flop on the clock returned through the spine and the return line, the "
+        "reference through its copy and the replica flop, the closing error of the spine end against the "
+        f"reference pin; the dco clock's phase swept over {window.COARSE_POINTS} points of one period, then "
+        f"{window.FINE_POINTS} inside the bracket where the capture moves to the next edge")
+    header, netlist = spice.header(corner), window.cells()
+    found = {}
+    for ratio in RATIOS:
+        result = window.measure(header, netlist, ratio, vdd, folder / f"ratio{ratio}")
+        found[ratio] = result
+        rows = sorted(result["rows"], key=lambda row: row["clock_phase"])
+        period = result["period_ps"]
+        log(f"  ratio {ratio}: window {result['earliest_ps']:+.1f} to {result['latest_ps']:+.1f} ps "
+            f"({result['earliest_ps'] / period:+.2f} to {result['latest_ps'] / period:+.2f} of the dco period "
+            f"{period:.1f} ps), its ends carried half the last bracket of {result['bracket_ps']:.1f} ps; "
+            f"at a {result['step'] * 1e12:g} ps step")
+        log("    clock phase, release after the returned clock's edge (periods), spine end against the pin and the "
+            "detector's feedback against its reference (ps): "
+            + "; ".join(f"{row['clock_phase']:.3f} {row['release_phase']:.3f} {row['pin_ps']:+.1f} "
+                        f"{row['detector_ps']:+.1f}" for row in rows))
+        log.run(f"window at ratio {ratio}", result["cpu_s"])
+    return found
+
+
+def lock_runs(fit, windows, folder, osdi, library, log):
     log(f"lock runs: each starts from the stored band of its ratio with fine code {START_FINE}, the span and band "
         "steps written from the fit and the gain register at reset, and restarts the logic with band search, the "
         "fine-step count and the band-step counts skipped, so the frequency preset (its settling wait, short count "
         "and division), the divider's realignment and the three gears are part of the time")
     log(f"  the time runs from the reference edge that takes the restart write (cycle {modeldeck.RESTART_CYCLE}) to "
         f"the edge on which the tracking gear starts and then holds to the end of the run ({HOLD_CYCLES} cycles); "
-        f"{PHASES} retiming phases at the release spread over one dco period, a quarter period among them; "
+        f"{PHASES} closing errors spread over the measured window of each ratio, both ends included; "
         f"largest time step {LOCK_STEP * 1e12:g} ps, at most {CYCLES} cycles")
     results = {}
     for ratio in RATIOS:
-        for index, phase in enumerate(modelbench.start_phases_ps(ratio, PHASES)):
+        phases = modelbench.window_phases_ps(windows[ratio]["earliest_ps"], windows[ratio]["latest_ps"], PHASES)
+        for index, phase in enumerate(phases):
             name = f"ratio{ratio}_phase{index}"
             found = lock_run(fit, folder / name, ratio, phase, LOCK_STEP, osdi, library)
             results[(ratio, index)] = found | {"phase_ps": phase, "name": name}
@@ -170,8 +197,9 @@ def lock_runs(fit, folder, osdi, library, log):
                 text = f"no lock held within {len(found['tracking'])} cycles"
             else:
                 text = f"tracking gear from cycle {found['lock_cycle']}, lock time {found['lock_us']:.3f} us"
-            log(f"  {name} ({phase:+.1f} ps at release): preset fine code {found['fine'][closure]}, loop closed at "
-                f"cycle {closure} with {found['start_phase_ps']:+.1f} ps, {text}")
+            log(f"  {name} (retiming edge {phase:+.1f} ps ahead at release): preset fine code "
+                f"{found['fine'][closure]}, loop closed at cycle {closure} with the feedback {found['start_phase_ps']:+.1f} ps "
+                f"ahead, {text}")
             log.run(f"model run {name}", found["cpu_s"], found["points"])
     return results
 
@@ -235,7 +263,8 @@ def main():
         log.run(f"noise {run['name']}", run["cpu_s"])
     gears = budget(fit, noise["sources"], log)
 
-    runs = lock_runs(fit, folder / "lock", osdi, library, log)
+    windows = realignment(corner, fit["vdd"], folder / "window", log)
+    runs = lock_runs(fit, windows, folder / "lock", osdi, library, log)
     agreement = step_check(fit, folder / "lock", runs, osdi, library, log)
 
     figures = {}
@@ -246,8 +275,8 @@ def main():
     else:
         key = modelbench.worst(locked)
         figures["lock_us"] = locked[key]
-        log(f"lock_us (model): worst of {len(locked)} lock runs, {runs[key]['name']} "
-            f"({runs[key]['phase_ps']:+.1f} ps at release)")
+        log(f"lock_us (model): worst of {len(locked)} lock runs over the measured windows, {runs[key]['name']} "
+            f"(retiming edge {runs[key]['phase_ps']:+.1f} ps ahead at release)")
 
     tracking = {ratio: gears[ratio]["tracking"]["bandwidth_mhz"] for ratio in RATIOS}
     acquisition = {ratio: gears[ratio]["acquisition"]["bandwidth_mhz"] for ratio in RATIOS}
@@ -281,7 +310,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, modelfit.FitError, offset.OffsetError, ringnoise.NoiseError, spice.SimulationError, ValueError,
-            OSError, subprocess.SubprocessError) as failure:
+    except (BenchError, modelfit.FitError, offset.OffsetError, ringnoise.NoiseError, spice.SimulationError,
+            window.WindowError, ValueError, OSError, subprocess.SubprocessError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -38,6 +38,18 @@ def _positive(value, what):
     return value
 
 
+def _finite(value, what):
+    if value is None or isinstance(value, (bool, str, bytes)):
+        raise ValueError(f"{what} {value!r} is not a number")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} {value!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{what} {value} is not finite")
+    return value
+
+
 def _limited(step):
     return min(max(step, SMALLEST_STEP), LARGEST_STEP)
 
@@ -68,13 +80,15 @@ def gear_steps(unit, tracking):
                             "integral_lsb": 16 * integral * scale}}
 
 
-def start_phases_ps(ratio, count=8, reference_hz=REFERENCE_HZ):
-    """Retiming edge ahead of the reference at the divider's release, count phases spread evenly over one dco
-    period and wrapped into half a period either way, from 0 up."""
-    ratio = _positive(ratio, "ratio")
-    count = _whole(count, "count of phases", 1, 1000)
-    period_ps = 1e12 / (ratio * _positive(reference_hz, "reference frequency"))
-    return [((index / count + 0.5) % 1.0 - 0.5) * period_ps for index in range(count)]
+def window_phases_ps(earliest_ps, latest_ps, count=8):
+    """Start phases of the model's lock runs over a measured window of closing errors, both ends included. The
+    model takes the retiming edge's lead on the reference, which is the closing error with its sign turned."""
+    earliest = _finite(earliest_ps, "earliest closing error")
+    latest = _finite(latest_ps, "latest closing error")
+    if not earliest < latest:
+        raise ValueError(f"window {earliest} to {latest} ps is empty")
+    count = _whole(count, "count of phases", 2, 1000)
+    return [-(earliest + (latest - earliest) * index / (count - 1)) for index in range(count)]
 
 
 def lock_cycle(tracking, hold):

@@ -152,18 +152,28 @@ def offset(header, netlist, vdd, folder, seed=None, step=STEP, center=0.0, span=
     interval between the last early decision and the first late one."""
     if seed is not None:
         netlist = with_mismatch(netlist, seed)
+    return flip(lambda skews, name: cycles(header, netlist, skews, vdd, folder, name, step), center, span, rounds,
+                f"seed{seed}")
+
+
+def flip(transient, center, span, rounds, label, points=POINTS):
+    """Skew in ps at which early flips, and the CPU seconds. transient(skews, name) runs one transient with a
+    cycle per skew and returns its rows, each with early and the skew it measured, and its CPU seconds.
+
+    Each round tests points skews and keeps the interval between the last early decision and the first late
+    one; the measured skew's mean departure from the intended one is added at the end."""
     low, high, cpu, shift = center - span / 2, center + span / 2, 0.0, []
     for round_index in range(rounds):
-        skews = [low + (high - low) * (index + 1) / (POINTS + 1) for index in range(POINTS)]
-        rows, seconds = cycles(header, netlist, skews, vdd, folder, f"seed{seed}_span{span:g}_round{round_index}", step)
+        skews = [low + (high - low) * (index + 1) / (points + 1) for index in range(points)]
+        rows, seconds = transient(skews, f"{label}_span{span:g}_round{round_index}")
         cpu += seconds
         shift += [row["skew_ps"] - skew for row, skew in zip(rows, skews)]
         decisions = [row["early"] for row in rows]
         if round_index == 0 and len(set(decisions)) == 1:
-            raise OffsetError(f"seed {seed}: early is {int(decisions[0])} over the whole span of {span:g} ps")
+            raise OffsetError(f"{label}: early is {int(decisions[0])} over the whole span of {span:g} ps")
         bounds = [low, *skews, high]
-        flip = next((index for index, early in enumerate(decisions) if not early), POINTS)
-        low, high = bounds[flip], bounds[flip + 1]
+        late = next((index for index, early in enumerate(decisions) if not early), points)
+        low, high = bounds[late], bounds[late + 1]
     return (low + high) / 2 + float(np.mean(shift)), cpu
 
 

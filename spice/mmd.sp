@@ -1,7 +1,20 @@
 .subckt mmd clk r0 r1 r2 r3 r4 rst out quarter vdd vss
-* release latch
-* en can only rise while clk is low, so the gated clock below never starts with a runt pulse
-Nlr sl rst vdd vdd pmos_lvt l=20n nfin=1 $ small, en has a whole low phase to rise
+* release latch, two stages
+* armb can only fall while clk is high and en can only rise while clk is low, so the count starts on the
+* second clock phase after the release, which centres the loop's closing error, and the gated clock below never
+* starts with a runt pulse
+* the release reaches the first stage through three inverters, whose delay centres the closing error at the
+* corners as the return line's delay moves it
+Nd1p rd1 rst vdd vdd pmos_lvt l=20n nfin=1 $ minimum, the delay is wanted
+Nd1n rd1 rst vss vss nmos_lvt l=20n nfin=1 $ minimum, the delay is wanted
+Nd2p rd2 rd1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, the delay is wanted
+Nd2n rd2 rd1 vss vss nmos_lvt l=20n nfin=1 $ minimum, the delay is wanted
+Nrbp rstb rd2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, the delay is wanted
+Nrbn rstb rd2 vss vss nmos_lvt l=20n nfin=1 $ minimum, the delay is wanted
+Nmp armb rstb vdd vdd pmos_lvt l=20n nfin=1 $ holds armb high in reset only
+Nmc armb clk sa vss nmos_lvt l=20n nfin=1 $ clock on top, a single fin keeps the load on clk small
+Nmr sa rstb vss vss nmos_lvt l=20n nfin=1 $ has a whole high phase to pull armb down
+Nlr sl armb vdd vdd pmos_lvt l=20n nfin=1 $ small, en has a whole low phase to rise
 Nlc en clk sl vdd pmos_lvt l=20n nfin=1 $ small, en has a whole low phase to rise
 Nln en rst vss vss nmos_lvt l=20n nfin=1 $ reset needs no speed
 
@@ -66,6 +79,11 @@ Nhi3 sh2 q3 vss vss nmos_lvt l=20n nfin=1 $ single fin, the reset lands mid-cycl
 Nqp quarter q1 vdd vdd pmos_lvt l=20n nfin=1 $ small, so q1 keeps the third cell's clock edge
 Nqn quarter q1 vss vss nmos_lvt l=20n nfin=1 $ as the pmos
 
+crd1 rd1 vss {0.15f*cap_scale*wire_scale}
+crd2 rd2 vss {0.15f*cap_scale*wire_scale}
+crstb rstb vss {0.15f*cap_scale*wire_scale}
+carmb armb vss {0.15f*cap_scale*wire_scale}
+csa sa vss {0.15f*cap_scale*wire_scale}
 csl sl vss {0.15f*cap_scale*wire_scale}
 cen en vss {0.15f*cap_scale*wire_scale}
 cgclkb gclkb vss {0.15f*cap_scale*wire_scale}

@@ -89,21 +89,24 @@ def test_garbled_gear_step_fails(unit, tracking):
 
 # start phases
 
-def test_start_phases_spread_over_one_period():
-    phases = modelbench.start_phases_ps(16)
-    assert phases == pytest.approx([0.0, 31.25, 62.5, 93.75, -125.0, -93.75, -62.5, -31.25])
-    assert 62.5 in phases
+def test_start_phases_span_the_window_with_its_sign_turned():
+    phases = modelbench.window_phases_ps(-140.0, 110.0, 6)
+    assert phases == pytest.approx([140.0, 90.0, 40.0, -10.0, -60.0, -110.0])
 
 
-def test_start_phases_follow_the_ratio():
-    phases = modelbench.start_phases_ps(12, 4)
-    assert phases == pytest.approx([0.0, 1e12 / 3e9 / 4, -1e12 / 3e9 / 2, -1e12 / 3e9 / 4])
+def test_start_phases_hold_both_ends_of_an_unequal_window():
+    # a window off centre in either direction keeps its ends, so a swapped sign or a half window shows
+    assert modelbench.window_phases_ps(-200.0, 50.0, 2) == pytest.approx([200.0, -50.0])
+    assert modelbench.window_phases_ps(-50.0, 200.0, 2) == pytest.approx([50.0, -200.0])
+    assert len(modelbench.window_phases_ps(-125.0, 125.0)) == 8
 
 
-@pytest.mark.parametrize("ratio, count", [(0, 8), (-16, 8), (float("nan"), 8), (16, 0), (16, 2.5)])
-def test_garbled_start_phases_fail(ratio, count):
+@pytest.mark.parametrize("earliest, latest, count", [(100.0, -100.0, 8), (5.0, 5.0, 8), (float("nan"), 10.0, 8),
+                                                     (None, 10.0, 8), ("-10", 10.0, 8), (-10.0, 10.0, 1),
+                                                     (-10.0, 10.0, 2.5)])
+def test_garbled_start_phases_fail(earliest, latest, count):
     with pytest.raises(ValueError):
-        modelbench.start_phases_ps(ratio, count)
+        modelbench.window_phases_ps(earliest, latest, count)
 
 
 # lock time
