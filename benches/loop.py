@@ -361,10 +361,11 @@ def closed_cycles(waves, edges, vdd):
     return int(numpy.searchsorted(edges, release[0])) - 1, int(numpy.searchsorted(edges, closed[0])) - 1
 
 
-def static_sweep(header, vdd, folder, seeds):
+def static_sweep(header, vdd, folder, seeds, corner):
     """The spine end against the reference pin where the detector's decision flips, through the transistor
     path, without mismatch and over the seeds."""
-    found = phasesweep.sweep(header, phasesweep.cells(), vdd, folder / "sweep", seeds=range(1, seeds + 1))
+    found = phasesweep.sweep(header, phasesweep.cells(), vdd, folder / "sweep", seeds=range(1, seeds + 1),
+                             step=phasesweep.corner_step(corner))
     delays = found["delays"]
     log(folder, f"phase sweep through the spine, the return line, the reference copy, both retime flops and the "
                 f"detector: source to spine end {delays['spine'] * 1e12:.1f} ps, to the returned clock "
@@ -401,7 +402,7 @@ def main():
     # short run elsewhere, one at a time
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     if whole:
-        sweeping = pool.submit(static_sweep, header, vdd, folder, options.seeds)
+        sweeping = pool.submit(static_sweep, header, vdd, folder, options.seeds, options.corner)
 
     # transistors: the whole lock run at tt, the short run elsewhere
     step_cycle = CLOSURE_CYCLE + STEP_AFTER_CLOSURE
@@ -451,7 +452,7 @@ def main():
                 f" sign; {errors.size} feedback edges in {errors.size} cycles from closure")
 
     # blocks for the model, then the model runs; the model's detector flips where the transistor path does
-    sweep = sweeping.result() if whole else static_sweep(header, vdd, folder, options.seeds)
+    sweep = sweeping.result() if whole else static_sweep(header, vdd, folder, options.seeds, options.corner)
     pool.shutdown()
     divider, divider_run = modelfit.measure_divider(folder / "divider", corner)
     fit = local_fit(preset, values, divider, sweep["systematic_ps"])

@@ -150,7 +150,7 @@ def lock_run(fit, folder, ratio, phase_ps, max_step, osdi, library):
     return found
 
 
-def realignment(corner, vdd, folder, log):
+def realignment(corner, name, vdd, folder, log):
     """The divider's closing error window at each ratio in the loop's frame, on transistors."""
     log("realignment window (schematic): the release from a reference pin edge through the logic's output path, "
         "the divider and its retime flop on the clock returned through the spine and the return line, the "
@@ -160,7 +160,7 @@ def realignment(corner, vdd, folder, log):
     header, netlist = spice.header(corner), window.cells()
     found = {}
     for ratio in RATIOS:
-        result = window.measure(header, netlist, ratio, vdd, folder / f"ratio{ratio}")
+        result = window.measure(header, netlist, ratio, vdd, folder / f"ratio{ratio}", window.corner_step(name))
         found[ratio] = result
         rows = sorted(result["rows"], key=lambda row: row["clock_phase"])
         period = result["period_ps"]
@@ -263,7 +263,7 @@ def main():
         log.run(f"noise {run['name']}", run["cpu_s"])
     gears = budget(fit, noise["sources"], log)
 
-    windows = realignment(corner, fit["vdd"], folder / "window", log)
+    windows = realignment(corner, options.corner, fit["vdd"], folder / "window", log)
     runs = lock_runs(fit, windows, folder / "lock", osdi, library, log)
     agreement = step_check(fit, folder / "lock", runs, osdi, library, log)
 

@@ -20,9 +20,10 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = spice.header(corner), phasesweep.cells()
     vdd = spice.corner_values(corner)["vdd"]
-    delays, cpu = phasesweep.path_delays(header, netlist, vdd, folder / "delays")
+    step = phasesweep.corner_step(options.corner)
+    delays, cpu = phasesweep.path_delays(header, netlist, vdd, folder / "delays", step)
     try:
-        flip, seconds = phasesweep.flip(header, netlist, vdd, delays, folder / "systematic")
+        flip, seconds = phasesweep.flip(header, netlist, vdd, delays, folder / "systematic", step=step)
     except offset.OffsetError as error:
         # the search spans reach 25.6 ps either side of zero, so a flip beyond them is beyond the limit
         print(f"static phase error at {options.corner} outside ±{LIMIT_PS:g} ps: {error}")

@@ -41,7 +41,8 @@ Findings of the plan review
      - serious
      - The sequencer realigns the divider to a retimed reference edge, so at most one DCO period remains.
      - The divider bench prints the realignment error, the transistor runs close the loop through it, and the
-       model bench's lock time covers eight start phases over one DCO period at ratios 12, 16 and 18.
+       model bench measures the window of closing errors in the loop's frame at ratios 12, 16 and 18 and runs
+       its lock time over eight start phases that span it.
    * - R4
      - The transistor lock run was under-budgeted: about 470 devices at 1 ps cost 9.4 ms a step, so a full
        settling run took 80 to 95 minutes a corner.
@@ -72,8 +73,10 @@ Findings of the plan review
      - serious
      - A return line copies the spine, and the reference passes through a second copy and a replica of the
        retime flop.
-     - Not yet covered. The replica retime flop is built. The spine and both copies come with the spine work,
-       with a planted fault that removes the reference copy.
+     - The loop deck holds the spine, the return line and the reference path (``spice/pll.sp``,
+       ``spice/reference_path.sp``), and the loop bench's phase sweep through them gives
+       ``static_phase_error`` at three corners. The fault ``reference_copy_left_out`` leaves the copy out and
+       its short sweep at tt finds the flip outside ±25 ps.
    * - R9
      - The fine range could not hold lock over temperature and supply drift.
      - serious
@@ -123,10 +126,8 @@ Cases from a second reading of the plan
        so the static phase row reads the bench's own start rather than the settled error.
      - serious
      - At each corner the reference phase is swept through the transistor path until the decision flips, and
-       the spine-end error at that point plus the detector's mismatch offset is reported.
-     - At ss_hot and ff_cold the loop bench reports the flip of both retime flops and the detector, swept in
-       skew, and the worst departure of four mismatch seeds. At tt the figure is the settled error of the whole
-       lock run and the seeds' departure. The spine and its copies come with the spine work.
+       the spine-end error at that point plus the worst mismatch departure is reported.
+     - The loop bench's phase sweep at every corner (finding Y2 below).
    * - S4
      - A band hop in the tracking gear with a band step miscounted by one LSB leaves 0.9 LSB for the slow
        tracking integral, which throws the spine clock 83 to 330 ps out of phase, and a code that reaches the
@@ -291,3 +292,122 @@ These come from the tables of ``make wire-study`` (``doc/wire_study.md``), ``mak
      - minor
      - None needed for the rows.
      - The technique table; its ff_cold run stopped on a band-end stall and has no rows.
+
+Findings of the calibrated loop's review
+----------------------------------------
+
+The calibrated loop was reviewed once it had landed, by reading its netlists, benches and logs, a clean-clone CI
+run and a separate recomputation of the tt lock run's phase from its waveforms. The revised plan for the divider
+realignment, the spine in the feedback path and the budget then had one reading that hunted faults at limits and
+against the budgets (Z1 to Z6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Y1
+     - The release latch starts the count on the first DCO edge after the release, so the first feedback edge
+       lands in a window one DCO period wide that spanned about (-T, +30 ps], while the model's lock time
+       placed its start errors over ±T/2.
+     - serious
+     - The release is captured in two stages, on the clock's high phase and then its low phase, behind three
+       inverters, which moves the window half a period later with no runt on the gated clock. The model bench
+       measures the window in the loop's frame and starts its lock runs over it.
+     - The model bench's window log: at ratios 12, 16 and 18 the window is -0.49 to +0.51, -0.50 to +0.50 and
+       -0.53 to +0.47 of a DCO period at tt, -0.60 to +0.40, -0.58 to +0.42 and -0.60 to +0.40 at ss_hot, and
+       -0.48 to +0.52, -0.45 to +0.55 and -0.49 to +0.51 at ff_cold (schematic), and ``lock_us`` is the worst
+       of the 24 runs over those windows.
+   * - Y2
+     - The static phase figure was the tt lock run's tracking-gear mean, which had not settled, at tt and the
+       detector's flip without the spine at the other corners.
+     - serious
+     - One method at every corner: the reference phase is swept through the spine, the return line, the
+       reference path, both retime flops and the detector to the decision's flip, plus the worst departure of
+       four mismatch seeds (``menhir/phasesweep.py``). The tt lock run's mean is logged beside it and is not
+       the figure.
+     - ``static_phase_error`` at three corners, from the loop bench's sweep.
+   * - Y3
+     - Signoff queues runs in the order of the locked rows, so the longest bench, the tt loop bench, waited
+       for a core behind the ring and divider benches.
+     - serious
+     - The locked rows now list the closed-loop rows first, and the project's copy follows them.
+     - The README's CPU table and wall time from a whole run.
+   * - Y4
+     - Within a band the fine-step ratio is set by curvature, where a PMOS-only bank matches the pairs; the
+       pairs' claim of an even step over corner and supply is not shown, and the fine LSB at 4.0 GHz spreads
+       1.45 times over the corners.
+     - moderate
+     - Not made yet: the technique study over corner and supply and the pair's fin ratio are open in
+       ``signoff/pending`` (row ``technique_spread``).
+     - None yet.
+   * - Y5
+     - The trim holds the DCO gain per code but not the detector gain, so the tracking bandwidth spreads from
+       3.46 MHz at ff_cold to 8.72 MHz at ss_hot and reaches 10.22 MHz at one crossing.
+     - moderate
+     - Not made yet; the crossing stands in ``signoff/pending`` (row ``crossing_ss_low_passives``).
+     - The crossings table.
+   * - Y6
+     - The model bench has no figure at ss, 0.665 V, -40 C and at ff_cold with doubled wire loads (ring-noise
+       operating points) or at ff with the passives 15% high (first staircase).
+     - moderate
+     - Not made yet; open in ``signoff/pending`` (rows ``wire_study`` and ``crossings``).
+     - The two tables' lists of runs without figures.
+   * - Y7
+     - The jitter budget integrates, iterates and bisects in its own loops where the specification names
+       SciPy.
+     - moderate
+     - Not made yet; open in ``signoff/pending`` (row ``jitter_budget_scipy``).
+     - None yet.
+   * - Y8
+     - The power-up check counts the d2s output's edges in a fixed window, so it reads the window rather than
+       the ring, and an ac-coupled buffer that toggles at its own trip point could pass a stalled ring.
+     - moderate
+     - Not made yet; open in ``signoff/pending`` (row ``startup_on_ring``).
+     - None yet.
+   * - Z1
+     - The short run's second run, for a closing slew longer than its step's place, took the ff_cold loop bench
+       to about 30 minutes.
+     - serious
+     - One short run, its step 20 cycles after closure, where the slew of a closing error of 0.6 of a period
+       at about 11 ps a cycle has ended; the second-run path is gone, and the bench stops where a slew has not
+       ended by the step.
+     - The loop bench logs at ss_hot and ff_cold and the CPU table.
+   * - Z2
+     - The divider bench reads the error against its own clock, which is constant over a release sweep, and
+       cannot see the loop's frame.
+     - serious
+     - The window is measured in the model bench, in the loop's frame; the divider bench keeps its cheap
+       counts.
+     - The model bench's window log and the CPU table.
+   * - Z3
+     - A 22-minute tt loop bench plus a divider fault of three corners in turn exceeded 30 minutes.
+     - serious
+     - The release sweep lives in the model bench; the tt loop bench runs its phase sweep beside the lock
+       transient, two ngspice at most.
+     - The README's CPU table and wall time.
+   * - Z4
+     - Offsets written into a subcircuit body repeat in every instance, so the spine's copies mismatched by
+       exactly nothing.
+     - serious
+     - ``spine_segment`` takes its two offsets as instance parameters, zero by default, and the seed loops draw
+       them per instance path, each from a generator seeded by the seed and the path (``menhir/mismatch.py``).
+     - ``tests/test_mismatch.py`` (two instances with different offsets switch differently in ngspice; a seed
+       gives the same offsets whatever the order of the names or the netlist) and the spine bench's duty over
+       eight seeds.
+   * - Z5
+     - With 17 segments in the path the old sweep deck's data, placed half a period ahead of the source clock,
+       was taken by the previous returned edge at ss_hot.
+     - moderate
+     - The sweep's data comes from a launch flop on the returned clock a period ahead of the tested edge, and
+       every edge is read from windows on the delayed clock, placed from delays measured at the corner.
+     - The loop bench's sweep at ss_hot.
+   * - Z6
+     - The stock flow takes every core by default.
+     - moderate
+     - ``NUM_CORES = 1`` in the flow's configuration.
+     - The CPU table's flow and flow-fault lines.

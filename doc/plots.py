@@ -83,13 +83,17 @@ def lock_transient(raw, corner, output):
 
 def main():
     parser = argparse.ArgumentParser(description="plots in doc/ from a ring bench log and a lock run's rawfile")
-    parser.add_argument("ring_log")
-    parser.add_argument("lock_raw")
+    parser.add_argument("--ring-log", help="ring bench log, for the tuning curves")
+    parser.add_argument("--lock-raw", help="rawfile of the loop bench's lock run, for the lock transient")
     parser.add_argument("--corner", default="tt")
     options = parser.parse_args()
-    ends, fine = read_ring_log(options.ring_log)
-    tuning(ends, fine, options.corner, ROOT / "doc" / f"tuning_{options.corner}.png")
-    lock_transient(options.lock_raw, options.corner, ROOT / "doc" / f"lock_{options.corner}.png")
+    if not options.ring_log and not options.lock_raw:
+        parser.error("give a ring bench log, a lock run's rawfile or both")
+    if options.ring_log:
+        ends, fine = read_ring_log(options.ring_log)
+        tuning(ends, fine, options.corner, ROOT / "doc" / f"tuning_{options.corner}.png")
+    if options.lock_raw:
+        lock_transient(options.lock_raw, options.corner, ROOT / "doc" / f"lock_{options.corner}.png")
     return 0
 
 

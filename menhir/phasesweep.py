@@ -18,7 +18,10 @@ LEAD = 0.2e-9
 EDGE = 20e-12
 RAMP = 100e-12
 STEP = 4e-12
-RETRY_SCALES = (1.0, 0.97, 0.75, 0.5)
+# at ff_cold the kit's models stop this deck with a time step too small at 3 ps and more, and with some seeds'
+# offsets at 2 ps, so it starts there at 2 ps and goes down to 1 ps
+CORNER_STEPS = {"ff_cold": 2e-12}
+RETRY_SCALES = (1.0, 0.75, 0.5)
 SIGNALS = ("out", "returned", "ref", "fb", "refq", "early")
 # early is read this long before the next cycle's reference edge, after the decision flop has taken it
 READ_BEFORE = 250e-12
@@ -41,6 +44,10 @@ def cells():
         if f".subckt {parent} " not in text.lower():
             text += "\n" + spice.parents(parent)
     return text
+
+
+def corner_step(corner):
+    return CORNER_STEPS.get(corner, STEP)
 
 
 def _pwl(points):

@@ -20,13 +20,15 @@ LOGIC_DELAY = 10e-12
 # once that phase has come round the spine and the return line, and reset returns a dco period after the
 # feedback edge, which lands one reference period after the release
 FIRST_RELEASE = 1.5e-9
-SPACING = 5.5e-9
-REASSERT = 4.7e-9
-NEW_PHASE = 5.0e-9
+SPACING = 5.0e-9
+REASSERT = 4.45e-9
+NEW_PHASE = 4.6e-9
 
 COARSE_POINTS = 4
 FINE_POINTS = 3
 STEP = 4e-12
+# at ff_cold the kit's models stop this deck with a time step too small at 4 ps
+CORNER_STEPS = {"ff_cold": 2.5e-12}
 RETRY_SCALES = (1.0, 0.625)
 
 
@@ -241,12 +243,16 @@ def run_points(header, netlist, ratio, phases, vdd, folder, name, step=STEP):
     return rows, result["cpu_s"], step * scale
 
 
-def measure(header, netlist, ratio, vdd, folder):
+def corner_step(corner):
+    return CORNER_STEPS.get(corner, STEP)
+
+
+def measure(header, netlist, ratio, vdd, folder, step=STEP):
     """The closing error's window at one ratio: a coarse pass over the clock phase, then a fine pass inside
     the bracket where the capture moves to the next edge."""
     period_ps = 1e12 / (ratio * REFERENCE_HZ)
     coarse = [index / COARSE_POINTS for index in range(COARSE_POINTS)]
-    rows, cpu, step = run_points(header, netlist, ratio, coarse, vdd, folder, f"ratio{ratio}_coarse")
+    rows, cpu, step = run_points(header, netlist, ratio, coarse, vdd, folder, f"ratio{ratio}_coarse", step)
     low, high = bracket([row["clock_phase"] for row in rows], [row["pin_ps"] for row in rows], period_ps)
     fine = [(low + (high - low) * (index + 1) / (FINE_POINTS + 1)) % 1.0 for index in range(FINE_POINTS)]
     more, seconds, _ = run_points(header, netlist, ratio, fine, vdd, folder, f"ratio{ratio}_fine", step)

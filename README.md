@@ -2,22 +2,21 @@
 
 menhir-fabric is a bang-bang digital PLL with gear shifting that clocks the network-on-chip fabric of a switch die at 4.0 GHz from a 250 MHz reference. It is designed at transistor level on the ASAP7 predictive FinFET PDK for 0.7 V ±5% and −40 to 125 °C. The loop takes its feedback from the far end of the clock spine that it drives, so the spine end is phase-aligned to the reference pin. Its fine tuning bank is built from complementary varactor pairs, an inversion-mode NMOS varactor beside a PMOS varactor whose C-V slope runs the other way, so that their derivatives cancel over the rail-to-rail ring swing and the swing-averaged step per code stays even across band, corner and supply.
 
-The loop calibrates itself from reset: it finds the band by counting a tap of the divider, counts the fine step and the steps to the neighbouring bands, presets the fine code, realigns the divider and closes the loop in three gears, with a proportional gain trimmed from the counted fine step. In tracking it hops bands to follow drift. Every analog block is a transistor circuit, the logic is co-simulated through `d_cosim` and Verilator, and a behavioural loop fitted at each corner carries lock time, bandwidth and jitter. The clock spine, its return line and the logic's layout are not built yet, and the rows that need them are listed as pending.
+The loop calibrates itself from reset: it finds the band by counting a tap of the divider, counts the fine step and the steps to the neighbouring bands, presets the fine code, realigns the divider and closes the loop in three gears, with a proportional gain trimmed from the counted fine step. In tracking it hops bands to follow drift. Every analog block is a transistor circuit, the logic is co-simulated through `d_cosim` and Verilator, and a behavioural loop fitted at each corner carries lock time, bandwidth and jitter. The logic is laid out by the kit's stock OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives the ports, registers, operation and every figure at each corner.
 
 ## Block diagram
 
 ```
-ref pin ─► ref_retime ────────────────────────────┐ clock
-                                                  ▼
+ref pin ─► reference_path: copy of the return line, ref_retime ──────┐ clock
+                                                                     ▼
                       fb ─────────────► bbpd (StrongARM, SR latch, decision flop) ──early──► logic ◄──► registers
                        ▲                                                                     ▲   │
                  fb_retime ◄── mmd ÷8..31 ── counting tap, floor(N/4) edges a period ────────┘   │ band, fine
-                                  ▲                                                              ▼
-                           returned clock ◄── spine end (d2s output) ◄── d2s ◄── dco: 4-stage ring, 5-bit coarse bank,
-                                                                                  6-bit fine bank, bank driver, bias
+                       ▲          ▲                                                              ▼
+                    returned clock ◄── return line (8 repeaters) ◄── spine end ◄── spine (8 repeaters) ◄── d2s ◄── dco
 ```
 
-The divider and its retime flop are clocked by the returned clock, and the reference passes through a replica of the retime flop before it clocks the detector, so both paths carry the same clock-to-q delay. The divider's second cell gives the logic a counting clock that rises exactly floor(N/4) times in each divided period at ratio N. Until the spine is built, the d2s output stands for the spine end and is loaded by one spine segment.
+The d2s output drives the eight-segment spine. The clock returned from the spine end through a copy of the spine clocks the divider and its retime flop, and the reference passes through a second copy and a replica of the retime flop before it clocks the detector, so both paths into the detector carry the same delays and the spine end lines up with the reference pin. The divider's release is captured on the returned clock's high phase and then its low phase, which centres the loop's closing error within about half a DCO period. The divider's second cell gives the logic a counting clock that rises exactly floor(N/4) times in each divided period at ratio N.
 
 ## Results
 
@@ -53,7 +52,7 @@ At tt the loop closed in cycle 18 with the spine end 79 ps early (the realignmen
 
 ## Blocks
 
-Each block is one SPICE subcircuit in `spice/`. Leaf blocks are listed in `signoff/menhir.toml`; the parents `dco`, `mmd` and `pll` are included by the benches.
+Each block is one SPICE subcircuit in `spice/`. Leaf blocks are listed in `signoff/menhir.toml`.
 
 | block | ports | function |
 |---|---|---|
@@ -64,15 +63,17 @@ Each block is one SPICE subcircuit in `spice/`. Leaf blocks are listed in `signo
 | fine_bank | node f0..f5 f0b..f5b vdd vss | six binary-weighted varactor pairs on one ring node |
 | bank_driver | d0..d10 q0..q10 qb0..qb10 vdd vss | code line buffers shared by the eight ring nodes |
 | d2s | inp inn out vdd vss | differential to single-ended buffer, duty near 50%, its dummy half loaded like the output |
-| spine_segment | in out vdd vss | one repeater and its 1.5 fF segment |
+| spine_segment | in out vdd vss (dvtp, dvtn) | one repeater and its 1.5 fF segment, with its two threshold offsets as instance parameters (zero by default) |
 | tspc23 | clk modin p rst modout out vdd vss | TSPC divide-by-2/3 cell with reset |
-| mmd | clk r0..r4 rst out quarter vdd vss | four tspc23 cells with range extension (ratio = r4..r0, 8 to 31), stretched output, synchronised reset release, counting tap |
+| mmd | clk r0..r4 rst out quarter vdd vss | four tspc23 cells with range extension (ratio = r4..r0, 8 to 31), stretched output, two-stage release latch, counting tap |
 | fb_retime | d clk q vdd vss | feedback retime flop, clocked by the returned clock |
 | ref_retime | clk q vdd vss | replica of the retime flop on the reference path |
 | bbpd | ref fb early vdd vss | StrongARM sampler, SR latch and decision flop |
+| spine | in out vdd vss (dvtp1..dvtn8) | eight spine_segment instances, each with its own offsets |
+| reference_path | ref refq vdd vss (dvtp1..dvtn8) | copy of the return line and ref_retime, from the reference pin to the detector |
 | dco, pll | | assemblies |
 
-A band or fine bit at 1 switches its capacitance off, so both codes raise the frequency. `early` is 1 when the feedback edge comes before the reference edge. The whole loop deck holds 480 BSIM-CMG devices.
+A band or fine bit at 1 switches its capacitance off, so both codes raise the frequency. `early` is 1 when the feedback edge comes before the reference edge. The whole loop deck holds 539 BSIM-CMG devices. The parents `spine`, `reference_path`, `dco`, `mmd` and `pll` are included by the benches.
 
 ## Logic
 
@@ -92,13 +93,15 @@ Sign-off is the command `signoff`, which this project needs installed and which 
 
 | bench | script | what it measures |
 |---|---|---|
-| loop | `benches/loop.py` | preset codes from the band ends around 4.0 GHz; at tt the whole transistor loop from those codes with the realignment's own phase error until 16 cycles into the tracking gear; at ss_hot and ff_cold the model's settling run and a short transistor run; at every corner a 20 ps reference step in the acquisition gear compared with the model, and the detector offset over four mismatch seeds at 10 mV sigma |
+| loop | `benches/loop.py` | preset codes from the band ends around 4.0 GHz; at tt the whole transistor loop with the spine from those codes with the realignment's own phase error until 16 cycles into the tracking gear; at ss_hot and ff_cold the model's settling run and one short transistor run of 50 cycles; at every corner a 20 ps reference step 20 cycles after closure compared with the model, and the static phase error from a sweep of the reference phase through the spine, the return line, the reference path, both retime flops and the detector, without mismatch and over four seeds at 10 mV sigma drawn per instance path (`menhir/phasesweep.py`) |
 | ring | `benches/ring.py` | frequency of all 32 bands at both fine ends, and all 64 fine codes in the bands that hold 3.0, 4.0 and 4.5 GHz, as staircase transients, and start-up at the lowest and highest code |
-| mmd | `benches/mmd.py` | ratios 12 to 18 at a 5 GHz input, the counting tap's edges per divided period, output duty, and the realignment error |
-| model | `benches/model.py` | block fits at its corner, lock time over eight start phases at ratios 12, 16 and 18, tracking bandwidth and gear ratio from the budget that solves the detector's timing error with the bandwidth, random jitter at tt |
+| spine | `benches/spine.py` | the spine-end duty over seeds 1 to 8 and no mismatch at 10 mV sigma, the spine driven by the d2s from one period of the ring's nodes and loaded by the return line, the retime flop and the divider's clock input |
+| mmd | `benches/mmd.py` | ratios 12 to 18 at a 5 GHz input, the counting tap's edges per divided period, output duty, and the realignment error against the divider's own clock |
+| model | `benches/model.py` | block fits at its corner, the window of closing errors in the loop's frame at ratios 12, 16 and 18 on transistors (`menhir/window.py`), lock time over eight start phases spanning each window, tracking bandwidth and gear ratio from the budget that solves the detector's timing error with the bandwidth, random jitter at tt |
 | logic | `benches/logic.py` | the Icarus reset test, and self-checking cases that close the loop around a behavioural DCO at each corner's fitted law from `model/fitted.csv` |
+| flow | `flow/flow.tcl` | the logic through the kit's stock OpenROAD flow, timed at the slow and fast corners with a 5% derate, its worst slack and its routing violations |
 
-Each fault is a patch that signoff applies to a copy: the divider's ratio bits swapped (divider bench), the fine bank's control lines swapped (model bench), the loop filter's proportional sign (`make rtl-test`), a count window opened before the band settles and a hop that forgets to shift the integral (logic bench).
+Each fault is a patch that signoff applies to a copy: the divider's ratio bits swapped (divider bench), the fine bank's control lines swapped (model bench), the loop filter's proportional sign (`make rtl-test`), a count window opened before the band settles and a hop that forgets to shift the integral (logic bench), the reference path without its copy of the return line (`benches/sweep.py`, the phase sweep without mismatch at tt, which must find the flip within ±25 ps) and FLOW_FAULT.
 
 The measurements in `menhir/measure.py` and `menhir/loopmeasure.py` are product code with their own tests in `tests/`, as are the model fit, the jitter budget and the logic port. `model/fitted.csv` is generated by `python3 -m menhir.modelfit --table model/fitted.csv` and `doc/phase_noise_tt.csv` by `python3 doc/phase_noise.py --run`. Design failures met so far are kept in `doc/failures.rst`, and the findings of the design reviews with the runs that cover them in `doc/design_review.rst`.
 
