@@ -44,7 +44,9 @@ SLEW_CYCLES = 28
 # preset, made at the same step, follows.
 LOOP_STEP = 4e-12
 # At ff_cold the short run stopped with a time step too small at 4 and at 3.2 ps, guarded from the start, some
-# minutes into each run (runs of 2026-12-22), and runs through at 2.5 ps with the guard, so it starts there.
+# minutes into each run (runs of 2026-12-22), and with the spine at 3.2 ps 47 ps after a falling reference edge
+# and, with that edge guarded too, at 72.5 ns (runs of 2026-12-23); it runs through at 2.5 ps with the guard, so
+# it starts there.
 CORNER_STEPS = {"ff_cold": 2.5e-12}
 # the guard window covers the detector's clock edge after the reference copy and the replica flop, about 75 ps
 # after the reference edge at ff_cold and 160 ps at ss_hot

@@ -262,10 +262,12 @@ These come from the tables of ``make wire-study`` (``doc/wire_study.md``), ``mak
      - With doubled wire loads at ff_cold the realignment landed a dco period off (205 ps), and the short run's
        step came before the end of the slew.
      - moderate
-     - A slew that outlasts the step moves the step to 4 cycles after the slew in a second short run, which
-       corrected the step with the right sign but overran signoff's 30 minutes for a bench; listed in
-       ``signoff/pending``.
-     - The loop bench's log at ff_cold with doubled wire loads; the wire-load table has no figure there.
+     - The release capture now centres the window (finding Y1), and one short run takes its step 20 cycles
+       after closure (finding Z1).
+     - ``signoff sim`` of the loop bench at ff_cold with doubled wire loads on the spine loop: closed with the
+       spine end 93 ps late, slewed out in 10 cycles, locked in the two-run form with the right sign, period
+       deviation 2.13 ps, static phase error -4.80 ps, model agreement 2.43% (schematic and model, 1,313 CPU
+       s). The wire-load table predates the spine and has no row there.
    * - X4
      - The ring-noise runs of the model bench did not converge at two of their bias points at ff_cold with
        doubled wire loads and at ss, 0.665 V, -40 C, so the bench gave no figure there.

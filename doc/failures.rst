@@ -424,3 +424,53 @@ Ring-noise bias points without an operating point
    holds the ring at bias points over a cycle for ``.noise``, found no operating point at two of its points
    ("Transient op failed"), so their noise plots were missing and the bench stopped. Not fixed: both cases are
    in the pending list, and the two tables list those runs as giving no figure.
+
+Spine and feedback path
+-----------------------
+
+Closing error off centre
+   With the release captured on the returned clock's high phase alone, the first windows measured in the
+   loop's frame were -141 to +109 ps at tt and -160 to +90 ps at ss_hot at ratio 16, -0.64 of a period at
+   ss_hot, because the return line's delay (64 ps at tt, 92 ps at ss_hot) moves the window early. Fix: the
+   release reaches the first latch stage through three minimum inverters, about 16 ps at tt and more at ss_hot,
+   after which the windows were -0.50 to +0.50 of a period at tt and -0.58 to +0.42 at ss_hot (model bench logs
+   of 2026-12-23).
+
+Divider's release latch name clash
+   The first deck with the two-stage release latch stopped with "device already exists": the new master stage
+   reused the name of the divider's output-set device ``Nap``. Fix: the master stage's devices are ``Nmp``,
+   ``Nmc`` and ``Nmr``.
+
+Replica flop's first edge lost at ff_cold
+   The window deck at ff_cold read no replica edge at the first release. The replica flop came out of power-up
+   with its precharged node low, which only its clock's fall clears, and the reference pin had not yet fallen.
+   Fix: a reference pulse during power-up while the release flop is held set.
+
+Lock run stopped behind the reference copy
+   The tt lock run with the spine stopped at 4 ps with a time step too small at 97.1 ns, 107 ps after a
+   reference edge, where the detector's clock buffer switches once the edge has passed the reference copy and
+   the replica flop. The guard that holds the step short covered only the first 48 ps after each edge, where
+   that buffer switched before the copy was in the path. Fix: the guard covers 40 to 200 ps after each edge,
+   and the run went through at 4 ps (1,104 CPU s, 2026-12-23). A stalled run's log is kept beside the rerun.
+
+Phase sweep at ff_cold
+   At ff_cold the sweep deck stopped with a time step too small at 4 and 3 ps without mismatch, and with seed
+   1's offsets at every step down to 2 ps, at nodes that change with the try (the drivers' inputs, the launch
+   flop's data), during power-up or at a detector clock edge. On seed 1 at 4 ps, neither a wire load on the
+   driver inputs, a driver without its source resistance, gear, a looser reltol, rshunt nor a slower supply
+   ramp helped, nor rshunt at 2 ps; 1 ps ran through. Fix: the sweep starts at 2 ps at ff_cold and goes down
+   to 1 ps, and the window deck starts at 2.5 ps there. The ff_cold sweep then took 238 CPU s, two of its transients at 1.5 ps.
+
+Phase sweep cost
+   The first sweep through the spine path, 8-period reference cycles at 2 ps with seven skews a round, took
+   197 CPU s for the flip without mismatch and two seeds at tt, about 330 s for four seeds, against about 90 s
+   for the old sweep without the spine. At 4 ps with 6-period cycles and five skews a round the same took
+   110 s, and agreed with the 2 ps sweep within 0.3 ps on the flip without mismatch and 0.7 ps on each seed,
+   against the ±25 ps of the row, so the sweep runs so at tt and ss_hot.
+
+Short run at ff_cold at a longer step
+   To shorten the ff_cold loop bench (1,398 CPU s with the spine, 1,008 of them in the short run at 2.5 ps),
+   the short run was tried at 3.2 ps. It stopped with a time step too small 47 ps after a falling reference
+   edge, where the detector's clock falls behind the reference copy; with the guard on the falling edges as
+   well it stopped again at 72.5 ns, away from any reference edge (2026-12-23). Not fixed: the short run stays
+   at 2.5 ps at ff_cold.
