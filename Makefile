@@ -8,7 +8,7 @@ CORNER ?= tt
 RESULTS := build/results
 
 .PHONY: all build cosim ring loop mmd detector model results unit-test rtl-test rtl-synth test corners plots \
-	wire-study crossings
+	wire-study crossings flow
 
 all: results
 
@@ -78,3 +78,7 @@ rtl-test: $(RTL) $(RTL_TESTS)
 rtl-synth: $(RTL)
 	mkdir -p $(LOGIC)
 	yosys -q -l $(LOGIC)/synth.log -p "read_slang --top menhir_logic $(RTL); synth -top menhir_logic; check -assert; stat"
+
+# the logic's layout through the stock openroad flow
+flow:
+	tclsh flow/flow.tcl
