@@ -149,8 +149,9 @@ bench's lock runs start. Edges are counted from the one that takes the restart w
 
 After closure the acquisition gear slews out the realignment's error, then two 32-cycle lock windows and the
 16-cycle narrowing gear follow with the default timing register. The loop test enters the tracking gear 409 to
-412 edges after the restart write (behavioural DCO). In ``python3 benches/model.py --corner tt`` it does so 406
-to 421 edges after it over the 24 lock runs, which gives ``lock_us`` = 1.684 (model).
+412 edges after the restart write (behavioural DCO). In the model bench at tt it does so 407 to 426 edges after
+it over the 24 lock runs, whose start errors span the realignment window measured in the loop's frame, which
+gives ``lock_us`` = 1.704 (model, whole run of commit d9fdf97).
 
 The preset code reaches the fine lines two edges after the sequencer sets it, one edge through the filter's
 integral and one through the ΔΣ. ``LOAD`` holds the divider in reset over that delay, so the divider starts with
@@ -296,8 +297,8 @@ from ``.noise`` and simulated sensitivities:
      - S = 148, U = 21, P = 10, 5.39 MHz
      - S = 173, U = 18, P = 8, 3.46 MHz
 
-The same runs give ``gear_ratio`` = 9.16, 7.10 and 11.45 and ``lock_us`` = 1.684, 1.788 and 1.848 (model) at tt,
-ss_hot and ff_cold, and ``rj_ps`` = 1.276 at tt (model estimate). The acquisition and narrowing gears do not depend
+The same runs give ``gear_ratio`` = 9.16, 7.10 and 11.45 and ``lock_us`` = 1.704, 1.780 and 1.844 (model, whole
+run of commit d9fdf97) at tt, ss_hot and ff_cold, and ``rj_ps`` = 1.276 at tt (model estimate). The acquisition and narrowing gears do not depend
 on G, so the closing slew and the lock time are those of the unit step. After loop closure the integral
 waits for the first sign change, or 32 cycles, so that slewing out the realignment's phase error does not wind it
 up. Each shift to a narrower gear loads the integral with the filter's averaged code (32-cycle time constant),

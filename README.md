@@ -20,7 +20,7 @@ The d2s output drives the eight-segment spine. The clock returned from the spine
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run`, on commit dd636b3 in a fresh clone with an empty HOME on 8 cores, on 2026-12-23 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF OPEN after 1,592 s; the runs before it, on commits f6f39bc and 54ad1b2, gave the same figures in 1,698 s and 1,728 s. That clone lay outside the workspace, so signoff's comparison of the locked files had nothing to compare there and read N/A; CI compares them. "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. The spine is not built yet: the loop's power leaves it out, and the duty rows and the logic's flow rows are pending.
+Every figure below comes from the last whole run of `.ci/run`, on commit d9fdf97 in a fresh clone with an empty HOME on 8 cores, on 2026-12-23 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF PASS after 1,790 s: 22 of 22 specification items and 7 of 7 faults passed, and the locked files matched. "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
@@ -29,20 +29,20 @@ Every figure below comes from the last whole run of `.ci/run`, on commit dd636b3
 | band_overlap (%) | at least 20 | 45.5 | 36.9 | 52.9 | ring bench, schematic |
 | fine_step_ratio | at most 1.5 (stretch 1.25) | 1.140 | 1.116 | 1.174 | ring bench, schematic |
 | divider_ratios, miscounted periods | 0 | 0 | 0 | 0 | divider bench, schematic |
-| lock_time (µs) | at most 3.0 | 1.684 | 1.788 | 1.848 | model bench, model |
+| lock_time (µs) | at most 3.0 | 1.704 | 1.780 | 1.844 | model bench, model, over the measured windows |
 | tracking_bandwidth, farthest from 5 MHz at ratios 12, 16, 18 (MHz) | 2.5 to 10 (at most 25) | 6.76 | 8.72 | 3.46 | model bench, model estimate |
 | gear_ratio | at least 2 | 9.16 | 7.10 | 11.45 | model bench, model estimate |
-| random_jitter, 10 kHz to 100 MHz (ps rms) | at most 5.0 (stretch 3.5) | 1.276 | | | model bench, estimate from `.noise` and simulated sensitivities |
-| lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | loop bench: at tt the whole transistor loop, schematic; at ss_hot and ff_cold the two-run form, the model's settling run and a short transistor run |
-| period_deviation, peak to peak (ps) | at most 15 | 1.71 | 2.09 | 2.04 | loop bench, schematic |
-| static_phase_error (ps) | ±25 | 6.86 | 1.80 | 1.00 | loop bench, schematic, with the detector's offset over four mismatch seeds at 10 mV sigma |
-| power, without the spine (mW) | at most 14 | 4.115 | | | loop bench, schematic |
-| model_agreement (%) | at most 20 | 6.11 | 0.38 | 0.11 | loop bench, model against schematic |
-| duty_low, duty_high (%) | 47 to 53 | pending | | | the spine and its bench are not built |
+| random_jitter, 10 kHz to 100 MHz (ps rms) | at most 5.0 (stretch 3.5) | 1.276 | | | model bench, estimate from `.noise` and simulated sensitivities, without the spine's repeaters |
+| lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | loop bench with the spine: at tt the whole transistor loop, schematic; at ss_hot and ff_cold the two-run form, the model's settling run and one short transistor run |
+| period_deviation, peak to peak (ps) | at most 15 | 1.94 | 2.94 | 2.49 | loop bench, schematic |
+| static_phase_error (ps) | ±25 | −4.53 | −6.77 | −2.79 | loop bench, schematic, phase sweep through the spine path with four mismatch seeds at 10 mV sigma |
+| power, with the spine (mW) | at most 14 | 4.19 | | | loop bench, schematic |
+| model_agreement (%) | at most 20 | 0.08 | 10.03 | 2.63 | loop bench, model against schematic |
+| duty_low, duty_high (%) | 47 to 53 | 49.49, 50.74 | 49.21, 50.89 | 49.83, 50.80 | spine bench, schematic, seeds 1 to 8 and none |
 | logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | | | logic bench (Icarus, zero delay, every corner's fit) |
-| logic_slack, logic_route | at least 0 ns, 0 | pending | | | the flow script is not built |
+| logic_slack (ns), logic_route | at least 0, 0 | 0.0121, 0 | | | flow bench, stock OpenROAD flow at the slow and fast corners with a 5% derate |
 
-At tt the loop closed in cycle 18 with the spine end 79 ps early (the realignment's own error), slewed it out at about 11 ps a cycle, took a 20 ps reference step in cycle 46, locked in cycle 59 and entered the tracking gear in cycle 76, holding lock to the end of the run (loop bench log of the same run). `doc/lock_tt.png` shows that lock run and `doc/tuning_tt.png` the tt tuning curves, both from the standalone tt runs of the same circuits on 2026-12-22 (schematic); `doc/phase_noise_tt.png` gives the random jitter by source from its own run of `python3 doc/phase_noise.py --run` before the edge reading changed (1.286 ps rms, model estimate from `.noise` and simulated sensitivities; its CSV's header names that run).
+At tt the whole loop of 539 devices closed in cycle 18 with the spine end 31 ps early, slewed it out at about 11 ps a cycle, took a 20 ps reference step in cycle 38, locked in cycle 55 and entered the tracking gear in cycle 72, holding lock to the end of the run; its tracking-gear mean of 2.44 ps is logged beside the static phase row and is not that figure, because the tracking integral has not settled 16 cycles into the gear (loop bench log of the same run). The short runs closed 69 ps late at ss_hot and 32 ps late at ff_cold, within the windows that the model bench measured in the loop's frame (−0.60 to +0.42 of a DCO period over ratios 12 to 18 at ss_hot, −0.53 to +0.51 at tt, −0.49 to +0.55 at ff_cold). `doc/lock_tt.png` shows the tt lock run with the spine, from the standalone tt loop bench on the circuits of commit 346d255, and `doc/tuning_tt.png` the tt tuning curves from the standalone ring bench of 2026-12-22 (schematic; the ring is unchanged since); `doc/phase_noise_tt.png` gives the random jitter by source from its own run of `python3 doc/phase_noise.py --run` before the spine entered the loop (1.286 ps rms, model estimate from `.noise` and simulated sensitivities; its CSV's header names that run).
 
 ![DCO tuning at tt](doc/tuning_tt.png)
 
@@ -107,29 +107,33 @@ The measurements in `menhir/measure.py` and `menhir/loopmeasure.py` are product 
 
 ### Sign-off cost
 
-CPU minutes of the last whole run, named above, each from the log of its bench: the ring and divider benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs. Signoff gives each bench one core and starts them in the order of the locked rows; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
+CPU minutes of the last whole run, named above, each from the log of its bench: the ring, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs, and the flow bench the CPU time that the stock flow logs for each of its steps. Signoff gives each bench one core and starts them in the order of the locked rows, so the three loop benches start first; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
 
 | bench | tt | ss_hot | ff_cold | note |
 |---|---|---|---|---|
-| ring | 12.7 | 12.6 | 19.2 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold, 6 periods a code; two power-ups for the supply sensitivity |
-| divider (`mmd`) | 1.9 | 1.9 | 1.9 | 2 ps at every corner |
-| model | 6.3 | 6.2 | 6.3 | block fits, noise runs, 25 model lock runs |
-| loop | 17.7 | 10.1 | 13.8 | tt: whole lock run at 4 ps; ss_hot at 4 ps and ff_cold at 2.5 ps: short run of 42 cycles and model runs |
+| loop | 21.4 | 12.8 | 19.6 | tt: whole lock run at 4 ps (1,076 CPU s) with the phase sweep beside it, 1,161 s of wall time; ss_hot at 4 ps and ff_cold at 2.5 ps: one short run of 50 cycles, then the phase sweep (4 and 2 ps) and the model runs |
+| ring | 10.8 | 10.8 | 17.1 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold, 6 periods a code; two power-ups for the supply sensitivity |
+| model | 7.4 | 7.2 | 8.7 | block fits, noise runs, the realignment window at three ratios (4 ps, 2.5 ps at ff_cold), 25 model lock runs |
+| flow | 14.5 | | | one thread, no corners; the detailed router takes most of it |
+| spine | 1.2 | 1.2 | 1.6 | a ring run for the d2s's drive, then nine seeds of the spine at 2 ps (1.5 ps at ff_cold) |
+| divider (`mmd`) | 1.8 | 1.9 | 1.7 | 2 ps at every corner |
 | logic | 1.1 | | | no corners |
 
 | fault | CPU minutes | note |
 |---|---|---|
-| mmd_ratio_bits_swapped | 5.2 | divider bench at three corners (1.8, 1.6, 1.8) |
-| fine_bank_lines_swapped | 2.0 | model bench at three corners, which stops after the fit finds no lock code |
-| count_window_no_settle | 1.2 | logic bench |
+| mmd_ratio_bits_swapped | 4.9 | divider bench at three corners (1.6, 1.6, 1.6) |
+| flow_route_one_pass | 6.3 | flow bench with the router stopped after its first pass, 391 s of wall time |
+| fine_bank_lines_swapped | 1.9 | model bench at three corners, which stops after the fit finds no lock code |
+| count_window_no_settle | 1.1 | logic bench |
 | hop_without_integral_shift | 1.1 | logic bench |
+| reference_copy_left_out | not logged | `benches/sweep.py --corner tt`, which prints no CPU figure when the flip lies outside its spans; on a clean copy it took 34 CPU s (2026-12-23) |
 | filter_proportional_sign | not logged | `make rtl-test`, whose log gives no CPU figure; alone it took 46 s of wall time on one core (2026-12-22) |
 
-The benches and faults above took 121.0 CPU minutes; the build, the unit tests and the logic tests before the sign-off add under 2 minutes. Wall time: 1,592 s for the whole `.ci/run` (26.5 minutes), of which the specification check took 1,221 s and the faults 312 s (signoff's report); the two runs before took 1,698 and 1,728 s. The tt loop bench, which starts when the second divider bench ends (113 s), and the ff_cold loop bench, which starts when the second model bench ends (371 s), set the specification check, with the ff_cold ring bench close behind; the divider fault, which runs its three corners one after another on one core, sets the faults.
+The whole `.ci/run` took 163 CPU minutes (its `time`) and 1,790 s of wall time (29.8 minutes), of which the specification check took 1,344 s and the faults 392 s (signoff's report), and the build, the unit tests and the logic tests the rest. The flow bench, which starts when the second model bench ends 7.7 minutes into the sign-off and runs for 14.7 minutes, sets the specification check, with the ff_cold loop bench (19.9 minutes from the start), the tt loop bench (19.4) and the ff_cold ring bench (18.9) behind it; the flow fault sets the faults.
 
 ## Studies
 
-Three studies run outside CI, each writing a generated table that names the runs behind it.
+Three studies run outside CI, each writing a generated table that names the runs behind it. The three tables were made before the spine entered the loop; their oscillator, divider and model rows describe the present ring, banks and divider, whose counts are unchanged, and their loop rows describe the loop without the spine.
 
 | command | table | content |
 |---|---|---|
@@ -137,7 +141,7 @@ Three studies run outside CI, each writing a generated table that names the runs
 | `make crossings` | `doc/crossings.md` | the ring, divider and model benches at ss, 0.665 V, −40 °C; ff, 0.665 V, 125 °C; and the passives at the far end of their spread against each transistor corner |
 | `python3 benches/technique.py` | `doc/technique.md` | the fine-step ratio of the complementary varactor pairs against banks of NMOS or PMOS varactors alone, sized to the same fine range |
 
-Doubling every wire load moves the ring's figures by under 0.2% and its fine LSB by 0.1 to 0.2% (schematic, runs named in the table), because the banks' device capacitance dwarfs 0.15 fF a net. The loop locks at tt and ss_hot. At ff_cold the realignment landed a DCO period off (205 ps), and a second short run that took its step after the longer slew corrected it with the right sign but overran signoff's 30 minutes for a bench, so that point has no figure. The coverage is what a layout can lose: the highest band reaches 7.0 to 7.19 GHz, so 4.5 GHz stays covered only while an extracted ring keeps at least 0.63 to 0.64 of its schematic speed, about half of the 0.45 to 0.8 expected. At the crossings every measured row held except `tracking_bandwidth_near` at ss, 0.665 V, 125 °C with the resistors and capacitors 15% low, 10.22 MHz against 10, where the ring's supply sensitivity also reached 0.83% per 10 mV against the plan's 0.5%; it is 0.51% at ff, 0.735 V, −40 °C with them 15% high, and 0.10 to 0.27% at the three corners (model estimate and schematic). The model bench gave no figure at ss, 0.665 V, −40 °C or at ff with the passives 15% high. Against banks of one varactor type with the same fine range, the complementary pairs' worst fine-step ratio is 1.139 against 1.315 for NMOS alone and 1.140 for PMOS alone at tt, and 1.124 against 1.297 and 1.145 at ss_hot (schematic). What the studies could not measure is listed in each table and in `signoff/pending`.
+Doubling every wire load moves the ring's figures by under 0.2% and its fine LSB by 0.1 to 0.2% (schematic, runs named in the table), because the banks' device capacitance dwarfs 0.15 fF a net. The loop locks at tt and ss_hot. At ff_cold the realignment then landed a DCO period off (205 ps) and that point had no figure; with the spine and the centred release, `signoff sim signoff/menhir.toml loop --corner ff_cold --at wire_scale=2` on commit 346d255 closed 93 ps late, slewed out in 10 cycles and locked in one short run, with 2.13 ps of period deviation, −4.80 ps of static phase error and 2.43% of model agreement (schematic and model). The coverage is what a layout can lose: the highest band reaches 7.0 to 7.19 GHz, so 4.5 GHz stays covered only while an extracted ring keeps at least 0.63 to 0.64 of its schematic speed, about half of the 0.45 to 0.8 expected. At the crossings every measured row held except `tracking_bandwidth_near` at ss, 0.665 V, 125 °C with the resistors and capacitors 15% low, 10.22 MHz against 10, where the ring's supply sensitivity also reached 0.83% per 10 mV against the plan's 0.5%; it is 0.51% at ff, 0.735 V, −40 °C with them 15% high, and 0.10 to 0.27% at the three corners (model estimate and schematic). The model bench gave no figure at ss, 0.665 V, −40 °C or at ff with the passives 15% high. Against banks of one varactor type with the same fine range, the complementary pairs' worst fine-step ratio is 1.139 against 1.315 for NMOS alone and 1.140 for PMOS alone at tt, and 1.124 against 1.297 and 1.145 at ss_hot (schematic). What the studies could not measure is listed in each table and in `signoff/pending`.
 
 ## Use
 
