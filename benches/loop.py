@@ -11,7 +11,8 @@ import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from menhir import dcosweep, logicport, loopmeasure, measure, modeldeck, modelfit, offset, phasesweep, spice  # noqa: E402
+from menhir import (dcosweep, logicport, loopmeasure, measure, modeldeck, modelfit, offset,  # noqa: E402
+                    phasesweep, spice)
 
 LEAVES = ["ring", "bias", "coarse_bank", "varactor_pair", "fine_bank", "bank_driver", "d2s", "spine_segment",
           "tspc23", "fb_retime", "ref_retime", "bbpd"]
@@ -402,8 +403,8 @@ def main():
 
     # the phase sweep runs beside the whole lock run at tt, so that two ngspice run at once there, and after the
     # short run elsewhere, one at a time
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     if whole:
+        pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
         sweeping = pool.submit(static_sweep, header, vdd, folder, options.seeds, options.corner)
 
     # transistors: the whole lock run at tt, the short run elsewhere
@@ -454,8 +455,11 @@ def main():
                 f" sign; {errors.size} feedback edges in {errors.size} cycles from closure")
 
     # blocks for the model, then the model runs; the model's detector flips where the transistor path does
-    sweep = sweeping.result() if whole else static_sweep(header, vdd, folder, options.seeds, options.corner)
-    pool.shutdown()
+    if whole:
+        sweep = sweeping.result()
+        pool.shutdown()
+    else:
+        sweep = static_sweep(header, vdd, folder, options.seeds, options.corner)
     divider, divider_run = modelfit.measure_divider(folder / "divider", corner)
     fit = local_fit(preset, values, divider, sweep["systematic_ps"])
     log(folder, f"model from this bench's runs: period law {', '.join(f'{name} {fit[name]:.5g}' for name in modelfit.TERMS)}"
@@ -490,7 +494,6 @@ def main():
         period_pp = measure.period_deviation_pp(waves["time"], waves["v(out)"], vdd / 2, start, edges[last]) * 1e12
         log(folder, f"locked from two runs: the model's settling run and the transistors' count and sign; period "
                     f"deviation over the transistor cycles from 8 after closure")
-
 
     # a bang-bang loop settles where its decisions balance, which is the flip of the transistor path
     static = sweep["static_ps"]

@@ -198,8 +198,8 @@ def lock_runs(fit, windows, folder, osdi, library, log):
             else:
                 text = f"tracking gear from cycle {found['lock_cycle']}, lock time {found['lock_us']:.3f} us"
             log(f"  {name} (retiming edge {phase:+.1f} ps ahead at release): preset fine code "
-                f"{found['fine'][closure]}, loop closed at cycle {closure} with the feedback {found['start_phase_ps']:+.1f} ps "
-                f"ahead, {text}")
+                f"{found['fine'][closure]}, loop closed at cycle {closure} with the feedback "
+                f"{found['start_phase_ps']:+.1f} ps ahead, {text}")
             log.run(f"model run {name}", found["cpu_s"], found["points"])
     return results
 

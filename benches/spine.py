@@ -175,15 +175,9 @@ def simulate(corner, values, shapes, folder, seed, step):
     ran, the steps that stalled, the waves and the stop time."""
     name = "nominal" if seed is None else f"seed{seed}"
     stop = SETTLE + (PERIODS + 1) / CLOCK_HZ
-    stalled = []
-    for value in STEPS[STEPS.index(step):]:
-        try:
-            result = spice.run(deck(corner, values, shapes, seed, stop, name, value), folder, name, minutes=10)
-            return result, value, stalled, read_waves(folder, name), stop
-        except spice.SimulationError:
-            if value == STEPS[-1] or not spice.stalled(folder, name):
-                raise
-            stalled.append(value)
+    result, value, stalled = spice.run_steps(lambda value: deck(corner, values, shapes, seed, stop, name, value),
+                                             folder, name, STEPS[STEPS.index(step):], minutes=10)
+    return result, value, stalled, read_waves(folder, name), stop
 
 
 def read_waves(folder, name):

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from menhir import logicport
+from menhir import logicport, loopmeasure
 
 REFERENCE_HZ = 250e6
 TARGET_MHZ = 5.0
@@ -39,15 +39,9 @@ def _positive(value, what):
 
 
 def _finite(value, what):
-    if value is None or isinstance(value, (bool, str, bytes)):
-        raise ValueError(f"{what} {value!r} is not a number")
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{what} {value!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{what} {value} is not finite")
-    return value
+    if isinstance(value, (str, bytes)):
+        raise ValueError(f"{what} {value!r} is text, not a number")
+    return loopmeasure._number(value, what)
 
 
 def _limited(step):

@@ -50,10 +50,6 @@ def corner_step(corner):
     return CORNER_STEPS.get(corner, STEP)
 
 
-def _pwl(points):
-    return " ".join(f"{when:.6e} {level:g}" for when, level in points)
-
-
 def source_edge(index):
     """Time of the index-th rising edge of the driven dco clock at the source."""
     return LEAD + (index + 0.5) / DCO_HZ
@@ -96,15 +92,9 @@ def deck(header, netlist, skews_ps, vdd, delays, seed=None, step=STEP):
         "vground vss 0 0",
         "",
         "* sources through real drivers, which invert",
-        f"vclock clocksource 0 pwl({_pwl(clock)})",
-        "rclock clocksource clockdrive {100*res_scale}",
-        "xclockdrive clockdrive drive vbench vss spine_segment",
-        f"varm armsource 0 pwl({_pwl(arm)})",
-        "rarm armsource armdrive {100*res_scale}",
-        "xarmdrive armdrive arm vbench vss spine_segment",
-        f"vref refsource 0 pwl({_pwl(reference)})",
-        "rref refsource refdrive {100*res_scale}",
-        "xrefdrive refdrive ref vbench vss spine_segment",
+        *spice.driven("clock", clock, "drive"),
+        *spice.driven("arm", arm, "arm"),
+        *spice.driven("ref", reference, "ref"),
         "",
         "* spine, return line and the feedback flop, whose data a launch flop on the returned clock gives",
         f"xspine drive out vdd vss spine{offsets['xspine']}",
@@ -208,14 +198,7 @@ def path_delays(header, netlist, vdd, folder, step=STEP):
 
 
 def _run(make, folder, name, step):
-    """A deck made at step, run again at each shorter step in turn where ngspice stops on a time step too
-    small."""
-    for attempt, scale in enumerate(RETRY_SCALES):
-        try:
-            return spice.run(make(step * scale), folder, name, minutes=15)
-        except spice.SimulationError:
-            if attempt == len(RETRY_SCALES) - 1 or not spice.stalled(folder, name):
-                raise
+    return spice.run_steps(make, folder, name, [step * scale for scale in RETRY_SCALES], minutes=15)[0]
 
 
 def cycles(header, netlist, skews_ps, vdd, delays, folder, name, seed=None, step=STEP):

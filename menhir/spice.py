@@ -10,7 +10,11 @@ LIMITS = ROOT / "signoff" / "menhir.limits.toml"
 
 
 class SimulationError(RuntimeError):
-    pass
+    """A run that failed; cpu_s holds the CPU seconds it took before it stopped."""
+
+    def __init__(self, message, cpu_s=0.0):
+        super().__init__(message)
+        self.cpu_s = cpu_s
 
 
 def corners():
@@ -41,6 +45,14 @@ def netlist(cells):
 
 def parents(*names):
     return "\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in names)
+
+
+def driven(name, points, node, supply="vbench"):
+    """Lines of a piecewise-linear source of (time, level) points into node through 100 ohm and a spine segment,
+    which inverts, so the points are written inverted."""
+    wave = " ".join(f"{when:.6e} {level:g}" for when, level in points)
+    return [f"v{name} {name}source 0 pwl({wave})", f"r{name} {name}source {name}drive {{100*res_scale}}",
+            f"x{name}drive {name}drive {node} {supply} vss spine_segment"]
 
 
 def corner_values(corner=None):
@@ -90,19 +102,44 @@ def run(deck, folder, name, minutes=30, finished="No. of Data Rows"):
         finally:
             timer.cancel()
     process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     if expired.is_set():
-        raise SimulationError(f"{path}: over {minutes} minutes")
+        raise SimulationError(f"{path}: over {minutes} minutes", cpu)
     output = (folder / f"{name}.out").read_text(errors="replace")
     text = log.read_text(errors="replace") if log.exists() else ""
     text += output
     if process.returncode != 0 or (found := ERROR.search(text)):
         line = found.group(0) if process.returncode == 0 else f"exit code {process.returncode}"
-        raise SimulationError(f"{log}: {line}")
+        raise SimulationError(f"{log}: {line}", cpu)
     if re.search(r"(?im)^\s*\.?tran\b", deck) and finished not in text:
-        raise SimulationError(f"{log}: the transient did not reach its end")
+        raise SimulationError(f"{log}: the transient did not reach its end", cpu)
     rows = [int(count) for count in re.findall(r"No. of Data Rows : (\d+)", text)]
     points = re.findall(r"^Transient timepoints\s*=\s*(\d+)", text, re.M)
-    return {"log": text, "cpu_s": usage.ru_utime + usage.ru_stime, "points": sum(rows) or sum(map(int, points))}
+    return {"log": text, "cpu_s": cpu, "points": sum(rows) or sum(map(int, points))}
+
+
+def run_steps(make, folder, name, steps, minutes=30, finished="No. of Data Rows"):
+    """The deck that make(step) gives, run at each step in turn until one runs through. A run that stops with a
+    time step too small goes again at the next step and keeps its log as NAME_<step in fs>fs.log; any other
+    failure, or a stop at the last step, is raised. Returns the run, whose CPU seconds include the stopped tries,
+    the step that ran and the steps that stopped."""
+    steps = list(steps)
+    if not steps:
+        raise ValueError("no time step to run at")
+    stopped, spent = [], 0.0
+    for index, step in enumerate(steps):
+        try:
+            result = run(make(step), folder, name, minutes, finished)
+        except SimulationError as error:
+            spent += error.cpu_s
+            if index == len(steps) - 1 or not stalled(folder, name):
+                error.cpu_s = spent
+                raise
+            (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}_{step * 1e15:.0f}fs.log")
+            stopped.append(step)
+            continue
+        result["cpu_s"] += spent
+        return result, step, stopped
 
 
 def stalled(folder, name):

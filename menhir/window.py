@@ -50,7 +50,7 @@ def releases(count):
 
 
 def _clock(ratio, phases, vdd, stop):
-    """Source of the dco clock, inverted by its driver: in point i its driven rising edges fall at
+    """Points of the dco clock's source, inverted by its driver: in point i its driven rising edges fall at
     phases[i] of a period after the point's release edge, and it takes that phase at the point's start."""
     period = 1 / (ratio * REFERENCE_HZ)
     points, time, level = [(0.0, vdd)], 0.0, vdd
@@ -64,7 +64,7 @@ def _clock(ratio, phases, vdd, stop):
                     points += [(when - EDGE / 2, level), (when + EDGE / 2, target)]
                     time, level = when + EDGE / 2, target
             edge += period
-    return " ".join(f"{when:.6e} {value:g}" for when, value in points)
+    return points
 
 
 def deck(header, netlist, ratio, phases, vdd, step=STEP):
@@ -98,16 +98,12 @@ def deck(header, netlist, ratio, phases, vdd, step=STEP):
         "vground vss 0 0",
         "",
         "* dco clock into the spine through a real driver",
-        f"vclock clocksource 0 pwl({_clock(ratio, phases, vdd, stop)})",
-        "rclock clocksource clockdrive {100*res_scale}",
-        "xclockdrive clockdrive drive vbench vss spine_segment",
+        *spice.driven("clock", _clock(ratio, phases, vdd, stop), "drive"),
         "xspine drive out vdd vss spine",
         "xreturn out returned vdd vss spine",
         "",
         "* reference pin through a real driver and the reference path",
-        "vrefsource refsource 0 pwl(" + " ".join(f"{when:.6e} {value:g}" for when, value in reference) + ")",
-        "rrefsource refsource refdrive {100*res_scale}",
-        "xrefdrive refdrive ref vbench vss spine_segment",
+        *spice.driven("ref", reference, "ref"),
         "xreference ref refq vdd vss reference_path",
         "",
         "* release from the logic, clocked by the reference pin, through a cell's drive resistance",
@@ -230,17 +226,12 @@ def read(path):
 
 
 def run_points(header, netlist, ratio, phases, vdd, folder, name, step=STEP):
-    for attempt, scale in enumerate(RETRY_SCALES):
-        try:
-            result = spice.run(deck(header, netlist, ratio, phases, vdd, step * scale), folder, name, minutes=15)
-            break
-        except spice.SimulationError:
-            if attempt == len(RETRY_SCALES) - 1 or not spice.stalled(folder, name):
-                raise
+    result, step, _ = spice.run_steps(lambda scaled: deck(header, netlist, ratio, phases, vdd, scaled), folder, name,
+                                      [step * scale for scale in RETRY_SCALES], minutes=15)
     rows = point_errors(read(folder / "window.txt"), ratio, vdd, len(phases))
     for phase, row in zip(phases, rows):
         row["clock_phase"] = phase
-    return rows, result["cpu_s"], step * scale
+    return rows, result["cpu_s"], step
 
 
 def corner_step(corner):

@@ -19,3 +19,48 @@ def test_stalled_is_false_without_a_log(tmp_path):
     assert not spice.stalled(tmp_path, "run")
     write_log(tmp_path, "Timestep too small\n")
     assert not spice.stalled(tmp_path, "other")
+
+
+def test_run_steps_goes_on_at_the_next_step_after_a_stall(tmp_path, monkeypatch):
+    tried = []
+
+    def run(deck, folder, name, minutes, finished):
+        tried.append(deck)
+        if deck == "at 4":
+            write_log(tmp_path, "doAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
+            raise spice.SimulationError("stalled", 30.0)
+        return {"cpu_s": 12.0, "points": 10}
+
+    monkeypatch.setattr(spice, "run", run)
+    result, step, stopped = spice.run_steps(lambda step: f"at {step:g}", tmp_path, "run", [4, 2])
+    assert tried == ["at 4", "at 2"]
+    assert (step, stopped, result["cpu_s"]) == (2, [4], 42.0)
+    assert (tmp_path / "run_4000000000000000fs.log").exists()
+
+
+def test_run_steps_raises_another_failure_at_once(tmp_path, monkeypatch):
+    def run(deck, folder, name, minutes, finished):
+        write_log(tmp_path, "Error: incomplete or empty netlist\n")
+        raise spice.SimulationError("broken", 5.0)
+
+    monkeypatch.setattr(spice, "run", run)
+    try:
+        spice.run_steps(lambda step: "deck", tmp_path, "run", [4e-12, 2e-12])
+    except spice.SimulationError as error:
+        assert error.cpu_s == 5.0
+    else:
+        raise AssertionError("a failure other than a stall was not raised")
+
+
+def test_run_steps_raises_a_stall_at_the_last_step_with_every_try_counted(tmp_path, monkeypatch):
+    def run(deck, folder, name, minutes, finished):
+        write_log(tmp_path, "Timestep too small\n")
+        raise spice.SimulationError("stalled", 7.0)
+
+    monkeypatch.setattr(spice, "run", run)
+    try:
+        spice.run_steps(lambda step: "deck", tmp_path, "run", [4e-12, 2e-12])
+    except spice.SimulationError as error:
+        assert error.cpu_s == 14.0
+    else:
+        raise AssertionError("a stall at the last step was not raised")
