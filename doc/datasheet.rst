@@ -143,8 +143,9 @@ on in the tracking gear, whose proportional gain the trim sets from the counted 
 bandwidth near 5 MHz.
 
 The divider's release is captured in two stages, on the returned clock's high phase and then on its low phase,
-so the count never starts on a runt pulse and the first feedback edge falls within about half a DCO period of
-the reference on either side. The acquisition gear slews that error out in about 14 cycles.
+so the count never starts on a runt pulse and the first feedback edge falls within 0.60 of a DCO period of the
+reference on either side at every corner and ratio (model bench in the whole run named under Characteristics,
+schematic). The acquisition gear slews that error out at 10 to 12 ps a reference cycle (loop bench, same run).
 
 A start from a stored band and stored steps (control bits 2 to 5) counts only the preset over 256 cycles. A
 calibration that cannot succeed, where no band brackets the target, sets ``cal_fail`` and leaves the DCO at the

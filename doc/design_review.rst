@@ -320,7 +320,7 @@ against the budgets (Z1 to Z6).
      - The release is captured in two stages, on the clock's high phase and then its low phase, behind three
        inverters, which moves the window half a period later with no runt on the gated clock. The model bench
        measures the window in the loop's frame and starts its lock runs over it.
-     - The model bench's window log: at ratios 12, 16 and 18 the window is -0.49 to +0.51, -0.50 to +0.50 and
+     - The model bench's window log in the whole run of commit d9fdf97: at ratios 12, 16 and 18 the window is -0.49 to +0.51, -0.50 to +0.50 and
        -0.53 to +0.47 of a DCO period at tt, -0.60 to +0.40, -0.58 to +0.42 and -0.60 to +0.40 at ss_hot, and
        -0.48 to +0.52, -0.45 to +0.55 and -0.49 to +0.51 at ff_cold (schematic), and ``lock_us`` is the worst
        of the 24 runs over those windows.

@@ -474,3 +474,32 @@ Short run at ff_cold at a longer step
    edge, where the detector's clock falls behind the reference copy; with the guard on the falling edges as
    well it stopped again at 72.5 ns, away from any reference edge (2026-12-23). Not fixed: the short run stays
    at 2.5 ps at ff_cold.
+
+Logic flow
+----------
+
+Count clock missed through the kit's adder map
+   The first routed logic missed setup on the 550 ps count clock at the slow corner: the platform's half-adder
+   map made the 13-bit count a ripple chain of about 860 ps. Fix: the flow's adder map is emptied, so abc maps
+   the parallel-prefix carries that Yosys writes, and the count closes.
+
+Flow bench past its time
+   The first sign-off run of the flow bench stopped at its 20 minutes on a busy machine: the detailed router
+   needs two full passes of 4 to 6 minutes and a shorter third for 5,529 cells on one thread. Cell padding of
+   one site cut pin access from about 100 to 14 s; utilisation from 35 to 72%, the top routing layer at M5 or
+   M7, the M1 and M2 rails removed and more padding gave no shorter route, since the first pass leaves about a
+   thousand violations in each. Not fixed: the bench has 30 minutes and took 14.5 CPU minutes in the whole run
+   of commit d9fdf97, against the plan's 6, and it sets that run's specification check.
+
+Spine bench
+-----------
+
+Spine bench at ff_cold
+   At ff_cold the spine bench's first run stopped with a time step too small at 2 ps. Fix: a run that stops goes
+   again at 1.5 and then 1 ps and keeps that step for the later seeds; 1.5 ps read the duty within 0.01% of
+   1 ps there.
+
+Pulse source into the d2s
+   A rail-to-rail pulse with the ring's edges read the d2s duty 0.18% higher at tt than the ring's own node
+   waves. Fix: the bench runs the ring once at a mid code and replays one period of p1 and n1, as nine
+   harmonics, through the ring stage's resistance.

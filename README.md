@@ -16,7 +16,7 @@ ref pin ─► reference_path: copy of the return line, ref_retime ────�
                     returned clock ◄── return line (8 repeaters) ◄── spine end ◄── spine (8 repeaters) ◄── d2s ◄── dco
 ```
 
-The d2s output drives the eight-segment spine. The clock returned from the spine end through a copy of the spine clocks the divider and its retime flop, and the reference passes through a second copy and a replica of the retime flop before it clocks the detector, so both paths into the detector carry the same delays and the spine end lines up with the reference pin. The divider's release is captured on the returned clock's high phase and then its low phase, which centres the loop's closing error within about half a DCO period. The divider's second cell gives the logic a counting clock that rises exactly floor(N/4) times in each divided period at ratio N.
+The d2s output drives the eight-segment spine. The clock returned from the spine end through a copy of the spine clocks the divider and its retime flop, and the reference passes through a second copy and a replica of the retime flop before it clocks the detector, so both paths into the detector carry the same delays and the spine end lines up with the reference pin. The divider's release is captured on the returned clock's high phase and then its low phase, which centres the loop's closing error within 0.60 of a DCO period at every corner (model bench, the whole run named under Results). The divider's second cell gives the logic a counting clock that rises exactly floor(N/4) times in each divided period at ratio N.
 
 ## Results
 
@@ -73,7 +73,7 @@ Each block is one SPICE subcircuit in `spice/`. Leaf blocks are listed in `signo
 | reference_path | ref refq vdd vss (dvtp1..dvtn8) | copy of the return line and ref_retime, from the reference pin to the detector |
 | dco, pll | | assemblies |
 
-A band or fine bit at 1 switches its capacitance off, so both codes raise the frequency. `early` is 1 when the feedback edge comes before the reference edge. The whole loop deck holds 539 BSIM-CMG devices. The parents `spine`, `reference_path`, `dco`, `mmd` and `pll` are included by the benches.
+A band or fine bit at 1 switches its capacitance off, so both codes raise the frequency. `early` is 1 when the feedback edge comes before the reference edge. The whole loop deck holds 539 BSIM-CMG devices (loop bench log). The parents `spine`, `reference_path`, `dco`, `mmd` and `pll` are included by the benches.
 
 ## Logic
 
