@@ -8,7 +8,7 @@ CORNER ?= tt
 RESULTS := build/results
 
 .PHONY: all build cosim ring loop mmd detector model results unit-test rtl-test rtl-synth test corners plots \
-	wire-study crossings flow
+	wire-study crossings technique flow
 
 all: results
 
@@ -47,6 +47,10 @@ wire-study: cosim
 
 crossings: cosim
 	python3 benches/study.py crossings
+
+# the fine bank against single-type banks at the three corners and both supply ends, one point a core
+technique:
+	python3 benches/technique.py --jobs 5 --pairs 4:6
 
 unit-test: cosim
 	python3 -m pytest -q tests

@@ -21,6 +21,7 @@ BANDS, FINES = 32, 64
 CHECK_BAND = 16
 LOW_CODE, HIGH_CODE = (0, 0), (BANDS - 1, FINES - 1)
 FIGURES = ("f_low_ghz", "f_high_ghz", "overlap_pct", "fine_ratio", "startup_low", "startup_high",
+           "startup_low_ns", "startup_high_ns",
            "lsb_3g_mhz", "lsb_4g_mhz", "lsb_4g5_mhz", "supply_pct_10mv")
 # the fine LSB that sets the loop gain, as the mean fine step of the band chosen for each target
 LSB_FIGURES = {3.0e9: "lsb_3g_mhz", 4.0e9: "lsb_4g_mhz", 4.5e9: "lsb_4g5_mhz"}
@@ -59,16 +60,32 @@ def between(low, high, positions):
     return [1 / (1 / low + (1 / high - 1 / low) * position) for position in positions]
 
 
-def oscillation(outcome, vdd, settle=3e-9):
-    """Frequency after power-up, or None when the out node does not swing rail to rail at least 8 times."""
-    time, voltage = outcome["time"], outcome["voltage"]
-    late = time >= settle
-    if voltage[late].min() > 0.1 * vdd or voltage[late].max() < 0.9 * vdd:
-        return None
-    edges = measure.rising_edges(time[late], voltage[late], vdd / 2)
-    if edges.size < 9:
-        return None
-    return measure.frequency(time, voltage, vdd / 2, start=settle)
+def startup(outcome, vdd, periods=dcosweep.STARTUP_PERIODS):
+    """Start-up of one power-up run, judged on the ring's four differential pairs (measure.oscillation_start):
+    the start time, the end of the bias's fast start, and the frequency over the periods after both, or a start
+    of None. A difference of a quarter of the supply counts as a swing, and the swings must last at least periods
+    of the ring's own periods after the bias's start has ended. A run in which that start never ends cannot be
+    judged and raises."""
+    time = outcome["time"]
+    start_signal = outcome["extra"][dcosweep.STARTUP_NODE]
+    falls = measure.falling_edges(time, start_signal, vdd / 2)
+    if falls.size == 0 or start_signal[-1] > vdd / 2:
+        raise ValueError(f"{outcome['name']}: the bias's start signal has not fallen by {time[-1] * 1e9:.1f} ns")
+    ended = float(falls[-1])
+    ring_waves = outcome["ring"]
+    pairs = [(ring_waves[index], ring_waves[index + 4]) for index in range(4)]
+    started = measure.oscillation_start(time, pairs, 0.25 * vdd, periods)
+    found = {"start_s": started, "bias_start_end_s": ended, "frequency": None}
+    if started is None:
+        return found
+    begin = max(started, ended)
+    try:
+        thresholds = dcosweep.ring_thresholds(outcome, after=begin)
+        frequency = measure.pooled_frequencies(time, ring_waves, thresholds, [(begin, time[-1])], periods)[0]
+    except ValueError:
+        # fewer than periods edges of some node after the bias's start: not started in the judged sense
+        return found | {"start_s": None}
+    return found | {"frequency": float(frequency)}
 
 
 def main():
@@ -87,8 +104,10 @@ def main():
         log(traceback.format_exc())
         log("ring bench failed")
         return 1
+    # a start time is printed only for a ring that started
     for name in FIGURES:
-        print(f"{name} = {figures[name]:.6g}")
+        if name in figures:
+            print(f"{name} = {figures[name]:.6g}")
     return 0
 
 
@@ -159,13 +178,20 @@ def measure_ring(folder, corner, name, log):
     # power-up at the code ends
     outcomes = dcosweep.power_up([LOW_CODE, HIGH_CODE], folder / "power_up", corner, check)
     runs += outcomes
-    starts = [oscillation(outcome, vdd) for outcome in outcomes]
+    starts = [startup(outcome, vdd) for outcome in outcomes]
     figures = {}
+    log(f"power-up: judged on the ring's four differential pairs, a swing of at least a quarter of the supply in"
+        f" every half period from the start to the end of the run and over at least {dcosweep.STARTUP_PERIODS}"
+        " periods after the bias's start signal falls")
     for label, code, found in zip(("low", "high"), (LOW_CODE, HIGH_CODE), starts):
-        figures[f"startup_{label}"] = int(found is not None)
-        log(f"power-up at {code}: " + (f"oscillates at {found / 1e9:.4f} GHz" if found else "no oscillation"))
-    low_guess = starts[0] or check["f_step"] / 2.5
-    high_guess = starts[1] or check["f_step"] * 1.5
+        figures[f"startup_{label}"] = int(found["start_s"] is not None)
+        if found["start_s"] is not None:
+            figures[f"startup_{label}_ns"] = found["start_s"] * 1e9
+        log(f"power-up at {code}: bias start ended at {found['bias_start_end_s'] * 1e9:.2f} ns; "
+            + (f"the ring started at {found['start_s'] * 1e9:.2f} ns and runs at {found['frequency'] / 1e9:.4f} GHz"
+               if found["start_s"] is not None else "the ring did not start"))
+    low_guess = starts[0]["frequency"] or check["f_step"] / 2.5
+    high_guess = starts[1]["frequency"] or check["f_step"] * 1.5
 
     # band ends
     codes = [(band, fine) for band in range(BANDS) for fine in (0, FINES - 1)]

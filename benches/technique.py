@@ -8,6 +8,8 @@ import subprocess
 import sys
 import time
 import traceback
+import json
+import concurrent.futures
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +22,13 @@ from menhir import dcosweep, measure, spice  # noqa: E402
 import ring  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
+# the three corners and the two supply ends at 25 C, each a corner of the limits with some values changed
+POINTS = {"tt": ("tt", {}), "ss_hot": ("ss_hot", {}), "ff_cold": ("ff_cold", {}),
+          "tt_0v665": ("tt", {"vdd": 0.665}), "tt_0v735": ("tt", {"vdd": 0.735})}
+POINT_TITLES = {"tt": "tt, 0.7 V, 25 C", "ss_hot": "ss, 0.665 V, 125 C", "ff_cold": "ff, 0.735 V, -40 C",
+                "tt_0v665": "tt, 0.665 V, 25 C", "tt_0v735": "tt, 0.735 V, 25 C"}
+# the in-band ratio is read from staircases at the three corners; the supply ends give band ends alone
+STAIRCASE_POINTS = CORNERS
 SIZING_CORNER, SIZING_TARGET = "tt", 4.0e9
 BANDS, FINES = ring.BANDS, ring.FINES
 PRODUCT = ROOT / "spice" / "fine_bank.sp"
@@ -268,10 +277,61 @@ def staircases(bands, ends, folder, corner, check, log, runs):
     return results
 
 
-def measure_bank(name, study, table, folder, corner, check, log):
+def step_at_target(ends, band, target):
+    """The fine LSB at the target from a band's two ends: the band's mean step, (top - bottom) / 63, scaled by
+    (target / centre)^2, since a fixed capacitance step moves a ring by a frequency step in proportion to the
+    square of its frequency; the centre is the geometric mean of the ends. This takes the band's place against
+    the target out of the comparison between points."""
+    bottom, top = ends[band]
+    for what, value in (("bottom", bottom), ("top", top), ("target", target)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) \
+                or value <= 0:
+            raise ValueError(f"band {band}: {what} {value!r} is not a finite positive frequency")
+    if top <= bottom:
+        raise ValueError(f"band {band}: fine 63 at {top / 1e9:.4f} GHz is not above fine 0 at {bottom / 1e9:.4f} GHz")
+    return (top - bottom) / (FINES - 1) * target ** 2 / (bottom * top)
+
+
+def pair_text(nmos, pmos):
+    """The product's fine bank with nmos and pmos fins for the least significant pair and binary weights above."""
+    for what, value in (("nmos fins", nmos), ("pmos fins", pmos)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise ValueError(f"{what} {value!r} is not a positive whole number")
+    lines, bit = [], 0
+    for line in PRODUCT.read_text().splitlines(keepends=True):
+        if line.startswith("X"):
+            device, mark, comment = line.partition(" $ ")
+            device, found = re.subn(r"\bnn=\d+ np=\d+", f"nn={nmos << bit} np={pmos << bit}", device)
+            if found != 1:
+                raise ValueError(f"pair line without nn and np: {line!r}")
+            line = device + mark + comment
+            bit += 1
+        lines.append(line)
+    if bit != dcosweep.FINE_BITS:
+        raise ValueError(f"{bit} pairs in the product bank, {dcosweep.FINE_BITS} expected")
+    return "".join(lines)
+
+
+def bank_title(name):
+    if name.startswith("pairs_"):
+        nmos, pmos = name.split("_")[1:]
+        return f"pairs of {nmos} nmos and {pmos} pmos fins"
+    return BANK_NAMES[name]
+
+
+def bank_study(name):
+    if name == "pairs":
+        return None
+    if name.startswith("pairs_"):
+        nmos, pmos = (int(value) for value in name.split("_")[1:])
+        return pair_text(nmos, pmos)
+    return study_text(name)
+
+
+def measure_bank(name, study, table, folder, corner, check, log, staircase):
     runs = []
     log()
-    log(f"{BANK_NAMES[name]}")
+    log(f"{bank_title(name)}")
     with bank(study):
         ends = search(ring.TARGETS, table, folder, corner, check, log, runs)
         chosen = {}
@@ -283,8 +343,14 @@ def measure_bank(name, study, table, folder, corner, check, log):
         bands = sorted(set(chosen.values()))
         for band in bands:
             fine_range(ends, band)
-        results = staircases(bands, ends, folder, corner, check, log, runs)
-    rows = [{"target": target, "bank": name, "band": band, **results[band]} for target, band in chosen.items()]
+        results = staircases(bands, ends, folder, corner, check, log, runs) if staircase else {}
+    rows = []
+    for target, band in chosen.items():
+        lsb = step_at_target(ends, band, target)
+        log(f"{target / 1e9:.1f} GHz: band {band}, fine range {fine_range(ends, band):.3%}, mean step"
+            f" {(ends[band][1] - ends[band][0]) / (FINES - 1) / 1e6:.3f} MHz, step at the target {lsb / 1e6:.3f} MHz")
+        rows.append({"target": target, "bank": name, "band": band, "lsb": lsb, "fine_range": fine_range(ends, band),
+                     **results.get(band, {})})
     return rows, runs
 
 
@@ -298,31 +364,44 @@ def cost(log, runs, started):
     return total
 
 
-def measure_corner(corner, banks=tuple(BANK_NAMES)):
+def point_corner(point):
+    base, changes = POINTS[point]
+    return spice.derive(point, base, **changes) if changes else base
+
+
+def measure_point(point, banks, staircase_banks):
+    """Every bank's band ends at one point, and the staircases of staircase_banks where the point is a corner.
+    Writes build/technique/POINT/result.json, which the table is made from."""
     started = time.time()
-    folder = ROOT / "build" / "technique" / corner
+    folder = ROOT / "build" / "technique" / point
     folder.mkdir(parents=True, exist_ok=True)
-    log = ring.Log(folder / ("technique.log" if set(banks) == set(BANK_NAMES) else f"technique_{'_'.join(banks)}.log"))
+    log = ring.Log(folder / "technique.log")
     runs = []
     try:
-        log(f"corner {corner}; fins: " + ", ".join(f"{name} {fins(study_text(name))}" for name in STUDY))
+        corner = point_corner(point)
+        log(f"point {point} ({POINT_TITLES[point]}): " + ", ".join(
+            f"{key} {value}" for key, value in spice.corner_values(corner).items()))
+        log("fins: " + ", ".join(f"{name} {fins(study_text(name))}" for name in STUDY))
         check = dcosweep.converge(ring.CHECK_BAND, folder / "check", corner)
         runs += [dict(entry, name=f"check/{entry['name']}") for entry in check["runs"]]
         log(f"time step {check['step'] * 1e12:g} ps (trap) for the band ends and {check['fine_step'] * 1e12:g} ps"
             f" ({check['fine_method']}) for the fine staircases, from the product in band {ring.CHECK_BAND}")
-        table = product_table(corner) or fallback_table(folder, corner, check, log, runs)
+        table = (POINTS[point][1] == {} and product_table(corner)) or fallback_table(folder, corner, check, log, runs)
         rows = []
         for name in banks:
-            study = None if name == "pairs" else study_text(name)
-            found, spent = measure_bank(name, study, table, folder / name, corner, check, log)
-            rows += [dict(row, corner=corner) for row in found]
+            staircase = point in STAIRCASE_POINTS and name in staircase_banks
+            found, spent = measure_bank(name, bank_study(name), table, folder / name, corner, check, log, staircase)
+            rows += [dict(row, point=point) for row in found]
             runs += [dict(entry, name=f"{name}/{entry['name']}") for entry in spent]
-        return {"corner": corner, "rows": rows, "cpu_s": cost(log, runs, started), "check": check}
+        result = {"point": point, "rows": rows, "cpu_s": cost(log, runs, started),
+                  "method": check["fine_method"], "step": check["fine_step"], "commit": commit()}
     except Exception:
         log(traceback.format_exc())
-        log(f"technique run at {corner} failed")
-        return {"corner": corner, "error": traceback.format_exc().strip().splitlines()[-1].replace(f"{ROOT}/", ""),
-                "cpu_s": sum(run["cpu_s"] for run in runs)}
+        log(f"technique run at {point} failed")
+        result = {"point": point, "error": traceback.format_exc().strip().splitlines()[-1].replace(f"{ROOT}/", ""),
+                  "cpu_s": sum(run["cpu_s"] for run in runs), "commit": commit()}
+    (folder / "result.json").write_text(json.dumps(result, indent=1))
+    return result
 
 
 def size_bank(name, target, wanted, table, folder, check):
@@ -374,92 +453,212 @@ def number(value, digits):
     return "none" if value is None else f"{value:.{digits}f}"
 
 
+def spreads(rows, banks, points):
+    """Largest over smallest step at the target over the points, for each bank and target, with the points
+    that give them; None where a point has no row."""
+    found = {}
+    for name in banks:
+        for target in ring.TARGETS:
+            values = {row["point"]: row["lsb"] for row in rows if row["bank"] == name and row["target"] == target}
+            if not values or any(point not in values for point in points):
+                found[(name, target)] = None
+                continue
+            high, low = max(values, key=values.get), min(values, key=values.get)
+            found[(name, target)] = {"spread": values[high] / values[low], "high": high, "low": low}
+    return found
+
+
+def predicted_pairs(rows, points, units, product, candidates):
+    """Steps of pair banks of other fins at each point and target, from the single-type banks by superposition:
+    a pair of n nmos and p pmos fins steps by n/un times the nmos bank's step and p/up times the pmos bank's,
+    where un and up are the single-type banks' fins. The product's own step is predicted the same way, and every
+    prediction is scaled by the product's measured step over its own prediction at that point and target, which
+    takes out what the two devices do to each other's swing."""
+    table = {}
+    for point in points:
+        for target in ring.TARGETS:
+            step = {row["bank"]: row["lsb"] for row in rows if row["point"] == point and row["target"] == target}
+            if not {"pairs", "nmos", "pmos"} <= set(step):
+                return None
+            def plain(nmos, pmos):
+                return nmos / units["nmos"] * step["nmos"] + pmos / units["pmos"] * step["pmos"]
+            scale = step["pairs"] / plain(*product)
+            for nmos, pmos in candidates:
+                table[(nmos, pmos, point, target)] = plain(nmos, pmos) * scale
+    return table
+
+
 def write_doc(results):
+    results = sorted(results, key=lambda result: list(POINTS).index(result["point"]))
     rows = [row for result in results for row in result.get("rows", [])]
+    points = [result["point"] for result in results if "error" not in result]
+    banks = [name for name in ("pairs", "nmos", "pmos") if any(row["bank"] == name for row in rows)]
+    banks += sorted({row["bank"] for row in rows} - set(banks))
     spent = sum(result["cpu_s"] for result in results)
     units = {name: fins(study_text(name))[0] for name in STUDY}
+    product = tuple(int(value) for value in re.search(r"nn=(\d+) np=(\d+)", PRODUCT.read_text()).groups())
+    commits = sorted({result.get("commit", "an unrecorded commit") for result in results})
     lines = ["# Fine-bank technique",
              "",
-             f"Generated by `python3 benches/technique.py` on commit {commit()}, {datetime.date.today().isoformat()},"
-             " schematic.",
+             f"Generated by `python3 benches/technique.py` ({' '.join(commits)}), written"
+             f" {datetime.date.today().isoformat()} from the results under `build/technique/`; schematic.",
              "",
-             "The DCO's fine bank pairs an inversion-mode NMOS varactor on the code line with a PMOS varactor on"
-             " its complement, 4 and 6 fins for the least significant bit and binary weights above it, so that their"
-             " C-V slopes cancel over the ring swing. Two study banks of one varactor type each take its place in"
-             f" the same DCO deck: nmos_slvt alone on the code line ({units['nmos']} fins for the least significant"
-             f" bit) and pmos_slvt alone on its complement ({units['pmos']} fins), each with binary weights. Their"
-             " fins were scaled from a first guess of 2.5 times the product's fins of that type until their fine"
-             f" range in the band that holds {SIZING_TARGET / 1e9:.1f} GHz at {SIZING_CORNER} came within"
-             f" {RANGE_TOLERANCE:.0%} of the product's, and the same fins are used at every corner. A code bit of 1"
-             " lowers the capacitance of every bank, so every fine code raises the frequency.",
+             f"The DCO's fine bank pairs an inversion-mode NMOS varactor on the code line with a PMOS varactor on"
+             f" its complement, {product[0]} and {product[1]} fins for the least significant bit and binary weights"
+             " above it, so that their C-V slopes cancel over the ring swing. Two study banks of one varactor type"
+             " each take its place in the same DCO deck: nmos_slvt alone on the code line"
+             f" ({units['nmos']} fins for the least significant bit) and pmos_slvt alone on its complement"
+             f" ({units['pmos']} fins), each with binary weights. Their fins were scaled until their fine range in"
+             f" the band that holds {SIZING_TARGET / 1e9:.1f} GHz at {SIZING_CORNER} came within"
+             f" {RANGE_TOLERANCE:.0%} of the product's (`--size`), and the same fins are used at every point."
+             " Pair banks of other fins (`--pairs N:P`) are the product's cell with other nn and np. A code bit"
+             " of 1 lowers the capacitance of every bank, so every fine code raises the frequency.",
              "",
-             "Each bank is measured the way the ring bench measures its fine staircases. Band ends at fine 0 and 63"
-             " give each bank its own band for each target, the one whose range holds the target nearest its"
-             " middle. All 64 fine codes of those bands then run as one staircase with fine 0 read again halfway"
-             " and at the end, the drift of those repeats is taken out, and every code is read from the pooled"
-             " edges of the eight ring nodes over 6 periods or more. The time step and integration method come"
-             " from one step check of the product bank at each corner and serve all three banks.",
-             ""]
+             "Band ends at fine 0 and 63 give each bank its own band for each target, the one whose range holds"
+             " the target nearest its middle. The fine LSB at a target is that band's mean step, (top - bottom)/63,"
+             " scaled by (target/centre)^2 with the centre the geometric mean of the ends, because a fixed step of"
+             " capacitance moves a ring's frequency in proportion to its square; this takes the band's place against"
+             " the target out of the comparison. The spread of a bank at a target is its largest LSB over its"
+             " smallest over the points. At the three corners all 64 fine codes of each chosen band also run as one"
+             " staircase with fine 0 read again halfway and at the end, the drift of those repeats taken out, and"
+             " every code read from the pooled edges of the eight ring nodes over 6 periods or more; this gives the"
+             " in-band ratio, the largest over the smallest of the 63 steps. The time step and integration method"
+             " come from one step check of the product bank at each point and serve every bank.",
+             "",
+             "Points: " + "; ".join(f"{point} is {POINT_TITLES[point]}" for point in POINTS) + "."]
     for result in results:
         if "error" in result:
-            lines += [f"The run at {result['corner']} failed ({result['error']}), so it has no rows.", ""]
-        else:
-            methods = sorted({(row["method"], row["step"]) for row in result["rows"]})
-            lines += [f"At {result['corner']} the staircases ran " + " and ".join(
-                f"{method} at {step * 1e12:g} ps" for method, step in methods) + "."]
+            lines += ["", f"The run at {result['point']} failed ({result['error']}), so it has no rows."]
     lines += ["",
-              "## Results",
+              "## Fine LSB over corner and supply",
               "",
-              "| corner | target (GHz) | bank | band | fine range (%) | smallest step (MHz) | largest step (MHz) | ratio |",
-              "|---|---|---|---|---|---|---|---|"]
-    for row in rows:
-        ratio = number(row["ratio"], 3) if row["ratio"] else f"none, falls at step {row['falling'][0] + 1}"
-        if not row["settled"]:
-            ratio += f" (fine 0 departs {row['departure']:+.4%} from its drift line)"
-        lines.append(f"| {row['corner']} | {row['target'] / 1e9:.1f} | {BANK_NAMES[row['bank']]} | {row['band']} |"
-                     f" {row['range'] * 100:.2f} | {row['smallest'] / 1e6:.3f} | {row['largest'] / 1e6:.3f} |"
-                     f" {ratio} |")
+              "Step at the target in MHz; spread is the largest over the smallest of the row.",
+              "",
+              "| target (GHz) | bank | " + " | ".join(points) + " | spread | largest at | smallest at |",
+              "|---|---|" + "---|" * (len(points) + 3)]
+    found = spreads(rows, banks, points)
+    for target in ring.TARGETS:
+        for name in banks:
+            values = {row["point"]: row["lsb"] for row in rows if row["bank"] == name and row["target"] == target}
+            cells = [number(values[point] / 1e6, 3) if point in values else "no row" for point in points]
+            spread = found[(name, target)]
+            lines.append(f"| {target / 1e9:.1f} | {bank_title(name)} | " + " | ".join(cells) + " | "
+                         + (f"{spread['spread']:.3f} | {spread['high']} | {spread['low']} |" if spread
+                            else "none | | |"))
     lines.append("")
+    for target in ring.TARGETS:
+        words = [f"{found[(name, target)]['spread']:.3f} for {bank_title(name)}" for name in banks
+                 if found[(name, target)]]
+        if words:
+            lines.append(f"At {target / 1e9:.1f} GHz the spread over the points is " + ", ".join(words) + ".")
 
-    for result in results:
-        if "error" in result:
-            continue
-        worst = {}
-        for name in BANK_NAMES:
-            ratios = [row["ratio"] for row in result["rows"] if row["bank"] == name]
-            worst[name] = None if None in ratios else max(ratios)
-        words = [f"{number(worst[name], 3)} for {BANK_NAMES[name]}" for name in BANK_NAMES]
-        lines.append(f"At {result['corner']} the largest ratio over the three bands is {words[0]}, against"
-                     f" {words[1]} and {words[2]}.")
-    reference = {row["bank"]: row["range"] for row in rows
-                 if row["corner"] == SIZING_CORNER and row["target"] == SIZING_TARGET}
-    if set(BANK_NAMES) <= set(reference):
-        lines += ["", f"In the {SIZING_TARGET / 1e9:.1f} GHz band at {SIZING_CORNER} the fine range of the nmos bank"
-                  f" is {reference['nmos'] / reference['pairs'] - 1:+.1%} and that of the pmos bank"
-                  f" {reference['pmos'] / reference['pairs'] - 1:+.1%} from the product's."]
-    lines += ["", f"The run took {spent / 60:.1f} CPU minutes of ngspice; each corner's log and runs are under"
-              " `build/technique/`.", ""]
+    candidates = [(n, p) for n in range(1, 17) for p in range(1, 13)]
+    predicted = predicted_pairs(rows, points, units, product, candidates) if points else None
+    if predicted:
+        def worst(nmos, pmos):
+            return max(max(predicted[(nmos, pmos, point, target)] for point in points)
+                       / min(predicted[(nmos, pmos, point, target)] for point in points) for target in ring.TARGETS)
+        reference = {target: predicted[(*product, SIZING_CORNER, target)] for target in ring.TARGETS} \
+            if SIZING_CORNER in points else None
+        near = [(n, p) for n, p in candidates if reference and all(
+            abs(predicted[(n, p, SIZING_CORNER, target)] / reference[target] - 1) <= 0.15 for target in ring.TARGETS)]
+        ranked = sorted(near, key=lambda pair: worst(*pair))[:8]
+        lines += ["",
+                  "## Fin ratio of the pair",
+                  "",
+                  "Predicted worst spread over the three targets of pair banks with other fins, from the single-type"
+                  " banks by superposition (a pair of n nmos and p pmos fins steps by n/un of the nmos bank's step"
+                  " plus p/up of the pmos bank's), each scaled by the product's measured step over its own"
+                  " prediction at that point and target. Only pairs whose LSB at"
+                  f" {SIZING_CORNER} stays within 15% of the product's at every target are ranked, so the fine range"
+                  " and the loop gain stay where the logic's trim expects them. A prediction is not a measurement:"
+                  " the measured rows above, where a pair of other fins was run, stand over it.",
+                  "",
+                  "| nmos fins | pmos fins | predicted worst spread | measured worst spread |",
+                  "|---|---|---|---|"]
+        for nmos, pmos in [product] + [pair for pair in ranked if pair != product]:
+            name = "pairs" if (nmos, pmos) == product else f"pairs_{nmos}_{pmos}"
+            measured = [found.get((name, target)) for target in ring.TARGETS]
+            text = f"{max(entry['spread'] for entry in measured):.3f}" if all(measured) else "not run"
+            lines.append(f"| {nmos} | {pmos} | {worst(nmos, pmos):.3f} | {text} |")
+
+    staircase_rows = [row for row in rows if row.get("ratio") is not None or row.get("falling")]
+    if staircase_rows:
+        lines += ["",
+                  "## In-band ratio at the three corners",
+                  "",
+                  "| point | target (GHz) | bank | band | fine range (%) | smallest step (MHz) | largest step (MHz) |"
+                  " ratio |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for row in staircase_rows:
+            ratio = number(row["ratio"], 3) if row["ratio"] else f"none, falls at step {row['falling'][0] + 1}"
+            if not row["settled"]:
+                ratio += f" (fine 0 departs {row['departure']:+.4%} from its drift line)"
+            lines.append(f"| {row['point']} | {row['target'] / 1e9:.1f} | {bank_title(row['bank'])} | {row['band']} |"
+                         f" {row['range'] * 100:.2f} | {row['smallest'] / 1e6:.3f} | {row['largest'] / 1e6:.3f} |"
+                         f" {ratio} |")
+        lines.append("")
+        for point in STAIRCASE_POINTS:
+            worst_ratio = {}
+            for name in banks:
+                ratios = [row.get("ratio") for row in staircase_rows if row["bank"] == name and row["point"] == point]
+                if len(ratios) == len(ring.TARGETS):
+                    worst_ratio[name] = None if None in ratios else max(ratios)
+            if worst_ratio:
+                lines.append(f"At {point} the largest in-band ratio over the three bands is " + ", ".join(
+                    f"{number(value, 3)} for {bank_title(name)}" for name, value in worst_ratio.items()) + ".")
+        for result in results:
+            if "error" not in result:
+                lines.append(f"At {result['point']} the staircases ran {result['method']} at"
+                             f" {result['step'] * 1e12:g} ps.")
+    lines += ["", f"The runs took {spent / 60:.1f} CPU minutes of ngspice; each point's log, runs and result.json"
+              " are under `build/technique/`.", ""]
     (ROOT / "doc" / "technique.md").write_text("\n".join(lines))
 
 
+def pair_argument(text):
+    try:
+        nmos, pmos = (int(value) for value in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not N:P fins") from None
+    if nmos < 1 or pmos < 1:
+        raise argparse.ArgumentTypeError(f"{text!r}: fins must be positive")
+    return f"pairs_{nmos}_{pmos}"
+
+
 def main():
-    parser = argparse.ArgumentParser(description="fine-step ratio of the varactor-pair fine bank against banks of"
-                                                 " one varactor type")
-    parser.add_argument("--corner", choices=CORNERS, help="one corner; all three by default")
-    parser.add_argument("--bank", choices=tuple(BANK_NAMES), help="one bank, logged only; no table")
+    parser = argparse.ArgumentParser(description="fine LSB over corner and supply and in-band ratio of the"
+                                                 " varactor-pair fine bank against banks of one varactor type")
+    parser.add_argument("--point", action="append", choices=tuple(POINTS), help="one point (repeatable); all by"
+                        " default")
+    parser.add_argument("--bank", action="append", help="banks to run (pairs, nmos, pmos); all three by default")
+    parser.add_argument("--pairs", action="append", type=pair_argument, default=[],
+                        help="also a pair bank of N nmos and P pmos fins a unit, as N:P (repeatable)")
+    parser.add_argument("--no-staircase", action="store_true", help="band ends only, no in-band ratio")
+    parser.add_argument("--jobs", type=int, default=1, help="points run side by side, one ngspice each")
+    parser.add_argument("--table", action="store_true", help="write doc/technique.md from the saved results only")
     parser.add_argument("--size", action="store_true",
                         help=f"size the single-type banks at {SIZING_CORNER} and print their units; no table")
     arguments = parser.parse_args()
     if arguments.size:
         return size()
-
-    corners = [arguments.corner] if arguments.corner else list(CORNERS)
-    if arguments.bank:
-        results = [measure_corner(corner, [arguments.bank]) for corner in corners]
-        return 1 if any("error" in result for result in results) else 0
-    results = [measure_corner(corner) for corner in corners]
+    points = arguments.point or list(POINTS)
+    if arguments.table:
+        saved = [ROOT / "build" / "technique" / point / "result.json" for point in points]
+        missing = [str(path) for path in saved if not path.exists()]
+        if missing:
+            raise SystemExit(f"no saved result: {', '.join(missing)}")
+        results = [json.loads(path.read_text()) for path in saved]
+    else:
+        banks = list(arguments.bank or BANK_NAMES) + arguments.pairs
+        unknown = [name for name in banks if name not in BANK_NAMES and not name.startswith("pairs_")]
+        if unknown:
+            parser.error(f"unknown banks {unknown}")
+        staircase = [] if arguments.no_staircase else list(BANK_NAMES)
+        with concurrent.futures.ProcessPoolExecutor(max(1, arguments.jobs)) as pool:
+            results = list(pool.map(measure_point, points, [banks] * len(points), [staircase] * len(points)))
     write_doc(results)
-    print(f"doc/technique.md written from {', '.join(corners)}")
+    print(f"doc/technique.md written from {', '.join(points)}")
     return 1 if any("error" in result for result in results) else 0
 
 

@@ -64,7 +64,7 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
-def deck(codes, switches, stop, step, corner=None, title="dco staircase", method="trap", drop=0.0):
+def deck(codes, switches, stop, step, corner=None, title="dco staircase", method="trap", drop=0.0, extra=()):
     """One transient of the dco and its spine_segment load, the code changed at each switch time. drop lowers
     the supply, and the code lines' high level with it, by that many volts below the corner's."""
     if method not in ("trap", "gear"):
@@ -87,7 +87,7 @@ def deck(codes, switches, stop, step, corner=None, title="dco staircase", method
                   f"Rcode{line} code{line} d{line} {{{SOURCE_OHMS:g}*res_scale}}"]
 
     ports = " ".join(f"d{line}" for line in range(BAND_BITS + FINE_BITS))
-    probes = " ".join(["v(out)"] + [f"v(xdco.{node})" for node in RING_NODES])
+    probes = " ".join(["v(out)"] + [f"v(xdco.{node})" for node in (*RING_NODES, *extra)])
     lines += [f"Xdco {ports} out vdd vss dco", "Xload out spine vdd vss spine_segment",
               f".save {probes}",
               ".control",
@@ -100,11 +100,14 @@ def _simulate(job):
     folder = Path(job["folder"])
     result = spice.run(job["deck"], folder, "staircase", job["minutes"])
     waves = spice.read_raw(folder / "out.raw")
-    missing = [node for node in ["out"] + [f"xdco.{name}" for name in RING_NODES] if f"v({node})" not in waves]
+    extra = job.get("extra", ())
+    missing = [node for node in ["out"] + [f"xdco.{name}" for name in (*RING_NODES, *extra)]
+               if f"v({node})" not in waves]
     if missing:
         raise spice.SimulationError(f"{folder / 'out.raw'}: no {', '.join(missing)}")
     return {"cpu_s": result["cpu_s"], "points": result["points"], "time": waves["time"], "voltage": waves["v(out)"],
-            "ring": [waves[f"v(xdco.{node})"] for node in RING_NODES]}
+            "ring": [waves[f"v(xdco.{node})"] for node in RING_NODES],
+            "extra": {node: waves[f"v(xdco.{node})"] for node in extra}}
 
 
 def ring_thresholds(outcome, after=LEAD):
@@ -329,12 +332,22 @@ def supply_sensitivity(code, folder, corner=None, check=None, drop=0.01, periods
             "runs": runs}
 
 
-def power_up(codes, folder, corner=None, check=None, duration=8e-9, minutes=15):
-    """The out node after the supply ramps from zero at each code, one run per code."""
+# the power-up runs end this many periods of the slowest ring after the bias's fast start has ended at the
+# slowest corner (LEAD), and the ring must swing over at least STARTUP_PERIODS of its periods after that start
+STARTUP_PERIODS = 16
+STARTUP_NODE = "xbias.start"
+
+
+def power_up(codes, folder, corner=None, check=None, periods=STARTUP_PERIODS, minutes=15):
+    """The out node, the ring nodes and the bias's start signal after the supply ramps from zero at each code,
+    one run per code, from the supply ramp to LEAD plus periods + 4 periods of a ring at 0.4 of the check's
+    frequency."""
     folder = Path(folder)
     step = check["step"]
-    jobs = [{"folder": str(folder / f"band{band:02d}_fine{fine:02d}"), "minutes": minutes,
-             "deck": deck([(band, fine)], [], duration, step, corner, f"dco power-up at ({band}, {fine})")}
+    stop = LEAD + (periods + 4) / (0.4 * check["f_step"])
+    jobs = [{"folder": str(folder / f"band{band:02d}_fine{fine:02d}"), "minutes": minutes, "extra": (STARTUP_NODE,),
+             "deck": deck([(band, fine)], [], stop, step, corner, f"dco power-up at ({band}, {fine})",
+                          extra=(STARTUP_NODE,))}
             for band, fine in codes]
     devices = count_devices(jobs[0]["deck"])
     outcomes = [_simulate(job) for job in jobs]

@@ -1,14 +1,13 @@
 import math
 
 import numpy as np
+from scipy import integrate as quadrature, optimize
 
 ESTIMATE = "estimate from .noise and simulated sensitivities"
 REFERENCE_HZ = 250e6
 BAND_HZ = (10e3, 100e6)
 DETECTOR_GAIN = math.sqrt(2 / math.pi)
-TRACKING = {"proportional_lsb": 26 / 256, "integral_lsb": 1 / 256}
 ACQUISITION = {"proportional_lsb": 3.0, "integral_lsb": 1 / 16}
-TRIM_LSB = (0.03, 0.2)
 FRACTION_BITS = 8
 
 # the decision of reference edge n reaches the fine code at edge n + 1, so it first moves the feedback edge n + 2
@@ -48,7 +47,9 @@ def _spectrum(frequency, density, what):
 
 
 def integrate(frequency, density, start=BAND_HZ[0], stop=BAND_HZ[1]):
-    """Integral of a one-sided density from start to stop, exact for a power law between grid points."""
+    """Integral of a one-sided density from start to stop, the density taken straight in log-log between grid
+    points (straight in linear scale on a segment with a zero end), by SciPy's adaptive vector quadrature over
+    every segment at once."""
     frequency, density = _spectrum(frequency, density, "spectrum")
     start, stop = _number(start, "start"), _number(stop, "stop")
     if not (frequency[0] <= start < stop <= frequency[-1] * (1 + 1e-12)):
@@ -57,19 +58,18 @@ def integrate(frequency, density, start=BAND_HZ[0], stop=BAND_HZ[1]):
     inside = (frequency > start) & (frequency < stop)
     points = np.concatenate([[start], frequency[inside], [stop]])
     values = interpolate(frequency, density, points)
-    low, high = points[:-1], points[1:]
-    first, last = values[:-1], values[1:]
-    total = 0.0
-    for f1, f2, s1, s2 in zip(low, high, first, last):
-        if s1 == 0 or s2 == 0:
-            total += 0.5 * (s1 + s2) * (f2 - f1)
-            continue
-        slope = math.log(s2 / s1) / math.log(f2 / f1)
-        if abs(slope + 1) < 1e-9:
-            total += s1 * f1 * math.log(f2 / f1)
-        else:
-            total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
-    return total
+    f1, f2, s1, s2 = points[:-1], points[1:], values[:-1], values[1:]
+    linear = (s1 == 0) | (s2 == 0)
+    # each segment mapped to t from 0 to 1: f = f1 (f2/f1)^t and S = s1 (s2/s1)^t, so S df is exponential in t
+    span = np.log(f2 / f1)
+    growth = np.where(linear, 0.0, np.log(np.where(linear, 1.0, s2) / np.where(linear, 1.0, s1)) + span)
+    scale = np.where(linear, 0.0, s1 * f1 * span)
+
+    def segments(t):
+        return np.where(linear, (s1 + (s2 - s1) * t) * (f2 - f1), scale * np.exp(growth * t))
+
+    total, _ = quadrature.quad_vec(segments, 0.0, 1.0, epsrel=1e-13, epsabs=0.0, norm="max")
+    return float(np.sum(total))
 
 
 def rms(frequency, density, start=BAND_HZ[0], stop=BAND_HZ[1]):
@@ -155,19 +155,6 @@ def timing_density(frequency, rate_density):
 def phase_noise_dbc(timing, output_hz):
     """Single-sideband phase noise in dBc/Hz from a one-sided timing density."""
     return 10 * np.log10((2 * np.pi * output_hz) ** 2 * np.asarray(timing, dtype=float) / 2)
-
-
-def trimmed_gains(ratio, lsb_hz, reference_lsb_hz, reference_ratio=16, gains=TRACKING,
-                  reference_hz=REFERENCE_HZ, limits=TRIM_LSB):
-    """Tracking gains after the trim, which holds the proportional step in Hz over the output frequency at its
-    value at the reference ratio, within the trim's limits. The integral step scales with it."""
-    ratio, lsb_hz = _number(ratio, "ratio"), _number(lsb_hz, "fine LSB")
-    reference_lsb_hz = _number(reference_lsb_hz, "reference fine LSB")
-    target = gains["proportional_lsb"] * reference_lsb_hz / (reference_ratio * reference_hz)
-    proportional = target * ratio * reference_hz / lsb_hz
-    clamped = min(max(proportional, limits[0]), limits[1])
-    return {"proportional_lsb": clamped, "integral_lsb": gains["integral_lsb"] * clamped / gains["proportional_lsb"],
-            "clamped": clamped != proportional}
 
 
 def prepare(inputs):
@@ -261,41 +248,41 @@ def _detector_sigma(settings, sigma, grid, proportional, integral, quantisation)
 
 
 def _fixed_point(settings, proportional, integral, quantisation):
+    """The timing error at the detector that the loop leaves when linearised at it: the last fall of
+    log(sigma_left / sigma) through zero on a scan from 1 fs to 1 ns, solved by SciPy's brentq."""
     grid = np.geomspace(1e3, settings["reference_hz"] / 2, GRID_POINTS)
-    sigmas = np.geomspace(1e-15, 1e-9, 121)
-    excess = [math.log(_detector_sigma(settings, sigma, grid, proportional, integral, quantisation) / sigma)
-              for sigma in sigmas]
-    crossing = [index for index in range(len(sigmas) - 1) if excess[index] > 0 >= excess[index + 1]]
+
+    def excess(log_sigma):
+        sigma = math.exp(log_sigma)
+        return math.log(_detector_sigma(settings, sigma, grid, proportional, integral, quantisation) / sigma)
+
+    logs = np.log(np.geomspace(1e-15, 1e-9, 121))
+    values = [excess(value) for value in logs]
+    crossing = [index for index in range(len(logs) - 1) if values[index] > 0 >= values[index + 1]]
     if not crossing:
         raise ValueError("no timing error at the detector is consistent with the loop between 1 fs and 1 ns")
-    low, high = math.log(sigmas[crossing[-1]]), math.log(sigmas[crossing[-1] + 1])
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        value = _detector_sigma(settings, math.exp(middle), grid, proportional, integral, quantisation)
-        if math.log(value) - middle > 0:
-            low = middle
-        else:
-            high = middle
-    return math.exp(0.5 * (low + high))
+    index = crossing[-1]
+    if values[index + 1] == 0:
+        return math.exp(logs[index + 1])
+    return math.exp(optimize.brentq(excess, logs[index], logs[index + 1], xtol=1e-12, rtol=1e-12))
 
 
 def bandwidth(settings, sigma, proportional=None, integral=None):
-    """-3 dB frequency of the jitter transfer, the first fall of |H| through 1/sqrt(2)."""
+    """-3 dB frequency of the jitter transfer, the first fall of |H| through 1/sqrt(2), solved by SciPy's brentq
+    between the grid points around it."""
     grid = np.geomspace(1e3, settings["reference_hz"] / 2, 4000)
     gain = loop_gain(grid, settings, sigma, proportional, integral)
     transfer = np.abs(gain / (1 + gain)) ** 2
     below = np.flatnonzero(transfer < 0.5)
     if below.size == 0 or below[0] == 0:
         raise ValueError("the jitter transfer does not cross -3 dB inside the grid")
-    low, high = grid[below[0] - 1], grid[below[0]]
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        gain = loop_gain(middle, settings, sigma, proportional, integral)
-        if abs(gain / (1 + gain)) ** 2 >= 0.5:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
+
+    def excess(log_frequency):
+        gain = loop_gain(math.exp(log_frequency), settings, sigma, proportional, integral)
+        return abs(gain / (1 + gain)) ** 2 - 0.5
+
+    low, high = math.log(grid[below[0] - 1]), math.log(grid[below[0]])
+    return math.exp(optimize.brentq(excess, low, high, xtol=1e-12, rtol=1e-12))
 
 
 def _sinc2(frequency, reference_hz):

@@ -27,8 +27,8 @@ TIMING = 10
 TRACK_GAIN = 11
 UNIT_STEP = 12
 
-# tracking gain at reset, in 1/64 of the unit step
-TRACK_GAIN_RESET = 29
+# tracking gain at reset: the tracking step in 1/256 LSB
+TRACK_GAIN_RESET = 10
 
 # control bits
 RESTART = 0x01

@@ -303,3 +303,44 @@ def read_wrdata(path):
     data = np.array(rows)
     time, voltage = _waveform(data[:, 0], data[:, 1])
     return time, voltage
+
+
+def oscillation_start(time, pairs, swing, periods):
+    """Start of a ring's oscillation, read on its differential nodes, or None where it has not started.
+
+    pairs holds the (plus, minus) waveforms of each differential pair of the ring. The difference of a pair
+    crosses zero twice a period, and a half cycle counts as a swing when the difference reaches swing volts
+    between its two crossings. A pair has started at the first crossing of the run of swings that lasts to the
+    end of the record, ends within one and a half of its own half periods of that end, and holds at least
+    periods whole periods; the ring has started when every pair has, at the latest of their starts. A buffer's
+    output is not read, so a buffer that toggles at its own trip point while the ring is still reads no start."""
+    if pairs is None or len(pairs) == 0:
+        raise ValueError("no differential pairs")
+    for what, value in (("swing", swing), ("periods", periods)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{what} {value!r} is not a finite positive number")
+    starts = []
+    for pair in pairs:
+        if pair is None or len(pair) != 2:
+            raise ValueError("each pair needs a plus and a minus waveform")
+        time, plus = _waveform(time, pair[0])
+        time, minus = _waveform(time, pair[1])
+        difference = plus - minus
+        negative = difference < 0
+        index = np.flatnonzero(negative[:-1] != negative[1:])
+        if index.size < 3:
+            return None
+        fraction = difference[index] / (difference[index] - difference[index + 1])
+        crossings = time[index] + fraction * (time[index + 1] - time[index])
+        peaks = np.array([np.abs(difference[low + 1:high + 1]).max() for low, high in zip(index[:-1], index[1:])])
+        good = peaks >= swing
+        if not good[-1]:
+            return None
+        first = good.size - 1
+        while first > 0 and good[first - 1]:
+            first -= 1
+        halves = np.diff(crossings[first:])
+        if halves.size < 2 * periods or time[-1] - crossings[-1] > 1.5 * float(np.median(halves)):
+            return None
+        starts.append(float(crossings[first]))
+    return max(starts)

@@ -10,7 +10,6 @@ TARGET_MHZ = 5.0
 # gain registers at reset and the trim's limits in 1/256 LSB, as in the logic
 GAIN = 96
 TRACK_GAIN = logicport.TRACK_GAIN_RESET
-TRACK_UNIT = 64
 SMALLEST_STEP = 8
 LARGEST_STEP = 51
 FRACTION_BITS = 10
@@ -50,25 +49,27 @@ def _limited(step):
 
 def trimmed_steps(ratio, span, gain=GAIN, track_gain=TRACK_GAIN):
     """Unit and tracking proportional steps in 1/256 LSB as the gain trim sets them from the counted span.
-    The unit step is round(8 gain floor(ratio / 4) / span) and the tracking step round(unit track_gain / 64),
-    each limited to 8 to 51."""
+    The unit step is round(8 gain floor(ratio / 4) / span) and the tracking step the tracking gain register
+    itself, each limited to 8 to 51."""
     ratio = _whole(ratio, "ratio", 8, 31)
     span = _whole(span, "span", 1, 255)
     gain = _whole(gain, "gain", 0, 255)
     track_gain = _whole(track_gain, "tracking gain", 0, 255)
     unit = _limited((8 * gain * (ratio >> 2) + (span >> 1)) // span)
-    return {"unit": unit, "tracking": _limited((unit * track_gain + TRACK_UNIT // 2) // TRACK_UNIT)}
+    return {"unit": unit, "tracking": _limited(track_gain)}
 
 
 def gear_steps(unit, tracking):
     """Proportional and integral steps in LSB of each gear for the unit and tracking steps in 1/256 LSB.
-    Acquisition and narrowing follow the unit step with the integral rounded down, and the tracking integral
-    is rounded to the nearest 1/1024 LSB."""
-    unit = _whole(unit, "unit step", 1, 63) << (FRACTION_BITS - 8)
+    Acquisition and narrowing follow the unit step with the integral rounded down; the tracking gear takes the
+    tracking step as its proportional step and ceil(5 unit / 64)/1024 LSB, which follows the unit step, as its
+    integral."""
+    step = _whole(unit, "unit step", 1, 63)
+    unit = step << (FRACTION_BITS - 8)
     tracking = _whole(tracking, "tracking step", 1, 63) << (FRACTION_BITS - 8)
     integral = (5 * unit) >> 7
     scale = 2.0 ** -FRACTION_BITS
-    return {"tracking": {"proportional_lsb": tracking * scale, "integral_lsb": ((5 * tracking + 64) >> 7) * scale},
+    return {"tracking": {"proportional_lsb": tracking * scale, "integral_lsb": ((5 * step + 63) >> 6) * scale},
             "narrowing": {"proportional_lsb": NARROWING_FACTOR * unit * scale, "integral_lsb": 4 * integral * scale},
             "acquisition": {"proportional_lsb": ACQUISITION_FACTOR * unit * scale,
                             "integral_lsb": 16 * integral * scale}}

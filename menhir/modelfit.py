@@ -18,7 +18,9 @@ PERIODS = 16
 SETTLE = 4
 
 # The first staircase runs near 4 GHz at every corner, and its first change is the one-band step
-# that the settling fit reads. Its dwells are sized for anything above 3.6 GHz.
+# that the settling fit reads. Its dwells are sized for anything above 3.6 GHz; where a code runs slower
+# (ff, 0.735 V, -40 C with the passives 15% high), the low ends of its bands are run and it runs again sized
+# for the slower of them.
 ANCHOR = [(17, 32), (18, 32), (18, 63), (18, 0), (19, 32)]
 ANCHOR_HZ = 4.0e9
 ANCHOR_MARGIN = 0.9
@@ -257,6 +259,23 @@ def _dwell(estimate, margin, settle=SETTLE, periods=PERIODS):
     return (settle + periods + 2) / (margin * estimate)
 
 
+# the slowest codes of the staircase near 4 GHz, run only where its first sizing held too few periods, are sized
+# for a ring at 0.6 of ANCHOR_HZ and read from the pooled ring nodes
+ENDS_HZ = 0.6 * ANCHOR_HZ
+
+
+def anchor_size(folder, corner, check):
+    """Frequency for the dwells of the staircase near 4 GHz from the low ends of its bands: the first code of
+    its lowest band and fine code 0 of the next band, whichever runs slower, since the bands overlap."""
+    lowest = min(band for band, _ in ANCHOR)
+    low_ends = [min(code for code in ANCHOR if code[0] == band) for band in (lowest, lowest + 1)]
+    ends = dcosweep.sweep(low_ends, folder, corner, periods=6, settle=1.5, estimates=[ENDS_HZ] * 2, margin=0.85,
+                          check=check, pooled=True, spare=1)
+    run = {"cpu_s": sum(entry["cpu_s"] for entry in ends["runs"]),
+           "points": sum(entry["points"] for entry in ends["runs"])}
+    return float(min(ends["frequencies"])), run
+
+
 def _divider_cells():
     text = spice.netlist(DIVIDER_CELLS)
     if ".subckt mmd " not in text.lower():
@@ -389,19 +408,32 @@ def fit(folder, corner=None, step=STEP, log=print, detector_offset_ps=None, narr
     log(f"dco staircases at a {step * 1e12:g} ps step, {PERIODS} periods a code after {SETTLE} to settle")
 
     # near 4 GHz, with the one-band change first
-    estimates = [ANCHOR_HZ] * len(ANCHOR)
-    anchor = dcosweep.sweep(ANCHOR, folder / "anchor", corner, PERIODS, SETTLE, estimates, ANCHOR_MARGIN, check)
+    anchor_hz, place = ANCHOR_HZ, folder / "anchor"
+    try:
+        anchor = dcosweep.sweep(ANCHOR, place, corner, PERIODS, SETTLE, [anchor_hz] * len(ANCHOR), ANCHOR_MARGIN,
+                                check)
+    except ValueError as error:
+        if "edges in the window" not in str(error):
+            raise
+        anchor_hz, spent = anchor_size(folder / "anchor_ends", corner, check)
+        note({"name": "anchor band ends", "cpu_s": spent["cpu_s"], "points": spent["points"]})
+        log(f"a code of the staircase near 4 GHz held too few periods at dwells sized for {ANCHOR_HZ / 1e9:g} GHz"
+            f" ({error}); its band ends put its slowest code at {anchor_hz / 1e9:.3f} GHz, and it runs again sized"
+            " for that")
+        place = folder / "anchor_sized"
+        anchor = dcosweep.sweep(ANCHOR, place, corner, PERIODS, SETTLE, [anchor_hz] * len(ANCHOR), ANCHOR_MARGIN,
+                                check)
     for run in anchor["runs"]:
         note({"name": f"staircase near 4 GHz ({run['name']})", "cpu_s": run["cpu_s"], "points": run["points"]})
     codes, measured = list(ANCHOR), list(anchor["frequencies"])
 
     # settling of the band change, from the same transient
-    switch = dcosweep.LEAD + _dwell(ANCHOR_HZ, ANCHOR_MARGIN)
-    waves = spice.read_raw(folder / "anchor" / "run00" / "out.raw")
+    switch = dcosweep.LEAD + _dwell(anchor_hz, ANCHOR_MARGIN)
+    waves = spice.read_raw(place / "run00" / "out.raw")
     time, voltage = waves["time"], waves["v(out)"]
     edges = measure.rising_edges(time, voltage, values["vdd"] / 2)
-    start = dcosweep.LEAD + SETTLE / (ANCHOR_MARGIN * ANCHOR_HZ) + dcosweep.EDGE
-    edges = edges[(edges > start) & (edges < switch + _dwell(ANCHOR_HZ, ANCHOR_MARGIN))]
+    start = dcosweep.LEAD + SETTLE / (ANCHOR_MARGIN * anchor_hz) + dcosweep.EDGE
+    edges = edges[(edges > start) & (edges < switch + _dwell(anchor_hz, ANCHOR_MARGIN))]
     settling = fit_settling(edges, switch)
     for found, code, what in ((settling["before_hz"], ANCHOR[0], "before"), (settling["after_hz"], ANCHOR[1], "after")):
         staircase = measured[ANCHOR.index(code)]

@@ -79,6 +79,87 @@ def _kick_sources(plan, charge, vring_charge, scale):
     return lines
 
 
+def _element_lines(text):
+    lines = []
+    for line in text.splitlines():
+        line = line.split(" $ ")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def internal_nodes(text, instances):
+    """Hierarchical names of every node inside the subcircuits of the given top-level instances that is not
+    one of their ports, in netlist order: the nodes that a held-node .noise run leaves to its operating point.
+    instances maps an instance name to its subcircuit; devices are N (four nodes), R and C (two) and X."""
+    bodies, current = {}, None
+    for line in _element_lines(text):
+        fields = line.split()
+        word = fields[0].lower()
+        if word == ".subckt":
+            current = fields[1].lower()
+            bodies[current] = ([field.lower() for field in fields[2:] if "=" not in field], [])
+        elif word == ".ends":
+            current = None
+        elif current is not None:
+            bodies[current][1].append(fields)
+
+    def nodes_of(fields):
+        kind = fields[0][0].lower()
+        if kind == "n":
+            return [field.lower() for field in fields[1:5]], None
+        if kind in "rc":
+            return [field.lower() for field in fields[1:3]], None
+        if kind == "x":
+            plain = [field.lower() for field in fields[1:] if "=" not in field and not field.startswith("{")]
+            return plain[:-1], plain[-1]
+        raise ValueError(f"element {fields[0]} of a kind that the walker does not read")
+
+    found = []
+
+    def walk(path, name, depth):
+        if depth > 20:
+            raise ValueError("subcircuits nest deeper than 20 levels")
+        if name not in bodies:
+            raise ValueError(f"subcircuit {name} not in the text")
+        ports, elements = bodies[name]
+        for fields in elements:
+            nodes, child = nodes_of(fields)
+            for node in nodes:
+                if node not in ports and node not in ("0", "gnd") and f"{path}.{node}" not in found:
+                    found.append(f"{path}.{node}")
+            if child is not None:
+                walk(f"{path}.{fields[0].lower()}", child, depth + 1)
+
+    for instance, name in instances.items():
+        walk(instance.lower(), name.lower(), 0)
+    return found
+
+
+def nodeset_lines(waves, nodes, start, stop):
+    """.nodeset of each node at its mean over a stretch of the baseline transient, so that every operating point
+    of the held-node .noise runs starts where the running circuit is."""
+    time = waves["time"]
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise NoiseError("no samples of the baseline between the nodeset's start and stop")
+    missing = [node for node in nodes if f"v({node})" not in waves]
+    if missing:
+        raise NoiseError(f"the baseline holds no {', '.join(missing[:3])}")
+    values = [f"v({node})={float(np.mean(waves[f'v({node})'][inside])):.6g}" for node in nodes]
+    return [".nodeset " + " ".join(values[index:index + 8]) for index in range(0, len(values), 8)]
+
+
+def free_nodes(corner=None):
+    """Nodes of the dco's bias, which the ring-noise runs do not hold and which has more than one operating point.
+    The code lines' drivers are left out: they sit at a rail, and with their nodesets as well the d2s edge's white
+    term at ff_cold read 41.7 ns rms against 0.152 ps without them or with the bias's alone (runs of 2026-12-23)."""
+    text = spice.netlist(dcosweep.CELLS) + "\n" + spice.parents("dco")
+    return [node for node in internal_nodes(text, {"xdco": "dco"}) if node.startswith("xdco.xbias.")]
+
+
 def isf_deck(band, fine, plan, stop, charge, vring_charge, scale, corner=None, step=STEP):
     """The ring bench's dco deck with current kicks into ring nodes and vring, scaled by scale (0 for the
     baseline, which keeps the same breakpoints)."""
@@ -88,6 +169,8 @@ def isf_deck(band, fine, plan, stop, charge, vring_charge, scale, corner=None, s
         raise NoiseError("dcosweep.deck no longer ends with its save line")
     saves = ["v(out)", "v(xdco.vring)"] + [f"v(xdco.{node})" for node in RING]
     saves += [f"v(xdco.xout.{node})" for node in D2S]
+    # the baseline also keeps the nodes that the noise runs leave free, for their nodesets
+    saves += [f"v({node})" for node in free_nodes(corner)] if scale == 0 else []
     return circuit + "\n".join([
         *_kick_sources(plan, charge, vring_charge, scale),
         ".save " + " ".join(saves),
@@ -356,7 +439,10 @@ def ring_noise(band, fine, baseline, folder, corner=None, points=NOISE_POINTS):
     edge_list, windows = edge_cases(baseline, D2S_PATH, last, 150e-12, vdd, holds)
     for window in windows:
         window["first"] += len(cases)
-    found, run = noise_runs(dco_circuit(band, fine, corner), holds, cases + edge_list, folder, "ring_noise")
+    # every case's free nodes start from the running circuit's, which the operating point at ss, 0.665 V, -40 C
+    # did not find from ngspice's own start at two of the held points
+    circuit = "\n".join([dco_circuit(band, fine, corner), *nodeset_lines(baseline, free_nodes(corner), start, stop)])
+    found, run = noise_runs(circuit, holds, cases + edge_list, folder, "ring_noise")
 
     nodes = {}
     for position, node in enumerate(("p1", "n1")):

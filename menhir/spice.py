@@ -17,8 +17,38 @@ class SimulationError(RuntimeError):
         self.cpu_s = cpu_s
 
 
+# points of the specification's ranges that are no corner of the limits, each a corner with some values changed;
+# studies outside signoff add them with derive()
+_DERIVED = {}
+_CHANGEABLE = ("vdd", "temp", "res_scale", "cap_scale", "wire_scale")
+
+
 def corners():
-    return {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+    return {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]} | _DERIVED
+
+
+def derive(name, base, **changes):
+    """A point named name: the corner base with the given vdd, temp and passive or wire scales changed. Returns
+    name, for header(), corner_values() and every deck that takes a corner."""
+    known = corners()
+    if base not in known or base in _DERIVED:
+        raise ValueError(f"{base!r} is no corner of the limits")
+    if not isinstance(name, str) or not name or (name in known and name not in _DERIVED):
+        raise ValueError(f"point name {name!r} is empty or a corner's")
+    entry = {"name": name, "process": known[base]["process"], "vdd": known[base]["vdd"],
+             "temp": known[base]["temp"], "params": dict(known[base]["params"])}
+    for key, value in changes.items():
+        if key not in _CHANGEABLE:
+            raise ValueError(f"{key!r} cannot be changed; only {', '.join(_CHANGEABLE)}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value or value in (
+                float("inf"), float("-inf")):
+            raise ValueError(f"{key} = {value!r} is not a finite number")
+        if key in ("vdd", "temp"):
+            entry[key] = value
+        else:
+            entry["params"][key] = value
+    _DERIVED[name] = entry
+    return name
 
 
 def corner_name():

@@ -7,7 +7,7 @@ module gain_trim #(
   parameter int SMALLEST = 8,
   parameter int LARGEST = 51,
   parameter int INITIAL = 26,
-  parameter int TRACK_GAIN = 29,
+  parameter int TRACK_GAIN = 10,
   parameter int STEPS = 6
 ) (
   input  logic                      clk,
@@ -40,14 +40,9 @@ module gain_trim #(
     return value < SMALLEST ? 6'(SMALLEST) : value > LARGEST ? 6'(LARGEST) : 6'(value);
   endfunction
 
-  // the tracking step in 1/256 LSB, the unit step scaled by track_gain / 64 and rounded
-  function automatic logic [5:0] scaled(input logic [5:0] step, input logic [7:0] gain);
-    return limit((int'(step) * int'(gain) + 32) >>> 6);
-  endfunction
-
-  // integral step in 1/1024 LSB, 5/128 of the proportional step
-  function automatic logic [GAIN_BITS-1:0] integral(input logic [5:0] step, input bit nearest);
-    return GAIN_BITS'((20 * int'(step) + (nearest ? 64 : 0)) >> 7);
+  // integral step in 1/1024 LSB, 5/128 of the proportional step rounded down
+  function automatic logic [GAIN_BITS-1:0] integral(input logic [5:0] step);
+    return GAIN_BITS'((20 * int'(step)) >> 7);
   endfunction
 
   logic [PRODUCT_BITS-1:0] product;
@@ -64,27 +59,31 @@ module gain_trim #(
   assign numerator = NUMERATOR_BITS'(product[STEPS-1:0]) << (NUMERATOR_BITS - STEPS);
   assign unit_next = saturated || quotient > NUMERATOR_BITS'(LARGEST) ? 6'(LARGEST) : limit(int'(quotient[5:0]));
 
-  // the tracking step is scaled on the edge that stores the quotient, so the division keeps its length
+  // The tracking step is track_gain in 1/256 LSB, limited, and is not scaled by the unit step: in tracking the
+  // detector's gain follows the timing error that the fine code's own dither leaves, which is in proportion to
+  // the LSB, so the tracking bandwidth follows the step in LSB and not the step in Hz (jitter budget, model
+  // bench). It is taken on the edge that stores the quotient, so a write waits for the next division.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       unit <= 6'(INITIAL);
-      proportional <= scaled(6'(INITIAL), 8'(TRACK_GAIN));
+      proportional <= limit(TRACK_GAIN);
     end else if (store) begin
       unit <= unit_next;
-      proportional <= scaled(unit_next, track_gain);
+      proportional <= limit(int'(track_gain));
     end
   end
 
   // acquisition and narrowing keep 30 and 5 times the unit step, and each integral stays near 1/26 of its
-  // proportional step. The tracking integral is rounded to nearest, because rounded down it falls to
-  // 1/1024 LSB for every tracking step up to 12/256 LSB, too slow for a fast temperature ramp
+  // proportional step. The tracking integral follows the unit step, 5/64 of it rounded up, so that it holds
+  // its share of the output frequency a cycle, as a temperature ramp needs, while the tracking step holds its
+  // share of an LSB
   assign unit_gain = GAIN_BITS'(unit) << (FRACTION - 8);
-  assign unit_integral = integral(unit, 1'b0);
+  assign unit_integral = integral(unit);
   assign proportional_acquire = GAIN_BITS'(30 * int'(unit_gain));
   assign integral_acquire = unit_integral << 4;
   assign proportional_narrow = GAIN_BITS'(5 * int'(unit_gain));
   assign integral_narrow = unit_integral << 2;
   assign proportional_track = GAIN_BITS'(proportional) << (FRACTION - 8);
-  assign integral_track = integral(proportional, 1'b1);
+  assign integral_track = GAIN_BITS'((5 * int'(unit) + 63) >> 6);
 
 endmodule

@@ -16,7 +16,7 @@ module menhir_logic #(
   parameter int RAIL_CYCLES = 8,
   parameter int FEEDBACK_BITS = 8,
   parameter int COUNT_BITS = 13,
-  parameter int TRACK_GAIN = 29
+  parameter int TRACK_GAIN = 10
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,

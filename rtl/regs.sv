@@ -5,7 +5,7 @@ module regs #(
   parameter int FINE = 32,
   parameter int SPAN = 120,
   parameter int GAIN = 96,
-  parameter int TRACK_GAIN = 29,
+  parameter int TRACK_GAIN = 10,
   parameter int STEP = 88,
   parameter int WINDOW = 1,
   parameter int NARROW = 0

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from menhir import jitter
+from menhir import jitter, ringnoise
 
 GRID = np.geomspace(1e3, 1e9, 7)
 REFERENCE = 250e6
@@ -183,16 +183,6 @@ def test_acquisition_is_wider_than_tracking():
     assert acquisition["sigma_ps"] > tracking["sigma_ps"]
 
 
-def test_trim_holds_the_step_over_frequency():
-    trimmed = jitter.trimmed_gains(12, 2.0e6, 3.65e6)
-    assert trimmed["proportional_lsb"] == pytest.approx(26 / 256 * (3.65e6 / 4e9) / (2.0e6 / 3e9), rel=1e-12)
-    assert trimmed["integral_lsb"] / trimmed["proportional_lsb"] == pytest.approx(1 / 26, rel=1e-12)
-    assert not trimmed["clamped"]
-    assert jitter.trimmed_gains(12, 0.5e6, 3.65e6)["proportional_lsb"] == 0.2
-    assert jitter.trimmed_gains(18, 50e6, 3.65e6)["proportional_lsb"] == 0.03
-    assert jitter.trimmed_gains(18, 50e6, 3.65e6)["clamped"]
-
-
 @pytest.mark.parametrize("change, message", [
     ({"oscillator": None}, "oscillator sources missing"),
     ({"edges": {}}, "edge sources missing"),
@@ -297,3 +287,41 @@ def test_edge_window_starts_where_the_edge_leaves_its_rail():
     assert falling == pytest.approx(times, abs=1e-18)
     with pytest.raises(ringnoise.NoiseError, match="never rests"):
         ringnoise.edge_window(time, np.full(time.size, 0.35), 50e-12, True, 0.0, 0.7)
+
+
+# nodes that the held-node noise runs leave free, and their nodesets
+NESTED = """
+.subckt inner a b vdd vss
+Np mid a vdd vdd pmos_lvt l=20n nfin=2 $ a device
+rload mid b {1k*res_scale}
+cx hidden vss 1f
+.ends
+.subckt outer in out vdd vss
+xi in node vdd vss inner
+xj node out vdd vss inner w=2
+Nn out in vss vss nmos_lvt l=20n nfin=1
+.ends
+"""
+
+
+def test_internal_nodes_walk_every_level_and_skip_ports():
+    found = ringnoise.internal_nodes(NESTED, {"xtop": "outer"})
+    assert found == ["xtop.node", "xtop.xi.mid", "xtop.xi.hidden", "xtop.xj.mid", "xtop.xj.hidden"]
+
+
+def test_internal_nodes_of_a_missing_subcircuit_or_element_kind_fail():
+    with pytest.raises(ValueError):
+        ringnoise.internal_nodes(NESTED, {"xtop": "nothing"})
+    with pytest.raises(ValueError):
+        ringnoise.internal_nodes(NESTED.replace("rload", "lload"), {"xtop": "outer"})
+
+
+def test_nodeset_takes_each_node_mean_over_the_stretch():
+    time = np.linspace(0, 10e-9, 101)
+    waves = {"time": time, "v(a.b)": np.where(time < 5e-9, 0.0, 0.4), "v(c)": 0.1 + 0 * time}
+    lines = ringnoise.nodeset_lines(waves, ["a.b", "c"], 6e-9, 9e-9)
+    assert lines == [".nodeset v(a.b)=0.4 v(c)=0.1"]
+    with pytest.raises(ringnoise.NoiseError):
+        ringnoise.nodeset_lines(waves, ["a.b", "missing"], 6e-9, 9e-9)
+    with pytest.raises(ringnoise.NoiseError):
+        ringnoise.nodeset_lines(waves, ["a.b"], 11e-9, 12e-9)

@@ -518,3 +518,55 @@ def test_supply_sensitivity_sign_follows_the_frequency():
 def test_supply_sensitivity_garbled_input_fails(arguments):
     with pytest.raises(ValueError):
         measure.supply_sensitivity_pct(*arguments)
+
+
+# ring start-up, read on the differential nodes
+START_TIME = np.linspace(0, 30e-9, 30001)
+
+
+def ring_pair(start, frequency=2.4e9, stop=None, amplitude=0.3):
+    running = (START_TIME >= start) & (START_TIME < (stop if stop is not None else np.inf))
+    wave = np.where(running, amplitude * np.sin(2 * np.pi * frequency * (START_TIME - start)), 0.002)
+    return 0.3 + wave, 0.3 - wave
+
+
+def test_start_is_read_within_half_a_period():
+    half = 1 / 2.4e9 / 2
+    assert measure.oscillation_start(START_TIME, [ring_pair(5.2e-9)], 0.2, 16) == pytest.approx(5.2e-9 + half,
+                                                                                                 abs=1e-12)
+    assert measure.oscillation_start(START_TIME, [ring_pair(9.0e-9)], 0.2, 16) == pytest.approx(9.0e-9 + half,
+                                                                                                 abs=1e-12)
+
+
+def test_the_latest_pair_sets_the_start_in_either_order():
+    early, late = ring_pair(4e-9), ring_pair(11e-9)
+    half = 1 / 2.4e9 / 2
+    assert measure.oscillation_start(START_TIME, [early, late], 0.2, 16) == pytest.approx(11e-9 + half, abs=1e-12)
+    assert measure.oscillation_start(START_TIME, [late, early], 0.2, 16) == pytest.approx(11e-9 + half, abs=1e-12)
+
+
+def test_a_toggling_buffer_over_a_still_ring_reads_no_start():
+    # the ring nodes rest near 0.1 V while a buffer at its own trip point toggles; only the ring is read
+    still = (np.full(START_TIME.size, 0.1), np.full(START_TIME.size, 0.1) + 1e-3 * np.sin(2e9 * START_TIME))
+    buffer = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * 1e9 * START_TIME))
+    assert measure.rising_edges(START_TIME, buffer, 0.35).size > 20
+    assert measure.oscillation_start(START_TIME, [still], 0.2, 16) is None
+
+
+def test_a_ring_that_stalls_small_or_late_reads_no_start():
+    assert measure.oscillation_start(START_TIME, [ring_pair(5e-9, stop=20e-9)], 0.2, 16) is None
+    assert measure.oscillation_start(START_TIME, [ring_pair(5e-9, amplitude=0.05)], 0.2, 16) is None
+    # 4 ns before the end holds under 10 periods at 2.4 GHz
+    assert measure.oscillation_start(START_TIME, [ring_pair(26e-9)], 0.2, 16) is None
+    assert measure.oscillation_start(START_TIME, [ring_pair(5e-9), ring_pair(5e-9, stop=20e-9)], 0.2, 16) is None
+
+
+@pytest.mark.parametrize("pairs, swing, periods", [
+    (None, 0.2, 16), ([], 0.2, 16), ([(ring_pair(5e-9)[0],)], 0.2, 16),
+    ([(ring_pair(5e-9)[0], ring_pair(5e-9)[1][:-1])], 0.2, 16),
+    ([(np.where(START_TIME > 9e-9, np.nan, 0.3), ring_pair(5e-9)[1])], 0.2, 16),
+    ([ring_pair(5e-9)], 0.0, 16), ([ring_pair(5e-9)], 0.2, 0), ([ring_pair(5e-9)], "0.2", 16),
+])
+def test_garbled_start_input_fails(pairs, swing, periods):
+    with pytest.raises(ValueError):
+        measure.oscillation_start(START_TIME, pairs, swing, periods)

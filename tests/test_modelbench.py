@@ -10,20 +10,19 @@ from menhir import logicport, modelbench
 
 @pytest.mark.parametrize("ratio, span, unit", [(16, 120, 26), (16, 60, 51), (12, 68, 34), (18, 137, 22), (16, 240, 13)])
 def test_unit_step_follows_the_counted_span(ratio, span, unit):
-    assert modelbench.trimmed_steps(ratio, span, track_gain=64) == {"unit": unit, "tracking": unit}
+    assert modelbench.trimmed_steps(ratio, span, track_gain=10) == {"unit": unit, "tracking": 10}
 
 
 @pytest.mark.parametrize("ratio, span, track_gain, unit, tracking", [
-    (16, 120, 24, 26, 10), (16, 120, 23, 26, 9), (16, 120, 27, 26, 11), (16, 120, 96, 26, 39), (12, 52, 24, 44, 17),
-    (18, 233, 24, 13, 8), (16, 20, 24, 51, 19), (16, 120, 200, 26, 51), (16, 120, 0, 26, 8), (12, 68, 32, 34, 17)])
-def test_tracking_step_scales_the_unit_step(ratio, span, track_gain, unit, tracking):
-    # 26 * 24 / 64 = 9.75, 26 * 23 / 64 = 9.34, 26 * 27 / 64 = 10.97 and 44 * 24 / 64 = 16.5, rounded half up
+    (16, 120, 10, 26, 10), (16, 120, 11, 26, 11), (12, 52, 10, 44, 10), (18, 233, 10, 13, 10), (16, 20, 12, 51, 12),
+    (16, 120, 200, 26, 51), (16, 120, 0, 26, 8), (16, 120, 7, 26, 8), (16, 120, 52, 26, 51)])
+def test_tracking_step_is_the_register_whatever_the_span(ratio, span, track_gain, unit, tracking):
     assert modelbench.trimmed_steps(ratio, span, track_gain=track_gain) == {"unit": unit, "tracking": tracking}
 
 
 def test_steps_are_held_within_their_limits():
     assert modelbench.trimmed_steps(16, 20)["unit"] == 51
-    assert modelbench.trimmed_steps(16, 255, gain=20) == {"unit": 8, "tracking": 8}
+    assert modelbench.trimmed_steps(16, 255, gain=20, track_gain=3) == {"unit": 8, "tracking": 8}
     assert modelbench.trimmed_steps(16, 1)["unit"] == 51
 
 
@@ -36,7 +35,8 @@ def test_unit_step_rounds_to_nearest():
 
 def test_reset_gains_match_the_logic():
     assert modelbench.GAIN == 96 and modelbench.TRACK_GAIN == logicport.TRACK_GAIN_RESET
-    assert modelbench.trimmed_steps(16, 120) == {"unit": 26, "tracking": (26 * logicport.TRACK_GAIN_RESET + 32) // 64}
+    assert logicport.TRACK_GAIN_RESET == 10
+    assert modelbench.trimmed_steps(16, 120) == {"unit": 26, "tracking": 10}
 
 
 @pytest.mark.parametrize("ratio, span, gain, track_gain", [
@@ -48,36 +48,36 @@ def test_garbled_trim_inputs_fail(ratio, span, gain, track_gain):
         modelbench.trimmed_steps(ratio, span, gain, track_gain)
 
 
-def test_gear_steps_at_the_old_reset_trim():
-    gears = modelbench.gear_steps(26, 26)
-    assert gears["tracking"]["proportional_lsb"] == pytest.approx(26 / 256)
-    assert gears["tracking"]["integral_lsb"] == pytest.approx(1 / 256)
+def test_gear_steps_at_the_reset_trim():
+    gears = modelbench.gear_steps(26, 10)
+    assert gears["tracking"]["proportional_lsb"] == pytest.approx(10 / 256)
+    # ceil(5 * 26 / 64) = ceil(2.03) = 3
+    assert gears["tracking"]["integral_lsb"] == pytest.approx(3 / 1024)
     assert gears["narrowing"]["proportional_lsb"] == pytest.approx(5 * 26 / 256)
     assert gears["narrowing"]["integral_lsb"] == pytest.approx(1 / 64)
     assert gears["acquisition"]["proportional_lsb"] == pytest.approx(30 * 26 / 256)
     assert gears["acquisition"]["integral_lsb"] == pytest.approx(1 / 16)
 
 
-def test_tracking_gear_alone_follows_the_tracking_step():
-    gears = modelbench.gear_steps(26, 10)
-    assert gears["tracking"]["proportional_lsb"] == pytest.approx(10 / 256)
-    assert gears["tracking"]["integral_lsb"] == pytest.approx(2 / 1024)
-    assert gears["narrowing"]["proportional_lsb"] == pytest.approx(5 * 26 / 256)
-    assert gears["acquisition"]["proportional_lsb"] == pytest.approx(30 * 26 / 256)
-    assert gears["acquisition"]["integral_lsb"] == pytest.approx(1 / 16)
-    swapped = modelbench.gear_steps(10, 26)
+def test_tracking_integral_follows_the_unit_step_and_the_proportional_the_tracking_step():
+    gears, swapped = modelbench.gear_steps(26, 10), modelbench.gear_steps(10, 26)
     assert swapped["tracking"]["proportional_lsb"] == pytest.approx(26 / 256)
+    # ceil(5 * 10 / 64) = 1
+    assert swapped["tracking"]["integral_lsb"] == pytest.approx(1 / 1024)
     assert swapped["acquisition"]["proportional_lsb"] == pytest.approx(30 * 10 / 256)
     assert swapped["acquisition"]["integral_lsb"] == pytest.approx(16 / 1024)
+    assert gears["tracking"]["integral_lsb"] == pytest.approx(3 / 1024)
 
 
-def test_gear_integrals_round_down_and_the_tracking_integral_to_nearest():
-    # 20 * 13 / 128 = 2.03, 20 * 51 / 128 = 7.97, 20 * 10 / 128 = 1.56 and 20 * 9 / 128 = 1.41
-    assert modelbench.gear_steps(13, 13)["tracking"]["integral_lsb"] == pytest.approx(2 / 1024)
-    assert modelbench.gear_steps(51, 51)["tracking"]["integral_lsb"] == pytest.approx(8 / 1024)
+def test_gear_integrals_round_down_and_the_tracking_integral_up():
+    # 20 * 51 / 128 = 7.97 and 20 * 10 / 128 = 1.56 round down; 5 * 12 / 64 = 0.94, 5 * 13 / 64 = 1.02,
+    # 5 * 51 / 64 = 3.98 and 5 * 44 / 64 = 3.44 round up
+    assert modelbench.gear_steps(12, 10)["tracking"]["integral_lsb"] == pytest.approx(1 / 1024)
+    assert modelbench.gear_steps(13, 10)["tracking"]["integral_lsb"] == pytest.approx(2 / 1024)
+    assert modelbench.gear_steps(51, 51)["tracking"]["integral_lsb"] == pytest.approx(4 / 1024)
+    assert modelbench.gear_steps(44, 10)["tracking"]["integral_lsb"] == pytest.approx(4 / 1024)
     assert modelbench.gear_steps(51, 51)["narrowing"]["integral_lsb"] == pytest.approx(4 * 7 / 1024)
     assert modelbench.gear_steps(10, 10)["acquisition"]["integral_lsb"] == pytest.approx(16 / 1024)
-    assert modelbench.gear_steps(26, 9)["tracking"]["integral_lsb"] == pytest.approx(1 / 1024)
 
 
 @pytest.mark.parametrize("unit, tracking", [(0, 10), (64, 10), (2.5, 10), (None, 10), (26, 0), (26, 64), (26, None),

@@ -1,3 +1,5 @@
+import pytest
+
 from menhir import spice
 
 
@@ -64,3 +66,25 @@ def test_run_steps_raises_a_stall_at_the_last_step_with_every_try_counted(tmp_pa
         assert error.cpu_s == 14.0
     else:
         raise AssertionError("a stall at the last step was not raised")
+
+
+# derived points
+def test_derive_changes_only_what_it_names():
+    name = spice.derive("tt_low_supply_test", "tt", vdd=0.665)
+    values = spice.corner_values(name)
+    assert values["vdd"] == 0.665 and values["temp"] == spice.corner_values("tt")["temp"]
+    assert values["res_scale"] == 1.0 and values["wire_scale"] == 1.0
+    assert ".param vdd=0.665" in spice.header(name) and ".temp 25" in spice.header(name)
+    name = spice.derive("ss_cold_test", "ss_hot", temp=-40, cap_scale=0.85)
+    values = spice.corner_values(name)
+    assert (values["vdd"], values["temp"], values["cap_scale"], values["res_scale"]) == (0.665, -40, 0.85, 1.15)
+    assert "7nm_SS.pm" in spice.header(name)
+
+
+@pytest.mark.parametrize("arguments", [("x", "nokit", {}), ("tt", "tt", {"vdd": 0.665}), ("", "tt", {}),
+                                       ("y", "tt", {"process": "ff"}), ("y", "tt", {"vdd": "0.665"}),
+                                       ("y", "tt", {"temp": float("nan")}), ("y", "tt", {"vdd": True})])
+def test_derive_of_a_garbled_point_fails(arguments):
+    name, base, changes = arguments
+    with pytest.raises(ValueError):
+        spice.derive(name, base, **changes)

@@ -359,11 +359,10 @@ module logic_bench;
     expected = expected < 8 ? 8 : expected > 51 ? 51 : expected;
     check(unit >= expected * 0.9 - 0.5 && unit <= expected * 1.1 + 0.5,
           $sformatf("unit step %0d/256 LSB, %0.1f expected", unit, expected));
-    scaled = (unit * gain + 32) / 64;
-    scaled = scaled < 8 ? 8 : scaled > 51 ? 51 : scaled;
+    scaled = gain < 8 ? 8 : gain > 51 ? 51 : gain;
     check(proportional == scaled,
-          $sformatf("tracking step %0d/256 LSB from a unit step of %0d and a tracking gain of %0d", proportional,
-                    unit, gain));
+          $sformatf("tracking step %0d/256 LSB from a tracking gain of %0d, whatever the unit step of %0d",
+                    proportional, gain, unit));
     $display("%s at %s: band %0d, preset fine %0d against %0.2f, span %0d, band step %0.2f LSB, unit step %0d/256 LSB, tracking step %0d/256 LSB",
              current, corner, chosen, preset, ideal, span, step_up / 4.0, unit, proportional);
   endtask

@@ -17,7 +17,7 @@ module rtl_test;
   localparam logic [7:0] RESTART = 8'h01, HOP_ENABLE = 8'h02, SKIP_SEARCH = 8'h04, SKIP_SPAN = 8'h08,
                          SKIP_STEPS = 8'h10, COUNT_PRESET = 8'h20;
   localparam logic [7:0] LOCKED = 8'h01, TRACKING = 8'h02, CALIBRATED = 8'h04, FAILED = 8'h08;
-  localparam logic [7:0] TRACK_GAIN_RESET = 8'd29;
+  localparam logic [7:0] TRACK_GAIN_RESET = 8'd10;
 
   typedef enum {DETECTOR, ALWAYS_EARLY, ALWAYS_LATE} pattern_t;
 
@@ -328,7 +328,7 @@ module rtl_test;
     $display("%s: band %0d, preset fine %0d against %0.2f", name, chosen, preset, ideal);
     check(preset >= ideal - 4.0 && preset <= ideal + 4.0, $sformatf("%s: preset %0d, %0.2f wanted", name, preset, ideal));
 
-    // span, band step and unit step within the counting error, and the tracking step scaled from the unit step
+    // span, band step and unit step within the counting error, and the tracking step the tracking gain itself
     true_span = counts(dco.settled_mhz(chosen, HIGH_CODE) - dco.settled_mhz(chosen, LOW_CODE), divide);
     check(span >= true_span - 2.5 && span <= true_span + 2.5, $sformatf("%s: span %0d counts, %0.2f true", name, span, true_span));
     lsb = (dco.settled_mhz(chosen, HIGH_CODE) - dco.settled_mhz(chosen, LOW_CODE)) / SPAN_CODES;
@@ -343,11 +343,10 @@ module rtl_test;
     expected = expected < 8 ? 8 : expected > 51 ? 51 : expected;
     check(unit >= expected * 0.9 - 0.5 && unit <= expected * 1.1 + 0.5,
           $sformatf("%s: unit step %0d/256 LSB, %0.1f expected", name, unit, expected));
-    scaled = (unit * gain + 32) / 64;
-    scaled = scaled < 8 ? 8 : scaled > 51 ? 51 : scaled;
+    scaled = gain < 8 ? 8 : gain > 51 ? 51 : gain;
     check(proportional == scaled,
-          $sformatf("%s: tracking step %0d/256 LSB from a unit step of %0d and a tracking gain of %0d", name,
-                    proportional, unit, gain));
+          $sformatf("%s: tracking step %0d/256 LSB from a tracking gain of %0d, whatever the unit step of %0d", name,
+                    proportional, gain, unit));
   endtask
 
   task automatic cold_start(input int divide, input int track_gain = TRACK_GAIN_RESET);
@@ -744,7 +743,7 @@ module rtl_test;
       cold_start(16);
       cold_start(12);
       cold_start(18);
-      cold_start(16, 64);
+      cold_start(16, 26);
     end
     if (selected("preset")) begin
       for (int position = 0; position < 4; position++)

@@ -532,7 +532,7 @@ module unit_test;
   task automatic test_registers();
     logic [7:0] value;
     logic [7:0] expected[16] = '{8'h02, 8'd16, 8'd16, 8'd32, 8'd120, 8'd96, 8'd88, 8'd88, 8'h05, 8'd10,
-                                 8'h01, 8'd29, 8'd26, 8'd0, 8'd0, 8'd0};
+                                 8'h01, 8'd10, 8'd26, 8'd0, 8'd0, 8'd0};
     for (int address = 0; address < 16; address++) begin
       read_now(4'(address), value);
       check(value == expected[address], $sformatf("register %0d reads %02h after reset", address, value));
@@ -769,20 +769,20 @@ module unit_test;
     test_preset(4095, 0, 63, 1'b1);
     test_preset(100, 4000, 0, 1'b1);
 
-    check(trim_unit == 6'd26 && trim_step == 6'd12, $sformatf("trim reset to %0d and %0d/256 LSB", trim_unit, trim_step));
-    check_gears(26, 12, 2, "trim at reset");
-    test_trim(96, 64, 16, 120, 26, 26, 4);
-    test_trim(96, 24, 16, 120, 26, 10, 2);
-    test_trim(96, 23, 16, 120, 26, 9, 1);
-    test_trim(96, 27, 16, 120, 26, 11, 2);
-    test_trim(96, 96, 16, 120, 26, 39, 6);
-    test_trim(96, 24, 12, 52, 44, 17, 3);
-    test_trim(96, 24, 18, 233, 13, 8, 1);
-    test_trim(96, 24, 16, 250, 12, 8, 1);
-    test_trim(96, 24, 16, 20, 51, 19, 3);
-    test_trim(96, 200, 16, 120, 26, 51, 8);
-    test_trim(96, 0, 16, 120, 26, 8, 1);
-    test_trim(20, 64, 16, 200, 8, 8, 1);
+    check(trim_unit == 6'd26 && trim_step == 6'd10, $sformatf("trim reset to %0d and %0d/256 LSB", trim_unit, trim_step));
+    check_gears(26, 10, 3, "trim at reset");
+    test_trim(96, 64, 16, 120, 26, 51, 3);
+    test_trim(96, 10, 16, 120, 26, 10, 3);
+    test_trim(96, 9, 16, 120, 26, 9, 3);
+    test_trim(96, 11, 16, 120, 26, 11, 3);
+    test_trim(96, 39, 16, 120, 26, 39, 3);
+    test_trim(96, 10, 12, 52, 44, 10, 4);
+    test_trim(96, 10, 18, 233, 13, 10, 2);
+    test_trim(96, 10, 16, 250, 12, 10, 1);
+    test_trim(96, 12, 16, 20, 51, 12, 4);
+    test_trim(96, 200, 16, 120, 26, 51, 3);
+    test_trim(96, 0, 16, 120, 26, 8, 3);
+    test_trim(20, 7, 16, 200, 8, 8, 1);
 
     test_hop(30, 10, 1'b0, 1'b0, 0);
     test_hop(5, 0, 1'b0, 1'b0, 0);
