@@ -77,10 +77,11 @@ CYCLES = CLOSURE_CYCLE + SLEW_CYCLES + LOCK_WINDOWS + NARROW_CYCLES + HOLD_CYCLE
 # the reference phase step of the model comparison, in the acquisition gear once the closing slew is over, and
 # the cycles that the short run at the slow and fast corners goes on after it. The realignment window keeps the
 # closing error within about 0.6 of a dco period (150 ps at 4 GHz), which slews out in 14 cycles at the
-# acquisition gear's 11 ps a cycle, so the step comes 20 cycles after closure and one run serves; the bench
-# stops where a slew has not ended by then.
+# acquisition gear's 11 ps a cycle; a preset 0.7 LSB off against the slew's direction slowed it to 8.4 ps a
+# cycle (ss_hot with doubled wire loads, 159 ps in 19 cycles), so the step comes 26 cycles after closure and
+# one run serves; the bench stops where a slew has not ended by then.
 STEP_PS = 20.0
-STEP_AFTER_CLOSURE = 20
+STEP_AFTER_CLOSURE = 26
 AFTER_STEP = 12
 # the bands that hold 4.0 GHz are 17 and 18 at the three corners, and the model's law needs each neighbour
 PRESET_BANDS = tuple(range(15, 21))
