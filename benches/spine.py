@@ -29,8 +29,11 @@ SOURCE_OHMS = 40
 SETTLE = 10e-9
 PERIODS = 12
 
-# a mid code, within 3% of 4.0 GHz at tt, ss_hot and ff_cold; its node waves are replayed at 4.0 GHz
+# a mid code, within 3% of 4.0 GHz at tt, ss_hot and ff_cold; its node waves are replayed at 4.0 GHz. Where it
+# runs outside RING_SPAN_HZ (4.41 GHz at ss, 0.665 V, 125 C with the passives 15% low), the band is moved by the
+# bands' step of about BAND_RATIO each and the ring runs once more
 RING_CODE = (18, 32)
+BAND_RATIO = 1.028
 RING_STEP = 5e-12
 RING_PERIODS = 8
 RING_SPAN_HZ = (3.6e9, 4.4e9)
@@ -40,10 +43,10 @@ HARMONICS = 9
 PROBES = {"d2s": "d2sout", "spine": "spineend", "return": "returned"}
 
 
-def ring_run(corner, folder):
-    """The dco at RING_CODE, run past its bias start. Returns the CPU seconds, time and the p1 and n1 waves."""
+def ring_run(corner, folder, code=RING_CODE):
+    """The dco at code, run past its bias start. Returns the CPU seconds, time and the p1 and n1 waves."""
     stop = dcosweep.LEAD + (RING_PERIODS + 1) / CLOCK_HZ
-    deck = dcosweep.deck([RING_CODE], [], stop, RING_STEP, corner, "ring nodes for the spine bench")
+    deck = dcosweep.deck([code], [], stop, RING_STEP, corner, "ring nodes for the spine bench")
     result = spice.run(deck, folder, "ring", minutes=10)
     waves = spice.read_raw(folder / "out.raw")
     late = waves["time"] >= dcosweep.LEAD
@@ -230,11 +233,20 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = open(folder / "spine.log", "w")
 
-    ring_cpu, *waves = ring_run(corner, folder / "ring")
+    code = RING_CODE
+    ring_cpu, *waves = ring_run(corner, folder / "ring", code)
     shapes, ring_hz, swing = ring_shape(*waves)
     if not RING_SPAN_HZ[0] <= ring_hz <= RING_SPAN_HZ[1]:
-        raise ValueError(f"the ring runs at {ring_hz / 1e9:.3f} GHz at code {RING_CODE}, too far from 4.0 GHz")
-    print(f"corner {name}: ring at band {RING_CODE[0]}, fine {RING_CODE[1]} runs at {ring_hz / 1e9:.3f} GHz with "
+        moved = min(max(code[0] + round(math.log(CLOCK_HZ / ring_hz) / math.log(BAND_RATIO)), 0), 31)
+        print(f"the ring runs at {ring_hz / 1e9:.3f} GHz at code {code}, outside {RING_SPAN_HZ[0] / 1e9:g} to"
+              f" {RING_SPAN_HZ[1] / 1e9:g} GHz, so it runs again in band {moved}", file=log)
+        code = (moved, code[1])
+        spent, *waves = ring_run(corner, folder / f"ring_band{moved}", code)
+        ring_cpu += spent
+        shapes, ring_hz, swing = ring_shape(*waves)
+    if not RING_SPAN_HZ[0] <= ring_hz <= RING_SPAN_HZ[1]:
+        raise ValueError(f"the ring runs at {ring_hz / 1e9:.3f} GHz at code {code}, too far from 4.0 GHz")
+    print(f"corner {name}: ring at band {code[0]}, fine {code[1]} runs at {ring_hz / 1e9:.3f} GHz with "
           f"{swing:.3f} V across its nodes ({RING_STEP * 1e12:g} ps step, trap, {ring_cpu:.1f} CPU s); one period of "
           f"p1 and n1 repeats at {CLOCK_HZ / 1e9:g} GHz through {SOURCE_OHMS} ohm into the d2s", file=log)
     steps = " or ".join(f"{value * 1e12:g}" for value in STEPS)
