@@ -296,7 +296,10 @@ def noise_runs(circuit, holds, cases, folder, name, frequencies=NOISE_FREQUENCIE
         lines.append(f"Vhold{number} {node} 0 dc 0" + (" ac 1" if node in sensed else ""))
     for node in sensed:
         lines.append(f"Hsense{index[node]} sense{index[node]} 0 Vhold{index[node]} 1")
-    lines += [".control", "set filetype=binary", "option sparse"]
+    # 1 Tohm from every node to ground: at ff_cold with doubled wire loads two held points found no operating
+    # point without it, even from the bias's nodesets; its 0.017 fA^2/Hz of current noise and pA of current are far
+    # under every device's
+    lines += [".options rshunt=1e12", ".control", "set filetype=binary", "option sparse"]
     plot, files = 0, []
     for number, case in enumerate(cases):
         missing = set(holds) - set(case["values"])
