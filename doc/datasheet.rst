@@ -6,7 +6,10 @@ die at 4.0 GHz from a 250 MHz reference. It drives an eight-segment clock spine 
 far end of that spine, so the spine end is aligned to the reference pin. The ring oscillator is tuned by a
 5-bit coarse bank of switched MOS capacitors and a 6-bit fine bank of complementary varactor pairs, an
 inversion-mode NMOS varactor beside a PMOS varactor whose C-V slope runs the other way, so that their
-derivatives cancel over the ring's swing. The IP calibrates itself from reset and holds lock over temperature
+derivatives cancel over the ring's swing. With 10 NMOS to 3 PMOS fins a pair, the steps within a band stay within
+1.16 times of each other at the three corners (NMOS varactors alone 1.31) and the fine LSB at 3.0, 4.0 and 4.5 GHz
+within 1.20 times over the corners and both supply ends (PMOS varactors alone 1.65); schematic, technique study
+in ``doc/technique.md``. The IP calibrates itself from reset and holds lock over temperature
 and supply drift by hopping bands in tracking.
 
 The design is a pre-layout schematic on the ASAP7 predictive FinFET PDK, for 0.7 V ±5% and −40 to 125 °C.
@@ -123,8 +126,8 @@ every bit.
      - lock window and narrowing gear lengths
    * - 11
      - tracking gain
-     - 29
-     - tracking step in 1/64 of the unit step
+     - 10
+     - tracking step in 1/256 LSB, limited to 8 to 51
    * - 12
      - unit step
      - read only
@@ -139,8 +142,10 @@ band and the steps to both neighbouring bands over 1024-cycle windows, each open
 once the ring supply has settled, and presets the fine code from one more count. It then releases the divider
 just after a reference edge and closes the loop 2 cycles later in the acquisition gear. Lock needs two
 consecutive balanced sign windows with no cycle slip; the loop then spends 16 cycles in a narrowing gear and goes
-on in the tracking gear, whose proportional gain the trim sets from the counted fine range for a tracking
-bandwidth near 5 MHz.
+on in the tracking gear. The acquisition and narrowing gears' steps and the tracking gear's integral step are
+trimmed from the counted fine range to a constant share of the output frequency; the tracking gear's
+proportional step is the tracking gain register in 1/256 LSB, because in tracking the detector's gain follows the
+fine code's own dither, which scales with the LSB, so a step in LSB holds the tracking bandwidth near 5 MHz.
 
 The divider's release is captured in two stages, on the returned clock's high phase and then on its low phase,
 so the count never starts on a runt pulse and the first feedback edge falls within 0.60 of a DCO period of the
@@ -418,11 +423,8 @@ the layout must hold the ring's own node capacitance within that factor.
 
 These items are open and listed in ``signoff/pending``:
 
-- the fine LSB's spread over corner and supply for the pairs against single-type banks, and a fin ratio of
-  the pair chosen from it;
-- the tracking bandwidth at ss, 0.665 V, 125 °C with the resistors and capacitors 15% low, 10.22 MHz against
-  the 10 MHz of the near-5 MHz row (model estimate, before the spine was in the loop);
-- model-bench figures at ss, 0.665 V, −40 °C, at ff with the passives 15% high and at ff_cold with doubled wire
-  loads;
-- a jitter budget term for the repeaters of the spine and its two copies, and SciPy in the budget;
-- a start-up check that judges the ring's own nodes.
+- at tt with doubled wire loads the ring powered up in its common-mode state at band 6, fine 32 and did not start
+  (schematic, wire-load study); the latches between each ring pair do not yet break that state at every code;
+- the ring's supply sensitivity, 0.85% per 10 mV at ss, 0.665 V, 125 °C with the resistors and capacitors 15%
+  low and 0.52% at ff, 0.735 V, −40 °C with them 15% high, against the plan's 0.5% (schematic, crossings table);
+- a jitter budget term for the repeaters of the spine and its two copies.

@@ -246,8 +246,9 @@ These come from the tables of ``make wire-study`` (``doc/wire_study.md``), ``mak
      - fix
      - covered by
    * - X1
-     - The highest band reaches 7.0 to 7.19 GHz on the schematic, so 4.5 GHz stays covered only while an
-       extracted ring keeps 0.63 to 0.64 of its schematic speed, about half of the 0.45 to 0.8 expected.
+     - The highest band reaches 6.85 to 7.04 GHz on the schematic, so 4.5 GHz stays covered only while an
+       extracted ring keeps 0.64 to 0.66 of its schematic speed, 41 to 46% of the 0.45 to 0.8 expected; doubled
+       wire loads move that by under 0.001.
      - serious
      - Not made. The layout must keep the ring's own node capacitance within that factor, or the coarse bank
        must reach higher.
@@ -264,36 +265,48 @@ These come from the tables of ``make wire-study`` (``doc/wire_study.md``), ``mak
      - moderate
      - The release capture now centres the window (finding Y1), and one short run takes its step 20 cycles
        after closure (finding Z1).
-     - ``signoff sim`` of the loop bench at ff_cold with doubled wire loads on the spine loop: closed with the
-       spine end 93 ps late, slewed out in 10 cycles, locked in the two-run form with the right sign, period
-       deviation 2.13 ps, static phase error -4.80 ps, model agreement 2.43% (schematic and model, 1,313 CPU
-       s). The wire-load table predates the spine and has no row there.
+     - The wire-load table's loop rows at the three corners with doubled wire loads. At ss_hot the closing slew
+       then ran at 8.4 ps a cycle from a preset 0.7 LSB off, and the step now comes 26 cycles after closure
+       (``doc/failures.rst``).
    * - X4
      - The ring-noise runs of the model bench did not converge at two of their bias points at ff_cold with
        doubled wire loads and at ss, 0.665 V, -40 C, so the bench gave no figure there.
      - moderate
-     - Not made; listed in ``signoff/pending``.
-     - The two tables' lists of runs without figures.
+     - Nodesets of the bias's nodes from the baseline transient and 1 Tohm from every node to ground in the
+       ring-noise runs (finding Y6).
+     - The crossings table at ss, 0.665 V, -40 C and the wire-load table at ff_cold with doubled wire loads.
    * - X5
      - At ff with the resistors and capacitors 15% high the model bench's first staircase, sized for bands above
        3.6 GHz, found too few edges.
      - moderate
-     - Not made; listed in ``signoff/pending``.
-     - The crossings table's list of runs without figures.
+     - The staircase runs the low ends of its bands and runs again sized for the slower where a code holds too
+       few periods (finding Y6).
+     - The crossings table at ff, 0.735 V, -40 C with the passives 15% high (its slowest anchor code at 3.23
+       GHz).
    * - X6
-     - At ss, 0.665 V, 125 C with the resistors and capacitors 15% low the tracking bandwidth is 10.22 MHz,
-       over the 10 MHz of ``tracking_bandwidth_near``, and the ring's supply sensitivity 0.83% per 10 mV, over
-       the plan's 0.5%, which it also just exceeds at ff, 0.735 V, -40 C with them 15% high (0.51%).
+     - At ss, 0.665 V, 125 C with the resistors and capacitors 15% low the tracking bandwidth was 10.22 MHz,
+       over the 10 MHz of ``tracking_bandwidth_near``, and the ring's supply sensitivity is 0.85% per 10 mV,
+       over the plan's 0.5%, which it also just exceeds at ff, 0.735 V, -40 C with them 15% high (0.52%).
      - serious
-     - Not made; listed in ``signoff/pending`` with both figures.
+     - The bandwidth is mended by the tracking step in LSB (finding Y5): 6.85 MHz there. The supply sensitivity
+       is not made and stays listed in ``signoff/pending`` with both figures.
      - The crossings table.
    * - X7
      - The technique's advantage is over NMOS varactors alone: at the same fine range a bank of PMOS varactors
        alone is within 0.001 to 0.021 of the pairs' worst fine-step ratio at tt and ss_hot, where NMOS alone
        is 0.17 to 0.18 worse.
      - minor
-     - None needed for the rows.
-     - The technique table; its ff_cold run stopped on a band-end stall and has no rows.
+     - The study now covers corner and supply, and the pair's fins were chosen from it (finding Y4).
+     - The technique table at five points, with its ff_cold rows.
+   * - X8
+     - At tt with doubled wire loads the ring powered up at band 6, fine 32 in its common-mode state (each p and
+       n node equal, alternating high and low around the ring) and never started, while the d2s toggled at its
+       own trip point; the model bench there has no figure. The ring bench powers up only at the lowest and
+       highest codes.
+     - serious
+     - Not made: the latches between each pair must break the common mode at every code and corner, which
+       changes the ring; listed in ``signoff/pending``.
+     - The wire-load table's list of runs without figures.
 
 Findings of the calibrated loop's review
 ----------------------------------------
@@ -344,33 +357,62 @@ against the budgets (Z1 to Z6).
        pairs' claim of an even step over corner and supply is not shown, and the fine LSB at 4.0 GHz spreads
        1.45 times over the corners.
      - moderate
-     - Not made yet: the technique study over corner and supply and the pair's fin ratio are open in
-       ``signoff/pending`` (row ``technique_spread``).
-     - None yet.
+     - The technique study (``benches/technique.py``, ``make technique``) gives the fine LSB at 3.0, 4.0 and 4.5
+       GHz at tt, ss_hot, ff_cold and tt at 0.665 and 0.735 V for the pairs, an NMOS-only and a PMOS-only bank,
+       with each spread, and predicts pairs of other fins by superposition. The spread falls with the NMOS
+       share (NMOS alone 1.06, PMOS alone 1.65, pairs of 4 to 6 fins 1.45) while the in-band ratio rises
+       towards NMOS alone's 1.31. The pair became 10 NMOS to 3 PMOS fins: spread 1.20, in-band ratio at most
+       1.16 at the three corners; 8 to 4 and 10 to 3 were measured at 4.0 and 4.5 GHz first (in-band 1.11 to
+       1.16), and 12 to 2 and beyond, predicted 1.12 and less, were not taken because they move the in-band
+       ratio towards the stretch 1.25.
+     - ``doc/technique.md`` (schematic, five points, staircases at the three corners); the ring bench's
+       ``fine_step_ratio`` at every corner and crossing, which reads 1.240 at ff, 0.665 V, 125 °C, 0.010 inside
+       the stretch 1.25.
    * - Y5
      - The trim holds the DCO gain per code but not the detector gain, so the tracking bandwidth spreads from
        3.46 MHz at ff_cold to 8.72 MHz at ss_hot and reaches 10.22 MHz at one crossing.
      - moderate
-     - Not made yet; the crossing stands in ``signoff/pending`` (row ``crossing_ss_low_passives``).
-     - The crossings table.
+     - The budget finds the detector's timing error mostly in the fine code's own dither, in proportion to the
+       LSB, so the loop gain follows the tracking step in LSB. The tracking step is now the tracking gain
+       register in 1/256 LSB (reset 10), not scaled by the unit step, and the tracking integral follows the
+       unit step (ceil(5·U/64)/1024 LSB), which holds the 165 °C ramps of ``make rtl-test`` and the logic
+       bench.
+     - The model bench at the three corners (4.64 to 6.45 MHz over ratios 12 to 18, wire-load table at
+       ``wire_scale`` 1) and the crossings table (5.37 to 6.85 MHz); ``make rtl-test`` and the logic bench
+       with the new gains, and the RTL unit test of the tracking step and integral.
    * - Y6
      - The model bench has no figure at ss, 0.665 V, -40 C and at ff_cold with doubled wire loads (ring-noise
        operating points) or at ff with the passives 15% high (first staircase).
      - moderate
-     - Not made yet; open in ``signoff/pending`` (rows ``wire_study`` and ``crossings``).
-     - The two tables' lists of runs without figures.
+     - The ring-noise runs set the bias's nodes from the baseline transient (``.nodeset``) and shunt every node
+       to ground with 1 Tohm; the first staircase, where a code holds too few periods, runs the low ends of its
+       bands and runs again sized for the slower.
+     - The crossings table, with every model row at the four crossings, and the wire-load table at ff_cold with
+       doubled wire loads. The model bench at tt with doubled wire loads still has no figure: the ring latched
+       in its common mode at power-up at band 6 (``doc/failures.rst``, ``signoff/pending``).
    * - Y7
      - The jitter budget integrates, iterates and bisects in its own loops where the specification names
        SciPy.
      - moderate
-     - Not made yet; open in ``signoff/pending`` (row ``jitter_budget_scipy``).
-     - None yet.
+     - ``menhir/jitter.py`` integrates with SciPy's vector quadrature (``quad_vec``) over every grid segment of
+       the log-log density and solves the detector's timing error and the -3 dB frequency with SciPy's
+       ``brentq``; SciPy 1.17.1 is pinned in ``requirements.txt``. The scan that picks the last fixed point's
+       bracket stays.
+     - ``tests/test_jitter.py`` with its known answers unchanged (power-law integrals to 1e-9, the first-order
+       bandwidth and fixed point), and a budget solved by the old and new code on one input: 1.05404 ps and
+       7.28804 MHz from both, in 1.2 s against 2.1 s.
    * - Y8
      - The power-up check counts the d2s output's edges in a fixed window, so it reads the window rather than
        the ring, and an ac-coupled buffer that toggles at its own trip point could pass a stalled ring.
      - moderate
-     - Not made yet; open in ``signoff/pending`` (row ``startup_on_ring``).
-     - None yet.
+     - ``measure.oscillation_start`` reads the ring's four differential pairs: a pair has started at the first
+       zero crossing of the run of half cycles, each swinging at least a quarter of the supply, that lasts to the
+       end of the record; the ring has started when all four have. The power-up runs last until the bias's start
+       signal has fallen plus 20 periods of a ring at 0.4 of the check frequency, the swings must cover 16
+       periods after that fall, and the ring bench prints ``startup_low_ns`` and ``startup_high_ns``.
+     - ``tests/test_measure.py`` (a known start, the later of two pairs in either order, a still ring under a
+       toggling buffer, a ring that stalls, swings too little or starts too late, garbled inputs), and the
+       start-up figures of the crossings and wire-load tables.
    * - Z1
      - The short run's second run, for a closing slew longer than its step's place, took the ff_cold loop bench
        to about 30 minutes.

@@ -503,3 +503,64 @@ Pulse source into the d2s
    A rail-to-rail pulse with the ring's edges read the d2s duty 0.18% higher at tt than the ring's own node
    waves. Fix: the bench runs the ring once at a mid code and replays one period of p1 and n1, as nine
    harmonics, through the ring stage's resistance.
+
+Loop gain over corners
+----------------------
+
+Tracking bandwidth spread by a step in Hz
+   The trim held the tracking step as a share of the output frequency, through the unit step. The jitter budget,
+   which solves the detector's timing error and the bandwidth together, puts that error mostly in the fine
+   code's own dither, in proportion to the LSB, so the detector's gain falls as the LSB grows and the loop gain
+   follows the step in LSB. The step in Hz spread the tracking bandwidth from 3.46 MHz (ff_cold, ratio 18, P = 8)
+   to 8.72 MHz (ss_hot, ratio 12) in the whole run of commit d9fdf97, and to 10.22 MHz at ss, 0.665 V, 125 °C with
+   the passives 15% low, over the 10 MHz of ``tracking_bandwidth_near``. Fix: the tracking step is the tracking
+   gain register in 1/256 LSB (reset 10), not scaled by the unit step; the budget then puts every corner and
+   crossing between about 4 and 7 MHz.
+
+Tracking integral tied to the tracking step
+   With the tracking step at 10/256 LSB everywhere, its integral, round(20·P/128) = 2/1024 LSB, is 4.1 kHz a
+   cycle at a 2.05 MHz LSB, under the 4.5 kHz a cycle of a 165 °C ramp in 400 µs at 3.0 GHz, and the ratio 12
+   ramp of ``make rtl-test`` lost lock for 20,144 cycles. Fix: the tracking integral follows the unit step,
+   ceil(5·U/64)/1024 LSB, a constant share of the output frequency a cycle.
+
+Pair fins set by the in-band step alone
+   The pair's fins, 4 nmos to 6 pmos, were chosen for the flattest step within a band, where a pmos bank alone
+   is as flat (ratio 1.140 against 1.139 at tt). Over corner and supply the step at 4.0 GHz then spread 1.43
+   times (3.23 MHz at ss_hot, 4.63 at ff_cold), because the pmos varactor's step falls 19% from tt to ss_hot and
+   rises 32% to ff_cold while the nmos varactor's moves by under 7%. Fix: 10 nmos to 3 pmos fins, whose spread
+   is 1.20 with an in-band ratio of at most 1.16 at the three corners (technique study, ``doc/technique.md``).
+
+Nodesets on the code drivers
+   The first version of the ring-noise runs' nodesets took every free node of the dco from the baseline
+   transient, the code drivers' outputs with the bias's nodes. At ff_cold the d2s edge's white term then read
+   41.7 ns rms, against 0.152 ps with no nodesets or with the bias's alone, and the budget found no timing error
+   consistent with the loop. Fix: only the bias's nodes, which have more than one operating point, are set.
+
+Staircase near 4 GHz sized for 3.6 GHz
+   At ff, 0.735 V, −40 °C with the passives 15% high, band 17 runs at 3.23 GHz and the model bench's first
+   staircase, whose dwells were sized for 3.6 GHz and above, held 16 periods where 17 were needed. Fix: where a
+   code holds too few periods, the low ends of the staircase's bands are run first and it runs again sized for
+   the slower of them.
+
+Start-up read on the output buffer
+   The power-up check counted the d2s output's rising edges between 3 and 8 ns. At ss, 0.665 V, −40 °C the ring
+   starts at 5.3 ns and the window held 8 of the 9 edges asked for, so the table read no start; the same ac-coupled
+   buffer toggles at its own trip point while the ring is still. Fix: the check reads the ring's four
+   differential pairs, runs until the bias's start signal has fallen plus 20 periods of a slow ring, and prints the
+   start time.
+
+Closing slew slowed by the preset's error
+   At ss_hot with doubled wire loads the short run closed with the spine end 158.9 ps late and the acquisition
+   gear slewed it out at 8.4 ps a cycle, not 11: the preset from the band ends sat 0.7 LSB above the lock
+   code, so the gear's 3.16 LSB step moved the frequency by only 2.4 LSB against the error, and the slew had not
+   turned by the reference step 20 cycles after closure. Fix: the step comes 26 cycles after closure.
+
+Ring latched in its common mode at power-up
+   At tt with doubled wire loads the model bench's second staircase powered up at band 6, fine 32 and the ring
+   never started: its nodes rested at p1 = n1 = 0.325 V, p2 = n2 = 0.036 V and so on, the common-mode state that
+   the eight inverting stages of the crossed ring hold when each p and n pair is equal, while the ac-coupled d2s
+   toggled at its own trip point. The latches between each pair, at 0.4 of the forward drive with 3 extra fins on
+   one side, did not break that state there; the ring bench powers up only at the lowest and highest code, and
+   both started. Not fixed: a fix changes the ring, and with it every figure of the design; the wire-load table
+   lists the model bench at tt with doubled wire loads as a run without figures, and ``signoff/pending`` holds it.
+

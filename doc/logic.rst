@@ -235,13 +235,21 @@ where K is the gain register in units of 2⁻²⁰ of the output frequency. Its 
 six quotient bits below 64 are divided. The product's bits above those six start the divider's remainder, and a
 product of at least 64·S gives the top value at once.
 
-The tracking step P, in 1/256 LSB, is the unit step scaled by the tracking gain register G, in 1/64 of the unit
-step:
+The tracking step P, in 1/256 LSB, is the tracking gain register G itself:
 
-   P = round(U · G / 64), limited to 8 to 51 (0.03 to 0.2 LSB)
+   P = G, limited to 8 to 51 (0.03 to 0.2 LSB)
+
+and is not scaled by U. In tracking the bang-bang detector's gain is about sqrt(2/π)/σ, where σ is the timing
+error that the loop leaves at the detector, and the budget (``menhir/jitter.py``, which solves σ and the
+bandwidth together) finds σ set mostly by the fine code's own ΔΣ dither and limit cycle, both in proportion to the
+LSB. The loop gain per cycle, the detector's gain times P times the LSB's timing step, then follows P in LSB and
+hardly the LSB in Hz, so a step held as a share of the output frequency, as U is, spread the tracking bandwidth
+from 3.46 MHz at ratio 18 at ff_cold to 10.22 MHz at ratio 12 at ss, 0.665 V, 125 °C with the passives 15% low,
+while one step in LSB holds it within about 4 to 7 MHz (see the table below and ``doc/failures.rst``).
 
 Both are stored on the same edge, and a write of G takes effect at the next division, which is the next restart or
-calibration. G = 64 gives P = U. The acquisition and narrowing gears follow U, and the tracking gear follows P:
+calibration. The acquisition and narrowing gears follow U, and the tracking gear's proportional step follows P
+and its integral step U:
 
 .. list-table::
    :header-rows: 1
@@ -250,7 +258,7 @@ calibration. G = 64 gives P = U. The acquisition and narrowing gears follow U, a
    * - gear
      - proportional step
      - integral step per cycle
-     - at U = 26 and P = 12
+     - at U = 26 and P = 10
    * - acquisition
      - 30·U
      - 16·floor(20·U/128)/1024 LSB
@@ -261,20 +269,20 @@ calibration. G = 64 gives P = U. The acquisition and narrowing gears follow U, a
      - 0.51 LSB, 1/64 LSB
    * - tracking
      - P
-     - round(20·P/128)/1024 LSB
-     - 0.047 LSB, 1/512 LSB
+     - ceil(5·U/64)/1024 LSB
+     - 0.039 LSB, 3/1024 LSB
 
-The tracking integral is rounded to nearest, because rounded down it would be 1/1024 LSB for every P up to 12,
-well under the 5/128 of P that the other gears keep. A temperature ramp needs an integral step of at least its
-frequency slope per reference cycle. The drift cases of the logic bench move 4.0 GHz by 0.09% per °C over 165 °C
-in 400 µs, which is 5.9 kHz a cycle, and 1/1024 LSB is 4.5 kHz at the 4.63 MHz LSB of the ff_cold fit.
+The tracking integral follows U, so that it holds a share of the output frequency per cycle, which is what a
+temperature ramp asks of it: a ramp needs an integral step of at least its frequency slope per reference cycle.
+The drift cases of the logic bench move the output by 0.09% per °C over 165 °C in 400 µs, which is 4.5 kHz a
+cycle at 3.0 GHz and 5.9 kHz at 4.0 GHz. ceil(5·U/64) gives 3/1024 LSB at ratio 12 at tt (U = 34, 6.0 kHz at a
+2.05 MHz LSB) and 2/1024 LSB at ratio 18 at ff_cold (U = 18). Tied to P, as it was, the integral at P = 10 is
+2/1024 LSB, and the 125 to −40 °C ramp at ratio 12 of ``make rtl-test`` lost lock for 20,144 cycles.
 
-The reset value of G is 29, the smallest that gives P = 10 at ratio 16 at ff_cold (U = 21) and so an integral
-of 2/1024 LSB there. A smaller G brings the tracking bandwidth at ratio 16 and tt nearer 5 MHz, but P falls to 8
-or 9 at ratio 16 at ff_cold with an integral of 1/1024 LSB, and the drift and worst band step cases of the logic
-bench then lose lock at that corner (``failures = 7`` with G = 24). The bandwidths that G = 29 gives come from
-``python3 benches/model.py --corner C``, each with the fit that the bench makes at its corner, and are estimates
-from ``.noise`` and simulated sensitivities:
+The reset value of G is 10, the smallest tracking step whose own integral, when it was tied to P, stayed at
+2/1024 LSB; the budget puts the bandwidth near 5 MHz with it at every corner and crossing (table below). The
+bandwidths come from ``python3 benches/model.py --corner C``, each with the fit that the bench makes at its
+corner, and are estimates from ``.noise`` and simulated sensitivities:
 
 .. list-table::
    :header-rows: 1
@@ -285,20 +293,25 @@ from ``.noise`` and simulated sensitivities:
      - ratio 16
      - ratio 18
    * - tt
-     - S = 68, U = 34, P = 15, 6.76 MHz
-     - S = 120, U = 26, P = 12, 6.37 MHz
-     - S = 138, U = 22, P = 10, 5.78 MHz
+     - S = 69, U = 33, P = 10, 5.29 MHz
+     - S = 122, U = 25, P = 10, 5.39 MHz
+     - S = 132, U = 23, P = 10, 5.69 MHz
    * - ss_hot
-     - S = 58, U = 40, P = 18, 8.72 MHz
-     - S = 102, U = 30, P = 14, 7.26 MHz
-     - S = 116, U = 26, P = 12, 6.64 MHz
+     - S = 65, U = 35, P = 10, 5.74 MHz
+     - S = 114, U = 27, P = 10, 6.45 MHz
+     - S = 131, U = 23, P = 10, 5.93 MHz
    * - ff_cold
-     - S = 84, U = 27, P = 12, 5.16 MHz
-     - S = 148, U = 21, P = 10, 5.39 MHz
-     - S = 173, U = 18, P = 8, 3.46 MHz
+     - S = 78, U = 30, P = 10, 4.64 MHz
+     - S = 139, U = 22, P = 10, 4.91 MHz
+     - S = 152, U = 20, P = 10, 5.32 MHz
 
-The same runs give ``gear_ratio`` = 9.16, 7.10 and 11.45 and ``lock_us`` = 1.704, 1.780 and 1.844 (model, whole
-run of commit d9fdf97) at tt, ss_hot and ff_cold, and ``rj_ps`` = 1.276 at tt (model estimate). The acquisition and narrowing gears do not depend
+These are the model benches at ``wire_scale`` 1 of the wire-load study (``doc/wire_study.md``), whose circuits
+and logic are those of the sign-off. At the four crossings of ``doc/crossings.md`` the bandwidth farthest from
+5 MHz is 5.37 MHz (ss, 0.665 V, −40 °C), 6.56 MHz (ff, 0.665 V, 125 °C), 6.85 MHz (ss, 0.665 V, 125 °C, passives
+−15%) and 5.55 MHz (ff, 0.735 V, −40 °C, passives +15%).
+
+The same runs give ``gear_ratio`` = 10.87, 9.58 and 11.60 and ``lock_us`` = 1.788, 1.756 and 1.704 at tt, ss_hot
+and ff_cold, and ``rj_ps`` = 1.353 at tt (model estimate). The acquisition and narrowing gears do not depend
 on G, so the closing slew and the lock time are those of the unit step. After loop closure the integral
 waits for the first sign change, or 32 cycles, so that slewing out the realignment's phase error does not wind it
 up. Each shift to a narrower gear loads the integral with the filter's averaged code (32-cycle time constant),
@@ -397,7 +410,7 @@ reset values give a full self-calibrating start-up at ratio 16 with no write.
    * - 9
      - proportional
      - read only
-     - tracking step in 1/256 LSB (reset 12)
+     - tracking step in 1/256 LSB (reset 10)
    * - 10
      - timing
      - 0x01
@@ -405,8 +418,8 @@ reset values give a full self-calibrating start-up at ratio 16 with no write.
        the next restart
    * - 11
      - tracking gain
-     - 29
-     - tracking step in 1/64 of the unit step, taken at the next division
+     - 10
+     - tracking step in 1/256 LSB, limited to 8 to 51, taken at the next division
    * - 12
      - unit step
      - read only
@@ -524,8 +537,8 @@ final line, ``all checks passed`` or a count of failed checks.
 quotients and cycle counts of the divider with and without a head, the settling wait and length of both count
 windows and their cancel, band search over a table of counts (nearer band in both directions, band 0, band 31,
 both failures), preset codes and limits from long and short windows, gain trims with the head and low bits that
-they divide and their limits, the tracking step at tracking gains from 0 to 200 with its rounding, limits and
-integral and its wait for the next division, hop requests and learned steps, register reset values, the control
+they divide and their limits, the tracking step at tracking gains from 0 to 200 with its limits, its
+integral from the unit step, rounded up, and its wait for the next division, hop requests and learned steps, register reset values, the control
 bits, write priority, the timing register, the tracking gain and the hop count, the Gray counter on a clock
 unrelated to the reference, and the lock detector at every window length with the early count at the balance
 limit and one past it on either side, and a slip of one feedback edge.
@@ -555,13 +568,13 @@ Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 46 CPU sec
 
    * - case
      - result
-   * - cold start, ratios 16, 12, 18, and ratio 16 with the tracking gain written to 64
+   * - cold start, ratios 16, 12, 18, and ratio 16 with the tracking gain written to 26
      - nearer band chosen, preset within 0.7 codes, loop closed 6,717 cycles after reset, tracking 79 to 81
        cycles later, feedback within 50 ps of the reference over 2,000 cycles
    * - preset at ratio 12, 1.6 MHz LSB, and ratio 16, 3.65 MHz LSB, each with the target 0, 1/4, 1/2 and 3/4 of
        a band step above a band
      - worst preset error 0.93 codes (limit 4), span within 2.5 counts, band steps within the counting error,
-       unit step within 10% of K·f/LSB, tracking step exactly round(U·G/64) within its limits
+       unit step within 10% of K·f/LSB, tracking step exactly G within its limits
    * - target above band 31, below band 0, and a DCO that the fine code does not move
      - ``cal_fail`` within 6,000 cycles, loop open and no lock for 2,000 cycles, band 31 fine 63, band 0 fine 0
    * - DCO stuck at 4.09 and 3.91 GHz after lock, with 32-cycle and with 16-cycle lock windows
@@ -630,7 +643,7 @@ The checks of the loop test run throughout, and each case adds its own:
      - all three
      - loop closed within 8,000 cycles, the chosen band's fine range holds the target and the band is the nearer
        of the two that bracket it, preset within 4 codes, span, band step and unit step within the counting
-       error, tracking step exactly round(U·G/64) within its limits, lock in the tracking gear within 1,000
+       error, tracking step exactly G within its limits, lock in the tracking gear within 1,000
        cycles, then 2,000 cycles in lock with the feedback within 50 ps and the fine code off both rails
    * - preset error
      - ratio 12 at ff_cold, ratio 16 at tt

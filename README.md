@@ -1,8 +1,8 @@
 # menhir-fabric
 
-menhir-fabric is a bang-bang digital PLL with gear shifting that clocks the network-on-chip fabric of a switch die at 4.0 GHz from a 250 MHz reference. It is designed at transistor level on the ASAP7 predictive FinFET PDK for 0.7 V ±5% and −40 to 125 °C. The loop takes its feedback from the far end of the clock spine that it drives, so the spine end is phase-aligned to the reference pin. Its fine tuning bank is built from complementary varactor pairs, an inversion-mode NMOS varactor beside a PMOS varactor whose C-V slope runs the other way, so that their derivatives cancel over the rail-to-rail ring swing and the swing-averaged step per code stays even across band, corner and supply.
+menhir-fabric is a bang-bang digital PLL with gear shifting that clocks the network-on-chip fabric of a switch die at 4.0 GHz from a 250 MHz reference. It is designed at transistor level on the ASAP7 predictive FinFET PDK for 0.7 V ±5% and −40 to 125 °C. The loop takes its feedback from the far end of the clock spine that it drives, so the spine end is phase-aligned to the reference pin. Its fine tuning bank is built from complementary varactor pairs, an inversion-mode NMOS varactor beside a PMOS varactor whose C-V slope runs the other way, so that their derivatives cancel over the rail-to-rail ring swing and the swing-averaged step per code stays even across band, corner and supply. Measured on the schematic against banks of one varactor type with the same fine range (`doc/technique.md`), the pairs of 10 NMOS to 3 PMOS fins keep the step within a band to a largest-over-smallest ratio of at most 1.16 at the three corners, where NMOS varactors alone reach 1.31, and keep the fine LSB at 3.0, 4.0 and 4.5 GHz within 1.20 times over the three corners and both supply ends, where PMOS varactors alone spread 1.65 times and the earlier pairs of 4 NMOS to 6 PMOS fins 1.45 times. NMOS varactors alone spread least (1.06) but give up the in-band evenness, and PMOS varactors alone are as even within a band (at most 1.19) but spread most.
 
-The loop calibrates itself from reset: it finds the band by counting a tap of the divider, counts the fine step and the steps to the neighbouring bands, presets the fine code, realigns the divider and closes the loop in three gears, with a proportional gain trimmed from the counted fine step. In tracking it hops bands to follow drift. Every analog block is a transistor circuit, the logic is co-simulated through `d_cosim` and Verilator, and a behavioural loop fitted at each corner carries lock time, bandwidth and jitter. The logic is laid out by the kit's stock OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives the ports, registers, operation and every figure at each corner.
+The loop calibrates itself from reset: it finds the band by counting a tap of the divider, counts the fine step and the steps to the neighbouring bands, presets the fine code, realigns the divider and closes the loop in three gears, with the acquisition gears' steps trimmed from the counted fine step and a tracking step set in LSB, which holds the tracking bandwidth near 5 MHz. In tracking it hops bands to follow drift. Every analog block is a transistor circuit, the logic is co-simulated through `d_cosim` and Verilator, and a behavioural loop fitted at each corner carries lock time, bandwidth and jitter. The logic is laid out by the kit's stock OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives the ports, registers, operation and every figure at each corner.
 
 ## Block diagram
 
@@ -83,9 +83,9 @@ The logic in `rtl/` runs on the reference clock; `doc/logic.rst` gives its state
 |---|---|---|
 | acquisition | 30·U, 3.05 LSB | 16·floor(20·U/128)/1024 LSB, 1/16 LSB |
 | narrowing | 5·U, 0.51 LSB | 4·floor(20·U/128)/1024 LSB, 1/64 LSB |
-| tracking | P, 0.047 LSB | round(20·P/128)/1024 LSB, 1/512 LSB |
+| tracking | P, 0.039 LSB | ceil(5·U/64)/1024 LSB, 3/1024 LSB |
 
-U is the unit step and P the tracking step, both in 1/256 LSB; the gain trim sets U from the counted fine step so that each step is a constant share of the output frequency, and P from U and the tracking gain register (`doc/logic.rst`). The figures are at ratio 16 and tt with the registers' reset values, where the model bench at tt counted a span of 120 and trimmed U = 26 and P = 12. For `d_cosim`, `menhir_cosim` has one input and one output vector, built by `make cosim` with `ngspice vlnggen`, and `menhir/logicport.py` turns it and the register writes into deck lines.
+U is the unit step and P the tracking step, both in 1/256 LSB. The gain trim sets U from the counted fine step so that the acquisition and narrowing steps and the tracking integral are constant shares of the output frequency; P is the tracking gain register itself (reset 10), because in tracking the detector's gain follows the fine code's own dither, which scales with the LSB, so the tracking bandwidth follows the step in LSB (`doc/logic.rst`). The figures are at ratio 16 with the registers' reset values and U = 26; the model bench at tt counted a span of 122 and trimmed U = 25. For `d_cosim`, `menhir_cosim` has one input and one output vector, built by `make cosim` with `ngspice vlnggen`, and `menhir/logicport.py` turns it and the register writes into deck lines.
 
 ## Verification
 
@@ -93,8 +93,8 @@ Sign-off is the command `signoff`, which this project needs installed and which 
 
 | bench | script | what it measures |
 |---|---|---|
-| loop | `benches/loop.py` | preset codes from the band ends around 4.0 GHz; at tt the whole transistor loop with the spine from those codes with the realignment's own phase error until 16 cycles into the tracking gear; at ss_hot and ff_cold the model's settling run and one short transistor run of 50 cycles; at every corner a 20 ps reference step 20 cycles after closure compared with the model, and the static phase error from a sweep of the reference phase through the spine, the return line, the reference path, both retime flops and the detector, without mismatch and over four seeds at 10 mV sigma drawn per instance path (`menhir/phasesweep.py`) |
-| ring | `benches/ring.py` | frequency of all 32 bands at both fine ends, and all 64 fine codes in the bands that hold 3.0, 4.0 and 4.5 GHz, as staircase transients, and start-up at the lowest and highest code |
+| loop | `benches/loop.py` | preset codes from the band ends around 4.0 GHz; at tt the whole transistor loop with the spine from those codes with the realignment's own phase error until 16 cycles into the tracking gear; at ss_hot and ff_cold the model's settling run and one short transistor run of 56 cycles; at every corner a 20 ps reference step 26 cycles after closure compared with the model, and the static phase error from a sweep of the reference phase through the spine, the return line, the reference path, both retime flops and the detector, without mismatch and over four seeds at 10 mV sigma drawn per instance path (`menhir/phasesweep.py`) |
+| ring | `benches/ring.py` | frequency of all 32 bands at both fine ends, and all 64 fine codes in the bands that hold 3.0, 4.0 and 4.5 GHz, as staircase transients, and start-up at the lowest and highest code, read on the ring's four differential pairs until 16 periods after the bias's start signal falls, with the start time |
 | spine | `benches/spine.py` | the spine-end duty over seeds 1 to 8 and no mismatch at 10 mV sigma, the spine driven by the d2s from one period of the ring's nodes and loaded by the return line, the retime flop and the divider's clock input |
 | mmd | `benches/mmd.py` | ratios 12 to 18 at a 5 GHz input, the counting tap's edges per divided period, output duty, and the realignment error against the divider's own clock |
 | model | `benches/model.py` | block fits at its corner, the window of closing errors in the loop's frame at ratios 12, 16 and 18 on transistors (`menhir/window.py`), lock time over eight start phases spanning each window, tracking bandwidth and gear ratio from the budget that solves the detector's timing error with the bandwidth, random jitter at tt |
@@ -133,15 +133,17 @@ The whole `.ci/run` took 163 CPU minutes (its `time`) and 1,790 s of wall time (
 
 ## Studies
 
-Three studies run outside CI, each writing a generated table that names the runs behind it. The three tables were made before the spine entered the loop; their oscillator, divider and model rows describe the present ring, banks and divider, whose counts are unchanged, and their loop rows describe the loop without the spine.
+Three studies run outside CI, each writing a generated table that names the runs behind it (schematic benches, and the model fitted at each point from its own schematic block runs; random jitter is an estimate from `.noise` and simulated sensitivities). The wire-load and crossings tables were written from `signoff sim` runs on commits 80d826e to 1041b5a, each run naming its commit; the circuits are the same throughout, and the later commits changed the loop bench's step, the spine bench's choice of ring band and the ring-noise runs' shunt. The technique study ran on the working tree that was committed unchanged as 80d826e.
 
 | command | table | content |
 |---|---|---|
-| `make wire-study` | `doc/wire_study.md` | every bench at `wire_scale` 1 and 2 at the three corners, each row's margin, and the coverage left for an extracted ring |
-| `make crossings` | `doc/crossings.md` | the ring, divider and model benches at ss, 0.665 V, −40 °C; ff, 0.665 V, 125 °C; and the passives at the far end of their spread against each transistor corner |
-| `python3 benches/technique.py` | `doc/technique.md` | the fine-step ratio of the complementary varactor pairs against banks of NMOS or PMOS varactors alone, sized to the same fine range |
+| `make wire-study` | `doc/wire_study.md` | every bench (ring, divider, spine, model, loop) at `wire_scale` 1 and 2 at the three corners, each row's margin, and the coverage left for an extracted ring; `benches/study.py wire --bench B --corner C --out DIR` runs a part and `--runs` writes the table from the parts |
+| `make crossings` | `doc/crossings.md` | the ring, divider, spine and model benches at ss, 0.665 V, −40 °C; ff, 0.665 V, 125 °C; and the passives at the far end of their spread against each transistor corner |
+| `make technique` | `doc/technique.md` | the fine LSB at 3.0, 4.0 and 4.5 GHz at the three corners and at 0.665 and 0.735 V at tt, and the in-band fine-step ratio at the three corners, for the product's pairs, the earlier pairs of 4 to 6 fins, and banks of NMOS or PMOS varactors alone with the same fine range |
 
-Doubling every wire load moves the ring's figures by under 0.2% and its fine LSB by 0.1 to 0.2% (schematic, runs named in the table), because the banks' device capacitance dwarfs 0.15 fF a net. The loop locks at tt and ss_hot. At ff_cold the realignment then landed a DCO period off (205 ps) and that point had no figure; with the spine and the centred release, `signoff sim signoff/menhir.toml loop --corner ff_cold --at wire_scale=2` on commit 346d255 closed 93 ps late, slewed out in 10 cycles and locked in one short run, with 2.13 ps of period deviation, −4.80 ps of static phase error and 2.43% of model agreement (schematic and model). The coverage is what a layout can lose: the highest band reaches 7.0 to 7.19 GHz, so 4.5 GHz stays covered only while an extracted ring keeps at least 0.63 to 0.64 of its schematic speed, about half of the 0.45 to 0.8 expected. At the crossings every measured row held except `tracking_bandwidth_near` at ss, 0.665 V, 125 °C with the resistors and capacitors 15% low, 10.22 MHz against 10, where the ring's supply sensitivity also reached 0.83% per 10 mV against the plan's 0.5%; it is 0.51% at ff, 0.735 V, −40 °C with them 15% high, and 0.10 to 0.27% at the three corners (model estimate and schematic). The model bench gave no figure at ss, 0.665 V, −40 °C or at ff with the passives 15% high. Against banks of one varactor type with the same fine range, the complementary pairs' worst fine-step ratio is 1.139 against 1.315 for NMOS alone and 1.140 for PMOS alone at tt, and 1.124 against 1.297 and 1.145 at ss_hot (schematic). What the studies could not measure is listed in each table and in `signoff/pending`.
+Doubling every wire load moves the ring's band ends and its fine LSB by under 0.2% and its fine-step ratio by at most 0.012, because the banks' device capacitance dwarfs 0.15 fF a net; every row measured at doubled wire loads holds, the loop locks at the three corners, and the margins that move most are the static phase error (−4.53 to −7.29 ps at tt, −6.77 to −11.85 ps at ss_hot, against ±25) and the model agreement at ff_cold (8.2 to 14.9%, against 20). At ss_hot with doubled wire loads the closing slew ran at 8.4 ps a cycle from a preset 0.7 LSB off, so the loop bench's reference step now comes 26 cycles after closure. The model bench at tt with doubled wire loads has no figure: its staircase powered the ring up at band 6, fine 32, where it rested in its common-mode state and never started, which `signoff/pending` lists as an open fault of the ring. The coverage is what a layout can lose: the highest band reaches 6.85 to 7.04 GHz, so 4.5 GHz stays covered only while an extracted ring keeps at least 0.64 to 0.66 of its schematic speed, 41 to 46% of the 0.45 to 0.8 expected.
+
+At the four crossings every measured row holds and every bench gives its figures, the model bench included. The tracking bandwidth farthest from 5 MHz is 5.37 to 6.85 MHz there and 4.64 to 6.45 MHz at the three corners (model estimate), where the earlier trim of the tracking step in Hz gave 10.22 MHz at ss, 0.665 V, 125 °C with the passives 15% low. The ring starts at its lowest and highest codes at every corner and crossing, judged on its differential nodes, at 5.33 ns after the supply ramp at ss, 0.665 V, −40 °C and within 2 to 3.3 ns elsewhere. The fine-step ratio stays within the stretch 1.25 everywhere, with the least margin, 0.010, at ff, 0.665 V, 125 °C. The ring's supply sensitivity is 0.12 to 0.28% per 10 mV at the three corners and the two temperature crossings, but 0.85% at ss, 0.665 V, 125 °C with the passives 15% low and 0.52% at ff, 0.735 V, −40 °C with them 15% high, over the plan's 0.5%; both stand in `signoff/pending`.
 
 ## Use
 
@@ -153,7 +155,7 @@ The tools are those of the machine image: ngspice 45 with OpenVAF and XSPICE `d_
 | `make test` | unit tests, logic tests, and `signoff run` on each configuration in `signoff/` |
 | `make ring CORNER=ss_hot` | one bench at one corner (also `mmd`, `detector`, `loop`, `model`) |
 | `make corners` | ring, divider and detector benches at all three corners, outside CI |
-| `make wire-study`, `make crossings` | the studies above, outside CI |
+| `make wire-study`, `make crossings`, `make technique` | the studies above, outside CI |
 | `make flow` | the logic through the stock OpenROAD flow; `tclsh flow/flow.tcl --png` also draws `doc/logic_layout.png` |
 
 CI (`.ci/run`) installs what it uses, builds the logic from source, and runs `make test`.
