@@ -279,7 +279,8 @@ def isf(band, fine, folder, corner=None, frequency_hz=4.0e9, charge=1e-15, vring
             "vring_charge": vring_charge, "ring_total": ring_total, "output_total": output_total}
 
 
-def noise_runs(circuit, holds, cases, folder, name, frequencies=NOISE_FREQUENCIES, per_decade=1, minutes=20):
+def noise_runs(circuit, holds, cases, folder, name, frequencies=NOISE_FREQUENCIES, per_decade=1, minutes=20,
+               shunt=True):
     """One ngspice run of .noise at several bias points, each node of holds held by a source at its value.
 
     cases is a list of {"values": {node: volts}, "senses": [node, ...]}. For each case and sensed node it gives
@@ -296,10 +297,9 @@ def noise_runs(circuit, holds, cases, folder, name, frequencies=NOISE_FREQUENCIE
         lines.append(f"Vhold{number} {node} 0 dc 0" + (" ac 1" if node in sensed else ""))
     for node in sensed:
         lines.append(f"Hsense{index[node]} sense{index[node]} 0 Vhold{index[node]} 1")
-    # 1 Tohm from every node to ground: at ff_cold with doubled wire loads two held points found no operating
-    # point without it, even from the bias's nodesets; its 0.017 fA^2/Hz of current noise and pA of current are far
-    # under every device's
-    lines += [".options rshunt=1e12", ".control", "set filetype=binary", "option sparse"]
+    # shunt: 1 Tohm from every node to ground, whose 0.017 fA^2/Hz of current noise and pA of current are far under
+    # every device's
+    lines += [".options rshunt=1e12"] * shunt + [".control", "set filetype=binary", "option sparse"]
     plot, files = 0, []
     for number, case in enumerate(cases):
         missing = set(holds) - set(case["values"])
@@ -349,6 +349,12 @@ def dco_circuit(band, fine, corner=None):
     ports = " ".join(f"d{line}" for line in range(dcosweep.BAND_BITS + dcosweep.FINE_BITS))
     lines += [f"Xdco {ports} out vdd vss dco", "Xload out spine vdd vss spine_segment"]
     return "\n".join(lines)
+
+
+def operating_point_failed(log):
+    """True where an ngspice log shows an operating point that could not be found."""
+    log = Path(log)
+    return log.exists() and "operating point could not be simulated" in log.read_text(errors="replace")
 
 
 def edge_window(time, voltage, crossing, rising, low, high, points=EDGE_POINTS):
@@ -445,7 +451,17 @@ def ring_noise(band, fine, baseline, folder, corner=None, points=NOISE_POINTS):
     # every case's free nodes start from the running circuit's, which the operating point at ss, 0.665 V, -40 C
     # did not find from ngspice's own start at two of the held points
     circuit = "\n".join([dco_circuit(band, fine, corner), *nodeset_lines(baseline, free_nodes(corner), start, stop)])
-    found, run = noise_runs(circuit, holds, cases + edge_list, folder, "ring_noise")
+    # ngspice's operating point at the held points is fragile: at ff_cold with doubled wire loads two points found
+    # none without the 1 Tohm shunts, and at ss, 0.665 V, -40 C two found none with them (runs of 2026-12-23), so
+    # the run goes with the shunts and, where an operating point fails, once more without them
+    try:
+        found, run = noise_runs(circuit, holds, cases + edge_list, folder, "ring_noise")
+    except spice.SimulationError as error:
+        if not operating_point_failed(Path(folder) / "ring_noise.log"):
+            raise
+        spent = error.cpu_s
+        found, run = noise_runs(circuit, holds, cases + edge_list, folder, "ring_noise_unshunted", shunt=False)
+        run = dict(run, cpu_s=run["cpu_s"] + spent, name="ring_noise, shunted then unshunted")
 
     nodes = {}
     for position, node in enumerate(("p1", "n1")):

@@ -325,3 +325,12 @@ def test_nodeset_takes_each_node_mean_over_the_stretch():
         ringnoise.nodeset_lines(waves, ["a.b", "missing"], 6e-9, 9e-9)
     with pytest.raises(ringnoise.NoiseError):
         ringnoise.nodeset_lines(waves, ["a.b"], 11e-9, 12e-9)
+
+
+def test_operating_point_failure_is_read_from_the_log(tmp_path):
+    log = tmp_path / "ring_noise.log"
+    assert not ringnoise.operating_point_failed(log)
+    log.write_text("Warning: source stepping failed\nError: The operating point could not be simulated successfully.\n")
+    assert ringnoise.operating_point_failed(log)
+    log.write_text("Error: no such plot named noise3\n")
+    assert not ringnoise.operating_point_failed(log)

@@ -573,10 +573,12 @@ module logic_bench;
   // The ring drifts 0.09% per degree through a ramp, and band hops keep lock with no count and no divider release.
   // With worst set, both band steps are first written at the largest error that the counts can give, in the
   // direction that adds to the phase drag of the band settling.
-  task automatic drift(input real from, input real to, input real ramp_us, input bit worst, input int least_hops);
-    int closure, taken, lost, released, counted, hops, first_band;
+  // least_hops is the fewest hops that the law allows: the ramp's share of the frequency less the fine range
+  // of the first band, in steps of that band, and at least one
+  task automatic drift(input real from, input real to, input real ramp_us, input bit worst);
+    int closure, taken, lost, released, counted, hops, first_band, least_hops;
     logic [7:0] value;
-    real lsb, true_step, step_counts, span_counts, written, allowed;
+    real lsb, true_step, step_counts, span_counts, written, allowed, centre, shift;
     if (worst)
       begin_case($sformatf("hop at the worst band step, %0.0f to %0.0f C", from, to));
     else
@@ -588,6 +590,11 @@ module logic_bench;
     repeat (200) @(posedge ref_clk);
 
     first_band = band;
+    centre = dco.settled_mhz(first_band, 32);
+    shift = (to > from ? to - from : from - to) * (dco.drift_per_degree < 0 ? -dco.drift_per_degree : dco.drift_per_degree);
+    least_hops = $rtoi((shift - (dco.settled_mhz(first_band, HIGH_CODE) - dco.settled_mhz(first_band, LOW_CODE)) / centre)
+                       / ((dco.settled_mhz(first_band + 1, 32) - centre) / centre));
+    least_hops = least_hops < 1 ? 1 : least_hops;
     if (worst) begin
       span_counts = counts(dco.settled_mhz(first_band, HIGH_CODE) - dco.settled_mhz(first_band, LOW_CODE), 16);
       step_counts = counts(dco.settled_mhz(first_band + 1, 32) - dco.settled_mhz(first_band, 32), 16);
@@ -617,7 +624,7 @@ module logic_bench;
     check(lost == 0, $sformatf("lock lost for %0d cycles", lost));
     check(releases == released, $sformatf("divider released %0d times, so the preset ran again", releases - released));
     check(windows == counted, $sformatf("%0d count windows, so a band search or preset ran", windows - counted));
-    check(hops_seen >= least_hops && hops == hops_seen % 16, $sformatf("%0d hops, %0d in the status", hops_seen, hops));
+    check(hops_seen >= least_hops && hops == hops_seen % 16, $sformatf("%0d hops, %0d in the status, at least %0d wanted", hops_seen, hops, least_hops));
     check(to > from ? band > first_band : band < first_band, $sformatf("band %0d from %0d", band, first_band));
 
     // the learned step is within an LSB or 5% of the dco's; the ramp moves the code while a hop is learned
@@ -742,15 +749,15 @@ module logic_bench;
     // the ramps run across the whole range, away from the corner's own end of it
     if (selected("drift")) begin
       if (temperature > 25.0)
-        drift(125.0, -40.0, 400.0, 1'b0, 5);
+        drift(125.0, -40.0, 400.0, 1'b0);
       else
-        drift(-40.0, 125.0, 400.0, 1'b0, 5);
+        drift(-40.0, 125.0, 400.0, 1'b0);
     end
     if (selected("hop")) begin
       if (temperature > 25.0)
-        drift(temperature, temperature - 70.0, 170.0, 1'b1, 2);
+        drift(temperature, temperature - 70.0, 170.0, 1'b1);
       else
-        drift(temperature, temperature + 70.0, 170.0, 1'b1, 2);
+        drift(temperature, temperature + 70.0, 170.0, 1'b1);
     end
     if (selected("reset"))
       reset_in_tracking();
