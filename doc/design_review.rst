@@ -385,7 +385,8 @@ against the budgets (Z1 to Z6).
        operating points) or at ff with the passives 15% high (first staircase).
      - moderate
      - The ring-noise runs set the bias's nodes from the baseline transient (``.nodeset``) and shunt every node
-       to ground with 1 Tohm; the first staircase, where a code holds too few periods, runs the low ends of its
+       to ground with 1 Tohm, and go once more without the shunts where an operating point fails with them;
+       the first staircase, where a code holds too few periods, runs the low ends of its
        bands and runs again sized for the slower.
      - The crossings table, with every model row at the four crossings, and the wire-load table at ff_cold with
        doubled wire loads. The model bench at tt with doubled wire loads still has no figure: the ring latched

@@ -564,3 +564,17 @@ Ring latched in its common mode at power-up
    both started. Not fixed: a fix changes the ring, and with it every figure of the design; the wire-load table
    lists the model bench at tt with doubled wire loads as a run without figures, and ``signoff/pending`` holds it.
 
+Operating points of the held-node noise runs
+   With the bias's nodesets, two held points of the ring-noise runs still found no operating point at ff_cold with
+   doubled wire loads (gmin and source stepping and the transient start all failed). 1 Tohm from every node to
+   ground let them converge, but the same shunts then lost two points at ss, 0.665 V, −40 °C that converge without
+   them. Fix: the run goes with the shunts and, where an operating point fails, once more without them; the
+   shunts add 0.017 fA²/Hz of current noise a node, and the tt model bench's jitter read 1.353 ps with and
+   without them.
+
+Hop counts fixed from the earlier law
+   The logic bench's drift cases asked for at least 5 hops over 165 °C and 2 over 70 °C. With the laws refitted
+   for the 10 to 3 fine bank the same ramps gave 4 hops at tt and ff_cold and 1 in the worst-step case, with lock
+   never lost. Fix: each case asks for the hops that its law requires, the ramp's share of the frequency less the
+   first band's fine range, in steps of that band, and at least one.
+

@@ -667,18 +667,20 @@ The checks of the loop test run throughout, and each case adds its own:
        divider release, lock within 4,000 cycles and held as above
    * - drift
      - all three
-     - 0.09% per °C over 165 °C (−40 to 125 °C, or 125 to −40 °C at ss_hot) in 400 µs, at least 5 hops, lock
+     - 0.09% per °C over 165 °C (−40 to 125 °C, or 125 to −40 °C at ss_hot) in 400 µs, at least the hops that the law requires, lock
        never lost, no divider release and no count window, learned step within 1 LSB or 5%
    * - hop at the worst band step
      - all three
      - both band steps written at the largest error that the counts can give, then 70 °C away from the corner's
-       temperature in 170 µs, at least 2 hops, checked as the drift
+       temperature in 170 µs, checked as the drift. The hops asked for are the ramp's share of
+       the frequency less the first band's fine range, in steps of that band, and at least one
    * - reset in tracking
      - tt
      - every output reset at once, registers back to reset values, full calibration and lock again
 
 Results of ``python3 benches/logic.py`` (Icarus 13, behavioural DCO at the fitted law of ``model/fitted.csv``),
-which took 77 CPU seconds on one core. ``unknown_outputs`` and ``failures`` are both 0.
+with the laws refitted for the present fine bank (commit 608c1a0), which took 63 CPU seconds on one core.
+``unknown_outputs`` and ``failures`` are both 0.
 
 .. list-table::
    :header-rows: 1
@@ -689,21 +691,21 @@ which took 77 CPU seconds on one core. ``unknown_outputs`` and ``failures`` are 
      - ss_hot
      - ff_cold
    * - checks
-     - 1,126
+     - 1,124
      - 634
-     - 700
+     - 698
    * - cold start, cycles from closure to tracking at ratios 16, 12, 18
      - 76, 76, 76
      - 76, 76, 76
      - 76, 76, 76
    * - worst preset error
-     - 0.13 codes (ratio 16)
+     - 0.51 codes (ratio 16)
      -
-     - 0.78 codes (ratio 12)
+     - 0.17 codes (ratio 12)
    * - preset from a stored band, worst preset error, latest tracking after the restart write
      - 1.60 codes (ratio 18), 474 cycles
-     - 1.55 codes (ratio 12), 441 cycles
-     - 1.60 codes (ratio 14), 475 cycles
+     - 1.55 codes (ratio 12), 442 cycles
+     - 1.60 codes (ratio 16), 474 cycles
    * - target out of range
      - band 31 fine 63, band 0 fine 0
      -
@@ -713,17 +715,17 @@ which took 77 CPU seconds on one core. ``unknown_outputs`` and ``failures`` are 
      -
      -
    * - slip, cycles from the step to lock lost and on to tracking
-     - 71, 395
+     - 71, 396
      - 71, 396
      -
    * - drift, hops and learned step against the law
-     - 5, 32.00 against 31.21 LSB
-     - 5, 35.50 against 36.80 LSB
-     - 5, 27.75 against 27.02 LSB
+     - 4, 32.75 against 31.89 LSB
+     - 5, 34.00 against 35.30 LSB
+     - 4, 31.25 against 30.23 LSB
    * - worst band step written against the law, hops
-     - 34.35 against 33.24 LSB, 2
-     - 38.25 against 36.99 LSB, 2
-     - 29.94 against 29.10 LSB, 2
+     - 35.07 against 33.98 LSB, 1
+     - 36.55 against 35.35 LSB, 2
+     - 33.45 against 32.51 LSB, 1
 
 Planted bugs
 ------------
