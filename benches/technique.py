@@ -586,15 +586,15 @@ def write_doc(results):
     staircase_rows = [row for row in rows if row.get("ratio") is not None or row.get("falling")]
     inband = {name: max((row["ratio"] for row in staircase_rows if row["bank"] == name and row.get("ratio")),
                         default=None) for name in ("pairs", "nmos", "pmos")}
-    worst = {name: max((found[(name, target)] or {"spread": math.nan})["spread"] for target in ring.TARGETS)
+    widest = {name: max((found[(name, target)] or {"spread": math.nan})["spread"] for target in ring.TARGETS)
              for name in ("pairs", "nmos", "pmos") if name in banks}
-    if None not in inband.values() and set(worst) == {"pairs", "nmos", "pmos"}:
+    if None not in inband.values() and set(widest) == {"pairs", "nmos", "pmos"}:
         lines += ["",
                   f"The spread falls as the nmos share of the pair grows and is least for nmos alone"
-                  f" ({worst['nmos']:.3f}), whose in-band ratio of up to {inband['nmos']:.3f} would give up the"
+                  f" ({widest['nmos']:.3f}), whose in-band ratio of up to {inband['nmos']:.3f} would give up the"
                   " specification's stretch fine-step ratio of 1.25; pmos alone keeps the in-band ratio"
-                  f" ({inband['pmos']:.3f}) and spreads most ({worst['pmos']:.3f}). The product's pair of"
-                  f" {product[0]} nmos to {product[1]} pmos fins spreads {worst['pairs']:.3f} with an in-band ratio"
+                  f" ({inband['pmos']:.3f}) and spreads most ({widest['pmos']:.3f}). The product's pair of"
+                  f" {product[0]} nmos to {product[1]} pmos fins spreads {widest['pairs']:.3f} with an in-band ratio"
                   f" of at most {inband['pairs']:.3f} at the three corners: the pmos varactor's slope keeps the step"
                   " even within a band, and the nmos share holds it over corner and supply. The in-band ratio"
                   " rises towards the nmos bank's as the pmos share falls, so the pair keeps enough pmos for the"
