@@ -161,15 +161,15 @@ preset, and a railed code returns to acquisition.
 Characteristics
 ---------------
 
-Every figure below is from the whole run of ``.ci/run`` on commit d9fdf97 in a fresh clone on 8 cores, 2026-12-23
+Every figure below is from the whole run of ``.ci/run`` on commit 608c1a0 in a fresh clone on 8 cores, 2026-12-23
 (``signoff run signoff/menhir.toml``, SIGNOFF PASS), written from that run's ``spec/values.csv``. "Schematic" is a
 transistor-level run of the SPICE netlists with estimated wire loads, no layout extracted; "model" is the
 behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from ``.noise`` and
 simulated sensitivities, not a noiseless transient. Corners: tt at 0.7 V and 25 °C; ss_hot at 0.665 V and 125 °C
 with resistors and capacitors 15% high; ff_cold at 0.735 V and −40 °C with them 15% low. The margin is the least
 distance to the limit over the corners at which the row is held. The tracking bandwidth is also held under 25 MHz
-by its own row, with the same figures, and the stretch rows are met: the fine-step ratio is at most 1.174 against
-1.25 and the random jitter 1.276 ps against 3.5 ps.
+by its own row, with the same figures, and the stretch rows are met: the fine-step ratio is at most 1.161 against
+1.25 and the random jitter 1.353 ps against 3.5 ps.
 
 .. list-table::
    :header-rows: 1
@@ -184,59 +184,59 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - from
    * - ``range_low``, lowest frequency (GHz)
      - at most 3
-     - 2.587
-     - 2.589
-     - 2.440
-     - 0.411
+     - 2.568
+     - 2.561
+     - 2.432
+     - 0.432
      - ring bench, schematic
    * - ``range_high``, highest frequency (GHz)
      - at least 4.5
-     - 7.174
-     - 7.004
-     - 7.193
-     - 2.504
+     - 7.017
+     - 6.854
+     - 7.035
+     - 2.354
      - ring bench, schematic
    * - ``band_overlap``, band overlap (%)
      - at least 20
-     - 45.5
-     - 36.9
-     - 52.9
-     - 16.9
+     - 44.4
+     - 41.3
+     - 47.7
+     - 21.3
      - ring bench, schematic
    * - ``fine_step_ratio``, fine-step ratio
      - at most 1.5
-     - 1.140
-     - 1.116
-     - 1.174
-     - 0.326
+     - 1.161
+     - 1.147
+     - 1.153
+     - 0.339
      - ring bench, schematic
    * - ``lock_time``, lock from a preset band (µs)
      - at most 3
+     - 1.788
+     - 1.756
      - 1.704
-     - 1.780
-     - 1.844
-     - 1.156
+     - 1.212
      - model bench, model
    * - ``tracking_bandwidth_near``, tracking bandwidth (MHz)
      - 2.5 to 10
-     - 6.76
-     - 8.72
-     - 3.46
-     - 0.96
+     - 5.69
+     - 6.45
+     - 4.64
+     - 2.14
      - model bench, model estimate
    * - ``gear_ratio``, acquisition over tracking bandwidth
      - at least 2
-     - 9.16
-     - 7.10
-     - 11.45
-     - 5.10
+     - 10.87
+     - 9.58
+     - 11.60
+     - 7.58
      - model bench, model estimate
    * - ``random_jitter``, random jitter, 10 kHz to 100 MHz (ps rms)
      - at most 5
-     - 1.276
+     - 1.353
      -
      -
-     - 3.724
+     - 3.647
      - model bench, estimate from .noise and simulated sensitivities
    * - ``lock_corners``, lock on transistors (1 = locked)
      - at least 1
@@ -247,10 +247,10 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - loop bench: whole loop at tt, two-run form elsewhere
    * - ``period_deviation``, period deviation in lock, peak to peak (ps)
      - at most 15
-     - 1.94
-     - 2.94
-     - 2.49
-     - 12.06
+     - 2.12
+     - 2.71
+     - 2.40
+     - 12.29
      - loop bench, schematic
    * - ``static_phase_error``, static phase error, spine end against the reference pin (ps)
      - -25 to 25
@@ -268,21 +268,21 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - loop bench, schematic
    * - ``model_agreement``, model against transistors on a 20 ps step (%)
      - at most 20
-     - 0.08
-     - 10.03
-     - 2.63
-     - 9.97
+     - 2.14
+     - 1.03
+     - 8.25
+     - 11.75
      - loop bench, model and schematic
    * - ``duty_low``, lowest spine-end duty (%)
      - at least 47
-     - 49.49
+     - 49.51
      - 49.21
-     - 49.83
+     - 49.82
      - 2.21
      - spine bench, schematic, nine seeds
    * - ``duty_high``, highest spine-end duty (%)
      - at most 53
-     - 50.74
+     - 50.76
      - 50.89
      - 50.80
      - 2.11
@@ -296,10 +296,10 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - divider bench, schematic
    * - ``logic_slack``, logic's worst slack (ns)
      - at least 0
-     - 0.0121
+     - 0.0205
      -
      -
-     - 0.0121
+     - 0.0205
      - flow bench, stock OpenROAD flow, slow and fast corners
    * - ``logic_route``, routing violations
      - at most 0
@@ -335,25 +335,23 @@ DCO tuning at tt: every band at both fine ends, and the 63 fine steps in the ban
 
 Lock at tt from preset codes, with the spine, the return line and the reference path in the loop: the spine end
 against the reference pin at each feedback edge, and the fine code. The loop closes in cycle 18 with the spine
-end 31 ps early, takes a 20 ps reference step in cycle 38, locks in cycle 55 and enters the tracking gear in cycle
-72 (schematic, the whole transistor loop of 539 devices with the logic co-simulated; the loop bench at tt run
-alone on the circuits of commit 346d255, drawn by ``python3 doc/plots.py --lock-raw``).
+end 106.5 ps early, takes a 20 ps reference step in cycle 44, locks in cycle 64 and enters the tracking gear in
+cycle 81 (schematic, the whole transistor loop of 539 devices with the logic co-simulated; the tt loop bench of the
+whole run named under Characteristics, drawn by ``python3 doc/plots.py --lock-raw``).
 
 .. image:: phase_noise_tt.png
 
-Random jitter by source at tt, 10 kHz to 100 MHz, 1.286 ps rms: a model estimate from ``.noise`` at the ring's
-bias points and simulated sensitivities, from ``python3 doc/phase_noise.py --run`` before the spine entered the
-loop, so the spine's repeaters have no term in it (the CSV's header names the run).
+Random jitter by source at tt, 10 kHz to 100 MHz, 1.353 ps rms: a model estimate from ``.noise`` at the ring's
+bias points and simulated sensitivities, from ``python3 doc/phase_noise.py --run`` on the present circuits and
+laws (2026-12-23); the spine's repeaters have no term in it (the CSV's header names the run).
 
 Doubled wire loads
 ------------------
 
 Nothing analog is drawn, so the layout's effect is bounded by doubling every wire load (``make wire-study``,
-table in ``doc/wire_study.md``). The table was made on the circuits before the spine entered the loop, and its
-oscillator, divider and model rows still describe this design, whose ring, banks and divider counts are
-unchanged. Doubled loads move the ring's band ends by under 0.2% and its fine LSB by 0.1 to 0.2%, because the
-banks' device capacitance dwarfs 0.15 fF a net, so every range, overlap and fine-step margin holds within a few
-tenths of a percent (schematic).
+table in ``doc/wire_study.md``, schematic benches and the model fitted at each point, ``signoff sim`` runs on
+commits 80d826e to 1041b5a with the present circuits). Doubled loads move the ring's band ends and fine LSB by
+under 0.2%, because the banks' device capacitance dwarfs 0.15 fF a net; the rows that move most are below.
 
 .. list-table::
    :header-rows: 1
@@ -366,44 +364,34 @@ tenths of a percent (schematic).
      - run
    * - range_high, ss_hot (GHz)
      - at least 4.5
-     - 7.004
-     - 6.996
-     - ring bench, schematic
-   * - band_overlap, ss_hot (%)
-     - at least 20
-     - 36.87
-     - 36.82
+     - 6.854
+     - 6.846
      - ring bench, schematic
    * - fine_step_ratio, ff_cold
      - at most 1.5
-     - 1.174
-     - 1.176
+     - 1.153
+     - 1.156
      - ring bench, schematic
    * - tracking_bandwidth_near, ss_hot (MHz)
      - 2.5 to 10
-     - 8.717
-     - 8.302
+     - 6.45
+     - 6.39
      - model bench, model estimate
-   * - static_phase_error, ff_cold (ps)
+   * - static_phase_error, ss_hot (ps)
      - ±25
-     - -2.79
-     - -4.80
+     - -6.77
+     - -11.85
      - loop bench with the spine, schematic
-   * - period_deviation, ff_cold (ps)
-     - at most 15
-     - 2.49
-     - 2.13
-     - loop bench with the spine, schematic
+   * - model_agreement, ff_cold (%)
+     - at most 20
+     - 8.25
+     - 14.91
+     - loop bench, model and schematic
 
-The ring and model rows are from that table, whose runs name commit 8746b6f. The ff_cold loop rows are from
-the whole run named above at single loads and, at doubled loads, from ``signoff sim signoff/menhir.toml loop
---corner ff_cold --at wire_scale=2`` on the circuits of commit 346d255 with the spine in the loop: the loop closed
-with the spine end
-93 ps late, slewed it out in 10 cycles, and locked in the two-run form with the right sign of correction and a
-model agreement of 2.43%. What the layout can lose is the coverage: the top band reaches 7.0 to 7.19 GHz, so
-4.5 GHz stays covered while an extracted ring keeps at least 0.63 to 0.64 of its schematic speed, about half of
-the 0.45 to 0.8 expected. The model bench gives no figure at ff_cold with doubled loads (its ring-noise runs
-find no operating point at two bias points).
+The loop locks at the three corners with doubled loads. The model bench at tt with doubled loads gives no figure:
+the ring powered up at band 6, fine 32 in its common-mode state and never started (see Limitations). What the
+layout can lose is the coverage: the top band reaches 6.85 to 7.04 GHz, so 4.5 GHz stays covered while an
+extracted ring keeps at least 0.64 to 0.66 of its schematic speed, 41 to 46% of the 0.45 to 0.8 expected.
 
 Logic layout
 ------------

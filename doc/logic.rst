@@ -149,9 +149,9 @@ bench's lock runs start. Edges are counted from the one that takes the restart w
 
 After closure the acquisition gear slews out the realignment's error, then two 32-cycle lock windows and the
 16-cycle narrowing gear follow with the default timing register. The loop test enters the tracking gear 409 to
-412 edges after the restart write (behavioural DCO). In the model bench at tt it does so 407 to 426 edges after
+412 edges after the restart write (behavioural DCO). In the model bench at tt it does so 406 to 447 edges after
 it over the 24 lock runs, whose start errors span the realignment window measured in the loop's frame, which
-gives ``lock_us`` = 1.704 (model, whole run of commit d9fdf97).
+gives ``lock_us`` = 1.788 (model, whole run of commit 608c1a0).
 
 The preset code reaches the fine lines two edges after the sequencer sets it, one edge through the filter's
 integral and one through the ΔΣ. ``LOAD`` holds the divider in reset over that delay, so the divider starts with

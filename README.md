@@ -20,29 +20,29 @@ The d2s output drives the eight-segment spine. The clock returned from the spine
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run`, on commit d9fdf97 in a fresh clone with an empty HOME on 8 cores, on 2026-12-23 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF PASS after 1,790 s: 22 of 22 specification items and 7 of 7 faults passed, and the locked files matched. "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
+Every figure below comes from the last whole run of `.ci/run`, on commit 608c1a0 in a fresh clone with an empty HOME on 8 cores, on 2026-12-23 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF PASS after 1,696 s: 22 of 22 specification items and 7 of 7 faults passed, and the locked files matched. "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
-| range_low, lowest frequency (GHz) | at most 3.0 | 2.587 | 2.589 | 2.440 | ring bench, schematic |
-| range_high, highest frequency (GHz) | at least 4.5 | 7.174 | 7.004 | 7.193 | ring bench, schematic |
-| band_overlap (%) | at least 20 | 45.5 | 36.9 | 52.9 | ring bench, schematic |
-| fine_step_ratio | at most 1.5 (stretch 1.25) | 1.140 | 1.116 | 1.174 | ring bench, schematic |
+| range_low, lowest frequency (GHz) | at most 3.0 | 2.568 | 2.561 | 2.432 | ring bench, schematic |
+| range_high, highest frequency (GHz) | at least 4.5 | 7.017 | 6.854 | 7.035 | ring bench, schematic |
+| band_overlap (%) | at least 20 | 44.4 | 41.3 | 47.7 | ring bench, schematic |
+| fine_step_ratio | at most 1.5 (stretch 1.25) | 1.161 | 1.147 | 1.153 | ring bench, schematic |
 | divider_ratios, miscounted periods | 0 | 0 | 0 | 0 | divider bench, schematic |
-| lock_time (µs) | at most 3.0 | 1.704 | 1.780 | 1.844 | model bench, model, over the measured windows |
-| tracking_bandwidth, farthest from 5 MHz at ratios 12, 16, 18 (MHz) | 2.5 to 10 (at most 25) | 6.76 | 8.72 | 3.46 | model bench, model estimate |
-| gear_ratio | at least 2 | 9.16 | 7.10 | 11.45 | model bench, model estimate |
-| random_jitter, 10 kHz to 100 MHz (ps rms) | at most 5.0 (stretch 3.5) | 1.276 | | | model bench, estimate from `.noise` and simulated sensitivities, without the spine's repeaters |
+| lock_time (µs) | at most 3.0 | 1.788 | 1.756 | 1.704 | model bench, model, over the measured windows |
+| tracking_bandwidth, farthest from 5 MHz at ratios 12, 16, 18 (MHz) | 2.5 to 10 (at most 25) | 5.69 | 6.45 | 4.64 | model bench, model estimate |
+| gear_ratio | at least 2 | 10.87 | 9.58 | 11.60 | model bench, model estimate |
+| random_jitter, 10 kHz to 100 MHz (ps rms) | at most 5.0 (stretch 3.5) | 1.353 | | | model bench, estimate from `.noise` and simulated sensitivities, without the spine's repeaters |
 | lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | loop bench with the spine: at tt the whole transistor loop, schematic; at ss_hot and ff_cold the two-run form, the model's settling run and one short transistor run |
-| period_deviation, peak to peak (ps) | at most 15 | 1.94 | 2.94 | 2.49 | loop bench, schematic |
+| period_deviation, peak to peak (ps) | at most 15 | 2.12 | 2.71 | 2.40 | loop bench, schematic |
 | static_phase_error (ps) | ±25 | −4.53 | −6.77 | −2.79 | loop bench, schematic, phase sweep through the spine path with four mismatch seeds at 10 mV sigma |
 | power, with the spine (mW) | at most 14 | 4.19 | | | loop bench, schematic |
-| model_agreement (%) | at most 20 | 0.08 | 10.03 | 2.63 | loop bench, model against schematic |
-| duty_low, duty_high (%) | 47 to 53 | 49.49, 50.74 | 49.21, 50.89 | 49.83, 50.80 | spine bench, schematic, seeds 1 to 8 and none |
+| model_agreement (%) | at most 20 | 2.14 | 1.03 | 8.25 | loop bench, model against schematic |
+| duty_low, duty_high (%) | 47 to 53 | 49.51, 50.76 | 49.21, 50.89 | 49.82, 50.80 | spine bench, schematic, seeds 1 to 8 and none |
 | logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | | | logic bench (Icarus, zero delay, every corner's fit) |
-| logic_slack (ns), logic_route | at least 0, 0 | 0.0121, 0 | | | flow bench, stock OpenROAD flow at the slow and fast corners with a 5% derate |
+| logic_slack (ns), logic_route | at least 0, 0 | 0.0205, 0 | | | flow bench, stock OpenROAD flow at the slow and fast corners with a 5% derate |
 
-At tt the whole loop of 539 devices closed in cycle 18 with the spine end 31 ps early, slewed it out at about 11 ps a cycle, took a 20 ps reference step in cycle 38, locked in cycle 55 and entered the tracking gear in cycle 72, holding lock to the end of the run; its tracking-gear mean of 2.44 ps is logged beside the static phase row and is not that figure, because the tracking integral has not settled 16 cycles into the gear (loop bench log of the same run). The short runs closed 69 ps late at ss_hot and 32 ps late at ff_cold, within the windows that the model bench measured in the loop's frame (−0.60 to +0.42 of a DCO period over ratios 12 to 18 at ss_hot, −0.53 to +0.51 at tt, −0.49 to +0.55 at ff_cold). `doc/lock_tt.png` shows the tt lock run with the spine, from the standalone tt loop bench on the circuits of commit 346d255, and `doc/tuning_tt.png` the tt tuning curves from the standalone ring bench of 2026-12-22 (schematic; the ring is unchanged since); `doc/phase_noise_tt.png` gives the random jitter by source from its own run of `python3 doc/phase_noise.py --run` before the spine entered the loop (1.286 ps rms, model estimate from `.noise` and simulated sensitivities; its CSV's header names that run).
+At tt the whole loop of 539 devices closed in cycle 18 with the spine end 106.5 ps early, slewed it out at about 10 ps a cycle, took a 20 ps reference step in cycle 44, locked in cycle 64 and entered the tracking gear in cycle 81, holding lock to the end of the run (loop bench log of the same run). `doc/tuning_tt.png` shows the tt tuning curves from the ring bench at `wire_scale` 1 of the wire-load study on commit 80d826e (schematic, the same circuits). `doc/lock_tt.png` is drawn from that run's tt lock run (`python3 doc/plots.py --lock-raw`). `doc/phase_noise_tt.png` gives the random jitter by source from `python3 doc/phase_noise.py --run` on commit 0f83bd0's circuits and refitted laws, 2026-12-23 (1.353 ps rms at ratio 16, as the model bench; model estimate from `.noise` and simulated sensitivities, without the spine's repeaters; its CSV's header names that run).
 
 ![DCO tuning at tt](doc/tuning_tt.png)
 
@@ -107,29 +107,29 @@ The measurements in `menhir/measure.py` and `menhir/loopmeasure.py` are product 
 
 ### Sign-off cost
 
-CPU minutes of the last whole run, named above, each from the log of its bench: the ring, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs, and the flow bench the CPU time that the stock flow logs for each of its steps. Signoff gives each bench one core and starts them in the order of the locked rows, so the three loop benches start first; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
+CPU minutes of the last whole run, named above (commit 608c1a0), each from the log of its bench: the ring, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs, and the flow bench the CPU time that the stock flow logs for each of its steps. Signoff gives each bench one core and starts them in the order of the locked rows, so the three loop benches start first; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
 
 | bench | tt | ss_hot | ff_cold | note |
 |---|---|---|---|---|
-| loop | 21.4 | 12.8 | 19.6 | tt: whole lock run at 4 ps (1,076 CPU s) with the phase sweep beside it, 1,161 s of wall time; ss_hot at 4 ps and ff_cold at 2.5 ps: one short run of 50 cycles, then the phase sweep (4 and 2 ps) and the model runs |
-| ring | 10.8 | 10.8 | 17.1 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold, 6 periods a code; two power-ups for the supply sensitivity |
-| model | 7.4 | 7.2 | 8.7 | block fits, noise runs, the realignment window at three ratios (4 ps, 2.5 ps at ff_cold), 25 model lock runs |
-| flow | 14.5 | | | one thread, no corners; the detailed router takes most of it |
-| spine | 1.2 | 1.2 | 1.6 | a ring run for the d2s's drive, then nine seeds of the spine at 2 ps (1.5 ps at ff_cold) |
-| divider (`mmd`) | 1.8 | 1.9 | 1.7 | 2 ps at every corner |
-| logic | 1.1 | | | no corners |
+| loop | 23.0 | 14.5 | 21.1 | tt: whole lock run at 4 ps with the phase sweep beside it, 1,248 s of wall time; ss_hot at 4 ps and ff_cold at 2.5 ps: one short run of 56 cycles, then the phase sweep (4 and 2 ps) and the model runs |
+| ring | 12.1 | 11.7 | 17.9 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold, 6 periods a code; two power-ups of about 33 ns for the start-up, two for the supply sensitivity |
+| model | 7.9 | 7.9 | 8.0 | block fits, noise runs, the realignment window at three ratios (4 ps, 2.5 ps at ff_cold), 25 model lock runs |
+| flow | 12.6 | | | one thread, no corners, the CPU time that the flow's steps log; the detailed router takes most of it |
+| spine | 1.1 | 1.1 | 1.5 | a ring run for the d2s's drive, then nine seeds of the spine at 2 ps (1.5 ps at ff_cold) |
+| divider (`mmd`) | 1.6 | 1.6 | 1.6 | 2 ps at every corner |
+| logic | 1.1 | | | no corners (63 CPU s over the three fits) |
 
 | fault | CPU minutes | note |
 |---|---|---|
-| mmd_ratio_bits_swapped | 4.9 | divider bench at three corners (1.6, 1.6, 1.6) |
-| flow_route_one_pass | 6.3 | flow bench with the router stopped after its first pass, 391 s of wall time |
-| fine_bank_lines_swapped | 1.9 | model bench at three corners, which stops after the fit finds no lock code |
+| mmd_ratio_bits_swapped | 4.8 | divider bench at three corners (1.6, 1.6, 1.6) |
+| flow_route_one_pass | 5.7 | flow bench with the router stopped after its first pass |
+| fine_bank_lines_swapped | 1.8 | model bench at three corners, which stops after the fit finds no lock code |
 | count_window_no_settle | 1.1 | logic bench |
 | hop_without_integral_shift | 1.1 | logic bench |
-| reference_copy_left_out | not logged | `benches/sweep.py --corner tt`, which prints no CPU figure when the flip lies outside its spans; on a clean copy it took 34 CPU s (2026-12-23) |
-| filter_proportional_sign | not logged | `make rtl-test`, whose log gives no CPU figure; alone it took 46 s of wall time on one core (2026-12-22) |
+| reference_copy_left_out | not logged | `benches/sweep.py --corner tt`, which prints no CPU figure when the flip lies outside its spans |
+| filter_proportional_sign | not logged | `make rtl-test`, whose log gives no CPU figure |
 
-The whole `.ci/run` took 163 CPU minutes (its `time`) and 1,790 s of wall time (29.8 minutes), of which the specification check took 1,344 s and the faults 392 s (signoff's report), and the build, the unit tests and the logic tests the rest. The flow bench, which starts when the second model bench ends 7.7 minutes into the sign-off and runs for 14.7 minutes, sets the specification check, with the ff_cold loop bench (19.9 minutes from the start), the tt loop bench (19.4) and the ff_cold ring bench (18.9) behind it; the flow fault sets the faults.
+The whole `.ci/run` took 166 CPU minutes (its `time`) and 1,696 s of wall time (28.3 minutes), of which the specification check took 1,288 s and the faults 352 s (signoff's report), and the build, the unit tests and the logic tests the rest. The longest runs were the ff_cold loop bench (1,287 s of wall time), the tt loop bench (1,248 s) and the ff_cold ring bench (19.6 minutes); the start times of the benches in that run were not read, so which of them set the specification check is not stated here.
 
 ## Studies
 
