@@ -557,12 +557,19 @@ Closing slew slowed by the preset's error
 
 Ring latched in its common mode at power-up
    At tt with doubled wire loads the model bench's second staircase powered up at band 6, fine 32 and the ring
-   never started: its nodes rested at p1 = n1 = 0.325 V, p2 = n2 = 0.036 V and so on, the common-mode state that
-   the eight inverting stages of the crossed ring hold when each p and n pair is equal, while the ac-coupled d2s
-   toggled at its own trip point. The latches between each pair, at 0.4 of the forward drive with 3 extra fins on
-   one side, did not break that state there; the ring bench powers up only at the lowest and highest code, and
-   both started. Not fixed: a fix changes the ring, and with it every figure of the design; the wire-load table
-   lists the model bench at tt with doubled wire loads as a run without figures, and ``signoff/pending`` holds it.
+   never started: its nodes rested at p1 = n1 = 0.325 V, p2 = n2 = 0.036 V and so on, while the ac-coupled d2s
+   toggled at its own trip point. Each p node equal to its n node turns the crossed ring into an even ring of
+   eight inverters, which latches with the stages alternately high and low. With the latches between the pairs
+   at 0.4 of the forward drive that state was stable: a 5 fC kick on n1 did not move it, and with every pair
+   shorted for 22 ns and then released the ring stayed there at tt and ss_hot, at bands 0 and 31 and both wire
+   scales (the other points were not run at 0.4). Power-up reached it or not through the 3 fins of asymmetry,
+   so the other codes started by chance. Fix: latches at 0.6 of the forward drive (235 and 176 fins). In the
+   same shorted release at 0.45 the ring stayed latched at tt, ss_hot and ff, 0.665 V, 125 °C at both bands,
+   and at ss, 0.665 V, -40 °C at band 0, and left only at ff_cold; at 0.5, 0.55 and 0.6 it left at all five
+   points, both bands and both wire scales. The ring bench now
+   holds the ring in both common-mode states at its lowest and highest codes for the operating point and
+   releases it, and the project's row ``ring_common_mode_release`` asks that it starts every time. The
+   stronger latch slows the ring by about a tenth: 4.0 GHz moved from band 18 to band 20 at tt.
 
 Operating points of the held-node noise runs
    With the bias's nodesets, two held points of the ring-noise runs still found no operating point at ff_cold with

@@ -64,22 +64,30 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
-def deck(codes, switches, stop, step, corner=None, title="dco staircase", method="trap", drop=0.0, extra=()):
+def deck(codes, switches, stop, step, corner=None, title="dco staircase", method="trap", drop=0.0, extra=(),
+         held=None):
     """One transient of the dco and its spine_segment load, the code changed at each switch time. drop lowers
-    the supply, and the code lines' high level with it, by that many volts below the corner's."""
+    the supply, and the code lines' high level with it, by that many volts below the corner's. With held, a
+    map of ring node to volts, the supply and the code stand from the start, and the operating point is found
+    with those nodes held there (.ic), which the transient then releases."""
     if method not in ("trap", "gear"):
         raise ValueError(f"integration method {method!r}")
     if not (0 <= drop < 0.1):
         raise ValueError(f"supply drop {drop} V is not from 0 to 0.1 V")
     vdd = spice.corner_values(corner)["vdd"] - drop
+    if held is not None and (not held or set(held) - set(RING_NODES) or switches):
+        raise ValueError("held names ring nodes only, and a held run keeps one code")
+    supply = f"{{vdd{f'-{drop:g}' if drop else ''}}}"
     lines = [f"* {title}", spice.header(corner), spice.netlist(CELLS), spice.parents("dco"),
              f".options method={method}",
-             f"Vsupply vdd 0 PWL(0 0 {RAMP:g} {{vdd{f'-{drop:g}' if drop else ''}}})",
+             f"Vsupply vdd 0 {supply}" if held else f"Vsupply vdd 0 PWL(0 0 {RAMP:g} {supply})",
              "Vground vss 0 0"]
+    if held:
+        lines.append(".ic " + " ".join(f"v(xdco.{node})={held[node]:.6g}" for node in RING_NODES if node in held))
 
     levels = [bits(*code) for code in codes]
     for line in range(BAND_BITS + FINE_BITS):
-        points = [(0, 0), (RAMP, levels[0][line] * vdd)]
+        points = [(0, levels[0][line] * vdd)] if held else [(0, 0), (RAMP, levels[0][line] * vdd)]
         for time, before, after in zip(switches, levels, levels[1:]):
             if before[line] != after[line]:
                 points += [(time, before[line] * vdd), (time + EDGE, after[line] * vdd)]
@@ -353,4 +361,38 @@ def power_up(codes, folder, corner=None, check=None, periods=STARTUP_PERIODS, mi
     outcomes = [_simulate(job) for job in jobs]
     for (band, fine), outcome in zip(codes, outcomes):
         outcome.update(name=f"power-up ({band}, {fine})", codes=1, device_steps=devices * outcome["points"])
+    return outcomes
+
+
+# The crossed ring of eight inverters also rests when each p node equals its n node: then it is an even ring,
+# which latches with the stages alternately high and low. The latches between the pairs must make that state
+# unstable. A release run holds the ring there for its operating point, odd stages high or even stages high,
+# and lets it go; the ring must swing over STARTUP_PERIODS of its periods within the run.
+COMMON_MODE = {"odd": ("p1", "n1", "p3", "n3"), "even": ("p2", "n2", "p4", "n4")}
+HELD_HIGH = 0.6
+
+
+def common_mode(pattern, vdd):
+    """The ring nodes of a common-mode state: the pattern's nodes at HELD_HIGH of the supply, the rest at 0."""
+    if pattern not in COMMON_MODE:
+        raise ValueError(f"common-mode pattern {pattern!r}, not one of {', '.join(COMMON_MODE)}")
+    return {node: (HELD_HIGH * vdd if node in COMMON_MODE[pattern] else 0.0) for node in RING_NODES}
+
+
+def release(cases, folder, corner=None, check=None, periods=STARTUP_PERIODS, minutes=15):
+    """One run for each (code, pattern) case: the dco at that code, its supply on from the start, the ring held
+    in the pattern's common-mode state for the operating point and then released, for 4 periods of a ring at
+    0.4 of the check's frequency plus periods."""
+    folder = Path(folder)
+    vdd = spice.corner_values(corner)["vdd"]
+    stop = (periods + 4) / (0.4 * check["f_step"])
+    jobs = [{"folder": str(folder / f"band{band:02d}_fine{fine:02d}_{pattern}"), "minutes": minutes,
+             "deck": deck([(band, fine)], [], stop, check["step"], corner,
+                          f"dco released from its {pattern} common-mode state at ({band}, {fine})",
+                          held=common_mode(pattern, vdd))}
+            for (band, fine), pattern in cases]
+    devices = count_devices(jobs[0]["deck"])
+    outcomes = [_simulate(job) for job in jobs]
+    for ((band, fine), pattern), outcome in zip(cases, outcomes):
+        outcome.update(name=f"release {pattern} ({band}, {fine})", codes=1, device_steps=devices * outcome["points"])
     return outcomes
