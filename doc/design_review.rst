@@ -285,10 +285,11 @@ These come from the tables of ``make wire-study`` (``doc/wire_study.md``), ``mak
        GHz).
    * - X6
      - At ss, 0.665 V, 125 C with the resistors and capacitors 15% low the tracking bandwidth was 10.22 MHz,
-       over the 10 MHz of ``tracking_bandwidth_near``, and the ring's supply sensitivity is 0.85% per 10 mV,
-       over the plan's 0.5%, which it also just exceeds at ff, 0.735 V, -40 C with them 15% high (0.52%).
+       over the 10 MHz of ``tracking_bandwidth_near``, and the ring's supply sensitivity is 0.80% per 10 mV,
+       over the plan's 0.5%, which it also exceeds at ff, 0.735 V, -40 C with them 15% high (0.57%); crossings
+       table of commit 7cb5b5a, with the latches at 0.6 of the forward drive.
      - serious
-     - The bandwidth is mended by the tracking step in LSB (finding Y5): 6.85 MHz there. The supply sensitivity
+     - The bandwidth is mended by the tracking step in LSB (finding Y5): 6.83 MHz there. The supply sensitivity
        is not made and stays listed in ``signoff/pending`` with both figures.
      - The crossings table.
    * - X7
@@ -304,9 +305,13 @@ These come from the tables of ``make wire-study`` (``doc/wire_study.md``), ``mak
        own trip point; the model bench there has no figure. The ring bench powers up only at the lowest and
        highest codes.
      - serious
-     - Not made: the latches between each pair must break the common mode at every code and corner, which
-       changes the ring; listed in ``signoff/pending``.
-     - The wire-load table's list of runs without figures.
+     - The state is stable while the latches between each pair are weak: with every pair shorted and released
+       the ring stayed there at 0.4 of the forward drive (tt and ss_hot) and at 0.45 (four of five points) and
+       left it at 0.5 to 0.6 at all five points, both end bands and both wire scales. The latches are now 0.6 of the forward drive, which slows the ring by about a tenth
+       (``doc/failures.rst``).
+     - The project's row ``ring_common_mode_release``: the ring bench holds the ring in both common-mode states
+       at its lowest and highest codes for the operating point and releases it, at every corner; the
+       crossings and wire-load tables.
 
 Findings of the calibrated loop's review
 ----------------------------------------
@@ -388,9 +393,10 @@ against the budgets (Z1 to Z6).
        to ground with 1 Tohm, and go once more without the shunts where an operating point fails with them;
        the first staircase, where a code holds too few periods, runs the low ends of its
        bands and runs again sized for the slower.
-     - The crossings table, with every model row at the four crossings, and the wire-load table at ff_cold with
-       doubled wire loads. The model bench at tt with doubled wire loads still has no figure: the ring latched
-       in its common mode at power-up at band 6 (``doc/failures.rst``, ``signoff/pending``).
+     - The crossings table of commit 7cb5b5a, with every model row at the four crossings, ss, 0.665 V, -40 C
+       included, and the wire-load table at the three corners with doubled wire loads. The ring's latch in
+       its common mode at power-up, which had left the model bench at tt with doubled wire loads without a
+       figure, is finding X8.
    * - Y7
      - The jitter budget integrates, iterates and bisects in its own loops where the specification names
        SciPy.
