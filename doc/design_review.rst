@@ -364,15 +364,17 @@ against the budgets (Z1 to Z6).
      - moderate
      - The technique study (``benches/technique.py``, ``make technique``) gives the fine LSB at 3.0, 4.0 and 4.5
        GHz at tt, ss_hot, ff_cold and tt at 0.665 and 0.735 V for the pairs, an NMOS-only and a PMOS-only bank,
-       with each spread, and predicts pairs of other fins by superposition. The spread falls with the NMOS
-       share (NMOS alone 1.06, PMOS alone 1.65, pairs of 4 to 6 fins 1.45) while the in-band ratio rises
-       towards NMOS alone's 1.31. The pair became 10 NMOS to 3 PMOS fins: spread 1.20, in-band ratio at most
-       1.16 at the three corners; 8 to 4 and 10 to 3 were measured at 4.0 and 4.5 GHz first (in-band 1.11 to
-       1.16), and 12 to 2 and beyond, predicted 1.12 and less, were not taken because they move the in-band
-       ratio towards the stretch 1.25.
+       with each spread, and predicts pairs of other fins by superposition. With the ring's earlier latches the
+       spread fell with the NMOS share (NMOS alone 1.06, PMOS alone 1.65, pairs of 4 to 6 fins 1.45) while the
+       in-band ratio rose towards NMOS alone's 1.31. The pair became 10 NMOS to 3 PMOS fins: spread 1.20,
+       in-band ratio at most 1.16 at the three corners; 8 to 4 and 10 to 3 were measured at 4.0 and 4.5 GHz
+       first (in-band 1.11 to 1.16), and 12 to 2 and beyond, predicted 1.12 and less, were not taken because
+       they move the in-band ratio towards the stretch 1.25. Rerun with the latches at 0.6 of the forward drive
+       (commit 7cb5b5a): pairs 1.20, NMOS alone 1.09 (in-band 1.21), PMOS alone 1.67 (in-band 1.19), pairs of
+       4 to 6 fins 1.46; the pair was kept.
      - ``doc/technique.md`` (schematic, five points, staircases at the three corners); the ring bench's
-       ``fine_step_ratio`` at every corner and crossing, which reads 1.240 at ff, 0.665 V, 125 °C, 0.010 inside
-       the stretch 1.25.
+       ``fine_step_ratio`` at every corner and crossing, which reads 1.202 at ff, 0.665 V, 125 °C, 0.048 inside
+       the stretch 1.25 (crossings table of commit 7cb5b5a).
    * - Y5
      - The trim holds the DCO gain per code but not the detector gain, so the tracking bandwidth spreads from
        3.46 MHz at ff_cold to 8.72 MHz at ss_hot and reaches 10.22 MHz at one crossing.

@@ -168,13 +168,21 @@ NOISE_LIMIT = 20e-15
 NOISE_CEILING = 40e-15
 
 
-def staircase_choice(step, trap_noise):
+def staircase_choice(step, trap_noise, gear_noise=None):
     """(method, step) of the fine staircases: trap at the check's step where its edge noise stays within
-    NOISE_LIMIT, else the reference, gear at half the step."""
-    if isinstance(trap_noise, bool) or not isinstance(trap_noise, (int, float)) \
-            or not (math.isfinite(trap_noise) and trap_noise >= 0):
-        raise ValueError(f"trap edge noise {trap_noise!r} is not a finite non-negative time")
-    return ("trap", step) if trap_noise <= NOISE_LIMIT else ("gear", step / 2)
+    NOISE_LIMIT, else gear at the check's step where a run of it agreed with the reference and its noise, given
+    as gear_noise, stays within NOISE_LIMIT, else the reference, gear at half the step."""
+    for name, noise in (("trap", trap_noise), ("gear", gear_noise)):
+        if noise is None and name == "gear":
+            continue
+        if isinstance(noise, bool) or not isinstance(noise, (int, float)) \
+                or not (math.isfinite(noise) and noise >= 0):
+            raise ValueError(f"{name} edge noise {noise!r} is not a finite non-negative time")
+    if trap_noise <= NOISE_LIMIT:
+        return ("trap", step)
+    if gear_noise is not None and gear_noise <= NOISE_LIMIT:
+        return ("gear", step)
+    return ("gear", step / 2)
 
 
 def converge(band, folder, corner=None, step=5e-12, tries=3, periods=6, settle=2, minutes=15):
@@ -187,8 +195,10 @@ def converge(band, folder, corner=None, step=5e-12, tries=3, periods=6, settle=2
 
     Read by cubics through four samples (measure.smooth_crossings), gear at 2.5 ps carried 1 to 5 fs over the
     corners, and trap at 5 ps up to 17 fs at tt and 2 fs at ss_hot but up to 90 fs at ff_cold (runs of
-    2026-12-22). So the fine staircases run trap at the step, at half the cost, where its noise stays within
-    NOISE_LIMIT, and the reference elsewhere (staircase_choice). Noise above NOISE_LIMIT is made up by more
+    2026-12-22); gear at 5 ps carried 2.7 fs at ff_cold and 22 fs at tt (runs of 2026-12-23). So the fine
+    staircases run trap at the step, at half the cost, where its noise stays within NOISE_LIMIT, else gear at the
+    step where a run of it agrees with the reference and its noise stays within NOISE_LIMIT, and the reference
+    elsewhere (staircase_choice). Noise above NOISE_LIMIT is made up by more
     periods a code (measure.periods_for_noise), and the staircases read the noise at each code again."""
     folder = Path(folder)
     codes = [(band, fine) for fine in CHECK_FINES]
@@ -234,9 +244,25 @@ def converge(band, folder, corner=None, step=5e-12, tries=3, periods=6, settle=2
             step /= 2
             continue
         noises = {f"trap at {step * 1e12:g} ps": coarse["noise"], f"gear at {step * 0.5e12:g} ps": fine["noise"]}
-        method, value = staircase_choice(step, coarse["noise"])
+        # where trap is too noisy, gear at the same step serves the staircases at half the reference's points if
+        # it agrees with the reference as trap must
+        middle = None
+        if coarse["noise"] > NOISE_LIMIT:
+            middle = check_run("gear", step)
+            if "error" in middle:
+                failures.append(f"gear at {step * 1e12:g} ps: {middle['error']}")
+                middle = None
+            else:
+                noises[f"gear at {step * 1e12:g} ps"] = middle["noise"]
+                _, against = missed_by(middle, fine)
+                if against:
+                    failures.append(f"gear at {step * 1e12:g} ps against gear at {step * 0.5e12:g} ps: "
+                                    + ", ".join(against))
+                    middle = None
+        method, value = staircase_choice(step, coarse["noise"], middle["noise"] if middle else None)
         reference = {"fine_step": step / 2, "fine_method": "gear", "noise": fine["noise"]}
-        chosen = {"fine_step": value, "fine_method": method, "noise": (coarse if method == "trap" else fine)["noise"]}
+        chosen = {"fine_step": value, "fine_method": method,
+                  "noise": (coarse if method == "trap" else middle if value == step else fine)["noise"]}
         return {"step": step, **chosen, "reference": reference, "noises": noises,
                 "f_step": coarse["frequencies"][1], "frequencies": coarse["frequencies"],
                 "agreement": agreement, "failures": failures, "code": codes[1],
