@@ -21,7 +21,7 @@ BANDS, FINES = 32, 64
 CHECK_BAND = 16
 LOW_CODE, HIGH_CODE = (0, 0), (BANDS - 1, FINES - 1)
 FIGURES = ("f_low_ghz", "f_high_ghz", "overlap_pct", "fine_ratio", "startup_low", "startup_high",
-           "startup_low_ns", "startup_high_ns", "release", "release_ns",
+           "startup_low_ns", "startup_high_ns",
            "lsb_3g_mhz", "lsb_4g_mhz", "lsb_4g5_mhz", "supply_pct_10mv")
 # the fine LSB that sets the loop gain, as the mean fine step of the band chosen for each target
 LSB_FIGURES = {3.0e9: "lsb_3g_mhz", 4.0e9: "lsb_4g_mhz", 4.5e9: "lsb_4g5_mhz"}
@@ -190,24 +190,6 @@ def measure_ring(folder, corner, name, log):
         log(f"power-up at {code}: bias start ended at {found['bias_start_end_s'] * 1e9:.2f} ns; "
             + (f"the ring started at {found['start_s'] * 1e9:.2f} ns and runs at {found['frequency'] / 1e9:.4f} GHz"
                if found["start_s"] is not None else "the ring did not start"))
-
-    # release from both common-mode states at both code ends
-    cases = [(code, pattern) for code in (LOW_CODE, HIGH_CODE) for pattern in dcosweep.COMMON_MODE]
-    outcomes = dcosweep.release(cases, folder / "release", corner, check)
-    runs += outcomes
-    log(f"release: the ring held with each p node at its n node, the odd or the even stages at"
-        f" {dcosweep.HELD_HIGH:g} of the supply and the others at 0, for the operating point, then let go; judged"
-        f" as the power-up, over at least {dcosweep.STARTUP_PERIODS} periods")
-    latest = 0.0
-    for (code, pattern), outcome in zip(cases, outcomes):
-        pairs = [(outcome["ring"][index], outcome["ring"][index + 4]) for index in range(4)]
-        begun = measure.oscillation_start(outcome["time"], pairs, 0.25 * vdd, dcosweep.STARTUP_PERIODS)
-        log(f"release at {code} from the {pattern} stages high: "
-            + (f"the ring started at {begun * 1e9:.2f} ns" if begun is not None else "the ring did not start"))
-        latest = None if begun is None or latest is None else max(latest, begun)
-    figures["release"] = int(latest is not None)
-    if latest is not None:
-        figures["release_ns"] = latest * 1e9
     low_guess = starts[0]["frequency"] or check["f_step"] / 2.5
     high_guess = starts[1]["frequency"] or check["f_step"] * 1.5
 
@@ -315,8 +297,7 @@ def measure_ring(folder, corner, name, log):
     log(f"{ends['devices']} BSIM-CMG devices, {sum(run['cpu_s'] for run in runs) / 60:.1f} CPU minutes,"
         f" {(time.time() - started) / 60:.1f} minutes of wall time")
     for key in FIGURES:
-        if key in figures:
-            log(f"{key} = {figures[key]:.6g}")
+        log(f"{key} = {figures[key]:.6g}")
     return figures
 
 

@@ -37,8 +37,6 @@ BANK_NAMES = {"pairs": "complementary pairs", "nmos": "nmos alone", "pmos": "pmo
 # first guess of each single-type bank: the product's unit of that type times 2.5
 GUESS = {"nmos": 10, "pmos": 15}
 RANGE_TOLERANCE = 0.05
-# the specification's stretch fine-step ratio
-STRETCH = 1.25
 SIZING_ROUNDS = 3
 SEARCH_ROUNDS = 4
 STALL_RETRIES = 2
@@ -513,9 +511,7 @@ def write_doc(results):
              f" ({units['nmos']} fins for the least significant bit) and pmos_slvt alone on its complement"
              f" ({units['pmos']} fins), each with binary weights. Their fins were scaled until their fine range in"
              f" the band that holds {SIZING_TARGET / 1e9:.1f} GHz at {SIZING_CORNER} came within"
-             f" {RANGE_TOLERANCE:.0%} of the product's (`--size`), with the ring's earlier latches at 0.4 of the"
-             " forward drive, and the same fins are used at every point; the in-band table gives each bank's fine"
-             " range with the present ring."
+             f" {RANGE_TOLERANCE:.0%} of the product's (`--size`), and the same fins are used at every point."
              " Pair banks of other fins (`--pairs N:P`) are the product's cell with other nn and np. A code bit"
              " of 1 lowers the capacitance of every bank, so every fine code raises the frequency.",
              "",
@@ -595,16 +591,14 @@ def write_doc(results):
     if None not in inband.values() and set(widest) == {"pairs", "nmos", "pmos"}:
         lines += ["",
                   f"The spread falls as the nmos share of the pair grows and is least for nmos alone"
-                  f" ({widest['nmos']:.3f}), whose in-band ratio of up to {inband['nmos']:.3f} at the three corners"
-                  f" leaves {STRETCH - inband['nmos']:.3f} of the specification's stretch fine-step ratio of"
-                  f" {STRETCH:g}; pmos alone keeps the in-band ratio ({inband['pmos']:.3f}) and spreads most"
-                  f" ({widest['pmos']:.3f}). The product's pair of {product[0]} nmos to {product[1]} pmos fins"
-                  f" spreads {widest['pairs']:.3f} with an in-band ratio of at most {inband['pairs']:.3f} at the"
-                  f" three corners, {STRETCH - inband['pairs']:.3f} inside the stretch ratio: the pmos varactor's"
-                  " slope keeps the step even within a band, and the nmos share holds it over corner and supply."
-                  " The in-band ratio rises towards the nmos bank's as the pmos share falls, and it rises further at"
-                  " the crossings than at the corners (crossings table), so the pair keeps its pmos share for that"
-                  " margin rather than the smaller spread of a pair nearer nmos alone."]
+                  f" ({widest['nmos']:.3f}), whose in-band ratio of up to {inband['nmos']:.3f} would give up the"
+                  " specification's stretch fine-step ratio of 1.25; pmos alone keeps the in-band ratio"
+                  f" ({inband['pmos']:.3f}) and spreads most ({widest['pmos']:.3f}). The product's pair of"
+                  f" {product[0]} nmos to {product[1]} pmos fins spreads {widest['pairs']:.3f} with an in-band ratio"
+                  f" of at most {inband['pairs']:.3f} at the three corners: the pmos varactor's slope keeps the step"
+                  " even within a band, and the nmos share holds it over corner and supply. The in-band ratio"
+                  " rises towards the nmos bank's as the pmos share falls, so the pair keeps enough pmos for the"
+                  " stretch ratio with margin for the crossings."]
     if staircase_rows:
         lines += ["",
                   "## In-band ratio at the three corners",

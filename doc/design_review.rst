@@ -285,11 +285,10 @@ These come from the tables of ``make wire-study`` (``doc/wire_study.md``), ``mak
        GHz).
    * - X6
      - At ss, 0.665 V, 125 C with the resistors and capacitors 15% low the tracking bandwidth was 10.22 MHz,
-       over the 10 MHz of ``tracking_bandwidth_near``, and the ring's supply sensitivity is 0.80% per 10 mV,
-       over the plan's 0.5%, which it also exceeds at ff, 0.735 V, -40 C with them 15% high (0.57%); crossings
-       table of commit 7cb5b5a, with the latches at 0.6 of the forward drive.
+       over the 10 MHz of ``tracking_bandwidth_near``, and the ring's supply sensitivity is 0.85% per 10 mV,
+       over the plan's 0.5%, which it also just exceeds at ff, 0.735 V, -40 C with them 15% high (0.52%).
      - serious
-     - The bandwidth is mended by the tracking step in LSB (finding Y5): 6.83 MHz there. The supply sensitivity
+     - The bandwidth is mended by the tracking step in LSB (finding Y5): 6.85 MHz there. The supply sensitivity
        is not made and stays listed in ``signoff/pending`` with both figures.
      - The crossings table.
    * - X7
@@ -305,13 +304,13 @@ These come from the tables of ``make wire-study`` (``doc/wire_study.md``), ``mak
        own trip point; the model bench there has no figure. The ring bench powers up only at the lowest and
        highest codes.
      - serious
-     - The state is stable while the latches between each pair are weak: with every pair shorted and released
-       the ring stayed there at 0.4 of the forward drive (tt and ss_hot) and at 0.45 (four of five points) and
-       left it at 0.5 to 0.6 at all five points, both end bands and both wire scales. The latches are now 0.6 of the forward drive, which slows the ring by about a tenth
-       (``doc/failures.rst``).
-     - The project's row ``ring_common_mode_release``: the ring bench holds the ring in both common-mode states
-       at its lowest and highest codes for the operating point and releases it, at every corner; the
-       crossings and wire-load tables.
+     - Not made. The state is stable while the latches between each pair are weak: shorted and released, the
+       ring stayed there at 0.4 of the forward drive (tt, ss_hot) and at 0.45 (four of five points) and left it
+       at 0.5 to 0.6 at all five. Latches at 0.6 (commit 7cb5b5a) passed the ring rows but moved 4.0 GHz two
+       bands up, out of the loop bench's preset window, and the tt transistor lock run stopped with a time step
+       too small, so the change was taken back; listed in ``signoff/pending`` (``doc/failures.rst``).
+     - The wire-load table's list of runs without figures; the shorted-release study runs named in
+       ``doc/failures.rst``.
 
 Findings of the calibrated loop's review
 ----------------------------------------
@@ -364,17 +363,15 @@ against the budgets (Z1 to Z6).
      - moderate
      - The technique study (``benches/technique.py``, ``make technique``) gives the fine LSB at 3.0, 4.0 and 4.5
        GHz at tt, ss_hot, ff_cold and tt at 0.665 and 0.735 V for the pairs, an NMOS-only and a PMOS-only bank,
-       with each spread, and predicts pairs of other fins by superposition. With the ring's earlier latches the
-       spread fell with the NMOS share (NMOS alone 1.06, PMOS alone 1.65, pairs of 4 to 6 fins 1.45) while the
-       in-band ratio rose towards NMOS alone's 1.31. The pair became 10 NMOS to 3 PMOS fins: spread 1.20,
-       in-band ratio at most 1.16 at the three corners; 8 to 4 and 10 to 3 were measured at 4.0 and 4.5 GHz
-       first (in-band 1.11 to 1.16), and 12 to 2 and beyond, predicted 1.12 and less, were not taken because
-       they move the in-band ratio towards the stretch 1.25. Rerun with the latches at 0.6 of the forward drive
-       (commit 7cb5b5a): pairs 1.20, NMOS alone 1.09 (in-band 1.21), PMOS alone 1.67 (in-band 1.19), pairs of
-       4 to 6 fins 1.46; the pair was kept.
+       with each spread, and predicts pairs of other fins by superposition. The spread falls with the NMOS
+       share (NMOS alone 1.06, PMOS alone 1.65, pairs of 4 to 6 fins 1.45) while the in-band ratio rises
+       towards NMOS alone's 1.31. The pair became 10 NMOS to 3 PMOS fins: spread 1.20, in-band ratio at most
+       1.16 at the three corners; 8 to 4 and 10 to 3 were measured at 4.0 and 4.5 GHz first (in-band 1.11 to
+       1.16), and 12 to 2 and beyond, predicted 1.12 and less, were not taken because they move the in-band
+       ratio towards the stretch 1.25.
      - ``doc/technique.md`` (schematic, five points, staircases at the three corners); the ring bench's
-       ``fine_step_ratio`` at every corner and crossing, which reads 1.202 at ff, 0.665 V, 125 °C, 0.048 inside
-       the stretch 1.25 (crossings table of commit 7cb5b5a).
+       ``fine_step_ratio`` at every corner and crossing, which reads 1.240 at ff, 0.665 V, 125 °C, 0.010 inside
+       the stretch 1.25.
    * - Y5
      - The trim holds the DCO gain per code but not the detector gain, so the tracking bandwidth spreads from
        3.46 MHz at ff_cold to 8.72 MHz at ss_hot and reaches 10.22 MHz at one crossing.
@@ -395,10 +392,9 @@ against the budgets (Z1 to Z6).
        to ground with 1 Tohm, and go once more without the shunts where an operating point fails with them;
        the first staircase, where a code holds too few periods, runs the low ends of its
        bands and runs again sized for the slower.
-     - The crossings table of commit 7cb5b5a, with every model row at the four crossings, ss, 0.665 V, -40 C
-       included, and the wire-load table at the three corners with doubled wire loads. The ring's latch in
-       its common mode at power-up, which had left the model bench at tt with doubled wire loads without a
-       figure, is finding X8.
+     - The crossings table, with every model row at the four crossings, and the wire-load table at ff_cold with
+       doubled wire loads. The model bench at tt with doubled wire loads still has no figure: the ring latched
+       in its common mode at power-up at band 6 (``doc/failures.rst``, ``signoff/pending``).
    * - Y7
      - The jitter budget integrates, iterates and bisects in its own loops where the specification names
        SciPy.

@@ -64,30 +64,22 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
-def deck(codes, switches, stop, step, corner=None, title="dco staircase", method="trap", drop=0.0, extra=(),
-         held=None):
+def deck(codes, switches, stop, step, corner=None, title="dco staircase", method="trap", drop=0.0, extra=()):
     """One transient of the dco and its spine_segment load, the code changed at each switch time. drop lowers
-    the supply, and the code lines' high level with it, by that many volts below the corner's. With held, a
-    map of ring node to volts, the supply and the code stand from the start, and the operating point is found
-    with those nodes held there (.ic), which the transient then releases."""
+    the supply, and the code lines' high level with it, by that many volts below the corner's."""
     if method not in ("trap", "gear"):
         raise ValueError(f"integration method {method!r}")
     if not (0 <= drop < 0.1):
         raise ValueError(f"supply drop {drop} V is not from 0 to 0.1 V")
     vdd = spice.corner_values(corner)["vdd"] - drop
-    if held is not None and (not held or set(held) - set(RING_NODES) or switches):
-        raise ValueError("held names ring nodes only, and a held run keeps one code")
-    supply = f"{{vdd{f'-{drop:g}' if drop else ''}}}"
     lines = [f"* {title}", spice.header(corner), spice.netlist(CELLS), spice.parents("dco"),
              f".options method={method}",
-             f"Vsupply vdd 0 {supply}" if held else f"Vsupply vdd 0 PWL(0 0 {RAMP:g} {supply})",
+             f"Vsupply vdd 0 PWL(0 0 {RAMP:g} {{vdd{f'-{drop:g}' if drop else ''}}})",
              "Vground vss 0 0"]
-    if held:
-        lines.append(".ic " + " ".join(f"v(xdco.{node})={held[node]:.6g}" for node in RING_NODES if node in held))
 
     levels = [bits(*code) for code in codes]
     for line in range(BAND_BITS + FINE_BITS):
-        points = [(0, levels[0][line] * vdd)] if held else [(0, 0), (RAMP, levels[0][line] * vdd)]
+        points = [(0, 0), (RAMP, levels[0][line] * vdd)]
         for time, before, after in zip(switches, levels, levels[1:]):
             if before[line] != after[line]:
                 points += [(time, before[line] * vdd), (time + EDGE, after[line] * vdd)]
@@ -168,21 +160,13 @@ NOISE_LIMIT = 20e-15
 NOISE_CEILING = 40e-15
 
 
-def staircase_choice(step, trap_noise, gear_noise=None):
+def staircase_choice(step, trap_noise):
     """(method, step) of the fine staircases: trap at the check's step where its edge noise stays within
-    NOISE_LIMIT, else gear at the check's step where a run of it agreed with the reference and its noise, given
-    as gear_noise, stays within NOISE_LIMIT, else the reference, gear at half the step."""
-    for name, noise in (("trap", trap_noise), ("gear", gear_noise)):
-        if noise is None and name == "gear":
-            continue
-        if isinstance(noise, bool) or not isinstance(noise, (int, float)) \
-                or not (math.isfinite(noise) and noise >= 0):
-            raise ValueError(f"{name} edge noise {noise!r} is not a finite non-negative time")
-    if trap_noise <= NOISE_LIMIT:
-        return ("trap", step)
-    if gear_noise is not None and gear_noise <= NOISE_LIMIT:
-        return ("gear", step)
-    return ("gear", step / 2)
+    NOISE_LIMIT, else the reference, gear at half the step."""
+    if isinstance(trap_noise, bool) or not isinstance(trap_noise, (int, float)) \
+            or not (math.isfinite(trap_noise) and trap_noise >= 0):
+        raise ValueError(f"trap edge noise {trap_noise!r} is not a finite non-negative time")
+    return ("trap", step) if trap_noise <= NOISE_LIMIT else ("gear", step / 2)
 
 
 def converge(band, folder, corner=None, step=5e-12, tries=3, periods=6, settle=2, minutes=15):
@@ -195,10 +179,8 @@ def converge(band, folder, corner=None, step=5e-12, tries=3, periods=6, settle=2
 
     Read by cubics through four samples (measure.smooth_crossings), gear at 2.5 ps carried 1 to 5 fs over the
     corners, and trap at 5 ps up to 17 fs at tt and 2 fs at ss_hot but up to 90 fs at ff_cold (runs of
-    2026-12-22); gear at 5 ps carried 2.7 fs at ff_cold and 22 fs at tt (runs of 2026-12-23). So the fine
-    staircases run trap at the step, at half the cost, where its noise stays within NOISE_LIMIT, else gear at the
-    step where a run of it agrees with the reference and its noise stays within NOISE_LIMIT, and the reference
-    elsewhere (staircase_choice). Noise above NOISE_LIMIT is made up by more
+    2026-12-22). So the fine staircases run trap at the step, at half the cost, where its noise stays within
+    NOISE_LIMIT, and the reference elsewhere (staircase_choice). Noise above NOISE_LIMIT is made up by more
     periods a code (measure.periods_for_noise), and the staircases read the noise at each code again."""
     folder = Path(folder)
     codes = [(band, fine) for fine in CHECK_FINES]
@@ -244,25 +226,9 @@ def converge(band, folder, corner=None, step=5e-12, tries=3, periods=6, settle=2
             step /= 2
             continue
         noises = {f"trap at {step * 1e12:g} ps": coarse["noise"], f"gear at {step * 0.5e12:g} ps": fine["noise"]}
-        # where trap is too noisy, gear at the same step serves the staircases at half the reference's points if
-        # it agrees with the reference as trap must
-        middle = None
-        if coarse["noise"] > NOISE_LIMIT:
-            middle = check_run("gear", step)
-            if "error" in middle:
-                failures.append(f"gear at {step * 1e12:g} ps: {middle['error']}")
-                middle = None
-            else:
-                noises[f"gear at {step * 1e12:g} ps"] = middle["noise"]
-                _, against = missed_by(middle, fine)
-                if against:
-                    failures.append(f"gear at {step * 1e12:g} ps against gear at {step * 0.5e12:g} ps: "
-                                    + ", ".join(against))
-                    middle = None
-        method, value = staircase_choice(step, coarse["noise"], middle["noise"] if middle else None)
+        method, value = staircase_choice(step, coarse["noise"])
         reference = {"fine_step": step / 2, "fine_method": "gear", "noise": fine["noise"]}
-        chosen = {"fine_step": value, "fine_method": method,
-                  "noise": (coarse if method == "trap" else middle if value == step else fine)["noise"]}
+        chosen = {"fine_step": value, "fine_method": method, "noise": (coarse if method == "trap" else fine)["noise"]}
         return {"step": step, **chosen, "reference": reference, "noises": noises,
                 "f_step": coarse["frequencies"][1], "frequencies": coarse["frequencies"],
                 "agreement": agreement, "failures": failures, "code": codes[1],
@@ -387,38 +353,4 @@ def power_up(codes, folder, corner=None, check=None, periods=STARTUP_PERIODS, mi
     outcomes = [_simulate(job) for job in jobs]
     for (band, fine), outcome in zip(codes, outcomes):
         outcome.update(name=f"power-up ({band}, {fine})", codes=1, device_steps=devices * outcome["points"])
-    return outcomes
-
-
-# The crossed ring of eight inverters also rests when each p node equals its n node: then it is an even ring,
-# which latches with the stages alternately high and low. The latches between the pairs must make that state
-# unstable. A release run holds the ring there for its operating point, odd stages high or even stages high,
-# and lets it go; the ring must swing over STARTUP_PERIODS of its periods within the run.
-COMMON_MODE = {"odd": ("p1", "n1", "p3", "n3"), "even": ("p2", "n2", "p4", "n4")}
-HELD_HIGH = 0.6
-
-
-def common_mode(pattern, vdd):
-    """The ring nodes of a common-mode state: the pattern's nodes at HELD_HIGH of the supply, the rest at 0."""
-    if pattern not in COMMON_MODE:
-        raise ValueError(f"common-mode pattern {pattern!r}, not one of {', '.join(COMMON_MODE)}")
-    return {node: (HELD_HIGH * vdd if node in COMMON_MODE[pattern] else 0.0) for node in RING_NODES}
-
-
-def release(cases, folder, corner=None, check=None, periods=STARTUP_PERIODS, minutes=15):
-    """One run for each (code, pattern) case: the dco at that code, its supply on from the start, the ring held
-    in the pattern's common-mode state for the operating point and then released, for 4 periods of a ring at
-    0.4 of the check's frequency plus periods."""
-    folder = Path(folder)
-    vdd = spice.corner_values(corner)["vdd"]
-    stop = (periods + 4) / (0.4 * check["f_step"])
-    jobs = [{"folder": str(folder / f"band{band:02d}_fine{fine:02d}_{pattern}"), "minutes": minutes,
-             "deck": deck([(band, fine)], [], stop, check["step"], corner,
-                          f"dco released from its {pattern} common-mode state at ({band}, {fine})",
-                          held=common_mode(pattern, vdd))}
-            for (band, fine), pattern in cases]
-    devices = count_devices(jobs[0]["deck"])
-    outcomes = [_simulate(job) for job in jobs]
-    for ((band, fine), pattern), outcome in zip(cases, outcomes):
-        outcome.update(name=f"release {pattern} ({band}, {fine})", codes=1, device_steps=devices * outcome["points"])
     return outcomes

@@ -54,21 +54,3 @@ def test_noisy_trap_gives_the_reference_at_half_the_step():
 def test_garbled_noise_fails(noise):
     with pytest.raises(ValueError):
         dcosweep.staircase_choice(5e-12, noise)
-
-
-def test_noisy_trap_takes_gear_at_the_step_where_its_noise_is_within_the_limit():
-    assert dcosweep.staircase_choice(5e-12, 66e-15, 2.7e-15) == ("gear", 5e-12)
-    assert dcosweep.staircase_choice(5e-12, 66e-15, dcosweep.NOISE_LIMIT) == ("gear", 5e-12)
-    # a quiet trap still wins over a quiet gear at the same step
-    assert dcosweep.staircase_choice(5e-12, 10e-15, 2.7e-15) == ("trap", 5e-12)
-
-
-def test_noisy_gear_at_the_step_or_none_gives_the_reference():
-    assert dcosweep.staircase_choice(5e-12, 66e-15, 22e-15) == ("gear", 2.5e-12)
-    assert dcosweep.staircase_choice(5e-12, 66e-15, None) == ("gear", 2.5e-12)
-
-
-@pytest.mark.parametrize("noise", [float("nan"), float("inf"), -1e-15, "2e-15", True])
-def test_garbled_gear_noise_fails(noise):
-    with pytest.raises(ValueError):
-        dcosweep.staircase_choice(5e-12, 66e-15, noise)
