@@ -556,27 +556,30 @@ Closing slew slowed by the preset's error
    turned by the reference step 20 cycles after closure. Fix: the step comes 26 cycles after closure.
 
 Ring latched in its common mode at power-up
-   At tt with doubled wire loads the model bench's second staircase powered up at band 6, fine 32 and the ring
-   never started: its nodes rested at p1 = n1 = 0.325 V, p2 = n2 = 0.036 V and so on, while the ac-coupled d2s
-   toggled at its own trip point. Each p node equal to its n node turns the crossed ring into an even ring of
-   eight inverters, which latches with the stages alternately high and low. Cause: with the latches between the
-   pairs at 0.4 of the forward drive that state is stable. A 5 fC kick on n1 did not move it; with every pair
-   shorted for 22 ns and then released (study runs of 2026-12-23 on commit 2f38027, the latch fins changed for the other ratios) the
-   ring stayed there at tt and ss_hot at bands 0 and 31 and both wire scales, and powered up from zero at tt with
-   doubled wire loads, fine 32, it latched at band 6 and started at the 15 other even bands. Power-up reaches
-   the state or not through the 3 fins of asymmetry, so the codes that start do so by chance. In the same shorted
-   release at 0.45 of the forward drive the ring stayed latched at tt, ss_hot and ff, 0.665 V, 125 °C at both
-   bands and at ss, 0.665 V, -40 °C at band 0, and left only at ff_cold; at 0.5, 0.55 and 0.6 it left at all five
-   points, both bands and both wire scales.
-   Attempt 1 (commit 7cb5b5a): latches at 0.6 of the forward drive (235 and 176 fins), a ring-bench run that
-   holds the ring in both common-mode states at its lowest and highest codes for the operating point and
-   releases it, and a project row asking that it starts. The ring benches passed every row at the three corners
-   and the crossings and technique tables were rerun (commit d7fb91c: every crossing with its model row, the
-   pairs' spread 1.20). The stronger latch slowed the ring by about a tenth, so 4.0 GHz moved from band 18 to
-   bands 20 and 21, and the loop bench broke: its preset window of bands 15 to 20 held 4.0 GHz at no band at
-   ff_cold and left the ss_hot law one neighbour band short, and at tt the transistor lock run stopped with a
-   time step too small at 73 ns at 4 ps and its rerun at 3.2 ps passed the run's 24 minutes. The ring bench
-   also took 24.1 CPU minutes at ff_cold against 17.9. Not landed: the ring on main keeps the latches at 0.4, and
+   At tt with doubled wire loads the model bench's second staircase powered up at band 6, fine 32 and the ring never
+   started: its nodes rested at p1 = n1 = 0.325 V, p2 = n2 = 0.036 V and so on, while the ac-coupled d2s toggled at
+   its own trip point. Each p node equal to its n node turns the crossed ring into an even ring of eight inverters,
+   which latches with the stages alternately high and low. Cause: with the latches between the pairs at 0.4 of the
+   forward drive that state is stable. A 5 fC kick on n1 did not move it; with every pair shorted for 22 ns and then
+   released (study runs of 2026-12-23 on commit 2f38027, the latch fins changed for the other ratios) the ring stayed
+   there at tt and ss_hot at bands 0 and 31 and both wire scales, and powered up from zero at tt with doubled wire
+   loads, fine 32, it latched at band 6 and started at the 15 other even bands. Power-up reaches the state or not
+   through the 3 fins of asymmetry, so the codes that start do so by chance. In the same shorted release at 0.45 of
+   the forward drive the ring stayed latched at tt, ss_hot and ff, 0.665 V, 125 °C at both bands and at ss, 0.665 V,
+   -40 °C at band 0, and left only at ff_cold; at 0.5, 0.55 and 0.6 it left at all five points, both bands and both
+   wire scales.
+
+   Attempt 1 (commit 7cb5b5a): latches at 0.6 of the forward drive (235 and 176 fins), a ring-bench run that holds
+   the ring in both common-mode states at its lowest and highest codes for the operating point and releases it, and a
+   project row asking that it starts. The ring benches passed every row at the three corners and the crossings and
+   technique tables were rerun (commit d7fb91c: every crossing with its model row, the pairs' spread 1.20). The
+   stronger latch slowed the ring by about a tenth, so 4.0 GHz moved from band 18 to bands 20 and 21, and the loop
+   bench broke: its preset window of bands 15 to 20 held 4.0 GHz at no band at ff_cold and left the ss_hot law one
+   neighbour band short, and at tt the transistor lock run stopped with a time step too small at 73 ns at 4 ps, which
+   the ring at 0.4 does not do there. Its rerun at 3.2 ps passed the run's 24 minutes, but that day's host was about
+   1.35 times slower than on the day of the whole run of commit 608c1a0: in the whole run of commit 6a0e340, on the
+   unchanged ring, the tt lock run at 4 ps also passed its 24 minutes and the ring benches took 16.3, 15.8 and 24.9
+   CPU minutes against 12.1, 11.7 and 17.9. Not landed: the ring on main keeps the latches at 0.4, and
    ``signoff/pending`` holds the fault. A fix takes the latches to 0.5 or more together with a loop bench whose
    preset bands follow the ring's band ends and a lock run that holds its time step.
 
