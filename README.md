@@ -20,7 +20,7 @@ The d2s output drives the eight-segment spine. The clock returned from the spine
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run`, on commit 608c1a0 in a fresh clone with an empty HOME on 8 cores, on 2026-12-23 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF PASS after 1,696 s: 22 of 22 specification items and 7 of 7 faults passed, and the locked files matched. "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
+Every figure below comes from the last whole run of `.ci/run`, on commit 608c1a0 in a fresh clone with an empty HOME on 8 cores, on 2026-12-23 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF PASS after 1,696 s: 22 of 22 specification items and 7 of 7 faults passed, and the locked files matched. Two later whole runs on the same circuits, benches and logic (commits 6a0e340 and 0d2fc39, same day) ended in SIGNOFF FAIL on a host about 1.35 to 1.45 times slower (the ring benches took 16.3 to 17.3 CPU minutes at tt against 12.1): in both the tt loop bench's lock run passed its 24-minute run limit and the ff_cold loop bench's short run its 20 minutes, and in the second the ff_cold ring bench passed signoff's 30 minutes, so those rows gave no figure; every other item passed, the faults 7 of 7, in 2,223 s and 2,553 s (`signoff/pending`, `plan_budgets`). "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
