@@ -583,6 +583,16 @@ Ring latched in its common mode at power-up
    ``signoff/pending`` holds the fault. A fix takes the latches to 0.5 or more together with a loop bench whose
    preset bands follow the ring's band ends and a lock run that holds its time step.
 
+Loop runs past their limits on a slower host
+   The whole runs of commits 6a0e340 and 0d2fc39, on the circuits, benches and logic that passed in 1,696 s at
+   commit 608c1a0, failed: the tt loop bench's lock run passed its 24-minute limit and the ff_cold loop bench's
+   short run its 20 minutes, and in the second the ff_cold ring bench passed signoff's 30 minutes. The host ran
+   the same benches 1.35 to 1.45 times slower (tt ring bench 16.3 and 17.3 CPU minutes against 12.1). Cause: the
+   loop bench bounds its transistor runs in minutes, so the verdict follows the host's speed, and the longest
+   benches have too little margin under signoff's 30 minutes. Not fixed: the runs' bounds should be counts of
+   time points, and the tt lock run and ff_cold ring bench need shorter transients; ``signoff/pending`` keeps the
+   figures under ``plan_budgets``.
+
 Operating points of the held-node noise runs
    With the bias's nodesets, two held points of the ring-noise runs still found no operating point at ff_cold with
    doubled wire loads (gmin and source stepping and the transient start all failed). 1 Tohm from every node to

@@ -107,7 +107,7 @@ The measurements in `menhir/measure.py` and `menhir/loopmeasure.py` are product 
 
 ### Sign-off cost
 
-CPU minutes of the last whole run, named above (commit 608c1a0), each from the log of its bench: the ring, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs, and the flow bench the CPU time that the stock flow logs for each of its steps. Signoff gives each bench one core and starts them in the order of the locked rows, so the three loop benches start first; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
+CPU minutes of the last whole run that passed, named above (commit 608c1a0), each from the log of its bench; the two later runs, which failed on run limits, are not tabulated beyond the figures above: the ring, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs, and the flow bench the CPU time that the stock flow logs for each of its steps. Signoff gives each bench one core and starts them in the order of the locked rows, so the three loop benches start first; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
 
 | bench | tt | ss_hot | ff_cold | note |
 |---|---|---|---|---|
