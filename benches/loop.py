@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
+import math
 import os
+import re
 import resource
 import sys
 import time
@@ -132,6 +134,7 @@ def reference_edges(cycles, step_s=0.0, step_cycle=None):
 def deck(preset, edges, vdd, step, stop, corner=None, guard=False):
     """The whole loop: every analog block as transistors and the logic through d_cosim."""
     period = 1 / REFERENCE_HZ
+    limit = point_limit(stop, step)
 
     # reference source, inverted by its driver. The detector's clock buffer switches in a few ps once the edge
     # has passed the reference copy and the replica flop, and one diverged Newton iterate there stops the run, so
@@ -192,21 +195,28 @@ def deck(preset, edges, vdd, step, stop, corner=None, guard=False):
              "* XSPICE lowers trtol to 1 for the whole circuit once an A device is in it, which cuts the analog",
              "* steps without need, since each of the logic's events is a breakpoint of its own: keep the default 7",
              "set xtrtol=7",
-             "* the run pauses when the tracking gear starts, then goes on for the hold alone",
+             "* the run pauses when the tracking gear starts, then goes on for the hold alone. The point limit",
+             "* stops either part, and a pause without the tracking gear is that stop",
+             f"stop after {limit}",
              f"stop when v(track) > {vdd / 2:g}",
              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
              "let paused = time[length(time) - 1]",
+             "let tracking = v(track)[length(time) - 1]",
              f"if paused < {stop - step:.6g}",
-             "  delete all",
-             f"  let hold = paused + {(HOLD_CYCLES + 1) / REFERENCE_HZ:.6g}",
-             "  stop when time > $&hold",
-             "  resume",
+             f"  if tracking > {vdd / 2:g}",
+             "    delete all",
+             f"    let hold = paused + {(HOLD_CYCLES + 1) / REFERENCE_HZ:.6g}",
+             f"    stop after {limit}",
+             "    stop when time > $&hold",
+             "    resume",
+             "  end",
              "end",
              "let ended = time[length(time) - 1]",
+             "let points = length(time)",
              "write loop.raw v(out) v(ref) v(fb) v(early) v(locked) v(track) v(closed) v(mmd_rst) "
              + " ".join(f"v(lf{index})" for index in range(6)) + " i(vdd)",
              "rusage everything",
-             f"echo {RUN_END} $&ended",
+             f"echo {RUN_END} $&ended after $&points time points",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
@@ -319,14 +329,32 @@ def settle_on_model(fit, preset, folder):
     return found
 
 
-def transistor_run(make_deck, folder, minutes, base_step):
+def point_limit(stop, step):
+    """Time points that a transistor run of the loop may take, spice.POINT_FACTOR times its span at its step."""
+    return math.ceil(spice.POINT_FACTOR * stop / step - 1e-6)
+
+
+def points_taken(log):
+    """Time points of a transistor run, from the line that the deck echoes at its end."""
+    found = re.findall(rf"{RUN_END} \S+ after (\d+) time points", log)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} end lines in the transistor run's log, one expected")
+    return int(found[0])
+
+
+def transistor_run(make_deck, folder, base_step, stop):
     """One transistor run of the loop with the detector's clock edge guarded, repeated at 0.8 and then 0.625 of
-    the corner's step where ngspice stops with a time step too small. Returns the run, its deck and the step."""
+    the corner's step where ngspice stops with a time step too small. A run that reaches its point limit fails.
+    Returns the run, its deck and the step."""
     for scale, guard in ((1.0, True), (0.8, True), (0.625, True)):
         step = base_step * scale
         text = make_deck(step, guard)
         try:
-            return spice.run(text, folder, "lock", minutes=minutes, finished=RUN_END), text, step
+            run = spice.run(text, folder, "lock", finished=RUN_END)
+            if spice.COUNT_STOP.search(run["log"]) or points_taken(run["log"]) >= point_limit(stop, step):
+                raise BenchError(f"the transistor run at {step * 1e12:g} ps reached its limit of "
+                                 f"{point_limit(stop, step)} time points")
+            return run, text, step
         except spice.SimulationError:
             if scale == 0.625 or not spice.stalled(folder, "lock"):
                 raise
@@ -342,7 +370,7 @@ def short_run(preset, vdd, folder, corner=None):
     edges = reference_edges(step_cycle + AFTER_STEP, STEP_PS * 1e-12, step_cycle)
     stop = edges[-1] + 0.5 / REFERENCE_HZ
     run, text, step = transistor_run(lambda step, guard: deck(preset, edges, vdd, step, stop, corner, guard),
-                                     folder / "short", 20, preset["step"])
+                                     folder / "short", preset["step"], stop)
     waves = spice.read_raw(folder / "short" / "loop.raw")
     return waves, edges, step_cycle, run, dcosweep.count_devices(text), step
 
@@ -402,11 +430,15 @@ def main():
     log(folder, "band ends at fine 0 and 63 (GHz): " + ", ".join(f"{band}: {low} to {high}"
                                                                  for band, (low, high) in preset["ends"].items()))
 
-    # the phase sweep runs beside the whole lock run at tt, so that two ngspice run at once there, and after the
-    # short run elsewhere, one at a time
+    # the phase sweep and the divider run beside the whole lock run at tt, one after the other, so that two
+    # ngspice run at once there, and after the short run elsewhere, one at a time
+    def side_runs():
+        return static_sweep(header, vdd, folder, options.seeds, options.corner), \
+            modelfit.measure_divider(folder / "divider", corner)
+
     if whole:
         pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-        sweeping = pool.submit(static_sweep, header, vdd, folder, options.seeds, options.corner)
+        sweeping = pool.submit(side_runs)
 
     # transistors: the whole lock run at tt, the short run elsewhere
     step_cycle = CLOSURE_CYCLE + STEP_AFTER_CLOSURE
@@ -414,7 +446,7 @@ def main():
         edges = reference_edges(CYCLES, STEP_PS * 1e-12, step_cycle)
         stop = edges[-1] + 0.5 / REFERENCE_HZ
         run, text, step = transistor_run(lambda step, guard: deck(preset, edges, vdd, step, stop, corner, guard),
-                                         folder / "lock", 24, preset["step"])
+                                         folder / "lock", preset["step"], stop)
         devices = dcosweep.count_devices(text)
         log(folder, f"lock run: {devices} BSIM-CMG devices, a {STEP_PS:g} ps reference step at cycle {step_cycle}, "
                     f"at most {CYCLES} reference cycles ({stop * 1e9:.0f} ns) at a {step * 1e12:g} ps step, "
@@ -457,11 +489,10 @@ def main():
 
     # blocks for the model, then the model runs; the model's detector flips where the transistor path does
     if whole:
-        sweep = sweeping.result()
+        sweep, (divider, divider_run) = sweeping.result()
         pool.shutdown()
     else:
-        sweep = static_sweep(header, vdd, folder, options.seeds, options.corner)
-    divider, divider_run = modelfit.measure_divider(folder / "divider", corner)
+        sweep, (divider, divider_run) = side_runs()
     fit = local_fit(preset, values, divider, sweep["systematic_ps"])
     log(folder, f"model from this bench's runs: period law {', '.join(f'{name} {fit[name]:.5g}' for name in modelfit.TERMS)}"
                 f" (largest error {fit['fit_error_lsb']:.3f} LSB over {fit['codes']} codes), divider and retime "

@@ -97,13 +97,12 @@ def simulate(corner, values, folder, name, ratio, clock_hz, periods, step=STEP):
     release = (START_CYCLES + 0.5) * period + RELEASE_DELAY + DRIVER_DELAY
     stop = release + (ratio * (periods + 1) + 1) * period
     try:
-        result = spice.run(deck(corner, values, ratio, clock_hz, release, stop, name, step), folder, name, minutes=20)
+        result = spice.run(deck(corner, values, ratio, clock_hz, release, stop, name, step), folder, name)
         result["step"] = step
     except spice.SimulationError:
         if step == FALLBACK_STEP or not spice.stalled(folder, name):
             raise
-        result = spice.run(deck(corner, values, ratio, clock_hz, release, stop, name, FALLBACK_STEP), folder, name,
-                           minutes=20)
+        result = spice.run(deck(corner, values, ratio, clock_hz, release, stop, name, FALLBACK_STEP), folder, name)
         result["step"] = FALLBACK_STEP
     waves = {signal: measure.read_wrdata(folder / f"{name}_{signal}.txt") for signal in ("clk", "out", "q", "quarter", "rst", "supply")}
     return result, waves

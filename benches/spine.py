@@ -47,7 +47,7 @@ def ring_run(corner, folder, code=RING_CODE):
     """The dco at code, run past its bias start. Returns the CPU seconds, time and the p1 and n1 waves."""
     stop = dcosweep.LEAD + (RING_PERIODS + 1) / CLOCK_HZ
     deck = dcosweep.deck([code], [], stop, RING_STEP, corner, "ring nodes for the spine bench")
-    result = spice.run(deck, folder, "ring", minutes=10)
+    result = spice.run(deck, folder, "ring")
     waves = spice.read_raw(folder / "out.raw")
     late = waves["time"] >= dcosweep.LEAD
     if not numpy.any(late):
@@ -179,7 +179,7 @@ def simulate(corner, values, shapes, folder, seed, step):
     name = "nominal" if seed is None else f"seed{seed}"
     stop = SETTLE + (PERIODS + 1) / CLOCK_HZ
     result, value, stalled = spice.run_steps(lambda value: deck(corner, values, shapes, seed, stop, name, value),
-                                             folder, name, STEPS[STEPS.index(step):], minutes=10)
+                                             folder, name, STEPS[STEPS.index(step):])
     return result, value, stalled, read_waves(folder, name), stop
 
 

@@ -98,7 +98,7 @@ def deck(codes, switches, stop, step, corner=None, title="dco staircase", method
 
 def _simulate(job):
     folder = Path(job["folder"])
-    result = spice.run(job["deck"], folder, "staircase", job["minutes"])
+    result = spice.run(job["deck"], folder, "staircase")
     waves = spice.read_raw(folder / "out.raw")
     extra = job.get("extra", ())
     missing = [node for node in ["out"] + [f"xdco.{name}" for name in (*RING_NODES, *extra)]
@@ -169,7 +169,7 @@ def staircase_choice(step, trap_noise):
     return ("trap", step) if trap_noise <= NOISE_LIMIT else ("gear", step / 2)
 
 
-def converge(band, folder, corner=None, step=5e-12, tries=3, periods=6, settle=2, minutes=15):
+def converge(band, folder, corner=None, step=5e-12, tries=3, periods=6, settle=2):
     """Steps for the band ends and for the fine staircases, from fine codes 0, 32 and 63 of one band.
 
     The band ends run trap at the step; a run of gear at half of it is the reference. The two runs must agree on
@@ -192,7 +192,7 @@ def converge(band, folder, corner=None, step=5e-12, tries=3, periods=6, settle=2
     failures, runs = [], []
 
     def check_run(method, value):
-        job = {"folder": str(folder / f"check_{method}_{value * 1e15:.0f}fs"), "minutes": minutes,
+        job = {"folder": str(folder / f"check_{method}_{value * 1e15:.0f}fs"), 
                "deck": deck(codes, switches, stop, value, corner, f"dco step check, {method} at {value * 1e12:g} ps",
                             method)}
         outcome = _attempt(job)
@@ -237,7 +237,7 @@ def converge(band, folder, corner=None, step=5e-12, tries=3, periods=6, settle=2
 
 
 def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, margin=0.75, check=None,
-          limit=1e8, lead=LEAD, minutes=30, both=False, pooled=False, fine=False, spare=2):
+          limit=1e8, lead=LEAD, both=False, pooled=False, fine=False, spare=2):
     """Frequency at each (band, fine) code from staircase transients of the dco.
 
     Each code dwells long enough for settle + periods periods at margin times its estimated frequency,
@@ -252,7 +252,7 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
     threshold = spice.corner_values(corner)["vdd"] / 2
 
     if check is None:
-        check = converge(codes[len(codes) // 2][0], folder, corner, minutes=minutes)
+        check = converge(codes[len(codes) // 2][0], folder, corner)
     step = check["fine_step"] if fine else check["step"]
     method = check.get("fine_method", "trap") if fine else "trap"
     if estimates is None:
@@ -283,7 +283,7 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
         starts = lead + np.concatenate([[0], np.cumsum([dwells[i] for i in group])])
         windows.append([(start + gaps[i] + EDGE, stop)
                         for i, start, stop in zip(group, starts[:-1], starts[1:])])
-        jobs.append({"folder": str(folder / f"run{number:02d}"), "minutes": minutes,
+        jobs.append({"folder": str(folder / f"run{number:02d}"), 
                      "deck": deck([codes[i] for i in group], starts[1:-1], starts[-1], step, corner,
                                   f"dco staircase run {number}", method)})
 
@@ -309,7 +309,7 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
             "check": check, "devices": devices, "noises": np.array(noises) if pooled else None}
 
 
-def supply_sensitivity(code, folder, corner=None, check=None, drop=0.01, periods=16, minutes=15):
+def supply_sensitivity(code, folder, corner=None, check=None, drop=0.01, periods=16):
     """Percent of frequency per 10 mV of supply at one code, from two separate power-ups, at the corner's supply
     and drop below it, each read from the ring nodes' edges over periods after the lead, in which the bias's
     fast start ends. Both runs share every time point, so the bias's slow relaxation after power-up, under
@@ -319,7 +319,7 @@ def supply_sensitivity(code, folder, corner=None, check=None, drop=0.01, periods
     stop = LEAD + (periods + 3) / (0.8 * check["f_step"])
     found, runs = [], []
     for lowered in (0.0, drop):
-        job = {"folder": str(folder / f"drop_{lowered * 1e3:g}mV"), "minutes": minutes,
+        job = {"folder": str(folder / f"drop_{lowered * 1e3:g}mV"), 
                "deck": deck([code], [], stop, step, corner, f"dco at {code}, supply {lowered * 1e3:g} mV low",
                             drop=lowered)}
         outcome = _simulate(job)
@@ -338,14 +338,14 @@ STARTUP_PERIODS = 16
 STARTUP_NODE = "xbias.start"
 
 
-def power_up(codes, folder, corner=None, check=None, periods=STARTUP_PERIODS, minutes=15):
+def power_up(codes, folder, corner=None, check=None, periods=STARTUP_PERIODS):
     """The out node, the ring nodes and the bias's start signal after the supply ramps from zero at each code,
     one run per code, from the supply ramp to LEAD plus periods + 4 periods of a ring at 0.4 of the check's
     frequency."""
     folder = Path(folder)
     step = check["step"]
     stop = LEAD + (periods + 4) / (0.4 * check["f_step"])
-    jobs = [{"folder": str(folder / f"band{band:02d}_fine{fine:02d}"), "minutes": minutes, "extra": (STARTUP_NODE,),
+    jobs = [{"folder": str(folder / f"band{band:02d}_fine{fine:02d}"),  "extra": (STARTUP_NODE,),
              "deck": deck([(band, fine)], [], stop, step, corner, f"dco power-up at ({band}, {fine})",
                           extra=(STARTUP_NODE,))}
             for band, fine in codes]

@@ -282,14 +282,14 @@ def step_response(stepped_ps, unstepped_ps, step_cycle):
     return loopmeasure.correction_slope(stepped_ps - unstepped_ps, step_cycle)
 
 
-def run(fit, folder, minutes=20, **options):
+def run(fit, folder, **options):
     """One model run. Returns the figures with the run's CPU seconds and time points."""
     folder = Path(folder)
     if options.get("osdi") is None:
         options["osdi"] = compile_model(folder)
     text = deck(fit, **options)
     finished = RUN_END if options.get("hold_cycles") is not None else "No. of Data Rows"
-    result = spice.run(text, folder, "model", minutes, finished)
+    result = spice.run(text, folder, "model", finished)
     if not result["points"] and (ended := re.search(rf"{RUN_END} \S+ s after (\d+) time points", result["log"])):
         result["points"] = int(ended.group(1))
     shift = shifts(options.get("cycles", CYCLES), options.get("step"))

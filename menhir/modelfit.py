@@ -354,7 +354,7 @@ def measure_divider(folder, corner=None, ratio=16):
     release = (DIVIDER_START + 0.5) * period + 70e-12
     stop = release + (ratio + 2) * period
     folder = Path(folder)
-    result = spice.run(divider_deck(corner, ratio, clock_hz, release, stop), folder, "divider", minutes=10)
+    result = spice.run(divider_deck(corner, ratio, clock_hz, release, stop), folder, "divider")
     waves = {name: measure.read_wrdata(folder / f"{name}.txt") for name in ("clk", "rst", "q")}
     found = retime_delay(waves["clk"], waves["rst"], waves["q"], spice.corner_values(corner)["vdd"] / 2, ratio,
                          clock_hz)

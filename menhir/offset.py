@@ -130,7 +130,7 @@ def cycles(header, netlist, skews_ps, vdd, folder, name, step=STEP):
     half the size cures. A run that stops with a time step too small is repeated at each shorter step in turn."""
     for attempt, scale in enumerate(RETRY_SCALES):
         try:
-            result = spice.run(deck(header, netlist, [0.0, *skews_ps], vdd, step * scale), folder, name, minutes=20)
+            result = spice.run(deck(header, netlist, [0.0, *skews_ps], vdd, step * scale), folder, name)
             break
         except spice.SimulationError:
             if attempt == len(RETRY_SCALES) - 1 or not spice.stalled(folder, name):

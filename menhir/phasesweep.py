@@ -198,7 +198,7 @@ def path_delays(header, netlist, vdd, folder, step=STEP):
 
 
 def _run(make, folder, name, step):
-    return spice.run_steps(make, folder, name, [step * scale for scale in RETRY_SCALES], minutes=15)[0]
+    return spice.run_steps(make, folder, name, [step * scale for scale in RETRY_SCALES])[0]
 
 
 def cycles(header, netlist, skews_ps, vdd, delays, folder, name, seed=None, step=STEP):

@@ -256,7 +256,7 @@ def isf(band, fine, folder, corner=None, frequency_hz=4.0e9, charge=1e-15, vring
     runs, waves = [], {}
     for name, scale in (("baseline", 0.0), ("kicked", 1.0)):
         deck = isf_deck(band, fine, plan, stop, charge, vring_charge, scale, corner, step)
-        result = spice.run(deck, folder / name, name, minutes=20)
+        result = spice.run(deck, folder / name, name)
         runs.append({"name": f"isf {name}", "cpu_s": result["cpu_s"], "points": result["points"]})
         waves[name] = spice.read_raw(folder / name / "kicks.raw")
     if runs[0]["points"] != runs[1]["points"]:
@@ -279,7 +279,7 @@ def isf(band, fine, folder, corner=None, frequency_hz=4.0e9, charge=1e-15, vring
             "vring_charge": vring_charge, "ring_total": ring_total, "output_total": output_total}
 
 
-def noise_runs(circuit, holds, cases, folder, name, frequencies=NOISE_FREQUENCIES, per_decade=1, minutes=20,
+def noise_runs(circuit, holds, cases, folder, name, frequencies=NOISE_FREQUENCIES, per_decade=1,
                shunt=True):
     """One ngspice run of .noise at several bias points, each node of holds held by a source at its value.
 
@@ -315,7 +315,7 @@ def noise_runs(circuit, holds, cases, folder, name, frequencies=NOISE_FREQUENCIE
                       f"setplot noise{plot - 1}", f"write {files[-1][2]}"]
     lines += [".endc", ".end"]
     folder = Path(folder)
-    result = spice.run("\n".join(lines) + "\n", folder, name, minutes)
+    result = spice.run("\n".join(lines) + "\n", folder, name)
 
     currents = [float(value) for value in re.findall(r"^i\(vhold\d+\)\s*=\s*([-+0-9.eE]+)", result["log"], re.M)]
     expected = sum(len(case["senses"]) for case in cases)
@@ -496,7 +496,7 @@ def detector_noise(folder, corner=None, step=EDGE_STEP):
         raise NoiseError("the detector deck has no transient in its control block")
     control = "\n".join([".control", "set filetype=binary", *analysis, "write edges.raw", ".endc", ".end"]) + "\n"
     folder = Path(folder)
-    transient = spice.run(body + control, folder / "edges", "edges", minutes=20)
+    transient = spice.run(body + control, folder / "edges", "edges")
     waves = spice.read_raw(folder / "edges" / "edges.raw")
 
     sources = ("vdd ", "vss ", "vdco ", "vdata ", "vref ")

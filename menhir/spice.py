@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -110,14 +111,55 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) ab
                    r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file", re.M)
 
 
-def run(deck, folder, name, minutes=30, finished="No. of Data Rows"):
+# A transient may take POINT_FACTOR times the time points of its fixed step before it is stopped, a third above
+# the most that any deck of the project took (the loop's short run, 1.36 times, with its guarded edges). The
+# hang guard only ends an ngspice that no longer advances; signoff bounds each bench's time itself.
+POINT_FACTOR = 3
+HANG_MINUTES = 60
+TRAN = re.compile(r"(?im)^[ \t]*\.?tran[ \t]+(\S+)[ \t]+(\S+)(?:[ \t]+(\S+))?(?:[ \t]+(\S+))?")
+# ngspice logs a count stop as "condition met: stop  after N"
+COUNT_STOP = re.compile(r"condition met: stop\s+after\b")
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _seconds(text):
+    text = text.lower()
+    if text[-1:] in UNITS:
+        return float(text[:-1]) * UNITS[text[-1]]
+    return float(text)
+
+
+def point_limit(deck):
+    """Time points that the deck's transient may take: POINT_FACTOR times its span over its largest step, or
+    None for a deck without a transient. A deck that sets its own stops bounds itself and gets None too."""
+    found = TRAN.search(deck)
+    if found is None or re.search(r"(?im)^\s*stop\s+(after|when)\b", deck):
+        return None
+    try:
+        step, stop = _seconds(found.group(1)), _seconds(found.group(2))
+        start = _seconds(found.group(3)) if found.group(3) and found.group(3).lower() != "uic" else 0.0
+        largest = _seconds(found.group(4)) if found.group(4) and found.group(4).lower() != "uic" else step
+    except ValueError as error:
+        raise SimulationError(f"unreadable transient line {found.group(0).strip()!r}") from error
+    if not (step > 0 and largest > 0 and stop > start):
+        raise SimulationError(f"transient line {found.group(0).strip()!r} has no positive span and step")
+    return math.ceil(POINT_FACTOR * (stop - start) / min(step, largest) - 1e-6)
+
+
+def run(deck, folder, name, finished="No. of Data Rows"):
     """Run one batch deck in its own folder. Returns the log, and the CPU seconds and time points it took.
 
     ngspice can end an analysis early with exit code 0, so the log must show the transient's end, which a deck
-    that pauses its transient marks itself with the finished text."""
+    that pauses its transient marks itself with the finished text. A transient is stopped at point_limit's
+    count, which fails the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
+    limit = point_limit(deck)
+    if limit is not None:
+        if not re.search(r"(?im)^\.control\s*$", deck):
+            raise SimulationError(f"{path}: a transient outside a .control block cannot be given its point limit")
+        deck = re.sub(r"(?im)^(\.control\s*)$", lambda match: f"{match.group(1)}\nstop after {limit}", deck, count=1)
     path.write_text(deck)
     environment = os.environ | _init_folder(folder) | {"OMP_NUM_THREADS": "1"}
     # wait4 gives this run's own CPU time, even while other runs go on in threads
@@ -125,7 +167,7 @@ def run(deck, folder, name, minutes=30, finished="No. of Data Rows"):
     with open(folder / f"{name}.out", "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", "-o", log.name, path.name], cwd=folder, env=environment,
                                    stdout=stream, stderr=subprocess.STDOUT)
-        timer = threading.Timer(minutes * 60, lambda: (expired.set(), process.kill()))
+        timer = threading.Timer(HANG_MINUTES * 60, lambda: (expired.set(), process.kill()))
         timer.start()
         try:
             _, status, usage = os.wait4(process.pid, 0)
@@ -134,13 +176,15 @@ def run(deck, folder, name, minutes=30, finished="No. of Data Rows"):
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     if expired.is_set():
-        raise SimulationError(f"{path}: over {minutes} minutes", cpu)
+        raise SimulationError(f"{path}: ended by the hang guard after {HANG_MINUTES} minutes", cpu)
     output = (folder / f"{name}.out").read_text(errors="replace")
     text = log.read_text(errors="replace") if log.exists() else ""
     text += output
     if process.returncode != 0 or (found := ERROR.search(text)):
         line = found.group(0) if process.returncode == 0 else f"exit code {process.returncode}"
         raise SimulationError(f"{log}: {line}", cpu)
+    if limit is not None and COUNT_STOP.search(text):
+        raise SimulationError(f"{log}: stopped at its limit of {limit} time points", cpu)
     if re.search(r"(?im)^\s*\.?tran\b", deck) and finished not in text:
         raise SimulationError(f"{log}: the transient did not reach its end", cpu)
     rows = [int(count) for count in re.findall(r"No. of Data Rows : (\d+)", text)]
@@ -148,7 +192,7 @@ def run(deck, folder, name, minutes=30, finished="No. of Data Rows"):
     return {"log": text, "cpu_s": cpu, "points": sum(rows) or sum(map(int, points))}
 
 
-def run_steps(make, folder, name, steps, minutes=30, finished="No. of Data Rows"):
+def run_steps(make, folder, name, steps, finished="No. of Data Rows"):
     """The deck that make(step) gives, run at each step in turn until one runs through. A run that stops with a
     time step too small goes again at the next step and keeps its log as NAME_<step in fs>fs.log; any other
     failure, or a stop at the last step, is raised. Returns the run, whose CPU seconds include the stopped tries,
@@ -159,7 +203,7 @@ def run_steps(make, folder, name, steps, minutes=30, finished="No. of Data Rows"
     stopped, spent = [], 0.0
     for index, step in enumerate(steps):
         try:
-            result = run(make(step), folder, name, minutes, finished)
+            result = run(make(step), folder, name, finished)
         except SimulationError as error:
             spent += error.cpu_s
             if index == len(steps) - 1 or not stalled(folder, name):

@@ -227,7 +227,7 @@ def read(path):
 
 def run_points(header, netlist, ratio, phases, vdd, folder, name, step=STEP):
     result, step, _ = spice.run_steps(lambda scaled: deck(header, netlist, ratio, phases, vdd, scaled), folder, name,
-                                      [step * scale for scale in RETRY_SCALES], minutes=15)
+                                      [step * scale for scale in RETRY_SCALES])
     rows = point_errors(read(folder / "window.txt"), ratio, vdd, len(phases))
     for phase, row in zip(phases, rows):
         row["clock_phase"] = phase

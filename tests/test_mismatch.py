@@ -150,7 +150,7 @@ def test_garbled_spine_request_fails(seed, instance, segments):
 def run(tmp_path, name, lines, analysis, measures):
     deck = "\n".join([f"* {name}", spice.header("tt"), spice.netlist(["spine_segment"]), spice.parents("spine"),
                       "vdd vdd 0 0.7", "vss vss 0 0", *lines, ".control", analysis, *measures, ".endc", ".end"])
-    log = spice.run(deck + "\n", tmp_path, name, minutes=2)["log"]
+    log = spice.run(deck + "\n", tmp_path, name)["log"]
     values = {}
     for measure in measures:
         name = measure.split()[2]

@@ -349,7 +349,7 @@ def oscillator_run(folder, ratio, band=17, fine=46, lead_ps=0.0, stop=60e-9, max
     lines += [".control", f"pre_osdi {modeldeck.compile_model(folder)}", "option method=trap",
               "save fb quarter error", f"tran {max_step:g} {stop:g} 0 {max_step:g}", "write model.raw", ".endc",
               ".end"]
-    spice.run("\n".join(lines) + "\n", folder, "oscillator", minutes=5)
+    spice.run("\n".join(lines) + "\n", folder, "oscillator")
     vectors = spice.read_raw(folder / "model.raw")
     return vectors, release
 

@@ -26,7 +26,7 @@ def test_stalled_is_false_without_a_log(tmp_path):
 def test_run_steps_goes_on_at_the_next_step_after_a_stall(tmp_path, monkeypatch):
     tried = []
 
-    def run(deck, folder, name, minutes, finished):
+    def run(deck, folder, name, finished):
         tried.append(deck)
         if deck == "at 4":
             write_log(tmp_path, "doAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
@@ -41,7 +41,7 @@ def test_run_steps_goes_on_at_the_next_step_after_a_stall(tmp_path, monkeypatch)
 
 
 def test_run_steps_raises_another_failure_at_once(tmp_path, monkeypatch):
-    def run(deck, folder, name, minutes, finished):
+    def run(deck, folder, name, finished):
         write_log(tmp_path, "Error: incomplete or empty netlist\n")
         raise spice.SimulationError("broken", 5.0)
 
@@ -55,7 +55,7 @@ def test_run_steps_raises_another_failure_at_once(tmp_path, monkeypatch):
 
 
 def test_run_steps_raises_a_stall_at_the_last_step_with_every_try_counted(tmp_path, monkeypatch):
-    def run(deck, folder, name, minutes, finished):
+    def run(deck, folder, name, finished):
         write_log(tmp_path, "Timestep too small\n")
         raise spice.SimulationError("stalled", 7.0)
 
@@ -88,3 +88,45 @@ def test_derive_of_a_garbled_point_fails(arguments):
     name, base, changes = arguments
     with pytest.raises(ValueError):
         spice.derive(name, base, **changes)
+
+
+RC = """* rc
+v1 a 0 pwl({points})
+r1 a b 1k
+c1 b 0 1p
+.control
+tran 1n 10n 0 1n
+write out.raw v(b)
+.endc
+.end
+"""
+
+
+def test_point_limit_is_the_factor_times_the_span_over_the_largest_step():
+    assert spice.point_limit(RC) == spice.POINT_FACTOR * 10
+    assert spice.point_limit(RC.replace("tran 1n 10n 0 1n", "tran 2n 10n 4n 500p")) == spice.POINT_FACTOR * 12
+    assert spice.point_limit(RC.replace("tran 1n 10n 0 1n", "tran 1n 10n")) == spice.POINT_FACTOR * 10
+
+
+def test_point_limit_leaves_a_deck_with_its_own_stops_and_one_without_a_transient():
+    assert spice.point_limit(RC.replace(".control", ".control\nstop when time > 5n")) is None
+    assert spice.point_limit(RC.replace("tran 1n 10n 0 1n", "op")) is None
+
+
+@pytest.mark.parametrize("line", ["tran 1n ten 0 1n", "tran 1n 0 0 1n", "tran 0 10n"])
+def test_point_limit_of_a_garbled_transient_fails(line):
+    with pytest.raises(spice.SimulationError):
+        spice.point_limit(RC.replace("tran 1n 10n 0 1n", line))
+
+
+def test_run_stops_a_transient_at_its_point_limit(tmp_path):
+    # a breakpoint every 50 ps holds the step far below its 1 ns, past three times the ten nominal points
+    busy = " ".join(f"{index * 50e-12:.4g} {index % 2}" for index in range(200))
+    with pytest.raises(spice.SimulationError, match="limit of 30 time points"):
+        spice.run(RC.format(points=busy), tmp_path, "busy")
+    assert "stop after 30" in (tmp_path / "busy.sp").read_text()
+
+
+def test_run_passes_a_transient_within_its_point_limit(tmp_path):
+    result = spice.run(RC.format(points="0 0 1n 1"), tmp_path, "plain")
+    assert 0 < result["points"] < 30
