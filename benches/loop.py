@@ -85,7 +85,8 @@ CYCLES = CLOSURE_CYCLE + SLEW_CYCLES + LOCK_WINDOWS + NARROW_CYCLES + HOLD_CYCLE
 STEP_PS = 20.0
 STEP_AFTER_CLOSURE = 26
 AFTER_STEP = 12
-# the bands that hold 4.0 GHz are 17 and 18 at the three corners, and the model's law needs each neighbour
+# 4.0 GHz lies in band 18 at tt and ss_hot and in band 19 at ff_cold (runs of 2026-12-23), and the model's law
+# needs each neighbour
 PRESET_BANDS = tuple(range(15, 21))
 
 

@@ -589,9 +589,30 @@ Loop runs past their limits on a slower host
    short run its 20 minutes, and in the second the ff_cold ring bench passed signoff's 30 minutes. The host ran
    the same benches 1.35 to 1.45 times slower (tt ring bench 16.3 and 17.3 CPU minutes against 12.1). Cause: the
    loop bench bounds its transistor runs in minutes, so the verdict follows the host's speed, and the longest
-   benches have too little margin under signoff's 30 minutes. Not fixed: the runs' bounds should be counts of
-   time points, and the tt lock run and ff_cold ring bench need shorter transients; ``signoff/pending`` keeps the
-   figures under ``plan_budgets``.
+   benches have too little margin under signoff's 30 minutes. Fix (commit 752ba1b): every transient stops at
+   three times the time points of its fixed step (``stop after``), a third above the most that any deck took (the
+   guarded short run, 1.36 times), and a run stopped there fails; the loop deck sets the same count for its lock
+   part and its hold, and a pause without the tracking gear is that stop. The wall-clock limits are gone but for an
+   hour's guard against a hung ngspice. The tt loop bench now runs the divider beside its lock run, after the phase
+   sweep. On that commit the tt loop bench took 1,427 s of wall time (the lock run 1,356 CPU s for 132,269 time
+   points, against 968 CPU s in the run of commit 608c1a0) and the ff_cold one 1,450 s, each beside five other
+   ngspice runs (``signoff sim``, 2026-12-23), with the figures of commit 608c1a0. Not fixed: the tt lock run and
+   the ff_cold ring bench still leave only a few minutes under signoff's 30 on a slow host; ``signoff/pending``
+   keeps the figures under ``plan_budgets``.
+
+Guard of the detector's clock edge
+   To cut the loop's time points, the guard (breakpoints every 2 ps for 160 ps after each reference edge, which
+   cost about 380 of the 1,381 points a cycle in the ss_hot short run) was tried away and narrowed, in runs of the
+   first 30 reference cycles outside the project (2026-12-23). Without the guard, at 4 ps, the run stopped with a
+   time step too small at 0.14 ns at ff_cold (also with ``itl4`` at 50 and with the power-up guard alone; 0.94 ns
+   with gear) and at 13.08 ns at tt, on the fourth detector clock edge, and ran through at ss_hot (1,023 points a
+   cycle). A guard of 40 points starting 30 ps before the clock edge, measured in those runs, stopped at the same
+   13.08 ns at tt, and at ff_cold at 2.5 ps it stopped at 13.06 ns, as the run without a guard did, although the
+   full guard's points, which run through there, lie within 1 ps of its own. At each stop ngspice spent 100
+   iterations at every step down to 5e-24 s, with the sampler's precharged outputs coupled above the supply by
+   the rising clock. A Newton iteration that fails at any step that short points to a discontinuity in the device
+   equations rather than to the step's length, and the guard only moves the time points off it. Not fixed: the
+   full guard stays, with the steps of the last passing runs.
 
 Operating points of the held-node noise runs
    With the bias's nodesets, two held points of the ring-noise runs still found no operating point at ff_cold with

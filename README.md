@@ -133,7 +133,7 @@ The whole `.ci/run` took 166 CPU minutes (its `time`) and 1,696 s of wall time (
 
 ## Studies
 
-Three studies run outside CI, each writing a generated table that names the runs behind it (schematic benches, and the model fitted at each point from its own schematic block runs; random jitter is an estimate from `.noise` and simulated sensitivities). The wire-load and crossings tables were written from `signoff sim` runs on commits 80d826e to 1041b5a, each run naming its commit; the circuits are the same throughout, and the later commits changed the loop bench's step, the spine bench's choice of ring band and the ring-noise runs' shunt. The technique study ran on the working tree that was committed unchanged as 80d826e.
+Three studies run outside CI, each writing a generated table that names the runs behind it (schematic benches, and the model fitted at each point from its own schematic block runs; random jitter is an estimate from `.noise` and simulated sensitivities). The wire-load table was written from `signoff sim` runs on commits 80d826e to 1041b5a, each run naming its commit; the circuits are the same throughout, and the later commits changed the loop bench's step, the spine bench's choice of ring band and the ring-noise runs' shunt. The crossings table comes from one `make crossings` on commit 752ba1b, whose working tree differed from it only in a comment of the loop bench and in the documents, on the same circuits. The technique study ran on the working tree that was committed unchanged as 80d826e.
 
 | command | table | content |
 |---|---|---|
