@@ -161,8 +161,9 @@ preset, and a railed code returns to acquisition.
 Characteristics
 ---------------
 
-Every figure below is from the whole run of ``.ci/run`` on commit 608c1a0 in a fresh clone on 8 cores, 2026-12-23
-(``signoff run signoff/menhir.toml``, SIGNOFF PASS), written from that run's ``spec/values.csv``. "Schematic" is a
+Every figure below is from the whole run of ``.ci/run`` on commit fa936c2 in a fresh clone on 8 cores, 2026-12-23
+(``signoff run signoff/menhir.toml``, SIGNOFF PASS), whose ``spec/values.csv`` repeats that of the run on commit
+608c1a0, from which the figures were first written, row by row. "Schematic" is a
 transistor-level run of the SPICE netlists with estimated wire loads, no layout extracted; "model" is the
 behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from ``.noise`` and
 simulated sensitivities, not a noiseless transient. Corners: tt at 0.7 V and 25 °C; ss_hot at 0.665 V and 125 °C

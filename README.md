@@ -20,7 +20,7 @@ The d2s output drives the eight-segment spine. The clock returned from the spine
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run`, on commit 608c1a0 in a fresh clone with an empty HOME on 8 cores, on 2026-12-23 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF PASS after 1,696 s: 22 of 22 specification items and 7 of 7 faults passed, and the locked files matched. Two later whole runs on the same circuits, benches and logic (commits 6a0e340 and 0d2fc39, same day) ended in SIGNOFF FAIL on a host about 1.35 to 1.45 times slower (the ring benches took 16.3 to 17.3 CPU minutes at tt against 12.1): in both the tt loop bench's lock run passed its 24-minute run limit and the ff_cold loop bench's short run its 20 minutes, and in the second the ff_cold ring bench passed signoff's 30 minutes, so those rows gave no figure; every other item passed, the faults 7 of 7, in 2,223 s and 2,553 s (`signoff/pending`, `plan_budgets`). "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
+Every figure below comes from the last whole run of `.ci/run`, on commit fa936c2 in a fresh clone with an empty HOME on 8 cores, on 2026-12-23 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF PASS after 1,828 s: 22 of 22 specification items and 7 of 7 faults passed, and the locked files matched. Its figures are those of the earlier passing run on commit 608c1a0, on the same circuits, row by row to the digits below; the benches changed only in how their runs are bounded (by counts of time points, no longer by minutes). Two runs between them, on commits 6a0e340 and 0d2fc39, failed on a host 1.35 to 1.45 times slower, where the loop bench's minute limits stopped its tt lock run and its ff_cold short run (`doc/failures.rst`). "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
@@ -107,29 +107,28 @@ The measurements in `menhir/measure.py` and `menhir/loopmeasure.py` are product 
 
 ### Sign-off cost
 
-CPU minutes of the last whole run that passed, named above (commit 608c1a0), each from the log of its bench; the two later runs, which failed on run limits, are not tabulated beyond the figures above: the ring, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs, and the flow bench the CPU time that the stock flow logs for each of its steps. Signoff gives each bench one core and starts them in the order of the locked rows, so the three loop benches start first; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
+CPU minutes of the whole run named above (commit fa936c2), each from the log of its bench: the ring, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs, and the flow bench the CPU time that the stock flow logs for each of its steps. Signoff gives each bench one core and starts them in the order of the locked rows, so the three loop benches start first; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
 
 | bench | tt | ss_hot | ff_cold | note |
 |---|---|---|---|---|
-| loop | 23.0 | 14.5 | 21.1 | tt: whole lock run at 4 ps with the phase sweep beside it, 1,248 s of wall time; ss_hot at 4 ps and ff_cold at 2.5 ps: one short run of 56 cycles, then the phase sweep (4 and 2 ps) and the model runs |
-| ring | 12.1 | 11.7 | 17.9 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold, 6 periods a code; two power-ups of about 33 ns for the start-up, two for the supply sensitivity |
-| model | 7.9 | 7.9 | 8.0 | block fits, noise runs, the realignment window at three ratios (4 ps, 2.5 ps at ff_cold), 25 model lock runs |
-| flow | 12.6 | | | one thread, no corners, the CPU time that the flow's steps log; the detailed router takes most of it |
-| spine | 1.1 | 1.1 | 1.5 | a ring run for the d2s's drive, then nine seeds of the spine at 2 ps (1.5 ps at ff_cold) |
-| divider (`mmd`) | 1.6 | 1.6 | 1.6 | 2 ps at every corner |
-| logic | 1.1 | | | no corners (63 CPU s over the three fits) |
+| loop | 24.5 | 15.1 | 22.5 | tt: whole lock run at 4 ps (1,235 CPU s for 132,269 time points) with the phase sweep and the divider beside it, 1,321 s of wall time; ss_hot at 4 ps and ff_cold at 2.5 ps: one short run of 56 cycles, then the phase sweep (4 and 2 ps), the divider and the model runs, 927 s and 1,370 s of wall time |
+| ring | 13.0 | 12.7 | 19.6 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold, 6 periods a code; two power-ups of about 33 ns for the start-up, two for the supply sensitivity; 21.3 minutes of wall time at ff_cold |
+| model | 7.9 | 7.6 | 9.0 | block fits, noise runs, the realignment window at three ratios (4 ps, 2.5 ps at ff_cold), 25 model lock runs |
+| flow | 14.0 | | | one thread, no corners, the CPU time that the flow's steps log; the detailed router takes most of it |
+| spine | 1.4 | 1.3 | 1.7 | a ring run for the d2s's drive, then nine seeds of the spine at 2 ps (1.5 ps at ff_cold) |
+| divider (`mmd`) | 1.9 | 1.8 | 1.8 | 2 ps at every corner |
+| logic | 1.3 | | | no corners (80 CPU s over the three fits) |
 
 | fault | CPU minutes | note |
 |---|---|---|
-| mmd_ratio_bits_swapped | 4.8 | divider bench at three corners (1.6, 1.6, 1.6) |
-| flow_route_one_pass | 5.7 | flow bench with the router stopped after its first pass |
-| fine_bank_lines_swapped | 1.8 | model bench at three corners, which stops after the fit finds no lock code |
-| count_window_no_settle | 1.1 | logic bench |
-| hop_without_integral_shift | 1.1 | logic bench |
+| mmd_ratio_bits_swapped | 5.4 | divider bench at three corners (1.8, 1.8, 1.8) |
+| flow_route_one_pass | 6.3 | flow bench with the router stopped after its first pass, 390 s of wall time, the longest fault |
+| fine_bank_lines_swapped | 2.0 | model bench at three corners, which stops after the fit finds no lock code |
+| count_window_no_settle, hop_without_integral_shift | not read | logic bench |
 | reference_copy_left_out | not logged | `benches/sweep.py --corner tt`, which prints no CPU figure when the flip lies outside its spans |
 | filter_proportional_sign | not logged | `make rtl-test`, whose log gives no CPU figure |
 
-The whole `.ci/run` took 166 CPU minutes (its `time`) and 1,696 s of wall time (28.3 minutes), of which the specification check took 1,288 s and the faults 352 s (signoff's report), and the build, the unit tests and the logic tests the rest. The longest runs were the ff_cold loop bench (1,287 s of wall time), the tt loop bench (1,248 s) and the ff_cold ring bench (19.6 minutes); the start times of the benches in that run were not read, so which of them set the specification check is not stated here.
+The whole `.ci/run` took 181 CPU minutes (its `time`) and 1,828 s of wall time (30.5 minutes, half a minute over the plan's 30), of which the specification check took 1,370 s and the faults 390 s (signoff's report), and the build, the unit tests and the logic tests the rest. The specification check ended with the ff_cold loop bench (1,370 s of wall time); the tt loop bench (1,321 s) and the flow bench, which started once the tt model bench had ended 8.3 minutes in and ran 14.2 minutes, ended within 50 s of it, so a shorter check needs all three shortened (`signoff/pending`, `plan_budgets`).
 
 ## Studies
 
