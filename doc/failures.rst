@@ -581,7 +581,9 @@ Ring latched in its common mode at power-up
    unchanged ring, the tt lock run at 4 ps also passed its 24 minutes and the ring benches took 16.3, 15.8 and 24.9
    CPU minutes against 12.1, 11.7 and 17.9. Not landed: the ring on main keeps the latches at 0.4, and
    ``signoff/pending`` holds the fault. A fix takes the latches to 0.5 or more together with a loop bench whose
-   preset bands follow the ring's band ends and a lock run that holds its time step.
+   preset bands follow the ring's band ends and a lock run that holds its time step. At 0.5 (study runs on commit
+   752ba1b) the ring bench met every ring row at the three corners with 4.0 GHz one band up, and at tt with doubled
+   wire loads the ring started at band 6, fine 32, where the present one stays latched.
 
 Loop runs past their limits on a slower host
    The whole runs of commits 6a0e340 and 0d2fc39, on the circuits, benches and logic that passed in 1,696 s at
