@@ -308,9 +308,12 @@ These come from the tables of ``make wire-study`` (``doc/wire_study.md``), ``mak
        ring stayed there at 0.4 of the forward drive (tt, ss_hot) and at 0.45 (four of five points) and left it
        at 0.5 to 0.6 at all five. Latches at 0.6 (commit 7cb5b5a) passed the ring rows but moved 4.0 GHz two
        bands up, out of the loop bench's preset window, and the tt transistor lock run stopped with a time step
-       too small, so the change was taken back; listed in ``signoff/pending`` (``doc/failures.rst``).
+       too small, so the change was taken back; listed in ``signoff/pending`` (``doc/failures.rst``). Latches at
+       0.5 met the ring rows at the three corners and started the ring at band 6, fine 32 with doubled wire loads,
+       with 4.0 GHz one band up (study runs on commit 752ba1b).
      - The wire-load table's list of runs without figures; the shorted-release study runs named in
-       ``doc/failures.rst``.
+       ``doc/failures.rst``; the ring bench at the three corners and the power-up at band 6, fine 32 with latches
+       at 0.5.
 
 Findings of the calibrated loop's review
 ----------------------------------------
