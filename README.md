@@ -128,7 +128,7 @@ CPU minutes of the whole run named above (commit fa936c2), each from the log of 
 | reference_copy_left_out | not logged | `benches/sweep.py --corner tt`, which prints no CPU figure when the flip lies outside its spans |
 | filter_proportional_sign | not logged | `make rtl-test`, whose log gives no CPU figure |
 
-The whole `.ci/run` took 181 CPU minutes (its `time`) and 1,828 s of wall time (30.5 minutes, half a minute over the plan's 30), of which the specification check took 1,370 s and the faults 390 s (signoff's report), and the build, the unit tests and the logic tests the rest. The specification check ended with the ff_cold loop bench (1,370 s of wall time); the tt loop bench (1,321 s) and the flow bench, which started once the tt model bench had ended 8.3 minutes in and ran 14.2 minutes, ended within 50 s of it, so a shorter check needs all three shortened (`signoff/pending`, `plan_budgets`).
+The whole `.ci/run` took 181 CPU minutes (its `time`) and 1,828 s of wall time (30.5 minutes, half a minute over the plan's 30), of which the specification check took 1,370 s and the faults 390 s (signoff's report), and the build, the unit tests and the logic tests the rest. The specification check ended with the ff_cold loop bench (1,370 s of wall time); the tt loop bench (1,321 s) and the flow bench, which started once the tt model bench had ended 8.3 minutes in and ran 14.2 minutes, ended within 50 s of it, so a shorter check needs all three shortened (`signoff/pending`, `plan_budgets`). A second whole run, on commit 4304199 (documents only since fa936c2), passed with the same figures in 2,027 s (33.8 minutes) on a slower hour of the host: the specification check took 1,544 s, again ended by the ff_cold loop bench, and the faults 417 s.
 
 ## Studies
 
