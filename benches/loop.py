@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
-import math
 import os
-import re
 import resource
 import sys
 import time
@@ -135,7 +133,7 @@ def reference_edges(cycles, step_s=0.0, step_cycle=None):
 def deck(preset, edges, vdd, step, stop, corner=None, guard=False):
     """The whole loop: every analog block as transistors and the logic through d_cosim."""
     period = 1 / REFERENCE_HZ
-    limit = point_limit(stop, step)
+    limit = spice.points_for(stop, step)
 
     # reference source, inverted by its driver. The detector's clock buffer switches in a few ps once the edge
     # has passed the reference copy and the replica flop, and one diverged Newton iterate there stops the run, so
@@ -213,11 +211,10 @@ def deck(preset, edges, vdd, step, stop, corner=None, guard=False):
              "  end",
              "end",
              "let ended = time[length(time) - 1]",
-             "let points = length(time)",
              "write loop.raw v(out) v(ref) v(fb) v(early) v(locked) v(track) v(closed) v(mmd_rst) "
              + " ".join(f"v(lf{index})" for index in range(6)) + " i(vdd)",
              "rusage everything",
-             f"echo {RUN_END} $&ended after $&points time points",
+             f"echo {RUN_END} $&ended",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
@@ -330,32 +327,14 @@ def settle_on_model(fit, preset, folder):
     return found
 
 
-def point_limit(stop, step):
-    """Time points that a transistor run of the loop may take, spice.POINT_FACTOR times its span at its step."""
-    return math.ceil(spice.POINT_FACTOR * stop / step - 1e-6)
-
-
-def points_taken(log):
-    """Time points of a transistor run, from the line that the deck echoes at its end."""
-    found = re.findall(rf"{RUN_END} \S+ after (\d+) time points", log)
-    if len(found) != 1:
-        raise BenchError(f"{len(found)} end lines in the transistor run's log, one expected")
-    return int(found[0])
-
-
-def transistor_run(make_deck, folder, base_step, stop):
+def transistor_run(make_deck, folder, base_step):
     """One transistor run of the loop with the detector's clock edge guarded, repeated at 0.8 and then 0.625 of
-    the corner's step where ngspice stops with a time step too small. A run that reaches its point limit fails.
-    Returns the run, its deck and the step."""
+    the corner's step where ngspice stops with a time step too small. Returns the run, its deck and the step."""
     for scale, guard in ((1.0, True), (0.8, True), (0.625, True)):
         step = base_step * scale
         text = make_deck(step, guard)
         try:
-            run = spice.run(text, folder, "lock", finished=RUN_END)
-            if spice.COUNT_STOP.search(run["log"]) or points_taken(run["log"]) >= point_limit(stop, step):
-                raise BenchError(f"the transistor run at {step * 1e12:g} ps reached its limit of "
-                                 f"{point_limit(stop, step)} time points")
-            return run, text, step
+            return spice.run(text, folder, "lock", finished=RUN_END), text, step
         except spice.SimulationError:
             if scale == 0.625 or not spice.stalled(folder, "lock"):
                 raise
@@ -371,7 +350,7 @@ def short_run(preset, vdd, folder, corner=None):
     edges = reference_edges(step_cycle + AFTER_STEP, STEP_PS * 1e-12, step_cycle)
     stop = edges[-1] + 0.5 / REFERENCE_HZ
     run, text, step = transistor_run(lambda step, guard: deck(preset, edges, vdd, step, stop, corner, guard),
-                                     folder / "short", preset["step"], stop)
+                                     folder / "short", preset["step"])
     waves = spice.read_raw(folder / "short" / "loop.raw")
     return waves, edges, step_cycle, run, dcosweep.count_devices(text), step
 
@@ -447,7 +426,7 @@ def main():
         edges = reference_edges(CYCLES, STEP_PS * 1e-12, step_cycle)
         stop = edges[-1] + 0.5 / REFERENCE_HZ
         run, text, step = transistor_run(lambda step, guard: deck(preset, edges, vdd, step, stop, corner, guard),
-                                         folder / "lock", preset["step"], stop)
+                                         folder / "lock", preset["step"])
         devices = dcosweep.count_devices(text)
         log(folder, f"lock run: {devices} BSIM-CMG devices, a {STEP_PS:g} ps reference step at cycle {step_cycle}, "
                     f"at most {CYCLES} reference cycles ({stop * 1e9:.0f} ns) at a {step * 1e12:g} ps step, "

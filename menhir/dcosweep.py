@@ -192,7 +192,7 @@ def converge(band, folder, corner=None, step=5e-12, tries=3, periods=6, settle=2
     failures, runs = [], []
 
     def check_run(method, value):
-        job = {"folder": str(folder / f"check_{method}_{value * 1e15:.0f}fs"), 
+        job = {"folder": str(folder / f"check_{method}_{value * 1e15:.0f}fs"),
                "deck": deck(codes, switches, stop, value, corner, f"dco step check, {method} at {value * 1e12:g} ps",
                             method)}
         outcome = _attempt(job)
@@ -283,7 +283,7 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
         starts = lead + np.concatenate([[0], np.cumsum([dwells[i] for i in group])])
         windows.append([(start + gaps[i] + EDGE, stop)
                         for i, start, stop in zip(group, starts[:-1], starts[1:])])
-        jobs.append({"folder": str(folder / f"run{number:02d}"), 
+        jobs.append({"folder": str(folder / f"run{number:02d}"),
                      "deck": deck([codes[i] for i in group], starts[1:-1], starts[-1], step, corner,
                                   f"dco staircase run {number}", method)})
 
@@ -319,7 +319,7 @@ def supply_sensitivity(code, folder, corner=None, check=None, drop=0.01, periods
     stop = LEAD + (periods + 3) / (0.8 * check["f_step"])
     found, runs = [], []
     for lowered in (0.0, drop):
-        job = {"folder": str(folder / f"drop_{lowered * 1e3:g}mV"), 
+        job = {"folder": str(folder / f"drop_{lowered * 1e3:g}mV"),
                "deck": deck([code], [], stop, step, corner, f"dco at {code}, supply {lowered * 1e3:g} mV low",
                             drop=lowered)}
         outcome = _simulate(job)
@@ -345,7 +345,7 @@ def power_up(codes, folder, corner=None, check=None, periods=STARTUP_PERIODS):
     folder = Path(folder)
     step = check["step"]
     stop = LEAD + (periods + 4) / (0.4 * check["f_step"])
-    jobs = [{"folder": str(folder / f"band{band:02d}_fine{fine:02d}"),  "extra": (STARTUP_NODE,),
+    jobs = [{"folder": str(folder / f"band{band:02d}_fine{fine:02d}"), "extra": (STARTUP_NODE,),
              "deck": deck([(band, fine)], [], stop, step, corner, f"dco power-up at ({band}, {fine})",
                           extra=(STARTUP_NODE,))}
             for band, fine in codes]

@@ -129,6 +129,11 @@ def _seconds(text):
     return float(text)
 
 
+def points_for(span, step):
+    """Time points that a transient of the given span at the given largest step may take."""
+    return math.ceil(POINT_FACTOR * span / step - 1e-6)
+
+
 def point_limit(deck):
     """Time points that the deck's transient may take: POINT_FACTOR times its span over its largest step, or
     None for a deck without a transient. A deck that sets its own stops bounds itself and gets None too."""
@@ -143,7 +148,7 @@ def point_limit(deck):
         raise SimulationError(f"unreadable transient line {found.group(0).strip()!r}") from error
     if not (step > 0 and largest > 0 and stop > start):
         raise SimulationError(f"transient line {found.group(0).strip()!r} has no positive span and step")
-    return math.ceil(POINT_FACTOR * (stop - start) / min(step, largest) - 1e-6)
+    return points_for(stop - start, min(step, largest))
 
 
 def run(deck, folder, name, finished="No. of Data Rows"):
@@ -151,7 +156,7 @@ def run(deck, folder, name, finished="No. of Data Rows"):
 
     ngspice can end an analysis early with exit code 0, so the log must show the transient's end, which a deck
     that pauses its transient marks itself with the finished text. A transient is stopped at point_limit's
-    count, which fails the run."""
+    count, or at the count that a deck with its own stops sets, and either stop fails the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
@@ -183,8 +188,8 @@ def run(deck, folder, name, finished="No. of Data Rows"):
     if process.returncode != 0 or (found := ERROR.search(text)):
         line = found.group(0) if process.returncode == 0 else f"exit code {process.returncode}"
         raise SimulationError(f"{log}: {line}", cpu)
-    if limit is not None and COUNT_STOP.search(text):
-        raise SimulationError(f"{log}: stopped at its limit of {limit} time points", cpu)
+    if COUNT_STOP.search(text):
+        raise SimulationError(f"{log}: stopped at its limit of {limit or 'its own'} time points", cpu)
     if re.search(r"(?im)^\s*\.?tran\b", deck) and finished not in text:
         raise SimulationError(f"{log}: the transient did not reach its end", cpu)
     rows = [int(count) for count in re.findall(r"No. of Data Rows : (\d+)", text)]

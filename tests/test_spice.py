@@ -130,3 +130,14 @@ def test_run_stops_a_transient_at_its_point_limit(tmp_path):
 def test_run_passes_a_transient_within_its_point_limit(tmp_path):
     result = spice.run(RC.format(points="0 0 1n 1"), tmp_path, "plain")
     assert 0 < result["points"] < 30
+
+
+def test_points_for_scales_with_span_and_step():
+    assert spice.points_for(400e-9, 4e-12) == spice.POINT_FACTOR * 100_000
+    assert spice.points_for(400e-9, 2e-12) == 2 * spice.points_for(400e-9, 4e-12)
+
+
+def test_run_fails_where_a_deck_reaches_its_own_count_stop(tmp_path):
+    deck = RC.format(points="0 0 1n 1").replace(".control", ".control\nstop after 5\nstop when time > 9n")
+    with pytest.raises(spice.SimulationError, match="limit of its own time points"):
+        spice.run(deck, tmp_path, "own")
