@@ -161,7 +161,7 @@ preset, and a railed code returns to acquisition.
 Characteristics
 ---------------
 
-Every figure below is from the whole run of ``.ci/run`` on commit fa936c2 in a fresh clone on 8 cores, 2026-12-23
+Every figure below is from the whole run of ``.ci/run`` on commit c87fd60 in a fresh clone on 8 cores, 2026-12-24
 (``signoff run signoff/menhir.toml``, SIGNOFF PASS), whose ``spec/values.csv`` repeats that of the run on commit
 608c1a0, from which the figures were first written, row by row. "Schematic" is a
 transistor-level run of the SPICE netlists with estimated wire loads, no layout extracted; "model" is the

@@ -599,7 +599,8 @@ Loop runs past their limits on a slower host
    sweep. On that commit the tt loop bench took 1,427 s of wall time (the lock run 1,356 CPU s for 132,269 time
    points, against 968 CPU s in the run of commit 608c1a0) and the ff_cold one 1,450 s, each beside five other
    ngspice runs (``signoff sim``, 2026-12-23), with the figures of commit 608c1a0. The whole run of commit fa936c2
-   then passed in 1,828 s, the tt loop bench taking 1,321 s and the ff_cold one 1,370 s. Not fixed: the tt lock run and
+   then passed in 1,828 s, the tt loop bench taking 1,321 s and the ff_cold one 1,370 s, and that of commit c87fd60,
+   where spice.run alone judges every count stop, in 1,936 s. Not fixed: the tt lock run and
    the ff_cold ring bench still leave only a few minutes under signoff's 30 on a slow host; ``signoff/pending``
    keeps the figures under ``plan_budgets``.
 

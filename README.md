@@ -20,7 +20,7 @@ The d2s output drives the eight-segment spine. The clock returned from the spine
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run`, on commit fa936c2 in a fresh clone with an empty HOME on 8 cores, on 2026-12-23 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF PASS after 1,828 s: 22 of 22 specification items and 7 of 7 faults passed, and the locked files matched. Its figures are those of the earlier passing run on commit 608c1a0, on the same circuits, row by row to the digits below; the benches changed only in how their runs are bounded (by counts of time points, no longer by minutes). Two runs between them, on commits 6a0e340 and 0d2fc39, failed on a host 1.35 to 1.45 times slower, where the loop bench's minute limits stopped its tt lock run and its ff_cold short run (`doc/failures.rst`). "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
+Every figure below comes from the last whole run of `.ci/run`, on commit c87fd60 in a fresh clone with an empty HOME on 8 cores, on 2026-12-24 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF PASS after 1,936 s: 22 of 22 specification items and 7 of 7 faults passed, and the locked files matched. Its figures are those of the passing runs on commits 608c1a0, fa936c2 and 4304199, on the same circuits, row by row to the digits below; since 608c1a0 the benches changed only in how their runs are bounded (by counts of time points, no longer by minutes). Two runs between them, on commits 6a0e340 and 0d2fc39, failed on a host 1.35 to 1.45 times slower, where the loop bench's minute limits stopped its tt lock run and its ff_cold short run (`doc/failures.rst`). "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
@@ -107,28 +107,28 @@ The measurements in `menhir/measure.py` and `menhir/loopmeasure.py` are product 
 
 ### Sign-off cost
 
-CPU minutes of the whole run named above (commit fa936c2), each from the log of its bench: the ring, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs, and the flow bench the CPU time that the stock flow logs for each of its steps. Signoff gives each bench one core and starts them in the order of the locked rows, so the three loop benches start first; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
+CPU minutes of the whole run named above (commit c87fd60), each from the log of its bench: the ring, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs, and the flow bench the CPU time that the stock flow logs for each of its steps. Signoff gives each bench one core and starts them in the order of the locked rows, so the three loop benches start first; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
 
 | bench | tt | ss_hot | ff_cold | note |
 |---|---|---|---|---|
-| loop | 24.5 | 15.1 | 22.5 | tt: whole lock run at 4 ps (1,235 CPU s for 132,269 time points) with the phase sweep and the divider beside it, 1,321 s of wall time; ss_hot at 4 ps and ff_cold at 2.5 ps: one short run of 56 cycles, then the phase sweep (4 and 2 ps), the divider and the model runs, 927 s and 1,370 s of wall time |
-| ring | 13.0 | 12.7 | 19.6 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold, 6 periods a code; two power-ups of about 33 ns for the start-up, two for the supply sensitivity; 21.3 minutes of wall time at ff_cold |
-| model | 7.9 | 7.6 | 9.0 | block fits, noise runs, the realignment window at three ratios (4 ps, 2.5 ps at ff_cold), 25 model lock runs |
-| flow | 14.0 | | | one thread, no corners, the CPU time that the flow's steps log; the detailed router takes most of it |
-| spine | 1.4 | 1.3 | 1.7 | a ring run for the d2s's drive, then nine seeds of the spine at 2 ps (1.5 ps at ff_cold) |
-| divider (`mmd`) | 1.9 | 1.8 | 1.8 | 2 ps at every corner |
-| logic | 1.3 | | | no corners (80 CPU s over the three fits) |
+| loop | 26.1 | 16.1 | 24.3 | tt: whole lock run at 4 ps (1,330 CPU s for 132,269 time points) with the phase sweep and the divider beside it, 1,416 s of wall time; ss_hot at 4 ps and ff_cold at 2.5 ps: one short run of 56 cycles, then the phase sweep (4 and 2 ps), the divider and the model runs, 989 s and 1,477 s of wall time |
+| ring | 13.9 | 13.4 | 20.9 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold, 6 periods a code; two power-ups of about 33 ns for the start-up, two for the supply sensitivity; 22.8 minutes of wall time at ff_cold |
+| model | 8.3 | 8.0 | 9.7 | block fits, noise runs, the realignment window at three ratios (4 ps, 2.5 ps at ff_cold), 25 model lock runs |
+| flow | 14.9 | | | one thread, no corners, the CPU time that the flow's steps log; the detailed router takes most of it |
+| spine | 1.4 | 1.3 | 1.8 | a ring run for the d2s's drive, then nine seeds of the spine at 2 ps (1.5 ps at ff_cold) |
+| divider (`mmd`) | 1.9 | 1.9 | 1.8 | 2 ps at every corner |
+| logic | 1.4 | | | no corners (83 CPU s over the three fits) |
 
 | fault | CPU minutes | note |
 |---|---|---|
-| mmd_ratio_bits_swapped | 5.4 | divider bench at three corners (1.8, 1.8, 1.8) |
-| flow_route_one_pass | 6.3 | flow bench with the router stopped after its first pass, 390 s of wall time, the longest fault |
-| fine_bank_lines_swapped | 2.0 | model bench at three corners, which stops after the fit finds no lock code |
+| mmd_ratio_bits_swapped | 5.4 | divider bench at three corners (1.8, 1.9, 1.8) |
+| flow_route_one_pass | 6.2 | flow bench with the router stopped after its first pass, the longest fault |
+| fine_bank_lines_swapped | 2.1 | model bench at three corners, which stops after the fit finds no lock code |
 | count_window_no_settle, hop_without_integral_shift | not read | logic bench |
 | reference_copy_left_out | not logged | `benches/sweep.py --corner tt`, which prints no CPU figure when the flip lies outside its spans |
 | filter_proportional_sign | not logged | `make rtl-test`, whose log gives no CPU figure |
 
-The whole `.ci/run` took 181 CPU minutes (its `time`) and 1,828 s of wall time (30.5 minutes, half a minute over the plan's 30), of which the specification check took 1,370 s and the faults 390 s (signoff's report), and the build, the unit tests and the logic tests the rest. The specification check ended with the ff_cold loop bench (1,370 s of wall time); the tt loop bench (1,321 s) and the flow bench, which started once the tt model bench had ended 8.3 minutes in and ran 14.2 minutes, ended within 50 s of it, so a shorter check needs all three shortened (`signoff/pending`, `plan_budgets`). A second whole run, on commit 4304199 (documents only since fa936c2), passed with the same figures in 2,027 s (33.8 minutes) on a slower hour of the host: the specification check took 1,544 s, again ended by the ff_cold loop bench, and the faults 417 s.
+The whole `.ci/run` took 192 CPU minutes (its `time`) and 1,936 s of wall time (32.3 minutes, over the plan's 30), of which the specification check took 1,477 s and the faults 388 s (signoff's report), and the build, the unit tests and the logic tests the rest. The specification check ended with the ff_cold loop bench (1,477 s of wall time); the ff_cold ring bench, the tt loop bench (1,416 s) and the flow bench, which started once the tt model bench had ended 8.7 minutes in and ran 15.1 minutes, ended within two minutes of it, so a shorter check needs all of them shortened (`signoff/pending`, `plan_budgets`). The earlier passing runs on the same circuits took 1,696 s (commit 608c1a0), 1,828 s (fa936c2) and 2,027 s (4304199), as the host's speed varied over the day.
 
 ## Studies
 
