@@ -19,16 +19,19 @@ FINE_PERIODS = 6
 REACH = (3.0e9, 4.5e9)
 BANDS, FINES = 32, 64
 CHECK_BAND = 16
-LOW_CODE, HIGH_CODE = (0, 0), (BANDS - 1, FINES - 1)
-FIGURES = ("f_low_ghz", "f_high_ghz", "overlap_pct", "fine_ratio", "startup_low", "startup_high",
-           "startup_low_ns", "startup_high_ns",
-           "lsb_3g_mhz", "lsb_4g_mhz", "lsb_4g5_mhz", "supply_pct_10mv")
+FIGURES = ("f_low_ghz", "f_high_ghz", "overlap_pct", "fine_ratio", "lsb_3g_mhz", "lsb_4g_mhz", "lsb_4g5_mhz",
+           "supply_pct_10mv")
 # the fine LSB that sets the loop gain, as the mean fine step of the band chosen for each target
 LSB_FIGURES = {3.0e9: "lsb_3g_mhz", 4.0e9: "lsb_4g_mhz", 4.5e9: "lsb_4g5_mhz"}
 SUPPLY_TARGET = 4.0e9
 
 # the fine range spans about 1.4 coarse steps, used only to place the first dwell estimates
 FINE_SPAN = 1.4
+
+# The band ends' dwells are placed from the check's frequency at band 16, fine 32. Power-ups of the ring with
+# latches at 0.5 ran at 0.66 to 0.68 of it at code (0, 0) and 1.79 to 1.89 times it at (31, 63) over the three
+# corners. These ratios lie about 5% under the lowest, so every estimate is low and every dwell long enough.
+END_RATIOS = (0.63, 1.70)
 
 # a fifth of the smallest fine step expected at any corner (1.6 MHz at 3.0 GHz)
 AGREEMENT = 1e-4
@@ -60,34 +63,6 @@ def between(low, high, positions):
     return [1 / (1 / low + (1 / high - 1 / low) * position) for position in positions]
 
 
-def startup(outcome, vdd, periods=dcosweep.STARTUP_PERIODS):
-    """Start-up of one power-up run, judged on the ring's four differential pairs (measure.oscillation_start):
-    the start time, the end of the bias's fast start, and the frequency over the periods after both, or a start
-    of None. A difference of a quarter of the supply counts as a swing, and the swings must last at least periods
-    of the ring's own periods after the bias's start has ended. A run in which that start never ends cannot be
-    judged and raises."""
-    time = outcome["time"]
-    start_signal = outcome["extra"][dcosweep.STARTUP_NODE]
-    falls = measure.falling_edges(time, start_signal, vdd / 2)
-    if falls.size == 0 or start_signal[-1] > vdd / 2:
-        raise ValueError(f"{outcome['name']}: the bias's start signal has not fallen by {time[-1] * 1e9:.1f} ns")
-    ended = float(falls[-1])
-    ring_waves = outcome["ring"]
-    pairs = [(ring_waves[index], ring_waves[index + 4]) for index in range(4)]
-    started = measure.oscillation_start(time, pairs, 0.25 * vdd, periods)
-    found = {"start_s": started, "bias_start_end_s": ended, "frequency": None}
-    if started is None:
-        return found
-    begin = max(started, ended)
-    try:
-        thresholds = dcosweep.ring_thresholds(outcome, after=begin)
-        frequency = measure.pooled_frequencies(time, ring_waves, thresholds, [(begin, time[-1])], periods)[0]
-    except ValueError:
-        # fewer than periods edges of some node after the bias's start: not started in the judged sense
-        return found | {"start_s": None}
-    return found | {"frequency": float(frequency)}
-
-
 def main():
     parser = argparse.ArgumentParser(description="dco frequency against band and fine code")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -104,10 +79,8 @@ def main():
         log(traceback.format_exc())
         log("ring bench failed")
         return 1
-    # a start time is printed only for a ring that started
     for name in FIGURES:
-        if name in figures:
-            print(f"{name} = {figures[name]:.6g}")
+        print(f"{name} = {figures[name]:.6g}")
     return 0
 
 
@@ -157,7 +130,6 @@ def band_staircase(fine, index, length):
 def measure_ring(folder, corner, name, log):
     started = time.time()
     values = spice.corner_values(corner)
-    vdd = values["vdd"]
     log(f"corner {name}: " + ", ".join(f"{key} {value}" for key, value in values.items()))
     log(f"oscillator version {version()}")
 
@@ -174,26 +146,10 @@ def measure_ring(folder, corner, name, log):
     for failure in check["failures"]:
         log(f"  rejected: {failure}")
     runs = list(check["runs"])
-
-    # power-up at the code ends
-    outcomes = dcosweep.power_up([LOW_CODE, HIGH_CODE], folder / "power_up", corner, check)
-    runs += outcomes
-    starts = [startup(outcome, vdd) for outcome in outcomes]
     figures = {}
-    log(f"power-up: judged on the ring's four differential pairs, a swing of at least a quarter of the supply in"
-        f" every half period from the start to the end of the run and over at least {dcosweep.STARTUP_PERIODS}"
-        " periods after the bias's start signal falls")
-    for label, code, found in zip(("low", "high"), (LOW_CODE, HIGH_CODE), starts):
-        figures[f"startup_{label}"] = int(found["start_s"] is not None)
-        if found["start_s"] is not None:
-            figures[f"startup_{label}_ns"] = found["start_s"] * 1e9
-        log(f"power-up at {code}: bias start ended at {found['bias_start_end_s'] * 1e9:.2f} ns; "
-            + (f"the ring started at {found['start_s'] * 1e9:.2f} ns and runs at {found['frequency'] / 1e9:.4f} GHz"
-               if found["start_s"] is not None else "the ring did not start"))
-    low_guess = starts[0]["frequency"] or check["f_step"] / 2.5
-    high_guess = starts[1]["frequency"] or check["f_step"] * 1.5
 
     # band ends
+    low_guess, high_guess = check["f_step"] * END_RATIOS[0], check["f_step"] * END_RATIOS[1]
     codes = [(band, fine) for band in range(BANDS) for fine in (0, FINES - 1)]
     positions = [(band + FINE_SPAN * fine / (FINES - 1)) / (BANDS - 1 + FINE_SPAN) for band, fine in codes]
     ends = dcosweep.sweep(codes, folder / "bands", corner, periods=6, settle=1.5, margin=0.85, check=check,

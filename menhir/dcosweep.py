@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from menhir import measure, spice
+from menhir import measure, mismatch, spice
 
 CELLS = ["ring", "bias", "coarse_bank", "varactor_pair", "fine_bank", "bank_driver", "d2s", "spine_segment"]
 BAND_BITS, FINE_BITS = 5, 6
@@ -64,22 +64,39 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
-def deck(codes, switches, stop, step, corner=None, title="dco staircase", method="trap", drop=0.0, extra=()):
+def deck(codes, switches, stop, step, corner=None, title="dco staircase", method="trap", drop=0.0, extra=(),
+         held=None, seed=None):
     """One transient of the dco and its spine_segment load, the code changed at each switch time. drop lowers
-    the supply, and the code lines' high level with it, by that many volts below the corner's."""
+    the supply, and the code lines' high level with it, by that many volts below the corner's. With held, a
+    map of ring node to volts, the supply and the code stand from the start, and the operating point is found
+    with those nodes held there (.ic), which the transient then releases. seed gives every device its own
+    threshold offset (mismatched_netlist)."""
     if method not in ("trap", "gear"):
         raise ValueError(f"integration method {method!r}")
     if not (0 <= drop < 0.1):
         raise ValueError(f"supply drop {drop} V is not from 0 to 0.1 V")
     vdd = spice.corner_values(corner)["vdd"] - drop
-    lines = [f"* {title}", spice.header(corner), spice.netlist(CELLS), spice.parents("dco"),
+    if held is not None:
+        if not held or set(held) - set(RING_NODES) or switches:
+            raise ValueError("held names ring nodes only, and a held run keeps one code")
+        for node, value in held.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value <= vdd:
+                raise ValueError(f"{node} held at {value!r}, not within the supply")
+    supply = f"{{vdd{f'-{drop:g}' if drop else ''}}}"
+    cells = spice.netlist(CELLS) + "\n" + spice.parents("dco") if seed is None else mismatched_netlist(seed)
+    lines = [f"* {title}", spice.header(corner), cells,
              f".options method={method}",
-             f"Vsupply vdd 0 PWL(0 0 {RAMP:g} {{vdd{f'-{drop:g}' if drop else ''}}})",
+             f"Vsupply vdd 0 {supply}" if held else f"Vsupply vdd 0 PWL(0 0 {RAMP:g} {supply})",
              "Vground vss 0 0"]
+    if held:
+        lines.append(".ic " + " ".join(f"v(xdco.{node})={held[node]:.6g}" for node in RING_NODES if node in held))
+        # A held operating point with mismatch found no solution at ff_cold (singular matrix at the varactors'
+        # inner nodes). 10 Gohm from every node to ground gives one, and draws under 0.1 nA a node.
+        lines.append(".options rshunt=1e10")
 
     levels = [bits(*code) for code in codes]
     for line in range(BAND_BITS + FINE_BITS):
-        points = [(0, 0), (RAMP, levels[0][line] * vdd)]
+        points = [(0, levels[0][line] * vdd)] if held else [(0, 0), (RAMP, levels[0][line] * vdd)]
         for time, before, after in zip(switches, levels, levels[1:]):
             if before[line] != after[line]:
                 points += [(time, before[line] * vdd), (time + EDGE, after[line] * vdd)]
@@ -88,7 +105,8 @@ def deck(codes, switches, stop, step, corner=None, title="dco staircase", method
 
     ports = " ".join(f"d{line}" for line in range(BAND_BITS + FINE_BITS))
     probes = " ".join(["v(out)"] + [f"v(xdco.{node})" for node in (*RING_NODES, *extra)])
-    lines += [f"Xdco {ports} out vdd vss dco", "Xload out spine vdd vss spine_segment",
+    load = "" if seed is None else " " + load_offsets(seed)
+    lines += [f"Xdco {ports} out vdd vss dco", f"Xload out spine vdd vss spine_segment{load}",
               f".save {probes}",
               ".control",
               f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
@@ -338,13 +356,13 @@ STARTUP_PERIODS = 16
 STARTUP_NODE = "xbias.start"
 
 
-def power_up(codes, folder, corner=None, check=None, periods=STARTUP_PERIODS):
+def power_up(codes, folder, corner=None, check=None, periods=STARTUP_PERIODS, step=None, stop=None):
     """The out node, the ring nodes and the bias's start signal after the supply ramps from zero at each code,
     one run per code, from the supply ramp to LEAD plus periods + 4 periods of a ring at 0.4 of the check's
-    frequency."""
+    frequency, or at the given step to the given stop."""
     folder = Path(folder)
-    step = check["step"]
-    stop = LEAD + (periods + 4) / (0.4 * check["f_step"])
+    step = check["step"] if step is None else step
+    stop = LEAD + (periods + 4) / (0.4 * check["f_step"]) if stop is None else stop
     jobs = [{"folder": str(folder / f"band{band:02d}_fine{fine:02d}"), "extra": (STARTUP_NODE,),
              "deck": deck([(band, fine)], [], stop, step, corner, f"dco power-up at ({band}, {fine})",
                           extra=(STARTUP_NODE,))}
@@ -354,3 +372,155 @@ def power_up(codes, folder, corner=None, check=None, periods=STARTUP_PERIODS):
     for (band, fine), outcome in zip(codes, outcomes):
         outcome.update(name=f"power-up ({band}, {fine})", codes=1, device_steps=devices * outcome["points"])
     return outcomes
+
+
+def release(code, held, folder, corner=None, step=5e-12, stop=10e-9, name=None, seed=None):
+    """The dco at code with its supply on from the start, its ring nodes held at held (node to volts) for the
+    operating point and released at time 0, to stop. seed gives every device its own threshold offset."""
+    name = name or f"release at {code}"
+    job = {"folder": str(folder), "deck": deck([code], [], stop, step, corner, f"dco {name}", held=held, seed=seed)}
+    outcome = _simulate(job)
+    outcome.update(name=name, codes=1, device_steps=count_devices(job["deck"]) * outcome["points"])
+    return outcome
+
+
+def ring_start(outcome, vdd, periods=STARTUP_PERIODS, powered=True):
+    """Start of one run, judged on the ring's four differential pairs (measure.oscillation_start): the start
+    time, the end of the bias's fast start, and the frequency over the periods after both, or a start of None.
+    A difference of a quarter of the supply counts as a swing, and the swings must last at least periods of the
+    ring's own periods after the bias's start has ended. In a power-up (powered) the start signal must have
+    fallen, else the run cannot be judged and this raises; a run with the supply on from the start has no fast
+    start, and its count begins at time 0."""
+    time = outcome["time"]
+    if powered:
+        start_signal = outcome["extra"][STARTUP_NODE]
+        falls = measure.falling_edges(time, start_signal, vdd / 2)
+        if falls.size == 0 or start_signal[-1] > vdd / 2:
+            raise ValueError(f"{outcome['name']}: the bias's start signal has not fallen by {time[-1] * 1e9:.1f} ns")
+        ended = float(falls[-1])
+    else:
+        ended = 0.0
+    ring_waves = outcome["ring"]
+    if len(ring_waves) != len(RING_NODES):
+        raise ValueError(f"{outcome['name']}: {len(ring_waves)} ring nodes, not {len(RING_NODES)}")
+    pairs = [(ring_waves[index], ring_waves[index + 4]) for index in range(4)]
+    started = measure.oscillation_start(time, pairs, 0.25 * vdd, periods)
+    found = {"start_s": started, "bias_start_end_s": ended, "frequency": None}
+    if started is None:
+        return found
+    begin = max(started, ended)
+    try:
+        thresholds = ring_thresholds(outcome, after=begin)
+        frequency = measure.pooled_frequencies(time, ring_waves, thresholds, [(begin, time[-1])], periods)[0]
+    except ValueError:
+        # fewer than periods edges of some node after the bias's start: not started in the judged sense
+        return found | {"start_s": None}
+    return found | {"frequency": float(frequency)}
+
+
+# The crossed ring of eight inverters also rests when each p node equals its n node: then it is an even ring,
+# which latches with the stages alternately high and low. The latches between the pairs must make that state
+# unstable. A release run holds the ring there for its operating point, odd stages high or even stages high,
+# and lets it go.
+COMMON_MODE = {"odd": ("p1", "n1", "p3", "n3"), "even": ("p2", "n2", "p4", "n4")}
+HELD_HIGH = 0.6
+
+
+def common_mode(pattern, vdd):
+    """The ring nodes of a common-mode state: the pattern's nodes at HELD_HIGH of the supply, the rest at 0."""
+    if pattern not in COMMON_MODE:
+        raise ValueError(f"common-mode pattern {pattern!r}, not one of {', '.join(COMMON_MODE)}")
+    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not math.isfinite(vdd) or vdd <= 0:
+        raise ValueError(f"supply {vdd!r} is not a positive number")
+    return {node: (HELD_HIGH * vdd if node in COMMON_MODE[pattern] else 0.0) for node in RING_NODES}
+
+
+def random_state(seed, vdd):
+    """Ring node voltages drawn evenly from 0 to HELD_HIGH of the supply, the same for the same seed. HELD_HIGH
+    is about the top of the ring's own swing (0.41 V at ff_cold to 0.51 V at ss_hot), which its nodes never
+    leave for long."""
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
+        raise ValueError(f"seed {seed!r} is not a non-negative integer")
+    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not math.isfinite(vdd) or vdd <= 0:
+        raise ValueError(f"supply {vdd!r} is not a positive number")
+    values = np.random.default_rng(seed).uniform(0.0, HELD_HIGH * vdd, len(RING_NODES))
+    return {node: float(value) for node, value in zip(RING_NODES, values)}
+
+
+def _instance_cell(line):
+    """Index and name of the subcircuit that an instance line calls: its last word without an '='."""
+    words = line.split(" $ ")[0].split()
+    for index in range(len(words) - 1, 0, -1):
+        if "=" not in words[index]:
+            return index, words[index]
+    raise ValueError(f"instance line without a subcircuit: {line!r}")
+
+
+def mismatched_netlist(seed, sigma=mismatch.SIGMA_V, text=None):
+    """The leaf cells and the dco, with a threshold offset on every device under the dco, each drawn under its
+    own instance path. Every instance calls a copy of its cell named after that path, because an offset
+    written into a body repeats in every instance, and the banks and their varactor pairs have several."""
+    if text is None:
+        text = spice.netlist(CELLS) + "\n" + spice.parents("dco")
+    found, loose, current = [], [], None
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if current is not None:
+                raise ValueError(f"subcircuit {words[1]} defined inside {current[0]}")
+            current = (words[1].lower(), [line])
+        elif keyword == ".ends":
+            if current is None:
+                raise ValueError(".ends outside a subcircuit")
+            current[1].append(".ends")
+            found.append(current)
+            current = None
+        elif words and not words[0].startswith("*"):
+            (loose if current is None else current[1]).append(line)
+    if current is not None:
+        raise ValueError(f"subcircuit {current[0]} has no .ends")
+
+    # signoff's netlist repeats a child with its parent (varactor_pair with fine_bank); equal copies are one
+    bodies = {}
+    for name, lines in found:
+        plain = [" ".join(line.split(" $ ")[0].split()) for line in lines]
+        if name in bodies and [" ".join(line.split(" $ ")[0].split()) for line in bodies[name]] != plain:
+            raise ValueError(f"subcircuit {name} defined twice, differently")
+        bodies.setdefault(name, lines)
+    if "dco" not in bodies:
+        raise ValueError("no dco subcircuit in the netlist")
+
+    copies = {}
+
+    def copy(cell, path, depth=0):
+        if depth > 20:
+            raise ValueError("subcircuits nest deeper than 20 levels")
+        if cell not in bodies:
+            raise ValueError(f"subcircuit {cell} not in the netlist")
+        name = f"{cell}_{path}" if path else cell
+        header, *body = bodies[cell]
+        words = header.split()
+        lines = [" ".join([words[0], name, *words[2:]])]
+        for line in body:
+            if line.strip()[:1].lower() == "x":
+                index, called = _instance_cell(line)
+                instance = line.split()[0].lower()
+                inner = copy(called.lower(), f"{path}_{instance}" if path else instance, depth + 1)
+                words = line.split(" $ ")[0].split()
+                words[index] = inner
+                line = " ".join(words)
+            lines.append(line)
+        copies[name] = "\n".join(lines)
+        return name
+
+    copy("dco", "")
+    kept = "\n".join(loose + ["\n".join(lines) for cell, lines in bodies.items() if cell != "dco"])
+    built = kept + "\n" + "\n".join(copies.values()) + "\n"
+    return mismatch.cell_offsets(built, [name for name in copies if name != "dco"], seed, sigma)
+
+
+def load_offsets(seed, sigma=mismatch.SIGMA_V):
+    """Instance parameters of the dco's spine_segment load, drawn under its instance path."""
+    offsets = mismatch.draw(seed, ["xload.p", "xload.n"], sigma)
+    return f"dvtp={offsets['xload.p']:.6f} dvtn={offsets['xload.n']:.6f}"

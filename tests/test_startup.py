@@ -1,0 +1,58 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import startup  # noqa: E402
+
+from menhir import dcosweep  # noqa: E402
+
+
+def test_every_case_started_gives_the_slowest():
+    assert startup.tally([("a", 1e-9), ("b", 7e-9), ("c", 3e-9)]) == (0, pytest.approx(7e-9))
+    assert startup.tally([("c", 3e-9), ("b", 7e-9), ("a", 1e-9)]) == (0, pytest.approx(7e-9))
+    assert startup.tally([("a", 0.0)]) == (0, 0.0)
+
+
+def test_a_case_that_did_not_start_counts_and_leaves_no_slowest():
+    assert startup.tally([("a", 1e-9), ("b", None), ("c", 3e-9)]) == (1, None)
+    assert startup.tally([("b", None), ("a", 9e-9), ("c", None)]) == (2, None)
+    assert startup.tally([("a", None)]) == (1, None)
+
+
+@pytest.mark.parametrize("starts", [[], None, [("a",)], [("a", 1e-9, 2e-9)], [(None, 1e-9)], [("a", "1e-9")],
+                                    [("a", float("nan"))], [("a", float("inf"))], [("a", -1e-9)], [("a", True)],
+                                    ["a"], [("a", 1e-9), ("b", "late")]])
+def test_garbled_or_missing_start_fails(starts):
+    with pytest.raises((ValueError, TypeError)):
+        startup.tally(starts)
+
+
+def test_cases_cover_both_states_at_three_codes_seeds_and_power_ups():
+    found = startup.cases(0.7)
+    assert len(found) == 12
+    releases = [case for case in found if case["name"].startswith("release")]
+    assert sorted((case["code"], case["name"].split()[1]) for case in releases) == sorted(
+        (code, pattern) for code in [(0, 0), (31, 63), (6, 32)] for pattern in ("odd", "even"))
+    for case in releases:
+        pattern = case["name"].split()[1]
+        assert case["held"] == dcosweep.common_mode(pattern, 0.7) and case["seed"] is None
+        assert not case["powered"]
+    seeded = [case for case in found if case["seed"] is not None]
+    assert sorted(case["seed"] for case in seeded) == [1, 2, 3]
+    assert sorted(case["code"] for case in seeded) == [(0, 0), (6, 32), (31, 63)]
+    for case in seeded:
+        assert case["held"] == dcosweep.random_state(case["seed"], 0.7) and not case["powered"]
+    powered = [case for case in found if case["powered"]]
+    assert sorted(case["code"] for case in powered) == [(0, 0), (6, 32), (31, 63)]
+    assert all(case["held"] is None and case["seed"] is None for case in powered)
+    assert len({case["name"] for case in found}) == 12
+    assert len({case.get("folder") for case in found if not case["powered"]}) == 9
+
+
+def test_runs_hold_their_periods_at_the_slowest_ring():
+    # the held runs leave room to leave the state, the power-ups the bias's fast start
+    assert startup.HELD_STOP - startup.HELD_PERIODS / startup.SLOWEST_HZ >= 10e-9
+    assert startup.POWER_UP_STOP - dcosweep.STARTUP_PERIODS / startup.SLOWEST_HZ >= 16e-9
+    assert startup.SLOWEST_HZ < 2.1e9
