@@ -19,7 +19,7 @@ LEAVES = ["ring", "bias", "coarse_bank", "varactor_pair", "fine_bank", "bank_dri
 COSIM = ROOT / "build" / "cosim" / "menhir_cosim.so"
 REFERENCE_HZ = 250e6
 RATIO = 16
-TARGET_HZ = REFERENCE_HZ * RATIO
+RATIOS = range(12, 19)
 RAMP = 100e-12
 EDGE = 20e-12
 LOGIC_OHMS = 2e3
@@ -60,16 +60,38 @@ RUN_END = "lock run ended at"
 # reference cycles of the lock run at most, and of the tracking gear that must follow lock within it
 HOLD_CYCLES = 16
 
+# The model's settling run goes on TRACK_CYCLES into the tracking gear. Its spine-end phase has settled from
+# the first TRACK_WINDOW-cycle window after which every window's mean lies within TRACK_TOLERANCE_PS of their
+# mean, and the settled mean is that of those windows.
+TRACK_CYCLES = 480
+SETTLE_CYCLES = 200 + TRACK_CYCLES
+TRACK_WINDOW = 32
+TRACK_TOLERANCE_PS = 0.25
+
+
+def ratio_argument(text):
+    """The divider ratio of the run, a whole number from 12 to 18."""
+    try:
+        value = int(text)
+    except (TypeError, ValueError):
+        raise argparse.ArgumentTypeError(f"ratio {text!r} is not a whole number") from None
+    if value not in RATIOS or str(value) != str(text).strip():
+        raise argparse.ArgumentTypeError(f"ratio {text!r} is not a whole number from {RATIOS[0]} to {RATIOS[-1]}")
+    return value
+
 
 def start_writes(preset):
-    """Register writes that restart the logic from the preset band and fine code with the counted span."""
+    """Register writes that restart the logic from the preset band and fine code with the counted span, at the
+    preset's ratio."""
     period = 1 / REFERENCE_HZ
-    span = round(preset["lsb_hz"] * 32 * (RATIO // 4) / RATIO * 1024 * period)
+    ratio = preset["ratio"]
+    span = round(preset["lsb_hz"] * 32 * (ratio // 4) / ratio * 1024 * period)
     return logicport.stored_start((FIRST_WRITE_CYCLE + 0.25) * period, period, preset["band"], preset["fine"],
-                                  span=span, lock_window=LOCK_WINDOW, narrowing=NARROW_CYCLES)
+                                  span=span, ratio=ratio, lock_window=LOCK_WINDOW, narrowing=NARROW_CYCLES)
 
 
-WRITES = 5
+# band, fine code, span, ratio, timing and the restart
+WRITES = 6
 RELEASE_CYCLE = FIRST_WRITE_CYCLE + WRITES - 1 + RESTART_TO_RELEASE
 CLOSURE_CYCLE = RELEASE_CYCLE + CLOSE_CYCLES
 CYCLES = CLOSURE_CYCLE + SLEW_CYCLES + LOCK_WINDOWS + NARROW_CYCLES + HOLD_CYCLES
@@ -83,9 +105,14 @@ CYCLES = CLOSURE_CYCLE + SLEW_CYCLES + LOCK_WINDOWS + NARROW_CYCLES + HOLD_CYCLE
 STEP_PS = 20.0
 STEP_AFTER_CLOSURE = 26
 AFTER_STEP = 12
-# 4.0 GHz lies in band 18 at tt and ss_hot and in band 19 at ff_cold (runs of 2026-12-23), and the model's law
-# needs each neighbour
-PRESET_BANDS = tuple(range(15, 21))
+# The preset window is placed by probes of band ends. The first probes take the band that held 4.0 GHz with the
+# latches at 0.5 of the forward drive (19 at tt and ss_hot, 20 at ff_cold, ring study runs on commit 752ba1b),
+# moved to the target by a band's period step near 4 GHz at tt, and the later ones follow the measured step.
+BAND_AT_4GHZ = {"tt": 19, "ss_hot": 19, "ff_cold": 20}
+BAND_PERIOD = 7.6e-12
+PROBE_ROUNDS = 4
+BANDS = 32
+FINE_TOP = 63
 
 
 class BenchError(RuntimeError):
@@ -98,29 +125,124 @@ def log(folder, text):
     print(text, file=sys.stderr, flush=True)
 
 
-def find_preset(folder, corner, step):
-    """Band and fine code nearest the target, from one staircase over the band ends around the target.
+def estimated_band(corner, target_hz):
+    band = BAND_AT_4GHZ.get(corner, BAND_AT_4GHZ["tt"]) + (1 / 4.0e9 - 1 / target_hz) / BAND_PERIOD
+    return min(max(int(round(band)), 0), BANDS - 1)
+
+
+def window_of(band):
+    """The band and its two neighbours, or the three bands at an end of the range, which the local law needs."""
+    first = min(max(band - 1, 0), BANDS - 3)
+    return [first, first + 1, first + 2]
+
+
+def checked_ends(ends):
+    """Band ends as {band: (frequency at fine 0, at the top fine code)}, each rising and finite."""
+    if not ends:
+        raise BenchError("no band ends")
+    checked = {}
+    for band, pair in ends.items():
+        if isinstance(band, bool) or not isinstance(band, (int, numpy.integer)) or not 0 <= band < BANDS:
+            raise BenchError(f"band {band!r} is not a band from 0 to {BANDS - 1}")
+        try:
+            low, high = (float(value) for value in pair)
+        except (TypeError, ValueError):
+            raise BenchError(f"band {band} ends {pair!r} are not two frequencies") from None
+        if not (numpy.isfinite(low) and numpy.isfinite(high) and 0 < low < high):
+            raise BenchError(f"band {band} ends {low:g} to {high:g} Hz do not rise")
+        checked[int(band)] = (low, high)
+    return checked
+
+
+def holder(ends, target_hz):
+    """Among the probed bands whose fine range holds the target, the one that holds it nearest the middle of its
+    range, or None."""
+    ends = checked_ends(ends)
+    found = [band for band, (low, high) in ends.items() if low <= target_hz <= high]
+    if not found:
+        return None
+    return min(found, key=lambda band: (abs(0.5 - measure.code_fraction(*ends[band], target_hz)), band))
+
+
+def band_period_step(ends):
+    """Period step of one band, least squares on the middle of each probed band's period range."""
+    ends = checked_ends(ends)
+    if len(ends) < 2:
+        raise BenchError(f"one probed band ({', '.join(map(str, ends))}) gives no band step")
+    bands = sorted(ends)
+    middles = [(1 / ends[band][0] + 1 / ends[band][1]) / 2 for band in bands]
+    step = float(numpy.polyfit(bands, middles, 1)[0])
+    if not step < 0:
+        raise BenchError("the probed band ends do not rise with the band: " + describe_ends(ends))
+    return step
+
+
+def next_probes(ends, target_hz):
+    """Bands to probe next: the rest of the holder's window where a probed band holds the target, else the
+    window of the band in which the measured band step puts it. Empty once that window has been probed."""
+    ends = checked_ends(ends)
+    band = holder(ends, target_hz)
+    if band is None:
+        step = band_period_step(ends)
+        nearest = min(ends, key=lambda band: abs(sum(1 / value for value in ends[band]) / 2 - 1 / target_hz))
+        middle = sum(1 / value for value in ends[nearest]) / 2
+        band = min(max(nearest + int(round((1 / target_hz - middle) / step)), 0), BANDS - 1)
+    return [band for band in window_of(band) if band not in ends]
+
+
+def describe_ends(ends):
+    return ", ".join(f"{band}: {low / 1e9:.4f} to {high / 1e9:.4f}" for band, (low, high) in sorted(ends.items()))
+
+
+def place_window(probe, target_hz, estimate, rounds=PROBE_ROUNDS):
+    """The band that holds the target nearest the middle of its fine range, and the ends of the bands probed.
+
+    probe(bands) returns the ends of the given bands. The first round probes the window of the estimated band,
+    and each later round the bands that next_probes asks for, until the holder's window has been probed."""
+    ends = {}
+    bands = window_of(estimate)
+    for _ in range(rounds):
+        found = checked_ends(probe(bands))
+        if sorted(found) != sorted(bands):
+            raise BenchError(f"probes of bands {bands} returned bands {sorted(found)}")
+        ends.update(found)
+        bands = next_probes(ends, target_hz)
+        if not bands:
+            break
+    else:
+        raise BenchError(f"{target_hz / 1e9:g} GHz not bracketed after {rounds} rounds of probes: "
+                         + describe_ends(ends))
+    band = holder(ends, target_hz)
+    if band is None:
+        raise BenchError(f"no probed band holds {target_hz / 1e9:g} GHz, band ends at fine 0 and {FINE_TOP} (GHz): "
+                         + describe_ends(ends))
+    return band, ends
+
+
+def find_preset(folder, corner, step, ratio, estimate):
+    """Band and fine code nearest the target, from probes of band ends around the estimated band.
 
     The probes run at the lock run's own step, so their frequencies are those that the lock run will see. The
-    bands that hold 4.0 GHz lie between PRESET_BANDS at every corner, and the fine code is read from the band's
-    two ends on the law of equal capacitance steps, whose period falls linearly with the code."""
+    fine code is read from the band's two ends on the law of equal capacitance steps, whose period falls
+    linearly with the code."""
     timing = {"step": step, "points_per_step": 1.1}
-    codes = [(band, fine) for band in PRESET_BANDS for fine in (0, 63)]
-    ends = dcosweep.sweep(codes, folder / "preset", corner, periods=6, settle=2, estimates=[TARGET_HZ] * len(codes),
-                          margin=0.8, check=timing, pooled=True)
-    table = dict(zip(codes, ends["frequencies"]))
-    holders = [band for band in PRESET_BANDS if table[(band, 0)] <= TARGET_HZ <= table[(band, 63)]]
-    if not holders:
-        raise BenchError(f"no band of {PRESET_BANDS[0]} to {PRESET_BANDS[-1]} holds {TARGET_HZ / 1e9:g} GHz: "
-                         + ", ".join(f"{band}: {table[(band, 0)] / 1e9:.4f} to {table[(band, 63)] / 1e9:.4f}"
-                                     for band in PRESET_BANDS))
-    band = min(holders, key=lambda band: abs(0.5 - measure.code_fraction(table[(band, 0)], table[(band, 63)],
-                                                                         TARGET_HZ)))
-    fine = int(round(63 * measure.code_fraction(table[(band, 0)], table[(band, 63)], TARGET_HZ)))
-    return {"band": band, "fine": fine, "step": step, "table": table,
-            "lsb_hz": (table[(band, 63)] - table[(band, 0)]) / 63, "cpu_s": sum(run["cpu_s"] for run in ends["runs"]),
-            "ends": {band: (round(float(table[(band, 0)]) / 1e9, 4), round(float(table[(band, 63)]) / 1e9, 4))
-                     for band in PRESET_BANDS}}
+    target_hz = ratio * REFERENCE_HZ
+    table, runs = {}, []
+
+    def probe(bands):
+        codes = [(band, fine) for band in bands for fine in (0, FINE_TOP)]
+        found = dcosweep.sweep(codes, folder / "preset" / f"round{len(runs)}", corner, periods=6, settle=2,
+                               estimates=[target_hz] * len(codes), margin=0.8, check=timing, pooled=True)
+        table.update(zip(codes, (float(value) for value in found["frequencies"])))
+        runs.append({"bands": list(bands), "cpu_s": sum(run["cpu_s"] for run in found["runs"])})
+        return {band: (table[(band, 0)], table[(band, FINE_TOP)]) for band in bands}
+
+    band, ends = place_window(probe, target_hz, estimate)
+    low, high = ends[band]
+    fraction = measure.code_fraction(low, high, target_hz)
+    return {"band": band, "fine": int(round(FINE_TOP * fraction)), "step": step, "ratio": ratio,
+            "target_hz": target_hz, "window": window_of(band), "table": table, "lsb_hz": (high - low) / FINE_TOP,
+            "cpu_s": sum(run["cpu_s"] for run in runs), "rounds": runs, "ends": ends}
 
 
 def reference_edges(cycles, step_s=0.0, step_cycle=None):
@@ -280,12 +402,11 @@ def phase_by_cycle(waves, edges, vdd, first, last):
 
 
 def local_fit(preset, values, divider, offset_ps):
-    """The model's parameters from this bench's own block runs: the period law from the preset's band ends, the
-    divider and retime delay, and the detector's systematic offset. The band never changes in the comparison,
-    so the band settling is set to 1 ps."""
-    # the lock band and its neighbours, whose ends hold fine codes 0 and 63 alone and so leave the fine code's
-    # square undetermined
-    codes = [code for code in preset["table"] if abs(code[0] - preset["band"]) <= 1]
+    """The model's parameters from this bench's own block runs: the period law from the ends of the preset's
+    window, the divider and retime delay, and the detector's systematic offset. The band never changes in the
+    model runs, so the band settling is set to 1 ps."""
+    # the window's ends hold fine codes 0 and 63 alone and so leave the fine code's square undetermined
+    codes = [code for code in preset["table"] if code[0] in preset["window"]]
     terms = [term for term in modelfit.TERMS if term != "period_fine2"]
     law = modelfit.fit_law(codes, [preset["table"][code] for code in codes], terms)
     error_hz, error_lsb = modelfit.fit_errors(law, codes, [preset["table"][code] for code in codes])
@@ -295,10 +416,14 @@ def local_fit(preset, values, divider, offset_ps):
            "retime_cycles": divider["cycles"], "clock_to_q_s": divider["clock_to_q_s"],
            "detector_offset_s": offset_ps * 1e-12, "fit_error_lsb": float(numpy.max(numpy.abs(error_lsb))),
            "codes": len(codes), "cpu_s": 0.0}
-    for ratio in modelfit.RATIOS:
-        band, fine, _ = modelfit.hold(law, ratio * REFERENCE_HZ)
+    # the law is local, so a ratio far from the window's may find no band; the model runs give their codes
+    for ratio in sorted({*modelfit.RATIOS, preset["ratio"]}):
+        try:
+            band, fine, _ = modelfit.hold(law, ratio * REFERENCE_HZ)
+        except modelfit.TuningError:
+            band = fine = None
         row.update({f"band_{ratio}": band, f"fine_{ratio}": fine,
-                    f"lsb_hz_{ratio}": float(modelfit.fine_step(law, band, fine))})
+                    f"lsb_hz_{ratio}": None if band is None else float(modelfit.fine_step(law, band, fine))})
     return row
 
 
@@ -306,7 +431,7 @@ def model_comparison(fit, preset, errors_ps, step_index, transistor_slope, folde
     """The model started as the transistors were, with the reference step placed where its limit cycle stands
     as the transistors' did before their step. Returns the model's slope, its error against the transistors',
     and the slope from the difference of two model runs with and without the step."""
-    start = {"ratio": RATIO, "band": preset["band"], "fine": preset["fine"], "phase_ps": -float(errors_ps[0]),
+    start = {"ratio": preset["ratio"], "band": preset["band"], "fine": preset["fine"], "phase_ps": -float(errors_ps[0]),
              "cycles": 120, "max_step_s": 10e-12}
     plain = modeldeck.run(fit, folder / "model_plain", **start)
     near = plain["closure_cycle"] + step_index
@@ -321,10 +446,29 @@ def model_comparison(fit, preset, errors_ps, step_index, transistor_slope, folde
 
 def settle_on_model(fit, preset, folder):
     """The settling run on the model fitted at this corner: from the preset codes with a quarter-period phase
-    error, to lock in the tracking gear, held for the run's last cycles."""
-    found = modeldeck.run(fit, folder / "model_settle", ratio=RATIO, band=preset["band"], fine=preset["fine"],
-                          phase_ps=0.25e12 / TARGET_HZ, cycles=260, max_step_s=10e-12)
+    error to lock, then TRACK_CYCLES in the tracking gear. Adds the spine end's phase in the tracking gear and
+    its settled mean."""
+    found = modeldeck.run(fit, folder / "model_settle", ratio=preset["ratio"], band=preset["band"],
+                          fine=preset["fine"], phase_ps=0.25e12 / preset["target_hz"], cycles=SETTLE_CYCLES,
+                          max_step_s=10e-12, hold_cycles=TRACK_CYCLES)
+    if not found["locked"]:
+        raise BenchError(f"the settling run on the model never held the tracking gear in {SETTLE_CYCLES} cycles")
+
+    # the model's error is the feedback's lead, so the spine end's lateness is its negative
+    phase = -numpy.asarray(found["error_ps"][found["lock_cycle"]:], dtype=float)
+    try:
+        mean, first, drift = loopmeasure.settled_mean(phase, TRACK_WINDOW, TRACK_TOLERANCE_PS)
+    except ValueError as error:
+        raise BenchError(f"the tracking gear on the model did not settle: {error}") from None
+    found.update(tracking_phase_ps=phase, settled_mean_ps=mean, settled_from=first, settled_drift=drift)
     return found
+
+
+def window_means(values, window=TRACK_WINDOW):
+    """Means of the whole windows counted back from the end, as settled_mean cuts them."""
+    values = numpy.asarray(values, dtype=float)
+    count = values.size // window
+    return values[values.size - count * window:].reshape(count, window).mean(axis=1)
 
 
 def transistor_run(make_deck, folder, base_step):
@@ -391,9 +535,12 @@ def main():
     parser = argparse.ArgumentParser(description="closed loop on transistors")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--seeds", type=int, default=4)
+    parser.add_argument("--ratio", type=ratio_argument, default=RATIO,
+                        help=f"divider ratio from {RATIOS[0]} to {RATIOS[-1]}, the target being the ratio times 250 MHz")
     options = parser.parse_args()
     corner = None if "SIGNOFF_CORNER" in os.environ else options.corner
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop" / options.corner))
+    default = ROOT / "build" / "loop" / (options.corner if options.ratio == RATIO else f"{options.corner}_{options.ratio}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", default))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "loop.log").write_text("")
     header = spice.header(corner)
@@ -403,87 +550,103 @@ def main():
     vdd = values["vdd"]
     began = time.time()
     whole = options.corner == "tt"
+    target_hz = options.ratio * REFERENCE_HZ
 
-    preset = find_preset(folder, corner, CORNER_STEPS.get(options.corner, LOOP_STEP))
-    log(folder, f"preset band {preset['band']} fine {preset['fine']}, fine LSB {preset['lsb_hz'] / 1e6:.2f} MHz, "
-                f"from band ends at a {preset['step'] * 1e12:g} ps step, {preset['cpu_s']:.0f} CPU s")
-    log(folder, "band ends at fine 0 and 63 (GHz): " + ", ".join(f"{band}: {low} to {high}"
-                                                                 for band, (low, high) in preset["ends"].items()))
+    # Beside the probes and the transistor run, one ngspice at a time: the phase sweep and the divider, then the
+    # fit and the model's settling run once the preset is known. So two ngspice run at once at most.
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    try:
+        blocks = pool.submit(lambda: (static_sweep(header, vdd, folder, options.seeds, options.corner),
+                                      *modelfit.measure_divider(folder / "divider", corner, options.ratio)))
 
-    # the phase sweep and the divider run beside the whole lock run at tt, one after the other, so that two
-    # ngspice run at once there, and after the short run elsewhere, one at a time
-    def side_runs():
-        return static_sweep(header, vdd, folder, options.seeds, options.corner), \
-            modelfit.measure_divider(folder / "divider", corner)
+        estimate = estimated_band(options.corner, target_hz)
+        preset = find_preset(folder, corner, CORNER_STEPS.get(options.corner, LOOP_STEP), options.ratio, estimate)
+        log(folder, f"ratio {options.ratio}, target {target_hz / 1e9:g} GHz: preset band {preset['band']} fine "
+                    f"{preset['fine']}, fine LSB {preset['lsb_hz'] / 1e6:.2f} MHz, window of bands "
+                    f"{preset['window'][0]} to {preset['window'][-1]}, from probes of band ends at a "
+                    f"{preset['step'] * 1e12:g} ps step around the estimated band {estimate}: "
+                    + "; ".join(f"round {index + 1} bands {', '.join(map(str, run['bands']))} ({run['cpu_s']:.0f} CPU s)"
+                                for index, run in enumerate(preset["rounds"])))
+        log(folder, f"probed band ends at fine 0 and {FINE_TOP} (GHz): " + describe_ends(preset["ends"]))
 
-    if whole:
-        pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-        sweeping = pool.submit(side_runs)
+        def model_settling():
+            sweep, divider, divider_run = blocks.result()
+            fit = local_fit(preset, values, divider, sweep["systematic_ps"])
+            return fit, settle_on_model(fit, preset, folder)
 
-    # transistors: the whole lock run at tt, the short run elsewhere
-    step_cycle = CLOSURE_CYCLE + STEP_AFTER_CLOSURE
-    if whole:
-        edges = reference_edges(CYCLES, STEP_PS * 1e-12, step_cycle)
-        stop = edges[-1] + 0.5 / REFERENCE_HZ
-        run, text, step = transistor_run(lambda step, guard: deck(preset, edges, vdd, step, stop, corner, guard),
-                                         folder / "lock", preset["step"])
-        devices = dcosweep.count_devices(text)
-        log(folder, f"lock run: {devices} BSIM-CMG devices, a {STEP_PS:g} ps reference step at cycle {step_cycle}, "
-                    f"at most {CYCLES} reference cycles ({stop * 1e9:.0f} ns) at a {step * 1e12:g} ps step, "
-                    f"ending {HOLD_CYCLES} cycles after the tracking gear starts")
-        waves = spice.read_raw(folder / "lock" / "loop.raw")
-    else:
-        waves, edges, step_cycle, run, devices, step = short_run(preset, vdd, folder, corner)
-        log(folder, f"short run: {devices} BSIM-CMG devices, a {STEP_PS:g} ps reference step at cycle {step_cycle}, "
-                    f"{len(edges) - 1} reference cycles at a {step * 1e12:g} ps step")
-    log(folder, f"transistor run: {run['cpu_s']:.0f} CPU s, {run['points']} time points, "
-                f"{run['points'] * devices:.3g} device-steps")
+        settling_run = pool.submit(model_settling)
 
-    release, closure = closed_cycles(waves, edges, vdd)
-    if step_cycle - closure < STEP_AFTER_CLOSURE - 2:
-        raise BenchError(f"the loop closed in cycle {closure}, too late for the step in cycle {step_cycle}")
-    last = min(len(edges) - 1, int(numpy.searchsorted(edges, waves["time"][-1])) - 2)
-    errors = phase_by_cycle(waves, edges, vdd, closure, last)
-    slew = slew_cycles(errors)
-    if slew is None or slew >= step_cycle - closure:
-        raise BenchError(f"the closing slew from {errors[0]:.1f} ps had not ended by the step in cycle {step_cycle}")
-    slope, runs = loopmeasure.mean_step_slope(errors, step_cycle - closure, AFTER_STEP)
-    log(folder, f"divider released before cycle {release}, loop closed in cycle {closure}, spine end against the "
-                f"reference pin from closure (ps): {', '.join(f'{value:.1f}' for value in errors[:step_cycle - closure + 6])}")
-    log(folder, f"correction after the {STEP_PS:g} ps step: {slope:.2f} ps a cycle (transistors), the mean over {runs} "
-                f"runs of constant sign within {AFTER_STEP} cycles of the step")
+        # transistors: the whole lock run at tt, the short run elsewhere
+        step_cycle = CLOSURE_CYCLE + STEP_AFTER_CLOSURE
+        if whole:
+            edges = reference_edges(CYCLES, STEP_PS * 1e-12, step_cycle)
+            stop = edges[-1] + 0.5 / REFERENCE_HZ
+            run, text, step = transistor_run(lambda step, guard: deck(preset, edges, vdd, step, stop, corner, guard),
+                                             folder / "lock", preset["step"])
+            devices = dcosweep.count_devices(text)
+            log(folder, f"lock run: {devices} BSIM-CMG devices, a {STEP_PS:g} ps reference step at cycle {step_cycle}, "
+                        f"at most {CYCLES} reference cycles ({stop * 1e9:.0f} ns) at a {step * 1e12:g} ps step, "
+                        f"ending {HOLD_CYCLES} cycles after the tracking gear starts")
+            waves = spice.read_raw(folder / "lock" / "loop.raw")
+        else:
+            waves, edges, step_cycle, run, devices, step = short_run(preset, vdd, folder, corner)
+            log(folder, f"short run: {devices} BSIM-CMG devices, a {STEP_PS:g} ps reference step at cycle "
+                        f"{step_cycle}, {len(edges) - 1} reference cycles at a {step * 1e12:g} ps step")
+        log(folder, f"transistor run: {run['cpu_s']:.0f} CPU s, {run['points']} time points, "
+                    f"{run['points'] * devices:.3g} device-steps")
 
-    # the right count and sign: one feedback edge a cycle, and a fine code that rises in the cycle after a late
-    # spine end and falls after an early one, over every cycle from the end of the closing slew, the step's
-    # included. The step is as large as the limit cycle, so a few cycles' average code around it reads the
-    # limit cycle's phase and not the sign.
-    codes = fine_codes(waves, vdd)
-    centre = numpy.array(edges) + 0.5 / REFERENCE_HZ
-    code_at = codes[numpy.searchsorted(waves["time"], centre[centre < waves["time"][-1]])]
-    first = closure + slew
-    response, late, early = loopmeasure.code_response(errors[slew:], code_at[first:closure + errors.size])
-    right_sign = response > 0
-    log(folder, f"fine code in the cycle after a late spine end {response:+.2f} LSB from that after an early one, "
-                f"over {late} late and {early} early cycles from cycle {first}: {'the right' if right_sign else 'the wrong'}"
-                f" sign; {errors.size} feedback edges in {errors.size} cycles from closure")
+        release, closure = closed_cycles(waves, edges, vdd)
+        if step_cycle - closure < STEP_AFTER_CLOSURE - 2:
+            raise BenchError(f"the loop closed in cycle {closure}, too late for the step in cycle {step_cycle}")
+        last = min(len(edges) - 1, int(numpy.searchsorted(edges, waves["time"][-1])) - 2)
+        errors = phase_by_cycle(waves, edges, vdd, closure, last)
+        slew = slew_cycles(errors)
+        if slew is None or slew >= step_cycle - closure:
+            raise BenchError(f"the closing slew from {errors[0]:.1f} ps had not ended by the step in cycle {step_cycle}")
+        slope, runs = loopmeasure.mean_step_slope(errors, step_cycle - closure, AFTER_STEP)
+        log(folder, f"divider released before cycle {release}, loop closed in cycle {closure}, spine end against the "
+                    f"reference pin from closure (ps): "
+                    f"{', '.join(f'{value:.1f}' for value in errors[:step_cycle - closure + 6])}")
+        log(folder, f"correction after the {STEP_PS:g} ps step: {slope:.2f} ps a cycle (transistors), the mean over "
+                    f"{runs} runs of constant sign within {AFTER_STEP} cycles of the step")
 
-    # blocks for the model, then the model runs; the model's detector flips where the transistor path does
-    if whole:
-        sweep, (divider, divider_run) = sweeping.result()
-        pool.shutdown()
-    else:
-        sweep, (divider, divider_run) = side_runs()
-    fit = local_fit(preset, values, divider, sweep["systematic_ps"])
+        # the right count and sign: one feedback edge a cycle, and a fine code that rises in the cycle after a late
+        # spine end and falls after an early one, over every cycle from the end of the closing slew, the step's
+        # included. The step is as large as the limit cycle, so a few cycles' average code around it reads the
+        # limit cycle's phase and not the sign.
+        codes = fine_codes(waves, vdd)
+        centre = numpy.array(edges) + 0.5 / REFERENCE_HZ
+        code_at = codes[numpy.searchsorted(waves["time"], centre[centre < waves["time"][-1]])]
+        first = closure + slew
+        response, late, early = loopmeasure.code_response(errors[slew:], code_at[first:closure + errors.size])
+        right_sign = response > 0
+        log(folder, f"fine code in the cycle after a late spine end {response:+.2f} LSB from that after an early one, "
+                    f"over {late} late and {early} early cycles from cycle {first}: "
+                    f"{'the right' if right_sign else 'the wrong'} sign; {errors.size} feedback edges in {errors.size} "
+                    "cycles from closure")
+
+        # blocks for the model, then the model runs; the model's detector flips where the transistor path does
+        sweep, divider, divider_run = blocks.result()
+        fit, settling = settling_run.result()
+    finally:
+        pool.shutdown(cancel_futures=True)
     log(folder, f"model from this bench's runs: period law {', '.join(f'{name} {fit[name]:.5g}' for name in modelfit.TERMS)}"
-                f" (largest error {fit['fit_error_lsb']:.3f} LSB over {fit['codes']} codes), divider and retime "
-                f"{fit['divider_delay_s'] * 1e12:.2f} ps ({divider_run['cpu_s']:.0f} CPU s)")
+                f" (largest error {fit['fit_error_lsb']:.3f} LSB over {fit['codes']} codes), divider and retime at "
+                f"ratio {options.ratio} {fit['divider_delay_s'] * 1e12:.2f} ps ({divider_run['cpu_s']:.0f} CPU s), "
+                f"detector offset {sweep['systematic_ps']:.2f} ps from the phase sweep's flip")
     comparison = model_comparison(fit, preset, errors, step_cycle - closure, slope, folder)
     log(folder, f"correction after the step: {comparison['slope']:.2f} ps a cycle over {comparison['runs']} runs on the "
-                f"model started as the "
-                f"transistors were, with its step {comparison['step_cycle']} cycles after its closure, where its limit "
-                f"cycle matched the transistors' within {comparison['residue']:.1f} ps rms; "
+                f"model started as the transistors were, with its step {comparison['step_cycle']} cycles after its "
+                f"closure, where its limit cycle matched the transistors' within {comparison['residue']:.1f} ps rms; "
                 f"{comparison['error_pct']:.1f}% from the transistors. The difference of two model runs with and "
                 f"without the step gives {comparison['difference']:.2f} ps a cycle")
+    log(folder, f"settling run on the model fitted here: locked {settling['locked']}, tracking gear from cycle "
+                f"{settling['lock_cycle']} for {len(settling['tracking_phase_ps'])} cycles, {settling['cpu_s']:.0f} "
+                f"CPU s; spine end against the reference pin in the tracking gear, settled from its cycle "
+                f"{settling['settled_from']} ({TRACK_WINDOW}-cycle means within {TRACK_TOLERANCE_PS:g} ps of their "
+                f"mean): mean {settling['settled_mean_ps']:.2f} ps, drift {settling['settled_drift'] * 1e3:.1f} fs a "
+                f"cycle, against the flip of {sweep['systematic_ps']:.2f} ps; means of its {TRACK_WINDOW}-cycle "
+                "windows (ps): " + ", ".join(f"{value:.2f}" for value in window_means(settling["tracking_phase_ps"])))
 
     if whole:
         result = analyse(waves, edges, vdd)
@@ -498,20 +661,17 @@ def main():
         log(folder, "power: every block of the loop on its supply, the spine, its return line and the reference "
                     "copy included, over the run from lock to its end")
     else:
-        settling = settle_on_model(fit, preset, folder)
-        log(folder, f"settling run on the model fitted here: locked {settling['locked']}, tracking gear from cycle "
-                    f"{settling['lock_cycle']}, {settling['cpu_s']:.0f} CPU s")
         locked = int(settling["locked"] and right_sign and errors.size == last - closure + 1)
         start = edges[closure + 8]
         period_pp = measure.period_deviation_pp(waves["time"], waves["v(out)"], vdd / 2, start, edges[last]) * 1e12
-        log(folder, f"locked from two runs: the model's settling run and the transistors' count and sign; period "
-                    f"deviation over the transistor cycles from 8 after closure")
+        log(folder, "locked from two runs: the model's settling run and the transistors' count and sign; period "
+                    "deviation over the transistor cycles from 8 after closure")
 
     # a bang-bang loop settles where its decisions balance, which is the flip of the transistor path
     static = sweep["static_ps"]
     log(folder, f"static phase error {static:.2f} ps (schematic, phase sweep): the flip without mismatch "
                 f"{sweep['systematic_ps']:.2f} ps and the worst departure of a seed {sweep['spread_ps']:.2f} ps on "
-                "its side")
+                f"its side; the model's settled tracking mean {settling['settled_mean_ps']:.2f} ps")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     log(folder, f"wall time {time.time() - began:.0f} s, {sum(u.ru_utime + u.ru_stime for u in usage):.0f} CPU s in all "
                 "(this process and its ngspice runs)")

@@ -323,3 +323,32 @@ def matched_cycle(model_ps, transistor_ps, near, span=8):
     if best is None:
         raise ValueError(f"no model cycle within {span} of {near}")
     return best, float(np.sqrt(cost / window))
+
+
+def settled_mean(values, window, tolerance):
+    """Mean of a sequence once it has settled, the index at which the settled part starts, and the slope of a
+    straight line through that part, per sample.
+
+    The sequence is cut into whole windows counted back from its end. It has settled from the first window after
+    which every window's mean lies within tolerance of the mean over those windows, with at least three windows
+    left."""
+    values = _values(values, "values")
+    if isinstance(window, bool) or not isinstance(window, (int, np.integer)) or window < 2:
+        raise ValueError(f"window {window!r} is not a whole number of at least 2 samples")
+    tolerance = _number(tolerance, "tolerance")
+    if tolerance <= 0:
+        raise ValueError(f"tolerance {tolerance} is not positive")
+    count = values.size // window
+    if count < 3:
+        raise ValueError(f"{values.size} values hold {count} windows of {window}, at least 3 needed")
+    skipped = values.size - count * window
+    means = values[skipped:].reshape(count, window).mean(axis=1)
+    for first in range(count - 2):
+        later = means[first:]
+        if np.max(np.abs(later - later.mean())) <= tolerance:
+            start = skipped + first * window
+            settled = values[start:]
+            slope = float(np.polyfit(np.arange(settled.size), settled, 1)[0])
+            return float(settled.mean()), start, slope
+    raise ValueError(f"window means {', '.join(f'{value:.2f}' for value in means)} never stay within {tolerance:g} of "
+                     "their mean")
