@@ -42,7 +42,8 @@ SLEW_CYCLES = 28
 # The whole loop aborts at 5 ps, on the detector's clock buffer edge during power-up, even with that edge
 # guarded, so its step is capped at 4 ps, with the guard. With trtol kept at 7 the run takes its 4 ps steps,
 # and the band ends around 4.0 GHz read within 0.1% of a 2.5 ps run (runs of 2026-12-22 at tt), which the
-# preset, made at the same step, follows.
+# preset, made at the same step, follows. With the latches at 0.5 of the forward drive the whole tt lock run holds
+# its 4 ps steps with the guard, and at 5 ps it stopped at 70.50 ns, 1.5 ns after a reference edge (2026-12-24).
 LOOP_STEP = 4e-12
 # At ff_cold the short run stopped with a time step too small at 4 and at 3.2 ps, guarded from the start, some
 # minutes into each run (runs of 2026-12-22), and with the spine at 3.2 ps 47 ps after a falling reference edge

@@ -583,7 +583,15 @@ Ring latched in its common mode at power-up
    ``signoff/pending`` holds the fault. A fix takes the latches to 0.5 or more together with a loop bench whose
    preset bands follow the ring's band ends and a lock run that holds its time step. At 0.5 (study runs on commit
    752ba1b) the ring bench met every ring row at the three corners with 4.0 GHz one band up, and at tt with doubled
-   wire loads the ring started at band 6, fine 32, where the present one stays latched.
+   wire loads the ring started at band 6, fine 32, where the ring at 0.4 stays latched.
+
+   Fix (commit d430976): latches at 0.5 of the forward drive (195 and 146 fins, 149 on the one that breaks the
+   symmetry), together with a loop bench that places its band window from probes of band ends, and the start-up
+   bench (commit 424f8e7), which holds the ring in both common-mode states at (0, 0), (6, 32) and (31, 63) and
+   releases it, starts it from three seeded random states with 10 mV mismatch and powers it up at the three
+   codes. In its runs of 2026-12-24 (``signoff sim``, schematic) every case started at tt, ss_hot, ff_cold and at tt
+   with doubled wire loads; the slowest was the release from the even state at band 0 at ss_hot, 7.07 ns. The
+   same bench on a copy with the latches at 0.4 counted 6 failures at each corner, every release.
 
 Loop runs past their limits on a slower host
    The whole runs of commits 6a0e340 and 0d2fc39, on the circuits, benches and logic that passed in 1,696 s at
@@ -617,6 +625,16 @@ Guard of the detector's clock edge
    the rising clock. A Newton iteration that fails at any step that short points to a discontinuity in the device
    equations rather than to the step's length, and the guard only moves the time points off it. Not fixed: the
    full guard stays, with the steps of the last passing runs.
+
+Lock run at 5 ps on the new ring
+   With the latches at 0.5, the whole tt lock run at 4 ps with its guard ran through (loop bench, ``signoff
+   sim``, 2026-12-24: 1,640 CPU s for 130,929 time points, beside seven other ngspice runs). To shorten it, its
+   deck was run to 120 ns at 5 ps outside the project, once as it is and once with the detector's clock buffer
+   cut to 2 and 1 fins, so that the clock rises over about 6 ps and no 5 ps step spans it. Both stopped with a
+   time step too small at 70.50 ns, 1.50 ns after the reference edge of cycle 17, the cycle before the loop
+   closes, and far from the guarded detector clock edge, so the slower buffer was not kept and the stop's cause
+   is not yet known. Not fixed: the lock run stays at
+   4 ps.
 
 Operating points of the held-node noise runs
    With the bias's nodesets, two held points of the ring-noise runs still found no operating point at ff_cold with
