@@ -304,16 +304,12 @@ These come from the tables of ``make wire-study`` (``doc/wire_study.md``), ``mak
        own trip point; the model bench there has no figure. The ring bench powers up only at the lowest and
        highest codes.
      - serious
-     - Not made. The state is stable while the latches between each pair are weak: shorted and released, the
-       ring stayed there at 0.4 of the forward drive (tt, ss_hot) and at 0.45 (four of five points) and left it
-       at 0.5 to 0.6 at all five. Latches at 0.6 (commit 7cb5b5a) passed the ring rows but moved 4.0 GHz two
-       bands up, out of the loop bench's preset window, and the tt transistor lock run stopped with a time step
-       too small, so the change was taken back; listed in ``signoff/pending`` (``doc/failures.rst``). Latches at
-       0.5 met the ring rows at the three corners and started the ring at band 6, fine 32 with doubled wire loads,
-       with 4.0 GHz one band up (study runs on commit 752ba1b).
-     - The wire-load table's list of runs without figures; the shorted-release study runs named in
-       ``doc/failures.rst``; the ring bench at the three corners and the power-up at band 6, fine 32 with latches
-       at 0.5.
+     - Latches at 0.5 of the forward drive (commit d430976). Shorted and released, the ring stayed in the state
+       at 0.4 (tt, ss_hot) and at 0.45 (four of five points) and left it at 0.5 to 0.6 at all five. A first fix at
+       0.6 (commit 7cb5b5a) moved 4.0 GHz two bands up, out of the loop bench's fixed preset window, and was taken
+       back (``doc/failures.rst``); at 0.5 it moves one band up, and the loop bench now places its window from
+       probes of band ends.
+     - The start-up bench (P1 below); the wire-load table's start-up and model rows at tt with doubled wire loads.
 
 Findings of the calibrated loop's review
 ----------------------------------------
@@ -463,3 +459,116 @@ against the budgets (Z1 to Z6).
      - moderate
      - ``NUM_CORES = 1`` in the flow's configuration.
      - The CPU table's flow and flow-fault lines.
+
+Findings of the signed-off loop's review
+----------------------------------------
+
+The loop with the spine, the flow and the studies was reviewed once it had signed off, by a clean-clone CI run,
+a recomputation of the tt lock run's phase and of the spine-end duty from their waveforms, and power-ups of the
+DCO from zero at every band. The revised plan for the ring's start-up, supply steps, jitter with the spine and
+ratio 20 then had one reading that hunted faults between its parts (Q1 to Q4), and the logic had one reading
+that hunted states it cannot leave, its cases reproduced in Icarus around the behavioural DCO (L1 to L3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - Powered up from zero at tt with doubled wire loads at band 6, fine 32, the DCO rested with each p node
+       within 4 mV of its n node and never oscillated: with the latches at 0.4 of the forward drive the crossed
+       ring's common-mode state, an even ring of eight inverters latched alternately high and low, is stable.
+     - serious
+     - Latches at 0.5 of the forward drive, which make that state unstable (X8 above).
+     - The start-up bench's row ``start_failures`` at every corner, with releases from both common-mode states
+       at three codes, seeded random states with mismatch and power-ups; the fault ``ring_latches_weak`` (the
+       latches back at 0.4), which it counts as six failures at each corner.
+   * - P2
+     - The first latch fix moved 4.0 GHz two bands up, and the loop bench's fixed window of bands 15 to 20 then
+       held it at no band at ff_cold, so a sound ring change could not land.
+     - serious
+     - The loop bench places its window from a few probes of band ends at its own step around an estimate, and
+       takes the ratio (12 to 18) and writes the ratio register itself.
+     - The loop bench at the three corners in CI on the new ring; ``tests/test_loop.py``.
+   * - P3
+     - No supply step had been applied to the locked loop; the DCO alone moved 0.17% per 10 mV at tt and 0.53
+       to 0.57% at ss_hot for at least 160 ns after a 10 mV step, far beyond the tracking gear's reach.
+     - serious
+     - The supply response measured at every corner, the short-term sensitivity brought to 0.35% per 10 mV,
+       and a gear shift on the disturbance (Q1).
+     - Not covered yet; the supply-step work carries it (``signoff/pending``).
+   * - P4
+     - The jitter budget has no term for the 24 repeaters of the spine, the return line and the reference copy.
+     - moderate
+     - The spine's noise high-passed like the DCO's, the two copies' low-passed like the reference's, each from
+       ``.noise``.
+     - Not covered yet; listed as ``jitter_spine_term`` in ``signoff/pending``.
+   * - P5
+     - A clean-clone CI run took 1,909 s, the specification check 1,436 s (the ff_cold loop bench) and the faults
+       400 s.
+     - moderate
+     - The phase sweep and the divider run beside the short transistor run at ss_hot and ff_cold, as at tt; the
+       start-up runs live in their own bench; the longest fault is listed first.
+     - The README's CPU table from the whole run; ``plan_budgets`` in ``signoff/pending`` while a budget is over.
+   * - P6
+     - The flow's clock uncertainty was lowered from 20 to 10 ps during the flow work, where 20 ps had left
+       +5 ps of setup slack.
+     - moderate
+     - 20 ps again, with the slack met at both corners or the row listed with its figure.
+     - Not covered yet; the ratio-20 work carries it.
+   * - P7
+     - The tt lock run ends 16 cycles into the tracking gear with its mean at +5.87 ps against the sweep's flip
+       of −1.46 ps, still drifting, so no run shows the loop settling at the flip.
+     - moderate
+     - The loop bench logs the settled tracking-gear mean of a long model run at its corner, whose detector
+       flips where the sweep found, beside the static phase error.
+     - The loop bench's log at every corner.
+   * - Q1
+     - At 0.52% per 10 mV the narrowing gear peaks near 3.4 ns even when it takes over at once, past the 1.56 to
+       2.0 ns where the decision reverses, and a 35 mV ramp over 1 µs outruns the acquisition integral.
+     - serious
+     - Short-term sensitivity at most 0.35% per 10 mV at every corner and crossing, and a shift straight into
+       the acquisition gear after about 32 same-sign decisions once the first tracking window has balanced.
+     - Not covered yet; the supply-step work carries it.
+   * - Q2
+     - A slip returns to the preset in the same band, so at ss_hot a preset that clamps at fine 63 after a 35 mV
+       drop closes railed and repeats without a state that changes band.
+     - serious
+     - The hop watched in every closed gear, and a preset that clamps moves the home band one band towards the
+       target.
+     - Not covered yet; the logic recovery work carries it.
+   * - Q3
+     - A supply step, four common-mode releases and the slower ring's staircases would take the ff_cold ring
+       bench to 28 to 32 CPU minutes, past signoff's 30.
+     - serious
+     - Power-up and releases in the short start-up bench of their own (about 3.5 CPU minutes a corner), and the
+       loop bench's window from a few probes instead of all 32 band ends.
+     - The README's CPU table.
+   * - Q4
+     - A disturbance while a band step is learned stores a step about 6 LSB wrong, and the next hop then holds
+       the integral the wrong way.
+     - moderate
+     - Learn only without a disturbance run and with both windows balanced, reject a step more than 10% from the
+       counted one, and end the hold on the run length.
+     - Not covered yet; the logic recovery work carries it.
+   * - L1
+     - With the span skipped the band register stores the band lines one edge late, which carry the first
+       count's band, so a later start from stored codes goes to the wrong band and never locks.
+     - serious
+     - The register stores the band in use (the sequencer's home).
+     - Not covered yet; the logic recovery work carries it.
+   * - L2
+     - A hop stores its band but not its fine code, so a start from stored codes after a hop closes about 18
+       codes away and needs a counted preset.
+     - moderate
+     - The hop stores the averaged fine code with its band.
+     - Not covered yet; the logic recovery work carries it.
+   * - L3
+     - A stored span below the counted minimum of 12 is accepted, and the same-band retry runs without end.
+     - moderate
+     - A stored span below the minimum sends the sequencer to its failure state.
+     - Not covered yet; the logic recovery work carries it.

@@ -93,15 +93,16 @@ Sign-off is the command `signoff`, which this project needs installed and which 
 
 | bench | script | what it measures |
 |---|---|---|
-| loop | `benches/loop.py` | preset codes from the band ends around 4.0 GHz; at tt the whole transistor loop with the spine from those codes with the realignment's own phase error until 16 cycles into the tracking gear; at ss_hot and ff_cold the model's settling run and one short transistor run of 56 cycles; at every corner a 20 ps reference step 26 cycles after closure compared with the model, and the static phase error from a sweep of the reference phase through the spine, the return line, the reference path, both retime flops and the detector, without mismatch and over four seeds at 10 mV sigma drawn per instance path (`menhir/phasesweep.py`) |
-| ring | `benches/ring.py` | frequency of all 32 bands at both fine ends, and all 64 fine codes in the bands that hold 3.0, 4.0 and 4.5 GHz, as staircase transients, and start-up at the lowest and highest code, read on the ring's four differential pairs until 16 periods after the bias's start signal falls, with the start time |
+| loop | `benches/loop.py` | preset codes from probes of band ends at the bench's own step, three bands around an estimate and more only where none holds the target, at the ratio that `--ratio` gives (12 to 18, default 16, written to the ratio register); at tt the whole transistor loop with the spine from those codes with the realignment's own phase error until 16 cycles into the tracking gear; at ss_hot and ff_cold the model's settling run and one short transistor run of 56 cycles; at every corner the settled tracking-gear mean of a 480-cycle model run beside the static phase error; a 20 ps reference step 26 cycles after closure compared with the model, and the static phase error from a sweep of the reference phase through the spine, the return line, the reference path, both retime flops and the detector, without mismatch and over four seeds at 10 mV sigma drawn per instance path (`menhir/phasesweep.py`) |
+| ring | `benches/ring.py` | frequency of all 32 bands at both fine ends, and all 64 fine codes in the bands that hold 3.0, 4.0 and 4.5 GHz, as staircase transients, and the supply sensitivity from two power-ups at the band that holds 4.0 GHz |
+| startup | `benches/startup.py` | the DCO held in each of the ring's two common-mode states (each p node tied to its n node, the stages alternately high and low) at codes (0, 0), (6, 32) and (31, 63) and released, started from three seeded random node states with 10 mV sigma of mismatch, and powered up from zero at the three codes; each run read on the ring's four differential pairs, the power-ups until 16 periods after the bias's start signal falls; the start failures and the slowest start |
 | spine | `benches/spine.py` | the spine-end duty over seeds 1 to 8 and no mismatch at 10 mV sigma, the spine driven by the d2s from one period of the ring's nodes and loaded by the return line, the retime flop and the divider's clock input |
 | mmd | `benches/mmd.py` | ratios 12 to 18 at a 5 GHz input, the counting tap's edges per divided period, output duty, and the realignment error against the divider's own clock |
 | model | `benches/model.py` | block fits at its corner, the window of closing errors in the loop's frame at ratios 12, 16 and 18 on transistors (`menhir/window.py`), lock time over eight start phases spanning each window, tracking bandwidth and gear ratio from the budget that solves the detector's timing error with the bandwidth, random jitter at tt |
 | logic | `benches/logic.py` | the Icarus reset test, and self-checking cases that close the loop around a behavioural DCO at each corner's fitted law from `model/fitted.csv` |
 | flow | `flow/flow.tcl` | the logic through the kit's stock OpenROAD flow, timed at the slow and fast corners with a 5% derate, its worst slack and its routing violations |
 
-Each fault is a patch that signoff applies to a copy: the divider's ratio bits swapped (divider bench), the fine bank's control lines swapped (model bench), the loop filter's proportional sign (`make rtl-test`), a count window opened before the band settles and a hop that forgets to shift the integral (logic bench), the reference path without its copy of the return line (`benches/sweep.py`, the phase sweep without mismatch at tt, which must find the flip within ±25 ps) and the detailed router stopped after its first pass (flow bench).
+Each fault is a patch that signoff applies to a copy: the ring's latches back at 0.4 of the forward drive (start-up bench), the divider's ratio bits swapped (divider bench), the fine bank's control lines swapped (model bench), the loop filter's proportional sign (`make rtl-test`), a count window opened before the band settles and a hop that forgets to shift the integral (logic bench), the reference path without its copy of the return line (`benches/sweep.py`, the phase sweep without mismatch at tt, which must find the flip within ±25 ps) and the detailed router stopped after its first pass (flow bench).
 
 The measurements in `menhir/measure.py` and `menhir/loopmeasure.py` are product code with their own tests in `tests/`, as are the model fit, the jitter budget and the logic port. `model/fitted.csv` is generated by `python3 -m menhir.modelfit --table model/fitted.csv` and `doc/phase_noise_tt.csv` by `python3 doc/phase_noise.py --run`. Design failures met so far are kept in `doc/failures.rst`, and the findings of the design reviews with the runs that cover them in `doc/design_review.rst`.
 
