@@ -42,7 +42,7 @@ SLEW_CYCLES = 28
 # The whole loop aborts at 5 ps, on the detector's clock buffer edge during power-up, even with that edge
 # guarded, so its step is capped at 4 ps, with the guard. With trtol kept at 7 the run takes its 4 ps steps,
 # and the band ends around 4.0 GHz read within 0.1% of a 2.5 ps run (runs of 2026-12-22 at tt), which the
-# preset, made at the same step, follows. With the latches at 0.5 of the forward drive the whole tt lock run holds
+# preset, made at the same step, follows. With the latches at 0.5 of the forward drive the whole tt lock run held
 # its 4 ps steps with the guard, and at 5 ps it stopped at 70.50 ns, 1.5 ns after a reference edge (2026-12-24).
 LOOP_STEP = 4e-12
 # At ff_cold the short run stopped with a time step too small at 4 and at 3.2 ps, guarded from the start, some
@@ -107,9 +107,9 @@ STEP_PS = 20.0
 STEP_AFTER_CLOSURE = 26
 AFTER_STEP = 12
 # The preset window is placed by probes of band ends. The first probes take the band that held 4.0 GHz with the
-# latches at 0.5 of the forward drive (19 at tt and ss_hot, 20 at ff_cold, ring study runs on commit 752ba1b),
+# latches at 0.6 of the forward drive (20 at tt, 21 at ss_hot and ff_cold, model fit of 2026-12-24),
 # moved to the target by a band's period step near 4 GHz at tt, and the later ones follow the measured step.
-BAND_AT_4GHZ = {"tt": 19, "ss_hot": 19, "ff_cold": 20}
+BAND_AT_4GHZ = {"tt": 20, "ss_hot": 21, "ff_cold": 21}
 BAND_PERIOD = 7.6e-12
 PROBE_ROUNDS = 4
 BANDS = 32

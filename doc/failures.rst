@@ -650,3 +650,13 @@ Hop counts fixed from the earlier law
    never lost. Fix: each case asks for the hops that its law requires, the ramp's share of the frequency less the
    first band's fine range, in steps of that band, and at least one.
 
+
+Common-mode rest at a crossing with the latches at half the drive
+   The crossings study on the ring with its latches at 0.5 of the forward drive (``python3 benches/study.py
+   crossings``, commit 9e496a9, schematic) found that at ss, 0.665 V, 125 °C with the passives 15% low the ring
+   released from either common-mode state at codes (0, 0) and (6, 32) did not start within 15.6 ns: four start
+   failures, where every corner and the other crossings had none. Its power-ups and its random starts did start
+   there. Copies of the project at 0.55 and 0.6 run at that crossing (``signoff sim ... startup``, 2026-12-24)
+   started every case, the slowest release after 1.58 and 0.99 ns. Fix: latches at 0.6 of the forward drive
+   (235 and 176 fins, 179 on the one that breaks the symmetry), for margin at every corner and crossing; every
+   bench, the model fit and the three studies were rerun on it.

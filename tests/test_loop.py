@@ -176,11 +176,13 @@ def test_window_stays_inside_the_range():
 
 
 def test_estimated_band_follows_corner_and_target():
-    assert loop.estimated_band("tt", 4.0e9) == 19
-    assert loop.estimated_band("ff_cold", 4.0e9) == 20
-    assert loop.estimated_band("ss_hot", 4.5e9) == 23
-    assert loop.estimated_band("tt", 3.0e9) == 8
-    assert loop.estimated_band("some_point", 4.0e9) == 19
+    assert loop.estimated_band("tt", 4.0e9) == 20
+    assert loop.estimated_band("ff_cold", 4.0e9) == 21
+    # 21 + (1/4.0 - 1/4.5 ns) / 7.6 ps = 24.66
+    assert loop.estimated_band("ss_hot", 4.5e9) == 25
+    # 20 - (1/3.0 - 1/4.0 ns) / 7.6 ps = 9.04
+    assert loop.estimated_band("tt", 3.0e9) == 9
+    assert loop.estimated_band("some_point", 4.0e9) == 20
     assert loop.estimated_band("tt", 50e9) == 31
     assert loop.estimated_band("tt", 1e9) == 0
 
