@@ -13,7 +13,9 @@ module lock_detect #(
   input  logic [CODE_BITS-1:0]  fine,
   input  logic [COUNT_BITS-1:0] fb_count,
   output logic                  locked,
-  output logic                  slipped
+  output logic                  slipped,
+  output logic                  window_ended,
+  output logic [7:0]            window_early
 );
 
   localparam int LONGEST = SHORTEST << 3;
@@ -40,6 +42,8 @@ module lock_detect #(
   assign slip = window_end && fb_count - window_start != COUNT_BITS'(window);
   assign railed = rail_count == RAIL_BITS'(RAIL_CYCLES);
   assign slipped = enable && slip;
+  assign window_ended = enable && window_end;
+  assign window_early = 8'(early_total);
 
   // window tally
   always_ff @(posedge clk or negedge rst_n) begin

@@ -12,6 +12,7 @@ module loop_filter #(
   input  logic                          enable,
   input  logic [1:0]                    gear,
   input  logic                          early,
+  input  logic                          long_run,
   input  logic [CODE_BITS-1:0]          preset,
   input  logic [GAIN_BITS-1:0]          proportional_acquire,
   input  logic [GAIN_BITS-1:0]          integral_acquire,
@@ -73,10 +74,12 @@ module loop_filter #(
   // the integral waits for the first sign change after closure, or SLEW_CYCLES, so that slewing out the
   // phase error left by realignment does not wind it up into a frequency error. A hop drags the phase
   // while the ring supply settles, so there the integral waits for the first sign change once the
-  // drag has set in, after QUIET_CYCLES, or for HOP_SLEW_CYCLES
+  // drag has set in, after QUIET_CYCLES, for HOP_SLEW_CYCLES, or until a run of one sign says that the drag is a
+  // band step that the hop's shift missed
   assign quiet = holding && slew_count < SLEW_BITS'(QUIET_CYCLES);
   assign slew_limit = holding ? SLEW_BITS'(HOP_SLEW_CYCLES) : SLEW_BITS'(SLEW_CYCLES);
-  assign integrate = integrating || started && early != early_before && !quiet || slew_count == slew_limit;
+  assign integrate = integrating || started && early != early_before && !quiet || slew_count == slew_limit
+                     || holding && long_run;
 
   // early means the dco is fast, so both paths step down
   assign integral_step = !integrate ? '0 :

@@ -16,7 +16,8 @@ module menhir_logic #(
   parameter int RAIL_CYCLES = 8,
   parameter int FEEDBACK_BITS = 8,
   parameter int COUNT_BITS = 13,
-  parameter int TRACK_GAIN = 10
+  parameter int TRACK_GAIN = 10,
+  parameter int RUN_LIMIT = 32
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -54,6 +55,11 @@ module menhir_logic #(
   logic [STEP_BITS-1:0] step_up, step_down, up_value, down_value, learned_step;
   logic store_gain, store_band, store_fine, store_span, store_up, store_down;
   logic calibrated, hop_start, hopped, learn;
+  logic [4:0] home;
+  logic [5:0] fine_value, average_fine;
+  logic [6:0] average_rounded;
+  logic lock_held, long_run, window_end;
+  logic [7:0] window_early;
 
   logic [1:0] gear;
   logic [WIDTH-1:0] code, average_code;
@@ -88,9 +94,9 @@ module menhir_logic #(
     .data(reg_wdata),
     .read_data(reg_rdata),
     .store_band(store_band),
-    .band_value(band),
+    .band_value(home),
     .store_fine(store_fine),
-    .fine_value(fine_code),
+    .fine_value(fine_value),
     .store_span(store_span),
     .span_value(span_value),
     .store_up(store_up),
@@ -159,9 +165,16 @@ module menhir_logic #(
     .hop_up(hop_up),
     .holding(holding),
     .learned_step(learned_step),
+    .step_up(step_up),
+    .step_down(step_down),
+    .average_fine(average_fine),
+    .long_run(long_run),
+    .window_end(window_end),
+    .window_early(window_early),
     .gain_numerator(gain_numerator),
     .gain_head(gain_head),
     .band(band),
+    .home(home),
     .fine_code(fine_code),
     .ratio(ratio),
     .lock_window(lock_window),
@@ -175,6 +188,7 @@ module menhir_logic #(
     .store_gain(store_gain),
     .store_band(store_band),
     .store_fine(store_fine),
+    .fine_value(fine_value),
     .store_span(store_span),
     .span_value(span_value),
     .store_up(store_up),
@@ -224,6 +238,7 @@ module menhir_logic #(
     .enable(loop_closed),
     .gear(gear),
     .early(early),
+    .long_run(long_run),
     .preset(fine_code),
     .proportional_acquire(proportional_acquire),
     .integral_acquire(integral_acquire),
@@ -255,7 +270,7 @@ module menhir_logic #(
   ) band_hop (
     .clk(ref_clk),
     .rst_n(ref_rst_n),
-    .watch(tracking && hop_enable),
+    .watch(loop_closed && slewed && hop_enable),
     .average_code(average_code),
     .band(band),
     .step_up(step_up),
@@ -302,8 +317,28 @@ module menhir_logic #(
     .early(early),
     .fine(fine),
     .fb_count(fb_count),
-    .locked(locked),
-    .slipped(slipped)
+    .locked(lock_held),
+    .slipped(slipped),
+    .window_ended(window_end),
+    .window_early(window_early)
   );
+
+  // the lock flag falls on the edge that opens the loop, so that a status read after a restart never shows lock
+  assign locked = lock_held && loop_closed;
+
+  // runs of same-sign decisions, for the hop's integral hold and its band-step learning
+  run_length #(
+    .LIMIT(RUN_LIMIT)
+  ) run_length (
+    .clk(ref_clk),
+    .rst_n(ref_rst_n),
+    .enable(loop_closed),
+    .early(early),
+    .long_run(long_run)
+  );
+
+  // the averaged code rounded to a fine code, which a hop stores with its band
+  assign average_rounded = 7'(average_code[WIDTH-1:FRACTION]) + 7'(average_code[FRACTION-1]);
+  assign average_fine = average_rounded[6] ? 6'd63 : average_rounded[5:0];
 
 endmodule

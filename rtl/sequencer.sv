@@ -43,10 +43,17 @@ module sequencer #(
   input  logic                      hop_up,
   input  logic                      holding,
   input  logic [STEP_BITS-1:0]      learned_step,
+  input  logic [STEP_BITS-1:0]      step_up,
+  input  logic [STEP_BITS-1:0]      step_down,
+  input  logic [5:0]                average_fine,
+  input  logic                      long_run,
+  input  logic                      window_end,
+  input  logic [7:0]                window_early,
   input  logic [NUMERATOR_BITS-1:0] gain_numerator,
   input  logic [7:0]                gain_head,
 
   output logic [BAND_BITS-1:0]      band,
+  output logic [BAND_BITS-1:0]      home,
   output logic [5:0]                fine_code,
   output logic [4:0]                ratio,
   output logic [1:0]                lock_window,
@@ -61,6 +68,7 @@ module sequencer #(
   output logic                      store_gain,
   output logic                      store_band,
   output logic                      store_fine,
+  output logic [5:0]                fine_value,
   output logic                      store_span,
   output logic [7:0]                span_value,
   output logic                      store_up,
@@ -89,10 +97,14 @@ module sequencer #(
   job_t job;
   logic [WAIT_BITS-1:0] wait_count, narrow_cycles;
   logic [1:0] narrow_length;
-  logic [BAND_BITS-1:0] home;
   logic [COUNT_BITS-1:0] low_count, up_count, down_count, middle_count, short_target, long_target;
   logic up_counted, down_counted, middle_counted, middle_alone, middle_short, gain_ready, searched;
-  logic hop_pending, hop_direction, learning;
+  logic hop_pending, hop_direction, learning, run_seen, learn_point, window_balanced, last_balanced, balanced_before;
+  logic [7:0] early_before;
+  logic step_close, clamped, clamp_up, clamp_blocked, clamp_moved, clamp_moved_up;
+  logic [9:0] pair_length, pair_early_twice, imbalance;
+  logic [STEP_BITS-1:0] counted_step;
+  logic [STEP_BITS-1:0] step_difference;
 
   logic window_start, window_long, window_done;
   logic [COUNT_BITS-1:0] window_result;
@@ -245,7 +257,15 @@ module sequencer #(
       first_step = STEP_DOWN;
   end
 
-  assign next_home = state == SEARCH ? search_chosen : state == SETTLE ? stored_band : home;
+  // A preset that would close the loop on a fine rail could never hold it there, and a slip would bring it back to
+  // the same preset, so the home band moves one band towards the target and the preset is counted again. At the
+  // end band, or straight back to the band that a move has just left, the target is out of reach.
+  assign clamped = job == PRESET && middle_counted && (preset_fine == 6'd63 || preset_fine == 6'd0);
+  assign clamp_up = preset_fine == 6'd63;
+  assign clamp_blocked = (clamp_up ? home == TOP : home == '0) || clamp_moved && clamp_moved_up != clamp_up;
+
+  assign next_home = state == SEARCH ? search_chosen : state == SETTLE ? stored_band
+                   : state == COMPUTE && clamped && !clamp_blocked ? (clamp_up ? home + 1'b1 : home - 1'b1) : home;
   assign span_short = span_difference[COUNT_BITS] || span_difference < (COUNT_BITS + 1)'(SMALLEST_SPAN);
 
   // the band steps are differences against the middle count, so it takes their long window only beside them
@@ -254,9 +274,12 @@ module sequencer #(
   always_comb begin
     state_next = state;
     case (state)
+      // a stored span below the smallest that a count accepts would put every preset on a rail
       SETTLE:
         if (wait_count >= WAIT_BITS'(SETTLE_CYCLES - 1) && gain_ready) begin
-          if (!skip_search)
+          if (skip_span && stored_span < 8'(SMALLEST_SPAN))
+            state_next = FAIL;
+          else if (!skip_search)
             state_next = SEARCH;
           else if (!skip_span)
             state_next = FINE_LOW;
@@ -298,8 +321,14 @@ module sequencer #(
         if (window_done)
           state_next = COMPUTE;
       COMPUTE:
-        if (divide_done && !more)
-          state_next = LOAD;
+        if (divide_done && !more) begin
+          if (!clamped)
+            state_next = LOAD;
+          else if (clamp_blocked)
+            state_next = FAIL;
+          else
+            state_next = MIDDLE;
+        end
       // the preset takes two edges through the filter and the modulator, so the divider stays in reset until
       // the fine lines carry it
       LOAD:
@@ -308,21 +337,25 @@ module sequencer #(
       ALIGN:
         if (wait_count == WAIT_BITS'(ALIGN_CYCLES - 1))
           state_next = ACQUIRE;
+      // the hop is taken in every closed gear, so that a code pushed towards a rail out of tracking changes band
+      // rather than slipping back to a preset in the same band
       ACQUIRE:
         if (slipped)
           state_next = MIDDLE;
         else if (locked)
           state_next = NARROW;
+        else if (hop)
+          state_next = HOP;
       NARROW, TRACK, HOP:
         if (lost) begin
           if (slipped)
             state_next = MIDDLE;
           else
             state_next = ACQUIRE;
+        end else if (state != HOP && hop) begin
+          state_next = HOP;
         end else if (state == NARROW && wait_count == narrow_cycles - 1'b1) begin
           state_next = TRACK;
-        end else if (state == TRACK && hop) begin
-          state_next = HOP;
         end else if (state == HOP && wait_count == WAIT_BITS'(HOP_CYCLES - 1)) begin
           state_next = NARROW;
         end
@@ -332,7 +365,21 @@ module sequencer #(
       state_next = SETTLE;
   end
 
-  assign hop_start = state == TRACK && state_next == HOP;
+  assign hop_start = state != HOP && state_next == HOP;
+
+  // The step of a hop is learned where the loop shifts into the tracking gear after it. It is kept only if the two
+  // lock windows that ended last before the hop's edge balanced, and so did the two that ended last before the
+  // shift, by the lock detector's test over their sum (early and late within a quarter of the decisions; one
+  // window's tally is too noisy in the tracking gear's limit cycle), no run of same-sign decisions as long as a
+  // disturbance gives was seen once the hop's hold had ended, and it lies within a tenth of the step that the hop
+  // used. A supply or frequency step inside the interval drags the loop into such a run and moves the averaged code
+  // by more than the band step, so no step is learned from it, and the step of the last clean hop, or the counted
+  // one, stays. The fine register takes the averaged code at the shift either way.
+  assign pair_length = 10'(32) << lock_window;
+  assign pair_early_twice = {1'b0, window_early, 1'b0} + {1'b0, early_before, 1'b0};
+  assign imbalance = pair_early_twice > pair_length ? pair_early_twice - pair_length : pair_length - pair_early_twice;
+  assign window_balanced = imbalance <= pair_length >> 2;
+  assign learn_point = learning && state == NARROW && state_next == TRACK;
 
   // band search
   assign search_start = state != SEARCH && state_next == SEARCH;
@@ -371,7 +418,7 @@ module sequencer #(
         end
       end
 
-      if (restart || state_next == LOAD && state == COMPUTE) begin
+      if (restart || state == COMPUTE && state_next != COMPUTE) begin
         up_counted <= 1'b0;
         down_counted <= 1'b0;
         middle_counted <= 1'b0;
@@ -396,11 +443,16 @@ module sequencer #(
     end
   end
 
+  // A learned band step is kept only within a tenth of the step that the hop used
+  assign counted_step = hop_direction ? step_up : step_down;
+  assign step_difference = learned_step > counted_step ? learned_step - counted_step : counted_step - learned_step;
+  assign step_close = (STEP_BITS + 4)'(step_difference) * (STEP_BITS + 4)'(10) <= (STEP_BITS + 4)'(counted_step);
+
   // register block updates
   always_comb begin
     store_gain = divide_done && job == GAIN;
-    store_up = state == COMPUTE && divide_done && (job == UP || job == DOWN && !up_counted) || learn;
-    store_down = state == COMPUTE && divide_done && (job == DOWN || job == UP && !down_counted) || learn;
+    store_up = state == COMPUTE && divide_done && (job == UP || job == DOWN && !up_counted) || learn && step_close;
+    store_down = state == COMPUTE && divide_done && (job == DOWN || job == UP && !down_counted) || learn && step_close;
     up_value = learn ? learned_step : step_result;
     down_value = learn ? learned_step : step_result;
     store_span = state == FINE_HIGH && window_done && state_next != FAIL && state_next != SETTLE;
@@ -433,6 +485,13 @@ module sequencer #(
       learning <= 1'b0;
       hopped <= 1'b0;
       learn <= 1'b0;
+      run_seen <= 1'b0;
+      last_balanced <= 1'b0;
+      balanced_before <= 1'b0;
+      early_before <= '0;
+      clamp_moved <= 1'b0;
+      clamp_moved_up <= 1'b0;
+      fine_value <= 6'(MIDDLE_CODE);
     end else begin
       state <= state_next;
       wait_count <= state_next != state || restart || state == HOP && holding ? '0 : wait_count + 1'b1;
@@ -442,9 +501,17 @@ module sequencer #(
       tracking <= state_next == TRACK;
       window_start <= 1'b0;
       store_band <= 1'b0;
-      store_fine <= state == COMPUTE && state_next == LOAD && middle_counted;
+      // the fine register takes the counted preset, and after a hop the averaged code once the loop tracks again,
+      // so that a start from the stored codes closes near the lock code of the band in use
+      store_fine <= state == COMPUTE && state_next == LOAD && middle_counted
+                    || learn_point;
+      if (state == COMPUTE && state_next == LOAD)
+        fine_value <= preset_fine;
+      else if (learn_point)
+        fine_value <= average_fine;
       hopped <= 1'b0;
-      learn <= learning && state == NARROW && state_next == TRACK;
+      learn <= learn_point && !run_seen && !long_run && balanced_before
+               && (window_end ? window_balanced : last_balanced);
 
       if (state_next == SETTLE) begin
         ratio <= ratio_setting;
@@ -469,6 +536,14 @@ module sequencer #(
       if (state == SEARCH && state_next != SEARCH && state_next != SETTLE) begin
         home <= search_chosen;
         store_band <= 1'b1;
+      end
+      if (state == COMPUTE && state_next == MIDDLE) begin
+        home <= next_home;
+        store_band <= 1'b1;
+        clamp_moved <= 1'b1;
+        clamp_moved_up <= clamp_up;
+      end else if (state_next == SETTLE || state_next == TRACK) begin
+        clamp_moved <= 1'b0;
       end
 
       case (state_next)
@@ -495,7 +570,7 @@ module sequencer #(
           fine_code <= 6'(MIDDLE_CODE);
         end
         MIDDLE: begin
-          band <= home;
+          band <= next_home;
           fine_code <= 6'(MIDDLE_CODE);
         end
         COMPUTE:
@@ -510,7 +585,9 @@ module sequencer #(
           if (state != FAIL) begin
             failed <= 1'b1;
             band <= next_home;
-            if (state != SEARCH)
+            if (state == COMPUTE)
+              fine_code <= preset_fine;
+            else if (state != SEARCH)
               fine_code <= 6'(MIDDLE_CODE);
             else if (search_too_slow)
               fine_code <= 6'd63;
@@ -520,11 +597,25 @@ module sequencer #(
         default: ;
       endcase
 
-      // the step of a hop is learned once the loop is back in the tracking gear
+      // learning runs from the hop to the shift into the tracking gear, and ends where the loop leaves the closed
+      // gears
       if (hop_start)
         learning <= 1'b1;
       else if (state_next != NARROW && state_next != HOP)
         learning <= 1'b0;
+      if (hop_start)
+        run_seen <= 1'b0;
+      else if (long_run && !holding)
+        run_seen <= 1'b1;
+      // window_balanced judges a window with the one before it, whose tally early_before keeps
+      if (window_end)
+        early_before <= window_early;
+      if (!loop_closed)
+        last_balanced <= 1'b0;
+      else if (window_end)
+        last_balanced <= window_balanced;
+      if (hop_start)
+        balanced_before <= last_balanced;
 
       // a hop moves the integral on one edge and the band on the next, which is the edge on which the
       // shifted code leaves the modulator

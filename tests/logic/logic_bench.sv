@@ -9,6 +9,9 @@ module logic_bench;
   localparam int SPAN_CODES = HIGH_CODE - LOW_CODE;
   localparam int COUNT_CYCLES = 1024;
   localparam real DRIFT_PER_DEGREE = -0.0009;
+  // 35 mV of supply as a share of the frequency: the ss_hot ring's static 0.26% per 10 mV (ring bench, supply
+  // sensitivity at the lock code's band)
+  localparam real SUPPLY_SHARE_35MV = 0.0091;
 
   // register map
   localparam logic [3:0] CONTROL = 4'd0, RATIO = 4'd1, BAND = 4'd2, FINE = 4'd3, SPAN = 4'd4, GAIN = 4'd5,
@@ -207,6 +210,7 @@ module logic_bench;
     dco.fitted = 1'b1;
     dco.frequency_scale = scale;
     dco.offset_mhz = 0.0;
+    dco.supply_share = 0.0;
     dco.frozen = 1'b0;
     dco.drift_per_degree = DRIFT_PER_DEGREE;
     dco.temperature_reference = temperature;
@@ -576,8 +580,8 @@ module logic_bench;
   // least_hops is the fewest hops that the law allows: the ramp's share of the frequency less the fine range
   // of the first band, in steps of that band, and at least one
   task automatic drift(input real from, input real to, input real ramp_us, input bit worst);
-    int closure, taken, lost, released, counted, hops, first_band, least_hops;
-    logic [7:0] value;
+    int closure, taken, lost, released, counted, hops, first_band, least_hops, learned;
+    logic [7:0] value, prior_step;
     real lsb, true_step, step_counts, span_counts, written, allowed, centre, shift;
     if (worst)
       begin_case($sformatf("hop at the worst band step, %0.0f to %0.0f C", from, to));
@@ -605,9 +609,11 @@ module logic_bench;
       $display("%s at %s: band %0d, band step %0.2f LSB written as %0.2f", current, corner, first_band, true_step, written);
     end
 
+    read_register(to > from ? STEP_DOWN : STEP_UP, prior_step);
     released = releases;
     counted = windows;
     hops_seen = 0;
+    learned = 0;
     dco.ramp_start_ns = $realtime;
     dco.ramp_end_ns = $realtime + ramp_us * 1.0e3;
     dco.temperature_end = to;
@@ -616,6 +622,8 @@ module logic_bench;
       @(posedge ref_clk);
       if (!locked)
         lost++;
+      if (wrapper.menhir_logic.sequencer.learn && wrapper.menhir_logic.sequencer.step_close)
+        learned++;
     end
     read_register(STATUS, value);
     hops = value >> 4;
@@ -627,16 +635,172 @@ module logic_bench;
     check(hops_seen >= least_hops && hops == hops_seen % 16, $sformatf("%0d hops, %0d in the status, at least %0d wanted", hops_seen, hops, least_hops));
     check(to > from ? band > first_band : band < first_band, $sformatf("band %0d from %0d", band, first_band));
 
-    // the learned step is within an LSB or 5% of the dco's; the ramp moves the code while a hop is learned
+    // A learned step is within an LSB or 5% of the dco's. The ramps, about a thousand times faster than a die's,
+    // drag the tracking loop at up to half of its integral's reach, which can unbalance the lock windows around a
+    // hop; the logic then learns from no hop, as from one under a supply step, and the step written or counted
+    // before the ramp stays.
     read_register(to > from ? STEP_DOWN : STEP_UP, value);
     lsb = (dco.settled_mhz(band, HIGH_CODE) - dco.settled_mhz(band, LOW_CODE)) / SPAN_CODES;
     true_step = to > from ? (dco.settled_mhz(band, 32) - dco.settled_mhz(band - 1, 32)) / lsb
                           : (dco.settled_mhz(band + 1, 32) - dco.settled_mhz(band, 32)) / lsb;
     allowed = true_step * 0.05 > 1.0 ? true_step * 0.05 : 1.0;
-    $display("%s at %s: learned band step %0.2f LSB, %0.2f true", current, corner, value / 4.0, true_step);
-    check(value / 4.0 >= true_step - allowed && value / 4.0 <= true_step + allowed,
-          $sformatf("learned band step %0.2f LSB, %0.2f true", value / 4.0, true_step));
+    $display("%s at %s: %0d of %0d hops learned, band step %0.2f LSB, %0.2f true, %0.2f before the ramp", current,
+             corner, learned, hops_seen, value / 4.0, true_step, prior_step / 4.0);
+    if (learned == 0)
+      check(value == prior_step, $sformatf("band step %0.2f LSB with no hop learned, %0.2f before the ramp", value / 4.0,
+                                       prior_step / 4.0));
+    else
+      check(value / 4.0 >= true_step - allowed && value / 4.0 <= true_step + allowed,
+            $sformatf("learned band step %0.2f LSB, %0.2f true", value / 4.0, true_step));
     hold_lock(1000, 0.05);
+    end_case();
+  endtask
+
+  // a restart written just before opens the loop within a few edges
+  task automatic wait_open();
+    for (int cycle = 0; cycle < 4 && loop_closed; cycle++)
+      @(posedge ref_clk);
+    check(!loop_closed && !locked, "loop still closed after a restart");
+  endtask
+
+  // The target at fine code `code` of the calibrated band: a cold start counts the span and the band steps, then
+  // the target moves to that code and a restart from the stored band counts the preset there. Scaling the law
+  // leaves the span and the band steps in LSB as counted.
+  task automatic lock_at_code(input real code, input bit hops, output int home);
+    int closure, taken;
+    dco_fitted(temperature, 1.0);
+    start(16);
+    wait_closed(8000, closure);
+    wait_lock(1000, taken);
+    home = band;
+    dco_fitted(temperature, 4000.0 / dco.law_mhz(home, code));
+    write_register(BAND, 8'(home));
+    write_register(CONTROL, (hops ? HOP_ENABLE : 8'h00) | SKIP_SEARCH | SKIP_SPAN | SKIP_STEPS | COUNT_PRESET | RESTART);
+    wait_open();
+    wait_lock(2000, taken);
+    repeat (200) @(posedge ref_clk);
+    check(band == home && fine >= code - 4 && fine <= code + 4,
+          $sformatf("locked at band %0d fine %0d, band %0d fine %0.0f wanted", band, fine, home, code));
+  endtask
+
+  // band step of a hop up into band `to`, in LSB of that band
+  function automatic real step_into(input int to);
+    return (dco.settled_mhz(to, 32) - dco.settled_mhz(to - 1, 32))
+           / ((dco.settled_mhz(to, HIGH_CODE) - dco.settled_mhz(to, LOW_CODE)) / SPAN_CODES);
+  endfunction
+
+  // 35 mV of supply lost over 1 us from lock at fine code `code`: the needed code rises by about 10 LSB, past the
+  // rail from 56. The loop keeps or regains lock without a restart: a slip's preset that would clamp moves the
+  // band, and a code near the rail hops in whatever closed gear it is in. With hops disabled only the preset's
+  // band move can bring the loop back.
+  task automatic supply_ramp(input real code, input bit hops);
+    int home, released, counted, lost, taken;
+    real needed;
+    begin_case($sformatf("35 mV supply ramp over 1 us from lock code %0.0f, hops %s", code,
+                         hops ? "enabled" : "disabled"));
+    lock_at_code(code, hops, home);
+    released = releases;
+    counted = windows;
+    dco.supply_share = SUPPLY_SHARE_35MV;
+    dco.supply_start_ns = $realtime;
+    dco.supply_end_ns = $realtime + 1000.0;
+    lost = 0;
+    repeat (6000) begin
+      @(posedge ref_clk);
+      if (!locked)
+        lost++;
+    end
+    needed = dco.ideal_fine(home, 4000.0);
+    $display("%s at %s: band %0d to %0d, fine %0d (%0.1f needed in band %0d), lock lost for %0d cycles, %0d presets counted",
+             current, corner, home, band, fine, needed, home, lost, windows - counted);
+    check(locked && tracking && !cal_fail, "no lock in the tracking gear 23 us after the ramp");
+    check(needed <= 57.0 || band == home + 1, $sformatf("band %0d with %0.1f needed in band %0d", band, needed, home));
+    hold_lock(1000, 0.05);
+    end_case();
+  endtask
+
+  // A slow temperature ramp from lock at fine code 53 makes one hop up. The band step is written `share` off the
+  // law's; on a clean hop the logic learns it back and stores the band and the averaged fine code, so that a start
+  // from the stored codes then locks with no count. With disturb, the frequency steps 20 MHz down 20 cycles after
+  // the hop, inside the learning interval, which must not reach the stored step.
+  task automatic hop_learning(input real share, input bit disturb);
+    int home, taken, counted, released, written_code, stored_band, stored_fine, hop_cycle;
+    logic [7:0] value;
+    real true_step, allowed, degrees;
+    if (disturb)
+      begin_case("frequency step of 20 MHz while a hop is learned");
+    else
+      begin_case($sformatf("one hop with the band step written %0.0f%% high, then a start from the stored codes",
+                           share * 100));
+    lock_at_code(53.0, 1'b1, home);
+    true_step = step_into(home + 1);
+    written_code = $rtoi(true_step * (1.0 + share) * 4 + 0.5);
+    write_register(STEP_UP, 8'(written_code));
+    write_register(STEP_DOWN, 8'(written_code));
+
+    // six codes' worth of frequency lost over 40,000 cycles, about 0.6 kHz a cycle, which the tracking gear follows
+    // with balanced lock windows
+    degrees = 6.0 * (dco.settled_mhz(home, HIGH_CODE) - dco.settled_mhz(home, LOW_CODE)) / SPAN_CODES
+              / dco.settled_mhz(home, 53) / -DRIFT_PER_DEGREE;
+    hops_seen = 0;
+    hop_cycle = -1;
+    dco.ramp_start_ns = $realtime;
+    dco.ramp_end_ns = $realtime + 40000 * REF_PERIOD;
+    dco.temperature_end = temperature + degrees;
+    while ($realtime < dco.ramp_end_ns + 8000.0) begin
+      @(posedge ref_clk);
+      if (wrapper.menhir_logic.sequencer.hop_start && hop_cycle < 0)
+        hop_cycle = ref_cycles;
+      if (disturb && hop_cycle >= 0 && ref_cycles == hop_cycle + 20)
+        dco.offset_mhz = -20.0;
+    end
+    read_register(STEP_UP, value);
+    allowed = true_step * 0.05 > 1.0 ? true_step * 0.05 : 1.0;
+    $display("%s at %s: %0d hop from band %0d to %0d, band step %0.2f LSB written as %0.2f, stored %0.2f", current,
+             corner, hops_seen, home, band, true_step, written_code / 4.0, value / 4.0);
+    check(hops_seen == 1 && band == home + 1, $sformatf("%0d hops, band %0d from %0d", hops_seen, band, home));
+    check(value / 4.0 >= true_step - allowed && value / 4.0 <= true_step + allowed,
+          $sformatf("band step %0.2f LSB stored, %0.2f true", value / 4.0, true_step));
+    check(locked && tracking, "no lock in the tracking gear after the ramp");
+    if (!disturb) begin
+      read_register(BAND, value);
+      stored_band = value;
+      read_register(FINE, value);
+      stored_fine = value;
+      check(stored_band == band && stored_fine >= int'(fine) - 4 && stored_fine <= int'(fine) + 4,
+            $sformatf("stored band %0d fine %0d, band %0d fine %0d in use", stored_band, stored_fine, band, fine));
+      counted = windows;
+      released = releases;
+      write_register(CONTROL, HOP_ENABLE | SKIP_SEARCH | SKIP_SPAN | SKIP_STEPS | RESTART);
+      wait_open();
+      wait_lock(1000, taken);
+      $display("%s at %s: stored band %0d fine %0d, tracking %0d cycles after the restart", current, corner,
+               stored_band, stored_fine, taken);
+      check(windows == counted && releases == released + 1 && band == stored_band,
+            $sformatf("start from the stored codes: %0d counts, %0d divider releases, band %0d", windows - counted,
+                      releases - released, band));
+    end
+    hold_lock(1000, 0.05);
+    end_case();
+  endtask
+
+  // a stored span below the counted minimum of 12 would put every preset on a rail: the failure flag rises
+  task automatic span_too_small(input bit search);
+    int cycle;
+    logic [7:0] value;
+    begin_case(search ? "stored span of 8 with a band search" : "stored span of 8 from the stored band");
+    dco_fitted(temperature, 1.0);
+    start(16);
+    write_register(SPAN, 8'd8);
+    write_register(CONTROL, search ? HOP_ENABLE | SKIP_SPAN | RESTART
+                                   : HOP_ENABLE | SKIP_SEARCH | SKIP_SPAN | SKIP_STEPS | COUNT_PRESET | RESTART);
+    for (cycle = 0; cycle < 2000 && !cal_fail; cycle++)
+      @(posedge ref_clk);
+    check(cal_fail, "no cal_fail");
+    expect_no_lock(2000);
+    read_register(STATUS, value);
+    check((value & (CALIBRATED | FAILED)) == FAILED, $sformatf("status %02h", value));
+    $display("%s at %s: cal_fail %0d cycles after the restart", current, corner, cycle);
     end_case();
   endtask
 
@@ -761,6 +925,18 @@ module logic_bench;
     end
     if (selected("reset"))
       reset_in_tracking();
+    if (selected("railed")) begin
+      supply_ramp(50.0, 1'b1);
+      supply_ramp(56.0, 1'b1);
+      supply_ramp(56.0, 1'b0);
+    end
+    if (selected("learning"))
+      hop_learning(0.06, 1'b0);
+    if (selected("disturbed"))
+      hop_learning(0.0, 1'b1);
+    if (selected("span"))
+      for (int index = 0; index < 2; index++)
+        span_too_small(index == 0);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -38,6 +38,11 @@ module dco_model (
   real ramp_start_ns = 0.0;
   real ramp_end_ns = 1.0;
   real frequency_scale = 1.0;
+  // a supply ramp, as the share of the frequency that it takes away, reached linearly from supply_start_ns to
+  // supply_end_ns
+  real supply_share = 0.0;
+  real supply_start_ns = 1.0e15;
+  real supply_end_ns = 2.0e15;
   real offset_mhz = 0.0;
   bit frozen = 1'b0;
   real frozen_mhz = 4000.0;
@@ -67,6 +72,7 @@ module dco_model (
     scale = mhz * total;
     frequency_scale = 1.0;
     offset_mhz = 0.0;
+    supply_share = 0.0;
     frozen = 1'b0;
     temperature_start = temperature_reference;
     temperature_end = temperature_reference;
@@ -98,11 +104,19 @@ module dco_model (
     return scale / (base_cap + (31.0 - band_code) * band_cap + (63.0 - fine_code) * fine_cap);
   endfunction
 
+  function automatic real supply_factor(input real t);
+    if (t <= supply_start_ns)
+      return 1.0;
+    if (t >= supply_end_ns)
+      return 1.0 - supply_share;
+    return 1.0 - supply_share * (t - supply_start_ns) / (supply_end_ns - supply_start_ns);
+  endfunction
+
   function automatic real mhz_of(input real band_code, input real fine_code, input real t);
     if (frozen)
       return frozen_mhz;
     return frequency_scale * law_mhz(band_code, fine_code) * (1.0 + drift_per_degree * (temperature(t) - temperature_reference))
-           + offset_mhz;
+           * supply_factor(t) + offset_mhz;
   endfunction
 
   // settled frequency of any code, for the checks

@@ -47,6 +47,7 @@ module unit_test;
   logic [WIDTH:0] filter_shift = '0;
   logic [WIDTH-1:0] filter_code, filter_average;
   logic filter_slewed, filter_holding;
+  logic filter_long_run = 1'b0;
 
   loop_filter #(.FRACTION(FRACTION)) filter (
     .clk(clk),
@@ -55,6 +56,7 @@ module unit_test;
     .enable(filter_enable),
     .gear(filter_gear),
     .early(filter_early),
+    .long_run(filter_long_run),
     .preset(filter_preset),
     .proportional_acquire(13'd3072),
     .integral_acquire(13'd64),
@@ -159,7 +161,64 @@ module unit_test;
     check(filter_holding, "hold ended inside the quiet cycles");
     repeat (70) @(negedge clk);
     check(!filter_holding, "hold longer than 64 cycles");
+
+    // a long run of one sign ends the hold before its 64 cycles
+    filter_hop = 1'b1;
+    @(negedge clk);
+    filter_hop = 1'b0;
+    filter_early = 1'b1;
+    repeat (20) @(negedge clk);
+    check(filter_holding, "hold ended in a run of one sign with no long run seen");
+    filter_long_run = 1'b1;
+    @(negedge clk);
+    filter_long_run = 1'b0;
+    @(negedge clk);
+    check(!filter_holding, "hold kept through a long run");
     filter_enable = 1'b0;
+  endtask
+
+  // run length: a run of 32 same-sign decisions is long, 31 is not, and a sign change or an open loop ends it
+  logic run_enable = 1'b0, run_early = 1'b0, run_long;
+
+  run_length #(.LIMIT(32)) runs (
+    .clk(clk),
+    .rst_n(rst_n),
+    .enable(run_enable),
+    .early(run_early),
+    .long_run(run_long)
+  );
+
+  task automatic test_run(input int length, input bit sign);
+    int first;
+    @(negedge clk);
+    run_enable = 1'b1;
+    run_early = ~sign;
+    @(negedge clk);
+    run_early = sign;
+    first = -1;
+    for (int cycle = 1; cycle <= length; cycle++) begin
+      @(negedge clk);
+      if (run_long && first < 0)
+        first = cycle;
+    end
+    check(length < 32 ? first < 0 : first == 32,
+          $sformatf("run of %0d signs %0d: long after %0d decisions", length, sign, first));
+    run_early = ~sign;
+    @(negedge clk);
+    check(!run_long, "long run kept after a sign change");
+    run_early = sign;
+    repeat (40) @(negedge clk);
+    check(run_long, "no long run after 40 decisions");
+    run_enable = 1'b0;
+    @(negedge clk);
+    check(!run_long, "long run kept with the loop open");
+    repeat (100) begin
+      run_enable = 1'b1;
+      run_early = ~run_early;
+      @(negedge clk);
+      check(!run_long, "long run in alternating signs");
+    end
+    run_enable = 1'b0;
   endtask
 
   // divider
@@ -648,7 +707,8 @@ module unit_test;
   endtask
 
   // lock detector: windows of each length, balance limits of a quarter window, and a slip of one feedback edge
-  logic lock_enable = 1'b0, lock_early, lock_locked, lock_slipped;
+  logic lock_enable = 1'b0, lock_early, lock_locked, lock_slipped, lock_window_end;
+  logic [7:0] lock_window_early;
   logic [1:0] lock_length = 2'd1;
   logic [7:0] lock_count = '0;
   int lock_extra = 0;
@@ -663,7 +723,9 @@ module unit_test;
     .fine(6'd30),
     .fb_count(lock_count),
     .locked(lock_locked),
-    .slipped(lock_slipped)
+    .slipped(lock_slipped),
+    .window_ended(lock_window_end),
+    .window_early(lock_window_early)
   );
 
   assign lock_early = int'(detector.position) < lock_earlies;
@@ -722,6 +784,9 @@ module unit_test;
     test_filter_step(2'd2, 104, 4);
     test_filter_rails();
     test_filter_hop();
+    test_run(31, 1'b1);
+    test_run(32, 1'b0);
+    test_run(40, 1'b1);
 
     test_divide(1000, 7, 22);
     test_divide(3133567, 119, 22);
