@@ -10,7 +10,7 @@ derivatives cancel over the ring's swing. With 10 NMOS to 3 PMOS fins a pair, th
 1.16 times of each other at the three corners (NMOS varactors alone 1.31) and the fine LSB at 3.0, 4.0 and 4.5 GHz
 within 1.20 times over the corners and both supply ends (PMOS varactors alone 1.65); schematic, technique study
 in ``doc/technique.md``. The IP calibrates itself from reset and holds lock over temperature
-and supply drift by hopping bands in tracking.
+and supply drift by hopping bands in any closed gear.
 
 The design is a pre-layout schematic on the ASAP7 predictive FinFET PDK, for 0.7 V ±5% and −40 to 125 °C.
 Every analog block is a transistor circuit, and the logic is synthesisable SystemVerilog.
@@ -99,7 +99,8 @@ every bit.
    * - 2, 3
      - band, fine
      - 16, 32
-     - stored DCO codes, written by calibration and by each hop
+     - stored DCO codes: the band in use, written by calibration and by each hop; the fine code, written by the
+       preset and by each hop (its averaged code once the loop tracks again)
    * - 4
      - span
      - 120
@@ -111,7 +112,7 @@ every bit.
    * - 6, 7
      - step up, step down
      - 88, 88
-     - band steps to the neighbouring bands, for the hop
+     - band steps to the neighbouring bands, for the hop, and relearned from each clean hop
    * - 8
      - status
      - read only
@@ -152,11 +153,18 @@ so the count never starts on a runt pulse and the first feedback edge falls with
 reference on either side at every corner and ratio (model bench in the whole run named under Characteristics,
 schematic). The acquisition gear slews that error out at 10 to 12 ps a reference cycle (loop bench, same run).
 
-A start from a stored band and stored steps (control bits 2 to 5) counts only the preset over 256 cycles. A
-calibration that cannot succeed, where no band brackets the target, sets ``cal_fail`` and leaves the DCO at the
-nearest band. In tracking, a fine code that stays near a rail moves the DCO one band with the integral shifted by
-the counted band step, so lock holds through a full temperature ramp with no new band search. A slip re-runs the
-preset, and a railed code returns to acquisition.
+A start from a stored band and stored steps (control bits 2 to 5) counts only the preset over 256 cycles; with
+bit 5 clear it counts nothing and closes on the stored codes, which after a hop are that hop's band and averaged
+fine code. A calibration that cannot succeed sets ``cal_fail`` and leaves the DCO at the nearest code: no band
+brackets the target, a counted or stored span is under 12 counts, or a preset lands on a fine rail at band 0 or 31.
+In any closed gear, a fine code that stays near a rail moves the DCO one band with the integral shifted by the band
+step, so lock holds through a full temperature ramp with no new band search. The band step is relearned from a
+hop only where the lock windows balanced on both sides of it, no run of 32 same-sign decisions followed it and
+the new step lies within a tenth of the old, so a supply step during a hop cannot store a wrong step. A slip
+re-runs the preset in the band in use, and a preset that would land on a fine rail first moves one band towards
+the target and counts again, so a supply move that slips the loop never leaves it railed; every recovery ends in
+lock or in ``cal_fail`` (logic bench, behavioural DCO at the fitted laws). The lock flag falls with the loop, so it
+is never set during a restart.
 
 Characteristics
 ---------------

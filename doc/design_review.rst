@@ -539,8 +539,10 @@ that hunted states it cannot leave, its cases reproduced in Icarus around the be
        drop closes railed and repeats without a state that changes band.
      - serious
      - The hop watched in every closed gear, and a preset that clamps moves the home band one band towards the
-       target.
-     - Not covered yet; the logic recovery work carries it.
+       target and counts again there; at band 0 or 31, or straight back to the band just left, calibration fails.
+     - Logic bench at ss_hot: a 35 mV ramp over 1 µs from fine codes 50 and 56, and from 56 with hops disabled,
+       each back in lock with no restart; the fault ``preset_clamp_band_kept``, which the logic bench catches
+       (the last case never relocks, as the previous logic did: 12 presets in 6,000 cycles).
    * - Q3
      - A supply step, four common-mode releases and the slower ring's staircases would take the ff_cold ring
        bench to 28 to 32 CPU minutes, past signoff's 30.
@@ -554,21 +556,29 @@ that hunted states it cannot leave, its cases reproduced in Icarus around the be
      - moderate
      - Learn only without a disturbance run and with both windows balanced, reject a step more than 10% from the
        counted one, and end the hold on the run length.
-     - Not covered yet; the logic recovery work carries it.
+     - As fixed: a run of 32 same-sign decisions (``run_length``), windows judged in pairs over their sum since
+       one 32-cycle window's tally is too noisy, learning at the shift back to tracking. Logic bench at every
+       corner: a 20 MHz fall 20 cycles after a hop keeps the stored step (the previous logic stored 29.00 LSB
+       against 33.29 at ss_hot), and a clean hop under a slow ramp learns a step written 6% high back to within
+       5%; ``tests/rtl/unit_test.sv`` for the run length and the hold.
    * - L1
      - With the span skipped the band register stores the band lines one edge late, which carry the first
        count's band, so a later start from stored codes goes to the wrong band and never locks.
      - serious
-     - The register stores the band in use (the sequencer's home).
-     - Not covered yet; the logic recovery work carries it.
+     - The register stores the band in use (the sequencer's home), and the preset count takes its band from the
+       search's choice on the edge that opens its window.
+     - ``make rtl-test``: control 0x0B and 0x3B from a stored band of 5 leave the band register at 18, the band
+       in use (the previous logic read 19 and 5).
    * - L2
      - A hop stores its band but not its fine code, so a start from stored codes after a hop closes about 18
        codes away and needs a counted preset.
      - moderate
-     - The hop stores the averaged fine code with its band.
-     - Not covered yet; the logic recovery work carries it.
+     - The hop stores the averaged fine code, rounded, at the shift back to tracking.
+     - Logic bench at every corner: one hop under a slow ramp, then a start from the stored codes that locks with
+       no count and one divider release.
    * - L3
      - A stored span below the counted minimum of 12 is accepted, and the same-band retry runs without end.
      - moderate
      - A stored span below the minimum sends the sequencer to its failure state.
-     - Not covered yet; the logic recovery work carries it.
+     - Logic bench at tt: a stored span of 8 with a band search and from the stored band raises ``cal_fail``
+       within 11 cycles.

@@ -650,3 +650,20 @@ Hop counts fixed from the earlier law
    never lost. Fix: each case asks for the hops that its law requires, the ramp's share of the frequency less the
    first band's fine range, in steps of that band, and at least one.
 
+
+Band steps learned under a ramp's drag
+   The first learning rule judged the lock window before the hop and one window after it by the lock detector's
+   quarter-window test. In the tracking gear's limit cycle one 32-cycle window's early tally ran from 9 to 23 at
+   ff_cold under a ramp of 0.6 kHz a cycle, so about one hop in three was refused at random, and the window that
+   straddled the shift into tracking was refused every time. Fix: the windows are judged in pairs over their sum
+   (early and late within a quarter of 64), and the step is learned at the shift back to tracking, as before.
+   The loop test's and the logic bench's fast ramps (0.4 °C a microsecond) now learn from no hop, since their
+   windows do not balance and the 10 and 30 ns settling of the loop test drags each hop into runs of 32; their
+   checks take the step of before the ramp where no hop was learned, and a case of its own learns a step written
+   6% high on a hop under a slow ramp.
+
+Hop watched in every gear and a dead detector
+   With the hop watched in every closed gear, a detector stuck early or late walks the band to 0 or 31 before the
+   fine code rails, where it had railed in the band that it closed in (6,691 and 4,970 cycles at the loop test's
+   law). The loop test's one-sided cases now check both: with hops disabled the rail in the closing band, with
+   hops enabled the end band and its rail, and no lock in either.

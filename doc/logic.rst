@@ -40,7 +40,9 @@ Modules
    * - ``lock_detect``
      - lock from balanced sign windows of a set length with no slip, loss of lock from a slip or a railed code
    * - ``band_hop``
-     - rail watch in tracking, the band step to apply, and the step learned from the last hop
+     - rail watch in every closed gear, the band step to apply, and the step learned from the last hop
+   * - ``run_length``
+     - length of the present run of same-sign detector decisions, and the flag of a run of 32
    * - ``clock_count``
      - Gray counter in a divided clock's own domain and its two-flop synchroniser
    * - ``regs``
@@ -82,7 +84,10 @@ also drops a count window in progress.
        cycles and gives the preset alone.
    * - ``COMPUTE``
      - 1
-     - Divisions for the gain trim, each band step counted and the preset. The divider is held in reset.
+     - Divisions for the gain trim, each band step counted and the preset. The divider is held in reset. A
+       counted preset at fine code 0 or 63 moves the home band one band towards the target (down or up) and goes
+       back to ``MIDDLE`` for a 256-cycle count there; at band 0 or 31, or straight back to the band that such a
+       move has just left, it goes to ``FAIL``.
    * - ``LOAD``
      - 1
      - The preset, or the stored fine code where no preset was counted, passes through the loop filter and the
@@ -92,10 +97,11 @@ also drops a count window in progress.
      - The divider is released right after a reference edge, and the loop closes 2 cycles later.
    * - ``ACQUIRE``
      - 0
-     - Acquisition gear until lock. A slip goes to ``MIDDLE``.
+     - Acquisition gear until lock. A slip goes to ``MIDDLE``, a hop request to ``HOP``.
    * - ``NARROW``
      - 0
-     - Narrowing gear for 16 cycles (16 to 128 from the timing register), then ``TRACK``.
+     - Narrowing gear for 16 cycles (16 to 128 from the timing register), then ``TRACK``. A hop request goes
+       to ``HOP``.
    * - ``TRACK``
      - 0
      - Tracking gear. A hop request goes to ``HOP``.
@@ -108,7 +114,13 @@ also drops a count window in progress.
 
 In ``NARROW``, ``TRACK`` and ``HOP`` a loss of lock returns to ``ACQUIRE``, or to ``MIDDLE`` when it came from a
 slip, so that a slip runs the frequency preset again at the band in use. Every code and control output is
-registered, so none of them glitches.
+registered, so none of them glitches. The ``locked`` output is the lock detector's flag gated by ``loop_closed``, so
+it falls on the edge that opens the loop, and a status read right after a restart never shows lock.
+
+No state is left without a way out. ``SETTLE`` with ``skip span`` and a stored span under 12 counts, the smallest
+that a counted span may have, goes to ``FAIL`` at once: every preset from such a span would land on a rail. A
+preset that would close the loop on a rail moves the band before the loop closes, as above, so that a slip after a
+supply move never returns to the same railed preset. Each path ends in lock or in ``FAIL`` with ``cal_fail`` set.
 
 With the search, span and band-step skip bits set and ``count preset`` clear, the sequencer goes from ``SETTLE``
 straight to ``ALIGN`` with the stored band and fine code and makes no count, which is how a short transistor run
@@ -331,25 +343,39 @@ drop lock.
 Band hop
 --------
 
-In tracking, with hops enabled, an averaged code below 6 or above 57 for 8 cycles moves the DCO one band down or
-up, except at band 0 and band 31. The integral and the averaged code move by the stored band step (down after a
+In every closed gear, once the closing slew is over and with hops enabled, an averaged code below 6 or above 57 for
+8 cycles moves the DCO one band down or up, except at band 0 and band 31. Watching only in tracking let a supply
+move that slipped the loop leave the code on a rail in the acquisition gear, where nothing changed band. The integral and the averaged code move by the stored band step (down after a
 hop up) on one edge, and the band changes on the next edge, which is the edge on which the shifted code leaves the
 ΔΣ, so band and fine code change on the same reference edge. ``locked`` stays asserted and ``tracking`` falls for
 the hop.
 
-The ring supply settles over tens of ns after a band change, which drags the phase by about the band step times
-that time (some 200 ps for a 2% step). The hop therefore runs in the acquisition gear with the integral and the
-average held until the first sign change after 8 cycles, or for at most 64 cycles, then for 64 cycles with the
-integral free, then in the narrowing gear for its set length. On the return to tracking the step that the DCO
-really made is the change of the averaged code across the hop, and it replaces both stored band steps. The hop
-count in the status register counts hops modulo 16.
+The ring supply settles after a band change, which drags the phase by about the band step times that time. The
+hop therefore runs in the acquisition gear with the integral and the average held until the first sign change
+after 8 cycles, a run of 32 same-sign decisions, or at most 64 cycles, then for 64 cycles with the integral free,
+then in the narrowing gear for its set length. A run of 32 decisions of one sign (``run_length``) is longer than
+the settled limit cycle of any gear gives; in a hold it means that the stored band step was wrong, so the integral
+starts to correct it at once.
+
+On the shift back to tracking the step that the DCO really made is the change of the averaged code across the
+hop. It replaces both stored band steps only from a clean hop: the two lock windows that ended last before the
+hop's edge balanced over their sum (early and late decisions within a quarter of the 2W), so did the two that ended
+last before the shift, no run of 32 was seen once the hold had ended, and the learned step lies within a tenth of
+the step that the hop used. A supply or frequency step during those 150 or so cycles drags the loop into such a
+run and shifts the averaged code by several LSB, which the old rule stored as a band step; the next hop then moved
+the integral the wrong way. A ramp fast enough to unbalance the lock windows is treated in the same way. At the
+same shift the fine register takes the averaged code rounded, and the band register has taken the new band at the
+hop, so a later start from the stored codes closes at the hop's lock point with no count. The hop count in the
+status register counts hops modulo 16.
 
 Calibration failure
 -------------------
 
 When no band brackets the target at fine code 32 (the target lies above band 31 or below band 0), the DCO is
 left at band 31 with fine code 63, or at band 0 with fine code 0, which is the nearest frequency it can make. A
-span under 12 counts leaves the chosen band at fine code 32. In both cases ``cal_fail`` and the status bit are
+span under 12 counts, counted or stored, leaves the chosen band (the stored one for a stored span) at fine code 32. A
+counted preset on a rail at band 31 or band 0, or on the rail that sends the band straight back to one that a rail
+move has just left, leaves the DCO at that band and rail. In every case ``cal_fail`` and the status bit are
 asserted, the loop stays open, lock is never asserted, and the divider keeps running. A restart or a reset
 clears the failure.
 
@@ -382,11 +408,12 @@ reset values give a full self-calibrating start-up at ratio 16 with no write.
    * - 2
      - band
      - 16
-     - stored band, written by the band search and by each hop
+     - stored band, written with the band in use by the band search, by a preset's rail move and by each hop
    * - 3
      - fine
      - 32
-     - stored fine code, written by the preset
+     - stored fine code, written by the preset and, after each hop, by the averaged code at the shift to
+       tracking
    * - 4
      - span
      - 120
@@ -398,7 +425,7 @@ reset values give a full self-calibrating start-up at ratio 16 with no write.
    * - 6
      - step up
      - 88
-     - band step to the band above, in 1/4 LSB (kept in 1/256 LSB), written by calibration and each hop
+     - band step to the band above, in 1/4 LSB (kept in 1/256 LSB), written by calibration and each clean hop
    * - 7
      - step down
      - 88
@@ -560,7 +587,8 @@ a cycle before the divider's release, that every count window opens at least 16 
 fine change, and that every band change with the loop closed moves the fine code at least 8 codes the other way
 on the same edge.
 
-Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 46 CPU seconds:
+Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 38 CPU seconds on the branch that added the
+recovery paths (run 2026-12-24 before it landed):
 
 .. list-table::
    :header-rows: 1
@@ -583,9 +611,11 @@ Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 46 CPU sec
      - lock lost, preset run again at the same band from one 256-cycle count with one divider release, lock
        again
    * - −40 to 125 °C in 400 µs at ratio 16, band step written 1.0 LSB high, 30 ns settling
-     - 7 hops, lock never lost, no preset or band search, learned step 21.50 LSB against 21.45
+     - 7 hops, lock never lost, no preset or band search; no hop learned (the ramp unbalances the lock windows
+       and the 30 ns settling drags each hop into runs of 32), the written 23.25 LSB kept against 21.45
    * - 125 to −40 °C in 400 µs at ratio 12, 1.6 MHz LSB, band step written 2.7 LSB high, 10 ns settling
-     - 6 hops, lock never lost, no preset or band search, learned step 42.75 LSB against 44.09
+     - 6 hops, lock never lost, no preset or band search; no hop learned, the written 47.00 LSB kept against
+       44.09
    * - reset in tracking, after the tracking gain was written to 64
      - tracking step unchanged by the write, every output reset at once, registers back to reset values, full
        calibration and lock again
@@ -604,13 +634,20 @@ Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 46 CPU sec
        from stored codes
      - feedback within 2.2 and 3.6 ps of the reference over the first 1,000 tracking cycles with 16 cycles, 2.3
        and 2.4 ps with 64 cycles (limit 20 ps)
-   * - detector always early, always late
-     - fine code at the rail, no lock
+   * - band search with the span skipped (control 0x0B), and with the band steps skipped and the preset counted
+       (0x3B), from a stored band of 5
+     - band register 18, the band in use, in both
+   * - status read right after a restart written in tracking
+     - no lock bit; throughout every case the lock flag is never set with the loop open
+   * - detector always early, always late, hops disabled and enabled
+     - no lock; hops disabled: fine code at the rail in the band it closed in; hops enabled: the band walks to 0
+       or 31 in 6,691 and 4,970 cycles and the fine code rails there
 
 The band step written in the drift cases is the largest that the counts can give (one count high on the
 neighbour, one count low on the span), which adds to the phase drag of the band settling. The ramps run about a
-thousand times faster than any real one, so the learned step also carries the code's drift during the 200 or so
-cycles of a hop, and it is checked to 1 LSB or 5%.
+thousand times faster than any real one. Where a hop is learned, its step is checked to 1 LSB or 5% of the DCO's;
+where none is (as in both cases here), the step written before the ramp must stay. The logic bench's learning case
+learns a step written 6% high on a hop under a slow ramp.
 
 ``tests/rtl/reset_test.sv`` is the Icarus reset test that the logic bench runs. It reports no unknown output
 bit over 105 samples from the first edge in reset.
@@ -668,7 +705,8 @@ The checks of the loop test run throughout, and each case adds its own:
    * - drift
      - all three
      - 0.09% per °C over 165 °C (−40 to 125 °C, or 125 to −40 °C at ss_hot) in 400 µs, at least the hops that the law requires, lock
-       never lost, no divider release and no count window, learned step within 1 LSB or 5%
+       never lost, no divider release and no count window; a learned step within 1 LSB or 5%, or, where the ramp
+       (about a thousand times faster than a die's) leaves no hop clean, the step of before the ramp unchanged
    * - hop at the worst band step
      - all three
      - both band steps written at the largest error that the counts can give, then 70 °C away from the corner's
@@ -677,10 +715,31 @@ The checks of the loop test run throughout, and each case adds its own:
    * - reset in tracking
      - tt
      - every output reset at once, registers back to reset values, full calibration and lock again
+   * - 35 mV supply ramp
+     - ss_hot
+     - after a cold start, the law scaled to put 4.0 GHz at fine code 50 or 56 of the calibrated band and a
+       restart from that band with the preset counted; then the frequency falls by 0.91% over 1 µs (35 mV at the
+       ss_hot ring's static 0.26% per 10 mV, ring bench) with hops enabled, and from 56 also with hops disabled,
+       where only the preset's rail move can help: lock in the tracking gear 23 µs later with no restart, the band
+       one up where the needed code passed 57, then 1,000 cycles in lock
+   * - one hop learned, then a start from the stored codes
+     - all three
+     - lock at fine code 53 as above, both band steps written 6% above the law's, then six codes' worth of
+       frequency lost over 40,000 cycles (about 0.6 kHz a cycle): one hop up, the stored step within 1 LSB or
+       5% of the law's, the band register at the band in use and the fine register within 4 codes of the code in
+       use; a restart from the stored codes then locks with no count and one divider release
+   * - frequency step while a hop is learned
+     - all three
+     - as above with the steps written at the law's, and a 20 MHz fall 20 cycles after the hop: the stored step
+       within 1 LSB or 5% of the law's, lock in the tracking gear at the end
+   * - stored span of 8
+     - tt
+     - with a band search and the span skipped (control 0x0B), and from the stored band with the preset counted
+       (0x3B with bit 2): ``cal_fail`` and the status bit, no lock for 2,000 cycles
 
-Results of ``python3 benches/logic.py`` (Icarus 13, behavioural DCO at the fitted law of ``model/fitted.csv``),
-with the laws refitted for the present fine bank (commit 608c1a0), which took 63 CPU seconds on one core.
-``unknown_outputs`` and ``failures`` are both 0.
+Results of ``python3 benches/logic.py`` (Icarus 13, behavioural DCO at the fitted law of ``model/fitted.csv``, the
+laws refitted on the ring with latches at half the forward drive), run on the branch that added the recovery paths
+before it landed, which took 81 CPU seconds on one core. ``unknown_outputs`` and ``failures`` are both 0.
 
 .. list-table::
    :header-rows: 1
@@ -691,21 +750,21 @@ with the laws refitted for the present fine bank (commit 608c1a0), which took 63
      - ss_hot
      - ff_cold
    * - checks
-     - 1,124
-     - 634
-     - 698
+     - 1,202
+     - 796
+     - 764
    * - cold start, cycles from closure to tracking at ratios 16, 12, 18
      - 76, 76, 76
      - 76, 76, 76
      - 76, 76, 76
    * - worst preset error
-     - 0.51 codes (ratio 16)
+     - 0.48 codes (ratio 16)
      -
-     - 0.17 codes (ratio 12)
+     - 0.10 codes (ratio 12)
    * - preset from a stored band, worst preset error, latest tracking after the restart write
-     - 1.60 codes (ratio 18), 474 cycles
-     - 1.55 codes (ratio 12), 442 cycles
-     - 1.60 codes (ratio 16), 474 cycles
+     - 1.60 codes (ratio 15), 442 cycles
+     - 1.55 codes (ratios 13, 15), 442 cycles
+     - 1.50 codes (ratio 13), 442 cycles
    * - target out of range
      - band 31 fine 63, band 0 fine 0
      -
@@ -715,17 +774,41 @@ with the laws refitted for the present fine bank (commit 608c1a0), which took 63
      -
      -
    * - slip, cycles from the step to lock lost and on to tracking
-     - 71, 396
+     - 71, 395
      - 71, 396
      -
-   * - drift, hops and learned step against the law
-     - 4, 32.75 against 31.89 LSB
-     - 5, 34.00 against 35.30 LSB
-     - 4, 31.25 against 30.23 LSB
-   * - worst band step written against the law, hops
-     - 35.07 against 33.98 LSB, 1
-     - 36.55 against 35.35 LSB, 2
-     - 33.45 against 32.51 LSB, 1
+   * - drift, hops, hops learned, step kept against the law
+     - 5, 0, 32.25 against 31.90 LSB
+     - 4, 0, 35.25 against 35.35 LSB
+     - 4, 0, 30.50 against 30.24 LSB
+   * - worst band step written against the law, hops, hops learned
+     - 35.16 against 34.07 LSB, 2, 0
+     - 36.60 against 35.39 LSB, 1, 0
+     - 33.53 against 32.59 LSB, 1, 0
+   * - 35 mV supply ramp from fine code 50, 56, and 56 with hops disabled: band, cycles out of lock, presets
+       counted
+     -
+     - 19 to 20, 411, 1; 19 to 20, 686, 2; 19 to 20, 686, 2
+     -
+   * - one hop learned: step written, stored, law's; stored fine code; tracking after the restart from stored codes
+     - 34.00, 33.00, 32.00 LSB; 25; 95 cycles
+     - 35.25, 34.25, 33.29 LSB; 24; 94 cycles
+     - 32.25, 31.50, 30.44 LSB; 26; 129 cycles
+   * - frequency step while a hop is learned: step written and stored, law's
+     - 32.00, 32.00, 32.00 LSB
+     - 33.25, 33.25, 33.29 LSB
+     - 30.50, 30.50, 30.44 LSB
+   * - stored span of 8, cycles to ``cal_fail`` with and without the search
+     - 11, 11
+     -
+     -
+
+The drift and worst-step ramps move the frequency at up to half the tracking integral's reach, so their lock
+windows do not balance around a hop and no hop is learned; the old rule learned from them, and from a supply step
+in the same way. With the logic of before these paths (the previous commit's ``rtl/``), the same bench gives a
+railed loop that never relocks from fine code 56 with hops disabled (12 presets in 6,000 cycles), a stored step of
+29.00 LSB against 33.29 after the 20 MHz step at ss_hot, a stored fine code of 53 after the hop and a count on the
+start from stored codes, and no ``cal_fail`` with the span of 8.
 
 Planted bugs
 ------------
@@ -742,14 +825,17 @@ project.
    * - ``count_window_no_settle.patch``
      - the short windows (band search, and the preset counted alone) skip the settling wait, so ``make rtl-test``
        fails in the unit test (the window opens on the edge after its start) and ``benches/logic.py`` prints
-       ``failures = 572`` (windows that open less than 16 cycles after a band change, in every case that counts)
+       ``failures = 722`` (windows that open less than 16 cycles after a band change, in every case that counts)
    * - ``filter_proportional_sign.patch``
      - the proportional path steps the wrong way, so ``make rtl-test`` fails in the unit test
    * - ``hop_without_integral_shift.patch``
-     - a hop leaves the integral unshifted, so ``benches/logic.py`` prints ``failures = 41`` (hops without the
+     - a hop leaves the integral unshifted, so ``benches/logic.py`` prints ``failures = 45`` (hops without the
        opposite fine step, lock lost and the preset run again in the drift and hop cases at every corner)
+   * - ``preset_clamp_band_kept.patch``
+     - a preset on a fine rail closes the loop in the same band, so ``benches/logic.py`` prints ``failures = 5``
+       (the 35 mV ramp from fine code 56 with hops disabled never regains lock)
 
-``make rtl-synth`` reads the RTL with ``read_slang --top menhir_logic`` and synthesises it with Yosys into 4,616
+``make rtl-synth`` reads the RTL with ``read_slang --top menhir_logic`` and synthesises it with Yosys into 4,907
 generic cells, which pass ``check -assert``.
 
 Not covered
