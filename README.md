@@ -2,7 +2,7 @@
 
 menhir-fabric is a bang-bang digital PLL with gear shifting that clocks the network-on-chip fabric of a switch die at 4.0 GHz from a 250 MHz reference. It is designed at transistor level on the ASAP7 predictive FinFET PDK for 0.7 V ±5% and −40 to 125 °C. The loop takes its feedback from the far end of the clock spine that it drives, so the spine end is phase-aligned to the reference pin. Its fine tuning bank is built from complementary varactor pairs, an inversion-mode NMOS varactor beside a PMOS varactor whose C-V slope runs the other way, so that their derivatives cancel over the rail-to-rail ring swing and the swing-averaged step per code stays even across band, corner and supply. Measured on the schematic against banks of one varactor type with the same fine range (`doc/technique.md`), the pairs of 10 NMOS to 3 PMOS fins keep the step within a band to a largest-over-smallest ratio of at most 1.16 at the three corners, where NMOS varactors alone reach 1.31, and keep the fine LSB at 3.0, 4.0 and 4.5 GHz within 1.20 times over the three corners and both supply ends, where PMOS varactors alone spread 1.65 times and the earlier pairs of 4 NMOS to 6 PMOS fins 1.45 times. NMOS varactors alone spread least (1.06) but give up the in-band evenness, and PMOS varactors alone are as even within a band (at most 1.19) but spread most.
 
-The loop calibrates itself from reset: it finds the band by counting a tap of the divider, counts the fine step and the steps to the neighbouring bands, presets the fine code, realigns the divider and closes the loop in three gears, with the acquisition gears' steps trimmed from the counted fine step and a tracking step set in LSB, which holds the tracking bandwidth near 5 MHz. In tracking it hops bands to follow drift. Every analog block is a transistor circuit, the logic is co-simulated through `d_cosim` and Verilator, and a behavioural loop fitted at each corner carries lock time, bandwidth and jitter. The logic is laid out by the kit's stock OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives the ports, registers, operation and every figure at each corner.
+The loop calibrates itself from reset: it finds the band by counting a tap of the divider, counts the fine step and the steps to the neighbouring bands, presets the fine code, realigns the divider and closes the loop in three gears, with the acquisition gears' steps trimmed from the counted fine step and a tracking step set in LSB, which holds the tracking bandwidth near 5 MHz. In every closed gear it hops bands to follow drift, and every recovery path ends in lock or in its failure flag. Every analog block is a transistor circuit, the logic is co-simulated through `d_cosim` and Verilator, and a behavioural loop fitted at each corner carries lock time, bandwidth and jitter. The logic is laid out by the kit's stock OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives the ports, registers, operation and every figure at each corner.
 
 ## Block diagram
 
@@ -77,7 +77,7 @@ A band or fine bit at 1 switches its capacitance off, so both codes raise the fr
 
 ## Logic
 
-The logic in `rtl/` runs on the reference clock; `doc/logic.rst` gives its states, registers, counting windows, gears and wrapper bit map. From reset it searches the band at fine code 32, counts the fine step and both band steps over 1024-cycle windows, presets the fine code, releases the divider right after a reference edge and closes the loop 2 cycles later. Every count window opens 78 ns after its band change, once the ring supply has settled. A start from a stored band (register bits) counts only the preset, over 256 cycles. Lock needs two consecutive balanced windows (32 cycles by default) with no slip; the loop then spends 16 cycles in a narrowing gear and goes on in the tracking gear. A slip re-runs the preset, a railed code returns to acquisition, and in tracking a code near a rail hops one band with band and fine code changed on the same edge.
+The logic in `rtl/` runs on the reference clock; `doc/logic.rst` gives its states, registers, counting windows, gears and wrapper bit map. From reset it searches the band at fine code 32, counts the fine step and both band steps over 1024-cycle windows, presets the fine code, releases the divider right after a reference edge and closes the loop 2 cycles later. Every count window opens 78 ns after its band change, once the ring supply has settled. A start from a stored band (register bits) counts only the preset, over 256 cycles. Lock needs two consecutive balanced windows (32 cycles by default) with no slip; the loop then spends 16 cycles in a narrowing gear and goes on in the tracking gear. A slip re-runs the preset, and a preset that would land on a fine rail moves one band towards the target and counts again; a railed code returns to acquisition, and in any closed gear a code near a rail hops one band with band and fine code changed on the same edge. A hop stores its band and, once the loop tracks again, its averaged fine code, and relearns the band step only from a clean hop (balanced lock windows on both sides, no run of 32 same-sign decisions, within a tenth of the old step). A stored span under the counted minimum of 12 fails the calibration, and the lock flag falls with the loop.
 
 | gear | proportional step | integral step per cycle |
 |---|---|---|
@@ -102,7 +102,7 @@ Sign-off is the command `signoff`, which this project needs installed and which 
 | logic | `benches/logic.py` | the Icarus reset test, and self-checking cases that close the loop around a behavioural DCO at each corner's fitted law from `model/fitted.csv` |
 | flow | `flow/flow.tcl` | the logic through the kit's stock OpenROAD flow, timed at the slow and fast corners with a 5% derate, its worst slack and its routing violations |
 
-Each fault is a patch that signoff applies to a copy: the ring's latches back at 0.4 of the forward drive (start-up bench), the divider's ratio bits swapped (divider bench), the fine bank's control lines swapped (model bench), the loop filter's proportional sign (`make rtl-test`), a count window opened before the band settles and a hop that forgets to shift the integral (logic bench), the reference path without its copy of the return line (`benches/sweep.py`, the phase sweep without mismatch at tt, which must find the flip within ±25 ps) and the detailed router stopped after its first pass (flow bench).
+Each fault is a patch that signoff applies to a copy: the ring's latches back at 0.4 of the forward drive (start-up bench), the divider's ratio bits swapped (divider bench), the fine bank's control lines swapped (model bench), the loop filter's proportional sign (`make rtl-test`), a count window opened before the band settles, a hop that forgets to shift the integral and a preset on a fine rail that keeps its band (logic bench), the reference path without its copy of the return line (`benches/sweep.py`, the phase sweep without mismatch at tt, which must find the flip within ±25 ps) and the detailed router stopped after its first pass (flow bench).
 
 The measurements in `menhir/measure.py` and `menhir/loopmeasure.py` are product code with their own tests in `tests/`, as are the model fit, the jitter budget and the logic port. `model/fitted.csv` is generated by `python3 -m menhir.modelfit --table model/fitted.csv` and `doc/phase_noise_tt.csv` by `python3 doc/phase_noise.py --run`. Design failures met so far are kept in `doc/failures.rst`, and the findings of the design reviews with the runs that cover them in `doc/design_review.rst`.
 
