@@ -159,7 +159,7 @@ fine code. A calibration that cannot succeed sets ``cal_fail`` and leaves the DC
 brackets the target, a counted or stored span is under 12 counts, or a preset lands on a fine rail at band 0 or 31.
 In any closed gear, a fine code that stays near a rail moves the DCO one band with the integral shifted by the band
 step, so lock holds through a full temperature ramp with no new band search. The band step is relearned from a
-hop only where the lock windows balanced on both sides of it, no run of 32 same-sign decisions followed it and
+hop only where the lock windows before it balanced, no run of 32 same-sign decisions followed its hold and
 the new step lies within a tenth of the old, so a supply step during a hop cannot store a wrong step. A slip
 re-runs the preset in the band in use, and a preset that would land on a fine rail first moves one band towards
 the target and counts again, so a supply move that slips the loop never leaves it railed; every recovery ends in

@@ -556,8 +556,10 @@ that hunted states it cannot leave, its cases reproduced in Icarus around the be
      - moderate
      - Learn only without a disturbance run and with both windows balanced, reject a step more than 10% from the
        counted one, and end the hold on the run length.
-     - As fixed: a run of 32 same-sign decisions (``run_length``), windows judged in pairs over their sum since
-       one 32-cycle window's tally is too noisy, learning at the shift back to tracking. Logic bench at every
+     - As fixed, with one departure: a run of 32 same-sign decisions (``run_length``) between the hold's end and
+       the shift back to tracking, the two windows before the hop judged over their sum since one 32-cycle
+       window's tally is too noisy, and no balance test after the hop, since a wrongly stored step unbalances
+       those windows itself until the tracking integral takes it up (``doc/failures.rst``). Logic bench at every
        corner: a 20 MHz fall 20 cycles after a hop keeps the stored step (the previous logic stored 29.00 LSB
        against 33.29 at ss_hot), and a clean hop under a slow ramp learns a step written 6% high back to within
        5%; ``tests/rtl/unit_test.sv`` for the run length and the hold.

@@ -664,8 +664,12 @@ Band steps learned under a ramp's drag
    The first learning rule judged the lock window before the hop and one window after it by the lock detector's
    quarter-window test. In the tracking gear's limit cycle one 32-cycle window's early tally ran from 9 to 23 at
    ff_cold under a ramp of 0.6 kHz a cycle, so about one hop in three was refused at random, and the window that
-   straddled the shift into tracking was refused every time. Fix: the windows are judged in pairs over their sum
-   (early and late within a quarter of 64), and the step is learned at the shift back to tracking, as before.
+   straddled the shift into tracking was refused every time. A second rule judged pairs of windows over their sum
+   (early and late within a quarter of 64) on both sides; on the ring with latches at 0.6 the pair before the
+   shift read 23 early of 64 at ss_hot after a hop with the step written 6% high, because the step's own error
+   drags the loop until the tracking integral has taken it up, and the step was refused. Fix: the pair before the
+   hop must balance, the windows after it are not judged, a run of 32 between the hold's end and the shift
+   refuses the step, and the step is learned at the shift back to tracking, as before.
    The loop test's and the logic bench's fast ramps (0.4 °C a microsecond) now learn from no hop, since their
    windows do not balance and the 10 and 30 ns settling of the loop test drags each hop into runs of 32; their
    checks take the step of before the ramp where no hop was learned, and a case of its own learns a step written

@@ -359,9 +359,12 @@ starts to correct it at once.
 
 On the shift back to tracking the step that the DCO really made is the change of the averaged code across the
 hop. It replaces both stored band steps only from a clean hop: the two lock windows that ended last before the
-hop's edge balanced over their sum (early and late decisions within a quarter of the 2W), so did the two that ended
-last before the shift, no run of 32 was seen once the hold had ended, and the learned step lies within a tenth of
-the step that the hop used. A supply or frequency step during those 150 or so cycles drags the loop into such a
+hop's edge balanced over their sum (early and late decisions within a quarter of the 2W), no run of 32 was seen
+between the end of the hold and the shift, and the learned step lies within a tenth of the step that the hop used.
+The windows after the hop are not judged by their balance, because a stored step that is off, which learning is
+there to correct, unbalances them itself until the tracking integral has taken the error up; in the hop's
+acquisition and narrowing gears such an error is followed within a few cycles, so a run of 32 there is a
+disturbance. A supply or frequency step during those 150 or so cycles drags the loop into such a
 run and shifts the averaged code by several LSB, which the old rule stored as a band step; the next hop then moved
 the integral the wrong way. A ramp fast enough to unbalance the lock windows is treated in the same way. At the
 same shift the fine register takes the averaged code rounded, and the band register has taken the new band at the
@@ -738,8 +741,9 @@ The checks of the loop test run throughout, and each case adds its own:
        (0x3B with bit 2): ``cal_fail`` and the status bit, no lock for 2,000 cycles
 
 Results of ``python3 benches/logic.py`` (Icarus 13, behavioural DCO at the fitted law of ``model/fitted.csv``, the
-laws refitted on the ring with latches at half the forward drive), run on the branch that added the recovery paths
-before it landed, which took 81 CPU seconds on one core. ``unknown_outputs`` and ``failures`` are both 0.
+laws refitted on the ring with latches at 0.6 of the forward drive), run on the working tree that was then
+committed with the learning rule as it stands, which took 72 CPU seconds on one core. ``unknown_outputs`` and
+``failures`` are both 0.
 
 .. list-table::
    :header-rows: 1
@@ -751,20 +755,20 @@ before it landed, which took 81 CPU seconds on one core. ``unknown_outputs`` and
      - ff_cold
    * - checks
      - 1,202
-     - 796
-     - 764
+     - 798
+     - 765
    * - cold start, cycles from closure to tracking at ratios 16, 12, 18
      - 76, 76, 76
      - 76, 76, 76
      - 76, 76, 76
    * - worst preset error
-     - 0.48 codes (ratio 16)
+     - 0.46 codes (ratio 16)
      -
-     - 0.10 codes (ratio 12)
+     - 0.04 codes (ratio 12)
    * - preset from a stored band, worst preset error, latest tracking after the restart write
-     - 1.60 codes (ratio 15), 442 cycles
-     - 1.55 codes (ratios 13, 15), 442 cycles
-     - 1.50 codes (ratio 13), 442 cycles
+     - 1.60 codes (ratio 17), 474 cycles
+     - 1.60 codes (ratio 18), 474 cycles
+     - 1.60 codes (ratios 12, 15), 476 cycles
    * - target out of range
      - band 31 fine 63, band 0 fine 0
      -
@@ -775,29 +779,29 @@ before it landed, which took 81 CPU seconds on one core. ``unknown_outputs`` and
      -
    * - slip, cycles from the step to lock lost and on to tracking
      - 71, 395
-     - 71, 396
+     - 71, 395
      -
    * - drift, hops, hops learned, step kept against the law
-     - 5, 0, 32.25 against 31.90 LSB
-     - 4, 0, 35.25 against 35.35 LSB
-     - 4, 0, 30.50 against 30.24 LSB
+     - 5, 0, 32.50 against 31.92 LSB
+     - 5, 0, 35.25 against 35.42 LSB
+     - 4, 0, 30.25 against 30.30 LSB
    * - worst band step written against the law, hops, hops learned
-     - 35.16 against 34.07 LSB, 2, 0
-     - 36.60 against 35.39 LSB, 1, 0
-     - 33.53 against 32.59 LSB, 1, 0
+     - 35.23 against 34.13 LSB, 2, 0
+     - 36.62 against 35.47 LSB, 2, 0
+     - 33.63 against 32.70 LSB, 2, 0
    * - 35 mV supply ramp from fine code 50, 56, and 56 with hops disabled: band, cycles out of lock, presets
        counted
      -
-     - 19 to 20, 411, 1; 19 to 20, 686, 2; 19 to 20, 686, 2
+     - 21 to 22, 379, 1; 21 to 22, 686, 2; 21 to 22, 686, 2
      -
    * - one hop learned: step written, stored, law's; stored fine code; tracking after the restart from stored codes
-     - 34.00, 33.00, 32.00 LSB; 25; 95 cycles
-     - 35.25, 34.25, 33.29 LSB; 24; 94 cycles
-     - 32.25, 31.50, 30.44 LSB; 26; 129 cycles
+     - 34.00, 33.00, 32.04 LSB; 25; 95 cycles
+     - 35.25, 34.25, 33.28 LSB; 24; 94 cycles
+     - 32.25, 31.50, 30.51 LSB; 26; 127 cycles
    * - frequency step while a hop is learned: step written and stored, law's
-     - 32.00, 32.00, 32.00 LSB
-     - 33.25, 33.25, 33.29 LSB
-     - 30.50, 30.50, 30.44 LSB
+     - 32.00, 32.00, 32.04 LSB
+     - 33.25, 33.25, 33.28 LSB
+     - 30.50, 30.50, 30.51 LSB
    * - stored span of 8, cycles to ``cal_fail`` with and without the search
      - 11, 11
      -
@@ -807,7 +811,7 @@ The drift and worst-step ramps move the frequency at up to half the tracking int
 windows do not balance around a hop and no hop is learned; the old rule learned from them, and from a supply step
 in the same way. With the logic of before these paths (the previous commit's ``rtl/``), the same bench gives a
 railed loop that never relocks from fine code 56 with hops disabled (12 presets in 6,000 cycles), a stored step of
-29.00 LSB against 33.29 after the 20 MHz step at ss_hot, a stored fine code of 53 after the hop and a count on the
+29.00 LSB against 33.29 after the 20 MHz step at ss_hot (on the ring with latches at 0.5), a stored fine code of 53 after the hop and a count on the
 start from stored codes, and no ``cal_fail`` with the span of 8.
 
 Planted bugs

@@ -208,8 +208,9 @@ def _golden(function, low, high, iterations=40):
 def fit_settling(edges, switch_s, search_s=0.5e-9):
     """First-order frequency step fitted to rising-edge times around a code change near switch_s.
 
-    The switch time is searched from search_s before to twice search_s after switch_s, because the code lines
-    and their driver delay the change. Returns the time constant, the fitted switch time, the frequencies
+    The switch time is searched from switch_s, the code source's change, to twice search_s after it, because the
+    code lines and their driver can only delay the change; a step and a time constant also fit edges with an
+    earlier switch and a longer time constant, which no circuit makes. Returns the time constant, the fitted switch time, the frequencies
     before and after, and the rms edge-time residual."""
     if edges is None:
         raise ValueError("edges missing")
@@ -228,7 +229,7 @@ def fit_settling(edges, switch_s, search_s=0.5e-9):
     span = time[-1] - switch
 
     taus = np.geomspace(0.02, span, 90)
-    switches = switch + np.arange(-search_s / unit, 2 * search_s / unit, 0.04)
+    switches = switch + np.arange(0.0, 2 * search_s / unit, 0.04)
     costs, _ = _settling_cost(time, switches, taus)
     column = np.unravel_index(np.argmin(costs), costs.shape)[1]
 

@@ -368,13 +368,15 @@ module sequencer #(
   assign hop_start = state != HOP && state_next == HOP;
 
   // The step of a hop is learned where the loop shifts into the tracking gear after it. It is kept only if the two
-  // lock windows that ended last before the hop's edge balanced, and so did the two that ended last before the
-  // shift, by the lock detector's test over their sum (early and late within a quarter of the decisions; one
-  // window's tally is too noisy in the tracking gear's limit cycle), no run of same-sign decisions as long as a
-  // disturbance gives was seen once the hop's hold had ended, and it lies within a tenth of the step that the hop
-  // used. A supply or frequency step inside the interval drags the loop into such a run and moves the averaged code
-  // by more than the band step, so no step is learned from it, and the step of the last clean hop, or the counted
-  // one, stays. The fine register takes the averaged code at the shift either way.
+  // lock windows that ended last before the hop's edge balanced, by the lock detector's test over their sum (early
+  // and late within a quarter of the decisions; one window's tally is too noisy in the tracking gear's limit
+  // cycle), no run of same-sign decisions as long as a disturbance gives was seen between the end of the hop's
+  // hold and the shift, and it lies within a tenth of the step that the hop used. After the hop the windows are not
+  // judged by their balance: a stored step that is off, which learning is there to correct, unbalances them itself
+  // until the tracking integral has taken up the error. In the acquisition and narrowing gears of the hop a wrong
+  // step of a few LSB is followed within a few cycles, so a run of 32 there is a supply or frequency step, which
+  // moves the averaged code by more than the band step; no step is learned from it, and the step of the last clean
+  // hop, or the counted one, stays. The fine register takes the averaged code at the shift either way.
   assign pair_length = 10'(32) << lock_window;
   assign pair_early_twice = {1'b0, window_early, 1'b0} + {1'b0, early_before, 1'b0};
   assign imbalance = pair_early_twice > pair_length ? pair_early_twice - pair_length : pair_length - pair_early_twice;
@@ -510,8 +512,7 @@ module sequencer #(
       else if (learn_point)
         fine_value <= average_fine;
       hopped <= 1'b0;
-      learn <= learn_point && !run_seen && !long_run && balanced_before
-               && (window_end ? window_balanced : last_balanced);
+      learn <= learn_point && !run_seen && !long_run && balanced_before;
 
       if (state_next == SETTLE) begin
         ratio <= ratio_setting;

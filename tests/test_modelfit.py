@@ -159,6 +159,15 @@ def test_settling_of_a_falling_step_with_edge_noise():
     assert 0.05e-12 < found["rms_s"] < 0.2e-12
 
 
+def test_settling_switch_never_precedes_the_code_source():
+    # the change 40 ps after the source: found there, and never before the source
+    edges = settling_edges(3.95e9, 4.07e9, 50e-12, 20.04e-9, 17e-9, 26e-9, jitter=0.2e-12)
+    found = modelfit.fit_settling(edges, 20e-9)
+    assert 20e-9 <= found["switch_s"] < 20.1e-9
+    edges = settling_edges(3.95e9, 4.07e9, 50e-12, 20e-9, 17e-9, 26e-9, jitter=0.2e-12)
+    assert modelfit.fit_settling(edges, 20.03e-9)["switch_s"] >= 20.03e-9
+
+
 def test_settling_longer_than_the_record_fails():
     edges = settling_edges(3.95e9, 4.07e9, 30e-9, 20e-9, 17e-9, 26e-9)
     with pytest.raises(ValueError):

@@ -77,7 +77,7 @@ A band or fine bit at 1 switches its capacitance off, so both codes raise the fr
 
 ## Logic
 
-The logic in `rtl/` runs on the reference clock; `doc/logic.rst` gives its states, registers, counting windows, gears and wrapper bit map. From reset it searches the band at fine code 32, counts the fine step and both band steps over 1024-cycle windows, presets the fine code, releases the divider right after a reference edge and closes the loop 2 cycles later. Every count window opens 78 ns after its band change, once the ring supply has settled. A start from a stored band (register bits) counts only the preset, over 256 cycles. Lock needs two consecutive balanced windows (32 cycles by default) with no slip; the loop then spends 16 cycles in a narrowing gear and goes on in the tracking gear. A slip re-runs the preset, and a preset that would land on a fine rail moves one band towards the target and counts again; a railed code returns to acquisition, and in any closed gear a code near a rail hops one band with band and fine code changed on the same edge. A hop stores its band and, once the loop tracks again, its averaged fine code, and relearns the band step only from a clean hop (balanced lock windows on both sides, no run of 32 same-sign decisions, within a tenth of the old step). A stored span under the counted minimum of 12 fails the calibration, and the lock flag falls with the loop.
+The logic in `rtl/` runs on the reference clock; `doc/logic.rst` gives its states, registers, counting windows, gears and wrapper bit map. From reset it searches the band at fine code 32, counts the fine step and both band steps over 1024-cycle windows, presets the fine code, releases the divider right after a reference edge and closes the loop 2 cycles later. Every count window opens 78 ns after its band change, once the ring supply has settled. A start from a stored band (register bits) counts only the preset, over 256 cycles. Lock needs two consecutive balanced windows (32 cycles by default) with no slip; the loop then spends 16 cycles in a narrowing gear and goes on in the tracking gear. A slip re-runs the preset, and a preset that would land on a fine rail moves one band towards the target and counts again; a railed code returns to acquisition, and in any closed gear a code near a rail hops one band with band and fine code changed on the same edge. A hop stores its band and, once the loop tracks again, its averaged fine code, and relearns the band step only from a clean hop (balanced lock windows before it, no run of 32 same-sign decisions after its hold, within a tenth of the old step). A stored span under the counted minimum of 12 fails the calibration, and the lock flag falls with the loop.
 
 | gear | proportional step | integral step per cycle |
 |---|---|---|
