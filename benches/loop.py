@@ -63,10 +63,13 @@ HOLD_CYCLES = 16
 
 # The model's settling run goes on TRACK_CYCLES into the tracking gear. Its spine-end phase has settled from
 # the first TRACK_WINDOW-cycle window after which every window's mean lies within TRACK_TOLERANCE_PS of their
-# mean, and the settled mean is that of those windows.
+# mean, and the settled mean is that of those windows. On the ring with latches at 0.6 the tracking gear's limit
+# cycle at ss_hot wanders so that 32-cycle means scatter by 0.6 ps about an unmoving mean (-1.59 to -2.51 ps after
+# the first two windows, loop bench in the wire-load study, 2026-12-24), so the windows are 64 cycles, whose means
+# there lie within 0.21 ps of theirs.
 TRACK_CYCLES = 480
 SETTLE_CYCLES = 200 + TRACK_CYCLES
-TRACK_WINDOW = 32
+TRACK_WINDOW = 64
 TRACK_TOLERANCE_PS = 0.25
 
 
