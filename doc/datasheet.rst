@@ -420,8 +420,6 @@ the layout must hold the ring's own node capacitance within that factor.
 
 These items are open and listed in ``signoff/pending``:
 
-- at tt with doubled wire loads the ring powered up in its common-mode state at band 6, fine 32 and did not start
-  (schematic, wire-load study); the latches between each ring pair do not yet break that state at every code;
 - the ring's supply sensitivity, 0.85% per 10 mV at ss, 0.665 V, 125 °C with the resistors and capacitors 15%
   low and 0.52% at ff, 0.735 V, −40 °C with them 15% high, against the plan's 0.5% (schematic, crossings table);
 - a jitter budget term for the repeaters of the spine and its two copies.

@@ -308,7 +308,10 @@ These come from the tables of ``make wire-study`` (``doc/wire_study.md``), ``mak
        at 0.4 (tt, ss_hot) and at 0.45 (four of five points) and left it at 0.5 to 0.6 at all five. A first fix at
        0.6 (commit 7cb5b5a) moved 4.0 GHz two bands up, out of the loop bench's fixed preset window, and was taken
        back (``doc/failures.rst``); at 0.5 it moves one band up, and the loop bench now places its window from
-       probes of band ends.
+       probes of band ends. At 0.5 the crossings study then found the ring resting in that state at ss, 0.665 V,
+       125 °C with the passives 15% low (four releases at (0, 0) and (6, 32)), so the latches went to 0.6 (commit
+       5557c99), where every release there starts within 1 ns and 4.0 GHz lies in band 20 at tt and 21 at ss_hot
+       and ff_cold.
      - The start-up bench (P1 below); the wire-load table's start-up and model rows at tt with doubled wire loads.
 
 Findings of the calibrated loop's review
@@ -483,7 +486,8 @@ that hunted states it cannot leave, its cases reproduced in Icarus around the be
        within 4 mV of its n node and never oscillated: with the latches at 0.4 of the forward drive the crossed
        ring's common-mode state, an even ring of eight inverters latched alternately high and low, is stable.
      - serious
-     - Latches at 0.5 of the forward drive, which make that state unstable (X8 above).
+     - Latches at 0.6 of the forward drive, which make that state unstable at every corner and crossing (X8
+       above; 0.5 left it stable at one crossing).
      - The start-up bench's row ``start_failures`` at every corner, with releases from both common-mode states
        at three codes, seeded random states with mismatch and power-ups; the fault ``ring_latches_weak`` (the
        latches back at 0.4), which it counts as six failures at each corner.

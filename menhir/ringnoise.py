@@ -233,14 +233,28 @@ def kick_response(plan, period, time, baseline, kicked):
 
 
 def output_shift(time, baseline, kicked, threshold, periods=4):
-    """Mean shift of the d2s output edges over the last periods of the runs."""
+    """Mean shift of the d2s output edges over the last periods of the runs.
+
+    The kicks move the edges by a small share of an interval, so each of the last 2 * periods edges of the run
+    without kicks that lie at least an interval before the record's end is matched with the nearest edge of the
+    run with kicks; an edge that the shift carries past the record's end does not count. A match farther than a
+    quarter interval, or too few edges, fails."""
     base = np.sort(np.concatenate([measure.rising_edges(time, baseline, threshold),
                                    measure.falling_edges(time, baseline, threshold)]))
     moved = np.sort(np.concatenate([measure.rising_edges(time, kicked, threshold),
                                     measure.falling_edges(time, kicked, threshold)]))
-    if moved.size != base.size:
-        raise NoiseError(f"{moved.size} output edges with kicks against {base.size} without")
-    return float(np.mean((moved - base)[-2 * periods:]))
+    if base.size < 2 * periods + 2 or moved.size < 2 * periods + 2:
+        raise NoiseError(f"{moved.size} output edges with kicks and {base.size} without, at least "
+                         f"{2 * periods + 2} needed")
+    interval = float(np.median(np.diff(base)))
+    chosen = base[base < time[-1] - interval][-2 * periods:]
+    if chosen.size < 2 * periods:
+        raise NoiseError(f"{chosen.size} output edges an interval before the end, {2 * periods} needed")
+    nearest = moved[np.argmin(np.abs(moved[None, :] - chosen[:, None]), axis=1)]
+    if np.max(np.abs(nearest - chosen)) > interval / 4:
+        raise NoiseError(f"an output edge with kicks lies {np.max(np.abs(nearest - chosen)) * 1e12:.1f} ps from "
+                         f"its edge without, over a quarter of the {interval * 1e12:.1f} ps interval")
+    return float(np.mean(nearest - chosen))
 
 
 def isf(band, fine, folder, corner=None, frequency_hz=4.0e9, charge=1e-15, vring_charge=20e-15, step=STEP):
