@@ -169,16 +169,16 @@ is never set during a restart.
 Characteristics
 ---------------
 
-Every figure below is from the whole run of ``.ci/run`` on commit c87fd60 in a fresh clone on 8 cores, 2026-12-24
-(``signoff run signoff/menhir.toml``, SIGNOFF PASS), whose ``spec/values.csv`` repeats that of the run on commit
-608c1a0, from which the figures were first written, row by row. "Schematic" is a
+Every figure below is from the whole run of ``.ci/run`` on commit 9fdda71 in a fresh clone on 8 cores, 2026-12-24
+(``signoff run signoff/menhir.toml``, SIGNOFF PASS, its ``spec/values.csv``), with the ring's latches at 0.6 of the
+forward drive. "Schematic" is a
 transistor-level run of the SPICE netlists with estimated wire loads, no layout extracted; "model" is the
 behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from ``.noise`` and
 simulated sensitivities, not a noiseless transient. Corners: tt at 0.7 V and 25 °C; ss_hot at 0.665 V and 125 °C
 with resistors and capacitors 15% high; ff_cold at 0.735 V and −40 °C with them 15% low. The margin is the least
 distance to the limit over the corners at which the row is held. The tracking bandwidth is also held under 25 MHz
-by its own row, with the same figures, and the stretch rows are met: the fine-step ratio is at most 1.161 against
-1.25 and the random jitter 1.353 ps against 3.5 ps.
+by its own row, with the same figures, and the stretch rows are met: the fine-step ratio is at most 1.160 against
+1.25 and the random jitter 1.401 ps against 3.5 ps.
 
 .. list-table::
    :header-rows: 1
@@ -193,59 +193,59 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - from
    * - ``range_low``, lowest frequency (GHz)
      - at most 3
-     - 2.568
-     - 2.561
-     - 2.432
-     - 0.432
+     - 2.387
+     - 2.372
+     - 2.270
+     - 0.613
      - ring bench, schematic
    * - ``range_high``, highest frequency (GHz)
      - at least 4.5
-     - 7.017
-     - 6.854
-     - 7.035
-     - 2.354
+     - 6.282
+     - 6.099
+     - 6.342
+     - 1.599
      - ring bench, schematic
    * - ``band_overlap``, band overlap (%)
      - at least 20
-     - 44.4
-     - 41.3
-     - 47.7
-     - 21.3
+     - 44.7
+     - 42.3
+     - 47.6
+     - 22.3
      - ring bench, schematic
    * - ``fine_step_ratio``, fine-step ratio
      - at most 1.5
-     - 1.161
-     - 1.147
-     - 1.153
-     - 0.339
+     - 1.138
+     - 1.133
+     - 1.160
+     - 0.340
      - ring bench, schematic
    * - ``lock_time``, lock from a preset band (µs)
      - at most 3
-     - 1.788
-     - 1.756
-     - 1.704
-     - 1.212
+     - 1.696
+     - 1.872
+     - 1.820
+     - 1.128
      - model bench, model
    * - ``tracking_bandwidth_near``, tracking bandwidth (MHz)
      - 2.5 to 10
-     - 5.69
-     - 6.45
-     - 4.64
-     - 2.14
+     - 5.74
+     - 6.38
+     - 4.62
+     - 2.12
      - model bench, model estimate
    * - ``gear_ratio``, acquisition over tracking bandwidth
      - at least 2
-     - 10.87
-     - 9.58
-     - 11.60
-     - 7.58
+     - 10.77
+     - 9.67
+     - 11.67
+     - 7.67
      - model bench, model estimate
    * - ``random_jitter``, random jitter, 10 kHz to 100 MHz (ps rms)
      - at most 5
-     - 1.353
+     - 1.401
      -
      -
-     - 3.647
+     - 3.599
      - model bench, estimate from .noise and simulated sensitivities
    * - ``lock_corners``, lock on transistors (1 = locked)
      - at least 1
@@ -256,10 +256,10 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - loop bench: whole loop at tt, two-run form elsewhere
    * - ``period_deviation``, period deviation in lock, peak to peak (ps)
      - at most 15
-     - 2.12
-     - 2.71
-     - 2.40
-     - 12.29
+     - 2.42
+     - 2.98
+     - 2.55
+     - 12.02
      - loop bench, schematic
    * - ``static_phase_error``, static phase error, spine end against the reference pin (ps)
      - -25 to 25
@@ -277,24 +277,24 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - loop bench, schematic
    * - ``model_agreement``, model against transistors on a 20 ps step (%)
      - at most 20
-     - 2.14
-     - 1.03
-     - 8.25
-     - 11.75
+     - 1.73
+     - 13.73
+     - 1.62
+     - 6.27
      - loop bench, model and schematic
    * - ``duty_low``, lowest spine-end duty (%)
      - at least 47
-     - 49.51
-     - 49.21
-     - 49.82
-     - 2.21
+     - 49.40
+     - 49.11
+     - 49.71
+     - 2.11
      - spine bench, schematic, nine seeds
    * - ``duty_high``, highest spine-end duty (%)
      - at most 53
-     - 50.76
-     - 50.89
-     - 50.80
-     - 2.11
+     - 50.62
+     - 50.77
+     - 50.64
+     - 2.23
      - spine bench, schematic, nine seeds
    * - ``divider_ratios``, miscounted divider periods
      - at most 0
@@ -303,12 +303,19 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - 0
      - 0
      - divider bench, schematic
+   * - ``start_failures``, runs in which the ring does not start
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - start-up bench, schematic
    * - ``logic_slack``, logic's worst slack (ns)
      - at least 0
-     - 0.0205
+     - 0.0103
      -
      -
-     - 0.0205
+     - 0.0103
      - flow bench, stock OpenROAD flow, slow and fast corners
    * - ``logic_route``, routing violations
      - at most 0
@@ -344,23 +351,25 @@ DCO tuning at tt: every band at both fine ends, and the 63 fine steps in the ban
 
 Lock at tt from preset codes, with the spine, the return line and the reference path in the loop: the spine end
 against the reference pin at each feedback edge, and the fine code. The loop closes in cycle 18 with the spine
-end 106.5 ps early, takes a 20 ps reference step in cycle 44, locks in cycle 64 and enters the tracking gear in
+end 115.7 ps late, takes a 20 ps reference step in cycle 45, locks in cycle 64 and enters the tracking gear in
 cycle 81 (schematic, the whole transistor loop of 539 devices with the logic co-simulated; the tt loop bench of the
 whole run named under Characteristics, drawn by ``python3 doc/plots.py --lock-raw``).
 
 .. image:: phase_noise_tt.png
 
 Random jitter by source at tt, 10 kHz to 100 MHz, 1.353 ps rms: a model estimate from ``.noise`` at the ring's
-bias points and simulated sensitivities, from ``python3 doc/phase_noise.py --run`` on the present circuits and
-laws (2026-12-23); the spine's repeaters have no term in it (the CSV's header names the run).
+bias points and simulated sensitivities, from ``python3 doc/phase_noise.py --run`` on the circuits and
+laws of 2026-12-23, with the ring's latches at 0.4, and not redrawn on the present ring, whose model bench gives
+1.401 ps; the spine's repeaters have no term in it (the CSV's header names the run).
 
 Doubled wire loads
 ------------------
 
 Nothing analog is drawn, so the layout's effect is bounded by doubling every wire load (``make wire-study``,
-table in ``doc/wire_study.md``, schematic benches and the model fitted at each point, ``signoff sim`` runs on
-commits 80d826e to 1041b5a with the present circuits). Doubled loads move the ring's band ends and fine LSB by
-under 0.2%, because the banks' device capacitance dwarfs 0.15 fF a net; the rows that move most are below.
+table in ``doc/wire_study.md``, schematic benches and the model fitted at each point, ``signoff sim`` runs of
+2026-12-24 on commits 9cec097 to 9fdda71, all on the ring with latches at 0.6). Doubled loads move the ring's
+band ends and fine LSB by under 0.2%, because the banks' device capacitance dwarfs 0.15 fF a net; the rows that
+move most are below.
 
 .. list-table::
    :header-rows: 1
@@ -373,50 +382,58 @@ under 0.2%, because the banks' device capacitance dwarfs 0.15 fF a net; the rows
      - run
    * - range_high, ss_hot (GHz)
      - at least 4.5
-     - 6.854
-     - 6.846
+     - 6.099
+     - 6.093
      - ring bench, schematic
    * - fine_step_ratio, ff_cold
      - at most 1.5
-     - 1.153
-     - 1.156
+     - 1.160
+     - 1.161
      - ring bench, schematic
-   * - tracking_bandwidth_near, ss_hot (MHz)
+   * - tracking_bandwidth_near, ff_cold (MHz)
      - 2.5 to 10
-     - 6.45
-     - 6.39
+     - 4.62
+     - 5.33
      - model bench, model estimate
    * - static_phase_error, ss_hot (ps)
      - ±25
      - -6.77
      - -11.85
      - loop bench with the spine, schematic
-   * - model_agreement, ff_cold (%)
+   * - duty_low, ss_hot (%)
+     - at least 47
+     - 49.11
+     - 48.42
+     - spine bench, schematic
+   * - model_agreement, ss_hot (%)
      - at most 20
-     - 8.25
-     - 14.91
+     - 13.73
+     - 8.80
      - loop bench, model and schematic
 
-The loop locks at the three corners with doubled loads. The model bench at tt with doubled loads gives no figure:
-the ring powered up at band 6, fine 32 in its common-mode state and never started (see Limitations). What the
-layout can lose is the coverage: the top band reaches 6.85 to 7.04 GHz, so 4.5 GHz stays covered while an
-extracted ring keeps at least 0.64 to 0.66 of its schematic speed, 41 to 46% of the 0.45 to 0.8 expected.
+The ring starts and the loop locks at the three corners with doubled loads, and the model bench at tt with doubled
+loads gives lock in 1.94 µs, a tracking bandwidth of 5.68 MHz and 1.415 ps of random jitter (model estimate).
+What the layout can lose is the coverage: the top band reaches 6.09 to 6.34 GHz, so 4.5 GHz stays covered while
+an extracted ring keeps at least 0.71 to 0.74 of its schematic speed, 18 to 26% of the 0.45 to 0.8 expected.
 
 Logic layout
 ------------
 
 .. image:: logic_layout.png
 
-The logic routed by the kit's stock OpenROAD flow: 5,529 standard cells after synthesis in a core of about
-38 µm by 38 µm, routed up to M5 with no violation and timed at the slow and fast corners with a 5% derate (drawn
-by ``tclsh flow/flow.tcl --png``).
+The logic routed by the kit's stock OpenROAD flow: 5,905 standard cells after synthesis in a core of about
+39 µm by 39 µm (1,503 µm², flow bench of the whole run named under Characteristics), routed up to M5 with no
+violation and timed at the slow and fast corners with a 5% derate. The picture was drawn by ``tclsh flow/flow.tcl
+--png`` before the recovery paths were added (5,529 cells, a core of about 38 µm) and has not been redrawn.
 
 Limitations
 -----------
 
 The design is a schematic: nothing analog is drawn, and the wire loads are estimates. An extracted ring runs
-at 0.45 to 0.8 of its schematic speed, and the top band keeps 4.5 GHz covered only down to about 0.63 of it, so
-the layout must hold the ring's own node capacitance within that factor.
+at 0.45 to 0.8 of its schematic speed, and the top band keeps 4.5 GHz covered only down to about 0.74 of it at
+ss_hot, so the layout must hold the ring's own node capacitance within that factor; the latches at 0.6 of the
+forward drive, which keep the ring from resting in its common-mode state, took the top band from 6.85 GHz (latches at 0.4) to 6.10 GHz
+there.
 
 These items are open and listed in ``signoff/pending``:
 

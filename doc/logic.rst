@@ -722,7 +722,8 @@ The checks of the loop test run throughout, and each case adds its own:
      - ss_hot
      - after a cold start, the law scaled to put 4.0 GHz at fine code 50 or 56 of the calibrated band and a
        restart from that band with the preset counted; then the frequency falls by 0.91% over 1 µs (35 mV at the
-       ss_hot ring's static 0.26% per 10 mV, ring bench) with hops enabled, and from 56 also with hops disabled,
+       ss_hot ring's static 0.26% per 10 mV with the latches at 0.5, 7% more than the 0.244% of the present ring,
+       ring bench) with hops enabled, and from 56 also with hops disabled,
        where only the preset's rail move can help: lock in the tracking gear 23 µs later with no restart, the band
        one up where the needed code passed 57, then 1,000 cycles in lock
    * - one hop learned, then a start from the stored codes

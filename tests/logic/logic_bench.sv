@@ -9,8 +9,9 @@ module logic_bench;
   localparam int SPAN_CODES = HIGH_CODE - LOW_CODE;
   localparam int COUNT_CYCLES = 1024;
   localparam real DRIFT_PER_DEGREE = -0.0009;
-  // 35 mV of supply as a share of the frequency: the ss_hot ring's static 0.26% per 10 mV (ring bench, supply
-  // sensitivity at the lock code's band)
+  // 35 mV of supply as a share of the frequency: the ss_hot ring's static 0.26% per 10 mV with its latches at 0.5
+  // (ring bench, supply sensitivity at the lock code's band); 0.244% with the latches at 0.6, so the ramp is about
+  // 7% larger than the present ring's
   localparam real SUPPLY_SHARE_35MV = 0.0091;
 
   // register map

@@ -20,29 +20,30 @@ The d2s output drives the eight-segment spine. The clock returned from the spine
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run`, on commit c87fd60 in a fresh clone with an empty HOME on 8 cores, on 2026-12-24 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF PASS after 1,936 s: 22 of 22 specification items and 7 of 7 faults passed, and the locked files matched. Its figures are those of the passing runs on commits 608c1a0, fa936c2 and 4304199, on the same circuits, row by row to the digits below; since 608c1a0 the benches changed only in how their runs are bounded (by counts of time points, no longer by minutes). Two runs between them, on commits 6a0e340 and 0d2fc39, failed on a host 1.35 to 1.45 times slower, where the loop bench's minute limits stopped its tt lock run and its ff_cold short run (`doc/failures.rst`). "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
+Every figure below comes from the last whole run of `.ci/run`, on commit 9fdda71 in a fresh clone with an empty HOME on 8 cores, on 2026-12-24 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF PASS after 1,930 s: 23 of 23 specification items and 9 of 9 faults passed, and the locked files matched. The ring's latches are at 0.6 of the forward drive and the logic has its recovery paths (`doc/logic.rst`). "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
-| range_low, lowest frequency (GHz) | at most 3.0 | 2.568 | 2.561 | 2.432 | ring bench, schematic |
-| range_high, highest frequency (GHz) | at least 4.5 | 7.017 | 6.854 | 7.035 | ring bench, schematic |
-| band_overlap (%) | at least 20 | 44.4 | 41.3 | 47.7 | ring bench, schematic |
-| fine_step_ratio | at most 1.5 (stretch 1.25) | 1.161 | 1.147 | 1.153 | ring bench, schematic |
+| range_low, lowest frequency (GHz) | at most 3.0 | 2.387 | 2.372 | 2.270 | ring bench, schematic |
+| range_high, highest frequency (GHz) | at least 4.5 | 6.282 | 6.099 | 6.342 | ring bench, schematic |
+| band_overlap (%) | at least 20 | 44.7 | 42.3 | 47.6 | ring bench, schematic |
+| fine_step_ratio | at most 1.5 (stretch 1.25) | 1.138 | 1.133 | 1.160 | ring bench, schematic |
+| start_failures | 0 | 0 | 0 | 0 | start-up bench, schematic: releases from both common-mode states and power-ups at three codes, three seeded random starts with mismatch |
 | divider_ratios, miscounted periods | 0 | 0 | 0 | 0 | divider bench, schematic |
-| lock_time (µs) | at most 3.0 | 1.788 | 1.756 | 1.704 | model bench, model, over the measured windows |
-| tracking_bandwidth, farthest from 5 MHz at ratios 12, 16, 18 (MHz) | 2.5 to 10 (at most 25) | 5.69 | 6.45 | 4.64 | model bench, model estimate |
-| gear_ratio | at least 2 | 10.87 | 9.58 | 11.60 | model bench, model estimate |
-| random_jitter, 10 kHz to 100 MHz (ps rms) | at most 5.0 (stretch 3.5) | 1.353 | | | model bench, estimate from `.noise` and simulated sensitivities, without the spine's repeaters |
+| lock_time (µs) | at most 3.0 | 1.696 | 1.872 | 1.820 | model bench, model, over the measured windows |
+| tracking_bandwidth, farthest from 5 MHz at ratios 12, 16, 18 (MHz) | 2.5 to 10 (at most 25) | 5.74 | 6.38 | 4.62 | model bench, model estimate |
+| gear_ratio | at least 2 | 10.77 | 9.67 | 11.67 | model bench, model estimate |
+| random_jitter, 10 kHz to 100 MHz (ps rms) | at most 5.0 (stretch 3.5) | 1.401 | | | model bench, estimate from `.noise` and simulated sensitivities, without the spine's repeaters |
 | lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | loop bench with the spine: at tt the whole transistor loop, schematic; at ss_hot and ff_cold the two-run form, the model's settling run and one short transistor run |
-| period_deviation, peak to peak (ps) | at most 15 | 2.12 | 2.71 | 2.40 | loop bench, schematic |
+| period_deviation, peak to peak (ps) | at most 15 | 2.42 | 2.98 | 2.55 | loop bench, schematic |
 | static_phase_error (ps) | ±25 | −4.53 | −6.77 | −2.79 | loop bench, schematic, phase sweep through the spine path with four mismatch seeds at 10 mV sigma |
 | power, with the spine (mW) | at most 14 | 4.19 | | | loop bench, schematic |
-| model_agreement (%) | at most 20 | 2.14 | 1.03 | 8.25 | loop bench, model against schematic |
-| duty_low, duty_high (%) | 47 to 53 | 49.51, 50.76 | 49.21, 50.89 | 49.82, 50.80 | spine bench, schematic, seeds 1 to 8 and none |
+| model_agreement (%) | at most 20 | 1.73 | 13.73 | 1.62 | loop bench, model against schematic |
+| duty_low, duty_high (%) | 47 to 53 | 49.40, 50.62 | 49.11, 50.77 | 49.71, 50.64 | spine bench, schematic, seeds 1 to 8 and none |
 | logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | | | logic bench (Icarus, zero delay, every corner's fit) |
-| logic_slack (ns), logic_route | at least 0, 0 | 0.0205, 0 | | | flow bench, stock OpenROAD flow at the slow and fast corners with a 5% derate |
+| logic_slack (ns), logic_route | at least 0, 0 | 0.0103, 0 | | | flow bench, stock OpenROAD flow at the slow and fast corners with a 5% derate |
 
-At tt the whole loop of 539 devices closed in cycle 18 with the spine end 106.5 ps early, slewed it out at about 10 ps a cycle, took a 20 ps reference step in cycle 44, locked in cycle 64 and entered the tracking gear in cycle 81, holding lock to the end of the run (loop bench log of the same run). `doc/tuning_tt.png` shows the tt tuning curves from the ring bench at `wire_scale` 1 of the wire-load study on commit 80d826e (schematic, the same circuits). `doc/lock_tt.png` is drawn from that run's tt lock run (`python3 doc/plots.py --lock-raw`). `doc/phase_noise_tt.png` gives the random jitter by source from `python3 doc/phase_noise.py --run` on commit 0f83bd0's circuits and refitted laws, 2026-12-23 (1.353 ps rms at ratio 16, as the model bench; model estimate from `.noise` and simulated sensitivities, without the spine's repeaters; its CSV's header names that run).
+At tt the whole loop of 539 devices closed in cycle 18 with the spine end 115.7 ps late, slewed it out at about 10 ps a cycle, took a 20 ps reference step in cycle 45, locked in cycle 64 and entered the tracking gear in cycle 81, holding lock to the end of the run; the model's 480-cycle settling run at tt settled at −1.45 ps against the phase sweep's flip of −1.46 ps (loop bench log of the same run). `doc/tuning_tt.png` shows the tt tuning curves from that run's ring bench, and `doc/lock_tt.png` its tt lock run (`python3 doc/plots.py --ring-log ... --lock-raw ...`, schematic). `doc/phase_noise_tt.png` gives the random jitter by source from `python3 doc/phase_noise.py --run` on commit 0f83bd0's circuits and refitted laws, 2026-12-23, on the ring with its latches at 0.4 (1.353 ps rms at ratio 16, against the 1.401 ps of the model bench on the present ring; model estimate from `.noise` and simulated sensitivities, without the spine's repeaters; its CSV's header names that run); it has not been redrawn on the present ring.
 
 ![DCO tuning at tt](doc/tuning_tt.png)
 
@@ -108,28 +109,30 @@ The measurements in `menhir/measure.py` and `menhir/loopmeasure.py` are product 
 
 ### Sign-off cost
 
-CPU minutes of the whole run named above (commit c87fd60), each from the log of its bench: the ring, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs, and the flow bench the CPU time that the stock flow logs for each of its steps. Signoff gives each bench one core and starts them in the order of the locked rows, so the three loop benches start first; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
+CPU minutes of the whole run named above (commit 9fdda71), each from the log of its bench: the ring, start-up, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs, and the flow bench the CPU time that the stock flow logs for each of its steps. Signoff gives each bench one core and starts them in the order of the locked rows, so the three loop benches start first; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
 
 | bench | tt | ss_hot | ff_cold | note |
 |---|---|---|---|---|
-| loop | 26.1 | 16.1 | 24.3 | tt: whole lock run at 4 ps (1,330 CPU s for 132,269 time points) with the phase sweep and the divider beside it, 1,416 s of wall time; ss_hot at 4 ps and ff_cold at 2.5 ps: one short run of 56 cycles, then the phase sweep (4 and 2 ps), the divider and the model runs, 989 s and 1,477 s of wall time |
-| ring | 13.9 | 13.4 | 20.9 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold, 6 periods a code; two power-ups of about 33 ns for the start-up, two for the supply sensitivity; 22.8 minutes of wall time at ff_cold |
-| model | 8.3 | 8.0 | 9.7 | block fits, noise runs, the realignment window at three ratios (4 ps, 2.5 ps at ff_cold), 25 model lock runs |
-| flow | 14.9 | | | one thread, no corners, the CPU time that the flow's steps log; the detailed router takes most of it |
-| spine | 1.4 | 1.3 | 1.8 | a ring run for the d2s's drive, then nine seeds of the spine at 2 ps (1.5 ps at ff_cold) |
-| divider (`mmd`) | 1.9 | 1.9 | 1.8 | 2 ps at every corner |
-| logic | 1.4 | | | no corners (83 CPU s over the three fits) |
+| loop | 23.0 | 14.0 | 21.1 | tt: whole lock run at 4 ps (1,189 CPU s for 132,299 time points) with the phase sweep and the divider beside it, 1,310 s of wall time; ss_hot at 4 ps and ff_cold at 2.5 ps: the probes and one short run of 57 cycles with the phase sweep, the divider and the model runs beside them, 794 s and 1,132 s of wall time |
+| ring | 10.8 | 10.6 | 16.7 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold, 6 periods a code; two power-ups for the supply sensitivity; 19.0 minutes of wall time at ff_cold |
+| startup | 2.7 | 2.7 | 2.9 | twelve runs at 5 ps: six common-mode releases, three seeded random starts and three power-ups |
+| model | 6.8 | 6.6 | 7.9 | block fits, noise runs, the realignment window at three ratios (4 ps, 2.5 ps at ff_cold), model lock runs; 479, 463 and 484 s of wall time |
+| flow | 15.4 | | | one thread, no corners, the CPU time that the flow's steps log; the detailed router takes most of it; 948 s of wall time |
+| spine | 1.2 | 1.1 | 1.5 | a ring run for the d2s's drive, then nine seeds of the spine at 2 ps (1.5 ps at ff_cold) |
+| divider (`mmd`) | 1.6 | 1.6 | 1.5 | 2 ps at every corner |
+| logic | 1.6 | | | no corners (95 CPU s over the three fits) |
 
 | fault | CPU minutes | note |
 |---|---|---|
-| mmd_ratio_bits_swapped | 5.4 | divider bench at three corners (1.8, 1.9, 1.8) |
-| flow_route_one_pass | 6.2 | flow bench with the router stopped after its first pass, the longest fault |
-| fine_bank_lines_swapped | 2.1 | model bench at three corners, which stops after the fit finds no lock code |
-| count_window_no_settle, hop_without_integral_shift | not read | logic bench |
+| flow_route_one_pass | about 7.4 | flow bench with the router stopped after its first pass, 442 s of wall time, the longest fault |
+| ring_latches_weak | 6.4 | start-up bench at three corners (2.1, 2.1, 2.2), six failures at each |
+| mmd_ratio_bits_swapped | 4.8 | divider bench at three corners (1.6, 1.6, 1.6) |
+| fine_bank_lines_swapped | 1.7 | model bench at three corners, which stops after the fit finds no lock code |
+| count_window_no_settle, hop_without_integral_shift, preset_clamp_band_kept | 1.6 each | logic bench (96 CPU s or less over the three fits) |
 | reference_copy_left_out | not logged | `benches/sweep.py --corner tt`, which prints no CPU figure when the flip lies outside its spans |
 | filter_proportional_sign | not logged | `make rtl-test`, whose log gives no CPU figure |
 
-The whole `.ci/run` took 192 CPU minutes (its `time`) and 1,936 s of wall time (32.3 minutes, over the plan's 30), of which the specification check took 1,477 s and the faults 388 s (signoff's report), and the build, the unit tests and the logic tests the rest. The specification check ended with the ff_cold loop bench (1,477 s of wall time); the ff_cold ring bench, the tt loop bench (1,416 s) and the flow bench, which started once the tt model bench had ended 8.7 minutes in and ran 15.1 minutes, ended within two minutes of it, so a shorter check needs all of them shortened (`signoff/pending`, `plan_budgets`). The earlier passing runs on the same circuits took 1,696 s (commit 608c1a0), 1,828 s (fa936c2) and 2,027 s (4304199), as the host's speed varied over the day.
+The whole `.ci/run` took 180 CPU minutes (its `time`) and 1,930 s of wall time (32.2 minutes, over the plan's 30), of which the specification check took 1,429 s and the faults 444 s (signoff's report), and the build, the unit tests and the logic tests the rest. The specification check ended with the flow bench, which started once the tt model bench had ended 8.0 minutes in and ran 15.8 minutes; the tt loop bench ended two minutes before it and the ff_cold ring bench five, so a shorter check needs the flow to start sooner or run shorter as well as the loop bench (`signoff/pending`, `plan_budgets`). The faults took as long as the flow fault.
 
 ## Studies
 
@@ -141,7 +144,7 @@ Three studies run outside CI, each writing a generated table that names the runs
 | `make crossings` | `doc/crossings.md` | the ring, divider, spine and model benches at ss, 0.665 V, −40 °C; ff, 0.665 V, 125 °C; and the passives at the far end of their spread against each transistor corner |
 | `make technique` | `doc/technique.md` | the fine LSB at 3.0, 4.0 and 4.5 GHz at the three corners and at 0.665 and 0.735 V at tt, and the in-band fine-step ratio at the three corners, for the product's pairs, the earlier pairs of 4 to 6 fins, and banks of NMOS or PMOS varactors alone with the same fine range |
 
-Doubling every wire load moves the ring's band ends and its fine LSB by under 0.2% and its fine-step ratio by at most 0.012, because the banks' device capacitance dwarfs 0.15 fF a net; every row measured at doubled wire loads holds, the loop locks at the three corners, and the margins that move most are the static phase error (−4.53 to −7.29 ps at tt, −6.77 to −11.85 ps at ss_hot, against ±25) and the model agreement at ff_cold (8.2 to 14.9%, against 20). At ss_hot with doubled wire loads the closing slew ran at 8.4 ps a cycle from a preset 0.7 LSB off, so the loop bench's reference step now comes 26 cycles after closure. The model bench at tt with doubled wire loads has no figure: its staircase powered the ring up at band 6, fine 32, where it rested in its common-mode state and never started, which `signoff/pending` lists as an open fault of the ring. The coverage is what a layout can lose: the highest band reaches 6.85 to 7.04 GHz, so 4.5 GHz stays covered only while an extracted ring keeps at least 0.64 to 0.66 of its schematic speed, 41 to 46% of the 0.45 to 0.8 expected.
+Doubling every wire load moves the ring's band ends and its fine LSB by under 0.2% and its fine-step ratio by at most 0.003, because the banks' device capacitance dwarfs 0.15 fF a net; every row measured at doubled wire loads holds, the ring starts at every corner, the loop locks at the three corners, and the margins that move most are the static phase error (−4.53 to −7.29 ps at tt, −6.77 to −11.85 ps at ss_hot, −2.79 to −4.80 ps at ff_cold, against ±25) and the spine-end duty (49.11 to 48.42% at ss_hot, against 47). The model bench at tt with doubled wire loads, which the ring's common-mode state had blocked, gives its figures: lock in 1.94 µs, tracking bandwidth 5.68 MHz, random jitter 1.415 ps (model estimate). The model's agreement with the transistors is least at ss_hot, 13.73% against 20, at single wire loads. The coverage is what a layout can lose, and the latches at 0.6 cost some of it: the highest band reaches 6.09 to 6.34 GHz, so 4.5 GHz stays covered only while an extracted ring keeps at least 0.71 to 0.74 of its schematic speed, 18 to 26% of the 0.45 to 0.8 expected (30 to 36% with the latches at 0.5).
 
 At the four crossings every measured row holds and every bench gives its figures, the model bench included. The tracking bandwidth farthest from 5 MHz is 5.37 to 6.85 MHz there and 4.64 to 6.45 MHz at the three corners (model estimate), where the earlier trim of the tracking step in Hz gave 10.22 MHz at ss, 0.665 V, 125 °C with the passives 15% low. The ring starts at its lowest and highest codes at every corner and crossing, judged on its differential nodes, at 5.33 ns after the supply ramp at ss, 0.665 V, −40 °C and within 2 to 3.3 ns elsewhere. The fine-step ratio stays within the stretch 1.25 everywhere, with the least margin, 0.010, at ff, 0.665 V, 125 °C. The ring's supply sensitivity is 0.12 to 0.28% per 10 mV at the three corners and the two temperature crossings, but 0.85% at ss, 0.665 V, 125 °C with the passives 15% low and 0.52% at ff, 0.735 V, −40 °C with them 15% high, over the plan's 0.5%; both stand in `signoff/pending`.
 
