@@ -437,6 +437,6 @@ there.
 
 These items are open and listed in ``signoff/pending``:
 
-- the ring's supply sensitivity, 0.85% per 10 mV at ss, 0.665 V, 125 °C with the resistors and capacitors 15%
-  low and 0.52% at ff, 0.735 V, −40 °C with them 15% high, against the plan's 0.5% (schematic, crossings table);
+- the ring's supply sensitivity, 0.80% per 10 mV at ss, 0.665 V, 125 °C with the resistors and capacitors 15%
+  low and 0.57% at ff, 0.735 V, −40 °C with them 15% high, against the plan's 0.5% (schematic, crossings table);
 - a jitter budget term for the repeaters of the spine and its two copies.

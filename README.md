@@ -136,9 +136,7 @@ The whole `.ci/run` took 180 CPU minutes (its `time`) and 1,930 s of wall time (
 
 ## Studies
 
-Three studies run outside CI, each writing a generated table that names the runs behind it (schematic benches, and the model fitted at each point from its own schematic block runs; random jitter is an estimate from `.noise` and simulated sensitivities). The wire-load table was written from `signoff sim` runs on commits 80d826e to 1041b5a, each run naming its commit; the circuits are the same throughout, and the later commits changed the loop bench's step, the spine bench's choice of ring band and the ring-noise runs' shunt. The crossings table comes from one `make crossings` on commit 752ba1b, whose working tree differed from it only in a comment of the loop bench and in the documents, on the same circuits. The technique study ran on the working tree that was committed unchanged as 80d826e.
-
-| command | table | content |
+Three studies run outside CI, each writing a generated table that names the runs behind it (schematic benches, and the model fitted at each point from its own schematic block runs; random jitter is an estimate from `.noise` and simulated sensitivities). All three were rerun on 2026-12-24 on the ring with latches at 0.6. The wire-load table was written from `signoff sim` runs on commits 9cec097 to 9fdda71, each run naming its commit; the ring and the loop's circuits are the same throughout, and the later commits changed the logic's learning rule, the settling fit, the loop bench's settled-mean window and the ring-noise runs' edge matching. The crossings table comes from one `make crossings` on commit 4fb0756, whose working tree differed from it only in `signoff/pending` and the documents. | command | table | content |
 |---|---|---|
 | `make wire-study` | `doc/wire_study.md` | every bench (ring, divider, spine, model, loop) at `wire_scale` 1 and 2 at the three corners, each row's margin, and the coverage left for an extracted ring; `benches/study.py wire --bench B --corner C --out DIR` runs a part and `--runs` writes the table from the parts |
 | `make crossings` | `doc/crossings.md` | the ring, divider, spine and model benches at ss, 0.665 V, −40 °C; ff, 0.665 V, 125 °C; and the passives at the far end of their spread against each transistor corner |
@@ -146,7 +144,7 @@ Three studies run outside CI, each writing a generated table that names the runs
 
 Doubling every wire load moves the ring's band ends and its fine LSB by under 0.2% and its fine-step ratio by at most 0.003, because the banks' device capacitance dwarfs 0.15 fF a net; every row measured at doubled wire loads holds, the ring starts at every corner, the loop locks at the three corners, and the margins that move most are the static phase error (−4.53 to −7.29 ps at tt, −6.77 to −11.85 ps at ss_hot, −2.79 to −4.80 ps at ff_cold, against ±25) and the spine-end duty (49.11 to 48.42% at ss_hot, against 47). The model bench at tt with doubled wire loads, which the ring's common-mode state had blocked, gives its figures: lock in 1.94 µs, tracking bandwidth 5.68 MHz, random jitter 1.415 ps (model estimate). The model's agreement with the transistors is least at ss_hot, 13.73% against 20, at single wire loads. The coverage is what a layout can lose, and the latches at 0.6 cost some of it: the highest band reaches 6.09 to 6.34 GHz, so 4.5 GHz stays covered only while an extracted ring keeps at least 0.71 to 0.74 of its schematic speed, 18 to 26% of the 0.45 to 0.8 expected (30 to 36% with the latches at 0.5).
 
-At the four crossings every measured row holds and every bench gives its figures, the model bench included. The tracking bandwidth farthest from 5 MHz is 5.37 to 6.85 MHz there and 4.64 to 6.45 MHz at the three corners (model estimate), where the earlier trim of the tracking step in Hz gave 10.22 MHz at ss, 0.665 V, 125 °C with the passives 15% low. The ring starts at its lowest and highest codes at every corner and crossing, judged on its differential nodes, at 5.33 ns after the supply ramp at ss, 0.665 V, −40 °C and within 2 to 3.3 ns elsewhere. The fine-step ratio stays within the stretch 1.25 everywhere, with the least margin, 0.010, at ff, 0.665 V, 125 °C. The ring's supply sensitivity is 0.12 to 0.28% per 10 mV at the three corners and the two temperature crossings, but 0.85% at ss, 0.665 V, 125 °C with the passives 15% low and 0.52% at ff, 0.735 V, −40 °C with them 15% high, over the plan's 0.5%; both stand in `signoff/pending`.
+At the four crossings, on the ring with latches at 0.6, every measured row holds and every bench gives its figures, the model bench included, and the ring starts in every case of the start-up bench (slowest 5.31 ns after the supply ramp at ss, 0.665 V, −40 °C, within 2 to 3.2 ns elsewhere); with the latches at 0.5 it rested in its common-mode state after four releases at ss, 0.665 V, 125 °C with the passives 15% low, which moved them to 0.6 (`doc/failures.rst`). The tracking bandwidth farthest from 5 MHz is 4.31 to 6.83 MHz there (model estimate). The fine-step ratio stays within the stretch 1.25 everywhere, with the least margin, 0.056, at ff, 0.735 V, −40 °C with the passives 15% high, and the top band's least margin is 0.70 GHz there. The ring's supply sensitivity is 0.12 to 0.24% per 10 mV at the three corners and the two temperature crossings, but 0.80% at ss, 0.665 V, 125 °C with the passives 15% low and 0.57% at ff, 0.735 V, −40 °C with them 15% high, over the plan's 0.5%; both stand in `signoff/pending`.
 
 ## Use
 
