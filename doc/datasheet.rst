@@ -7,9 +7,10 @@ far end of that spine, so the spine end is aligned to the reference pin. The rin
 5-bit coarse bank of switched MOS capacitors and a 6-bit fine bank of complementary varactor pairs, an
 inversion-mode NMOS varactor beside a PMOS varactor whose C-V slope runs the other way, so that their
 derivatives cancel over the ring's swing. With 10 NMOS to 3 PMOS fins a pair, the steps within a band stay within
-1.16 times of each other at the three corners (NMOS varactors alone 1.31) and the fine LSB at 3.0, 4.0 and 4.5 GHz
-within 1.20 times over the corners and both supply ends (PMOS varactors alone 1.65); schematic, technique study
-in ``doc/technique.md``. The IP calibrates itself from reset and holds lock over temperature
+1.16 times of each other at the three corners (NMOS varactors alone 1.21, over the stretch 1.25's margin) and the
+fine LSB at 3.0, 4.0 and 4.5 GHz within 1.20 times over the corners and both supply ends (PMOS varactors alone
+1.67; NMOS alone 1.09, at the cost of its in-band ratio); schematic, technique study in ``doc/technique.md``, rerun
+on 2026-12-24 on the ring with latches at 0.6. The IP calibrates itself from reset and holds lock over temperature
 and supply drift by hopping bands in any closed gear.
 
 The design is a pre-layout schematic on the ASAP7 predictive FinFET PDK, for 0.7 V ±5% and −40 to 125 °C.

@@ -136,7 +136,7 @@ The whole `.ci/run` took 180 CPU minutes (its `time`) and 1,930 s of wall time (
 
 ## Studies
 
-Three studies run outside CI, each writing a generated table that names the runs behind it (schematic benches, and the model fitted at each point from its own schematic block runs; random jitter is an estimate from `.noise` and simulated sensitivities). All three were rerun on 2026-12-24 on the ring with latches at 0.6. The wire-load table was written from `signoff sim` runs on commits 9cec097 to 9fdda71, each run naming its commit; the ring and the loop's circuits are the same throughout, and the later commits changed the logic's learning rule, the settling fit, the loop bench's settled-mean window and the ring-noise runs' edge matching. The crossings table comes from one `make crossings` on commit 4fb0756, whose working tree differed from it only in `signoff/pending` and the documents. | command | table | content |
+Three studies run outside CI, each writing a generated table that names the runs behind it (schematic benches, and the model fitted at each point from its own schematic block runs; random jitter is an estimate from `.noise` and simulated sensitivities). All three were rerun on 2026-12-24 on the ring with latches at 0.6. The wire-load table was written from `signoff sim` runs on commits 9cec097 to 9fdda71, each run naming its commit; the ring and the loop's circuits are the same throughout, and the later commits changed the logic's learning rule, the settling fit, the loop bench's settled-mean window and the ring-noise runs' edge matching. The crossings table comes from one `make crossings` on commit 4fb0756, whose working tree differed from it only in `signoff/pending` and the documents. The technique table comes from one `make technique` started on commit 4fb0756 with the same working tree: the product's pairs keep the in-band step ratio at 1.161 or less at the three corners against 1.21 for NMOS varactors alone, and spread the fine LSB over the corners and both supply ends by 1.20 at most against 1.67 for PMOS varactors alone (NMOS alone spreads 1.09 but gives up the in-band ratio); no other fin ratio was found better on both counts (`doc/technique.md`). | command | table | content |
 |---|---|---|
 | `make wire-study` | `doc/wire_study.md` | every bench (ring, divider, spine, model, loop) at `wire_scale` 1 and 2 at the three corners, each row's margin, and the coverage left for an extracted ring; `benches/study.py wire --bench B --corner C --out DIR` runs a part and `--runs` writes the table from the parts |
 | `make crossings` | `doc/crossings.md` | the ring, divider, spine and model benches at ss, 0.665 V, −40 °C; ff, 0.665 V, 125 °C; and the passives at the far end of their spread against each transistor corner |
