@@ -1,6 +1,6 @@
 # menhir-fabric
 
-menhir-fabric is a bang-bang digital PLL with gear shifting that clocks the network-on-chip fabric of a switch die at 4.0 GHz from a 250 MHz reference. It is designed at transistor level on the ASAP7 predictive FinFET PDK for 0.7 V ±5% and −40 to 125 °C. The loop takes its feedback from the far end of the clock spine that it drives, so the spine end is phase-aligned to the reference pin. Its fine tuning bank is built from complementary varactor pairs, an inversion-mode NMOS varactor beside a PMOS varactor whose C-V slope runs the other way, so that their derivatives cancel over the rail-to-rail ring swing and the swing-averaged step per code stays even across band, corner and supply. Measured on the schematic against banks of one varactor type with the same fine range (`doc/technique.md`), the pairs of 10 NMOS to 3 PMOS fins keep the step within a band to a largest-over-smallest ratio of at most 1.16 at the three corners, where NMOS varactors alone reach 1.21, and keep the fine LSB at 3.0, 4.0 and 4.5 GHz within 1.20 times over the three corners and both supply ends, where PMOS varactors alone spread 1.67 times and the earlier pairs of 4 NMOS to 6 PMOS fins 1.45 times. NMOS varactors alone spread least (1.06) but give up the in-band evenness, and PMOS varactors alone are as even within a band (at most 1.19) but spread most.
+menhir-fabric is a bang-bang digital PLL with gear shifting that clocks the network-on-chip fabric of a switch die at 4.0 GHz from a 250 MHz reference. It is designed at transistor level on the ASAP7 predictive FinFET PDK for 0.7 V ±5% and −40 to 125 °C. The loop takes its feedback from the far end of the clock spine that it drives, so the spine end is phase-aligned to the reference pin. Its fine tuning bank is built from complementary varactor pairs, an inversion-mode NMOS varactor beside a PMOS varactor whose C-V slope runs the other way, so that their derivatives cancel over the rail-to-rail ring swing and the swing-averaged step per code stays even across band, corner and supply. Measured on the schematic against banks of one varactor type with the same fine range (`doc/technique.md`), the pairs of 10 NMOS to 3 PMOS fins keep the step within a band to a largest-over-smallest ratio of at most 1.16 at the three corners, where NMOS varactors alone reach 1.21, and keep the fine LSB at 3.0, 4.0 and 4.5 GHz within 1.20 times over the three corners and both supply ends, where PMOS varactors alone spread 1.67 times and the earlier pairs of 4 NMOS to 6 PMOS fins 1.46 times. NMOS varactors alone spread least (1.09) but give up the in-band evenness, and PMOS varactors alone are as even within a band (at most 1.19) but spread most.
 
 The loop calibrates itself from reset: it finds the band by counting a tap of the divider, counts the fine step and the steps to the neighbouring bands, presets the fine code, realigns the divider and closes the loop in three gears, with the acquisition gears' steps trimmed from the counted fine step and a tracking step set in LSB, which holds the tracking bandwidth near 5 MHz. In every closed gear it hops bands to follow drift, and every recovery path ends in lock or in its failure flag. Every analog block is a transistor circuit, the logic is co-simulated through `d_cosim` and Verilator, and a behavioural loop fitted at each corner carries lock time, bandwidth and jitter. The logic is laid out by the kit's stock OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives the ports, registers, operation and every figure at each corner.
 
