@@ -680,3 +680,23 @@ Hop watched in every gear and a dead detector
    fine code rails, where it had railed in the band that it closed in (6,691 and 4,970 cycles at the loop test's
    law). The loop test's one-sided cases now check both: with hops disabled the rail in the closing band, with
    hops enabled the end band and its rail, and no lock in either.
+
+Settled tracking phase at ss_hot on the new ring
+   In the wire-load study on the ring with latches at 0.6 the ss_hot loop bench stopped: the model's 480-cycle
+   settling run had 32-cycle means of −1.59 to −2.92 ps that never stayed within 0.25 ps of their mean, though
+   after the first two windows they wandered about a fixed −2.1 ps with no drift. Fix: 64-cycle windows, whose
+   means there lie within 0.21 ps of theirs; the CI run of commit 9fdda71 settled at −2.06 ps against the flip of
+   −2.04 ps at ss_hot and at −1.45 ps against −1.46 ps at tt.
+
+Band change fitted before its code source
+   The model fit on the ring with latches at 0.6 put the band change at ff_cold 69 ps before the code source, with
+   a 52 ps time constant, which the logic bench refused as a negative delay, so CI would have failed there. A
+   first-order step with an earlier switch and a longer time constant fits the same edges along a valley. Fix:
+   the switch is searched only from the code source on; the refit gives 0 ps and 6 ps at ff_cold, with an edge
+   residual of 0.42 ps rms against 0.38.
+
+Output edge carried past the end of a ring-noise run
+   At ff_cold with doubled wire loads the model bench's ring-noise runs stopped with 202 output edges with kicks
+   against 201 without: the kicks' total shift carried one d2s edge across the record's end. Fix: the last eight
+   edges an interval before the end are matched to their nearest kicked edge, and a match farther than a quarter
+   interval fails (tests/test_ringnoise.py).
