@@ -120,6 +120,29 @@ Varactor ratio study
    and 6:4 were compared instead, and 2:3 NMOS to PMOS fins gave a step flat within 0.3% over bands 4, 18 and
    28, against 5% for the others.
 
+Short-term supply sensitivity at ss_hot
+   A 10 mV supply step with a 1 ns edge moves the ring at the code of 4.0 GHz by 0.166% per 10 mV at tt, 0.485%
+   at ss_hot and 0.181% at ff_cold, flat within 0.013% over the 200 ns after the step (supply-step runs of the
+   committed bias, schematic, trap at 5 ps, 10 ns windows). The header's gate holds its source voltage through
+   the step, and at ss_hot the header runs 0.151 V from triode (ring supply 0.514 V of 0.665 V), where a DC sweep
+   of the header alone gives 2.0% of current per 10 mV of drain voltage against 0.86% at 0.21 V. Three attempts
+   missed the 0.35% of the plan at ss_hot, so the row stands pending:
+
+   1. An NMOS sink from the ring supply to ground with its gate on the supply (6 fins, l = 40 nm) took 0.026 to
+      0.028% per 10 mV off every corner at a cost of 1.4% of frequency at tt. Strong inversion gives too little
+      transconductance for its current, and ss_hot needs about 45 fins and 11% of frequency.
+   2. A sink on the header's gate node, which follows the supply through the filter capacitor, weakly inverted
+      (20 and 60 fins, l = 80 nm), gave 0.469 and 0.437% at ss_hot, but 0.101 and −0.065% at ff_cold and 0.129
+      and 0.053% at tt. It is weakest where it is needed, since the NMOS is slow and hot there.
+   3. The header, its output diode, the replica and the start clamp at two and four times their fins, with the
+      filter resistor divided and its capacitor multiplied by the same factor, lowered the header's current
+      density. At ss_hot the response fell to 0.372% (twice) and to 0.237% rising to 0.285% over 200 ns (four
+      times), the latter with the ring 4.8% slower at the same code and a 64 pF filter capacitor. The rise within
+      the record was not resolved, and the change moves every band end, so it was not taken.
+
+   More headroom for the header at ss_hot is the remaining route, from a ring that reaches 4.0 GHz at a lower
+   ring supply.
+
 Logic
 -----
 

@@ -9,6 +9,7 @@ CELLS = ["ring", "bias", "coarse_bank", "varactor_pair", "fine_bank", "bank_driv
 BAND_BITS, FINE_BITS = 5, 6
 RAMP = 100e-12
 EDGE = 20e-12
+SUPPLY_EDGE = 1e-9
 
 # the bias holds its fast start for up to 16 ns after power-up (ss_hot), so a run holds its first code this long
 LEAD = 20e-9
@@ -65,12 +66,13 @@ def _pwl(points):
 
 
 def deck(codes, switches, stop, step, corner=None, title="dco staircase", method="trap", drop=0.0, extra=(),
-         held=None, seed=None):
+         held=None, seed=None, supply_steps=()):
     """One transient of the dco and its spine_segment load, the code changed at each switch time. drop lowers
     the supply, and the code lines' high level with it, by that many volts below the corner's. With held, a
     map of ring node to volts, the supply and the code stand from the start, and the operating point is found
     with those nodes held there (.ic), which the transient then releases. seed gives every device its own
-    threshold offset (mismatched_netlist)."""
+    threshold offset (mismatched_netlist). supply_steps, (time, volts) pairs, step the supply by volts with a
+    SUPPLY_EDGE edge at each time; the code lines keep their level."""
     if method not in ("trap", "gear"):
         raise ValueError(f"integration method {method!r}")
     if not (0 <= drop < 0.1):
@@ -83,10 +85,17 @@ def deck(codes, switches, stop, step, corner=None, title="dco staircase", method
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value <= vdd:
                 raise ValueError(f"{node} held at {value!r}, not within the supply")
     supply = f"{{vdd{f'-{drop:g}' if drop else ''}}}"
+    level, points = vdd, [(0, vdd)] if held else [(0, 0), (RAMP, vdd)]
+    for time, volts in supply_steps:
+        if not (time > points[-1][0] and abs(volts) <= 0.05):
+            raise ValueError(f"supply step of {volts!r} V at {time!r} s is out of order or over 50 mV")
+        points += [(time, level), (time + SUPPLY_EDGE, level + volts)]
+        level += volts
+    source = _pwl(points) if supply_steps else supply if held else f"PWL(0 0 {RAMP:g} {supply})"
     cells = spice.netlist(CELLS) + "\n" + spice.parents("dco") if seed is None else mismatched_netlist(seed)
     lines = [f"* {title}", spice.header(corner), cells,
              f".options method={method}",
-             f"Vsupply vdd 0 {supply}" if held else f"Vsupply vdd 0 PWL(0 0 {RAMP:g} {supply})",
+             f"Vsupply vdd 0 {source}",
              "Vground vss 0 0"]
     if held:
         lines.append(".ic " + " ".join(f"v(xdco.{node})={held[node]:.6g}" for node in RING_NODES if node in held))
@@ -524,3 +533,36 @@ def load_offsets(seed, sigma=mismatch.SIGMA_V):
     """Instance parameters of the dco's spine_segment load, drawn under its instance path."""
     offsets = mismatch.draw(seed, ["xload.p", "xload.n"], sigma)
     return f"dvtp={offsets['xload.p']:.6f} dvtn={offsets['xload.n']:.6f}"
+
+
+# A supply step comes STEP_LEAD after the lead, whose last STEP_WINDOW sets the frequency before the step, and the
+# record runs STEP_RECORD past the step's edge in windows of STEP_WINDOW (40 periods at 4 GHz).
+STEP_LEAD = 12e-9
+STEP_WINDOW = 10e-9
+STEP_RECORD = 200e-9
+
+
+def supply_step(code, folder, corner=None, step=5e-12, volts=0.01, record=STEP_RECORD, window=STEP_WINDOW,
+                periods=6):
+    """Frequency against time at one code after the supply steps by volts with a SUPPLY_EDGE edge, from a
+    power-up. Each window's frequency is pooled over the ring nodes' edges, and the window before the step is
+    the base."""
+    if not 0 < window <= record:
+        raise ValueError(f"window {window!r} s and record {record!r} s")
+    at = LEAD + STEP_LEAD
+    stop = at + SUPPLY_EDGE + record
+    job = {"folder": str(folder), "extra": ("vring",),
+           "deck": deck([code], [], stop, step, corner, f"dco at {code}, supply step of {volts * 1e3:+g} mV",
+                        extra=("vring",), supply_steps=[(at, volts)])}
+    outcome = _simulate(job)
+    thresholds = ring_thresholds(outcome, after=LEAD)
+    count = int(round(record / window))
+    starts = at + SUPPLY_EDGE + window * np.arange(count)
+    windows = [(at - window, at)] + [(start, start + window) for start in starts]
+    found = measure.pooled_frequencies(outcome["time"], outcome["ring"], thresholds, windows, periods)
+    vring = outcome["extra"]["vring"]
+    return {"base_hz": float(found[0]), "frequencies": found[1:], "times": starts + window / 2 - at,
+            "percents": measure.step_response_pct(float(found[0]), found[1:], volts),
+            "vring": (float(np.interp(at, outcome["time"], vring)), float(vring[-1])),
+            "name": f"supply step {volts * 1e3:+g} mV at {code}", "codes": 1, "cpu_s": outcome["cpu_s"],
+            "points": outcome["points"], "device_steps": count_devices(job["deck"]) * outcome["points"]}

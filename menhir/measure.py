@@ -344,3 +344,36 @@ def oscillation_start(time, pairs, swing, periods):
             return None
         starts.append(float(crossings[first]))
     return max(starts)
+
+
+def step_response_pct(base_hz, frequencies, volts, per_v=0.01):
+    """Frequency change after a supply step in each window, as a percent of base_hz per per_v of supply, positive
+    when the frequency moves with the supply: base_hz before the step, frequencies after it, volts the step."""
+    for name, value in (("base frequency", base_hz), ("unit", per_v)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) \
+                or value <= 0:
+            raise ValueError(f"{name} {value!r} is not a finite positive number")
+    if isinstance(volts, bool) or not isinstance(volts, (int, float, np.floating)) or not math.isfinite(volts) \
+            or volts == 0:
+        raise ValueError(f"supply step {volts!r} is not a finite non-zero voltage")
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size == 0 or not np.all(np.isfinite(frequencies)) \
+            or not np.all(frequencies > 0):
+        raise ValueError("frequencies after the step must be a non-empty list of finite positive numbers")
+    return (frequencies / base_hz - 1) * 100 * per_v / volts
+
+
+def step_sensitivity(times, percents, first):
+    """Mean of the windows whose centre lies within first seconds of the step, and the window farthest from zero
+    over the whole record (signed), from window centres (seconds after the step) and their step_response_pct."""
+    times, percents = np.asarray(times, dtype=float), np.asarray(percents, dtype=float)
+    if times.ndim != 1 or times.shape != percents.shape or times.size == 0:
+        raise ValueError(f"{times.size} window times for {percents.size} values")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(percents))):
+        raise ValueError("window times and values must be finite")
+    if np.any(times < 0) or np.any(np.diff(times) <= 0):
+        raise ValueError("window times must rise from the step on")
+    early = times <= first
+    if not early.any():
+        raise ValueError(f"no window within {first * 1e9:g} ns of the step")
+    return float(percents[early].mean()), float(percents[np.argmax(np.abs(percents))])

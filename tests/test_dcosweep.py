@@ -274,3 +274,15 @@ def test_a_child_repeated_with_its_parent_is_drawn_once():
     assert offsets(dcosweep.mismatched_netlist(2, text=repeated)) == offsets(dcosweep.mismatched_netlist(2))
     with pytest.raises(ValueError):
         dcosweep.mismatched_netlist(2, text=pair.replace("nfin={nn}", "nfin=4") + "\n" + text)
+
+
+def test_supply_steps_follow_the_ramp_and_add_up():
+    text = dcosweep.deck([(20, 32)], [], 100e-9, 5e-12, "tt", supply_steps=[(30e-9, 0.01), (60e-9, -0.02)])
+    source = next(line for line in text.splitlines() if line.startswith("Vsupply"))
+    assert source == "Vsupply vdd 0 PWL(0 0 1e-10 0.7 3e-08 0.7 3.1e-08 0.71 6e-08 0.71 6.1e-08 0.69)"
+
+
+@pytest.mark.parametrize("steps", [[(0.05e-9, 0.01)], [(30e-9, 0.01), (20e-9, 0.01)], [(30e-9, 0.06)]])
+def test_supply_steps_out_of_order_or_too_large_fail(steps):
+    with pytest.raises(ValueError):
+        dcosweep.deck([(20, 32)], [], 100e-9, 5e-12, "tt", supply_steps=steps)

@@ -570,3 +570,46 @@ def test_a_ring_that_stalls_small_or_late_reads_no_start():
 def test_garbled_start_input_fails(pairs, swing, periods):
     with pytest.raises(ValueError):
         measure.oscillation_start(START_TIME, pairs, swing, periods)
+
+
+# supply step response
+def test_step_response_reads_percent_per_10_mv():
+    # 4.000 GHz before, 4.010 GHz after a 10 mV rise: 0.25% per 10 mV; the same after a 20 mV rise reads half
+    assert measure.step_response_pct(4.0e9, [4.010e9], 0.010) == pytest.approx([0.25], rel=1e-12)
+    assert measure.step_response_pct(4.0e9, [4.010e9], 0.020) == pytest.approx([0.125], rel=1e-12)
+
+
+def test_step_response_sign_follows_the_step():
+    # a frequency that falls after a supply fall moves with the supply, so it reads positive
+    assert measure.step_response_pct(4.0e9, [3.990e9], -0.010) == pytest.approx([0.25], rel=1e-12)
+    assert measure.step_response_pct(4.0e9, [3.990e9], 0.010) == pytest.approx([-0.25], rel=1e-12)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, [4e9], 0.01), (4e9, [4e9], 0.0), (4e9, [], 0.01),
+                                       (4e9, [float("nan")], 0.01), (4e9, [-1.0], 0.01), (None, [4e9], 0.01),
+                                       (4e9, [4e9], "0.01"), (4e9, [[4e9]], 0.01)])
+def test_step_response_garbled_input_fails(arguments):
+    with pytest.raises(ValueError):
+        measure.step_response_pct(*arguments)
+
+
+def test_step_sensitivity_mean_of_first_windows_and_farthest():
+    times = [5e-9, 15e-9, 25e-9, 35e-9]
+    first, farthest = measure.step_sensitivity(times, [0.30, 0.20, 0.10, 0.05], 20e-9)
+    assert first == pytest.approx(0.25)
+    assert farthest == pytest.approx(0.30)
+
+
+def test_step_sensitivity_farthest_in_both_orders_and_signs():
+    times = [5e-9, 15e-9, 25e-9]
+    assert measure.step_sensitivity(times, [0.1, 0.2, -0.4], 30e-9)[1] == pytest.approx(-0.4)
+    assert measure.step_sensitivity(times, [-0.4, 0.2, 0.1], 30e-9)[1] == pytest.approx(-0.4)
+    assert measure.step_sensitivity(times, [0.1, 0.5, -0.4], 30e-9)[1] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("arguments", [([], [], 1e-7), ([5e-9], [0.1, 0.2], 1e-7), ([5e-9, 1e-9], [0.1, 0.2], 1e-7),
+                                       ([2e-7], [0.1], 1e-7), ([5e-9], [float("nan")], 1e-7),
+                                       ([-5e-9], [0.1], 1e-7)])
+def test_step_sensitivity_garbled_input_fails(arguments):
+    with pytest.raises(ValueError):
+        measure.step_sensitivity(*arguments)
