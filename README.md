@@ -96,7 +96,7 @@ Sign-off is the command `signoff`, which this project needs installed and which 
 |---|---|---|
 | loop | `benches/loop.py` | preset codes from probes of band ends at the bench's own step, three bands around an estimate and more only where none holds the target, at the ratio that `--ratio` gives (12 to 18, default 16, written to the ratio register); at tt the whole transistor loop with the spine from those codes with the realignment's own phase error until 16 cycles into the tracking gear; at ss_hot and ff_cold the model's settling run and one short transistor run of 56 cycles; at every corner the settled tracking-gear mean of a 480-cycle model run beside the static phase error; a 20 ps reference step 26 cycles after closure compared with the model, and the static phase error from a sweep of the reference phase through the spine, the return line, the reference path, both retime flops and the detector, without mismatch and over four seeds at 10 mV sigma drawn per instance path (`menhir/phasesweep.py`) |
 | ring | `benches/ring.py` | frequency of all 32 bands at both fine ends, and all 64 fine codes in the bands that hold 3.0, 4.0 and 4.5 GHz, as staircase transients, and the supply sensitivity from two power-ups at the band that holds 4.0 GHz |
-| startup | `benches/startup.py` | the DCO held in each of the ring's two common-mode states (each p node tied to its n node, the stages alternately high and low) at codes (0, 0), (6, 32) and (31, 63) and released, started from three seeded random node states with 10 mV sigma of mismatch, and powered up from zero at the three codes; each run read on the ring's four differential pairs, the power-ups until 16 periods after the bias's start signal falls; the start failures and the slowest start |
+| startup | `benches/startup.py` | the DCO held in each of the ring's two common-mode states (each p node tied to its n node, the stages alternately high and low) at codes (0, 0), (6, 32) and (31, 63) and released, started from three seeded random node states with 10 mV sigma of mismatch, and powered up from zero at the three codes; each run read on the ring's four differential pairs, the power-ups until 16 periods after the bias's start signal falls; the start failures and the slowest start. Then the supply stepped by 10 mV with a 1 ns edge 32 ns after a power-up at the code of 4.0 GHz, the frequency in 10 ns windows for 200 ns against the window before the step, and the static sensitivity from two power-ups 10 mV apart |
 | spine | `benches/spine.py` | the spine-end duty over seeds 1 to 8 and no mismatch at 10 mV sigma, the spine driven by the d2s from one period of the ring's nodes and loaded by the return line, the retime flop and the divider's clock input |
 | mmd | `benches/mmd.py` | ratios 12 to 18 at a 5 GHz input, the counting tap's edges per divided period, output duty, and the realignment error against the divider's own clock |
 | model | `benches/model.py` | block fits at its corner, the window of closing errors in the loop's frame at ratios 12, 16 and 18 on transistors (`menhir/window.py`), lock time over eight start phases spanning each window, tracking bandwidth and gear ratio from the budget that solves the detector's timing error with the bandwidth, random jitter at tt |
@@ -144,7 +144,7 @@ Three studies run outside CI, each writing a generated table that names the runs
 
 Doubling every wire load moves the ring's band ends and its fine LSB by under 0.2% and its fine-step ratio by at most 0.003, because the banks' device capacitance dwarfs 0.15 fF a net; every row measured at doubled wire loads holds, the ring starts at every corner, the loop locks at the three corners, and the margins that move most are the static phase error (−4.53 to −7.29 ps at tt, −6.77 to −11.85 ps at ss_hot, −2.79 to −4.80 ps at ff_cold, against ±25) and the spine-end duty (49.11 to 48.42% at ss_hot, against 47). The model bench at tt with doubled wire loads, which the ring's common-mode state had blocked, gives its figures: lock in 1.94 µs, tracking bandwidth 5.68 MHz, random jitter 1.415 ps (model estimate). The model's agreement with the transistors is least at ss_hot, 13.73% against 20, at single wire loads. The coverage is what a layout can lose, and the latches at 0.6 cost some of it: the highest band reaches 6.09 to 6.34 GHz, so 4.5 GHz stays covered only while an extracted ring keeps at least 0.71 to 0.74 of its schematic speed, 18 to 26% of the 0.45 to 0.8 expected (30 to 36% with the latches at 0.5).
 
-At the four crossings, on the ring with latches at 0.6, every measured row holds and every bench gives its figures, the model bench included, and the ring starts in every case of the start-up bench (slowest 5.31 ns after the supply ramp at ss, 0.665 V, −40 °C, within 2 to 3.2 ns elsewhere); with the latches at 0.5 it rested in its common-mode state after four releases at ss, 0.665 V, 125 °C with the passives 15% low, which moved them to 0.6 (`doc/failures.rst`). The tracking bandwidth farthest from 5 MHz is 4.31 to 6.83 MHz there (model estimate). The fine-step ratio stays within the stretch 1.25 everywhere, with the least margin, 0.056, at ff, 0.735 V, −40 °C with the passives 15% high, and the top band's least margin is 0.70 GHz there. The ring's supply sensitivity is 0.12 to 0.24% per 10 mV at the three corners and the two temperature crossings, but 0.80% at ss, 0.665 V, 125 °C with the passives 15% low and 0.57% at ff, 0.735 V, −40 °C with them 15% high, over the plan's 0.5%; both stand in `signoff/pending`.
+At the four crossings, on the ring with latches at 0.6, every measured row holds and every bench gives its figures, the model bench included, and the ring starts in every case of the start-up bench (slowest 5.31 ns after the supply ramp at ss, 0.665 V, −40 °C, within 2 to 3.2 ns elsewhere); with the latches at 0.5 it rested in its common-mode state after four releases at ss, 0.665 V, 125 °C with the passives 15% low, which moved them to 0.6 (`doc/failures.rst`). The tracking bandwidth farthest from 5 MHz is 4.31 to 6.83 MHz there (model estimate). The fine-step ratio stays within the stretch 1.25 everywhere, with the least margin, 0.056, at ff, 0.735 V, −40 °C with the passives 15% high, and the top band's least margin is 0.70 GHz there. The ring's supply sensitivity is 0.12 to 0.24% per 10 mV at the three corners and the two temperature crossings, but 0.80% at ss, 0.665 V, 125 °C with the passives 15% low and 0.57% at ff, 0.735 V, −40 °C with them 15% high, over the plan's 0.5%; both stand in `signoff/pending`. After a 10 mV supply step with a 1 ns edge the ring moves 0.185 to 0.258% per 10 mV at three crossings and 0.876% at ss, 0.665 V, 125 °C with the passives 15% low, against 0.35% (start-up bench, schematic, rerun at the crossings on the committed circuits).
 
 ## Use
 
