@@ -363,6 +363,57 @@ bias points and simulated sensitivities, from ``python3 doc/phase_noise.py --run
 laws of 2026-12-23, with the ring's latches at 0.4, and not redrawn on the present ring, whose model bench gives
 1.401 ps; the spine's repeaters have no term in it (the CSV's header names the run).
 
+Supply steps
+------------
+
+The bias holds the header's gate-source voltage through a supply step on a 13 µs filter, so for the first
+microsecond the ring moves with the header's own output conductance, and then relaxes towards its static
+sensitivity. The start-up bench steps the supply by 10 mV with a 1 ns edge 32 ns after a power-up at the code of
+4.0 GHz and reads the frequency in 10 ns windows for 200 ns (schematic, trap at 5 ps). Within the record the
+response is flat to 0.013% per 10 mV, and the filter moves it by under 8% of its distance to the static figure
+within 1 µs.
+
+.. list-table:: Ring frequency per 10 mV of supply (%), start-up bench, schematic
+   :header-rows: 1
+
+   * - point
+     - first 100 ns
+     - farthest window in 200 ns
+     - static
+   * - tt
+     - 0.164
+     - 0.166
+     - 0.119
+   * - ss_hot
+     - 0.482
+     - 0.485
+     - 0.244
+   * - ff_cold
+     - 0.181
+     - 0.181
+     - 0.217
+   * - ss, 0.665 V, −40 °C
+     - 0.184
+     - 0.185
+     - 0.137
+   * - ff, 0.665 V, 125 °C
+     - 0.255
+     - 0.258
+     - 0.123
+   * - ss, 0.665 V, 125 °C, passives −15%
+     - 0.874
+     - 0.876
+     - 0.838
+   * - ff, 0.735 V, −40 °C, passives +15%
+     - 0.188
+     - 0.191
+     - 0.544
+
+The corners are runs of the start-up bench alone on 2026-12-24 and the crossings are the crossings table's
+reruns of it (``doc/crossings.md``). ss_hot and its crossing with low passives exceed the 0.35% that the loop's
+disturbance gear is designed for. There the header runs 0.15 V or less from triode, where its current moves 2% per
+10 mV of drain voltage, and the row stands pending (``doc/failures.rst`` names the three attempts).
+
 Doubled wire loads
 ------------------
 
@@ -440,4 +491,7 @@ These items are open and listed in ``signoff/pending``:
 
 - the ring's supply sensitivity, 0.80% per 10 mV at ss, 0.665 V, 125 °C with the resistors and capacitors 15%
   low and 0.57% at ff, 0.735 V, −40 °C with them 15% high, against the plan's 0.5% (schematic, crossings table);
+- the ring's short-term supply sensitivity, 0.485% per 10 mV at ss_hot and 0.876% at ss, 0.665 V, 125 °C with the
+  passives 15% low, against 0.35% (Supply steps);
+- a transistor run of the whole loop through a supply step in the tracking gear;
 - a jitter budget term for the repeaters of the spine and its two copies.
