@@ -10,9 +10,12 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from menhir import jitter, logicport, modelbench, modeldeck, modelfit, offset, ringnoise, spice, window  # noqa: E402
+from menhir import dcosweep, jitter, logicport, measure, modelbench, modeldeck, modelfit, offset, ringnoise, spice, \
+    window  # noqa: E402
 
 RATIOS = (12, 16, 18)
 PHASES = 8
@@ -34,6 +37,18 @@ AGREEMENT_PCT = 2.0
 # last cycle gives no lock time
 CYCLES = 1600
 HOLD_CYCLES = 40
+
+# supply events: the response over a short record at the code of 4.0 GHz, then each event 200 cycles into the
+# tracking gear of a lock run, judged against the mean phase of the 64 cycles before it and run 600 cycles past its
+# edge or ramp
+RESPONSE_RECORD = 60e-9
+RESPONSE_WINDOW = 10e-9
+RESPONSE_FIRST = 30e-9
+SETTLED_CYCLES = 200
+SETTLED_WINDOW = 64
+AFTER_CYCLES = 600
+EVENTS = {"step_rise": (10.0, dcosweep.SUPPLY_EDGE), "step_fall": (-10.0, dcosweep.SUPPLY_EDGE),
+          "ramp_rise": (35.0, 1e-6), "ramp_fall": (-35.0, 1e-6)}
 
 
 class BenchError(RuntimeError):
@@ -226,6 +241,89 @@ def step_check(fit, folder, runs, osdi, library, log):
     return percent
 
 
+def supply_response(fit, folder, corner, log):
+    """Short-term frequency change of the dco at the lock code of ratio 16 after a 10 mV supply step, in % per
+    10 mV, the window farthest from zero."""
+    code = (fit[f"band_{NOISE_RATIO}"], fit[f"fine_{NOISE_RATIO}"])
+    found = dcosweep.supply_step(code, folder, corner, record=RESPONSE_RECORD, window=RESPONSE_WINDOW)
+    first, height = measure.step_sensitivity(found["times"], found["percents"], RESPONSE_FIRST)
+    log(f"supply response (schematic): {found['name']}, {dcosweep.SUPPLY_EDGE * 1e9:g} ns edge, base "
+        f"{found['base_hz'] / 1e9:.5f} GHz, % per 10 mV in {RESPONSE_WINDOW * 1e9:g} ns windows centred at "
+        + ", ".join(f"{time * 1e9:.0f}" for time in found["times"]) + " ns after the step: "
+        + " ".join(f"{percent:.4f}" for percent in found["percents"]))
+    spread = np.ptp(found["percents"]) / abs(height) * 100
+    log(f"  {height:.4f}% per 10 mV in the window farthest from zero ({first:.4f}% over the first "
+        f"{RESPONSE_FIRST * 1e9:g} ns), the windows within {spread:.1f}% of it. The response on transistors is flat "
+        "over 200 ns to within a few percent of itself, and the bias's filter relaxes it over about 13 us, so the "
+        "model holds this short-term value through the whole event")
+    log.run("supply response", found["cpu_s"], found["points"])
+    return height
+
+
+def supply_run(fit, folder, start, event, height, osdi, library):
+    """One lock run with a supply event SETTLED_CYCLES after its tracking gear started, and its figures."""
+    millivolts, rise = EVENTS[event]
+    ratio, cycle = start["ratio"], start["lock_cycle"] + SETTLED_CYCLES
+    begins = modeldeck.FIRST_EDGE_S + modeldeck.EDGE_S + cycle / modeldeck.REFERENCE_HZ
+    cycles = cycle + math.ceil(rise * modeldeck.REFERENCE_HZ) + AFTER_CYCLES
+    found = modeldeck.run(fit, folder, keep_traces=True, ratio=ratio, band=fit[f"band_{ratio}"], fine=START_FINE,
+                          phase_ps=start["phase_ps"], cycles=cycles, max_step_s=LOCK_STEP, osdi=osdi,
+                          library=library, control=CONTROL,
+                          deviation=modelbench.supply_event(begins, height, millivolts, rise))
+
+    # The counting tap is not checked here, because the lock runs check it at this step and a slip's realignment
+    # cuts a divided period short. Up to the event the run repeats the lock run, so its tracking gear must hold over
+    # the settled stretch
+    tracking = found["tracking"]
+    if tracking.size <= cycle or not tracking[start["lock_cycle"]:cycle + 1].all() \
+            or tracking[start["lock_cycle"] - 1]:
+        raise BenchError(f"{folder.name}: the tracking gear did not start at cycle {start['lock_cycle']} and hold to "
+                         f"the event at cycle {cycle}, as in {start['name']}")
+    excursion = modelbench.event_excursion(found["phase_ps"], found["closed"], cycle, SETTLED_WINDOW)
+    opened = modelbench.openings(found["closed"], cycle)
+    shortest, spread = modelbench.period_spread(found["period_times"], found["period_ps"], begins,
+                                                found["decisions"][-1])
+    left = np.flatnonzero(~tracking[cycle:])
+    (folder / "model.raw").unlink()
+    return {**excursion, "event_cycle": cycle, "openings": opened,
+            "slips": modelbench.slipped_cycles(excursion["excursion_ps"], opened),
+            "lock_held": modelbench.flag_held(found["lock_flag"], cycle), "shortest_ps": shortest,
+            "period_pp_ps": spread, "tracking_left": int(left[0]) + cycle if left.size else None,
+            "tracking_at_end": bool(tracking[-1]), "cycles": cycles, "cpu_s": found["cpu_s"],
+            "points": found["points"]}
+
+
+def supply_runs(fit, runs, height, folder, osdi, library, log):
+    log(f"supply events (model): the frequency deviation of the measured response, {height:.4f}% per 10 mV, is "
+        f"applied {SETTLED_CYCLES} cycles into the tracking gear of the first lock run at each ratio that locked and "
+        "held to the end of the run. The events are 10 mV with a 1 ns edge and 35 mV over 1 us, each as a rise and a "
+        f"fall of the supply, and each run lasts {AFTER_CYCLES} cycles past the edge or ramp. The excursion is the "
+        "spine-end phase error's largest departure from its mean over the "
+        f"{SETTLED_WINDOW} cycles before the event while the loop stays closed. A departure past half a divided "
+        "period or a loop opening by the logic counts as a slip. The output period comes from the oscillator's rate "
+        "in each time step from the event to the end")
+    found = {}
+    for ratio in RATIOS:
+        locked = [runs[(ratio, index)] for index in range(PHASES) if runs[(ratio, index)]["lock_us"] is not None]
+        if not locked:
+            raise BenchError(f"no lock run at ratio {ratio} locked, so no supply event can start from one")
+        start = locked[0] | {"ratio": ratio}
+        for event in EVENTS:
+            name = f"ratio{ratio}_{event}"
+            result = supply_run(fit, folder / name, start, event, height, osdi, library)
+            found[(ratio, event)] = result
+            gear = ("stayed in the tracking gear" if result["tracking_left"] is None else
+                    f"left the tracking gear at cycle {result['tracking_left']} and "
+                    f"{'was back in it' if result['tracking_at_end'] else 'was out of it'} at the end")
+            log(f"  {name} from {start['name']} (event at cycle {result['event_cycle']}, {result['cycles']} cycles): "
+                f"settled phase {result['settled_ps']:+.1f} ps, excursion {result['excursion_ps']:+.1f} ps at cycle "
+                f"{result['cycle']}, {result['slips']} slipped cycles ({result['openings']} loop openings), lock "
+                f"flag {'held' if result['lock_held'] else 'fell'}, {gear}; output period shortest "
+                f"{result['shortest_ps']:.3f} ps, {result['period_pp_ps']:.3f} ps peak to peak")
+            log.run(f"model run {name}", result["cpu_s"], result["points"])
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description="loop model at one corner: block fit, lock runs and jitter budget")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -266,6 +364,8 @@ def main():
     windows = realignment(corner, options.corner, fit["vdd"], folder / "window", log)
     runs = lock_runs(fit, windows, folder / "lock", osdi, library, log)
     agreement = step_check(fit, folder / "lock", runs, osdi, library, log)
+    height = supply_response(fit, folder / "supply_response", corner, log)
+    events = supply_runs(fit, runs, height, folder / "supply", osdi, library, log)
 
     figures = {}
     locked = {key: run["lock_us"] for key, run in runs.items()}
@@ -298,6 +398,22 @@ def main():
         figures["r10_pct"] = agreement
         log(f"r10_pct (model): the step check above, {'within' if agreement <= AGREEMENT_PCT else 'outside'} "
             f"{AGREEMENT_PCT:g}%")
+
+    excursions = {key: event["excursion_ps"] for key, event in events.items()}
+    key = modelbench.largest_magnitude(excursions)
+    figures["supply_excursion_ps"] = abs(excursions[key])
+    log(f"supply_excursion_ps (model): largest over {len(events)} supply events, ratio {key[0]} {key[1]}")
+    figures["supply_slips"] = sum(event["slips"] for event in events.values())
+    log(f"supply_slips (model): total over the {len(events)} events; the lock flag fell in "
+        f"{sum(not event['lock_held'] for event in events.values())}")
+    spreads = {key: event["period_pp_ps"] for key, event in events.items()}
+    key = modelbench.worst(spreads)
+    figures["supply_period_pp_ps"] = spreads[key]
+    log(f"supply_period_pp_ps (model): largest, ratio {key[0]} {key[1]}")
+    shortest = {key: event["shortest_ps"] for key, event in events.items()}
+    key = modelbench.smallest(shortest)
+    figures["supply_shortest_ps"] = shortest[key]
+    log(f"supply_shortest_ps (model): ratio {key[0]} {key[1]}")
 
     total = sum(cpu for _, cpu in log.runs)
     log(f"in all {total:.1f} CPU s of runs over {len(log.runs)} runs, {own_cpu():.1f} CPU s of this process, "

@@ -161,3 +161,96 @@ def agreement_pct(coarse, fine):
         differences[name] = abs(value - reference) / reference * 100
     name = max(differences, key=differences.get)
     return name, differences[name]
+
+
+def supply_event(start_s, height_pct, millivolts, rise_s):
+    """Fractional frequency change against time, (seconds, fraction) points, for a supply move of millivolts over
+    rise_s from start_s, held after it, at a sensitivity of height_pct percent per 10 mV."""
+    start = _positive(start_s, "event start")
+    rise = _positive(rise_s, "event rise")
+    height = _finite(height_pct, "sensitivity")
+    millivolts = _finite(millivolts, "supply move")
+    if height == 0 or millivolts == 0:
+        raise ValueError("a supply event needs a non-zero sensitivity and supply move")
+    return [(0.0, 0.0), (start, 0.0), (start + rise, height / 100 * millivolts / 10)]
+
+
+def _levels(levels, what):
+    if levels is None:
+        raise ValueError(f"{what} missing")
+    levels = np.asarray(levels)
+    if levels.ndim != 1 or levels.size == 0 or levels.dtype.kind not in "biu" or np.any((levels != 0) & (levels != 1)):
+        raise ValueError(f"{what} must be a 1-D array of logic levels")
+    return levels.astype(bool)
+
+
+def event_excursion(phase_ps, closed, event, window=64):
+    """Settled phase error, the mean over the window cycles before the event's cycle, and the largest departure
+    from it (signed) and its cycle, from the event's cycle on while the loop stays closed."""
+    phase = loopmeasure._values(phase_ps, "phase errors")
+    closed = _levels(closed, "loop closure")
+    if closed.size != phase.size:
+        raise ValueError(f"{closed.size} closure levels for {phase.size} phase errors")
+    window = _whole(window, "settled window", 1, 10 ** 6)
+    event = _whole(event, "event cycle", window, phase.size - 1)
+    if not closed[event - window:event + 1].all():
+        raise ValueError(f"the loop is open within the {window} cycles before the event at cycle {event}")
+    settled = float(phase[event - window:event].mean())
+    opened = np.flatnonzero(~closed[event:])
+    departure = phase[event:event + (opened[0] if opened.size else phase.size)] - settled
+    cycle = int(np.argmax(np.abs(departure)))
+    return {"settled_ps": settled, "excursion_ps": float(departure[cycle]), "cycle": event + cycle}
+
+
+def openings(closed, since):
+    """Falls of the loop closure from the cycle since on, each a slip or a lost lock that the logic acted on."""
+    closed = _levels(closed, "loop closure")
+    since = _whole(since, "first cycle", 1, closed.size - 1)
+    return int(np.count_nonzero(closed[since - 1:-1] & ~closed[since:]))
+
+
+def slipped_cycles(excursion_ps, opened, reference_hz=REFERENCE_HZ):
+    """Cycles slipped in an event: the whole divided periods in the phase excursion, one counted past each half
+    period, or the loop openings, whichever is more."""
+    excursion = _finite(excursion_ps, "phase excursion")
+    opened = _whole(opened, "loop openings", 0, 10 ** 6)
+    period_ps = 1e12 / _positive(reference_hz, "reference frequency")
+    return max(int(math.floor(abs(excursion) / period_ps + 0.5)), opened)
+
+
+def flag_held(levels, since):
+    """Whether the flag stays set on every cycle from since to the end."""
+    levels = _levels(levels, "flag levels")
+    since = _whole(since, "first cycle", 0, levels.size - 1)
+    return bool(levels[since:].all())
+
+
+def period_spread(times, periods_ps, start, stop):
+    """Shortest output period and the peak-to-peak spread of the period between start and stop (seconds)."""
+    times = loopmeasure._values(times, "period times")
+    periods = loopmeasure._values(periods_ps, "periods")
+    if times.shape != periods.shape:
+        raise ValueError(f"{times.size} times for {periods.size} periods")
+    start, stop = _finite(start, "start"), _finite(stop, "stop")
+    inside = (times >= start) & (times <= stop)
+    if stop <= start or not inside.any():
+        raise ValueError(f"no period between {start} and {stop} s")
+    if np.any(periods[inside] <= 0):
+        raise ValueError("periods must be positive")
+    return float(periods[inside].min()), float(np.ptp(periods[inside]))
+
+
+def largest_magnitude(values):
+    """Key of the value farthest from zero."""
+    if not isinstance(values, dict) or not values:
+        raise ValueError("no values")
+    checked = {key: _finite(value, f"value at {key}") for key, value in values.items()}
+    return max(checked, key=lambda key: abs(checked[key]))
+
+
+def smallest(values):
+    """Key of the smallest value."""
+    if not isinstance(values, dict) or not values:
+        raise ValueError("no values")
+    checked = {key: _positive(value, f"value at {key}") for key, value in values.items()}
+    return min(checked, key=checked.get)

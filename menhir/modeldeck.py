@@ -132,8 +132,9 @@ def logic(vdd, library, band, fine, ratio, values, control=STORED):
     return "\n".join(lines) + "\n"
 
 
-def oscillator(fit, vdd, ratio, lead_s, max_step_s):
-    """The oscillator instance and its feedback sampler. Ratio 0 divides by the logic's ratio lines."""
+def oscillator(fit, vdd, ratio, lead_s, max_step_s, deviation="0"):
+    """The oscillator instance and its feedback sampler. Ratio 0 divides by the logic's ratio lines, and the
+    deviation node carries a fractional frequency change (ground for none)."""
     # trap rings on a decay faster than half its step, so the band lag and the phase hold in reset are held at
     # one step at least
     parameters = {name: fit[name] for name in modelfit.TERMS}
@@ -141,11 +142,32 @@ def oscillator(fit, vdd, ratio, lead_s, max_step_s):
                       detector_offset=fit["detector_offset_s"], fref=REFERENCE_HZ, tref=FIRST_EDGE_S + EDGE_S,
                       lead=lead_s, settle=max(SETTLE_S, max_step_s), vhigh=vdd)
     ports = " ".join([f"d{index}" for index in range(11)] + [f"r{index}" for index in range(5)])
-    return f"""Noscillator {ports} mmd_rst fb quarter error oscillator_model
+    return f"""Noscillator {ports} mmd_rst {deviation} fb quarter error oscillator_model
 .model oscillator_model oscillator {" ".join(f"{name}={value:.12g}" for name, value in parameters.items())}
 afeedback [fb] [fb_d] feedback_sampler
 .model feedback_sampler adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay={SAMPLE_DELAY_S:g} fall_delay={SAMPLE_DELAY_S:g}
 """
+
+
+def disturbance(points):
+    """Source of the oscillator's fractional frequency change from (seconds, fraction) points, held after the
+    last."""
+    if not isinstance(points, (list, tuple)) or len(points) < 2:
+        raise ValueError("a frequency deviation needs two points at least")
+    times, values = [], []
+    for point in points:
+        if not isinstance(point, (list, tuple)) or len(point) != 2 or not all(
+                isinstance(number, (int, float, np.floating)) and not isinstance(number, bool) and np.isfinite(number)
+                for number in point):
+            raise ValueError(f"deviation point {point!r} is not (seconds, fraction)")
+        times.append(float(point[0]))
+        values.append(float(point[1]))
+    if times[0] < 0 or np.any(np.diff(times) <= 0):
+        raise ValueError("deviation times must rise from zero on")
+    if max(abs(value) for value in values) >= 0.1:
+        raise ValueError("a frequency deviation of 10% or more is no supply event")
+    return "vdeviation deviation 0 pwl(" + " ".join(f"{time:.12g} {value:.9g}" for time, value in zip(times, values)) \
+        + ")\n"
 
 
 def detector(vdd):
@@ -181,7 +203,7 @@ def analysis(vdd, max_step_s, stop, hold_cycles=None):
 
 
 def deck(fit, ratio=16, band=None, fine=None, phase_ps=0.0, step=None, cycles=CYCLES, max_step_s=MAX_STEP_S,
-         osdi=None, library=LIBRARY, control=STORED, hold_cycles=None):
+         osdi=None, library=LIBRARY, control=STORED, hold_cycles=None, deviation=None):
     """The behavioural loop at a fitted corner, started from (band, fine) with the retiming edge phase_ps ahead of
     the reference at the divider's release, and the reference delayed by step = (cycle, ps) from that cycle on.
 
@@ -189,7 +211,7 @@ def deck(fit, ratio=16, band=None, fine=None, phase_ps=0.0, step=None, cycles=CY
     span and band steps that the fitted law gives, then restarts the logic with the control bits, which by
     default skip every count, so the divider is released 18 cycles after the restart and the loop closes in
     the acquisition gear 2 cycles later. With hold_cycles the run ends that many cycles after the tracking gear
-    starts."""
+    starts. deviation, (seconds, fraction) points, changes the oscillator's frequency by that fraction."""
     missing = [name for name in modelfit.COLUMNS if name not in fit]
     if missing:
         raise ValueError(f"fit lacks {', '.join(missing)}")
@@ -213,16 +235,19 @@ def deck(fit, ratio=16, band=None, fine=None, phase_ps=0.0, step=None, cycles=CY
     title = f"menhir loop model at {fit['corner']}, ratio {ratio}, start ({band}, {fine}) {phase_ps:g} ps"
     if step:
         title += f", reference step {step[1]:g} ps at cycle {step[0]}"
+    source = disturbance(deviation) if deviation is not None else ""
+    if source:
+        title += f", frequency deviation up to {max(abs(value) for _, value in deviation) * 100:.4g}%"
     parameters = [f".param vdd={vdd}"] + [f".param {name}={fit[name]}" for name in ("res_scale", "cap_scale",
                                                                                        "wire_scale")]
     preload = f"pre_osdi {Path(osdi).resolve()}\n" if osdi else ""
     return (f"{title}\n.temp {fit['temp']}\n" + "\n".join(parameters) + "\n\n" + reference(vdd, shift) + "\n"
-            + detector(vdd) + "\n"
-            + oscillator(fit, vdd, 0, phase_ps * 1e-12, max_step_s) + "\n"
+            + detector(vdd) + "\n" + (source + "\n" if source else "")
+            + oscillator(fit, vdd, 0, phase_ps * 1e-12, max_step_s, "deviation" if source else "0") + "\n"
             + logic(vdd, library, band, fine, ratio, registers(fit, ratio, band), control) + f"""
 .control
 {preload}option method=trap
-save {" ".join(SAVED)}
+save {" ".join(SAVED + (["deviation"] if source else []))}
 """ + "\n".join(analysis(vdd, max_step_s, stop, hold_cycles)) + """
 .endc
 .end
@@ -272,6 +297,29 @@ def figures(vectors, vdd, shift, step_cycle=None):
     return result
 
 
+def traces(vectors, vdd, shift, ratio):
+    """Decision by decision, the phase error unwrapped from the whole cycle nearest it at closure, and the lock flag
+    and loop closure; and the dco period in each time step out of reset, from the oscillator's rate."""
+    time, error = vectors["time"], vectors["v(error)"]
+    period = 1 / REFERENCE_HZ
+    decisions = decision_times(time[-1] - period / 2, shift)
+    settled = decisions + period / 2
+    closed = loopmeasure.levels_at(time, vectors["v(loop_closed)"], settled, vdd / 2)
+    if not closed.any():
+        raise ValueError("the loop never closed")
+    cycles = np.interp(decisions, time, error) + np.asarray(shift, dtype=float)[:decisions.size] * REFERENCE_HZ
+    phase_ps = (cycles - np.round(cycles[np.argmax(closed)])) * period * 1e12
+
+    # the retiming phase runs at the divided rate out of reset, so its lead on the reference grows at that rate
+    # less the reference's
+    span = np.diff(time)
+    free = (vectors["v(mmd_rst)"][1:] < vdd / 2) & (vectors["v(mmd_rst)"][:-1] < vdd / 2) & (span > 0)
+    rate = np.diff(error)[free] / span[free] + REFERENCE_HZ
+    return {"decisions": decisions, "phase_ps": phase_ps, "closed": closed,
+            "lock_flag": loopmeasure.levels_at(time, vectors["v(locked)"], settled, vdd / 2),
+            "period_times": (time[1:][free] + time[:-1][free]) / 2, "period_ps": 1e12 / (rate * ratio)}
+
+
 def step_response(stepped_ps, unstepped_ps, step_cycle):
     """Correction slope of a reference step taken as the difference between two runs from the same state, with
     and without the step, so that the limit cycle and any static frequency error cancel."""
@@ -282,8 +330,9 @@ def step_response(stepped_ps, unstepped_ps, step_cycle):
     return loopmeasure.correction_slope(stepped_ps - unstepped_ps, step_cycle)
 
 
-def run(fit, folder, **options):
-    """One model run. Returns the figures with the run's CPU seconds and time points."""
+def run(fit, folder, keep_traces=False, **options):
+    """One model run. Returns the figures with the run's CPU seconds and time points, and with keep_traces its
+    traces too."""
     folder = Path(folder)
     if options.get("osdi") is None:
         options["osdi"] = compile_model(folder)
@@ -294,7 +343,10 @@ def run(fit, folder, **options):
         result["points"] = int(ended.group(1))
     shift = shifts(options.get("cycles", CYCLES), options.get("step"))
     step = options.get("step")
-    found = figures(spice.read_raw(folder / "model.raw"), fit["vdd"], shift, step[0] if step else None)
+    vectors = spice.read_raw(folder / "model.raw")
+    found = figures(vectors, fit["vdd"], shift, step[0] if step else None)
+    if keep_traces:
+        found.update(traces(vectors, fit["vdd"], shift, options.get("ratio", 16)))
     found.update(cpu_s=result["cpu_s"], points=result["points"])
     return found
 

@@ -1,9 +1,10 @@
 `include "disciplines.vams"
 
-module oscillator(d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r4, mmd_rst, fb, quarter, error);
-  input d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r4, mmd_rst;
+module oscillator(d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r4, mmd_rst, deviation, fb, quarter,
+                  error);
+  input d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r4, mmd_rst, deviation;
   output fb, quarter, error;
-  electrical d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r4, mmd_rst, fb, quarter, error;
+  electrical d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r4, mmd_rst, deviation, fb, quarter, error;
   electrical phase, band_state, since;
 
   // period against code, in seconds
@@ -47,7 +48,9 @@ module oscillator(d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, d10, r0, r1, r2, r3, r
 
     period = period_base + period_band * V(band_state) + period_band2 * V(band_state) * V(band_state)
            + (period_fine + period_fine_band * V(band_state)) * fine + period_fine2 * fine * fine;
-    rate = 1 / (period * divide);
+
+    // deviation is a fractional frequency change, such as the ring's response to a supply step
+    rate = (1 + V(deviation)) / (period * divide);
 
     // The divided phase is an integer at the dco edge that ends a count, and
     // the retiming edge follows cycles dco periods later. While the divider

@@ -212,3 +212,127 @@ def test_agreement_picks_the_larger_difference_in_both_orders():
 def test_garbled_agreement_inputs_fail(coarse, fine):
     with pytest.raises(ValueError):
         modelbench.agreement_pct(coarse, fine)
+
+
+# supply events
+
+def test_supply_event_scales_the_sensitivity_by_the_move():
+    assert modelbench.supply_event(3e-6, 0.35, 10.0, 1e-9) == [(0.0, 0.0), (3e-6, 0.0),
+                                                               (pytest.approx(3.001e-6), pytest.approx(0.0035))]
+    points = modelbench.supply_event(3e-6, 0.35, -35.0, 1e-6)
+    assert points[-1] == (pytest.approx(4e-6), pytest.approx(-0.01225))
+
+
+@pytest.mark.parametrize("start, height, millivolts, rise", [(0.0, 0.35, 10.0, 1e-9), (3e-6, 0.0, 10.0, 1e-9),
+                                                             (3e-6, 0.35, 0.0, 1e-9), (3e-6, 0.35, 10.0, 0.0),
+                                                             (3e-6, float("nan"), 10.0, 1e-9), (3e-6, None, 10.0, 1e-9),
+                                                             (3e-6, "0.35", 10.0, 1e-9), (None, 0.35, 10.0, 1e-9)])
+def test_garbled_supply_event_fails(start, height, millivolts, rise):
+    with pytest.raises(ValueError):
+        modelbench.supply_event(start, height, millivolts, rise)
+
+
+def event_phase(before, after):
+    return np.concatenate([np.asarray(before, dtype=float), np.asarray(after, dtype=float)])
+
+
+def test_excursion_is_taken_against_the_settled_mean():
+    phase = event_phase([2.0, -2.0] * 32, [1.0, 30.0, 80.0, 45.0, -3.0])
+    found = modelbench.event_excursion(phase, np.ones(phase.size, dtype=int), 64, 64)
+    assert found == {"settled_ps": pytest.approx(0.0), "excursion_ps": pytest.approx(80.0), "cycle": 66}
+    shifted = modelbench.event_excursion(phase + 10.0, np.ones(phase.size, dtype=int), 64, 64)
+    assert shifted["settled_ps"] == pytest.approx(10.0) and shifted["excursion_ps"] == pytest.approx(80.0)
+
+
+def test_excursion_keeps_its_sign_whichever_side_is_larger():
+    closed = np.ones(69, dtype=int)
+    assert modelbench.event_excursion(event_phase([0.0] * 64, [-90.0, 60.0, 0, 0, 0]), closed, 64)["excursion_ps"] \
+        == pytest.approx(-90.0)
+    assert modelbench.event_excursion(event_phase([0.0] * 64, [60.0, -90.0, 0, 0, 0]), closed, 64)["excursion_ps"] \
+        == pytest.approx(-90.0)
+    assert modelbench.event_excursion(event_phase([0.0] * 64, [90.0, -60.0, 0, 0, 0]), closed, 64)["excursion_ps"] \
+        == pytest.approx(90.0)
+
+
+def test_excursion_ends_where_the_loop_opens():
+    phase = event_phase([0.0] * 64, [100.0, 2100.0, 0.0, 5000.0])
+    closed = np.array([1] * 66 + [0, 1])
+    assert modelbench.event_excursion(phase, closed, 64)["excursion_ps"] == pytest.approx(2100.0)
+
+
+@pytest.mark.parametrize("phase, closed, event", [
+    (None, np.ones(80, dtype=int), 64), (np.zeros((2, 40)), np.ones(80, dtype=int), 64),
+    (np.full(80, np.nan), np.ones(80, dtype=int), 64), (np.zeros(80), np.ones(79, dtype=int), 64),
+    (np.zeros(80), np.ones(80), 64), (np.zeros(80), np.ones(80, dtype=int), 63),
+    (np.zeros(80), np.ones(80, dtype=int), 80),
+    (np.zeros(80), np.array([1] * 10 + [0] + [1] * 69), 64), (np.zeros(80), None, 64)])
+def test_garbled_excursion_input_fails(phase, closed, event):
+    with pytest.raises(ValueError):
+        modelbench.event_excursion(phase, closed, event)
+
+
+def test_openings_count_the_falls_from_the_event_on():
+    closed = np.array([0, 0, 1, 1, 1, 0, 0, 1, 1, 0, 1])
+    assert modelbench.openings(closed, 3) == 2
+    assert modelbench.openings(closed, 6) == 1
+    assert modelbench.openings(np.ones(10, dtype=int), 3) == 0
+
+
+@pytest.mark.parametrize("excursion, opened, slips", [(1999.0, 0, 0), (2001.0, 0, 1), (-2001.0, 0, 1),
+                                                      (-6100.0, 0, 2), (1500.0, 1, 1), (6100.0, 1, 2), (0.0, 3, 3)])
+def test_slips_are_the_larger_of_phase_and_openings(excursion, opened, slips):
+    assert modelbench.slipped_cycles(excursion, opened) == slips
+
+
+@pytest.mark.parametrize("excursion, opened", [(float("nan"), 0), (None, 0), ("10", 0), (10.0, -1), (10.0, 1.5),
+                                               (10.0, None)])
+def test_garbled_slip_input_fails(excursion, opened):
+    with pytest.raises(ValueError):
+        modelbench.slipped_cycles(excursion, opened)
+
+
+def test_flag_held_from_the_event_on():
+    flag = np.array([0, 1, 1, 1, 1])
+    assert modelbench.flag_held(flag, 1)
+    assert not modelbench.flag_held(np.array([1, 1, 0, 1, 1]), 1)
+    assert modelbench.flag_held(np.array([1, 0, 1, 1, 1]), 2)
+    with pytest.raises(ValueError):
+        modelbench.flag_held(np.array([1.0, 1.0]), 0)
+    with pytest.raises(ValueError):
+        modelbench.flag_held(flag, 5)
+
+
+def test_period_spread_inside_the_event():
+    times = np.arange(10) * 1e-9
+    periods = np.array([240.0, 250.0, 249.5, 250.4, 249.0, 250.0, 251.0, 250.0, 260.0, 230.0])
+    assert modelbench.period_spread(times, periods, 2e-9, 7e-9) == (pytest.approx(249.0), pytest.approx(2.0))
+    assert modelbench.period_spread(times, periods[::-1], 2e-9, 7e-9) == (pytest.approx(249.0), pytest.approx(2.0))
+
+
+@pytest.mark.parametrize("times, periods, start, stop", [
+    (np.arange(4.0), np.ones(3), 0.0, 3.0), (np.arange(4.0), np.ones(4), 5.0, 6.0),
+    (np.arange(4.0), np.ones(4), 2.0, 1.0),
+    (np.arange(4.0), np.array([1.0, np.nan, 1.0, 1.0]), 0.0, 3.0), (np.arange(4.0), -np.ones(4), 0.0, 3.0),
+    (None, np.ones(4), 0.0, 3.0), (np.arange(4.0), np.ones(4), None, 3.0)])
+def test_garbled_period_input_fails(times, periods, start, stop):
+    with pytest.raises(ValueError):
+        modelbench.period_spread(times, periods, start, stop)
+
+
+def test_largest_magnitude_in_both_orders():
+    assert modelbench.largest_magnitude({"rise": 310.0, "fall": -320.0}) == "fall"
+    assert modelbench.largest_magnitude({"rise": 320.0, "fall": -310.0}) == "rise"
+    assert modelbench.largest_magnitude({"fall": -310.0, "rise": 320.0}) == "rise"
+
+
+def test_smallest_in_both_orders():
+    assert modelbench.smallest({12: 331.2, 16: 249.4, 18: 220.8}) == 18
+    assert modelbench.smallest({12: 220.8, 16: 249.4, 18: 331.2}) == 12
+
+
+@pytest.mark.parametrize("values", [{}, None, {"a": float("nan")}, {"a": None}, {"a": "3"}, [1.0]])
+def test_garbled_magnitudes_fail(values):
+    with pytest.raises(ValueError):
+        modelbench.largest_magnitude(values)
+    with pytest.raises(ValueError):
+        modelbench.smallest(values)

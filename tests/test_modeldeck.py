@@ -141,6 +141,33 @@ def test_registers_that_overflow_fail():
         modeldeck.registers(row(period_band=-30e-12), 16, 10)
 
 
+def test_deck_without_a_deviation_grounds_its_input():
+    lines = deck_lines()
+    instance = next(line for line in lines if line.startswith("Noscillator"))
+    assert " mmd_rst 0 fb quarter error " in instance
+    assert not any(line.startswith("vdeviation") for line in lines)
+
+
+def test_deck_drives_the_deviation_from_its_points():
+    lines = deck_lines(deviation=[(0.0, 0.0), (2e-6, 0.0), (2.001e-6, 0.0035)])
+    instance = next(line for line in lines if line.startswith("Noscillator"))
+    assert " mmd_rst deviation fb quarter error " in instance
+    source = next(line for line in lines if line.startswith("vdeviation"))
+    values = [float(value) for value in re.match(r"vdeviation deviation 0 pwl\((.*)\)$", source).group(1).split()]
+    assert values == pytest.approx([0.0, 0.0, 2e-6, 0.0, 2.001e-6, 0.0035])
+    assert "deviation" in next(line for line in lines if line.startswith("save")).split()
+    assert "frequency deviation up to 0.35%" in lines[0]
+
+
+@pytest.mark.parametrize("points", [[(0.0, 0.0)], [(0.0, 0.0), (1e-6, 0.0), (1e-6, 0.01)], [(1e-6, 0.0), (0.0, 0.0)],
+                                    [(-1e-9, 0.0), (1e-6, 0.01)], [(0.0, 0.0), (1e-6, 0.1)],
+                                    [(0.0, 0.0), (1e-6, float("nan"))], [(0.0, 0.0), (1e-6, "0.01")],
+                                    [(0.0, 0.0), (1e-6,)], None, "0 0 1e-6 0.01"])
+def test_garbled_deviation_fails(points):
+    with pytest.raises(ValueError):
+        modeldeck.disturbance(points)
+
+
 def test_deck_line_order():
     lines = deck_lines(step=(40, 20.0), cycles=100)
     assert lines[0].startswith("menhir loop model at tt, ratio 16, start (17, 46)")
@@ -333,7 +360,7 @@ needs_tools = pytest.mark.skipif(shutil.which("openvaf") is None or shutil.which
 
 
 def oscillator_run(folder, ratio, band=17, fine=46, lead_ps=0.0, stop=60e-9, max_step=10e-12, switch=None,
-                   **changes):
+                   deviation=None, **changes):
     fit = row(**changes)
     release = 10e-9
     lines = [f"oscillator at ratio {ratio}", ".param res_scale=1 cap_scale=1 wire_scale=1",
@@ -345,7 +372,10 @@ def oscillator_run(folder, ratio, band=17, fine=46, lead_ps=0.0, stop=60e-9, max
         else:
             lines.append(f"vcode{index} d{index} 0 {level}")
     lines += [f"vratio{index} r{index} 0 0" for index in range(5)]
-    lines.append(modeldeck.oscillator(fit, VDD, ratio, lead_ps * 1e-12, max_step))
+    if deviation is not None:
+        lines.append(modeldeck.disturbance(deviation))
+    lines.append(modeldeck.oscillator(fit, VDD, ratio, lead_ps * 1e-12, max_step,
+                                      "0" if deviation is None else "deviation"))
     lines += [".control", f"pre_osdi {modeldeck.compile_model(folder)}", "option method=trap",
               "save fb quarter error", f"tran {max_step:g} {stop:g} 0 {max_step:g}", "write model.raw", ".endc",
               ".end"]
@@ -370,6 +400,18 @@ def test_oscillator_rate_and_counting_tap(tmp_path, ratio):
     counts, _ = loopmeasure.division_counts((time, vectors["v(quarter)"]), (time, vectors["v(fb)"]), VDD / 2)
     assert counts.size >= 5
     assert set(counts[1:].tolist()) == {ratio // 4}
+
+
+@needs_tools
+def test_oscillator_rate_follows_the_deviation(tmp_path):
+    edge = 30e-9
+    vectors, release = oscillator_run(tmp_path, 16, stop=80e-9, deviation=[(0.0, 0.0), (edge, 0.0),
+                                                                             (edge + 1e-9, -0.005)])
+    time, phase = vectors["time"], retime_phase(vectors)
+    before = (time > release + 2 * PERIOD) & (time < edge)
+    after = time > edge + 2e-9
+    assert np.polyfit(time[before], phase[before], 1)[0] == pytest.approx(1 / (16 * period(17, 46)), rel=1e-6)
+    assert np.polyfit(time[after], phase[after], 1)[0] == pytest.approx(0.995 / (16 * period(17, 46)), rel=1e-6)
 
 
 @needs_tools
@@ -412,6 +454,27 @@ def test_band_change_lags_by_the_fitted_time_constant(tmp_path):
                                                                                  retime_phase(lagged))
     jump = 1 / (16 * period(17, 46)) - 1 / (16 * period(16, 46))
     assert deficit == pytest.approx(jump * (tau - 0.01e-9), rel=0.05)
+
+
+def test_traces_unwrap_the_phase_and_read_the_period():
+    errors = [(-1) ** cycle * 3.0 for cycle in range(120)]
+    errors[60:] = [3000.0 + cycle for cycle in range(60)]
+    vectors, shift = synthetic_run(errors)
+    vectors["v(mmd_rst)"] = np.where(vectors["time"] < 20e-9, VDD, 0.0)
+    vectors["v(locked)"] = np.where(vectors["time"] > 100e-9, VDD, 0.0)
+    found = modeldeck.traces(vectors, VDD, shift, 16)
+    assert found["phase_ps"][:60] == pytest.approx(errors[:60], abs=1e-6)
+    # past half a period the phase runs on rather than wrapping
+    assert found["phase_ps"][60:] == pytest.approx(errors[60:], abs=1e-6)
+    assert found["lock_flag"].tolist() == (found["decisions"] + PERIOD / 2 > 100e-9).tolist()
+    assert found["closed"][:5].sum() == 0 and found["closed"][5:].all()
+
+    # a phase lead growing 1 ps a cycle puts the divided rate 1 ps / 4 ns above the reference's
+    late = (found["period_times"] > modeldeck.FIRST_EDGE_S + 62 * PERIOD) \
+        & (found["period_times"] < modeldeck.FIRST_EDGE_S + 118 * PERIOD)
+    assert found["period_ps"][late] == pytest.approx(np.full(late.sum(), 1e12 * PERIOD / 16 / (1 + 1 / 4000)),
+                                                     rel=1e-9)
+    assert found["period_times"].min() >= 20e-9
 
 
 @pytest.mark.parametrize("slope", [1.5, 3.0])
