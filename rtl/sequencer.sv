@@ -101,6 +101,9 @@ module sequencer #(
   logic up_counted, down_counted, middle_counted, middle_alone, middle_short, gain_ready, searched;
   logic hop_pending, hop_direction, learning, run_seen, learn_point, window_balanced, last_balanced, balanced_before;
   logic [7:0] early_before;
+  logic [8:0] window_length, window_early_twice, window_imbalance;
+  logic window_even, track_window, armed, run_shift, disturbed, disturbed_next, settled, returning;
+  logic [1:0] disturbed_windows;
   logic step_close, clamped, clamp_up, clamp_blocked, clamp_moved, clamp_moved_up;
   logic [9:0] pair_length, pair_early_twice, imbalance;
   logic [STEP_BITS-1:0] counted_step;
@@ -125,7 +128,7 @@ module sequencer #(
 
   assign short_target = COUNT_BITS'(SEARCH_CYCLES) * COUNT_BITS'(ratio[4:2]);
   assign long_target = COUNT_BITS'(COUNT_CYCLES) * COUNT_BITS'(ratio[4:2]);
-  assign narrow_cycles = WAIT_BITS'(SHORTEST_NARROW) << narrow_length;
+  assign narrow_cycles = WAIT_BITS'(SHORTEST_NARROW) << (returning && narrow_length < 2'd2 ? 2'd2 : narrow_length);
 
   count_window #(
     .COUNT_BITS(COUNT_BITS),
@@ -242,6 +245,24 @@ module sequencer #(
 
   // next state
   assign lost = (state == NARROW || state == TRACK || state == HOP) && (slipped || !locked);
+
+  // A run of 32 same-sign decisions in the narrowing or tracking gear is a supply or frequency step that only the
+  // acquisition gear can follow, so the loop shifts straight into it, with the lock flag kept and no preset. The
+  // shift is armed by a balanced lock window lying wholly in the tracking gear, after each closure and again after
+  // each return, because the settling of a gear can give runs of 32 itself. A slip, a restart or an open loop
+  // disarms it with the lock flag, and a hop leaves it armed, though a run inside the hop belongs to the hop's hold.
+  assign window_length = 9'(16) << lock_window;
+  assign window_early_twice = {window_early, 1'b0};
+  assign window_imbalance = window_early_twice > window_length ? window_early_twice - window_length
+                                                                : window_length - window_early_twice;
+  assign window_even = window_end && window_imbalance <= window_length >> 2;
+  assign run_shift = armed && long_run && (state == NARROW || state == TRACK) && !lost && !hop;
+
+  // The loop returns once two windows that started in the acquisition gear have balanced in a row, as at closure,
+  // and the narrowing gear then lasts at least 64 cycles. After a 16-cycle one the tracking integral can start
+  // 0.2 LSB off, which the tracking gear turns into another run of 32.
+  assign settled = disturbed && disturbed_windows == 2'd2 && window_even;
+
   assign span_difference = {1'b0, window_result} - {1'b0, low_count};
   assign span_value = span_difference > 255 ? 8'd255 : span_difference[7:0];
 
@@ -342,7 +363,7 @@ module sequencer #(
       ACQUIRE:
         if (slipped)
           state_next = MIDDLE;
-        else if (locked)
+        else if (locked && (!disturbed || settled))
           state_next = NARROW;
         else if (hop)
           state_next = HOP;
@@ -354,6 +375,8 @@ module sequencer #(
             state_next = ACQUIRE;
         end else if (state != HOP && hop) begin
           state_next = HOP;
+        end else if (run_shift) begin
+          state_next = ACQUIRE;
         end else if (state == NARROW && wait_count == narrow_cycles - 1'b1) begin
           state_next = TRACK;
         end else if (state == HOP && wait_count == WAIT_BITS'(HOP_CYCLES - 1)) begin
@@ -366,6 +389,7 @@ module sequencer #(
   end
 
   assign hop_start = state != HOP && state_next == HOP;
+  assign disturbed_next = state_next == ACQUIRE && (run_shift || disturbed && locked);
 
   // The step of a hop is learned where the loop shifts into the tracking gear after it. It is kept only if the two
   // lock windows that ended last before the hop's edge balanced, by the lock detector's test over their sum (early
@@ -488,6 +512,11 @@ module sequencer #(
       hopped <= 1'b0;
       learn <= 1'b0;
       run_seen <= 1'b0;
+      track_window <= 1'b0;
+      armed <= 1'b0;
+      disturbed <= 1'b0;
+      disturbed_windows <= '0;
+      returning <= 1'b0;
       last_balanced <= 1'b0;
       balanced_before <= 1'b0;
       early_before <= '0;
@@ -598,12 +627,27 @@ module sequencer #(
         default: ;
       endcase
 
-      // learning runs from the hop to the shift into the tracking gear, and ends where the loop leaves the closed
-      // gears
+      // learning runs from the hop to the shift into the tracking gear, through a disturbance, and ends where the
+      // loop leaves the closed gears
       if (hop_start)
         learning <= 1'b1;
-      else if (state_next != NARROW && state_next != HOP)
+      else if (state_next != NARROW && state_next != HOP && !disturbed_next)
         learning <= 1'b0;
+
+      // disturbance gear, with the windows since the shift counted from the first that starts after it
+      track_window <= state_next == TRACK && (track_window || window_end);
+      if (!locked || run_shift)
+        armed <= 1'b0;
+      else if (state == TRACK && track_window && window_even)
+        armed <= 1'b1;
+      disturbed <= disturbed_next;
+      returning <= state_next == NARROW && (returning || disturbed);
+      if (!disturbed_next)
+        disturbed_windows <= '0;
+      else if (window_end && disturbed_windows == '0)
+        disturbed_windows <= 2'd1;
+      else if (window_end)
+        disturbed_windows <= window_even ? disturbed_windows + 1'b1 : 2'd1;
       if (hop_start)
         run_seen <= 1'b0;
       else if (long_run && !holding)

@@ -13,6 +13,9 @@ module logic_bench;
   // (ring bench, supply sensitivity at the lock code's band); 0.244% with the latches at 0.6, so the ramp is about
   // 7% larger than the present ring's
   localparam real SUPPLY_SHARE_35MV = 0.0091;
+  // 120 kHz at 4.0 GHz, under the 0.005% or so that the tracking gear already turns into a run of 32
+  localparam real SMALL_STEP = 0.00003;
+  localparam int SETTLED_CYCLES = 8000;
 
   // register map
   localparam logic [3:0] CONTROL = 4'd0, RATIO = 4'd1, BAND = 4'd2, FINE = 4'd3, SPAN = 4'd4, GAIN = 4'd5,
@@ -190,6 +193,20 @@ module logic_bench;
     closed_before = loop_closed;
   end
 
+  // shifts into the acquisition gear on a run of one sign, slips, and the longest run
+  int shifts = 0, slips = 0, longest_run = 0;
+
+  always @(posedge wrapper.menhir_logic.sequencer.disturbed)
+    shifts++;
+
+  always @(posedge ref_clk) begin
+    #0.5;
+    if (rst_n === 1'b1 && wrapper.menhir_logic.slipped === 1'b1)
+      slips++;
+    if (rst_n === 1'b1 && wrapper.menhir_logic.run_length.length > longest_run)
+      longest_run = wrapper.menhir_logic.run_length.length;
+  end
+
   task automatic write_register(input logic [3:0] address, input logic [7:0] data);
     @(negedge ref_clk);
     reg_write = 1'b1;
@@ -257,7 +274,8 @@ module logic_bench;
     check(taken >= 0, $sformatf("no lock in the tracking gear in %0d cycles", cycles));
   endtask
 
-  // lock held in the tracking gear with the feedback near the reference and the fine code off its rails
+  // lock held in the tracking gear, so with no shift into the acquisition gear, the disturbance gear armed, the
+  // feedback near the reference and the fine code off its rails
   task automatic hold_lock(input int cycles, input real phase_limit);
     int lost = 0, railed = 0;
     worst_phase = 0.0;
@@ -269,6 +287,7 @@ module logic_bench;
         railed++;
     end
     check(lost == 0, $sformatf("out of lock for %0d of %0d cycles", lost, cycles));
+    check(wrapper.menhir_logic.sequencer.armed, "disturbance gear not armed");
     check(railed == 0, $sformatf("fine code at a rail for %0d of %0d cycles", railed, cycles));
     check(worst_phase < phase_limit, $sformatf("feedback %0.1f ps from the reference", worst_phase * 1e3));
   endtask
@@ -785,6 +804,93 @@ module logic_bench;
     end_case();
   endtask
 
+  // the disturbance gear is armed by a balanced lock window in the tracking gear
+  task automatic wait_armed(input int cycles, output int taken);
+    taken = -1;
+    for (int cycle = 0; cycle < cycles; cycle++) begin
+      @(posedge ref_clk);
+      if (wrapper.menhir_logic.sequencer.armed) begin
+        taken = cycle;
+        break;
+      end
+    end
+    check(taken >= 0, $sformatf("disturbance gear not armed in %0d cycles", cycles));
+  endtask
+
+  // The dco frequency steps by `share` and steps back `cycles` later. A step that gives a run of 32 must move the
+  // loop into the acquisition gear and back to tracking once each way, with the lock flag held, no slip, no hop
+  // and no count; a smaller one must leave the gear alone.
+  task automatic frequency_step(input real share, input bit shift, input int cycles);
+    int released, counted, lost, shifted, slipped, shifted_at, back;
+    string part;
+    begin_case($sformatf("frequency step of %0.3f%% in tracking", share * 100));
+    released = releases;
+    counted = windows;
+    hops_seen = 0;
+    for (int index = 0; index < 2; index++) begin
+      part = index == 0 ? "step" : "release";
+      dco.offset_mhz = index == 0 ? share * 4000.0 : 0.0;
+      shifted = shifts;
+      slipped = slips;
+      lost = 0;
+      shifted_at = -1;
+      back = -1;
+      longest_run = 0;
+      worst_phase = 0.0;
+      for (int cycle = 0; cycle < cycles; cycle++) begin
+        @(posedge ref_clk);
+        if (!locked)
+          lost++;
+        if (shifted_at < 0 && shifts > shifted)
+          shifted_at = cycle;
+        if (back < 0 && shifted_at >= 0 && tracking)
+          back = cycle;
+      end
+      $display("%s at %s, %s: %0d shifts, acquisition gear %0d and tracking %0d cycles after it, longest run %0d, feedback within %0.0f ps, lock lost for %0d cycles, %0d slips",
+               current, corner, part, shifts - shifted, shifted_at, back, longest_run, worst_phase * 1e3, lost,
+               slips - slipped);
+      if (shift)
+        check(shifts - shifted == 1 && back >= 0,
+              $sformatf("%s: %0d shifts into the acquisition gear, tracking %0d cycles after it", part,
+                        shifts - shifted, back));
+      else
+        check(shifts == shifted, $sformatf("%s: %0d shifts into the acquisition gear, longest run %0d", part,
+                                           shifts - shifted, longest_run));
+      check(lost == 0 && slips == slipped, $sformatf("%s: lock lost for %0d cycles, %0d slips", part, lost,
+                                                     slips - slipped));
+      check(locked && tracking && wrapper.menhir_logic.sequencer.armed,
+            $sformatf("%s: locked %0d, tracking %0d, armed %0d at the end", part, locked, tracking,
+                      wrapper.menhir_logic.sequencer.armed));
+    end
+    check(releases == released && windows == counted && hops_seen == 0,
+          $sformatf("%0d divider releases, %0d count windows, %0d hops", releases - released, windows - counted,
+                    hops_seen));
+    end_case();
+  endtask
+
+  // Lock at fine code 32 and a long settled stretch, whose limit cycle must never shift the gear, then a step too
+  // small for a run of 32 and steps of 0.35% up and down, the short-term supply sensitivity allowed for 10 mV
+  task automatic disturbance_gear();
+    int home, taken, shifted;
+    begin_case("settled tracking");
+    lock_at_code(32.0, 1'b1, home);
+    wait_armed(1000, taken);
+    shifted = shifts;
+    longest_run = 0;
+    hold_lock(SETTLED_CYCLES, 0.05);
+    $display("%s at %s: %0d shifts over %0d cycles, longest run %0d", current, corner, shifts - shifted,
+             SETTLED_CYCLES, longest_run);
+    check(shifts == shifted, $sformatf("%0d shifts into the acquisition gear, longest run %0d", shifts - shifted,
+                                       longest_run));
+    end_case();
+    frequency_step(SMALL_STEP, 1'b0, 1500);
+    frequency_step(0.0035, 1'b1, 1500);
+    frequency_step(-0.0035, 1'b1, 1500);
+    begin_case("lock held after the frequency steps");
+    hold_lock(1000, 0.05);
+    end_case();
+  endtask
+
   // a stored span below the counted minimum of 12 would put every preset on a rail: the failure flag rises
   task automatic span_too_small(input bit search);
     int cycle;
@@ -935,6 +1041,8 @@ module logic_bench;
       hop_learning(0.06, 1'b0);
     if (selected("disturbed"))
       hop_learning(0.0, 1'b1);
+    if (selected("step"))
+      disturbance_gear();
     if (selected("span"))
       for (int index = 0; index < 2; index++)
         span_too_small(index == 0);

@@ -758,6 +758,60 @@ module rtl_test;
     check(worst_phase < 0.02, $sformatf("%s: feedback %0.1f ps from the reference", name, worst_phase * 1e3));
   endtask
 
+  // The disturbance gear is disarmed at closure and armed by the first balanced window in tracking. A 14 MHz step
+  // (0.35%) then moves the loop into the acquisition gear on a run of 32 with the lock flag held, and back through
+  // a narrowing gear of 64 cycles at the default timing, 128 at the longest, to tracking, where it is armed again.
+  task automatic disturbance(input int narrow_code);
+    string name;
+    int closure, taken, released, lost, shifted_at, narrow, back, armed_at;
+    name = $sformatf("14 MHz step in tracking, %0d-cycle narrowing gear", 16 << narrow_code);
+    dco_typical();
+    reset_logic();
+    if (narrow_code != 0) begin
+      write_register(TIMING, 8'(narrow_code << 2 | 1));
+      write_register(CONTROL, HOP_ENABLE | RESTART);
+    end
+    wait_closed(name, 8000, closure);
+    wait_lock(name, 1000, taken);
+    check(!wrapper.menhir_logic.sequencer.armed, $sformatf("%s: armed on entry to tracking", name));
+    for (armed_at = 0; armed_at < 200 && !wrapper.menhir_logic.sequencer.armed; armed_at++)
+      @(posedge ref_clk);
+    check(wrapper.menhir_logic.sequencer.armed, $sformatf("%s: not armed 200 cycles into tracking", name));
+    repeat (500) @(posedge ref_clk);
+
+    released = releases;
+    dco.offset_mhz = 14.0;
+    lost = 0;
+    shifted_at = -1;
+    narrow = 0;
+    back = -1;
+    for (int cycle = 0; cycle < 1500; cycle++) begin
+      @(posedge ref_clk);
+      if (!locked || !loop_closed)
+        lost++;
+      if (shifted_at < 0 && wrapper.menhir_logic.gear == 2'd0) begin
+        shifted_at = cycle;
+        check(!wrapper.menhir_logic.sequencer.armed, $sformatf("%s: armed in the acquisition gear", name));
+      end
+      if (shifted_at >= 0 && back < 0 && wrapper.menhir_logic.gear == 2'd1)
+        narrow++;
+      if (shifted_at >= 0 && back < 0 && tracking)
+        back = cycle;
+    end
+    $display("%s: armed %0d cycles into tracking, acquisition gear %0d cycles after the step, %0d cycles of narrowing gear, tracking %0d cycles after the step",
+             name, armed_at, shifted_at, narrow, back);
+    check(shifted_at >= 20 && shifted_at <= 40 && back > shifted_at,
+          $sformatf("%s: acquisition gear %0d and tracking %0d cycles after the step", name, shifted_at, back));
+    check(narrow == (narrow_code < 2 ? 64 : 16 << narrow_code),
+          $sformatf("%s: %0d cycles of narrowing gear on the return", name, narrow));
+    check(lost == 0 && releases == released, $sformatf("%s: lock lost for %0d cycles, %0d divider releases", name,
+                                                       lost, releases - released));
+    check(wrapper.menhir_logic.sequencer.armed, $sformatf("%s: not armed again", name));
+    dco.offset_mhz = 0.0;
+    repeat (1000) @(posedge ref_clk);
+    hold_lock(name, 500, 0.05);
+  endtask
+
   // One-sided signs run the code to a rail and never lock. The dco is held on the reference so that no slip restarts
   // the preset. With hops enabled the code hops band after band towards the end band first, since the hop is
   // watched in every closed gear, and rails there; with hops disabled it rails in the band that it closed in.
@@ -860,6 +914,10 @@ module rtl_test;
       search_span_skipped(1'b0);
       search_span_skipped(1'b1);
       restart_status();
+    end
+    if (selected("disturbance")) begin
+      disturbance(0);
+      disturbance(3);
     end
     if (selected("signs")) begin
       one_sided(ALWAYS_EARLY, 0, 1'b0);

@@ -221,6 +221,28 @@ module unit_test;
     run_enable = 1'b0;
   endtask
 
+  // a run far past the limit stays long on every decision and the count holds at the limit instead of wrapping
+  task automatic test_run_saturates(input int length);
+    int short_cycles = 0;
+    @(negedge clk);
+    run_enable = 1'b1;
+    run_early = 1'b0;
+    @(negedge clk);
+    run_early = 1'b1;
+    for (int cycle = 1; cycle <= length; cycle++) begin
+      @(negedge clk);
+      if (cycle >= 32 && !run_long)
+        short_cycles++;
+    end
+    check(short_cycles == 0 && runs.length == 6'd32,
+          $sformatf("run of %0d: not long on %0d decisions past 32, count %0d", length, short_cycles, runs.length));
+    run_early = 1'b0;
+    @(negedge clk);
+    check(!run_long && runs.length == 6'd1, $sformatf("count %0d after a sign change ended a saturated run",
+                                                       runs.length));
+    run_enable = 1'b0;
+  endtask
+
   // divider
   logic divide_start = 1'b0, divide_busy, divide_done;
   logic [21:0] divide_numerator = '0, divide_quotient;
@@ -787,6 +809,7 @@ module unit_test;
     test_run(31, 1'b1);
     test_run(32, 1'b0);
     test_run(40, 1'b1);
+    test_run_saturates(300);
 
     test_divide(1000, 7, 22);
     test_divide(3133567, 119, 22);
