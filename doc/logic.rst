@@ -7,7 +7,8 @@ retimed divider output and one on the divider's second-cell output. After reset 
 counting, measures the fine step and the steps to both neighbouring bands, presets the fine code, realigns the
 divider to a reference edge and closes the loop in three gears. A start from a stored band and stored steps counts
 only for the preset. In tracking, a fine code that stays near a rail moves the DCO one band, and the loop keeps
-lock through the hop.
+lock through the hop. A supply or frequency step, seen as a run of 32 same-sign decisions, shifts the loop back
+into the acquisition gear with no new preset, and the loop keeps lock through that too.
 
 The top module is ``menhir_logic``. For ``d_cosim`` it is wrapped by ``menhir_cosim``, which has one input and
 one output vector.
@@ -22,7 +23,8 @@ Modules
    * - module
      - function
    * - ``sequencer``
-     - start-up and loop states, the order of the counts and divisions, band and fine code during calibration
+     - start-up and loop states, the order of the counts and divisions, band and fine code during calibration,
+       and the disturbance gear
    * - ``count_window``
      - settling wait and count window on the synchronised count of ``count_clk``
    * - ``band_search``
@@ -97,14 +99,15 @@ also drops a count window in progress.
      - The divider is released right after a reference edge, and the loop closes 2 cycles later.
    * - ``ACQUIRE``
      - 0
-     - Acquisition gear until lock. A slip goes to ``MIDDLE``, a hop request to ``HOP``.
+     - Acquisition gear until lock, or in the disturbance gear until two windows have balanced. A slip goes to
+       ``MIDDLE``, a hop request to ``HOP``.
    * - ``NARROW``
      - 0
-     - Narrowing gear for 16 cycles (16 to 128 from the timing register), then ``TRACK``. A hop request goes
-       to ``HOP``.
+     - Narrowing gear for 16 cycles (16 to 128 from the timing register), at least 64 after the disturbance
+       gear, then ``TRACK``. A hop request goes to ``HOP``, an armed run of 32 to ``ACQUIRE``.
    * - ``TRACK``
      - 0
-     - Tracking gear. A hop request goes to ``HOP``.
+     - Tracking gear. A hop request goes to ``HOP``, an armed run of 32 to ``ACQUIRE``.
    * - ``HOP``
      - 0
      - Acquisition gear while the phase drag of the hop is slewed out, then 64 cycles more, then ``NARROW``.
@@ -366,10 +369,64 @@ there to correct, unbalances them itself until the tracking integral has taken t
 acquisition and narrowing gears such an error is followed within a few cycles, so a run of 32 there is a
 disturbance. A supply or frequency step during those 150 or so cycles drags the loop into such a
 run and shifts the averaged code by several LSB, which the old rule stored as a band step; the next hop then moved
-the integral the wrong way. A ramp fast enough to unbalance the lock windows is treated in the same way. At the
-same shift the fine register takes the averaged code rounded, and the band register has taken the new band at the
-hop, so a later start from the stored codes closes at the hop's lock point with no count. The hop count in the
-status register counts hops modulo 16.
+the integral the wrong way. Where such a run moves the loop into the disturbance gear, learning carries on through
+it and is refused at the shift to tracking, and the fine register still takes the averaged code there. A ramp
+fast enough to unbalance the lock windows is treated in the same way. At the same shift the fine register takes
+the averaged code rounded, and the band register has taken the new band at the hop, so a later start from the
+stored codes closes at the hop's lock point with no count. The hop count in the status register counts hops
+modulo 16.
+
+Disturbance gear
+----------------
+
+The tracking gear follows about 10 kHz a cycle, while a supply step moves the ring by up to 0.35% (14 MHz at
+4.0 GHz) within its first microsecond. Left in the tracking or narrowing gear, such a step walks the feedback past
+the point where the detector's decision reverses, and the loop slips. The sequencer therefore shifts the loop
+straight from ``NARROW`` or ``TRACK`` into ``ACQUIRE`` on a run of 32 same-sign decisions (``long_run`` of
+``run_length``), the disturbance gear. The loop filter keeps its integral, and no preset, count or divider release
+follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - step
+     - rule
+   * - arming
+     - A lock window that lies wholly in the tracking gear and balances by the lock detector's test arms the
+       shift, once after each closure and again after each return. A slip, a railed code, a restart or an open
+       loop clears the lock flag and disarms it, and a hop leaves it armed.
+   * - shift
+     - An armed run of 32 in ``NARROW`` or ``TRACK``, with no hop request and no loss of lock on the same edge,
+       goes to ``ACQUIRE`` and disarms the shift. Inside ``HOP`` a run ends the integral hold as before and never
+       shifts the gear.
+   * - acquisition
+     - ``locked`` stays asserted and ``tracking`` falls. A further run does nothing. A slip goes to ``MIDDLE`` as
+       in every closed gear, a fine code railed for 8 cycles drops lock and turns the gear into an ordinary
+       acquisition, and a hop request goes to ``HOP``.
+   * - return
+     - Two consecutive lock windows that both started after the shift and balance go to ``NARROW``, as lock does
+       at closure. The narrowing gear then lasts at least 64 cycles, or the set length where that is longer, and
+       then ``TRACK`` loads its integral from the averaged code as after closure.
+
+Arming on a tracking window keeps the shift away from the settling of the gears, whose runs can reach 32 on their
+own. The settled tracking limit cycle gives runs of up to 21 decisions in the logic bench, while any frequency step
+above about 0.005% (0.2 MHz) already drags the tracking gear into a run of 32, so almost every supply step shifts
+the gear. The shift comes about 32 cycles after the step, so a 14 MHz step moves the feedback by 0.45 to 0.50 ns
+in the logic bench before the acquisition gear takes over.
+
+The return waits for a second balanced window, and the narrowing gear after it is longer than the default,
+because a shorter return can start the tracking integral 0.2 LSB from the code that matches the reference. The
+acquisition gear's averaged code still carries its 3 LSB steps, and the tracking gear turns an error of that size
+into another run of 32. With one balanced window and 16 cycles of narrowing gear, 9 of the 12 steps and releases
+of ±0.35% shifted twice in an earlier form of the logic bench's cases below (4,000-cycle holds). A variant of the
+logic bench that was run once and not committed stepped the frequency 64 times a corner from the lock point and
+back (0.1% to 0.52% up and down, each held 1,500 to 1,611 cycles). With two windows and 16 cycles of narrowing
+gear 2, 5 and 0 steps shifted twice at tt, ss_hot and ff_cold, and with two windows and 64 cycles none did.
+
+The lock windows run on through the shift, and lock still falls only on a slip or a railed code. A shift changes
+``tracking`` in the status register, which a host that polls it sees low for the 205 to 237 cycles that the
+disturbance gear lasts in the logic bench.
 
 Calibration failure
 -------------------
@@ -570,8 +627,10 @@ both failures), preset codes and limits from long and short windows, gain trims 
 they divide and their limits, the tracking step at tracking gains from 0 to 200 with its limits, its
 integral from the unit step, rounded up, and its wait for the next division, hop requests and learned steps, register reset values, the control
 bits, write priority, the timing register, the tracking gain and the hop count, the Gray counter on a clock
-unrelated to the reference, and the lock detector at every window length with the early count at the balance
-limit and one past it on either side, and a slip of one feedback edge.
+unrelated to the reference, the lock detector at every window length with the early count at the balance
+limit and one past it on either side and with a slip of one feedback edge, and the run detector (runs of 31, 32
+and 40, a sign change, an open loop, alternating signs, and a run of 300 that must stay flagged with the count held
+at 32).
 
 ``tests/rtl/rtl_test.sv`` closes the loop around a behavioural DCO (``tests/rtl/dco_model.sv``). Its frequency is
 S/(C0 + (31 − band)·Cb + (63 − fine)·Cf), scaled by 1 − 0.09% per °C above 25 °C, so the fine step grows as f²
@@ -645,6 +704,11 @@ recovery paths (run 2026-12-24 before it landed):
    * - detector always early, always late, hops disabled and enabled
      - no lock; hops disabled: fine code at the rail in the band it closed in; hops enabled: the band walks to 0
        or 31 in 6,691 and 4,970 cycles and the fine code rails there
+   * - 14 MHz step (0.35%) in tracking, with the default timing and with 128-cycle narrowing gears (commit
+       0e23e16)
+     - disturbance gear disarmed on entry to tracking and armed 79 and 95 cycles into it, acquisition gear 33
+       and 27 cycles after the step with the lock flag held, 64 and 128 cycles of narrowing gear on the return,
+       tracking 267 and 299 cycles after the step, armed again, no divider release
 
 The band step written in the drift cases is the largest that the counts can give (one count high on the
 neighbour, one count low on the span), which adds to the phase drag of the band settling. The ramps run about a
@@ -670,7 +734,9 @@ change after the fitted delay with the fitted first-order time constant (46 ps a
 ff_cold). The retimed feedback edge comes the fitted number of DCO periods after the count ends, plus the retime
 flop's clock-to-q. The detector samples the feedback level where the reference edge leaves its replica flop,
 moved by the fitted offset. Temperature scales the frequency by 0.09% per °C from the corner's own temperature.
-The checks of the loop test run throughout, and each case adds its own:
+The checks of the loop test run throughout, and each case adds its own. Every hold in lock also checks that the
+disturbance gear is armed at its end, and a shift during it drops ``tracking``, which fails the hold, so each hold
+is also a stretch of settled tracking in which the gear must never shift.
 
 .. list-table::
    :header-rows: 1
@@ -736,15 +802,22 @@ The checks of the loop test run throughout, and each case adds its own:
      - all three
      - as above with the steps written at the law's, and a 20 MHz fall 20 cycles after the hop: the stored step
        within 1 LSB or 5% of the law's, lock in the tracking gear at the end
+   * - disturbance gear
+     - all three
+     - lock at fine code 32 as above, the shift armed, and 8,000 settled cycles with no shift; then frequency steps
+       of 0.003% (under any run of 32), +0.35% and −0.35%, the short-term supply sensitivity allowed for 10 mV,
+       each held for 1,500 cycles and released for 1,500: no shift for the small step, and otherwise exactly one
+       shift into the acquisition gear and back to tracking for the step and one for the release, with the lock
+       flag set throughout, no slip, no hop, no count and no divider release, and the shift armed again at the end
+       of each; then 1,000 cycles in lock
    * - stored span of 8
      - tt
      - with a band search and the span skipped (control 0x0B), and from the stored band with the preset counted
        (0x3B with bit 2): ``cal_fail`` and the status bit, no lock for 2,000 cycles
 
 Results of ``python3 benches/logic.py`` (Icarus 13, behavioural DCO at the fitted law of ``model/fitted.csv``, the
-laws refitted on the ring with latches at 0.6 of the forward drive), run on the working tree that was then
-committed with the learning rule as it stands, which took 72 CPU seconds on one core. ``unknown_outputs`` and
-``failures`` are both 0.
+laws refitted on the ring with latches at 0.6 of the forward drive), run on commit 0e23e16, which took 96 CPU
+seconds on one core (74 before the disturbance gear). ``unknown_outputs`` and ``failures`` are both 0.
 
 .. list-table::
    :header-rows: 1
@@ -755,9 +828,9 @@ committed with the learning rule as it stands, which took 72 CPU seconds on one 
      - ss_hot
      - ff_cold
    * - checks
-     - 1,202
-     - 798
-     - 765
+     - 1,304
+     - 898
+     - 865
    * - cold start, cycles from closure to tracking at ratios 16, 12, 18
      - 76, 76, 76
      - 76, 76, 76
@@ -779,11 +852,11 @@ committed with the learning rule as it stands, which took 72 CPU seconds on one 
      -
      -
    * - slip, cycles from the step to lock lost and on to tracking
-     - 71, 395
+     - 71, 396
      - 71, 395
      -
-   * - drift, hops, hops learned, step kept against the law
-     - 5, 0, 32.50 against 31.92 LSB
+   * - drift, hops, hops learned, step kept or learned against the law
+     - 5, 1, 33.00 against 31.92 LSB
      - 5, 0, 35.25 against 35.42 LSB
      - 4, 0, 30.25 against 30.30 LSB
    * - worst band step written against the law, hops, hops learned
@@ -793,12 +866,12 @@ committed with the learning rule as it stands, which took 72 CPU seconds on one 
    * - 35 mV supply ramp from fine code 50, 56, and 56 with hops disabled: band, cycles out of lock, presets
        counted
      -
-     - 21 to 22, 379, 1; 21 to 22, 686, 2; 21 to 22, 686, 2
+     - 21 to 22, 0, 0; 21 to 22, 379, 1; 21 to 22, 934, 2
      -
    * - one hop learned: step written, stored, law's; stored fine code; tracking after the restart from stored codes
      - 34.00, 33.00, 32.04 LSB; 25; 95 cycles
      - 35.25, 34.25, 33.28 LSB; 24; 94 cycles
-     - 32.25, 31.50, 30.51 LSB; 26; 127 cycles
+     - 32.25, 31.50, 30.51 LSB; 26; 128 cycles
    * - frequency step while a hop is learned: step written and stored, law's
      - 32.00, 32.00, 32.04 LSB
      - 33.25, 33.25, 33.28 LSB
@@ -807,13 +880,39 @@ committed with the learning rule as it stands, which took 72 CPU seconds on one 
      - 11, 11
      -
      -
+   * - settled tracking at fine code 32, 8,000 cycles: shifts, longest run
+     - 0, 21
+     - 0, 21
+     - 0, 21
+   * - 0.003% step and release: shifts, longest run, feedback from the reference
+     - 0 and 0, 21 and 21, 4 and 3 ps
+     - 0 and 0, 21 and 17, 4 and 3 ps
+     - 0 and 0, 21 and 17, 5 and 3 ps
+   * - +0.35% step and release: cycles to the shift and to tracking, feedback from the reference
+     - 34, 269, 501 ps; 34, 241, 499 ps
+     - 32, 269, 483 ps; 30, 241, 454 ps
+     - 31, 237, 457 ps; 34, 241, 494 ps
+   * - −0.35% step and release: cycles to the shift and to tracking, feedback from the reference
+     - 34, 245, 501 ps; 33, 249, 485 ps
+     - 33, 245, 493 ps; 33, 249, 492 ps
+     - 34, 245, 495 ps; 34, 249, 497 ps
 
 The drift and worst-step ramps move the frequency at up to half the tracking integral's reach, so their lock
-windows do not balance around a hop and no hop is learned; the old rule learned from them, and from a supply step
-in the same way. With the logic of before these paths (the previous commit's ``rtl/``), the same bench gives a
-railed loop that never relocks from fine code 56 with hops disabled (12 presets in 6,000 cycles), a stored step of
-29.00 LSB against 33.29 after the 20 MHz step at ss_hot (on the ring with latches at 0.5), a stored fine code of 53 after the hop and a count on the
-start from stored codes, and no ``cal_fail`` with the span of 8.
+windows seldom balance around a hop, and only one hop of the tt drift is learned; the old rule learned from them,
+and from a supply step in the same way. With the logic of before these paths (the previous commit's ``rtl/``), the
+same bench gives a railed loop that never relocks from fine code 56 with hops disabled (12 presets in 6,000
+cycles), a stored step of 29.00 LSB against 33.29 after the 20 MHz step at ss_hot (on the ring with latches at
+0.5), a stored fine code of 53 after the hop and a count on the start from stored codes, and no ``cal_fail`` with
+the span of 8.
+
+The same ramps drag the tracking gear into runs of 32, and the disturbance gear takes them with lock held. In a
+separate run of the same cases on commit 0e23e16 that counted the shifts, the drift shifts it 33 times at tt,
+twice at ss_hot and 24 times at ff_cold, and the worst-step hops 3, 2 and 12 times. The slip case shifts once
+ahead of its slip, the 35 mV ramps at ss_hot 2, 1 and 1 times, and at every corner the hop with the step written
+6% high and the 20 MHz step while a hop is learned shift once each. The 35 mV ramp from fine code 50 now keeps
+lock with no preset, where it was out of lock for 379 cycles with one preset before the disturbance gear, and from
+fine code 56 with hops enabled one preset is counted instead of two. From fine code 56 with hops disabled the loop
+is out of lock for 934 cycles against 686 before, with two presets in both.
 
 Planted bugs
 ------------
@@ -839,8 +938,13 @@ project.
    * - ``preset_clamp_band_kept.patch``
      - a preset on a fine rail closes the loop in the same band, so ``benches/logic.py`` prints ``failures = 5``
        (the 35 mV ramp from fine code 56 with hops disabled never regains lock)
+   * - ``run_length_never_cleared.patch``
+     - a sign change no longer ends a run, so the run flag stays set from 32 cycles after closure and the armed
+       tracking gear shifts again and again; on commit 0e23e16 ``benches/logic.py`` prints ``failures = 333`` (holds
+       out of the tracking gear and unarmed in every case at every corner, 38 or 39 shifts in the settled stretch
+       at each corner, slips on the 0.35% steps, and the band step written 6% high kept after the hop)
 
-``make rtl-synth`` reads the RTL with ``read_slang --top menhir_logic`` and synthesises it with Yosys into 4,907
+``make rtl-synth`` reads the RTL with ``read_slang --top menhir_logic`` and synthesises it with Yosys into 4,947
 generic cells, which pass ``check -assert``.
 
 Not covered
