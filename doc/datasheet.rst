@@ -167,6 +167,14 @@ the target and counts again, so a supply move that slips the loop never leaves i
 lock or in ``cal_fail`` (logic bench, behavioural DCO at the fitted laws). The lock flag falls with the loop, so it
 is never set during a restart.
 
+A disturbance that drags the phase, such as a supply step, gives a run of same-sign decisions. Once a lock window
+wholly in the tracking gear has balanced, a run of 32 such decisions in the narrowing or tracking gear moves the
+loop straight into the acquisition gear, with no preset, count or divider release and with the lock flag kept. The
+loop returns through a narrowing gear of at least 64 cycles after two balanced windows, and the shift is armed
+again by the next balanced tracking window. A step of 0.35% of the frequency in tracking shifts the gear 31 to 34
+cycles after the step and returns to tracking 237 to 269 cycles after it with no slip, up or down, held or
+released, at every corner's fitted law (logic bench of commit 0e23e16).
+
 Characteristics
 ---------------
 
@@ -413,6 +421,37 @@ The corners are runs of the start-up bench alone on 2026-12-24 and the crossings
 reruns of it (``doc/crossings.md``). ss_hot and its crossing with low passives exceed the 0.35% that the loop's
 disturbance gear is designed for. There the header runs 0.15 V or less from triode, where its current moves 2% per
 10 mV of drain voltage, and the row stands pending (``doc/failures.rst`` names the three attempts).
+
+The model bench measures the response at its corner over 60 ns and applies it to the locked loop 200 cycles into
+the tracking gear at ratios 12, 16 and 18, as a 10 mV step with a 1 ns edge and as 35 mV over 1 µs, each rising
+and falling. The disturbance gear takes over about 32 cycles after the event in every run.
+
+.. list-table:: The loop through supply events (model, model bench run alone at each corner on commit 0e23e16)
+   :header-rows: 1
+
+   * - corner
+     - response (% per 10 mV)
+     - largest excursion, 10 mV step (ps)
+     - largest excursion, 35 mV in 1 µs (ps)
+     - slipped cycles
+   * - tt
+     - 0.169
+     - 229
+     - 66
+     - 0
+   * - ss_hot
+     - 0.484
+     - 812
+     - 2,924
+     - 3
+   * - ff_cold
+     - 0.182
+     - 244
+     - 72
+     - 0
+
+At ss_hot the ramp outruns the acquisition gear's integral, so ``supply_excursion`` and ``supply_slips`` stand
+pending with ``supply_step_sensitivity``. The lock flag stays set in every event that slips no cycle.
 
 Doubled wire loads
 ------------------

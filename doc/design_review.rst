@@ -504,7 +504,11 @@ that hunted states it cannot leave, its cases reproduced in Icarus around the be
      - serious
      - The supply response measured at every corner, the short-term sensitivity brought to 0.35% per 10 mV,
        and a gear shift on the disturbance (Q1).
-     - Not covered yet; the supply-step work carries it (``signoff/pending``).
+     - The start-up bench's supply step and ``supply_step_sensitivity`` at every corner, repeated in the
+       crossings table; the model bench's ``supply_excursion``, ``supply_slips`` and ``supply_period_deviation``
+       at three ratios. Met at tt (0.166%, 229 ps) and ff_cold; at ss_hot (0.485%, 2,924 ps and 3 slips over
+       35 mV in 1 µs) and at ss, 0.665 V, 125 °C with low passives (0.876%) the rows stand pending after three
+       recorded attempts on the bias (``doc/failures.rst``). No transistor run of the step yet.
    * - P4
      - The jitter budget has no term for the 24 repeaters of the spine, the return line and the reference copy.
      - moderate
@@ -537,7 +541,9 @@ that hunted states it cannot leave, its cases reproduced in Icarus around the be
      - serious
      - Short-term sensitivity at most 0.35% per 10 mV at every corner and crossing, and a shift straight into
        the acquisition gear after about 32 same-sign decisions once the first tracking window has balanced.
-     - Not covered yet; the supply-step work carries it.
+     - The disturbance gear in ``rtl/sequencer.sv``: logic-bench cases of ±0.35% steps held and released at
+       every corner's law, a settled stretch that never shifts, ``rtl_test``, and the fault
+       ``run_length_never_cleared``. The short-term sensitivity is still over 0.35% at ss_hot (P3).
    * - Q2
      - A slip returns to the preset in the same band, so at ss_hot a preset that clamps at fine 63 after a 35 mV
        drop closes railed and repeats without a state that changes band.
