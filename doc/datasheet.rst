@@ -424,7 +424,8 @@ disturbance gear is designed for. There the header runs 0.15 V or less from trio
 
 The model bench measures the response at its corner over 60 ns and applies it to the locked loop 200 cycles into
 the tracking gear at ratios 12, 16 and 18, as a 10 mV step with a 1 ns edge and as 35 mV over 1 µs, each rising
-and falling. The disturbance gear takes over about 32 cycles after the event in every run.
+and falling, the fall as the mirror of the measured rise. The disturbance gear takes over about 32 cycles after the
+event in every run.
 
 .. list-table:: The loop through supply events (model, model bench run alone at each corner on commit 0e23e16)
    :header-rows: 1

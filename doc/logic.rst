@@ -899,7 +899,7 @@ seconds on one core (74 before the disturbance gear). ``unknown_outputs`` and ``
 
 The drift and worst-step ramps move the frequency at up to half the tracking integral's reach, so their lock
 windows seldom balance around a hop, and only one hop of the tt drift is learned; the old rule learned from them,
-and from a supply step in the same way. With the logic of before these paths (the previous commit's ``rtl/``), the
+and from a supply step in the same way. With the logic of before these paths (``rtl/`` of commit c44ead0), the
 same bench gives a railed loop that never relocks from fine code 56 with hops disabled (12 presets in 6,000
 cycles), a stored step of 29.00 LSB against 33.29 after the 20 MHz step at ss_hot (on the ring with latches at
 0.5), a stored fine code of 53 after the hop and a count on the start from stored codes, and no ``cal_fail`` with
