@@ -178,8 +178,8 @@ released, at every corner's fitted law (logic bench of commit 0e23e16).
 Characteristics
 ---------------
 
-Every figure below is from the whole run of ``.ci/run`` on commit 9fdda71 in a fresh clone on 8 cores, 2026-12-24
-(``signoff run signoff/menhir.toml``, SIGNOFF PASS, its ``spec/values.csv``), with the ring's latches at 0.6 of the
+Every figure below is from the whole run of ``.ci/run`` on commit c9107dc in a fresh clone on 8 cores, 2026-12-24
+(``signoff run signoff/menhir.toml``, SIGNOFF OPEN with the three supply rows at ss_hot pending, its ``spec/values.csv``), with the ring's latches at 0.6 of the
 forward drive. "Schematic" is a
 transistor-level run of the SPICE netlists with estimated wire loads, no layout extracted; "model" is the
 behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from ``.noise`` and
@@ -321,10 +321,10 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - start-up bench, schematic
    * - ``logic_slack``, logic's worst slack (ns)
      - at least 0
-     - 0.0103
+     - 0.0139
      -
      -
-     - 0.0103
+     - 0.0139
      - flow bench, stock OpenROAD flow, slow and fast corners
    * - ``logic_route``, routing violations
      - at most 0
@@ -514,7 +514,7 @@ Logic layout
 .. image:: logic_layout.png
 
 The logic routed by the kit's stock OpenROAD flow: 5,905 standard cells after synthesis in a core of about
-39 µm by 39 µm (1,503 µm², flow bench of the whole run named under Characteristics), routed up to M5 with no
+39 µm by 39 µm (1,503 µm², flow bench of the whole run of commit 9fdda71, before the disturbance gear), routed up to M5 with no
 violation and timed at the slow and fast corners with a 5% derate. The picture was drawn by ``tclsh flow/flow.tcl
 --png`` before the recovery paths were added (5,529 cells, a core of about 38 µm) and has not been redrawn.
 

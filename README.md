@@ -20,7 +20,7 @@ The d2s output drives the eight-segment spine. The clock returned from the spine
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run`, on commit 9fdda71 in a fresh clone with an empty HOME on 8 cores, on 2026-12-24 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF PASS after 1,930 s: 23 of 23 specification items and 9 of 9 faults passed, and the locked files matched. The ring's latches are at 0.6 of the forward drive and the logic has its recovery paths (`doc/logic.rst`). "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
+Every figure below comes from the last whole run of `.ci/run`, on commit c9107dc in a fresh clone with an empty HOME on 8 cores, on 2026-12-24 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF OPEN after 2,414 s: 24 of 27 specification items passed and the other three (`supply_step_sensitivity`, `supply_excursion` and `supply_slips`, each missed at ss_hot only) stand in `signoff/pending`, 10 of 10 faults passed, and the locked files matched. Only SIGNOFF PASS is signed off. The ring's latches are at 0.6 of the forward drive and the logic has its recovery paths and its disturbance gear (`doc/logic.rst`). "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
@@ -29,6 +29,10 @@ Every figure below comes from the last whole run of `.ci/run`, on commit 9fdda71
 | band_overlap (%) | at least 20 | 44.7 | 42.3 | 47.6 | ring bench, schematic |
 | fine_step_ratio | at most 1.5 (stretch 1.25) | 1.138 | 1.133 | 1.160 | ring bench, schematic |
 | start_failures | 0 | 0 | 0 | 0 | start-up bench, schematic: releases from both common-mode states and power-ups at three codes, three seeded random starts with mismatch |
+| supply_step_sensitivity, 10 mV step with a 1 ns edge (% per 10 mV) | ±0.35 | 0.166 | 0.485 (pending) | 0.181 | start-up bench, schematic, the 10 ns window farthest from zero over 200 ns at the code of 4.0 GHz |
+| supply_excursion, spine end (ps) | at most 1,000 | 229 | 2,924 (pending) | 244 | model bench, model: 10 mV steps and 35 mV over 1 µs, rising and falling, in tracking at ratios 12, 16 and 18 |
+| supply_slips | 0 | 0 | 3 (pending) | 0 | model bench, model, the same twelve events |
+| supply_period_deviation, peak to peak (ps) | at most 15 | 2.50 | 10.04 | 2.72 | model bench, model, the same events |
 | divider_ratios, miscounted periods | 0 | 0 | 0 | 0 | divider bench, schematic |
 | lock_time (µs) | at most 3.0 | 1.696 | 1.872 | 1.820 | model bench, model, over the measured windows |
 | tracking_bandwidth, farthest from 5 MHz at ratios 12, 16, 18 (MHz) | 2.5 to 10 (at most 25) | 5.74 | 6.38 | 4.62 | model bench, model estimate |
@@ -41,7 +45,7 @@ Every figure below comes from the last whole run of `.ci/run`, on commit 9fdda71
 | model_agreement (%) | at most 20 | 1.73 | 13.73 | 1.62 | loop bench, model against schematic |
 | duty_low, duty_high (%) | 47 to 53 | 49.40, 50.62 | 49.11, 50.77 | 49.71, 50.64 | spine bench, schematic, seeds 1 to 8 and none |
 | logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | | | logic bench (Icarus, zero delay, every corner's fit) |
-| logic_slack (ns), logic_route | at least 0, 0 | 0.0103, 0 | | | flow bench, stock OpenROAD flow at the slow and fast corners with a 5% derate |
+| logic_slack (ns), logic_route | at least 0, 0 | 0.0139, 0 | | | flow bench, stock OpenROAD flow at the slow and fast corners with a 5% derate |
 
 At tt the whole loop of 539 devices closed in cycle 18 with the spine end 115.7 ps late, slewed it out at about 10 ps a cycle, took a 20 ps reference step in cycle 45, locked in cycle 64 and entered the tracking gear in cycle 81, holding lock to the end of the run; the model's 480-cycle settling run at tt settled at −1.45 ps against the phase sweep's flip of −1.46 ps (loop bench log of the same run). `doc/tuning_tt.png` shows the tt tuning curves from that run's ring bench, and `doc/lock_tt.png` its tt lock run (`python3 doc/plots.py --ring-log ... --lock-raw ...`, schematic). `doc/phase_noise_tt.png` gives the random jitter by source from `python3 doc/phase_noise.py --run` on commit 0f83bd0's circuits and refitted laws, 2026-12-23, on the ring with its latches at 0.4 (1.353 ps rms at ratio 16, against the 1.401 ps of the model bench on the present ring; model estimate from `.noise` and simulated sensitivities, without the spine's repeaters; its CSV's header names that run); it has not been redrawn on the present ring.
 
@@ -109,30 +113,30 @@ The measurements in `menhir/measure.py` and `menhir/loopmeasure.py` are product 
 
 ### Sign-off cost
 
-CPU minutes of the whole run named above (commit 9fdda71), each from the log of its bench: the ring, start-up, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs, and the flow bench the CPU time that the stock flow logs for each of its steps. Signoff gives each bench one core and starts them in the order of the locked rows, so the three loop benches start first; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
+CPU minutes of the whole run named above (commit c9107dc), each from the log of its bench: the ring, start-up, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs, and the flow bench the CPU time that the stock flow logs for each of its steps. Signoff gives each bench one core and starts them in the order of the locked rows, so the three loop benches start first; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
 
 | bench | tt | ss_hot | ff_cold | note |
 |---|---|---|---|---|
-| loop | 23.0 | 14.0 | 21.1 | tt: whole lock run at 4 ps (1,189 CPU s for 132,299 time points) with the phase sweep and the divider beside it, 1,310 s of wall time; ss_hot at 4 ps and ff_cold at 2.5 ps: the probes and one short run of 57 cycles with the phase sweep, the divider and the model runs beside them, 794 s and 1,132 s of wall time |
-| ring | 10.8 | 10.6 | 16.7 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold, 6 periods a code; two power-ups for the supply sensitivity; 19.0 minutes of wall time at ff_cold |
-| startup | 2.7 | 2.7 | 2.9 | twelve runs at 5 ps: six common-mode releases, three seeded random starts and three power-ups |
-| model | 6.8 | 6.6 | 7.9 | block fits, noise runs, the realignment window at three ratios (4 ps, 2.5 ps at ff_cold), model lock runs; 479, 463 and 484 s of wall time |
-| flow | 15.4 | | | one thread, no corners, the CPU time that the flow's steps log; the detailed router takes most of it; 948 s of wall time |
-| spine | 1.2 | 1.1 | 1.5 | a ring run for the d2s's drive, then nine seeds of the spine at 2 ps (1.5 ps at ff_cold) |
-| divider (`mmd`) | 1.6 | 1.6 | 1.5 | 2 ps at every corner |
-| logic | 1.6 | | | no corners (95 CPU s over the three fits) |
+| loop | 20.8 | 12.7 | 19.1 | tt: whole lock run at 4 ps with the phase sweep and the divider beside it, 1,169 s of wall time; ss_hot at 4 ps and ff_cold at 2.5 ps: the probes and one short run of 57 cycles with the phase sweep, the divider and the model runs beside them, 695 s and 1,011 s of wall time |
+| ring | 9.8 | 9.6 | 15.1 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold, 6 periods a code; two power-ups for the supply sensitivity; 17.1 minutes of wall time at ff_cold |
+| startup | 5.6 | 5.2 | 5.5 | fifteen runs at 5 ps: six common-mode releases, three seeded random starts, three power-ups, the supply step (about 2.7 CPU minutes) and two power-ups for the static figure; over the plan's 4 |
+| model | 7.7 | 7.4 | 8.5 | block fits, noise runs, the realignment window at three ratios (4 ps, 2.5 ps at ff_cold), model lock runs, the supply response (60 ns) and twelve supply events; 527, 508 and 512 s of wall time |
+| flow | not summed | | | one thread, no corners; its steps' CPU was not summed for this run (15.4 in the run of commit 9fdda71) |
+| spine | 1.0 | 1.0 | 1.4 | a ring run for the d2s's drive, then nine seeds of the spine at 2 ps (1.5 ps at ff_cold) |
+| divider (`mmd`) | 1.5 | 1.5 | 1.5 | 2 ps at every corner |
+| logic | 1.7 | | | no corners (100 CPU s over the three fits) |
 
 | fault | CPU minutes | note |
 |---|---|---|
 | flow_route_one_pass | about 7.4 | flow bench with the router stopped after its first pass, 442 s of wall time, the longest fault |
-| ring_latches_weak | 6.4 | start-up bench at three corners (2.1, 2.1, 2.2), six failures at each |
+| ring_latches_weak | 13.8 | start-up bench at three corners in turn (4.5, 4.5, 4.7), six failures at each; the longest fault in this run, which set the faults' 916 s |
 | mmd_ratio_bits_swapped | 4.8 | divider bench at three corners (1.6, 1.6, 1.6) |
 | fine_bank_lines_swapped | 1.7 | model bench at three corners, which stops after the fit finds no lock code |
-| count_window_no_settle, hop_without_integral_shift, preset_clamp_band_kept | 1.6 each | logic bench (96 CPU s or less over the three fits) |
+| count_window_no_settle, hop_without_integral_shift, preset_clamp_band_kept, run_length_never_cleared | 1.7 each | logic bench (96 CPU s or less over the three fits) |
 | reference_copy_left_out | not logged | `benches/sweep.py --corner tt`, which prints no CPU figure when the flip lies outside its spans |
 | filter_proportional_sign | not logged | `make rtl-test`, whose log gives no CPU figure |
 
-The whole `.ci/run` took 180 CPU minutes (its `time`) and 1,930 s of wall time (32.2 minutes, over the plan's 30), of which the specification check took 1,429 s and the faults 444 s (signoff's report), and the build, the unit tests and the logic tests the rest. The specification check ended with the flow bench, which started once the tt model bench had ended 8.0 minutes in and ran 15.8 minutes; the tt loop bench ended two minutes before it and the ff_cold ring bench five, so a shorter check needs the flow to start sooner or run shorter as well as the loop bench (`signoff/pending`, `plan_budgets`). The faults took as long as the flow fault.
+The whole `.ci/run` took 188 CPU minutes (its `time`) and 2,414 s of wall time (40.2 minutes, over the plan's 30), of which the specification check took 1,436 s and the faults 916 s (signoff's report), and the build, the unit tests and the logic tests the rest. The faults took as long as the start-up fault, which reruns the start-up bench with its supply step at the three corners in turn; the supply step in a bench of its own would return the faults to the flow fault's length (about 440 s). The specification check still needs the flow to start sooner or run shorter as well as the loop bench (`signoff/pending`, `plan_budgets`).
 
 ## Studies
 
