@@ -121,27 +121,13 @@ Varactor ratio study
    28, against 5% for the others.
 
 Short-term supply sensitivity at ss_hot
-   A 10 mV supply step with a 1 ns edge moves the ring at the code of 4.0 GHz by 0.166% per 10 mV at tt, 0.485%
-   at ss_hot and 0.181% at ff_cold, flat within 0.013% over the 200 ns after the step (supply-step runs of the
-   committed bias, schematic, trap at 5 ps, 10 ns windows). The header's gate holds its source voltage through
-   the step, and at ss_hot the header runs 0.151 V from triode (ring supply 0.514 V of 0.665 V), where a DC sweep
-   of the header alone gives 2.0% of current per 10 mV of drain voltage against 0.86% at 0.21 V. Three attempts
-   missed the 0.35% of the plan at ss_hot, so the row stands pending:
-
-   1. An NMOS sink from the ring supply to ground with its gate on the supply (6 fins, l = 40 nm) took 0.026 to
-      0.028% per 10 mV off every corner at a cost of 1.4% of frequency at tt. Strong inversion gives too little
-      transconductance for its current, and ss_hot needs about 45 fins and 11% of frequency.
-   2. A sink on the header's gate node, which follows the supply through the filter capacitor, weakly inverted
-      (20 and 60 fins, l = 80 nm), gave 0.469 and 0.437% at ss_hot, but 0.101 and −0.065% at ff_cold and 0.129
-      and 0.053% at tt. It is weakest where it is needed, since the NMOS is slow and hot there.
-   3. The header, its output diode, the replica and the start clamp at two and four times their fins, with the
-      filter resistor divided and its capacitor multiplied by the same factor, lowered the header's current
-      density. At ss_hot the response fell to 0.372% (twice) and to 0.237% rising to 0.285% over 200 ns (four
-      times), the latter with the ring 4.8% slower at the same code and a 64 pF filter capacitor. The rise within
-      the record was not resolved, and the change moves every band end, so it was not taken.
-
-   More headroom for the header at ss_hot is the remaining route, from a ring that reaches 4.0 GHz at a lower
-   ring supply.
+   After a 10 mV step the ring moves 0.485% per 10 mV at ss_hot against 0.35% (start-up bench, run of commit
+   c9107dc). The header's gate holds its source voltage for microseconds, and at ss_hot the header sits 0.151 V
+   from triode, where its current moves 2.0% per 10 mV of drain voltage (0.86% at 0.21 V). Three attempts missed:
+   a sink gated by the supply (0.027% off per 6 fins for 1.4% of frequency), a weak sink on the header's gate
+   (0.437% at ss_hot but −0.065% at ff_cold), and the header with its mirror at four times the fins (0.24 to
+   0.29% at ss_hot, but the ring 4.8% slower and every band end moved). Not fixed; a ring that reaches 4.0 GHz at
+   a lower ring supply is the remaining route.
 
 Logic
 -----
@@ -697,6 +683,12 @@ Band steps learned under a ramp's drag
    windows do not balance and the 10 and 30 ns settling of the loop test drags each hop into runs of 32; their
    checks take the step of before the ramp where no hop was learned, and a case of its own learns a step written
    6% high on a hop under a slow ramp.
+
+Disturbance gear shifting twice
+   With the return after one balanced window and a 16-cycle narrowing gear, 9 of the 12 steps of ±0.35% in the
+   logic bench shifted twice, because the tracking integral restarted about 0.2 LSB off and dragged the phase into
+   another run of 32. Fix: the return waits for two balanced windows and the narrowing gear lasts at least 64
+   cycles after a shift.
 
 Hop watched in every gear and a dead detector
    With the hop watched in every closed gear, a detector stuck early or late walks the band to 0 or 31 before the
