@@ -8,7 +8,7 @@ CORNER ?= tt
 RESULTS := build/results
 
 .PHONY: all build cosim ring loop mmd detector model results unit-test rtl-test rtl-synth test corners plots \
-	wire-study crossings technique flow
+	wire-study crossings technique flow ratio20
 
 all: results
 
@@ -47,6 +47,10 @@ wire-study: cosim
 
 crossings: cosim
 	python3 benches/study.py crossings
+
+# the ring at 5.0 GHz (ratio 20) at the three corners, two side by side
+ratio20:
+	python3 benches/ratio20.py --jobs 2
 
 # the fine bank against single-type banks at the three corners and both supply ends, one point a core
 technique:
