@@ -95,13 +95,18 @@ def fine_figures(values):
             "ratio": measure.fine_ratio(values), "lsb_hz": float(np.mean(steps))}
 
 
+# what the runs read: the dco's netlists, these two benches and the sweep and measurement code
+SOURCES = [f"spice/{cell}.sp" for cell in [*dcosweep.CELLS, "dco"]] + ["benches/ring.py", "benches/ratio20.py",
+                                                                      "menhir/dcosweep.py", "menhir/measure.py",
+                                                                      "menhir/spice.py", "menhir/mismatch.py"]
+
+
 def commit():
     try:
         head = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h"], capture_output=True, text=True,
                               check=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--", "spice", "benches/ring.py",
-                                "benches/ratio20.py", "menhir"], capture_output=True, text=True,
-                               check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--", *SOURCES],
+                               capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "an unknown commit (no git)"
     return head + " with uncommitted changes" * bool(dirty)
