@@ -22,6 +22,14 @@ loop: cosim
 	mkdir -p $(RESULTS)
 	python3 benches/loop.py --corner $(CORNER) | tee $(RESULTS)/loop.$(CORNER).txt
 
+# the whole loop at tt through a 10 mV supply step in the tracking gear, outside CI (about 75 CPU minutes)
+.PHONY: loop-supply-step
+loop-supply-step: cosim
+	mkdir -p $(RESULTS)
+	python3 benches/loop.py --corner tt --supply-step > $(RESULTS)/loop_supply_step.tt.log 2>&1 \
+		|| { tail -n 5 $(RESULTS)/loop_supply_step.tt.log; false; }
+	cat $(RESULTS)/loop_supply_step.tt.log
+
 mmd:
 	mkdir -p $(RESULTS)
 	python3 benches/mmd.py --corner $(CORNER) | tee $(RESULTS)/mmd.$(CORNER).txt

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
+import math
 import os
 import resource
 import sys
@@ -11,15 +12,15 @@ import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from menhir import (dcosweep, logicport, loopmeasure, measure, modeldeck, modelfit, offset,  # noqa: E402
-                    phasesweep, spice)
+from menhir import (dcosweep, logicport, loopmeasure, measure, modelbench, modeldeck, modelfit,  # noqa: E402
+                    offset, phasesweep, spice)
 
 LEAVES = ["ring", "bias", "coarse_bank", "varactor_pair", "fine_bank", "bank_driver", "d2s", "spine_segment",
           "tspc23", "fb_retime", "ref_retime", "bbpd"]
 COSIM = ROOT / "build" / "cosim" / "menhir_cosim.so"
 REFERENCE_HZ = 250e6
 RATIO = 16
-RATIOS = range(12, 19)
+RATIOS = range(12, 21)
 RAMP = 100e-12
 EDGE = 20e-12
 LOGIC_OHMS = 2e3
@@ -72,9 +73,22 @@ SETTLE_CYCLES = 200 + TRACK_CYCLES
 TRACK_WINDOW = 64
 TRACK_TOLERANCE_PS = 0.25
 
+# supply step in the tracking gear: +10 mV with the start-up bench's 1 ns edge, SUPPLY_SETTLED cycles after the
+# tracking gear starts, judged against the spine end's mean over the SUPPLY_WINDOW cycles before it. The run goes
+# on until the loop is back in the tracking gear for RETURN_HOLD cycles, or SUPPLY_AFTER cycles after the step.
+# The model bench waits 200 cycles, but on transistors each cycle costs about 12 CPU s, so the step comes once
+# one settled window has passed after the first 32 cycles, which hold the tracking integral's early drift.
+SUPPLY_VOLTS = 0.01
+SUPPLY_SETTLED = 96
+SUPPLY_WINDOW = 64
+SUPPLY_AFTER = 200
+RETURN_HOLD = 16
+# the run through the step outlasts the hour of spice.run's hang guard
+SUPPLY_HANG_MINUTES = 180
+
 
 def ratio_argument(text):
-    """The divider ratio of the run, a whole number from 12 to 18."""
+    """The divider ratio of the run, a whole number from 12 to 20."""
     try:
         value = int(text)
     except (TypeError, ValueError):
@@ -256,8 +270,9 @@ def reference_edges(cycles, step_s=0.0, step_cycle=None):
             for cycle in range(cycles + 1)]
 
 
-def deck(preset, edges, vdd, step, stop, corner=None, guard=False):
-    """The whole loop: every analog block as transistors and the logic through d_cosim."""
+def deck(preset, edges, vdd, step, stop, corner=None, guard=False, supply=None):
+    """The whole loop: every analog block as transistors and the logic through d_cosim. With supply (a dict of
+    supply_control's settings) the loop's supply steps in the tracking gear."""
     period = 1 / REFERENCE_HZ
     limit = spice.points_for(stop, step)
 
@@ -291,7 +306,7 @@ def deck(preset, edges, vdd, step, stop, corner=None, guard=False):
     lines = ["* menhir loop on transistors", spice.header(corner), spice.netlist(LEAVES),
              spice.parents("mmd", "dco", "spine", "reference_path", "pll"),
              ".options method=trap",
-             f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
+             *supply_lines(supply),
              f"vbench vbench 0 pwl(0 0 {RAMP:g} {{vdd}})",
              "",
              "* reference pin through a real driver",
@@ -316,34 +331,106 @@ def deck(preset, edges, vdd, step, stop, corner=None, guard=False):
              "* the bank driver holds the code lines' wire load, and the divider none for its controls",
              *[f"cw{name} {name} 0 {{0.15f*cap_scale*wire_scale}}" for name in [f"r{index}" for index in range(5)] + ["mmd_rst"]],
              "",
-             ".control",
-             "* XSPICE lowers trtol to 1 for the whole circuit once an A device is in it, which cuts the analog",
-             "* steps without need, since each of the logic's events is a breakpoint of its own: keep the default 7",
-             "set xtrtol=7",
-             "* the run pauses when the tracking gear starts, then goes on for the hold alone. The point limit",
-             "* stops either part, and a pause without the tracking gear is that stop",
-             f"stop after {limit}",
-             f"stop when v(track) > {vdd / 2:g}",
-             f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-             "let paused = time[length(time) - 1]",
-             "let tracking = v(track)[length(time) - 1]",
-             f"if paused < {stop - step:.6g}",
-             f"  if tracking > {vdd / 2:g}",
-             "    delete all",
-             f"    let hold = paused + {(HOLD_CYCLES + 1) / REFERENCE_HZ:.6g}",
-             f"    stop after {limit}",
-             "    stop when time > $&hold",
-             "    resume",
-             "  end",
-             "end",
-             "let ended = time[length(time) - 1]",
-             "write loop.raw v(out) v(ref) v(fb) v(early) v(locked) v(track) v(closed) v(mmd_rst) "
-             + " ".join(f"v(lf{index})" for index in range(6)) + " i(vdd)",
-             "rusage everything",
-             f"echo {RUN_END} $&ended",
-             ".endc",
+             *(run_control(limit, step, stop, vdd) if supply is None else supply_control(limit, step, stop, vdd, **supply)),
              ".end"]
     return "\n".join(lines) + "\n"
+
+
+def supply_lines(supply):
+    if supply is None:
+        return [f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})"]
+    edge = dcosweep.SUPPLY_EDGE * 1e9
+    return [f"vdd vddramp 0 pwl(0 0 {RAMP:g} {{vdd}})",
+            "* supply step: its start in ns is set on vstepat once the tracking gear has started",
+            "vstepat stepat 0 1e6",
+            f"bstep vdd vddramp v = {supply['volts']:g}*min(max(time*1e9 - v(stepat), 0), {edge:g})/{edge:g}"]
+
+
+def run_control(limit, step, stop, vdd):
+    return [".control",
+            "* XSPICE lowers trtol to 1 for the whole circuit once an A device is in it, which cuts the analog",
+            "* steps without need, since each of the logic's events is a breakpoint of its own: keep the default 7",
+            "set xtrtol=7",
+            "* the run pauses when the tracking gear starts, then goes on for the hold alone. The point limit",
+            "* stops either part, and a pause without the tracking gear is that stop",
+            f"stop after {limit}",
+            f"stop when v(track) > {vdd / 2:g}",
+            f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+            "let paused = time[length(time) - 1]",
+            "let tracking = v(track)[length(time) - 1]",
+            f"if paused < {stop - step:.6g}",
+            f"  if tracking > {vdd / 2:g}",
+            "    delete all",
+            f"    let hold = paused + {(HOLD_CYCLES + 1) / REFERENCE_HZ:.6g}",
+            f"    stop after {limit}",
+            "    stop when time > $&hold",
+            "    resume",
+            "  end",
+            "end",
+            "let ended = time[length(time) - 1]",
+            "write loop.raw v(out) v(ref) v(fb) v(early) v(locked) v(track) v(closed) v(mmd_rst) "
+            + " ".join(f"v(lf{index})" for index in range(6)) + " i(vdd)",
+            "rusage everything",
+            f"echo {RUN_END} $&ended",
+            ".endc"]
+
+
+SAVED = ["v(out)", "v(ref)", "v(fb)", "v(early)", "v(locked)", "v(track)", "v(closed)", "v(mmd_rst)",
+         *(f"v(lf{index})" for index in range(6)), "i(vdd)", "v(vdd)", "v(stepat)"]
+
+
+def supply_control(limit, step, stop, vdd, volts, settled, after, hold, shift, lock_by):
+    """Control for the run through a supply step: lock as in the lock run, then the step settled cycles after the
+    reference edge on which the tracking gear started, then on until the loop has left the tracking gear and come
+    back to it for hold cycles, or after cycles from the step. shift is the reference edges' own step by then."""
+    period = 1 / REFERENCE_HZ
+    threshold = f"{vdd / 2:g}"
+    return [".control",
+            "* XSPICE lowers trtol to 1 once an A device is in the circuit; keep the default 7, as the lock run does",
+            "set xtrtol=7",
+            "* the run is long, so only the vectors written are kept",
+            "save " + " ".join(SAVED),
+            f"stop after {limit}",
+            f"stop when v(track) > {threshold}",
+            f"stop when time > {lock_by:.6g}",
+            f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+            "let paused = time[length(time) - 1]",
+            "let tracking = v(track)[length(time) - 1]",
+            f"if tracking > {threshold}",
+            "  * the tracking gear starts just after a reference edge, so the step starts at the end of the",
+            "  * reference source's edge that many cycles later",
+            f"  let cycle = floor((paused - {0.25 * period + shift:.6g}) * {REFERENCE_HZ:g})",
+            f"  let at = (cycle + {settled + 0.25:g}) * {period:g} + {shift + EDGE / 2:.6g}",
+            "  let begins = at * 1e9",
+            "  alter vstepat dc = $&begins",
+            f"  let cap = at + {after * period:.6g}",
+            "  delete all",
+            f"  stop after {limit}",
+            f"  stop when v(track) < {threshold}",
+            "  stop when time > $&cap",
+            "  resume",
+            "  let now = time[length(time) - 1]",
+            "  if now < cap",
+            "    delete all",
+            f"    stop after {limit}",
+            f"    stop when v(track) > {threshold}",
+            "    stop when time > $&cap",
+            "    resume",
+            "    let now = time[length(time) - 1]",
+            "    if now < cap",
+            f"      let hold = now + {hold * period:.6g}",
+            "      delete all",
+            f"      stop after {limit}",
+            "      stop when time > $&hold",
+            "      resume",
+            "    end",
+            "  end",
+            "end",
+            "let ended = time[length(time) - 1]",
+            "write loop.raw " + " ".join(SAVED),
+            "rusage everything",
+            f"echo {RUN_END} $&ended",
+            ".endc"]
 
 
 def fine_codes(waves, vdd):
@@ -535,21 +622,266 @@ def static_sweep(header, vdd, folder, seeds, corner):
     return found
 
 
+def gear_sequence(closed, tracking, since):
+    """Runs of the loop's state from cycle since on, as (state, first cycle, cycles). The state is tracking,
+    wide (closed in the acquisition or narrowing gear, which the logic's outputs do not tell apart) or open."""
+    closed = numpy.asarray(closed)
+    tracking = numpy.asarray(tracking)
+    for levels, what in ((closed, "loop closure"), (tracking, "tracking")):
+        if levels.ndim != 1 or levels.size == 0 or levels.dtype.kind not in "biu" \
+                or numpy.any((levels != 0) & (levels != 1)):
+            raise ValueError(f"{what} levels must be a 1-D array of logic levels")
+    if closed.size != tracking.size:
+        raise ValueError(f"{closed.size} closure levels for {tracking.size} tracking levels")
+    if isinstance(since, bool) or not isinstance(since, (int, numpy.integer)) or not 0 <= since < closed.size:
+        raise ValueError(f"first cycle {since!r} outside the {closed.size} cycles")
+    states = numpy.where(~closed.astype(bool), "open", numpy.where(tracking.astype(bool), "tracking", "wide"))
+    runs = []
+    for cycle in range(int(since), states.size):
+        if runs and runs[-1][0] == states[cycle]:
+            runs[-1][2] += 1
+        else:
+            runs.append([str(states[cycle]), cycle, 1])
+    return [tuple(run) for run in runs]
+
+
+def describe_gears(runs, event):
+    return ", ".join(f"{state} from {first - event:+d} for {cycles}" for state, first, cycles in runs)
+
+
+def supply_settings(edges):
+    return {"volts": SUPPLY_VOLTS, "settled": SUPPLY_SETTLED, "after": SUPPLY_AFTER, "hold": RETURN_HOLD,
+            "shift": STEP_PS * 1e-12, "lock_by": edges[CYCLES - HOLD_CYCLES] + 0.5 / REFERENCE_HZ}
+
+
+def supply_event(waves, edges, vdd):
+    """Figures of the transistor run through the supply step: the step's cycle and size, the spine end's
+    excursion from its settled phase, slips, the lock flag, the output period and the gear sequence."""
+    time_axis, threshold = waves["time"], vdd / 2
+    period = 1 / REFERENCE_HZ
+    edges = [edge for edge in edges if edge + period / 2 <= time_axis[-1]]
+    sample = numpy.array(edges) + period / 2
+    locked, tracking, closed = (level_at(waves, name, sample, vdd) for name in ("v(locked)", "v(track)", "v(closed)"))
+    if not tracking.any():
+        raise BenchError("the tracking gear never started")
+    started = int(numpy.argmax(tracking))
+
+    # the step's start is read back from its source, in ns
+    begins = float(waves["v(stepat)"][-1]) * 1e-9
+    if not begins < time_axis[-1] - period:
+        raise BenchError(f"the supply never stepped (its start {begins:.4g} s, the run's end {time_axis[-1]:.4g} s)")
+    event = int(numpy.searchsorted(edges, begins)) - 1
+    if event < SUPPLY_WINDOW or event >= len(edges) - 2:
+        raise BenchError(f"the step in cycle {event} leaves no settled window before it or no cycle after it")
+    before = time_axis < begins
+    after = time_axis > begins + 2 * dcosweep.SUPPLY_EDGE
+    supply = (float(numpy.mean(waves["v(vdd)"][before & (time_axis > begins - period)])),
+              float(numpy.mean(waves["v(vdd)"][after])))
+
+    opened = numpy.flatnonzero(~closed[event:])
+    last = event + int(opened[0]) - 1 if opened.size else len(edges) - 1
+    first = event - SUPPLY_WINDOW
+    phase = numpy.unwrap(phase_by_cycle(waves, edges, vdd, first, last), period=period * 1e12)
+    excursion = modelbench.event_excursion(phase, closed[first:last + 1], SUPPLY_WINDOW, SUPPLY_WINDOW)
+    drift = float(numpy.polyfit(numpy.arange(SUPPLY_WINDOW), phase[:SUPPLY_WINDOW], 1)[0])
+    openings = modelbench.openings(closed, event)
+    during = measure.periods(time_axis, waves["v(out)"], threshold, begins, time_axis[-1]) * 1e12
+    settled = measure.periods(time_axis, waves["v(out)"], threshold, edges[first], begins) * 1e12
+    gears = gear_sequence(closed, tracking, event)
+    left = [run for run in gears if run[0] != "tracking"]
+    back = [run for run in gears if run[0] == "tracking" and left and run[1] > left[0][1]]
+    return {"closure_cycle": int(numpy.argmax(closed)), "tracking_cycle": started, "event_cycle": event, "begins": begins, "supply": supply,
+            "held_to_event": bool(tracking[started:event + 1].all()), "settled_ps": excursion["settled_ps"],
+            "excursion_ps": excursion["excursion_ps"], "peak_cycle": excursion["cycle"] + first,
+            "settled_drift": drift, "phase_ps": phase, "first_cycle": first, "openings": openings,
+            "slips": modelbench.slipped_cycles(excursion["excursion_ps"], openings),
+            "lock_held": modelbench.flag_held(locked, event), "shortest_ps": float(during.min()),
+            "longest_ps": float(during.max()), "settled_periods_ps": (float(settled.min()), float(settled.max())),
+            "gears": gears, "left": left[0][1] if left else None, "back": back[0][1] if back else None,
+            "end_cycle": len(edges) - 1}
+
+
+def model_event(bench, fit, folder, start, height, settled, after, osdi, library):
+    """The model bench's supply run for the rising 10 mV step, settled cycles into the tracking gear and run
+    after cycles past the edge, with the same figures as the transistor run (spine end lateness, so the sign of
+    the model's own error is turned)."""
+    millivolts, rise = bench.EVENTS["step_rise"]
+    ratio, cycle = start["ratio"], start["lock_cycle"] + settled
+    begins = modeldeck.FIRST_EDGE_S + modeldeck.EDGE_S + cycle / modeldeck.REFERENCE_HZ
+    cycles = cycle + math.ceil(rise * modeldeck.REFERENCE_HZ) + after
+    found = modeldeck.run(fit, folder, keep_traces=True, ratio=ratio, band=fit[f"band_{ratio}"], fine=bench.START_FINE,
+                          phase_ps=start["phase_ps"], cycles=cycles, max_step_s=bench.LOCK_STEP, osdi=osdi,
+                          library=library, control=bench.CONTROL,
+                          deviation=modelbench.supply_event(begins, height, millivolts, rise))
+    tracking = numpy.asarray(found["tracking"])
+    if tracking.size <= cycle or not tracking[start["lock_cycle"]:cycle + 1].all():
+        raise BenchError(f"{folder.name}: the model's tracking gear did not hold from cycle {start['lock_cycle']} to "
+                         f"the step in cycle {cycle}")
+    phase = -numpy.asarray(found["phase_ps"], dtype=float)
+    excursion = modelbench.event_excursion(phase, found["closed"], cycle, bench.SETTLED_WINDOW)
+    openings = modelbench.openings(found["closed"], cycle)
+    shortest, spread = modelbench.period_spread(found["period_times"], found["period_ps"], begins,
+                                                found["decisions"][-1])
+    count = min(tracking.size, found["closed"].size)
+    gears = gear_sequence(found["closed"][:count], tracking[:count].astype(int), cycle)
+    left = [run for run in gears if run[0] != "tracking"]
+    back = [run for run in gears if run[0] == "tracking" and left and run[1] > left[0][1]]
+    (folder / "model.raw").unlink()
+    return {"event_cycle": cycle, "settled_ps": excursion["settled_ps"], "excursion_ps": excursion["excursion_ps"],
+            "peak_cycle": excursion["cycle"], "openings": openings,
+            "slips": modelbench.slipped_cycles(excursion["excursion_ps"], openings),
+            "lock_held": modelbench.flag_held(found["lock_flag"], cycle), "shortest_ps": shortest,
+            "longest_ps": shortest + spread, "gears": gears, "left": left[0][1] if left else None,
+            "back": back[0][1] if back else None, "cycles": cycles, "cpu_s": found["cpu_s"],
+            "points": found["points"]}
+
+
+def model_side(folder, corner):
+    """The corner's model as the model bench makes it: logic library, oscillator, block fit and the supply
+    response."""
+    import model as bench
+    folder.mkdir(parents=True, exist_ok=True)
+    log = bench.Log(folder)
+    library = bench.logic_library(folder / "cosim", log)
+    osdi = modeldeck.compile_model(folder / "oscillator")
+    fit = modelfit.fit(folder / "fit", corner, log=log, narrow_offset=True)
+    log.runs += [(f"fit {run['name']}", run["cpu_s"]) for run in fit["runs"]]
+    height = bench.supply_response(fit, folder / "supply_response", corner, log)
+    return {"bench": bench, "log": log, "library": library, "osdi": osdi, "fit": fit, "height": height}
+
+
+def yes(value):
+    return "yes" if value else "no"
+
+
+def supply_main(options, corner, folder):
+    """The whole loop at the corner through a supply step in the tracking gear, beside the model's event."""
+    began = time.time()
+    values = {**spice.corner_values(corner), "corner": options.corner}
+    vdd = values["vdd"]
+    target_hz = options.ratio * REFERENCE_HZ
+    spice.HANG_MINUTES = SUPPLY_HANG_MINUTES
+
+    # the model's fit and response beside the probes and the transistor run, so two ngspice at most
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    try:
+        modelling = pool.submit(model_side, folder / "model", corner)
+        estimate = estimated_band(options.corner, target_hz)
+        preset = find_preset(folder, corner, CORNER_STEPS.get(options.corner, LOOP_STEP), options.ratio, estimate)
+        log(folder, f"ratio {options.ratio}, target {target_hz / 1e9:g} GHz: preset band {preset['band']} fine "
+                    f"{preset['fine']}, fine LSB {preset['lsb_hz'] / 1e6:.2f} MHz, from probes of band ends at a "
+                    f"{preset['step'] * 1e12:g} ps step ({preset['cpu_s']:.0f} CPU s): " + describe_ends(preset["ends"]))
+
+        step_cycle = CLOSURE_CYCLE + STEP_AFTER_CLOSURE
+        total = CYCLES - HOLD_CYCLES + SUPPLY_SETTLED + SUPPLY_AFTER + RETURN_HOLD
+        edges = reference_edges(total, STEP_PS * 1e-12, step_cycle)
+        stop = edges[-1] + 0.5 / REFERENCE_HZ
+        settings = supply_settings(edges)
+        run, text, step = transistor_run(
+            lambda step, guard: deck(preset, edges, vdd, step, stop, corner, guard, settings), folder / "supply",
+            preset["step"])
+        log(folder, f"supply run (schematic): {dcosweep.count_devices(text)} BSIM-CMG devices at a {step * 1e12:g} ps "
+                    f"step, the lock run's start and its {STEP_PS:g} ps reference step at cycle {step_cycle}, then "
+                    f"{SUPPLY_VOLTS * 1e3:+g} mV with a {dcosweep.SUPPLY_EDGE * 1e9:g} ns edge {SUPPLY_SETTLED} cycles "
+                    f"after the tracking gear starts, on until {RETURN_HOLD} cycles after it is back in the tracking "
+                    f"gear or {SUPPLY_AFTER} cycles after the step; {run['cpu_s']:.0f} CPU s, {run['points']} time "
+                    "points")
+        waves = spice.read_raw(folder / "supply" / "loop.raw")
+        found = supply_event(waves, edges, vdd)
+        model = modelling.result()
+    finally:
+        pool.shutdown(cancel_futures=True)
+
+    event = found["event_cycle"]
+    log(folder, f"tracking gear from cycle {found['tracking_cycle']}, held to the step: {found['held_to_event']}; "
+                f"step in cycle {event} at {found['begins'] * 1e9:.3f} ns, supply {found['supply'][0]:.4f} V before "
+                f"and {found['supply'][1]:.4f} V after; the run ends in cycle {found['end_cycle']}")
+    if event != found["tracking_cycle"] + SUPPLY_SETTLED:
+        log(folder, f"the step came {event - found['tracking_cycle']} cycles into the tracking gear, not "
+                    f"{SUPPLY_SETTLED}")
+    log(folder, f"spine end against the reference pin (ps), cycles {found['first_cycle']} to "
+                f"{found['first_cycle'] + found['phase_ps'].size - 1}: "
+                + ", ".join(f"{value:.1f}" for value in found["phase_ps"]))
+    log(folder, f"settled phase {found['settled_ps']:.2f} ps over the {SUPPLY_WINDOW} cycles before the step, "
+                f"drifting {found['settled_drift']:.3f} ps a cycle; output period there {found['settled_periods_ps'][0]:.2f}"
+                f" to {found['settled_periods_ps'][1]:.2f} ps")
+    log(folder, f"gears from the step (cycles after it): {describe_gears(found['gears'], event)}")
+
+    # the model's event from the start the transistors closed with
+    closure = found["closure_cycle"]
+    closing_ps = float(phase_by_cycle(waves, edges, vdd, closure, closure)[0])
+    bench = model["bench"]
+    start = bench.lock_run(model["fit"], folder / "model" / "lock", options.ratio, -closing_ps, bench.LOCK_STEP,
+                           model["osdi"], model["library"])
+    if start["lock_us"] is None:
+        raise BenchError(f"the model's lock run from the transistors' closing error {closing_ps:+.1f} ps held no lock")
+    start |= {"ratio": options.ratio, "phase_ps": -closing_ps}
+    events = {}
+    for name, settled, after in (("bench", bench.SETTLED_CYCLES, bench.AFTER_CYCLES),
+                                 ("matched", SUPPLY_SETTLED, found["end_cycle"] - event)):
+        events[name] = model_event(bench, model["fit"], folder / "model" / f"step_rise_{name}", start,
+                                   model["height"], settled, after, model["osdi"], model["library"])
+        result = events[name]
+        log(folder, f"model, step {settled} cycles into the tracking gear (cycle {result['event_cycle']}, "
+                    f"{result['cycles']} cycles): settled phase {result['settled_ps']:+.2f} ps, excursion "
+                    f"{result['excursion_ps']:+.1f} ps at {result['peak_cycle'] - result['event_cycle']:+d} cycles, "
+                    f"{result['slips']} slipped, lock flag {'held' if result['lock_held'] else 'fell'}, output period "
+                    f"{result['shortest_ps']:.3f} to {result['longest_ps']:.3f} ps, gears "
+                    f"{describe_gears(result['gears'], result['event_cycle'])}; {result['cpu_s']:.1f} CPU s")
+    log(folder, f"model from the corner's fit (period law over {model['fit'].get('codes', '?')} codes), supply "
+                f"response {model['height']:.4f}% per 10 mV (schematic), lock run from the transistors' closing "
+                f"error {closing_ps:+.1f} ps with tracking from cycle {start['lock_cycle']}")
+
+    compared = events["bench"]
+    rows = [("excursion from the settled phase (ps)", found["excursion_ps"], compared["excursion_ps"], "{:+.1f}"),
+            ("cycle of the peak after the step", found["peak_cycle"] - event,
+             compared["peak_cycle"] - compared["event_cycle"], "{:d}"),
+            ("cycles slipped", found["slips"], compared["slips"], "{:d}"),
+            ("shortest output period (ps)", found["shortest_ps"], compared["shortest_ps"], "{:.3f}"),
+            ("longest output period (ps)", found["longest_ps"], compared["longest_ps"], "{:.3f}")]
+    for what, event_of in (("left the tracking gear", "left"), ("back in the tracking gear", "back")):
+        mine = None if found[event_of] is None else found[event_of] - event
+        theirs = None if compared[event_of] is None else compared[event_of] - compared["event_cycle"]
+        rows.append((f"{what} (cycles after the step)", mine, theirs, "{:d}"))
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cpu = sum(u.ru_utime + u.ru_stime for u in usage)
+    print(f"{'figure':42s} {'schematic':>10s} {'model':>10s} {'difference':>10s}")
+    for what, mine, theirs, form in rows:
+        difference = "" if mine is None or theirs is None else form.format(mine - theirs)
+        cells = ["none" if value is None else form.format(value) for value in (mine, theirs)]
+        print(f"{what:42s} {cells[0]:>10s} {cells[1]:>10s} {difference:>10s}")
+    print(f"{'lock flag held':42s} {yes(found['lock_held']):>10s} {yes(compared['lock_held']):>10s}")
+    print(f"{'CPU s of the run':42s} {run['cpu_s']:>10.0f} {compared['cpu_s']:>10.1f}")
+    print(f"gears after the step, schematic: {describe_gears(found['gears'], event)}")
+    print(f"gears after the step, model: {describe_gears(compared['gears'], compared['event_cycle'])}")
+    log(folder, f"model event as the model bench places it, {bench.SETTLED_CYCLES} cycles into the tracking gear; "
+                "signs are the spine end's lateness, so a rising supply gives a negative excursion")
+    log(folder, f"wall time {time.time() - began:.0f} s, {cpu:.0f} CPU s in all (this process and its ngspice runs)")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="closed loop on transistors")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--seeds", type=int, default=4)
     parser.add_argument("--ratio", type=ratio_argument, default=RATIO,
                         help=f"divider ratio from {RATIOS[0]} to {RATIOS[-1]}, the target being the ratio times 250 MHz")
+    parser.add_argument("--supply-step", action="store_true",
+                        help=f"run the whole loop through a {SUPPLY_VOLTS * 1e3:g} mV supply step in the tracking gear "
+                             "instead, beside the model's event")
     options = parser.parse_args()
     corner = None if "SIGNOFF_CORNER" in os.environ else options.corner
     default = ROOT / "build" / "loop" / (options.corner if options.ratio == RATIO else f"{options.corner}_{options.ratio}")
+    if options.supply_step:
+        default = default.with_name(default.name + "_supply_step")
     folder = Path(os.environ.get("SIGNOFF_DIR", default))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "loop.log").write_text("")
     header = spice.header(corner)
     if not COSIM.exists():
         raise BenchError(f"{COSIM.relative_to(ROOT)} is missing: run make cosim")
+    if options.supply_step:
+        return supply_main(options, corner, folder)
     values = {**spice.corner_values(corner), "corner": options.corner}
     vdd = values["vdd"]
     began = time.time()

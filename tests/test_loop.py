@@ -189,13 +189,13 @@ def test_estimated_band_follows_corner_and_target():
 
 # ratio
 
-@pytest.mark.parametrize("text, value", [("12", 12), ("16", 16), ("18", 18), (" 13", 13)])
-def test_ratio_from_12_to_18(text, value):
+@pytest.mark.parametrize("text, value", [("12", 12), ("16", 16), ("18", 18), ("19", 19), ("20", 20), (" 13", 13)])
+def test_ratio_from_12_to_20(text, value):
     assert loop.ratio_argument(text) == value
 
 
-@pytest.mark.parametrize("text", ["11", "19", "0", "-16", "16.0", "16.5", "x", "", "1e1", "+16"])
-def test_ratio_outside_12_to_18_fails(text):
+@pytest.mark.parametrize("text", ["11", "21", "0", "-16", "16.0", "16.5", "x", "twenty", "", "1e1", "+16"])
+def test_ratio_outside_12_to_20_fails(text):
     with pytest.raises(argparse.ArgumentTypeError):
         loop.ratio_argument(text)
 
