@@ -27,6 +27,10 @@ TIMING = 10
 TRACK_GAIN = 11
 UNIT_STEP = 12
 
+# ratios that the ratio register takes; a write outside them is ignored
+LOWEST_RATIO = 12
+HIGHEST_RATIO = 20
+
 # tracking gain at reset: the tracking step in 1/256 LSB
 TRACK_GAIN_RESET = 10
 
@@ -166,7 +170,7 @@ def stored_start(first_edge, period, band, fine, span=None, ratio=None, hop_enab
     if span is not None:
         values.append((SPAN, _integer(span, "span", 1, 255)))
     if ratio is not None:
-        values.append((RATIO, _integer(ratio, "ratio", 8, 31)))
+        values.append((RATIO, _integer(ratio, "ratio", LOWEST_RATIO, HIGHEST_RATIO)))
     setting = timing(lock_window, narrowing)
     if setting != timing():
         values.append((TIMING, setting))

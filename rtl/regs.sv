@@ -1,6 +1,8 @@
 module regs #(
   parameter int STEP_BITS = 14,
   parameter int RATIO = 16,
+  parameter int LOWEST_RATIO = 12,
+  parameter int HIGHEST_RATIO = 20,
   parameter int BAND = 16,
   parameter int FINE = 32,
   parameter int SPAN = 120,
@@ -90,7 +92,8 @@ module regs #(
 
       if (write && address == CONTROL)
         {count_preset, skip_steps, skip_span, skip_search, hop_enable} <= data[5:1];
-      if (write && address == RATIO_ADDRESS)
+      // a ratio outside the divider's range is ignored, so the register keeps the last ratio that it took
+      if (write && address == RATIO_ADDRESS && data >= 8'(LOWEST_RATIO) && data <= 8'(HIGHEST_RATIO))
         ratio <= data[4:0];
       if (write && address == GAIN_ADDRESS)
         gain <= data;

@@ -168,6 +168,13 @@ def test_tracking_gain_reset_matches_the_logic(name):
     assert 0 < logicport.TRACK_GAIN_RESET < 64
 
 
+def test_ratio_range_matches_the_register_block():
+    text = (logicport.ROOT / "rtl" / "regs.sv").read_text()
+    found = dict(re.findall(r"parameter int (LOWEST_RATIO|HIGHEST_RATIO) = (\d+)", text))
+    assert found == {"LOWEST_RATIO": str(logicport.LOWEST_RATIO), "HIGHEST_RATIO": str(logicport.HIGHEST_RATIO)}
+    assert (logicport.LOWEST_RATIO, logicport.HIGHEST_RATIO) == (12, 20)
+
+
 # register writes
 
 def port_nodes():
@@ -257,6 +264,9 @@ def test_stored_start_writes_codes_then_restarts():
     assert [write[1:] for write in writes] == [(logicport.BAND, 17), (logicport.FINE, 44), (logicport.SPAN, 120),
                                                (logicport.RATIO, 18), (logicport.CONTROL, 0x1f)]
     assert [write[0] for write in writes] == pytest.approx([10e-9, 14e-9, 18e-9, 22e-9, 26e-9])
+    fast = logicport.stored_start(10e-9, PERIOD, 27, 40, ratio=20)
+    assert [write[1:] for write in fast] == [(logicport.BAND, 27), (logicport.FINE, 40), (logicport.RATIO, 20),
+                                             (logicport.CONTROL, 0x1f)]
     short = logicport.stored_start(10e-9, PERIOD, 3, 60, hop_enable=False)
     assert [write[1:] for write in short] == [(logicport.BAND, 3), (logicport.FINE, 60), (logicport.CONTROL, 0x1d)]
     assert len(logicport.write_sources(writes, port_nodes(), VDD, PERIOD, EDGE)) == len(logicport.WRITE_PORT)
@@ -294,6 +304,8 @@ def test_garbled_timing_fails(lengths):
     (10e-9, PERIOD, 17, 44.0),
     (10e-9, PERIOD, 17, 44, 0),
     (10e-9, PERIOD, 17, 44, 120, 7),
+    (10e-9, PERIOD, 17, 44, 120, 11),
+    (10e-9, PERIOD, 17, 44, 120, 21),
     (10e-9, 0, 17, 44),
     (None, PERIOD, 17, 44),
 ])

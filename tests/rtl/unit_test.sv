@@ -663,6 +663,21 @@ module unit_test;
     check(reg_step_down == 14'(90 << 6), "band step write");
     write_now(4'd1, 8'd12);
     check(reg_ratio == 5'd12, "ratio write");
+
+    // ratios 12 to 20 are taken, and a write outside them leaves the last one
+    for (int written = 0; written < 256; written++) begin
+      write_now(4'd1, 8'(written));
+      read_now(4'd1, value);
+      if (written >= 12 && written <= 20)
+        check(reg_ratio == 5'(written) && value == 8'(written), $sformatf("ratio %0d written, %0d read", written, value));
+      else if (written < 12)
+        check(reg_ratio == 5'd12 && value == 8'd12, $sformatf("ratio %0d taken, %0d read", written, value));
+      else
+        check(reg_ratio == 5'd20 && value == 8'd20, $sformatf("ratio %0d taken, %0d read", written, value));
+    end
+    write_now(4'd1, 8'd16);
+    write_now(4'd1, 8'd52);
+    check(reg_ratio == 5'd16, $sformatf("ratio 52 taken as %0d", reg_ratio));
     check(reg_lock_window == 2'd1 && reg_narrow == 2'd0, "timing reset values");
     write_now(4'd10, 8'hf6);
     read_now(4'd10, value);
