@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from menhir import dcosweep, measure, mismatch, spice  # noqa: E402
+from menhir import dcosweep, mismatch, spice  # noqa: E402
 from ring import Log, version  # noqa: E402
 
 LOW_CODE, MIDDLE_CODE, HIGH_CODE = (0, 0), (6, 32), (31, 63)
@@ -33,12 +33,6 @@ HELD_PERIODS = 8
 HELD_STOP = 10e-9 + (HELD_PERIODS + 2) / SLOWEST_HZ
 BIAS_START_END = 16e-9
 POWER_UP_STOP = BIAS_START_END + (dcosweep.STARTUP_PERIODS + 2) / SLOWEST_HZ
-
-# supply step at the code of 4.0 GHz, the static figure from two power-ups at the same code
-STEP_BAND = {"tt": 20, "ss_hot": 21, "ff_cold": 21}
-STEP_FINE = 32
-STEP_VOLTS = 0.01
-STEP_FIRST = 100e-9
 
 
 def tally(starts):
@@ -121,9 +115,6 @@ def measure_startup(folder, corner, name, log):
                if found["start_s"] is not None else "did not start")
             + f" ({outcome['cpu_s']:.1f} CPU s)")
 
-    step = supply_step(folder, corner, name, log)
-    runs += step.pop("runs")
-
     failures, slowest = tally(starts)
     log()
     log("run                                  CPU s  time points  device-steps")
@@ -131,7 +122,7 @@ def measure_startup(folder, corner, name, log):
         log(f"{run['name']:36s} {run['cpu_s']:6.1f} {run['points']:12d} {run['device_steps']:13.3g}")
     log(f"{sum(run['cpu_s'] for run in runs) / 60:.2f} CPU minutes in {len(runs)} runs,"
         f" {(time.time() - started) / 60:.2f} minutes of wall time")
-    figures = {"start_failures": failures, **step}
+    figures = {"start_failures": failures}
     if slowest is None:
         log(f"{failures} of {len(starts)} cases did not start, so no slowest start is given")
     else:
@@ -139,33 +130,6 @@ def measure_startup(folder, corner, name, log):
     for key, value in figures.items():
         log(f"{key} = {value:.6g}")
     return figures
-
-
-def supply_step(folder, corner, name, log):
-    """Short-term and static supply sensitivity at the code of 4.0 GHz, in % per 10 mV."""
-    code = (STEP_BAND.get(name, STEP_BAND["tt"]), STEP_FINE)
-    log()
-    log(f"supply step of {STEP_VOLTS * 1e3:+g} mV with a {dcosweep.SUPPLY_EDGE * 1e9:g} ns edge at {code},"
-        f" {(dcosweep.LEAD + dcosweep.STEP_LEAD) * 1e9:g} ns after the supply ramp, trap at {STEP * 1e12:g} ps;"
-        f" frequency in {dcosweep.STEP_WINDOW * 1e9:g} ns windows against the window before the step")
-    found = dcosweep.supply_step(code, folder / "supply_step", corner, STEP, STEP_VOLTS)
-    first, farthest = measure.step_sensitivity(found["times"], found["percents"], STEP_FIRST)
-    log(f"base {found['base_hz'] / 1e9:.5f} GHz, ring supply {found['vring'][0]:.4f} V before the step and"
-        f" {found['vring'][1]:.4f} V at the end ({found['cpu_s']:.1f} CPU s)")
-    log("ns after step   GHz        % per 10 mV")
-    for time, frequency, percent in zip(found["times"], found["frequencies"], found["percents"]):
-        log(f"{time * 1e9:8.1f}   {frequency / 1e9:10.5f}   {percent:8.4f}")
-    static = dcosweep.supply_sensitivity(code, folder / "supply_static", corner, {"step": STEP, "f_step": 4.0e9},
-                                         STEP_VOLTS)
-    log(f"static: {static['frequencies'][0] / 1e9:.5f} GHz at the corner's supply and"
-        f" {static['frequencies'][1] / 1e9:.5f} GHz {STEP_VOLTS * 1e3:g} mV below it from two power-ups,"
-        f" {static['pct_per_10mv']:.4f}% per 10 mV")
-    log(f"short-term: {first:.4f}% per 10 mV over the first {STEP_FIRST * 1e9:g} ns, {farthest:.4f}% in the window"
-        f" farthest from zero over {found['times'][-1] * 1e9 + dcosweep.STEP_WINDOW * 0.5e9:.0f} ns; the bias's"
-        " filter (13 us) moves it towards the static figure by under 8% of their difference within 1 us")
-    return {"supply_step_pct_10mv": farthest, "supply_first_pct_10mv": first,
-            "supply_static_pct_10mv": static["pct_per_10mv"],
-            "runs": [found] + [{**run, "name": f"static, {run['name']}"} for run in static["runs"]]}
 
 
 def main():

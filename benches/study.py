@@ -23,13 +23,13 @@ from menhir import study  # noqa: E402
 CONFIG = "signoff/menhir.toml"
 LIMITS = ROOT / "signoff" / "menhir.limits.toml"
 OWN_ROWS = ROOT / CONFIG
-WIRE_BENCHES = ("ring", "startup", "mmd", "spine", "model", "loop")
+WIRE_BENCHES = ("ring", "startup", "supply", "mmd", "spine", "model", "loop")
 # the shortest bench that holds each block: the ring bench for the oscillator and its bias, banks and output
 # buffer, the start-up bench for the ring's start from power-up and from its common-mode states, the divider
 # bench for the divider and the feedback retime flop, the spine bench for the spine's
 # repeaters, and the model bench for the detector and both retime flops (its detector-offset runs), the
 # realignment window and the loop's behaviour from that corner's blocks
-CROSSING_BENCHES = ("ring", "startup", "mmd", "spine", "model")
+CROSSING_BENCHES = ("ring", "startup", "supply", "mmd", "spine", "model")
 # the crossings that the ranges allow: slow transistors cold and fast transistors hot, both at the low supply,
 # and the ideal resistors and capacitors at the end of their 15% spread that the corners' pairing leaves out,
 # against each transistor corner
