@@ -326,7 +326,8 @@ module rtl_test;
 
     // preset within 4 codes of the code that gives the target
     ideal = dco.ideal_fine(chosen, target);
-    $display("%s: band %0d, preset fine %0d against %0.2f", name, chosen, preset, ideal);
+    $display("%s: band %0d, preset fine %0d against %0.2f, span %0d counts, band step %0.2f LSB", name, chosen, preset,
+             ideal, span, step_up / 4.0);
     check(preset >= ideal - 4.0 && preset <= ideal + 4.0, $sformatf("%s: preset %0d, %0.2f wanted", name, preset, ideal));
 
     // span, band step and unit step within the counting error, and the tracking step the tracking gain itself
@@ -370,6 +371,32 @@ module rtl_test;
     $display("%s: loop closed %0d cycles after reset, tracking %0d cycles later", name, closure, taken);
     repeat (200) @(posedge ref_clk);
     hold_lock(name, 2000, 0.05);
+  endtask
+
+  // Writes outside 12 to 20 leave the ratio register alone, so a restart after them calibrates at the last ratio
+  // taken, here 20 after a lock at 16
+  task automatic ratio_out_of_range();
+    string name = "ratio writes of 0, 11, 21, 31 and 52 after 20";
+    int closure, taken;
+    logic [7:0] value;
+    logic [7:0] stray[5] = '{8'd0, 8'd11, 8'd21, 8'd31, 8'd52};
+    locked_typical(name);
+    write_register(RATIO, 8'd20);
+    for (int index = 0; index < 5; index++)
+      write_register(RATIO, stray[index]);
+    read_register(RATIO, value);
+    check(value == 8'd20 && ratio == 5'd16, $sformatf("%s: register %0d, ratio output %0d before the restart", name,
+                                                      value, ratio));
+    write_register(CONTROL, HOP_ENABLE | RESTART);
+    for (int cycle = 0; cycle < 4 && loop_closed; cycle++)
+      @(posedge ref_clk);
+    check(!loop_closed, $sformatf("%s: loop still closed after the restart", name));
+    wait_closed(name, 8000, closure);
+    check(ratio == 5'd20, $sformatf("%s: ratio output %0d", name, ratio));
+    check_calibration(name, 20);
+    wait_lock(name, 1000, taken);
+    repeat (200) @(posedge ref_clk);
+    hold_lock(name, 1000, 0.05);
   endtask
 
   // A band search with the span count skipped takes the stored span, and the band register must hold the band that
@@ -865,6 +892,14 @@ module rtl_test;
       cold_start(12);
       cold_start(18);
       cold_start(16, 26);
+    end
+    if (selected("ratio20")) begin
+      cold_start(20);
+      for (int position = 0; position < 4; position++)
+        preset_error(20, 6.8, 0.042, position * 0.25);
+      for (int index = 0; index < 3; index++)
+        stored_preset(20, 5.7, 0.025, 7.6 + 23.9 * index);
+      ratio_out_of_range();
     end
     if (selected("preset")) begin
       for (int position = 0; position < 4; position++)
