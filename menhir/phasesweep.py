@@ -5,6 +5,7 @@ from menhir.loopmeasure import _number, _signal
 from menhir.measure import rising_edges
 
 LEAVES = ("spine_segment", "fb_retime", "ref_retime", "bbpd")
+DIVIDER_INPUT = "divider_input"
 DETECTOR_CELLS = ("fb_retime", "ref_retime", "bbpd")
 COPIES = ("xspine", "xreturn", "xreference.xcopy")
 DCO_HZ = 4.0e9
@@ -40,10 +41,34 @@ class SweepError(RuntimeError):
 
 def cells():
     text = spice.netlist(LEAVES)
-    for parent in ("spine", "reference_path"):
+    for parent in ("spine", "reference_path", DIVIDER_INPUT):
         if f".subckt {parent} " not in text.lower():
             text += "\n" + spice.parents(parent)
     return text
+
+
+def divider_devices(text=None):
+    """Devices of the divider-input replica, from the offset parameters (dvt and the device) of its subcircuit."""
+    text = spice.parents(DIVIDER_INPUT) if text is None else text
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == DIVIDER_INPUT:
+            devices = [word.split("=")[0][3:].lower() for word in words[2:] if word.lower().startswith("dvt")]
+            if not devices or not all(devices):
+                raise ValueError(f"{DIVIDER_INPUT} takes no offset parameters")
+            return devices
+    raise ValueError(f"no subcircuit {DIVIDER_INPUT}")
+
+
+def divider_load(clock, seed=None, instance="xdivider", text=None):
+    """Instance line of the divider-input replica on the clock node, its offsets drawn under instance.device.
+    seed None leaves them at zero."""
+    line = f"{instance} {clock} vdd vss {DIVIDER_INPUT}"
+    if seed is None:
+        return line
+    devices = divider_devices(text)
+    offsets = mismatch.draw(seed, [f"{instance}.{device}" for device in devices])
+    return line + " " + " ".join(f"dvt{device}={offsets[f'{instance}.{device}']:.6f}" for device in devices)
 
 
 def corner_step(corner):
@@ -102,15 +127,8 @@ def deck(header, netlist, skews_ps, vdd, delays, seed=None, step=STEP):
         "xlaunch arm returned data vdd vss fb_retime",
         "xfbretime data returned fb vdd vss fb_retime",
         "",
-        "* the divider's clock input: its gated clock stage, enabled, and the release latch's clocked devices",
-        "Nclockp gated returned vdd vdd pmos_lvt l=20n nfin=2",
-        "Nclockn gated returned vss vss nmos_lvt l=20n nfin=2",
-        "Nbufferp buffered gated vdd vdd pmos_lvt l=20n nfin=4",
-        "Nbuffern buffered gated vss vss nmos_lvt l=20n nfin=3",
-        "Nlatchp latchp returned vdd vdd pmos_lvt l=20n nfin=1",
-        "Nlatchn latchn returned vss vss nmos_lvt l=20n nfin=1",
-        "cgated gated vss {0.15f*cap_scale*wire_scale}",
-        "cbuffered buffered vss {1f*cap_scale}",
+        "* the divider's clock input",
+        divider_load("returned", seed),
         "",
         "* reference path and detector",
         f"xreference ref refq vdd vss reference_path{offsets['xreference.xcopy']}",

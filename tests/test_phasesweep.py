@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -104,3 +106,79 @@ def test_deck_draws_each_copy_by_its_own_path():
     assert "delvtrand=" in text.split(".subckt fb_retime")[1]
     nominal = phasesweep.deck("* header", "* cells", [1.0], VDD, DELAYS)
     assert "dvtp1=" not in nominal
+
+
+# the divider-input replica
+
+ROOT = Path(__file__).resolve().parent.parent
+# post-release levels of the divider's nodes that the replica ties to a rail
+RELEASED = {"armb": "vss", "sa": "vss", "sl": "vdd", "en": "vdd", "rst": "vss", "rstb": "vdd"}
+
+
+def devices(path, cell):
+    """Kit devices of one subcircuit as {name: (drain, gate, source, bulk, model, fins)}."""
+    found, inside = {}, False
+    for line in (ROOT / "spice" / path).read_text().splitlines():
+        words = line.split(" $ ")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Nn":
+            fins = int(next(word for word in words if word.startswith("nfin=")).split("=")[1])
+            found[words[0].lower()] = (*words[1:6], fins)
+    return found
+
+
+def test_replica_has_the_divider_devices_that_its_clock_reaches():
+    divider = devices("mmd.sp", "mmd")
+    replica = devices("divider_input.sp", "divider_input")
+    clocked = {name for name, (_, gate, *_) in divider.items() if gate == "clk"}
+    gated = {name for name, (drain, *_) in divider.items() if drain in ("gclkb", "sg", "gclk")}
+    assert clocked == {"nmc", "nlc", "ngp1", "ngn1"}
+    assert clocked | gated <= set(replica)
+    for name in clocked | gated:
+        drain, gate, source, bulk, model, fins = divider[name]
+        tied = [RELEASED.get(node, node) for node in (drain, gate, source, bulk)]
+        assert replica[name] == (*tied, model, fins), name
+
+
+def test_replica_cell_load_has_the_fins_of_the_first_cell_on_its_clock():
+    cell = devices("tspc23.sp", "tspc23")
+    replica = devices("divider_input.sp", "divider_input")
+    for kind, name in (("pmos", "ncp"), ("nmos", "ncn")):
+        fins = sum(entry[5] for entry in cell.values() if entry[1] == "clk" and entry[4].startswith(kind))
+        assert replica[name][1] == "gclk" and replica[name][4].startswith(kind)
+        assert replica[name][5] == fins
+
+
+def test_replica_offsets_are_drawn_per_instance_path():
+    names = phasesweep.divider_devices()
+    assert {f"n{name}" for name in names} == set(devices("divider_input.sp", "divider_input"))
+    first = phasesweep.divider_load("returned", seed=5, instance="xdivider")
+    second = phasesweep.divider_load("returned", seed=5, instance="xother")
+    again = phasesweep.divider_load("returned", seed=5, instance="xdivider")
+    draws = [dict(word.split("=") for word in line.split()[5:]) for line in (first, second)]
+    assert first == again
+    assert set(draws[0]) == {f"dvt{name}" for name in names}
+    assert all(draws[0][key] != draws[1][key] for key in draws[0])
+    assert all(0 < abs(float(value)) < 0.06 for value in draws[0].values())
+    assert phasesweep.divider_load("returned") == "xdivider returned vdd vss divider_input"
+
+
+@pytest.mark.parametrize("text", ["", ".subckt other clk vdd vss dvta=0\n.ends",
+                                  ".subckt divider_input clk vdd vss\n.ends"])
+def test_replica_without_its_offsets_fails(text):
+    with pytest.raises(ValueError):
+        phasesweep.divider_load("returned", seed=1, text=text)
+
+
+def test_sweep_deck_loads_the_returned_clock_with_the_replica():
+    cells = "\n".join(f".subckt {name} a b vdd vss\nNa b a vss vss nmos_lvt nfin=1\n.ends"
+                      for name in phasesweep.DETECTOR_CELLS)
+    text = phasesweep.deck("* header", cells, [1.0], VDD, DELAYS, seed=2)
+    lines = [line for line in text.splitlines() if line.startswith("xdivider ")]
+    assert len(lines) == 1 and lines[0].startswith("xdivider returned vdd vss divider_input dvtmc=")
+    assert ".subckt divider_input " in phasesweep.cells().lower()

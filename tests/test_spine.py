@@ -194,3 +194,88 @@ def test_ring_with_too_few_edges_fails():
         spine.ring_shape(time, p1, n1)
     with pytest.raises(ValueError):
         spine.ring_source("p", "inp", np.linspace(0, 0.4, 9), PERIOD)
+
+
+# power
+
+DCO_DECK = """* dco
+Vsupply vdd 0 PWL(0 0 1e-10 {vdd})
+Vground vss 0 0
+Xdco d0 out vdd vss dco
+Xload out spine vdd vss spine_segment
+.save v(out) v(xdco.p1)
+.control
+tran 5e-12 2e-08 0 5e-12
+write out.raw v(out) v(xdco.p1)
+.endc
+"""
+
+
+def test_metered_deck_moves_the_load_off_the_dco_supply_and_writes_its_current():
+    lines = spine.metered(DCO_DECK).splitlines()
+    assert "Vload vload 0 PWL(0 0 1e-10 {vdd})" in lines
+    assert "Xload out spine vload vss spine_segment" in lines
+    assert "Xdco d0 out vdd vss dco" in lines
+    assert lines[lines.index(".control") - 1].endswith(" i(vsupply)")
+    assert [line for line in lines if line.startswith("write")][0].endswith(" i(vsupply)")
+
+
+@pytest.mark.parametrize("missing", ["Vsupply vdd 0 PWL(0 0 1e-10 {vdd})\n", "Xload out spine vdd vss spine_segment\n",
+                                     ".save v(out) v(xdco.p1)\n"])
+def test_deck_without_a_line_to_meter_fails(missing):
+    with pytest.raises(ValueError):
+        spine.metered(DCO_DECK.replace(missing, ""))
+
+
+def test_ring_power_averages_whole_periods():
+    frequency = 5e9
+    time = np.arange(0, 3e-9, 0.25e-12)
+    p1 = 0.25 + 0.2 * np.sin(2 * np.pi * frequency * time)
+    # 2 mA drawn on average, with a ripple at the ring's frequency that whole periods cancel
+    current = -(2e-3 + 1.5e-3 * np.sin(2 * np.pi * frequency * time + 0.3))
+    assert spine.ring_power(time, p1, current, 0.7) == pytest.approx(1.4e-3, rel=1e-4)
+    assert spine.ring_power(time, p1, -current, 0.7) == pytest.approx(-1.4e-3, rel=1e-4)
+
+
+def test_ring_power_without_periods_fails():
+    time = np.arange(0, 0.3e-9, 1e-12)
+    with pytest.raises(ValueError):
+        spine.ring_power(time, 0.25 + 0.2 * np.sin(2 * np.pi * 5e9 * time), np.full(time.size, -1e-3), 0.7)
+
+
+def test_supply_powers_read_each_part(tmp_path):
+    time = np.arange(0, 4e-9, 1e-12)
+    write(tmp_path / "nominal_5g_spine_current.txt", time, np.full(time.size, -0.2e-3))
+    write(tmp_path / "nominal_5g_return_current.txt", time, np.full(time.size, -0.1e-3))
+    found = spine.supply_powers(tmp_path, "nominal_5g", 0.7, 1e-9, 3e-9)
+    assert found["spine"] == pytest.approx(0.14e-3, rel=1e-6)
+    assert found["return"] == pytest.approx(0.07e-3, rel=1e-6)
+    (tmp_path / "nominal_5g_return_current.txt").unlink()
+    with pytest.raises(ValueError):
+        spine.supply_powers(tmp_path, "nominal_5g", 0.7, 1e-9, 3e-9)
+
+
+# deck
+
+def shapes():
+    found, _, _ = spine.ring_shape(*ring_waves())
+    return found
+
+
+def test_deck_puts_the_spine_and_return_line_on_their_own_supplies():
+    text = spine.deck("tt", {"vdd": 0.7}, shapes(), None, 12e-9, "nominal_5g", 2e-12, 5e9)
+    lines = text.splitlines()
+    assert "xspine d2sout spineend spinesupply vss spine" in lines
+    assert "xreturn spineend returned returnsupply vss spine" in lines
+    assert "xdivider returned vdd vss divider_input" in lines
+    assert "wrdata nominal_5g_spine_current.txt i(vspine)" in lines
+    assert " 5.000000e+09 " in [line for line in lines if line.startswith("vp1 ")][0]
+
+
+def test_deck_draws_the_divider_input_and_toggle_per_instance():
+    text = spine.deck("tt", {"vdd": 0.7}, shapes(), 4, 12e-9, "seed4", 2e-12)
+    divider = [line for line in text.splitlines() if line.startswith("xdivider ")][0]
+    assert "dvtmc=" in divider and "dvtcn=" in divider
+    toggles = [line.split("delvtrand=")[1] for line in text.splitlines() if line.startswith("ntoggle")]
+    assert len(toggles) == 2 and toggles[0] != toggles[1]
+    assert " 4.000000e+09 " in [line for line in text.splitlines() if line.startswith("vp1 ")][0]
