@@ -306,7 +306,7 @@ def deck(preset, edges, vdd, step, stop, corner=None, guard=False, supply=None):
     lines = ["* menhir loop on transistors", spice.header(corner), spice.netlist(LEAVES),
              spice.parents("mmd", "dco", "spine", "reference_path", "pll"),
              ".options method=trap",
-             *supply_lines(supply),
+             f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
              f"vbench vbench 0 pwl(0 0 {RAMP:g} {{vdd}})",
              "",
              "* reference pin through a real driver",
@@ -334,16 +334,6 @@ def deck(preset, edges, vdd, step, stop, corner=None, guard=False, supply=None):
              *(run_control(limit, step, stop, vdd) if supply is None else supply_control(limit, step, stop, vdd, **supply)),
              ".end"]
     return "\n".join(lines) + "\n"
-
-
-def supply_lines(supply):
-    if supply is None:
-        return [f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})"]
-    edge = dcosweep.SUPPLY_EDGE * 1e9
-    return [f"vdd vddramp 0 pwl(0 0 {RAMP:g} {{vdd}})",
-            "* supply step: its start in ns is set on vstepat once the tracking gear has started",
-            "vstepat stepat 0 1e6",
-            f"bstep vdd vddramp v = {supply['volts']:g}*min(max(time*1e9 - v(stepat), 0), {edge:g})/{edge:g}"]
 
 
 def run_control(limit, step, stop, vdd):
@@ -376,13 +366,16 @@ def run_control(limit, step, stop, vdd):
 
 
 SAVED = ["v(out)", "v(ref)", "v(fb)", "v(early)", "v(locked)", "v(track)", "v(closed)", "v(mmd_rst)",
-         *(f"v(lf{index})" for index in range(6)), "i(vdd)", "v(vdd)", "v(stepat)"]
+         *(f"v(lf{index})" for index in range(6)), "i(vdd)", "v(vdd)"]
 
 
 def supply_control(limit, step, stop, vdd, volts, settled, after, hold, shift, lock_by):
     """Control for the run through a supply step: lock as in the lock run, then the step settled cycles after the
     reference edge on which the tracking gear started, then on until the loop has left the tracking gear and come
-    back to it for hold cycles, or after cycles from the step. shift is the reference edges' own step by then."""
+    back to it for hold cycles, or after cycles from the step. shift is the reference edges' own step by then.
+
+    The step is written into the supply's own PWL at the pause, because a series source for it changed the lock
+    run's numerics enough that the 4 ps run stopped with a time step too small at 73 ns (2026-12-24)."""
     period = 1 / REFERENCE_HZ
     threshold = f"{vdd / 2:g}"
     return [".control",
@@ -401,8 +394,8 @@ def supply_control(limit, step, stop, vdd, volts, settled, after, hold, shift, l
             "  * reference source's edge that many cycles later",
             f"  let cycle = floor((paused - {0.25 * period + shift:.6g}) * {REFERENCE_HZ:g})",
             f"  let at = (cycle + {settled + 0.25:g}) * {period:g} + {shift + EDGE / 2:.6g}",
-            "  let begins = at * 1e9",
-            "  alter vstepat dc = $&begins",
+            f"  let ends = at + {dcosweep.SUPPLY_EDGE:g}",
+            f"  alter @vdd[pwl] = [ 0 0 {RAMP:g} {vdd:g} $&at {vdd:g} $&ends {vdd + volts:g} ]",
             f"  let cap = at + {after * period:.6g}",
             "  delete all",
             f"  stop after {limit}",
@@ -666,10 +659,14 @@ def supply_event(waves, edges, vdd):
         raise BenchError("the tracking gear never started")
     started = int(numpy.argmax(tracking))
 
-    # the step's start is read back from its source, in ns
-    begins = float(waves["v(stepat)"][-1]) * 1e-9
-    if not begins < time_axis[-1] - period:
-        raise BenchError(f"the supply never stepped (its start {begins:.4g} s, the run's end {time_axis[-1]:.4g} s)")
+    # the step's start from the supply itself, half an edge before it passes its middle
+    supply = waves["v(vdd)"]
+    crossed = (measure.rising_edges(time_axis, supply, vdd + SUPPLY_VOLTS / 2)
+               if supply.max() > vdd + SUPPLY_VOLTS / 2 else numpy.array([]))
+    if crossed.size != 1 or not crossed[0] < time_axis[-1] - period:
+        raise BenchError(f"the supply crossed {vdd + SUPPLY_VOLTS / 2:g} V {crossed.size} times, once before the "
+                         "run's last cycle expected, so it never stepped")
+    begins = float(crossed[0]) - dcosweep.SUPPLY_EDGE / 2
     event = int(numpy.searchsorted(edges, begins)) - 1
     if event < SUPPLY_WINDOW or event >= len(edges) - 2:
         raise BenchError(f"the step in cycle {event} leaves no settled window before it or no cycle after it")
@@ -727,7 +724,7 @@ def model_event(bench, fit, folder, start, height, settled, after, osdi, library
     left = [run for run in gears if run[0] != "tracking"]
     back = [run for run in gears if run[0] == "tracking" and left and run[1] > left[0][1]]
     (folder / "model.raw").unlink()
-    return {"event_cycle": cycle, "settled_ps": excursion["settled_ps"], "excursion_ps": excursion["excursion_ps"],
+    return {"event_cycle": cycle, "settled": settled, "settled_ps": excursion["settled_ps"], "excursion_ps": excursion["excursion_ps"],
             "peak_cycle": excursion["cycle"], "openings": openings,
             "slips": modelbench.slipped_cycles(excursion["excursion_ps"], openings),
             "lock_held": modelbench.flag_held(found["lock_flag"], cycle), "shortest_ps": shortest,
@@ -807,57 +804,77 @@ def supply_main(options, corner, folder):
                 f" to {found['settled_periods_ps'][1]:.2f} ps")
     log(folder, f"gears from the step (cycles after it): {describe_gears(found['gears'], event)}")
 
-    # the model's event from the start the transistors closed with
     closure = found["closure_cycle"]
     closing_ps = float(phase_by_cycle(waves, edges, vdd, closure, closure)[0])
+    events = model_events(model, folder / "model", closing_ps, options.ratio, found)
+    report(folder, found, events, run["cpu_s"])
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    log(folder, f"wall time {time.time() - began:.0f} s, {sum(u.ru_utime + u.ru_stime for u in usage):.0f} CPU s in "
+                "all (this process and its ngspice runs)")
+    return 0
+
+
+def model_events(model, folder, closing_ps, ratio, found):
+    """The model's rising step as the model bench places it, and at the transistors' own cycle, both from a lock
+    run started with the transistors' closing error."""
     bench = model["bench"]
-    start = bench.lock_run(model["fit"], folder / "model" / "lock", options.ratio, -closing_ps, bench.LOCK_STEP,
-                           model["osdi"], model["library"])
+    start = bench.lock_run(model["fit"], folder / "lock", ratio, -closing_ps, bench.LOCK_STEP, model["osdi"],
+                           model["library"])
     if start["lock_us"] is None:
         raise BenchError(f"the model's lock run from the transistors' closing error {closing_ps:+.1f} ps held no lock")
-    start |= {"ratio": options.ratio, "phase_ps": -closing_ps}
+    start |= {"ratio": ratio, "phase_ps": -closing_ps}
+    log(folder.parent, f"model from the corner's fit, supply response {model['height']:.4f}% per 10 mV (schematic), "
+                       f"lock run from the transistors' closing error {closing_ps:+.1f} ps, tracking gear from its "
+                       f"cycle {start['lock_cycle']}")
     events = {}
     for name, settled, after in (("bench", bench.SETTLED_CYCLES, bench.AFTER_CYCLES),
-                                 ("matched", SUPPLY_SETTLED, found["end_cycle"] - event)):
-        events[name] = model_event(bench, model["fit"], folder / "model" / f"step_rise_{name}", start,
-                                   model["height"], settled, after, model["osdi"], model["library"])
-        result = events[name]
-        log(folder, f"model, step {settled} cycles into the tracking gear (cycle {result['event_cycle']}, "
-                    f"{result['cycles']} cycles): settled phase {result['settled_ps']:+.2f} ps, excursion "
-                    f"{result['excursion_ps']:+.1f} ps at {result['peak_cycle'] - result['event_cycle']:+d} cycles, "
-                    f"{result['slips']} slipped, lock flag {'held' if result['lock_held'] else 'fell'}, output period "
-                    f"{result['shortest_ps']:.3f} to {result['longest_ps']:.3f} ps, gears "
-                    f"{describe_gears(result['gears'], result['event_cycle'])}; {result['cpu_s']:.1f} CPU s")
-    log(folder, f"model from the corner's fit (period law over {model['fit'].get('codes', '?')} codes), supply "
-                f"response {model['height']:.4f}% per 10 mV (schematic), lock run from the transistors' closing "
-                f"error {closing_ps:+.1f} ps with tracking from cycle {start['lock_cycle']}")
+                                 ("matched", SUPPLY_SETTLED, found["end_cycle"] - found["event_cycle"])):
+        result = model_event(bench, model["fit"], folder / f"step_rise_{name}", start, model["height"], settled,
+                             after, model["osdi"], model["library"])
+        events[name] = result
+        log(folder.parent, f"model, step {settled} cycles into the tracking gear (cycle {result['event_cycle']}, "
+                           f"{result['cycles']} cycles): settled phase {result['settled_ps']:+.2f} ps, excursion "
+                           f"{result['excursion_ps']:+.1f} ps at {result['peak_cycle'] - result['event_cycle']:+d} "
+                           f"cycles, {result['slips']} slipped, lock flag {'held' if result['lock_held'] else 'fell'}, "
+                           f"output period {result['shortest_ps']:.3f} to {result['longest_ps']:.3f} ps, gears "
+                           f"{describe_gears(result['gears'], result['event_cycle'])}; {result['cpu_s']:.1f} CPU s")
+    return events
 
+
+def after_step(cycle, event):
+    return None if cycle is None else cycle - event
+
+
+def report(folder, found, events, cpu_s):
+    """The transistor figures beside the model bench's event, with their difference."""
     compared = events["bench"]
+    event, model_event_cycle = found["event_cycle"], compared["event_cycle"]
     rows = [("excursion from the settled phase (ps)", found["excursion_ps"], compared["excursion_ps"], "{:+.1f}"),
-            ("cycle of the peak after the step", found["peak_cycle"] - event,
-             compared["peak_cycle"] - compared["event_cycle"], "{:d}"),
+            ("peak (cycles after the step)", found["peak_cycle"] - event, compared["peak_cycle"] - model_event_cycle,
+             "{:d}"),
             ("cycles slipped", found["slips"], compared["slips"], "{:d}"),
             ("shortest output period (ps)", found["shortest_ps"], compared["shortest_ps"], "{:.3f}"),
-            ("longest output period (ps)", found["longest_ps"], compared["longest_ps"], "{:.3f}")]
-    for what, event_of in (("left the tracking gear", "left"), ("back in the tracking gear", "back")):
-        mine = None if found[event_of] is None else found[event_of] - event
-        theirs = None if compared[event_of] is None else compared[event_of] - compared["event_cycle"]
-        rows.append((f"{what} (cycles after the step)", mine, theirs, "{:d}"))
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    cpu = sum(u.ru_utime + u.ru_stime for u in usage)
-    print(f"{'figure':42s} {'schematic':>10s} {'model':>10s} {'difference':>10s}")
+            ("longest output period (ps)", found["longest_ps"], compared["longest_ps"], "{:.3f}"),
+            ("left the tracking gear (cycles after the step)", after_step(found["left"], event),
+             after_step(compared["left"], model_event_cycle), "{:d}"),
+            ("back in the tracking gear (cycles after the step)", after_step(found["back"], event),
+             after_step(compared["back"], model_event_cycle), "{:d}")]
+    lines = [f"{'figure':50s} {'schematic':>10s} {'model':>10s} {'difference':>10s}"]
     for what, mine, theirs, form in rows:
         difference = "" if mine is None or theirs is None else form.format(mine - theirs)
         cells = ["none" if value is None else form.format(value) for value in (mine, theirs)]
-        print(f"{what:42s} {cells[0]:>10s} {cells[1]:>10s} {difference:>10s}")
-    print(f"{'lock flag held':42s} {yes(found['lock_held']):>10s} {yes(compared['lock_held']):>10s}")
-    print(f"{'CPU s of the run':42s} {run['cpu_s']:>10.0f} {compared['cpu_s']:>10.1f}")
-    print(f"gears after the step, schematic: {describe_gears(found['gears'], event)}")
-    print(f"gears after the step, model: {describe_gears(compared['gears'], compared['event_cycle'])}")
-    log(folder, f"model event as the model bench places it, {bench.SETTLED_CYCLES} cycles into the tracking gear; "
-                "signs are the spine end's lateness, so a rising supply gives a negative excursion")
-    log(folder, f"wall time {time.time() - began:.0f} s, {cpu:.0f} CPU s in all (this process and its ngspice runs)")
-    return 0
+        lines.append(f"{what:50s} {cells[0]:>10s} {cells[1]:>10s} {difference:>10s}")
+    lines += [f"{'lock flag held':50s} {yes(found['lock_held']):>10s} {yes(compared['lock_held']):>10s}",
+              f"{'CPU s of the run':50s} {cpu_s:>10.0f} {compared['cpu_s']:>10.1f}",
+              f"gears after the step, schematic: {describe_gears(found['gears'], event)}",
+              f"gears after the step, model: {describe_gears(compared['gears'], model_event_cycle)}"]
+    log(folder, f"the model's event is the model bench's, {compared['settled']} cycles into the tracking gear; signs "
+                "are the spine end's lateness, so an early spine end is negative")
+    with open(folder / "loop.log", "a") as stream:
+        stream.write("\n".join(lines) + "\n")
+    for line in lines:
+        print(line, flush=True)
+    return lines
 
 
 def main():

@@ -272,3 +272,198 @@ def test_a_late_step_moves_the_settled_start():
 def test_garbled_settled_input_fails(values, window, tolerance):
     with pytest.raises(ValueError):
         loopmeasure.settled_mean(values, window, tolerance)
+
+
+# supply step deck
+
+def supply_deck():
+    edges = loop.reference_edges(60)
+    return loop.deck(PRESET, edges, 0.7, 4e-12, edges[-1] + 2e-9, supply=loop.supply_settings(loop.reference_edges(400)))
+
+
+def test_supply_deck_steps_the_loop_supply_once_tracking_has_started():
+    text = supply_deck()
+    assert "vdd vdd 0 pwl(0 0 1e-10 {vdd})" in text
+    assert "vbench vbench 0 pwl(0 0 1e-10 {vdd})" in text
+    assert "let at = (cycle + 96.25) * 4e-09 + 3e-11" in text
+    assert "let ends = at + 1e-09" in text
+    alter = "alter @vdd[pwl] = [ 0 0 1e-10 0.7 $&at 0.7 $&ends 0.71 ]"
+    assert text.index("stop when v(track) > 0.35") < text.index("tran 4e-12") < text.index(alter)
+    assert text.index(alter) < text.index("stop when v(track) < 0.35")
+    assert "let cap = at + 8e-07" in text and "let hold = now + 6.4e-08" in text
+    assert text.count("stop after ") == 4
+    assert text.split("write loop.raw")[1].splitlines()[0].endswith("i(vdd) v(vdd)")
+    assert "save v(out) " in text
+
+
+def test_supply_settings_bound_the_lock_as_the_lock_run_does():
+    edges = loop.reference_edges(400)
+    settings = loop.supply_settings(edges)
+    assert settings["lock_by"] == pytest.approx(edges[loop.CYCLES - loop.HOLD_CYCLES] + 2e-9)
+    assert settings["volts"] == 0.01 and settings["shift"] == pytest.approx(20e-12)
+
+
+def test_lock_deck_has_no_supply_step():
+    edges = loop.reference_edges(40)
+    text = loop.deck(PRESET, edges, 0.7, 4e-12, edges[-1] + 2e-9)
+    assert "vdd vdd 0 pwl(0 0 1e-10 {vdd})" in text
+    assert "alter" not in text and "\nsave " not in text
+
+
+# gear sequence
+
+def test_gear_sequence_from_the_step():
+    closed = np.array([0, 1, 1, 1, 1, 1, 1, 1, 0, 1, 1])
+    tracking = np.array([0, 0, 1, 1, 0, 0, 0, 1, 0, 0, 1])
+    assert loop.gear_sequence(closed, tracking, 2) == [("tracking", 2, 2), ("wide", 4, 3), ("tracking", 7, 1),
+                                                       ("open", 8, 1), ("wide", 9, 1), ("tracking", 10, 1)]
+    assert loop.gear_sequence(closed.astype(bool), tracking.astype(bool), 10) == [("tracking", 10, 1)]
+    assert loop.describe_gears(loop.gear_sequence(closed, tracking, 2)[:2], 3) == "tracking from -1 for 2, wide from +1 for 3"
+
+
+@pytest.mark.parametrize("closed, tracking, since", [
+    (np.ones(5, int), np.ones(4, int), 0),
+    (np.ones(5, int), np.full(5, 2), 0),
+    (np.ones(5), np.ones(5, int), 0),
+    (np.ones((5, 1), int), np.ones((5, 1), int), 0),
+    (np.ones(0, int), np.ones(0, int), 0),
+    (None, np.ones(5, int), 0),
+    (np.ones(5, int), np.ones(5, int), 5),
+    (np.ones(5, int), np.ones(5, int), -1),
+    (np.ones(5, int), np.ones(5, int), True),
+    (np.ones(5, int), np.ones(5, int), 2.0),
+])
+def test_garbled_gear_levels_fail(closed, tracking, since):
+    with pytest.raises(ValueError):
+        loop.gear_sequence(closed, tracking, since)
+
+
+# the transistor run's figures through the step, on waveforms drawn cycle by cycle: the spine end moves by the
+# given lateness, with sixteen out edges a cycle 250 ps apart, so the period across a cycle boundary is 250 ps plus
+# the change of lateness. Out pulses last 100 ps, so the lateness may fall by up to 150 ps a cycle
+
+WINDOW = 8
+OUT_PERIOD = 250e-12
+VDD = 0.7
+
+
+def square(rises, high, end):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - 0.5e-12, 0.0), (rise + 0.5e-12, VDD), (rise + high - 0.5e-12, VDD),
+                   (rise + high + 0.5e-12, 0.0)]
+    points.append((end, 0.0))
+    return np.array(points).T
+
+
+def stepped(levels, edges, end):
+    points = [(0.0, VDD * levels[0])]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            change = edges[cycle] + 100e-12
+            points += [(change - 1e-12, VDD * levels[cycle - 1]), (change, VDD * levels[cycle])]
+    points.append((end, VDD * levels[-1]))
+    return np.array(points).T
+
+
+def supply_waves(late_ps, event, tracking=None, locked=None, missing=None, begins=None, count=16):
+    cycles = len(late_ps)
+    edges = loop.reference_edges(cycles - 1)
+    end = edges[-1] + 3e-9
+    starts = [edges[cycle] + late_ps[cycle] * 1e-12 for cycle in range(cycles)]
+    out = square([start + index * OUT_PERIOD for start in starts for index in range(count)], 100e-12, end)
+    feedback = square([start + 20e-12 for cycle, start in enumerate(starts) if cycle != missing], 2e-9, end)
+    reference = square(edges, 2e-9, end)
+    tracking = [int(cycle >= 2) for cycle in range(cycles)] if tracking is None else tracking
+    locked = [int(cycle >= 1) for cycle in range(cycles)] if locked is None else locked
+    signals = {"v(out)": out, "v(fb)": feedback, "v(ref)": reference, "v(closed)": stepped([1] * cycles, edges, end),
+               "v(track)": stepped(tracking, edges, end), "v(locked)": stepped(locked, edges, end)}
+    time = np.unique(np.concatenate([signal[0] for signal in signals.values()]))
+    waves = {"time": time, **{name: np.interp(time, *signal) for name, signal in signals.items()}}
+    begins = edges[event] + 10e-12 if begins is None else begins
+    time = np.unique(np.r_[time, begins, begins + 1e-9])
+    waves = {name: np.interp(time, waves["time"], values) for name, values in waves.items()}
+    waves["v(vdd)"] = np.interp(time, [0, 1e-10, begins, begins + 1e-9], [0, VDD, VDD, VDD + 0.01])
+    return waves, edges
+
+
+def lateness(event, bump, settled=0.0, cycles=30):
+    values = np.full(cycles, settled)
+    values[event:event + len(bump)] += bump
+    return values
+
+
+@pytest.fixture
+def short_window(monkeypatch):
+    monkeypatch.setattr(loop, "SUPPLY_WINDOW", WINDOW)
+
+
+def test_supply_event_reads_an_early_spine_end(short_window):
+    event = 12
+    late = lateness(event, [0, -40, -100, -60, -20], settled=5.0)
+    found = loop.supply_event(*supply_waves(late, event), VDD)
+    assert found["event_cycle"] == event and found["tracking_cycle"] == 2 and found["held_to_event"]
+    assert found["settled_ps"] == pytest.approx(5.0, abs=0.01)
+    assert found["excursion_ps"] == pytest.approx(-100.0, abs=0.01)
+    assert found["peak_cycle"] == event + 2
+    assert found["slips"] == 0 and found["openings"] == 0 and found["lock_held"]
+    assert found["shortest_ps"] == pytest.approx(190.0, abs=0.01)
+    assert found["longest_ps"] == pytest.approx(290.0, abs=0.01)
+    assert found["supply"] == (pytest.approx(0.70), pytest.approx(0.71))
+    assert found["gears"] == [("tracking", event, 30 - event)] and found["left"] is None and found["back"] is None
+
+
+@pytest.mark.parametrize("bump, largest", [([0, 30, -100], -100.0), ([0, -100, 30], -100.0),
+                                           ([0, 100, -30], 100.0), ([0, -30, 100], 100.0)])
+def test_supply_event_keeps_the_largest_departure_and_its_sign(short_window, bump, largest):
+    event = 12
+    found = loop.supply_event(*supply_waves(lateness(event, bump), event), VDD)
+    assert found["excursion_ps"] == pytest.approx(largest, abs=0.01)
+
+
+def test_supply_event_follows_the_gears_and_the_lock_flag(short_window):
+    event = 12
+    tracking = [int(cycle >= 2 and not event + 3 <= cycle < event + 8) for cycle in range(30)]
+    locked = [int(1 <= cycle < event + 5) for cycle in range(30)]
+    found = loop.supply_event(*supply_waves(lateness(event, [0, -50]), event, tracking, locked), VDD)
+    assert found["gears"] == [("tracking", event, 3), ("wide", event + 3, 5), ("tracking", event + 8, 30 - event - 8)]
+    assert (found["left"], found["back"]) == (event + 3, event + 8)
+    assert not found["lock_held"]
+
+
+def test_supply_event_counts_a_slip_past_half_a_reference_period(short_window):
+    event = 12
+    late = lateness(event, [0, -900, -1800, -2600, -3300, -3800, -4000, -4000, -4000])
+    late[event + 9:] = -4000
+    found = loop.supply_event(*supply_waves(late, event, count=4), VDD)
+    assert found["excursion_ps"] == pytest.approx(-4000.0, abs=0.01)
+    assert found["slips"] == 1
+
+
+def test_supply_event_without_a_step_fails(short_window):
+    waves, edges = supply_waves(lateness(12, [0, -50]), 12)
+    waves["v(vdd)"] = np.minimum(waves["v(vdd)"], VDD)
+    with pytest.raises(loop.BenchError, match="never stepped"):
+        loop.supply_event(waves, edges, VDD)
+
+
+def test_supply_event_without_the_tracking_gear_fails(short_window):
+    with pytest.raises(loop.BenchError, match="never started"):
+        loop.supply_event(*supply_waves(lateness(12, [0, -50]), 12, tracking=[0] * 30), VDD)
+
+
+def test_supply_event_with_a_step_too_early_for_its_window_fails(short_window):
+    with pytest.raises(loop.BenchError, match="no settled window"):
+        loop.supply_event(*supply_waves(lateness(6, [0, -50]), 6), VDD)
+
+
+def test_supply_event_with_a_missing_feedback_edge_fails(short_window):
+    with pytest.raises(loop.BenchError, match="one a cycle"):
+        loop.supply_event(*supply_waves(lateness(12, [0, -50]), 12, missing=14), VDD)
+
+
+def test_supply_event_with_a_missing_signal_fails(short_window):
+    waves, edges = supply_waves(lateness(12, [0, -50]), 12)
+    del waves["v(vdd)"]
+    with pytest.raises(KeyError):
+        loop.supply_event(waves, edges, VDD)
