@@ -785,10 +785,24 @@ def supply_main(options, corner, folder):
                     "points")
         waves = spice.read_raw(folder / "supply" / "loop.raw")
         found = supply_event(waves, edges, vdd)
+        transistor_log(folder, found)
+
+        # the model last, so that a model that fails leaves the transistor figures in the log
         model = modelling.result()
     finally:
         pool.shutdown(cancel_futures=True)
 
+    closure = found["closure_cycle"]
+    closing_ps = float(phase_by_cycle(waves, edges, vdd, closure, closure)[0])
+    events = model_events(model, folder / "model", closing_ps, options.ratio, found)
+    report(folder, found, events, run["cpu_s"])
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    log(folder, f"wall time {time.time() - began:.0f} s, {sum(u.ru_utime + u.ru_stime for u in usage):.0f} CPU s in "
+                "all (this process and its ngspice runs)")
+    return 0
+
+
+def transistor_log(folder, found):
     event = found["event_cycle"]
     log(folder, f"tracking gear from cycle {found['tracking_cycle']}, held to the step: {found['held_to_event']}; "
                 f"step in cycle {event} at {found['begins'] * 1e9:.3f} ns, supply {found['supply'][0]:.4f} V before "
@@ -803,15 +817,10 @@ def supply_main(options, corner, folder):
                 f"drifting {found['settled_drift']:.3f} ps a cycle; output period there {found['settled_periods_ps'][0]:.2f}"
                 f" to {found['settled_periods_ps'][1]:.2f} ps")
     log(folder, f"gears from the step (cycles after it): {describe_gears(found['gears'], event)}")
-
-    closure = found["closure_cycle"]
-    closing_ps = float(phase_by_cycle(waves, edges, vdd, closure, closure)[0])
-    events = model_events(model, folder / "model", closing_ps, options.ratio, found)
-    report(folder, found, events, run["cpu_s"])
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    log(folder, f"wall time {time.time() - began:.0f} s, {sum(u.ru_utime + u.ru_stime for u in usage):.0f} CPU s in "
-                "all (this process and its ngspice runs)")
-    return 0
+    log(folder, f"schematic: excursion {found['excursion_ps']:+.1f} ps at {found['peak_cycle'] - event:+d} cycles, "
+                f"{found['slips']} slipped ({found['openings']} loop openings), lock flag "
+                f"{'held' if found['lock_held'] else 'fell'}, output period {found['shortest_ps']:.3f} to "
+                f"{found['longest_ps']:.3f} ps from the step to the end")
 
 
 def model_events(model, folder, closing_ps, ratio, found):

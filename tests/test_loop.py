@@ -467,3 +467,19 @@ def test_supply_event_with_a_missing_signal_fails(short_window):
     del waves["v(vdd)"]
     with pytest.raises(KeyError):
         loop.supply_event(waves, edges, VDD)
+
+
+def test_supply_report_sets_the_transistors_beside_the_model(short_window, tmp_path, capsys):
+    event = 12
+    tracking = [int(cycle >= 2 and not event + 3 <= cycle < event + 8) for cycle in range(30)]
+    found = loop.supply_event(*supply_waves(lateness(event, [0, -50, -120]), event, tracking), VDD)
+    model = {**found, "excursion_ps": -100.0, "event_cycle": 40, "peak_cycle": 42, "left": None, "back": None,
+             "gears": [("tracking", 40, 600)], "settled": 200, "cpu_s": 1.0}
+    loop.transistor_log(tmp_path, found)
+    lines = loop.report(tmp_path, found, {"bench": model}, 1234.0)
+    printed = capsys.readouterr().out
+    assert lines[1].split()[-3:] == ["-120.0", "-100.0", "-20.0"]
+    assert lines[2].split()[-3:] == ["2", "2", "0"]
+    assert lines[6].split()[-2:] == ["3", "none"]
+    assert "gears after the step, schematic: tracking from +0 for 3, wide from +3 for 5" in printed
+    assert "excursion -120.0 ps at +2 cycles" in (tmp_path / "loop.log").read_text()
