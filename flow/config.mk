@@ -18,7 +18,7 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export NUM_CORES = 1
 
 # floorplan and placement
-export CORE_UTILIZATION = 50
+export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.65
@@ -37,7 +37,7 @@ export SKIP_LAST_GASP = 1
 export SKIP_REPORT_METRICS = 1
 
 # routing, with the access points that global routing found
-export MAX_ROUTING_LAYER = M5
+export MAX_ROUTING_LAYER = M7
 export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1
 
 export POST_FINAL_REPORT_TCL = flow/slack.tcl

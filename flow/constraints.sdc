@@ -11,7 +11,7 @@ create_clock -name fb_clk -period 1600 [get_ports fb_clk]
 # during band search
 create_clock -name count_clk -period 550 [get_ports count_clk]
 
-set_clock_uncertainty 10 [all_clocks]
+set_clock_uncertainty 20 [all_clocks]
 
 # both divided clocks reach the reference domain only as gray counts through two flops, and the
 # raw reset is their only other input, so no path between the domains is timed
