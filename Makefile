@@ -30,6 +30,14 @@ loop-supply-step: cosim
 		|| { tail -n 5 $(RESULTS)/loop_supply_step.tt.log; false; }
 	cat $(RESULTS)/loop_supply_step.tt.log
 
+# the whole loop at tt at ratio 20 (5.0 GHz), outside CI
+.PHONY: loop-ratio20
+loop-ratio20: cosim
+	mkdir -p $(RESULTS)
+	python3 benches/loop.py --corner tt --ratio 20 > $(RESULTS)/loop.tt_20.log 2>&1 \
+		|| { tail -n 5 $(RESULTS)/loop.tt_20.log; false; }
+	cat $(RESULTS)/loop.tt_20.log
+
 mmd:
 	mkdir -p $(RESULTS)
 	python3 benches/mmd.py --corner $(CORNER) | tee $(RESULTS)/mmd.$(CORNER).txt
