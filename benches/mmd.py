@@ -7,12 +7,18 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from menhir import loopmeasure, measure, spice  # noqa: E402
+from menhir import loopmeasure, measure, modelfit, spice  # noqa: E402
 
 CELLS = ["spine_segment", "tspc23", "mmd", "fb_retime"]
 
 RATIOS = range(12, 19)
 COUNT_HZ = 5.0e9
+# Ratio 20 is counted at 5 GHz and again at the fastest code that a calibration at ratio 20 visits, found on the
+# corner's fitted law. A corner with no fitted row (a crossing) takes the fastest over the table's rows.
+FAST_RATIO = 20
+FIT_TABLE = spice.ROOT / "model" / "fitted.csv"
+REFERENCE_HZ = 250e6
+TAP_SPACING = 4
 REALIGN_HZ = 4.0e9
 REALIGN_RATIO = 16
 # two whole output periods after the first at each ratio show a miscount, since the divider repeats its
@@ -108,6 +114,80 @@ def simulate(corner, values, folder, name, ratio, clock_hz, periods, step=STEP):
     return result, waves
 
 
+def calibration_codes(law, ratio):
+    """Codes that a calibration at the ratio visits on the law: the band search's trials at fine code 32 (band 0
+    too where every trial runs fast), then, unless the search fails, the chosen band at fine codes 16, 32 and 48
+    and its neighbours at 32."""
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or not 12 <= ratio <= 20:
+        raise ValueError(f"ratio {ratio!r} is not a whole number from 12 to 20")
+    fines = numpy.arange(modelfit.FINES)
+    tuning = modelfit.frequency(law, *numpy.meshgrid(numpy.arange(modelfit.BANDS), fines, indexing="ij"))
+    if numpy.any(numpy.diff(tuning, axis=0) <= 0) or numpy.any(numpy.diff(tuning, axis=1) <= 0):
+        raise ValueError("the law does not rise with the band and the fine code")
+    target = ratio * REFERENCE_HZ
+    middle = tuning[:, 32]
+
+    codes, result = [], 0
+    for bit in reversed(range(5)):
+        trial = result | 1 << bit
+        codes.append((trial, 32))
+        if middle[trial] <= target:
+            result = trial
+    if result == 0:
+        codes.append((0, 32))
+    top = modelfit.BANDS - 1
+    if result == 0 and middle[0] > target or result == top and middle[top] < target:
+        return codes
+    if result == top or target - middle[result] <= middle[result + 1] - target:
+        chosen = result
+    else:
+        chosen = result + 1
+    codes += [(chosen, 16), (chosen, 48)]
+    codes += [(band, 32) for band in (chosen - 1, chosen, chosen + 1) if 0 <= band <= top]
+    return codes
+
+
+def calibration_top(law, ratio):
+    """The fastest code of a calibration at the ratio and its frequency."""
+    codes = calibration_codes(law, ratio)
+    speeds = [float(modelfit.frequency(law, band, fine)) for band, fine in codes]
+    best = int(numpy.argmax(speeds))
+    return codes[best], speeds[best]
+
+
+def fastest_code(corner, ratio, path=FIT_TABLE):
+    """The corner's fastest calibration code at the ratio, its frequency and the row it came from."""
+    rows = modelfit.read_table(path)
+    if not rows:
+        raise ValueError(f"{path}: no fitted row")
+    if corner in rows:
+        return (*calibration_top(rows[corner], ratio), corner)
+    found = [(*calibration_top(row, ratio), name) for name, row in rows.items()]
+    return max(found, key=lambda entry: entry[1])
+
+
+def missed_periods(edges, falls, taps, ratio, periods):
+    """Output periods that miss the ratio, hold a stray output edge, or miss the counting tap's floor(ratio/4)
+    rising edges, with each period that never came counted as missed."""
+    arrays = []
+    for values, what in ((edges, "counts"), (falls, "output falls"), (taps, "tap counts")):
+        array = numpy.asarray(values)
+        if array.ndim != 1 or array.dtype.kind not in "iu":
+            raise ValueError(f"{what} are not whole numbers by period")
+        arrays.append(array)
+    edges, falls, taps = arrays
+    if edges.size != falls.size:
+        raise ValueError(f"{edges.size} counts against {falls.size} output falls")
+    if isinstance(periods, bool) or not isinstance(periods, int) or periods < 1 or ratio < TAP_SPACING:
+        raise ValueError(f"{periods!r} periods at ratio {ratio!r}")
+    length = max(edges.size, taps.size)
+    wrong = numpy.zeros(length, dtype=bool)
+    wrong[:edges.size] |= (edges != ratio) | (falls != 1)
+    wrong[:taps.size] |= taps != ratio // TAP_SPACING
+    wrong[min(edges.size, taps.size):] = True
+    return int(numpy.count_nonzero(wrong)) + max(0, periods - length)
+
+
 def counts(waves, threshold):
     """Input rising edges and output falling edges in each output period, from the first output rise."""
     return loopmeasure.division_counts(waves["clk"], waves["out"], threshold)
@@ -131,29 +211,40 @@ def main():
     parser.add_argument("--corner", default=None)
     arguments = parser.parse_args()
     corner = None if "SIGNOFF_CORNER" in os.environ else arguments.corner or "tt"
-    folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "mmd" / (corner or spice.corner_name())))
+    name = corner or spice.corner_name()
+    folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "mmd" / name))
     folder.mkdir(parents=True, exist_ok=True)
     values = spice.corner_values(corner)
     threshold = values["vdd"] / 2
+    (top_band, top_fine), top_hz, row = fastest_code(name, FAST_RATIO)
     log = open(folder / "mmd.log", "w")
     print(f"{PERIODS} output periods at each ratio, a {STEP * 1e12:g} ps step (trap), or {FALLBACK_STEP * 1e12:g} ps "
           "where that stops with a time step too small", file=log)
+    print(f"fastest calibration code at ratio {FAST_RATIO}: band {top_band} fine {top_fine}, {top_hz / 1e9:.3f} GHz "
+          f"on the {row} row of {FIT_TABLE.relative_to(spice.ROOT)}", file=log)
 
     jobs = [(f"ratio{ratio}", ratio, COUNT_HZ, PERIODS) for ratio in RATIOS]
     jobs.append(("realign", REALIGN_RATIO, REALIGN_HZ, 2))
+    jobs.append((f"ratio{FAST_RATIO}", FAST_RATIO, COUNT_HZ, PERIODS))
+    jobs.append((f"ratio{FAST_RATIO}_top", FAST_RATIO, top_hz, PERIODS))
     runs, step = [], STEP
     for job in jobs:
         result, waves = simulate(corner, values, folder, *job, step=step)
         step = result["step"]
         runs.append((job, (result, waves)))
 
-    miscounts, quarter_miscounts, duties, cpu, points = 0, 0, [], 0.0, 0
+    miscounts, quarter_miscounts, fast_miscounts, duties, cpu, points = 0, 0, 0, [], 0.0, 0
     for (name, ratio, clock_hz, periods), (result, waves) in runs:
         cpu += result["cpu_s"]
         points += result["points"]
         edges, falls = counts(waves, threshold)
-        line = f"{name}: ratio {ratio} at {clock_hz / 1e9:g} GHz, counts {' '.join(str(count) for count in edges)}"
-        if name == "realign":
+        line = f"{name}: ratio {ratio} at {clock_hz / 1e9:.4g} GHz, counts {' '.join(str(count) for count in edges)}"
+        if ratio == FAST_RATIO:
+            quarters, _ = loopmeasure.division_counts(waves["quarter"], waves["out"], threshold)
+            fast_miscounts += missed_periods(edges, falls, quarters, ratio, periods)
+            duty = measure.duty_cycle(*waves["out"], threshold, minimum=periods // 2)
+            line += f", counting tap {' '.join(str(count) for count in quarters)}, duty {100 * duty:.2f}%"
+        elif name == "realign":
             error, offset = realign(values, waves, threshold, ratio, clock_hz)
             line += (f", release {offset * 1e12:.1f} ps after the clock edge,"
                      f" retimed edge {error * 1e12:+.1f} ps from one reference period later")
@@ -178,6 +269,8 @@ def main():
     print(f"duty_min_pct = {100 * min(duties):.2f}")
     print(f"duty_max_pct = {100 * max(duties):.2f}")
     print(f"realign_error_ps = {error * 1e12:.1f}")
+    print(f"miscounts_20 = {fast_miscounts}")
+    print(f"top_ghz_20 = {top_hz / 1e9:.3f}")
 
 
 if __name__ == "__main__":

@@ -502,6 +502,35 @@ module logic_bench;
     end_case();
   endtask
 
+  // A cold start stores the band, the preset and the counted band steps, and a restart from them closes the loop
+  // with no count and one divider release
+  task automatic stored_codes(input int divide);
+    int closure, taken, home, stored_fine, counted, released;
+    logic [7:0] value;
+    begin_case($sformatf("start from stored codes at ratio %0d", divide));
+    dco_fitted(temperature, 1.0);
+    start(divide);
+    wait_closed(8000, closure);
+    wait_lock(1000, taken);
+    repeat (200) @(posedge ref_clk);
+    home = band;
+    read_register(FINE, value);
+    stored_fine = value;
+    counted = windows;
+    released = releases;
+    write_register(CONTROL, HOP_ENABLE | SKIP_SEARCH | SKIP_SPAN | SKIP_STEPS | RESTART);
+    wait_open();
+    wait_lock(1000, taken);
+    $display("%s at %s: band %0d, stored fine %0d, tracking %0d cycles after the restart", current, corner, home,
+             stored_fine, taken);
+    check(windows == counted && releases == released + 1 && band == home && ratio == divide,
+          $sformatf("%0d counts, %0d divider releases, band %0d from %0d, ratio %0d", windows - counted,
+                    releases - released, band, home, ratio));
+    repeat (200) @(posedge ref_clk);
+    hold_lock(1000, 0.05);
+    end_case();
+  endtask
+
   // no band reaches the target, so calibration fails at the nearest code and the loop stays open
   task automatic unreachable(input bit above);
     int best_band, best_fine;
@@ -599,16 +628,18 @@ module logic_bench;
   // direction that adds to the phase drag of the band settling.
   // least_hops is the fewest hops that the law allows: the ramp's share of the frequency less the fine range
   // of the first band, in steps of that band, and at least one
-  task automatic drift(input real from, input real to, input real ramp_us, input bit worst);
+  task automatic drift(input real from, input real to, input real ramp_us, input bit worst, input int divide = 16);
     int closure, taken, lost, released, counted, hops, first_band, least_hops, learned;
     logic [7:0] value, prior_step;
     real lsb, true_step, step_counts, span_counts, written, allowed, centre, shift;
     if (worst)
       begin_case($sformatf("hop at the worst band step, %0.0f to %0.0f C", from, to));
+    else if (divide != 16)
+      begin_case($sformatf("drift %0.0f to %0.0f C at ratio %0d", from, to, divide));
     else
       begin_case($sformatf("drift %0.0f to %0.0f C", from, to));
     dco_fitted(from, 1.0);
-    start(16);
+    start(divide);
     wait_closed(8000, closure);
     wait_lock(1000, taken);
     repeat (200) @(posedge ref_clk);
@@ -620,8 +651,8 @@ module logic_bench;
                        / ((dco.settled_mhz(first_band + 1, 32) - centre) / centre));
     least_hops = least_hops < 1 ? 1 : least_hops;
     if (worst) begin
-      span_counts = counts(dco.settled_mhz(first_band, HIGH_CODE) - dco.settled_mhz(first_band, LOW_CODE), 16);
-      step_counts = counts(dco.settled_mhz(first_band + 1, 32) - dco.settled_mhz(first_band, 32), 16);
+      span_counts = counts(dco.settled_mhz(first_band, HIGH_CODE) - dco.settled_mhz(first_band, LOW_CODE), divide);
+      step_counts = counts(dco.settled_mhz(first_band + 1, 32) - dco.settled_mhz(first_band, 32), divide);
       true_step = step_counts * SPAN_CODES / span_counts;
       written = (step_counts + 2) * SPAN_CODES / (span_counts - 2);
       write_register(STEP_UP, 8'($rtoi(written * 4 + 0.5)));
@@ -1046,6 +1077,18 @@ module logic_bench;
     if (selected("span"))
       for (int index = 0; index < 2; index++)
         span_too_small(index == 0);
+    if (selected("cold20"))
+      cold_start(20);
+    if (selected("stored20")) begin
+      stored_preset(20);
+      stored_codes(20);
+    end
+    if (selected("drift20")) begin
+      if (temperature > 25.0)
+        drift(125.0, -40.0, 400.0, 1'b0, 20);
+      else
+        drift(-40.0, 125.0, 400.0, 1'b0, 20);
+    end
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
