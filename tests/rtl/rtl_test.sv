@@ -895,6 +895,7 @@ module rtl_test;
     end
     if (selected("ratio20")) begin
       cold_start(20);
+      cold_start(19);
       for (int position = 0; position < 4; position++)
         preset_error(20, 6.8, 0.042, position * 0.25);
       for (int index = 0; index < 3; index++)
