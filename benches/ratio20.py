@@ -157,17 +157,17 @@ def measure_corner(corner):
             + ", ".join(f"{low} and {low + 1} {value:.1f}%" for value, low in sorted(pairs, key=lambda pair: pair[1])))
 
         # fine staircases
+        # Each band runs from its own power-up. The sweep waits its lead only after a jump of more than one band,
+        # and at ss_hot band 28's first code, read 1.5 periods after band 27's last, lay 0.031% off its drift line.
         order = [*range(ring.FINES // 2), 0, *range(ring.FINES // 2, ring.FINES), 0]
-        codes = [(held, fine) for held in bands for fine in order]
-        estimates = []
+        staircases, methods = {}, set()
         for held in bands:
             curve = ring.between(table[(held, 0)], table[(held, top)], np.arange(ring.FINES) / top)
-            estimates += [curve[fine] for fine in order]
-        fine = ring.staircases(codes, estimates, folder, corner, check, log)
-        runs += fine["runs"]
-        staircases = {}
-        for index, held in enumerate(bands):
-            values, slope, departure = ring.band_staircase(fine, index, len(order))
+            fine = ring.staircases([(held, code) for code in order], [curve[code] for code in order],
+                                   folder / f"band{held:02d}", corner, check, log)
+            runs += [dict(entry, name=f"band {held} {entry['name']}") for entry in fine["runs"]]
+            methods.add((fine["step"], fine["method"]))
+            values, slope, departure = ring.band_staircase(fine, 0, len(order))
             log()
             log(f"band {held}")
             log("fine  GHz        step MHz")
@@ -194,7 +194,7 @@ def measure_corner(corner):
         log(f"{cpu / 60:.1f} CPU minutes, {(time.time() - started) / 60:.1f} minutes of wall time")
         low, high = ranges[band]
         result = {"corner": corner, "commit": version, "date": datetime.date.today().isoformat(),
-                  "step_s": check["step"], "fine_step_s": fine["step"], "fine_method": fine["method"],
+                  "step_s": check["step"], "fine_steps": sorted(methods),
                   "holders": bands, "band": band, "range_hz": [low, high],
                   "fine_code": measure.code_fraction(low, high, TARGET_HZ) * top,
                   "overlaps": [[value, low_band] for value, low_band in pairs],
@@ -298,8 +298,9 @@ def write_table(results):
             lines.append(f"| {result['corner']} | {result['commit']} | {result['date']} | | | failed | |")
             continue
         cpu, wall = logged_cpu(result["corner"])
+        fine = ", ".join(f"{step * 1e12:g} ({method})" for step, method in result["fine_steps"])
         lines.append(f"| {result['corner']} | {result['commit']} | {result['date']} | {result['step_s'] * 1e12:g} |"
-                     f" {result['fine_step_s'] * 1e12:g} ({result['fine_method']}) | {cpu:.1f} | {wall:.1f} |")
+                     f" {fine} | {cpu:.1f} | {wall:.1f} |")
     lines += ["",
               "Each corner ran in its own process with one ngspice at a time, two corners side by side. The CPU"
               " minutes are those of the corner's ngspice runs as its log `build/ratio20/CORNER/ratio20.log` gives"
