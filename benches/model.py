@@ -15,9 +15,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from menhir import dcosweep, jitter, logicport, measure, modelbench, modeldeck, modelfit, offset, ringnoise, spice, \
-    window  # noqa: E402
+    spinenoise, window  # noqa: E402
 
 RATIOS = (12, 16, 18)
+HIGH_RATIO = modelfit.HIGH_RATIO
+MODEL_RATIOS = (*RATIOS, HIGH_RATIO)
 PHASES = 8
 START_FINE = 32
 NOISE_RATIO = 16
@@ -117,15 +119,29 @@ def logic_library(folder, log):
     return library
 
 
+def path_terms(noise, log):
+    log("  repeaters' edges through the spine path (schematic, .noise at bias points over each edge, rising end): "
+        "white timing rms in fs, charging current in uA, slew in V/ns")
+    for term in noise["figures"]["path_edges"]:
+        log(f"    {term['node']}: {np.sqrt(term['white_s2']) * 1e15:.1f} fs, {term['charging_a'] * 1e6:.1f} uA, "
+            f"{term['slew_v_per_s'] * 1e-9:.1f} V/ns")
+    for name in spinenoise.CHAINS:
+        source = noise["sources"]["edges"][name]
+        flicker = jitter.rms(source["frequency"], source["flicker"])
+        log(f"  {name} ({'inside the loop' if source['place'] == 'loop' else 'on a detector input'}): "
+            f"{np.sqrt(source['white_s2']) * 1e15:.1f} fs rms white at each edge, {flicker * 1e15:.2f} fs rms "
+            "flicker over 10 kHz to 100 MHz")
+
+
 def budget(fit, sources, log):
     """Tracking and acquisition bandwidth, sigma and jitter at each ratio, with the gains that the trim sets."""
     log(f"jitter budget, {jitter.ESTIMATE}: ring, bias and edge noise at the {NOISE_HZ / 1e9:g} GHz code "
-        f"(band {fit[f'band_{NOISE_RATIO}']} fine {fit[f'fine_{NOISE_RATIO}']}); at ratios 12 and 18 the ring's "
+        f"(band {fit[f'band_{NOISE_RATIO}']} fine {fit[f'fine_{NOISE_RATIO}']}); at the other ratios the ring's "
         "timing density is reused unchanged, which holds its jitter per unit time, as for a ring tuned by its "
-        "load at a fixed current")
+        "load at a fixed current, and so are the edges' timing variances")
     began = own_cpu()
     found = {}
-    for ratio in RATIOS:
+    for ratio in MODEL_RATIOS:
         band = fit[f"band_{ratio}"]
         span = modeldeck.registers(fit, ratio, band)["span"]
         steps = modelbench.trimmed_steps(ratio, span)
@@ -174,8 +190,11 @@ def realignment(corner, name, vdd, folder, log):
         f"{window.FINE_POINTS} inside the bracket where the capture moves to the next edge")
     header, netlist = spice.header(corner), window.cells()
     found = {}
-    for ratio in RATIOS:
-        result = window.measure(header, netlist, ratio, vdd, folder / f"ratio{ratio}", window.corner_step(name))
+    for ratio in MODEL_RATIOS:
+        if ratio in RATIOS:
+            result = window.measure(header, netlist, ratio, vdd, folder / f"ratio{ratio}", window.corner_step(name))
+        else:
+            result = high_window(header, netlist, ratio, vdd, folder / f"ratio{ratio}", window.corner_step(name))
         found[ratio] = result
         rows = sorted(result["rows"], key=lambda row: row["clock_phase"])
         period = result["period_ps"]
@@ -191,6 +210,51 @@ def realignment(corner, name, vdd, folder, log):
     return found
 
 
+def high_deck(header, netlist, ratio, phases, vdd, step):
+    """The window deck at a ratio above 18. window.deck takes ratios 12 to 18 only, so the ratio-16 deck is
+    taken and its ratio ties, its dco clock and its title are replaced."""
+    text = window.deck(header, netlist, 16, phases, vdd, step)
+    stop = window.releases(len(phases))[-1] + window.REASSERT
+    swaps = [(spice.driven("clock", window._clock(16, phases, vdd, stop), "drive")[0],
+              spice.driven("clock", window._clock(ratio, phases, vdd, stop), "drive")[0]),
+             ("* divider release window at ratio 16", f"* divider release window at ratio {ratio}")]
+    swaps += [(f"rr{bit} r{bit} {'vdd' if (16 >> bit) & 1 else 'vss'} {{10k*res_scale}}",
+               f"rr{bit} r{bit} {'vdd' if (ratio >> bit) & 1 else 'vss'} {{10k*res_scale}}") for bit in range(5)]
+    lines = text.split("\n")
+    for old, new in swaps:
+        places = [index for index, line in enumerate(lines) if line == old]
+        if len(places) != 1:
+            raise BenchError(f"the window deck holds {len(places)} lines {old[:40]!r}, one expected")
+        lines[places[0]] = new
+    return "\n".join(lines)
+
+
+def high_window(header, netlist, ratio, vdd, folder, step):
+    """window.measure at a ratio above 18, on high_deck: a coarse pass over the clock phase, then a fine pass
+    inside the bracket."""
+    period_ps = 1e12 / (ratio * window.REFERENCE_HZ)
+
+    def points(phases, name, step):
+        result, step, _ = spice.run_steps(lambda scaled: high_deck(header, netlist, ratio, phases, vdd, scaled),
+                                          folder, name, [step * scale for scale in window.RETRY_SCALES])
+        rows = window.point_errors(window.read(folder / "window.txt"), ratio, vdd, len(phases))
+        for phase, row in zip(phases, rows):
+            row["clock_phase"] = phase
+        return rows, result["cpu_s"], step
+
+    coarse = [index / window.COARSE_POINTS for index in range(window.COARSE_POINTS)]
+    rows, cpu, step = points(coarse, f"ratio{ratio}_coarse", step)
+    low, high = window.bracket([row["clock_phase"] for row in rows], [row["pin_ps"] for row in rows], period_ps)
+    fine = [(low + (high - low) * (index + 1) / (window.FINE_POINTS + 1)) % 1.0 for index in range(window.FINE_POINTS)]
+    more, seconds, _ = points(fine, f"ratio{ratio}_fine", step)
+    rows += more
+    low, high = window.bracket([row["clock_phase"] for row in rows], [row["pin_ps"] for row in rows], period_ps)
+    width = (high - low) * period_ps
+    earliest, latest = window.window([row["pin_ps"] for row in rows], width)
+    return {"ratio": ratio, "period_ps": period_ps, "rows": rows, "earliest_ps": earliest, "latest_ps": latest,
+            "bracket_ps": width, "cpu_s": cpu + seconds, "step": step}
+
+
 def lock_runs(fit, windows, folder, osdi, library, log):
     log(f"lock runs: each starts from the stored band of its ratio with fine code {START_FINE}, the span and band "
         "steps written from the fit and the gain register at reset, and restarts the logic with band search, the "
@@ -201,7 +265,7 @@ def lock_runs(fit, windows, folder, osdi, library, log):
         f"{PHASES} closing errors spread over the measured window of each ratio, both ends included; "
         f"largest time step {LOCK_STEP * 1e12:g} ps, at most {CYCLES} cycles")
     results = {}
-    for ratio in RATIOS:
+    for ratio in MODEL_RATIOS:
         phases = modelbench.window_phases_ps(windows[ratio]["earliest_ps"], windows[ratio]["latest_ps"], PHASES)
         for index, phase in enumerate(phases):
             name = f"ratio{ratio}_phase{index}"
@@ -349,16 +413,18 @@ def main():
         # has not failed
         log.run("fit runs up to the fault", children_cpu() - fitting)
         log(f"the dco holds no lock code: {error}. No lock run, bandwidth or jitter budget can be made, so "
-            "lock_us, track_bw_mhz, gear_ratio, rj_ps and r10_pct are not printed, and their rows fail")
+            f"lock_us, track_bw_mhz, gear_ratio, lock_us_{HIGH_RATIO}, track_bw_mhz_{HIGH_RATIO}, rj_ps and "
+            "r10_pct are not printed, and their rows fail")
         log(f"in all {sum(cpu for _, cpu in log.runs):.1f} CPU s of runs, {time.time() - began:.0f} s of wall time")
         return 0
     log.runs += [(f"fit {run['name']}", run["cpu_s"]) for run in fit["runs"]]
 
     log(f"noise runs at band {fit[f'band_{NOISE_RATIO}']} fine {fit[f'fine_{NOISE_RATIO}']} (schematic):")
-    noise = ringnoise.noise_sources(fit[f"band_{NOISE_RATIO}"], fit[f"fine_{NOISE_RATIO}"], folder / "noise", corner,
-                                    NOISE_HZ)
+    noise = spinenoise.noise_sources(fit[f"band_{NOISE_RATIO}"], fit[f"fine_{NOISE_RATIO}"], folder / "noise",
+                                     corner, NOISE_HZ)
     for run in noise["runs"]:
         log.run(f"noise {run['name']}", run["cpu_s"])
+    path_terms(noise, log)
     gears = budget(fit, noise["sources"], log)
 
     windows = realignment(corner, options.corner, fit["vdd"], folder / "window", log)
@@ -368,14 +434,16 @@ def main():
     events = supply_runs(fit, runs, height, folder / "supply", osdi, library, log)
 
     figures = {}
-    locked = {key: run["lock_us"] for key, run in runs.items()}
-    unlocked = [runs[key]["name"] for key, value in locked.items() if value is None]
-    if unlocked:
-        log(f"lock_us not printed: no lock held in {', '.join(unlocked)}, so the worst lock time is not known")
-    else:
+    for name, ratios in (("lock_us", RATIOS), (f"lock_us_{HIGH_RATIO}", (HIGH_RATIO,))):
+        locked = {key: run["lock_us"] for key, run in runs.items() if key[0] in ratios}
+        unlocked = [runs[key]["name"] for key, value in locked.items() if value is None]
+        if unlocked:
+            log(f"{name} not printed: no lock held in {', '.join(unlocked)}, so the worst lock time is not known")
+            continue
         key = modelbench.worst(locked)
-        figures["lock_us"] = locked[key]
-        log(f"lock_us (model): worst of {len(locked)} lock runs over the measured windows, {runs[key]['name']} "
+        figures[name] = locked[key]
+        log(f"{name} (model): worst of {len(locked)} lock runs over the measured windows at ratio"
+            f"{'s 12, 16 and 18' if len(ratios) > 1 else f' {HIGH_RATIO}'}, {runs[key]['name']} "
             f"(retiming edge {runs[key]['phase_ps']:+.1f} ps ahead at release)")
 
     tracking = {ratio: gears[ratio]["tracking"]["bandwidth_mhz"] for ratio in RATIOS}
@@ -386,10 +454,17 @@ def main():
         + ", ".join(f"{tracking[ratio]:.3f}" for ratio in RATIOS) + " MHz at ratios 12, 16 and 18")
     ratio, figures["gear_ratio"] = modelbench.smallest_ratio(acquisition, tracking)
     log(f"gear_ratio (model estimate): smallest at ratio {ratio}")
+    high = gears[HIGH_RATIO]
+    figures[f"track_bw_mhz_{HIGH_RATIO}"] = high["tracking"]["bandwidth_mhz"]
+    log(f"track_bw_mhz_{HIGH_RATIO} (model estimate): ratio {HIGH_RATIO} alone; its gear ratio is "
+        f"{high['acquisition']['bandwidth_mhz'] / high['tracking']['bandwidth_mhz']:.2f}")
     rj = gears[NOISE_RATIO]["tracking"]["rj_ps"]
     if options.corner == "tt":
         figures["rj_ps"] = rj
-        log(f"rj_ps (model estimate, {jitter.ESTIMATE}): ratio {NOISE_RATIO}, 10 kHz to 100 MHz")
+        shares = gears[NOISE_RATIO]["tracking"]["by_source"]
+        log(f"rj_ps (model estimate, {jitter.ESTIMATE}): ratio {NOISE_RATIO}, 10 kHz to 100 MHz, "
+            f"{rj:.3f} ps rms in all from " + ", ".join(f"{name} {value:.3f}" for name, value in shares.items())
+            + " ps rms")
     else:
         log(f"random jitter at ratio {NOISE_RATIO} {rj:.3f} ps rms ({jitter.ESTIMATE}), printed at tt only")
     if agreement is None:

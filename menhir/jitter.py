@@ -9,6 +9,7 @@ BAND_HZ = (10e3, 100e6)
 DETECTOR_GAIN = math.sqrt(2 / math.pi)
 ACQUISITION = {"proportional_lsb": 3.0, "integral_lsb": 1 / 16}
 FRACTION_BITS = 8
+PLACES = ("input", "loop")
 
 # the decision of reference edge n reaches the fine code at edge n + 1, so it first moves the feedback edge n + 2
 LATENCY_CYCLES = 2
@@ -192,7 +193,10 @@ def prepare(inputs):
         if white < 0:
             raise ValueError(f"edge {name}: negative variance")
         flicker = _spectrum(source.get("frequency"), source.get("flicker"), f"edge {name}")
-        settings["edges"][name] = {"white": white, "flicker": flicker, "output": bool(source.get("output", False))}
+        place = source.get("place", "input")
+        if place not in PLACES:
+            raise ValueError(f"edge {name}: place {place!r} is not one of {', '.join(PLACES)}")
+        settings["edges"][name] = {"white": white, "flicker": flicker, "place": place}
     return settings
 
 
@@ -285,6 +289,35 @@ def bandwidth(settings, sigma, proportional=None, integral=None):
     return math.exp(optimize.brentq(excess, low, high, xtol=1e-12, rtol=1e-12))
 
 
+def edge_density(place, white_s2, flicker, error, tracking, hold, reference_hz, output_hz):
+    """Output timing density (s^2/Hz) of an edge's noise: white_s2 is its variance at every edge and flicker its
+    slow timing density, each on the grid of the loop's error, tracking and hold transfers.
+
+    An edge on a detector input ("input") is sampled once a reference cycle and reaches the output low-passed.
+    An edge between the dco and the output ("loop") is at every output edge: its slow part and the white part
+    within the output edges' own band are high-passed like the dco's, and the aliases that the detector folds
+    down from sampling one edge in ratio reach the output low-passed."""
+    if place not in PLACES:
+        raise ValueError(f"place {place!r} is not one of {', '.join(PLACES)}")
+    white_s2 = _number(white_s2, "white variance", positive=False)
+    if white_s2 < 0:
+        raise ValueError("negative white variance")
+    reference_hz, output_hz = _number(reference_hz, "reference_hz"), _number(output_hz, "output_hz")
+    if output_hz < reference_hz:
+        raise ValueError(f"output {output_hz:g} Hz below the reference {reference_hz:g} Hz")
+    arrays = [np.asarray(value, dtype=float) for value in (flicker, error, tracking, hold)]
+    if any(array.shape != arrays[1].shape for array in arrays) or arrays[1].ndim != 1:
+        raise ValueError("flicker and the transfers must share one frequency grid")
+    if not all(np.all(np.isfinite(array)) and np.all(array >= 0) for array in arrays):
+        raise ValueError("flicker and the transfers must be finite and not negative")
+    flicker, error, tracking, hold = arrays
+    sampled = 2 * white_s2 / reference_hz
+    if place == "input":
+        return (sampled + flicker) * tracking * hold
+    direct = 2 * white_s2 / output_hz
+    return (direct + flicker) * error + (sampled - direct) * tracking * hold
+
+
 def _sinc2(frequency, reference_hz):
     return np.sinc(frequency / reference_hz) ** 2
 
@@ -313,9 +346,8 @@ def solve(inputs, band=BAND_HZ, points=400):
     psd["delta_sigma"] = white * quantisation * error * hold
     psd["limit_cycle"] = white * (math.pi / 2 - 1) * sigma ** 2 * tracking * hold
     for name, edge in settings["edges"].items():
-        psd[name] = (white * edge["white"] + interpolate(*edge["flicker"], frequency)) * tracking * hold
-        if edge["output"]:
-            psd[name] = psd[name] + 2 * edge["white"] / settings["output_hz"]
+        psd[name] = edge_density(edge["place"], edge["white"], interpolate(*edge["flicker"], frequency), error,
+                                 tracking, hold, settings["reference_hz"], settings["output_hz"])
     shares = {name: math.sqrt(integrate(frequency, values, band[0], band[1])) for name, values in psd.items()}
     total = math.sqrt(sum(value ** 2 for value in shares.values()))
     return {"rj_ps": total * 1e12, "sigma_ps": sigma * 1e12, "bandwidth_mhz": bandwidth(settings, sigma) / 1e6,

@@ -11,6 +11,9 @@ from menhir import dcosweep, loopmeasure, measure, offset, spice
 
 REFERENCE_HZ = 250e6
 RATIOS = (12, 16, 18)
+# ratio 20 (5.0 GHz) is fitted for the model bench but kept out of the table, whose columns the logic bench
+# and the loop bench read
+HIGH_RATIO = 20
 BANDS, FINES = 32, 64
 CORNERS = ("tt", "ss_hot", "ff_cold")
 STEP = 5e-12
@@ -445,17 +448,19 @@ def fit(folder, corner=None, step=STEP, log=print, detector_offset_ps=None, narr
         f"{(settling['switch_s'] - switch) * 1e12:.0f} ps after the code source, edge residual "
         f"{settling['rms_s'] * 1e12:.2f} ps rms")
 
-    # near 3.0 and 4.5 GHz, bands placed by the law of the first staircase
+    # near 3.0, 4.5 and 5.0 GHz, bands placed by the law of the first staircase
     local = fit_law(codes, measured, LOCAL_TERMS)
     regions = []
-    for ratio in (12, 18):
+    for ratio in (12, 18, HIGH_RATIO):
         band = hold(local, ratio * REFERENCE_HZ)[0]
-        regions += [(min(max(band + shift, 0), BANDS - 1), fine)
-                    for shift, fine in ((-1, FINES // 2), (0, 0), (0, FINES - 1), (1, FINES // 2))]
+        for shift, fine in ((-1, FINES // 2), (0, 0), (0, FINES - 1), (1, FINES // 2)):
+            code = (min(max(band + shift, 0), BANDS - 1), fine)
+            if code not in regions and code not in codes:
+                regions.append(code)
     estimates = list(frequency(local, *np.array(regions).T))
     ends = dcosweep.sweep(regions, folder / "regions", corner, PERIODS, SETTLE, estimates, MARGIN, check)
     for run in ends["runs"]:
-        note({"name": f"staircase near 3.0 and 4.5 GHz ({run['name']})", "cpu_s": run["cpu_s"],
+        note({"name": f"staircase near 3.0, 4.5 and 5.0 GHz ({run['name']})", "cpu_s": run["cpu_s"],
               "points": run["points"]})
     codes += regions
     measured += list(ends["frequencies"])
@@ -487,8 +492,12 @@ def fit(folder, corner=None, step=STEP, log=print, detector_offset_ps=None, narr
               "step_s": step, **law, "band_tau_s": settling["tau_s"], "band_delay_s": settling["switch_s"] - switch,
               "divider_delay_s": divider["delay_s"], "retime_cycles": divider["cycles"],
               "clock_to_q_s": divider["clock_to_q_s"], "detector_offset_s": offset_ps * 1e-12}
-    for ratio in RATIOS:
+    measured_bands = [code[0] for code in codes]
+    for ratio in (*RATIOS, HIGH_RATIO):
         band, fine, _ = hold(law, ratio * REFERENCE_HZ)
+        if not min(measured_bands) <= band <= max(measured_bands):
+            raise FitError(f"ratio {ratio}: the law puts the lock code in band {band}, outside the measured bands "
+                           f"{min(measured_bands)} to {max(measured_bands)}")
         result.update({f"band_{ratio}": band, f"fine_{ratio}": fine,
                        f"lsb_hz_{ratio}": float(fine_step(law, band, fine))})
         log(f"ratio {ratio}: band {band} fine {fine}, fine step {result[f'lsb_hz_{ratio}'] / 1e6:.3f} MHz")

@@ -314,7 +314,7 @@ def noise_runs(circuit, holds, cases, folder, name, frequencies=NOISE_FREQUENCIE
     # shunt: 1 Tohm from every node to ground, whose 0.017 fA^2/Hz of current noise and pA of current are far under
     # every device's
     lines += [".options rshunt=1e12"] * shunt + [".control", "set filetype=binary", "option sparse"]
-    plot, files = 0, []
+    files = []
     for number, case in enumerate(cases):
         missing = set(holds) - set(case["values"])
         if missing:
@@ -322,11 +322,12 @@ def noise_runs(circuit, holds, cases, folder, name, frequencies=NOISE_FREQUENCIE
         lines += [f"alter @vhold{index[node]}[dc]={case['values'][node]:.9g}" for node in holds]
         lines += ["op", "print " + " ".join(f"i(vhold{index[node]})" for node in case["senses"])]
         for node in case["senses"]:
-            plot += 2
             files.append((number, node, f"case{number}_sense{index[node]}.raw"))
+            # every plot is dropped once written, because ngspice slows with each plot that it keeps (a hundred
+            # analyses took 217 CPU s kept and 5 s dropped), and the next analysis's plots are then noise1 and noise2
             lines += [f"noise v(sense{index[node]}) vhold{index[node]} dec {per_decade} "
                       f"{frequencies[0]:g} {frequencies[1]:g} 1",
-                      f"setplot noise{plot - 1}", f"write {files[-1][2]}"]
+                      "setplot noise1", f"write {files[-1][2]}", "destroy all"]
     lines += [".endc", ".end"]
     folder = Path(folder)
     result = spice.run("\n".join(lines) + "\n", folder, name)
@@ -385,7 +386,7 @@ def edge_window(time, voltage, crossing, rising, low, high, points=EDGE_POINTS):
     return np.linspace(start, crossing, points)
 
 
-def _crossing(time, voltage, level, rising, near, span):
+def crossing_near(time, voltage, level, rising, near, span):
     edges = measure.rising_edges(time, voltage, level) if rising else measure.falling_edges(time, voltage, level)
     edges = edges[np.abs(edges - near) < span]
     if edges.size == 0:
@@ -400,7 +401,7 @@ def edge_cases(waves, path, near, span, vdd, holds):
     cases, windows = [], []
     for node, rising in path:
         voltage = waves[f"v({node})"]
-        crossing = _crossing(time, voltage, vdd / 2, rising, near, span)
+        crossing = crossing_near(time, voltage, vdd / 2, rising, near, span)
         times = edge_window(time, voltage, crossing, rising, 0.0, vdd)
         slew = abs(float(np.interp(crossing + 0.5e-12, time, voltage) - np.interp(crossing - 0.5e-12, time, voltage)))
         windows.append({"node": node, "times": times, "first": len(cases), "slew": slew / 1e-12})
@@ -429,7 +430,7 @@ def edge_terms(windows, found, frequency, kelvin):
         variance = np.trapezoid(white / 2, times) / charging ** 2 + BOLTZMANN * kelvin / (charging * window["slew"])
         density = (np.trapezoid(flicker, times, axis=0) / charging) ** 2
         terms.append({"node": window["node"], "white_s2": float(variance), "frequency": frequency,
-                      "flicker_s2_per_hz": density, "charging_a": charging,
+                      "flicker_s2_per_hz": density, "charging_a": charging, "slew_v_per_s": window["slew"],
                       "window_ps": (times[-1] - times[0]) * 1e12})
     return terms
 
@@ -534,7 +535,7 @@ def _kelvin(corner):
     return spice.corner_values(corner)["temp"] + 273.15
 
 
-def sources(kicks, noise, detector):
+def sources(kicks, noise, detector, path):
     """The budget's noise sources from the kick runs and the .noise runs, and the figures behind them."""
     rows = kicks["rows"]
     singles = [row for row in rows if row["multiple"] == 1 and row["node"] in ("p1", "n1")]
@@ -581,24 +582,12 @@ def sources(kicks, noise, detector):
         if len(chosen) != len(nodes):
             raise NoiseError(f"{group}: {len(chosen)} of {len(nodes)} edges measured")
         edges[group] = {"white_s2": sum(term["white_s2"] for term in chosen), "frequency": chosen[0]["frequency"],
-                        "flicker": sum(term["flicker_s2_per_hz"] for term in chosen), "output": group == "d2s"}
+                        "flicker": sum(term["flicker_s2_per_hz"] for term in chosen),
+                        "place": "loop" if group == "d2s" else "input"}
+    edges.update(path["sources"])
     cycle = jitter.isf_at(coefficients, np.arange(256) / 256)
     figures = {"isf_coefficients": coefficients, "isf_fit_rms": fit, "isf_rms": float(np.sqrt(np.mean(cycle ** 2))),
                "isf_dc": float(coefficients[0]), "linearity": linearity, "vring_s_per_c": vring.tolist(),
                "ring_rate_white": white, "ring_rate_flicker": flicker, "bias_rate": bias_rate, "edges": terms,
-               "output_hz": 1 / kicks["period"]}
+               "path_edges": path["terms"], "output_hz": 1 / kicks["period"]}
     return {"oscillator": oscillator, "edges": edges}, figures
-
-
-def noise_sources(band, fine, folder, corner=None, frequency_hz=4.0e9):
-    """Every ngspice run of the budget at one corner and one code, one run at a time. Returns the sources for
-    jitter.solve, the figures behind them and each run's CPU seconds."""
-    folder = Path(folder)
-    kicks = isf(band, fine, folder / "kicks", corner, frequency_hz)
-    noise = ring_noise(band, fine, kicks["baseline"], folder / "noise", corner)
-    detector = detector_noise(folder / "detector", corner)
-    found, figures = sources(kicks, noise, detector)
-    runs = kicks["runs"] + noise["runs"] + detector["runs"]
-    figures.update(rows=kicks["rows"], bias=noise["bias"], frequency=noise["frequency"],
-                   ring_total_fs=kicks["ring_total"] * 1e15, output_total_fs=kicks["output_total"] * 1e15)
-    return {"sources": found, "figures": figures, "runs": runs, "cpu_s": sum(run["cpu_s"] for run in runs)}

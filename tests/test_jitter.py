@@ -210,6 +210,68 @@ def test_garbled_source_fails():
         jitter.solve(case)
 
 
+# edges on a detector input and inside the loop
+
+EDGE_VARIANCE = (0.1e-12) ** 2
+OUTPUT = 16 * REFERENCE
+
+
+def transfers(error, tracking, hold=1.0):
+    return [np.array([value]) for value in (error, tracking, hold)]
+
+
+def test_input_edge_is_low_passed():
+    at_dc = jitter.edge_density("input", EDGE_VARIANCE, np.zeros(1), *transfers(0.0, 1.0), REFERENCE, OUTPUT)
+    above = jitter.edge_density("input", EDGE_VARIANCE, np.array([1e-30]), *transfers(1.0, 0.0), REFERENCE, OUTPUT)
+    assert at_dc == pytest.approx([2 * EDGE_VARIANCE / REFERENCE], rel=1e-12)
+    assert above == pytest.approx([0.0], abs=1e-60)
+
+
+def test_loop_edge_is_high_passed_with_its_aliases_low_passed():
+    flicker = np.array([1e-30])
+    at_dc = jitter.edge_density("loop", EDGE_VARIANCE, flicker, *transfers(0.0, 1.0), REFERENCE, OUTPUT)
+    above = jitter.edge_density("loop", EDGE_VARIANCE, flicker, *transfers(1.0, 0.0), REFERENCE, OUTPUT)
+    # at dc the loop holds the sampled edges, which leaves the output the aliases of the edges it skips
+    assert at_dc == pytest.approx([2 * EDGE_VARIANCE * (1 / REFERENCE - 1 / OUTPUT)], rel=1e-12)
+    assert above == pytest.approx([2 * EDGE_VARIANCE / OUTPUT + 1e-30], rel=1e-12)
+    # an edge sampled at every output edge leaves nothing at dc
+    assert jitter.edge_density("loop", EDGE_VARIANCE, flicker, *transfers(0.0, 1.0), REFERENCE,
+                               REFERENCE) == pytest.approx([0.0], abs=1e-60)
+
+
+def test_loop_edge_through_the_solved_loop():
+    case = inputs()
+    case["edges"]["spine"] = {"white_s2": EDGE_VARIANCE, "frequency": case["edges"]["retime"]["frequency"],
+                              "flicker": np.zeros(8), "place": "loop"}
+    result = jitter.solve(case)
+    density = result["psd_by_source"]["spine"]
+    assert result["frequency_hz"][0] < result["bandwidth_mhz"] * 1e6 / 100
+    assert density[0] == pytest.approx(2 * EDGE_VARIANCE * (1 / REFERENCE - 1 / OUTPUT), rel=1e-3)
+    assert density[-1] == pytest.approx(2 * EDGE_VARIANCE / OUTPUT, rel=0.1)
+    retime = result["psd_by_source"]["retime"]
+    assert retime[-1] < retime[0] / 50
+
+
+@pytest.mark.parametrize("place, variance, flicker, output, message", [
+    ("output", EDGE_VARIANCE, np.zeros(1), OUTPUT, "place"),
+    ("loop", -EDGE_VARIANCE, np.zeros(1), OUTPUT, "negative"),
+    ("loop", float("nan"), np.zeros(1), OUTPUT, "finite"),
+    ("input", EDGE_VARIANCE, np.zeros(2), OUTPUT, "one frequency grid"),
+    ("input", EDGE_VARIANCE, np.array([np.inf]), OUTPUT, "finite"),
+    ("loop", EDGE_VARIANCE, np.zeros(1), REFERENCE / 2, "below the reference"),
+])
+def test_garbled_edge_fails(place, variance, flicker, output, message):
+    with pytest.raises(ValueError, match=message):
+        jitter.edge_density(place, variance, flicker, *transfers(0.5, 0.5), REFERENCE, output)
+
+
+def test_edge_of_an_unknown_place_fails_the_budget():
+    case = inputs()
+    case["edges"]["retime"]["place"] = "output"
+    with pytest.raises(ValueError, match="place"):
+        jitter.solve(case)
+
+
 # kick response and edge terms of the ngspice runs
 
 def kicked_ring(period, kicks, step=1e-12, stop=12e-9):

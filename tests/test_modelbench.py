@@ -1,9 +1,14 @@
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from menhir import logicport, modelbench
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import model as bench  # noqa: E402
+
+from menhir import logicport, modelbench, window  # noqa: E402
 
 
 # gain trim
@@ -336,3 +341,29 @@ def test_garbled_magnitudes_fail(values):
         modelbench.largest_magnitude(values)
     with pytest.raises(ValueError):
         modelbench.smallest(values)
+
+
+# the realignment window's deck at ratio 20
+
+def clock_edges(deck):
+    line, = [line for line in deck.splitlines() if line.startswith("vclock ")]
+    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(values[::2], values[1::2]))
+    return np.array([later[0] for earlier, later in zip(points, points[1:]) if earlier[1] > later[1]])
+
+
+def test_high_deck_divides_by_twenty_at_five_gigahertz():
+    deck = bench.high_deck("* header", "* cells", 20, [0.0, 0.5], 0.7, 4e-12)
+    ties = [line.split()[2] for line in deck.splitlines() if line.startswith("rr") and line[2].isdigit()]
+    assert ties == ["vss", "vss", "vdd", "vss", "vdd"]
+    assert deck.splitlines()[0] == "* divider release window at ratio 20"
+    gaps = np.diff(clock_edges(deck))
+    assert np.median(gaps) == pytest.approx(200e-12, rel=1e-9)
+    assert clock_edges(deck).size > clock_edges(window.deck("* header", "* cells", 16, [0.0, 0.5], 0.7)).size
+
+
+def test_high_deck_without_the_lines_it_replaces_fails(monkeypatch):
+    original = window.deck
+    monkeypatch.setattr(window, "deck", lambda *args: original(*args).replace("rr2 r2 vss", "rr2 r2 vdd"))
+    with pytest.raises(bench.BenchError, match="rr2"):
+        bench.high_deck("* header", "* cells", 20, [0.0, 0.5], 0.7, 4e-12)
