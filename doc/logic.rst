@@ -175,12 +175,12 @@ the DCO already at the preset frequency and the closing phase error does not gro
 Counting
 --------
 
-``count_clk`` is the divider's second-cell output. It gives exactly floor(N/4) rising edges in each divider
-output period at ratio N (3 for N = 12 to 15, 4 for N = 16 to 18), so at the target frequency a window of W
+``count_clk`` is the divider's second-cell output. It gives exactly floor(N/4) rising edges in each divider output
+period at ratio N (3 for N = 12 to 15, 4 for N = 16 to 19, 5 for N = 20), so at the target frequency a window of W
 reference cycles holds W·floor(N/4) counts. It is counted by a 13-bit Gray counter in its own domain and brought
 into the reference domain through a flop on the falling reference edge and one on the rising edge. Both divided
-clocks stop while ``mmd_rst`` is high, which is also the case while ``rst_n`` is low, so the raw ``rst_n``
-resets their counters safely.
+clocks stop while ``mmd_rst`` is high, which is also the case while ``rst_n`` is low, so the raw ``rst_n`` resets
+their counters safely.
 
 Every count window opens on the 21st edge after the edge that set its codes. The count that it starts from was
 sampled a cycle and a half before, so 19.5 cycles (78 ns) pass after a band change before counting starts,
@@ -204,6 +204,11 @@ bands.
      - 1024
      - 0.98 MHz of DCO frequency, about a quarter of the 3.65 MHz LSB at 4.0 GHz
 
+At ratios 12, 16 and 20 floor(N/4)/N is 1/4, so one count stands for the same DCO frequency at all three. At ratio
+20 a 1024-cycle window holds 5,120 counts at the target and at most 5,395 at the fastest code that such a window
+counts (band 28 at fine code 32, 5.27 GHz on the tt fit of ``model/fitted.csv``), which leaves 34% of the 8,191
+that the 13-bit count holds.
+
 Band search
 -----------
 
@@ -218,6 +223,12 @@ Fine step and band steps
 The span S is the count at fine code 48 less the count at fine code 16, so S/32 is the fine LSB in counts. The
 codes sit inside the fine range so that S stays below 256 up to the 8 MHz LSB of the slow corner at 4.5 GHz
 (233 counts), and it is stored in one register. A span under 12 counts fails the calibration.
+
+The span and each band-step count difference are held at 255, so they must stay below it. At ratio 20 the fitted
+laws give S = 199, 183 and 222 and band-step counts of 213, 202 and 227 at tt, ss_hot and ff_cold (logic bench
+cold starts at ratio 20, band 27 at every corner). The least margin is at ff_cold, 33 counts (13%) on the span and
+28 counts (11%) on the step to band 28. The loop test's ratio-20 preset case, with a 6.8 MHz LSB and 4.2% band
+steps, reaches S = 242 and a band-step count of 236 and still presets within 0.44 codes.
 
 Each band step is the count difference between a neighbouring band and the chosen band at fine code 32, over
 S/32, kept in 1/256 LSB. With one count of error in each window the step is off by at most (64 + 2·step)/S LSB,
@@ -234,8 +245,9 @@ The preset runs at every calibration and again after every slip.
 
 With one count of error a 256-cycle window moves the code by 128/S, which is 1.1 codes at ratio 16 and tt
 (S = 119) and 1.9 codes at ratio 12 (S = 68), and rounding adds half a code. The logic bench finds at most
-1.6 codes of error over ratios 12 to 18 at the three fitted laws, within the ±4 codes that the acquisition gear
-pulls in. The band steps are still counted over 1024 cycles, because a hop needs them to a fraction of an LSB.
+1.6 codes of error over ratios 12 to 18 and 1.4 codes at ratio 20 at the three fitted laws, within the ±4 codes
+that the acquisition gear pulls in. The band steps are still counted over 1024 cycles, because a hop needs them
+to a fraction of an LSB.
 
 Gears and gain trim
 -------------------
@@ -292,7 +304,9 @@ temperature ramp asks of it: a ramp needs an integral step of at least its frequ
 The drift cases of the logic bench move the output by 0.09% per °C over 165 °C in 400 µs, which is 4.5 kHz a
 cycle at 3.0 GHz and 5.9 kHz at 4.0 GHz. ceil(5·U/64) gives 3/1024 LSB at ratio 12 at tt (U = 34, 6.0 kHz at a
 2.05 MHz LSB) and 2/1024 LSB at ratio 18 at ff_cold (U = 18). Tied to P, as it was, the integral at P = 10 is
-2/1024 LSB, and the 125 to −40 °C ramp at ratio 12 of ``make rtl-test`` lost lock for 20,144 cycles.
+2/1024 LSB, and the 125 to −40 °C ramp at ratio 12 of ``make rtl-test`` lost lock for 20,144 cycles. At ratio
+20 the same ramp is 7.4 kHz a cycle at 5.0 GHz, and ceil(5·U/64) gives 2/1024 LSB at every fitted corner
+(U = 19, 21 and 17), which is 11.9 kHz at the 6.1 MHz LSB of tt and 10.9 kHz at the 5.6 MHz LSB of ss_hot.
 
 The reset value of G is 10, the smallest tracking step whose own integral, when it was tied to P, stayed at
 2/1024 LSB; the budget puts the bandwidth near 5 MHz with it at every corner and crossing (table below). The
@@ -428,6 +442,27 @@ The lock windows run on through the shift, and lock still falls only on a slip o
 ``tracking`` in the status register, which a host that polls it sees low for the 205 to 237 cycles that the
 disturbance gear lasts in the logic bench.
 
+Ratio 20
+--------
+
+Writing 20 to the ratio register and restarting runs the DCO at 5.0 GHz with no other change to the logic. The
+count targets use floor(20/4) = 5, so the band search looks for 1,280 counts in 256 cycles and the long windows
+for 5,120 in 1,024. On the three fitted laws the search visits bands 16, 24, 28, 26 and 27 and chooses band 27,
+and the fastest code that the calibration counts is band 28 at fine code 32 (5.27 GHz at tt, 5.14 GHz at ss_hot
+and 5.24 GHz at ff_cold). The divider bench counts ratio 20 there and at 5.0 GHz, 20 input edges and 5 counting
+tap edges in every divided period, with no miscount at any corner (``python3 benches/mmd.py --corner C`` on commit
+61c4608, ``miscounts_20`` = 0). The counting margins are given under Counting and under Fine step and band steps,
+and the gains under Gears and gain trim.
+
+At ratio 20 the logic bench's cold start, preset from a stored band, start from stored codes and 165 °C drift all
+lock at every corner's fitted law. The tracking bandwidth and the lock time at ratio 20 are not in the tables
+above, which the model bench gives at ratios 12, 16 and 18.
+
+A write of a ratio outside 12 to 20 is ignored, so the register keeps the last ratio that it took and a restart
+after such a write runs at that ratio. A host can read the register back to see whether a write was taken. Ratio
+19 (4.75 GHz) is accepted and passes a cold start in ``make rtl-test``, but neither the divider bench nor the
+logic bench runs it.
+
 Calibration failure
 -------------------
 
@@ -464,7 +499,7 @@ reset values give a full self-calibrating start-up at ratio 16 with no write.
    * - 1
      - ratio
      - 16
-     - divider ratio, 5 bits, taken at the next restart
+     - divider ratio, 12 to 20, taken at the next restart; a write outside 12 to 20 is ignored
    * - 2
      - band
      - 16
@@ -622,15 +657,15 @@ final line, ``all checks passed`` or a count of failed checks.
 
 ``tests/rtl/unit_test.sv`` checks each module alone: the ΔΣ mean, the filter steps, rails and hop hold, exact
 quotients and cycle counts of the divider with and without a head, the settling wait and length of both count
-windows and their cancel, band search over a table of counts (nearer band in both directions, band 0, band 31,
-both failures), preset codes and limits from long and short windows, gain trims with the head and low bits that
-they divide and their limits, the tracking step at tracking gains from 0 to 200 with its limits, its
-integral from the unit step, rounded up, and its wait for the next division, hop requests and learned steps, register reset values, the control
-bits, write priority, the timing register, the tracking gain and the hop count, the Gray counter on a clock
-unrelated to the reference, the lock detector at every window length with the early count at the balance
-limit and one past it on either side and with a slip of one feedback edge, and the run detector (runs of 31, 32
-and 40, a sign change, an open loop, alternating signs, and a run of 300 that must stay flagged with the count held
-at 32).
+windows and their cancel, band search over a table of counts (nearer band in both directions, band 0, band 31, both
+failures), preset codes and limits from long and short windows, gain trims with the head and low bits that they
+divide and their limits, the tracking step at tracking gains from 0 to 200 with its limits, its integral from the
+unit step, rounded up, and its wait for the next division, hop requests and learned steps, register reset values,
+the control bits, the ratio register over every written value from 0 to 255, write priority, the timing register,
+the tracking gain and the hop count, the Gray counter on a clock unrelated to the reference, the lock detector at
+every window length with the early count at the balance limit and one past it on either side and with a slip of one
+feedback edge, and the run detector (runs of 31, 32 and 40, a sign change, an open loop, alternating signs, and a
+run of 300 that must stay flagged with the count held at 32).
 
 ``tests/rtl/rtl_test.sv`` closes the loop around a behavioural DCO (``tests/rtl/dco_model.sv``). Its frequency is
 S/(C0 + (31 − band)·Cb + (63 − fine)·Cf), scaled by 1 − 0.09% per °C above 25 °C, so the fine step grows as f²
@@ -650,7 +685,8 @@ fine change, and that every band change with the loop closed moves the fine code
 on the same edge.
 
 Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 38 CPU seconds on the branch that added the
-recovery paths (run 2026-12-24 before it landed):
+recovery paths (run 2026-12-24 before it landed). The ratio-20 rows come from the run on commit e2aa8e7, which took
+47 CPU seconds with every other row unchanged:
 
 .. list-table::
    :header-rows: 1
@@ -709,6 +745,19 @@ recovery paths (run 2026-12-24 before it landed):
      - disturbance gear disarmed on entry to tracking and armed 79 and 95 cycles into it, acquisition gear 33
        and 27 cycles after the step with the lock flag held, 64 and 128 cycles of narrowing gear on the return,
        tracking 267 and 299 cycles after the step, armed again, no divider release
+   * - cold start at ratio 20 (typical law, 5.7 MHz LSB at 5.0 GHz) and at ratio 19
+     - band 28, preset 24 against 24.08, S = 189; band 26, preset 22 against 21.78, S = 145; tracking 81 and 80
+       cycles after closure, then 2,000 cycles in lock
+   * - preset at ratio 20 with a 6.8 MHz LSB and 4.2% band steps, the target 0, 1/4, 1/2 and 3/4 of a band step
+       above a band
+     - worst preset error 0.44 codes, S = 222 to 242 counts, band steps within the counting error (236 counts at
+       the most)
+   * - start from the stored band and span at ratio 20 with the preset counted, the target at fine codes 7.6,
+       31.5 and 55.4
+     - presets 9, 31 and 56, divider released 320 cycles after the restart write, tracking 472, 412 and 409
+       cycles after it
+   * - ratio writes of 0, 11, 21, 31 and 52 after a write of 20, then a restart
+     - register reads 20, ratio output 20 after the restart, calibration at ratio 20 and lock
 
 The band step written in the drift cases is the largest that the counts can give (one count high on the
 neighbour, one count low on the span), which adds to the phase drag of the band settling. The ramps run about a
@@ -814,10 +863,18 @@ is also a stretch of settled tracking in which the gear must never shift.
      - tt
      - with a band search and the span skipped (control 0x0B), and from the stored band with the preset counted
        (0x3B with bit 2): ``cal_fail`` and the status bit, no lock for 2,000 cycles
+   * - ratio 20: cold start, preset from a stored band, start from stored codes, drift
+     - all three
+     - the cold start, the preset from a stored band and the drift as above at 5.0 GHz; the start from stored codes
+       follows a cold start and restarts from the stored band, fine code and band steps with no count: one divider
+       release, the same band, tracking within 1,000 cycles, then 1,000 cycles in lock
 
 Results of ``python3 benches/logic.py`` (Icarus 13, behavioural DCO at the fitted law of ``model/fitted.csv``, the
 laws refitted on the ring with latches at 0.6 of the forward drive), run on commit 0e23e16, which took 96 CPU
-seconds on one core (74 before the disturbance gear). ``unknown_outputs`` and ``failures`` are both 0.
+seconds on one core (74 before the disturbance gear). ``unknown_outputs`` and ``failures`` are both 0. The ratio-20
+rows and the check counts come from the run on commit 61c4608, which took 114 CPU seconds on one core while other
+jobs filled the machine, and in which every other case printed the same lines as on commit 713da62 (87 to 114 CPU
+seconds in the same conditions).
 
 .. list-table::
    :header-rows: 1
@@ -827,10 +884,10 @@ seconds on one core (74 before the disturbance gear). ``unknown_outputs`` and ``
      - tt
      - ss_hot
      - ff_cold
-   * - checks
-     - 1,304
-     - 898
-     - 865
+   * - checks (before ratio 20)
+     - 1,460 (1,304)
+     - 1,053 (898)
+     - 1,020 (865)
    * - cold start, cycles from closure to tracking at ratios 16, 12, 18
      - 76, 76, 76
      - 76, 76, 76
@@ -896,6 +953,22 @@ seconds on one core (74 before the disturbance gear). ``unknown_outputs`` and ``
      - 34, 245, 501 ps; 33, 249, 485 ps
      - 33, 245, 493 ps; 33, 249, 492 ps
      - 34, 245, 495 ps; 34, 249, 497 ps
+   * - ratio 20, cold start: band, preset against the ideal code, S, band step, U, cycles from closure to tracking
+     - 27, 22 against 22.10, 199, 34.25 LSB, 19, 76
+     - 27, 42 against 42.09, 183, 35.25 LSB, 21, 76
+     - 27, 30 against 29.91, 222, 32.75 LSB, 17, 76
+   * - ratio 20, preset from a stored band: worst preset error, latest tracking after the restart write
+     - 1.40 codes, 475 cycles
+     - 1.40 codes, 475 cycles
+     - 0.60 codes, 408 cycles
+   * - ratio 20, start from stored codes: stored fine code, cycles from the restart to tracking
+     - 22, 94
+     - 42, 94
+     - 30, 94
+   * - ratio 20, drift: hops, bands, hops learned, step kept or learned against the law
+     - 4, 25 to 29, 0, 31.25 against 31.50 LSB
+     - 3, 27 to 24, 0, 35.25 against 35.53 LSB
+     - 3, 27 to 30, 1, 31.25 against 29.87 LSB
 
 The drift and worst-step ramps move the frequency at up to half the tracking integral's reach, so their lock
 windows seldom balance around a hop, and only one hop of the tt drift is learned; the old rule learned from them,
