@@ -21,6 +21,11 @@ RATIOS = (12, 16, 18)
 HIGH_RATIO = modelfit.HIGH_RATIO
 MODEL_RATIOS = (*RATIOS, HIGH_RATIO)
 PHASES = 8
+
+# the window at ratio 20 takes five releases where window.measure takes seven, which saves about 18 CPU s at
+# ff_cold and leaves the window's ends known to 11 ps in place of 6
+HIGH_COARSE_POINTS = 3
+HIGH_FINE_POINTS = 2
 START_FINE = 32
 NOISE_RATIO = 16
 NOISE_HZ = 4.0e9
@@ -187,7 +192,8 @@ def realignment(corner, name, vdd, folder, log):
         "the divider and its retime flop on the clock returned through the spine and the return line, the "
         "reference through its copy and the replica flop, the closing error of the spine end against the "
         f"reference pin; the dco clock's phase swept over {window.COARSE_POINTS} points of one period, then "
-        f"{window.FINE_POINTS} inside the bracket where the capture moves to the next edge")
+        f"{window.FINE_POINTS} inside the bracket where the capture moves to the next edge ({HIGH_COARSE_POINTS} "
+        f"and {HIGH_FINE_POINTS} at ratio {HIGH_RATIO})")
     header, netlist = spice.header(corner), window.cells()
     found = {}
     for ratio in MODEL_RATIOS:
@@ -230,8 +236,8 @@ def high_deck(header, netlist, ratio, phases, vdd, step):
 
 
 def high_window(header, netlist, ratio, vdd, folder, step):
-    """window.measure at a ratio above 18, on high_deck: a coarse pass over the clock phase, then a fine pass
-    inside the bracket."""
+    """window.measure at a ratio above 18, on high_deck and with fewer points: a coarse pass over the clock
+    phase, then a fine pass inside the bracket."""
     period_ps = 1e12 / (ratio * window.REFERENCE_HZ)
 
     def points(phases, name, step):
@@ -242,10 +248,10 @@ def high_window(header, netlist, ratio, vdd, folder, step):
             row["clock_phase"] = phase
         return rows, result["cpu_s"], step
 
-    coarse = [index / window.COARSE_POINTS for index in range(window.COARSE_POINTS)]
+    coarse = [index / HIGH_COARSE_POINTS for index in range(HIGH_COARSE_POINTS)]
     rows, cpu, step = points(coarse, f"ratio{ratio}_coarse", step)
     low, high = window.bracket([row["clock_phase"] for row in rows], [row["pin_ps"] for row in rows], period_ps)
-    fine = [(low + (high - low) * (index + 1) / (window.FINE_POINTS + 1)) % 1.0 for index in range(window.FINE_POINTS)]
+    fine = [(low + (high - low) * (index + 1) / (HIGH_FINE_POINTS + 1)) % 1.0 for index in range(HIGH_FINE_POINTS)]
     more, seconds, _ = points(fine, f"ratio{ratio}_fine", step)
     rows += more
     low, high = window.bracket([row["clock_phase"] for row in rows], [row["pin_ps"] for row in rows], period_ps)

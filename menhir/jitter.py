@@ -233,21 +233,27 @@ def _folded(frequency, density, grid, reference_hz):
     return total
 
 
-def _detector_sigma(settings, sigma, grid, proportional, integral, quantisation):
+def _detector_sources(settings, grid, quantisation):
+    """Density at the detector of every source before the loop's error transfer, which does not depend on the
+    sigma that the loop is linearised at."""
+    white = 2 / settings["reference_hz"]
+    density = np.zeros_like(grid)
+    for frequency, values in settings["oscillator"].values():
+        density += _folded(frequency, values, grid, settings["reference_hz"])
+    density += white * quantisation
+    for edge in settings["edges"].values():
+        density += white * edge["white"] + interpolate(*edge["flicker"], grid)
+    return density
+
+
+def _detector_sigma(settings, sigma, grid, proportional, integral, sources):
     """rms timing error at the detector that the loop leaves when linearised at sigma."""
     if not stable(settings, sigma, proportional, integral):
         return math.inf
     gain = loop_gain(grid, settings, sigma, proportional, integral)
     error = np.abs(1 / (1 + gain)) ** 2
     tracking = np.abs(gain / (1 + gain)) ** 2
-    white = 2 / settings["reference_hz"]
-    density = np.zeros_like(grid)
-    for frequency, values in settings["oscillator"].values():
-        density += _folded(frequency, values, grid, settings["reference_hz"]) * error
-    density += white * quantisation * error
-    for edge in settings["edges"].values():
-        density += (white * edge["white"] + interpolate(*edge["flicker"], grid)) * error
-    density += white * (math.pi / 2 - 1) * sigma ** 2 * tracking
+    density = sources * error + 2 / settings["reference_hz"] * (math.pi / 2 - 1) * sigma ** 2 * tracking
     return math.sqrt(integrate(grid, density, grid[0], grid[-1]))
 
 
@@ -255,10 +261,11 @@ def _fixed_point(settings, proportional, integral, quantisation):
     """The timing error at the detector that the loop leaves when linearised at it: the last fall of
     log(sigma_left / sigma) through zero on a scan from 1 fs to 1 ns, solved by SciPy's brentq."""
     grid = np.geomspace(1e3, settings["reference_hz"] / 2, GRID_POINTS)
+    sources = _detector_sources(settings, grid, quantisation)
 
     def excess(log_sigma):
         sigma = math.exp(log_sigma)
-        return math.log(_detector_sigma(settings, sigma, grid, proportional, integral, quantisation) / sigma)
+        return math.log(_detector_sigma(settings, sigma, grid, proportional, integral, sources) / sigma)
 
     logs = np.log(np.geomspace(1e-15, 1e-9, 121))
     values = [excess(value) for value in logs]

@@ -11,7 +11,7 @@ STEPS = (1e-12, 0.75e-12, 0.5e-12)
 # the repeaters need no settled flop or detector, so the first cycle's tested edge is used and the run ends
 # once the return line has passed it on
 TESTED = phasesweep.PERIODS + phasesweep.TESTED
-AFTER = 0.5e-9
+AFTER = 0.2e-9
 SPAN = 150e-12
 GUESS = {"spine": 100e-12, "returned": 180e-12, "reference": 10e-12}
 SOURCES = ("vsupply ", "vbench ", "vground ", "vclock ", "varm ", "vref ")
