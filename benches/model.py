@@ -19,7 +19,6 @@ from menhir import dcosweep, jitter, logicport, measure, modelbench, modeldeck, 
 
 RATIOS = (12, 16, 18)
 HIGH_RATIO = modelfit.HIGH_RATIO
-MODEL_RATIOS = (*RATIOS, HIGH_RATIO)
 PHASES = 8
 
 # the window at ratio 20 takes five releases where window.measure takes seven, which saves about 18 CPU s at
@@ -138,7 +137,7 @@ def path_terms(noise, log):
             "flicker over 10 kHz to 100 MHz")
 
 
-def budget(fit, sources, log):
+def budget(fit, sources, ratios, log):
     """Tracking and acquisition bandwidth, sigma and jitter at each ratio, with the gains that the trim sets."""
     log(f"jitter budget, {jitter.ESTIMATE}: ring, bias and edge noise at the {NOISE_HZ / 1e9:g} GHz code "
         f"(band {fit[f'band_{NOISE_RATIO}']} fine {fit[f'fine_{NOISE_RATIO}']}); at the other ratios the ring's "
@@ -146,7 +145,7 @@ def budget(fit, sources, log):
         "load at a fixed current, and so are the edges' timing variances")
     began = own_cpu()
     found = {}
-    for ratio in MODEL_RATIOS:
+    for ratio in ratios:
         band = fit[f"band_{ratio}"]
         span = modeldeck.registers(fit, ratio, band)["span"]
         steps = modelbench.trimmed_steps(ratio, span)
@@ -186,7 +185,7 @@ def lock_run(fit, folder, ratio, phase_ps, max_step, osdi, library):
     return found
 
 
-def realignment(corner, name, vdd, folder, log):
+def realignment(corner, name, vdd, folder, ratios, log):
     """The divider's closing error window at each ratio in the loop's frame, on transistors."""
     log("realignment window (schematic): the release from a reference pin edge through the logic's output path, "
         "the divider and its retime flop on the clock returned through the spine and the return line, the "
@@ -196,11 +195,16 @@ def realignment(corner, name, vdd, folder, log):
         f"and {HIGH_FINE_POINTS} at ratio {HIGH_RATIO})")
     header, netlist = spice.header(corner), window.cells()
     found = {}
-    for ratio in MODEL_RATIOS:
+    for ratio in ratios:
         if ratio in RATIOS:
             result = window.measure(header, netlist, ratio, vdd, folder / f"ratio{ratio}", window.corner_step(name))
         else:
-            result = high_window(header, netlist, ratio, vdd, folder / f"ratio{ratio}", window.corner_step(name))
+            try:
+                result = high_window(header, netlist, ratio, vdd, folder / f"ratio{ratio}",
+                                     window.corner_step(name))
+            except (window.WindowError, spice.SimulationError) as error:
+                log(f"  ratio {ratio}: no window, {error}; no lock run at this ratio")
+                continue
         found[ratio] = result
         rows = sorted(result["rows"], key=lambda row: row["clock_phase"])
         period = result["period_ps"]
@@ -271,7 +275,7 @@ def lock_runs(fit, windows, folder, osdi, library, log):
         f"{PHASES} closing errors spread over the measured window of each ratio, both ends included; "
         f"largest time step {LOCK_STEP * 1e12:g} ps, at most {CYCLES} cycles")
     results = {}
-    for ratio in MODEL_RATIOS:
+    for ratio in windows:
         phases = modelbench.window_phases_ps(windows[ratio]["earliest_ps"], windows[ratio]["latest_ps"], PHASES)
         for index, phase in enumerate(phases):
             name = f"ratio{ratio}_phase{index}"
@@ -431,17 +435,25 @@ def main():
     for run in noise["runs"]:
         log.run(f"noise {run['name']}", run["cpu_s"])
     path_terms(noise, log)
-    gears = budget(fit, noise["sources"], log)
+    ratios = RATIOS
+    if "high_fault" in fit:
+        log(f"ratio {HIGH_RATIO} left out: {fit['high_fault']}")
+    else:
+        ratios += (HIGH_RATIO,)
+    gears = budget(fit, noise["sources"], ratios, log)
 
-    windows = realignment(corner, options.corner, fit["vdd"], folder / "window", log)
+    windows = realignment(corner, options.corner, fit["vdd"], folder / "window", ratios, log)
     runs = lock_runs(fit, windows, folder / "lock", osdi, library, log)
     agreement = step_check(fit, folder / "lock", runs, osdi, library, log)
     height = supply_response(fit, folder / "supply_response", corner, log)
     events = supply_runs(fit, runs, height, folder / "supply", osdi, library, log)
 
     figures = {}
-    for name, ratios in (("lock_us", RATIOS), (f"lock_us_{HIGH_RATIO}", (HIGH_RATIO,))):
-        locked = {key: run["lock_us"] for key, run in runs.items() if key[0] in ratios}
+    for name, chosen in (("lock_us", RATIOS), (f"lock_us_{HIGH_RATIO}", (HIGH_RATIO,))):
+        locked = {key: run["lock_us"] for key, run in runs.items() if key[0] in chosen}
+        if not locked:
+            log(f"{name} not printed: no lock run at ratio {HIGH_RATIO}")
+            continue
         unlocked = [runs[key]["name"] for key, value in locked.items() if value is None]
         if unlocked:
             log(f"{name} not printed: no lock held in {', '.join(unlocked)}, so the worst lock time is not known")
@@ -449,7 +461,7 @@ def main():
         key = modelbench.worst(locked)
         figures[name] = locked[key]
         log(f"{name} (model): worst of {len(locked)} lock runs over the measured windows at ratio"
-            f"{'s 12, 16 and 18' if len(ratios) > 1 else f' {HIGH_RATIO}'}, {runs[key]['name']} "
+            f"{'s 12, 16 and 18' if len(chosen) > 1 else f' {HIGH_RATIO}'}, {runs[key]['name']} "
             f"(retiming edge {runs[key]['phase_ps']:+.1f} ps ahead at release)")
 
     tracking = {ratio: gears[ratio]["tracking"]["bandwidth_mhz"] for ratio in RATIOS}
@@ -460,10 +472,13 @@ def main():
         + ", ".join(f"{tracking[ratio]:.3f}" for ratio in RATIOS) + " MHz at ratios 12, 16 and 18")
     ratio, figures["gear_ratio"] = modelbench.smallest_ratio(acquisition, tracking)
     log(f"gear_ratio (model estimate): smallest at ratio {ratio}")
-    high = gears[HIGH_RATIO]
-    figures[f"track_bw_mhz_{HIGH_RATIO}"] = high["tracking"]["bandwidth_mhz"]
-    log(f"track_bw_mhz_{HIGH_RATIO} (model estimate): ratio {HIGH_RATIO} alone; its gear ratio is "
-        f"{high['acquisition']['bandwidth_mhz'] / high['tracking']['bandwidth_mhz']:.2f}")
+    if HIGH_RATIO in gears:
+        high = gears[HIGH_RATIO]
+        figures[f"track_bw_mhz_{HIGH_RATIO}"] = high["tracking"]["bandwidth_mhz"]
+        log(f"track_bw_mhz_{HIGH_RATIO} (model estimate): ratio {HIGH_RATIO} alone; its gear ratio is "
+            f"{high['acquisition']['bandwidth_mhz'] / high['tracking']['bandwidth_mhz']:.2f}")
+    else:
+        log(f"track_bw_mhz_{HIGH_RATIO} not printed: no lock code at ratio {HIGH_RATIO}")
     rj = gears[NOISE_RATIO]["tracking"]["rj_ps"]
     if options.corner == "tt":
         figures["rj_ps"] = rj

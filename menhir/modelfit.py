@@ -492,12 +492,20 @@ def fit(folder, corner=None, step=STEP, log=print, detector_offset_ps=None, narr
               "step_s": step, **law, "band_tau_s": settling["tau_s"], "band_delay_s": settling["switch_s"] - switch,
               "divider_delay_s": divider["delay_s"], "retime_cycles": divider["cycles"],
               "clock_to_q_s": divider["clock_to_q_s"], "detector_offset_s": offset_ps * 1e-12}
+    # a fault at ratio 20 is kept with the fit, so that the figures of the other ratios are still made
     measured_bands = [code[0] for code in codes]
     for ratio in (*RATIOS, HIGH_RATIO):
-        band, fine, _ = hold(law, ratio * REFERENCE_HZ)
-        if not min(measured_bands) <= band <= max(measured_bands):
-            raise FitError(f"ratio {ratio}: the law puts the lock code in band {band}, outside the measured bands "
-                           f"{min(measured_bands)} to {max(measured_bands)}")
+        try:
+            band, fine, _ = hold(law, ratio * REFERENCE_HZ)
+            if not min(measured_bands) <= band <= max(measured_bands):
+                raise FitError(f"ratio {ratio}: the law puts the lock code in band {band}, outside the measured "
+                               f"bands {min(measured_bands)} to {max(measured_bands)}")
+        except (TuningError, FitError) as error:
+            if ratio != HIGH_RATIO:
+                raise
+            result["high_fault"] = str(error)
+            log(f"ratio {ratio}: no lock code, {error}")
+            continue
         result.update({f"band_{ratio}": band, f"fine_{ratio}": fine,
                        f"lsb_hz_{ratio}": float(fine_step(law, band, fine))})
         log(f"ratio {ratio}: band {band} fine {fine}, fine step {result[f'lsb_hz_{ratio}'] / 1e6:.3f} MHz")
