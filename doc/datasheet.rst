@@ -52,7 +52,7 @@ Ports
      - 250 MHz reference pin, rail to rail
    * - ``out``
      - out
-     - spine end, 3.0 to 4.5 GHz (ratio × 250 MHz), to the fabric's clock tree
+     - spine end, 3.0 to 4.5 GHz, or 5.0 GHz at ratio 20 (ratio × 250 MHz), to the fabric's clock tree
    * - ``vdd``, ``vss``
      - supply
      - 0.7 V ±5%
@@ -96,7 +96,8 @@ every bit.
    * - 1
      - ratio
      - 16
-     - divider ratio, 12 to 18 for 3.0 to 4.5 GHz, taken at the next restart
+     - divider ratio, 12 to 18 for 3.0 to 4.5 GHz and 20 for 5.0 GHz, taken at the next restart; a write
+       outside 12 to 20 is ignored and the register keeps its value
    * - 2, 3
      - band, fine
      - 16, 32

@@ -265,6 +265,22 @@ Presets read from short probes
    band 18, fine 39 the swapped loop slipped cycles for its whole 0.9 us. Fix: 50 ns probes measured over their
    last 8 ns, and a 20 ns lead before the first code of every staircase.
 
+Noise runs slowed by their own plots
+   The spine path's ``.noise`` runs took 217 CPU s for 96 analyses, because ngspice slows with every plot that it
+   keeps. Fix: every plot is destroyed once written, which gives the same densities in 4.4 s; the ring-noise and
+   edge-noise runs went from 28.3 to 16.4 s and from 10.3 to 0.8 s at ss_hot.
+
+Lock code outside the fit's anchor bands
+   The first check on the fit's range required the band of each lock code to be one that the fit measured, and
+   it failed at ratio 16, whose lock code sits in band 20 or 21 while the codes near 4 GHz measure bands 17 to
+   19 since the latches slowed the ring. Fix: the band must lie inside the measured range, and the fit adds
+   codes around 5.0 GHz for ratio 20.
+
+Model bench over its budget with ratio 20
+   The first model bench with ratio 20 took 593 CPU s at ff_cold, over its 9.5 minutes. Fix: the detector's
+   sources are folded once per bandwidth solve instead of once per trial sigma (6.7 to 0.9 CPU s, the same
+   result), and the window at ratio 20 takes five releases, which leaves its ends known to 11 ps.
+
 Ring bench and measurements
 ---------------------------
 
@@ -344,6 +360,13 @@ Duty test that could not fail
 Loop deck on the typical models
    A short transistor run at ss_hot ran its DCO 5% fast. Cause: the loop deck took the default header, which is
    the typical corner's whenever the bench runs outside signoff. Fix: the deck takes the corner's header.
+
+Adjacent bands in one staircase at 5.0 GHz
+   The first ratio-20 ring run failed at ss_hot: band 28's first code departed 0.031% from the drift line of its
+   repeats, because bands 27 and 28 ran in one staircase and the sweep waits its 20 ns lead only after a jump of
+   more than one band, so that code was read 1.5 periods after band 27's last. The same run refused trap at tt on
+   139 fs of edge noise after the one-band jump. Fix: each band of the ratio-20 table runs from its own power-up,
+   and trap at 5 ps then holds at tt and ss_hot.
 
 Sign-off time
 -------------
@@ -499,6 +522,12 @@ Flow bench past its time
    M7, the M1 and M2 rails removed and more padding gave no shorter route, since the first pass leaves about a
    thousand violations in each. Not fixed: the bench has 30 minutes and took 14.5 CPU minutes in the whole run
    of commit d9fdf97, against the plan's 6, and it sets that run's specification check.
+
+Clock uncertainty lowered to pass
+   During the flow work the clock uncertainty went from 20 to 10 ps, where 20 ps had left 5 ps of setup slack on
+   the 550 ps count clock, so the timing held less margin than the constraint claimed. Fix: 20 ps again, with the
+   core at 40% utilisation and routing up to M7; the flow alone on commit a276a86 gives 27.4 ps of setup slack at
+   the slow corner and 16.3 ps of hold slack at the fast one, with no routing violation.
 
 Spine bench
 -----------

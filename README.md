@@ -100,7 +100,8 @@ Sign-off is the command `signoff`, which this project needs installed and which 
 |---|---|---|
 | loop | `benches/loop.py` | preset codes from probes of band ends at the bench's own step, three bands around an estimate and more only where none holds the target, at the ratio that `--ratio` gives (12 to 18, default 16, written to the ratio register); at tt the whole transistor loop with the spine from those codes with the realignment's own phase error until 16 cycles into the tracking gear; at ss_hot and ff_cold the model's settling run and one short transistor run of 56 cycles; at every corner the settled tracking-gear mean of a 480-cycle model run beside the static phase error; a 20 ps reference step 26 cycles after closure compared with the model, and the static phase error from a sweep of the reference phase through the spine, the return line, the reference path, both retime flops and the detector, without mismatch and over four seeds at 10 mV sigma drawn per instance path (`menhir/phasesweep.py`) |
 | ring | `benches/ring.py` | frequency of all 32 bands at both fine ends, and all 64 fine codes in the bands that hold 3.0, 4.0 and 4.5 GHz, as staircase transients, and the supply sensitivity from two power-ups at the band that holds 4.0 GHz |
-| startup | `benches/startup.py` | the DCO held in each of the ring's two common-mode states (each p node tied to its n node, the stages alternately high and low) at codes (0, 0), (6, 32) and (31, 63) and released, started from three seeded random node states with 10 mV sigma of mismatch, and powered up from zero at the three codes; each run read on the ring's four differential pairs, the power-ups until 16 periods after the bias's start signal falls; the start failures and the slowest start. Then the supply stepped by 10 mV with a 1 ns edge 32 ns after a power-up at the code of 4.0 GHz, the frequency in 10 ns windows for 200 ns against the window before the step, and the static sensitivity from two power-ups 10 mV apart |
+| startup | `benches/startup.py` | the DCO held in each of the ring's two common-mode states (each p node tied to its n node, the stages alternately high and low) at codes (0, 0), (6, 32) and (31, 63) and released, started from three seeded random node states with 10 mV sigma of mismatch, and powered up from zero at the three codes; each run read on the ring's four differential pairs, the power-ups until 16 periods after the bias's start signal falls; the start failures and the slowest start |
+| supply | `benches/supply.py` | the supply stepped by 10 mV with a 1 ns edge 32 ns after a power-up at the code of 4.0 GHz, the frequency in 10 ns windows for 200 ns against the window before the step, and the static sensitivity from two power-ups 10 mV apart |
 | spine | `benches/spine.py` | the spine-end duty over seeds 1 to 8 and no mismatch at 10 mV sigma, the spine driven by the d2s from one period of the ring's nodes and loaded by the return line, the retime flop and the divider's clock input |
 | mmd | `benches/mmd.py` | ratios 12 to 18 at a 5 GHz input, the counting tap's edges per divided period, output duty, and the realignment error against the divider's own clock |
 | model | `benches/model.py` | block fits at its corner, the window of closing errors in the loop's frame at ratios 12, 16 and 18 on transistors (`menhir/window.py`), lock time over eight start phases spanning each window, tracking bandwidth and gear ratio from the budget that solves the detector's timing error with the bandwidth, random jitter at tt |
