@@ -22,7 +22,7 @@ loop: cosim
 	mkdir -p $(RESULTS)
 	python3 benches/loop.py --corner $(CORNER) | tee $(RESULTS)/loop.$(CORNER).txt
 
-# the whole loop at tt through a 10 mV supply step in the tracking gear, outside CI (about 75 CPU minutes)
+# the whole loop at tt through a 10 mV supply step in the tracking gear, outside CI (about 70 CPU minutes)
 .PHONY: loop-supply-step
 loop-supply-step: cosim
 	mkdir -p $(RESULTS)
