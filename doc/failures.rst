@@ -281,6 +281,13 @@ Model bench over its budget with ratio 20
    sources are folded once per bandwidth solve instead of once per trial sigma (6.7 to 0.9 CPU s, the same
    result), and the window at ratio 20 takes five releases, which leaves its ends known to 11 ps.
 
+Supply step through a series source
+   The first transistor run of the loop through a supply step added the step with a behavioural source in series
+   with the supply. That changed the lock run's numerics, and its 4 ps run stopped with a time step too small at
+   73.2 ns, 211 ps after the reference edge of the cycle in which the loop closes. Fix: the step is written into
+   the supply's own PWL source when the run pauses at the start of the tracking gear, so the circuit up to the
+   step is the lock run's own, and the run held its 4 ps step to its end (commit 2888e7e).
+
 Ring bench and measurements
 ---------------------------
 

@@ -36,3 +36,28 @@ The spine end had not settled when the step came. Over the 64 cycles before it, 
 At tt the transistors confirm the model's supply rows. No cycle slips, the lock flag stays set, the disturbance gear takes over and hands back to the tracking gear, and the excursion is within 2% of the model's by the same measure (8% to 19% above it with the drift before the step taken out), far inside the 1 ns limit. The transistors' disturbance gear shifts 7 cycles later and returns to the tracking gear 40 cycles sooner than the model's.
 
 A first version of this run stepped the supply through a behavioural source in series with it. That changed the lock run's numerics, and its 4 ps run stopped with a time step too small at 73.2 ns, 211 ps after the reference edge of cycle 18, in which the lock run closes the loop. Writing the step into the supply's own source at the pause keeps the lock run's circuit, which holds its 4 ps step.
+
+## Ratio 20 (5.0 GHz)
+
+The same lock run at ratio 20, with the ratio register written by the run and the preset from probes of band ends around the estimated band.
+
+| item | value |
+|---|---|
+| command | `make loop-ratio20` (`python3 benches/loop.py --corner tt --ratio 20`, log in `build/results/loop.tt_20.log`) |
+| run | commit 5410b9e in a fresh clone, 2026-12-24 |
+| preset | band 27, fine 21, fine LSB 6.10 MHz; probed band ends 4.700 to 5.056 GHz (band 26), 4.880 to 5.265 GHz (27) and 5.076 to 5.491 GHz (28) |
+| transistor run | 1,022 CPU s, 127,003 time points at 4 ps |
+| whole bench | 1,204 CPU s with the phase sweep and the divider beside the lock run, 1,065 s of wall time |
+
+| figure | schematic |
+|---|---|
+| loop closed | cycle 18, the spine end 81.7 ps late |
+| lock, tracking gear | cycle 60, cycle 77, held to the end; fine code in lock 18 to 22 |
+| locked | 1 |
+| peak-to-peak output period in lock (ps) | 3.744 |
+| power of every block of the loop, the spine, the return line and the reference copy (mW) | 4.216 |
+| correction after the 20 ps reference step (ps a cycle) | 10.97, the model 10.16 started as the transistors were (7.4% from the transistors) |
+| static phase error (ps, phase sweep through the spine path with four seeds) | −4.41, the flip without mismatch at −1.69 |
+| settled tracking mean of the model's 480-cycle run (ps) | −1.72, against the flip of −1.69 |
+
+The whole loop locks at ratio 20 from the preset that probes place, with one feedback edge a cycle and a correction of the right sign, and every figure that the CI lock run gives at ratio 16 holds at 5.0 GHz. The power row's 14 mW is met with the divider, the detector and the retime flops included.
