@@ -367,22 +367,24 @@ whole run named under Characteristics, drawn by ``python3 doc/plots.py --lock-ra
 
 .. image:: phase_noise_tt.png
 
-Random jitter by source at tt, 10 kHz to 100 MHz, 1.353 ps rms: a model estimate from ``.noise`` at the ring's
-bias points and simulated sensitivities, from ``python3 doc/phase_noise.py --run`` on the circuits and
-laws of 2026-12-23, with the ring's latches at 0.4, and not redrawn on the present ring, whose model bench gives
-1.401 ps; the spine's repeaters have no term in it (the CSV's header names the run).
+Random jitter by source at tt, 10 kHz to 100 MHz, 1.406 ps rms: a model estimate from ``.noise`` at the bias
+points of the ring, the detector, the retime flops and every repeater edge of the spine path, and simulated
+sensitivities, from ``python3 doc/phase_noise.py --run`` on commit a276a86 (the CSV's header names the run). The
+spine's eight repeaters sit inside the loop and reach the output high-passed like the DCO (0.035 ps); the return
+line's and the reference copy's sit on the detector's inputs and reach it low-passed like the reference (0.027 ps
+each). The ring's thermal noise (0.674 ps), the bias (0.694 ps) and the ΔΣ modulator (0.958 ps) dominate.
 
 Supply steps
 ------------
 
 The bias holds the header's gate-source voltage through a supply step on a 13 µs filter, so for the first
 microsecond the ring moves with the header's own output conductance, and then relaxes towards its static
-sensitivity. The start-up bench steps the supply by 10 mV with a 1 ns edge 32 ns after a power-up at the code of
+sensitivity. The supply bench steps the supply by 10 mV with a 1 ns edge 32 ns after a power-up at the code of
 4.0 GHz and reads the frequency in 10 ns windows for 200 ns (schematic, trap at 5 ps). Within the record the
 response is flat to 0.013% per 10 mV, and the filter moves it by under 8% of its distance to the static figure
 within 1 µs.
 
-.. list-table:: Ring frequency per 10 mV of supply (%), start-up bench, schematic
+.. list-table:: Ring frequency per 10 mV of supply (%), supply bench, schematic
    :header-rows: 1
 
    * - point
@@ -418,8 +420,9 @@ within 1 µs.
      - 0.191
      - 0.544
 
-The corners are runs of the start-up bench alone on 2026-12-24 and the crossings are the crossings table's
-reruns of it (``doc/crossings.md``). ss_hot and its crossing with low passives exceed the 0.35% that the loop's
+The corners are runs of the supply step alone on 2026-12-24 (commit c11ee4d, where the start-up bench still
+held it; the supply bench of commit 51483dd gives the same 0.4846% at ss_hot) and the crossings are the crossings
+table's reruns of it (``doc/crossings.md``). ss_hot and its crossing with low passives exceed the 0.35% that the loop's
 disturbance gear is designed for. There the header runs 0.15 V or less from triode, where its current moves 2% per
 10 mV of drain voltage, and the row stands pending (``doc/failures.rst`` names the three attempts).
 
@@ -454,6 +457,11 @@ event in every run.
 
 At ss_hot the ramp outruns the acquisition gear's integral, so ``supply_excursion`` and ``supply_slips`` stand
 pending with ``supply_step_sensitivity``. The lock flag stays set in every event that slips no cycle.
+
+One transistor run of the whole loop at tt checks the model (``make loop-supply-step``, commit 2888e7e,
+3,936 CPU s, ``doc/transistor_runs.md``): the 10 mV rising step 96 cycles into the tracking gear moves the spine
+end by −228.9 ps against the model's −224.8 ps, slips no cycle, keeps the lock flag set, and the loop is back in
+the tracking gear 159 cycles after the step (schematic).
 
 Doubled wire loads
 ------------------

@@ -508,13 +508,19 @@ that hunted states it cannot leave, its cases reproduced in Icarus around the be
        crossings table; the model bench's ``supply_excursion``, ``supply_slips`` and ``supply_period_deviation``
        at three ratios. Met at tt (0.166%, 229 ps) and ff_cold; at ss_hot (0.485%, 2,924 ps and 3 slips over
        35 mV in 1 µs) and at ss, 0.665 V, 125 °C with low passives (0.876%) the rows stand pending after three
-       recorded attempts on the bias (``doc/failures.rst``). No transistor run of the step yet.
+       recorded attempts on the bias (``doc/failures.rst``). The supply step now has a bench of its own
+       (``benches/supply.py``). One transistor run of the whole loop at tt through the 10 mV step in the tracking
+       gear (``make loop-supply-step``, ``doc/transistor_runs.md``) gives −228.9 ps, no slip and the lock flag
+       held, against the model's −224.8 ps.
    * - P4
      - The jitter budget has no term for the 24 repeaters of the spine, the return line and the reference copy.
      - moderate
      - The spine's noise high-passed like the DCO's, the two copies' low-passed like the reference's, each from
        ``.noise``.
-     - Not covered yet; listed as ``jitter_spine_term`` in ``signoff/pending``.
+     - ``menhir/spinenoise.py``: ``.noise`` at four bias points of each of the 24 repeater edges in the phase
+       sweep's path deck, the spine's terms high-passed with their aliases low-passed and the two copies'
+       low-passed; 0.035, 0.027 and 0.027 ps at tt and 1.406 ps in all (model estimate, model bench and
+       ``doc/phase_noise.py --run`` on commit a276a86), with the sources in the phase-noise plot.
    * - P5
      - A clean-clone CI run took 1,909 s, the specification check 1,436 s (the ff_cold loop bench) and the faults
        400 s.
@@ -527,7 +533,9 @@ that hunted states it cannot leave, its cases reproduced in Icarus around the be
        +5 ps of setup slack.
      - moderate
      - 20 ps again, with the slack met at both corners or the row listed with its figure.
-     - Not covered yet; the ratio-20 work carries it.
+     - ``flow/constraints.sdc`` at 20 ps, with the core at 40% and routing up to M7: 27.4 ps of setup slack at
+       the slow corner and 16.3 ps of hold slack at the fast one (flow alone on commit a276a86), and the flow
+       bench's ``logic_slack`` in CI.
    * - P7
      - The tt lock run ends 16 cycles into the tracking gear with its mean at +5.87 ps against the sweep's flip
        of −1.46 ps, still drifting, so no run shows the loop settling at the flip.
