@@ -368,6 +368,12 @@ Loop deck on the typical models
    A short transistor run at ss_hot ran its DCO 5% fast. Cause: the loop deck took the default header, which is
    the typical corner's whenever the bench runs outside signoff. Fix: the deck takes the corner's header.
 
+Supply bench without the spine segment
+   The first whole run with the supply step in its own bench stopped it at every corner on an unknown subcircuit,
+   because its cell list in the configuration left out ``spine_segment``, whose copy loads the d2s's dummy half,
+   and a run outside signoff reads every netlist itself. Fix: the cell list names it, and the supply bench under
+   ``signoff sim`` at tt gives 0.166% per 10 mV again.
+
 Adjacent bands in one staircase at 5.0 GHz
    The first ratio-20 ring run failed at ss_hot: band 28's first code departed 0.031% from the drift line of its
    repeats, because bands 27 and 28 ran in one staircase and the sweep waits its 20 ns lead only after a jump of

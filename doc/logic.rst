@@ -455,8 +455,9 @@ tap edges in every divided period, with no miscount at any corner (``python3 ben
 and the gains under Gears and gain trim.
 
 At ratio 20 the logic bench's cold start, preset from a stored band, start from stored codes and 165 °C drift all
-lock at every corner's fitted law. The tracking bandwidth and the lock time at ratio 20 are not in the tables
-above, which the model bench gives at ratios 12, 16 and 18.
+lock at every corner's fitted law. The model bench gives the lock time and the tracking bandwidth at ratio 20
+apart from those at ratios 12, 16 and 18, as the rows ``lock_time_20`` and ``tracking_bandwidth_20``, and the
+datasheet gives them at each corner.
 
 A write of a ratio outside 12 to 20 is ignored, so the register keeps the last ratio that it took and a restart
 after such a write runs at that ratio. A host can read the register back to see whether a write was taken. Ratio
