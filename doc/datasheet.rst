@@ -179,16 +179,16 @@ released, at every corner's fitted law (logic bench of commit 0e23e16).
 Characteristics
 ---------------
 
-Every figure below is from the whole run of ``.ci/run`` on commit c9107dc in a fresh clone on 8 cores, 2026-12-24
-(``signoff run signoff/menhir.toml``, SIGNOFF OPEN with the three supply rows at ss_hot pending, its ``spec/values.csv``), with the ring's latches at 0.6 of the
-forward drive. "Schematic" is a
+Every figure below is from the whole run of ``.ci/run`` on commit 4f7cb95 in a fresh clone on 8 cores, 2026-12-24
+(``signoff run signoff/menhir.toml``, SIGNOFF OPEN with the three supply rows at ss_hot pending, its
+``spec/values.csv``), with the ring's latches at 0.6 of the forward drive. "Schematic" is a
 transistor-level run of the SPICE netlists with estimated wire loads, no layout extracted; "model" is the
 behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from ``.noise`` and
 simulated sensitivities, not a noiseless transient. Corners: tt at 0.7 V and 25 °C; ss_hot at 0.665 V and 125 °C
 with resistors and capacitors 15% high; ff_cold at 0.735 V and −40 °C with them 15% low. The margin is the least
 distance to the limit over the corners at which the row is held. The tracking bandwidth is also held under 25 MHz
 by its own row, with the same figures, and the stretch rows are met: the fine-step ratio is at most 1.160 against
-1.25 and the random jitter 1.401 ps against 3.5 ps.
+1.25 and the random jitter 1.406 ps against 3.5 ps.
 
 .. list-table::
    :header-rows: 1
@@ -233,29 +233,29 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - at most 3
      - 1.696
      - 1.872
-     - 1.820
+     - 1.844
      - 1.128
      - model bench, model
    * - ``tracking_bandwidth_near``, tracking bandwidth (MHz)
      - 2.5 to 10
-     - 5.74
-     - 6.38
+     - 5.70
+     - 6.24
      - 4.62
      - 2.12
      - model bench, model estimate
    * - ``gear_ratio``, acquisition over tracking bandwidth
      - at least 2
-     - 10.77
-     - 9.67
-     - 11.67
-     - 7.67
+     - 10.84
+     - 9.89
+     - 11.70
+     - 7.89
      - model bench, model estimate
    * - ``random_jitter``, random jitter, 10 kHz to 100 MHz (ps rms)
      - at most 5
-     - 1.401
+     - 1.406
      -
      -
-     - 3.599
+     - 3.594
      - model bench, estimate from .noise and simulated sensitivities
    * - ``lock_corners``, lock on transistors (1 = locked)
      - at least 1
@@ -273,9 +273,9 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - loop bench, schematic
    * - ``static_phase_error``, static phase error, spine end against the reference pin (ps)
      - -25 to 25
-     - -4.53
+     - -4.41
      - -6.77
-     - -2.79
+     - -3.05
      - 18.23
      - loop bench, schematic, phase sweep with four seeds
    * - ``power``, power with the spine (mW)
@@ -287,7 +287,7 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - loop bench, schematic
    * - ``model_agreement``, model against transistors on a 20 ps step (%)
      - at most 20
-     - 1.73
+     - 1.62
      - 13.73
      - 1.62
      - 6.27
@@ -302,9 +302,9 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
    * - ``duty_high``, highest spine-end duty (%)
      - at most 53
      - 50.62
-     - 50.77
+     - 50.76
      - 50.64
-     - 2.23
+     - 2.24
      - spine bench, schematic, nine seeds
    * - ``divider_ratios``, miscounted divider periods
      - at most 0
@@ -322,10 +322,10 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - start-up bench, schematic
    * - ``logic_slack``, logic's worst slack (ns)
      - at least 0
-     - 0.0139
+     - 0.0163
      -
      -
-     - 0.0139
+     - 0.0163
      - flow bench, stock OpenROAD flow, slow and fast corners
    * - ``logic_route``, routing violations
      - at most 0
@@ -431,7 +431,7 @@ the tracking gear at ratios 12, 16 and 18, as a 10 mV step with a 1 ns edge and 
 and falling, the fall as the mirror of the measured rise. The disturbance gear takes over about 32 cycles after the
 event in every run.
 
-.. list-table:: The loop through supply events (model, model bench run alone at each corner on commit 0e23e16)
+.. list-table:: The loop through supply events (model, model bench of the whole run named under Characteristics)
    :header-rows: 1
 
    * - corner
@@ -441,18 +441,18 @@ event in every run.
      - slipped cycles
    * - tt
      - 0.169
-     - 229
-     - 66
+     - 228
+     - 65
      - 0
    * - ss_hot
      - 0.484
      - 812
-     - 2,924
+     - 2,695
      - 3
    * - ff_cold
      - 0.182
-     - 244
-     - 72
+     - 243
+     - 74
      - 0
 
 At ss_hot the ramp outruns the acquisition gear's integral, so ``supply_excursion`` and ``supply_slips`` stand
@@ -462,6 +462,89 @@ One transistor run of the whole loop at tt checks the model (``make loop-supply-
 3,936 CPU s, ``doc/transistor_runs.md``): the 10 mV rising step 96 cycles into the tracking gear moves the spine
 end by −228.9 ps against the model's −224.8 ps, slips no cycle, keeps the lock flag set, and the loop is back in
 the tracking gear 159 cycles after the step (schematic).
+
+Ratio 20 (5.0 GHz)
+------------------
+
+Writing 20 to the ratio register and restarting runs the output at 5.0 GHz with no change to the circuit. The
+band search chooses band 27 at every corner, and the fastest code that the calibration counts is band 28 at fine
+code 32, 5.14 to 5.27 GHz on the three fitted laws (``doc/logic.rst``). The mode's rows are the project's own,
+with the specification's limits carried to 5.0 GHz, and the figures of the rows are from the whole run named
+under Characteristics.
+
+.. list-table:: Ratio 20 at each corner
+   :header-rows: 1
+   :widths: 34 12 10 10 10 24
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - from
+   * - bands holding 5.0 GHz
+     -
+     - 26, 27
+     - 27, 28
+     - 26, 27
+     - ``make ratio20``, schematic (``doc/ratio20.md``)
+   * - smallest band overlap around 5.0 GHz (%)
+     - at least 20
+     - 44.7
+     - 43.0
+     - 47.5
+     - ``make ratio20``, schematic
+   * - fine-step ratio, worst band holding 5.0 GHz
+     - at most 1.5
+     - 1.172
+     - 1.160
+     - 1.183
+     - ``make ratio20``, schematic
+   * - fine LSB in band 27 (MHz)
+     -
+     - 6.081
+     - 5.571
+     - 6.764
+     - ``make ratio20``, schematic
+   * - ``divider_ratio_20``, miscounted periods at 5.0 GHz and at the fastest calibration code
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - divider bench, schematic
+   * - ``lock_time_20``, lock from a preset band (µs)
+     - at most 3
+     - 1.660
+     - 1.672
+     - 1.672
+     - model bench, model
+   * - ``tracking_bandwidth_20``, tracking bandwidth (MHz)
+     - 2.5 to 10
+     - 5.91
+     - 5.94
+     - 5.57
+     - model bench, model estimate
+   * - ``duty_low_20``, ``duty_high_20``, spine-end duty at 5.0 GHz (%)
+     - 47 to 53
+     - 49.25, 50.61
+     - 48.95, 50.89
+     - 49.49, 50.50
+     - spine bench, schematic, nine seeds
+   * - ``power_20``, DCO, spine and return line at 5.0 GHz (mW)
+     - at most 14
+     - 4.197
+     -
+     -
+     - spine bench, schematic
+
+The spine bench's power at 5.0 GHz holds the DCO at the code of 5.0 GHz, the spine and the return line, each on
+its own supply, and leaves out the divider, the retime flops, the reference copy, the detector and the logic. The
+whole transistor loop at tt at ratio 20 (``make loop-ratio20``, commit 5410b9e, ``doc/transistor_runs.md``)
+gives 4.216 mW with every block, locks in cycle 60 and enters the tracking gear in cycle 77, with 3.744 ps of
+peak-to-peak period deviation in lock, a static phase error of −4.41 ps from the phase sweep over four seeds, and
+a correction after the 20 ps reference step within 7.4% of the model's (schematic). The closing-error window at
+ratio 20 spans −0.64 to +0.36 of a DCO period at ss_hot, a little past the ±0.6 that the realignment holds from
+ratio 12 to 18, and the lock time above spans it (model bench).
 
 Doubled wire loads
 ------------------
@@ -522,10 +605,12 @@ Logic layout
 
 .. image:: logic_layout.png
 
-The logic routed by the kit's stock OpenROAD flow: 5,905 standard cells after synthesis in a core of about
-39 µm by 39 µm (1,503 µm², flow bench of the whole run of commit 9fdda71, before the disturbance gear), routed up to M5 with no
-violation and timed at the slow and fast corners with a 5% derate. The picture was drawn by ``tclsh flow/flow.tcl
---png`` before the recovery paths were added (5,529 cells, a core of about 38 µm) and has not been redrawn.
+The logic routed by the kit's stock OpenROAD flow: 6,076 standard cells after synthesis in a core of about
+44 µm by 44 µm (1,925 µm² at 40% utilisation), routed up to M7 with no violation and timed at the slow and fast
+corners with a 5% derate and 20 ps of clock uncertainty, with 27.4 ps of setup slack at the slow corner and
+16.3 ps of hold slack at the fast one (flow bench of the whole run named under Characteristics). The picture was
+drawn by ``tclsh flow/flow.tcl --png`` before the recovery paths were added (5,529 cells, a core of about 38 µm
+at 50%) and has not been redrawn.
 
 Limitations
 -----------
@@ -542,5 +627,6 @@ These items are open and listed in ``signoff/pending``:
   low and 0.57% at ff, 0.735 V, −40 °C with them 15% high, against the plan's 0.5% (schematic, crossings table);
 - the ring's short-term supply sensitivity, 0.485% per 10 mV at ss_hot and 0.876% at ss, 0.665 V, 125 °C with the
   passives 15% low, against 0.35% (Supply steps);
-- a transistor run of the whole loop through a supply step in the tracking gear;
-- a jitter budget term for the repeaters of the spine and its two copies.
+- at ss_hot, the loop through 35 mV over 1 µs, which moves the spine end by up to 2,695 ps and slips 3 cycles
+  over the three ratios (model, Supply steps);
+- the sign-off's time, 1,968 s for the whole run named under Characteristics against the plan's 30 minutes.

@@ -2,7 +2,7 @@
 
 menhir-fabric is a bang-bang digital PLL with gear shifting that clocks the network-on-chip fabric of a switch die at 4.0 GHz from a 250 MHz reference. It is designed at transistor level on the ASAP7 predictive FinFET PDK for 0.7 V ±5% and −40 to 125 °C. The loop takes its feedback from the far end of the clock spine that it drives, so the spine end is phase-aligned to the reference pin. Its fine tuning bank is built from complementary varactor pairs, an inversion-mode NMOS varactor beside a PMOS varactor whose C-V slope runs the other way, so that their derivatives cancel over the rail-to-rail ring swing and the swing-averaged step per code stays even across band, corner and supply. Measured on the schematic against banks of one varactor type with the same fine range (`doc/technique.md`), the pairs of 10 NMOS to 3 PMOS fins keep the step within a band to a largest-over-smallest ratio of at most 1.16 at the three corners, where NMOS varactors alone reach 1.21, and keep the fine LSB at 3.0, 4.0 and 4.5 GHz within 1.20 times over the three corners and both supply ends, where PMOS varactors alone spread 1.67 times and the earlier pairs of 4 NMOS to 6 PMOS fins 1.46 times. NMOS varactors alone spread least (1.09) but give up the in-band evenness, and PMOS varactors alone are as even within a band (at most 1.19) but spread most.
 
-The loop calibrates itself from reset: it finds the band by counting a tap of the divider, counts the fine step and the steps to the neighbouring bands, presets the fine code, realigns the divider and closes the loop in three gears, with the acquisition gears' steps trimmed from the counted fine step and a tracking step set in LSB, which holds the tracking bandwidth near 5 MHz. In every closed gear it hops bands to follow drift, and every recovery path ends in lock or in its failure flag. Every analog block is a transistor circuit, the logic is co-simulated through `d_cosim` and Verilator, and a behavioural loop fitted at each corner carries lock time, bandwidth and jitter. The logic is laid out by the kit's stock OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives the ports, registers, operation and every figure at each corner.
+The loop calibrates itself from reset: it finds the band by counting a tap of the divider, counts the fine step and the steps to the neighbouring bands, presets the fine code, realigns the divider and closes the loop in three gears, with the acquisition gears' steps trimmed from the counted fine step and a tracking step set in LSB, which holds the tracking bandwidth near 5 MHz. In every closed gear it hops bands to follow drift, and every recovery path ends in lock or in its failure flag. Every analog block is a transistor circuit, the logic is co-simulated through `d_cosim` and Verilator, and a behavioural loop fitted at each corner carries lock time, bandwidth and jitter. The logic is laid out by the kit's stock OpenROAD flow. Written to 20, the ratio register runs the output at 5.0 GHz with the same circuits, a mode with rows of its own. The datasheet, `doc/datasheet.rst`, gives the ports, registers, operation and every figure at each corner.
 
 ## Block diagram
 
@@ -20,7 +20,7 @@ The d2s output drives the eight-segment spine. The clock returned from the spine
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run`, on commit c9107dc in a fresh clone with an empty HOME on 8 cores, on 2026-12-24 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF OPEN after 2,414 s: 24 of 27 specification items passed and the other three (`supply_step_sensitivity`, `supply_excursion` and `supply_slips`, each missed at ss_hot only) stand in `signoff/pending`, 10 of 10 faults passed, and the locked files matched. Only SIGNOFF PASS is signed off. The ring's latches are at 0.6 of the forward drive and the logic has its recovery paths and its disturbance gear (`doc/logic.rst`). "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
+Every figure below comes from the last whole run of `.ci/run`, on commit 4f7cb95 in a fresh clone with an empty HOME on 8 cores, on 2026-12-24 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF OPEN after 1,968 s: 30 of 33 specification items passed and the other three (`supply_step_sensitivity`, `supply_excursion` and `supply_slips`, each missed at ss_hot only) stand in `signoff/pending`, 10 of 10 faults passed, and the locked files matched. Only SIGNOFF PASS is signed off. The ring's latches are at 0.6 of the forward drive and the logic has its recovery paths and its disturbance gear (`doc/logic.rst`). "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
@@ -29,25 +29,30 @@ Every figure below comes from the last whole run of `.ci/run`, on commit c9107dc
 | band_overlap (%) | at least 20 | 44.7 | 42.3 | 47.6 | ring bench, schematic |
 | fine_step_ratio | at most 1.5 (stretch 1.25) | 1.138 | 1.133 | 1.160 | ring bench, schematic |
 | start_failures | 0 | 0 | 0 | 0 | start-up bench, schematic: releases from both common-mode states and power-ups at three codes, three seeded random starts with mismatch |
-| supply_step_sensitivity, 10 mV step with a 1 ns edge (% per 10 mV) | ±0.35 | 0.166 | 0.485 (pending) | 0.181 | start-up bench, schematic, the 10 ns window farthest from zero over 200 ns at the code of 4.0 GHz |
-| supply_excursion, spine end (ps) | at most 1,000 | 229 | 2,924 (pending) | 244 | model bench, model: 10 mV steps and 35 mV over 1 µs, rising and falling, in tracking at ratios 12, 16 and 18 |
+| supply_step_sensitivity, 10 mV step with a 1 ns edge (% per 10 mV) | ±0.35 | 0.166 | 0.485 (pending) | 0.181 | supply bench, schematic, the 10 ns window farthest from zero over 200 ns at the code of 4.0 GHz |
+| supply_excursion, spine end (ps) | at most 1,000 | 228 | 2,695 (pending) | 243 | model bench, model: 10 mV steps and 35 mV over 1 µs, rising and falling, in tracking at ratios 12, 16 and 18 |
 | supply_slips | 0 | 0 | 3 (pending) | 0 | model bench, model, the same twelve events |
-| supply_period_deviation, peak to peak (ps) | at most 15 | 2.50 | 10.04 | 2.72 | model bench, model, the same events |
+| supply_period_deviation, peak to peak (ps) | at most 15 | 2.49 | 9.83 | 2.74 | model bench, model, the same events |
 | divider_ratios, miscounted periods | 0 | 0 | 0 | 0 | divider bench, schematic |
-| lock_time (µs) | at most 3.0 | 1.696 | 1.872 | 1.820 | model bench, model, over the measured windows |
-| tracking_bandwidth, farthest from 5 MHz at ratios 12, 16, 18 (MHz) | 2.5 to 10 (at most 25) | 5.74 | 6.38 | 4.62 | model bench, model estimate |
-| gear_ratio | at least 2 | 10.77 | 9.67 | 11.67 | model bench, model estimate |
-| random_jitter, 10 kHz to 100 MHz (ps rms) | at most 5.0 (stretch 3.5) | 1.401 | | | model bench, estimate from `.noise` and simulated sensitivities, without the spine's repeaters |
+| lock_time (µs) | at most 3.0 | 1.696 | 1.872 | 1.844 | model bench, model, over the measured windows |
+| tracking_bandwidth, farthest from 5 MHz at ratios 12, 16, 18 (MHz) | 2.5 to 10 (at most 25) | 5.70 | 6.24 | 4.62 | model bench, model estimate |
+| gear_ratio | at least 2 | 10.84 | 9.89 | 11.70 | model bench, model estimate |
+| random_jitter, 10 kHz to 100 MHz (ps rms) | at most 5.0 (stretch 3.5) | 1.406 | | | model bench, estimate from `.noise` and simulated sensitivities, with the spine path's repeaters |
 | lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | loop bench with the spine: at tt the whole transistor loop, schematic; at ss_hot and ff_cold the two-run form, the model's settling run and one short transistor run |
 | period_deviation, peak to peak (ps) | at most 15 | 2.42 | 2.98 | 2.55 | loop bench, schematic |
-| static_phase_error (ps) | ±25 | −4.53 | −6.77 | −2.79 | loop bench, schematic, phase sweep through the spine path with four mismatch seeds at 10 mV sigma |
+| static_phase_error (ps) | ±25 | −4.41 | −6.77 | −3.05 | loop bench, schematic, phase sweep through the spine path with four mismatch seeds at 10 mV sigma |
 | power, with the spine (mW) | at most 14 | 4.19 | | | loop bench, schematic |
-| model_agreement (%) | at most 20 | 1.73 | 13.73 | 1.62 | loop bench, model against schematic |
-| duty_low, duty_high (%) | 47 to 53 | 49.40, 50.62 | 49.11, 50.77 | 49.71, 50.64 | spine bench, schematic, seeds 1 to 8 and none |
+| model_agreement (%) | at most 20 | 1.62 | 13.73 | 1.62 | loop bench, model against schematic |
+| duty_low, duty_high (%) | 47 to 53 | 49.40, 50.62 | 49.11, 50.76 | 49.71, 50.64 | spine bench, schematic, seeds 1 to 8 and none |
 | logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | | | logic bench (Icarus, zero delay, every corner's fit) |
-| logic_slack (ns), logic_route | at least 0, 0 | 0.0139, 0 | | | flow bench, stock OpenROAD flow at the slow and fast corners with a 5% derate |
+| logic_slack (ns), logic_route | at least 0, 0 | 0.0163, 0 | | | flow bench, stock OpenROAD flow at the slow and fast corners with a 5% derate and 20 ps of clock uncertainty |
+| divider_ratio_20, miscounted periods at ratio 20 | 0 | 0 | 0 | 0 | divider bench, schematic, at 5.0 GHz and at the fastest code of a ratio-20 calibration |
+| lock_time_20 (µs) | at most 3.0 | 1.660 | 1.672 | 1.672 | model bench, model, ratio 20 |
+| tracking_bandwidth_20 (MHz) | 2.5 to 10 | 5.91 | 5.94 | 5.57 | model bench, model estimate, ratio 20 |
+| duty_low_20, duty_high_20 at 5.0 GHz (%) | 47 to 53 | 49.25, 50.61 | 48.95, 50.89 | 49.49, 50.50 | spine bench, schematic, seeds 1 to 8 and none |
+| power_20, DCO, spine and return line at 5.0 GHz (mW) | at most 14 | 4.20 | | | spine bench, schematic; the whole transistor loop at ratio 20 gives 4.216 mW (`doc/transistor_runs.md`) |
 
-At tt the whole loop of 539 devices closed in cycle 18 with the spine end 115.7 ps late, slewed it out at about 10 ps a cycle, took a 20 ps reference step in cycle 45, locked in cycle 64 and entered the tracking gear in cycle 81, holding lock to the end of the run; the model's 480-cycle settling run at tt settled at −1.45 ps against the phase sweep's flip of −1.46 ps (loop bench log of the same run). `doc/tuning_tt.png` shows the tt tuning curves from that run's ring bench, and `doc/lock_tt.png` its tt lock run (`python3 doc/plots.py --ring-log ... --lock-raw ...`, schematic). `doc/phase_noise_tt.png` gives the random jitter by source from `python3 doc/phase_noise.py --run` on commit 0f83bd0's circuits and refitted laws, 2026-12-23, on the ring with its latches at 0.4 (1.353 ps rms at ratio 16, against the 1.401 ps of the model bench on the present ring; model estimate from `.noise` and simulated sensitivities, without the spine's repeaters; its CSV's header names that run); it has not been redrawn on the present ring.
+At tt the whole loop of 539 devices closed in cycle 18 with the spine end 115.7 ps late, slewed it out at about 10 ps a cycle, took a 20 ps reference step in cycle 45, locked in cycle 64 and entered the tracking gear in cycle 81, holding lock to the end of the run; the model's 480-cycle settling run at tt settled at −1.68 ps against the phase sweep's flip of −1.69 ps (loop bench log of the same run). `doc/tuning_tt.png` shows the tt tuning curves from the ring bench and `doc/lock_tt.png` the tt lock run of the whole run of commit c9107dc, whose ring and lock figures are the same (`python3 doc/plots.py --ring-log ... --lock-raw ...`, schematic). `doc/phase_noise_tt.png` gives the random jitter by source from `python3 doc/phase_noise.py --run` on commit a276a86 (1.406 ps rms at ratio 16, the model bench's figure; model estimate from `.noise` and simulated sensitivities, with the spine's, the return line's and the reference copy's repeaters as sources; its CSV's header names that run).
 
 ![DCO tuning at tt](doc/tuning_tt.png)
 
@@ -98,13 +103,13 @@ Sign-off is the command `signoff`, which this project needs installed and which 
 
 | bench | script | what it measures |
 |---|---|---|
-| loop | `benches/loop.py` | preset codes from probes of band ends at the bench's own step, three bands around an estimate and more only where none holds the target, at the ratio that `--ratio` gives (12 to 18, default 16, written to the ratio register); at tt the whole transistor loop with the spine from those codes with the realignment's own phase error until 16 cycles into the tracking gear; at ss_hot and ff_cold the model's settling run and one short transistor run of 56 cycles; at every corner the settled tracking-gear mean of a 480-cycle model run beside the static phase error; a 20 ps reference step 26 cycles after closure compared with the model, and the static phase error from a sweep of the reference phase through the spine, the return line, the reference path, both retime flops and the detector, without mismatch and over four seeds at 10 mV sigma drawn per instance path (`menhir/phasesweep.py`) |
+| loop | `benches/loop.py` | preset codes from probes of band ends at the bench's own step, three bands around an estimate and more only where none holds the target, at the ratio that `--ratio` gives (12 to 20, default 16, written to the ratio register); at tt the whole transistor loop with the spine from those codes with the realignment's own phase error until 16 cycles into the tracking gear; at ss_hot and ff_cold the model's settling run and one short transistor run of 56 cycles; at every corner the settled tracking-gear mean of a 480-cycle model run beside the static phase error; a 20 ps reference step 26 cycles after closure compared with the model, and the static phase error from a sweep of the reference phase through the spine, the return line, the reference path, both retime flops and the detector, without mismatch and over four seeds at 10 mV sigma drawn per instance path (`menhir/phasesweep.py`) |
 | ring | `benches/ring.py` | frequency of all 32 bands at both fine ends, and all 64 fine codes in the bands that hold 3.0, 4.0 and 4.5 GHz, as staircase transients, and the supply sensitivity from two power-ups at the band that holds 4.0 GHz |
 | startup | `benches/startup.py` | the DCO held in each of the ring's two common-mode states (each p node tied to its n node, the stages alternately high and low) at codes (0, 0), (6, 32) and (31, 63) and released, started from three seeded random node states with 10 mV sigma of mismatch, and powered up from zero at the three codes; each run read on the ring's four differential pairs, the power-ups until 16 periods after the bias's start signal falls; the start failures and the slowest start |
 | supply | `benches/supply.py` | the supply stepped by 10 mV with a 1 ns edge 32 ns after a power-up at the code of 4.0 GHz, the frequency in 10 ns windows for 200 ns against the window before the step, and the static sensitivity from two power-ups 10 mV apart |
-| spine | `benches/spine.py` | the spine-end duty over seeds 1 to 8 and no mismatch at 10 mV sigma, the spine driven by the d2s from one period of the ring's nodes and loaded by the return line, the retime flop and the divider's clock input |
-| mmd | `benches/mmd.py` | ratios 12 to 18 at a 5 GHz input, the counting tap's edges per divided period, output duty, and the realignment error against the divider's own clock |
-| model | `benches/model.py` | block fits at its corner, the window of closing errors in the loop's frame at ratios 12, 16 and 18 on transistors (`menhir/window.py`), lock time over eight start phases spanning each window, tracking bandwidth and gear ratio from the budget that solves the detector's timing error with the bandwidth, random jitter at tt |
+| spine | `benches/spine.py` | the spine-end duty over seeds 1 to 8 and no mismatch at 10 mV sigma, the spine driven by the d2s from one period of the ring's nodes and loaded by the return line, the retime flop and the divider's clock input (one replica, `spice/divider_input.sp`, shared with the phase sweep), at 4.0 and at 5.0 GHz, and the power at 5.0 GHz of the DCO, the spine and the return line |
+| mmd | `benches/mmd.py` | ratios 12 to 18 at a 5 GHz input, ratio 20 at 5.0 GHz and at the fastest code that a ratio-20 calibration visits on the corner's fitted law, the counting tap's edges per divided period, output duty, and the realignment error against the divider's own clock |
+| model | `benches/model.py` | block fits at its corner, the window of closing errors in the loop's frame at ratios 12, 16 and 18 on transistors (`menhir/window.py`), lock time over eight start phases spanning each window, tracking bandwidth and gear ratio from the budget that solves the detector's timing error with the bandwidth, the same lock time and bandwidth at ratio 20 apart, random jitter at tt with the spine path's repeaters from `.noise` (`menhir/spinenoise.py`), the supply response and twelve supply events in the tracking gear |
 | logic | `benches/logic.py` | the Icarus reset test, and self-checking cases that close the loop around a behavioural DCO at each corner's fitted law from `model/fitted.csv` |
 | flow | `flow/flow.tcl` | the logic through the kit's stock OpenROAD flow, timed at the slow and fast corners with a 5% derate, its worst slack and its routing violations |
 
@@ -114,30 +119,31 @@ The measurements in `menhir/measure.py` and `menhir/loopmeasure.py` are product 
 
 ### Sign-off cost
 
-CPU minutes of the whole run named above (commit c9107dc), each from the log of its bench: the ring, start-up, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs, and the flow bench the CPU time that the stock flow logs for each of its steps. Signoff gives each bench one core and starts them in the order of the locked rows, so the three loop benches start first; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
+CPU minutes of the whole run named above (commit 4f7cb95), each from the log of its bench: the ring, start-up, supply, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs, and the flow bench the CPU time that the stock flow logs for each of its steps. Signoff gives each bench one core and starts them in the order of the locked rows, so the three loop benches start first; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
 
 | bench | tt | ss_hot | ff_cold | note |
 |---|---|---|---|---|
-| loop | 20.8 | 12.7 | 19.1 | tt: whole lock run at 4 ps with the phase sweep and the divider beside it, 1,169 s of wall time; ss_hot at 4 ps and ff_cold at 2.5 ps: the probes and one short run of 57 cycles with the phase sweep, the divider and the model runs beside them, 695 s and 1,011 s of wall time |
-| ring | 9.8 | 9.6 | 15.1 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold, 6 periods a code; two power-ups for the supply sensitivity; 17.1 minutes of wall time at ff_cold |
-| startup | 5.6 | 5.2 | 5.5 | fifteen runs at 5 ps: six common-mode releases, three seeded random starts, three power-ups, the supply step (about 2.7 CPU minutes) and two power-ups for the static figure; over the plan's 4 |
-| model | 7.7 | 7.4 | 8.5 | block fits, noise runs, the realignment window at three ratios (4 ps, 2.5 ps at ff_cold), model lock runs, the supply response (60 ns) and twelve supply events; 527, 508 and 512 s of wall time |
-| flow | not summed | | | one thread, no corners; its steps' CPU was not summed for this run (15.4 in the run of commit 9fdda71) |
-| spine | 1.0 | 1.0 | 1.4 | a ring run for the d2s's drive, then nine seeds of the spine at 2 ps (1.5 ps at ff_cold) |
-| divider (`mmd`) | 1.5 | 1.5 | 1.5 | 2 ps at every corner |
-| logic | 1.7 | | | no corners (100 CPU s over the three fits) |
+| loop | 21.5 | 13.4 | 20.0 | tt: whole lock run at 4 ps with the phase sweep and the divider beside it, 1,195 s of wall time; ss_hot at 4 ps and ff_cold at 2.5 ps: the probes and one short run with the phase sweep, the divider and the model runs beside them, 742 s and 1,069 s of wall time |
+| ring | 10.0 | 9.8 | 15.4 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold; two power-ups for the supply sensitivity; 17.4 minutes of wall time at ff_cold |
+| startup | 2.6 | 2.5 | 2.6 | twelve runs at 5 ps: six common-mode releases, three seeded random starts, three power-ups |
+| supply | 3.0 | 2.9 | 3.2 | the 10 mV supply step at 5 ps over 200 ns and two power-ups for the static figure |
+| model | 8.2 | 7.9 | 9.3 | block fits with codes around 5.0 GHz, noise runs with the spine path, the realignment window at ratios 12, 16, 18 and 20, model lock runs, the supply response and twelve supply events; 552, 538 and 560 s of wall time |
+| flow | 15.2 | | | one thread, no corners, 934 s of wall time, started 553 s into the check once the tt model bench had ended |
+| spine | 2.2 | 2.1 | 2.7 | a ring run for the d2s's drive, then nine seeds of the spine at 4.0 and at 5.0 GHz and the power at 5.0 GHz |
+| divider (`mmd`) | 2.0 | 1.9 | 1.9 | ratios 12 to 18 and 20 at 2 ps |
+| logic | 2.2 | | | no corners (134 CPU s over the three fits) |
 
 | fault | CPU minutes | note |
 |---|---|---|
-| flow_route_one_pass | about 7.4 | flow bench with the router stopped after its first pass, 442 s of wall time, the longest fault |
-| ring_latches_weak | 13.8 | start-up bench at three corners in turn (4.5, 4.5, 4.7), six failures at each; the longest fault in this run, which set the faults' 916 s |
-| mmd_ratio_bits_swapped | 4.8 | divider bench at three corners (1.6, 1.6, 1.6) |
+| flow_route_one_pass | about 6.9 | flow bench with the router stopped after its first pass, 414 s of wall time, the longest fault, which set the faults' 415 s |
+| ring_latches_weak | 5.8 | start-up bench at three corners in turn (2.0, 1.8, 2.0), six failures at each, 355 s of wall time |
+| mmd_ratio_bits_swapped | 5.6 | divider bench at three corners (1.8, 2.0, 1.8), 340 s of wall time |
 | fine_bank_lines_swapped | 1.7 | model bench at three corners, which stops after the fit finds no lock code |
-| count_window_no_settle, hop_without_integral_shift, preset_clamp_band_kept, run_length_never_cleared | 1.7 each | logic bench (96 CPU s or less over the three fits) |
+| count_window_no_settle, hop_without_integral_shift, preset_clamp_band_kept, run_length_never_cleared | about 2.1 each | logic bench over the three fits, 122 to 126 s of wall time |
 | reference_copy_left_out | not logged | `benches/sweep.py --corner tt`, which prints no CPU figure when the flip lies outside its spans |
 | filter_proportional_sign | not logged | `make rtl-test`, whose log gives no CPU figure |
 
-The whole `.ci/run` took 188 CPU minutes (its `time`) and 2,414 s of wall time (40.2 minutes, over the plan's 30), of which the specification check took 1,436 s and the faults 916 s (signoff's report), and the build, the unit tests and the logic tests the rest. The faults took as long as the start-up fault, which reruns the start-up bench with its supply step at the three corners in turn; the supply step in a bench of its own would return the faults to the flow fault's length (about 440 s). The specification check still needs the flow to start sooner or run shorter as well as the loop bench (`signoff/pending`, `plan_budgets`).
+The whole `.ci/run` took 194 CPU minutes (its `time`) and 1,968 s of wall time (32.8 minutes, over the plan's 30), of which the specification check took 1,487 s and the faults 415 s (signoff's report), and the build, the unit tests and the logic tests the rest. The specification check ended with the flow bench, which starts only when the second of the first eight benches ends (the tt model bench, 553 s in) and then takes 934 s; the tt loop bench ended at 1,195 s. The detailed router's two full passes take about 4.5 CPU minutes each on one thread for 6,076 cells whatever the utilisation and the top routing layer (`doc/failures.rst`), so the check reaches the plan's 22 minutes only with a smaller logic or a model bench that ends within about 390 s, and the faults reach its 6 minutes only with a shorter flow.
 
 ## Studies
 
@@ -162,6 +168,8 @@ The tools are those of the machine image: ngspice 45 with OpenVAF and XSPICE `d_
 | `make ring CORNER=ss_hot` | one bench at one corner (also `mmd`, `detector`, `loop`, `model`) |
 | `make corners` | ring, divider and detector benches at all three corners, outside CI |
 | `make wire-study`, `make crossings`, `make technique` | the studies above, outside CI |
+| `make ratio20` | the ring at 5.0 GHz at the three corners (bands, overlap, fine steps), written to `doc/ratio20.md`, outside CI |
+| `make loop-ratio20`, `make loop-supply-step` | the whole transistor loop at tt at ratio 20, and through a 10 mV supply step in the tracking gear, outside CI (`doc/transistor_runs.md`) |
 | `make flow` | the logic through the stock OpenROAD flow; `tclsh flow/flow.tcl --png` also draws `doc/logic_layout.png` |
 
 CI (`.ci/run`) installs what it uses, builds the logic from source, and runs `make test`.
