@@ -168,17 +168,7 @@ def measure_corner(corner):
             runs += [dict(entry, name=f"band {held} {entry['name']}") for entry in fine["runs"]]
             methods.add((fine["step"], fine["method"]))
             values, slope, departure = ring.band_staircase(fine, 0, len(order))
-            log()
-            log(f"band {held}")
-            log("fine  GHz        step MHz")
-            for code, value in enumerate(values):
-                step = f"{(value - values[code - 1]) / 1e6:9.3f}" if code else ""
-                log(f"{code:4d}  {value / 1e9:.6f}  {step}")
-            log(f"fine 0 read again halfway and at the end: drift {slope / values[0] * 1e-9 * 1e6:+.3f} ppm a ns,"
-                f" taken out of every code; the first reading departs {departure:+.4%} from that line")
-            if abs(departure) > ring.AGREEMENT:
-                raise ValueError(f"band {held} fine 0 departs {departure:+.4%} from the drift line of its repeats,"
-                                 " so the first code had not settled")
+            ring.report_staircase(held, values, slope, departure, log)
             figures = fine_figures(values)
             log(f"fine steps {figures['step_min_hz'] / 1e6:.3f} to {figures['step_max_hz'] / 1e6:.3f} MHz, mean"
                 f" {figures['lsb_hz'] / 1e6:.3f} MHz, ratio {figures['ratio']:.4f}")

@@ -127,6 +127,21 @@ def band_staircase(fine, index, length):
     return measured[kept] - slope * (times[kept] - times[0]), slope, departure
 
 
+def report_staircase(band, values, slope, departure, log):
+    """Logs a band's fine codes and steps, and fails where its first code had not settled."""
+    log()
+    log(f"band {band}")
+    log("fine  GHz        step MHz")
+    for code, value in enumerate(values):
+        step = f"{(value - values[code - 1]) / 1e6:9.3f}" if code else ""
+        log(f"{code:4d}  {value / 1e9:.6f}  {step}")
+    log(f"fine 0 read again halfway and at the end: drift {slope / values[0] * 1e-9 * 1e6:+.3f} ppm a ns, taken"
+        f" out of every code; the first reading departs {departure:+.4%} from that line")
+    if abs(departure) > AGREEMENT:
+        raise ValueError(f"band {band} fine 0 departs {departure:+.4%} from the drift line of its repeats,"
+                         " so the first code had not settled")
+
+
 def measure_ring(folder, corner, name, log):
     started = time.time()
     values = spice.corner_values(corner)
@@ -195,17 +210,7 @@ def measure_ring(folder, corner, name, log):
     ratios, lsbs = {}, {}
     for index, band in enumerate(bands):
         values, slope, departure = band_staircase(fine, index, len(order))
-        log()
-        log(f"band {band}")
-        log("fine  GHz        step MHz")
-        for code, value in enumerate(values):
-            step = f"{(value - values[code - 1]) / 1e6:9.3f}" if code else ""
-            log(f"{code:4d}  {value / 1e9:.6f}  {step}")
-        log(f"fine 0 read again halfway and at the end: drift {slope / values[0] * 1e-9 * 1e6:+.3f} ppm a ns, taken"
-            f" out of every code; the first reading departs {departure:+.4%} from that line")
-        if abs(departure) > AGREEMENT:
-            raise ValueError(f"band {band} fine 0 departs {departure:+.4%} from the drift line of its repeats,"
-                             " so the first code had not settled")
+        report_staircase(band, values, slope, departure, log)
         for code in (0, FINES - 1):
             log(f"fine {code} against the band ends: {values[code] / table[(band, code)] - 1:+.4%}")
         ratios[band] = measure.fine_ratio(values)

@@ -116,12 +116,7 @@ def measure_startup(folder, corner, name, log):
             + f" ({outcome['cpu_s']:.1f} CPU s)")
 
     failures, slowest = tally(starts)
-    log()
-    log("run                                  CPU s  time points  device-steps")
-    for run in runs:
-        log(f"{run['name']:36s} {run['cpu_s']:6.1f} {run['points']:12d} {run['device_steps']:13.3g}")
-    log(f"{sum(run['cpu_s'] for run in runs) / 60:.2f} CPU minutes in {len(runs)} runs,"
-        f" {(time.time() - started) / 60:.2f} minutes of wall time")
+    log_runs(log, runs, started)
     figures = {"start_failures": failures}
     if slowest is None:
         log(f"{failures} of {len(starts)} cases did not start, so no slowest start is given")
@@ -132,23 +127,32 @@ def measure_startup(folder, corner, name, log):
     return figures
 
 
-def main():
-    parser = argparse.ArgumentParser(description="ring start from power-up, from its common-mode states and from"
-                                                 " random states")
+def log_runs(log, runs, started):
+    log()
+    log("run                                  CPU s  time points  device-steps")
+    for run in runs:
+        log(f"{run['name']:36s} {run['cpu_s']:6.1f} {run['points']:12d} {run['device_steps']:13.3g}")
+    log(f"{sum(run['cpu_s'] for run in runs) / 60:.2f} CPU minutes in {len(runs)} runs,"
+        f" {(time.time() - started) / 60:.2f} minutes of wall time")
+
+
+def bench_main(name, description, measure_bench):
+    """Command line of a short dco bench: its run folder, log and printed figures."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--out", type=Path, help="run folder (default build/startup/CORNER)")
+    parser.add_argument("--out", type=Path, help=f"run folder (default build/{name}/CORNER)")
     arguments = parser.parse_args()
     if "SIGNOFF_DIR" in os.environ:
         folder, corner = Path(os.environ["SIGNOFF_DIR"]), None
     else:
-        folder, corner = arguments.out or ROOT / "build" / "startup" / arguments.corner, arguments.corner
+        folder, corner = arguments.out or ROOT / "build" / name / arguments.corner, arguments.corner
     folder.mkdir(parents=True, exist_ok=True)
-    log = Log(folder / "startup.log")
+    log = Log(folder / f"{name}.log")
     try:
-        figures = measure_startup(folder, corner, arguments.corner, log)
+        figures = measure_bench(folder, corner, arguments.corner, log)
     except Exception:
         log(traceback.format_exc())
-        log("start-up bench failed")
+        log(f"{name} bench failed")
         return 1
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
@@ -156,4 +160,5 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench_main("startup", "ring start from power-up, from its common-mode states and from random states",
+                        measure_startup))

@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
-import argparse
-import os
 import sys
 import time
-import traceback
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,12 +8,12 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from menhir import dcosweep, measure, spice  # noqa: E402
-from ring import Log, version  # noqa: E402
+from ring import version  # noqa: E402
+from startup import STEP, bench_main, log_runs  # noqa: E402
 
-# the code of 4.0 GHz at each corner, and the trap of the start-up bench's runs
+# the code of 4.0 GHz at each corner
 STEP_BAND = {"tt": 20, "ss_hot": 21, "ff_cold": 21}
 STEP_FINE = 32
-STEP = 5e-12
 STEP_VOLTS = 0.01
 STEP_FIRST = 100e-9
 
@@ -56,40 +53,12 @@ def measure_supply(folder, corner, name, log):
     log()
 
     figures, runs = supply_step(folder, corner, name, log)
-
-    log()
-    log("run                                  CPU s  time points  device-steps")
-    for run in runs:
-        log(f"{run['name']:36s} {run['cpu_s']:6.1f} {run['points']:12d} {run['device_steps']:13.3g}")
-    log(f"{sum(run['cpu_s'] for run in runs) / 60:.2f} CPU minutes in {len(runs)} runs,"
-        f" {(time.time() - started) / 60:.2f} minutes of wall time")
+    log_runs(log, runs, started)
     for key, value in figures.items():
         log(f"{key} = {value:.6g}")
     return figures
 
 
-def main():
-    parser = argparse.ArgumentParser(description="dco frequency after a 10 mV supply step, and its static"
-                                                 " supply sensitivity")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--out", type=Path, help="run folder (default build/supply/CORNER)")
-    arguments = parser.parse_args()
-    if "SIGNOFF_DIR" in os.environ:
-        folder, corner = Path(os.environ["SIGNOFF_DIR"]), None
-    else:
-        folder, corner = arguments.out or ROOT / "build" / "supply" / arguments.corner, arguments.corner
-    folder.mkdir(parents=True, exist_ok=True)
-    log = Log(folder / "supply.log")
-    try:
-        figures = measure_supply(folder, corner, arguments.corner, log)
-    except Exception:
-        log(traceback.format_exc())
-        log("supply bench failed")
-        return 1
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench_main("supply", "dco frequency after a 10 mV supply step, and its static supply sensitivity",
+                        measure_supply))
