@@ -200,8 +200,8 @@ def realignment(corner, name, vdd, folder, ratios, log):
             result = window.measure(header, netlist, ratio, vdd, folder / f"ratio{ratio}", window.corner_step(name))
         else:
             try:
-                result = high_window(header, netlist, ratio, vdd, folder / f"ratio{ratio}",
-                                     window.corner_step(name))
+                result = window.measure(header, netlist, ratio, vdd, folder / f"ratio{ratio}",
+                                        window.corner_step(name), HIGH_COARSE_POINTS, HIGH_FINE_POINTS)
             except (window.WindowError, spice.SimulationError) as error:
                 log(f"  ratio {ratio}: no window, {error}; no lock run at this ratio")
                 continue
@@ -218,51 +218,6 @@ def realignment(corner, name, vdd, folder, ratios, log):
                         f"{row['detector_ps']:+.1f}" for row in rows))
         log.run(f"window at ratio {ratio}", result["cpu_s"])
     return found
-
-
-def high_deck(header, netlist, ratio, phases, vdd, step):
-    """The window deck at a ratio above 18. window.deck takes ratios 12 to 18 only, so the ratio-16 deck is
-    taken and its ratio ties, its dco clock and its title are replaced."""
-    text = window.deck(header, netlist, 16, phases, vdd, step)
-    stop = window.releases(len(phases))[-1] + window.REASSERT
-    swaps = [(spice.driven("clock", window._clock(16, phases, vdd, stop), "drive")[0],
-              spice.driven("clock", window._clock(ratio, phases, vdd, stop), "drive")[0]),
-             ("* divider release window at ratio 16", f"* divider release window at ratio {ratio}")]
-    swaps += [(f"rr{bit} r{bit} {'vdd' if (16 >> bit) & 1 else 'vss'} {{10k*res_scale}}",
-               f"rr{bit} r{bit} {'vdd' if (ratio >> bit) & 1 else 'vss'} {{10k*res_scale}}") for bit in range(5)]
-    lines = text.split("\n")
-    for old, new in swaps:
-        places = [index for index, line in enumerate(lines) if line == old]
-        if len(places) != 1:
-            raise BenchError(f"the window deck holds {len(places)} lines {old[:40]!r}, one expected")
-        lines[places[0]] = new
-    return "\n".join(lines)
-
-
-def high_window(header, netlist, ratio, vdd, folder, step):
-    """window.measure at a ratio above 18, on high_deck and with fewer points: a coarse pass over the clock
-    phase, then a fine pass inside the bracket."""
-    period_ps = 1e12 / (ratio * window.REFERENCE_HZ)
-
-    def points(phases, name, step):
-        result, step, _ = spice.run_steps(lambda scaled: high_deck(header, netlist, ratio, phases, vdd, scaled),
-                                          folder, name, [step * scale for scale in window.RETRY_SCALES])
-        rows = window.point_errors(window.read(folder / "window.txt"), ratio, vdd, len(phases))
-        for phase, row in zip(phases, rows):
-            row["clock_phase"] = phase
-        return rows, result["cpu_s"], step
-
-    coarse = [index / HIGH_COARSE_POINTS for index in range(HIGH_COARSE_POINTS)]
-    rows, cpu, step = points(coarse, f"ratio{ratio}_coarse", step)
-    low, high = window.bracket([row["clock_phase"] for row in rows], [row["pin_ps"] for row in rows], period_ps)
-    fine = [(low + (high - low) * (index + 1) / (HIGH_FINE_POINTS + 1)) % 1.0 for index in range(HIGH_FINE_POINTS)]
-    more, seconds, _ = points(fine, f"ratio{ratio}_fine", step)
-    rows += more
-    low, high = window.bracket([row["clock_phase"] for row in rows], [row["pin_ps"] for row in rows], period_ps)
-    width = (high - low) * period_ps
-    earliest, latest = window.window([row["pin_ps"] for row in rows], width)
-    return {"ratio": ratio, "period_ps": period_ps, "rows": rows, "earliest_ps": earliest, "latest_ps": latest,
-            "bracket_ps": width, "cpu_s": cpu + seconds, "step": step}
 
 
 def lock_runs(fit, windows, folder, osdi, library, log):

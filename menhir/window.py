@@ -69,8 +69,8 @@ def _clock(ratio, phases, vdd, stop):
 
 def deck(header, netlist, ratio, phases, vdd, step=STEP):
     """The divider's release in the loop's frame, one release a phase of the dco clock."""
-    if int(ratio) != ratio or not 12 <= ratio <= 18:
-        raise ValueError(f"ratio {ratio} outside 12 to 18")
+    if int(ratio) != ratio or not 12 <= ratio <= 20:
+        raise ValueError(f"ratio {ratio} outside 12 to 20")
     phases = [_number(phase, "phase") for phase in phases]
     if not phases or any(not 0 <= phase < 1 for phase in phases):
         raise ValueError(f"phases {phases} must lie in [0, 1)")
@@ -238,14 +238,14 @@ def corner_step(corner):
     return CORNER_STEPS.get(corner, STEP)
 
 
-def measure(header, netlist, ratio, vdd, folder, step=STEP):
+def measure(header, netlist, ratio, vdd, folder, step=STEP, coarse_points=COARSE_POINTS, fine_points=FINE_POINTS):
     """The closing error's window at one ratio: a coarse pass over the clock phase, then a fine pass inside
     the bracket where the capture moves to the next edge."""
     period_ps = 1e12 / (ratio * REFERENCE_HZ)
-    coarse = [index / COARSE_POINTS for index in range(COARSE_POINTS)]
+    coarse = [index / coarse_points for index in range(coarse_points)]
     rows, cpu, step = run_points(header, netlist, ratio, coarse, vdd, folder, f"ratio{ratio}_coarse", step)
     low, high = bracket([row["clock_phase"] for row in rows], [row["pin_ps"] for row in rows], period_ps)
-    fine = [(low + (high - low) * (index + 1) / (FINE_POINTS + 1)) % 1.0 for index in range(FINE_POINTS)]
+    fine = [(low + (high - low) * (index + 1) / (fine_points + 1)) % 1.0 for index in range(fine_points)]
     more, seconds, _ = run_points(header, netlist, ratio, fine, vdd, folder, f"ratio{ratio}_fine", step)
     rows += more
     cpu += seconds

@@ -352,8 +352,8 @@ def clock_edges(deck):
     return np.array([later[0] for earlier, later in zip(points, points[1:]) if earlier[1] > later[1]])
 
 
-def test_high_deck_divides_by_twenty_at_five_gigahertz():
-    deck = bench.high_deck("* header", "* cells", 20, [0.0, 0.5], 0.7, 4e-12)
+def test_window_deck_divides_by_twenty_at_five_gigahertz():
+    deck = window.deck("* header", "* cells", 20, [0.0, 0.5], 0.7, 4e-12)
     ties = [line.split()[2] for line in deck.splitlines() if line.startswith("rr") and line[2].isdigit()]
     assert ties == ["vss", "vss", "vdd", "vss", "vdd"]
     assert deck.splitlines()[0] == "* divider release window at ratio 20"
@@ -362,8 +362,7 @@ def test_high_deck_divides_by_twenty_at_five_gigahertz():
     assert clock_edges(deck).size > clock_edges(window.deck("* header", "* cells", 16, [0.0, 0.5], 0.7)).size
 
 
-def test_high_deck_without_the_lines_it_replaces_fails(monkeypatch):
-    original = window.deck
-    monkeypatch.setattr(window, "deck", lambda *args: original(*args).replace("rr2 r2 vss", "rr2 r2 vdd"))
-    with pytest.raises(bench.BenchError, match="rr2"):
-        bench.high_deck("* header", "* cells", 20, [0.0, 0.5], 0.7, 4e-12)
+@pytest.mark.parametrize("ratio", [11, 21, 16.5])
+def test_window_deck_outside_the_ratio_register_fails(ratio):
+    with pytest.raises(ValueError):
+        window.deck("* header", "* cells", ratio, [0.0, 0.5], 0.7, 4e-12)
