@@ -179,7 +179,7 @@ released, at every corner's fitted law (logic bench of commit 0e23e16).
 Characteristics
 ---------------
 
-Every figure below is from the whole run of ``.ci/run`` on commit 4f7cb95 in a fresh clone on 8 cores, 2026-12-24
+Every figure below is from the whole run of ``.ci/run`` on commit e3d8a73 in a fresh clone on 8 cores, 2026-12-24
 (``signoff run signoff/menhir.toml``, SIGNOFF OPEN with the three supply rows at ss_hot pending, its
 ``spec/values.csv``), with the ring's latches at 0.6 of the forward drive. "Schematic" is a
 transistor-level run of the SPICE netlists with estimated wire loads, no layout extracted; "model" is the
@@ -629,4 +629,4 @@ These items are open and listed in ``signoff/pending``:
   passives 15% low, against 0.35% (Supply steps);
 - at ss_hot, the loop through 35 mV over 1 µs, which moves the spine end by up to 2,695 ps and slips 3 cycles
   over the three ratios (model, Supply steps);
-- the sign-off's time, 1,968 s for the whole run named under Characteristics against the plan's 30 minutes.
+- the sign-off's time, 1,912 s for the whole run named under Characteristics against the plan's 30 minutes.

@@ -20,7 +20,7 @@ The d2s output drives the eight-segment spine. The clock returned from the spine
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run`, on commit 4f7cb95 in a fresh clone with an empty HOME on 8 cores, on 2026-12-24 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF OPEN after 1,968 s: 30 of 33 specification items passed and the other three (`supply_step_sensitivity`, `supply_excursion` and `supply_slips`, each missed at ss_hot only) stand in `signoff/pending`, 10 of 10 faults passed, and the locked files matched. Only SIGNOFF PASS is signed off. The ring's latches are at 0.6 of the forward drive and the logic has its recovery paths and its disturbance gear (`doc/logic.rst`). "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
+Every figure below comes from the last whole run of `.ci/run`, on commit e3d8a73 in a fresh clone with an empty HOME on 8 cores, on 2026-12-24 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF OPEN after 1,912 s: 30 of 33 specification items passed and the other three (`supply_step_sensitivity`, `supply_excursion` and `supply_slips`, each missed at ss_hot only) stand in `signoff/pending`, 10 of 10 faults passed, and the locked files matched. Only SIGNOFF PASS is signed off. The ring's latches are at 0.6 of the forward drive and the logic has its recovery paths and its disturbance gear (`doc/logic.rst`). "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
@@ -119,31 +119,31 @@ The measurements in `menhir/measure.py` and `menhir/loopmeasure.py` are product 
 
 ### Sign-off cost
 
-CPU minutes of the whole run named above (commit 4f7cb95), each from the log of its bench: the ring, start-up, supply, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs, and the flow bench the CPU time that the stock flow logs for each of its steps. Signoff gives each bench one core and starts them in the order of the locked rows, so the three loop benches start first; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
+CPU minutes of the whole run named above (commit e3d8a73), each from the log of its bench: the ring, start-up, supply, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs, and the flow bench the CPU time that the stock flow logs for each of its steps. Signoff gives each bench one core and starts them in the order of the locked rows, so the three loop benches start first; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
 
 | bench | tt | ss_hot | ff_cold | note |
 |---|---|---|---|---|
-| loop | 21.5 | 13.4 | 20.0 | tt: whole lock run at 4 ps with the phase sweep and the divider beside it, 1,195 s of wall time; ss_hot at 4 ps and ff_cold at 2.5 ps: the probes and one short run with the phase sweep, the divider and the model runs beside them, 742 s and 1,069 s of wall time |
-| ring | 10.0 | 9.8 | 15.4 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold; two power-ups for the supply sensitivity; 17.4 minutes of wall time at ff_cold |
-| startup | 2.6 | 2.5 | 2.6 | twelve runs at 5 ps: six common-mode releases, three seeded random starts, three power-ups |
-| supply | 3.0 | 2.9 | 3.2 | the 10 mV supply step at 5 ps over 200 ns and two power-ups for the static figure |
-| model | 8.2 | 7.9 | 9.3 | block fits with codes around 5.0 GHz, noise runs with the spine path, the realignment window at ratios 12, 16, 18 and 20, model lock runs, the supply response and twelve supply events; 552, 538 and 560 s of wall time |
-| flow | 15.2 | | | one thread, no corners, 934 s of wall time, started 553 s into the check once the tt model bench had ended |
-| spine | 2.2 | 2.1 | 2.7 | a ring run for the d2s's drive, then nine seeds of the spine at 4.0 and at 5.0 GHz and the power at 5.0 GHz |
-| divider (`mmd`) | 2.0 | 1.9 | 1.9 | ratios 12 to 18 and 20 at 2 ps |
-| logic | 2.2 | | | no corners (134 CPU s over the three fits) |
+| loop | 20.6 | 12.7 | 18.7 | tt: whole lock run at 4 ps with the phase sweep and the divider beside it, 1,133 s of wall time; ss_hot at 4 ps and ff_cold at 2.5 ps: the probes and one short run with the phase sweep, the divider and the model runs beside them, 703 s and 978 s of wall time |
+| ring | 9.9 | 9.7 | 15.0 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold; two power-ups for the supply sensitivity; 16.8 minutes of wall time at ff_cold |
+| startup | 2.3 | 2.4 | 2.6 | twelve runs at 5 ps: six common-mode releases, three seeded random starts, three power-ups |
+| supply | 3.1 | 3.0 | 3.3 | the 10 mV supply step at 5 ps over 200 ns and two power-ups for the static figure |
+| model | 8.1 | 7.9 | 8.6 | block fits with codes around 5.0 GHz, noise runs with the spine path, the realignment window at ratios 12, 16, 18 and 20, model lock runs, the supply response and twelve supply events; 553, 531 and 519 s of wall time |
+| flow | 14.5 | | | one thread, no corners, 888 s of wall time, started 554 s into the check once the tt model bench had ended |
+| spine | 2.0 | 1.9 | 2.6 | a ring run for the d2s's drive, then nine seeds of the spine at 4.0 and at 5.0 GHz and the power at 5.0 GHz |
+| divider (`mmd`) | 1.8 | 1.8 | 1.9 | ratios 12 to 18 and 20 at 2 ps |
+| logic | 1.9 | | | no corners (113 CPU s over the three fits) |
 
 | fault | CPU minutes | note |
 |---|---|---|
-| flow_route_one_pass | about 6.9 | flow bench with the router stopped after its first pass, 414 s of wall time, the longest fault, which set the faults' 415 s |
-| ring_latches_weak | 5.8 | start-up bench at three corners in turn (2.0, 1.8, 2.0), six failures at each, 355 s of wall time |
-| mmd_ratio_bits_swapped | 5.6 | divider bench at three corners (1.8, 2.0, 1.8), 340 s of wall time |
+| flow_route_one_pass | about 6.8 | flow bench with the router stopped after its first pass, 409 s of wall time, the longest fault, which set the faults' 409 s |
+| ring_latches_weak | 5.9 | start-up bench at three corners in turn (2.0, 2.0, 1.9), six failures at each, 362 s of wall time |
+| mmd_ratio_bits_swapped | 5.7 | divider bench at three corners (1.8, 1.9, 2.0), 347 s of wall time |
 | fine_bank_lines_swapped | 1.7 | model bench at three corners, which stops after the fit finds no lock code |
-| count_window_no_settle, hop_without_integral_shift, preset_clamp_band_kept, run_length_never_cleared | about 2.1 each | logic bench over the three fits, 122 to 126 s of wall time |
+| count_window_no_settle, hop_without_integral_shift, preset_clamp_band_kept, run_length_never_cleared | about 2.1 each | logic bench over the three fits, 117 to 138 s of wall time |
 | reference_copy_left_out | not logged | `benches/sweep.py --corner tt`, which prints no CPU figure when the flip lies outside its spans |
 | filter_proportional_sign | not logged | `make rtl-test`, whose log gives no CPU figure |
 
-The whole `.ci/run` took 194 CPU minutes (its `time`) and 1,968 s of wall time (32.8 minutes, over the plan's 30), of which the specification check took 1,487 s and the faults 415 s (signoff's report), and the build, the unit tests and the logic tests the rest. The specification check ended with the flow bench, which starts only when the second of the first eight benches ends (the tt model bench, 553 s in) and then takes 934 s; the tt loop bench ended at 1,195 s. The detailed router's two full passes take about 4.5 CPU minutes each on one thread for 6,076 cells whatever the utilisation and the top routing layer (`doc/failures.rst`), so the check reaches the plan's 22 minutes only with a smaller logic or a model bench that ends within about 390 s, and the faults reach its 6 minutes only with a shorter flow.
+The whole `.ci/run` took 189 CPU minutes (its `time`) and 1,912 s of wall time (31.9 minutes, over the plan's 30), of which the specification check took 1,442 s and the faults 409 s (signoff's report), and the build, the unit tests and the logic tests the rest. The specification check ended with the flow bench, which starts only when the second of the first eight benches ends (the tt model bench, 554 s in) and then takes 888 s; the tt loop bench ended at 1,133 s. The detailed router's two full passes take about 4.5 CPU minutes each on one thread for 6,076 cells whatever the utilisation and the top routing layer (`doc/failures.rst`), so the check reaches the plan's 22 minutes only with a smaller logic or a model bench that ends within about 390 s, and the faults reach its 6 minutes only with a shorter flow.
 
 ## Studies
 
