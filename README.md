@@ -159,7 +159,7 @@ At the four crossings, on the ring with latches at 0.6, every measured row holds
 
 ## Use
 
-The tools are those of the machine image: ngspice 45 with OpenVAF and XSPICE `d_cosim`, Verilator, Icarus Verilog, Yosys with `read_slang`, OpenROAD and the stock OpenROAD-flow-scripts under `$FLOW_HOME`, the ASAP7 PDK under `$PDK_ROOT`, and `signoff`. Python packages are pinned in `requirements.txt`.
+The tools are those of the machine image: ngspice 45 with OpenVAF and XSPICE `d_cosim`, Verilator, Icarus Verilog, Yosys with `read_slang`, OpenROAD and the stock OpenROAD-flow-scripts under `$FLOW_HOME`, the ASAP7 PDK under `$PDK_ROOT`, and `signoff`. Python packages are pinned in `requirements.txt`; install them into a virtual environment and put it first on PATH (`python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt && export PATH=$PWD/build/venv/bin:$PATH`), as CI does.
 
 | command | what it does |
 |---|---|
@@ -172,4 +172,4 @@ The tools are those of the machine image: ngspice 45 with OpenVAF and XSPICE `d_
 | `make loop-ratio20`, `make loop-supply-step` | the whole transistor loop at tt at ratio 20, and through a 10 mV supply step in the tracking gear, outside CI (`doc/transistor_runs.md`) |
 | `make flow` | the logic through the stock OpenROAD flow; `tclsh flow/flow.tcl --png` also draws `doc/logic_layout.png` |
 
-CI (`.ci/run`) installs what it uses, builds the logic from source, and runs `make test`.
+CI (`.ci/run`) installs what it uses, the Python packages into `build/venv`, whose `python3` then runs every Python step, builds the logic from source, and runs `make test`.
