@@ -35,6 +35,8 @@ CLOSE_CYCLES = logicport.CLOSE_CYCLES
 LOCK_WINDOW = 16
 LOCK_WINDOWS = 2 * LOCK_WINDOW
 NARROW_CYCLES = logicport.NARROWING
+# the narrowing gear hands over at the first whole limit cycle after its length, HANDOVER_WAIT cycles later at most
+HANDOVER_CYCLES = logicport.HANDOVER_WAIT
 
 # the closing slew of the realignment's own error, at most 0.6 of a dco period at about 11 ps a cycle, and a
 # margin of one lock window
@@ -63,15 +65,16 @@ RUN_END = "lock run ended at"
 HOLD_CYCLES = 16
 
 # The model's settling run goes on TRACK_CYCLES into the tracking gear. Its spine-end phase has settled from
-# the first TRACK_WINDOW-cycle window after which every window's mean lies within TRACK_TOLERANCE_PS of their
-# mean, and the settled mean is that of those windows. On the ring with latches at 0.6 the tracking gear's limit
-# cycle at ss_hot wanders so that 32-cycle means scatter by 0.6 ps about an unmoving mean (-1.59 to -2.51 ps after
-# the first two windows, loop bench in the wire-load study, 2026-12-24), so the windows are 64 cycles, whose means
-# there lie within 0.21 ps of theirs.
+# the first TRACK_WINDOW-cycle window after which a straight line through the window means moves by at most
+# TRACK_TOLERANCE_PS and no mean lies more than TRACK_SCATTER_PS from it, and the settled mean is that of those
+# windows. The tracking gear's limit cycle wanders slower than a window: at ratio 14 at tt the 64-cycle means
+# alternate -2.02, -1.42, -2.12, -1.57, -2.12, -1.62 ps about an unmoving mean, which a bound on the means'
+# spread alone never passed, so the test is on the line (the drift) and the scatter about it (a bounded cycle).
 TRACK_CYCLES = 480
 SETTLE_CYCLES = 200 + TRACK_CYCLES
 TRACK_WINDOW = 64
 TRACK_TOLERANCE_PS = 0.25
+TRACK_SCATTER_PS = 1.0
 
 # supply step in the tracking gear: +10 mV with the start-up bench's 1 ns edge, SUPPLY_SETTLED cycles after the
 # tracking gear starts, judged against the spine end's mean over the SUPPLY_WINDOW cycles before it. The run goes
@@ -112,7 +115,7 @@ def start_writes(preset):
 WRITES = 6
 RELEASE_CYCLE = FIRST_WRITE_CYCLE + WRITES - 1 + RESTART_TO_RELEASE
 CLOSURE_CYCLE = RELEASE_CYCLE + CLOSE_CYCLES
-CYCLES = CLOSURE_CYCLE + SLEW_CYCLES + LOCK_WINDOWS + NARROW_CYCLES + HOLD_CYCLES
+CYCLES = CLOSURE_CYCLE + SLEW_CYCLES + LOCK_WINDOWS + NARROW_CYCLES + HANDOVER_CYCLES + HOLD_CYCLES
 
 # the reference phase step of the model comparison, in the acquisition gear once the closing slew is over, and
 # the cycles that the short run at the slow and fast corners goes on after it. The realignment window keeps the
@@ -541,7 +544,7 @@ def settle_on_model(fit, preset, folder):
     # the model's error is the feedback's lead, so the spine end's lateness is its negative
     phase = -numpy.asarray(found["error_ps"][found["lock_cycle"]:], dtype=float)
     try:
-        mean, first, drift = loopmeasure.settled_mean(phase, TRACK_WINDOW, TRACK_TOLERANCE_PS)
+        mean, first, drift = loopmeasure.settled_mean(phase, TRACK_WINDOW, TRACK_TOLERANCE_PS, TRACK_SCATTER_PS)
     except ValueError as error:
         raise BenchError(f"the tracking gear on the model did not settle: {error}") from None
     found.update(tracking_phase_ps=phase, settled_mean_ps=mean, settled_from=first, settled_drift=drift)
@@ -1005,8 +1008,8 @@ def main():
     log(folder, f"settling run on the model fitted here: locked {settling['locked']}, tracking gear from cycle "
                 f"{settling['lock_cycle']} for {len(settling['tracking_phase_ps'])} cycles, {settling['cpu_s']:.0f} "
                 f"CPU s; spine end against the reference pin in the tracking gear, settled from its cycle "
-                f"{settling['settled_from']} ({TRACK_WINDOW}-cycle means within {TRACK_TOLERANCE_PS:g} ps of their "
-                f"mean): mean {settling['settled_mean_ps']:.2f} ps, drift {settling['settled_drift'] * 1e3:.1f} fs a "
+                f"{settling['settled_from']} ({TRACK_WINDOW}-cycle means on a line that moves at most "
+                f"{TRACK_TOLERANCE_PS:g} ps, each within {TRACK_SCATTER_PS:g} ps of it): mean {settling['settled_mean_ps']:.2f} ps, drift {settling['settled_drift'] * 1e3:.1f} fs a "
                 f"cycle, against the flip of {sweep['systematic_ps']:.2f} ps; means of its {TRACK_WINDOW}-cycle "
                 "windows (ps): " + ", ".join(f"{value:.2f}" for value in window_means(settling["tracking_phase_ps"])))
 

@@ -325,19 +325,21 @@ def matched_cycle(model_ps, transistor_ps, near, span=8):
     return best, float(np.sqrt(cost / window))
 
 
-def settled_mean(values, window, tolerance):
+def settled_mean(values, window, tolerance, scatter):
     """Mean of a sequence once it has settled, the index at which the settled part starts, and the slope of a
     straight line through that part, per sample.
 
     The sequence is cut into whole windows counted back from its end. It has settled from the first window after
-    which every window's mean lies within tolerance of the mean over those windows, with at least three windows
-    left."""
+    which, with at least three windows left, a straight line through the window means moves by at most tolerance
+    from the first to the last of them, and no window mean lies further than scatter from that line. A bounded
+    limit cycle slower than a window passes; a phase that drifts does not."""
     values = _values(values, "values")
     if isinstance(window, bool) or not isinstance(window, (int, np.integer)) or window < 2:
         raise ValueError(f"window {window!r} is not a whole number of at least 2 samples")
     tolerance = _number(tolerance, "tolerance")
-    if tolerance <= 0:
-        raise ValueError(f"tolerance {tolerance} is not positive")
+    scatter = _number(scatter, "scatter")
+    if tolerance <= 0 or scatter <= 0:
+        raise ValueError(f"tolerance {tolerance} or scatter {scatter} is not positive")
     count = values.size // window
     if count < 3:
         raise ValueError(f"{values.size} values hold {count} windows of {window}, at least 3 needed")
@@ -345,10 +347,13 @@ def settled_mean(values, window, tolerance):
     means = values[skipped:].reshape(count, window).mean(axis=1)
     for first in range(count - 2):
         later = means[first:]
-        if np.max(np.abs(later - later.mean())) <= tolerance:
+        index = np.arange(later.size)
+        slope, offset = np.polyfit(index, later, 1)
+        if abs(slope) * (later.size - 1) <= tolerance and np.max(np.abs(later - (offset + slope * index))) <= scatter:
             start = skipped + first * window
             settled = values[start:]
-            slope = float(np.polyfit(np.arange(settled.size), settled, 1)[0])
-            return float(settled.mean()), start, slope
-    raise ValueError(f"window means {', '.join(f'{value:.2f}' for value in means)} never stay within {tolerance:g} of "
-                     "their mean")
+            drift = float(np.polyfit(np.arange(settled.size), settled, 1)[0])
+            return float(settled.mean()), start, drift
+    raise ValueError(f"window means {', '.join(f'{value:.2f}' for value in means)} never settle: no straight line "
+                     f"through the last three or more moves by at most {tolerance:g} with every mean within "
+                     f"{scatter:g} of it")

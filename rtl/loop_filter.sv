@@ -4,7 +4,8 @@ module loop_filter #(
   parameter int GAIN_BITS = FRACTION + 3,
   parameter int SLEW_CYCLES = 32,
   parameter int HOP_SLEW_CYCLES = 64,
-  parameter int QUIET_CYCLES = 8
+  parameter int QUIET_CYCLES = 8,
+  parameter int MEAN_CYCLES = 16
 ) (
   input  logic                          clk,
   input  logic                          rst_n,
@@ -25,7 +26,8 @@ module loop_filter #(
   output logic [CODE_BITS+FRACTION-1:0] code,
   output logic [CODE_BITS+FRACTION-1:0] average_code,
   output logic                          slewed,
-  output logic                          holding
+  output logic                          holding,
+  output logic                          handover_ready
 );
 
   localparam int WIDTH = CODE_BITS + FRACTION;
@@ -34,6 +36,10 @@ module loop_filter #(
   localparam int SLEW_BITS = $clog2(SLEW_CYCLES + HOP_SLEW_CYCLES + 1);
   localparam logic signed [SUM_BITS-1:0] TOP = (1 <<< WIDTH) - 1;
   localparam logic signed [SUM_BITS+AVERAGE_SHIFT-1:0] AVERAGE_TOP = (1 <<< (WIDTH + AVERAGE_SHIFT)) - 1;
+  // a window of whole limit cycles holds MEAN_CYCLES to 4 * MEAN_CYCLES - 1 cycles
+  localparam int COUNT_BITS = $clog2(4 * MEAN_CYCLES);
+  localparam int WINDOW_BITS = WIDTH + COUNT_BITS;
+  localparam int DIVIDE_STEPS = WIDTH / 2;
 
   logic [WIDTH-1:0] integral, integral_next;
   logic [WIDTH+AVERAGE_SHIFT-1:0] average;
@@ -44,6 +50,26 @@ module loop_filter #(
   logic [GAIN_BITS-1:0] proportional_gain, integral_gain;
   logic signed [SUM_BITS-1:0] integral_step, proportional_step, integral_sum, code_sum, hopped;
   logic signed [SUM_BITS+AVERAGE_SHIFT-1:0] average_sum;
+  logic changed, turn, window_open, dividing, mean_valid;
+  logic [COUNT_BITS-1:0] window_count, divisor;
+  logic [WINDOW_BITS-1:0] window_sum, rounded;
+  logic [WIDTH-1:0] dividend;
+  logic [COUNT_BITS-1:0] remainder, remainder_half, remainder_next;
+  logic [WIDTH-1:0] quotient, mean_code, handover_code;
+  logic [$clog2(DIVIDE_STEPS + 1)-1:0] divide_steps;
+  logic quotient_high, quotient_low;
+
+  // one step of a restoring division: the remainder takes the next dividend bit and gives back the divisor
+  // where it can
+  function automatic logic [COUNT_BITS:0] divide_step(input logic [COUNT_BITS-1:0] rest, input logic bit_in,
+                                                      input logic [COUNT_BITS-1:0] by);
+    logic [COUNT_BITS:0] trial;
+    trial = {rest, bit_in};
+    if (trial >= {1'b0, by})
+      return {1'b1, COUNT_BITS'(trial - {1'b0, by})};
+    else
+      return {1'b0, trial[COUNT_BITS-1:0]};
+  endfunction
 
   function automatic logic [WIDTH-1:0] clamp(input logic signed [SUM_BITS-1:0] value);
     if (value < 0)
@@ -102,10 +128,23 @@ module loop_filter #(
       average_sum = average_sum + ((SUM_BITS + AVERAGE_SHIFT)'($signed(hop_shift)) <<< AVERAGE_SHIFT);
   end
 
-  // each narrower gear starts its integral from the averaged code. In a wide gear's limit cycle the
-  // proportional steps are unevenly split between early and late, so the integral alone can sit an LSB
-  // away from the code that matches the reference, which a narrow integral takes long to remove
+  // Each narrower gear starts its integral from the code that matched the reference in the gear before. In a
+  // gear's limit cycle the proportional steps are unevenly split between early and late wherever the integral is
+  // off, so the integral alone can sit a fraction of an LSB away from that code, and the narrow gears' integrals
+  // take long to remove it. Over whole limit cycles, from one turn of the decisions from late to early to a later
+  // one, the spine end returns to where it was, so the mean code there is the code that matches the reference
+  // whatever the split. The mean is taken over the last window of at least MEAN_CYCLES cycles that the gear
+  // finished, by a restoring division two bits a cycle; before the first one the exponential average stands in.
+  // The sequencer shifts into the tracking gear at a sign change once the mean is ready, where the spine end is
+  // near the reference.
   assign shift = gear > gear_before;
+  assign changed = gear != gear_before;
+  assign turn = started && early && !early_before;
+  assign handover_code = mean_valid ? mean_code : average_code;
+  assign handover_ready = mean_valid && started && early != early_before;
+  assign rounded = window_sum + WINDOW_BITS'(window_count >> 1);
+  assign {quotient_high, remainder_half} = divide_step(remainder, dividend[WIDTH-1], divisor);
+  assign {quotient_low, remainder_next} = divide_step(remainder_half, dividend[WIDTH-2], divisor);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -118,6 +157,17 @@ module loop_filter #(
       slew_count <= '0;
       slewed <= 1'b0;
       holding <= 1'b0;
+      window_open <= 1'b0;
+      window_count <= '0;
+      window_sum <= '0;
+      dividing <= 1'b0;
+      divide_steps <= '0;
+      divisor <= '0;
+      dividend <= '0;
+      remainder <= '0;
+      quotient <= '0;
+      mean_valid <= 1'b0;
+      mean_code <= '0;
     end else begin
       gear_before <= gear;
       if (load) begin
@@ -128,6 +178,9 @@ module loop_filter #(
         slew_count <= '0;
         slewed <= 1'b0;
         holding <= 1'b0;
+        window_open <= 1'b0;
+        dividing <= 1'b0;
+        mean_valid <= 1'b0;
       end else if (enable) begin
         early_before <= early;
         slewed <= slewed || integrate;
@@ -148,7 +201,44 @@ module loop_filter #(
         if (hop)
           integral <= clamp(hopped);
         else
-          integral <= shift ? average_code : integral_next;
+          integral <= shift ? handover_code : integral_next;
+
+        // windows of whole limit cycles in this gear, from a turn to the first turn at least MEAN_CYCLES later,
+        // closed by a slew, a hop or a gear change, or when one grows past its count
+        if (changed || hop || !integrate) begin
+          window_open <= 1'b0;
+        end else if (turn && (!window_open || window_count >= COUNT_BITS'(MEAN_CYCLES))) begin
+          window_open <= 1'b1;
+          window_sum <= WINDOW_BITS'(code);
+          window_count <= COUNT_BITS'(1);
+        end else if (window_open) begin
+          window_open <= window_count != '1;
+          window_sum <= window_sum + WINDOW_BITS'(code);
+          window_count <= window_count + 1'b1;
+        end
+
+        // the window's mean, rounded: the top COUNT_BITS of the sum lie below the count, since the mean fits
+        // WIDTH bits, and each step brings down two more
+        if (changed || hop) begin
+          dividing <= 1'b0;
+          mean_valid <= 1'b0;
+        end else if (turn && window_open && window_count >= COUNT_BITS'(MEAN_CYCLES) && !dividing) begin
+          dividing <= 1'b1;
+          divide_steps <= '0;
+          divisor <= window_count;
+          {remainder, dividend} <= rounded;
+          quotient <= '0;
+        end else if (dividing) begin
+          remainder <= remainder_next;
+          dividend <= dividend << 2;
+          quotient <= {quotient[WIDTH-3:0], quotient_high, quotient_low};
+          divide_steps <= divide_steps + 1'b1;
+          if (divide_steps == DIVIDE_STEPS - 1) begin
+            dividing <= 1'b0;
+            mean_valid <= 1'b1;
+            mean_code <= {quotient[WIDTH-3:0], quotient_high, quotient_low};
+          end
+        end
 
         // the average leaves out the slews, whose runs of one sign say nothing of the frequency
         if (!integrate && !hop)

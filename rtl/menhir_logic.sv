@@ -64,7 +64,7 @@ module menhir_logic #(
   logic [1:0] gear;
   logic [WIDTH-1:0] code, average_code;
   logic [WIDTH:0] hop_shift;
-  logic slewed, holding, slipped, hop, hop_up;
+  logic slewed, holding, handover_ready, slipped, hop, hop_up;
   logic [FEEDBACK_BITS-1:0] fb_count;
   logic [COUNT_BITS-1:0] clock_count;
   logic [NUMERATOR_BITS-1:0] gain_numerator, quotient;
@@ -169,6 +169,7 @@ module menhir_logic #(
     .step_down(step_down),
     .average_fine(average_fine),
     .long_run(long_run),
+    .handover_ready(handover_ready),
     .window_end(window_end),
     .window_early(window_early),
     .gain_numerator(gain_numerator),
@@ -251,7 +252,8 @@ module menhir_logic #(
     .code(code),
     .average_code(average_code),
     .slewed(slewed),
-    .holding(holding)
+    .holding(holding),
+    .handover_ready(handover_ready)
   );
 
   dsm #(

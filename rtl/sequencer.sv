@@ -11,6 +11,7 @@ module sequencer #(
   parameter int ALIGN_CYCLES = 2,
   parameter int SHORTEST_NARROW = 16,
   parameter int HOP_CYCLES = 64,
+  parameter int HANDOVER_WAIT = 64,
   parameter int LOW_CODE = 16,
   parameter int HIGH_CODE = 48,
   parameter int MIDDLE_CODE = 32,
@@ -47,6 +48,7 @@ module sequencer #(
   input  logic [STEP_BITS-1:0]      step_down,
   input  logic [5:0]                average_fine,
   input  logic                      long_run,
+  input  logic                      handover_ready,
   input  logic                      window_end,
   input  logic [7:0]                window_early,
   input  logic [NUMERATOR_BITS-1:0] gain_numerator,
@@ -89,7 +91,8 @@ module sequencer #(
 
   localparam logic [BAND_BITS-1:0] TOP = '1;
   localparam logic [BAND_BITS-1:0] FIRST_TRIAL = BAND_BITS'(1) << (BAND_BITS - 1);
-  localparam int WAIT_BITS = $clog2(HOP_CYCLES + (SHORTEST_NARROW << 3) + SETTLE_CYCLES + ALIGN_CYCLES + 1);
+  localparam int WAIT_BITS = $clog2(HOP_CYCLES + (SHORTEST_NARROW << 3) + HANDOVER_WAIT + SETTLE_CYCLES + ALIGN_CYCLES
+                                   + 1);
   localparam int STEP_STEPS = NUMERATOR_BITS;
   localparam int PRESET_STEPS = COUNT_BITS + $clog2(HIGH_CODE - LOW_CODE) + 1;
 
@@ -102,7 +105,7 @@ module sequencer #(
   logic hop_pending, hop_direction, learning, run_seen, learn_point, window_balanced, last_balanced, balanced_before;
   logic [7:0] early_before;
   logic [8:0] window_length, window_early_twice, window_imbalance;
-  logic window_even, track_window, armed, run_shift, disturbed, disturbed_next, settled, returning;
+  logic window_even, track_window, armed, run_shift, disturbed, disturbed_next, settled, returning, handed_over;
   logic [1:0] disturbed_windows;
   logic step_close, clamped, clamp_up, clamp_blocked, clamp_moved, clamp_moved_up;
   logic [9:0] pair_length, pair_early_twice, imbalance;
@@ -263,6 +266,14 @@ module sequencer #(
   // 0.2 LSB off, which the tracking gear turns into another run of 32.
   assign settled = disturbed && disturbed_windows == 2'd2 && window_even;
 
+  // The narrowing gear lasts its cycles and then hands over to the tracking gear at the first sign change once the
+  // loop filter holds the mean code of whole limit cycles in it, so that the tracking gear starts at the code that
+  // matches the reference with the spine end near it. That entry is settled, so it arms the disturbance gear. A
+  // narrowing gear that finds no whole limit cycle within HANDOVER_WAIT cycles more hands over its averaged code,
+  // unarmed.
+  assign handed_over = wait_count >= narrow_cycles - 1'b1
+                       && (handover_ready || wait_count == narrow_cycles - 1'b1 + WAIT_BITS'(HANDOVER_WAIT));
+
   assign span_difference = {1'b0, window_result} - {1'b0, low_count};
   assign span_value = span_difference > 255 ? 8'd255 : span_difference[7:0];
 
@@ -377,7 +388,7 @@ module sequencer #(
           state_next = HOP;
         end else if (run_shift) begin
           state_next = ACQUIRE;
-        end else if (state == NARROW && wait_count == narrow_cycles - 1'b1) begin
+        end else if (state == NARROW && handed_over) begin
           state_next = TRACK;
         end else if (state == HOP && wait_count == WAIT_BITS'(HOP_CYCLES - 1)) begin
           state_next = NARROW;
@@ -638,7 +649,7 @@ module sequencer #(
       track_window <= state_next == TRACK && (track_window || window_end);
       if (!locked || run_shift)
         armed <= 1'b0;
-      else if (state == TRACK && track_window && window_even)
+      else if (state == TRACK && track_window && window_even || state == NARROW && state_next == TRACK && handover_ready)
         armed <= 1'b1;
       disturbed <= disturbed_next;
       returning <= state_next == NARROW && (returning || disturbed);

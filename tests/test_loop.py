@@ -229,7 +229,7 @@ def tracking_sequence(level, start_error, tau, cycles, dither=1.0):
 @pytest.mark.parametrize("level, start_error", [(-1.5, 8.0), (2.0, -8.0)])
 def test_settled_mean_of_a_decaying_sequence(level, start_error):
     values = tracking_sequence(level, start_error, 20, 480)
-    mean, start, drift = loopmeasure.settled_mean(values, 32, 0.25)
+    mean, start, drift = loopmeasure.settled_mean(values, 32, 0.25, 1.0)
     assert mean == pytest.approx(level, abs=0.05)
     assert start % 32 == 0 and 32 <= start <= 128
     assert abs(drift) < 1e-3
@@ -238,40 +238,72 @@ def test_settled_mean_of_a_decaying_sequence(level, start_error):
 
 def test_settled_mean_counts_windows_back_from_the_end():
     values = np.concatenate([np.full(10, 50.0), np.full(96, 3.0)])
-    mean, start, drift = loopmeasure.settled_mean(values, 32, 0.25)
+    mean, start, drift = loopmeasure.settled_mean(values, 32, 0.25, 1.0)
     assert (mean, start, drift) == (pytest.approx(3.0), 10, pytest.approx(0.0, abs=1e-12))
 
 
 def test_a_drifting_sequence_never_settles():
     values = 0.05 * np.arange(480) + np.where(np.arange(480) % 2, 1.0, -1.0)
-    with pytest.raises(ValueError, match="never stay within"):
-        loopmeasure.settled_mean(values, 32, 0.25)
+    with pytest.raises(ValueError, match="never settle"):
+        loopmeasure.settled_mean(values, 32, 0.25, 1.0)
 
 
 def test_a_late_step_moves_the_settled_start():
     values = np.concatenate([np.zeros(256), np.full(128, 4.0)])
-    mean, start, _ = loopmeasure.settled_mean(values, 32, 0.25)
+    mean, start, _ = loopmeasure.settled_mean(values, 32, 0.25, 1.0)
     assert (mean, start) == (pytest.approx(4.0), 256)
     values = np.concatenate([np.full(128, 4.0), np.zeros(256)])
-    mean, start, _ = loopmeasure.settled_mean(values, 32, 0.25)
+    mean, start, _ = loopmeasure.settled_mean(values, 32, 0.25, 1.0)
     assert (mean, start) == (pytest.approx(0.0), 128)
 
 
-@pytest.mark.parametrize("values, window, tolerance", [
-    (np.zeros(95), 32, 0.25),
-    (np.r_[np.zeros(200), np.nan], 32, 0.25),
-    (None, 32, 0.25),
-    (np.zeros((10, 10)), 2, 0.25),
-    (np.zeros(200), 1, 0.25),
-    (np.zeros(200), 32.0, 0.25),
-    (np.zeros(200), True, 0.25),
-    (np.zeros(200), 32, 0.0),
-    (np.zeros(200), 32, float("nan")),
-    (np.zeros(200), 32, None),
+def window_sequence(means, window=64, dither=1.5):
+    """Samples whose whole windows have the given means, with an alternating dither inside each window."""
+    index = np.arange(window)
+    return np.concatenate([mean + dither * np.where(index % 2, 1.0, -1.0) for mean in means])
+
+
+def test_a_bounded_slow_limit_cycle_settles():
+    # the model's tracking windows at ratio 14 at tt, which a bound on the means' spread alone failed
+    means = [-2.02, -1.42, -2.12, -1.57, -2.12, -1.62]
+    mean, start, drift = loopmeasure.settled_mean(window_sequence(means), 64, 0.25, 1.0)
+    assert (mean, start) == (pytest.approx(np.mean(means)), 0)
+    assert abs(drift) < 0.25 / 384
+    # the same windows in reverse order settle alike
+    mean, start, _ = loopmeasure.settled_mean(window_sequence(means[::-1]), 64, 0.25, 1.0)
+    assert (mean, start) == (pytest.approx(np.mean(means)), 0)
+
+
+@pytest.mark.parametrize("slope", [0.01, -0.01])
+def test_a_slow_drift_under_a_limit_cycle_never_settles(slope):
+    # 0.64 ps a window in either direction, with the same slow cycle on top
+    means = np.array([-2.02, -1.42, -2.12, -1.57, -2.12, -1.62]) + slope * 64 * np.arange(6)
+    with pytest.raises(ValueError, match="never settle"):
+        loopmeasure.settled_mean(window_sequence(means), 64, 0.25, 1.0)
+
+
+def test_a_cycle_wider_than_the_scatter_never_settles():
+    with pytest.raises(ValueError, match="never settle"):
+        loopmeasure.settled_mean(window_sequence([-3.0, 0.0] * 3), 64, 0.25, 1.0)
+
+
+@pytest.mark.parametrize("values, window, tolerance, scatter", [
+    (np.zeros(95), 32, 0.25, 1.0),
+    (np.r_[np.zeros(200), np.nan], 32, 0.25, 1.0),
+    (None, 32, 0.25, 1.0),
+    (np.zeros((10, 10)), 2, 0.25, 1.0),
+    (np.zeros(200), 1, 0.25, 1.0),
+    (np.zeros(200), 32.0, 0.25, 1.0),
+    (np.zeros(200), True, 0.25, 1.0),
+    (np.zeros(200), 32, 0.0, 1.0),
+    (np.zeros(200), 32, float("nan"), 1.0),
+    (np.zeros(200), 32, None, 1.0),
+    (np.zeros(200), 32, 0.25, 0.0),
+    (np.zeros(200), 32, 0.25, None),
 ])
-def test_garbled_settled_input_fails(values, window, tolerance):
+def test_garbled_settled_input_fails(values, window, tolerance, scatter):
     with pytest.raises(ValueError):
-        loopmeasure.settled_mean(values, window, tolerance)
+        loopmeasure.settled_mean(values, window, tolerance, scatter)
 
 
 # supply step deck

@@ -922,6 +922,66 @@ module logic_bench;
     end_case();
   endtask
 
+  // A 0.48% step, the ring's whole move for 10 mV of supply at ss_hot, 10 cycles after the tracking gear starts
+  // from an uneven narrowing gear. The loop restarts from its stored codes and the dco moves by `lsb_share` of a
+  // fine LSB as the narrowing gear starts, which its proportional path holds with uneven decisions and its integral
+  // only partly takes up, so the hand-over must carry the rest. The tracking gear must start armed and take the
+  // step with one shift into the acquisition gear and back, the lock flag held and no slip.
+  task automatic step_after_entry(input real lsb_share, input real share);
+    int home, taken, shifted, slipped, lost, early_count, narrow_count, shifted_at, back, entry_run;
+    real lsb_mhz;
+    begin_case($sformatf("%0.2f%% step 10 cycles into tracking after a narrowing gear %0.2f LSB off", share * 100,
+                         lsb_share));
+    lock_at_code(32.0, 1'b1, home);
+    lsb_mhz = dco.law_mhz(home, 33.0) - dco.law_mhz(home, 32.0);
+    write_register(CONTROL, HOP_ENABLE | SKIP_SEARCH | SKIP_SPAN | SKIP_STEPS | COUNT_PRESET | RESTART);
+    wait_open();
+    for (int cycle = 0; cycle < 4000 && wrapper.menhir_logic.gear != 2'd1; cycle++)
+      @(posedge ref_clk);
+    check(wrapper.menhir_logic.gear == 2'd1, "no narrowing gear after the restart");
+    dco.offset_mhz = lsb_share * lsb_mhz;
+    shifted = shifts;
+    slipped = slips;
+    early_count = 0;
+    narrow_count = 0;
+    while (!tracking && narrow_count < 400) begin
+      @(posedge ref_clk);
+      narrow_count++;
+      if (early)
+        early_count++;
+    end
+    check(tracking && wrapper.menhir_logic.sequencer.armed,
+          $sformatf("tracking %0d, armed %0d after %0d cycles of narrowing gear", tracking,
+                    wrapper.menhir_logic.sequencer.armed, narrow_count));
+    longest_run = 0;
+    repeat (10) @(posedge ref_clk);
+    entry_run = longest_run;
+    dco.offset_mhz = lsb_share * lsb_mhz + share * 4000.0;
+    lost = 0;
+    shifted_at = -1;
+    back = -1;
+    for (int cycle = 0; cycle < 1500; cycle++) begin
+      @(posedge ref_clk);
+      if (!locked)
+        lost++;
+      if (shifted_at < 0 && shifts > shifted)
+        shifted_at = cycle;
+      if (back < 0 && shifted_at >= 0 && tracking)
+        back = cycle;
+    end
+    $display("%s at %s: narrowing gear %0d cycles, %0d early; longest run %0d in the first 10 tracking cycles; %0d shifts, acquisition gear %0d and tracking %0d cycles after the step, lock lost for %0d cycles, %0d slips",
+             current, corner, narrow_count, early_count, entry_run, shifts - shifted, shifted_at, back, lost,
+             slips - slipped);
+    check(shifts - shifted == 1 && back >= 0,
+          $sformatf("%0d shifts into the acquisition gear, tracking %0d cycles after it", shifts - shifted, back));
+    check(lost == 0 && slips == slipped, $sformatf("lock lost for %0d cycles, %0d slips", lost, slips - slipped));
+    check(locked && tracking && wrapper.menhir_logic.sequencer.armed,
+          $sformatf("locked %0d, tracking %0d, armed %0d at the end", locked, tracking,
+                    wrapper.menhir_logic.sequencer.armed));
+    dco.offset_mhz = 0.0;
+    end_case();
+  endtask
+
   // a stored span below the counted minimum of 12 would put every preset on a rail: the failure flag rises
   task automatic span_too_small(input bit search);
     int cycle;
@@ -1074,6 +1134,10 @@ module logic_bench;
       hop_learning(0.0, 1'b1);
     if (selected("step"))
       disturbance_gear();
+    if (selected("entry")) begin
+      step_after_entry(0.4, 0.0048);
+      step_after_entry(-0.4, -0.0048);
+    end
     if (selected("span"))
       for (int index = 0; index < 2; index++)
         span_too_small(index == 0);

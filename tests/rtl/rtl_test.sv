@@ -695,7 +695,12 @@ module rtl_test;
     check(close_cycle - release_cycle == 2, $sformatf("%s: closure %0d cycles after release", name, close_cycle - release_cycle));
     check(wrapper.menhir_logic.lock_detect.window == window && lock_cycle - close_cycle >= 2 * window,
           $sformatf("%s: lock %0d cycles after closure", name, lock_cycle - close_cycle));
-    check(track_cycle - lock_cycle == narrow + 1, $sformatf("%s: tracking %0d cycles after lock", name, track_cycle - lock_cycle));
+    // the narrowing gear lasts its cycles, then hands over at a sign change once it holds the mean of whole limit
+    // cycles, which arms the disturbance gear, at most 64 cycles later
+    check(track_cycle - lock_cycle >= narrow + 1 && track_cycle - lock_cycle <= narrow + 1 + 64
+          && wrapper.menhir_logic.sequencer.armed,
+          $sformatf("%s: tracking %0d cycles after lock, armed %0d", name, track_cycle - lock_cycle,
+                    wrapper.menhir_logic.sequencer.armed));
     check(windows == counted, $sformatf("%s: %0d count windows", name, windows - counted));
     repeat (200) @(posedge ref_clk);
     hold_lock(name, 1000, 0.05);
@@ -785,9 +790,10 @@ module rtl_test;
     check(worst_phase < 0.02, $sformatf("%s: feedback %0.1f ps from the reference", name, worst_phase * 1e3));
   endtask
 
-  // The disturbance gear is disarmed at closure and armed by the first balanced window in tracking. A 14 MHz step
-  // (0.35%) then moves the loop into the acquisition gear on a run of 32 with the lock flag held, and back through
-  // a narrowing gear of 64 cycles at the default timing, 128 at the longest, to tracking, where it is armed again.
+  // The disturbance gear is disarmed at closure and armed where the narrowing gear hands over to tracking on the
+  // mean of whole limit cycles. A 14 MHz step (0.35%) then moves the loop into the acquisition gear on a run of 32
+  // with the lock flag held, and back through a narrowing gear of at least 64 cycles at the default timing, 128 at
+  // the longest, and at most 64 more for the hand-over, to tracking, where it is armed again.
   task automatic disturbance(input int narrow_code);
     string name;
     int closure, taken, released, lost, shifted_at, narrow, back, armed_at;
@@ -800,7 +806,7 @@ module rtl_test;
     end
     wait_closed(name, 8000, closure);
     wait_lock(name, 1000, taken);
-    check(!wrapper.menhir_logic.sequencer.armed, $sformatf("%s: armed on entry to tracking", name));
+    check(wrapper.menhir_logic.sequencer.armed, $sformatf("%s: not armed on entry to tracking", name));
     for (armed_at = 0; armed_at < 200 && !wrapper.menhir_logic.sequencer.armed; armed_at++)
       @(posedge ref_clk);
     check(wrapper.menhir_logic.sequencer.armed, $sformatf("%s: not armed 200 cycles into tracking", name));
@@ -829,7 +835,7 @@ module rtl_test;
              name, armed_at, shifted_at, narrow, back);
     check(shifted_at >= 20 && shifted_at <= 40 && back > shifted_at,
           $sformatf("%s: acquisition gear %0d and tracking %0d cycles after the step", name, shifted_at, back));
-    check(narrow == (narrow_code < 2 ? 64 : 16 << narrow_code),
+    check(narrow >= (narrow_code < 2 ? 64 : 16 << narrow_code) && narrow <= (narrow_code < 2 ? 64 : 16 << narrow_code) + 64,
           $sformatf("%s: %0d cycles of narrowing gear on the return", name, narrow));
     check(lost == 0 && releases == released, $sformatf("%s: lock lost for %0d cycles, %0d divider releases", name,
                                                        lost, releases - released));

@@ -46,7 +46,7 @@ module unit_test;
   logic [5:0] filter_preset = '0;
   logic [WIDTH:0] filter_shift = '0;
   logic [WIDTH-1:0] filter_code, filter_average;
-  logic filter_slewed, filter_holding;
+  logic filter_slewed, filter_holding, filter_ready;
   logic filter_long_run = 1'b0;
 
   loop_filter #(.FRACTION(FRACTION)) filter (
@@ -69,7 +69,8 @@ module unit_test;
     .code(filter_code),
     .average_code(filter_average),
     .slewed(filter_slewed),
-    .holding(filter_holding)
+    .holding(filter_holding),
+    .handover_ready(filter_ready)
   );
 
   task automatic filter_start(input logic [1:0] gear, input logic [5:0] preset);
@@ -175,6 +176,76 @@ module unit_test;
     @(negedge clk);
     check(!filter_holding, "hold kept through a long run");
     filter_enable = 1'b0;
+  endtask
+
+
+  // The hand-over: in a limit cycle of `early_cycles` early and `late_cycles` late decisions, the filter's mean is
+  // the rounded mean code of the window from one turn from late to early to the first turn at least 16 cycles
+  // later, summed here from the codes that the filter puts out; it is ready only at a sign change, and a shift into
+  // a narrower gear loads it into the integral, where the exponential average stands apart from it.
+  task automatic test_filter_handover(input int early_cycles, input int late_cycles);
+    int period, sum, count, expected, pending, due, valid_seen, ready_off_change, code_now;
+    bit open, previous, now_early;
+    period = early_cycles + late_cycles;
+    filter_start(2'd1, 6'd30);
+    filter_early = 1'b0;
+    open = 1'b0;
+    sum = 0;
+    count = 0;
+    expected = -1;
+    pending = -1;
+    due = -1;
+    valid_seen = 0;
+    ready_off_change = 0;
+    previous = 1'b0;
+    for (int cycle = 0; cycle < 12 * period + 40; cycle++) begin
+      @(negedge clk);
+      if (cycle == due) begin
+        check(filter.mean_valid && int'(filter.mean_code) == pending,
+              $sformatf("hand-over mean %0d (valid %0d) against %0d from the window", filter.mean_code,
+                        filter.mean_valid, pending));
+        expected = pending;
+        valid_seen++;
+      end
+      now_early = cycle % period < early_cycles;
+      filter_early = now_early;
+      #0.1;
+      code_now = int'(filter_code);
+      if (filter_ready && now_early == previous)
+        ready_off_change++;
+      if (now_early && !previous && (!open || count >= 16)) begin
+        if (open) begin
+          pending = (sum + count / 2) / count;
+          due = cycle + 9;
+        end
+        open = 1'b1;
+        sum = code_now;
+        count = 1;
+      end else if (open) begin
+        sum += code_now;
+        count++;
+      end
+      previous = now_early;
+    end
+    check(valid_seen >= 3 && ready_off_change == 0,
+          $sformatf("%0d means checked, hand-over ready %0d times away from a sign change", valid_seen,
+                    ready_off_change));
+    check(int'(filter_average) != expected, "the exponential average equals the window's mean, so the test shows nothing");
+    // the shift: the gear changes on the edge after a ready sign change
+    for (int cycle = 12 * period + 40; cycle < 16 * period + 40 && !filter_ready; cycle++) begin
+      @(negedge clk);
+      filter_early = cycle % period < early_cycles;
+      #0.1;
+    end
+    check(filter_ready, "hand-over never ready at a sign change");
+    expected = filter.mean_code;
+    filter_gear = 2'd2;
+    @(negedge clk);
+    check(int'(filter.integral) == expected, $sformatf("tracking integral %0d after the shift, mean %0d",
+                                                       filter.integral, expected));
+    check(!filter.mean_valid, "mean kept across the gear change");
+    filter_enable = 1'b0;
+    filter_gear = 2'd0;
   endtask
 
   // run length: a run of 32 same-sign decisions is long, 31 is not, and a sign change or an open loop ends it
@@ -821,6 +892,9 @@ module unit_test;
     test_filter_step(2'd2, 104, 4);
     test_filter_rails();
     test_filter_hop();
+    test_filter_handover(3, 2);
+    test_filter_handover(1, 4);
+    test_filter_handover(7, 6);
     test_run(31, 1'b1);
     test_run(32, 1'b0);
     test_run(40, 1'b1);
