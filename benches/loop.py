@@ -75,6 +75,8 @@ SETTLE_CYCLES = 200 + TRACK_CYCLES
 TRACK_WINDOW = 64
 TRACK_TOLERANCE_PS = 0.25
 TRACK_SCATTER_PS = 1.0
+# the tracking gear's entry, model against transistors: the spine end's slope over its first ENTRY_CYCLES cycles
+ENTRY_CYCLES = 64
 
 # supply step in the tracking gear: +10 mV with the start-up bench's 1 ns edge, SUPPLY_SETTLED cycles after the
 # tracking gear starts, judged against the spine end's mean over the SUPPLY_WINDOW cycles before it. The run goes
@@ -464,6 +466,7 @@ def analyse(waves, edges, vdd):
     if len(errors) < HOLD_CYCLES:
         raise BenchError(f"only {len(errors)} feedback edges in lock")
     mean, spread = loopmeasure.mean_and_peak_to_peak(errors)
+    result["entry_slope_ps"] = entry_slope(errors * 1e12)
     result["phase_mean_ps"] = mean * 1e12
     result["phase_pp_ps"] = spread * 1e12
     result["power_mw"] = loopmeasure.average_power(time_axis, waves["i(vdd)"], vdd, start, stop) * 1e3
@@ -473,6 +476,15 @@ def analyse(waves, edges, vdd):
     settled = codes[window]
     result["fine_span"] = (int(settled.min()), int(settled.max()))
     return result
+
+
+def entry_slope(phase_ps, cycles=ENTRY_CYCLES):
+    """Slope in ps a cycle of a straight line through the spine end's phase over the first cycles of the tracking
+    gear (all of them where fewer were run): near zero where the gear entered settled."""
+    phase_ps = numpy.asarray(phase_ps, dtype=float)[:cycles]
+    if phase_ps.size < 3 or not numpy.all(numpy.isfinite(phase_ps)):
+        raise BenchError(f"{phase_ps.size} finite phases at the tracking gear's entry, at least 3 needed")
+    return float(numpy.polyfit(numpy.arange(phase_ps.size), phase_ps, 1)[0])
 
 
 def phase_by_cycle(waves, edges, vdd, first, last):
@@ -990,6 +1002,20 @@ def main():
                     f"{'the right' if right_sign else 'the wrong'} sign; {errors.size} feedback edges in {errors.size} "
                     "cycles from closure")
 
+        # the transistors' own figures, logged and printed before anything of the model is judged
+        if whole:
+            result = analyse(waves, edges, vdd)
+            log(folder, f"lock at cycle {result['lock_cycle']}, tracking gear from cycle {result['tracking_cycle']}, "
+                        f"held {result['held']}, fine code in lock {result['fine_span'][0]} to {result['fine_span'][1]}")
+            log(folder, f"spine end against the reference pin in the tracking gear: mean {result['phase_mean_ps']:.2f} "
+                        f"ps, peak to peak {result['phase_pp_ps']:.2f} ps, slope over its first "
+                        f"{min(ENTRY_CYCLES, HOLD_CYCLES)} cycles {result['entry_slope_ps']:+.3f} ps a cycle")
+            # on stderr, so that a model that fails below still leaves them, and no row judges them twice
+            print(f"transistors before the model: lock at cycle {result['lock_cycle']}, tracking from cycle "
+                  f"{result['tracking_cycle']}, held {result['held']}, period deviation {result['period_pp_ps']:.3f} "
+                  f"ps peak to peak, spine end mean {result['phase_mean_ps']:.2f} ps, entry slope "
+                  f"{result['entry_slope_ps']:+.3f} ps a cycle", file=sys.stderr)
+
         # blocks for the model, then the model runs; the model's detector flips where the transistor path does
         sweep, divider, divider_run = blocks.result()
         fit, settling = settling_run.result()
@@ -1012,13 +1038,13 @@ def main():
                 f"{TRACK_TOLERANCE_PS:g} ps, each within {TRACK_SCATTER_PS:g} ps of it): mean {settling['settled_mean_ps']:.2f} ps, drift {settling['settled_drift'] * 1e3:.1f} fs a "
                 f"cycle, against the flip of {sweep['systematic_ps']:.2f} ps; means of its {TRACK_WINDOW}-cycle "
                 "windows (ps): " + ", ".join(f"{value:.2f}" for value in window_means(settling["tracking_phase_ps"])))
+    if whole:
+        log(folder, f"tracking gear's entry, spine end's slope over its first {HOLD_CYCLES} cycles: transistors "
+                    f"{result['entry_slope_ps']:+.3f} ps a cycle, model "
+                    f"{entry_slope(settling['tracking_phase_ps'], HOLD_CYCLES):+.3f} ps a cycle (over its first "
+                    f"{ENTRY_CYCLES}: {entry_slope(settling['tracking_phase_ps']):+.3f})")
 
     if whole:
-        result = analyse(waves, edges, vdd)
-        log(folder, f"lock at cycle {result['lock_cycle']}, tracking gear from cycle {result['tracking_cycle']}, "
-                    f"held {result['held']}, fine code in lock {result['fine_span'][0]} to {result['fine_span'][1]}")
-        log(folder, f"spine end against the reference pin in the tracking gear: mean {result['phase_mean_ps']:.2f} ps,"
-                    f" peak to peak {result['phase_pp_ps']:.2f} ps")
         locked = int(result["held"])
         period_pp = result["period_pp_ps"]
         log(folder, f"the tracking-gear mean {result['phase_mean_ps']:.2f} ps is not the static phase error: the run "

@@ -515,3 +515,21 @@ def test_supply_report_sets_the_transistors_beside_the_model(short_window, tmp_p
     assert lines[6].split()[-2:] == ["3", "none"]
     assert "gears after the step, schematic: tracking from +0 for 3, wide from +3 for 5" in printed
     assert "excursion -120.0 ps at +2 cycles" in (tmp_path / "loop.log").read_text()
+
+
+# the tracking gear's entry slope
+
+@pytest.mark.parametrize("slope", [0.5, -0.2])
+def test_entry_slope_reads_a_known_drift_under_a_limit_cycle(slope):
+    index = np.arange(100)
+    phase = 3.0 + slope * index + np.where(index % 2, 1.0, -1.0)
+    # over the first 64 cycles only: a change of slope later on is not read
+    phase[64:] = phase[63]
+    assert loop.entry_slope(phase) == pytest.approx(slope, abs=0.01)
+    assert loop.entry_slope(phase[:16], 16) == pytest.approx(slope, abs=0.1)
+
+
+@pytest.mark.parametrize("phase", [[1.0, 2.0], [1.0, np.nan, 2.0, 3.0], []])
+def test_entry_slope_of_too_few_or_garbled_phases_fails(phase):
+    with pytest.raises(loop.BenchError):
+        loop.entry_slope(phase)
