@@ -233,7 +233,7 @@ module loop_filter #(
           dividend <= dividend << 2;
           quotient <= {quotient[WIDTH-3:0], quotient_high, quotient_low};
           divide_steps <= divide_steps + 1'b1;
-          if (divide_steps == DIVIDE_STEPS - 1) begin
+          if (divide_steps == $bits(divide_steps)'(DIVIDE_STEPS - 1)) begin
             dividing <= 1'b0;
             mean_valid <= 1'b1;
             mean_code <= {quotient[WIDTH-3:0], quotient_high, quotient_low};
