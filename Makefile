@@ -38,6 +38,19 @@ loop-ratio20: cosim
 		|| { tail -n 5 $(RESULTS)/loop.tt_20.log; false; }
 	cat $(RESULTS)/loop.tt_20.log
 
+# the whole loop at tt at ratios 12, 14, 18 and 20, side by side, outside CI; each run's log ends with its exit
+# status, and the table, failures too, goes to doc/loop_ratios.md (make fails if a run failed)
+LOOP_RATIOS := 12 14 18 20
+.PHONY: loop-ratios
+loop-ratios: cosim
+	$(MAKE) -j4 $(addprefix $(RESULTS)/loop.tt_,$(addsuffix .log,$(LOOP_RATIOS)))
+	python3 benches/ratios.py $(addprefix $(RESULTS)/loop.tt_,$(addsuffix .log,$(LOOP_RATIOS))) > doc/loop_ratios.md
+
+.PHONY: $(RESULTS)/loop.tt_%.log
+$(RESULTS)/loop.tt_%.log:
+	mkdir -p $(RESULTS)
+	python3 benches/loop.py --corner tt --ratio $* > $@ 2>&1; echo "exit $$?" >> $@
+
 mmd:
 	mkdir -p $(RESULTS)
 	python3 benches/mmd.py --corner $(CORNER) | tee $(RESULTS)/mmd.$(CORNER).txt
