@@ -343,10 +343,32 @@ The same runs give ``gear_ratio`` = 10.87, 9.58 and 11.60 and ``lock_us`` = 1.78
 and ff_cold, and ``rj_ps`` = 1.353 at tt (model estimate). The acquisition and narrowing gears do not depend
 on G, so the closing slew and the lock time are those of the unit step. After loop closure the integral
 waits for the first sign change, or 32 cycles, so that slewing out the realignment's phase error does not wind it
-up. Each shift to a narrower gear loads the integral with the filter's averaged code (32-cycle time constant),
-which leaves out the cycles in which the integral waits. The narrowing gear lasts 16 cycles by default and 16, 32,
-64 or 128 cycles as the timing register sets it. In the loop test a 16-cycle narrowing gear enters tracking as
-close to the reference as a 64-cycle one (see the results below).
+up.
+
+Hand-over between gears
+-----------------------
+
+Each shift to a narrower gear loads the integral with the code that matched the reference in the gear before.
+In a limit cycle the proportional steps split unevenly between early and late wherever the integral is off, so
+the integral alone can sit a fraction of an LSB from that code. Over whole limit cycles, from one turn of the
+decisions (late to early) to a later one, the spine end comes back to where it was, so the mean code there is
+the matching code whatever the split. The loop filter keeps that mean over the last window of at least 32
+cycles, from a turn to the first turn 32 or more cycles later, rounded by a restoring division two bits a cycle
+(8 cycles). The gear's first turn opens no window, since the spine end there still swings by the wider gear's
+steps. The sum is that of the whole fine codes applied: the modulator's carried fraction at the window's two
+ends is added and taken off. Before the first window the 32-cycle exponential average stands in, which also
+serves the band hop.
+
+The spine end at a turn lies anywhere within one cycle's step of the reference, and the codes applied are whole,
+so the mean is off by up to one LSB over the window's cycles, 0.03 LSB at 32 cycles. That is below the tracking
+gear's proportional step (0.04 LSB), so the tracking gear's first run ends within a few cycles. In the logic
+bench's preset runs at the tt fit, windows of 16 cycles read up to 0.07 LSB off, and of 32 cycles from the
+gear's first turn up to 0.09 LSB; the run that followed in the tracking gear shifted it into the disturbance gear.
+
+The narrowing gear lasts 16 cycles by default (16, 32, 64 or 128 as the timing register sets it), and then hands
+over at the first sign change at which the filter holds its mean, at most 96 cycles later; without a mean by then
+it hands over the averaged code. In the logic bench's preset runs at tt the narrowing gear lasted 51 to 75
+cycles. The hand-over with a mean is settled, so it arms the disturbance gear (below).
 
 Lock and loss of lock
 ---------------------
@@ -375,8 +397,9 @@ the settled limit cycle of any gear gives; in a hold it means that the stored ba
 starts to correct it at once.
 
 On the shift back to tracking the step that the DCO really made is the change of the averaged code across the
-hop. It replaces both stored band steps only from a clean hop: the two lock windows that ended last before the
-hop's edge balanced over their sum (early and late decisions within a quarter of the 2W), no run of 32 was seen
+hop. It replaces both stored band steps only from a clean hop: the four lock windows that ended last before the
+hop's edge balanced over their sum (early and late decisions within a quarter of the 4W; a pair read 21 early of
+64 in the learning case at the tt fit, from the tracking gear's wandering limit cycle), no run of 32 was seen
 between the end of the hold and the shift, and the learned step lies within a tenth of the step that the hop used.
 The windows after the hop are not judged by their balance, because a stored step that is off, which learning is
 there to correct, unbalances them itself until the tracking integral has taken the error up; in the hop's
@@ -407,8 +430,9 @@ follows.
    * - step
      - rule
    * - arming
-     - A lock window that lies wholly in the tracking gear and balances by the lock detector's test arms the
-       shift, once after each closure and again after each return. A slip, a railed code, a restart or an open
+     - The shift into the tracking gear with the narrowing gear's mean arms it, and so does a lock window that
+       lies wholly in the tracking gear and balances by the lock detector's test, once after each closure and
+       again after each return. A slip, a railed code, a restart or an open
        loop clears the lock flag and disarms it, and a hop leaves it armed.
    * - shift
      - An armed run of 32 in ``NARROW`` or ``TRACK``, with no hop request and no loss of lock on the same edge,
@@ -423,8 +447,9 @@ follows.
        at closure. The narrowing gear then lasts at least 64 cycles, or the set length where that is longer, and
        then ``TRACK`` loads its integral from the averaged code as after closure.
 
-Arming on a tracking window keeps the shift away from the settling of the gears, whose runs can reach 32 on their
-own. The settled tracking limit cycle gives runs of up to 21 decisions in the logic bench, while any frequency step
+Arming at a settled entry or on a tracking window keeps the shift away from the settling of the gears, whose runs
+can reach 32 on their own, while a step in the first tracking cycles is caught (the logic bench's entry cases).
+The settled tracking limit cycle gives runs of up to 21 decisions in the logic bench, while any frequency step
 above about 0.005% (0.2 MHz) already drags the tracking gear into a run of 32, so almost every supply step shifts
 the gear. The shift comes about 32 cycles after the step, so a 14 MHz step moves the feedback by 0.45 to 0.50 ns
 in the logic bench before the acquisition gear takes over.
@@ -687,7 +712,9 @@ on the same edge.
 
 Results of ``make rtl-test`` (Icarus 13, behavioural DCO), which took 38 CPU seconds on the branch that added the
 recovery paths (run 2026-12-24 before it landed). The ratio-20 rows come from the run on commit e2aa8e7, which took
-47 CPU seconds with every other row unchanged:
+47 CPU seconds with every other row unchanged. The rows of the stored starts, the presets and the 14 MHz step
+come from the run on the hand-over logic (2026-12-25, before it was committed), in which the narrowing gear
+waits for its mean:
 
 .. list-table::
    :header-rows: 1
@@ -721,13 +748,13 @@ recovery paths (run 2026-12-24 before it landed). The ratio-20 rows come from th
    * - start from stored codes (fine code 2 below the lock code) with lock windows and narrowing gears of 32 and
        16, 16 and 16, 64 and 64, 128 and 128 cycles
      - no count, divider released 10 cycles after the restart write and 36 ns after the band change, loop closed
-       2 cycles later, lock windows of the set length, tracking 149, 117, 293 and 421 cycles after the restart
-       write
+       2 cycles later, lock windows of the set length, tracking 188, 156, 293 and 421 cycles after the restart
+       write, 56, 56, 65 and 129 cycles after lock
    * - start from the stored band and span with the band-step counts skipped and the preset counted, at ratio 16
        (3.65 MHz LSB) and ratio 12 (1.6 MHz LSB) with the target at fine codes 7.6, 31.5 and 55.4, and at ratio
        18 (4.7 MHz LSB) at 44.3
      - one 256-cycle count, band steps left at their stored values, worst preset error 0.7 codes (limit 4),
-       divider released 320 cycles after the restart write, loop closed 2 cycles later, tracking 409 to 412
+       divider released 320 cycles after the restart write, loop closed 2 cycles later, tracking 448 to 464
        cycles after the restart write (limit 750)
    * - wander after the shift to tracking, 16-cycle (default) and 64-cycle narrowing gear, cold start and start
        from stored codes
@@ -741,11 +768,10 @@ recovery paths (run 2026-12-24 before it landed). The ratio-20 rows come from th
    * - detector always early, always late, hops disabled and enabled
      - no lock; hops disabled: fine code at the rail in the band it closed in; hops enabled: the band walks to 0
        or 31 in 6,691 and 4,970 cycles and the fine code rails there
-   * - 14 MHz step (0.35%) in tracking, with the default timing and with 128-cycle narrowing gears (commit
-       0e23e16)
-     - disturbance gear disarmed on entry to tracking and armed 79 and 95 cycles into it, acquisition gear 33
-       and 27 cycles after the step with the lock flag held, 64 and 128 cycles of narrowing gear on the return,
-       tracking 267 and 299 cycles after the step, armed again, no divider release
+   * - 14 MHz step (0.35%) in tracking, with the default timing and with 128-cycle narrowing gears
+     - disturbance gear armed on entry to tracking, acquisition gear 34 cycles after the step with the lock
+       flag held in both, 64 and 129 cycles of narrowing gear on the return, tracking 274 and 330 cycles after
+       the step, armed again, no divider release
    * - cold start at ratio 20 (typical law, 5.7 MHz LSB at 5.0 GHz) and at ratio 19
      - band 28, preset 24 against 24.08, S = 189; band 26, preset 22 against 21.78, S = 145; tracking 81 and 80
        cycles after closure, then 2,000 cycles in lock
@@ -755,8 +781,8 @@ recovery paths (run 2026-12-24 before it landed). The ratio-20 rows come from th
        the most)
    * - start from the stored band and span at ratio 20 with the preset counted, the target at fine codes 7.6,
        31.5 and 55.4
-     - presets 9, 31 and 56, divider released 320 cycles after the restart write, tracking 472, 412 and 409
-       cycles after it
+     - presets 9, 31 and 56, divider released 320 cycles after the restart write, tracking 517, 452 and 453
+       cycles after it (run on the hand-over logic)
    * - ratio writes of 0, 11, 21, 31 and 52 after a write of 20, then a restart
      - register reads 20, ratio output 20 after the restart, calibration at ratio 20 and lock
 

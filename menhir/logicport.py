@@ -51,7 +51,7 @@ LOCK_WINDOW = 32
 NARROWING = 16
 # cycles that the narrowing gear may run on past its length for a whole limit cycle to average before it hands
 # over to the tracking gear (sequencer parameter HANDOVER_WAIT)
-HANDOVER_WAIT = 64
+HANDOVER_WAIT = 96
 
 # reference edges from the one that takes the restart write to the one that releases the divider, on the
 # stored-code path, and from the release to loop closure

@@ -5,10 +5,11 @@ module dsm #(
   input  logic                          clk,
   input  logic                          rst_n,
   input  logic [CODE_BITS+FRACTION-1:0] code,
-  output logic [CODE_BITS-1:0]          fine
+  output logic [CODE_BITS-1:0]          fine,
+  // the fraction carried to the next cycle: the codes given so far, less the fine codes put out, add up to it
+  output logic [FRACTION-1:0]           residue
 );
 
-  logic [FRACTION-1:0] residue;
   logic [FRACTION:0] sum;
   logic [CODE_BITS:0] rounded;
 

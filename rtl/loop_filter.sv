@@ -5,7 +5,7 @@ module loop_filter #(
   parameter int SLEW_CYCLES = 32,
   parameter int HOP_SLEW_CYCLES = 64,
   parameter int QUIET_CYCLES = 8,
-  parameter int MEAN_CYCLES = 16
+  parameter int MEAN_CYCLES = 32
 ) (
   input  logic                          clk,
   input  logic                          rst_n,
@@ -27,7 +27,9 @@ module loop_filter #(
   output logic [CODE_BITS+FRACTION-1:0] average_code,
   output logic                          slewed,
   output logic                          holding,
-  output logic                          handover_ready
+  output logic                          handover_ready,
+  // the delta-sigma modulator's carried fraction, so that a window's mean is that of the fine codes applied
+  input  logic [FRACTION-1:0]           residue
 );
 
   localparam int WIDTH = CODE_BITS + FRACTION;
@@ -50,7 +52,7 @@ module loop_filter #(
   logic [GAIN_BITS-1:0] proportional_gain, integral_gain;
   logic signed [SUM_BITS-1:0] integral_step, proportional_step, integral_sum, code_sum, hopped;
   logic signed [SUM_BITS+AVERAGE_SHIFT-1:0] average_sum;
-  logic changed, turn, window_open, dividing, mean_valid;
+  logic changed, turn, turned, window_open, dividing, mean_valid;
   logic [COUNT_BITS-1:0] window_count, divisor;
   logic [WINDOW_BITS-1:0] window_sum, rounded;
   logic [WIDTH-1:0] dividend;
@@ -135,6 +137,12 @@ module loop_filter #(
   // one, the spine end returns to where it was, so the mean code there is the code that matches the reference
   // whatever the split. The mean is taken over the last window of at least MEAN_CYCLES cycles that the gear
   // finished, by a restoring division two bits a cycle; before the first one the exponential average stands in.
+  // The spine end at each turn lies anywhere within one cycle's step of the reference, and the fine code that the
+  // ring gets is whole, so a step is up to one LSB-cycle and the mean is off by up to one LSB over the window's
+  // cycles: 32 cycles keep it within 0.03 LSB, where the tracking gear's proportional step (0.04 LSB) ends the
+  // entry's run within a few cycles (16-cycle windows read up to 0.07 LSB off in the logic bench's preset runs at
+  // the tt fit, and the run that followed shifted the gear). The modulator's carried fraction at the window's two
+  // ends makes the sum that of the whole codes applied.
   // The sequencer shifts into the tracking gear at a sign change once the mean is ready, where the spine end is
   // near the reference.
   assign shift = gear > gear_before;
@@ -142,7 +150,7 @@ module loop_filter #(
   assign turn = started && early && !early_before;
   assign handover_code = mean_valid ? mean_code : average_code;
   assign handover_ready = mean_valid && started && early != early_before;
-  assign rounded = window_sum + WINDOW_BITS'(window_count >> 1);
+  assign rounded = window_sum - WINDOW_BITS'(residue) + WINDOW_BITS'(window_count >> 1);
   assign {quotient_high, remainder_half} = divide_step(remainder, dividend[WIDTH-1], divisor);
   assign {quotient_low, remainder_next} = divide_step(remainder_half, dividend[WIDTH-2], divisor);
 
@@ -158,6 +166,7 @@ module loop_filter #(
       slewed <= 1'b0;
       holding <= 1'b0;
       window_open <= 1'b0;
+      turned <= 1'b0;
       window_count <= '0;
       window_sum <= '0;
       dividing <= 1'b0;
@@ -179,6 +188,7 @@ module loop_filter #(
         slewed <= 1'b0;
         holding <= 1'b0;
         window_open <= 1'b0;
+        turned <= 1'b0;
         dividing <= 1'b0;
         mean_valid <= 1'b0;
       end else if (enable) begin
@@ -204,12 +214,17 @@ module loop_filter #(
           integral <= shift ? handover_code : integral_next;
 
         // windows of whole limit cycles in this gear, from a turn to the first turn at least MEAN_CYCLES later,
-        // closed by a slew, a hop or a gear change, or when one grows past its count
+        // closed by a slew, a hop or a gear change, or when one grows past its count. The gear's first turn opens
+        // none: the spine end there still swings by the wider gear's steps, ten picoseconds in the acquisition
+        // gear against two in the narrowing gear, and a window from it reads a tenth of an LSB off.
         if (changed || hop || !integrate) begin
           window_open <= 1'b0;
+          turned <= 1'b0;
+        end else if (turn && !turned) begin
+          turned <= 1'b1;
         end else if (turn && (!window_open || window_count >= COUNT_BITS'(MEAN_CYCLES))) begin
           window_open <= 1'b1;
-          window_sum <= WINDOW_BITS'(code);
+          window_sum <= WINDOW_BITS'(code) + WINDOW_BITS'(residue);
           window_count <= COUNT_BITS'(1);
         end else if (window_open) begin
           window_open <= window_count != '1;

@@ -63,6 +63,7 @@ module menhir_logic #(
 
   logic [1:0] gear;
   logic [WIDTH-1:0] code, average_code;
+  logic [FRACTION-1:0] residue;
   logic [WIDTH:0] hop_shift;
   logic slewed, holding, handover_ready, slipped, hop, hop_up;
   logic [FEEDBACK_BITS-1:0] fb_count;
@@ -253,7 +254,8 @@ module menhir_logic #(
     .average_code(average_code),
     .slewed(slewed),
     .holding(holding),
-    .handover_ready(handover_ready)
+    .handover_ready(handover_ready),
+    .residue(residue)
   );
 
   dsm #(
@@ -262,7 +264,8 @@ module menhir_logic #(
     .clk(ref_clk),
     .rst_n(ref_rst_n),
     .code(code),
-    .fine(fine)
+    .fine(fine),
+    .residue(residue)
   );
 
   band_hop #(

@@ -11,7 +11,7 @@ module sequencer #(
   parameter int ALIGN_CYCLES = 2,
   parameter int SHORTEST_NARROW = 16,
   parameter int HOP_CYCLES = 64,
-  parameter int HANDOVER_WAIT = 64,
+  parameter int HANDOVER_WAIT = 96,
   parameter int LOW_CODE = 16,
   parameter int HIGH_CODE = 48,
   parameter int MIDDLE_CODE = 32,
@@ -103,12 +103,14 @@ module sequencer #(
   logic [COUNT_BITS-1:0] low_count, up_count, down_count, middle_count, short_target, long_target;
   logic up_counted, down_counted, middle_counted, middle_alone, middle_short, gain_ready, searched;
   logic hop_pending, hop_direction, learning, run_seen, learn_point, window_balanced, last_balanced, balanced_before;
-  logic [7:0] early_before;
+  logic [7:0] early_before, early_second, early_third;
+  logic [1:0] span_windows;
   logic [8:0] window_length, window_early_twice, window_imbalance;
   logic window_even, track_window, armed, run_shift, disturbed, disturbed_next, settled, returning, handed_over;
   logic [1:0] disturbed_windows;
   logic step_close, clamped, clamp_up, clamp_blocked, clamp_moved, clamp_moved_up;
-  logic [9:0] pair_length, pair_early_twice, imbalance;
+  logic [9:0] span_length, span_early;
+  logic [10:0] imbalance;
   logic [STEP_BITS-1:0] counted_step;
   logic [STEP_BITS-1:0] step_difference;
 
@@ -402,20 +404,21 @@ module sequencer #(
   assign hop_start = state != HOP && state_next == HOP;
   assign disturbed_next = state_next == ACQUIRE && (run_shift || disturbed && locked);
 
-  // The step of a hop is learned where the loop shifts into the tracking gear after it. It is kept only if the two
+  // The step of a hop is learned where the loop shifts into the tracking gear after it. It is kept only if the four
   // lock windows that ended last before the hop's edge balanced, by the lock detector's test over their sum (early
-  // and late within a quarter of the decisions; one window's tally is too noisy in the tracking gear's limit
-  // cycle), no run of same-sign decisions as long as a disturbance gives was seen between the end of the hop's
+  // and late within a quarter of the decisions; the tracking gear's limit cycle wanders so that one window reads 8
+  // to 23 early of 32 and a pair 21 of 64 in the logic bench's learning case at the tt fit), no run of same-sign decisions as long as a disturbance gives was seen between the end of the hop's
   // hold and the shift, and it lies within a tenth of the step that the hop used. After the hop the windows are not
   // judged by their balance: a stored step that is off, which learning is there to correct, unbalances them itself
   // until the tracking integral has taken up the error. In the acquisition and narrowing gears of the hop a wrong
   // step of a few LSB is followed within a few cycles, so a run of 32 there is a supply or frequency step, which
   // moves the averaged code by more than the band step; no step is learned from it, and the step of the last clean
   // hop, or the counted one, stays. The fine register takes the averaged code at the shift either way.
-  assign pair_length = 10'(32) << lock_window;
-  assign pair_early_twice = {1'b0, window_early, 1'b0} + {1'b0, early_before, 1'b0};
-  assign imbalance = pair_early_twice > pair_length ? pair_early_twice - pair_length : pair_length - pair_early_twice;
-  assign window_balanced = imbalance <= pair_length >> 2;
+  assign span_length = 10'(64) << lock_window;
+  assign span_early = 10'(window_early) + 10'(early_before) + 10'(early_second) + 10'(early_third);
+  assign imbalance = {span_early, 1'b0} > 11'(span_length) ? {span_early, 1'b0} - 11'(span_length)
+                                                           : 11'(span_length) - {span_early, 1'b0};
+  assign window_balanced = span_windows == 2'd3 && imbalance <= 11'(span_length >> 2);
   assign learn_point = learning && state == NARROW && state_next == TRACK;
 
   // band search
@@ -531,6 +534,9 @@ module sequencer #(
       last_balanced <= 1'b0;
       balanced_before <= 1'b0;
       early_before <= '0;
+      early_second <= '0;
+      early_third <= '0;
+      span_windows <= '0;
       clamp_moved <= 1'b0;
       clamp_moved_up <= 1'b0;
       fine_value <= 6'(MIDDLE_CODE);
@@ -663,9 +669,17 @@ module sequencer #(
         run_seen <= 1'b0;
       else if (long_run && !holding)
         run_seen <= 1'b1;
-      // window_balanced judges a window with the one before it, whose tally early_before keeps
-      if (window_end)
+      // window_balanced judges a window with the three before it, whose tallies early_before, early_second and
+      // early_third keep, once three have ended since closure
+      if (window_end) begin
         early_before <= window_early;
+        early_second <= early_before;
+        early_third <= early_second;
+      end
+      if (!loop_closed)
+        span_windows <= '0;
+      else if (window_end && span_windows != 2'd3)
+        span_windows <= span_windows + 1'b1;
       if (!loop_closed)
         last_balanced <= 1'b0;
       else if (window_end)

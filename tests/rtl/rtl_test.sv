@@ -696,8 +696,8 @@ module rtl_test;
     check(wrapper.menhir_logic.lock_detect.window == window && lock_cycle - close_cycle >= 2 * window,
           $sformatf("%s: lock %0d cycles after closure", name, lock_cycle - close_cycle));
     // the narrowing gear lasts its cycles, then hands over at a sign change once it holds the mean of whole limit
-    // cycles, which arms the disturbance gear, at most 64 cycles later
-    check(track_cycle - lock_cycle >= narrow + 1 && track_cycle - lock_cycle <= narrow + 1 + 64
+    // cycles, which arms the disturbance gear, at most HANDOVER_WAIT (96) cycles later
+    check(track_cycle - lock_cycle >= narrow + 1 && track_cycle - lock_cycle <= narrow + 1 + 96
           && wrapper.menhir_logic.sequencer.armed,
           $sformatf("%s: tracking %0d cycles after lock, armed %0d", name, track_cycle - lock_cycle,
                     wrapper.menhir_logic.sequencer.armed));

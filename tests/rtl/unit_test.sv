@@ -48,6 +48,8 @@ module unit_test;
   logic [WIDTH-1:0] filter_code, filter_average;
   logic filter_slewed, filter_holding, filter_ready;
   logic filter_long_run = 1'b0;
+  logic [FRACTION-1:0] filter_residue = '0;
+  localparam int MEAN_CYCLES = 32;
 
   loop_filter #(.FRACTION(FRACTION)) filter (
     .clk(clk),
@@ -70,7 +72,8 @@ module unit_test;
     .average_code(filter_average),
     .slewed(filter_slewed),
     .holding(filter_holding),
-    .handover_ready(filter_ready)
+    .handover_ready(filter_ready),
+    .residue(filter_residue)
   );
 
   task automatic filter_start(input logic [1:0] gear, input logic [5:0] preset);
@@ -184,12 +187,13 @@ module unit_test;
   // later, summed here from the codes that the filter puts out; it is ready only at a sign change, and a shift into
   // a narrower gear loads it into the integral, where the exponential average stands apart from it.
   task automatic test_filter_handover(input int early_cycles, input int late_cycles);
-    int period, sum, count, expected, pending, due, valid_seen, ready_off_change, code_now;
-    bit open, previous, now_early;
+    int period, sum, count, expected, pending, due, valid_seen, ready_off_change, code_now, residue_now, cycles;
+    bit open, turned, previous, now_early;
     period = early_cycles + late_cycles;
     filter_start(2'd1, 6'd30);
     filter_early = 1'b0;
     open = 1'b0;
+    turned = 1'b0;
     sum = 0;
     count = 0;
     expected = -1;
@@ -198,7 +202,8 @@ module unit_test;
     valid_seen = 0;
     ready_off_change = 0;
     previous = 1'b0;
-    for (int cycle = 0; cycle < 12 * period + 40; cycle++) begin
+    cycles = 40 * period + 100;
+    for (int cycle = 0; cycle < cycles; cycle++) begin
       @(negedge clk);
       if (cycle == due) begin
         check(filter.mean_valid && int'(filter.mean_code) == pending,
@@ -209,17 +214,23 @@ module unit_test;
       end
       now_early = cycle % period < early_cycles;
       filter_early = now_early;
+      // the modulator's carried fraction, uneven from cycle to cycle
+      residue_now = (cycle * 389 + 123) % 1024;
+      filter_residue = FRACTION'(residue_now);
       #0.1;
       code_now = int'(filter_code);
       if (filter_ready && now_early == previous)
         ready_off_change++;
-      if (now_early && !previous && (!open || count >= 16)) begin
+      if (now_early && !previous && !turned) begin
+        // the gear's first turn opens no window
+        turned = 1'b1;
+      end else if (now_early && !previous && (!open || count >= MEAN_CYCLES)) begin
         if (open) begin
-          pending = (sum + count / 2) / count;
+          pending = (sum - residue_now + count / 2) / count;
           due = cycle + 9;
         end
         open = 1'b1;
-        sum = code_now;
+        sum = code_now + residue_now;
         count = 1;
       end else if (open) begin
         sum += code_now;
@@ -232,7 +243,7 @@ module unit_test;
                     ready_off_change));
     check(int'(filter_average) != expected, "the exponential average equals the window's mean, so the test shows nothing");
     // the shift: the gear changes on the edge after a ready sign change
-    for (int cycle = 12 * period + 40; cycle < 16 * period + 40 && !filter_ready; cycle++) begin
+    for (int cycle = cycles; cycle < cycles + 4 * period + 100 && !filter_ready; cycle++) begin
       @(negedge clk);
       filter_early = cycle % period < early_cycles;
       #0.1;
