@@ -144,8 +144,10 @@ counting tap, ending on the nearer of the two bands that bracket the target. It 
 band and the steps to both neighbouring bands over 1024-cycle windows, each opened 78 ns after a band change
 once the ring supply has settled, and presets the fine code from one more count. It then releases the divider
 just after a reference edge and closes the loop 2 cycles later in the acquisition gear. Lock needs two
-consecutive balanced sign windows with no cycle slip; the loop then spends 16 cycles in a narrowing gear and goes
-on in the tracking gear. The acquisition and narrowing gears' steps and the tracking gear's integral step are
+consecutive balanced sign windows with no cycle slip; the loop then spends at least 16 cycles in a narrowing
+gear and goes on in the tracking gear. Each narrower gear starts from the mean code over whole limit cycles of the
+gear before (windows of at least 32 cycles), so the narrowing gear hands over at the first sign change once it
+holds that mean, 51 to 75 cycles after lock in the logic bench's preset runs (at most 112). The acquisition and narrowing gears' steps and the tracking gear's integral step are
 trimmed from the counted fine range to a constant share of the output frequency; the tracking gear's
 proportional step is the tracking gain register in 1/256 LSB, because in tracking the detector's gain follows the
 fine code's own dither, which scales with the LSB, so a step in LSB holds the tracking bandwidth near 5 MHz.
@@ -168,8 +170,9 @@ the target and counts again, so a supply move that slips the loop never leaves i
 lock or in ``cal_fail`` (logic bench, behavioural DCO at the fitted laws). The lock flag falls with the loop, so it
 is never set during a restart.
 
-A disturbance that drags the phase, such as a supply step, gives a run of same-sign decisions. Once a lock window
-wholly in the tracking gear has balanced, a run of 32 such decisions in the narrowing or tracking gear moves the
+A disturbance that drags the phase, such as a supply step, gives a run of same-sign decisions. Once the tracking
+gear has started from the narrowing gear's mean, or a lock window wholly in it has balanced, a run of 32 such
+decisions in the narrowing or tracking gear moves the
 loop straight into the acquisition gear, with no preset, count or divider release and with the lock flag kept. The
 loop returns through a narrowing gear of at least 64 cycles after two balanced windows, and the shift is armed
 again by the next balanced tracking window. A step of 0.35% of the frequency in tracking shifts the gear 31 to 34

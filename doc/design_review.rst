@@ -602,3 +602,99 @@ that hunted states it cannot leave, its cases reproduced in Icarus around the be
      - A stored span below the minimum sends the sequencer to its failure state.
      - Logic bench at tt: a stored span of 8 with a band search and from the stored band raises ``cal_fail``
        within 11 cycles.
+
+Findings of the supply-step review
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The bias's fast start is fired by an RC timer on the supply's edge, and every bench ramps the supply in
+       100 ps. After a 1 µs ramp the timer never fires and the ring supply reaches its set point only after about
+       100 µs, while the band search starts 32 ns after reset.
+     - serious
+     - The fast start driven by the logic from reset, the settling counted from its fall, the power-up sequence
+       in the datasheet.
+     - Not covered yet: the regulated ring supply with its power-up from reset will carry it.
+   * - T2
+     - ``.ci/run`` stopped after 3 s at its ``pip install`` where ``python3`` is an externally managed
+       interpreter.
+     - serious
+     - The requirements go into a virtual environment under ``build/``, and every Python step runs from it.
+     - ``.ci/run``; the fresh-clone run with an empty HOME is recorded in the README.
+   * - T3
+     - At ss_hot the ring moves 0.485% per 10 mV for 200 ns after a step, and the supply's own 35 mV over 1 µs
+       slips the loop three times with 2,695 ps of excursion (model).
+     - serious
+     - A regulated ring supply.
+     - Not covered yet: the regulated ring supply will carry it; the three supply rows at ss_hot stay pending.
+   * - T4
+     - The whole sign-off took 216 CPU minutes, and the flow started 680 s in and ended last.
+     - moderate
+     - The flow's rows follow the loop's in the locked limits (copied, no limit changed), and the sign-off within
+       180 CPU minutes.
+     - The locked limits are copied; the CPU figure stays in ``plan_budgets`` until the house work brings it
+       down.
+   * - T5
+     - Every bench deck is a Python f-string, and the documents run to 272 kB.
+     - moderate
+     - Plain decks and brief documents.
+     - Not covered yet: the house work will carry it.
+   * - T6
+     - The loop bench stopped at ratio 14 at tt on its own model-settling test after a good transistor lock,
+       since the model's 64-cycle means alternate by 0.6 ps about an unmoving mean, and printed no transistor
+       figure.
+     - moderate
+     - The transistor figures are logged and printed on stderr before the model is judged, and the settling test
+       fits a line through the window means: it may move at most 0.25 ps, with every mean within 1 ps of it.
+     - ``tests/test_loop.py``: the alternating means of the case pass in both orders, a drift of ±0.01 ps a
+       cycle under the same cycle fails, as does a cycle wider than the scatter; ``make loop-ratios`` and its
+       table (``doc/loop_ratios.md``).
+   * - T7
+     - On transistors at ss_hot the tracking gear entered drifting, no tracking window balanced, the run detector
+       stayed disarmed, and a 10 mV step slipped the loop.
+     - serious
+     - The narrowing gear hands over the mean code of whole limit cycles (32-cycle windows from its second turn,
+       the applied whole codes summed), waits up to 96 cycles for it, and that hand-over arms the run detector.
+       The cause was the acquisition gear's exponential average handed on through the narrowing gear: on the
+       transistors at tt the narrowing gear had 13 late and 3 early decisions and the tracking gear drifted
+       +0.5 ps a cycle.
+     - Logic bench ``entry`` cases at the three fits (a 0.48% step 10 cycles into tracking, up and down, after a
+       narrowing gear started 0.4 LSB off, no slip); ``tests/rtl/unit_test.sv`` for the windows' mean; the fault
+       ``handover_running_average``. The transistor runs are in ``doc/transistor_runs.md``.
+   * - U1
+     - The regulator's compensation as first sketched cannot be stable with the ring's 35 Ω load at ss_hot and
+       with the ring stopped.
+     - serious
+     - The header's gate node dominant, a standing load, a time constant of at most about 10 ns at ss_hot.
+     - Not covered yet: the regulated ring supply will carry it.
+   * - U2
+     - The regulator's noise between the loop's 5 MHz and its crossover, and its power, were left out of the
+       rows.
+     - serious
+     - The regulator's noise within 0.5 ps rms, at up to 1.5 mW, in a 9.5 mW budget.
+     - Not covered yet: the regulated ring supply will carry it.
+   * - U3
+     - The supply rows allowed a slip at 4.5 GHz and at ratio 20.
+     - serious
+     - The mean change from 20 to 200 ns after a step at most 0.25% per 10 mV, and the model's supply events at
+       ratio 20 too.
+     - Not covered yet: the regulated ring supply will carry it.
+   * - U4
+     - A bias started only from reset cannot recover from a brown-out with ``rst_n`` high.
+     - moderate
+     - A count that reads a stopped ring raises ``bias_start`` and restarts from the settling.
+     - Not covered yet: the power-up from reset will carry it.
+   * - U5
+     - The CPU table did not add up to its limits.
+     - moderate
+     - One power-up from reset a corner, build and tests in the table, the divider fault on a shorter bench, the
+       tt loop at 22 CPU and 20 wall minutes.
+     - Not covered yet: the house work will carry it.

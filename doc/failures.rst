@@ -757,3 +757,24 @@ Output edge carried past the end of a ring-noise run
    against 201 without: the kicks' total shift carried one d2s edge across the record's end. Fix: the last eight
    edges an interval before the end are matched to their nearest kicked edge, and a match farther than a quarter
    interval fails (tests/test_ringnoise.py).
+
+Tracking gear entered with the acquisition gear's average
+   On transistors at tt (loop bench, old logic, 2026-12-25) the narrowing gear had 13 late and 3 early decisions
+   and the tracking gear then drifted late about 0.5 ps a cycle, since each shift loaded the exponential average,
+   which still carried the acquisition gear's 3 LSB steps; at ss_hot the same entry left the run detector
+   disarmed and a 10 mV step slipped the loop. Fix: each shift hands over the mean code over whole limit cycles
+   of the gear before, and that hand-over arms the run detector.
+
+Hand-over windows too short, or from the gear's first turn
+   With 16-cycle windows, and with 32-cycle windows that could start at the narrowing gear's first turn, the
+   logic bench's preset runs at the tt fit handed over codes up to 0.09 LSB off; the tracking gear's first run
+   then reached 32, and the now-armed run detector shifted the gear (5 and 3 of 35 runs). The first turn sits in
+   the acquisition gear's 10 ps swing, and a whole code of the modulator makes each end of the window uncertain
+   by one LSB-cycle. Fix: windows of at least 32 cycles from the second turn, summed as the whole codes applied;
+   every run then read within 0.04 LSB and none shifted. The narrowing gear then lasts 51 to 75 cycles, so it
+   waits up to 96 (was 64).
+
+Hop learning judged on a pair of windows
+   After the hand-over change the learning case at the tt fit refused to learn: the two lock windows before the
+   hop read 9 and 12 early of 32, outside a quarter of the pair, from the tracking gear's wandering limit cycle
+   under the ramp. Fix: the four windows before the hop are judged over their sum (58 of 128 in the same run).
