@@ -2,6 +2,21 @@
 
 The whole loop runs on transistors at tt in the loop bench: every analog block of the PLL as its SPICE netlist (539 BSIM-CMG devices with the spine, its return line and the reference copy), the logic co-simulated through `d_cosim`, trap integration at 4 ps with the detector's clock edge guarded. The run starts from the preset band and fine code that probes of band ends place, restarts the logic on the stored-code path and locks as the CI lock run does, with the 20 ps reference step in the acquisition gear. The runs below go on from that lock and are made outside CI, because each takes more than an hour of CPU.
 
+## The tracking gear's entry at tt
+
+The lock run of the loop bench at tt (`python3 benches/loop.py --corner tt`) on the logic before and after the hand-over of the mean code over whole limit cycles, both at the same preset (band 20, fine 42, fine LSB 3.74 MHz) and at 4 ps. The slope is that of a straight line through the spine end's phase over the first 16 tracking cycles, which the run holds.
+
+| figure | exponential average handed over (commit 5458600) | mean of whole limit cycles (commit 0d4babd) |
+|---|---|---|
+| loop closed, lock (cycle) | 18, 64 | 18, 64 |
+| decisions in the narrowing gear | 13 late, 3 early of 16 | 62 cycles, handed over at a sign change |
+| tracking gear from (cycle) | 81 | 126 |
+| spine end over the first 16 tracking cycles | drifting late, mean 3.75 ps, 8.98 ps peak to peak, about +0.5 ps a cycle | mean 0.89 ps, 3.91 ps peak to peak, −0.075 ps a cycle |
+| the model's entry, first 16 cycles | | +0.133 ps a cycle (+0.026 over 64) |
+| CPU and wall time | 1,121 CPU s and 971 s for the whole bench, run alone | transistor run 2,201 CPU s; whole bench 2,499 CPU s and 2,275 s beside five other loop runs |
+
+Both runs were made on 2026-12-25 outside CI; the first one's log is not kept, and its figures are those noted from it. The old logic's entry carried the acquisition gear's averaged code through the narrowing gear; the new one enters settled, within the model's entry slope, and arms the disturbance gear there. The narrowing gear now lasts about 60 cycles, so the lock run is 45 cycles longer.
+
 ## Supply step in the tracking gear
 
 The run pauses when the tracking gear starts, then writes a +10 mV step with a 1 ns edge into the supply's own PWL source, starting 96 reference cycles later at the end of the reference edge. The step moves the supply of every block of the loop, and the logic's output levels stay where they were. The spine end's phase against the reference pin is read once a cycle from the feedback edge, and the excursion is its largest departure from the mean over the 64 cycles before the step while the loop stays closed. The run goes on until the loop has left the tracking gear and been back in it for 16 cycles, or until 200 cycles after the step. The logic's outputs tell the tracking gear, loop closure and the lock flag, but not the acquisition gear from the narrowing gear, so the gear sequence names the closed cycles outside the tracking gear together.
