@@ -39,12 +39,12 @@ loop-ratio20: cosim
 	cat $(RESULTS)/loop.tt_20.log
 
 # the whole loop at tt at ratios 12, 14, 18 and 20, side by side, outside CI; each run's log ends with its exit
-# status, and the table, failures too, goes to doc/loop_ratios.md (make fails if a run failed)
+# status, and the table, failures too, goes to doc/loop_ratios.md (make fails if a run failed); RUN names the run
 LOOP_RATIOS := 12 14 18 20
 .PHONY: loop-ratios
 loop-ratios: cosim
 	$(MAKE) -j4 $(addprefix $(RESULTS)/loop.tt_,$(addsuffix .log,$(LOOP_RATIOS)))
-	python3 benches/ratios.py $(addprefix $(RESULTS)/loop.tt_,$(addsuffix .log,$(LOOP_RATIOS))) > doc/loop_ratios.md
+	python3 benches/ratios.py $(if $(RUN),--run="$(RUN)") $(addprefix $(RESULTS)/loop.tt_,$(addsuffix .log,$(LOOP_RATIOS))) > doc/loop_ratios.md
 
 .PHONY: $(RESULTS)/loop.tt_%.log
 $(RESULTS)/loop.tt_%.log:

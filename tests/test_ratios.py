@@ -41,3 +41,11 @@ def test_a_log_without_its_status_or_ratio_fails(tmp_path, name, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         ratios.row(path)
+
+
+def test_the_table_names_its_run_and_refuses_two(tmp_path, capsys):
+    path = tmp_path / "loop.tt_14.log"
+    path.write_text(PASSED)
+    assert ratios.main(["--run=commit abc", str(path)]) == 0
+    assert "loop bench), commit abc." in capsys.readouterr().out
+    assert ratios.main(["--run=a", "--run=b", str(path)]) == 1
