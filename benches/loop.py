@@ -25,11 +25,12 @@ RAMP = 100e-12
 EDGE = 20e-12
 LOGIC_OHMS = 2e3
 
-# sequencer timing in reference cycles: register writes from the first edge after the reset's synchroniser,
-# then the divider's release after the restart write, on the stored-code path. The run sets the lock window to
+# sequencer timing in reference cycles: register writes from the first edge after the bias's fast start has
+# fallen (16 edges after the reset's synchroniser), then the divider's release after the restart write, on the
+# stored-code path. The run sets the lock window to
 # 16 cycles (timing register), half its default, so that lock, the narrowing gear and the hold fit its time.
 RESET_RELEASE = 0.5e-9
-FIRST_WRITE_CYCLE = 2
+FIRST_WRITE_CYCLE = logicport.START_CYCLES + 4
 RESTART_TO_RELEASE = logicport.RELEASE_CYCLES
 CLOSE_CYCLES = logicport.CLOSE_CYCLES
 LOCK_WINDOW = 16
@@ -306,7 +307,7 @@ def deck(preset, edges, vdd, step, stop, corner=None, guard=False, supply=None):
                **{f"fine{index}": f"lf{index}" for index in range(6)},
                **{f"ratio{index}": f"lr{index}" for index in range(5)},
                "mmd_rst": "lmmd", "locked": "locked", "tracking": "track", "loop_closed": "closed",
-               "cal_fail": "failed"}
+               "cal_fail": "failed", "bias_start": "lbias"}
     inputs = {"ref_clk": "ref", "fb_clk": "fb", "rst_n": "rstn", "early": "early", "count_clk": "count", **port}
     lines = ["* menhir loop on transistors", spice.header(corner), spice.netlist(LEAVES),
              spice.parents("mmd", "dco", "spine", "reference_path", "pll"),
@@ -319,7 +320,7 @@ def deck(preset, edges, vdd, step, stop, corner=None, guard=False, supply=None):
              "rrefsource refsource refdrive {100*res_scale}",
              "xrefdrive refdrive ref vbench 0 spine_segment",
              "",
-             f"xpll ref early {codes} {ratio} mmd_rst fb count out vdd 0 pll",
+             f"xpll ref early {codes} {ratio} mmd_rst fb count out vdd 0 bias_start pll",
              "",
              "* reset and register writes",
              f"vrstn rstn 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + EDGE:g} {vdd:g})",
@@ -333,6 +334,7 @@ def deck(preset, edges, vdd, step, stop, corner=None, guard=False, supply=None):
              *[f"rf{index} lf{index} d{index + 5} {{{LOGIC_OHMS:g}*res_scale}}" for index in range(6)],
              *[f"rr{index} lr{index} r{index} {{{LOGIC_OHMS:g}*res_scale}}" for index in range(5)],
              f"rmmd lmmd mmd_rst {{{LOGIC_OHMS:g}*res_scale}}",
+             f"rbias lbias bias_start {{{LOGIC_OHMS:g}*res_scale}}",
              "* the bank driver holds the code lines' wire load, and the divider none for its controls",
              *[f"cw{name} {name} 0 {{0.15f*cap_scale*wire_scale}}" for name in [f"r{index}" for index in range(5)] + ["mmd_rst"]],
              "",

@@ -10,6 +10,9 @@ BAND_BITS, FINE_BITS = 5, 6
 RAMP = 100e-12
 EDGE = 20e-12
 SUPPLY_EDGE = 1e-9
+# the bias's start in the block benches, as the logic drives it: high with the supply's ramp, falling 12 ns later
+# (the logic holds it for 16 reference cycles after reset; the gate has settled on the clamp within 5 ns)
+START_FALL = 12e-9
 
 # the bias holds its fast start for up to 16 ns after power-up (ss_hot), so a run holds its first code this long
 LEAD = 20e-9
@@ -93,10 +96,12 @@ def deck(codes, switches, stop, step, corner=None, title="dco staircase", method
         level += volts
     source = _pwl(points) if supply_steps else supply if held else f"PWL(0 0 {RAMP:g} {supply})"
     cells = spice.netlist(CELLS) + "\n" + spice.parents("dco") if seed is None else mismatched_netlist(seed)
+    start = "0" if held else f"PWL(0 0 {RAMP:g} {vdd:.6g} {START_FALL:g} {vdd:.6g} {START_FALL + EDGE:g} 0)"
     lines = [f"* {title}", spice.header(corner), cells,
              f".options method={method}",
              f"Vsupply vdd 0 {source}",
-             "Vground vss 0 0"]
+             "Vground vss 0 0",
+             f"Vstart bias_start 0 {start}"]
     if held:
         lines.append(".ic " + " ".join(f"v(xdco.{node})={held[node]:.6g}" for node in RING_NODES if node in held))
         # A held operating point with mismatch found no solution at ff_cold (singular matrix at the varactors'
@@ -115,7 +120,7 @@ def deck(codes, switches, stop, step, corner=None, title="dco staircase", method
     ports = " ".join(f"d{line}" for line in range(BAND_BITS + FINE_BITS))
     probes = " ".join(["v(out)"] + [f"v(xdco.{node})" for node in (*RING_NODES, *extra)])
     load = "" if seed is None else " " + load_offsets(seed)
-    lines += [f"Xdco {ports} out vdd vss dco", f"Xload out spine vdd vss spine_segment{load}",
+    lines += [f"Xdco {ports} out vdd vss bias_start dco", f"Xload out spine vdd vss spine_segment{load}",
               f".save {probes}",
               ".control",
               f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",

@@ -19,13 +19,13 @@ PARAMETERS = (*modelfit.TERMS, "band_tau_s", "band_delay_s", "retime_cycles", "c
               "temp")
 
 # cases of each corner, and the cases that each selection runs
-CASES = {"tt": ("cold", "preset16", "stored", "unreachable", "stuck", "slip", "drift", "hop", "reset", "learning",
+CASES = {"tt": ("cold", "preset16", "stored", "unreachable", "stuck", "slip", "stopped", "drift", "hop", "reset", "learning",
                "disturbed", "step", "entry", "span", "cold20", "stored20", "drift20"),
-         "ss_hot": ("cold", "stored", "slip", "drift", "hop", "railed", "learning", "disturbed", "step", "entry", "cold20",
+         "ss_hot": ("cold", "stored", "slip", "stopped", "drift", "hop", "railed", "learning", "disturbed", "step", "entry", "cold20",
                     "stored20", "drift20"),
-         "ff_cold": ("cold", "preset12", "stored", "drift", "hop", "learning", "disturbed", "step", "entry", "cold20", "stored20",
+         "ff_cold": ("cold", "preset12", "stored", "stopped", "drift", "hop", "learning", "disturbed", "step", "entry", "cold20", "stored20",
                      "drift20")}
-RUNS = {"cold": 3, "preset12": 1, "preset16": 1, "stored": 7, "unreachable": 2, "stuck": 2, "slip": 1, "drift": 1,
+RUNS = {"cold": 3, "preset12": 1, "preset16": 1, "stored": 7, "unreachable": 2, "stuck": 2, "slip": 1, "stopped": 1, "drift": 1,
         "hop": 1, "reset": 1, "railed": 3, "learning": 1, "disturbed": 1, "step": 5, "entry": 2, "span": 2, "cold20": 1,
         "stored20": 2, "drift20": 1}
 

@@ -9,7 +9,7 @@ LIBRARY = ROOT / "build" / "cosim" / "menhir_cosim.so"
 INPUTS = ("ref_clk", "fb_clk", "rst_n", "early", "count_clk", "reg_write",
           *(f"reg_addr{bit}" for bit in range(4)), *(f"reg_wdata{bit}" for bit in range(8)))
 OUTPUTS = (*(f"band{bit}" for bit in range(5)), *(f"fine{bit}" for bit in range(6)), *(f"ratio{bit}" for bit in range(5)),
-           "mmd_rst", "locked", "tracking", "loop_closed", "cal_fail")
+           "mmd_rst", "locked", "tracking", "loop_closed", "cal_fail", "bias_start")
 WRITE_PORT = ("reg_write", *(f"reg_addr{bit}" for bit in range(4)), *(f"reg_wdata{bit}" for bit in range(8)))
 
 # register addresses
@@ -57,6 +57,9 @@ HANDOVER_WAIT = 96
 # stored-code path, and from the release to loop closure
 RELEASE_CYCLES = 10
 CLOSE_CYCLES = 2
+# the bias's fast start is high through reset and for START_CYCLES edges after the reset synchroniser lets go, and
+# a restart written before its fall waits for it
+START_CYCLES = 16
 
 # status bits, with the hop count modulo 16 above them
 LOCKED = 0x01

@@ -26,8 +26,9 @@ COUNT_WINDOW = 1024
 SAVED = ["ref", "fb", "quarter", "error", "mmd_rst", "locked", "tracking", "loop_closed", "cal_fail",
          *[f"d{index}" for index in range(11)], *[f"r{index}" for index in range(5)]]
 
-# register writes start once the reset is synchronised, and a stored start makes no count
-WRITE_CYCLE = 6
+# register writes start once the bias's fast start has fallen, 16 edges after the reset is synchronised, and a
+# stored start makes no count
+WRITE_CYCLE = logicport.START_CYCLES + 6
 STORED = logicport.SKIP_SEARCH | logicport.SKIP_SPAN | logicport.SKIP_PRESET | logicport.HOP_ENABLE
 
 # the restart is the seventh write of the start
@@ -118,7 +119,7 @@ def logic(vdd, library, band, fine, ratio, values, control=STORED):
                **{f"fine{bit}": f"drive_d{bit + 5}" for bit in range(6)},
                **{f"ratio{bit}": f"drive_r{bit}" for bit in range(5)},
                "mmd_rst": "drive_mmd_rst", "locked": "locked", "tracking": "tracking", "loop_closed": "loop_closed",
-               "cal_fail": "cal_fail"}
+               "cal_fail": "cal_fail", "bias_start": "bias_start"}
     lines = [f"vrst rst_n 0 pwl(0 0 {RELEASE_S:g} 0 {RELEASE_S + EDGE_S:g} {vdd})"]
     lines += logicport.write_sources(start_writes(band, fine, ratio, values, control), port, vdd, period, EDGE_S)
     # the lines switch in 1 ps, the shortest edge that dac_bridge takes, because trap integrates the phase

@@ -357,12 +357,12 @@ def dco_circuit(band, fine, corner=None):
     """The dco and its spine_segment load at a held code and a dc supply, for .noise."""
     vdd = spice.corner_values(corner)["vdd"]
     lines = [spice.header(corner), spice.netlist(dcosweep.CELLS), spice.parents("dco"),
-             "Vsupply vdd 0 {vdd}", "Vground vss 0 0"]
+             "Vsupply vdd 0 {vdd}", "Vground vss 0 0", "Vstart bias_start 0 0"]
     for line, level in enumerate(dcosweep.bits(band, fine)):
         lines += [f"Vcode{line} code{line} 0 {level * vdd:g}",
                   f"Rcode{line} code{line} d{line} {{{dcosweep.SOURCE_OHMS:g}*res_scale}}"]
     ports = " ".join(f"d{line}" for line in range(dcosweep.BAND_BITS + dcosweep.FINE_BITS))
-    lines += [f"Xdco {ports} out vdd vss dco", "Xload out spine vdd vss spine_segment"]
+    lines += [f"Xdco {ports} out vdd vss bias_start dco", "Xload out spine vdd vss spine_segment"]
     return "\n".join(lines)
 
 

@@ -1,7 +1,7 @@
 // one vector each way because vlnggen reorders separate ports
 module menhir_cosim (
   input  logic [17:0] din,
-  output logic [20:0] dout
+  output logic [21:0] dout
 );
 
   menhir_logic menhir_logic (
@@ -21,6 +21,7 @@ module menhir_cosim (
     .tracking(dout[18]),
     .loop_closed(dout[19]),
     .cal_fail(dout[20]),
+    .bias_start(dout[21]),
     .reg_rdata()
   );
 

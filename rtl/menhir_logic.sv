@@ -35,6 +35,7 @@ module menhir_logic #(
   output logic       tracking,
   output logic       loop_closed,
   output logic       cal_fail,
+  output logic       bias_start,
   output logic [7:0] reg_rdata
 );
 
@@ -199,7 +200,8 @@ module menhir_logic #(
     .down_value(down_value),
     .hop_start(hop_start),
     .hopped(hopped),
-    .learn(learn)
+    .learn(learn),
+    .bias_start(bias_start)
   );
 
   gain_trim #(

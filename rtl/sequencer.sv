@@ -4,6 +4,7 @@ module sequencer #(
   parameter int STEP_BITS = 14,
   parameter int NUMERATOR_BITS = 22,
   parameter int SETTLE_CYCLES = 8,
+  parameter int START_CYCLES = 16,
   parameter int BAND_SETTLE_CYCLES = 20,
   parameter int SEARCH_CYCLES = 256,
   parameter int COUNT_CYCLES = 1024,
@@ -79,7 +80,8 @@ module sequencer #(
   output logic [STEP_BITS-1:0]      down_value,
   output logic                      hop_start,
   output logic                      hopped,
-  output logic                      learn
+  output logic                      learn,
+  output logic                      bias_start
 );
 
   typedef enum logic [3:0] {
@@ -115,6 +117,8 @@ module sequencer #(
   logic [STEP_BITS-1:0] step_difference;
 
   logic window_start, window_long, window_done;
+  logic ring_stopped;
+  logic [$clog2(START_CYCLES)-1:0] start_count;
   logic [COUNT_BITS-1:0] window_result;
   logic [COUNT_BITS:0] span_difference;
 
@@ -302,6 +306,14 @@ module sequencer #(
                    : state == COMPUTE && clamped && !clamp_blocked ? (clamp_up ? home + 1'b1 : home - 1'b1) : home;
   assign span_short = span_difference[COUNT_BITS] || span_difference < (COUNT_BITS + 1)'(SMALLEST_SPAN);
 
+  // A stopped ring, as a brown-out leaves it with the bias's gate at the supply, counts fewer than one edge of the
+  // counting tap (a quarter of the ring's rate) a reference cycle, a ring below 1 GHz, where the lowest band starts
+  // at 2.27 GHz or more at every corner (ring bench). Such a count starts the bias again and the calibration from
+  // its settling.
+  assign ring_stopped = window_done && window_result < (window_long ? COUNT_BITS'(COUNT_CYCLES) : COUNT_BITS'(SEARCH_CYCLES))
+                        && (state == SEARCH || state == FINE_LOW || state == FINE_HIGH || state == STEP_UP
+                            || state == STEP_DOWN || state == MIDDLE);
+
   // the band steps are differences against the middle count, so it takes their long window only beside them
   assign middle_alone = state != STEP_UP && state != STEP_DOWN;
 
@@ -310,7 +322,7 @@ module sequencer #(
     case (state)
       // a stored span below the smallest that a count accepts would put every preset on a rail
       SETTLE:
-        if (wait_count >= WAIT_BITS'(SETTLE_CYCLES - 1) && gain_ready) begin
+        if (!bias_start && wait_count >= WAIT_BITS'(SETTLE_CYCLES - 1) && gain_ready) begin
           if (skip_span && stored_span < 8'(SMALLEST_SPAN))
             state_next = FAIL;
           else if (!skip_search)
@@ -397,7 +409,7 @@ module sequencer #(
         end
       default: ;
     endcase
-    if (restart)
+    if (restart || ring_stopped)
       state_next = SETTLE;
   end
 
@@ -502,6 +514,8 @@ module sequencer #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= SETTLE;
+      bias_start <= 1'b1;
+      start_count <= '0;
       wait_count <= '0;
       band <= BAND_BITS'(INITIAL_BAND);
       fine_code <= 6'(MIDDLE_CODE);
@@ -542,7 +556,17 @@ module sequencer #(
       fine_value <= 6'(MIDDLE_CODE);
     end else begin
       state <= state_next;
-      wait_count <= state_next != state || restart || state == HOP && holding ? '0 : wait_count + 1'b1;
+      // The bias's fast start is high while reset is low and for START_CYCLES edges after, and again from a count
+      // that reads a stopped ring; the settling counts from its fall.
+      if (ring_stopped) begin
+        bias_start <= 1'b1;
+        start_count <= '0;
+      end else if (bias_start) begin
+        start_count <= start_count + 1'b1;
+        bias_start <= start_count != $bits(start_count)'(START_CYCLES - 1);
+      end
+      wait_count <= state_next != state || restart || state == HOP && holding || state == SETTLE && bias_start
+                    ? '0 : wait_count + 1'b1;
       mmd_rst <= state_next == SETTLE || state_next == COMPUTE || state_next == LOAD;
       loop_closed <= state_next == ACQUIRE || state_next == NARROW || state_next == TRACK || state_next == HOP;
       gear <= state_next == TRACK ? 2'd2 : state_next == NARROW ? 2'd1 : 2'd0;

@@ -1,4 +1,4 @@
-.subckt bias vring vdd vss
+.subckt bias vring vdd vss bias_start
 
 * constant-gm reference
 Npm mirror pref vdd vdd pmos_lvt l=80n nfin=40 $ matches Npg, so both branches carry the same current
@@ -45,13 +45,11 @@ Nsink sinkd mirror vss vss nmos_lvt l=80n nfin=1350 $ 45 times Nout, 1.4 mA at t
 rdelay start late {20k*res_scale} $ with cdelay and the Nsinkon gate, about 1 ns behind start
 cdelay late vss {10f*cap_scale} $ sets the delay with rdelay
 
-* power-on timer
-* The timer needs a supply ramp much faster than its 16 ns time constant, as in every bench. After a
-* slower ramp the gate is left to the filter, whose time constant is 13 us.
-ctimer vdd ramp {100f*cap_scale} $ pulls ramp up with the supply
-rtimer ramp vss {160k*res_scale} $ start falls about 12 ns after the supply ramp at tt, 15 ns at ss_hot and 9 ns at ff_cold
-Ntimerp startb ramp vdd vdd pmos_lvt l=20n nfin=2 $ trips near mid-supply
-Ntimern startb ramp vss vss nmos_lvt l=20n nfin=2 $ trips near mid-supply
+* start buffer
+* The logic holds bias_start high while its reset is low and for 16 reference cycles after, and again after a
+* count that reads a stopped ring, so the start no longer hangs on how fast the supply rises.
+Nbufp startb bias_start vdd vdd pmos_lvt l=20n nfin=2 $ light load on the logic's output
+Nbufn startb bias_start vss vss nmos_lvt l=20n nfin=2 $ light load on the logic's output
 Nstartp start startb vdd vdd pmos_lvt l=20n nfin=8 $ sharp edge into Nclose and rdelay
 Nstartn start startb vss vss nmos_lvt l=20n nfin=4 $ sharp edge into Nclose and rdelay
 
@@ -67,7 +65,6 @@ cgate gate vss {0.15f*cap_scale*wire_scale}
 chelper helper vss {0.15f*cap_scale*wire_scale}
 csinkd sinkd vss {0.15f*cap_scale*wire_scale}
 clate late vss {0.15f*cap_scale*wire_scale}
-cramp ramp vss {0.15f*cap_scale*wire_scale}
 cstartb startb vss {0.15f*cap_scale*wire_scale}
 cstart start vss {0.15f*cap_scale*wire_scale}
 .ends

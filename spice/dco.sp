@@ -1,5 +1,5 @@
-.subckt dco d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 out vdd vss
-xbias vring vdd vss bias
+.subckt dco d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 out vdd vss bias_start
+xbias vring vdd vss bias_start bias
 xring p1 p2 p3 p4 n1 n2 n3 n4 vring vss ring
 xdriver d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 vdd vss bank_driver
 xout p1 n1 out vdd vss d2s

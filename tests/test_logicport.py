@@ -60,8 +60,8 @@ def test_cosim_brackets_most_significant_bit_first():
     ins, outs = brackets(cosim_line(lines_for()))
     assert ins[0] == "logic_reg_wdata7" and ins[-1] == "logic_ref_clk"
     assert ins[-3:] == ["logic_rst_n", "logic_fb_clk", "logic_ref_clk"]
-    assert outs[0] == "logic_cal_fail" and outs[-1] == "logic_band0"
-    assert len(ins) == 18 and len(outs) == 21
+    assert outs[0] == "logic_bias_start" and outs[1] == "logic_cal_fail" and outs[-1] == "logic_band0"
+    assert len(ins) == 18 and len(outs) == 22
 
 
 def test_bridges_pair_each_node_with_its_net():
@@ -94,7 +94,7 @@ def test_digital_ports_pass_without_bridges():
     del inputs["early"], outputs["locked"]
     lines = lines_for(inputs=inputs, outputs=outputs, digital={"early": "early_d", "locked": "locked_d"})
     ins, outs = brackets(cosim_line(lines))
-    assert ins[-4] == "early_d" and outs[3] == "locked_d"
+    assert ins[-4] == "early_d" and outs[4] == "locked_d"
     assert not any("early" in line for line in lines if line.startswith("alogic_in"))
     assert not any("locked" in line for line in lines if line.startswith("alogic_out"))
 
@@ -351,11 +351,16 @@ def test_wrapper_in_ngspice(tmp_path):
         return {"band": sum(bits[f"band{bit}"] << bit for bit in range(5)),
                 "fine": sum(bits[f"fine{bit}"] << bit for bit in range(6)),
                 "ratio": sum(bits[f"ratio{bit}"] << bit for bit in range(5)),
-                **{name: bits[name] for name in ("mmd_rst", "locked", "tracking", "loop_closed", "cal_fail")}}
+                **{name: bits[name] for name in ("mmd_rst", "locked", "tracking", "loop_closed", "cal_fail",
+                                                 "bias_start")}}
 
     states = [read(cycle) for cycle in range(len(edges) - 1)]
     assert states[8] == {"band": 16, "fine": 32, "ratio": 16, "mmd_rst": 1, "locked": 0, "tracking": 0,
-                         "loop_closed": 0, "cal_fail": 0}
+                         "loop_closed": 0, "cal_fail": 0, "bias_start": 1}
+    # the bias's start falls 16 edges after the reset synchroniser lets go, and the band search follows the settling
+    fall = next(cycle for cycle in range(8, len(states)) if not states[cycle]["bias_start"])
+    assert fall == 3 + 2 + logicport.START_CYCLES
+    assert states[fall + 7]["mmd_rst"] == 1 and states[fall + 8]["mmd_rst"] == 0
     assert states[29]["band"] == 16 and states[29]["mmd_rst"] == 0 and states[29]["ratio"] == 16
     restarted = next(cycle for cycle in range(30, len(states)) if states[cycle]["mmd_rst"])
     released = next(cycle for cycle in range(restarted, len(states)) if not states[cycle]["mmd_rst"])

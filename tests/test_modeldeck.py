@@ -234,11 +234,11 @@ def test_deck_divides_by_the_logic_ratio_lines():
 def test_logic_vectors_follow_the_wrapper_bit_map():
     text = modeldeck.logic(VDD, "build/menhir_cosim.so", 17, 46, 16, modeldeck.registers(row(), 16, 17))
     inputs, outputs = re.search(r"alogic \[([^\]]+)\] \[([^\]]+)\] logic_model", text).groups()
-    # din[17:0] and dout[20:0], most significant bit first
+    # din[17:0] and dout[21:0], most significant bit first
     assert inputs.split()[-5:] == ["logic_count_clk", "early_d", "logic_rst_n", "fb_d", "ref_d"]
     assert inputs.split()[:2] == ["logic_reg_wdata7", "logic_reg_wdata6"]
-    assert outputs.split()[:5] == ["logic_cal_fail", "logic_loop_closed", "logic_tracking", "logic_locked",
-                                   "logic_mmd_rst"]
+    assert outputs.split()[:6] == ["logic_bias_start", "logic_cal_fail", "logic_loop_closed", "logic_tracking",
+                                   "logic_locked", "logic_mmd_rst"]
     nets, nodes = re.search(r"alogic_out \[([^\]]+)\] \[([^\]]+)\]", text).groups()
     bridged = dict(zip(nets.split(), nodes.split()))
     assert [bridged[f"logic_band{bit}"] for bit in range(5)] == [f"drive_d{bit}" for bit in range(5)]

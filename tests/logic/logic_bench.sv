@@ -38,11 +38,11 @@ module logic_bench;
   logic [3:0] reg_addr = '0;
   logic [7:0] reg_wdata = '0;
   logic fb_clk, count_clk;
-  logic [20:0] dout;
+  logic [21:0] dout;
 
   logic [4:0] band, ratio;
   logic [5:0] fine;
-  logic mmd_rst, locked, tracking, loop_closed, cal_fail;
+  logic mmd_rst, locked, tracking, loop_closed, cal_fail, bias_start;
   logic [7:0] reg_rdata;
 
   assign band = dout[4:0];
@@ -53,6 +53,7 @@ module logic_bench;
   assign tracking = dout[18];
   assign loop_closed = dout[19];
   assign cal_fail = dout[20];
+  assign bias_start = dout[21];
   assign reg_rdata = wrapper.menhir_logic.reg_rdata;
 
   int ref_cycles = 0;
@@ -595,6 +596,38 @@ module logic_bench;
     end_case();
   endtask
 
+  // A brown-out with rst_n high: the ring stops for 20 us, and once the supply is back it stays stopped until the
+  // bias starts again, as a ring whose header gate the sag left at the supply does. The logic must read the stopped
+  // ring in a count, raise bias_start, and calibrate and lock again with no reset.
+  task automatic stopped_ring();
+    int closure, taken, starts, cycle;
+    begin_case("ring stopped for 20 us with rst_n high");
+    dco_fitted(temperature, 1.0);
+    start(16);
+    wait_closed(8000, closure);
+    wait_lock(1000, taken);
+    repeat (200) @(posedge ref_clk);
+    dco.frozen_mhz = 1.0;
+    dco.frozen = 1'b1;
+    starts = 0;
+    repeat (5000) begin
+      @(posedge ref_clk);
+      if (bias_start)
+        starts++;
+    end
+    check(!locked, "lock kept with the ring stopped");
+    // the supply is back: the ring runs again from the next start of the bias
+    for (cycle = 0; cycle < 2000 && !bias_start; cycle++)
+      @(posedge ref_clk);
+    check(bias_start, "bias_start not raised within 2000 cycles of the supply's return");
+    dco.frozen = 1'b0;
+    wait_lock(8000, taken);
+    hold_lock(500, 0.05);
+    $display("%s at %s: bias_start high for %0d of the 5000 stopped cycles, raised %0d cycles after the supply's return, tracking %0d cycles later",
+             current, corner, starts, cycle, taken);
+    end_case();
+  endtask
+
   // a frequency step of 1% slips, the preset runs again at the same band, and the loop locks again
   task automatic slip_relock();
     int closure, taken, released, counted, cycle;
@@ -1108,6 +1141,8 @@ module logic_bench;
     end
     if (selected("slip"))
       slip_relock();
+    if (selected("stopped"))
+      stopped_ring();
     // the ramps run across the whole range, away from the corner's own end of it
     if (selected("drift")) begin
       if (temperature > 25.0)

@@ -3,7 +3,7 @@
 module reset_test;
 
   logic [17:0] din;
-  logic [20:0] dout;
+  logic [21:0] dout;
   logic ref_clk = 1'b0;
   logic fb_clk = 1'b0;
   logic count_clk = 1'b0;
@@ -31,7 +31,7 @@ module reset_test;
   // every output bit must be known from the first edge in reset on
   always @(negedge ref_clk) begin
     samples++;
-    for (int index = 0; index < 21; index++)
+    for (int index = 0; index < 22; index++)
       if (dout[index] !== 1'b0 && dout[index] !== 1'b1)
         unknown_bits++;
   end

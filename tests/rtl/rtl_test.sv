@@ -31,12 +31,12 @@ module rtl_test;
   logic [3:0] reg_addr = '0;
   logic [7:0] reg_wdata = '0;
   logic fb_clk, count_clk;
-  logic [20:0] dout;
+  logic [21:0] dout;
 
   // outputs through the wrapper's documented bit map
   logic [4:0] band, ratio;
   logic [5:0] fine;
-  logic mmd_rst, locked, tracking, loop_closed, cal_fail;
+  logic mmd_rst, locked, tracking, loop_closed, cal_fail, bias_start;
   logic [7:0] reg_rdata;
 
   assign band = dout[4:0];
@@ -47,6 +47,7 @@ module rtl_test;
   assign tracking = dout[18];
   assign loop_closed = dout[19];
   assign cal_fail = dout[20];
+  assign bias_start = dout[21];
   assign reg_rdata = wrapper.menhir_logic.reg_rdata;
 
   pattern_t pattern = DETECTOR;
@@ -106,7 +107,7 @@ module rtl_test;
     if (rst_n === 1'b1) begin
       check(known(), "unknown output");
       check(!(locked && !loop_closed), "lock flag set with the loop open");
-      check(dout === {wrapper.menhir_logic.cal_fail, wrapper.menhir_logic.loop_closed, wrapper.menhir_logic.tracking,
+      check(dout === {wrapper.menhir_logic.bias_start, wrapper.menhir_logic.cal_fail, wrapper.menhir_logic.loop_closed, wrapper.menhir_logic.tracking,
                       wrapper.menhir_logic.locked, wrapper.menhir_logic.mmd_rst, wrapper.menhir_logic.ratio,
                       wrapper.menhir_logic.fine, wrapper.menhir_logic.band}, "wrapper output map");
       check({wrapper.menhir_logic.reg_wdata, wrapper.menhir_logic.reg_addr, wrapper.menhir_logic.reg_write,
@@ -147,6 +148,11 @@ module rtl_test;
                       wrapper.menhir_logic.sequencer.fine_code));
   end
 
+  // the bias's start falls before the settling that precedes every count
+  real last_start_fall = -1.0e9;
+  always @(negedge bias_start)
+    last_start_fall = $realtime;
+
   // every count window opens at least 16 reference cycles after the last band or fine change. The count
   // it reads was sampled a cycle and a half before the edge that opens the window
   int windows = 0, window_cycles = 0, last_window = 0;
@@ -162,6 +168,9 @@ module rtl_test;
       check($realtime - 1.5 * REF_PERIOD - last_fine_change >= 16 * REF_PERIOD - 0.01,
             $sformatf("count window opened %0.1f cycles after a fine change",
                       ($realtime - 1.5 * REF_PERIOD - last_fine_change) / REF_PERIOD));
+      check(bias_start === 1'b0 && $realtime - last_start_fall >= 8 * REF_PERIOD - 0.01,
+            $sformatf("count window opened %0.1f cycles after the bias's start fell",
+                      ($realtime - last_start_fall) / REF_PERIOD));
     end
     if (wrapper.menhir_logic.sequencer.count_window.counting)
       window_cycles++;
@@ -226,6 +235,23 @@ module rtl_test;
 
     // writes land once the reset synchroniser has let go
     repeat (2) @(negedge ref_clk);
+  endtask
+
+  // The bias's start is high through reset and for 16 edges after the reset synchroniser lets go
+  task automatic bias_start_from_reset();
+    int high = 0;
+    rst_n = 1'b0;
+    repeat (3) begin
+      @(negedge ref_clk);
+      check(bias_start === 1'b1, "bias_start low in reset");
+    end
+    rst_n = 1'b1;
+    while (bias_start === 1'b1 && high < 100) begin
+      @(negedge ref_clk);
+      high++;
+    end
+    check(high >= 17 && high <= 19, $sformatf("bias_start high for %0d edges after reset", high));
+    $display("bias start: high through reset and for %0d edges after it", high);
   endtask
 
   // a point of the dco law and the fine code and frequency that the loop should settle at
@@ -662,6 +688,9 @@ module rtl_test;
     name = $sformatf("start from stored codes, %0d-cycle lock windows, %0d-cycle narrowing gear", window, narrow);
     dco_typical();
     reset_logic();
+    // a restart while the bias's start is high waits for its fall, so the writes follow it
+    while (bias_start)
+      @(negedge ref_clk);
     repeat (4) @(negedge ref_clk);
     write_register(BAND, 8'd17);
     write_register(FINE, 8'd44);
@@ -892,6 +921,9 @@ module rtl_test;
     #1;
     check(known(), "unknown output in reset");
     check(mmd_rst === 1'b1 && loop_closed === 1'b0 && cal_fail === 1'b0, "divider not held in reset");
+    check(bias_start === 1'b1, "bias start low in reset");
+    if (selected("cold"))
+      bias_start_from_reset();
 
     if (selected("cold")) begin
       cold_start(16);
