@@ -25,12 +25,13 @@ RAMP = 100e-12
 EDGE = 20e-12
 LOGIC_OHMS = 2e3
 
-# sequencer timing in reference cycles: register writes from the first edge after the bias's fast start has
-# fallen (16 edges after the reset's synchroniser), then the divider's release after the restart write, on the
-# stored-code path. The run sets the lock window to
+# sequencer timing in reference cycles: register writes from the first edge after the reset's synchroniser,
+# then the divider's release on the stored-code path, after the restart write or, since the writes land while the
+# bias's fast start is high, after the start's fall (the synchroniser's second edge plus 16). The run sets the lock window to
 # 16 cycles (timing register), half its default, so that lock, the narrowing gear and the hold fit its time.
 RESET_RELEASE = 0.5e-9
-FIRST_WRITE_CYCLE = logicport.START_CYCLES + 4
+FIRST_WRITE_CYCLE = 2
+START_FALL_CYCLE = 1 + logicport.START_CYCLES
 RESTART_TO_RELEASE = logicport.RELEASE_CYCLES
 CLOSE_CYCLES = logicport.CLOSE_CYCLES
 LOCK_WINDOW = 16
@@ -116,7 +117,7 @@ def start_writes(preset):
 
 # band, fine code, span, ratio, timing and the restart
 WRITES = 6
-RELEASE_CYCLE = FIRST_WRITE_CYCLE + WRITES - 1 + RESTART_TO_RELEASE
+RELEASE_CYCLE = max(FIRST_WRITE_CYCLE + WRITES - 1 + RESTART_TO_RELEASE, START_FALL_CYCLE + logicport.START_TO_RELEASE)
 CLOSURE_CYCLE = RELEASE_CYCLE + CLOSE_CYCLES
 CYCLES = CLOSURE_CYCLE + SLEW_CYCLES + LOCK_WINDOWS + NARROW_CYCLES + HANDOVER_CYCLES + HOLD_CYCLES
 

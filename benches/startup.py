@@ -33,6 +33,11 @@ HELD_PERIODS = 8
 HELD_STOP = 10e-9 + (HELD_PERIODS + 2) / SLOWEST_HZ
 BIAS_START_END = 16e-9
 POWER_UP_STOP = BIAS_START_END + (dcosweep.STARTUP_PERIODS + 2) / SLOWEST_HZ
+# A slow supply ramp never fires a start on the supply's edge and leaves the header's gate at the supply with the
+# reference off. The logic holds the bias's start high through reset and 16 reference cycles after; the run starts
+# from that state with the supply up and lets the start fall at BIAS_START_END, once the gate has settled on the
+# clamp (from 0.70 to 0.32 V within 5 ns at tt, with the ring started at 3.9 ns, in a trial run of 2026-12-25).
+SLOW_STOP = POWER_UP_STOP
 
 
 def tally(starts):
@@ -70,11 +75,16 @@ def cases(vdd):
                       "held": dcosweep.random_state(seed, vdd), "seed": seed})
     for code in CODES:
         found.append({"name": f"power-up at {code}", "code": code, "powered": True, "held": None, "seed": None})
+    found.append({"name": f"slow-ramp power-up at {MIDDLE_CODE}", "code": MIDDLE_CODE, "powered": True,
+                  "held": None, "seed": None, "slow": True})
     return found
 
 
 def run_case(case, folder, corner):
-    if case["powered"]:
+    if case.get("slow"):
+        outcome = dcosweep.slow_power_up(case["code"], folder / "slow_power_up", corner, STEP, SLOW_STOP,
+                                         BIAS_START_END, case["name"])
+    elif case["powered"]:
         outcome = dcosweep.power_up([case["code"]], folder / "power_up", corner, step=STEP, stop=POWER_UP_STOP)[0]
     else:
         outcome = dcosweep.release(case["code"], case["held"], folder / case["folder"], corner, STEP, HELD_STOP,
@@ -99,7 +109,9 @@ def measure_startup(folder, corner, name, log):
     log(f"random states: ring nodes drawn evenly from 0 to {dcosweep.HELD_HIGH:g} of the supply, seeds"
         f" {', '.join(map(str, SEEDS))}, with {mismatch.SIGMA_V * 1e3:g} mV sigma of threshold offset on every"
         " device, each drawn under its instance path")
-    log("start times count from the release in held runs and from the supply ramp in power-ups")
+    log("start times count from the release in held runs and from the supply ramp in power-ups; the slow-ramp"
+        " power-up starts with the supply up, the bias's reference off, its header's gate at the supply and the"
+        f" ring at ground, and its start high until {BIAS_START_END * 1e9:g} ns")
     log()
 
     runs, starts = [], []

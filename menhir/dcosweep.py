@@ -68,19 +68,32 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
+# The state that a slow supply ramp leaves: the supply up, the bias's reference off with its mirror at ground and
+# the header's gate at the supply, so the ring supply and every ring node sit at ground
+SLOW_RAMP_STATE = {"xbias.gate": 1.0, "xbias.pref": 1.0, "xbias.ref": 1.0, "xbias.mirror": 0.0, "xbias.degen": 0.0,
+                   "vring": 0.0}
+
+
 def deck(codes, switches, stop, step, corner=None, title="dco staircase", method="trap", drop=0.0, extra=(),
-         held=None, seed=None, supply_steps=()):
+         held=None, seed=None, supply_steps=(), slow_start=None):
     """One transient of the dco and its spine_segment load, the code changed at each switch time. drop lowers
     the supply, and the code lines' high level with it, by that many volts below the corner's. With held, a
     map of ring node to volts, the supply and the code stand from the start, and the operating point is found
     with those nodes held there (.ic), which the transient then releases. seed gives every device its own
     threshold offset (mismatched_netlist). supply_steps, (time, volts) pairs, step the supply by volts with a
-    SUPPLY_EDGE edge at each time; the code lines keep their level."""
+    SUPPLY_EDGE edge at each time; the code lines keep their level. With slow_start, a time, the run starts from
+    the state that a slow supply ramp leaves (SLOW_RAMP_STATE, in shares of the supply, the ring nodes at ground),
+    with the supply and the code standing, and the bias's start high until slow_start, as the logic holds it
+    after reset."""
     if method not in ("trap", "gear"):
         raise ValueError(f"integration method {method!r}")
     if not (0 <= drop < 0.1):
         raise ValueError(f"supply drop {drop} V is not from 0 to 0.1 V")
     vdd = spice.corner_values(corner)["vdd"] - drop
+    if slow_start is not None:
+        if held or switches or supply_steps or not 0 < slow_start < stop:
+            raise ValueError("a start from the slow ramp's state holds one code, no supply step, and falls within the run")
+        held = {node: 0.0 for node in RING_NODES}
     if held is not None:
         if not held or set(held) - set(RING_NODES) or switches:
             raise ValueError("held names ring nodes only, and a held run keeps one code")
@@ -96,7 +109,10 @@ def deck(codes, switches, stop, step, corner=None, title="dco staircase", method
         level += volts
     source = _pwl(points) if supply_steps else supply if held else f"PWL(0 0 {RAMP:g} {supply})"
     cells = spice.netlist(CELLS) + "\n" + spice.parents("dco") if seed is None else mismatched_netlist(seed)
-    start = "0" if held else f"PWL(0 0 {RAMP:g} {vdd:.6g} {START_FALL:g} {vdd:.6g} {START_FALL + EDGE:g} 0)"
+    if slow_start is not None:
+        start = f"PWL(0 {vdd:.6g} {slow_start:g} {vdd:.6g} {slow_start + EDGE:g} 0)"
+    else:
+        start = "0" if held else f"PWL(0 0 {RAMP:g} {vdd:.6g} {START_FALL:g} {vdd:.6g} {START_FALL + EDGE:g} 0)"
     lines = [f"* {title}", spice.header(corner), cells,
              f".options method={method}",
              f"Vsupply vdd 0 {source}",
@@ -104,6 +120,8 @@ def deck(codes, switches, stop, step, corner=None, title="dco staircase", method
              f"Vstart bias_start 0 {start}"]
     if held:
         lines.append(".ic " + " ".join(f"v(xdco.{node})={held[node]:.6g}" for node in RING_NODES if node in held))
+        if slow_start is not None:
+            lines.append(".ic " + " ".join(f"v(xdco.{node})={share * vdd:.6g}" for node, share in SLOW_RAMP_STATE.items()))
         # A held operating point with mismatch found no solution at ff_cold (singular matrix at the varactors'
         # inner nodes). 10 Gohm from every node to ground gives one, and draws under 0.1 nA a node.
         lines.append(".options rshunt=1e10")
@@ -386,6 +404,18 @@ def power_up(codes, folder, corner=None, check=None, periods=STARTUP_PERIODS, st
     for (band, fine), outcome in zip(codes, outcomes):
         outcome.update(name=f"power-up ({band}, {fine})", codes=1, device_steps=devices * outcome["points"])
     return outcomes
+
+
+def slow_power_up(code, folder, corner=None, step=5e-12, stop=30e-9, start_fall=16e-9, name=None):
+    """The dco at code from the state that a slow supply ramp leaves (SLOW_RAMP_STATE), with the bias's start
+    high from time 0 to start_fall, as the logic holds it after reset, to stop."""
+    name = name or f"power-up from the slow ramp's state at {code}"
+    extra = (STARTUP_NODE,)
+    job = {"folder": str(folder), "extra": extra,
+           "deck": deck([code], [], stop, step, corner, f"dco {name}", extra=extra, slow_start=start_fall)}
+    outcome = _simulate(job)
+    outcome.update(name=name, codes=1, device_steps=count_devices(job["deck"]) * outcome["points"])
+    return outcome
 
 
 def release(code, held, folder, corner=None, step=5e-12, stop=10e-9, name=None, seed=None):

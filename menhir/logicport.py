@@ -60,6 +60,8 @@ CLOSE_CYCLES = 2
 # the bias's fast start is high through reset and for START_CYCLES edges after the reset synchroniser lets go, and
 # a restart written before its fall waits for it
 START_CYCLES = 16
+# a restart written while the start is high releases the divider this many edges after the start's fall
+START_TO_RELEASE = 8
 
 # status bits, with the hop count modulo 16 above them
 LOCKED = 0x01

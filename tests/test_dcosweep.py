@@ -286,3 +286,27 @@ def test_supply_steps_follow_the_ramp_and_add_up():
 def test_supply_steps_out_of_order_or_too_large_fail(steps):
     with pytest.raises(ValueError):
         dcosweep.deck([(20, 32)], [], 100e-9, 5e-12, "tt", supply_steps=steps)
+
+
+def test_slow_ramp_deck_starts_from_the_bias_off_with_the_start_high():
+    text = dcosweep.deck([(6, 32)], [], 30e-9, 5e-12, slow_start=16e-9)
+    assert "Vsupply vdd 0 {vdd}" in text
+    assert "Vstart bias_start 0 PWL(0 0.7 1.6e-08 0.7 1.602e-08 0)" in text
+    assert "v(xdco.xbias.gate)=0.7" in text and "v(xdco.xbias.mirror)=0" in text and "v(xdco.vring)=0" in text
+    assert "v(xdco.p1)=0" in text
+
+
+def test_power_up_deck_ramps_the_start_with_the_supply_and_drops_it():
+    text = dcosweep.deck([(6, 32)], [], 30e-9, 5e-12)
+    assert "Vstart bias_start 0 PWL(0 0 1e-10 0.7 1.2e-08 0.7 1.202e-08 0)" in text
+    assert "vss bias_start dco" in text
+
+
+@pytest.mark.parametrize("options", [{"switches": [1e-9]}, {"held": {"p1": 0.0}}, {"stop": 10e-9}])
+def test_a_slow_ramp_start_with_switches_holds_or_past_the_run_fails(options):
+    arguments = {"codes": [(6, 32)], "switches": [], "stop": 30e-9, **options}
+    if options.get("switches"):
+        arguments["codes"] = [(6, 32), (6, 33)]
+    with pytest.raises(ValueError):
+        dcosweep.deck(arguments["codes"], arguments["switches"], arguments["stop"], 5e-12,
+                      held=options.get("held"), slow_start=16e-9)

@@ -317,7 +317,9 @@ def test_garbled_stored_start_fails(arguments):
 # the built wrapper in ngspice: reset values, the band search's first band, then a start from stored codes
 # written through the port, which closes the loop with no count
 
-def test_wrapper_in_ngspice(tmp_path):
+def wrapper_states(tmp_path, write_cycle, cycles=80):
+    """The logic's outputs in the middle of each reference cycle in ngspice through its bridges, with a stored
+    start written from write_cycle and the reset released at cycle 3."""
     library = logicport.LIBRARY
     sources = list((logicport.ROOT / "rtl").glob("*.sv"))
     assert library.exists(), f"{library} is missing: run make cosim"
@@ -325,8 +327,8 @@ def test_wrapper_in_ngspice(tmp_path):
 
     inputs, outputs = every_port()
     first_edge = 2e-9
-    edges = [first_edge + cycle * PERIOD for cycle in range(80)]
-    writes = logicport.stored_start(edges[30], PERIOD, 17, 44, ratio=18)
+    edges = [first_edge + cycle * PERIOD for cycle in range(cycles)]
+    writes = logicport.stored_start(edges[write_cycle], PERIOD, 17, 44, ratio=18)
     deck = ["* logic wrapper through its bridges",
             f"vref a_ref_clk 0 pulse(0 {VDD} {first_edge - EDGE / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
             f"vrst a_rst_n 0 pwl(0 0 {edges[3]:g} 0 {edges[3] + EDGE:g} {VDD})",
@@ -354,7 +356,21 @@ def test_wrapper_in_ngspice(tmp_path):
                 **{name: bits[name] for name in ("mmd_rst", "locked", "tracking", "loop_closed", "cal_fail",
                                                  "bias_start")}}
 
-    states = [read(cycle) for cycle in range(len(edges) - 1)]
+    return [read(cycle) for cycle in range(len(edges) - 1)], writes
+
+
+def test_a_restart_written_while_the_bias_starts_waits_for_its_fall(tmp_path):
+    # the writes follow the reset synchroniser, as in the loop bench
+    states, writes = wrapper_states(tmp_path, 7)
+    fall = next(cycle for cycle in range(8, len(states)) if not states[cycle]["bias_start"])
+    released = next(cycle for cycle in range(7 + len(writes), len(states)) if not states[cycle]["mmd_rst"])
+    assert fall == 3 + 2 + logicport.START_CYCLES
+    assert released - fall == logicport.START_TO_RELEASE
+    assert states[released]["band"] == 17 and states[released]["ratio"] == 18
+
+
+def test_wrapper_in_ngspice(tmp_path):
+    states, writes = wrapper_states(tmp_path, 30)
     assert states[8] == {"band": 16, "fine": 32, "ratio": 16, "mmd_rst": 1, "locked": 0, "tracking": 0,
                          "loop_closed": 0, "cal_fail": 0, "bias_start": 1}
     # the bias's start falls 16 edges after the reset synchroniser lets go, and the band search follows the settling

@@ -216,7 +216,9 @@ def test_deck_writes_the_ratio_and_keeps_the_release_cycle():
     preset = {**PRESET, "ratio": 12, "target_hz": 3e9}
     text = loop.deck(preset, edges, 0.7, 4e-12, edges[-1] + 2e-9)
     assert text.count("vreg_reg_write ") == 1
-    assert loop.RELEASE_CYCLE == loop.FIRST_WRITE_CYCLE + loop.WRITES - 1 + loop.RESTART_TO_RELEASE
+    # the writes land while the bias's start is high, so the release follows its fall
+    assert loop.RELEASE_CYCLE == loop.START_FALL_CYCLE + logicport.START_TO_RELEASE == 25
+    assert loop.FIRST_WRITE_CYCLE + loop.WRITES - 1 + loop.RESTART_TO_RELEASE < loop.RELEASE_CYCLE
 
 
 # settled tracking mean

@@ -31,7 +31,7 @@ def test_garbled_or_missing_start_fails(starts):
 
 def test_cases_cover_both_states_at_three_codes_seeds_and_power_ups():
     found = startup.cases(0.7)
-    assert len(found) == 12
+    assert len(found) == 13
     releases = [case for case in found if case["name"].startswith("release")]
     assert sorted((case["code"], case["name"].split()[1]) for case in releases) == sorted(
         (code, pattern) for code in [(0, 0), (31, 63), (6, 32)] for pattern in ("odd", "even"))
@@ -44,10 +44,12 @@ def test_cases_cover_both_states_at_three_codes_seeds_and_power_ups():
     assert sorted(case["code"] for case in seeded) == [(0, 0), (6, 32), (31, 63)]
     for case in seeded:
         assert case["held"] == dcosweep.random_state(case["seed"], 0.7) and not case["powered"]
-    powered = [case for case in found if case["powered"]]
+    powered = [case for case in found if case["powered"] and not case.get("slow")]
     assert sorted(case["code"] for case in powered) == [(0, 0), (6, 32), (31, 63)]
     assert all(case["held"] is None and case["seed"] is None for case in powered)
-    assert len({case["name"] for case in found}) == 12
+    slow = [case for case in found if case.get("slow")]
+    assert [(case["code"], case["powered"]) for case in slow] == [((6, 32), True)]
+    assert len({case["name"] for case in found}) == 13
     assert len({case.get("folder") for case in found if not case["powered"]}) == 9
 
 
