@@ -70,8 +70,8 @@ Ports
      - status
 
 The analog assembly ``pll`` (``spice/pll.sp``) and the logic ``menhir_logic`` (``rtl/``) meet at the DCO codes
-``band[4:0]`` and ``fine[5:0]``, the divider's ``ratio[4:0]`` and ``mmd_rst``, the retimed feedback ``fb``, the
-counting tap ``count`` and the decision ``early``. ``doc/logic.rst`` gives these signals, the logic's states and
+``band[4:0]`` and ``fine[5:0]``, the divider's ``ratio[4:0]`` and ``mmd_rst``, the bias's ``bias_start``, the
+retimed feedback ``fb``, the counting tap ``count`` and the decision ``early``. ``doc/logic.rst`` gives these signals, the logic's states and
 the wrapper used for co-simulation.
 
 Registers
@@ -139,7 +139,18 @@ every bit.
 Operation
 ---------
 
-After ``rst_n`` is released the logic waits for the bias, then searches the 32 bands by counting the divider's
+Power-up: bring the supply up at any rate with the reference running and ``rst_n`` low, then release ``rst_n``.
+The logic holds the bias's fast start (``bias_start``) high through reset and for 16 reference cycles after it,
+which sets the ring header's gate from the bias's reference whatever state the ramp left; the settling of 8
+cycles counts from its fall. A supply ramp no longer needs to be fast: started from the state that a slow ramp
+leaves (the header's gate at the supply, the reference off), the ring runs 4.32 ns into the start at ss_hot
+(start-up bench run alone at ss_hot on 2026-12-25, schematic; the other corners in the whole run named under
+Characteristics). A count that reads fewer than one counting-tap edge a reference cycle (a ring
+below 1 GHz, as a brown-out with ``rst_n`` high can leave it) raises ``bias_start`` again and restarts the
+calibration from its settling; with the ring stopped for 20 µs the loop is back in tracking about 6,860 cycles
+after the supply's return at each fitted law (logic bench, behavioural DCO).
+
+After the settling the logic searches the 32 bands by counting the divider's
 counting tap, ending on the nearer of the two bands that bracket the target. It counts the fine range of that
 band and the steps to both neighbouring bands over 1024-cycle windows, each opened 78 ns after a band change
 once the ring supply has settled, and presets the fine code from one more count. It then releases the divider

@@ -620,9 +620,12 @@ Findings of the supply-step review
        100 ps. After a 1 µs ramp the timer never fires and the ring supply reaches its set point only after about
        100 µs, while the band search starts 32 ns after reset.
      - serious
-     - The fast start driven by the logic from reset, the settling counted from its fall, the power-up sequence
-       in the datasheet.
-     - Not covered yet: the regulated ring supply with its power-up from reset will carry it.
+     - The fast start driven by the logic (``bias_start``, high through reset and 16 cycles after), the
+       supply-edge timer removed, the settling counted from its fall, the power-up sequence in the datasheet.
+     - Start-up bench at every corner: a power-up at (6, 32) from the state that a slow ramp leaves (the header's
+       gate at the supply, the reference off) with the start from reset; the fault ``bias_start_left_low``;
+       ``make rtl-test`` and the ngspice wrapper test for the start's length and the release after its fall. The
+       transistor dip to 0.4 V is not run.
    * - T2
      - ``.ci/run`` stopped after 3 s at its ``pip install`` where ``python3`` is an externally managed
        interpreter.
@@ -691,7 +694,8 @@ Findings of the supply-step review
      - A bias started only from reset cannot recover from a brown-out with ``rst_n`` high.
      - moderate
      - A count that reads a stopped ring raises ``bias_start`` and restarts from the settling.
-     - Not covered yet: the power-up from reset will carry it.
+     - Logic bench at the three fits: the ring stopped for 20 µs with ``rst_n`` high, alive again only from the
+       next start of the bias, ends in lock. The 1 µs dip to 0.4 V on transistors is not run.
    * - U5
      - The CPU table did not add up to its limits.
      - moderate

@@ -778,3 +778,10 @@ Hop learning judged on a pair of windows
    After the hand-over change the learning case at the tt fit refused to learn: the two lock windows before the
    hop read 9 and 12 early of 32, outside a quarter of the pair, from the tracking gear's wandering limit cycle
    under the ramp. Fix: the four windows before the hop are judged over their sum (58 of 128 in the same run).
+
+Bias started only on a fast supply edge
+   The bias's fast start came from an RC timer on the supply's edge (16 ns). Every bench ramps the supply in
+   100 ps; after a 1 µs ramp the timer never fired, and with the bias alone at tt the ring supply read 0.36 V at
+   50 µs while the band search started 32 ns after reset. Fix: the logic drives ``bias_start`` through reset and
+   16 cycles after, and again after a count that reads a stopped ring; from the slow ramp's state the ring starts
+   4.32 ns into the start at ss_hot.
