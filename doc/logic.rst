@@ -67,8 +67,8 @@ also drops a count window in progress.
      - action
    * - ``SETTLE``
      - 1
-     - Stored band and fine code on the lines while the ring supply settles, at least 8 cycles, and until the
-       gain trim has been divided from the stored span. The ratio output and the lock window and narrowing
+     - Stored band and fine code on the lines while the ring supply settles, at least 8 cycles from the fall
+       of ``bias_start``, and until the gain trim has been divided from the stored span. The ratio output and the lock window and narrowing
        lengths take their registers here.
    * - ``SEARCH``
      - 0
@@ -615,6 +615,11 @@ Ports
    * - ``locked``, ``tracking``, ``loop_closed``, ``cal_fail``
      - out
      - status
+   * - ``bias_start``
+     - out
+     - the bias's fast start: high through reset and for 16 cycles after the reset synchroniser lets go, and
+       again for 16 cycles after a count that reads fewer edges than reference cycles (a stopped ring), which
+       also sends the sequencer to ``SETTLE``
    * - ``reg_rdata[7:0]``
      - out
      - register read port
@@ -622,7 +627,7 @@ Ports
 Co-simulation wrapper
 ---------------------
 
-``menhir_cosim`` has an 18-bit input vector ``din`` and a 21-bit output vector ``dout``. ``reg_rdata`` is not
+``menhir_cosim`` has an 18-bit input vector ``din`` and a 22-bit output vector ``dout``. ``reg_rdata`` is not
 brought out. In a ``d_cosim`` bracket the first node is the vector's most significant bit. ``menhir/logicport.py``
 writes the bridges, the ``d_cosim`` line and the register write sources from this map, so no bench spells it
 out. ``SKIP_STEPS`` and ``COUNT_PRESET`` name control bits 4 and 5, and ``SKIP_PRESET`` is bit 4 under the name
@@ -672,6 +677,10 @@ takes for its tracking gear, and a test checks it against the RTL.
      - reg_wdata
      - 20
      - cal_fail
+   * -
+     -
+     - 21
+     - bias_start
 
 ``make cosim`` builds the wrapper with ``ngspice vlnggen`` into ``build/cosim/menhir_cosim.so``.
 
