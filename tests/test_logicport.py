@@ -60,8 +60,8 @@ def test_cosim_brackets_most_significant_bit_first():
     ins, outs = brackets(cosim_line(lines_for()))
     assert ins[0] == "logic_reg_wdata7" and ins[-1] == "logic_ref_clk"
     assert ins[-3:] == ["logic_rst_n", "logic_fb_clk", "logic_ref_clk"]
-    assert outs[0] == "logic_cal_fail" and outs[-1] == "logic_band0"
-    assert len(ins) == 18 and len(outs) == 21
+    assert outs[0] == "logic_bias_start" and outs[1] == "logic_cal_fail" and outs[-1] == "logic_band0"
+    assert len(ins) == 18 and len(outs) == 22
 
 
 def test_bridges_pair_each_node_with_its_net():
@@ -94,7 +94,7 @@ def test_digital_ports_pass_without_bridges():
     del inputs["early"], outputs["locked"]
     lines = lines_for(inputs=inputs, outputs=outputs, digital={"early": "early_d", "locked": "locked_d"})
     ins, outs = brackets(cosim_line(lines))
-    assert ins[-4] == "early_d" and outs[3] == "locked_d"
+    assert ins[-4] == "early_d" and outs[4] == "locked_d"
     assert not any("early" in line for line in lines if line.startswith("alogic_in"))
     assert not any("locked" in line for line in lines if line.startswith("alogic_out"))
 
@@ -317,7 +317,9 @@ def test_garbled_stored_start_fails(arguments):
 # the built wrapper in ngspice: reset values, the band search's first band, then a start from stored codes
 # written through the port, which closes the loop with no count
 
-def test_wrapper_in_ngspice(tmp_path):
+def wrapper_states(tmp_path, write_cycle, cycles=80):
+    """The logic's outputs in the middle of each reference cycle in ngspice through its bridges, with a stored
+    start written from write_cycle and the reset released at cycle 3."""
     library = logicport.LIBRARY
     sources = list((logicport.ROOT / "rtl").glob("*.sv"))
     assert library.exists(), f"{library} is missing: run make cosim"
@@ -325,8 +327,8 @@ def test_wrapper_in_ngspice(tmp_path):
 
     inputs, outputs = every_port()
     first_edge = 2e-9
-    edges = [first_edge + cycle * PERIOD for cycle in range(80)]
-    writes = logicport.stored_start(edges[30], PERIOD, 17, 44, ratio=18)
+    edges = [first_edge + cycle * PERIOD for cycle in range(cycles)]
+    writes = logicport.stored_start(edges[write_cycle], PERIOD, 17, 44, ratio=18)
     deck = ["* logic wrapper through its bridges",
             f"vref a_ref_clk 0 pulse(0 {VDD} {first_edge - EDGE / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
             f"vrst a_rst_n 0 pwl(0 0 {edges[3]:g} 0 {edges[3] + EDGE:g} {VDD})",
@@ -351,11 +353,30 @@ def test_wrapper_in_ngspice(tmp_path):
         return {"band": sum(bits[f"band{bit}"] << bit for bit in range(5)),
                 "fine": sum(bits[f"fine{bit}"] << bit for bit in range(6)),
                 "ratio": sum(bits[f"ratio{bit}"] << bit for bit in range(5)),
-                **{name: bits[name] for name in ("mmd_rst", "locked", "tracking", "loop_closed", "cal_fail")}}
+                **{name: bits[name] for name in ("mmd_rst", "locked", "tracking", "loop_closed", "cal_fail",
+                                                 "bias_start")}}
 
-    states = [read(cycle) for cycle in range(len(edges) - 1)]
+    return [read(cycle) for cycle in range(len(edges) - 1)], writes
+
+
+def test_a_restart_written_while_the_bias_starts_waits_for_its_fall(tmp_path):
+    # the writes follow the reset synchroniser, as in the loop bench
+    states, writes = wrapper_states(tmp_path, 7)
+    fall = next(cycle for cycle in range(8, len(states)) if not states[cycle]["bias_start"])
+    released = next(cycle for cycle in range(7 + len(writes), len(states)) if not states[cycle]["mmd_rst"])
+    assert fall == 3 + 2 + logicport.START_CYCLES
+    assert released - fall == logicport.START_TO_RELEASE
+    assert states[released]["band"] == 17 and states[released]["ratio"] == 18
+
+
+def test_wrapper_in_ngspice(tmp_path):
+    states, writes = wrapper_states(tmp_path, 30)
     assert states[8] == {"band": 16, "fine": 32, "ratio": 16, "mmd_rst": 1, "locked": 0, "tracking": 0,
-                         "loop_closed": 0, "cal_fail": 0}
+                         "loop_closed": 0, "cal_fail": 0, "bias_start": 1}
+    # the bias's start falls 16 edges after the reset synchroniser lets go, and the band search follows the settling
+    fall = next(cycle for cycle in range(8, len(states)) if not states[cycle]["bias_start"])
+    assert fall == 3 + 2 + logicport.START_CYCLES
+    assert states[fall + 7]["mmd_rst"] == 1 and states[fall + 8]["mmd_rst"] == 0
     assert states[29]["band"] == 16 and states[29]["mmd_rst"] == 0 and states[29]["ratio"] == 16
     restarted = next(cycle for cycle in range(30, len(states)) if states[cycle]["mmd_rst"])
     released = next(cycle for cycle in range(restarted, len(states)) if not states[cycle]["mmd_rst"])
