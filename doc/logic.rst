@@ -895,6 +895,16 @@ is also a stretch of settled tracking in which the gear must never shift.
        shift into the acquisition gear and back to tracking for the step and one for the release, with the lock
        flag set throughout, no slip, no hop, no count and no divider release, and the shift armed again at the end
        of each; then 1,000 cycles in lock
+   * - step right after the tracking gear's entry
+     - all three
+     - lock with the narrowing gear started 0.4 LSB above or below the matching code, then a frequency step of
+       +0.48% or −0.48% (the ss_hot ring's short-term 10 mV response) 10 cycles into tracking: exactly one shift
+       into the acquisition gear and back, the lock flag held, no slip
+   * - ring stopped for 20 µs with ``rst_n`` high
+     - all three
+     - after lock the DCO stops, and once the 20 µs are over it runs again only from the next rise of
+       ``bias_start``: lock lost, ``bias_start`` raised within 2,000 cycles, then lock in the tracking gear within
+       8,000 cycles and 500 cycles in lock
    * - stored span of 8
      - tt
      - with a band search and the span skipped (control 0x0B), and from the stored band with the preset counted
@@ -904,6 +914,13 @@ is also a stretch of settled tracking in which the gear must never shift.
      - the cold start, the preset from a stored band and the drift as above at 5.0 GHz; the start from stored codes
        follows a cold start and restarts from the stored band, fine code and band steps with no count: one divider
        release, the same band, tracking within 1,000 cycles, then 1,000 cycles in lock
+
+On the hand-over logic with ``bias_start`` (runs of 2026-12-25 before those were committed, 225 CPU seconds on one
+core with every case, 0 failures at the three fits): the steps right after the tracking gear's entry each shift
+once, 21 to 34 cycles after the step, and return to tracking 278 to 371 cycles after it with no slip and the lock
+flag held, after narrowing gears of 60 to 79 cycles; the stopped ring raises ``bias_start`` 136 to 139 cycles
+after the 20 µs, and the loop is back in tracking about 6,860 cycles later, through a whole calibration. The rows
+below come from the earlier runs named here and were not rerun in full on this logic.
 
 Results of ``python3 benches/logic.py`` (Icarus 13, behavioural DCO at the fitted law of ``model/fitted.csv``, the
 laws refitted on the ring with latches at 0.6 of the forward drive), run on commit 0e23e16, which took 96 CPU
