@@ -919,8 +919,9 @@ On the hand-over logic with ``bias_start`` (runs of 2026-12-25 before those were
 core with every case, 0 failures at the three fits): the steps right after the tracking gear's entry each shift
 once, 21 to 34 cycles after the step, and return to tracking 278 to 371 cycles after it with no slip and the lock
 flag held, after narrowing gears of 60 to 79 cycles; the stopped ring raises ``bias_start`` 136 to 139 cycles
-after the 20 µs, and the loop is back in tracking about 6,860 cycles later, through a whole calibration. The rows
-below come from the earlier runs named here and were not rerun in full on this logic.
+after the 20 µs, and the loop is back in tracking about 6,860 cycles later, through a whole calibration. Every
+case passed on this logic; the figures of the rows below come from the earlier runs named here and were not read
+again from these runs.
 
 Results of ``python3 benches/logic.py`` (Icarus 13, behavioural DCO at the fitted law of ``model/fitted.csv``, the
 laws refitted on the ring with latches at 0.6 of the forward drive), run on commit 0e23e16, which took 96 CPU
