@@ -181,14 +181,14 @@ the target and counts again, so a supply move that slips the loop never leaves i
 lock or in ``cal_fail`` (logic bench, behavioural DCO at the fitted laws). The lock flag falls with the loop, so it
 is never set during a restart.
 
-A disturbance that drags the phase, such as a supply step, gives a run of same-sign decisions. Once the tracking
-gear has started from the narrowing gear's mean, or a lock window wholly in it has balanced, a run of 32 such
-decisions in the narrowing or tracking gear moves the
-loop straight into the acquisition gear, with no preset, count or divider release and with the lock flag kept. The
-loop returns through a narrowing gear of at least 64 cycles after two balanced windows, and the shift is armed
-again by the next balanced tracking window. A step of 0.35% of the frequency in tracking shifts the gear 31 to 34
-cycles after the step and returns to tracking 237 to 269 cycles after it with no slip, up or down, held or
-released, at every corner's fitted law (logic bench of commit 0e23e16).
+A disturbance that drags the phase, such as a supply step, gives a run of same-sign decisions. From the narrowing
+gear's start, and on in a tracking gear that started from the narrowing gear's mean, a run of 32 such decisions
+moves the loop straight into the acquisition gear, with no preset, count or divider release and with the lock
+flag kept. The loop returns through a narrowing gear of at least 64 cycles after two balanced windows, armed
+again from its start. A step of 0.35% of the frequency in tracking shifts the gear 31 to 34 cycles after the step
+and returns to tracking 237 to 269 cycles after it with no slip, up or down, held or released, at every corner's
+fitted law (logic bench of commit 0e23e16); a step of 0.48% 10 cycles into tracking shifts it 21 to 34 cycles
+after the step with no slip (logic bench on the hand-over logic, 2026-12-25).
 
 Characteristics
 ---------------

@@ -430,9 +430,10 @@ follows.
    * - step
      - rule
    * - arming
-     - The shift into the tracking gear with the narrowing gear's mean arms it, and so does a lock window that
-       lies wholly in the tracking gear and balances by the lock detector's test, once after each closure and
-       again after each return. A slip, a railed code, a restart or an open
+     - The shift from the acquisition gear into the narrowing gear arms it, at lock and at the return, since the
+       narrowing gear follows an error of a fraction of an LSB within a few cycles. The shift into the tracking
+       gear keeps it armed where it hands over the narrowing gear's mean, and disarms it where it hands over the
+       averaged code; a lock window that lies wholly in the tracking gear and balances arms it too. A slip, a railed code, a restart or an open
        loop clears the lock flag and disarms it, and a hop leaves it armed.
    * - shift
      - An armed run of 32 in ``NARROW`` or ``TRACK``, with no hop request and no loss of lock on the same edge,
@@ -447,8 +448,12 @@ follows.
        at closure. The narrowing gear then lasts at least 64 cycles, or the set length where that is longer, and
        then ``TRACK`` loads its integral from the averaged code as after closure.
 
-Arming at a settled entry or on a tracking window keeps the shift away from the settling of the gears, whose runs
-can reach 32 on their own, while a step in the first tracking cycles is caught (the logic bench's entry cases).
+Arming from the narrowing gear on, at a settled entry or on a tracking window keeps the shift away from the
+acquisition gear's settling, whose runs can reach 32 on their own, while a step in the narrowing gear or the first
+tracking cycles is caught (the logic bench's entry cases). On transistors at ss_hot the tracking gear left for the
+disturbance gear 36 cycles after its entry, pushed by the ring's own drift after power-up, and the 10 mV step then
+came 60 cycles into the return's narrowing gear, which was not armed then, and slipped the loop
+(``doc/transistor_runs.md``).
 The settled tracking limit cycle gives runs of up to 21 decisions in the logic bench, while any frequency step
 above about 0.005% (0.2 MHz) already drags the tracking gear into a run of 32, so almost every supply step shifts
 the gear. The shift comes about 32 cycles after the step, so a 14 MHz step moves the feedback by 0.45 to 0.50 ns

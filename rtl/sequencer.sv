@@ -274,7 +274,10 @@ module sequencer #(
 
   // The narrowing gear lasts its cycles and then hands over to the tracking gear at the first sign change once the
   // loop filter holds the mean code of whole limit cycles in it, so that the tracking gear starts at the code that
-  // matches the reference with the spine end near it. That entry is settled, so it arms the disturbance gear. A
+  // matches the reference with the spine end near it. The narrowing gear follows an error of a fraction of an LSB
+  // within a few cycles, so it is armed from its start, at lock and at the return from the disturbance gear: a
+  // supply step during the return's narrowing gear (which on transistors at ss_hot came 60 cycles into it) would
+  // otherwise walk the spine end past a slip. The hand-over with the mean keeps the tracking gear armed; a
   // narrowing gear that finds no whole limit cycle within HANDOVER_WAIT cycles more hands over its averaged code,
   // unarmed.
   assign handed_over = wait_count >= narrow_cycles - 1'b1
@@ -679,7 +682,9 @@ module sequencer #(
       track_window <= state_next == TRACK && (track_window || window_end);
       if (!locked || run_shift)
         armed <= 1'b0;
-      else if (state == TRACK && track_window && window_even || state == NARROW && state_next == TRACK && handover_ready)
+      else if (state == NARROW && state_next == TRACK)
+        armed <= handover_ready;
+      else if (state == ACQUIRE && state_next == NARROW || state == TRACK && track_window && window_even)
         armed <= 1'b1;
       disturbed <= disturbed_next;
       returning <= state_next == NARROW && (returning || disturbed);
