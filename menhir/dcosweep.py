@@ -18,6 +18,10 @@ START_FALL = 12e-9
 LEAD = 20e-9
 RING_NODES = ("p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4")
 SOURCE_OHMS = 1e3
+# The code line's wire from the logic. Without it the line's node holds only the driver's gate, a time constant
+# under a picosecond against the 5 ps step, and at ff_cold the supply bench's step run stopped with a time step too
+# small at d0 133 ns after the step (2026-12-25); with 1 fF it runs through.
+LINE_FARADS = 1e-15
 
 
 def bits(band, fine):
@@ -133,7 +137,8 @@ def deck(codes, switches, stop, step, corner=None, title="dco staircase", method
             if before[line] != after[line]:
                 points += [(time, before[line] * vdd), (time + EDGE, after[line] * vdd)]
         lines += [f"Vcode{line} code{line} 0 {_pwl(points)}",
-                  f"Rcode{line} code{line} d{line} {{{SOURCE_OHMS:g}*res_scale}}"]
+                  f"Rcode{line} code{line} d{line} {{{SOURCE_OHMS:g}*res_scale}}",
+                  f"Ccode{line} d{line} 0 {{{LINE_FARADS:g}*cap_scale*wire_scale}}"]
 
     ports = " ".join(f"d{line}" for line in range(BAND_BITS + FINE_BITS))
     probes = " ".join(["v(out)"] + [f"v(xdco.{node})" for node in (*RING_NODES, *extra)])
@@ -432,16 +437,19 @@ def ring_start(outcome, vdd, periods=STARTUP_PERIODS, powered=True):
     """Start of one run, judged on the ring's four differential pairs (measure.oscillation_start): the start
     time, the end of the bias's fast start, and the frequency over the periods after both, or a start of None.
     A difference of a quarter of the supply counts as a swing, and the swings must last at least periods of the
-    ring's own periods after the bias's start has ended. In a power-up (powered) the start signal must have
-    fallen, else the run cannot be judged and this raises; a run with the supply on from the start has no fast
-    start, and its count begins at time 0."""
+    ring's own periods after the bias's start has ended. In a power-up (powered) the start signal must be low at
+    the end, else the run cannot be judged and this raises; one that never rose, and a run with the supply on from
+    the start, have no fast start, and their count begins at time 0."""
     time = outcome["time"]
     if powered:
         start_signal = outcome["extra"][STARTUP_NODE]
-        falls = measure.falling_edges(time, start_signal, vdd / 2)
-        if falls.size == 0 or start_signal[-1] > vdd / 2:
+        if start_signal[-1] > vdd / 2:
             raise ValueError(f"{outcome['name']}: the bias's start signal has not fallen by {time[-1] * 1e9:.1f} ns")
-        ended = float(falls[-1])
+        # a start that never rose (the logic left it low) is judged from time 0, where the ring must start alone
+        if np.max(start_signal) <= vdd / 2:
+            ended = 0.0
+        else:
+            ended = float(measure.falling_edges(time, start_signal, vdd / 2)[-1])
     else:
         ended = 0.0
     ring_waves = outcome["ring"]

@@ -256,6 +256,13 @@ def test_power_up_whose_bias_start_never_falls_cannot_be_judged():
         dcosweep.ring_start(outcome, VDD)
 
 
+def test_power_up_whose_bias_start_never_rose_is_judged_from_time_zero():
+    found = dcosweep.ring_start(run(start=None, fall=0.0), VDD)
+    assert found["start_s"] is None and found["bias_start_end_s"] == 0.0
+    found = dcosweep.ring_start(run(start=3e-9, fall=0.0), VDD)
+    assert found["start_s"] == pytest.approx(3e-9, abs=0.2e-9) and found["bias_start_end_s"] == 0.0
+
+
 def test_missing_ring_node_cannot_be_judged():
     outcome = run(start=3e-9)
     outcome["ring"] = outcome["ring"][:7]
