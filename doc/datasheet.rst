@@ -143,9 +143,9 @@ Power-up: bring the supply up at any rate with the reference running and ``rst_n
 The logic holds the bias's fast start (``bias_start``) high through reset and for 16 reference cycles after it,
 which sets the ring header's gate from the bias's reference whatever state the ramp left; the settling of 8
 cycles counts from its fall. A supply ramp no longer needs to be fast: started from the state that a slow ramp
-leaves (the header's gate at the supply, the reference off), the ring runs 4.32 ns into the start at ss_hot
-(start-up bench run alone at ss_hot on 2026-12-25, schematic; the other corners in the whole run named under
-Characteristics). A count that reads fewer than one counting-tap edge a reference cycle (a ring
+leaves (the header's gate at the supply, the reference off), the ring runs 2.72, 3.85 and 4.31 ns into the start
+at ff_cold, tt and ss_hot (start-up bench on commit d0022c8, run at each corner on 2026-12-25,
+schematic). A count that reads fewer than one counting-tap edge a reference cycle (a ring
 below 1 GHz, as a brown-out with ``rst_n`` high can leave it) raises ``bias_start`` again and restarts the
 calibration from its settling; with the ring stopped for 20 µs the loop is back in tracking about 6,860 cycles
 after the supply's return at each fitted law (logic bench, behavioural DCO).

@@ -784,4 +784,14 @@ Bias started only on a fast supply edge
    100 ps; after a 1 µs ramp the timer never fired, and with the bias alone at tt the ring supply read 0.36 V at
    50 µs while the band search started 32 ns after reset. Fix: the logic drives ``bias_start`` through reset and
    16 cycles after, and again after a count that reads a stopped ring; from the slow ramp's state the ring starts
-   4.32 ns into the start at ss_hot.
+   2.72 to 4.31 ns into the start at the three corners.
+
+Code line without its wire
+   After the bias's start moved to the logic, the supply bench's step run at ff_cold stopped with a time step too
+   small at d0, 133 ns after the step: the code line's node held only the bank driver's gate behind the bench's
+   1 kΩ source, a time constant under a picosecond against the 5 ps step. Fix: the block benches give each code
+   line 1 fF of wire, as the logic's lines have; the run then goes through and reads 0.181% per 10 mV as before.
+
+Start-up bench crashed on a start that never rose
+   Under the fault that leaves ``bias_start`` low, the start-up bench stopped on "the bias's start signal has not
+   fallen" instead of counting start failures. Fix: a power-up whose start never rose is judged from time 0.
