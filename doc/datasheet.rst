@@ -193,15 +193,16 @@ after the step with no slip (logic bench on the hand-over logic, 2026-12-25).
 Characteristics
 ---------------
 
-Every figure below is from the whole run of ``.ci/run`` on commit e3d8a73 in a fresh clone on 8 cores, 2026-12-24
-(``signoff run signoff/menhir.toml``, SIGNOFF OPEN with the three supply rows at ss_hot pending, its
-``spec/values.csv``), with the ring's latches at 0.6 of the forward drive. "Schematic" is a
+Every figure below is from the whole run of ``.ci/run`` on commit e565062 in a fresh clone on 8 cores, 2026-12-25
+(``signoff run signoff/menhir.toml``, its ``spec/values.csv``), with the ring's latches at 0.6 of the forward drive,
+the hand-over logic and the bias's start from reset; that run's flow bench ran past its 30-minute time-out, and the
+logic's slack comes from the whole run named in the README. "Schematic" is a
 transistor-level run of the SPICE netlists with estimated wire loads, no layout extracted; "model" is the
 behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from ``.noise`` and
 simulated sensitivities, not a noiseless transient. Corners: tt at 0.7 V and 25 °C; ss_hot at 0.665 V and 125 °C
 with resistors and capacitors 15% high; ff_cold at 0.735 V and −40 °C with them 15% low. The margin is the least
 distance to the limit over the corners at which the row is held. The tracking bandwidth is also held under 25 MHz
-by its own row, with the same figures, and the stretch rows are met: the fine-step ratio is at most 1.160 against
+by its own row, with the same figures, and the stretch rows are met: the fine-step ratio is at most 1.163 against
 1.25 and the random jitter 1.406 ps against 3.5 ps.
 
 .. list-table::
@@ -217,17 +218,17 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - from
    * - ``range_low``, lowest frequency (GHz)
      - at most 3
-     - 2.387
+     - 2.388
      - 2.372
      - 2.270
-     - 0.613
+     - 0.612
      - ring bench, schematic
    * - ``range_high``, highest frequency (GHz)
      - at least 4.5
-     - 6.282
-     - 6.099
-     - 6.342
-     - 1.599
+     - 6.283
+     - 6.101
+     - 6.343
+     - 1.601
      - ring bench, schematic
    * - ``band_overlap``, band overlap (%)
      - at least 20
@@ -238,31 +239,31 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - ring bench, schematic
    * - ``fine_step_ratio``, fine-step ratio
      - at most 1.5
-     - 1.138
+     - 1.144
      - 1.133
-     - 1.160
-     - 0.340
+     - 1.163
+     - 0.337
      - ring bench, schematic
    * - ``lock_time``, lock from a preset band (µs)
      - at most 3
-     - 1.696
-     - 1.872
-     - 1.844
-     - 1.128
+     - 1.996
+     - 2.024
+     - 2.048
+     - 0.952
      - model bench, model
    * - ``tracking_bandwidth_near``, tracking bandwidth (MHz)
      - 2.5 to 10
      - 5.70
-     - 6.24
-     - 4.62
-     - 2.12
+     - 6.35
+     - 4.67
+     - 2.17
      - model bench, model estimate
    * - ``gear_ratio``, acquisition over tracking bandwidth
      - at least 2
      - 10.84
-     - 9.89
-     - 11.70
-     - 7.89
+     - 9.72
+     - 11.63
+     - 7.72
      - model bench, model estimate
    * - ``random_jitter``, random jitter, 10 kHz to 100 MHz (ps rms)
      - at most 5
@@ -280,10 +281,10 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - loop bench: whole loop at tt, two-run form elsewhere
    * - ``period_deviation``, period deviation in lock, peak to peak (ps)
      - at most 15
-     - 2.42
-     - 2.98
-     - 2.55
-     - 12.02
+     - 2.32
+     - 2.94
+     - 2.53
+     - 12.06
      - loop bench, schematic
    * - ``static_phase_error``, static phase error, spine end against the reference pin (ps)
      - -25 to 25
@@ -301,24 +302,24 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - loop bench, schematic
    * - ``model_agreement``, model against transistors on a 20 ps step (%)
      - at most 20
-     - 1.62
-     - 13.73
-     - 1.62
-     - 6.27
+     - 6.17
+     - 5.78
+     - 0.70
+     - 13.83
      - loop bench, model and schematic
    * - ``duty_low``, lowest spine-end duty (%)
      - at least 47
      - 49.40
      - 49.11
-     - 49.71
+     - 49.72
      - 2.11
      - spine bench, schematic, nine seeds
    * - ``duty_high``, highest spine-end duty (%)
      - at most 53
      - 50.62
-     - 50.76
-     - 50.64
-     - 2.24
+     - 50.77
+     - 50.65
+     - 2.23
      - spine bench, schematic, nine seeds
    * - ``divider_ratios``, miscounted divider periods
      - at most 0
@@ -374,10 +375,11 @@ DCO tuning at tt: every band at both fine ends, and the 63 fine steps in the ban
 .. image:: lock_tt.png
 
 Lock at tt from preset codes, with the spine, the return line and the reference path in the loop: the spine end
-against the reference pin at each feedback edge, and the fine code. The loop closes in cycle 18 with the spine
-end 115.7 ps late, takes a 20 ps reference step in cycle 45, locks in cycle 64 and enters the tracking gear in
-cycle 81 (schematic, the whole transistor loop of 539 devices with the logic co-simulated; the tt loop bench of the
-whole run named under Characteristics, drawn by ``python3 doc/plots.py --lock-raw``).
+against the reference pin at each feedback edge, and the fine code. The loop closes in cycle 27, after the bias's
+start from reset, with the spine end 52.5 ps late, takes a 20 ps reference step in cycle 53, locks in cycle 66 and
+enters the tracking gear in cycle 123 with the narrowing gear's mean (schematic, the whole transistor loop of 539
+devices with the logic co-simulated; the tt loop bench of the whole run of commit e565062, drawn by
+``python3 doc/plots.py --lock-raw``).
 
 .. image:: phase_noise_tt.png
 
@@ -535,8 +537,8 @@ under Characteristics.
    * - ``tracking_bandwidth_20``, tracking bandwidth (MHz)
      - 2.5 to 10
      - 5.91
-     - 5.94
-     - 5.57
+     - 6.02
+     - 5.60
      - model bench, model estimate
    * - ``duty_low_20``, ``duty_high_20``, spine-end duty at 5.0 GHz (%)
      - 47 to 53

@@ -25,34 +25,34 @@ Every figure below comes from the last whole run of `.ci/run`, on commit e3d8a73
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
 | range_low, lowest frequency (GHz) | at most 3.0 | 2.387 | 2.372 | 2.270 | ring bench, schematic |
-| range_high, highest frequency (GHz) | at least 4.5 | 6.282 | 6.099 | 6.342 | ring bench, schematic |
+| range_high, highest frequency (GHz) | at least 4.5 | 6.283 | 6.101 | 6.343 | ring bench, schematic |
 | band_overlap (%) | at least 20 | 44.7 | 42.3 | 47.6 | ring bench, schematic |
-| fine_step_ratio | at most 1.5 (stretch 1.25) | 1.138 | 1.133 | 1.160 | ring bench, schematic |
-| start_failures | 0 | 0 | 0 | 0 | start-up bench, schematic: releases from both common-mode states and power-ups at three codes, three seeded random starts with mismatch |
+| fine_step_ratio | at most 1.5 (stretch 1.25) | 1.144 | 1.133 | 1.163 | ring bench, schematic |
+| start_failures | 0 | 0 | 0 | 0 | start-up bench, schematic: releases from both common-mode states and power-ups at three codes, three seeded random starts with mismatch, and a power-up from the state that a slow supply ramp leaves with the start from reset |
 | supply_step_sensitivity, 10 mV step with a 1 ns edge (% per 10 mV) | ±0.35 | 0.166 | 0.485 (pending) | 0.181 | supply bench, schematic, the 10 ns window farthest from zero over 200 ns at the code of 4.0 GHz |
-| supply_excursion, spine end (ps) | at most 1,000 | 228 | 2,695 (pending) | 243 | model bench, model: 10 mV steps and 35 mV over 1 µs, rising and falling, in tracking at ratios 12, 16 and 18 |
+| supply_excursion, spine end (ps) | at most 1,000 | 228 | 2,671 (pending) | 246 | model bench, model: 10 mV steps and 35 mV over 1 µs, rising and falling, in tracking at ratios 12, 16 and 18 |
 | supply_slips | 0 | 0 | 3 (pending) | 0 | model bench, model, the same twelve events |
-| supply_period_deviation, peak to peak (ps) | at most 15 | 2.49 | 9.83 | 2.74 | model bench, model, the same events |
+| supply_period_deviation, peak to peak (ps) | at most 15 | 2.52 | 9.89 | 2.68 | model bench, model, the same events |
 | divider_ratios, miscounted periods | 0 | 0 | 0 | 0 | divider bench, schematic |
-| lock_time (µs) | at most 3.0 | 1.696 | 1.872 | 1.844 | model bench, model, over the measured windows |
-| tracking_bandwidth, farthest from 5 MHz at ratios 12, 16, 18 (MHz) | 2.5 to 10 (at most 25) | 5.70 | 6.24 | 4.62 | model bench, model estimate |
-| gear_ratio | at least 2 | 10.84 | 9.89 | 11.70 | model bench, model estimate |
+| lock_time (µs) | at most 3.0 | 1.996 | 2.024 | 2.048 | model bench, model, over the measured windows |
+| tracking_bandwidth, farthest from 5 MHz at ratios 12, 16, 18 (MHz) | 2.5 to 10 (at most 25) | 5.70 | 6.35 | 4.67 | model bench, model estimate |
+| gear_ratio | at least 2 | 10.84 | 9.72 | 11.63 | model bench, model estimate |
 | random_jitter, 10 kHz to 100 MHz (ps rms) | at most 5.0 (stretch 3.5) | 1.406 | | | model bench, estimate from `.noise` and simulated sensitivities, with the spine path's repeaters |
 | lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | loop bench with the spine: at tt the whole transistor loop, schematic; at ss_hot and ff_cold the two-run form, the model's settling run and one short transistor run |
-| period_deviation, peak to peak (ps) | at most 15 | 2.42 | 2.98 | 2.55 | loop bench, schematic |
+| period_deviation, peak to peak (ps) | at most 15 | 2.32 | 2.94 | 2.53 | loop bench, schematic |
 | static_phase_error (ps) | ±25 | −4.41 | −6.77 | −3.05 | loop bench, schematic, phase sweep through the spine path with four mismatch seeds at 10 mV sigma |
 | power, with the spine (mW) | at most 14 | 4.19 | | | loop bench, schematic |
-| model_agreement (%) | at most 20 | 1.62 | 13.73 | 1.62 | loop bench, model against schematic |
-| duty_low, duty_high (%) | 47 to 53 | 49.40, 50.62 | 49.11, 50.76 | 49.71, 50.64 | spine bench, schematic, seeds 1 to 8 and none |
+| model_agreement (%) | at most 20 | 6.17 | 5.78 | 0.70 | loop bench, model against schematic |
+| duty_low, duty_high (%) | 47 to 53 | 49.40, 50.62 | 49.11, 50.77 | 49.72, 50.65 | spine bench, schematic, seeds 1 to 8 and none |
 | logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | | | logic bench (Icarus, zero delay, every corner's fit) |
 | logic_slack (ns), logic_route | at least 0, 0 | 0.0163, 0 | | | flow bench, stock OpenROAD flow at the slow and fast corners with a 5% derate and 20 ps of clock uncertainty |
 | divider_ratio_20, miscounted periods at ratio 20 | 0 | 0 | 0 | 0 | divider bench, schematic, at 5.0 GHz and at the fastest code of a ratio-20 calibration |
-| lock_time_20 (µs) | at most 3.0 | 1.660 | 1.672 | 1.672 | model bench, model, ratio 20 |
-| tracking_bandwidth_20 (MHz) | 2.5 to 10 | 5.91 | 5.94 | 5.57 | model bench, model estimate, ratio 20 |
-| duty_low_20, duty_high_20 at 5.0 GHz (%) | 47 to 53 | 49.25, 50.61 | 48.95, 50.89 | 49.49, 50.50 | spine bench, schematic, seeds 1 to 8 and none |
+| lock_time_20 (µs) | at most 3.0 | 1.836 | 1.852 | 1.864 | model bench, model, ratio 20 |
+| tracking_bandwidth_20 (MHz) | 2.5 to 10 | 5.91 | 6.02 | 5.60 | model bench, model estimate, ratio 20 |
+| duty_low_20, duty_high_20 at 5.0 GHz (%) | 47 to 53 | 49.25, 50.61 | 48.96, 50.90 | 49.49, 50.50 | spine bench, schematic, seeds 1 to 8 and none |
 | power_20, DCO, spine and return line at 5.0 GHz (mW) | at most 14 | 4.20 | | | spine bench, schematic; the whole transistor loop at ratio 20 gives 4.216 mW (`doc/transistor_runs.md`) |
 
-At tt the whole loop of 539 devices closed in cycle 18 with the spine end 115.7 ps late, slewed it out at about 10 ps a cycle, took a 20 ps reference step in cycle 45, locked in cycle 64 and entered the tracking gear in cycle 81, holding lock to the end of the run; the model's 480-cycle settling run at tt settled at −1.68 ps against the phase sweep's flip of −1.69 ps (loop bench log of the same run). `doc/tuning_tt.png` shows the tt tuning curves from the ring bench and `doc/lock_tt.png` the tt lock run of the whole run of commit c9107dc, whose ring and lock figures are the same (`python3 doc/plots.py --ring-log ... --lock-raw ...`, schematic). `doc/phase_noise_tt.png` gives the random jitter by source from `python3 doc/phase_noise.py --run` on commit a276a86 (1.406 ps rms at ratio 16, the model bench's figure; model estimate from `.noise` and simulated sensitivities, with the spine's, the return line's and the reference copy's repeaters as sources; its CSV's header names that run).
+At tt the whole loop of 539 devices was released after the bias's start from reset, closed in cycle 27 with the spine end 52.5 ps late, slewed it out at about 11 ps a cycle, took a 20 ps reference step in cycle 53, locked in cycle 66 and entered the tracking gear in cycle 123 once the narrowing gear had its mean over whole limit cycles, holding lock to the end of the run with the spine end's slope +0.011 ps a cycle over its first 16 tracking cycles; the model's 480-cycle settling run at tt settled at −1.62 ps against the phase sweep's flip of −1.69 ps (loop bench log of the whole run of commit e565062). `doc/tuning_tt.png` shows the tt tuning curves from the ring bench and `doc/lock_tt.png` the tt lock run of the whole run of commit e565062 (`python3 doc/plots.py --lock-raw ...`, schematic); the tuning curves are from the whole run of commit c9107dc, whose band ends are the same. `doc/phase_noise_tt.png` gives the random jitter by source from `python3 doc/phase_noise.py --run` on commit a276a86 (1.406 ps rms at ratio 16, the model bench's figure; model estimate from `.noise` and simulated sensitivities, with the spine's, the return line's and the reference copy's repeaters as sources; its CSV's header names that run).
 
 ![DCO tuning at tt](doc/tuning_tt.png)
 
