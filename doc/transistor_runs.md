@@ -17,6 +17,21 @@ The lock run of the loop bench at tt (`python3 benches/loop.py --corner tt`) on 
 
 Both runs were made on 2026-12-25 outside CI; the first one's log is not kept, and its figures are those noted from it. The old logic's entry carried the acquisition gear's averaged code through the narrowing gear; the new one enters settled, within the model's entry slope, and arms the disturbance gear there. The narrowing gear now lasts about 60 cycles, so the lock run is 45 cycles longer.
 
+## Supply step at ss_hot on the hand-over logic
+
+`python3 benches/loop.py --corner ss_hot --supply-step` on commit 0d4babd (the hand-over with the run detector armed at the tracking gear's entry), 2026-12-25, outside CI: 5,163 CPU s for the transistor run (496,771 points at 4 ps), 5,519 CPU s and 5,382 s of wall time for the bench beside other runs.
+
+| figure | schematic | model | difference |
+|---|---|---|---|
+| excursion from the settled phase (ps) | −2,008.4 | −777.4 | −1,231.0 |
+| peak (cycles after the step) | 152 | 67 | 85 |
+| cycles slipped | 1 | 0 | 1 |
+| lock flag | held | held | |
+| left the tracking gear (cycles after the step) | before it | 33 | |
+| back in the tracking gear (cycles after the step) | 137 | 320 | |
+
+The tracking gear started in cycle 124, but the spine end drifted late about 0.27 ps a cycle with the tracking integral at its full rate and the fine code dithering 27 and 28 throughout: the ring itself drifted after power-up (the bias's filter settling at ss_hot), which the model does not have. A run of 32 then moved the loop into the disturbance gear in cycle 160; it came back through the acquisition gear and was 60 cycles into the return's narrowing gear, which was not armed then, when the step came in cycle 220. The narrowing gear cannot follow 18 ps a cycle, and the spine end ran to −2,008 ps and slipped one cycle. The run detector is now armed from the narrowing gear's start; the run on that logic follows.
+
 ## Supply step in the tracking gear
 
 The run pauses when the tracking gear starts, then writes a +10 mV step with a 1 ns edge into the supply's own PWL source, starting 96 reference cycles later at the end of the reference edge. The step moves the supply of every block of the loop, and the logic's output levels stay where they were. The spine end's phase against the reference pin is read once a cycle from the feedback edge, and the excursion is its largest departure from the mean over the 64 cycles before the step while the loop stays closed. The run goes on until the loop has left the tracking gear and been back in it for 16 cycles, or until 200 cycles after the step. The logic's outputs tell the tracking gear, loop closure and the lock flag, but not the acquisition gear from the narrowing gear, so the gear sequence names the closed cycles outside the tracking gear together.
