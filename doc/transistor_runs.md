@@ -30,7 +30,7 @@ Both runs were made on 2026-12-25 outside CI; the first one's log is not kept, a
 | left the tracking gear (cycles after the step) | before it | 33 | |
 | back in the tracking gear (cycles after the step) | 137 | 320 | |
 
-The tracking gear started in cycle 124, but the spine end drifted late about 0.27 ps a cycle with the tracking integral at its full rate and the fine code dithering 27 and 28 throughout: the ring itself drifted after power-up (the bias's filter settling at ss_hot), which the model does not have. A run of 32 then moved the loop into the disturbance gear in cycle 160; it came back through the acquisition gear and was 60 cycles into the return's narrowing gear, which was not armed then, when the step came in cycle 220. The narrowing gear cannot follow 18 ps a cycle, and the spine end ran to −2,008 ps and slipped one cycle. The run detector is now armed from the narrowing gear's start; the run on that logic follows.
+The tracking gear started in cycle 124, but the spine end drifted late about 0.27 ps a cycle with the tracking integral at its full rate and the fine code dithering 27 and 28 throughout: the ring itself drifted after power-up (the bias's filter settling at ss_hot), which the model does not have. A run of 32 then moved the loop into the disturbance gear in cycle 160; it came back through the acquisition gear and was 60 cycles into the return's narrowing gear, which was not armed then, when the step came in cycle 220. The narrowing gear cannot follow 18 ps a cycle, and the spine end ran to −2,008 ps and slipped one cycle. The run detector is now armed from the narrowing gear's start. A run on that logic (commit 08ba7e9) was started on 2026-12-25; its log shows the tracking gear starting and then leaving again before the step, as here, and its ngspice process then ended with no result and no error in its logs about 40 minutes in. It was not run again, so the armed narrowing gear through the step is shown only by the logic bench's entry cases.
 
 ## Supply step in the tracking gear
 
