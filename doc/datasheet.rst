@@ -193,10 +193,10 @@ after the step with no slip (logic bench on the hand-over logic, 2026-12-25).
 Characteristics
 ---------------
 
-Every figure below is from the whole run of ``.ci/run`` on commit e565062 in a fresh clone on 8 cores, 2026-12-25
+Every figure below is from the whole run of ``.ci/run`` on commit 45d73cc in a fresh clone on 8 cores, 2026-12-25
 (``signoff run signoff/menhir.toml``, its ``spec/values.csv``), with the ring's latches at 0.6 of the forward drive,
-the hand-over logic and the bias's start from reset; that run's flow bench ran past its 30-minute time-out, and the
-logic's slack comes from the whole run named in the README. "Schematic" is a
+the hand-over logic and the bias's start from reset; the run of commit e565062 gave the same figures for every row
+it finished (its flow bench ran past the time-out of then). "Schematic" is a
 transistor-level run of the SPICE netlists with estimated wire loads, no layout extracted; "model" is the
 behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from ``.noise`` and
 simulated sensitivities, not a noiseless transient. Corners: tt at 0.7 V and 25 °C; ss_hot at 0.665 V and 125 °C
@@ -337,10 +337,10 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - start-up bench, schematic
    * - ``logic_slack``, logic's worst slack (ns)
      - at least 0
-     - 0.0163
+     - 0.0113
      -
      -
-     - 0.0163
+     - 0.0113
      - flow bench, stock OpenROAD flow, slow and fast corners
    * - ``logic_route``, routing violations
      - at most 0

@@ -20,7 +20,7 @@ The d2s output drives the eight-segment spine. The clock returned from the spine
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run`, on commit e3d8a73 in a fresh clone with an empty HOME on 8 cores, on 2026-12-24 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF OPEN after 1,912 s: 30 of 33 specification items passed and the other three (`supply_step_sensitivity`, `supply_excursion` and `supply_slips`, each missed at ss_hot only) stand in `signoff/pending`, 10 of 10 faults passed, and the locked files matched. Only SIGNOFF PASS is signed off. The ring's latches are at 0.6 of the forward drive and the logic has its recovery paths and its disturbance gear (`doc/logic.rst`). "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
+Every figure below comes from the last whole run of `.ci/run`, on commit 45d73cc in a fresh clone with an empty HOME on 8 cores, on 2026-12-25 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF OPEN after 2,625 s: 30 of 33 specification items passed and the other three (`supply_step_sensitivity`, `supply_excursion` and `supply_slips`, each missed at ss_hot only) stand in `signoff/pending`, 12 of 12 faults passed, and the lock check had nothing to compare in the clone (`signoff lock` in the checkout compares the copied limits). Only SIGNOFF PASS is signed off. The ring's latches are at 0.6 of the forward drive and the logic has its recovery paths and its disturbance gear (`doc/logic.rst`). "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
@@ -45,14 +45,14 @@ Every figure below comes from the last whole run of `.ci/run`, on commit e3d8a73
 | model_agreement (%) | at most 20 | 6.17 | 5.78 | 0.70 | loop bench, model against schematic |
 | duty_low, duty_high (%) | 47 to 53 | 49.40, 50.62 | 49.11, 50.77 | 49.72, 50.65 | spine bench, schematic, seeds 1 to 8 and none |
 | logic_bench failures, logic_reset unknown outputs | 0, 0 | 0, 0 | | | logic bench (Icarus, zero delay, every corner's fit) |
-| logic_slack (ns), logic_route | at least 0, 0 | 0.0163, 0 | | | flow bench, stock OpenROAD flow at the slow and fast corners with a 5% derate and 20 ps of clock uncertainty |
+| logic_slack (ns), logic_route | at least 0, 0 | 0.0113, 0 | | | flow bench, stock OpenROAD flow at the slow and fast corners with a 5% derate and 20 ps of clock uncertainty |
 | divider_ratio_20, miscounted periods at ratio 20 | 0 | 0 | 0 | 0 | divider bench, schematic, at 5.0 GHz and at the fastest code of a ratio-20 calibration |
 | lock_time_20 (µs) | at most 3.0 | 1.836 | 1.852 | 1.864 | model bench, model, ratio 20 |
 | tracking_bandwidth_20 (MHz) | 2.5 to 10 | 5.91 | 6.02 | 5.60 | model bench, model estimate, ratio 20 |
 | duty_low_20, duty_high_20 at 5.0 GHz (%) | 47 to 53 | 49.25, 50.61 | 48.96, 50.90 | 49.49, 50.50 | spine bench, schematic, seeds 1 to 8 and none |
 | power_20, DCO, spine and return line at 5.0 GHz (mW) | at most 14 | 4.20 | | | spine bench, schematic; the whole transistor loop at ratio 20 gives 4.216 mW (`doc/transistor_runs.md`) |
 
-At tt the whole loop of 539 devices was released after the bias's start from reset, closed in cycle 27 with the spine end 52.5 ps late, slewed it out at about 11 ps a cycle, took a 20 ps reference step in cycle 53, locked in cycle 66 and entered the tracking gear in cycle 123 once the narrowing gear had its mean over whole limit cycles, holding lock to the end of the run with the spine end's slope +0.011 ps a cycle over its first 16 tracking cycles; the model's 480-cycle settling run at tt settled at −1.62 ps against the phase sweep's flip of −1.69 ps (loop bench log of the whole run of commit e565062). `doc/tuning_tt.png` shows the tt tuning curves from the ring bench and `doc/lock_tt.png` the tt lock run of the whole run of commit e565062 (`python3 doc/plots.py --lock-raw ...`, schematic); the tuning curves are from the whole run of commit c9107dc, whose band ends are the same. `doc/phase_noise_tt.png` gives the random jitter by source from `python3 doc/phase_noise.py --run` on commit a276a86 (1.406 ps rms at ratio 16, the model bench's figure; model estimate from `.noise` and simulated sensitivities, with the spine's, the return line's and the reference copy's repeaters as sources; its CSV's header names that run).
+At tt the whole loop of 539 devices was released after the bias's start from reset, closed in cycle 27 with the spine end 52.5 ps late, slewed it out at about 11 ps a cycle, took a 20 ps reference step in cycle 53, locked in cycle 66 and entered the tracking gear in cycle 123 once the narrowing gear had its mean over whole limit cycles, holding lock to the end of the run with the spine end's slope +0.011 ps a cycle over its first 16 tracking cycles; the model's 480-cycle settling run at tt settled at −1.62 ps against the phase sweep's flip of −1.69 ps (loop bench log of the whole run of commit 45d73cc). `doc/tuning_tt.png` shows the tt tuning curves from the ring bench and `doc/lock_tt.png` the tt lock run of the whole run of commit e565062, whose figures the run of commit 45d73cc repeated exactly (`python3 doc/plots.py --lock-raw ...`, schematic); the tuning curves are from the whole run of commit c9107dc, whose band ends are the same. `doc/phase_noise_tt.png` gives the random jitter by source from `python3 doc/phase_noise.py --run` on commit a276a86 (1.406 ps rms at ratio 16, the model bench's figure; model estimate from `.noise` and simulated sensitivities, with the spine's, the return line's and the reference copy's repeaters as sources; its CSV's header names that run).
 
 ![DCO tuning at tt](doc/tuning_tt.png)
 
@@ -119,31 +119,20 @@ The measurements in `menhir/measure.py` and `menhir/loopmeasure.py` are product 
 
 ### Sign-off cost
 
-CPU minutes of the whole run named above (commit e3d8a73), each from the log of its bench: the ring, start-up, supply, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its process, the logic bench its Icarus runs, and the flow bench the CPU time that the stock flow logs for each of its steps. Signoff gives each bench one core and starts them in the order of the locked rows, so the three loop benches start first; each fault reruns its row at every corner in a copy of the project, on one core each, after the specification check.
+CPU minutes of the whole run of commit 45d73cc in a fresh clone with an empty HOME on 8 cores (2026-12-25), each from the log of its bench: the ring, start-up, supply, divider and spine benches log their ngspice runs, the loop bench its own process with its ngspice runs, the model bench its runs and its own process. Only a short plotting script ran beside it.
 
 | bench | tt | ss_hot | ff_cold | note |
 |---|---|---|---|---|
-| loop | 20.6 | 12.7 | 18.7 | tt: whole lock run at 4 ps with the phase sweep and the divider beside it, 1,133 s of wall time; ss_hot at 4 ps and ff_cold at 2.5 ps: the probes and one short run with the phase sweep, the divider and the model runs beside them, 703 s and 978 s of wall time |
-| ring | 9.9 | 9.7 | 15.0 | band ends at 5 ps; fine staircases at 5 ps (trap) at tt and ss_hot and 2.5 ps (gear) at ff_cold; two power-ups for the supply sensitivity; 16.8 minutes of wall time at ff_cold |
-| startup | 2.3 | 2.4 | 2.6 | twelve runs at 5 ps: six common-mode releases, three seeded random starts, three power-ups |
-| supply | 3.1 | 3.0 | 3.3 | the 10 mV supply step at 5 ps over 200 ns and two power-ups for the static figure |
-| model | 8.1 | 7.9 | 8.6 | block fits with codes around 5.0 GHz, noise runs with the spine path, the realignment window at ratios 12, 16, 18 and 20, model lock runs, the supply response and twelve supply events; 553, 531 and 519 s of wall time |
-| flow | 14.5 | | | one thread, no corners, 888 s of wall time, started 554 s into the check once the tt model bench had ended |
-| spine | 2.0 | 1.9 | 2.6 | a ring run for the d2s's drive, then nine seeds of the spine at 4.0 and at 5.0 GHz and the power at 5.0 GHz |
-| divider (`mmd`) | 1.8 | 1.8 | 1.9 | ratios 12 to 18 and 20 at 2 ps |
-| logic | 1.9 | | | no corners (113 CPU s over the three fits) |
+| loop | 34.4 | 16.5 | 25.4 | tt: the whole lock run at 4 ps, now 141 cycles since the narrowing gear waits for its mean and the release follows the bias's start, 1,939 s of wall time; ss_hot and ff_cold: the probes and one short run with the phase sweep, the divider and the model runs beside it |
+| ring | 12.3 | 12.1 | 19.5 | band ends and fine staircases; 21.9 minutes of wall time at ff_cold |
+| startup | 3.5 | 3.4 | 3.7 | thirteen runs at 5 ps, the slow-ramp power-up included |
+| supply | 4.2 | 3.9 | 4.6 | the 10 mV supply step over 200 ns and two power-ups |
+| model | 10.2 | 10.5 | 12.2 | fits, window, lock runs, jitter, supply events; 691, 632 and 740 s of wall time |
+| spine | 2.7 | 2.8 | 3.9 | |
+| divider (`mmd`) | 2.7 | 2.6 | 2.5 | |
+| flow | about 22 | | | one thread; the detailed router alone took 19.4 CPU minutes (1,193 s) over its iterations for the larger logic |
 
-| fault | CPU minutes | note |
-|---|---|---|
-| flow_route_one_pass | about 6.8 | flow bench with the router stopped after its first pass, 409 s of wall time, the longest fault, which set the faults' 409 s |
-| ring_latches_weak | 5.9 | start-up bench at three corners in turn (2.0, 2.0, 1.9), six failures at each, 362 s of wall time |
-| mmd_ratio_bits_swapped | 5.7 | divider bench at three corners (1.8, 1.9, 2.0), 347 s of wall time |
-| fine_bank_lines_swapped | 1.7 | model bench at three corners, which stops after the fit finds no lock code |
-| count_window_no_settle, hop_without_integral_shift, preset_clamp_band_kept, run_length_never_cleared | about 2.1 each | logic bench over the three fits, 117 to 138 s of wall time |
-| reference_copy_left_out | not logged | `benches/sweep.py --corner tt`, which prints no CPU figure when the flip lies outside its spans |
-| filter_proportional_sign | not logged | `make rtl-test`, whose log gives no CPU figure |
-
-The whole `.ci/run` took 189 CPU minutes (its `time`) and 1,912 s of wall time (31.9 minutes, over the plan's 30), of which the specification check took 1,442 s and the faults 409 s (signoff's report), and the build, the unit tests and the logic tests the rest. The specification check ended with the flow bench, which starts only when the second of the first eight benches ends (the tt model bench, 554 s in) and then takes 888 s; the tt loop bench ended at 1,133 s. The detailed router's two full passes take about 4.5 CPU minutes each on one thread for 6,076 cells whatever the utilisation and the top routing layer (`doc/failures.rst`), so the check reaches the plan's 22 minutes only with a smaller logic or a model bench that ends within about 390 s, and the faults reach its 6 minutes only with a shorter flow.
+The specification check took 1,940 s. The faults took 580 s, all twelve caught. The whole `.ci/run` took 278 CPU minutes (its `time`) and 2,625 s (43.8 minutes) of wall time, over the plan's 180 CPU minutes and 30 minutes on 8 cores; `plan_budgets` stays in `signoff/pending` with these figures. The tt loop bench is the longest pole, then the flow, whose router time grew from two passes of about 4.5 CPU minutes to 19.4 minutes with the hand-over and bias-start logic.
 
 ## Studies
 
