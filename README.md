@@ -20,7 +20,7 @@ The d2s output drives the eight-segment spine. The clock returned from the spine
 
 ## Results
 
-Every figure below comes from the last whole run of `.ci/run`, on commit 45d73cc in a fresh clone with an empty HOME on 8 cores, on 2026-12-25 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF OPEN after 2,625 s: 30 of 33 specification items passed and the other three (`supply_step_sensitivity`, `supply_excursion` and `supply_slips`, each missed at ss_hot only) stand in `signoff/pending`, 12 of 12 faults passed, and the lock check had nothing to compare in the clone (`signoff lock` in the checkout compares the copied limits). Only SIGNOFF PASS is signed off. The ring's latches are at 0.6 of the forward drive and the logic has its recovery paths and its disturbance gear (`doc/logic.rst`). "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
+Every figure below comes from the last whole run of `.ci/run`, on commit 45d73cc in a fresh clone with an empty HOME on 8 cores, on 2026-12-25 (`signoff run signoff/menhir.toml`, its `spec/values.csv`), which ended in SIGNOFF OPEN after 2,625 s: 30 of 33 specification items passed and the other three (`supply_step_sensitivity`, `supply_excursion` and `supply_slips`, each missed at ss_hot only) stand in `signoff/pending`, 12 of 12 faults passed, and the lock check had nothing to compare in the clone (`signoff lock` in the checkout: LOCK PASS, 2026-12-25). Only SIGNOFF PASS is signed off. The ring's latches are at 0.6 of the forward drive and the logic has its recovery paths and its disturbance gear (`doc/logic.rst`). "Schematic" means a transistor-level bench of the SPICE netlists, with no layout extracted; "model" means the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. `doc/datasheet.rst` gives each row with its margin.
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
