@@ -648,7 +648,7 @@ Findings of the supply-step review
    * - T5
      - Every bench deck is a Python f-string, and the documents run to 272 kB.
      - moderate
-     - Plain decks and brief documents.
+     - Plain decks and short documents.
      - Not covered yet: the house work will carry it.
    * - T6
      - The loop bench stopped at ratio 14 at tt on its own model-settling test after a good transistor lock,

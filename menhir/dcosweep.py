@@ -115,8 +115,10 @@ def deck(codes, switches, stop, step, corner=None, title="dco staircase", method
     cells = spice.netlist(CELLS) + "\n" + spice.parents("dco") if seed is None else mismatched_netlist(seed)
     if slow_start is not None:
         start = f"PWL(0 {vdd:.6g} {slow_start:g} {vdd:.6g} {slow_start + EDGE:g} 0)"
+    elif held:
+        start = "0"
     else:
-        start = "0" if held else f"PWL(0 0 {RAMP:g} {vdd:.6g} {START_FALL:g} {vdd:.6g} {START_FALL + EDGE:g} 0)"
+        start = f"PWL(0 0 {RAMP:g} {vdd:.6g} {START_FALL:g} {vdd:.6g} {START_FALL + EDGE:g} 0)"
     lines = [f"* {title}", spice.header(corner), cells,
              f".options method={method}",
              f"Vsupply vdd 0 {source}",

@@ -569,15 +569,21 @@ module logic_bench;
     end_case();
   endtask
 
-  // a dco stuck 90 MHz away beats against the reference with runs of both signs, which must never read as lock
-  task automatic stuck(input real mhz);
-    int closure, taken, cycle, lock_cycles;
-    begin_case($sformatf("dco stuck at %0.0f MHz", mhz));
+  // a cold start at ratio 16 at the corner's fitted law, then 200 cycles in lock
+  task automatic lock_at_fit();
+    int closure, taken;
     dco_fitted(temperature, 1.0);
     start(16);
     wait_closed(8000, closure);
     wait_lock(1000, taken);
     repeat (200) @(posedge ref_clk);
+  endtask
+
+  // a dco stuck 90 MHz away beats against the reference with runs of both signs, which must never read as lock
+  task automatic stuck(input real mhz);
+    int cycle, lock_cycles;
+    begin_case($sformatf("dco stuck at %0.0f MHz", mhz));
+    lock_at_fit();
     dco.frozen_mhz = mhz;
     dco.frozen = 1'b1;
     for (cycle = 0; cycle < 1000 && locked; cycle++)
@@ -600,13 +606,9 @@ module logic_bench;
   // bias starts again, as a ring whose header gate the sag left at the supply does. The logic must read the stopped
   // ring in a count, raise bias_start, and calibrate and lock again with no reset.
   task automatic stopped_ring();
-    int closure, taken, starts, cycle;
+    int taken, starts, cycle;
     begin_case("ring stopped for 20 us with rst_n high");
-    dco_fitted(temperature, 1.0);
-    start(16);
-    wait_closed(8000, closure);
-    wait_lock(1000, taken);
-    repeat (200) @(posedge ref_clk);
+    lock_at_fit();
     dco.frozen_mhz = 1.0;
     dco.frozen = 1'b1;
     starts = 0;
