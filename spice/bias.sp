@@ -1,57 +1,71 @@
 .subckt bias vring vdd vss bias_start
 
+* The ring supply is regulated. A replica of the ring's load fed from the constant-gm reference gives the set
+* point, a slow filter keeps the reference's noise out, and a two-stage error amplifier drives the header's
+* gate, whose capacitance to the supply is the loop's dominant pole: through a supply step the header's
+* gate-source voltage holds until the loop acts, within about 8 ns at ss_hot.
+
 * constant-gm reference
 Npm mirror pref vdd vdd pmos_lvt l=80n nfin=40 $ matches Npg, so both branches carry the same current
 Npg pref pref vdd vdd pmos_lvt l=80n nfin=40 $ diode of the reference mirror
 Nnm mirror mirror vss vss nmos_lvt l=200n nfin=26 $ long channel keeps drain-induced shift out of the reference
 Nng pref mirror degen vss nmos_lvt l=200n nfin=416 $ 16 times Nnm sets the gm ratio
-rdegen degen vss {2.05k*res_scale} $ about 12 uA in each branch and 5.6 mA in the header at tt
-Npst mirror vring vdd vdd pmos_sram l=40n nfin=1 $ weak start-up, the sram threshold keeps its supply-dependent current out of the reference at ff_cold
+rdegen degen vss {10k*res_scale} $ about 9.4 uA in each branch at tt
+Npst mirror vrep vdd vdd pmos_sram l=40n nfin=1 $ weak start-up while the replica is dead; on vring it fed the loop back through the reference and cost 25 dB of loop gain
 
 * output branch
-Nout drain mirror vss vss nmos_lvt l=80n nfin=30 $ about 32 uA into the output diode at tt
+Nout drain mirror vss vss nmos_lvt l=80n nfin=30 $ about 25 uA into the output diode at tt
 Ndummy ref vdd drain vss nmos_lvt l=20n nfin=16 $ 1/45 of Nsinkon, so Nout and Nsink sit at the same drain voltage
-Npo ref ref vdd vdd pmos_sram l=40n nfin=37 $ output diode, 1/190 of the header
+Npo ref ref vdd vdd pmos_sram l=40n nfin=37 $ output diode, the gate voltage of the replica's source and the start preset
 
-* supply compensation
-* The replica runs at the header's drain voltage and its current is fed into degen. As the supply rises,
-* the header's drain-source voltage grows, the replica takes more current and the reference current falls,
-* which cancels most of the header's own rise at ss_hot, where it has only 0.14 V across it. The correction
-* reaches the header through the filter, so for about a microsecond after a supply step only the header's
-* own output resistance acts.
-Nrep copy ref vdd vdd pmos_sram l=40n nfin=44 $ 1.2 times Npo, about three times the current of each reference branch
-Ncas degen shift copy vdd pmos_slvt l=20n nfin=20 $ its source-gate voltage equals the gate-source voltage of Nsf, which holds copy within 5 mV of vring
-Nsf vdd vring shift vss nmos_lvt l=20n nfin=4 $ follows vring one threshold down to bias Ncas
-rshift shift vss {100k*res_scale} $ about 2 uA through Nsf
+* set point
+Nrsrc vrep ref vdd vdd pmos_sram l=40n nfin=37 $ copy of Npo, about 25 uA into the replica
+Nrdio vss vss vrep vrep pmos_slvt l=80n nfin=4 $ replica of the ring's load: its drop tracks the ring's speed, 0.44, 0.52 and 0.40 V at tt, ss_hot and ff_cold
+rset vrep vset {3.2meg*res_scale} $ 12 kHz with cset, so the replica's noise stays far below the loop bandwidth; the input gate's leak drops under 2 mV across it
+cset vset vss {4p*cap_scale} $ small, so the start charges it within a few ns; its kT/C-like noise at 5 MHz stays under 0.6 nV per root hertz
 
-* filter
-* The header gate leaks about 1 nA at tt and 4 nA at ss_hot, which sets cfilter: the gate must drift
-* less than 2e-4 of frequency over a 200 ns bench.
-rfilter ref gate {800k*res_scale} $ 12 kHz corner with cfilter, far below the loop bandwidth
-cfilter gate vdd {16p*cap_scale} $ to vdd so the header's gate-source voltage holds through supply steps
+* error amplifier, first stage
+Ntail tail mirror vss vss nmos_lvt l=80n nfin=1500 $ about 1.1 mA at tt: the input pair's gm sets the regulator's noise
+N1 d1 vset tail vss nmos_lvt l=80n nfin=800 $ weak inversion for gm, about 13 mS at tt
+N2 o1 vring tail vss nmos_lvt l=80n nfin=800 $ as N1; vring on the output side, so the loop through the header is negative
+Np1 d1 d1 vdd vdd pmos_slvt l=80n nfin=400 $ low threshold leaves the input pair in saturation at ss_hot
+Np2 o1 d1 vdd vdd pmos_slvt l=80n nfin=400 $ as Np1
+rf o1 d1 {2.2k*res_scale} $ sets the first stage's gain near gm times 2.2k, so it spreads less over corners than the devices' own output resistance
+* error amplifier, second stage
+Np3 gate o1 vdd vdd pmos_slvt l=80n nfin=8 $ 1/50 of Np2, so o1 sits near d1 with about 8 uA here
+N3 gate mirror vss vss nmos_lvt l=80n nfin=8 $ about 8 uA; with Np3 it sets the transconductance into cgate
+cgate gate vdd {7.5p*cap_scale} $ dominant pole, to vdd so the header's gate-source voltage holds through a step
 
 * header
-Nph vring gate vdd vdd pmos_sram l=40n nfin=7000 $ deep weak inversion for headroom at ss_hot, short sram gate for low leakage
+Nph vring gate vdd vdd pmos_sram l=40n nfin=14000 $ weak inversion keeps it saturated with 0.15 V across it at ss_hot
 cdecap vring vss {2p*cap_scale} $ holds vring through each ring transition
+Nstand vring vring vss vss nmos_sram l=40n nfin=160 $ standing load, 0.2 mA at tt: a diode's conductance keeps the output pole over five times the crossover with the ring stopped, at far less current than a resistor
 
 * fast start
-* Until start falls, a 45 times copy of the output branch drives the gate as a diode, so the filter
-* starts at the reference voltage. The diode is opened first and its current is cut about a nanosecond
-* later, because the cut disturbs the mirror node.
-Nclamp helper gate vdd vdd pmos_sram l=40n nfin=1665 $ 45 times Npo
+* Until start falls, a 45 times copy of the output branch drives the gate as a diode, and a 45 times copy of the
+* replica charges the set point's filter with its resistor shorted. The gate's diode is opened first and its
+* current is cut about a nanosecond later, because the cut disturbs the mirror node. The boost's source hangs on
+* the same diode.
+Nclamp helper gate vdd vdd pmos_sram l=40n nfin=2600 $ at 45 times Nout's current, presets the header to about the current that the ring and the standing load take at tt and ss_hot
 Nclose helper start gate vss nmos_lvt l=20n nfin=512 $ wide, so the gate follows the clamp within the start pulse
 Nsinkon helper late sinkd vss nmos_lvt l=20n nfin=720 $ 45 times Ndummy
-Nsink sinkd mirror vss vss nmos_lvt l=80n nfin=1350 $ 45 times Nout, 1.4 mA at tt slews the gate from vdd in 4 ns
+Nsink sinkd mirror vss vss nmos_lvt l=80n nfin=1350 $ 45 times Nout, 1.1 mA at tt slews the gate from vdd in a few ns
 rdelay start late {20k*res_scale} $ with cdelay and the Nsinkon gate, about 1 ns behind start
 cdelay late vss {10f*cap_scale} $ sets the delay with rdelay
+Nshp vrep startb vset vdd pmos_slvt l=20n nfin=64 $ shorts rset while start is high, with vrep's 0.4 to 0.5 V as its gate drive; no drop across it afterwards, so no leak
+Nshn vrep start vset vss nmos_lvt l=20n nfin=32 $ helps while vset is still low
+Nbsrc vrep helper vdd vdd pmos_sram l=40n nfin=2600 $ as Nclamp, so it carries 45 times Nrsrc, charges cset in a few ns; off with its gate at vdd, so the replica keeps its own current
+Nhup helper start vdd vdd pmos_lvt l=20n nfin=4 $ lifts the diode to vdd once start falls, so Nclamp and Nbsrc stay off
+Nbdio bn vss vrep vrep pmos_slvt l=80n nfin=180 $ 45 times Nrdio, so vrep stays at the replica's drop while boosted
+Nbswn bn start vss vss nmos_sram l=20n nfin=320 $ switches the boost's replica on the ground side; the sram threshold keeps its leak out of the replica at ss_hot
 
 * start buffer
 * The logic holds bias_start high while its reset is low and for 16 reference cycles after, and again after a
 * count that reads a stopped ring, so the start no longer hangs on how fast the supply rises.
 Nbufp startb bias_start vdd vdd pmos_lvt l=20n nfin=2 $ light load on the logic's output
 Nbufn startb bias_start vss vss nmos_lvt l=20n nfin=2 $ light load on the logic's output
-Nstartp start startb vdd vdd pmos_lvt l=20n nfin=8 $ sharp edge into Nclose and rdelay
-Nstartn start startb vss vss nmos_lvt l=20n nfin=4 $ sharp edge into Nclose and rdelay
+Nstartp start startb vdd vdd pmos_lvt l=20n nfin=8 $ sharp edge into the switches and rdelay
+Nstartn start startb vss vss nmos_lvt l=20n nfin=4 $ sharp edge into the switches and rdelay
 
 cvring vring vss {0.15f*cap_scale*wire_scale}
 cpref pref vss {0.15f*cap_scale*wire_scale}
@@ -59,12 +73,16 @@ cmirror mirror vss {0.15f*cap_scale*wire_scale}
 cdegen degen vss {0.15f*cap_scale*wire_scale}
 cdrain drain vss {0.15f*cap_scale*wire_scale}
 cref ref vss {0.15f*cap_scale*wire_scale}
-ccopy copy vss {0.15f*cap_scale*wire_scale}
-cshift shift vss {0.15f*cap_scale*wire_scale}
-cgate gate vss {0.15f*cap_scale*wire_scale}
+cvrep vrep vss {0.15f*cap_scale*wire_scale}
+cvset vset vss {0.15f*cap_scale*wire_scale}
+ctail tail vss {0.15f*cap_scale*wire_scale}
+cd1 d1 vss {0.15f*cap_scale*wire_scale}
+co1 o1 vss {0.15f*cap_scale*wire_scale}
+cgatew gate vss {0.15f*cap_scale*wire_scale}
 chelper helper vss {0.15f*cap_scale*wire_scale}
 csinkd sinkd vss {0.15f*cap_scale*wire_scale}
 clate late vss {0.15f*cap_scale*wire_scale}
+cbn bn vss {0.15f*cap_scale*wire_scale}
 cstartb startb vss {0.15f*cap_scale*wire_scale}
 cstart start vss {0.15f*cap_scale*wire_scale}
 .ends
