@@ -16,7 +16,7 @@ PICTURE = ROOT / "doc" / "phase_noise_tt.png"
 FIT = ROOT / "model" / "fitted.csv"
 RATIO = 16
 RATIOS = (12, 16, 18)
-LABELS = {"ring_thermal": "ring, thermal", "ring_flicker": "ring, flicker", "bias": "bias header",
+LABELS = {"ring_thermal": "ring, thermal", "ring_flicker": "ring, flicker", "regulator": "ring supply regulator",
           "delta_sigma": "delta-sigma", "limit_cycle": "bang-bang limit cycle", "retime": "retime flops",
           "detector": "detector inputs", "d2s": "d2s buffer", "spine": "spine repeaters",
           "return_line": "return line repeaters", "reference_copy": "reference copy repeaters"}

@@ -581,8 +581,9 @@ def load_offsets(seed, sigma=mismatch.SIGMA_V):
 
 
 # A supply step comes STEP_LEAD after the lead, whose last STEP_WINDOW sets the frequency before the step, and the
-# record runs STEP_RECORD past the step's edge in windows of STEP_WINDOW (40 periods at 4 GHz).
-STEP_LEAD = 12e-9
+# record runs STEP_RECORD past the step's edge in windows of STEP_WINDOW (40 periods at 4 GHz). The ring supply's
+# regulator settles from the start's preset in about 30 ns at ss_hot, so the lead leaves it 40 ns.
+STEP_LEAD = 40e-9
 STEP_WINDOW = 10e-9
 STEP_RECORD = 200e-9
 
@@ -609,5 +610,6 @@ def supply_step(code, folder, corner=None, step=5e-12, volts=0.01, record=STEP_R
     return {"base_hz": float(found[0]), "frequencies": found[1:], "times": starts + window / 2 - at,
             "percents": measure.step_response_pct(float(found[0]), found[1:], volts),
             "vring": (float(np.interp(at, outcome["time"], vring)), float(vring[-1])),
+            "vring_wave": (outcome["time"], vring, at + SUPPLY_EDGE),
             "name": f"supply step {volts * 1e3:+g} mV at {code}", "codes": 1, "cpu_s": outcome["cpu_s"],
             "points": outcome["points"], "device_steps": count_devices(job["deck"]) * outcome["points"]}

@@ -377,3 +377,67 @@ def step_sensitivity(times, percents, first):
     if not early.any():
         raise ValueError(f"no window within {first * 1e9:g} ns of the step")
     return float(percents[early].mean()), float(percents[np.argmax(np.abs(percents))])
+
+
+def sustained_change(times, percents, start=20e-9, stop=200e-9):
+    """Mean of the windows whose centre lies from start to stop seconds after the step, from window centres
+    (seconds after the step) and their step_response_pct: the change that the supply regulator leaves standing."""
+    times, percents = np.asarray(times, dtype=float), np.asarray(percents, dtype=float)
+    if times.ndim != 1 or times.shape != percents.shape or times.size == 0:
+        raise ValueError(f"{times.size} window times for {percents.size} values")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(percents))):
+        raise ValueError("window times and values must be finite")
+    if np.any(times < 0) or np.any(np.diff(times) <= 0):
+        raise ValueError("window times must rise from the step on")
+    inside = (times >= start) & (times <= stop)
+    if inside.sum() < 2:
+        raise ValueError(f"fewer than two windows from {start * 1e9:g} to {stop * 1e9:g} ns after the step")
+    return float(percents[inside].mean())
+
+
+def settling(time, voltage, at, bin_s=1e-9, final_s=50e-9, floor=1e-5):
+    """Time constant and overshoot of a regulated node after a step at time at. The voltage is averaged over
+    bins of bin_s (the ring's ripple averages out), its departure is taken from the mean over the last final_s
+    of the record, and the time constant runs from the largest departure to the first bin back within 1/e of
+    it. The overshoot is the largest departure of the other sign after that peak, as a share of the peak. A node
+    that departs by less than floor volts has no response to read, and one still drifting over the final part
+    by a tenth of its peak has not settled."""
+    time, voltage = np.asarray(time, dtype=float), np.asarray(voltage, dtype=float)
+    if time.ndim != 1 or time.shape != voltage.shape or time.size < 2:
+        raise ValueError(f"{time.size} time points for {voltage.size} values")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))) or np.any(np.diff(time) <= 0):
+        raise ValueError("the waveform must be finite with rising time")
+    if not (time[0] <= at and time[-1] - at >= final_s + 4 * bin_s):
+        raise ValueError(f"the record does not reach {(final_s + 4 * bin_s) * 1e9:g} ns past the step")
+    edges = np.arange(at, time[-1] + bin_s * 0.5, bin_s)
+    edges = edges[edges <= time[-1]]
+    # the mean of each bin from the integral of the piecewise-linear waveform
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (voltage[1:] + voltage[:-1]) / 2)])
+    at_edges = np.interp(edges, time, integral)
+    means = np.diff(at_edges) / bin_s
+    centres = edges[:-1] + bin_s / 2
+    final = centres >= time[-1] - final_s
+    departure = means - float(means[final].mean())
+    early = centres < time[-1] - final_s
+    peak = int(np.argmax(np.abs(np.where(early, departure, 0.0))))
+    size = float(departure[peak])
+    if abs(size) < floor:
+        raise ValueError(f"the node moves by under {floor * 1e3:g} mV after the step")
+    tail = departure[final]
+    quarter = max(1, tail.size // 4)
+    if abs(float(tail[-quarter:].mean() - tail[:quarter].mean())) > 0.1 * abs(size):
+        raise ValueError("the node still drifts over the last part of the record, so it has not settled")
+    back = np.nonzero(np.abs(departure[peak:]) <= abs(size) / math.e)[0]
+    if back.size == 0:
+        raise ValueError("the node does not settle within 1/e of its departure in the record")
+    # the crossing of 1/e, interpolated between the bins around it
+    after = peak + int(back[0])
+    before = after - 1
+    if before >= peak and departure[before] != departure[after]:
+        share = (abs(departure[before]) - abs(size) / math.e) / (abs(departure[before]) - abs(departure[after]))
+        crossing = centres[before] + share * bin_s
+    else:
+        crossing = centres[after]
+    other = -np.sign(size) * departure[peak:]
+    return {"tau_s": float(crossing - centres[peak]), "overshoot": float(max(0.0, other.max()) / abs(size)),
+            "peak_v": size, "peak_s": float(centres[peak] - at), "final_v": float(means[final].mean())}

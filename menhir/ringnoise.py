@@ -442,8 +442,9 @@ def _white_level(row):
 
 
 def ring_noise(band, fine, baseline, folder, corner=None, points=NOISE_POINTS):
-    """Noise current densities of ring nodes p1 and n1 at points over the baseline's last whole cycle, the
-    bias header's noise into vring, and the d2s output edge's terms."""
+    """Noise current densities of ring nodes p1 and n1 at points over the baseline's last whole cycle, the ring
+    supply regulator's output noise with the ring's measured gain against its supply, and the d2s output edge's
+    terms."""
     vdd = spice.corner_values(corner)["vdd"]
     time = baseline["time"]
     rises = measure.rising_edges(time, baseline["v(xdco.p1)"] - baseline["v(xdco.n1)"], 0.0)
@@ -455,7 +456,7 @@ def ring_noise(band, fine, baseline, folder, corner=None, points=NOISE_POINTS):
     cases = []
     for number, phase in enumerate(phases):
         moment = start + phase * (stop - start)
-        senses = ["xdco.p1", "xdco.n1"] + (["xdco.vring"] if number == 0 else [])
+        senses = ["xdco.p1", "xdco.n1"]
         cases.append({"values": {hold: float(np.interp(moment, time, baseline[f"v({hold})"])) for hold in holds},
                       "senses": senses})
     out = baseline["v(out)"]
@@ -488,14 +489,84 @@ def ring_noise(band, fine, baseline, folder, corner=None, points=NOISE_POINTS):
                 flicker[number, devices.index(device)] = values
         nodes[node] = {"white": np.array([_white_level(row) for row in rows]), "flicker": flicker,
                        "devices": devices}
-    header = found[0][2]
-    bias = [number for number, device in enumerate(header["devices"]) if ".xbias." in device]
-    bias_density = (header["white"][bias] + header["flicker"][bias]).sum(axis=0)
+    regulator = regulator_noise(circuit, baseline, start, holds, folder)
+    gain = ring_supply_gain(band, fine, regulator["vring"], Path(folder) / "supply_gain", corner)
     return {"phases": phases, "frequency": found[0][0]["frequency"], "nodes": nodes,
-            "bias": {"density": bias_density, "white": header["white"][bias].sum(axis=0),
-                     "flicker": header["flicker"][bias].sum(axis=0), "vring": cases[0]["values"]["xdco.vring"]},
-            "d2s": edge_terms(windows, found, found[0][0]["frequency"], _kelvin(corner)), "runs": [run],
-            "cycle": (start, stop)}
+            "regulator": {**regulator, **gain},
+            "d2s": edge_terms(windows, found, found[0][0]["frequency"], _kelvin(corner)),
+            "cycle": (start, stop), "runs": [run, regulator["run"]] + gain["runs"]}
+
+
+def regulator_noise(circuit, baseline, moment, holds, folder, frequencies=NOISE_FREQUENCIES, per_decade=10):
+    """Output voltage noise of the ring supply regulator at vring (V^2/Hz), with its loop closed and the ring at the
+    baseline's state at moment as its load: .noise of v(xdco.vring) with every node of holds but vring held, and
+    the shares of the bias cell's devices summed. The regulator's own noise reaches vring at unity up to its
+    crossover and falls beyond it, so the density carries its bandwidth."""
+    held = [node for node in holds if node != "xdco.vring"]
+    values = {node: float(np.interp(moment, baseline["time"], baseline[f"v({node})"])) for node in held}
+    lines = ["* regulator noise", circuit]
+    lines += [f"Vhold{number} {node} 0 dc {values[node]:.9g}" for number, node in enumerate(held)]
+    # .noise needs an input source with an ac value; this one drives only its resistor
+    lines += ["Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1k", ".control", "set filetype=binary", "option sparse", "op",
+              "print v(xdco.vring)",
+              f"noise v(xdco.vring) vnin dec {per_decade} {frequencies[0]:g} {frequencies[1]:g} 1",
+              "setplot noise1", "write regulator.raw", ".endc", ".end"]
+    folder = Path(folder) / "regulator"
+    result = spice.run("\n".join(lines) + "\n", folder, "regulator")
+    level = re.findall(r"^v\(xdco\.vring\)\s*=\s*([-+0-9.eE]+)", result["log"], re.M)
+    if len(level) != 1:
+        raise NoiseError("the regulator's noise run printed no ring supply")
+    raw = spice.read_raw(folder / "regulator.raw")
+    devices = [key[len("onoise_"):-len("_1overf")] for key in raw
+               if key.startswith("onoise_") and key.endswith("_1overf")]
+    ours = [device for device in devices if ".xbias." in device]
+    if not ours:
+        raise NoiseError("regulator.raw: no device of the bias cell in the noise summary")
+    density = sum(raw[f"onoise_{device}"] ** 2 for device in ours)
+    flicker = sum(raw[f"onoise_{device}_1overf"] ** 2 for device in ours)
+    return {"frequency": raw["frequency"], "density": density, "flicker": flicker, "vring": float(level[0]),
+            "run": {"name": "regulator noise", "cpu_s": result["cpu_s"], "analyses": 1}}
+
+
+SUPPLY_GAIN_STEP = 5e-3
+SUPPLY_GAIN_STOP = 12e-9
+SUPPLY_GAIN_FROM = 6e-9
+
+
+def ring_supply_gain(band, fine, vring, folder, corner=None, step=2.5e-12):
+    """The ring's frequency against its own supply (Hz/V) at one code: the dco with an ideal source in place of
+    the bias, at vring and SUPPLY_GAIN_STEP below it, the frequency pooled over the ring's nodes."""
+    vdd = spice.corner_values(corner)["vdd"]
+    parent = spice.parents("dco")
+    if "xbias vring vdd vss bias_start bias" not in parent:
+        raise NoiseError("the dco has no bias instance to replace")
+    parent = parent.replace("xbias vring vdd vss bias_start bias", "Vring vring vss {vring}")
+    found, runs = [], []
+    for volts in (vring, vring - SUPPLY_GAIN_STEP):
+        lines = ["* ring against its own supply", spice.header(corner), spice.netlist(dcosweep.CELLS), parent,
+                 ".options method=trap", f".param vring={volts:.6g}", f"Vsupply vdd 0 PWL(0 0 {dcosweep.RAMP:g} {vdd})",
+                 "Vground vss 0 0", "Vstart bias_start 0 0"]
+        for line, level in enumerate(dcosweep.bits(band, fine)):
+            lines.append(f"Vcode{line} d{line} 0 PWL(0 0 {dcosweep.RAMP:g} {level * vdd:g})")
+        ports = " ".join(f"d{line}" for line in range(dcosweep.BAND_BITS + dcosweep.FINE_BITS))
+        probes = " ".join(f"v(xdco.{node})" for node in RING)
+        lines += [f"Xdco {ports} out vdd vss bias_start dco", "Xload out spine vdd vss spine_segment",
+                  f".save {probes}", ".control", f"tran {step:g} {SUPPLY_GAIN_STOP:g} 0 {step:g}",
+                  f"write out.raw {probes}", ".endc", ".end"]
+        where = Path(folder) / f"vring_{volts * 1e3:.1f}mV"
+        result = spice.run("\n".join(lines) + "\n", where, "gain")
+        waves = spice.read_raw(where / "out.raw")
+        time = waves["time"]
+        late = time >= SUPPLY_GAIN_FROM
+        ring = [waves[f"v(xdco.{node})"] for node in RING]
+        thresholds = [float((wave[late].max() + wave[late].min()) / 2) for wave in ring]
+        found.append(float(measure.pooled_frequencies(time, ring, thresholds,
+                                                      [(SUPPLY_GAIN_FROM, SUPPLY_GAIN_STOP)], 6)[0]))
+        runs.append({"name": f"ring at {volts:.4f} V", "cpu_s": result["cpu_s"], "points": result["points"]})
+    gain = (found[0] - found[1]) / SUPPLY_GAIN_STEP
+    if not gain > 0:
+        raise NoiseError(f"the ring slows as its supply rises ({found[0]:.6g} and {found[1]:.6g} Hz)")
+    return {"gain_hz_per_v": gain, "gain_hz": tuple(found), "runs": runs}
 
 
 def detector_noise(folder, corner=None, step=EDGE_STEP):
@@ -570,10 +641,13 @@ def sources(kicks, noise, detector, path):
         # every node of the ring carries the same sensitivity and noise, shifted in phase
         white += 4 * float(part_white)
         flicker += 4 * part_flicker
-    bias_rate = float(np.mean(vring)) ** 2 * noise["bias"]["density"]
+    regulator = noise["regulator"]
+    # the regulator's voltage noise moves the ring's frequency by its measured supply gain
+    regulator_rate = (regulator["gain_hz_per_v"] * kicks["period"]) ** 2 * regulator["density"]
     oscillator = {"ring_thermal": {"frequency": frequency, "psd": jitter.timing_density(frequency, white)},
                   "ring_flicker": {"frequency": frequency, "psd": jitter.timing_density(frequency, flicker)},
-                  "bias": {"frequency": frequency, "psd": jitter.timing_density(frequency, bias_rate)}}
+                  "regulator": {"frequency": regulator["frequency"],
+                                "psd": jitter.timing_density(regulator["frequency"], regulator_rate)}}
 
     terms = detector["terms"] + noise["d2s"]
     edges = {}
@@ -588,6 +662,6 @@ def sources(kicks, noise, detector, path):
     cycle = jitter.isf_at(coefficients, np.arange(256) / 256)
     figures = {"isf_coefficients": coefficients, "isf_fit_rms": fit, "isf_rms": float(np.sqrt(np.mean(cycle ** 2))),
                "isf_dc": float(coefficients[0]), "linearity": linearity, "vring_s_per_c": vring.tolist(),
-               "ring_rate_white": white, "ring_rate_flicker": flicker, "bias_rate": bias_rate, "edges": terms,
+               "ring_rate_white": white, "ring_rate_flicker": flicker, "regulator_rate": regulator_rate, "edges": terms,
                "path_edges": path["terms"], "output_hz": 1 / kicks["period"]}
     return {"oscillator": oscillator, "edges": edges}, figures

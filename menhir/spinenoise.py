@@ -127,6 +127,6 @@ def noise_sources(band, fine, folder, corner=None, frequency_hz=4.0e9):
     path = path_noise(folder / "path", corner)
     found, figures = ringnoise.sources(kicks, noise, detector, path)
     runs = kicks["runs"] + noise["runs"] + detector["runs"] + path["runs"]
-    figures.update(rows=kicks["rows"], bias=noise["bias"], frequency=noise["frequency"],
+    figures.update(rows=kicks["rows"], regulator=noise["regulator"], frequency=noise["frequency"],
                    ring_total_fs=kicks["ring_total"] * 1e15, output_total_fs=kicks["output_total"] * 1e15)
     return {"sources": found, "figures": figures, "runs": runs, "cpu_s": sum(run["cpu_s"] for run in runs)}

@@ -25,7 +25,7 @@ rset vrep vset {3.2meg*res_scale} $ 12 kHz with cset, so the replica's noise sta
 cset vset vss {4p*cap_scale} $ small, so the start charges it within a few ns; its kT/C-like noise at 5 MHz stays under 0.6 nV per root hertz
 
 * error amplifier, first stage
-Ntail tail mirror vss vss nmos_lvt l=80n nfin=1500 $ about 1.1 mA at tt: the input pair's gm sets the regulator's noise
+Ntail tail mirror vss vss nmos_lvt l=80n nfin=1500 $ about 1.2 mA at tt: the input pair's gm sets the regulator's noise
 N1 d1 vset tail vss nmos_lvt l=80n nfin=800 $ weak inversion for gm, about 13 mS at tt
 N2 o1 vring tail vss nmos_lvt l=80n nfin=800 $ as N1; vring on the output side, so the loop through the header is negative
 Np1 d1 d1 vdd vdd pmos_slvt l=80n nfin=400 $ low threshold leaves the input pair in saturation at ss_hot
@@ -34,12 +34,12 @@ rf o1 d1 {2.2k*res_scale} $ sets the first stage's gain near gm times 2.2k, so i
 * error amplifier, second stage
 Np3 gate o1 vdd vdd pmos_slvt l=80n nfin=8 $ 1/50 of Np2, so o1 sits near d1 with about 8 uA here
 N3 gate mirror vss vss nmos_lvt l=80n nfin=8 $ about 8 uA; with Np3 it sets the transconductance into cgate
-cgate gate vdd {7.5p*cap_scale} $ dominant pole, to vdd so the header's gate-source voltage holds through a step
+cgate gate vdd {5.5p*cap_scale} $ dominant pole, to vdd so the header's gate-source voltage holds through a step; about 6 ns at ss_hot
 
 * header
 Nph vring gate vdd vdd pmos_sram l=40n nfin=14000 $ weak inversion keeps it saturated with 0.15 V across it at ss_hot
 cdecap vring vss {2p*cap_scale} $ holds vring through each ring transition
-Nstand vring vring vss vss nmos_sram l=40n nfin=160 $ standing load, 0.2 mA at tt: a diode's conductance keeps the output pole over five times the crossover with the ring stopped, at far less current than a resistor
+Nstand vring vring vss vss nmos_rvt l=40n nfin=96 $ standing load, 0.48 mA at tt: a diode's conductance keeps the output pole four times over the crossover with the ring stopped, at far less current than a resistor; the rvt threshold keeps its current within 0.3 to 0.9 mA over corners and crossings
 
 * fast start
 * Until start falls, a 45 times copy of the output branch drives the gate as a diode, and a 45 times copy of the

@@ -613,3 +613,66 @@ def test_step_sensitivity_farthest_in_both_orders_and_signs():
 def test_step_sensitivity_garbled_input_fails(arguments):
     with pytest.raises(ValueError):
         measure.step_sensitivity(*arguments)
+
+
+def _settling_wave(tau, size, overshoot=0.0, at=10e-9, stop=200e-9, ripple=0.0):
+    time = np.arange(0, stop, 5e-12)
+    after = np.clip(time - at, 0, None)
+    rise = 1 - np.exp(-after / 0.3e-9)
+    wave = size * rise * np.exp(-after / tau)
+    if overshoot:
+        # a slower tail of the other sign, whose largest value is the overshoot's share of the peak
+        wave -= overshoot * size * rise * (np.exp(-after / (4 * tau)) - np.exp(-after / tau)) / 0.4725
+    wave += 0.5 + ripple * np.sin(2 * np.pi * 8e9 * time)
+    return time, wave
+
+
+def test_settling_reads_the_time_constant_of_either_sign():
+    for size in (4e-3, -4e-3):
+        found = measure.settling(*_settling_wave(8e-9, size), 10e-9)
+        assert found["tau_s"] == pytest.approx(8e-9, rel=0.1)
+        assert np.sign(found["peak_v"]) == np.sign(size)
+        assert found["overshoot"] < 0.01
+        assert found["final_v"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_settling_tells_time_constants_a_factor_of_two_apart_through_ripple():
+    short = measure.settling(*_settling_wave(4e-9, 3e-3, ripple=5e-3), 10e-9)["tau_s"]
+    long = measure.settling(*_settling_wave(8e-9, 3e-3, ripple=5e-3), 10e-9)["tau_s"]
+    assert long / short == pytest.approx(2.0, rel=0.15)
+
+
+def test_settling_reads_an_overshoot():
+    found = measure.settling(*_settling_wave(5e-9, 4e-3, overshoot=0.2), 10e-9)
+    assert found["overshoot"] == pytest.approx(0.2, abs=0.05)
+
+
+def test_settling_fails_on_a_short_or_garbled_record():
+    time, wave = _settling_wave(8e-9, 4e-3, stop=40e-9)
+    with pytest.raises(ValueError):
+        measure.settling(time, wave, 10e-9)
+    time, wave = _settling_wave(8e-9, 4e-3)
+    wave[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.settling(time, wave, 10e-9)
+    with pytest.raises(ValueError):
+        measure.settling(time, np.full(time.size, 0.5), 10e-9)
+    with pytest.raises(ValueError):
+        measure.settling(*_settling_wave(400e-9, 4e-3), 10e-9)
+
+
+def test_sustained_change_is_the_mean_from_20_to_200_ns():
+    times = np.arange(6e-9, 200e-9, 10e-9)
+    percents = np.where(times < 20e-9, 0.9, 0.1)
+    percents[-1] = 0.3
+    inside = int((times >= 20e-9).sum())
+    expected = (0.1 * (inside - 1) + 0.3) / inside
+    assert measure.sustained_change(times, percents) == pytest.approx(expected)
+    assert measure.sustained_change(times, -percents) == pytest.approx(-expected)
+
+
+def test_sustained_change_fails_without_its_windows():
+    with pytest.raises(ValueError):
+        measure.sustained_change([6e-9, 16e-9], [0.1, 0.2])
+    with pytest.raises(ValueError):
+        measure.sustained_change([6e-9, 26e-9, 36e-9], [0.1, float("nan"), 0.2])
