@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 RESULTS := build/results
 
-.PHONY: all build cosim ring loop mmd detector model results unit-test rtl-test rtl-synth test corners plots \
+.PHONY: all build cosim ring loop mmd detector model results unit-test rtl-test rtl-synth test corners plots regulator \
 	wire-study crossings technique flow ratio20
 
 all: results
@@ -76,6 +76,10 @@ wire-study: cosim
 
 crossings: cosim
 	python3 benches/study.py crossings
+
+# the ring supply regulator's loop gain, running and stopped, at the corners and crossings, one point a core
+regulator:
+	python3 benches/regulator.py --cores 7
 
 # the ring at 5.0 GHz (ratio 20) at the three corners, two side by side
 ratio20:

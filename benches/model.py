@@ -282,9 +282,9 @@ def supply_response(fit, folder, corner, log):
         + " ".join(f"{percent:.4f}" for percent in found["percents"]))
     spread = np.ptp(found["percents"]) / abs(height) * 100
     log(f"  {height:.4f}% per 10 mV in the window farthest from zero ({first:.4f}% over the first "
-        f"{RESPONSE_FIRST * 1e9:g} ns), the windows within {spread:.1f}% of it. The response on transistors is flat "
-        "over 200 ns to within a few percent of itself, and the bias's filter relaxes it over about 13 us, so the "
-        "model holds this short-term value through the whole event")
+        f"{RESPONSE_FIRST * 1e9:g} ns), the windows within {spread:.1f}% of it. The response on transistors peaks in "
+        "the first window while the ring supply's regulator settles and changes less after it, so the model holds "
+        "this largest value through the whole event, more than the change that stands")
     log.run("supply response", found["cpu_s"], found["points"])
     return height
 
@@ -322,7 +322,7 @@ def supply_run(fit, folder, start, event, height, osdi, library):
             "points": found["points"]}
 
 
-def supply_runs(fit, runs, height, folder, osdi, library, log):
+def supply_runs(fit, runs, height, folder, osdi, library, ratios, log):
     log(f"supply events (model): the frequency deviation of the measured response, {height:.4f}% per 10 mV, is "
         f"applied {SETTLED_CYCLES} cycles into the tracking gear of the first lock run at each ratio that locked and "
         "held to the end of the run. The events are 10 mV with a 1 ns edge and 35 mV over 1 us, each as a rise and a "
@@ -332,7 +332,7 @@ def supply_runs(fit, runs, height, folder, osdi, library, log):
         "period or a loop opening by the logic counts as a slip. The output period comes from the oscillator's rate "
         "in each time step from the event to the end")
     found = {}
-    for ratio in RATIOS:
+    for ratio in ratios:
         locked = [runs[(ratio, index)] for index in range(PHASES) if runs[(ratio, index)]["lock_us"] is not None]
         if not locked:
             raise BenchError(f"no lock run at ratio {ratio} locked, so no supply event can start from one")
@@ -401,7 +401,7 @@ def main():
     runs = lock_runs(fit, windows, folder / "lock", osdi, library, log)
     agreement = step_check(fit, folder / "lock", runs, osdi, library, log)
     height = supply_response(fit, folder / "supply_response", corner, log)
-    events = supply_runs(fit, runs, height, folder / "supply", osdi, library, log)
+    events = supply_runs(fit, runs, height, folder / "supply", osdi, library, ratios, log)
 
     figures = {}
     for name, chosen in (("lock_us", RATIOS), (f"lock_us_{HIGH_RATIO}", (HIGH_RATIO,))):

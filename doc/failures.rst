@@ -795,3 +795,30 @@ Code line without its wire
 Start-up bench crashed on a start that never rose
    Under the fault that leaves ``bias_start`` low, the start-up bench stopped on "the bias's start signal has not
    fallen" instead of counting start failures. Fix: a power-up whose start never rose is judged from time 0.
+
+Regulator loop gain spread 40 times over corners
+   The first regulated supply (a resistor as the standing load, a mirror-loaded first stage) crossed over at 2 MHz
+   at ss_hot with the ring running and 159 MHz at ff_cold with it stopped (AC study of the bias with the ring as
+   its incremental load, schematic): the header sat near triode at ss_hot, the first stage's gain ran 11 to 62 on
+   its devices' output resistance, and a resistor load gives the header a gain of V/(n·Ut) with the ring stopped.
+   Fix: a resistor of 2.2 kΩ across the first stage's output sets its gain, the second stage runs in weak
+   inversion, and the standing load is a diode, whose conductance per current is about ten times a resistor's;
+   the crossovers then span 21 to 166 MHz with a phase margin of 68° or more at the corners and crossings.
+
+Start-up feedback through the reference
+   With the reference's start-up device on vring, the regulator's loop gain at low frequency read 13 to 35 dB
+   against 55 to 65 dB without it: the device fed vring back into every bias current. Fix: it senses the
+   replica's node instead, which is also dead while the reference is off.
+
+Set point charged too slowly at the start
+   The set point's 16 pF filter reached 0.07 V by the start's fall at ss_hot, the switches across its resistor
+   being sram devices at mid supply, and the regulator then held vring at 0.22 V. A boost replica switched on the
+   supply side also leaked 6.6 µA into the replica at ss_hot and raised the set point by 35 mV. Fix: a 4 pF
+   filter with 3.2 MΩ, a wide low-threshold switch across it, and the boost's source on the gate clamp's diode,
+   held off at the supply once the start falls; the set point is within 5 mV by the start's fall.
+
+Supply bench step inside the regulator's settling
+   The first supply-bench run at ss_hot on the regulated supply read −2.27% per 10 mV: the step came 32 ns after
+   the power-up, while the ring supply still settled from the start's preset (10 mV at 12 ns, τ about 9 ns).
+   Fix: the gate preset is sized to the current that the ring and the standing load take, and the step comes 60
+   ns after the power-up.

@@ -535,13 +535,14 @@ SUPPLY_GAIN_FROM = 6e-9
 
 def ring_supply_gain(band, fine, vring, folder, corner=None, step=2.5e-12):
     """The ring's frequency against its own supply (Hz/V) at one code: the dco with an ideal source in place of
-    the bias, at vring and SUPPLY_GAIN_STEP below it, the frequency pooled over the ring's nodes."""
+    the bias, at vring and SUPPLY_GAIN_STEP below it, the frequency pooled over the ring's nodes. Also the mean
+    current that the ring draws from that source at both, and so its incremental load (ohm)."""
     vdd = spice.corner_values(corner)["vdd"]
     parent = spice.parents("dco")
     if "xbias vring vdd vss bias_start bias" not in parent:
         raise NoiseError("the dco has no bias instance to replace")
     parent = parent.replace("xbias vring vdd vss bias_start bias", "Vring vring vss {vring}")
-    found, runs = [], []
+    found, runs, currents = [], [], []
     for volts in (vring, vring - SUPPLY_GAIN_STEP):
         lines = ["* ring against its own supply", spice.header(corner), spice.netlist(dcosweep.CELLS), parent,
                  ".options method=trap", f".param vring={volts:.6g}", f"Vsupply vdd 0 PWL(0 0 {dcosweep.RAMP:g} {vdd})",
@@ -549,7 +550,7 @@ def ring_supply_gain(band, fine, vring, folder, corner=None, step=2.5e-12):
         for line, level in enumerate(dcosweep.bits(band, fine)):
             lines.append(f"Vcode{line} d{line} 0 PWL(0 0 {dcosweep.RAMP:g} {level * vdd:g})")
         ports = " ".join(f"d{line}" for line in range(dcosweep.BAND_BITS + dcosweep.FINE_BITS))
-        probes = " ".join(f"v(xdco.{node})" for node in RING)
+        probes = " ".join(f"v(xdco.{node})" for node in RING) + " i(v.xdco.vring)"
         lines += [f"Xdco {ports} out vdd vss bias_start dco", "Xload out spine vdd vss spine_segment",
                   f".save {probes}", ".control", f"tran {step:g} {SUPPLY_GAIN_STOP:g} 0 {step:g}",
                   f"write out.raw {probes}", ".endc", ".end"]
@@ -562,11 +563,16 @@ def ring_supply_gain(band, fine, vring, folder, corner=None, step=2.5e-12):
         thresholds = [float((wave[late].max() + wave[late].min()) / 2) for wave in ring]
         found.append(float(measure.pooled_frequencies(time, ring, thresholds,
                                                       [(SUPPLY_GAIN_FROM, SUPPLY_GAIN_STOP)], 6)[0]))
+        drawn = -waves["i(v.xdco.vring)"]
+        currents.append(float(np.trapezoid(drawn[late], time[late]) / (time[late][-1] - time[late][0])))
         runs.append({"name": f"ring at {volts:.4f} V", "cpu_s": result["cpu_s"], "points": result["points"]})
     gain = (found[0] - found[1]) / SUPPLY_GAIN_STEP
     if not gain > 0:
         raise NoiseError(f"the ring slows as its supply rises ({found[0]:.6g} and {found[1]:.6g} Hz)")
-    return {"gain_hz_per_v": gain, "gain_hz": tuple(found), "runs": runs}
+    if not currents[0] > currents[1] > 0:
+        raise NoiseError(f"the ring draws {currents[0]:.6g} and {currents[1]:.6g} A at its two supplies")
+    return {"gain_hz_per_v": gain, "gain_hz": tuple(found), "current_a": tuple(currents),
+            "load_ohm": SUPPLY_GAIN_STEP / (currents[0] - currents[1]), "runs": runs}
 
 
 def detector_noise(folder, corner=None, step=EDGE_STEP):
