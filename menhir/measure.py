@@ -397,11 +397,12 @@ def sustained_change(times, percents, start=20e-9, stop=200e-9):
 
 def settling(time, voltage, at, bin_s=1e-9, final_s=50e-9, floor=1e-5):
     """Time constant and overshoot of a regulated node after a step at time at. The voltage is averaged over
-    bins of bin_s (the ring's ripple averages out), its departure is taken from the mean over the last final_s
-    of the record, and the time constant runs from the largest departure to the first bin back within 1/e of
-    it. The overshoot is the largest departure of the other sign after that peak, as a share of the peak. A node
-    that departs by less than floor volts has no response to read, and one still drifting over the final part
-    by a tenth of its peak has not settled."""
+    bins of bin_s (the ring's ripple averages out), and its departure is taken from a straight line through the
+    last final_s of the record, carried back to the step, so that a slow drift of the set point under the fast
+    response is kept apart from it. The time constant runs from the largest departure to the first bin back
+    within 1/e of it; a node that is still moving slowly reads a long one. The overshoot is the largest departure
+    of the other sign after that peak, as a share of the peak. A node that departs by less than floor volts has no
+    response to read."""
     time, voltage = np.asarray(time, dtype=float), np.asarray(voltage, dtype=float)
     if time.ndim != 1 or time.shape != voltage.shape or time.size < 2:
         raise ValueError(f"{time.size} time points for {voltage.size} values")
@@ -413,20 +414,16 @@ def settling(time, voltage, at, bin_s=1e-9, final_s=50e-9, floor=1e-5):
     edges = edges[edges <= time[-1]]
     # the mean of each bin from the integral of the piecewise-linear waveform
     integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (voltage[1:] + voltage[:-1]) / 2)])
-    at_edges = np.interp(edges, time, integral)
-    means = np.diff(at_edges) / bin_s
+    means = np.diff(np.interp(edges, time, integral)) / bin_s
     centres = edges[:-1] + bin_s / 2
     final = centres >= time[-1] - final_s
-    departure = means - float(means[final].mean())
-    early = centres < time[-1] - final_s
+    slope, offset = np.polyfit(centres[final] - at, means[final], 1)
+    departure = means - (offset + slope * (centres - at))
+    early = ~final
     peak = int(np.argmax(np.abs(np.where(early, departure, 0.0))))
     size = float(departure[peak])
     if abs(size) < floor:
         raise ValueError(f"the node moves by under {floor * 1e3:g} mV after the step")
-    tail = departure[final]
-    quarter = max(1, tail.size // 4)
-    if abs(float(tail[-quarter:].mean() - tail[:quarter].mean())) > 0.1 * abs(size):
-        raise ValueError("the node still drifts over the last part of the record, so it has not settled")
     back = np.nonzero(np.abs(departure[peak:]) <= abs(size) / math.e)[0]
     if back.size == 0:
         raise ValueError("the node does not settle within 1/e of its departure in the record")
@@ -440,4 +437,5 @@ def settling(time, voltage, at, bin_s=1e-9, final_s=50e-9, floor=1e-5):
         crossing = centres[after]
     other = -np.sign(size) * departure[peak:]
     return {"tau_s": float(crossing - centres[peak]), "overshoot": float(max(0.0, other.max()) / abs(size)),
-            "peak_v": size, "peak_s": float(centres[peak] - at), "final_v": float(means[final].mean())}
+            "peak_v": size, "peak_s": float(centres[peak] - at), "final_v": float(offset + slope * (time[-1] - at)),
+            "drift_v_per_s": float(slope)}

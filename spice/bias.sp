@@ -20,7 +20,8 @@ Npo ref ref vdd vdd pmos_sram l=40n nfin=37 $ output diode, the gate voltage of 
 
 * set point
 Nrsrc vrep ref vdd vdd pmos_sram l=40n nfin=37 $ copy of Npo, about 25 uA into the replica
-Nrdio vss vss vrep vrep pmos_slvt l=80n nfin=4 $ replica of the ring's load: its drop tracks the ring's speed, 0.44, 0.52 and 0.40 V at tt, ss_hot and ff_cold
+Nrdio rn vss vrep vrep pmos_slvt l=80n nfin=4 $ replica of the ring's load: its drop tracks the ring's speed, 0.44, 0.52 and 0.40 V at tt, ss_hot and ff_cold
+Nrsw rn vdd vss vss nmos_sram l=20n nfin=7 $ always on, 1/45 of the boost's switch, so the replica and its boost see the same drop
 rset vrep vset {3.2meg*res_scale} $ 12 kHz with cset, so the replica's noise stays far below the loop bandwidth; the input gate's leak drops under 2 mV across it
 cset vset vss {4p*cap_scale} $ small, so the start charges it within a few ns; its kT/C-like noise at 5 MHz stays under 0.6 nV per root hertz
 
@@ -43,21 +44,27 @@ Nstand vring vring vss vss nmos_rvt l=40n nfin=96 $ standing load, 0.48 mA at tt
 
 * fast start
 * Until start falls, a 45 times copy of the output branch drives the gate as a diode, and a 45 times copy of the
-* replica charges the set point's filter with its resistor shorted. The gate's diode is opened first and its
-* current is cut about a nanosecond later, because the cut disturbs the mirror node. The boost's source hangs on
-* the same diode.
+* replica charges the set point's filter with its resistor shorted, and the short stays about 50 ns longer. The gate's diode is opened first and its
+* current is cut about a nanosecond later, because the cut disturbs the mirror node.
 Nclamp helper gate vdd vdd pmos_sram l=40n nfin=2600 $ at 45 times Nout's current, presets the header to about the current that the ring and the standing load take at tt and ss_hot
 Nclose helper start gate vss nmos_lvt l=20n nfin=512 $ wide, so the gate follows the clamp within the start pulse
 Nsinkon helper late sinkd vss nmos_lvt l=20n nfin=720 $ 45 times Ndummy
 Nsink sinkd mirror vss vss nmos_lvt l=80n nfin=1350 $ 45 times Nout, 1.1 mA at tt slews the gate from vdd in a few ns
 rdelay start late {20k*res_scale} $ with cdelay and the Nsinkon gate, about 1 ns behind start
 cdelay late vss {10f*cap_scale} $ sets the delay with rdelay
-Nshp vrep startb vset vdd pmos_slvt l=20n nfin=64 $ shorts rset while start is high, with vrep's 0.4 to 0.5 V as its gate drive; no drop across it afterwards, so no leak
-Nshn vrep start vset vss nmos_lvt l=20n nfin=32 $ helps while vset is still low
-Nbsrc vrep helper vdd vdd pmos_sram l=40n nfin=2600 $ as Nclamp, so it carries 45 times Nrsrc, charges cset in a few ns; off with its gate at vdd, so the replica keeps its own current
-Nhup helper start vdd vdd pmos_lvt l=20n nfin=4 $ lifts the diode to vdd once start falls, so Nclamp and Nbsrc stay off
+Nshp vrep shortb vset vdd pmos_slvt l=20n nfin=64 $ shorts rset while start is high and about 50 ns after, with vrep's 0.4 to 0.5 V as its gate drive; no drop across it afterwards, so no leak
+Nshn vrep shortd vset vss nmos_lvt l=20n nfin=32 $ helps while vset is still low
+Nshup shortd startb vdd vdd pmos_lvt l=20n nfin=4 $ holds the short's gate high with start
+rshort shortd vss {1.2meg*res_scale} $ with cshort, lets the short open about 50 ns after start falls, so vset settles onto the replica's own drop through it (the boost's cut kicks vrep by several mV)
+cshort shortd vss {60f*cap_scale} $ sets that delay with rshort
+Nshbp shortb shortd vdd vdd pmos_lvt l=20n nfin=2 $ inverts the delayed start for the pmos half
+Nshbn shortb shortd vss vss nmos_lvt l=20n nfin=2 $ as Nshbp
+Nbsrc vrep bg vdd vdd pmos_sram l=40n nfin=1665 $ 45 times Nrsrc, switched at its gate so that it keeps the replica's full headroom at ss_hot
+Nbgn ref start bg vss nmos_lvt l=20n nfin=8 $ passes ref to the boost's gate while start is high
+Nbgp ref startb bg vdd pmos_lvt l=20n nfin=8 $ the pmos half of that pass gate
+Nbgup bg start vdd vdd pmos_lvt l=20n nfin=8 $ holds the boost's gate at vdd once start falls, so the sram device's leak stays near 10 nA
 Nbdio bn vss vrep vrep pmos_slvt l=80n nfin=180 $ 45 times Nrdio, so vrep stays at the replica's drop while boosted
-Nbswn bn start vss vss nmos_sram l=20n nfin=320 $ switches the boost's replica on the ground side; the sram threshold keeps its leak out of the replica at ss_hot
+Nbswn bn start vss vss nmos_sram l=20n nfin=315 $ switches the boost's replica on the ground side; the sram threshold keeps its leak out of the replica at ss_hot
 
 * start buffer
 * The logic holds bias_start high while its reset is low and for 16 reference cycles after, and again after a
@@ -74,15 +81,18 @@ cdegen degen vss {0.15f*cap_scale*wire_scale}
 cdrain drain vss {0.15f*cap_scale*wire_scale}
 cref ref vss {0.15f*cap_scale*wire_scale}
 cvrep vrep vss {0.15f*cap_scale*wire_scale}
+crn rn vss {0.15f*cap_scale*wire_scale}
 cvset vset vss {0.15f*cap_scale*wire_scale}
 ctail tail vss {0.15f*cap_scale*wire_scale}
 cd1 d1 vss {0.15f*cap_scale*wire_scale}
 co1 o1 vss {0.15f*cap_scale*wire_scale}
 cgatew gate vss {0.15f*cap_scale*wire_scale}
 chelper helper vss {0.15f*cap_scale*wire_scale}
+cbg bg vss {0.15f*cap_scale*wire_scale}
 csinkd sinkd vss {0.15f*cap_scale*wire_scale}
 clate late vss {0.15f*cap_scale*wire_scale}
 cbn bn vss {0.15f*cap_scale*wire_scale}
 cstartb startb vss {0.15f*cap_scale*wire_scale}
 cstart start vss {0.15f*cap_scale*wire_scale}
+cshortb shortb vss {0.15f*cap_scale*wire_scale}
 .ends

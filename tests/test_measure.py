@@ -634,6 +634,7 @@ def test_settling_reads_the_time_constant_of_either_sign():
         assert np.sign(found["peak_v"]) == np.sign(size)
         assert found["overshoot"] < 0.01
         assert found["final_v"] == pytest.approx(0.5, abs=1e-6)
+        assert found["drift_v_per_s"] == pytest.approx(0.0, abs=1.0)
 
 
 def test_settling_tells_time_constants_a_factor_of_two_apart_through_ripple():
@@ -657,8 +658,15 @@ def test_settling_fails_on_a_short_or_garbled_record():
         measure.settling(time, wave, 10e-9)
     with pytest.raises(ValueError):
         measure.settling(time, np.full(time.size, 0.5), 10e-9)
-    with pytest.raises(ValueError):
-        measure.settling(*_settling_wave(400e-9, 4e-3), 10e-9)
+
+
+def test_settling_keeps_a_slow_drift_apart_and_reads_a_slow_node_as_slow():
+    time, wave = _settling_wave(6e-9, -1.2e-3)
+    drifting = wave - 3e3 * np.clip(time - 10e-9, 0, None)
+    found = measure.settling(time, drifting, 10e-9)
+    assert found["tau_s"] == pytest.approx(6e-9, rel=0.15)
+    assert found["drift_v_per_s"] == pytest.approx(-3e3, rel=0.05)
+    assert measure.settling(*_settling_wave(400e-9, 4e-3, stop=600e-9), 10e-9)["tau_s"] > 50e-9
 
 
 def test_sustained_change_is_the_mean_from_20_to_200_ns():
