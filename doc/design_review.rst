@@ -636,8 +636,11 @@ Findings of the supply-step review
      - At ss_hot the ring moves 0.485% per 10 mV for 200 ns after a step, and the supply's own 35 mV over 1 µs
        slips the loop three times with 2,695 ps of excursion (model).
      - serious
-     - A regulated ring supply.
-     - Not covered yet: the regulated ring supply will carry it; the three supply rows at ss_hot stay pending.
+     - A regulated ring supply: a replica of the ring's load fed from the constant-gm reference sets the point, a
+       two-stage error amplifier drives the header's gate, whose capacitance to the supply is the dominant pole.
+     - Supply bench at every corner (steps both ways, rows ``supply_step_sensitivity``, ``supply_sustained`` and
+       ``regulator_time_constant``); the model's supply rows at ratios 12 to 20; ``make regulator``; the transistor
+       run at ss_hot through the 10 mV step in ``doc/transistor_runs.md``.
    * - T4
      - The whole sign-off took 216 CPU minutes, and the flow started 680 s in and ended last.
      - moderate
@@ -676,20 +679,25 @@ Findings of the supply-step review
      - The regulator's compensation as first sketched cannot be stable with the ring's 35 Ω load at ss_hot and
        with the ring stopped.
      - serious
-     - The header's gate node dominant, a standing load, a time constant of at most about 10 ns at ss_hot.
-     - Not covered yet: the regulated ring supply will carry it.
+     - The header's gate node dominant (5.5 pF to the supply), a diode as the standing load (0.48 mA at tt), the
+       first stage's gain set by a resistor across its output, a time constant of at most about 10 ns at ss_hot.
+     - ``make regulator`` (``doc/regulator.md``): crossover, phase margin and the stopped pole over the crossover,
+       running and stopped, at the three corners and four crossings; the supply bench's time constant both ways.
    * - U2
      - The regulator's noise between the loop's 5 MHz and its crossover, and its power, were left out of the
        rows.
      - serious
      - The regulator's noise within 0.5 ps rms, at up to 1.5 mW, in a 9.5 mW budget.
-     - Not covered yet: the regulated ring supply will carry it.
+     - The jitter budget's ``regulator`` source: ``.noise`` of the ring supply with the loop closed and the ring at
+       a held point of its cycle, times the ring's gain against its supply from two runs on an ideal supply; the
+       power row, which carries the bias cell.
    * - U3
      - The supply rows allowed a slip at 4.5 GHz and at ratio 20.
      - serious
      - The mean change from 20 to 200 ns after a step at most 0.25% per 10 mV, and the model's supply events at
        ratio 20 too.
-     - Not covered yet: the regulated ring supply will carry it.
+     - The row ``supply_sustained`` (supply bench, both signs); the model's supply events at ratios 12, 16, 18 and
+       20.
    * - U4
      - A bias started only from reset cannot recover from a brown-out with ``rst_n`` high.
      - moderate

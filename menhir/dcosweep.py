@@ -582,8 +582,9 @@ def load_offsets(seed, sigma=mismatch.SIGMA_V):
 
 # A supply step comes STEP_LEAD after the lead, whose last STEP_WINDOW sets the frequency before the step, and the
 # record runs STEP_RECORD past the step's edge in windows of STEP_WINDOW (40 periods at 4 GHz). The ring supply's
-# regulator settles from the start's preset in about 30 ns at ss_hot, so the lead leaves it 40 ns.
-STEP_LEAD = 40e-9
+# set point's filter is shorted for about 30 ns after the start and the regulator settles within about 30 ns at
+# ss_hot, so the lead leaves them 60 ns.
+STEP_LEAD = 60e-9
 STEP_WINDOW = 10e-9
 STEP_RECORD = 200e-9
 

@@ -44,7 +44,7 @@ Nstand vring vring vss vss nmos_rvt l=40n nfin=96 $ standing load, 0.48 mA at tt
 
 * fast start
 * Until start falls, a 45 times copy of the output branch drives the gate as a diode, and a 45 times copy of the
-* replica charges the set point's filter with its resistor shorted, and the short stays about 50 ns longer. The gate's diode is opened first and its
+* replica charges the set point's filter with its resistor shorted, and the short stays about 30 ns longer. The gate's diode is opened first and its
 * current is cut about a nanosecond later, because the cut disturbs the mirror node.
 Nclamp helper gate vdd vdd pmos_sram l=40n nfin=2600 $ at 45 times Nout's current, presets the header to about the current that the ring and the standing load take at tt and ss_hot
 Nclose helper start gate vss nmos_lvt l=20n nfin=512 $ wide, so the gate follows the clamp within the start pulse
@@ -52,10 +52,10 @@ Nsinkon helper late sinkd vss nmos_lvt l=20n nfin=720 $ 45 times Ndummy
 Nsink sinkd mirror vss vss nmos_lvt l=80n nfin=1350 $ 45 times Nout, 1.1 mA at tt slews the gate from vdd in a few ns
 rdelay start late {20k*res_scale} $ with cdelay and the Nsinkon gate, about 1 ns behind start
 cdelay late vss {10f*cap_scale} $ sets the delay with rdelay
-Nshp vrep shortb vset vdd pmos_slvt l=20n nfin=64 $ shorts rset while start is high and about 50 ns after, with vrep's 0.4 to 0.5 V as its gate drive; no drop across it afterwards, so no leak
+Nshp vrep shortb vset vdd pmos_slvt l=20n nfin=64 $ shorts rset while start is high and about 30 ns after, with vrep's 0.4 to 0.5 V as its gate drive; no drop across it afterwards, so no leak
 Nshn vrep shortd vset vss nmos_lvt l=20n nfin=32 $ helps while vset is still low
 Nshup shortd startb vdd vdd pmos_lvt l=20n nfin=4 $ holds the short's gate high with start
-rshort shortd vss {1.2meg*res_scale} $ with cshort, lets the short open about 50 ns after start falls, so vset settles onto the replica's own drop through it (the boost's cut kicks vrep by several mV)
+rshort shortd vss {600k*res_scale} $ with cshort, lets the short open about 30 ns after start falls, so vset settles onto the replica's own drop through it (the boost's cut kicks vrep by several mV)
 cshort shortd vss {60f*cap_scale} $ sets that delay with rshort
 Nshbp shortb shortd vdd vdd pmos_lvt l=20n nfin=2 $ inverts the delayed start for the pmos half
 Nshbn shortb shortd vss vss nmos_lvt l=20n nfin=2 $ as Nshbp
