@@ -10,9 +10,11 @@ RING = ("p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4")
 D2S = ("ga", "gb", "a", "b", "spare", "load")
 GOLDEN = (math.sqrt(5) - 1) / 2
 
-# the kicks start once the ring swings fully, and the slow settling of vring after power-up is common to
-# both runs, so it cancels in their difference
-LEAD = 5.5e-9
+# the kicks start once the bias's start has fallen (12 ns) and the ring supply's set point and regulator have
+# settled from the start (dcosweep.LEAD); what is left of its settling is common to both runs, so it cancels in
+# their difference. At 5.5 ns, inside the start, no crossing came before the first kick at tt on the regulated
+# supply.
+LEAD = 40e-9
 KICK_WIDTH = 2e-12
 SPACING = 3
 SETTLE = 1.0

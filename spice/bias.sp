@@ -19,9 +19,9 @@ Ndummy ref vdd drain vss nmos_lvt l=20n nfin=16 $ 1/45 of Nsinkon, so Nout and N
 Npo ref ref vdd vdd pmos_sram l=40n nfin=37 $ output diode, the gate voltage of the replica's source and the start preset
 
 * set point
-Nrsrc vrep ref vdd vdd pmos_sram l=40n nfin=37 $ copy of Npo, about 25 uA into the replica
-Nrdio rn vss vrep vrep pmos_slvt l=80n nfin=4 $ replica of the ring's load: its drop tracks the ring's speed, 0.44, 0.52 and 0.40 V at tt, ss_hot and ff_cold
-Nrsw rn vdd vss vss nmos_sram l=20n nfin=7 $ always on, 1/45 of the boost's switch, so the replica and its boost see the same drop
+Nrsrc vrep ref vdd vdd pmos_sram l=40n nfin=148 $ four copies of Npo, about 0.1 mA into the replica, so vrep settles in a few ns through the set point's short after the start
+Nrdio rn vss vrep vrep pmos_slvt l=80n nfin=16 $ replica of the ring's load: its drop tracks the ring's speed, 0.44, 0.52 and 0.40 V at tt, ss_hot and ff_cold
+Nrsw rn vdd vss vss nmos_sram l=20n nfin=28 $ always on, at the boost switch's current density, so the replica and its boost see the same drop
 rset vrep vset {3.2meg*res_scale} $ 12 kHz with cset, so the replica's noise stays far below the loop bandwidth; the input gate's leak drops under 2 mV across it
 cset vset vss {4p*cap_scale} $ small, so the start charges it within a few ns; its kT/C-like noise at 5 MHz stays under 0.6 nV per root hertz
 
@@ -43,9 +43,10 @@ cdecap vring vss {2p*cap_scale} $ holds vring through each ring transition
 Nstand vring vring vss vss nmos_rvt l=40n nfin=96 $ standing load, 0.48 mA at tt: a diode's conductance keeps the output pole four times over the crossover with the ring stopped, at far less current than a resistor; the rvt threshold keeps its current within 0.3 to 0.9 mA over corners and crossings
 
 * fast start
-* Until start falls, a 45 times copy of the output branch drives the gate as a diode, and a 45 times copy of the
-* replica charges the set point's filter with its resistor shorted, and the short stays about 30 ns longer. The gate's diode is opened first and its
-* current is cut about a nanosecond later, because the cut disturbs the mirror node.
+* Until start falls, a 45 times copy of the output branch drives the gate as a diode, and an 11.25 times copy of
+* the replica charges the set point's filter with its resistor shorted. The gate's diode is opened first and its
+* current is cut about a nanosecond later. The cut kicks the mirror node, and the replica's current with it, so
+* the short stays about 30 ns longer, while the replica's 0.1 mA brings vset back onto its own drop.
 Nclamp helper gate vdd vdd pmos_sram l=40n nfin=2600 $ at 45 times Nout's current, presets the header to about the current that the ring and the standing load take at tt and ss_hot
 Nclose helper start gate vss nmos_lvt l=20n nfin=512 $ wide, so the gate follows the clamp within the start pulse
 Nsinkon helper late sinkd vss nmos_lvt l=20n nfin=720 $ 45 times Ndummy
@@ -59,11 +60,11 @@ rshort shortd vss {600k*res_scale} $ with cshort, lets the short open about 30 n
 cshort shortd vss {60f*cap_scale} $ sets that delay with rshort
 Nshbp shortb shortd vdd vdd pmos_lvt l=20n nfin=2 $ inverts the delayed start for the pmos half
 Nshbn shortb shortd vss vss nmos_lvt l=20n nfin=2 $ as Nshbp
-Nbsrc vrep bg vdd vdd pmos_sram l=40n nfin=1665 $ 45 times Nrsrc, switched at its gate so that it keeps the replica's full headroom at ss_hot
+Nbsrc vrep bg vdd vdd pmos_sram l=40n nfin=1665 $ 11.25 times Nrsrc, switched at its gate so that it keeps the replica's full headroom at ss_hot
 Nbgn ref start bg vss nmos_lvt l=20n nfin=8 $ passes ref to the boost's gate while start is high
 Nbgp ref startb bg vdd pmos_lvt l=20n nfin=8 $ the pmos half of that pass gate
 Nbgup bg start vdd vdd pmos_lvt l=20n nfin=8 $ holds the boost's gate at vdd once start falls, so the sram device's leak stays near 10 nA
-Nbdio bn vss vrep vrep pmos_slvt l=80n nfin=180 $ 45 times Nrdio, so vrep stays at the replica's drop while boosted
+Nbdio bn vss vrep vrep pmos_slvt l=80n nfin=180 $ 11.25 times Nrdio, so vrep stays at the replica's drop while boosted
 Nbswn bn start vss vss nmos_sram l=20n nfin=315 $ switches the boost's replica on the ground side; the sram threshold keeps its leak out of the replica at ss_hot
 
 * start buffer
