@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 RESULTS := build/results
 
-.PHONY: all build cosim ring loop mmd detector model results unit-test rtl-test rtl-synth test corners plots regulator \
+.PHONY: all build cosim ring loop mmd detector model results unit-test rtl-test rtl-synth test corners plots regulator dip \
 	wire-study crossings technique flow ratio20
 
 all: results
@@ -80,6 +80,10 @@ crossings: cosim
 # the ring supply regulator's loop gain, running and stopped, at the corners and crossings, one point a core
 regulator:
 	python3 benches/regulator.py --cores 7
+
+# the dco through a 1 us dip of the supply to 0.4 V with rst_n high, on transistors, outside CI
+dip:
+	python3 benches/dip.py --corner tt | tee build/dip.tt.log
 
 # the ring at 5.0 GHz (ratio 20) at the three corners, two side by side
 ratio20:

@@ -141,8 +141,9 @@ Operation
 
 Power-up: bring the supply up at any rate with the reference running and ``rst_n`` low, then release ``rst_n``.
 The logic holds the bias's fast start (``bias_start``) high through reset and for 16 reference cycles after it,
-which sets the ring header's gate from the bias's reference whatever state the ramp left; the settling of 8
-cycles counts from its fall. A supply ramp no longer needs to be fast: started from the state that a slow ramp
+which presets the ring supply's header from the bias's reference and charges the set point's filter from a
+boost copy of its replica whatever state the ramp left; the filter's resistor stays shorted about 30 ns past the
+start's fall, and the settling of 8 cycles counts from that fall. A supply ramp no longer needs to be fast: started from the state that a slow ramp
 leaves (the header's gate at the supply, the reference off), the ring runs 2.72, 3.85 and 4.31 ns into the start
 at ff_cold, tt and ss_hot (start-up bench on commit d0022c8, run at each corner on 2026-12-25,
 schematic). A count that reads fewer than one counting-tap edge a reference cycle (a ring

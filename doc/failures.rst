@@ -810,15 +810,23 @@ Start-up feedback through the reference
    against 55 to 65 dB without it: the device fed vring back into every bias current. Fix: it senses the
    replica's node instead, which is also dead while the reference is off.
 
-Set point charged too slowly at the start
-   The set point's 16 pF filter reached 0.07 V by the start's fall at ss_hot, the switches across its resistor
-   being sram devices at mid supply, and the regulator then held vring at 0.22 V. A boost replica switched on the
-   supply side also leaked 6.6 µA into the replica at ss_hot and raised the set point by 35 mV. Fix: a 4 pF
-   filter with 3.2 MΩ, a wide low-threshold switch across it, and the boost's source on the gate clamp's diode,
-   held off at the supply once the start falls; the set point is within 5 mV by the start's fall.
+Set point charged too slowly at the start, then off after it
+   The set point's 16 pF filter reached 0.07 V by the start's fall at ss_hot (sram switches across its resistor at
+   mid supply), and the regulator held vring at 0.22 V. Later versions left vset 9 to 25 mV off after the start:
+   a boost switched in its source's path lost headroom at ss_hot or leaked into the replica, and the cut of the
+   gate clamp's sink kicked the mirror node by 24 mV, and the replica's current with it. The fitted law then
+   missed the first code of each staircase by up to 5.3 LSB at ff_cold. Fix: a 4 pF filter with 3.2 MΩ, the
+   boost switched at its gate and matched in its diode's drop, the replica at 0.1 mA, and the short across the
+   filter held about 30 ns past the start; vset is within 1 mV 40 ns after the power-up, where every bench now
+   starts to read, and the fit error at tt is 0.16 LSB.
 
 Supply bench step inside the regulator's settling
    The first supply-bench run at ss_hot on the regulated supply read −2.27% per 10 mV: the step came 32 ns after
    the power-up, while the ring supply still settled from the start's preset (10 mV at 12 ns, τ about 9 ns).
-   Fix: the gate preset is sized to the current that the ring and the standing load take, and the step comes 60
-   ns after the power-up.
+   Fix: the gate preset is sized to the current that the ring and the standing load take, and the step comes 80
+   ns after the power-up, after the set point's short has opened.
+
+Impulse-response kicks inside the bias's start
+   On the regulated supply the model bench stopped on "the runs differ before the first kick" at tt: the kicks
+   began 5.5 ns after the power-up, inside the bias's start, where no ring crossing came before the first one.
+   Fix: the kicks begin 40 ns after the power-up, once the ring supply has settled.

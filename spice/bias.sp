@@ -22,8 +22,8 @@ Npo ref ref vdd vdd pmos_sram l=40n nfin=37 $ output diode, the gate voltage of 
 Nrsrc vrep ref vdd vdd pmos_sram l=40n nfin=148 $ four copies of Npo, about 0.1 mA into the replica, so vrep settles in a few ns through the set point's short after the start
 Nrdio rn vss vrep vrep pmos_slvt l=80n nfin=16 $ replica of the ring's load: its drop tracks the ring's speed, 0.44, 0.52 and 0.40 V at tt, ss_hot and ff_cold
 Nrsw rn vdd vss vss nmos_sram l=20n nfin=28 $ always on, at the boost switch's current density, so the replica and its boost see the same drop
-rset vrep vset {3.2meg*res_scale} $ 12 kHz with cset, so the replica's noise stays far below the loop bandwidth; the input gate's leak drops under 2 mV across it
-cset vset vss {4p*cap_scale} $ small, so the start charges it within a few ns; its kT/C-like noise at 5 MHz stays under 0.6 nV per root hertz
+rset vrep vset {1.6meg*res_scale} $ 12 kHz with cset, so the replica's noise stays far below the loop bandwidth
+cset vset vss {8p*cap_scale} $ this filter's resistor sets the regulator's noise below 1 MHz, so cset is as large as the boost charges within a 12 ns start
 
 * error amplifier, first stage
 Ntail tail mirror vss vss nmos_lvt l=80n nfin=1500 $ about 1.2 mA at tt: the input pair's gm sets the regulator's noise
@@ -33,9 +33,9 @@ Np1 d1 d1 vdd vdd pmos_slvt l=80n nfin=400 $ low threshold leaves the input pair
 Np2 o1 d1 vdd vdd pmos_slvt l=80n nfin=400 $ as Np1
 rf o1 d1 {2.2k*res_scale} $ sets the first stage's gain near gm times 2.2k, so it spreads less over corners than the devices' own output resistance
 * error amplifier, second stage
-Np3 gate o1 vdd vdd pmos_slvt l=80n nfin=8 $ 1/50 of Np2, so o1 sits near d1 with about 8 uA here
-N3 gate mirror vss vss nmos_lvt l=80n nfin=8 $ about 8 uA; with Np3 it sets the transconductance into cgate
-cgate gate vdd {5.5p*cap_scale} $ dominant pole, to vdd so the header's gate-source voltage holds through a step; about 6 ns at ss_hot
+Np3 gate o1 vdd vdd pmos_slvt l=80n nfin=16 $ 1/25 of Np2, so o1 sits near d1 with about 16 uA here
+N3 gate mirror vss vss nmos_lvt l=80n nfin=16 $ about 16 uA; with Np3 it sets the transconductance into cgate, and its current its noise
+cgate gate vdd {11p*cap_scale} $ dominant pole, to vdd so the header's gate-source voltage holds through a step; about 6 ns at ss_hot
 
 * header
 Nph vring gate vdd vdd pmos_sram l=40n nfin=14000 $ weak inversion keeps it saturated with 0.15 V across it at ss_hot
@@ -53,8 +53,8 @@ Nsinkon helper late sinkd vss nmos_lvt l=20n nfin=720 $ 45 times Ndummy
 Nsink sinkd mirror vss vss nmos_lvt l=80n nfin=1350 $ 45 times Nout, 1.1 mA at tt slews the gate from vdd in a few ns
 rdelay start late {20k*res_scale} $ with cdelay and the Nsinkon gate, about 1 ns behind start
 cdelay late vss {10f*cap_scale} $ sets the delay with rdelay
-Nshp vrep shortb vset vdd pmos_slvt l=20n nfin=64 $ shorts rset while start is high and about 30 ns after, with vrep's 0.4 to 0.5 V as its gate drive; no drop across it afterwards, so no leak
-Nshn vrep shortd vset vss nmos_lvt l=20n nfin=32 $ helps while vset is still low
+Nshp vrep shortb vset vdd pmos_slvt l=20n nfin=512 $ wide, so cset follows vrep within the start; shorts rset while start is high and about 30 ns after, with vrep's 0.4 to 0.5 V as its gate drive; no drop across it afterwards, so no leak
+Nshn vrep shortd vset vss nmos_lvt l=20n nfin=256 $ helps while vset is still low
 Nshup shortd startb vdd vdd pmos_lvt l=20n nfin=4 $ holds the short's gate high with start
 rshort shortd vss {600k*res_scale} $ with cshort, lets the short open about 30 ns after start falls, so vset settles onto the replica's own drop through it (the boost's cut kicks vrep by several mV)
 cshort shortd vss {60f*cap_scale} $ sets that delay with rshort

@@ -136,10 +136,11 @@ The specification check took 1,940 s. The faults took 580 s, all twelve caught. 
 
 ## Studies
 
-Three studies run outside CI, each writing a generated table that names the runs behind it (schematic benches, and the model fitted at each point from its own schematic block runs; random jitter is an estimate from `.noise` and simulated sensitivities). All three were rerun on 2026-12-24 on the ring with latches at 0.6. The wire-load table was written from `signoff sim` runs on commits 9cec097 to 9fdda71, each run naming its commit; the ring and the loop's circuits are the same throughout, and the later commits changed the logic's learning rule, the settling fit, the loop bench's settled-mean window and the ring-noise runs' edge matching. The crossings table comes from one `make crossings` on commit 4fb0756, whose working tree differed from it only in `signoff/pending` and the documents. The technique table comes from one `make technique` started on commit 4fb0756 with the same working tree: the product's pairs keep the in-band step ratio at 1.161 or less at the three corners against 1.21 for NMOS varactors alone, and spread the fine LSB over the corners and both supply ends by 1.20 at most against 1.67 for PMOS varactors alone (NMOS alone spreads 1.09 but gives up the in-band ratio); no other fin ratio was found better on both counts (`doc/technique.md`). | command | table | content |
+Three studies run outside CI, each writing a generated table that names the runs behind it. They ran on the bias of the earlier design, whose header was a current source on a 13 µs filter, and were not rerun on the regulated ring supply, so their figures are of that design (schematic benches, and the model fitted at each point from its own schematic block runs; random jitter is an estimate from `.noise` and simulated sensitivities). All three were rerun on 2026-12-24 on the ring with latches at 0.6. The wire-load table was written from `signoff sim` runs on commits 9cec097 to 9fdda71, each run naming its commit; the ring and the loop's circuits are the same throughout, and the later commits changed the logic's learning rule, the settling fit, the loop bench's settled-mean window and the ring-noise runs' edge matching. The crossings table comes from one `make crossings` on commit 4fb0756, whose working tree differed from it only in `signoff/pending` and the documents. The technique table comes from one `make technique` started on commit 4fb0756 with the same working tree: the product's pairs keep the in-band step ratio at 1.161 or less at the three corners against 1.21 for NMOS varactors alone, and spread the fine LSB over the corners and both supply ends by 1.20 at most against 1.67 for PMOS varactors alone (NMOS alone spreads 1.09 but gives up the in-band ratio); no other fin ratio was found better on both counts (`doc/technique.md`). | command | table | content |
 |---|---|---|
 | `make wire-study` | `doc/wire_study.md` | every bench (ring, divider, spine, model, loop) at `wire_scale` 1 and 2 at the three corners, each row's margin, and the coverage left for an extracted ring; `benches/study.py wire --bench B --corner C --out DIR` runs a part and `--runs` writes the table from the parts |
 | `make crossings` | `doc/crossings.md` | the ring, divider, spine and model benches at ss, 0.665 V, −40 °C; ff, 0.665 V, 125 °C; and the passives at the far end of their spread against each transistor corner |
+| `make regulator` | `doc/regulator.md` | the ring supply regulator's loop gain with the ring running (its incremental load measured at the regulated voltage) and stopped, at the three corners and the four crossings: crossover, time constant, phase margin and the stopped pole over the crossover |
 | `make technique` | `doc/technique.md` | the fine LSB at 3.0, 4.0 and 4.5 GHz at the three corners and at 0.665 and 0.735 V at tt, and the in-band fine-step ratio at the three corners, for the product's pairs, the earlier pairs of 4 to 6 fins, and banks of NMOS or PMOS varactors alone with the same fine range |
 
 Doubling every wire load moves the ring's band ends and its fine LSB by under 0.2% and its fine-step ratio by at most 0.003, because the banks' device capacitance dwarfs 0.15 fF a net; every row measured at doubled wire loads holds, the ring starts at every corner, the loop locks at the three corners, and the margins that move most are the static phase error (−4.53 to −7.29 ps at tt, −6.77 to −11.85 ps at ss_hot, −2.79 to −4.80 ps at ff_cold, against ±25) and the spine-end duty (49.11 to 48.42% at ss_hot, against 47). The model bench at tt with doubled wire loads, which the ring's common-mode state had blocked, gives its figures: lock in 1.94 µs, tracking bandwidth 5.68 MHz, random jitter 1.415 ps (model estimate). The model's agreement with the transistors is least at ss_hot, 13.73% against 20, at single wire loads. The coverage is what a layout can lose, and the latches at 0.6 cost some of it: the highest band reaches 6.09 to 6.34 GHz, so 4.5 GHz stays covered only while an extracted ring keeps at least 0.71 to 0.74 of its schematic speed, 18 to 26% of the 0.45 to 0.8 expected (30 to 36% with the latches at 0.5).
@@ -156,7 +157,7 @@ The tools are those of the machine image: ngspice 45 with OpenVAF and XSPICE `d_
 | `make test` | unit tests, logic tests, and `signoff run` on each configuration in `signoff/` |
 | `make ring CORNER=ss_hot` | one bench at one corner (also `mmd`, `detector`, `loop`, `model`) |
 | `make corners` | ring, divider and detector benches at all three corners, outside CI |
-| `make wire-study`, `make crossings`, `make technique` | the studies above, outside CI |
+| `make wire-study`, `make crossings`, `make technique`, `make regulator` | the studies above, outside CI |
 | `make ratio20` | the ring at 5.0 GHz at the three corners (bands, overlap, fine steps), written to `doc/ratio20.md`, outside CI |
 | `make loop-ratio20`, `make loop-supply-step` | the whole transistor loop at tt at ratio 20, and through a 10 mV supply step in the tracking gear, outside CI (`doc/transistor_runs.md`) |
 | `make loop-ratios RUN="..."` | the whole transistor loop at tt at ratios 12, 14, 18 and 20 side by side, outside CI, its table (failures too) in `doc/loop_ratios.md` |
