@@ -43,6 +43,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "dip")
     options = parser.parse_args()
+    made = commit()
     text, stop = deck(options.corner)
     folder = options.folder / options.corner
     result = spice.run(text, folder, "dip")
@@ -52,7 +53,7 @@ def main():
     vring = waves["v(xdco.vring)"]
     late = time > dcosweep.LEAD
     thresholds = [float((wave[late].max() + wave[late].min()) / 2) for wave in ring]
-    print(f"dco at {CODE} at {options.corner}, {commit()}, schematic: supply dips to {DIP_V:g} V for"
+    print(f"dco at {CODE} at {options.corner}, {made}, schematic: supply dips to {DIP_V:g} V for"
           f" {DIP_S * 1e6:g} us from {DIP_AT * 1e6:g} us with {EDGE_S * 1e9:g} ns edges, the bias's start low"
           f" throughout; trap at {STEP * 1e12:g} ps, {result['cpu_s']:.0f} CPU s")
     print("us from start   ring supply (V)   frequency (GHz)")
