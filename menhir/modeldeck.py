@@ -35,6 +35,7 @@ STORED = logicport.SKIP_SEARCH | logicport.SKIP_SPAN | logicport.SKIP_PRESET | l
 RESTART_CYCLE = WRITE_CYCLE + 6
 
 RUN_END = "model run ended at"
+HOLD_ROUNDS = 2
 
 
 def compile_model(folder):
@@ -183,20 +184,43 @@ adetector fb_d ref_d NULL NULL early_d NULL detector_flop
 
 
 def analysis(vdd, max_step_s, stop, hold_cycles=None):
-    """The transient, run to its end, or paused when the tracking gear starts and then run for hold_cycles more."""
+    """The transient, run to its end, or paused when the tracking gear starts and then run for hold_cycles more;
+    where the tracking gear has fallen by then, run on to its next start and held again, HOLD_ROUNDS times."""
     tran = f"tran {max_step_s:.4g} {stop:.9g} 0 {max_step_s:.4g}"
     if hold_cycles is None:
         return [tran, "write model.raw"]
     if int(hold_cycles) != hold_cycles or hold_cycles < 1:
         raise ValueError(f"hold of {hold_cycles} cycles is not a positive whole number")
-    return [f"stop when v(tracking) > {vdd / 2:g}", tran,
-            "let paused = time[length(time) - 1]",
-            f"if paused < {stop - max_step_s:.9g}",
-            "  delete all",
-            f"  let hold = paused + {(int(hold_cycles) + 0.5) / REFERENCE_HZ:.9g}",
-            "  stop when time > $&hold",
-            "  resume",
-            "end",
+    last = f"{stop - max_step_s:.9g}"
+    span = f"{(int(hold_cycles) + 0.5) / REFERENCE_HZ:.9g}"
+    lines = [f"stop when v(tracking) > {vdd / 2:g}", tran,
+             "let paused = time[length(time) - 1]",
+             f"if paused < {last}",
+             "  delete all",
+             f"  let hold = paused + {span}",
+             "  stop when time > $&hold",
+             "  resume",
+             "end"]
+    # a tracking gear that the disturbance gear leaves within the hold comes back later: the run goes on to its
+    # next start and holds again, up to HOLD_ROUNDS times, still within the run's end
+    for _ in range(HOLD_ROUNDS):
+        lines += ["let paused = time[length(time) - 1]",
+                  "let level = v(tracking)[length(time) - 1]",
+                  f"if paused < {last}",
+                  f"  if level < {vdd / 2:g}",
+                  "    delete all",
+                  f"    stop when v(tracking) > {vdd / 2:g}",
+                  "    resume",
+                  "    let paused = time[length(time) - 1]",
+                  f"    if paused < {last}",
+                  "      delete all",
+                  f"      let hold = paused + {span}",
+                  "      stop when time > $&hold",
+                  "      resume",
+                  "    end",
+                  "  end",
+                  "end"]
+    return lines + [
             "let ended = time[length(time) - 1]",
             "let points = length(time)",
             "write model.raw",
