@@ -1,6 +1,8 @@
 * Ring supply regulator: loop gain with the loop broken at the error amplifier's vring input
 * The driver writes corner.inc (models, temperature, supply and passive scales), cells.inc (the bias cell with
-* the error amplifier's vring input on its own port fb) and load.inc (the ring's load, or none when stopped).
+* the error amplifier's vring input on its own port fb) and load.inc (the ring's load, or none when stopped,
+* with a nodeset of the regulated point, since the stopped ring's operating point can also fall on the reference's
+* dead state).
 * By hand, from a folder holding the three files:   ngspice -b regulator.cir
 .include corner.inc
 .include cells.inc
@@ -18,7 +20,8 @@ Vinject inject 0 dc 0 ac 1
 
 .control
 op
-print v(vring) v(xbias.vset) v(xbias.gate) i(vdd) @n.xbias.nstand[gm] @n.xbias.nph[gds]
+print v(vring) v(xbias.vset) v(xbias.vrep) v(xbias.gate) v(xbias.ref) v(xbias.mirror) v(xbias.pref) i(vdd)
+print @n.xbias.nstand[gm] @n.xbias.nph[gds]
 ac dec 40 1e3 1e10
 wrdata loop.txt v(vring)
 .endc

@@ -69,10 +69,19 @@ def point(name, folder):
     code = (STEP_BAND.get(base, STEP_BAND["tt"]), STEP_FINE)
     ring = ringnoise.ring_supply_gain(*code, vring, folder / "ring", corner)
     ohms, amps = ring["load_ohm"], ring["current_a"][0]
+    # the regulated point of the first run, so that the stopped run's operating point cannot settle on the
+    # reference's dead state (at ff, 0.735 V, -40 C it did, with vring at the supply)
+    nodeset = ".nodeset " + " ".join(f"v({node})={first['values'][f'v({node})']:.6g}" for node in
+                                     ("vring", "xbias.vset", "xbias.vrep", "xbias.gate", "xbias.ref", "xbias.mirror",
+                                      "xbias.pref"))
     running = loop_gain(folder / "running", corner, [f"Vthevenin thevenin 0 {vring - amps * ohms:.6g}",
                                                      f"Rring vring thevenin {ohms:.6g}",
-                                                     f"Cring vring 0 {RING_FARADS:g}"])
-    stopped = loop_gain(folder / "stopped", corner, [f"Cring vring 0 {RING_FARADS:g}"])
+                                                     f"Cring vring 0 {RING_FARADS:g}", nodeset])
+    stopped = loop_gain(folder / "stopped", corner, [f"Cring vring 0 {RING_FARADS:g}", nodeset])
+    for name, run in (("running", running), ("stopped", stopped)):
+        if abs(run["values"]["v(vring)"] - vring) > 0.02:
+            raise ValueError(f"{name} at {corner}: the operating point left the regulated {vring:.4f} V for "
+                             f"{run['values']['v(vring)']:.4f} V")
     scale = spice.corner_values(corner)["cap_scale"]
     conductance = stopped["values"]["@n.xbias.nstand[gm]"] + stopped["values"]["@n.xbias.nph[gds]"]
     pole = conductance / (2 * math.pi * (2e-12 * scale + RING_FARADS))

@@ -14,9 +14,10 @@ SUPPLY_EDGE = 1e-9
 # (the logic holds it for 16 reference cycles after reset; the gate has settled on the clamp within 5 ns)
 START_FALL = 12e-9
 
-# the bias holds its fast start until START_FALL, and the ring supply's set point settles onto its replica within
-# about 30 ns after that, so a run holds its first code this long
-LEAD = 40e-9
+# the bias holds its fast start until START_FALL, the set point's filter stays shorted about 15 ns after it, and the
+# ring supply then settles to 1e-4 of its frequency within about 30 ns at ss_hot, so a run holds its first code
+# this long
+LEAD = 60e-9
 RING_NODES = ("p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4")
 SOURCE_OHMS = 1e3
 # The code line's wire from the logic. Without it the line's node holds only the driver's gate, a time constant
@@ -583,7 +584,7 @@ def load_offsets(seed, sigma=mismatch.SIGMA_V):
 
 # A supply step comes STEP_LEAD after the lead, whose last STEP_WINDOW sets the frequency before the step, and the
 # record runs STEP_RECORD past the step's edge in windows of STEP_WINDOW (40 periods at 4 GHz). The ring supply's
-# set point's filter is shorted until about 30 ns after the start falls, so the step comes 40 ns after the lead.
+# set point's filter is shorted until about 15 ns after the start falls, so the step comes 40 ns after the lead.
 STEP_LEAD = 40e-9
 STEP_WINDOW = 10e-9
 STEP_RECORD = 200e-9

@@ -45,22 +45,25 @@ Nstand vring vring vss vss nmos_rvt l=40n nfin=96 $ standing load, 0.48 mA at tt
 * fast start
 * Until start falls, a 45 times copy of the output branch drives the gate as a diode, and an 11.25 times copy of
 * the replica charges the set point's filter with its resistor shorted. The gate's diode is opened first and its
-* current is cut about a nanosecond later. The cut kicks the mirror node, and the replica's current with it, so
-* the short stays about 30 ns longer, while the replica's 0.1 mA brings vset back onto its own drop.
+* current is cut about a nanosecond later. The sink hangs on a diode of its own, so that the cut does not kick the
+* reference's mirror node and the replica's current with it; the short stays about 15 ns longer, while the
+* replica's 0.1 mA brings vset onto its own drop.
 Nclamp helper gate vdd vdd pmos_sram l=40n nfin=2600 $ at 45 times Nout's current, presets the header to about the current that the ring and the standing load take at tt and ss_hot
 Nclose helper start gate vss nmos_lvt l=20n nfin=512 $ wide, so the gate follows the clamp within the start pulse
 Nsinkon helper late sinkd vss nmos_lvt l=20n nfin=720 $ 45 times Ndummy
-Nsink sinkd mirror vss vss nmos_lvt l=80n nfin=1350 $ 45 times Nout, 1.1 mA at tt slews the gate from vdd in a few ns
+Nspm smirror pref vdd vdd pmos_lvt l=80n nfin=40 $ copy of Npm's current into the sink's own diode
+Nsdi smirror smirror vss vss nmos_lvt l=200n nfin=26 $ as Nnm, so smirror sits at the mirror node's voltage and the sink's cut kicks it instead
+Nsink sinkd smirror vss vss nmos_lvt l=80n nfin=1350 $ 45 times Nout, 1.1 mA at tt slews the gate from vdd in a few ns
 rdelay start late {20k*res_scale} $ with cdelay and the Nsinkon gate, about 1 ns behind start
 cdelay late vss {10f*cap_scale} $ sets the delay with rdelay
-Nshp vrep shortb vset vdd pmos_slvt l=20n nfin=512 $ wide, so cset follows vrep within the start; shorts rset while start is high and about 30 ns after, with vrep's 0.4 to 0.5 V as its gate drive; no drop across it afterwards, so no leak
+Nshp vrep shortb vset vdd pmos_slvt l=20n nfin=512 $ wide, so cset follows vrep within the start; shorts rset while start is high and about 15 ns after, with vrep's 0.4 to 0.5 V as its gate drive; no drop across it afterwards, so no leak
 Nshn vrep shortd vset vss nmos_lvt l=20n nfin=256 $ helps while vset is still low
 Nshup shortd startb vdd vdd pmos_lvt l=20n nfin=4 $ holds the short's gate high with start
-rshort shortd vss {600k*res_scale} $ with cshort, lets the short open about 30 ns after start falls, so vset settles onto the replica's own drop through it (the boost's cut kicks vrep by several mV)
+rshort shortd vss {300k*res_scale} $ with cshort, lets the short open about 15 ns after start falls, so vset settles onto the replica's own drop through it (the boost's cut kicks vrep by several mV)
 cshort shortd vss {60f*cap_scale} $ sets that delay with rshort
 Nshbp shortb shortd vdd vdd pmos_lvt l=20n nfin=2 $ inverts the delayed start for the pmos half
 Nshbn shortb shortd vss vss nmos_lvt l=20n nfin=2 $ as Nshbp
-Nbsrc vrep bg vdd vdd pmos_sram l=40n nfin=1665 $ 11.25 times Nrsrc, switched at its gate so that it keeps the replica's full headroom at ss_hot
+Nbsrc vrep bg vdd vdd pmos_sram l=40n nfin=1560 $ 10.5 times Nrsrc against 11.25 times in Nbdio: the boost's own drops leave vset 3 mV high at 11.25, and this lands it within 1 mV of the replica; switched at its gate so that it keeps the replica's full headroom at ss_hot
 Nbgn ref start bg vss nmos_lvt l=20n nfin=8 $ passes ref to the boost's gate while start is high
 Nbgp ref startb bg vdd pmos_lvt l=20n nfin=8 $ the pmos half of that pass gate
 Nbgup bg start vdd vdd pmos_lvt l=20n nfin=8 $ holds the boost's gate at vdd once start falls, so the sram device's leak stays near 10 nA
@@ -91,6 +94,7 @@ cgatew gate vss {0.15f*cap_scale*wire_scale}
 chelper helper vss {0.15f*cap_scale*wire_scale}
 cbg bg vss {0.15f*cap_scale*wire_scale}
 csinkd sinkd vss {0.15f*cap_scale*wire_scale}
+csmirror smirror vss {0.15f*cap_scale*wire_scale}
 clate late vss {0.15f*cap_scale*wire_scale}
 cbn bn vss {0.15f*cap_scale*wire_scale}
 cstartb startb vss {0.15f*cap_scale*wire_scale}
