@@ -42,10 +42,12 @@ def test_failed_search_visits_only_its_trials():
                                                                          (31, 32)]
 
 
-def test_fitted_corners_visit_band_28_at_ratio_20():
-    for corner in ("tt", "ss_hot", "ff_cold"):
+def test_fitted_corners_visit_band_28_or_29_at_ratio_20():
+    # on the fitted laws of the regulated ring supply the search at ratio 20 tops out at band 28 at tt and ff_cold
+    # and at band 29 at ss_hot, where the ring runs a little slower
+    for corner, band in (("tt", 28), ("ss_hot", 29), ("ff_cold", 28)):
         code, speed, row = mmd.fastest_code(corner, 20)
-        assert code == (28, 32) and row == corner
+        assert code == (band, 32) and row == corner
         assert 5.0e9 < speed < 5.5e9
 
 
