@@ -440,57 +440,39 @@ is filtered and the regulator's own noise enters the jitter budget.
 Supply steps
 ------------
 
-The bias holds the header's gate-source voltage through a supply step on a 13 µs filter, so for the first
-microsecond the ring moves with the header's own output conductance, and then relaxes towards its static
-sensitivity. The supply bench steps the supply by 10 mV with a 1 ns edge 32 ns after a power-up at the code of
-4.0 GHz and reads the frequency in 10 ns windows for 200 ns (schematic, trap at 5 ps). Within the record the
-response is flat to 0.013% per 10 mV, and the filter moves it by under 8% of its distance to the static figure
-within 1 µs.
+The regulator holds the ring supply through a supply step: the header's gate follows the supply through its
+capacitance, so only the header's output conductance acts in the first nanosecond, and the loop then takes the
+ring supply back within its time constant. The supply bench steps the supply by +10 and −10 mV with a 1 ns edge
+80 ns after a power-up at the code of 4.0 GHz, reads the frequency in 10 ns windows for 200 ns and the ring
+supply in 1 ns means (schematic, trap at 5 ps). The whole run of commit e9af9e4 gave no figure, its supply bench
+having passed its time-out; the rows below are runs of the bench alone on the versions named, and ff_cold was not
+run alone.
 
-.. list-table:: Ring frequency per 10 mV of supply (%), supply bench, schematic
+.. list-table:: Ring frequency per 10 mV of supply (%) and the ring supply's settling, supply bench, schematic
    :header-rows: 1
 
    * - point
-     - first 100 ns
      - farthest window in 200 ns
+     - mean from 20 to 200 ns
      - static
-   * - tt
-     - 0.164
-     - 0.166
-     - 0.119
-   * - ss_hot
-     - 0.482
-     - 0.485
-     - 0.244
-   * - ff_cold
-     - 0.181
-     - 0.181
-     - 0.217
-   * - ss, 0.665 V, −40 °C
-     - 0.184
-     - 0.185
-     - 0.137
-   * - ff, 0.665 V, 125 °C
-     - 0.255
-     - 0.258
-     - 0.123
-   * - ss, 0.665 V, 125 °C, passives −15%
-     - 0.874
-     - 0.876
-     - 0.838
-   * - ff, 0.735 V, −40 °C, passives +15%
-     - 0.188
-     - 0.191
-     - 0.544
+     - time constant (ns)
+   * - tt (commit c07128a, both steps)
+     - 0.042
+     - 0.017
+     - 0.432
+     - 1.82
+   * - ss_hot (commit 2aeaf69, the +10 mV step)
+     - 0.221
+     - 0.111
+     - not read
+     - 5.26
 
-The corners are runs of the supply step alone on 2026-12-24 (commit c11ee4d, where the start-up bench still
-held it; the supply bench of commit 51483dd gives the same 0.4846% at ss_hot) and the crossings are the crossings
-table's reruns of it (``doc/crossings.md``). ss_hot and its crossing with low passives exceed the 0.35% that the loop's
-disturbance gear is designed for. There the header runs 0.15 V or less from triode, where its current moves 2% per
-10 mV of drain voltage, and the row stands pending (``doc/failures.rst`` names the three attempts).
+The static figure comes from two power-ups 10 mV apart; it is the set point's own supply sensitivity (the
+replica's source at 0.15 V from the supply at ss_hot), which the set point's 12 kHz filter carries over about
+13 µs. The crossings were not rerun on the regulated supply; ``make regulator`` gives the regulator's loop at them.
 
 The model bench measures the response at its corner over 60 ns and applies it to the locked loop 200 cycles into
-the tracking gear at ratios 12, 16 and 18, as a 10 mV step with a 1 ns edge and as 35 mV over 1 µs, each rising
+the tracking gear at ratios 12, 16, 18 and 20, as a 10 mV step with a 1 ns edge and as 35 mV over 1 µs, each rising
 and falling, the fall as the mirror of the measured rise. The disturbance gear takes over about 32 cycles after the
 event in every run.
 

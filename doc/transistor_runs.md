@@ -32,6 +32,15 @@ Both runs were made on 2026-12-25 outside CI; the first one's log is not kept, a
 
 The tracking gear started in cycle 124, but the spine end drifted late about 0.27 ps a cycle with the tracking integral at its full rate and the fine code dithering 27 and 28 throughout: the ring itself drifted after power-up (the bias's filter settling at ss_hot), which the model does not have. A run of 32 then moved the loop into the disturbance gear in cycle 160; it came back through the acquisition gear and was 60 cycles into the return's narrowing gear, which was not armed then, when the step came in cycle 220. The narrowing gear cannot follow 18 ps a cycle, and the spine end ran to −2,008 ps and slipped one cycle. The run detector is now armed from the narrowing gear's start. A run on that logic (commit 08ba7e9) was started on 2026-12-25; its log shows the tracking gear starting and then leaving again before the step, as here, and its ngspice process then ended with no result and no error in its logs about 40 minutes in. It was not run again, so the armed narrowing gear through the step is shown only by the logic bench's entry cases.
 
+## Supply step at ss_hot on the regulated ring supply
+
+`python3 benches/loop.py --corner ss_hot --supply-step` on commit 4edc90b (the regulated ring supply), started on
+2026-12-25 outside CI beside the whole run of commit e9af9e4. It had no result when this was written: its probes
+placed the preset at band 21, fine 41 (fine LSB 3.62 MHz), and the model's response for the same run read 0.1955%
+per 10 mV in its first 10 ns window and 0.11 to 0.12% after it. Earlier runs on intermediate versions of the
+regulated bias (commits b514897 to c07128a) were stopped unfinished each time the bias changed, so the armed
+narrowing gear and the regulated supply through the step are shown on transistors by none of them yet.
+
 ## Supply step in the tracking gear
 
 The run pauses when the tracking gear starts, then writes a +10 mV step with a 1 ns edge into the supply's own PWL source, starting 96 reference cycles later at the end of the reference edge. The step moves the supply of every block of the loop, and the logic's output levels stay where they were. The spine end's phase against the reference pin is read once a cycle from the feedback edge, and the excursion is its largest departure from the mean over the 64 cycles before the step while the loop stays closed. The run goes on until the loop has left the tracking gear and been back in it for 16 cycles, or until 200 cycles after the step. The logic's outputs tell the tracking gear, loop closure and the lock flag, but not the acquisition gear from the narrowing gear, so the gear sequence names the closed cycles outside the tracking gear together.
