@@ -445,8 +445,7 @@ capacitance, so only the header's output conductance acts in the first nanosecon
 ring supply back within its time constant. The supply bench steps the supply by +10 and −10 mV with a 1 ns edge
 80 ns after a power-up at the code of 4.0 GHz, reads the frequency in 10 ns windows for 200 ns and the ring
 supply in 1 ns means (schematic, trap at 5 ps). The whole run of commit e9af9e4 gave no figure, its supply bench
-having passed its time-out; the rows below are runs of the bench alone on the versions named, and ff_cold was not
-run alone.
+having passed its time-out; the rows below are runs of the bench alone on the versions named.
 
 .. list-table:: Ring frequency per 10 mV of supply (%) and the ring supply's settling, supply bench, schematic
    :header-rows: 1
@@ -466,8 +465,14 @@ run alone.
      - 0.111
      - not read
      - 5.26
+   * - ff_cold (commit 2f9b578, both steps, 14.1 CPU minutes)
+     - 0.030
+     - 0.021
+     - 0.603
+     - 0.92
 
-The static figure comes from two power-ups 10 mV apart; it is the set point's own supply sensitivity (the
+The static figure comes from two power-ups 10 mV apart; at ff_cold it is above the plan's 0.5% per 10 mV. It is the
+set point's own supply sensitivity (the
 replica's source at 0.15 V from the supply at ss_hot), which the set point's 12 kHz filter carries over about
 13 µs. The crossings were not rerun on the regulated supply; ``make regulator`` gives the regulator's loop at them.
 
