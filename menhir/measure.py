@@ -363,9 +363,8 @@ def step_response_pct(base_hz, frequencies, volts, per_v=0.01):
     return (frequencies / base_hz - 1) * 100 * per_v / volts
 
 
-def step_sensitivity(times, percents, first):
-    """Mean of the windows whose centre lies within first seconds of the step, and the window farthest from zero
-    over the whole record (signed), from window centres (seconds after the step) and their step_response_pct."""
+def _step_windows(times, percents):
+    """Window centres (seconds after a step) and their values, checked: finite, equal in number, rising from 0."""
     times, percents = np.asarray(times, dtype=float), np.asarray(percents, dtype=float)
     if times.ndim != 1 or times.shape != percents.shape or times.size == 0:
         raise ValueError(f"{times.size} window times for {percents.size} values")
@@ -373,6 +372,13 @@ def step_sensitivity(times, percents, first):
         raise ValueError("window times and values must be finite")
     if np.any(times < 0) or np.any(np.diff(times) <= 0):
         raise ValueError("window times must rise from the step on")
+    return times, percents
+
+
+def step_sensitivity(times, percents, first):
+    """Mean of the windows whose centre lies within first seconds of the step, and the window farthest from zero
+    over the whole record (signed), from window centres (seconds after the step) and their step_response_pct."""
+    times, percents = _step_windows(times, percents)
     early = times <= first
     if not early.any():
         raise ValueError(f"no window within {first * 1e9:g} ns of the step")
@@ -382,13 +388,7 @@ def step_sensitivity(times, percents, first):
 def sustained_change(times, percents, start=20e-9, stop=200e-9):
     """Mean of the windows whose centre lies from start to stop seconds after the step, from window centres
     (seconds after the step) and their step_response_pct: the change that the supply regulator leaves standing."""
-    times, percents = np.asarray(times, dtype=float), np.asarray(percents, dtype=float)
-    if times.ndim != 1 or times.shape != percents.shape or times.size == 0:
-        raise ValueError(f"{times.size} window times for {percents.size} values")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(percents))):
-        raise ValueError("window times and values must be finite")
-    if np.any(times < 0) or np.any(np.diff(times) <= 0):
-        raise ValueError("window times must rise from the step on")
+    times, percents = _step_windows(times, percents)
     inside = (times >= start) & (times <= stop)
     if inside.sum() < 2:
         raise ValueError(f"fewer than two windows from {start * 1e9:g} to {stop * 1e9:g} ns after the step")
