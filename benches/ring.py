@@ -84,7 +84,7 @@ def main():
     return 0
 
 
-def staircases(codes, estimates, folder, corner, check, log):
+def staircases(codes, estimates, folder, corner, check, log, unit=1):
     """The fine staircases at the check's fine step and method, with the periods a code that its edge noise
     asks for. Each code's own edge noise is read too; where a trap staircase holds a code above the noise
     ceiling, the staircases run again at the check's reference step, and the rejected runs stay in the cost."""
@@ -95,7 +95,7 @@ def staircases(codes, estimates, folder, corner, check, log):
             f" for {check['noise'] * 1e15:.1f} fs of edge noise")
         place = folder / f"fine_{check['fine_method']}_{check['fine_step'] * 1e15:.0f}fs"
         fine = dcosweep.sweep(codes, place, corner, periods=periods, settle=1.5, margin=0.97, check=check,
-                              estimates=estimates, pooled=True, fine=True, spare=1)
+                              estimates=estimates, pooled=True, fine=True, spare=1, unit=unit)
         worst = int(np.argmax(fine["noises"]))
         log(f"edge noise over the {len(codes)} codes: median {np.median(fine['noises']) * 1e15:.1f} fs, largest"
             f" {fine['noises'][worst] * 1e15:.1f} fs at {codes[worst]}")
@@ -205,7 +205,7 @@ def measure_ring(folder, corner, name, log):
         estimates += [curve[fine] for fine in order]
     # sixteen edge sets of the ring nodes over 6 periods hold the edge-noise bar of 16 rising output edges at
     # 20 fs, and more periods make up for more noise
-    fine = staircases(codes, estimates, folder, corner, check, log)
+    fine = staircases(codes, estimates, folder, corner, check, log, unit=len(order))
     runs += fine["runs"]
     ratios, lsbs = {}, {}
     for index, band in enumerate(bands):

@@ -248,7 +248,7 @@ def staircases(bands, ends, folder, corner, check, log, runs):
     for band in bands:
         curve = ring.between(*ends[band], np.arange(FINES) / (FINES - 1))
         estimates += [curve[fine] for fine in order]
-    fine = ring.staircases(codes, estimates, folder, corner, check, log)
+    fine = ring.staircases(codes, estimates, folder, corner, check, log, unit=len(order))
     runs += [dict(entry, name=f"fine/{entry['name']}") for entry in fine["runs"]]
 
     results = {}

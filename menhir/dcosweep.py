@@ -295,14 +295,31 @@ def converge(band, folder, corner=None, step=5e-12, tries=3, periods=6, settle=2
     raise spice.SimulationError(f"no step converged after {tries} halvings: " + "; ".join(failures))
 
 
+def split_runs(dwells, cost, lead, limit, unit=1):
+    """The fewest runs of consecutive codes, each within limit device-steps (cost a second times its lead and
+    dwells), with a cut only between whole blocks of unit codes and the dwell shared about evenly."""
+    if unit < 1 or len(dwells) % unit:
+        raise ValueError(f"{len(dwells)} codes do not make whole blocks of {unit}")
+    blocks = np.add.reduceat(np.asarray(dwells, dtype=float), np.arange(0, len(dwells), unit))
+    first = max(1, math.ceil(cost * (sum(blocks) + lead) / limit))
+    for count in range(first, len(blocks) + 1):
+        bounds = np.concatenate([[0.0], np.cumsum(blocks)])
+        edges = [int(np.argmin(abs(bounds - sum(blocks) * part / count))) * unit for part in range(1, count)]
+        groups = [list(group) for group in np.split(np.arange(len(dwells)), edges) if len(group)]
+        if all(cost * (lead + sum(dwells[i] for i in group)) <= limit for group in groups):
+            return groups
+    raise ValueError(f"a block of {unit} codes needs over {limit:g} device-steps")
+
+
 def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, margin=0.75, check=None,
-          limit=1e8, lead=LEAD, both=False, pooled=False, fine=False, spare=2):
+          limit=1e8, lead=LEAD, both=False, pooled=False, fine=False, spare=2, unit=1):
     """Frequency at each (band, fine) code from staircase transients of the dco.
 
     Each code dwells long enough for settle + periods periods at margin times its estimated frequency,
     and the staircase is split into runs of at most limit device-steps. A jump of more than one band
     also waits the lead, because the ring supply then settles as slowly as after power-up. pooled measures the
-    edges of the eight ring nodes in place of the output's, and fine runs at the check's fine step and method."""
+    edges of the eight ring nodes in place of the output's, and fine runs at the check's fine step and method.
+    unit keeps blocks of that many codes (a band's staircase) whole in one run."""
     if not codes:
         raise ValueError("no codes")
     if periods < (6 if pooled else 8):
@@ -330,12 +347,7 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
         cost *= 1.2
     if cost * (lead + max(dwells)) > limit:
         raise ValueError(f"a single code needs over {limit:g} device-steps")
-    first = math.ceil(cost * (sum(dwells) + lead) / limit)
-    for count in range(first, len(codes) + 1):
-        edges = np.searchsorted(np.cumsum(dwells), sum(dwells) * np.arange(1, count) / count)
-        groups = [list(group) for group in np.split(np.arange(len(codes)), edges) if len(group)]
-        if all(cost * (lead + sum(dwells[i] for i in group)) <= limit for group in groups):
-            break
+    groups = split_runs(dwells, cost, lead, limit, unit)
 
     jobs, windows = [], []
     for number, group in enumerate(groups):

@@ -317,3 +317,29 @@ def test_a_slow_ramp_start_with_switches_holds_or_past_the_run_fails(options):
     with pytest.raises(ValueError):
         dcosweep.deck(arguments["codes"], arguments["switches"], arguments["stop"], 5e-12,
                       held=options.get("held"), slow_start=16e-9)
+
+
+def test_runs_fit_the_limit_with_the_fewest_cuts():
+    # ten codes of 1 s each at 1 device-step a second with no lead: a limit of 5 gives two runs of five
+    assert dcosweep.split_runs([1.0] * 10, 1.0, 0.0, 5.0) == [list(range(5)), list(range(5, 10))]
+    assert dcosweep.split_runs([1.0] * 10, 1.0, 0.0, 10.0) == [list(range(10))]
+
+
+def test_runs_cut_only_between_whole_blocks():
+    # three blocks of four codes; an even cut in two would split the middle block, so it takes three runs
+    groups = dcosweep.split_runs([1.0] * 12, 1.0, 0.0, 7.0, unit=4)
+    assert groups == [list(range(0, 4)), list(range(4, 8)), list(range(8, 12))]
+    # with room for two blocks a run, the cut falls after the first or the second block, never inside one
+    groups = dcosweep.split_runs([1.0] * 12, 1.0, 0.0, 8.0, unit=4)
+    assert len(groups) == 2 and all(len(group) % 4 == 0 for group in groups)
+
+
+def test_the_lead_counts_in_every_run():
+    # a lead of 1 s makes runs of five codes overrun a limit of 5, so there are three
+    assert len(dcosweep.split_runs([1.0] * 10, 1.0, 1.0, 5.0)) == 3
+
+
+@pytest.mark.parametrize("dwells, unit, limit", [([1.0] * 10, 3, 100.0), ([1.0] * 8, 4, 3.0), ([1.0] * 4, 0, 10.0)])
+def test_blocks_that_cannot_be_kept_whole_fail(dwells, unit, limit):
+    with pytest.raises(ValueError):
+        dcosweep.split_runs(dwells, 1.0, 0.0, limit, unit)
