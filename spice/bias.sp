@@ -22,8 +22,8 @@ Npo ref ref vdd vdd pmos_sram l=40n nfin=37 $ output diode, the gate voltage of 
 Nrsrc vrep ref vdd vdd pmos_sram l=40n nfin=148 $ four copies of Npo, about 0.1 mA into the replica, so vrep settles in a few ns through the set point's short after the start
 Nrdio rn vss vrep vrep pmos_slvt l=80n nfin=16 $ replica of the ring's load: its drop tracks the ring's speed, 0.44, 0.52 and 0.40 V at tt, ss_hot and ff_cold
 Nrsw rn vdd vss vss nmos_sram l=20n nfin=28 $ always on, at the boost switch's current density, so the replica and its boost see the same drop
-rset vrep vset {1.6meg*res_scale} $ 12 kHz with cset, so the replica's noise stays far below the loop bandwidth
-cset vset vss {8p*cap_scale} $ this filter's resistor sets the regulator's noise below 1 MHz, so cset is as large as the boost charges within a 12 ns start
+rset vrep vset {6.4meg*res_scale} $ 3 kHz with cset; its own noise above the corner falls as 1/R and sets the regulator's term in the jitter budget
+cset vset vss {8p*cap_scale} $ as large as the boost charges within a 12 ns start
 
 * error amplifier, first stage
 Ntail tail mirror vss vss nmos_lvt l=80n nfin=1500 $ about 1.2 mA at tt: the input pair's gm sets the regulator's noise
