@@ -257,9 +257,10 @@ module sequencer #(
 
   // A run of 32 same-sign decisions in the narrowing or tracking gear is a supply or frequency step that only the
   // acquisition gear can follow, so the loop shifts straight into it, with the lock flag kept and no preset. The
-  // shift is armed by a balanced lock window lying wholly in the tracking gear, after each closure and again after
-  // each return, because the settling of a gear can give runs of 32 itself. A slip, a restart or an open loop
-  // disarms it with the lock flag, and a hop leaves it armed, though a run inside the hop belongs to the hop's hold.
+  // shift is armed where the acquisition gear steps to the narrowing gear, where the narrowing gear hands over to
+  // tracking on the mean of whole limit cycles, and by a balanced lock window lying wholly in the tracking gear,
+  // because the settling of a gear can give runs of 32 itself. A slip, a restart, an open loop or the shift itself
+  // disarms it, and a hop leaves it as it was, though a run inside the hop belongs to the hop's hold.
   assign window_length = 9'(16) << lock_window;
   assign window_early_twice = {window_early, 1'b0};
   assign window_imbalance = window_early_twice > window_length ? window_early_twice - window_length

@@ -819,8 +819,8 @@ module rtl_test;
     check(worst_phase < 0.02, $sformatf("%s: feedback %0.1f ps from the reference", name, worst_phase * 1e3));
   endtask
 
-  // The disturbance gear is disarmed at closure and armed where the narrowing gear hands over to tracking on the
-  // mean of whole limit cycles. A 14 MHz step (0.35%) then moves the loop into the acquisition gear on a run of 32
+  // The disturbance gear is disarmed at closure and armed where the acquisition gear steps to the narrowing gear
+  // and where the narrowing gear hands over to tracking on the mean of whole limit cycles. A 14 MHz step (0.35%) then moves the loop into the acquisition gear on a run of 32
   // with the lock flag held, and back through a narrowing gear of at least 64 cycles at the default timing, 128 at
   // the longest, and at most 64 more for the hand-over, to tracking, where it is armed again.
   task automatic disturbance(input int narrow_code);
