@@ -84,6 +84,12 @@ def main():
     return 0
 
 
+# A run starts from a power-up, whose set point still relaxes when the first code is read, so at ff_cold the
+# first band of a second run lay 0.0104% off its drift line (commit 7f92b42). All three bands fit one run of
+# this size at 2.5 ps (gear), where each later band waits the lead after a band jump instead.
+STAIRCASE_LIMIT = 3e8
+
+
 def staircases(codes, estimates, folder, corner, check, log, unit=1):
     """The fine staircases at the check's fine step and method, with the periods a code that its edge noise
     asks for. Each code's own edge noise is read too; where a trap staircase holds a code above the noise
@@ -95,7 +101,7 @@ def staircases(codes, estimates, folder, corner, check, log, unit=1):
             f" for {check['noise'] * 1e15:.1f} fs of edge noise")
         place = folder / f"fine_{check['fine_method']}_{check['fine_step'] * 1e15:.0f}fs"
         fine = dcosweep.sweep(codes, place, corner, periods=periods, settle=1.5, margin=0.97, check=check,
-                              estimates=estimates, pooled=True, fine=True, spare=1, unit=unit)
+                              estimates=estimates, pooled=True, fine=True, spare=1, unit=unit, limit=STAIRCASE_LIMIT)
         worst = int(np.argmax(fine["noises"]))
         log(f"edge noise over the {len(codes)} codes: median {np.median(fine['noises']) * 1e15:.1f} fs, largest"
             f" {fine['noises'][worst] * 1e15:.1f} fs at {codes[worst]}")
