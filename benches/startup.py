@@ -7,11 +7,13 @@ import time
 import traceback
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from menhir import dcosweep, mismatch, spice  # noqa: E402
+from menhir import dcosweep, measure, mismatch, spice  # noqa: E402
 from ring import Log, version  # noqa: E402
 
 LOW_CODE, MIDDLE_CODE, HIGH_CODE = (0, 0), (6, 32), (31, 63)
@@ -60,24 +62,43 @@ def tally(starts):
     return failures, (None if failures else slowest)
 
 
-def cases(vdd):
-    """Every run of the bench: releases from both common-mode states at the three codes, starts from seeded
-    random node states with mismatch, and power-ups from zero at the three codes."""
+# Held states take the top of the ring's own swing at their code from its power-up. A code whose power-up did
+# not start takes the mean of the others', and with none started the held states stand at this share of the
+# supply, the top of the swing at tt.
+FALLBACK_HIGH = 0.6
+
+
+def power_cases():
+    """The power-ups from zero at the three codes, and the one from the slow ramp's state."""
+    found = [{"name": f"power-up at {code}", "code": code, "powered": True, "held": None, "seed": None}
+             for code in CODES]
+    found.append({"name": f"slow-ramp power-up at {MIDDLE_CODE}", "code": MIDDLE_CODE, "powered": True,
+                  "held": None, "seed": None, "slow": True})
+    return found
+
+
+def held_cases(tops):
+    """Releases from both common-mode states at the three codes and starts from seeded random node states with
+    mismatch, each at the top of the ring's swing at its code (tops, code to volts)."""
     found = []
     for code in CODES:
         for pattern in dcosweep.COMMON_MODE:
             found.append({"name": f"release {pattern} at {code}", "code": code, "powered": False,
                           "folder": f"release_{pattern}_band{code[0]:02d}_fine{code[1]:02d}",
-                          "held": dcosweep.common_mode(pattern, vdd), "seed": None})
+                          "held": dcosweep.common_mode(pattern, tops[code]), "seed": None})
     for seed, code in SEEDS.items():
         found.append({"name": f"seed {seed} at {code}", "code": code, "powered": False,
                       "folder": f"seed{seed}_band{code[0]:02d}_fine{code[1]:02d}",
-                      "held": dcosweep.random_state(seed, vdd), "seed": seed})
-    for code in CODES:
-        found.append({"name": f"power-up at {code}", "code": code, "powered": True, "held": None, "seed": None})
-    found.append({"name": f"slow-ramp power-up at {MIDDLE_CODE}", "code": MIDDLE_CODE, "powered": True,
-                  "held": None, "seed": None, "slow": True})
+                      "held": dcosweep.random_state(seed, tops[code]), "seed": seed})
     return found
+
+
+def held_levels(measured, vdd):
+    """The held level at each code: its power-up's swing top where it started (measured, code to volts or
+    None), else the mean of the measured ones, else FALLBACK_HIGH of the supply."""
+    known = [value for value in measured.values() if value is not None]
+    standing = float(np.mean(known)) if known else FALLBACK_HIGH * vdd
+    return {code: (measured.get(code) if measured.get(code) is not None else standing) for code in CODES}
 
 
 def run_case(case, folder, corner):
@@ -104,9 +125,9 @@ def measure_startup(folder, corner, name, log):
         f" {dcosweep.STARTUP_PERIODS} periods after the bias's start signal falls")
     log("a start is read on the ring's four differential pairs, a swing of at least a quarter of the supply in"
         " every half period from the start to the end of the run")
-    log(f"common-mode states: each p node at its n node, the odd or the even stages at {dcosweep.HELD_HIGH:g} of"
-        " the supply and the others at 0, held for the operating point and released")
-    log(f"random states: ring nodes drawn evenly from 0 to {dcosweep.HELD_HIGH:g} of the supply, seeds"
+    log("common-mode states: each p node at its n node, the odd or the even stages at the top of the ring's own"
+        " swing at that code and the others at 0, held for the operating point and released")
+    log("random states: ring nodes drawn evenly from 0 to the top of the ring's swing, seeds"
         f" {', '.join(map(str, SEEDS))}, with {mismatch.SIGMA_V * 1e3:g} mV sigma of threshold offset on every"
         " device, each drawn under its instance path")
     log("start times count from the release in held runs and from the supply ramp in power-ups; the slow-ramp"
@@ -114,8 +135,9 @@ def measure_startup(folder, corner, name, log):
         f" ring at ground, and its start high until {BIAS_START_END * 1e9:g} ns")
     log()
 
-    runs, starts = [], []
-    for case in cases(vdd):
+    runs, starts, measured = [], [], {}
+
+    def judge(case):
         outcome = run_case(case, folder, corner)
         runs.append(outcome)
         found = dcosweep.ring_start(outcome, vdd, dcosweep.STARTUP_PERIODS if case["powered"] else HELD_PERIODS,
@@ -126,6 +148,20 @@ def measure_startup(folder, corner, name, log):
             + (f"started at {found['start_s'] * 1e9:.3f} ns, {found['frequency'] / 1e9:.4f} GHz"
                if found["start_s"] is not None else "did not start")
             + f" ({outcome['cpu_s']:.1f} CPU s)")
+        return outcome, found
+
+    for case in power_cases():
+        outcome, found = judge(case)
+        if not case.get("slow"):
+            begin = max(found["start_s"], found["bias_start_end_s"]) if found["start_s"] is not None else None
+            measured[case["code"]] = None if begin is None else measure.swing_top(outcome["time"], outcome["ring"],
+                                                                                    begin)
+    tops = held_levels(measured, vdd)
+    log("held levels, the top of the ring's swing in its power-up: "
+        + ", ".join(f"{tops[code]:.4f} V at {code}" + ("" if measured.get(code) is not None else " (not measured)")
+                    for code in CODES))
+    for case in held_cases(tops):
+        judge(case)
 
     failures, slowest = tally(starts)
     log_runs(log, runs, started)

@@ -489,29 +489,32 @@ def ring_start(outcome, vdd, periods=STARTUP_PERIODS, powered=True):
 # The crossed ring of eight inverters also rests when each p node equals its n node: then it is an even ring,
 # which latches with the stages alternately high and low. The latches between the pairs must make that state
 # unstable. A release run holds the ring there for its operating point, odd stages high or even stages high,
-# and lets it go.
+# and lets it go. The high level is the top of the ring's own swing, which lies below the supply on the
+# regulated ring supply: a node held above it drives current back into the ring supply and shuts the header.
 COMMON_MODE = {"odd": ("p1", "n1", "p3", "n3"), "even": ("p2", "n2", "p4", "n4")}
-HELD_HIGH = 0.6
 
 
-def common_mode(pattern, vdd):
-    """The ring nodes of a common-mode state: the pattern's nodes at HELD_HIGH of the supply, the rest at 0."""
+def _level(what, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{what} {value!r} is not a positive number")
+    return float(value)
+
+
+def common_mode(pattern, high):
+    """The ring nodes of a common-mode state: the pattern's nodes at high volts, the rest at 0."""
     if pattern not in COMMON_MODE:
         raise ValueError(f"common-mode pattern {pattern!r}, not one of {', '.join(COMMON_MODE)}")
-    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not math.isfinite(vdd) or vdd <= 0:
-        raise ValueError(f"supply {vdd!r} is not a positive number")
-    return {node: (HELD_HIGH * vdd if node in COMMON_MODE[pattern] else 0.0) for node in RING_NODES}
+    high = _level("high level", high)
+    return {node: (high if node in COMMON_MODE[pattern] else 0.0) for node in RING_NODES}
 
 
-def random_state(seed, vdd):
-    """Ring node voltages drawn evenly from 0 to HELD_HIGH of the supply, the same for the same seed. HELD_HIGH
-    is about the top of the ring's own swing (0.41 V at ff_cold to 0.51 V at ss_hot), which its nodes never
-    leave for long."""
+def random_state(seed, top):
+    """Ring node voltages drawn evenly from 0 to top volts (the top of the ring's own swing), the same for the
+    same seed."""
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
         raise ValueError(f"seed {seed!r} is not a non-negative integer")
-    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not math.isfinite(vdd) or vdd <= 0:
-        raise ValueError(f"supply {vdd!r} is not a positive number")
-    values = np.random.default_rng(seed).uniform(0.0, HELD_HIGH * vdd, len(RING_NODES))
+    top = _level("top of the swing", top)
+    values = np.random.default_rng(seed).uniform(0.0, top, len(RING_NODES))
     return {node: float(value) for node, value in zip(RING_NODES, values)}
 
 

@@ -305,6 +305,23 @@ def read_wrdata(path):
     return time, voltage
 
 
+def swing_top(time, waves, begin):
+    """The top of a ring's own swing: each node's highest level from begin to the end of the record, averaged
+    over the nodes."""
+    if waves is None or len(waves) == 0:
+        raise ValueError("no ring nodes")
+    if isinstance(begin, bool) or not isinstance(begin, (int, float)) or not math.isfinite(begin):
+        raise ValueError(f"begin {begin!r} is not a time")
+    tops = []
+    for wave in waves:
+        time, voltage = _waveform(time, wave)
+        inside = time >= begin
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"fewer than two samples after {begin:g} s")
+        tops.append(float(voltage[inside].max()))
+    return float(np.mean(tops))
+
+
 def oscillation_start(time, pairs, swing, periods):
     """Start of a ring's oscillation, read on its differential nodes, or None where it has not started.
 

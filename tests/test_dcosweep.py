@@ -7,6 +7,8 @@ import pytest
 from menhir import dcosweep, mismatch
 
 VDD = 0.7
+# the top of the ring's own swing at tt, about 0.6 of the supply
+HIGH = 0.42
 # the forward chain of the crossed ring, each node driving the next
 CHAIN = ("p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4")
 
@@ -21,38 +23,40 @@ def ic_values(text):
 
 @pytest.mark.parametrize("pattern, high", [("odd", {"p1", "n1", "p3", "n3"}), ("even", {"p2", "n2", "p4", "n4"})])
 def test_common_mode_state_ties_each_p_node_to_its_n_node_and_alternates(pattern, high):
-    state = dcosweep.common_mode(pattern, VDD)
+    state = dcosweep.common_mode(pattern, HIGH)
     assert set(state) == set(dcosweep.RING_NODES)
     for stage in range(1, 5):
         assert state[f"p{stage}"] == state[f"n{stage}"]
     assert {node for node, value in state.items() if value > 0} == high
-    assert all(state[node] == pytest.approx(dcosweep.HELD_HIGH * VDD) for node in high)
+    assert all(state[node] == pytest.approx(HIGH) for node in high)
     # every inverter of the even ring sees its input and output at opposite levels
     for node, after in zip(CHAIN, CHAIN[1:] + CHAIN[:1]):
         assert (state[node] > 0) != (state[after] > 0)
 
 
 def test_the_two_common_mode_states_are_complements():
-    odd, even = dcosweep.common_mode("odd", VDD), dcosweep.common_mode("even", VDD)
+    odd, even = dcosweep.common_mode("odd", HIGH), dcosweep.common_mode("even", HIGH)
     assert all((odd[node] > 0) != (even[node] > 0) for node in dcosweep.RING_NODES)
 
 
 @pytest.mark.parametrize("pattern", ["", "both", None, "ODD", "alternate"])
 def test_unknown_common_mode_pattern_fails(pattern):
     with pytest.raises(ValueError):
-        dcosweep.common_mode(pattern, VDD)
+        dcosweep.common_mode(pattern, HIGH)
 
 
-@pytest.mark.parametrize("vdd", [0, -0.7, float("nan"), None, True])
-def test_common_mode_state_needs_a_supply(vdd):
+@pytest.mark.parametrize("high", [0, -0.42, float("nan"), None, True, "0.42"])
+def test_common_mode_state_needs_a_level(high):
     with pytest.raises(ValueError):
-        dcosweep.common_mode("odd", vdd)
+        dcosweep.common_mode("odd", high)
+    with pytest.raises(ValueError):
+        dcosweep.random_state(1, high)
 
 
 # held deck
 
 def test_held_deck_starts_powered_and_holds_the_nodes_for_its_operating_point():
-    text = dcosweep.deck([(0, 63)], [], 10e-9, 5e-12, "tt", held=dcosweep.common_mode("even", VDD))
+    text = dcosweep.deck([(0, 63)], [], 10e-9, 5e-12, "tt", held=dcosweep.common_mode("even", HIGH))
     lines = text.splitlines()
     assert "Vsupply vdd 0 {vdd}" in lines
     assert ic_values(text) == pytest.approx({"p1": 0, "p2": 0.42, "p3": 0, "p4": 0.42,
@@ -72,7 +76,7 @@ def test_power_up_deck_ramps_and_holds_nothing():
 
 @pytest.mark.parametrize("held, switches", [({}, []), ({"p5": 0.1}, []), ({"out": 0.1}, []),
                                             ({"p1": -0.1}, []), ({"p1": 0.8}, []), ({"p1": "0.3"}, []),
-                                            (dcosweep.common_mode("odd", VDD), [5e-9])])
+                                            (dcosweep.common_mode("odd", HIGH), [5e-9])])
 def test_garbled_held_deck_fails(held, switches):
     codes = [(0, 0)] * (len(switches) + 1)
     with pytest.raises(ValueError):
@@ -82,13 +86,13 @@ def test_garbled_held_deck_fails(held, switches):
 # random states
 
 def test_random_state_repeats_for_its_seed_and_moves_with_another():
-    first, again, other = (dcosweep.random_state(seed, VDD) for seed in (1, 1, 2))
+    first, again, other = (dcosweep.random_state(seed, HIGH) for seed in (1, 1, 2))
     assert first == again
     assert set(first) == set(dcosweep.RING_NODES)
     assert all(first[node] != other[node] for node in dcosweep.RING_NODES)
-    states = [dcosweep.random_state(seed, VDD) for seed in range(20)]
+    states = [dcosweep.random_state(seed, HIGH) for seed in range(20)]
     values = np.array([list(state.values()) for state in states])
-    top = dcosweep.HELD_HIGH * VDD
+    top = HIGH
     assert values.min() >= 0 and values.max() <= top < VDD
     # spread over the ring's swing, not bunched at one level
     assert values.min() < 0.05 * top and values.max() > 0.95 * top
@@ -99,12 +103,12 @@ def test_random_state_repeats_for_its_seed_and_moves_with_another():
 @pytest.mark.parametrize("seed", [-1, 1.5, None, True, "1"])
 def test_random_state_needs_an_integer_seed(seed):
     with pytest.raises(ValueError):
-        dcosweep.random_state(seed, VDD)
+        dcosweep.random_state(seed, HIGH)
 
 
 def test_random_state_deck_is_seeded():
     def make(seed):
-        return dcosweep.deck([(6, 32)], [], 10e-9, 5e-12, "tt", held=dcosweep.random_state(seed, VDD), seed=seed)
+        return dcosweep.deck([(6, 32)], [], 10e-9, 5e-12, "tt", held=dcosweep.random_state(seed, HIGH), seed=seed)
 
     first, again, other = make(3), make(3), make(4)
     assert first == again

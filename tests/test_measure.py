@@ -684,3 +684,36 @@ def test_sustained_change_fails_without_its_windows():
         measure.sustained_change([6e-9, 16e-9], [0.1, 0.2])
     with pytest.raises(ValueError):
         measure.sustained_change([6e-9, 26e-9, 36e-9], [0.1, float("nan"), 0.2])
+
+
+# top of the ring's own swing
+
+SWING_TIME = np.linspace(0, 20e-9, 4001)
+
+
+def swinging(middle, amplitude, overshoot=0.0):
+    """A 2 GHz node around middle, with an overshoot pulse before 5 ns."""
+    wave = middle + amplitude * np.sin(2 * np.pi * 2e9 * SWING_TIME)
+    return wave + overshoot * ((SWING_TIME > 2e-9) & (SWING_TIME < 3e-9))
+
+
+def test_swing_top_is_the_mean_of_the_nodes_highest_levels():
+    low, high = swinging(0.2, 0.2), swinging(0.23, 0.2)
+    assert measure.swing_top(SWING_TIME, [low, high], 5e-9) == pytest.approx(0.415, abs=1e-4)
+    assert measure.swing_top(SWING_TIME, [high, low], 5e-9) == pytest.approx(0.415, abs=1e-4)
+    # a single node gives its own top, not half of it or its bottom
+    assert measure.swing_top(SWING_TIME, [low], 5e-9) == pytest.approx(0.4, abs=1e-4)
+
+
+def test_swing_top_reads_only_after_its_begin():
+    wave = swinging(0.2, 0.2, overshoot=0.3)
+    assert measure.swing_top(SWING_TIME, [wave], 5e-9) == pytest.approx(0.4, abs=1e-4)
+    assert measure.swing_top(SWING_TIME, [wave], 0.0) == pytest.approx(0.7, abs=1e-2)
+
+
+@pytest.mark.parametrize("waves, begin", [([], 0.0), (None, 0.0), ([SWING_TIME[:-1]], 0.0),
+                                          ([np.full(SWING_TIME.size, np.nan)], 0.0), ([swinging(0.2, 0.2)], 20e-9),
+                                          ([swinging(0.2, 0.2)], float("nan")), ([swinging(0.2, 0.2)], None)])
+def test_garbled_or_missing_swing_fails(waves, begin):
+    with pytest.raises(ValueError):
+        measure.swing_top(SWING_TIME, waves, begin)
