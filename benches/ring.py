@@ -88,6 +88,9 @@ def main():
 # first band of a second run lay 0.0104% off its drift line (commit 7f92b42). All three bands fit one run of
 # this size at 2.5 ps (gear), where each later band waits the lead after a band jump instead.
 STAIRCASE_LIMIT = 3e8
+# The first code of a run is read after this wait from its power-up, since at ss, 0.665 V, 125 C with the
+# passives 15% low it lay 0.0110% off its band's drift line after the sweep's lead of 60 ns (commit 339fdb7).
+STAIRCASE_START = 100e-9
 
 
 def staircases(codes, estimates, folder, corner, check, log, unit=1):
@@ -101,7 +104,8 @@ def staircases(codes, estimates, folder, corner, check, log, unit=1):
             f" for {check['noise'] * 1e15:.1f} fs of edge noise")
         place = folder / f"fine_{check['fine_method']}_{check['fine_step'] * 1e15:.0f}fs"
         fine = dcosweep.sweep(codes, place, corner, periods=periods, settle=1.5, margin=0.97, check=check,
-                              estimates=estimates, pooled=True, fine=True, spare=1, unit=unit, limit=STAIRCASE_LIMIT)
+                              estimates=estimates, pooled=True, fine=True, spare=1, unit=unit, limit=STAIRCASE_LIMIT,
+                              start_lead=STAIRCASE_START)
         worst = int(np.argmax(fine["noises"]))
         log(f"edge noise over the {len(codes)} codes: median {np.median(fine['noises']) * 1e15:.1f} fs, largest"
             f" {fine['noises'][worst] * 1e15:.1f} fs at {codes[worst]}")

@@ -312,14 +312,15 @@ def split_runs(dwells, cost, lead, limit, unit=1):
 
 
 def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, margin=0.75, check=None,
-          limit=1e8, lead=LEAD, both=False, pooled=False, fine=False, spare=2, unit=1):
+          limit=1e8, lead=LEAD, both=False, pooled=False, fine=False, spare=2, unit=1, start_lead=None):
     """Frequency at each (band, fine) code from staircase transients of the dco.
 
     Each code dwells long enough for settle + periods periods at margin times its estimated frequency,
     and the staircase is split into runs of at most limit device-steps. A jump of more than one band
     also waits the lead, because the ring supply then settles as slowly as after power-up. pooled measures the
     edges of the eight ring nodes in place of the output's, and fine runs at the check's fine step and method.
-    unit keeps blocks of that many codes (a band's staircase) whole in one run."""
+    unit keeps blocks of that many codes (a band's staircase) whole in one run, and start_lead (the lead by
+    default) is the wait after each run's power-up."""
     if not codes:
         raise ValueError("no codes")
     if periods < (6 if pooled else 8):
@@ -345,13 +346,14 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
     cost = devices * check["points_per_step"] / step * 1.2
     if fine:
         cost *= 1.2
-    if cost * (lead + max(dwells)) > limit:
+    start_lead = lead if start_lead is None else start_lead
+    if cost * (start_lead + max(dwells)) > limit:
         raise ValueError(f"a single code needs over {limit:g} device-steps")
-    groups = split_runs(dwells, cost, lead, limit, unit)
+    groups = split_runs(dwells, cost, start_lead, limit, unit)
 
     jobs, windows = [], []
     for number, group in enumerate(groups):
-        starts = lead + np.concatenate([[0], np.cumsum([dwells[i] for i in group])])
+        starts = start_lead + np.concatenate([[0], np.cumsum([dwells[i] for i in group])])
         windows.append([(start + gaps[i] + EDGE, stop)
                         for i, start, stop in zip(group, starts[:-1], starts[1:])])
         jobs.append({"folder": str(folder / f"run{number:02d}"),
