@@ -533,3 +533,23 @@ Band staircase cut between two runs
    At ff_cold the fine staircases run at 2.5 ps (gear), which splits them into two runs, and the cut fell inside
    the second band, so the ring bench stopped on "staircase 1 was split between runs" (the whole run of commit
    da18a05). Fix: the sweep cuts only between whole staircases (``tests/test_dcosweep.py``).
+
+Held states above the regulated ring supply
+   At ff, 0.735 V, −40 °C with the passives 15% high, all six releases from the common-mode states stayed stopped
+   (start-up bench, crossings run of commit 339fdb7). The held nodes stood at 0.6 of the supply, 0.441 V, above the
+   ring supply's 0.384 V, so they drove current into it, the error amplifier shut the header and its 16 µA second
+   stage slewed the header's gate back at about 1.5 mV/ns. Fix: the held and random states stand at the top of the
+   ring's own swing at each code, read from that code's power-up (``tests/test_startup.py``). The slow large-signal
+   recovery of the header's gate is left as it is.
+
+Ring set point without the ring's temperature tracking
+   At ss, 0.665 V, −40 °C no band reached 5 GHz (model bench), and at ff, 0.735 V, −40 °C with the passives 15%
+   high 5 GHz needed band 31 and a counted span of 257, over its 8-bit register (crossings run of commit 339fdb7).
+   The replica's drop falls at cold (0.415 V at ss, −40 °C against 0.508 V at ss_hot), while the ring near its
+   threshold runs slower at cold. Not fixed.
+
+Regulator in dropout at the slow hot crossing
+   At ss, 0.665 V, 125 °C with the passives 15% low the set point rose to 0.537 V (the constant-gm current rises
+   as the resistors fall), which left the header 0.128 V, so the ring moved 0.87% per 10 mV after a step, the
+   regulator's time constant read 62 ns and the model's supply events slipped twice (crossings run of commit
+   339fdb7). Not fixed.
