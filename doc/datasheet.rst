@@ -394,17 +394,18 @@ each). The ring's thermal noise (0.674 ps), the bias (0.694 ps) and the ΔΣ mod
 Regulated ring supply
 ---------------------
 
-The ring runs from its own supply, regulated to a set point. A replica of the ring's load (a diode-connected
-PMOS at four fins) fed with 0.1 mA from the constant-gm reference gives the set point, so that the ring's supply
-follows the devices' speed over process and temperature: 0.440, 0.508 and 0.397 V at tt, ss_hot and ff_cold with
-the ring running (``make regulator``). A filter of 12 kHz keeps the replica's noise out, and during the bias's start
-a copy of the replica at 11.25 times its current charges it. A two-stage error amplifier (an NMOS pair at 1.2 mA
-with a 2.2 kΩ resistor setting its gain, then a 16 µA stage) drives the header's gate, whose 11 pF to the supply
-is the loop's dominant pole: through a supply step the header's gate-source voltage holds until the loop acts. A
-diode-connected standing load (0.48 mA at tt) keeps the ring supply's pole above the crossover with the ring
-stopped. The regulator and the reference take about 1.8 mA at tt.
+The ring runs from its own supply, regulated to a set point. A replica of the ring's load (a PMOS of 16 fins with
+its gate at ground) fed with 0.1 mA from the constant-gm reference gives the set point, so that the ring's supply
+follows the devices' speed over process: 0.440, 0.508 and 0.397 V at tt, ss_hot and ff_cold with the ring running
+(``make regulator``). A filter of 6.4 MΩ and 8 pF (3 kHz) keeps the replica's and the reference's noise out, and
+during the bias's start a copy of the replica at 11.25 times its current charges it with the resistor shorted. A
+two-stage error amplifier (an NMOS pair at 1.2 mA with a 2.2 kΩ resistor setting its gain, then a 16 µA stage)
+drives the header's gate, whose 11 pF to the supply is the loop's dominant pole, so through a supply step the
+header's gate-source voltage holds until the loop acts. A diode-connected standing load (0.48 mA at tt) keeps the
+ring supply's pole above the crossover with the ring stopped. The regulator and the reference take about 1.8 mA
+at tt.
 
-.. list-table:: Ring supply regulator, loop gain (schematic, ``make regulator`` on commit f9c2cd7, ``doc/regulator.md``)
+.. list-table:: Ring supply regulator, loop gain (schematic, ``make regulator`` on commit 4edc90b, ``doc/regulator.md``)
    :header-rows: 1
 
    * - point
@@ -412,30 +413,34 @@ stopped. The regulator and the reference take about 1.8 mA at tt.
      - stopped: crossover (MHz), phase margin (°), pole over crossover
    * - tt
      - 95.0, 1.68, 87.4
-     - 84.3, 77.0, 4.7
+     - 84.4, 77.0, 4.7
    * - ss_hot
      - 30.8, 5.16, 89.3
      - 37.5, 83.7, 9.0
    * - ff_cold
      - 169.6, 0.94, 86.2
-     - 123.5, 72.7, 3.6
+     - 123.4, 72.7, 3.6
    * - ss, 0.665 V, −40 °C
      - 81.2, 1.96, 86.9
      - 59.1, 74.6, 3.9
    * - ff, 0.665 V, 125 °C
      - 74.1, 2.15, 88.7
-     - 80.0, 81.9, 7.5
+     - 79.9, 82.0, 7.5
    * - ss, 0.665 V, 125 °C, passives −15%
-     - 29.8, 5.33, 90.0
-     - 41.8, 85.6, 11.7
+     - 29.8, 5.34, 90.0
+     - 41.8, 85.7, 11.7
    * - ff, 0.735 V, −40 °C, passives +15%
      - 109.8, 1.45, 86.5
-     - 68.9, 72.8, 1518.5
+     - 68.9, 72.8, 3.5
 
 Running, the ring is its incremental load at the regulated voltage (20.9 to 33.1 Ω), measured from the DCO on an
 ideal supply; stopped, only the standing load, the 2 pF decoupling and an estimated 0.5 pF of the ring remain. The
-ring's frequency moves 7.4 to 19.6 GHz per volt of its own supply over the seven points, which is why the set point
-is filtered and the regulator's own noise enters the jitter budget.
+ring's frequency moves 6.9 to 19.6 GHz per volt of its own supply over the seven points, which is why the set point
+is filtered and the regulator's own noise enters the jitter budget. The study ran with the set point's resistor at
+1.6 MΩ, which is outside the loop. It is a small-signal study: at ss, 0.665 V, 125 °C with the passives 15% low
+the set point rises to 0.537 V and the header is in dropout for a 10 mV drop (supply bench at that crossing,
+``doc/crossings.md``), and the error amplifier's second stage slews the header's gate down at about 1.5 mV/ns after
+the header has been shut.
 
 Supply steps
 ------------
