@@ -91,6 +91,11 @@ STAIRCASE_LIMIT = 3e8
 # The first code of a run is read after this wait from its power-up, since at ss, 0.665 V, 125 C with the
 # passives 15% low it lay 0.0110% off its band's drift line after the sweep's lead of 60 ns (commit 339fdb7).
 STAIRCASE_START = 100e-9
+# A jump of 31 or more fine codes (to the repeats of fine 0 and back) changes the ring's load by about 2%, and at
+# ff_cold the code read 1.5 periods after the jump from 0 to 32 lay 0.9 MHz low (steps of 1.44 and 3.29 MHz around
+# it, against 2.38 to 2.41 MHz, commit 9864ea5). The regulator's time constant is 0.9 to 5.3 ns over the corners,
+# so the wait is about six of them at tt.
+JUMP_SETTLE = 10e-9
 
 
 def staircases(codes, estimates, folder, corner, check, log, unit=1):
@@ -105,7 +110,7 @@ def staircases(codes, estimates, folder, corner, check, log, unit=1):
         place = folder / f"fine_{check['fine_method']}_{check['fine_step'] * 1e15:.0f}fs"
         fine = dcosweep.sweep(codes, place, corner, periods=periods, settle=1.5, margin=0.97, check=check,
                               estimates=estimates, pooled=True, fine=True, spare=1, unit=unit, limit=STAIRCASE_LIMIT,
-                              start_lead=STAIRCASE_START)
+                              start_lead=STAIRCASE_START, jump_settle=JUMP_SETTLE)
         worst = int(np.argmax(fine["noises"]))
         log(f"edge noise over the {len(codes)} codes: median {np.median(fine['noises']) * 1e15:.1f} fs, largest"
             f" {fine['noises'][worst] * 1e15:.1f} fs at {codes[worst]}")

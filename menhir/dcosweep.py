@@ -295,6 +295,22 @@ def converge(band, folder, corner=None, step=5e-12, tries=3, periods=6, settle=2
     raise spice.SimulationError(f"no step converged after {tries} halvings: " + "; ".join(failures))
 
 
+def code_waits(codes, lead, jump_settle=0.0):
+    """The wait before each code beyond its settling periods: the lead after a jump of more than one band, and
+    jump_settle after a jump of more than one fine code within a band, whose change of the ring's load the ring
+    supply's regulator takes a few of its time constants to follow."""
+    if lead < 0 or jump_settle < 0:
+        raise ValueError("waits cannot be negative")
+    waits = [0.0] * len(codes)
+    for index in range(1, len(codes)):
+        (band, fine), (last_band, last_fine) = codes[index], codes[index - 1]
+        if abs(band - last_band) > 1:
+            waits[index] = lead
+        elif band == last_band and abs(fine - last_fine) > 1:
+            waits[index] = jump_settle
+    return waits
+
+
 def split_runs(dwells, cost, lead, limit, unit=1):
     """The fewest runs of consecutive codes, each within limit device-steps (cost a second times its lead and
     dwells), with a cut only between whole blocks of unit codes and the dwell shared about evenly."""
@@ -312,15 +328,17 @@ def split_runs(dwells, cost, lead, limit, unit=1):
 
 
 def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, margin=0.75, check=None,
-          limit=1e8, lead=LEAD, both=False, pooled=False, fine=False, spare=2, unit=1, start_lead=None):
+          limit=1e8, lead=LEAD, both=False, pooled=False, fine=False, spare=2, unit=1, start_lead=None,
+          jump_settle=0.0):
     """Frequency at each (band, fine) code from staircase transients of the dco.
 
     Each code dwells long enough for settle + periods periods at margin times its estimated frequency,
     and the staircase is split into runs of at most limit device-steps. A jump of more than one band
     also waits the lead, because the ring supply then settles as slowly as after power-up. pooled measures the
     edges of the eight ring nodes in place of the output's, and fine runs at the check's fine step and method.
-    unit keeps blocks of that many codes (a band's staircase) whole in one run, and start_lead (the lead by
-    default) is the wait after each run's power-up."""
+    unit keeps blocks of that many codes (a band's staircase) whole in one run, start_lead (the lead by
+    default) is the wait after each run's power-up, and jump_settle the wait after a jump of more than one fine
+    code within a band (code_waits)."""
     if not codes:
         raise ValueError("no codes")
     if periods < (6 if pooled else 8):
@@ -338,10 +356,7 @@ def sweep(codes, folder, corner=None, periods=16, settle=4, estimates=None, marg
         raise ValueError("one positive estimate per code needed")
     devices = count_devices(deck(codes[:1], [], 1e-9, step, corner))
 
-    gaps = [settle / (margin * value) for value in estimates]
-    for index in range(1, len(codes)):
-        if abs(codes[index][0] - codes[index - 1][0]) > 1:
-            gaps[index] += lead
+    gaps = [settle / (margin * value) + wait for value, wait in zip(estimates, code_waits(codes, lead, jump_settle))]
     dwells = [gap + (periods + spare) / (margin * value) for gap, value in zip(gaps, estimates)]
     cost = devices * check["points_per_step"] / step * 1.2
     if fine:

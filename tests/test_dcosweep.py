@@ -347,3 +347,19 @@ def test_the_lead_counts_in_every_run():
 def test_blocks_that_cannot_be_kept_whole_fail(dwells, unit, limit):
     with pytest.raises(ValueError):
         dcosweep.split_runs(dwells, 1.0, 0.0, limit, unit)
+
+
+def test_band_jumps_wait_the_lead_and_fine_jumps_their_settle():
+    codes = [(10, 0), (10, 1), (10, 2), (10, 0), (10, 32), (11, 32), (21, 0), (21, 1), (21, 63)]
+    assert dcosweep.code_waits(codes, 60e-9, 20e-9) == [0.0, 0.0, 0.0, 20e-9, 20e-9, 0.0, 60e-9, 0.0, 20e-9]
+    # without a jump settle only the band jump waits
+    assert dcosweep.code_waits(codes, 60e-9) == [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 60e-9, 0.0, 0.0]
+    # a step down by one code waits no more than a step up
+    assert dcosweep.code_waits([(5, 9), (5, 8), (5, 9)], 60e-9, 20e-9) == [0.0, 0.0, 0.0]
+
+
+def test_negative_waits_fail():
+    with pytest.raises(ValueError):
+        dcosweep.code_waits([(0, 0), (0, 9)], -1e-9, 0.0)
+    with pytest.raises(ValueError):
+        dcosweep.code_waits([(0, 0), (0, 9)], 60e-9, -1e-9)
