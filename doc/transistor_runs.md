@@ -34,12 +34,20 @@ The tracking gear started in cycle 124, but the spine end drifted late about 0.2
 
 ## Supply step at ss_hot on the regulated ring supply
 
-`python3 benches/loop.py --corner ss_hot --supply-step` on commit 4edc90b (the regulated ring supply), started on
-2026-12-25 outside CI beside the whole run of commit e9af9e4. It had no result when this was written: its probes
-placed the preset at band 21, fine 41 (fine LSB 3.62 MHz), and the model's response for the same run read 0.1955%
-per 10 mV in its first 10 ns window and 0.11 to 0.12% after it. Earlier runs on intermediate versions of the
-regulated bias (commits b514897 to c07128a) were stopped unfinished each time the bias changed, so the armed
-narrowing gear and the regulated supply through the step are shown on transistors by none of them yet.
+`python3 benches/loop.py --corner ss_hot --supply-step` on commit 339fdb7 (the regulated ring supply with the set point's resistor at 6.4 MΩ, the hand-over logic with the run detector armed), in a clean clone, 2026-12-25, outside CI beside other runs: 5,374 CPU s for the transistor run (560 devices, 511,769 points at 4 ps), 5,925 CPU s and 6,680 s of wall time for the whole bench. The preset came from probes of band ends at band 21, fine 41 (fine LSB 3.62 MHz). The tracking gear started in cycle 117 and held to the step in cycle 213 (853.03 ns), where the supply went from 0.665 to 0.675 V. Over the 64 cycles before the step the spine end sat at −0.09 ps, drifting −0.009 ps a cycle, so the tracking gear entered settled. The model's event is the model bench's: the model fitted at ss_hot from this bench's block runs, the ring's response of 0.1954% per 10 mV from its own step run (schematic), and the step 200 cycles into the tracking gear.
+
+| figure | schematic | model | difference |
+|---|---|---|---|
+| excursion from the settled phase (ps) | −166.1 | −264.0 | +97.9 |
+| peak (cycles after the step) | 34 | 35 | −1 |
+| cycles slipped | 0 | 0 | 0 |
+| lock flag | held | held | |
+| shortest output period from the step (ps) | 248.231 | 249.239 | −1.009 |
+| longest output period from the step (ps) | 251.784 | 250.842 | +0.942 |
+| left the tracking gear (cycles after the step) | 33 | 34 | −1 |
+| back in the tracking gear (cycles after the step) | 155 | 218 | −63 |
+
+The transistors hold lock through the step with no slip, the disturbance gear takes over 33 cycles after the step and hands back to the tracking gear 155 cycles after it, and the excursion is 37% under the model's. The model takes the ring's response in its first 10 ns window (0.1954%) for the whole event, while on transistors the response falls to 0.11 to 0.12% after that window, which is why the model's excursion is the larger one. On the header-current bias the same run slipped one cycle with 2,008 ps of excursion (the section before).
 
 ## Supply step in the tracking gear
 
