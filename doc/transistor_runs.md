@@ -47,7 +47,7 @@ The tracking gear started in cycle 124, but the spine end drifted late about 0.2
 | left the tracking gear (cycles after the step) | 33 | 34 | −1 |
 | back in the tracking gear (cycles after the step) | 155 | 218 | −63 |
 
-The transistors hold lock through the step with no slip, the disturbance gear takes over 33 cycles after the step and hands back to the tracking gear 155 cycles after it, and the excursion is 37% under the model's. The model takes the ring's response in its first 10 ns window (0.1954%) for the whole event, while on transistors the response falls to 0.11 to 0.12% after that window, which is why the model's excursion is the larger one. On the header-current bias the same run slipped one cycle with 2,008 ps of excursion (the section before).
+The transistors hold lock through the step with no slip, the disturbance gear takes over 33 cycles after the step and hands back to the tracking gear 155 cycles after it, and the excursion is 37% under the model's. The model takes the ring's response in its first 10 ns window (0.1954%) for the whole event, while on transistors the response falls to 0.11 to 0.12% after that window, so the model's step is the larger of the two. On the header-current bias the same run slipped one cycle with 2,008 ps of excursion (the section before).
 
 ## Supply step in the tracking gear
 
