@@ -525,9 +525,11 @@ Lock run cut where the disturbance gear left the tracking gear's entry
 
 Regulator's noise over its jitter budget
    The regulator's term read 0.693 ps rms against 0.5 (model bench at tt, the whole run of commit e9af9e4,
-   estimate from ``.noise`` and simulated sensitivities), and about three quarters of it came from the set point's
-   1.6 MΩ filter resistor between 1 and 20 MHz. Fix: 6.4 MΩ (3 kHz with the same 8 pF, shorted through the start
-   as before), which lowers that resistor's density fourfold above the corner.
+   estimate from ``.noise`` and simulated sensitivities). The set point's filter resistor went from 1.6 to
+   6.4 MΩ (3 kHz with the same 8 pF), which lowered its density fourfold above the corner but the term only to
+   0.675 ps (``python3 doc/phase_noise.py --run`` on commit 32fdc50), because from 1 to 10 MHz, which carries
+   0.62 ps of it, the error amplifier's input pair and loads dominate. Not fixed; the resistor stays at 6.4 MΩ,
+   which also slows the set point's drift in the ring bench from about 1.5 to 0.1 ppm a ns at tt.
 
 Band staircase cut between two runs
    At ff_cold the fine staircases run at 2.5 ps (gear), which splits them into two runs, and the cut fell inside
