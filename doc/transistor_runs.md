@@ -53,34 +53,30 @@ The transistors hold lock through the step with no slip, the disturbance gear ta
 
 The run pauses when the tracking gear starts, then writes a +10 mV step with a 1 ns edge into the supply's own PWL source, starting 96 reference cycles later at the end of the reference edge. The step moves the supply of every block of the loop, and the logic's output levels stay where they were. The spine end's phase against the reference pin is read once a cycle from the feedback edge, and the excursion is its largest departure from the mean over the 64 cycles before the step while the loop stays closed. The run goes on until the loop has left the tracking gear and been back in it for 16 cycles, or until 200 cycles after the step. The logic's outputs tell the tracking gear, loop closure and the lock flag, but not the acquisition gear from the narrowing gear, so the gear sequence names the closed cycles outside the tracking gear together.
 
-The model's event is the model bench's supply run for the rising 10 mV step at ratio 16: the model fitted at tt from its own block runs, the ring's response of 0.1689% per 10 mV from the same bench's step run (schematic), and the step 200 cycles into the tracking gear of a lock run, run 600 cycles past the edge. Its lock run starts from the transistors' closing error (+115.7 ps). Signs below are the spine end's lateness, so a rising supply gives a negative excursion.
+The model's event is the model bench's supply run for the rising 10 mV step at ratio 16: the model fitted at tt from the bench's own block runs, the ring's response from the same bench's step run (schematic), and the step 200 cycles into the tracking gear of a lock run that starts from the transistors' closing error. Signs below are the spine end's lateness, so a rising supply gives a negative excursion.
 
 | item | value |
 |---|---|
-| command | `make loop-supply-step` (`python3 benches/loop.py --corner tt --supply-step`, log in `build/results/loop_supply_step.tt.log`) |
-| run | commit 2888e7e, a clean export of it, 2026-12-24 |
-| transistor run | 3,936 CPU s, 469,032 time points at 4 ps, 351 reference cycles |
-| whole bench | 4,154 CPU s (probes, the model's fit and response beside the transistor run, model runs), 4,085 s of wall time |
-| tracking gear | from cycle 81, held to the step in cycle 177 (709.03 ns) |
-| supply | 0.7000 V before the step, 0.7100 V after it |
+| command | `make loop-supply-step` (`python3 benches/loop.py --corner tt --supply-step`) |
+| run | commit fdc9ae4 (the regulated ring supply, the hand-over logic), a clean clone, 2026-12-25, beside other runs |
+| transistor run | 5,611 CPU s, 516,716 time points at 4 ps, 560 devices |
+| whole bench | 6,281 CPU s, 6,530 s of wall time |
+| preset | band 21, fine 24 (fine LSB 3.87 MHz), from probes of band ends |
+| tracking gear | from cycle 136, held to the step in cycle 232 (929.03 ns), settled at 0.57 ps and drifting 0.023 ps a cycle over the 64 cycles before it |
+| supply | 0.7000 V before the step, 0.7100 V after it; the ring moves 0.0203% per 10 mV in the first 10 ns window and about 0.005% after it |
 
 | figure | schematic | model | difference |
 |---|---|---|---|
-| excursion from the settled phase (ps) | −228.9 | −224.8 | −4.1 |
-| peak (cycles after the step) | 42 | 35 | 7 |
+| excursion from the settled phase (ps) | −23.5 | −22.6 | −0.9 |
+| peak (cycles after the step) | 68 | 36 | 32 |
 | cycles slipped | 0 | 0 | 0 |
 | lock flag | held | held | |
-| shortest output period from the step (ps) | 247.523 | 249.135 | −1.612 |
-| longest output period from the step (ps) | 252.455 | 250.800 | +1.655 |
-| left the tracking gear (cycles after the step) | 41 | 34 | 7 |
-| back in the tracking gear (cycles after the step) | 159 | 199 | −40 |
-| CPU s of the run | 3,936 | 0.9 | |
+| shortest output period from the step (ps) | 248.645 | 249.259 | −0.614 |
+| longest output period from the step (ps) | 251.442 | 250.697 | +0.745 |
+| left the tracking gear (cycles after the step) | 31 | 35 | −4 |
+| back in the tracking gear (cycles after the step) | 140 | 185 | −45 |
 
-Both gear sequences are the same in kind: the tracking gear until the disturbance run is seen, closed outside the tracking gear without opening the loop (where the logic runs the acquisition gear and then the narrowing gear), and the tracking gear again. The same model with its step 96 cycles into the tracking gear, as on transistors, gives the same excursion (−224.8 ps at 35 cycles). The schematic's output period is read edge to edge, and it already spans 248.61 to 250.89 ps in the 64 cycles before the step. The model's comes from the oscillator's rate in each time step.
-
-The spine end had not settled when the step came. Over the 64 cycles before it, its phase rose 0.50 ps a cycle (14.7 ps to 46.9 ps), as at the end of the CI lock run, while the model's had settled at +0.04 ps. Measured from the mean of the last 8 cycles before the step, the transistors' excursion is −242 ps, and against that drift carried on to the peak it is −267 ps. The table uses the model bench's own measure for both, so its two figures compare directly.
-
-At tt the transistors confirm the model's supply rows. No cycle slips, the lock flag stays set, the disturbance gear takes over and hands back to the tracking gear, and the excursion is within 2% of the model's by the same measure (8% to 19% above it with the drift before the step taken out), far inside the 1 ns limit. The transistors' disturbance gear shifts 7 cycles later and returns to the tracking gear 40 cycles sooner than the model's.
+On the regulated supply the step moves the ring a tenth as much as on the header-current bias, whose run (commit 2888e7e) gave −228.9 ps on transistors against −224.8 ps in the model. The transistors hold lock with no slip, their disturbance gear shifts 31 cycles after the step and hands back 140 cycles after it, and the excursion is within 1 ps of the model's.
 
 A first version of this run stepped the supply through a behavioural source in series with it. That changed the lock run's numerics, and its 4 ps run stopped with a time step too small at 73.2 ns, 211 ps after the reference edge of cycle 18, in which the lock run closes the loop. Writing the step into the supply's own source at the pause keeps the lock run's circuit, which holds its 4 ps step.
 
