@@ -49,7 +49,7 @@ The tracking gear started in cycle 124, but the spine end drifted late about 0.2
 
 The transistors hold lock through the step with no slip, the disturbance gear takes over 33 cycles after the step and hands back to the tracking gear 155 cycles after it, and the excursion is 37% under the model's. The model takes the ring's response in its first 10 ns window (0.1954%) for the whole event, while on transistors the response falls to 0.11 to 0.12% after that window, so the model's step is the larger of the two. On the header-current bias the same run slipped one cycle with 2,008 ps of excursion (the section before).
 
-## Supply step in the tracking gear
+## Supply step at tt in the tracking gear
 
 The run pauses when the tracking gear starts, then writes a +10 mV step with a 1 ns edge into the supply's own PWL source, starting 96 reference cycles later at the end of the reference edge. The step moves the supply of every block of the loop, and the logic's output levels stay where they were. The spine end's phase against the reference pin is read once a cycle from the feedback edge, and the excursion is its largest departure from the mean over the 64 cycles before the step while the loop stays closed. The run goes on until the loop has left the tracking gear and been back in it for 16 cycles, or until 200 cycles after the step. The logic's outputs tell the tracking gear, loop closure and the lock flag, but not the acquisition gear from the narrowing gear, so the gear sequence names the closed cycles outside the tracking gear together.
 
