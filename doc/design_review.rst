@@ -409,7 +409,9 @@ Findings of the supply-step review
      - At ss_hot 35 mV over 1 µs slipped the loop three times.
      - serious
      - A regulated ring supply.
-     - Supply bench, ``make regulator``. The rows stand pending.
+     - Supply and model benches at the three corners, ``make regulator``, the loop on transistors through a 10 mV
+       step at tt and ss_hot with no slip (``doc/transistor_runs.md``, commits fdc9ae4 and 339fdb7). At ss,
+       0.665 V, 125 °C with the passives 15% low the regulator is in dropout (``crossing_supply_sensitivity``).
    * - T4
      - Sign-off took 216 CPU minutes.
      - moderate
@@ -429,7 +431,8 @@ Findings of the supply-step review
      - At ss_hot the run detector stayed disarmed.
      - serious
      - The narrowing gear's hand-over arms it.
-     - Logic bench, fault ``handover_running_average``.
+     - Logic bench, fault ``handover_running_average``, the loop on transistors at ss_hot through a 10 mV step
+       (commit 339fdb7).
    * - U1
      - The first regulator sketch was unstable at the 35 Ω load or stopped.
      - serious
@@ -439,7 +442,8 @@ Findings of the supply-step review
      - The regulator's noise and power were left out.
      - serious
      - At most 0.5 ps and 1.5 mW.
-     - Jitter budget, power row. Noise reads 0.693 ps, over the 0.5 ps (commit e9af9e4).
+     - Jitter budget, power row. Noise reads 0.675 ps, over the 0.5 ps (``python3 doc/phase_noise.py --run``,
+       commit 32fdc50, ``regulator_noise``).
    * - U3
      - The supply rows allowed a slip.
      - serious
