@@ -153,3 +153,20 @@ Studies outside CI
    * - ``make ratio20``, ``make dip``
      - ``doc/ratio20.md``, ``doc/transistor_runs.md``
      - the ring at 5.0 GHz at the three corners, and the DCO through a 1 µs dip of the supply to 0.4 V
+
+Study results
+-------------
+
+The crossings ran on commit 339fdb7, the regulated ring supply (``make crossings``, schematic, the model fitted
+at each crossing). At ss, 0.665 V, −40 °C; ff, 0.665 V, 125 °C; and ff, 0.735 V, −40 °C with the passives 15% high
+the supply rows hold: 0.030 to 0.110% per 10 mV in the farthest window, 0.013 to 0.083% as the sustained mean and
+a regulator time constant of 1.4 to 2.2 ns. At ss, 0.665 V, 125 °C with the passives 15% low the set point rises
+to 0.537 V and leaves the header 0.128 V, so the ring moves 0.871% per 10 mV, the time constant reads 62 ns and the
+model's supply events slip twice with 2,370 ps of excursion. At ss, 0.665 V, −40 °C no band holds 5 GHz, so the
+model bench gives no lock figure there, and at ff, 0.735 V, −40 °C with the passives 15% high ratio 20 needs
+band 31 and a counted span of 257, over its 8-bit register. All three stand in ``signoff/pending``. In that run
+the ring bench read its fine codes without the wait after a jump of fine codes and the start-up bench held its
+states at 0.6 of the supply, so neither bench's figures from it are kept (``doc/failures.rst``).
+
+The wire-load study and the technique study ran on the header-current bias and were not rerun on the regulated
+ring supply (``doc/wire_study.md``, ``doc/technique.md``).
