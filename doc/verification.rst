@@ -170,3 +170,61 @@ states at 0.6 of the supply, so neither bench's figures from it are kept (``doc/
 
 The wire-load study and the technique study ran on the header-current bias and were not rerun on the regulated
 ring supply (``doc/wire_study.md``, ``doc/technique.md``).
+
+Cost of a whole sign-off
+------------------------
+
+CPU minutes of the whole run of commit 69e6354 in a fresh clone on 8 cores (2026-12-25), each from the log of
+its bench: the ring, start-up and supply benches log their ngspice runs, the loop bench its own process with its
+ngspice runs, the model bench its runs, and the divider and spine benches their ngspice runs. Nothing else ran on
+the machine but one transistor run of the DCO through a supply dip and, for its first 15 minutes, two others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 48
+
+   * - bench
+     - tt
+     - ss_hot
+     - ff_cold
+     - note
+   * - loop
+     - 45.5
+     - 21.8
+     - 31.5
+     - tt: the whole lock run at 4 ps, 2,811 s of wall time
+   * - ring
+     - 24.5
+     - 23.5
+     - 35.8
+     - band ends and fine staircases; 42.9 minutes of wall time at ff_cold, where the staircases run at 2.5 ps
+   * - model
+     - 20.4
+     - 17.7
+     - 20.1
+     - fits, window, lock runs, jitter at tt, supply events; 1,425, 1,204 and 1,332 s of wall time
+   * - supply
+     - 11.6
+     - 10.5
+     - 11.7
+     - two step runs of 300 ns and two power-ups
+   * - startup
+     - 4.7
+     - 4.1
+     - 4.8
+     - thirteen runs at 5 ps
+   * - spine
+     - 4.3
+     - 4.2
+     - 5.3
+     -
+   * - divider (``mmd``)
+     - 2.9
+     - 2.6
+     - 2.6
+     -
+
+The specification check took 3,176 s and the faults 598 s, all twelve caught. The whole ``.ci/run`` took
+400 CPU minutes (its ``time``: 23,822 s user and 185 s system) and 3,893 s of wall time, against the plan's
+180 CPU minutes and 30 minutes on 8 cores; ``plan_budgets`` stands in ``signoff/pending`` with these figures. The
+tt loop bench and the ff_cold ring bench are the longest poles.
