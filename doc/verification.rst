@@ -177,7 +177,8 @@ Cost of a whole sign-off
 CPU minutes of the whole run of commit 69e6354 in a fresh clone on 8 cores (2026-12-25), each from the log of
 its bench: the ring, start-up and supply benches log their ngspice runs, the loop bench its own process with its
 ngspice runs, the model bench its runs, and the divider and spine benches their ngspice runs. Nothing else ran on
-the machine but one transistor run of the DCO through a supply dip and, for its first 15 minutes, two others.
+the machine but one transistor run of the DCO through a supply dip, two other runs for its first ten minutes
+and a study for its last minute.
 
 .. list-table::
    :header-rows: 1
