@@ -194,17 +194,16 @@ after the step with no slip (logic bench on the hand-over logic, 2026-12-25).
 Characteristics
 ---------------
 
-Every figure below is from the whole run of ``.ci/run`` on commit 45d73cc in a fresh clone on 8 cores, 2026-12-25
-(``signoff run signoff/menhir.toml``, its ``spec/values.csv``), with the ring's latches at 0.6 of the forward drive,
-the hand-over logic and the bias's start from reset; the run of commit e565062 gave the same figures for every row
-it finished (its flow bench ran past the time-out of then). "Schematic" is a
+Every figure below is from the whole run of ``.ci/run`` on commit 69e6354 in a fresh clone on 8 cores, 2026-12-25
+(``signoff run signoff/menhir.toml``, its ``spec/values.csv``, SIGNOFF PASS), on the regulated ring supply with the
+ring's latches at 0.6 of the forward drive, the hand-over logic and the bias's start from reset. "Schematic" is a
 transistor-level run of the SPICE netlists with estimated wire loads, no layout extracted; "model" is the
 behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from ``.noise`` and
 simulated sensitivities, not a noiseless transient. Corners: tt at 0.7 V and 25 °C; ss_hot at 0.665 V and 125 °C
 with resistors and capacitors 15% high; ff_cold at 0.735 V and −40 °C with them 15% low. The margin is the least
 distance to the limit over the corners at which the row is held. The tracking bandwidth is also held under 25 MHz
-by its own row, with the same figures, and the stretch rows are met: the fine-step ratio is at most 1.163 against
-1.25 and the random jitter 1.406 ps against 3.5 ps.
+by its own row, with the same figures, and the stretch rows are met: the fine-step ratio is at most 1.169 against
+1.25 and the random jitter 1.365 ps against 3.5 ps.
 
 .. list-table::
    :header-rows: 1
@@ -219,59 +218,59 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - from
    * - ``range_low``, lowest frequency (GHz)
      - at most 3
-     - 2.388
      - 2.372
-     - 2.270
-     - 0.612
+     - 2.355
+     - 2.287
+     - 0.628
      - ring bench, schematic
    * - ``range_high``, highest frequency (GHz)
      - at least 4.5
-     - 6.283
-     - 6.101
-     - 6.343
-     - 1.601
+     - 6.139
+     - 6.002
+     - 6.215
+     - 1.502
      - ring bench, schematic
    * - ``band_overlap``, band overlap (%)
      - at least 20
-     - 44.7
+     - 44.5
      - 42.3
-     - 47.6
+     - 47.7
      - 22.3
      - ring bench, schematic
    * - ``fine_step_ratio``, fine-step ratio
      - at most 1.5
-     - 1.144
-     - 1.133
-     - 1.163
-     - 0.337
+     - 1.166
+     - 1.145
+     - 1.169
+     - 0.331
      - ring bench, schematic
    * - ``lock_time``, lock from a preset band (µs)
      - at most 3
-     - 1.996
-     - 2.024
-     - 2.048
-     - 0.952
+     - 1.892
+     - 2.040
+     - 2.020
+     - 0.960
      - model bench, model
    * - ``tracking_bandwidth_near``, tracking bandwidth (MHz)
      - 2.5 to 10
-     - 5.70
-     - 6.35
-     - 4.67
-     - 2.17
+     - 5.79
+     - 4.24
+     - 5.73
+     - 1.74
      - model bench, model estimate
    * - ``gear_ratio``, acquisition over tracking bandwidth
      - at least 2
-     - 10.84
-     - 9.72
-     - 11.63
-     - 7.72
+     - 10.67
+     - 11.44
+     - 10.79
+     - 8.67
      - model bench, model estimate
    * - ``random_jitter``, random jitter, 10 kHz to 100 MHz (ps rms)
      - at most 5
-     - 1.406
+     - 1.365
      -
      -
-     - 3.594
+     - 3.635
      - model bench, estimate from .noise and simulated sensitivities
    * - ``lock_corners``, lock on transistors (1 = locked)
      - at least 1
@@ -282,44 +281,44 @@ by its own row, with the same figures, and the stretch rows are met: the fine-st
      - loop bench: whole loop at tt, two-run form elsewhere
    * - ``period_deviation``, period deviation in lock, peak to peak (ps)
      - at most 15
-     - 2.32
-     - 2.94
-     - 2.53
-     - 12.06
+     - 2.34
+     - 2.78
+     - 2.42
+     - 12.22
      - loop bench, schematic
    * - ``static_phase_error``, static phase error, spine end against the reference pin (ps)
      - -25 to 25
-     - -4.41
-     - -6.77
-     - -3.05
+     - −4.41
+     - −6.77
+     - −3.05
      - 18.23
      - loop bench, schematic, phase sweep with four seeds
    * - ``power``, power with the spine (mW)
      - at most 14
-     - 4.19
+     - 5.31
      -
      -
-     - 9.81
+     - 8.69
      - loop bench, schematic
    * - ``model_agreement``, model against transistors on a 20 ps step (%)
      - at most 20
-     - 6.17
-     - 5.78
-     - 0.70
-     - 13.83
+     - 4.24
+     - 2.14
+     - 2.02
+     - 15.76
      - loop bench, model and schematic
    * - ``duty_low``, lowest spine-end duty (%)
      - at least 47
      - 49.40
      - 49.11
-     - 49.72
+     - 49.70
      - 2.11
      - spine bench, schematic, nine seeds
    * - ``duty_high``, highest spine-end duty (%)
      - at most 53
      - 50.62
      - 50.77
-     - 50.65
+     - 50.63
      - 2.23
      - spine bench, schematic, nine seeds
    * - ``divider_ratios``, miscounted divider periods
@@ -448,43 +447,42 @@ Supply steps
 The regulator holds the ring supply through a supply step: the header's gate follows the supply through its
 capacitance, so only the header's output conductance acts in the first nanosecond, and the loop then takes the
 ring supply back within its time constant. The supply bench steps the supply by +10 and −10 mV with a 1 ns edge
-80 ns after a power-up at the code of 4.0 GHz, reads the frequency in 10 ns windows for 200 ns and the ring
-supply in 1 ns means (schematic, trap at 5 ps). The whole run of commit e9af9e4 gave no figure, its supply bench
-having passed its time-out; the rows below are runs of the bench alone on the versions named.
+100 ns after a power-up at the code of 4.0 GHz, reads the frequency in 10 ns windows for 200 ns and the ring
+supply in 1 ns means (schematic, trap at 5 ps). Each figure is the step of either sign farther from zero, and the
+time constant the slower of the two.
 
-.. list-table:: Ring frequency per 10 mV of supply (%) and the ring supply's settling, supply bench, schematic
+.. list-table:: Ring frequency per 10 mV of supply (%) and the ring supply's settling (supply bench, schematic, the whole run named under Characteristics)
    :header-rows: 1
 
-   * - point
-     - farthest window in 200 ns
+   * - corner
+     - farthest 10 ns window in 200 ns
      - mean from 20 to 200 ns
      - static
      - time constant (ns)
-   * - tt (commit c07128a, both steps)
-     - 0.042
-     - 0.017
-     - 0.432
-     - 1.82
-   * - ss_hot (commit 2aeaf69, the +10 mV step)
-     - 0.221
-     - 0.111
-     - not read
-     - 5.26
-   * - ff_cold (commit 2f9b578, both steps, 14.1 CPU minutes)
-     - 0.030
-     - 0.021
+   * - tt
+     - 0.027
+     - 0.013
+     - 0.417
+     - 1.73
+   * - ss_hot
+     - 0.237
+     - 0.183
+     - 0.770
+     - 5.38
+   * - ff_cold
+     - 0.016
+     - 0.013
      - 0.603
-     - 0.92
+     - 0.91
 
-The static figure comes from two power-ups 10 mV apart; at ff_cold it is above the plan's 0.5% per 10 mV. It is the
-set point's own supply sensitivity (the
-replica's source at 0.15 V from the supply at ss_hot), which the set point's 12 kHz filter carries over about
-13 µs. The crossings were not rerun on the regulated supply; ``make regulator`` gives the regulator's loop at them.
+The static figure comes from two power-ups 10 mV apart. It is the set point's own supply sensitivity, mostly the
+replica's current source, which has about 0.15 V across it at ss_hot, and it is above the plan's 0.5% per 10 mV at
+ss_hot and ff_cold. The set point's 3 kHz filter carries it over tens of microseconds, so a step moves the ring far
+less within the 200 ns that the loop must ride through.
 
-The model bench measures the response at its corner over 60 ns and applies it to the locked loop 200 cycles into
-the tracking gear at ratios 12, 16, 18 and 20, as a 10 mV step with a 1 ns edge and as 35 mV over 1 µs, each rising
-and falling, the fall as the mirror of the measured rise. The disturbance gear takes over about 32 cycles after the
-event in every run.
+The model bench measures the response at its corner over 60 ns and applies its farthest window to the locked loop
+200 cycles into the tracking gear at ratios 12, 16, 18 and 20, as a 10 mV step with a 1 ns edge and as 35 mV over
+1 µs, each rising and falling, the fall as the mirror of the measured rise.
 
 .. list-table:: The loop through supply events (model, model bench of the whole run named under Characteristics)
    :header-rows: 1
@@ -495,28 +493,29 @@ event in every run.
      - largest excursion, 35 mV in 1 µs (ps)
      - slipped cycles
    * - tt
-     - 0.169
-     - 228
-     - 65
+     - 0.020
+     - 25.3
+     - 26.5
      - 0
    * - ss_hot
-     - 0.484
-     - 812
-     - 2,695
-     - 3
+     - 0.195
+     - 265.3
+     - 78.4
+     - 0
    * - ff_cold
-     - 0.182
-     - 243
-     - 74
+     - 0.015
+     - 25.6
+     - 24.9
      - 0
 
-At ss_hot the ramp outruns the acquisition gear's integral, so ``supply_excursion`` and ``supply_slips`` stand
-pending with ``supply_step_sensitivity``. The lock flag stays set in every event that slips no cycle.
+At tt and ff_cold the events stay within the limit cycle's own swing. The lock flag stays set in every event. The
+crossings are in ``doc/verification.rst``: at ss, 0.665 V, 125 °C with the passives 15% low the regulator is in
+dropout and these figures do not hold.
 
-One transistor run of the whole loop at tt checks the model (``make loop-supply-step``, commit 2888e7e,
-3,936 CPU s, ``doc/transistor_runs.md``): the 10 mV rising step 96 cycles into the tracking gear moves the spine
-end by −228.9 ps against the model's −224.8 ps, slips no cycle, keeps the lock flag set, and the loop is back in
-the tracking gear 159 cycles after the step (schematic).
+The whole loop on transistors through the rising 10 mV step 96 cycles into the tracking gear
+(``benches/loop.py --supply-step``, ``doc/transistor_runs.md``, schematic) holds lock with no slip at tt (commit
+fdc9ae4: −23.5 ps against the model's −22.6 ps) and at ss_hot (commit 339fdb7: −166.1 ps against −264.0 ps), and
+returns to the tracking gear 140 and 155 cycles after the step.
 
 Ratio 20 (5.0 GHz)
 ------------------
