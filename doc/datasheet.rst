@@ -376,19 +376,22 @@ DCO tuning at tt: every band at both fine ends, and the 63 fine steps in the ban
 
 Lock at tt from preset codes, with the spine, the return line and the reference path in the loop: the spine end
 against the reference pin at each feedback edge, and the fine code. The loop closes in cycle 27, after the bias's
-start from reset, with the spine end 52.5 ps late, takes a 20 ps reference step in cycle 53, locks in cycle 66 and
-enters the tracking gear in cycle 123 with the narrowing gear's mean (schematic, the whole transistor loop of 539
-devices with the logic co-simulated; the tt loop bench of the whole run of commit e565062, drawn by
-``python3 doc/plots.py --lock-raw``).
+start from reset, with the spine end 68.7 ps early, takes a 20 ps reference step in cycle 53, locks in cycle 68 and
+enters the tracking gear in cycle 136 with the narrowing gear's mean (schematic, the whole transistor loop of 560
+devices with the logic co-simulated; the tt loop bench of the whole run named under Characteristics, drawn by
+``python3 doc/plots.py --lock-raw``). The tuning curves come from the same run's ring bench.
 
 .. image:: phase_noise_tt.png
 
-Random jitter by source at tt, 10 kHz to 100 MHz, 1.406 ps rms: a model estimate from ``.noise`` at the bias
-points of the ring, the detector, the retime flops and every repeater edge of the spine path, and simulated
-sensitivities, from ``python3 doc/phase_noise.py --run`` on commit a276a86 (the CSV's header names the run). The
-spine's eight repeaters sit inside the loop and reach the output high-passed like the DCO (0.035 ps); the return
-line's and the reference copy's sit on the detector's inputs and reach it low-passed like the reference (0.027 ps
-each). The ring's thermal noise (0.674 ps), the bias (0.694 ps) and the ΔΣ modulator (0.958 ps) dominate.
+Random jitter by source at tt, 10 kHz to 100 MHz, 1.365 ps rms: a model estimate from ``.noise`` at the bias
+points of the ring, the ring supply's regulator, the detector, the retime flops and every repeater edge of the
+spine path, and simulated sensitivities, from ``python3 doc/phase_noise.py --run`` on commit 32fdc50 (the CSV's
+header names the run). The regulator's term is its output noise at the ring supply with the loop closed, times the
+ring's measured frequency against its own supply. The ΔΣ modulator (0.966 ps), the regulator (0.675 ps) and the
+ring's thermal noise (0.596 ps) dominate, and the regulator's term is over the plan's 0.5 ps
+(``regulator_noise`` in ``signoff/pending``). The spine's eight repeaters sit inside the loop and reach the
+output high-passed like the DCO (0.035 ps); the return line's and the reference copy's sit on the detector's
+inputs and reach it low-passed like the reference (0.027 ps each).
 
 Regulated ring supply
 ---------------------
