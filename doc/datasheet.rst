@@ -143,13 +143,21 @@ Power-up: bring the supply up at any rate with the reference running and ``rst_n
 The logic holds the bias's fast start (``bias_start``) high through reset and for 16 reference cycles after it,
 which presets the ring supply's header from the bias's reference and charges the set point's filter from a
 boost copy of its replica whatever state the ramp left; the filter's resistor stays shorted about 30 ns past the
-start's fall, and the settling of 8 cycles counts from that fall. A supply ramp no longer needs to be fast: started from the state that a slow ramp
-leaves (the header's gate at the supply, the reference off), the ring runs 2.72, 3.85 and 4.31 ns into the start
-at ff_cold, tt and ss_hot (start-up bench on commit d0022c8, run at each corner on 2026-12-25,
-schematic). A count that reads fewer than one counting-tap edge a reference cycle (a ring
-below 1 GHz, as a brown-out with ``rst_n`` high can leave it) raises ``bias_start`` again and restarts the
-calibration from its settling; with the ring stopped for 20 µs the loop is back in tracking about 6,860 cycles
-after the supply's return at each fitted law (logic bench, behavioural DCO).
+start's fall, and the settling of 8 cycles counts from that fall. A supply ramp need not be fast: started from the
+state that a slow ramp leaves (the header's gate at the supply, the reference off), the ring runs 5.17, 5.53 and
+5.20 ns into the start at ff_cold, tt and ss_hot (start-up bench of the whole run named under Characteristics,
+schematic). A count that reads fewer than one counting-tap edge a reference cycle (a ring below 1 GHz, as a
+brown-out with ``rst_n`` high can leave it) raises ``bias_start`` again and restarts the calibration from its
+settling; with the ring stopped for 20 µs the loop is back in tracking about 6,860 cycles after the supply's return
+at each fitted law (logic bench, behavioural DCO).
+
+A dip of the supply to 0.4 V for 1 µs with 10 ns edges and ``rst_n`` high does not stop the ring at tt: the ring
+supply falls from 0.440 to 0.367 V and the ring from 2.73 to 2.16 GHz at band 6, fine 32. After the supply's return
+the ring supply stands at 0.387 V (2.32 GHz, 15% low) and climbs about 1 mV a microsecond (``make dip``, commit
+32fdc50, schematic). The set point was left about 50 mV low and recovers through the 6.4 MΩ resistor. The likely
+path is the set point's short switch, whose PMOS gate follows the supply, so it conducts once the supply falls
+below the set point; the run saved only the ring supply, so this is not shown. The ring runs, so no stopped count raises ``bias_start``, and the loop must relock on a
+DCO that drifts back over about 100 µs. This is not fixed (``doc/failures.rst``).
 
 After the settling the logic searches the 32 bands by counting the divider's
 counting tap, ending on the nearer of the two bands that bracket the target. It counts the fine range of that

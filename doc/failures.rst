@@ -555,3 +555,9 @@ Regulator in dropout at the slow hot crossing
    as the resistors fall), which left the header 0.128 V, so the ring moved 0.87% per 10 mV after a step, the
    regulator's time constant read 62 ns and the model's supply events slipped twice (crossings run of commit
    339fdb7). Not fixed.
+
+Set point left low after a supply dip
+   A dip of the supply to 0.4 V for 1 µs with ``rst_n`` high left the ring supply at 0.387 V against 0.440 V and the
+   ring 15% slow at tt, climbing about 1 mV a microsecond (``make dip``, commit 32fdc50, schematic). The ring did
+   not stop, so the logic's stopped-ring count did not restart the bias. The likely path is the set point's short
+   switch, a PMOS whose gate follows the supply. Not fixed.

@@ -104,3 +104,18 @@ The same lock run at ratio 20, with the ratio register written by the run and th
 | settled tracking mean of the model's 480-cycle run (ps) | −1.72, against the flip of −1.69 |
 
 The whole loop locks at ratio 20 from the preset that probes place, with one feedback edge a cycle and a correction of the right sign, and every figure that the CI lock run gives at ratio 16 holds at 5.0 GHz. The power row's 14 mW is met with the divider, the detector and the retime flops included.
+
+## Supply dip at tt
+
+`python3 benches/dip.py --corner tt` (`make dip`) on commit 32fdc50, 2026-12-25, outside CI: the DCO alone at band 6, fine 32 with its spine-segment load, the supply dipped to 0.4 V for 1 µs from 0.2 µs with 10 ns edges and the bias's start low throughout, as with `rst_n` high; trap at 5 ps, 2,093 CPU s. Ring supply and frequency are 20 ns means.
+
+| time (µs) | ring supply (V) | frequency (GHz) |
+|---|---|---|
+| 0.16, before the dip | 0.4401 | 2.7285 |
+| 0.26, in the dip | 0.3773 | 2.2463 |
+| 1.16, end of the dip | 0.3671 | 2.1573 |
+| 1.26, after the return | 0.3870 | 2.3165 |
+| 2.16, end of the run | 0.3879 | 2.3240 |
+
+The ring never stops. After the supply's return the ring supply stays about 52 mV under its set point of before the dip and climbs about 1 mV a microsecond, so the DCO runs 15% slow and the loop must relock while it drifts back (`doc/failures.rst`).
+
