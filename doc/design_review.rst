@@ -399,7 +399,8 @@ Findings of the supply-step review
      - The bias's start timer never fires after a 1 µs ramp.
      - serious
      - The logic drives ``bias_start``.
-     - Start-up bench, fault ``bias_start_left_low``. The transistor dip is not run.
+     - Start-up bench, fault ``bias_start_left_low``. The transistor dip (``make dip``, commit 32fdc50) keeps the
+       ring running but leaves the set point 52 mV low (``supply_dip_recovery``).
    * - T2
      - ``.ci/run`` stopped at ``pip install``.
      - serious
@@ -448,12 +449,13 @@ Findings of the supply-step review
      - The supply rows allowed a slip.
      - serious
      - A sustained-change row.
-     - ``supply_sustained`` (pending), model events.
+     - ``supply_sustained``, met at the three corners, and the model's events (whole run of commit 69e6354).
    * - U4
      - A brown-out with ``rst_n`` high was not recovered.
      - moderate
      - A stopped ring raises ``bias_start``.
-     - Logic bench. The transistor dip is not run.
+     - Logic bench with the ring stopped. On transistors a 1 µs dip to 0.4 V does not stop the ring, and the set
+       point is left 52 mV low (``make dip``, commit 32fdc50, ``supply_dip_recovery``).
    * - U5
      - The CPU table did not add up.
      - moderate
