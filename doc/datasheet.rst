@@ -681,17 +681,22 @@ Limitations
 -----------
 
 The design is a schematic: nothing analog is drawn, and the wire loads are estimates. An extracted ring runs
-at 0.45 to 0.8 of its schematic speed, and the top band keeps 4.5 GHz covered only down to about 0.74 of it at
-ss_hot, so the layout must hold the ring's own node capacitance within that factor; the latches at 0.6 of the
-forward drive, which keep the ring from resting in its common-mode state, took the top band from 6.85 GHz (latches at 0.4) to 6.10 GHz
-there.
+at 0.45 to 0.8 of its schematic speed, and the top band reaches 6.00 GHz at ss_hot (whole run named under
+Characteristics), so 4.5 GHz stays covered only while the layout keeps the ring at 0.75 of its schematic speed or
+more there.
 
-These items are open and listed in ``signoff/pending``:
+These items are open and listed in ``signoff/pending`` with their runs:
 
-- the ring's supply sensitivity, 0.80% per 10 mV at ss, 0.665 V, 125 °C with the resistors and capacitors 15%
-  low and 0.57% at ff, 0.735 V, −40 °C with them 15% high, against the plan's 0.5% (schematic, crossings table);
-- the ring's short-term supply sensitivity, 0.485% per 10 mV at ss_hot and 0.876% at ss, 0.665 V, 125 °C with the
-  passives 15% low, against 0.35% (Supply steps);
-- at ss_hot, the loop through 35 mV over 1 µs, which moves the spine end by up to 2,695 ps and slips 3 cycles
-  over the three ratios (model, Supply steps);
-- the sign-off's time, 1,912 s for the whole run named under Characteristics against the plan's 30 minutes.
+- at ss, 0.665 V, 125 °C with the resistors and capacitors 15% low the set point rises to 0.537 V and the
+  regulator is in dropout, so a 10 mV step moves the ring 0.871% per 10 mV and the model's supply events slip
+  twice (crossings, commit 339fdb7);
+- the set point falls at cold, so at ss, 0.665 V, −40 °C no band holds 5 GHz, and at ff, 0.735 V, −40 °C with the
+  passives 15% high ratio 20 needs band 31 and a counted span over its 8-bit register;
+- the static supply sensitivity, 0.770% per 10 mV at ss_hot, 0.603% at ff_cold and up to 1.15% at the crossings,
+  against the plan's 0.5%;
+- the regulator's term in the jitter budget, 0.675 ps against the plan's 0.5 ps (the total, 1.365 ps, meets the
+  specification's 5 ps and its stretch of 3.5 ps);
+- after a 1 µs dip of the supply to 0.4 V the set point is left 52 mV low and recovers over tens of microseconds
+  (Operation);
+- the sign-off's cost, 400 CPU minutes and 3,893 s for the whole run named under Characteristics against the
+  plan's 180 CPU minutes and 30 minutes.
