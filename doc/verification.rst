@@ -166,7 +166,11 @@ model's supply events slip twice with 2,370 ps of excursion. At ss, 0.665 V, −
 model bench gives no lock figure there, and at ff, 0.735 V, −40 °C with the passives 15% high ratio 20 needs
 band 31 and a counted span of 257, over its 8-bit register. All three stand in ``signoff/pending``. In that run
 the ring bench read its fine codes without the wait after a jump of fine codes and the start-up bench held its
-states at 0.6 of the supply, so neither bench's figures from it are kept (``doc/failures.rst``).
+states at 0.6 of the supply, so both ran again at the crossings on commit 69e6354, and the table takes their
+figures from that run. The ring starts in every case at the four crossings (slowest 8.93 ns at ss, 0.665 V,
+−40 °C), the fine-step ratio is 1.137 to 1.214, and the top band reaches 4.972 GHz at ss, 0.665 V, −40 °C, which
+holds 4.5 GHz but not 5.0. At ss, 0.665 V, 125 °C with the passives 15% low the ring bench stopped on its
+first-code check in both runs (+0.0102% against 0.01% on commit 69e6354), so the ring's rows have no figure there.
 
 The wire-load study and the technique study ran on the header-current bias and were not rerun on the regulated
 ring supply (``doc/wire_study.md``, ``doc/technique.md``).
