@@ -532,10 +532,9 @@ Ratio 20 (5.0 GHz)
 ------------------
 
 Writing 20 to the ratio register and restarting runs the output at 5.0 GHz with no change to the circuit. The
-band search chooses band 27 at every corner, and the fastest code that the calibration counts is band 28 at fine
-code 32, 5.14 to 5.27 GHz on the three fitted laws (``doc/logic.rst``). The mode's rows are the project's own,
-with the specification's limits carried to 5.0 GHz, and the figures of the rows are from the whole run named
-under Characteristics.
+mode's rows are the project's own, with the specification's limits carried to 5.0 GHz, and their figures are from
+the whole run named under Characteristics. The ring's bands, overlap and steps around 5.0 GHz come from
+``make ratio20`` on commit 5351546, before the ring supply was regulated, and were not rerun since.
 
 .. list-table:: Ratio 20 at each corner
    :header-rows: 1
@@ -579,25 +578,25 @@ under Characteristics.
      - divider bench, schematic
    * - ``lock_time_20``, lock from a preset band (µs)
      - at most 3
-     - 1.660
-     - 1.672
-     - 1.672
+     - 1.844
+     - 1.836
+     - 1.984
      - model bench, model
    * - ``tracking_bandwidth_20``, tracking bandwidth (MHz)
      - 2.5 to 10
-     - 5.91
-     - 6.02
-     - 5.60
+     - 5.98
+     - 5.29
+     - 5.93
      - model bench, model estimate
    * - ``duty_low_20``, ``duty_high_20``, spine-end duty at 5.0 GHz (%)
      - 47 to 53
-     - 49.25, 50.61
-     - 48.95, 50.89
-     - 49.49, 50.50
+     - 49.24, 50.61
+     - 48.95, 50.90
+     - 49.48, 50.49
      - spine bench, schematic, nine seeds
    * - ``power_20``, DCO, spine and return line at 5.0 GHz (mW)
      - at most 14
-     - 4.197
+     - 5.287
      -
      -
      - spine bench, schematic
