@@ -154,9 +154,10 @@ at each fitted law (logic bench, behavioural DCO).
 A dip of the supply to 0.4 V for 1 µs with 10 ns edges and ``rst_n`` high does not stop the ring at tt: the ring
 supply falls from 0.440 to 0.367 V and the ring from 2.73 to 2.16 GHz at band 6, fine 32. After the supply's return
 the ring supply stands at 0.387 V (2.32 GHz, 15% low) and climbs about 1 mV a microsecond (``make dip``, commit
-32fdc50, schematic). The set point was left about 50 mV low and recovers through the 6.4 MΩ resistor. The likely
-path is the set point's short switch, whose PMOS gate follows the supply, so it conducts once the supply falls
-below the set point; the run saved only the ring supply, so this is not shown. The ring runs, so no stopped count raises ``bias_start``, and the loop must relock on a
+32fdc50, schematic). The same deck run again to 1.4 µs with the bias's nodes saved shows the set point falling from
+0.444 to 0.389 V during the dip, about 0.4 µA out of its 8 pF, far faster than through the 6.4 MΩ resistor, while
+the replica's node sits at 0.377 V. The set point's short switch is the one device on it whose gate and body
+follow the supply, and its PMOS turns on once the supply falls below the set point. The ring runs, so no stopped count raises ``bias_start``, and the loop must relock on a
 DCO that drifts back over about 100 µs. This is not fixed (``doc/failures.rst``).
 
 After the settling the logic searches the 32 bands by counting the divider's

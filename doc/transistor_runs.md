@@ -117,5 +117,5 @@ The whole loop locks at ratio 20 from the preset that probes place, with one fee
 | 1.26, after the return | 0.3870 | 2.3165 |
 | 2.16, end of the run | 0.3879 | 2.3240 |
 
-The ring never stops. After the supply's return the ring supply stays about 52 mV under its set point of before the dip and climbs about 1 mV a microsecond, so the DCO runs 15% slow and the loop must relock while it drifts back (`doc/failures.rst`).
+The ring never stops. After the supply's return the ring supply stays about 52 mV under its set point of before the dip and climbs about 1 mV a microsecond, so the DCO runs 15% slow and the loop must relock while it drifts back (`doc/failures.rst`). The same deck run again by hand to 1.4 µs with the bias's nodes saved shows why: the set point falls from 0.444 to 0.389 V during the dip (about 0.4 µA out of its 8 pF), while the replica's node sits at 0.377 V and the short switch's PMOS gate follows the supply at 0.400 V.
 
