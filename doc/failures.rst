@@ -561,4 +561,5 @@ Set point left low after a supply dip
    ring 15% slow at tt, climbing about 1 mV a microsecond (``make dip``, commit 32fdc50, schematic). The ring did
    not stop, so the logic's stopped-ring count did not restart the bias. The set point itself fell from 0.444 to
    0.389 V during the dip, about 0.4 µA out of its 8 pF (the same deck rerun to 1.4 µs with the bias's nodes
-   saved), through the set point's short switch, whose PMOS gate and body follow the supply. Not fixed.
+   saved), most likely through the set point's short switch, whose PMOS gate and body follow the supply. Not
+   fixed.
