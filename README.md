@@ -62,7 +62,7 @@ Every figure below is from the whole run of `.ci/run` on commit 69e6354 in a fre
 | duty_high_20 | at most 53 % | 50.61 | 50.9 | 50.49 | spine bench, schematic |
 | power_20 | at most 14 mW | 5.287 |  |  | spine bench, schematic |
 
-"Schematic" is a transistor-level run of the SPICE netlists with estimated wire loads and no layout extracted. "Model" is the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. No row is pending. `signoff/pending` holds the items that no row carries, each with its figures: the plan's CPU and time budgets, the supply rows and the 5 GHz coverage at the crossings, and the regulator's noise against its share of the jitter budget. `doc/datasheet.rst` gives each row with its margin, and `doc/verification.rst` the benches, the faults and the cost of the run.
+"Schematic" is a transistor-level run of the SPICE netlists with estimated wire loads and no layout extracted. "Model" is the behavioural loop fitted at that corner from schematic block runs. Random jitter is an estimate from `.noise` and simulated sensitivities. No row is pending. `signoff/pending` holds the items that no row carries, each with its figures: the plan's CPU and time budgets, the supply rows and the 5 GHz coverage at the crossings, the set point's recovery after a supply dip, and the regulator's noise against its share of the jitter budget. `doc/datasheet.rst` gives each row with its margin, and `doc/verification.rst` the benches, the faults and the cost of the run.
 
 The tuning curves and the lock transient at tt are from the same run's ring and loop benches (`python3 doc/plots.py --ring-log ... --lock-raw ...`, schematic), and the phase noise by source from `python3 doc/phase_noise.py --run` on commit 32fdc50 (1.365 ps rms at ratio 16, the model bench's figure, an estimate from `.noise` and simulated sensitivities).
 
