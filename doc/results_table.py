@@ -5,12 +5,13 @@ corner where it is held is printed as "no value", and the pending rows are marke
 import argparse
 import csv
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from menhir import study  # noqa: E402
+
 CONFIGS = (ROOT / "signoff" / "menhir.limits.toml", ROOT / "signoff" / "menhir.toml")
-CORNERS = ("tt", "ss_hot", "ff_cold")
 SOURCES = {"loop": "loop bench, schematic", "ring": "ring bench, schematic", "startup": "start-up bench, schematic",
            "supply": "supply bench, schematic", "mmd": "divider bench, schematic", "spine": "spine bench, schematic",
            "model": "model bench, model", "logic": "logic bench, zero-delay Icarus",
@@ -18,44 +19,10 @@ SOURCES = {"loop": "loop bench, schematic", "ring": "ring bench, schematic", "st
 ESTIMATES = {"random_jitter", "random_jitter_stretch"}
 
 
-def rows():
-    found = []
-    for path in CONFIGS:
-        for row in tomllib.loads(path.read_text()).get("spec", []):
-            found.append(row)
-    if not found:
-        raise SystemExit("no rows in the configuration")
-    return found
-
-
-def limit(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    if "min" in row and "max" in row:
-        text = f"{row['min']:g} to {row['max']:g}{unit}"
-    elif "min" in row:
-        text = f"at least {row['min']:g}{unit}"
-    elif "max" in row:
-        text = f"at most {row['max']:g}{unit}"
-    else:
-        raise SystemExit(f"row {row['name']} has no bound")
-    return text + (" (stretch)" if row.get("stretch") else "")
-
-
 def pending():
     path = ROOT / "signoff" / "pending"
-    names = set()
-    for line in path.read_text().splitlines() if path.exists() else []:
-        if line.strip() and not line.startswith("#"):
-            names.add(line.split()[0].split(":")[-1])
-    return names
-
-
-def number(value):
-    if value == 0:
-        return "0"
-    if abs(value) >= 100:
-        return f"{value:,.1f}".replace(",", "\u2009")
-    return f"{value:.4g}"
+    lines = path.read_text().splitlines() if path.exists() else []
+    return {line.split()[0].split(":")[-1] for line in lines if line.strip() and not line.startswith("#")}
 
 
 def main():
@@ -66,29 +33,23 @@ def main():
     with arguments.values.open() as stream:
         for record in csv.DictReader(stream):
             try:
-                values[(record["row"], record["where"])] = (float(record["value"]),)
-            except (KeyError, ValueError) as error:
+                values[(record["row"], record["where"])] = float(record["value"])
+            except (KeyError, TypeError, ValueError) as error:
                 raise SystemExit(f"{arguments.values}: unreadable record {record}: {error}")
     if not values:
         raise SystemExit(f"{arguments.values}: no values")
+    rows = {name: row for path in CONFIGS for name, row in study.limits(path).items()}
     waiting = pending()
-    print("| row | limit | tt | ss_hot | ff_cold | from |")
+    print("| row | limit | " + " | ".join(study.CORNERS) + " | from |")
     print("|---|---|---|---|---|---|")
-    for row in rows():
-        held = row.get("corners", list(CORNERS))
-        cells = []
-        for corner in CORNERS:
-            if corner not in held:
-                cells.append("")
-                continue
-            found = values.get((row["name"], corner))
-            cells.append("no value" if found is None else number(found[0]))
-        bench = row["figure"].split(".")[0]
-        source = SOURCES.get(bench, f"{bench} bench")
-        if row["name"] in ESTIMATES:
-            source = "model bench, estimate from `.noise` and simulated sensitivities"
-        name = row["name"] + (" (pending)" if row["name"] in waiting else "")
-        print(f"| {name} | {limit(row)} | {' | '.join(cells)} | {source} |")
+    for name, row in rows.items():
+        cells = ["" if corner not in row["corners"] else
+                 "no value" if (name, corner) not in values else study.text(values[(name, corner)])
+                 for corner in study.CORNERS]
+        source = ("model bench, estimate from `.noise` and simulated sensitivities" if name in ESTIMATES
+                  else SOURCES.get(row["bench"], f"{row['bench']} bench"))
+        label = name + " (pending)" * (name in waiting)
+        print(f"| {label} | {study.limit_text(row)} | {' | '.join(cells)} | {source} |")
     return 0
 
 
